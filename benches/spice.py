@@ -1,0 +1,228 @@
+"""Shared ngspice plumbing for the Lartic benches.
+
+A bench script writes a plain deck into its run folder and runs ngspice on it, one
+thread, batch mode. The deck can be rerun by hand from that folder: `ngspice -b NAME.sp`.
+
+Corner: under signoff the header ($SIGNOFF_HEADER: models, .temp, vdd, res_scale,
+cap_scale, cwire) and the cells ($SIGNOFF_NETLIST) are signoff's. While designing, the
+same lines are made here from the corner table in signoff/lartic.limits.toml, and the
+cells are read from analog/.
+
+Every transient is checked to have reached its stop time (ASAP7 runs can abort with
+exit code 0); a figure is never printed from a run that stopped short.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+LIMITS = ROOT / "signoff/lartic.limits.toml"
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+TOP = ROOT / "analog/lartic_pll.sp"
+
+
+class BenchError(RuntimeError):
+    """A simulation failed, stopped short, or printed no figure it was asked for."""
+
+
+def corners() -> dict:
+    """The specification's corners, by name, from the locked limits file."""
+    with open(LIMITS, "rb") as fh:
+        data = tomllib.load(fh)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def corner(name: str | None = None) -> dict:
+    """The corner to run: SIGNOFF_CORNER under signoff, else NAME (default typical).
+
+    Returns name, process, vdd, temp and params (res_scale, cap_scale, cwire)."""
+    table = corners()
+    name = name or os.environ.get("SIGNOFF_CORNER") or "tt_0p70_25c"
+    if name not in table:
+        raise BenchError(f"unknown corner '{name}'; known: {', '.join(table)}")
+    c = dict(table[name])
+    c["params"] = dict(c.get("params", {}))
+    # signoff sets SIGNOFF_<PARAM> and may move one with --at; follow it
+    for key in list(c["params"]):
+        env = os.environ.get("SIGNOFF_" + key.upper())
+        if env:
+            c["params"][key] = float(env)
+    if os.environ.get("SIGNOFF_VDD"):
+        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    if os.environ.get("SIGNOFF_TEMP"):
+        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    return c
+
+
+def header(c: dict, temp: float | None = None) -> str:
+    """Model, temperature and parameter lines for corner C.
+
+    Under signoff this includes $SIGNOFF_HEADER and, when TEMP differs from the
+    corner's, a later .temp line overrides it (the dco bench runs both ends)."""
+    lines = []
+    hdr = os.environ.get("SIGNOFF_HEADER")
+    if hdr:
+        lines.append(f".include {hdr}")
+    else:
+        lines.append(f"* corner {c['name']} (made by benches/spice.py, as signoff would)")
+        lines.append(f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILE[c['process']]}")
+        lines.append(f".temp {c['temp']}")
+        lines.append(f".param vdd={c['vdd']}")
+        for k, v in c["params"].items():
+            lines.append(f".param {k}={v}")
+    if temp is not None and temp != c["temp"]:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines) + "\n"
+
+
+def cells() -> str:
+    """The leaf cells: signoff's netlist, else every analog/lartic_*.sp but the top."""
+    net = os.environ.get("SIGNOFF_NETLIST")
+    if net:
+        return f".include {net}\n"
+    out = []
+    for p in sorted((ROOT / "analog").glob("lartic_*.sp")):
+        if p.name != TOP.name:
+            out.append(f".include {p}")
+    return "\n".join(out) + "\n"
+
+
+def top() -> str:
+    """The top level, never listed as a cell (a listed parent hides its children)."""
+    return f".include {TOP}\n"
+
+
+def run_dir(bench: str, label: str = "") -> Path:
+    """The folder a run writes: $SIGNOFF_DIR under signoff, else build/run/BENCH/CORNER."""
+    base = os.environ.get("SIGNOFF_DIR")
+    d = Path(base) if base else ROOT / "build/run" / bench / (os.environ.get("SIGNOFF_CORNER") or "dev")
+    if label:
+        d = d / label
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+SPICEINIT = f"""set num_threads=1
+set ngbehavior=hsa
+osdi {OSDI}
+"""
+
+
+def run(deck: str, folder: Path, name: str, timeout_s: int = 3600) -> str:
+    """Write NAME.sp and .spiceinit in FOLDER, run ngspice in batch mode, return the log.
+
+    Raises BenchError on an ngspice error, a non-zero exit, a time-out or a 'tran_end'
+    short of 'tran_stop' (both echoed by tran_control below)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        # atomic: another run in the same folder may be reading it right now
+        tmp = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(SPICEINIT)
+        os.replace(tmp, init)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    t0 = time.time()
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    wall = time.time() - t0
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {proc.returncode}; see {folder / (name + '.log')}")
+    for pat in (r"^Error", r"^\s*Error:", r"fatal", r"could not find a valid modelname",
+                r"no such vector", r"simulation\(s\) aborted", r"Timestep too small"):
+        m = re.search(pat, log, re.M | re.I)
+        if m:
+            line = log[max(0, m.start() - 200): m.end() + 200]
+            raise BenchError(f"{name}: ngspice said '{m.group(0)}':\n{line}")
+    stop = re.findall(r"^tran_stop\s*=\s*(\S+)", log, re.M)
+    end = re.findall(r"^tran_end\s*=\s*(\S+)", log, re.M)
+    if len(stop) != len(end):
+        raise BenchError(f"{name}: {len(stop)} transients asked, {len(end)} finished")
+    for s, e in zip(stop, end):
+        if float(e) < float(s) * (1 - 1e-6):
+            raise BenchError(f"{name}: transient stopped at {e} s of {s} s")
+    steps = re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M)
+    n = sum(int(float(s)) for s in steps)
+    with open(folder / "steps.txt", "a") as fh:
+        fh.write(f"{name} steps={n} wall_s={wall:.1f}\n")
+    return log
+
+
+def tran_control(tstep: str, tstop: str, tstart: str = "0", maxstep: str | None = None,
+                 uic: bool = False, after: str = "") -> str:
+    """A .control block that runs one transient, then echoes tran_stop, tran_end and
+    tran_steps for run() to check, then AFTER (meas, wrdata, ...)."""
+    args = f"{tstep} {tstop} {tstart}" + (f" {maxstep}" if maxstep else "") + (" uic" if uic else "")
+    return f""".control
+set noaskquit
+tran {args}
+let tran_stop_v = {tstop}
+let tran_end_v = time[length(time)-1]
+let tran_steps_v = length(time)
+echo "tran_stop = $&tran_stop_v"
+echo "tran_end = $&tran_end_v"
+echo "tran_steps = $&tran_steps_v"
+{after}
+.endc
+"""
+
+
+def figures(log: str) -> dict:
+    """Every 'name = number' line of a log (ngspice's meas and echo print so)."""
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return out
+
+
+def need(fig: dict, *names: str) -> list:
+    """The named figures, or BenchError naming those missing (a failed measure)."""
+    miss = [n for n in names if n.lower() not in fig]
+    if miss:
+        raise BenchError(f"measure(s) missing: {', '.join(miss)}")
+    return [fig[n.lower()] for n in names]
+
+
+def emit(name: str, value: float, fmt: str = "{:.6g}") -> None:
+    """Print one figure as signoff reads it: 'name = value'."""
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def bus(prefix: str, width: int) -> str:
+    """Nets PREFIX0 .. PREFIX(WIDTH-1), LSB first, as the subcircuits' ports list them."""
+    return " ".join(f"{prefix}{i}" for i in range(width))
+
+
+def drive_bits(prefix: str, width: int, value: int, level: str = "vdd", thermo: bool = False) -> str:
+    """DC sources for a bus: binary VALUE, or a thermometer of VALUE ones."""
+    lines = []
+    for i in range(width):
+        on = (i < value) if thermo else bool((value >> i) & 1)
+        lines.append(f"V{prefix}{i} {prefix}{i} 0 {{{level if on else 0}}}")
+    return "\n".join(lines) + "\n"
+
+
+def main_guard(fn):
+    """Run FN(); on BenchError print it and exit 1 (signoff: a failed simulation)."""
+    try:
+        fn()
+    except BenchError as exc:
+        print(f"BENCH ERROR: {exc}", file=sys.stderr)
+        sys.exit(1)

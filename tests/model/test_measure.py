@@ -1,0 +1,141 @@
+"""Known data and wrong data for the loop model's VCD reader and figures (model/measure.py)
+and for the deck pieces of model/loop.py that need no simulator."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import loop  # noqa: E402
+
+VCD = """$date x $end
+$timescale 1 fs $end
+$var wire 1 ! ref $end
+$var wire 1 " fb $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#1000
+1!
+#1500
+1"
+#2000
+0!
+x"
+"""
+
+
+def test_read_vcd_known():
+    ev = measure.read_vcd(VCD)
+    t, v = ev["ref"]
+    assert np.allclose(t, [0, 1e-12, 2e-12]) and list(v) == [0, 1, 0]
+    t, v = ev["fb"]
+    assert np.allclose(t, [0, 1.5e-12, 2e-12]) and list(v) == [0, 1, -1]
+    assert np.allclose(measure.rising(ev["ref"]), [1e-12])
+
+
+@pytest.mark.parametrize("bad, msg", [
+    (VCD.replace("$timescale 1 fs $end\n", ""), "timescale"),
+    (VCD.replace("#2000", "#500"), "back"),
+    (VCD + "1?\n", "unknown id"),
+    (VCD.replace("$var wire 1 \" fb $end", "$var wire 8 \" fb $end"), "scalars"),
+    (VCD + "garbage\n", "unexpected"),
+])
+def test_read_vcd_wrong(bad, msg):
+    with pytest.raises(measure.VcdError, match=msg):
+        measure.read_vcd(bad)
+
+
+def test_level_at():
+    ev = (np.array([0.0, 1.0, 3.0]), np.array([0, 1, 0]))
+    assert list(measure.level_at(ev, np.array([-1, 0.5, 1.0, 2.9, 5.0]))) == [0, 0, 1, 1, 0]
+
+
+def test_runs_and_changes_known():
+    e = [1, 1, 1, -1, -1, 1, -1, -1, -1, -1]
+    assert measure.longest_run(e) == 4
+    assert measure.sign_changes(e) == 3
+    assert measure.longest_run([]) == 0 and measure.sign_changes([1]) == 0
+
+
+def test_moving_average_known():
+    ma = measure.moving_average([1, 2, 3, 4, 5], 2)
+    assert np.isnan(ma[0]) and np.allclose(ma[1:], [1.5, 2.5, 3.5, 4.5])
+    ma = measure.moving_average([np.nan, 1, 3, 5], 2)       # a gap spoils only its windows
+    assert np.isnan(ma[1]) and np.allclose(ma[2:], [2, 4])
+    with pytest.raises(ValueError):
+        measure.moving_average([1, 2], 0)
+
+
+def _rec(n, t_fb_offset, lock_from):
+    t_ref = 4e-9 * np.arange(n)
+    return dict(t_ref=t_ref, fb_to_ref=t_ref - (t_ref + t_fb_offset(np.arange(n))),
+                lock=np.arange(n) >= lock_from)
+
+
+def test_lock_ppm_known():
+    # fb period 4 ns * (1 - 100e-6): the DCO is 100 ppm fast
+    n = 100
+    rec = _rec(n, lambda k: -k * 4e-9 * 100e-6, lock_from=50)
+    ppm = measure.lock_ppm(rec, n, 24)
+    assert ppm == pytest.approx(100.0, rel=1e-3)
+
+
+def test_lock_ppm_wrong():
+    n = 100
+    rec = _rec(n, lambda k: 0 * k, lock_from=n - 10)     # lock only 10 cycles: no figure
+    assert measure.lock_ppm(rec, n, 24) is None
+    rec = _rec(n, lambda k: 0 * k, lock_from=0)
+    rec["fb_to_ref"][n - 1] = np.nan                       # no fb edge near ref: no figure
+    assert measure.lock_ppm(rec, n, 24) is None
+
+
+def test_recovery_and_hold():
+    ma = np.array([0.0] * 10 + [25.0, 20, 10, 4, 2, 1, 0, 0, 0, 0, 0])
+    assert measure.recovery_cycles(ma, 10, 0.0, 25.0, frac=0.1, hold=4) == 4
+    assert measure.recovery_cycles(np.full(30, 25.0), 10, 0.0, 25.0) is None
+    assert measure.lock_held([1, 1, 1, 0, 1], 0, 3) and not measure.lock_held([1, 1, 1, 0, 1], 0, 5)
+
+
+@pytest.mark.parametrize("m", range(6, 13))
+def test_divider_period_and_duty(m):
+    s = measure.johnson_sequence(m, 4 * m)
+    assert s[m:2 * m] == s[2 * m:3 * m]                   # period M after the first
+    assert sum(s[m:2 * m]) == m // 2                      # high floor(M/2) of M
+    assert s[0] == 1                                      # fb rises at the first clock
+
+
+def test_divider_wrong():
+    with pytest.raises(ValueError):
+        measure.johnson_sequence(2, 10)
+
+
+def test_trimmed_start_known():
+    p = loop.PLACEHOLDER_TT
+    band, fine, resid = loop.trimmed_start(p, 0.56, 24, 0.0)
+    f = p["f00"] / (1 + p["kb"] * band + p["kf"] * (fine - resid))
+    assert f == pytest.approx(6.0e9, rel=1e-9)
+    assert 0 <= fine <= 128 and abs(resid) <= 0.5
+
+
+def test_trimmed_start_wrong():
+    p = dict(loop.PLACEHOLDER_TT, f00=3.0e9)               # cannot reach 6 GHz
+    with pytest.raises(ValueError):
+        loop.trimmed_start(p, 0.56, 24, 0.0)
+
+
+def test_logic_lines_ports():
+    lines = loop.logic_lines(Path("x.vvp"), 24, 2, 73)
+    inst = next(l for l in lines if l.startswith("Alogic"))
+    din, dout = [g.split() for g in re.findall(r"\[([^\]]*)\]", inst)]
+    assert len(din) == 24 and din[-1] == "d_ref" and din[0] == "d_zero"   # MSB first
+    assert len(dout) == 176 and dout[0] == "d_o175" and dout[-1] == "d_o0"
+    with pytest.raises(ValueError):
+        loop.logic_lines(Path("x.vvp"), 23, 2, 73)
