@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/lartic.toml
 CORNER   ?= tt_0p70_25c
 
-.PHONY: all loop dco check test test-py test-rtl signoff pending lock model clean
+.PHONY: all loop dco check test test-py test-rtl test-cosim signoff pending lock model clean
 
 all: check
 
@@ -24,14 +24,18 @@ dco:
 model:
 	$(PYTHON) model/loop.py --ratio 24
 
-## Tests: Python (fits, parsers, bench plumbing) and the RTL's Verilator tests
-test: test-py test-rtl
+## Tests: Python (fits, parsers, bench plumbing), the RTL's Verilator tests, and the
+## d_cosim plumbing that the model and the transistor loop share (ports, bit order, delays)
+test: test-py test-rtl test-cosim
 
 test-py:
 	$(PYTHON) -m pytest -q tests
 
 test-rtl:
 	$(MAKE) -f tests/rtl/rtl.mk test
+
+test-cosim:
+	$(MAKE) -f model/cosim_smoke/Makefile
 
 ## The project's copy of the locked files equals the lock
 lock:

@@ -1,7 +1,8 @@
 * lartic_bbpd: bang-bang phase detector. A StrongARM comparator clocked by ref samples
-* the feedback level (d = divider out, db = outb, full swing, edges ~15..30 ps); two
-* inverters restore its outputs and a NOR set-reset latch holds the decision through
-* the reset phase, so the logic samples `early` with one flop on the next ref edge.
+* the feedback level (d = divider out, db = outb, full swing, edges ~15..30 ps) through
+* one inverter each (which centres its decision on the fb edge); two inverters restore
+* its outputs and a NOR set-reset latch holds the decision through the reset phase, so
+* the logic samples `early` with one flop on the next ref edge.
 *   early = 1 when fb rose before ref (d high at ref's rising edge).
 * Sized for (architecture, detector row): decision <= 150 ps after ref rises at every
 * corner; offset <= 2 ps referred to the fb edge, 3 sigma of 15 mV threshold mismatch

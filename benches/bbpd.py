@@ -15,18 +15,25 @@ Prints `name = value` (signoff reads these). Runs, each a plain deck in the run 
            in the sweep).
   seeds    (typical corner only) 25 copies with mismatch (15 mV sigma of delvtrand on
            every device, numpy seeds 1..25) and one without, on one ref and fb, lead
-           swept in 0.1 ps steps: offset_3sigma_ps, offset_max_ps.
+           swept in 0.1 ps steps: each seed's flip minus the nominal copy's; offset_3sigma_ps
+           (3 x their rms about the nominal, so a mean shift counts), offset_max_ps.
   r8       (typical corner, or --r8) design review R8: the ref phase swept over one
            4 ns fb period at N = 24, 12, 14 (M = 12, 6, 7, divider clock 3, 1.5,
-           1.75 GHz): fb from analog/lartic_divp.sp when that file exists, else an
-           ideal pulse of duty floor(M/2)/M. r8_nN_right_pct: share of the circle,
-           outside +-5 ps of fb's edges and of the half period, where the decision
-           is right (early for fb leading ref by 0..T/2, late for lagging).
+           1.75 GHz): fb from analog/lartic_divp.sp when that file exists (a first short
+           run of the divider alone places its edges), else an ideal pulse of duty
+           floor(M/2)/M. Phases: a 100 ps grid plus 1, 3, 5.5, 6, 10, 20 ps either side
+           of fb's rise, fb's fall and the half period. r8_nN_right_pct: share of the
+           circle, outside +-5 ps of fb's edges and of the half period, where the
+           decision is right (early for fb leading ref by 0..T/2, late for lagging);
+           each phase point stands for the arc halfway to its neighbours.
+  sens     (only with --only sens; a design aid, not a figure of the specification)
+           the flip's shift for +15 mV on one device at a time: build/.../sens.txt.
 
 fb is driven as the divider would: complementary full-swing ramps, 20 ps 0..100 %,
 through 2 kOhm (a TSPC output stage), so the detector's kickback is seen; ref likewise,
 20 ps ramps through 200 Ohm (a clock buffer). Lead is measured between the two ideal
-sources' mid-swing crossings (positive: fb rises first).
+sources' mid-swing crossings (positive: fb rises first); in r8, from the divider's
+out crossing vdd/2.
 """
 from __future__ import annotations
 

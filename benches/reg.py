@@ -8,11 +8,13 @@ analog/lartic_reg.sp, or $LARTIC_REG while a new version is tried (never under s
 
   dc      every corner: vreg at each tap (reg.vreg_tap<k>_<c>, V) and its error from
           vdd*(0.72 + 0.04*k) (mV); own power with the load current subtracted, worst tap
-          (reg.reg_power_mw_<c>); power with en low; the DC headroom at the ss trough (the
+          (reg.reg_power_mw_<c>, worst corner reg.reg_power_mw; typical-corner taps also as
+          reg.vreg_tap<k>); power with en low; the DC headroom at the ss trough (the
           reference holds its 0.665 V value, tau_ref >> 10 ns, so vdd - 20 mV - vreg(tap 3)).
-          Load: 455 Ohm to 0.2838 V, i.e. 0.56 mA at 0.5586 V with dI/dV = 2.2 mS, the ring
-          DCO's measured current and slope at ss, top tap, band 0 (build/run/lartic_reg2/load).
-  psrr    ss, top tap: AC PSRR at 100 MHz with that linear load (vdd 0.665 V); then the
+          Load: I = 0.56 mA*(vreg/0.5586 V)^2.2, i.e. 0.56 mA at 0.5586 V with dI/dV = 2.2 mS,
+          the ring DCO's measured current and slope at ss, top tap, band 0 (ideal vreg at
+          0.5586 and 0.5686 V; decks in build/run/lartic_reg2/load), and none at 0 V.
+  psrr    ss, top tap: AC PSRR at 100 MHz with that load (vdd 0.665 V); then the
           transient with the real DCO and buffer: 20 mV peak 100 MHz sine on vdd from the
           0.665 V operating point (the trough is 0.645 V), band 0 fine 0 (the tap the DCO
           bench chooses at ss is the top one: f(band 0, fine 0) = 7.6 GHz there) and band 32
@@ -25,9 +27,10 @@ analog/lartic_reg.sp, or $LARTIC_REG while a new version is tried (never under s
           its final value, in tau_ref of that corner (<= 5).
   en      ff (-40 C): en rising in 20 ps, 100 ps, 500 ps and 2 ns with byp=1, tap 0: vreg
           reached after 0.6 us.
-Transients with an en edge use tstep = 10 ps (maxstep bounds the steps): with tstep = 1 ps
-ngspice aborts at ff, -40 C, within 0.1 ns of the en edge ("timestep too small", node x1.enb),
-for this regulator and the first cut alike (docs/blocks/reg.md).
+At ff, -40 C, ngspice can abort on the en edge ("timestep too small", node x1.enb) after a run
+of doubling steps lands on a bad point, for this regulator and the first cut alike; it does
+not when the step is bounded at 5 ps (the en part) or tstep is 10 ps (settle, where maxstep
+is 2 ns); see docs/blocks/reg.md.
 """
 from __future__ import annotations
 
@@ -44,7 +47,7 @@ import spice  # noqa: E402
 REG = Path(os.environ.get("LARTIC_REG", spice.ROOT / "analog/lartic_reg.sp")).resolve()
 FRAC = [0.72 + 0.04 * k for k in range(4)]
 R_F, C_F = 3.8e6, 2.15e-12          # the reference filter, as analog/lartic_reg.sp sizes it
-RL, VL = 455.0, 0.2838              # linear DCO load: 0.56 mA at 0.5586 V, 2.2 mS
+I0, V0, ALPHA = 0.56e-3, 0.5586, 2.2   # DCO load: 0.56 mA at 0.5586 V, dI/dV = 2.2 mS
 F_RIP, A_RIP = 100e6, 0.020         # supply ripple: 20 mV peak at 100 MHz
 CORNERS = ("tt_0p70_25c", "ss_0p665_125c", "ff_0p735_m40c")
 
@@ -64,8 +67,10 @@ def with_dco() -> str:
                    if p.name != spice.TOP.name)
 
 
-def linload() -> str:
-    return f"RL vreg vl {RL}                     $ DCO load, linearised (see the docstring)\nVL vl 0 {VL}\n"
+def dcoload() -> str:
+    """The ring DCO as a load: I = I0*(v/V0)^ALPHA: 0.56 mA at 0.5586 V with
+    dI/dV = 2.2 mS (measured at ss, top tap, band 0), and no current at 0 V."""
+    return (f"BL vreg 0 I = {I0}*pow(max(v(vreg), 0)/{V0}, {ALPHA})   $ DCO load (see the docstring)\n")
 
 
 def trims(k: int) -> str:
@@ -95,20 +100,22 @@ def mavg(t, v, w, dt=2e-12):
 
 # ---------------------------------------------------------------- DC
 def dc() -> None:
+    pw = {}
     for name in CORNERS:
         c = spice.corner(name)
         folder = spice.run_dir("lartic_reg", name)
         ctl = ["op", "let pon = -i(Vdd)*vdd_v", "echo \"p_en_low = $&pon\"",
+               "let voff = v(vreg)", "echo \"vreg_en_low = $&voff\"",
                f"alter Ven dc={c['vdd']}"]
         for k in range(4):
             ctl += [f"alter Vt0 dc={c['vdd'] if k & 1 else 0}",
                     f"alter Vt1 dc={c['vdd'] if k & 2 else 0}", "op",
-                    f"let v{k} = v(vreg)", f"let p{k} = (-i(Vdd) - i(VL))*vdd_v",
+                    f"let v{k} = v(vreg)", f"let p{k} = (-i(Vdd) - {I0}*(v(vreg)/{V0})^{ALPHA})*vdd_v",
                     f"echo \"vreg_tap{k} = $&v{k}\"", f"echo \"pown_tap{k} = $&p{k}\""]
         deck = (f"* lartic_reg DC: vreg at each tap, own power ({name})\n"
                 + spice.header(c) + reg_only() +
                 "Vdd vdd 0 {vdd}\nVen en 0 0\nVbyp byp 0 0\n" + trims(0) +
-                "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + linload() +
+                "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + dcoload() +
                 ".control\nset noaskquit\n" + f"let vdd_v = {c['vdd']}\n" +
                 "\n".join(ctl) + "\n.endc\n.end\n")
         fig = spice.figures(spice.run(deck, folder, "dc"))
@@ -117,10 +124,16 @@ def dc() -> None:
         for k in range(4):
             spice.emit(f"reg.vreg_tap{k}_{cn}", v[k], "{:.4f}")
             spice.emit(f"reg.err_mv_tap{k}_{cn}", 1e3 * (v[k] - c["vdd"] * FRAC[k]), "{:.2f}")
-        spice.emit(f"reg.reg_power_mw_{cn}", 1e3 * max(fig[f"pown_tap{k}"] for k in range(4)), "{:.4f}")
+        pw[cn] = 1e3 * max(fig[f"pown_tap{k}"] for k in range(4))
+        spice.emit(f"reg.reg_power_mw_{cn}", pw[cn], "{:.4f}")
+        if cn == "tt":
+            for k in range(4):
+                spice.emit(f"reg.vreg_tap{k}", v[k], "{:.4f}")
         spice.emit(f"reg.p_en_low_uw_{cn}", 1e6 * fig["p_en_low"], "{:.3f}")
+        spice.emit(f"reg.vreg_en_low_mv_{cn}", 1e3 * spice.need(fig, "vreg_en_low")[0], "{:.3f}")
         if cn == "ss":
             spice.emit("reg.headroom_dc_ss_trough_v", c["vdd"] - A_RIP - v[3], "{:.4f}")
+    spice.emit("reg.reg_power_mw", max(pw.values()), "{:.4f}")
 
 
 # ---------------------------------------------------------------- PSRR
@@ -148,9 +161,9 @@ def psrr() -> None:
     c = spice.corner("ss_0p665_125c")
     folder = spice.run_dir("lartic_reg", c["name"])
     vd = c["vdd"]
-    deck = (f"* lartic_reg AC PSRR at ss, top tap, linear DCO load\n" + spice.header(c) + reg_only() +
+    deck = (f"* lartic_reg AC PSRR at ss, top tap, DCO load model\n" + spice.header(c) + reg_only() +
             f"Vdd vdd 0 dc {vd} ac 1\nVen en 0 {vd}\nVbyp byp 0 0\nVt0 t0 0 {vd}\nVt1 t1 0 {vd}\n"
-            "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + linload() +
+            "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + dcoload() +
             ".control\nset noaskquit\nop\nac dec 20 1e4 1e10\nlet psrr = -db(v(vreg))\n"
             "meas ac psrr_100m find psrr at=1e8\nmeas ac psrr_10m find psrr at=1e7\n"
             "meas ac psrr_1m find psrr at=1e6\n.endc\n.end\n")
@@ -215,7 +228,7 @@ def case3() -> None:
             f"Vbyp byp 0 PWL(0 {vd} {t_bf} {vd} {t_bf + e} 0)\n"
             f"Vt0 t0 0 PWL(0 0 {t_t3} 0 {t_t3 + e} {vd})\n"
             f"Vt1 t1 0 PWL(0 0 {t_t3} 0 {t_t3 + e} {vd} {t_t1} {vd} {t_t1 + e} 0)\n"
-            "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + linload() +
+            "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + dcoload() +
             f"IL vreg 0 PULSE(-0.4m 0.4m 0 {per / 20:.4g} {per / 20:.4g} "
             f"{per / 2 - per / 20:.4g} {per:.4g})   $ ring current pulses, zero mean\n" +
             spice.tran_control("2p", f"{tstop:.4g}", maxstep="10p",
@@ -244,7 +257,7 @@ def settle_deck(name: str):
     deck = (f"* lartic_reg settling after en with byp=0, tap 3 ({name})\n" + spice.header(c)
             + reg_only() + f"Vdd vdd 0 {{vdd}}\nVen en 0 PWL(0 0 100p {c['vdd']})\n"
             "Vbyp byp 0 0\nVt0 t0 0 {vdd}\nVt1 t1 0 {vdd}\n"
-            "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + linload() +
+            "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + dcoload() +
             spice.tran_control("10p", f"{tstop:.4g}", maxstep="2n",
                                after="wrdata settle.txt v(vreg)"))
     return deck, tau
@@ -283,8 +296,8 @@ def en() -> None:
         deck = (f"* lartic_reg en rising in {tag} at ff, -40 C, byp=1, tap 0\n" + spice.header(c)
                 + reg_only() + f"Vdd vdd 0 {{vdd}}\nVen en 0 PWL(0 0 {tr:.4g} {vd})\n"
                 f"Vbyp byp 0 {vd}\nVt0 t0 0 0\nVt1 t1 0 0\n"
-                "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + linload() +
-                spice.tran_control("10p", f"{tstop:.4g}", maxstep="0.2n",
+                "X1 vdd 0 en byp t0 t1 vreg lartic_reg\n" + dcoload() +
+                spice.tran_control("1p", f"{tstop:.4g}", maxstep="5p",
                                    after="let vend = v(vreg)[length(time)-1]\n"
                                          "echo \"vreg_end = $&vend\""))
         fig = spice.figures(spice.run(deck, folder, f"en_{tag}"))

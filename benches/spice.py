@@ -142,6 +142,16 @@ def run(deck: str, folder: Path, name: str, timeout_s: int = 3600) -> str:
     wall = time.time() - t0
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {proc.returncode}; see {folder / (name + '.log')}")
+    check_log(log, name)
+    steps = re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M)
+    n = sum(int(float(s)) for s in steps)
+    with open(folder / "steps.txt", "a") as fh:
+        fh.write(f"{name} steps={n} wall_s={wall:.1f}\n")
+    return log
+
+
+def check_log(log: str, name: str) -> None:
+    """BenchError on an ngspice error in LOG, or a transient that stopped short."""
     for pat in (r"^Error", r"^\s*Error:", r"fatal", r"could not find a valid modelname",
                 r"no such vector", r"simulation\(s\) aborted", r"Timestep too small"):
         m = re.search(pat, log, re.M | re.I)
@@ -153,13 +163,8 @@ def run(deck: str, folder: Path, name: str, timeout_s: int = 3600) -> str:
     if len(stop) != len(end):
         raise BenchError(f"{name}: {len(stop)} transients asked, {len(end)} finished")
     for s, e in zip(stop, end):
-        if float(e) < float(s) * (1 - 1e-6):
+        if float(e) < float(s) * (1 - 2e-5):   # ngspice echoes 6 digits
             raise BenchError(f"{name}: transient stopped at {e} s of {s} s")
-    steps = re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M)
-    n = sum(int(float(s)) for s in steps)
-    with open(folder / "steps.txt", "a") as fh:
-        fh.write(f"{name} steps={n} wall_s={wall:.1f}\n")
-    return log
 
 
 def tran_control(tstep: str, tstop: str, tstart: str = "0", maxstep: str | None = None,

@@ -56,7 +56,7 @@ _spec.loader.exec_module(mloop)
 RATIO = 24
 T_REF = mloop.T_REF
 WINDOW = 64              # reference cycles of the measurement window
-MAXSTEP = "3p"           # about 55 points a DCO period at 6 GHz (known-here: 50 a cycle)
+MAXSTEP = "3.3p"         # 50 points a DCO period at 6 GHz (known-here: trap, 50 a cycle)
 
 
 def f_target(ratio: int) -> float:
@@ -201,6 +201,8 @@ def main() -> None:
     ap.add_argument("--fine", type=int, default=None, help="skip the trim: fine code")
     ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
     ap.add_argument("--trim-only", action="store_true", help="stop after the trim")
+    ap.add_argument("--measure-only", action="store_true",
+                    help="measure the finished run in the folder again (with --band etc.)")
     args = ap.parse_args()
     c = spice.corner(args.corner)
     folder = spice.run_dir("loop")
@@ -216,35 +218,48 @@ def main() -> None:
     for k in ("tap", "band", "fine"):
         spice.emit({"band": "band_init", "fine": "fine_init"}.get(k, k), t[k])
     vvp = mloop.build_vvp(folder, ROOT / "rtl")
-    text, _, _ = loop_deck(c, vvp, t, args.cycles, op=True)
-    spice.run(text, folder, "loop_op")
-    if not (folder / "op_ic.txt").exists():
-        raise spice.BenchError("loop: the operating point wrote no op_ic.txt")
-    text, t_stop, t_win = loop_deck(c, vvp, t, args.cycles)
-    log = spice.run(text, folder, "loop")
+    if not args.measure_only:
+        text, _, _ = loop_deck(c, vvp, t, args.cycles, op=True)
+        spice.run(text, folder, "loop_op")
+        if not (folder / "op_ic.txt").exists():
+            raise spice.BenchError("loop: the operating point wrote no op_ic.txt")
+        text, t_stop, t_win = loop_deck(c, vvp, t, args.cycles)
+        log = spice.run(text, folder, "loop")
+    else:
+        # measure a finished run again (its deck and log are in the folder)
+        _, t_stop, t_win = loop_deck(c, vvp, t, args.cycles)
+        log = (folder / "loop.log").read_text()
+        spice.check_log(log, "loop")
     fig = spice.figures(log)
+    report(c, folder, t_win, fig, t0)
 
+
+def report(c: dict, folder: Path, t_win: float, fig: dict, t0: float) -> None:
+    """The figures of a finished closed-loop run (see the module doc)."""
     ev = measure.read_vcd(folder / "loop.vcd")
     d = mloop.DOUT
     rec = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early", rst="d_rst_n",
                          lock=f"d_o{d['lock'][0]}",
                          code=[f"d_o{d['code'][0] + i}" for i in range(8)],
                          gear=[f"d_o{d['gear'][0] + i}" for i in range(2)])
-    n = len(rec["lock"])
-    lc = measure.lock_cycle(rec["lock"])
+    # the last record's decision lies past the end of the run: drop it
+    n = len(rec["lock"]) - 1
+    lc = measure.lock_cycle(rec["lock"][:n])
     if lc is None:
         print("lock_cycle_note: lock never asserted")
     else:
         spice.emit("lock_cycle", lc)
-    if n >= 32 and all(rec["lock"][n - 32:]):
-        ppm = measure.lock_ppm(rec, n, RATIO, T_REF)
-        if ppm is not None:
-            spice.emit("lock_ppm", abs(ppm), "{:.1f}")
+    ppm = measure.lock_ppm(rec, n, RATIO, T_REF)     # None unless lock held all 32 cycles
+    if ppm is not None:
+        spice.emit("lock_ppm", abs(ppm), "{:.1f}")
+        spice.emit("lock_ppm_signed", ppm, "{:.1f}")
     else:
         print("lock_ppm_note: not printed, lock not asserted over the last 32 cycles")
-    e_win = rec["e"][lc:] if lc is not None else rec["e"]
+    e_win = rec["e"][lc:n] if lc is not None else rec["e"][:n]
     spice.emit("longest_run", measure.longest_run(e_win))
-    spice.emit("sign_changes_32", measure.sign_changes(rec["e"][n - 32:]))
+    spice.emit("sign_changes_32", measure.sign_changes(rec["e"][n - 32:n]))
+    ma = measure.moving_average(rec["fb_to_ref"], 16)
+    measure.write_csv(folder / "cycles.csv", rec, ma)
 
     data = np.loadtxt(folder / "root.dat")
     tt, vroot, idd = data[:, 0], data[:, 1], data[:, 2]

@@ -13,9 +13,10 @@
 *   ports; the deck still lists dout[175:0] as one vector, MSB first.
 * - div_rst falls on the 4th ref rising edge after rst_n rises (2 synchroniser flops,
 *   then 2 cycles of divider reset), and band, m and the integrator are loaded by then.
-* - With early = 1 in the acquisition gear (Kp 8 units, Ki 1/4 unit a cycle) the code is
-*   fine_init + 8 at the first edge after release, and falls by 2 Kp two edges after
-*   early falls (one flop for early, one for the filter: D = 2).
+* - Acquisition starts with the phase pull-in (rtl/lartic_fac.sv): proportional only, at
+*   4 x the acquisition Kp of 8 units = 32 units. With early = 1 the code is fine_init + 32
+*   at the first edge after release, and fine_init - 32 two edges after early falls (one
+*   flop for early, one for the filter: D = 2), before the pull-in steps its gain down.
 
 .param vdd=0.7
 .param tper=4n
@@ -54,9 +55,9 @@ alogic [i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i
 * Back to analog (1 V = logic 1) for the measures: code [150:143], band [133:128],
 * m [137:134], div_rst [138], lock [139], gear [141:140], and four fine bits.
 aout [o143 o144 o145 o146 o147 o148 o149 o150 o128 o129 o130 o131 o132 o133
-+     o134 o135 o136 o137 o138 o139 o140 o141 o57 o58 o71 o72]
++     o134 o135 o136 o137 o138 o139 o140 o141 o31 o32 o95 o96]
 +    [c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 b4 b5 m0 m1 m2 m3 drst lock g0 g1
-+     f57 f58 f71 f72] toana
++     f31 f32 f95 f96] toana
 .model toana dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 
 .control
@@ -78,11 +79,11 @@ meas tran m_at_40ns find mval at=40n
 meas tran gear_at_40ns find gear at=40n
 meas tran code_at_31ns find code at=31n
 meas tran code_at_67ns find code at=67n
-meas tran code_move_ps when v(c3)=0.5 cross=1
-meas tran f71_at_31ns find v(f71) at=31n
-meas tran f72_at_31ns find v(f72) at=31n
-meas tran f57_at_67ns find v(f57) at=67n
-meas tran f58_at_67ns find v(f58) at=67n
+meas tran code_move_ps when v(c5)=0.5 cross=1
+meas tran f95_at_31ns find v(f95) at=31n
+meas tran f96_at_31ns find v(f96) at=31n
+meas tran f31_at_67ns find v(f31) at=67n
+meas tran f32_at_67ns find v(f32) at=67n
 meas tran lock_at_79ns find v(lock) at=79n
 let div_rst_delay_ps = (div_rst_fall_ns - ref_edge_26) * 1e12
 let code_delay_ps = (code_move_ps - ref_edge_30) * 1e12
@@ -91,9 +92,9 @@ echo "div_rst_fall_ns = $&div_rst_fall_ns"
 echo "div_rst_delay_ps = $&div_rst_delay_ps"
 echo "code_delay_ps = $&code_delay_ps"
 * expected: div_rst falls at the 26 ns edge, 1..5 ps after ref crosses vdd/2 (bridges
-* and d_cosim 1 ps each, the dac's half rise, the step); band 37; m 12; gear 0; code 72
-* at the first edge after release (30 ns), 58 at 66 ns; fine[71] = 1, fine[72] = 0;
-* fine[57] = 1, fine[58] = 0; code bit 3 moves 1..5 ps after the 30 ns edge (64 -> 72).
+* and d_cosim 1 ps each, the dac's half rise, the step); band 37; m 12; gear 0; code 96
+* at the first edge after release (30 ns), 32 at 66 ns; fine[95] = 1, fine[96] = 0;
+* fine[31] = 1, fine[32] = 0; code bit 5 moves 1..5 ps after the 30 ns edge (64 -> 96).
 let fails = 0
 if abs(div_rst_fall_ns - 26.0) > 0.02
   let fails = fails + 1
@@ -110,16 +111,16 @@ end
 if gear_at_40ns <> 0
   let fails = fails + 1
 end
-if code_at_31ns <> 72
+if code_at_31ns <> 96
   let fails = fails + 1
 end
-if code_at_67ns <> 58
+if code_at_67ns <> 32
   let fails = fails + 1
 end
 if (code_delay_ps < 1) | (code_delay_ps > 5)
   let fails = fails + 1
 end
-if (f71_at_31ns <> 1) | (f72_at_31ns <> 0) | (f57_at_67ns <> 1) | (f58_at_67ns <> 0)
+if (f95_at_31ns <> 1) | (f96_at_31ns <> 0) | (f31_at_67ns <> 1) | (f32_at_67ns <> 0)
   let fails = fails + 1
 end
 echo "smoke_failures = $&fails"

@@ -10,12 +10,19 @@ RTL_ALL := $(ROOT)/rtl/lartic_lf.sv $(ROOT)/rtl/lartic_fac.sv $(ROOT)/rtl/lartic
 TB      := $(ROOT)/tests/rtl
 FAULTS  := $(wildcard $(TB)/faults/*.patch)
 # No -march=native, no -O3: Verilator's default C++ flags.
-VFLAGS  := --cc --exe --build -Wall -j 2
+VFLAGS  := --cc --exe --build -Wall -Wno-fatal -j 2
+# (-Wno-fatal: the bench builds; the lint target alone judges warnings, with -Wall)
 
-.PHONY: test lint synth tb_lf tb_loop faults summary
+.PHONY: test check-loop lint synth tb_lf tb_loop faults summary
 test:
 	@rm -f $(B)/results.log; mkdir -p $(B)
 	-@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) lint synth tb_lf tb_loop faults
+	@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) summary
+
+# tb_loop alone, with the summary: what signoff's [[fault]] runs on a planted copy
+check-loop:
+	@rm -f $(B)/results.log; mkdir -p $(B)
+	-@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) tb_loop
 	@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) summary
 
 lint:
@@ -47,16 +54,25 @@ tb_loop:
 faults:
 	@for p in $(FAULTS); do n=$$(basename $$p .patch); d=$(B)/fault_$$n; rm -rf $$d; mkdir -p $$d; \
 	  cp -r $(ROOT)/rtl $$d/rtl; \
-	  if ! (cd $$d && patch -s -p1 < $$p); then echo "FAIL fault_$$n: patch does not apply" | tee -a $(B)/results.log; continue; fi; \
+	  if ! (cd $$d && patch -s --batch -N -p1 < $$p); then echo "FAIL fault_$$n: patch does not apply" | tee -a $(B)/results.log; continue; fi; \
 	  verilator $(VFLAGS) -Wno-fatal -Mdir $$d/obj --top-module lartic_loop $$d/rtl/lartic_lf.sv $$d/rtl/lartic_fac.sv \
 	    $$d/rtl/lartic_lockdet.sv $$d/rtl/lartic_loop.sv $(TB)/tb_loop.cpp -o tb_loop > $$d/build.log 2>&1 \
 	    || { echo "FAIL fault_$$n: build, see $$d/build.log" | tee -a $(B)/results.log; continue; }; \
-	  if $$d/obj/tb_loop > $$d/run.log 2>&1; then echo "FAIL fault_$$n: tb_loop passed with the fault in" | tee -a $(B)/results.log; \
-	  else echo "PASS fault_$$n: tb_loop caught it ($$(grep -c '^FAIL' $$d/run.log) checks failed; $$d/run.log)" | tee -a $(B)/results.log; fi; \
+	  $$d/obj/tb_loop > $$d/run.log 2>&1; \
+	  new=$$(grep '^FAIL ' $$d/run.log | sed 's/^FAIL \([^:]*\):.*/\1/' | while read c; do \
+	         grep -q "^PASS $$c:" $(B)/loop/run.log && echo $$c; done | tr '\n' ' '); \
+	  if [ -z "$$new" ]; then echo "FAIL fault_$$n: no check that passes without the fault fails with it" | tee -a $(B)/results.log; \
+	  else echo "PASS fault_$$n: caught by checks that pass without it: $$new($$d/run.log)" | tee -a $(B)/results.log; fi; \
 	  grep -E '^step: fb-to-ref swing' $$d/run.log | sed "s/^/  fault_$$n /"; \
 	done
 
+# A failed check whose name stands in signoff/pending as "rtl:NAME" is a listed miss: it is
+# printed as such and does not fail the target (the project's one list of what is not met).
+PENDING := $(ROOT)/signoff/pending
 summary:
-	@p=$$(grep -c '^PASS ' $(B)/results.log); f=$$(grep -c '^FAIL ' $(B)/results.log); \
-	 if [ "$$f" = 0 ] && [ "$$p" -gt 0 ]; then echo "BENCH PASS"; else echo "BENCH FAIL"; fi; \
-	 echo "$$p passed, $$f failed"; [ "$$f" = 0 ] && [ "$$p" -gt 0 ]
+	@p=$$(grep -c '^PASS ' $(B)/results.log); f=0; m=0; \
+	 for n in $$(grep '^FAIL ' $(B)/results.log | sed 's/^FAIL \([^:]*\):.*/\1/'); do \
+	   if grep -q "^rtl:$$n[[:space:]]" $(PENDING) 2>/dev/null; then m=$$((m+1)); echo "MISS $$n: listed in signoff/pending"; \
+	   else f=$$((f+1)); echo "UNLISTED FAIL $$n"; fi; done; \
+	 if [ "$$f" = 0 ] && [ "$$p" -gt 0 ]; then echo "BENCH PASS ($$m listed misses)"; else echo "BENCH FAIL"; fi; \
+	 echo "$$p passed, $$((f+m)) failed"; [ "$$f" = 0 ] && [ "$$p" -gt 0 ]

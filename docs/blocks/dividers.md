@@ -52,13 +52,33 @@ outb; run folder build/run/divider/dev/tt_0p70_25c).
 
 - skew_ps = 10.919 (all M; out rises 10.9 ps before outb falls and falls 10.9 ps after
   outb rises: the directly written latch node leads the regenerated one). **Unmet: R8
-  asks <= 3 ps.**
+  asks <= 3 ps** (14.5 ps at ss).
 - power_uw = 19.31: div2 at 6 GHz + divp at 3 GHz, M = 12, the two cells' supply only
   (the tap's gate charge is the buffer's), over two out periods.
 
 ### Highest dividing input frequency (ss_0p665_125c)
 Command: `python3 benches/divider.py --corner ss_0p665_125c --only fmax`
-FMAX_RESULTS
+(div2 alone, en = 1, input stepped 6..14 GHz, 24 cycles a step, 1 fF on q; divp alone at
+each M, 10 cycles at 3 GHz under rst, then 3.0..6.0 GHz in 0.5 GHz steps, 3M cycles a step,
+ideal 15 ps edges, 0.5 fF on out and outb; run folder build/run/divider/dev/ss_0p665_125c.)
+
+| Figure | Value | Note |
+|---|---|---|
+| div2_ok_8ghz | 1 | every step 6..14 GHz divided by 2 exactly |
+| fmax_div2_ghz | 14.00 | the sweep's top step: a lower bound |
+| divp_ok_3ghz | 1 | every M = 6..12 divides correctly at 3.0 GHz |
+| fmax_divp_ghz | 6.00 | every M passed every step to 6.0 GHz, the sweep's top: a lower bound |
+
+### The same chain at ss_0p665_125c
+Command: `python3 benches/divider.py --corner ss_0p665_125c --only chain`
+
+| M | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|
+| duty_pct | 50.35 | 43.21 | 50.36 | 44.80 | 50.36 | 45.81 | 50.36 |
+| ratio | 6.0002 | 7.0000 | 8.0000 | 9.0000 | 10.0000 | 11.0000 | 12.0001 |
+| first_out | 0.538 | 0.544 | 0.550 | 0.552 | 0.562 | 0.568 | 0.574 |
+
+skew_ps = 14.510 (unmet, as at tt); power_uw = 17.56.
 
 ### lartic_ripple4 count and hold
 Commands: `python3 benches/ripple.py --corner ss_0p665_125c` and
@@ -78,14 +98,15 @@ runs' case files), as the keepers hold the state statically; the read window (8.
 after the stop, >= 20 ns asked) is met at both points with the window's margin.
 
 ## Unmet and not run
-- **divp out/outb skew 10.9 ps at tt against <= 3 ps (R8).** Cause: out and outb come from
+- **divp out/outb skew 10.9 ps at tt and 14.5 ps at ss against <= 3 ps (R8).** Cause: out and outb come from
   the two nodes of one latch, but one node is pulled down directly and the other rises
   only by the latch's regeneration (a 1-fin pmos); the n 3 : p 2 low-threshold buffers
   recover too little of that. Next step: buffers with a lower threshold (n 4 : p 1, or
   slvt n), a stronger latch pmos, or both nodes driven in each write (pull-up stacks),
   each checked at tt, ss and ff by the chain run.
-- Skew, duty and power were run at tt only; the chain at ss is being run; ff not run.
-- divp's fmax was run at ss only (the brief's corner); div2's fmax likewise.
+- Duty, skew and power were run at tt and ss; nothing at ff_0p735_m40c for the dividers.
+- fmax was run at ss only (the brief's corner); both sweeps passed to their top step, so
+  the true highest frequencies are above the printed ones and were not found.
 - No mismatch seeds were run on the dividers (duty and skew under 15 mV delvtrand).
 - ripple4's hold was not run without its keepers, so the need for each keeper is argued
   (node by node, in the netlist's header), not shown by a failing run.
