@@ -5,7 +5,8 @@
 *   clk      input clock, full swing to vdd (the buffer's tap, 3..6 GHz; 8 GHz at ss held)
 *   en       1 = divide; 0 = hold the state (monitor). Tied high in the feedback path
 *   rst      1 = q forced to 0 (asynchronous); the clock is gated off while rst is high
-*   q qb     output, clk/2, and its complement (qb is one inverter after q: not skew-matched)
+*   q qb     output, clk/2, and its complement (qb = !s3, one inverter before q: not
+*            skew-matched, for light loads only; both unused in the top)
 *
 * How it works:
 *  - Clock gate: en and rst are combined (x = NAND(en, not rst), run when x = 0) and held
@@ -15,7 +16,7 @@
 *  - TSPC flip-flop (Yuan-Svensson 9T): p-latch n1, precharged n-stage n2, n-latch s3.
 *    s3 is !D sampled at the rising edge of gclk; D = s3, so s3 toggles each edge.
 *  - With gclk stopped low, s3 is the only dynamic node (n1 and n2 are driven); a weak
-*    keeper (kinv, back from qi to s3) makes the held state static for any read window.
+*    keeper (kinv, back from qb to s3) makes the held state static for any read window.
 *  - rst pulls s3 low directly; with the clock gated off there is no fight.
 * First rising edge of q after rst falls: at the first rising edge of clk that sees the
 * latch opened (clk low phase after rst falls), plus the clk-to-q delay.
@@ -54,19 +55,17 @@ Np3 n2 gclk vdd vdd pmos_lvt l=20n nfin=1          $ stage 2 precharge: half a p
 Nn2 n2 n1 a2 vss nmos_lvt l=20n nfin=2             $ stage 2 evaluate: sets the edge's speed
 Nn3 a2 gclk vss vss nmos_lvt l=20n nfin=2
 Np4 s3 n2 vdd vdd pmos_lvt l=20n nfin=2            $ stage 3 n-latch: drives s3 and its load
-Nn4 s3 n2 a3 vss nmos_lvt l=20n nfin=2             $  (D of stage 1, qi, keeper)
+Nn4 s3 n2 a3 vss nmos_lvt l=20n nfin=2             $  (D of stage 1, qb inverter, keeper)
 Nn5 a3 gclk vss vss nmos_lvt l=20n nfin=2
 Nrs s3 rst vss vss nmos_lvt l=20n nfin=2           $ reset: s3 low, the clock being gated off
 
 * ---- keeper and outputs ----
-Nqip qi s3 vdd vdd pmos_lvt l=20n nfin=1           $ qi = !s3: small, s3 is the critical node
-Nqin qi s3 vss vss nmos_lvt l=20n nfin=1
-Nkp s3 qi vdd vdd pmos_lvt l=40n nfin=1            $ keeper: 2x length, 1 fin, so stage 3
-Nkn s3 qi vss vss nmos_lvt l=40n nfin=1            $  overrides it; holds s3 while stopped
-Nqp q qi vdd vdd pmos_lvt l=20n nfin=3             $ q = s3: drives divp's clock tree
-Nqn q qi vss vss nmos_lvt l=20n nfin=3
-Nqbp qb q vdd vdd pmos_lvt l=20n nfin=1            $ qb: light use only
-Nqbn qb q vss vss nmos_lvt l=20n nfin=1
+Nqip qb s3 vdd vdd pmos_lvt l=20n nfin=1           $ qb = !s3 (= !q): small, s3 is the critical
+Nqin qb s3 vss vss nmos_lvt l=20n nfin=1           $  node; drives keeper, q buffer, qb port
+Nkp s3 qb vdd vdd pmos_lvt l=40n nfin=1            $ keeper: 2x length, 1 fin, so stage 3
+Nkn s3 qb vss vss nmos_lvt l=40n nfin=1            $  overrides it; holds s3 while stopped
+Nqp q qb vdd vdd pmos_lvt l=20n nfin=3             $ q = s3: drives divp's clock tree
+Nqn q qb vss vss nmos_lvt l=20n nfin=3
 
 * wiring load, every local net
 Cw1 rstb 0 {cwire}
@@ -85,7 +84,6 @@ Cw13 n2 0 {cwire}
 Cw14 a2 0 {cwire}
 Cw15 s3 0 {cwire}
 Cw16 a3 0 {cwire}
-Cw17 qi 0 {cwire}
 Cw18 q 0 {cwire}
 Cw19 qb 0 {cwire}
 .ends lartic_div2

@@ -1,29 +1,47 @@
-* lartic_reg: flipped-voltage-follower (FVF) regulator for the Lartic ring DCO.
+* lartic_reg: cascoded flipped-voltage-follower (FVF) regulator for the Lartic ring DCO.
 *
 * Reference: a resistive divider of the tile supply with four taps, vtap = vdd*(0.72 +
-* 0.04*vtrim), picked by a 2-level PMOS mux, shifted down by one source-gate drop of a
-* replica of the FVF's follower (M3), then RC-filtered (R_f, C_f) onto vset, the follower's
-* gate. The FVF adds the same drop back (M1 matched to M3 in current density), so
-* vreg = vset + Vsg(M1) = vtap - Vsg(M3) + Vsg(M1) ~= vtap.
-* byp high: a PMOS switch shorts R_f, so vset follows a tap change in tens of ns (the
-* sequencer holds byp high from en until the tap is final and after every tap change).
-* en low: the divider, the bias and the pass device are off and vreg is pulled to vss.
+* 0.04*vtrim), picked by a 2-level PMOS mux, shifted down by one source-gate drop of M3, a
+* replica of the FVF's sensing device M1 at the same current a fin, then RC-filtered (R_f,
+* C_f) onto vset. The FVF adds the drop back: vreg = vtap - Vsg(M3) + Vsg(M1) ~= vtap.
+* FVF core: M1 (gate vset, source vreg) senses vreg; its current is fixed by the sink at x,
+*   so x moves with gm1*r_x*(vreg - vset - Vsg1). x drives the pass gate g through a PMOS
+*   source follower Mf (level shift: x sits a Vsg below g, which gives M1 and the sink room
+*   while the pass device runs in weak inversion), and g sets the pass device Mp's current.
+* Why cascodes (M1c, N1d): with 0.1 V across it, even a weak-inversion pass device has
+*   gds ~ 0.14 gm, so to hold vreg still the gate g must follow a vdd ripple by about
+*   1 + gds/gm ~ 1.14 of it; the error left on vreg is that over the gain at x. The plain
+*   FVF's gm1*r_x (~17) gave 23.6 dB at 100 MHz; cascodes at x, with M1 at 0.25 uA a fin,
+*   raise it about fivefold.
+*   M1c shares M1's gate: M1 is rvt, M1c slvt, so the threshold difference (~0.13 V) is
+*   M1's Vsd with no extra bias; N1d shares N1s's gate the same way (slvt over lvt).
+* Why Ccx + Rz to vdd: the cascoded loop has three poles (x, g, vreg) and oscillated at
+*   1.7 GHz; Ccx makes x dominant and, being tied to vdd, makes x and so g follow a vdd
+*   ripple (feed-forward); Rz's zero restores phase margin at tt and ff.
+* Bias: 4 uA from the switched divider top through R_b; the copies that set the FVF's
+*   currents reach the sink and the follower's source through RC filters (R_bf, C_bf),
+*   since a bias that moves with vdd moves M1's current and so vreg, which no loop removes.
+* byp high: a PMOS switch shorts R_f, so vset follows a tap change in about 0.5 us (the
+*   sequencer holds byp high from en until the tap is final and after every tap change).
+* en low: the divider, the bias, the follower and the pass device are off, the FVF's nodes
+*   (pd, x, y, z, g) are pulled to a rail rather than left to leakage, vreg to vss.
 *
 * Sized for (architecture, lartic_reg row; design review R10):
 *   tau_ref = R_f*C_f = 3.8 MOhm * 2.15 pF = 8.17 us nominal, 5.23 us with both at -20 %
 *     (>= 5 us), 11.8 us with both at +20 %.
-*   DCO load 0.1..1 mA at 0.50..0.60 V; pass device sized for 1 mA with 86 mV across it
-*     (ss, 125 C, vdd trough 0.645 V, top tap).
-*   Not met (docs/blocks/reg.md): PSRR at 100 MHz is ~12.5 dB at ss against 33 dB: with
-*     < 0.1 V across it the pass device's gds is about its gm, and the one-stage FVF loop
-*     gain (~4) cannot make up the rest.
-*   Own current: divider 28 uA, bias 4 + 4 + 4 uA, FVF 32 uA: ~ 50 uW at tt (<= 0.3 mW).
-*   Passives: 3.924 MOhm and 5.15 pF in all (ideal, scaled by res_scale and cap_scale).
+*   DCO load 0.5..1.5 mA at 0.48..0.62 V (measured 0.54..0.59 mA at ss, 0.5586 V, band 0 and
+*     32); pass device in weak inversion at ss with 86..100 mV across it.
+*   PSRR >= 33 dB at 100 MHz at ss at the vdd trough with the DCO load: measured 33.7 dB
+*     (transient, real DCO, band 0 and 32); the margin is thin (0.7 dB). Headroom there
+*     is 0.097 V against 0.1 V with the 0.84 top tap (docs/blocks/reg.md).
+*   Own current: divider 28 uA, bias 4 + 4 + 4 uA, sink 64 uA, follower 64 uA: 0.11 mW at tt,
+*     0.15 mW at ff (<= 0.3 mW).
+*   Passives: 4.326 MOhm and 6.25 pF in all (ideal, scaled by res_scale and cap_scale).
 * Measured: docs/blocks/reg.md, made by `python3 benches/reg.py`.
 *
 * Ports:
 *   vdd vss   tile supply and ground
-*   en        enable, vdd level; low: reference and bias off, vreg pulled to vss
+*   en        enable, vdd level; low: reference, bias and pass device off, vreg pulled to vss
 *   byp       reference-filter bypass, vdd level; high: R_f shorted (tap settling)
 *   vtrim0/1  tap select, LSB first: vreg = vdd*(0.72 + 0.04*vtrim)
 *   vreg      regulated DCO supply
@@ -64,45 +82,70 @@ Nm5 vtap t1b    m23 vdd pmos_lvt l=20n nfin=8  $ vtrim1 = 1: taps 2, 3
 Rb vtop nb {100k*res_scale}                    $ (0.7 - 0.3) V / 100 kOhm = 4 uA
 Nb nb nb vss vss nmos_lvt l=40n nfin=2         $ 2x min length: mirror accuracy
 Nbp pd nb vss vss nmos_lvt l=40n nfin=2        $ 4 uA into the PMOS diode
-Npd pd pd vdd vdd pmos_lvt l=40n nfin=2        $ PMOS bias; floats to vdd when en is low
+Npd pd pd vdd vdd pmos_lvt l=40n nfin=2        $ PMOS bias, 4 uA
+Npu pd en vdd vdd pmos_lvt l=20n nfin=2        $ en low: pd to vdd (the PMOS copies off)
+Rbf nb nbf {200k*res_scale}                    $ sink-gate filter: 1/(2 pi R C) = 1.6 MHz,
+Cbf nbf vss {0.5p*cap_scale}                   $   so a 100 MHz ripple on the bias is 60x down
+Rpf pd pdf {200k*res_scale}                    $ follower-source filter, to vdd: the copy
+Cpf pdf vdd {0.5p*cap_scale}                   $   holds its Vsg as vdd moves
 
-* ---- replica level shift: vsh = vtap - Vsg(M3) at 1 uA a fin, as M1 ----
+* ---- replica level shift: vsh = vtap - Vsg(M3) at 0.25 uA a fin, as M1 ----
 Nps vtap pd vdd vdd pmos_lvt l=40n nfin=2      $ pushes M3's 4 uA into vtap: the taps see ~0 load
-N3 vsh vsh vtap vdd pmos_slvt l=20n nfin=4     $ replica of M1: 4 fins at 4 uA = M1's 1 uA a fin
+N3 vsh vsh vtap vtap pmos_rvt l=20n nfin=16    $ replica of M1: 16 fins at 4 uA = M1's 0.25 uA a fin
 N3s vsh nb vss vss nmos_lvt l=40n nfin=2       $ 4 uA sink, mirror of Nb
-Nsu vsh en vdd vdd pmos_lvt l=20n nfin=4        $ en low: vsh and (through byp) vset to vdd: M1 off
+Nsu vsh en vdd vdd pmos_lvt l=20n nfin=4       $ en low: vsh and (through byp) vset to vdd: M1 off
 
 * ---- reference filter and bypass ----
 Rf vset vsh {3.8meg*res_scale}                 $ tau_ref = 8.17 us nominal with Cf
 Cf vset vss {2.15p*cap_scale}
-Nbyp vset bypb vsh vdd pmos_lvt l=20n nfin=4   $ byp: shorts Rf; ~2 kOhm, tau ~ 30 ns with 1/gm(M3)
+Nbyp vset bypb vsh vdd pmos_lvt l=20n nfin=4   $ byp: shorts Rf
 
 * ---- FVF core ----
-N1 x vset vreg vdd pmos_slvt l=20n nfin=32     $ follower: 32 uA at 1 uA a fin, as M3
-N1s x nb vss vss nmos_lvt l=40n nfin=16        $ 8 x bias = 32 uA; long: high impedance at x
-Np vreg x vdd vdd pmos_slvt l=20n nfin=192     $ pass: 1 mA at Vsd = 86 mV with Vsg ~ 0.47 V (ss);
-*                                                 smaller would starve M1's Vsd = vreg - x at low taps
-Cout vreg vss {3p*cap_scale}                   $ output decoupling: DCO current pulses, PSRR
-Nxu x en vdd vdd pmos_lvt l=20n nfin=4         $ en low: pass device off
-Nrd vreg enb vss vss nmos_lvt l=20n nfin=8     $ en low: vreg to vss
+N1 y vset vreg vreg pmos_rvt l=20n nfin=256    $ senses vreg; 64 uA at 0.25 uA a fin (weak
+*                                                 inversion: gm/I and r_x highest); body on its
+*                                                 source (own n-well), as M3
+N1c x vset y vreg pmos_slvt l=20n nfin=256     $ cascode on M1's gate: Vsd(M1) = Vth(rvt) - Vth(slvt)
+N1s z nbf vss vss nmos_lvt l=40n nfin=32       $ sink: 16 x bias = 64 uA, mirror of Nb
+N1d x nbf z vss nmos_slvt l=20n nfin=32        $ cascode on the sink's gate: Vds(N1s) ~ 0.1 V
+Nf vss x g vdd pmos_slvt l=20n nfin=32         $ follower x -> g: level shift up by ~0.18 V
+Nfb g pdf vdd vdd pmos_lvt l=40n nfin=32       $ follower current 64 uA, copy of Npd (16 x)
+Np vreg g vdd vdd pmos_lvt l=20n nfin=1024     $ pass: ~0.55 uA a fin at ss (weak inversion,
+*                                                 gm/gds ~ 7 at Vsd = 0.1 V); 1.5 mA at ff
+Ccx x xz {100f*cap_scale}                      $ dominant pole at x, to vdd: x (so g) follows a vdd
+Rz xz vdd {2k*res_scale}                       $   ripple; zero at 0.8 GHz for phase margin. 50 fF
+*                                                 alone oscillates at ss (1.7 GHz), 100 fF alone at
+*                                                 tt and ff after a load step; 300 fF costs 6 dB
+Cout vreg vss {3p*cap_scale}                   $ output decoupling: the ring's 6..8 GHz current
+* ---- en low: the FVF's nodes to a rail ----
+Nxu x en vdd vdd pmos_lvt l=20n nfin=4         $ x high: follower off
+Ngu g en vdd vdd pmos_lvt l=20n nfin=8         $ g to vdd: pass device off
+Nyd y enb vss vss nmos_lvt l=20n nfin=1        $ y to vss (M1 and M1c both off)
+Nzd z enb vss vss nmos_lvt l=20n nfin=1        $ z to vss (N1s and N1d both off)
+Nrd vreg enb vss vss nmos_lvt l=20n nfin=8     $ vreg to vss
 
 * ---- wiring load, every local net ----
-Cw1 enb  vss {cwire}
+Cw1 enb vss {cwire}
 Cw2 bypb vss {cwire}
-Cw3 t0b  vss {cwire}
-Cw4 t1b  vss {cwire}
-Cw5 vtop vss {cwire}
-Cw6 tap0 vss {cwire}
-Cw7 tap1 vss {cwire}
-Cw8 tap2 vss {cwire}
-Cw9 tap3 vss {cwire}
-Cw10 m01 vss {cwire}
-Cw11 m23 vss {cwire}
-Cw12 vtap vss {cwire}
-Cw13 nb vss {cwire}
-Cw14 pd vss {cwire}
-Cw15 vsh vss {cwire}
-Cw16 vset vss {cwire}
-Cw18 nib vss {cwire}
-Cw17 x vss {cwire}
+Cw3 nib vss {cwire}
+Cw4 t0b vss {cwire}
+Cw5 t1b vss {cwire}
+Cw6 vtop vss {cwire}
+Cw7 tap0 vss {cwire}
+Cw8 tap1 vss {cwire}
+Cw9 tap2 vss {cwire}
+Cw10 tap3 vss {cwire}
+Cw11 m01 vss {cwire}
+Cw12 m23 vss {cwire}
+Cw13 vtap vss {cwire}
+Cw14 nb vss {cwire}
+Cw15 nbf vss {cwire}
+Cw16 pd vss {cwire}
+Cw17 pdf vss {cwire}
+Cw18 vsh vss {cwire}
+Cw19 vset vss {cwire}
+Cw20 x vss {cwire}
+Cw21 y vss {cwire}
+Cw22 z vss {cwire}
+Cw23 g vss {cwire}
+Cw24 xz vss {cwire}
 .ends lartic_reg

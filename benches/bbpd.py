@@ -424,11 +424,18 @@ def run_r8(c: dict, base: Path, n: int, use_divp: bool) -> None:
         fh.write("# lead_ps early right near_edge\n")
         for L, lv, r, nr in zip(leads, lvls, right, near):
             fh.write(f"{L*1e12:10.2f} {int(lv)} {int(r)} {int(nr)}\n")
+    # against fb's level instead: early exactly when fb is high at ref's rise, outside
+    # +-5 ps of fb's rise and fall (this is what a level sampler can do at any duty)
+    mod = leads % Tfb
+    level = lvls == (mod < fall_lead)
+    near_lv = (np.minimum(mod, Tfb - mod) <= 5e-12) | (np.abs(mod - fall_lead) <= 5e-12)
+    share_lv = wgt[level & ~near_lv].sum() / wgt[~near_lv].sum()
     tag = f"r8_n{n}"
     spice.emit(f"{tag}_divp", 1 if use_divp else 0, "{:d}")
     spice.emit(f"{tag}_duty_pct", fall_lead / Tfb * 100, "{:.2f}")
     spice.emit(f"{tag}_right_pct", share * 100, "{:.3f}")
     spice.emit(f"{tag}_wrong_arc_ps", (wgt[~right & ~near].sum()) * 1e12, "{:.1f}")
+    spice.emit(f"{tag}_level_pct", share_lv * 100, "{:.3f}")
     if len(wrong):
         spice.emit(f"{tag}_wrong_from_ps", wrong.min() * 1e12, "{:.1f}")
         spice.emit(f"{tag}_wrong_to_ps", wrong.max() * 1e12, "{:.1f}")
@@ -440,6 +447,7 @@ def main() -> None:
     ap.add_argument("--only", default="", help="comma list of runs: timing,meta,seeds,r8")
     ap.add_argument("--r8", action="store_true", help="run the R8 sweep at this corner too")
     ap.add_argument("--ideal-fb", action="store_true", help="R8 with the ideal pulse even if divp exists")
+    ap.add_argument("--ratios", default="24,12,14", help="R8: the ratios N to sweep")
     a = ap.parse_args()
     c = spice.corner(a.corner)
     # run folder: signoff's, else build/run/bbpd/<corner> (the corner named here)
@@ -458,7 +466,7 @@ def main() -> None:
         run_sens(c, base, centre)
     if "r8" in only and (typical or a.r8):
         use = DIVP.exists() and not a.ideal_fb
-        for n in (24, 12, 14):
+        for n in (int(x) for x in a.ratios.split(",")):
             run_r8(c, base, n, use)
 
 

@@ -15,17 +15,22 @@ Runs (every deck is written to the run folder and can be rerun with `ngspice -b`
                       f(band 0, fine 0) from the buffered output.
   ends_t<tap>.sp      at the operating point: band 0 fine 0 and band 63 fine 128,
                       stepped by PWL in one transient (the end points, R1).
-  sweep_t<tap>.sp     at the operating point: every band at fine 0 and 128, and fine 64
-                      at the bands near 6.0 GHz, stepped by PWL in one transient; about
-                      4 periods a point after 2 periods of settling.
+  sweep_t<tap>.sp     at the operating point, at the lowest and the highest chosen tap:
+                      every band at fine 0 and 128, and fine 64 at the bands near 6.0 GHz,
+                      stepped by PWL in one transient; about 4 periods a point after 2
+                      periods of settling.
 Each transient starts from the DC operating point (the regulator's reference filter is
 then charged, as after 5 tau of start-up), with a 20 ps current kick on the ring node.
 Frequency is taken from rising crossings of the clock root at vdd/2, linearly
 interpolated.
 
 Figures (`name = value`): f_high_ghz, f_low_ghz, overlap_min, fine_span_3g_pct,
-fine_span_6g_pct, fine_unit_6g_pct, duty_err_pct, dco_power_mw, buf_power_mw, tap,
-steps, wall_s, and the power-up frequencies and end points for the review.
+fine_span_6g_pct, fine_unit_6g_pct, duty_err_pct, dco_power_mw, buf_power_mw,
+band_step_6g_pct, band_to_span_6g (band step over fine span at the band holding 6 GHz),
+kdco_6g_mhz, tap, steps, wall_s, and the power-up frequencies, the end points and the bank
+ratio f(0, 0) / f(63, 128) a tap for the review.
+fine_unit_6g_pct is the unit's share of f where f = 6.0 GHz: (dT/dk) / T6, dT/dk the
+larger half-span slope of the period in the band that holds 6.0 GHz.
 
   python3 benches/dco.py --corner tt_0p70_25c --temp 125
   python3 benches/dco.py --corner ss_0p665_125c --ideal-reg   (vreg from an ideal source)
@@ -124,7 +129,7 @@ def control(runs: list[tuple[str, float, str]]) -> str:
 
 def deck(title: str, c: dict, temp: float, vsup: float, tap: int, ideal: bool,
          sched: list, runs: list) -> str:
-    return (f"* {title}\n" + spice.header(c, temp) + spice.cells() + netlist(vsup, tap, ideal)
+    return (f"* {title}\n" + spice.KLU + spice.header(c, temp) + spice.cells() + netlist(vsup, tap, ideal)
             + code_sources(sched) + control(runs) + ".end\n")
 
 
@@ -275,22 +280,36 @@ class Bench:
             taps.setdefault(tap, []).append((v, t))
         with cf.ThreadPoolExecutor(max_workers=2) as ex:
             end = dict(zip(taps, ex.map(self.ends, taps)))
+        # the sweep at the lowest and the highest chosen tap only: f(band 0) is lowest at
+        # the lowest tap, f(band 63, fine 128) highest at the highest, and the shares
+        # (unit, span, band step) barely move with the tap; taps between are covered by
+        # their end points (<= 0.5 M steps a run with four taps chosen)
+        swept = sorted({min(taps), max(taps)})
         with cf.ThreadPoolExecutor(max_workers=2) as ex:
-            swp = dict(zip(taps, ex.map(lambda t: self.sweep(t, end[t]), taps)))
+            swp = dict(zip(swept, ex.map(lambda t: self.sweep(t, end[t]), swept)))
         worst = {}
-        for tap in taps:
-            e, s = end[tap], swp[tap]
+        for tap in sorted(taps):
+            e = end[tap]
             spice.emit(f"tap{tap}_end_f_b0_f0_ghz", e[(0, 0)]["f"], "{:.4f}")
             spice.emit(f"tap{tap}_end_f_b63_f128_ghz", e[(63, 128)]["f"], "{:.4f}")
-            fr = self.figures(s)
+            spice.emit(f"tap{tap}_end_f_b63_f0_ghz", e[(63, 0)]["f"], "{:.4f}")
+            spice.emit(f"tap{tap}_end_f_b0_f128_ghz", e[(0, 128)]["f"], "{:.4f}")
+            spice.emit(f"tap{tap}_bank_ratio", e[(0, 0)]["f"] / e[(63, 128)]["f"], "{:.4f}")
+            spice.emit(f"tap{tap}_end_vreg_v", e[(0, 0)]["vreg"], "{:.4f}")
+            for k, x in (("f_high_ghz", e[(0, 0)]["f"]), ("f_low_ghz", e[(63, 128)]["f"])):
+                worst[k] = x if k not in worst else (min if k == "f_high_ghz" else max)(worst[k], x)
+        for tap in swept:
+            fr = self.figures(swp[tap])
             for k, x in fr.items():
                 spice.emit(f"tap{tap}_{k}", x, "{:.4f}")
             for k, x in fr.items():
                 low = k in ("f_high_ghz", "overlap_min", "fine_span_3g_pct", "fine_span_6g_pct")
+                if k in ("overlap_band", "band_3g", "band_6g", "vreg_v", "f_min_step_ghz"):
+                    continue
                 worst[k] = x if k not in worst else (min if low else max)(worst[k], x)
         order = ["f_high_ghz", "f_low_ghz", "overlap_min", "fine_span_3g_pct", "fine_span_6g_pct",
                  "fine_unit_6g_pct", "duty_err_pct", "dco_power_mw", "buf_power_mw",
-                 "band_step_6g_pct", "kdco_6g_mhz"]
+                 "band_step_6g_pct", "band_to_span_6g", "kdco_6g_mhz"]
         for k in order:
             spice.emit(k, worst[k], "{:.4f}")
         spice.emit("f_thr_ghz", F_THR_GHZ)
@@ -309,8 +328,13 @@ class Bench:
         cover = lambda fx: min(range(64), key=lambda b: 0 if f1[b] <= fx <= f0[b] else  # noqa: E731
                                min(abs(f1[b] - fx), abs(f0[b] - fx)))
         b3, b6 = cover(3.0), cover(6.0)
-        units = [(s[(b6, 0)]["f"] - s[(b6, 64)]["f"]) / 64, (s[(b6, 64)]["f"] - s[(b6, 128)]["f"]) / 64] \
-            if (b6, 64) in s else [span[b6] / 128]
+        # fine unit as a share of f where f = 6.0 GHz: the period grows by the same step a
+        # unit (caps add linearly), so a unit moves f there by (dT/dk) / T6; dT/dk is the
+        # larger of the two half-span slopes of the band that holds 6.0 GHz
+        per = lambda b, k: 1.0 / s[(b, k)]["f"]  # noqa: E731  (ns)
+        slopes = [(per(b6, 64) - per(b6, 0)) / 64, (per(b6, 128) - per(b6, 64)) / 64] \
+            if (b6, 64) in s else [(per(b6, 128) - per(b6, 0)) / 128]
+        units = [6.0 * 6.0 * x for x in slopes]   # GHz a unit at 6.0 GHz: f^2 dT
         duty = max(abs(s[(b, f)]["duty"] - 0.5) for b in (b3, b6) for f in (0, 128))
         return {
             "f_high_ghz": f0[0], "f_low_ghz": f1[63], "overlap_min": min(ov),
@@ -319,6 +343,7 @@ class Bench:
             "fine_unit_6g_pct": 100 * max(units) / 6.0,
             "kdco_6g_mhz": 1e3 * max(units),
             "band_step_6g_pct": 100 * (f0[b6] - f0[min(b6 + 1, 63)]) / 6.0,
+            "band_to_span_6g": (f0[b6] - f0[min(b6 + 1, 63)]) / span[b6],
             "duty_err_pct": 100 * duty,
             "dco_power_mw": 1e3 * s[(b6, 0)]["p_dco"], "buf_power_mw": 1e3 * s[(b6, 0)]["p_buf"],
             "vreg_v": s[(b6, 0)]["vreg"],

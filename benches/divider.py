@@ -23,7 +23,7 @@ Runs and figures (`name = value`):
       3.0, 3.5, ... 6.0 GHz (3M cycles a step, the last 2M measured), ideal 15 ps edges:
         fmax_divp_ghz        least over M of the highest passing step
         divp_ok_3ghz         1 when every M divides correctly at 3.0 GHz
-Usage: python3 benches/divider.py [--corner NAME] [--only chain|fmax]
+Usage: python3 benches/divider.py [--corner NAME] [--only chain|fmax] [--cells DIR]
 """
 from __future__ import annotations
 
@@ -36,9 +36,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
+
+def cells(folder: str | None) -> str:
+    """The leaf cells: spice.cells(), or, with --cells DIR, the same list with any
+    lartic_*.sp found in DIR (a candidate block under design) in place of analog/'s."""
+    if not folder:
+        return spice.cells()
+    cand = {p.name: p for p in Path(folder).resolve().glob("lartic_*.sp")}
+    out = []
+    for p in sorted((spice.ROOT / "analog").glob("lartic_*.sp")):
+        if p.name != spice.TOP.name:
+            out.append(f".include {cand.get(p.name, p)}")
+    return "\n".join(out) + "\n"
+
 F_REF = 250e6
 MS = list(range(6, 13))
 CL_OUT = "0.5f"         # detector input gates on out and outb
+CELL_DIR = None         # --cells: candidate blocks to use in place of analog/'s
 
 
 def m_sources(m: int) -> str:
@@ -48,7 +62,10 @@ def m_sources(m: int) -> str:
 def control(tstop: float, maxstep: str, wr: str, fname: str, extra: str = "") -> str:
     # stop time on a 10 ps grid: ngspice echoes the end time to 6 digits
     tstop = math.ceil(tstop / 10e-12) * 10e-12
-    return spice.tran_control("1p", f"{tstop:.5e}", maxstep=maxstep,
+    # rshunt: at ff -40 C the nodes between two off devices (TSPC stacks, static gates)
+    # leave the operating point singular (NaN; gmin and source stepping fail, first cut
+    # too); 10 GOhm a node (70 pA at 0.7 V) solves it and moves nothing measurable.
+    return ".option rshunt=1e10\n" + spice.tran_control("1p", f"{tstop:.5e}", maxstep=maxstep,
                               after=f"set wr_singlescale\nset wr_vecnames\n{extra}\nwrdata {fname} {wr}")
 
 
@@ -99,7 +116,7 @@ def chain_deck(c: dict, m: int) -> tuple:
     t_rst = 1.5e-9
     tstop = t_rst + 3 * (1 / F_REF) + 0.3e-9
     d = "\n".join([
-        f"* divider chain, M = {m} (benches/divider.py)", spice.header(c), spice.cells(),
+        f"* divider chain, M = {m} (benches/divider.py)", spice.header(c), cells(CELL_DIR),
         "Vdd vdd 0 {vdd}",
         "Vdc vddc 0 {vdd}",
         f"Vclk tap 0 pulse(0 {{vdd}} 0 10p 10p {per2 / 2 - 10e-12:.5e} {per2:.5e})",
@@ -181,7 +198,7 @@ def fmax_deck(c: dict, which: str, m: int) -> tuple:
         wr = "v(clk) v(out)"
     tstop = segs[-1][1] + 0.2e-9
     lines = [f"* {name}: stepped input frequency (benches/divider.py)", spice.header(c),
-             spice.cells(), "Vdd vdd 0 {vdd}"]
+             cells(CELL_DIR), "Vdd vdd 0 {vdd}"]
     lines.append(f"Vck clk 0 pwl({pwl})")
     lines += dut
     # max step 1 ps: with 2 ps BSIM-CMG aborts (timestep too small) in the fast steps
@@ -224,9 +241,12 @@ def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--only", choices=["chain", "fmax"], default=None)
+    ap.add_argument("--cells", default=None, help="folder of candidate lartic_*.sp blocks")
     a = ap.parse_args()
+    global CELL_DIR
+    CELL_DIR = a.cells
     c = spice.corner(a.corner)
-    folder = spice.run_dir("divider", c["name"])
+    folder = spice.run_dir("divider", c["name"] + (f"_{Path(a.cells).name}" if a.cells else ""))
     jobs = []
     with ThreadPoolExecutor(max_workers=2) as pool:
         if a.only in (None, "chain"):

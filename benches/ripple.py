@@ -14,7 +14,7 @@ Figures (`name = value`):
                     when no q changed in any case: then it is a lower bound
   hold_window_ns    the window simulated after each stop
   hold_worst_case   the case that set hold_ns (16*high + count), -1 if none changed
-Usage: python3 benches/ripple.py [--corner NAME] [--temp C]
+Usage: python3 benches/ripple.py [--corner NAME] [--temp C] [--cells DIR]
   Design review: ss_0p665_125c, and ff_0p735_m40c with --temp 125 (leakage worst).
 """
 from __future__ import annotations
@@ -26,16 +26,29 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
+
+def cells(folder: str | None) -> str:
+    """The leaf cells: spice.cells(), or, with --cells DIR, the same list with any
+    lartic_*.sp found in DIR (a candidate block under design) in place of analog/'s."""
+    if not folder:
+        return spice.cells()
+    cand = {p.name: p for p in Path(folder).resolve().glob("lartic_*.sp")}
+    out = []
+    for p in sorted((spice.ROOT / "analog").glob("lartic_*.sp")):
+        if p.name != spice.TOP.name:
+            out.append(f".include {cand.get(p.name, p)}")
+    return "\n".join(out) + "\n"
+
 F_IN = 3.0e9        # counter input rate (DCO/2 at 6 GHz)
 HOLD_NS = 60.0      # window after the stop: 3x the 20 ns read window
 T_CLR = 0.3e-9      # clear pulse
 T0 = 0.5e-9         # first rising edge
 
 
-def deck(c: dict, temp: float | None) -> str:
+def deck(c: dict, temp: float | None, cell_dir: str | None = None) -> str:
     per = 1.0 / F_IN
     lines = ["* lartic_ripple4 hold and count bench (benches/ripple.py)", spice.header(c, temp),
-             spice.cells(),
+             cells(cell_dir),
              f".param per={per:.6e} nedge=1 tstop=1n hold=0",
              "Vdd vdd 0 {vdd}",
              f"Vclr clr 0 pwl(0 {{vdd}} {T_CLR:.3e} {{vdd}} {T_CLR + 10e-12:.3e} 0)",
@@ -102,11 +115,13 @@ def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--temp", type=float, default=None, help="override the corner's temperature")
+    ap.add_argument("--cells", default=None, help="folder of candidate lartic_*.sp blocks")
     a = ap.parse_args()
     c = spice.corner(a.corner)
-    label = f"{c['name']}" + (f"_t{a.temp:g}" if a.temp is not None else "")
+    label = f"{c['name']}" + (f"_t{a.temp:g}" if a.temp is not None else "") + \
+        (f"_{Path(a.cells).name}" if a.cells else "")
     folder = spice.run_dir("ripple", label)
-    d = deck(c, a.temp)
+    d = deck(c, a.temp, a.cells)
     log = spice.run(d, folder, "ripple")
     per = 1.0 / F_IN
     tstops = {}

@@ -111,6 +111,11 @@ def run_dir(bench: str, label: str = "") -> Path:
     return d
 
 
+# Transients use KLU: with the regulator's cascoded loop the default sparse solver spent 80 %
+# of a run refactoring (ss, 0.665 V: 18.3 s against 3.1 s for 1,029 time points). KLU breaks
+# .noise (known-here), so a .noise deck must not carry this line.
+KLU = ".option klu                          $ KLU for transients (not .noise)\n"
+
 SPICEINIT = f"""set num_threads=1
 set ngbehavior=hsa
 osdi {OSDI}

@@ -27,7 +27,7 @@ model and the transistors run one RTL (design review R7).
    monitor_err and step_gap_pct are not printed yet: the monitor logic (lartic_mon) and
    the model's fit to the transistors are not built (signoff/pending).
 
-  python3 benches/transistor_loop.py --corner tt_0p70_25c [--cycles 250]
+  python3 benches/transistor_loop.py --corner tt_0p70_25c [--cycles 240]
 """
 from __future__ import annotations
 
@@ -56,6 +56,7 @@ _spec.loader.exec_module(mloop)
 RATIO = 24
 T_REF = mloop.T_REF
 WINDOW = 64              # reference cycles of the measurement window
+BYP_OFF = 40e-9          # s: the reference filter's bypass released (see loop_deck)
 MAXSTEP = "3.3p"         # 50 points a DCO period at 6 GHz (known-here: trap, 50 a cycle)
 
 
@@ -127,10 +128,19 @@ def loop_deck(c: dict, vvp: Path, t: dict, cycles: int, op: bool = False) -> tup
     m = spice.bus("m", 4)
     L = [f"* lartic transistor loop{' (operating point)' if op else ''}: N = {RATIO}, "
          f"corner {c['name']}, tap {tap}, band {t['band']}, fine {t['fine']}, {cycles} reference cycles",
-         spice.header(c), spice.cells(), spice.top(),
+         spice.KLU + spice.header(c), spice.cells(), spice.top(),
+         ".option rshunt=1e10                $ 70 pA a node: nodes between two off devices make",
+         "*                                    the op singular at ff -40 C (docs/failures.md)",
          "Vdd vdd 0 {vdd}                    $ tile supply; its current is the power",
          f"Ven en 0 {vdd}",
-         "Vbyp byp 0 0                       $ reference filter settled at the operating point",
+         # The sequencer holds byp high until the tap is final, while the ring runs, so the
+         # reference filter (tau_ref 8 us) holds the running ring's level when the loop
+         # closes. The op here has the ring at its metastable point, where the regulator's
+         # replica level differs by 2 mV (tt); with byp low from t = 0 the filter then drifts
+         # for microseconds, a frequency ramp at the tracking integrator's own rate (F40).
+         # So byp stays high for the first 40 ns (the pull-in), as the sequencer leaves it.
+         ("Vbyp byp 0 0" if op else
+          f"Vbyp byp 0 PWL(0 {vdd} {BYP_OFF:.3e} {vdd} {BYP_OFF + 100e-12:.3e} 0)"),
          f"Vt0 vtrim0 0 {{{tap & 1}*vdd}}",
          f"Vt1 vtrim1 0 {{{tap >> 1}*vdd}}",
          "Vmen mon_en 0 0                    $ monitor idle",
@@ -163,11 +173,14 @@ def loop_deck(c: dict, vvp: Path, t: dict, cycles: int, op: bool = False) -> tup
         [f"d_o{d['gear'][0] + i}" for i in range(2)] + \
         [f"d_o{d['code'][0] + i}" for i in range(8)] + \
         [f"d_o{d['band'][0] + i}" for i in range(6)]
+    # the whole run is kept (the VCD of the digital nets follows tstart, so tstart is 0),
+    # but only three analog vectors; report() takes the window out of root.dat
     after = "\n".join([
         f"eprvcd {' '.join(probes)} > loop.vcd",
         "set wr_singlescale",
         "wrdata root.dat v(clk_root) i(Vdd) v(vreg)"])
-    L.append(spice.tran_control("1p", f"{t_stop:.6e}", f"{t_win:.6e}", MAXSTEP, uic=True, after=after))
+    L.append(".save v(clk_root) i(Vdd) v(vreg)")
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP, uic=True, after=after))
     L.append(".end")
     return "\n".join(L) + "\n", t_stop, t_win
 
@@ -196,7 +209,7 @@ def spur_dbc(t: np.ndarray, v: np.ndarray, f0: float) -> float:
 def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--cycles", type=int, default=250, help="reference cycles simulated")
+    ap.add_argument("--cycles", type=int, default=240, help="reference cycles simulated")
     ap.add_argument("--band", type=int, default=None, help="skip the trim: band")
     ap.add_argument("--fine", type=int, default=None, help="skip the trim: fine code")
     ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")

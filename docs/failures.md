@@ -144,3 +144,96 @@ values, converges. Fix: two passes: that analog circuit's op is written as .ic l
 bsimcmg_va").** Cause: two runs in one folder: one rewrote .spiceinit while the other's
 ngspice read it. Fix: benches/spice.py writes .spiceinit only when it differs, by an atomic
 rename. Run: the trim above.
+
+## lartic_bbpd (detector)
+
+**F28. "Timestep too small" on the reference source at its ramp corners, whatever the
+tolerance or solver.** Cause: an ideal source drove ref straight onto the tail and precharge
+gates, and the device model failed to converge at the ramp's corner. Fix: the bench drives ref
+through 200 Ohm (a clock buffer's output resistance) and reruns a deck at another maximum step
+if ngspice still stops. Run: `python3 benches/bbpd.py --only meta` completes at all three
+corners.
+
+**F29. The decision flipped with fb 5.4 ps late at tt (4.4 at ff, 6.6 at ss), outside R8's
++-5 ps.** Cause: the input pair keeps integrating the moving fb after ref rises, so the
+comparator samples late. Fix: one inverter on each of d and db, sides swapped, delaying fb by
+about as much and tracking over corners. Run: `--only meta`: flip at -1.1..-1.9 ps.
+
+**F30. Near the flip, decisions took 100..470 ps at ss, some late then flipping early.** Cause:
+after a late decision db fell and turned its input device off, leaving one internal node stuck
+near 0.27 V; the rising d then overturned the latch. Fix: hold devices that pull the losing
+side down once the output inverter has tripped. Run: `--only meta`: meta_decision_ps 54..84.
+
+**F31. The first mismatch run gave a 3-sigma offset of 2.71 ps (limit 2).** Cause: the 26
+copies shared one ref resistor, slowing the ref edge, and the hold devices were on during
+integration (0.30 ps per 15 mV). Fix: a driver a copy, hold devices switched by the output
+inverters, 1-fin input inverters (together; their shares were not separated). Run: `python3
+benches/bbpd.py --only seeds`: 1.723 ps over 25 seeds at tt.
+
+## Dividers, second pass
+
+**F15 closed. out/outb skew 10.9 ps (tt), 14.5 ps (ss).** Fix: both latch nodes written by
+clocked inverters at once (p 3 : n 2 fins), outputs taken straight from the nodes. Run:
+`python3 benches/divider.py --corner C --only chain`: skew 1.75 / 2.04 / 1.51 ps at tt / ss /
+ff.
+
+**F32. A cheaper (pseudo-nMOS) feedback gate broke the divider ring at M = 12** (y at
+0.22..0.38 V, one edge on out). Cause: on this kit a pmos fin is about as strong as an nmos
+fin; two rvt loads in series still leave 0.15 V behind a 4-stack at ff -40 C. Fix: a static
+complex gate whose pull-up is the dual of its pull-down. Run: the tt chain, every ratio exact.
+
+**F33. divp's operating point failed at ff, -40 C (nan on the nodes).** Cause: nodes between
+two off devices are numerically singular at -40 C. Fix: `.option rshunt=1e10` (70 pA a node)
+in the divider decks and the loop's decks. Run: `python3 benches/divider.py --corner
+ff_0p735_m40c --only chain`.
+
+**F34. ripple4 without its keepers loses its count within 1 ns** (0.63 ns at ff, 0.735 V,
+125 C; 1.02 ns at ss, 125 C). Fix: the keepers stay (second review, case 4). Run: `python3
+benches/ripple.py --cells build/run/dividers2/nokeep` at both points, kept as the record.
+
+## lartic_dco, second pass
+
+**F35. The fine unit at 6 GHz passed at some points and failed at others; f_low at ff -40 C
+was 2.94 GHz (R1 asks <= 2.85).** Cause: ideal band capacitors (scaling with cap_scale)
+against a MOS fine bank, so the band-to-fine ratio moved 0.21..0.32 over the corners. Fix: MOS
+capacitors in both banks. Run: `python3 benches/dco.py --corner C --temp T --ideal-reg` at the
+six points: band step over fine span 0.277..0.309, f_low <= 2.64 GHz everywhere.
+
+**F36. With MOS band capacitors at l = 20n, f(band 0) was only 5.67 GHz at ss 125 C.** Cause:
+the off-state overlap and fringe capacitance is about 0.65 of the on-off step. Fix: l = 40n
+capacitors; no floor devices are needed any more. Run: exploratory decks, then the six runs
+above (f_high >= 6.84 GHz).
+
+**F37. The band step was 0.33..0.36 of the fine span at the 7 -> 8 carry, 0.27 elsewhere.**
+Cause: bits 0..2 were each placed whole on one ring node, and the nodes do not weigh alike.
+Fix: every bit split across the three nodes. Run: `python3 benches/dco.py --corner
+ss_0p665_125c --temp 125 --ideal-reg`.
+
+## lartic_reg, second pass
+
+**F6 closed. PSRR 12.5 dB at 100 MHz at ss.** Four attempts, recorded in docs/blocks/reg.md:
+follower level shift and a weak-inversion pass device (14.7 dB AC); bias copies RC-filtered
+(23.6 dB: the bias current had followed vdd); cascodes at the sense node (38.1 dB AC, but the
+loop oscillated at 1.69 GHz and the transient gave 13.8 dB: the AC figure was taken on an
+unstable loop); 100 fF with 2 kOhm from the sense node to vdd (100 fF alone still rang after a
+load step at tt and ff). Run: `python3 benches/reg.py psrr`: 33.70 dB at ss with the real DCO
+and buffer (transient, 20 mV at 100 MHz on vdd).
+
+**F5 closed. en rising at ff, -40 C aborted ("timestep too small").** Cause, from the
+evidence: a numerical fault at one transient point after a run of doubling steps (a DC sweep of
+en converges everywhere; any change to the matrix moves it). Fix: the bench bounds the maximum
+step at 5 ps in en-edge runs and uses 10 ps / 2 ns steps in the settle runs. Run: `python3
+benches/reg.py en`: completes for en rise times of 20 ps..2 ns.
+
+**F38. Start-up figures distorted by the load model.** Cause: the resistor-to-0.28 V DCO load
+pushed current into vreg below 0.28 V, which a ring does not do. Fix: a power-law load
+I = 0.56 mA (v/0.5586)^2.2, the DCO's measured current and slope at ss. Run: `python3
+benches/reg.py dc`: vreg 0.12 mV with en low at tt.
+
+## Simulation speed
+
+**F39. With the second regulator, DCO decks ran 7x slower at ss (82 s against 11 s for 5,070
+steps).** Cause: ngspice's default sparse solver spent most of the run refactoring (factor
+time 13.3 s of 18.3 s for 1,029 time points; device load 3.3 s). Fix: KLU for every
+transient deck of the dco and loop benches (benches/spice.py, KLU; not for .noise). Run: the
+same end-point deck at ss, tap 3: 12.8 s with KLU.

@@ -48,7 +48,7 @@ Mismatch: every device takes `delvtrand` from a subcircuit parameter (`dvt`, `dv
 
 ## Bench
 
-`python3 benches/bbpd.py --corner NAME [--only timing,meta,seeds,r8,sens] [--r8]`
+`python3 benches/bbpd.py --corner NAME [--only timing,meta,seeds,r8,sens] [--r8] [--ratios 24,12,14] [--ideal-fb]`
 writes plain decks to `build/run/bbpd/<corner>/<run>/<run>.sp` (rerun by hand with
 `ngspice -b <run>.sp` in that folder) and prints `name = value`. Drivers: ref and fb
 are ideal full-swing ramps of 20 ps (0..100 %), ref through 200 Ω (a clock buffer),
@@ -82,34 +82,58 @@ of each run are in that run's `steps.txt`.
 R8 (design review R8), at tt, fb from `analog/lartic_divp.sp` driven by an ideal clock
 of N x 125 MHz (3.0, 1.5, 1.75 GHz), `python3 benches/bbpd.py --only r8`:
 
-| N (M) | fb duty measured | right share outside +-5 ps of fb's edges and the half period | wrong arc |
+| N (M) | fb duty measured | right_pct: right share outside +-5 ps of fb's edges and the half period | wrong arc |
 |---|---|---|---|
 | 24 (12) | 50.29 % | 100.000 % | none |
-| 12 (6) | R8_12_DUTY | R8_12_SHARE | R8_12_WRONG |
-| 14 (7) | R8_14_DUTY | R8_14_SHARE | R8_14_WRONG |
+| 12 (6) | 50.29 % | 100.000 % | none |
+| 14 (7) | 43.15 % | 93.197 % | 269.9 ps, fb leading by 1717.8..1993.0 ps |
+
+N = 14 was rerun with `python3 benches/bbpd.py --only r8 --ratios 14` after the
+figure `level_pct` (share where early equals fb's level at ref's rise, outside +-5 ps
+of fb's rise and fall) was added: r8_n14_level_pct = 99.824 %. The one point off is
+at fb leading by 1717.8 ps, 8 ps before out's fall, where the detector already says
+late: the divider's outb rises 10.5 ps before out falls (and falls 10.6 ps after out
+rises), so the pair sees fb's fall early. Skew measured at tt on a copy of the bench's
+divider-alone deck saving outb too, 0.5 fF on each output, 1.75 GHz ideal clock:
+`cd build/run/bbpd/tt_0p70_25c/r8_n14_fb && ngspice -b skew.sp` (hand-run, not a
+bench figure). With the ideal pulse of 3/7 duty and no skew (`--only r8 --ideal-fb
+--ratios 14`): right_pct 93.025 %, level_pct 100.000 %.
 
 The per-point tables are `build/run/bbpd/tt_0p70_25c/r8_nN/sweep.txt`.
 
-Offset sources (design aid, `python3 benches/bbpd.py --only sens`, run on the design
-with 2-fin input inverters and xn/xp-gated hold devices, before the last two changes):
-flip shift for +15 mV on one device: tail 0.45 ps (its threshold moves the sampling
-instant by 15 mV over ref's slew, ~35 mV/ps), latch nmos 0.25 / 0.35, latch pmos
-0.25 / 0.00, hold (then ungated) 0.30, input pair and input inverters <= 0.10 each,
-precharge, output inverters and SR latch 0.00; rss 0.75 ps. Gating the hold devices
-removed their share; the seeds run above is on the final design.
+Offset sources (design aid, not a specification figure; `python3 benches/bbpd.py
+--only sens`, tt, final design, 0.05 ps steps): flip shift for +15 mV on one device:
+tail 0.45 ps (its threshold moves the sampling instant by 15 mV over ref's slew,
+about 35 mV/ps), d-side input inverter nmos -0.30 and pmos 0.10, db-side input device
+0.20, hold, latch and output-inverter devices 0.05 or less, precharge and SR latch
+0.00; rss 0.596 ps (sens_rss_ps), in line with the seeds' sigma of 0.579 ps.
+Integration note: the tail's share scales with ref's edge time; the figures hold for
+ref edges of 20 ps 0..100 % (about 12 ps 20..80 %) from a 200 Ω driver.
+
+An earlier state of the design (2-fin input inverters, hold devices gated by xn / xp)
+gave rss 0.750 ps, with 0.30 ps from one hold device and 0.25..0.35 ps from the latch
+devices, which gating the hold devices by sn / rn removed.
 
 ## Unmet and open
 
 - **R8 at N = 14 (odd M)**: the divider's out is high for floor(M/2) = 3 of 7 input
   periods (43 %), so for fb leading ref by 1.73..2.0 ns the detector (which samples
   fb's level) correctly reads fb low and says late, while the R8 definition (early for
-  fb leading by 0..T/2) wants early: R8_14_SHARE of the circle is right, not 100 %.
-  The detector decides right everywhere with respect to fb's level: outside +-5 ps of
-  fb's rising and falling edges, every decision equals the level of fb. The same holds
-  for N = 18 and 22 (M = 9, 11). A fix belongs to the divider (a half-period-retimed
-  output giving 50 % duty at odd M) or to the R8 definition (the wrong arc sits at the
+  fb leading by 0..T/2) wants early: 93.2 % of the circle is right, not 100 %.
+  With respect to fb's level the detector decides right outside +-5 ps of fb's
+  edges (ideal pulse: 100 %; real divider: 99.824 %, the one point off caused by the
+  divider's out/outb skew, next item). The same holds
+  for N = 18 and 22 (M = 9, 11): by the same arithmetic, (1/2 - floor(M/2)/M) x 4 ns,
+  their wrong arcs are 222 and 182 ps against 286 ps at N = 14 (not run). A fix
+  belongs to the divider (a half-period-retimed output giving 50 % duty at odd M) or to the R8 definition (the wrong arc sits at the
   far side of the phase circle, where a bang-bang loop's unstable point is, and only
   moves it from T/2 to 3T/7); the lead decides.
+- **Divider out/outb skew, for the divider's designer and the lead**: 10.5 ps at tt
+  (outb leads out at fb's fall, lags at its rise) against the architecture's <= 3 ps,
+  measured by the hand-run deck above, not by the divider's bench. The detector
+  decides on the pair's differential crossing, so this skew moves its decision at the
+  fall by about 8 ps. At the rise (the lock point) the flip stays inside +-3 ps of
+  out's crossing (R8 sweep at N = 24: late at -2.5 ps, early at +0.05 ps).
 - The offset's 3-sigma (1.72 ps) is estimated from 25 seeds; the sigma of a 25-sample
   estimate is itself about +-14 %, so the 2 ps limit is met with little margin.
   Seeds were run at tt only, as the brief asks.

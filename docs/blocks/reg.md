@@ -1,90 +1,170 @@
-# lartic_reg: flipped-voltage-follower regulator
+# lartic_reg: cascoded flipped-voltage-follower regulator
 
-`analog/lartic_reg.sp`, ports `vdd vss en byp vtrim0 vtrim1 vreg`. Bench: `benches/reg.py`.
+`analog/lartic_reg.sp`, ports `vdd vss en byp vtrim0 vtrim1 vreg` (unchanged). Bench:
+`benches/reg.py` (parts `dc psrr case3 settle en`). This is the second version; the first
+cut (a plain FVF) is described under "Attempts" below.
 
 ## What was built
 
-- **Reference.** A 24 kOhm divider of vdd behind an en header switch (PMOS, 96 fins) with taps
-  at 0.72, 0.76, 0.80, 0.84 of vdd, picked by a two-level PMOS mux (vtrim0, then vtrim1).
-  The selected tap is shifted down by one source-gate drop of M3, a replica of the FVF's
-  follower M1 at the same 1 uA a fin; a PMOS mirror pushes M3's 4 uA back into the tap so the
-  divider sees almost no load. The shifted tap is filtered by R_f = 3.8 MOhm, C_f = 2.15 pF
-  onto vset, the follower's gate. The FVF adds the drop back: vreg = vtap - Vsg(M3) + Vsg(M1).
-- **byp.** A PMOS switch shorts R_f; vset is then driven by 1/gm(M3) (~10 kOhm).
-  `bypb = NOR(byp, enb)`, so R_f is also shorted while en is low.
-- **FVF core.** Follower M1 (pmos_slvt, 32 fins, 32 uA from an 8x mirror of the 4 uA bias),
-  pass device Mp (pmos_slvt, 192 fins), 3 pF output capacitor.
-- **en low.** Divider and bias off (header), vsh and vset pulled to vdd (M1 off), Mp's gate
-  to vdd, vreg to vss by an 8-fin NMOS. Measured en-low power 0.3 uW (tt), 5.9 uW (ss).
+- **Reference (unchanged from the first cut).** A 24 kOhm divider of vdd behind an en header
+  switch, taps at 0.72, 0.76, 0.80, 0.84 of vdd, a two-level PMOS mux, a level shift by the
+  source-gate drop of M3 (replica of the sensing device M1), and the filter R_f = 3.8 MOhm,
+  C_f = 2.15 pF onto vset. byp shorts R_f. The replica is now rvt with 16 fins at 4 uA, the
+  same 0.25 uA a fin as M1, with its body on its source as M1's.
+- **FVF core.** M1 (pmos_rvt, 256 fins, gate vset, source vreg) senses vreg; the sink at x
+  fixes its current at 64 uA. Both sides of x are cascoded by a device on the same gate:
+  M1c (pmos_slvt, 256 fins) on M1's gate, so M1's Vsd is the rvt-slvt threshold difference;
+  N1d (nmos_slvt) on the sink N1s's gate (nmos_lvt, l = 40 nm). x drives the pass gate g
+  through a PMOS source follower Mf (slvt, 32 fins, 64 uA): x sits a Vsg below g, so M1 and
+  the sink keep their headroom while the pass device Mp (pmos_lvt, 1024 fins) runs in weak
+  inversion at ss (about 0.55 uA a fin), where gm/gds is about 7 at 0.1 V across it.
+- **Compensation.** Ccx = 100 fF from x to vdd through Rz = 2 kOhm: x becomes the dominant
+  pole. Because the capacitor goes to vdd, x and so g also follow a ripple on vdd, which acts
+  as a feed-forward path. Rz's zero gives phase margin at tt and ff.
+- **Bias.** 4 uA from the divider top through R_b. The copies that set the sink current and
+  the follower's current pass through RC filters (200 kOhm, 0.5 pF; the sink's to vss, the
+  follower's to vdd). Without them a ripple on vdd moves M1's current, and so vreg, in a way
+  that no loop removes.
+- **en low.** The divider, the bias, the follower and the pass device are off. pd, x, g, y
+  and z are pulled to a rail, so none is left to leakage, and vreg is pulled to vss.
+- Cout 3 pF (scaled), as before.
 
 Sizes, in brief (the reasons are beside each device in the netlist):
-- tau_ref = 3.8 MOhm x 2.15 pF = 8.17 us nominal, 5.23 us with R and C both -20 % (>= 5 us),
-  11.76 us with both +20 %. The brief's "nominal >= 6.25 us" assumes only one passive at -20 %;
-  with both scaled (ff has res_scale = cap_scale = 0.8) the nominal must be >= 7.81 us.
-- Mp 192 fins: carries 1 mA at ss with 86 mV across it (Vsg ~ 0.47 V). A larger Mp (384 fins
-  was tried) raises the gate node x to ~0.43 V and leaves M1 only 70 mV of Vsd at tap 0, which
-  moved vreg 19 mV high (ss) and bent the tap steps; PSRR was no better (11.8 dB).
-- M1 at 1 uA a fin, matched by M3; L = 20 nm: L = 80 nm was tried and gave 28 mV more replica
-  error and 4 dB less PSRR (M1 out of saturation).
-- Passives: 3.924 MOhm (3.8 M + 24 k + 100 k bias) and 5.15 pF (2.15 + 3.0), all scaled by
+- Mp at 1024 lvt fins: weak inversion at ss (gds/gm ~ 0.14 at Vsd = 0.1 V) and 1.6 mA at ff.
+  768 and 2048 fins were within 0.6 dB (AC); slvt at 1024 fins was 6 dB worse.
+- M1 at 0.25 uA a fin: weak inversion gives M1 its highest gm/I and r_x. In AC runs,
+  1 uA a fin gave 33.5 dB, 0.5 uA gave 36.9 dB and 0.25 uA gave 38.1 dB. These AC figures
+  were taken before compensation, on the unstable loop, and serve only as a trend.
+- Ccx/Rz: 50 fF alone oscillates at ss (1.7 GHz). 100 fF alone leaves a sustained
+  oscillation at tt and ff after a 0.3 mA load step. 100 fF with 5 kOhm still has a limit
+  cycle at ff. 300 fF with 3 kOhm is well damped but costs 6 dB. 100 fF with 2 kOhm has
+  decayed below 0.01 mV within 4.5 ns of a 0.3 mA step at all three corners (decks in
+  `build/run/lartic_reg2/step/`, `stepvar.py`).
+- Passives: 4.326 MOhm (R_f 3.8 M, divider 24 k, R_b 100 k, two filter resistors 200 k, Rz
+  2 k) and 6.25 pF (C_f 2.15, Cout 3, two filter capacitors 0.5, Ccx 0.1), all scaled by
   res_scale and cap_scale.
 
-## Figures (load: 560 Ohm, i.e. 1 mA at 0.56 V, plus a zero-mean +-0.4 mA 6 GHz square current in transients; analog/lartic_dco.sp does not exist yet, so the real DCO was not run)
+## Figures
 
-`python3 benches/reg.py dc` (every corner, DC operating points):
+Load in `dc`, `psrr` (AC part), `case3`, `settle` and `en`: the ring DCO modelled as
+I = 0.56 mA*(vreg/0.5586 V)^2.2. This gives 0.56 mA and dI/dV = 2.2 mS at 0.5586 V, the DCO's
+measured current and slope at ss, top tap, band 0 (ideal vreg at 0.5586 and 0.5686 V: 0.539 and 0.561 mA;
+band 32: 0.567 and 0.590 mA; decks `build/run/lartic_reg2/load/l_*.sp`). `case3` adds a
+zero-mean ±0.4 mA 6 GHz square current. The `psrr` transients use the real
+`lartic_dco` and `lartic_buf`.
+
+`python3 benches/reg.py dc` (DC operating points, every corner):
 
 | tap | tt vreg (err) | ss vreg (err) | ff vreg (err) |
 |---|---|---|---|
-| 0 | 0.5090 V (+5.0 mV) | 0.4805 V (+1.7 mV) | 0.5360 V (+6.9 mV) |
-| 1 | 0.5335 V (+1.5 mV) | 0.5018 V (-3.7 mV) | 0.5626 V (+4.0 mV) |
-| 2 | 0.5584 V (-1.6 mV) | 0.5238 V (-8.2 mV) | 0.5894 V (+1.4 mV) |
-| 3 | 0.5834 V (-4.6 mV) | 0.5459 V (-12.7 mV) | 0.6163 V (-1.1 mV) |
+| 0 | 0.5035 V (-0.5 mV) | 0.4742 V (-4.6 mV) | 0.5321 V (+2.9 mV) |
+| 1 | 0.5303 V (-1.7 mV) | 0.4987 V (-6.7 mV) | 0.5604 V (+1.8 mV) |
+| 2 | 0.5570 V (-3.0 mV) | 0.5235 V (-8.5 mV) | 0.5887 V (+0.7 mV) |
+| 3 | 0.5837 V (-4.3 mV) | 0.5483 V (-10.3 mV) | 0.6170 V (-0.4 mV) |
 
-Error is from vdd*(0.72 + 0.04*vtrim). The tap step is 22 mV at ss (26.6 nominal) and
-24.5..26.8 mV at tt and ff: the replica's drop does not track M1's exactly as M1's Vsd changes.
-- Own power (worst tap, load current subtracted): 50.8 uW tt, 38.3 uW ss, 70.7 uW ff (<= 300).
-- Headroom across the pass device at the ss trough (0.645 V, top tap): **0.0991 V** (limit
-  >= 0.1 V). This holds only because vreg is 12.7 mV below nominal there. At the nominal
-  0.84 x 0.665 = 0.5586 V the headroom would be 0.086 V: the top tap fraction does not fit R10.
-  The reference is filtered (tau >> 10 ns), so it does not follow the trough. A top tap of
-  <= 0.82 of vdd would fit.
+- Own power, worst tap, load current subtracted: **reg_power_mw = 0.150** (ff), 0.107 (tt),
+  0.080 (ss). Limit: <= 0.3 mW.
+- en low: vreg 0.12 mV (tt), 6.2 mV (ss, the pass device's leakage against the 8-fin pull-down),
+  0.002 mV (ff). Power 0.55 uW (tt), 9.9 uW (ss), 0.03 uW (ff).
+- DC headroom at the ss trough, top tap (vdd 0.645 V against the 0.665 V reference):
+  0.0967 V.
 
-`python3 benches/reg.py psrr` (ss, top tap):
-- AC PSRR at 100 MHz: **12.51 dB** (vdd 0.665 V), 12.29 dB (vdd at the trough, 0.645 V; the
-  reference then follows vdd, so this is slightly optimistic); at 10 MHz 12.6 dB.
-- Transient check, 20 mV peak 100 MHz on vdd with the 6 GHz load current: 100 MHz part of vreg
-  4.77 mV, **12.45 dB**, agreeing with the AC run; vreg minimum 0.536 V.
+`python3 benches/reg.py psrr` (ss, 125 C, top tap). The top tap is the headroom's worst case.
+When the DCO of the first run below was current, the DCO bench's power-up rule chose it at ss.
+The DCO file changes under its designer, so each run names the ring frequency it measured:
+- Transient: 20 mV peak 100 MHz sine on vdd around 0.665 V, so the trough is 0.645 V. The real
+  DCO and buffer are on vreg. The 100 MHz part of vreg is taken by a DFT over 6 settled ripple
+  cycles. Final run (analog/lartic_dco.sp of 08:28, 41 k steps, 709 and 943 s):
+  - band 0, fine 0 (8.10 GHz): **33.70 dB** (0.413 mV on vreg)
+  - band 32, fine 0 (3.87 GHz): **33.70 dB** (0.413 mV)
+  - **psrr_db_100mhz = 33.70 dB** (limit >= 33). The margin is 0.7 dB.
+  - An earlier run on the DCO then in analog/ (band 0 at 7.34 GHz, band 32 at 2.44 GHz) gave
+    33.70 and 33.57 dB.
+- **headroom_v = 0.0970 V**. This is the least value of vdd - vreg over the settled window,
+  both averaged over 0.5 ns. Limit: >= 0.1 V. **Unmet**, see below.
+- AC with the load model (vdd 0.665 V): 33.8 dB at 100 MHz, 36.6 dB at 10 MHz, 21.8 dB at 1 MHz.
+  At 1 MHz the bias filter (1.6 MHz) no longer attenuates. The reference itself follows vdd
+  at DC by design.
 
-`python3 benches/reg.py case3` (ss, passives +20 %; en at 0 with byp = 1, tap 0, then tap 3
-at 0.5 us, tap 1 at 1.0 us, byp falls at 1.5 us, ripple from 1.8 us; vreg averaged over 1 ns):
-- within 1 mV after en: 463 ns (vset starts at vdd); after tap 0 -> 3: 301 ns; after
-  tap 3 -> 1: 311 ns.
-- byp handover: largest move of vreg 0.018 mV (<= 1 mV).
-- Ripple with byp = 0: the 100 MHz part on vset 5.5 uV (the filter works); on vreg 4.79 mV
-  (set by the FVF's PSRR, as above).
+`case3` and `en` were run as `LARTIC_REG=build/run/lartic_reg2/lartic_reg.sp python3
+benches/reg.py case3|en`, on the scratch copy before it was installed. It is identical to
+`analog/lartic_reg.sp` (diff empty). `dc` and `settle` were rerun on the installed file and gave
+the same figures.
 
-`python3 benches/reg.py settle` (ss, en at 0 with byp = 0, tap 3, 8 tau_ref run):
-- tau_ref 11.76 us; within e^-5 of the final value after 47.9 us = **4.07 tau** (<= 5);
-  within 1 mV after 62.4 us. (vreg comes down from near vdd: vset is held at vdd while en is
-  low.)
+`python3 benches/reg.py case3` (ss, passives +20 %). The sequence is en at 0 with byp = 1 on
+tap 0, then tap 3 at 0.6 us, tap 1 at 1.2 us, byp falling at 1.8 us, and ripple from 2.1 us:
+- within 1 mV after en: **532 ns**; after tap 0 -> 3: 321 ns; after tap 3 -> 1: 309 ns.
+- byp handover: largest move of vreg 0.022 mV.
+- ripple with byp = 0: 35 uV on vset, 0.415 mV on vreg (the power-law and square-current
+  load).
+
+`python3 benches/reg.py settle` (en at 0 with byp = 0, tap 3, 8 tau_ref, every corner;
+tstep 10 ps, maxstep 2 ns):
+
+| corner | tau_ref | within e^-5 | in tau | within 1 mV |
+|---|---|---|---|---|
+| tt | 8.17 us | 37.4 us | **4.58** | 47.7 us |
+| ss | 11.76 us | 51.8 us | **4.41** | 66.2 us |
+| ff | 5.23 us | 24.2 us | **4.64** | 31.0 us |
+
+`python3 benches/reg.py en` (ff, -40 C, en rising with byp = 1, tap 0, 0.6 us, maxstep 5 ps):
+vreg 0.5346 V after en rise times of 20 ps, 100 ps and 500 ps, and 0.5347 V after 2 ns. All
+four runs complete; the first cut aborted here.
+
+Stability with the real DCO at tt and ff, which the PSRR bench does not run. Decks in
+`build/run/lartic_reg2/dcochk/chk_<corner>_t<tap>.sp` (band 0, fine 0, 12 ns, each run by
+`ngspice -b`) gave steady vreg with the ring running:
+
+| corner, tap | f | vreg | pp over 4..12 ns |
+|---|---|---|---|
+| tt, tap 0 | 8.10 GHz | 0.5035 V | 0.37 mV |
+| tt, tap 3 | 9.40 GHz | 0.5836 V | 0.38 mV |
+| ff, tap 0 | 10.14 GHz | 0.5320 V | 0.55 mV |
+| ff, tap 3 | 11.57 GHz | 0.6169 V | 0.52 mV |
+
+Steps and wall time of every run are in `build/run/lartic_reg/dev/<corner>/steps.txt`. The two
+PSRR transients took 41 k steps each: 260..380 s on a quiet machine, and up to 943 s on a loaded one.
+
+## Attempts at PSRR (R10: >= 33 dB at 100 MHz, ss, trough, DCO load)
+
+| # | What was tried | Figure reached |
+|---|---|---|
+| 0 | First cut: plain FVF, slvt pass device of 192 fins, 1 mA resistor load | 12.5 dB AC, 12.45 dB transient |
+| 1 | FVF with a PMOS source-follower level shift, pass device in weak inversion (lvt, 1536 fins), 8 pF Cout | 14.7 dB AC: the bias current followed vdd through R_b, moving M1's current and vreg |
+| 1b | as 1, with the sink and follower biases RC-filtered | 23.6 dB AC. Limited by gm1·r_x ~ 17 (1 MHz to 100 MHz flat). Doubling M1's current, L = 40/80 nm for M1, Cout 4..10 pF, feed-forward Cff 20..50 fF: all within ±1 dB |
+| 2 | as 1b, with cascodes on both sides of x (M1c, N1d on shared gates) and M1 at 0.25 uA a fin | 38.1 dB AC, but the transient showed a 1.69 GHz oscillation of 59 mV pp, and its "PSRR" was 13.8 dB. The AC figure was of an unstable loop |
+| 3 | as 2, with Ccx 100 fF + Rz 2 kOhm from x to vdd (this version) | **33.70 dB** transient with the real DCO at band 0 and band 32 (earlier DCO version: 33.57 dB at band 32) |
+
+Runs: attempts 1..2 in `build/run/lartic_reg2/a1/` (`ac.sp`, `sweep.py`, `sweepb.py`). The
+large-signal and stability checks are in `build/run/lartic_reg2/step/` (`sin_lin*.sp`,
+`var.py`, `stepvar.py`). Attempt 3 is `python3 benches/reg.py psrr`.
 
 ## Unmet and open
 
-- **PSRR at 100 MHz: 12.5 dB against >= 33 dB (R10), at ss, 1 mA.** Cause: with 86..100 mV
-  across it the pass device is out of saturation, and its gds (about 26 uS a fin) matches or
-  exceeds its gm (about 16 uS a fin). This was checked at L = 20, 40, 80 and 150 nm in
-  `build/run/lartic_reg/dev/ivl.py`, and longer L does not help at this Vsd. The ripple enters
-  through gds and through gm as Mp's gate sits near ground. The single-stage FVF loop gain
-  (gm1 r_x times gm_p over the output conductance) is about 4. Reaching 33 dB needs a loop gain
-  near 45 at 100 MHz, so a second gain stage in the loop or feed-forward ripple cancellation
-  at x. Neither is built.
-- Headroom at the ss trough: 0.0991 V against 0.1 V, and only by the DC error. The tap
-  fractions need the lead's and the DCO designer's decision (top tap <= 0.82).
-- Tap settling with byp = 1: 0.30..0.46 us at ss, not "a few ns". vset is driven through
-  1/gm(M3) and pulled down by only the 4 uA sink. The sequencer must hold byp and wait
-  >= 0.5 us after en or after a tap change before it counts a tap.
-- DC accuracy: -12.7..+6.9 mV from the nominal fractions; the ss tap step is 22 mV, not 26.6.
-- ff settling after en was not run. At ff (-40 C) the transient of en rising aborts with
-  "timestep too small" at x1.enb, at any en rise time tried (0.1..2 ns), with gear, and with
-  rshunt. This is unresolved, and it will also hit any bench that raises en at ff.
-- Not run: the real DCO load (no analog/lartic_dco.sp yet), mismatch seeds.
+- **Headroom at the ss trough: 0.0970 V (transient), 0.0967 V (DC), against >= 0.1 V.** The
+  cause is the top tap fraction. 0.84 x 0.665 = 0.5586 V against a trough of 0.645 V leaves
+  0.086 V nominally; the regulator's -10 mV DC error at ss brings it to 0.097 V. A top tap of
+  <= 0.8195 of vdd meets 0.1 V with no DC error. For margin, 0.81 would give 0.106 V nominally.
+  The tap fractions were not moved: the DCO's tap plan (0.72 + 0.04*vtrim) and the ss
+  power-up (7.6 GHz at band 0 on the top tap) depend on them. The lead decides.
+- PSRR margin is 0.6..0.7 dB, at ss only. The transient with the DCO was run at ss, the row's
+  corner, only. Mismatch seeds (15 mV delvtrand) were not run. A seed loop over M1/M3, the
+  sink and the follower is the next step, since the replica's offset moves vreg and the
+  cascodes' Vsd.
+- DC error at ss: -4.6..-10.3 mV, growing with the tap (the tap step is 24.7 mV at ss against
+  26.6 mV).
+- Sequencer wait after en with byp = 1 at ss: 532 ns. This is past the 0.5 us rule given by
+  the first cut, so the sequencer should wait >= 0.6 us (tap changes: 0.32 us).
+- **ff en abort (the first cut's open item).** `ngspice` stops with "timestep too small", naming
+  x1.enb, when en crosses about 0.30 V or 0.60 V at ff, -40 C. It happens at a time point
+  reached after a run of doubling steps (4.096e-11, 8.192e-11, 2.048e-10 s). It is
+  deterministic for a given deck and did not change with gear or trap integration, itl4 = 200,
+  gmin, rshunt, reltol or vntol. A DC sweep of en from 0 to 0.735 V in 0.5 mV steps converges
+  everywhere. Any change to the matrix moves it away: removing any one device, or adding one
+  unconnected resistor, in the first cut. So does a different tstop or tstep, or a maxstep of
+  5 ps or less. It is a numerical fault of the transient at that point, not a fault of the
+  circuit. Separately, with maxstep 2..20 ns, the same message appears at tt and ff about
+  80 ns after en, when the pass device turns on within 2 ns as the filtered bias arrives.
+  Fix in the bench: en-edge runs bound maxstep at 5 ps; the long settle runs take tstep
+  10 ps with maxstep 2 ns. Runs: `python3 benches/reg.py en` and `settle` (above).
+  Another bench that raises en at ff, -40 C should do the same.

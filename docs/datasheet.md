@@ -1,0 +1,88 @@
+# Lartic: per-tile bang-bang digital PLL, ASAP7 (first cut)
+
+A clock generator for one tile of a many-tile accelerator: 250 MHz reference in,
+N x 250 MHz out (N = 12..24, even: 3.0..6.0 GHz) into a 20 fF clock root, with an on-chip
+frequency monitor. Pre-layout, on the kit's predictive BSIM-CMG models; ideal passives with
+a 20 % spread; 0.15 fF of wiring on every local net. This sheet is for the first cut: every
+figure names the run that made it, and what was not run says so. The specification's rows
+not met yet, and the parts not built yet, are in `signoff/pending`.
+
+## Parameters
+
+Conditions: typical = tt, 0.70 V, 25 C; slow = ss, 0.665 V, 125 C, passives +20 %; fast =
+ff, 0.735 V, -40 C, passives -20 %. "dco bench" = `signoff sim signoff/lartic.toml dco`
+(each corner at -40 C and 125 C, and at its own temperature), with the real regulator.
+
+| Parameter | Min | Typ | Max | Unit | Conditions, run |
+|---|---|---|---|---|---|
+| Reference frequency | | 250 | | MHz | |
+| Ratio N | 12 | | 24 | | even only |
+| Output frequency | 3.0 | | 6.0 | GHz | N x 250 MHz |
+| DCO range, highest band, fine 0 (f_high) | 6.75 | 8.85 | 11.85 | GHz | worst over the six corner-temperature points and the taps chosen at the four power-up points; typ at tt 25 C; dco bench |
+| DCO range, lowest band, fine 128 (f_low) | 2.24 | 2.28 | 2.64 | GHz | same |
+| Band overlap, least over 63 pairs | 0.69 | 0.70 | | of the fine span | dco bench |
+| Fine span at 3 GHz | 4.44 | 5.64 | | % of f | dco bench |
+| Fine unit at 6 GHz | | 0.085 | 0.0925 | % of f | dco bench; budget 0.09 (ss 125 C exceeds it: signoff/pending) |
+| DCO gain at 6 GHz | 4.86 | 5.10 | 5.55 | MHz per fine unit | dco bench |
+| Band step at 6 GHz | 3.36 | 3.40 | 3.84 | % of f | dco bench |
+| Duty error at the clock root (3 and 6 GHz) | | 1.10 | 1.82 | % | dco bench (stretch limit 5) |
+| Tap threshold for the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; docs/blocks/dco.md |
+| Regulator output, taps 0..3 | 0.474 | | 0.617 | V | `python3 benches/reg.py dc`; vdd x (0.72 + 0.04 vtrim) nominal |
+| Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load, transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
+| Regulator headroom at the ss trough (0.645 V), top tap | | 0.097 | | V | same run; budget 0.1 (signoff/pending) |
+| Regulator settling after en | | 4.58 | 4.64 | tau_ref | `python3 benches/reg.py settle` |
+| Detector decision time | 23.6 | 31.3 | 42.1 | ps | ff / tt / ss; `python3 benches/bbpd.py --only timing,meta` |
+| Detector decision time at metastability | | 70 | 84 | ps | same, worst in a 0.25 ps sweep |
+| Detector offset, 3 sigma (15 mV threshold mismatch) | | | 1.72 | ps | tt, 25 seeds; `python3 benches/bbpd.py --only seeds` |
+| Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
+| Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
+| Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (lower bound: the whole window) |
+| Power at 6.0 GHz, whole loop | | LOOP_POWER | | mW | LOOP_POWER_RUN |
+| Reference spur at 6.0 GHz | | LOOP_SPUR | | dBc | LOOP_SPUR_RUN |
+| Lock, N = 24 | | LOOP_LOCK | | | LOOP_LOCK_RUN |
+
+Not measured yet (signoff/pending): relock time, integrated jitter, bandwidth,
+supply-induced jitter, monitor reading in lock, monitor flags, model agreement, the logic
+bench and the flow.
+
+## Plots
+
+- `docs/plots/dco_tuning.png`: f against band code at fine 0 and 128, both temperatures
+  (made by `python3 benches/dco_plot.py --ideal-reg` from the dco bench's sweeps with an
+  ideal regulator).
+- `docs/plots/lock_transient_model.png`: the behavioural loop locking at N = 24 (made by
+  `model/plot_lock.py` from `python3 model/loop.py --ratio 24`).
+- LOCK_PLOT_LINE
+
+## Pins (lartic_pll, the analog part; the logic is in rtl/)
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 0.7 V +-5 % | tile supply and ground |
+| ref | in | 0 / vdd | 250 MHz reference |
+| en | in | 0 / vdd | regulator enable; low pulls vreg to vss |
+| byp | in | 0 / vdd | high bypasses the reference filter's resistor (start-up and tap changes) |
+| vtrim0, vtrim1 | in | 0 / vdd | regulator tap: vreg = vdd x (0.72 + 0.04 vtrim) |
+| band0..band5 | in | 0 / vdd | DCO band, binary; up = lower f |
+| fine0..fine127 | in | 0 / vdd | DCO fine code, thermometer; up = lower f |
+| m0..m3, div_rst | in | 0 / vdd | feedback ratio M = N/2 (6..12); divider reset (m changes only while high) |
+| mon_en, mon_clr | in | 0 / vdd | monitor count enable; clear (asynchronous) |
+| early | out | 0 / vdd | detector: 1 when fb rose before ref; held until the next decision |
+| fb, fbb | out | 0 / vdd | feedback divider output and complement |
+| clk_root | out | 0 / vdd | the tile's clock root (20 fF) |
+| vreg | out | 0.47..0.62 V | regulated DCO supply (observation) |
+| q0..q3 | out | 0 / vdd | monitor ripple counter |
+
+## Register map
+
+The register block (lartic_regs: CTRL, RATIO, GAINS, LOCK, MON_WINDOW, MON_THRESH,
+MON_COUNT, BAND_TABLE, STATUS) is not built yet (signoff/pending). The loop logic's gains
+are parameters of `rtl/lartic_loop.sv` in this cut.
+
+## Integration notes
+
+- Ideal passives of the regulator: 3.92 MOhm and 5.15 pF (the area proxy; the project's
+  budget is 12 pF and 5 MOhm for the whole PLL; no other block holds ideal passives).
+- Start-up: hold byp high from en until the tap is final and for 0.6 us after each tap
+  change (the reference settles in 0.53 us at ss with byp high; docs/blocks/reg.md).
+- The reference is taken as ideal (jitter-free) in every figure.
