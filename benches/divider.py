@@ -37,17 +37,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 
-def cells(folder: str | None) -> str:
-    """The leaf cells: spice.cells(), or, with --cells DIR, the same list with any
-    lartic_*.sp found in DIR (a candidate block under design) in place of analog/'s."""
-    if not folder:
-        return spice.cells()
-    cand = {p.name: p for p in Path(folder).resolve().glob("lartic_*.sp")}
-    out = []
-    for p in sorted((spice.ROOT / "analog").glob("lartic_*.sp")):
-        if p.name != spice.TOP.name:
-            out.append(f".include {cand.get(p.name, p)}")
-    return "\n".join(out) + "\n"
+cells = spice.cells          # cells(DIR): candidate blocks in DIR stand in for analog/'s
 
 F_REF = 250e6
 MS = list(range(6, 13))

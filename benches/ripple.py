@@ -27,17 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 
-def cells(folder: str | None) -> str:
-    """The leaf cells: spice.cells(), or, with --cells DIR, the same list with any
-    lartic_*.sp found in DIR (a candidate block under design) in place of analog/'s."""
-    if not folder:
-        return spice.cells()
-    cand = {p.name: p for p in Path(folder).resolve().glob("lartic_*.sp")}
-    out = []
-    for p in sorted((spice.ROOT / "analog").glob("lartic_*.sp")):
-        if p.name != spice.TOP.name:
-            out.append(f".include {cand.get(p.name, p)}")
-    return "\n".join(out) + "\n"
+cells = spice.cells          # cells(DIR): candidate blocks in DIR stand in for analog/'s
 
 F_IN = 3.0e9        # counter input rate (DCO/2 at 6 GHz)
 HOLD_NS = 60.0      # window after the stop: 3x the 20 ns read window

@@ -84,15 +84,19 @@ def header(c: dict, temp: float | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def cells() -> str:
-    """The leaf cells: signoff's netlist, else every analog/lartic_*.sp but the top."""
+def cells(candidates: str | None = None) -> str:
+    """The leaf cells: signoff's netlist, else every analog/lartic_*.sp but the top.
+
+    While designing, CANDIDATES names a folder whose lartic_*.sp (a block under design)
+    stand in for analog/'s files of the same name."""
     net = os.environ.get("SIGNOFF_NETLIST")
-    if net:
+    if net and not candidates:
         return f".include {net}\n"
+    cand = {p.name: p for p in Path(candidates).resolve().glob("lartic_*.sp")} if candidates else {}
     out = []
     for p in sorted((ROOT / "analog").glob("lartic_*.sp")):
         if p.name != TOP.name:
-            out.append(f".include {p}")
+            out.append(f".include {cand.get(p.name, p)}")
     return "\n".join(out) + "\n"
 
 

@@ -237,3 +237,27 @@ steps).** Cause: ngspice's default sparse solver spent most of the run refactori
 time 13.3 s of 18.3 s for 1,029 time points; device load 3.3 s). Fix: KLU for every
 transient deck of the dco and loop benches (benches/spice.py, KLU; not for .noise). Run: the
 same end-point deck at ss, tap 3: 12.8 s with KLU.
+
+## Transistor loop, first closed-loop runs
+
+**F40. The first two transistor loop runs at tt never asserted lock in 200 cycles; in tracking
+the phase ran off at about 0.6 ps a cycle and the slew gear took over.** Cause: the loop starts
+from an operating point at which the ring sits at its metastable point; the regulator's
+replica level there is 2 mV from its value with the ring running, and the reference filter
+(tau_ref 8 us) then drifted vreg by 0.5 mV over the 800 ns run: a frequency ramp of about
+0.004 fine units a cycle, the tracking integrator's own rate (runs `python3
+benches/transistor_loop.py --band 7 --fine 55 --tap 0 --cycles 200` on the first cut and
+`--band 9 --fine 69 --tap 0 --cycles 200` on the second; vreg and the filter nodes read from
+their decks). In the tile the sequencer runs the ring with byp high for tens of microseconds
+before the loop closes. Fix: the bench holds byp high for the first 40 ns (the pull-in), as
+the sequencer leaves it; vreg then settles within about 40 ns and stays within 7 uV over the
+next 10 cycles (`--cycles 12`). A first fix, .ic lines for the filter nodes at their running
+values, did not hold: under uic the filter node started 1 mV away from its .ic value. The
+closed-loop result with the fix is in the README (the CI run's loop bench).
+
+**F41. The loop bench at ff, -40 C stopped at 22.4 ns with "Timestep too small" (cause
+unrecorded), as the logic released the divider.** Gear integration, a 3 ps maximum step and
+gmin = 1e-11 each still stopped (at 22.4..30.2 ns); reltol = 2e-3 (default 1e-3) ran through.
+Fix: the loop decks carry reltol = 2e-3 (2 mV on a 0.7 V edge is well under 0.1 ps of timing).
+Run: `python3 benches/transistor_loop.py --corner ff_0p735_m40c --band 16 --fine 57 --tap 0
+--cycles 8` and its variants in the run folder (only the reltol variant reached 34 ns).
