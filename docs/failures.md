@@ -255,9 +255,12 @@ next 10 cycles (`--cycles 12`). A first fix, .ic lines for the filter nodes at t
 values, did not hold: under uic the filter node started 1 mV away from its .ic value. The
 closed-loop result with the fix is in the README (the CI run's loop bench).
 
-**F41. The loop bench at ff, -40 C stopped at 22.4 ns with "Timestep too small" (cause
-unrecorded), as the logic released the divider.** Gear integration, a 3 ps maximum step and
-gmin = 1e-11 each still stopped (at 22.4..30.2 ns); reltol = 2e-3 (default 1e-3) ran through.
-Fix: the loop decks carry reltol = 2e-3 (2 mV on a 0.7 V edge is well under 0.1 ps of timing).
-Run: `python3 benches/transistor_loop.py --corner ff_0p735_m40c --band 16 --fine 57 --tap 0
---cycles 8` and its variants in the run folder (only the reltol variant reached 34 ns).
+**F41 (open). The loop bench at ff, -40 C stops with "Timestep too small" (cause unrecorded).**
+With the default reltol (1e-3) it stopped at 22.4 ns, as the logic released the divider; gear
+integration, a 3 ps maximum step and gmin = 1e-11 each still stopped at 22.4..30.2 ns, and
+reltol = 2e-3 ran through an 8-cycle deck (34 ns). In the whole 240-cycle run (the CI run's
+loop bench at ff) reltol = 2e-3 then stopped at 102 ns; from that deck, rshunt = 1e9 stopped at
+102 ns, reltol = 5e-3 at 26 ns and gear at 78 ns, while a 2 ps maximum step ran through 130 ns,
+the end of that deck (not tried over a whole run) (decks in the run folder of `python3
+benches/transistor_loop.py --corner ff_0p735_m40c`). Not fixed: the loop's figures at ff are
+not measured (signoff/pending). The loop decks keep reltol = 2e-3.
