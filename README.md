@@ -5,9 +5,11 @@ digital PLL that multiplies a 250 MHz reference by an even ratio N = 12..24 (3.0
 into a 20 fF clock root, with an on-chip frequency monitor so that each tile can prove its
 own clock. It is a pre-layout design on the kit's predictive models.
 
-**Status: first cut.** Every block exists as transistors and the loop closes on them with
-the RTL; much of the specification is still open, and `signoff/pending` lists every open
-row, part and case with its best figure. Only `SIGNOFF PASS` is a sign-off.
+**Status: first cut.** Every block exists as transistors and the loop runs on them with the
+RTL, but the transistor loop does not assert lock yet (tt and ss run their 240 cycles through
+acquisition, settle and tracking without the lock test passing; ff stops numerically);
+`signoff/pending` lists every open row, part and case with its best figure. Only
+`SIGNOFF PASS` is a sign-off.
 
 ## Block diagram
 
@@ -35,7 +37,34 @@ row, part and case with its best figure. Only `SIGNOFF PASS` is a sign-off.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Made by the CI run of 2026-12-20 (`make check`, i.e. `signoff run signoff/lartic.toml`, on a
+clean clone; its verdict was SIGNOFF FAIL, on two items this commit moves: the loop bench's
+power figure needed `as_printed` and the ff loop's missing spur needed its pending row), and
+by the block benches named. Limits are the specification's rows; "arch." marks a block budget
+of the architecture.
+
+| Figure | Value | Limit | Corner | Run |
+|---|---|---|---|---|
+| Highest frequency, band 0 fine 0, tap as the sequencer chooses (range_high) | 6.75 GHz worst | >= 6.0 | ss, 125 C | dco bench |
+| Lowest frequency, band 63 fine 128 (range_low) | 2.64 GHz worst | <= 3.0 | ss, -40 C | dco bench |
+| Least band overlap (band_overlap) | 0.69 | >= 0.25 | ff, -40 C | dco bench |
+| Duty error at the root (duty, stretch) | 1.35 % worst | <= 5 | ss | dco bench |
+| Fine unit at 6 GHz | 0.081..0.0925 % | <= 0.09 (arch.) | ss 125 C worst | dco bench; unmet at ss 125 C |
+| Closed loop at N = 24 from the trimmed code (lock) | lock not asserted in 240 cycles | <= 500 ppm with lock | tt, ss | loop bench; ff stopped at 102 ns (F41) |
+| Whole-loop power at 6 GHz (power) | 0.629 mW | <= 30 mW | tt | loop bench |
+| Reference spur at the root (ref_spur) | -71.9 / -70.8 dBc | <= -30 dBc | tt / ss | loop bench (ff not measured) |
+| Loop bench cost | 298 k steps, 3,516 s | <= 25 min (arch.) | tt | loop bench |
+| Regulator PSRR at 100 MHz | 33.7 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr` |
+| Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
+| Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
+| Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
+| Monitor counter hold, stopped | >= 60 ns | >= 20 (arch.) | ss 125 C, ff 0.735 V 125 C | `python3 benches/ripple.py` |
+| Behavioural loop lock (placeholder DCO) | cycle 150, 8 ppm | - | tt supply | `python3 model/loop.py --ratio 24` |
+
+The rows not listed (relock, jitter, bandwidth, supply jitter, monitor, model agreement,
+logic, flow) have no bench yet: `signoff/pending` says so row by row.
+`docs/plots/lock_transient_tt.png` shows the tt loop run above; `docs/plots/dco_tuning.png` the
+DCO's tuning curves.
 
 ## Commands
 

@@ -37,9 +37,9 @@ ff, 0.735 V, -40 C, passives -20 %. "dco bench" = `signoff sim signoff/lartic.to
 | Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
 | Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (lower bound: the whole window) |
-| Power at 6.0 GHz, whole loop | | LOOP_POWER | | mW | LOOP_POWER_RUN |
-| Reference spur at 6.0 GHz | | LOOP_SPUR | | dBc | LOOP_SPUR_RUN |
-| Lock, N = 24 | | LOOP_LOCK | | | LOOP_LOCK_RUN |
+| Power at 6.0 GHz, whole loop | | 0.629 | | mW | tt, loop bench in the CI run of 2026-12-20 (limit 30) |
+| Reference spur at 6.0 GHz | | -71.9 | -70.8 | dBc | tt / ss, same run, loop not locked; ff not measured |
+| Lock, N = 24, from the trimmed code | | not asserted in 240 cycles | | | tt and ss, same run (signoff/pending) |
 
 Not measured yet (signoff/pending): relock time, integrated jitter, bandwidth,
 supply-induced jitter, monitor reading in lock, monitor flags, model agreement, the logic
@@ -52,7 +52,8 @@ bench and the flow.
   ideal regulator).
 - `docs/plots/lock_transient_model.png`: the behavioural loop locking at N = 24 (made by
   `model/plot_lock.py` from `python3 model/loop.py --ratio 24`).
-- LOCK_PLOT_LINE
+- `docs/plots/lock_transient_tt.png`: the transistor loop at tt, 240 cycles, not locking (made by
+  `model/plot_lock.py` from that run's cycles.csv).
 
 ## Pins (lartic_pll, the analog part; the logic is in rtl/)
 

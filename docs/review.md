@@ -19,7 +19,7 @@ hold the full tables.
 | R6 | Supply and temperature drift after the search | model bench with vdd stepped +-35 mV and ramped; relock with vdd or temperature away from the search's | open: the slew gear is built and holds lock through four supply moves at N = 24 in the Verilator phase-domain loop (ramp_up_5us, ramp_down_5us, step_up/down_filtered_5us: all pass); the band hop and the model bench are not built |
 | R7 | Model agreement cannot be measured truthfully | model against itself from two delta-sigma start states (gap <= 5 %); loop bench's step_gap_pct | open: loss of lock is on a slip or 64 equal signs (built); the same RTL runs in the model and the transistor loop by d_cosim (built); the gap measure is not built |
 | R8 | Detector samples fb's level; divider duty unspecified | divider bench: duty at each M; detector bench: ref phase swept over a feedback period at N = 12, 14, 24 | closed for the divider: duty floor(M/2)/M within 0.05 % at every M at tt, ss, ff and out/outb skew <= 2.04 ps after the second pass (`python3 benches/divider.py --only chain`); closed for N = 12 and 24: the detector is right on 100 % of the circle outside +-5 ps of the edges (`python3 benches/bbpd.py --only r8`); open for odd M: at N = 14 the 43 % duty leaves a wrong arc at fb leading by 1.72..2.0 ns, 93.2 % right (budget:odd_ratio_detector) |
-| R9 | Lock detector cannot pass in the loop's own limit cycle | noiseless loop, target fraction swept in 1/64 steps at N = 12 and 24: lock within 40 cycles, never lost over 4000; the loop bench prints its longest run and sign changes | open: lock from the settle test with no slip is built; in the Verilator loop lock is never lost over 4000 cycles at any of 64 fractions at N = 12 and 24, but most lock after 180 cycles (worst 310), not within 40 (`make -f tests/rtl/rtl.mk test`); the transistor loop's lock cycle, longest run and sign changes are in the README |
+| R9 | Lock detector cannot pass in the loop's own limit cycle | noiseless loop, target fraction swept in 1/64 steps at N = 12 and 24: lock within 40 cycles, never lost over 4000; the loop bench prints its longest run and sign changes | open: lock from the settle test with no slip is built; in the Verilator loop lock is never lost over 4000 cycles at any of 64 fractions at N = 12 and 24, but most lock after 180 cycles (worst 310), not within 40 (`make -f tests/rtl/rtl.mk test`); the transistor loop (CI run of 2026-12-20) does not assert lock in 240 cycles at tt or ss: at tt tracking from cycle 153, slew gear 186..219, longest run 37, 3 sign changes in the last 32 cycles; at ss tracking from 120, slew 153..235, longest run 44 |
 | R10 | 20 dB PSRR gives 16..22 ps pp; no headroom at ss | regulator AC PSRR run at ss (>= 33 dB at 100 MHz, at the trough); >= 0.1 V across the pass device; the supply bench | PSRR closed: 33.70 dB at 100 MHz at ss, at the trough, with the real DCO and buffer (transient, 20 mV on vdd; `python3 benches/reg.py psrr`), after four recorded attempts (docs/blocks/reg.md, F6); headroom open: 0.097 V against 0.1 V (budget:reg_headroom); the supply bench is not built |
 | R11 | The transistor runs do not fit CI's time | every bench prints its steps and wall time; a timed slice of the whole netlist gives ms a step | measured, open: the whole netlist runs at about 11 ms a time step on one thread (259 k steps in 2,853 s for 200 cycles at tt: `python3 benches/transistor_loop.py --band 9 --fine 69 --tap 0 --cycles 200`); the dco bench takes 0.10..0.23 M steps and 4..9 min a corner-temperature; the loop bench about 0.35 M steps and 50..60 min a corner for 240 cycles, over its 25 min budget (budget:loop_bench_time); every bench prints steps and wall_s |
 
