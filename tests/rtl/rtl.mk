@@ -9,7 +9,7 @@ RTL_ALL := $(ROOT)/rtl/lartic_lf.sv $(ROOT)/rtl/lartic_fac.sv $(ROOT)/rtl/lartic
            $(ROOT)/rtl/lartic_loop.sv
 TB      := $(ROOT)/tests/rtl
 FAULTS  := $(wildcard $(TB)/faults/*.patch)
-# No -march=native, no -O3: Verilator's default C++ flags.
+# No host-specific -march flag, no -O3: Verilator's default C++ flags.
 VFLAGS  := --cc --exe --build -Wall -Wno-fatal -j 2
 # (-Wno-fatal: the bench builds; the lint target alone judges warnings, with -Wall)
 
