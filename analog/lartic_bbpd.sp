@@ -6,7 +6,7 @@
 *   early = 1 when fb rose before ref (d high at ref's rising edge).
 * Sized for (architecture, detector row): decision <= 150 ps after ref rises at every
 * corner; offset <= 2 ps referred to the fb edge, 3 sigma of 15 mV threshold mismatch
-* on every device; power <= 0.2 mW at 250 MHz. Measured: docs/blocks/bbpd.md, made by
+* on every device; power <= 0.2 mW at 250 MHz. Measured: doc/blocks/bbpd.md, made by
 * `python3 benches/bbpd.py --corner NAME`.
 *
 * Phases: ref low: xp, xn, p, n precharged to vdd, tail off, the NOR latch holds.
@@ -27,7 +27,7 @@
 * Without them the decision flips with fb about 5 ps late (the StrongARM samples a few
 * ps after ref's mid-swing, as its pair keeps integrating the moving fb). One inverter
 * on each of d and db delays fb by about as much and tracks it over corners: the flip
-* is within 2 ps of the fb edge at every corner (docs/blocks/bbpd.md). They also
+* is within 2 ps of the fb edge at every corner (doc/blocks/bbpd.md). They also
 * sharpen the edge at the pair and keep the pair's kickback off the divider.
 Nb1n di   db  vss  vss nmos_lvt  l=20n nfin=1 delvtrand={dvb1n} $ di = not db, drives the d side of the pair; 1 lvt fin into the pair's 8:
 Nb1p di   db  vdd  vdd pmos_lvt  l=20n nfin=1 delvtrand={dvb1p} $ 1 fin, not 2: 0.5 ps more delay, the flip nearer the fb edge

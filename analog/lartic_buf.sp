@@ -10,7 +10,7 @@
 *   The self-biased inverter sits at its own trip point, so the slicing level follows
 *   the edge's middle at every corner, and its feedback resistor pulls the output's mean
 *   to the trip point, which holds the duty near 50 %.
-* Measured figures: docs/blocks/dco.md (made by benches/dco.py).
+* Measured figures: doc/blocks/dco.md (made by benches/dco.py).
 .subckt lartic_buf vreg vdd vss in out tap
 * stage 1 on vreg: 4 fins load the ring node by ~0.3 fF against ~100 fF
 Nna a in vss vss nmos_slvt l=20n nfin=4

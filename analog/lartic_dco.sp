@@ -19,7 +19,7 @@
 *   to ff). With the band bank of ideal caps and the fine bank of MOS the band-to-fine
 *   ratio moved 0.21 (ff) .. 0.32 (tt) and the range could not be closed at both ends;
 *   with both MOS it stays within 0.277 .. 0.309 over every band at all six
-*   corner-temperature points (dco bench, docs/blocks/dco.md).
+*   corner-temperature points (dco bench, doc/blocks/dco.md).
 * Why l = 40n for the capacitors: the off state keeps the gate's overlap and fringe
 *   capacitance, which at l = 20n is ~0.65 of the on-off step; that off load alone held
 *   f(band 0) to 5.7 GHz at ss 125 C. At l = 40n the channel part doubles and the fringe
@@ -27,7 +27,7 @@
 * Control lines: each band or fine line carries its devices' gate capacitance (band5:
 *   3 x 736 fins, ~0.4 pF); the lines are static between code changes, so the logic's
 *   drivers need only settle within a reference cycle.
-* Measured figures: docs/blocks/dco.md (made by benches/dco.py).
+* Measured figures: doc/blocks/dco.md (made by benches/dco.py).
 .subckt lartic_dco vreg vss band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63 fine64 fine65 fine66 fine67 fine68 fine69 fine70 fine71 fine72 fine73 fine74 fine75 fine76 fine77 fine78 fine79 fine80 fine81 fine82 fine83 fine84 fine85 fine86 fine87 fine88 fine89 fine90 fine91 fine92 fine93 fine94 fine95 fine96 fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106 fine107 fine108 fine109 fine110 fine111 fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126 fine127 out
 * ring: slvt for the least supply sensitivity (f ~ vreg^1.5 against ^2.4 for lvt), which
 * sets the tap threshold; l = 20n: 2x length raises both supply and temperature
@@ -64,7 +64,7 @@ Nb5_2 band5 n2 band5 band5 pmos_slvt l=40n nfin=736
 Nb5_3 band5 out band5 band5 pmos_slvt l=40n nfin=736
 * fine bank: unit k on node n(k mod 3 + 1), so a thermometer step loads the nodes in turn.
 * nfin = 2 at l = 40n: unit 0.068 .. 0.091 % of f at 6 GHz (the top at ss, 125 C, tap 0:
-* 0.8 % over the 0.09 budget, docs/blocks/dco.md), span 4.45 .. 6.0 % at 3 GHz (>= 3.7)
+* 0.8 % over the 0.09 budget, doc/blocks/dco.md), span 4.45 .. 6.0 % at 3 GHz (>= 3.7)
 * over the six points (dco bench, ideal vreg); nfin = 3 at l = 20n was short of span.
 Nf0 fine0 n1 fine0 fine0 pmos_slvt l=40n nfin=2
 Nf1 fine1 n2 fine1 fine1 pmos_slvt l=40n nfin=2

@@ -22,7 +22,7 @@
 * latch opened (clk low phase after rst falls), plus the clk-to-q delay.
 *
 * Sized for: toggling to 8 GHz at ss 0.665 V 125 C with 0.15 fF on each net; q drives
-* lartic_divp's clock (about 30 gate fins). Measured: docs/blocks/dividers.md.
+* lartic_divp's clock (about 30 gate fins). Measured: doc/blocks/dividers.md.
 * Device flavour: lvt throughout (speed at ss; the held state is kept statically).
 
 .subckt lartic_div2 vdd vss clk en rst q qb

@@ -43,7 +43,7 @@
 * complex gate, the output latch is written on both sides with no output buffers).
 * Simulation: at ff -40 C the operating point needs `.option rshunt=1e10` (nodes between
 * two off devices are singular there; the first cut too).
-* Measured: docs/blocks/dividers.md (benches/divider.py).
+* Measured: doc/blocks/dividers.md (benches/divider.py).
 
 * lartic_divp_tspc: one plain TSPC stage of lartic_divp's ring (used only there):
 * s3 = !d at the rising edge of clk. Positive-edge Yuan-Svensson 9T.

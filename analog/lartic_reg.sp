@@ -33,11 +33,11 @@
 *     32); pass device in weak inversion at ss with 86..100 mV across it.
 *   PSRR >= 33 dB at 100 MHz at ss at the vdd trough with the DCO load: measured 33.7 dB
 *     (transient, real DCO, band 0 and 32); the margin is thin (0.7 dB). Headroom there
-*     is 0.097 V against 0.1 V with the 0.84 top tap (docs/blocks/reg.md).
+*     is 0.097 V against 0.1 V with the 0.84 top tap (doc/blocks/reg.md).
 *   Own current: divider 28 uA, bias 4 + 4 + 4 uA, sink 64 uA, follower 64 uA: 0.11 mW at tt,
 *     0.15 mW at ff (<= 0.3 mW).
 *   Passives: 4.326 MOhm and 6.25 pF in all (ideal, scaled by res_scale and cap_scale).
-* Measured: docs/blocks/reg.md, made by `python3 benches/reg.py`.
+* Measured: doc/blocks/reg.md, made by `python3 benches/reg.py`.
 *
 * Ports:
 *   vdd vss   tile supply and ground

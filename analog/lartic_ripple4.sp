@@ -21,7 +21,7 @@
 *                  N1's leakage wins and n1 stays low (no device added).
 *      clock high, s3 = 1: n2 floats low: P3 (and the half keeper) rvt, N2 lvt, so N2's
 *                  leakage to ground wins and n2 stays low.
-*    Measured hold: docs/blocks/dividers.md (benches/ripple.py, ss 125 C and ff 0.735 V 125 C).
+*    Measured hold: doc/blocks/dividers.md (benches/ripple.py, ss 125 C and ff 0.735 V 125 C).
 *    Without the keepers the count changed 0.63 ns (ff 0.735 V 125 C) and 1.02 ns (ss 125 C)
 *    after the clock stopped (benches/ripple.py --cells with the keepers removed): both
 *    kinds are needed.

@@ -47,7 +47,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-F_THR_GHZ = 7.6          # sequencer threshold for band 0, fine 0 at power-up (docs/blocks/dco.md)
+F_THR_GHZ = 7.6          # sequencer threshold for band 0, fine 0 at power-up (doc/blocks/dco.md)
 PU_VDD = (0.665, 0.735)  # power-up supply ends
 PU_TEMP = (-40, 125)     # power-up temperature ends
 TAPS = (0, 1, 2, 3)

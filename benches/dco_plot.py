@@ -1,4 +1,4 @@
-"""docs/plots/dco_tuning.png: f at the clock root against band code, at fine 0 and 128, at
+"""doc/plots/dco_tuning.png: f at the clock root against band code, at fine 0 and 128, at
 the six corner-temperature points, from the sweep tables that benches/dco.py writes
 (sweep_t<tap>.csv; the lowest swept tap of each run, as the sequencer chose it).
 
@@ -50,7 +50,7 @@ def main():
     fig.suptitle("lartic_dco tuning at the operating point (benches/dco.py"
                  + (" --ideal-reg" if suffix else "") + ")", fontsize=9)
     fig.tight_layout()
-    out = ROOT / "docs/plots/dco_tuning.png"
+    out = ROOT / "doc/plots/dco_tuning.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
     print(f"wrote {out}")

@@ -30,7 +30,7 @@ analog/lartic_reg.sp, or $LARTIC_REG while a new version is tried (never under s
 At ff, -40 C, ngspice can abort on the en edge ("timestep too small", node x1.enb) after a run
 of doubling steps lands on a bad point, for this regulator and the first cut alike; it does
 not when the step is bounded at 5 ps (the en part) or tstep is 10 ps (settle, where maxstep
-is 2 ns); see docs/blocks/reg.md.
+is 2 ns); see doc/blocks/reg.md.
 """
 from __future__ import annotations
 

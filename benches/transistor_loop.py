@@ -130,7 +130,7 @@ def loop_deck(c: dict, vvp: Path, t: dict, cycles: int, op: bool = False) -> tup
          f"corner {c['name']}, tap {tap}, band {t['band']}, fine {t['fine']}, {cycles} reference cycles",
          spice.KLU + spice.header(c), spice.cells(), spice.top(),
          ".option rshunt=1e10                $ 70 pA a node: nodes between two off devices make",
-         "*                                    the op singular at ff -40 C (docs/failures.md)",
+         "*                                    the op singular at ff -40 C (doc/failures.md)",
          ".option reltol=2e-3                $ at ff -40 C the default 1e-3 stopped the run with",
          "*                                    'timestep too small' when the divider starts (F41)",
          "Vdd vdd 0 {vdd}                    $ tile supply; its current is the power",

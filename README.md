@@ -33,7 +33,7 @@ acquisition, settle and tracking without the lock test passing; ff stops numeric
 | `model/` | the behavioural loop in ngspice: a Verilog-A DCO (OpenVAF), XSPICE divider and detector, the same RTL by d_cosim |
 | `benches/` | the signoff command benches (`dco.py`, `transistor_loop.py`) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), all writing plain ngspice decks into their run folders |
 | `signoff/` | `lartic.toml` (cells and benches), `lartic.limits.toml` (the specification's locked limits, an equal copy), `pending` (what is not met or not built yet) |
-| `docs/` | `review.md` (design-review table), `failures.md`, `blocks/` (one note a block, with its measured figures and the commands), `plots/` |
+| `doc/` | `review.md` (design-review table), `failures.md`, `blocks/` (one note a block, with its measured figures and the commands), `plots/` |
 
 ## Results
 
@@ -63,7 +63,7 @@ of the architecture.
 
 The rows not listed (relock, jitter, bandwidth, supply jitter, monitor, model agreement,
 logic, flow) have no bench yet: `signoff/pending` says so row by row.
-`docs/plots/lock_transient_tt.png` shows the tt loop run above; `docs/plots/dco_tuning.png` the
+`doc/plots/lock_transient_tt.png` shows the tt loop run above; `doc/plots/dco_tuning.png` the
 DCO's tuning curves.
 
 ## Commands

@@ -24,7 +24,7 @@ Commands:
 ```
 python3 model/loop.py --ratio 24                 # lock from the trimmed start, 300 ref cycles
 python3 model/loop.py --ratio 24 --step-ps 25 --cycles 400   # then a 25 ps ref step, 500 more
-python3 model/plot_lock.py build/run/model/n24/cycles.csv docs/plots/lock_transient_model.png
+python3 model/plot_lock.py build/run/model/n24/cycles.csv doc/plots/lock_transient_model.png
 python3 -m pytest -q tests/model
 ```
 
@@ -64,7 +64,7 @@ Only `vdd` follows `--corner`; the DCO parameters do not, yet.
 - Detector: `d_dff` sampling fb's level at ref's rising edge; decision delay 100 ps
   (`--t-dec-ps`), inside the StrongARM's 150 ps budget.
 - Reference: a PWL whose ramps carry a corner just past mid-swing, so the bridge sees
-  each edge within 0.09 ps (a plain ramp gave 5 ps of jitter: docs/blocks/model.md).
+  each edge within 0.09 ps (a plain ramp gave 5 ps of jitter: doc/blocks/model.md).
 - Logic: d_cosim `delay` = 20 ps clock-to-out (its default is 1 ns), output bridges
   10 ps rise and fall at vdd; input bridges 1 ps at vdd/2.
 

@@ -211,7 +211,7 @@ ss_0p665_125c --temp 125 --ideal-reg`.
 
 ## lartic_reg, second pass
 
-**F6 closed. PSRR 12.5 dB at 100 MHz at ss.** Four attempts, recorded in docs/blocks/reg.md:
+**F6 closed. PSRR 12.5 dB at 100 MHz at ss.** Four attempts, recorded in doc/blocks/reg.md:
 follower level shift and a weak-inversion pass device (14.7 dB AC); bias copies RC-filtered
 (23.6 dB: the bias current had followed vdd); cascodes at the sense node (38.1 dB AC, but the
 loop oscillated at 1.69 GHz and the transient gave 13.8 dB: the AC figure was taken on an

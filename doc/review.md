@@ -4,14 +4,14 @@ The faults found in the plan (the design review of the architecture, R1..R11), t
 the second review of the plan (S1..S4, found by reading the plan and the specification), and
 the project's own findings (P1..), each with the test or run that closes it and its status
 now. A status says what was run; "open" means the closing run has not been made, or was made
-and did not pass. Figures name the command that made them; block notes in `docs/blocks/`
+and did not pass. Figures name the command that made them; block notes in `doc/blocks/`
 hold the full tables.
 
 ## The design review of the architecture
 
 | # | Finding (short) | Test or run that closes it | Status now |
 |---|---|---|---|
-| R1 | Range misses 3.0 GHz at ff and 6.0 GHz at ss | dco bench end points (band 0 fine 0, band 63 fine 128) at the six corner-temperature points with the tap the sequencer chooses; speed factors and the bank ratio in `docs/blocks/dco.md` | closed: the dco bench at the six corner-temperature points with the real regulator (`signoff sim signoff/lartic.toml dco`): f(band 0, fine 0) >= 6.75 GHz and f(band 63, fine 128) <= 2.64 GHz with the tap the sequencer chooses (R1's 6.3 and 2.85 met); speed factors at equal tap ss/tt 0.84, ff/tt 1.19; bank ratio f(0,0)/f(63,128) 3.2..4.7 (docs/blocks/dco.md) |
+| R1 | Range misses 3.0 GHz at ff and 6.0 GHz at ss | dco bench end points (band 0 fine 0, band 63 fine 128) at the six corner-temperature points with the tap the sequencer chooses; speed factors and the bank ratio in `doc/blocks/dco.md` | closed: the dco bench at the six corner-temperature points with the real regulator (`signoff sim signoff/lartic.toml dco`): f(band 0, fine 0) >= 6.75 GHz and f(band 63, fine 128) <= 2.64 GHz with the tap the sequencer chooses (R1's 6.3 and 2.85 met); speed factors at equal tap ss/tt 0.84, ff/tt 1.19; bank ratio f(0,0)/f(63,128) 3.2..4.7 (doc/blocks/dco.md) |
 | R2 | Fine reach too short at 3 GHz for the band search and the +-1 % monitor test | dco bench prints the fine span at 3 and 6 GHz and the unit at 6 GHz; monitor bench prints its applied offsets as measured %; logic bench puts band edges one count either side of a target | partly closed: fine span at 3 GHz >= 4.44 % (needs 3.7), band step over fine span 0.277..0.309 (needs <= 1/3), fine unit at 6 GHz 0.081..0.0925 % (the 0.09 % budget is missed at ss 125 C: budget:dco_fine_unit) (`signoff sim signoff/lartic.toml dco`); the monitor and logic benches are not built (open) |
 | R3 | Loop-filter output wraps at the ends of the fine range | Verilator: I at the top, largest Kp, e = +1 for 100 cycles, code never drops; the same at the bottom; DSM output never outside 0..128 (`make -f tests/rtl/rtl.mk test`) | closed: all pass |
 | R4 | Tracking Ki below the integrator's LSB | Verilator: tracking gear, e = +-1 for 256 cycles moves I by exactly 256 Ki (`make -f tests/rtl/rtl.mk test`) | closed: I moved exactly +-1024 LSB; a gain the width cannot hold is refused only once the register block exists (open, with lartic_regs) |
@@ -20,7 +20,7 @@ hold the full tables.
 | R7 | Model agreement cannot be measured truthfully | model against itself from two delta-sigma start states (gap <= 5 %); loop bench's step_gap_pct | open: loss of lock is on a slip or 64 equal signs (built); the same RTL runs in the model and the transistor loop by d_cosim (built); the gap measure is not built |
 | R8 | Detector samples fb's level; divider duty unspecified | divider bench: duty at each M; detector bench: ref phase swept over a feedback period at N = 12, 14, 24 | closed for the divider: duty floor(M/2)/M within 0.05 % at every M at tt, ss, ff and out/outb skew <= 2.04 ps after the second pass (`python3 benches/divider.py --only chain`); closed for N = 12 and 24: the detector is right on 100 % of the circle outside +-5 ps of the edges (`python3 benches/bbpd.py --only r8`); open for odd M: at N = 14 the 43 % duty leaves a wrong arc at fb leading by 1.72..2.0 ns, 93.2 % right (budget:odd_ratio_detector) |
 | R9 | Lock detector cannot pass in the loop's own limit cycle | noiseless loop, target fraction swept in 1/64 steps at N = 12 and 24: lock within 40 cycles, never lost over 4000; the loop bench prints its longest run and sign changes | open: lock from the settle test with no slip is built; in the Verilator loop lock is never lost over 4000 cycles at any of 64 fractions at N = 12 and 24, but most lock after 180 cycles (worst 310), not within 40 (`make -f tests/rtl/rtl.mk test`); the transistor loop (CI run of 2026-12-20) does not assert lock in 240 cycles at tt or ss: at tt tracking from cycle 153, slew gear 186..219, longest run 37, 3 sign changes in the last 32 cycles; at ss tracking from 120, slew 153..235, longest run 44 |
-| R10 | 20 dB PSRR gives 16..22 ps pp; no headroom at ss | regulator AC PSRR run at ss (>= 33 dB at 100 MHz, at the trough); >= 0.1 V across the pass device; the supply bench | PSRR closed: 33.70 dB at 100 MHz at ss, at the trough, with the real DCO and buffer (transient, 20 mV on vdd; `python3 benches/reg.py psrr`), after four recorded attempts (docs/blocks/reg.md, F6); headroom open: 0.097 V against 0.1 V (budget:reg_headroom); the supply bench is not built |
+| R10 | 20 dB PSRR gives 16..22 ps pp; no headroom at ss | regulator AC PSRR run at ss (>= 33 dB at 100 MHz, at the trough); >= 0.1 V across the pass device; the supply bench | PSRR closed: 33.70 dB at 100 MHz at ss, at the trough, with the real DCO and buffer (transient, 20 mV on vdd; `python3 benches/reg.py psrr`), after four recorded attempts (doc/blocks/reg.md, F6); headroom open: 0.097 V against 0.1 V (budget:reg_headroom); the supply bench is not built |
 | R11 | The transistor runs do not fit CI's time | every bench prints its steps and wall time; a timed slice of the whole netlist gives ms a step | measured, open: the whole netlist runs at about 11 ms a time step on one thread (259 k steps in 2,853 s for 200 cycles at tt: `python3 benches/transistor_loop.py --band 9 --fine 69 --tap 0 --cycles 200`); the dco bench takes 0.10..0.23 M steps and 4..9 min a corner-temperature; the loop bench about 0.35 M steps and 50..60 min a corner for 240 cycles, over its 25 min budget (budget:loop_bench_time); every bench prints steps and wall_s |
 
 ## The second review of the plan (read from the plan and the specification; nothing was simulated by that review)

@@ -26,7 +26,7 @@ ff, 0.735 V, -40 C, passives -20 %. "dco bench" = `signoff sim signoff/lartic.to
 | DCO gain at 6 GHz | 4.86 | 5.10 | 5.55 | MHz per fine unit | dco bench |
 | Band step at 6 GHz | 3.36 | 3.40 | 3.84 | % of f | dco bench |
 | Duty error at the clock root (3 and 6 GHz) | | 1.10 | 1.82 | % | dco bench (stretch limit 5) |
-| Tap threshold for the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; docs/blocks/dco.md |
+| Tap threshold for the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; doc/blocks/dco.md |
 | Regulator output, taps 0..3 | 0.474 | | 0.617 | V | `python3 benches/reg.py dc`; vdd x (0.72 + 0.04 vtrim) nominal |
 | Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load, transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
 | Regulator headroom at the ss trough (0.645 V), top tap | | 0.097 | | V | same run; budget 0.1 (signoff/pending) |
@@ -47,12 +47,12 @@ bench and the flow.
 
 ## Plots
 
-- `docs/plots/dco_tuning.png`: f against band code at fine 0 and 128, both temperatures
+- `doc/plots/dco_tuning.png`: f against band code at fine 0 and 128, both temperatures
   (made by `python3 benches/dco_plot.py --ideal-reg` from the dco bench's sweeps with an
   ideal regulator).
-- `docs/plots/lock_transient_model.png`: the behavioural loop locking at N = 24 (made by
+- `doc/plots/lock_transient_model.png`: the behavioural loop locking at N = 24 (made by
   `model/plot_lock.py` from `python3 model/loop.py --ratio 24`).
-- `docs/plots/lock_transient_tt.png`: the transistor loop at tt, 240 cycles, not locking (made by
+- `doc/plots/lock_transient_tt.png`: the transistor loop at tt, 240 cycles, not locking (made by
   `model/plot_lock.py` from that run's cycles.csv).
 
 ## Pins (lartic_pll, the analog part; the logic is in rtl/)
@@ -85,5 +85,5 @@ are parameters of `rtl/lartic_loop.sv` in this cut.
 - Ideal passives of the regulator: 3.92 MOhm and 5.15 pF (the area proxy; the project's
   budget is 12 pF and 5 MOhm for the whole PLL; no other block holds ideal passives).
 - Start-up: hold byp high from en until the tap is final and for 0.6 us after each tap
-  change (the reference settles in 0.53 us at ss with byp high; docs/blocks/reg.md).
+  change (the reference settles in 0.53 us at ss with byp high; doc/blocks/reg.md).
 - The reference is taken as ideal (jitter-free) in every figure.

@@ -41,8 +41,8 @@ early in the 4 ns cycle and monotonic (all bits ramp together).
 | steps, wall_s | 1 150 180, 86.2 s | same |
 | pytest | 23 passed | `python3 -m pytest -q tests/model` |
 
-Plot: `docs/plots/lock_transient_model.png`, made by
-`python3 model/plot_lock.py build/run/model/n24/cycles.csv docs/plots/lock_transient_model.png`
+Plot: `doc/plots/lock_transient_model.png`, made by
+`python3 model/plot_lock.py build/run/model/n24/cycles.csv doc/plots/lock_transient_model.png`
 from the first run above.
 
 Not run: other corners (only vdd follows `--corner`; the DCO parameters are typical-corner

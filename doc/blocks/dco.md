@@ -152,7 +152,7 @@ Reading the tables:
   at 6 GHz 3.54 % (first cut 3.94 %). The loop bench trims from the measured sweep, so
   it needs no change; the model's fit should be redone from these runs.
 
-Plot: `docs/plots/dco_tuning.png`, made by `python3 benches/dco_plot.py --ideal-reg` from
+Plot: `doc/plots/dco_tuning.png`, made by `python3 benches/dco_plot.py --ideal-reg` from
 the six runs above.
 
 ![dco tuning](../plots/dco_tuning.png)
