@@ -1,16 +1,4 @@
-"""Shared ngspice plumbing for the Lartic benches.
-
-A bench script writes a plain deck into its run folder and runs ngspice on it, one
-thread, batch mode. The deck can be rerun by hand from that folder: `ngspice -b NAME.sp`.
-
-Corner: under signoff the header ($SIGNOFF_HEADER: models, .temp, vdd, res_scale,
-cap_scale, cwire) and the cells ($SIGNOFF_NETLIST) are signoff's. While designing, the
-same lines are made here from the corner table in signoff/lartic.limits.toml, and the
-cells are read from analog/.
-
-Every transient is checked to have reached its stop time (ASAP7 runs can abort with
-exit code 0); a figure is never printed from a run that stopped short.
-"""
+"""ngspice plumbing for the benches"""
 from __future__ import annotations
 
 import os
@@ -126,7 +114,8 @@ osdi {OSDI}
 """
 
 
-def run(deck: str, folder: Path, name: str, timeout_s: int = 3600) -> str:
+def run(deck: str, folder: Path, name: str, timeout_s: int = 3600,
+        progress: bool = False) -> str:
     """Write NAME.sp and .spiceinit in FOLDER, run ngspice in batch mode, return the log.
 
     Raises BenchError on an ngspice error, a non-zero exit, a time-out or a 'tran_end'
@@ -141,22 +130,48 @@ def run(deck: str, folder: Path, name: str, timeout_s: int = 3600) -> str:
     path = folder / f"{name}.sp"
     path.write_text(deck)
     t0 = time.time()
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
-    log = proc.stdout + proc.stderr
+    if progress:
+        returncode, log = _run_streaming(path, folder, name, timeout_s, t0)
+    else:
+        try:
+            proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                  text=True, timeout=timeout_s)
+        except subprocess.TimeoutExpired as exc:
+            raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
+        returncode, log = proc.returncode, proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
     wall = time.time() - t0
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {proc.returncode}; see {folder / (name + '.log')}")
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {returncode}; see {folder / (name + '.log')}")
     check_log(log, name)
     steps = re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M)
     n = sum(int(float(s)) for s in steps)
     with open(folder / "steps.txt", "a") as fh:
         fh.write(f"{name} steps={n} wall_s={wall:.1f}\n")
     return log
+
+
+def _run_streaming(path: Path, folder: Path, name: str, timeout_s: int, t0: float):
+    """Run ngspice and echo each `progress: T` line of its log as it comes (a deck made
+    with tran_control(..., progress=...) prints one at every stop)."""
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+    timer = threading.Timer(timeout_s, proc.kill)
+    timer.start()
+    lines = []
+    try:
+        for line in proc.stdout:
+            lines.append(line)
+            m = re.match(r"^progress:\s*(\S+)", line)
+            if m:
+                print(f"{name}: simulated {float(m.group(1)) * 1e9:.1f} ns, "
+                      f"wall {time.time() - t0:.0f} s", flush=True)
+        proc.wait()
+    finally:
+        timer.cancel()
+    if time.time() - t0 >= timeout_s:
+        raise BenchError(f"{name}: ngspice ran past {timeout_s} s")
+    return proc.returncode, "".join(lines)
 
 
 def check_log(log: str, name: str) -> None:
@@ -177,13 +192,26 @@ def check_log(log: str, name: str) -> None:
 
 
 def tran_control(tstep: str, tstop: str, tstart: str = "0", maxstep: str | None = None,
-                 uic: bool = False, after: str = "") -> str:
+                 uic: bool = False, after: str = "", progress: list[float] | None = None) -> str:
     """A .control block that runs one transient, then echoes tran_stop, tran_end and
-    tran_steps for run() to check, then AFTER (meas, wrdata, ...)."""
+    tran_steps for run() to check, then AFTER (meas, wrdata, ...).
+
+    PROGRESS lists simulated times at which the transient pauses, prints
+    `progress: T` and resumes; a pause changes no time step."""
     args = f"{tstep} {tstop} {tstart}" + (f" {maxstep}" if maxstep else "") + (" uic" if uic else "")
+    stops = sorted(progress or [])
+    run = [f"stop when time > {stops[0]:.6e}"] if stops else []
+    run.append(f"tran {args}")
+    for i in range(len(stops)):
+        run += ["let progress_t = time[length(time)-1]", 'echo "progress: $&progress_t"',
+                "delete all"]
+        if i + 1 < len(stops):
+            run.append(f"stop when time > {stops[i + 1]:.6e}")
+        run.append("resume")
+    body = "\n".join(run)
     return f""".control
 set noaskquit
-tran {args}
+{body}
 let tran_stop_v = {tstop}
 let tran_end_v = time[length(time)-1]
 let tran_steps_v = length(time)

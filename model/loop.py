@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Lartic behavioural loop: the seed of the model (ngspice deck writer and runner).
-
-    ref (PWL) ──► bbpd: D flip-flop, D = fb, clocked by ref ──► early ──┐
-                                                                     logic (RTL by d_cosim)
-    fb ◄── ÷2 ◄── ÷M Johnson ◄── adc_bridge ◄── lartic_dco.va ◄── band, code (dac_bridges,
-                                                                  summed to volts)
-
-The DCO is model/lartic_dco.va (OpenVAF); the divider and the detector are XSPICE digital
-primitives with every delay set; the logic is rtl/lartic_cosim.sv by d_cosim (Icarus).
-logic_lines() returns the d_cosim instance and its bridges alone, so the transistor loop
-(analog/lartic_pll.sp) reuses them unchanged.
-
-Usage: python3 model/loop.py --ratio 24 [--step-ps 25] [--cycles 300]
-Writes the deck, the VCD of the digital nets and the step response CSV to
-build/run/model/<label>/, and prints figures as `name = value`.
-"""
+"""Behavioural loop model"""
 from __future__ import annotations
 
 import argparse
@@ -39,8 +24,8 @@ T_EDGE = 10e-12       # s: reference rise and fall (PWL)
 # PLACEHOLDER DCO figures, typical corner (model/README.md), until the transistor fit
 PLACEHOLDER_TT = dict(f00=7.0e9, vnom=0.56, kv=1.75, kb=0.0448, kf=1.05e-3)
 
-# Interface of rtl/lartic_cosim.sv (din[23:0], dout[175:0]); LSB first
-DIN_W, DOUT_W = 24, 176
+# Interface of rtl/lartic_cosim.sv (din[31:0], dout[175:0]); LSB first
+DIN_W, DOUT_W = 32, 176
 DOUT = dict(fine=(0, 128), band=(128, 6), m=(134, 4), div_rst=(138, 1), lock=(139, 1),
             gear=(140, 2), lol=(142, 1), code=(143, 8), integ=(151, 17), slip=(168, 1))
 
@@ -51,7 +36,8 @@ def _bits(value: int, width: int) -> list[int]:
 
 def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str = "code",
                 vdd: str = "vdd", t_rise: float = 10e-12, t_clkq: float = 20e-12,
-                undef: dict[str, str] | None = None) -> list[str]:
+                undef: dict[str, str] | None = None, fine_frac: int = 0,
+                force_gear: int | None = None) -> list[str]:
     """The logic instance (lartic_cosim by d_cosim) and its bridges, as netlist lines.
 
     Analog nets read:  ref, early, fb (0..vdd, threshold vdd/2), rst_n.
@@ -62,10 +48,13 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     band_init, fine_init and ratio are constant inputs (pull-ups and pull-downs)."""
     if not (12 <= ratio <= 24 and ratio % 2 == 0):
         raise ValueError(f"ratio {ratio}: an even N from 12 to 24")
-    if not (0 <= band_init <= 63 and 0 <= fine_init <= 128):
-        raise ValueError("band_init 0..63, fine_init 0..128")
+    if not (0 <= band_init <= 63 and 0 <= fine_init <= 128 and 0 <= fine_frac <= 63):
+        raise ValueError("band_init 0..63, fine_init 0..128, fine_frac 0..63")
+    if force_gear not in (None, 0, 1, 2):
+        raise ValueError("force_gear: None, or 0 acquisition, 1 settle, 2 tracking")
     din = ["d_ref", "d_early", "d_fb", "d_rst_n"]
-    consts = _bits(band_init, 6) + _bits(fine_init, 8) + _bits(ratio, 5) + [0]
+    consts = (_bits(band_init, 6) + _bits(fine_init, 8) + _bits(ratio, 5) + _bits(fine_frac, 6)
+              + [int(force_gear is not None)] + _bits(force_gear or 0, 2))
     din += ["d_one" if b else "d_zero" for b in consts]
     dout = [f"d_o{k}" for k in range(DOUT_W)]
     L = ["* ---- logic: rtl/lartic_cosim.sv by d_cosim (Icarus), and its bridges ----",
@@ -74,7 +63,7 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
          # into the logic: one threshold at vdd/2; 1 ps is the bridge's least delay
          "Alg_in [ref early fb rst_n] [d_ref d_early d_fb d_rst_n] lg_adc",
          f".model lg_adc adc_bridge(in_low={{{vdd}/2}} in_high={{{vdd}/2}} rise_delay=1p fall_delay=1p)",
-         # d_cosim lists a vector MSB first: din[23] .. din[0], dout[175] .. dout[0]
+         # d_cosim lists a vector MSB first: din[31] .. din[0], dout[175] .. dout[0]
          # (rtl/lartic_cosim.sv cuts dout into ports of <= 32 bits, declared top down)
          f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] lg_cosim",
          # delay: the logic's clock-to-out (d_cosim's default is 1 ns)

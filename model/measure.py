@@ -1,16 +1,4 @@
-"""Figures of the loop model, read from the VCD of its digital nets (ngspice eprvcd).
-
-Each ref cycle k (k = 0 at the first ref rising edge after rst_n rose) gives:
-    fb_to_ref[k] = t_ref[k] - t_fb[k]    s; t_fb is the fb rising edge nearest t_ref[k]
-                                          (> 0 when fb rose first, i.e. early = 1)
-    e[k]         = +1 / -1               the detector's decision taken at t_ref[k]
-    lock[k], code[k], gear[k]            the logic's outputs after the edge at t_ref[k]
-and the figures are:
-    lock_cycle   first k with lock[k] = 1
-    lock_ppm     (32 T_ref / (t_fb[end-1] - t_fb[end-33]) - 1) * 1e6, lock held all 32
-    longest_run  longest run of equal e;   sign_changes  changes of e in a window
-    moving_average(fb_to_ref, 16)        the step response (design review R7)
-"""
+"""Loop figures from the VCD"""
 from __future__ import annotations
 
 import csv
@@ -112,10 +100,14 @@ def lock_cycle(lock: np.ndarray):
     return int(idx[0]) if len(idx) else None
 
 
-def lock_ppm(rec: dict, end: int, ratio: int, t_ref: float = 4e-9, window: int = 32):
+def lock_ppm(rec: dict, end: int, ratio: int, t_ref: float = 4e-9, window: int = 32,
+             need_lock: bool = True):
     """Frequency error over the last `window` ref cycles before `end`, in ppm, from the fb
-    edges; None unless lock is asserted on every cycle of the window."""
-    if end < window + 1 or not np.all(rec["lock"][end - window:end]):
+    edges; None unless lock is asserted on every cycle of the window (or, with
+    need_lock False, the window that raised lock at `end`)."""
+    if end < window + 1:
+        return None
+    if need_lock and not np.all(rec["lock"][end - window:end]):
         return None
     a, b = rec["fb_to_ref"][end - window - 1], rec["fb_to_ref"][end - 1]
     if np.isnan(a) or np.isnan(b):

@@ -1,65 +1,75 @@
-// lartic_lockdet: lock and loss-of-lock detection of the Lartic PLL (design review R7, R9).
-//
-// Lock rises when the settle test passes in the tracking gear (a whole 32-cycle window
-// of the integrator quiet, lartic_fac) and no cycle slip has been seen for 32 cycles.
-// It does not ask for sign changes of e: the loop's own limit cycle makes runs of about
-// 5 equal signs (R9). Lock is kept through the slew gear.
-// Loss of lock: a cycle slip, or 64 equal signs in tracking (slew included). Its event
-// sends the controller back to acquisition (relock from the present band); the sticky
-// flag records that a held lock was lost, until reset. A reference phase step of about
-// 25 ps recovers well inside the 64-sign run (R7).
-//
-// Clock domain: every port is in the ref domain (clk_i).
+// Lartic lock detector
 `timescale 1ps/1ps
 module lartic_lockdet #(
-  parameter int unsigned QUIET    = 32, // cycles with no slip before lock may rise
+  parameter int unsigned WINDOW   = 32, // reference cycles judged for lock
+  parameter int unsigned EDGE     = 8,  // cycles at each end that need a sign change
   parameter int unsigned LOSS_RUN = 64  // equal signs in tracking that mean loss of lock
 ) (
   input  logic       clk_i,     // ref: the 250 MHz reference
   input  logic       rst_ni,    // ref: reset, released synchronously to clk_i
   input  logic       start_i,   // ref: reset sequence running: lock cleared
   input  logic [1:0] gear_i,    // ref: 0 acquisition, 1 settle, 2 tracking, 3 slew
-  input  logic       pass_i,    // ref: settle test passed (pulse, lartic_fac)
+  input  logic       e_i,       // ref: early through the loop's one flop
   input  logic       slip_i,    // ref: cycle slip (pulse, lartic_fac)
   input  logic [6:0] run_i,     // ref: present run of equal signs (lartic_fac)
   output logic       lock_o,    // ref: locked
   output logic       loss_o,    // ref: loss-of-lock event this cycle (to lartic_fac)
   output logic       lol_o      // ref: sticky: a held lock was lost since reset
 );
-  localparam logic [1:0] GearTrk = 2'd2, GearSlew = 2'd3;
+  localparam logic [1:0]  GearTrk = 2'd2, GearSlew = 2'd3;
+  localparam int unsigned CW = $clog2(WINDOW + 1);
 
-  logic       tracking;
-  logic [5:0] quiet_q, quiet_d;   // cycles since the last slip, saturating at QUIET
-  logic       lock_q, lock_d, lol_q, lol_d;
+  logic              tracking;
+  logic [WINDOW-2:0] signs_q;            // e of the previous cycles, newest in bit 0
+  logic [WINDOW-1:0] signs;              // e over the window ending with this cycle
+  logic [CW-1:0]     clean_q, clean_d;   // cycles in tracking with no slip, saturating
+  logic              newest_mixed, oldest_mixed, window_ok;
+  logic              lock_q, lock_d, lol_q, lol_d;
+  logic [1:0]        released_q;         // two cycles after the reset sequence
 
   always_comb begin
     tracking = (gear_i == GearTrk) || (gear_i == GearSlew);
     loss_o   = slip_i || (tracking && run_i >= 7'(LOSS_RUN));
 
-    quiet_d = slip_i ? 6'd0 : ((quiet_q >= 6'(QUIET)) ? quiet_q : quiet_q + 6'd1);
+    // Judge the window ending with this cycle
+    // Decisions up to the release edge saw the held divider: in no window.
+    signs   = {signs_q, e_i};
+    clean_d = (!tracking || slip_i || released_q != 2'b00) ? '0
+            : ((clean_q >= CW'(WINDOW)) ? clean_q : clean_q + 1'b1);
+    // Both signs among the first and among the last EDGE samples: the phase crossed
+    // zero twice, more than WINDOW - 2 EDGE cycles apart.
+    newest_mixed = (signs[EDGE-1:0] != '0) && (signs[EDGE-1:0] != '1);
+    oldest_mixed = (signs[WINDOW-1:WINDOW-EDGE] != '0)
+                && (signs[WINDOW-1:WINDOW-EDGE] != '1);
+    window_ok    = (clean_d >= CW'(WINDOW)) && newest_mixed && oldest_mixed;
 
-    lock_d = lock_q;
+    // Hold lock until a loss, leaving tracking or the reset sequence
+    lock_d = (lock_q || window_ok) && tracking;
     lol_d  = lol_q;
-    if (gear_i == GearTrk && pass_i && quiet_q >= 6'(QUIET)) lock_d = 1'b1;
     if (loss_o) begin
       if (lock_q) lol_d = 1'b1;
-      lock_d = 1'b0;
+      lock_d  = 1'b0;
+      clean_d = '0;
     end
     if (start_i) begin
       lock_d  = 1'b0;
-      quiet_d = 6'd0;
+      clean_d = '0;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      quiet_q <= 6'd0;
-      lock_q  <= 1'b0;
-      lol_q   <= 1'b0;
+      signs_q    <= '0;
+      clean_q    <= '0;
+      lock_q     <= 1'b0;
+      lol_q      <= 1'b0;
+      released_q <= 2'b00;
     end else begin
-      quiet_q <= quiet_d;
-      lock_q  <= lock_d;
-      lol_q   <= lol_d;
+      signs_q    <= signs[WINDOW-2:0];
+      clean_q    <= clean_d;
+      lock_q     <= lock_d;
+      lol_q      <= lol_d;
+      released_q <= {released_q[0], start_i};
     end
   end
 

@@ -1,18 +1,4 @@
-// lartic_loop: the loop logic of the Lartic PLL: the early flop, the divider reset
-// sequence, the loop filter (lartic_lf), the acquisition controller (lartic_fac) and the
-// lock detector (lartic_lockdet). Band hop, sequencer, band search, monitor and register
-// block are not in this module yet (architecture, Logic).
-//
-// Reset sequence: rst_ni asserts at once and is released through two ref flops. While in
-// reset and for 2 ref cycles after the synchronised release, div_rst_o is high, the band,
-// m and the integrator are loaded from band_init_i, ratio_i and fine_init_i, and the gear
-// is acquisition; div_rst_o then falls on a ref rising edge, the 4th after rst_ni rose.
-// Latency: early is sampled by one flop, the filter registers the code one cycle later:
-// a decision taken at ref edge k moves the DCO from edge k+2 (D = 2, architecture, Loop).
-//
-// Clock domains: ref_i is the clock; rst_ni, early_i and fb_i are asynchronous; the
-// init and ratio inputs are quasi-static (held while rst_ni is low and sampled only
-// during the reset sequence). Every output is ref domain.
+// Lartic loop logic
 `timescale 1ps/1ps
 module lartic_loop #(
   parameter int unsigned KP_ACQ     = 8192, // loop-filter gains, integrator LSBs (lartic_lf)
@@ -24,29 +10,32 @@ module lartic_loop #(
   parameter int unsigned SLEW_KP_SH = 2,
   parameter int unsigned SLEW_KI_SH = 5,
   parameter int unsigned SLEW_RUN   = 16,   // equal signs before the slew gear (lartic_fac)
-  parameter int unsigned SLEW_HOLD  = 32,   // cycles after slew leaves with no re-entry
+  parameter int unsigned SLEW_HOLD  = 16,   // cycles after entering tracking with no slew gear
   parameter bit          AVG_LOAD   = 1'b1, // down-shift loads I with the window's mean
   parameter int unsigned DW         = 6     // fraction bits the delta-sigma dithers
 ) (
-  input  logic         ref_i,       // clock: 250 MHz reference
-  input  logic         rst_ni,      // async: reset, active low
-  input  logic         early_i,     // async: bang-bang detector, 1 = fb rose before ref
-  input  logic         fb_i,        // async: divider output (slip detector only)
-  input  logic [5:0]   band_init_i, // static: band code loaded at reset
-  input  logic [7:0]   fine_init_i, // static: trimmed fine code 0..128 loaded into I
-  input  logic [4:0]   ratio_i,     // static: even ratio N = 12..24
-  output logic [127:0] fine_o,      // ref: fine thermometer, fine[k] = 1 for k < code
-  output logic [5:0]   band_o,      // ref: band code
-  output logic [3:0]   m_o,         // ref: divp modulus M = N/2, moves only in div_rst
-  output logic         div_rst_o,   // ref: divider reset, released on a ref rising edge
-  output logic         lock_o,      // ref: lock
-  output logic [1:0]   gear_o,      // ref: 0 acquisition, 1 settle, 2 tracking, 3 slew
-  output logic         lol_o,       // ref: loss of lock, sticky
-  output logic [7:0]   code_o,      // ref: delta-sigma output 0..128 (binary)
-  output logic [16:0]  integ_o,     // ref: integrator, 7.10
-  output logic         slip_o       // ref: cycle-slip pulse
+  input  logic         ref_i,        // clock: 250 MHz reference
+  input  logic         rst_ni,       // async: reset, active low
+  input  logic         early_i,      // async: bang-bang detector, 1 = fb rose before ref
+  input  logic         fb_i,         // async: divider output, for the slip detector
+  input  logic [5:0]   band_init_i,  // static: band code loaded at reset
+  input  logic [7:0]   fine_init_i,  // static: trimmed fine code 0..128 loaded into I
+  input  logic [5:0]   fine_frac_i,  // static: fraction loaded into I, 1/64 unit
+  input  logic [4:0]   ratio_i,      // static: even ratio N = 12..24
+  input  logic         force_i,      // static: hold the gear at force_gear_i (bring-up)
+  input  logic [1:0]   force_gear_i, // static: 0 acquisition, 1 settle, 2 tracking
+  output logic [127:0] fine_o,       // ref: fine thermometer, fine[k] = 1 for k < code
+  output logic [5:0]   band_o,       // ref: band code
+  output logic [3:0]   m_o,          // ref: divp modulus M = N/2, moves only in div_rst
+  output logic         div_rst_o,    // ref: divider reset, released on a ref rising edge
+  output logic         lock_o,       // ref: lock
+  output logic [1:0]   gear_o,       // ref: 0 acquisition, 1 settle, 2 tracking, 3 slew
+  output logic         lol_o,        // ref: loss of lock, sticky
+  output logic [7:0]   code_o,       // ref: delta-sigma output 0..128, binary
+  output logic [16:0]  integ_o,      // ref: integrator, 7.10
+  output logic         slip_o        // ref: cycle-slip pulse
 );
-  // Reset: asynchronous assertion, release through two ref flops (metastability).
+  // Synchronise the reset's release
   logic rst_s1_q, rst_s2_q;
   always_ff @(posedge ref_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -60,45 +49,47 @@ module lartic_loop #(
   logic rst_n;
   assign rst_n = rst_s2_q;
 
-  // Divider reset: high in reset and 2 cycles after; band, m and I load meanwhile.
-  logic [1:0] seq_q, seq_d;
+  // Hold the dividers in reset 2 cycles after release
+  // Band, m and I load meanwhile.
+  logic [1:0] sequence_q, sequence_d;
   logic       div_rst_q, div_rst_d;
   logic [5:0] band_q, band_d;
   logic [4:0] ratio_q, ratio_d;
   always_comb begin
-    seq_d     = (seq_q == 2'd2) ? seq_q : seq_q + 2'd1;
-    div_rst_d = (seq_d != 2'd2);
-    band_d    = div_rst_q ? band_init_i : band_q;
-    ratio_d   = div_rst_q ? ratio_i     : ratio_q;
+    sequence_d = (sequence_q == 2'd2) ? sequence_q : sequence_q + 2'd1;
+    div_rst_d  = (sequence_d != 2'd2);
+    band_d     = div_rst_q ? band_init_i : band_q;
+    ratio_d    = div_rst_q ? ratio_i     : ratio_q;
   end
   always_ff @(posedge ref_i or negedge rst_n) begin
     if (!rst_n) begin
-      seq_q     <= 2'd0;
-      div_rst_q <= 1'b1;
-      band_q    <= 6'd0;          // loaded while div_rst is high
-      ratio_q   <= 5'd0;
+      sequence_q <= 2'd0;
+      div_rst_q  <= 1'b1;
+      band_q     <= 6'd0;
+      ratio_q    <= 5'd0;
     end else begin
-      seq_q     <= seq_d;
-      div_rst_q <= div_rst_d;
-      band_q    <= band_d;
-      ratio_q   <= ratio_d;
+      sequence_q <= sequence_d;
+      div_rst_q  <= div_rst_d;
+      band_q     <= band_d;
+      ratio_q    <= ratio_d;
     end
   end
 
-  // Crossing bbpd -> ref: the detector's SR latch settles within 150 ps of ref's rising
-  // edge and holds for the whole cycle; this flop takes it at the next rising edge.
+  // Cross bbpd -> ref
+  // The detector's SR latch settles within 150 ps of ref's rising edge and holds the
+  // cycle; this flop takes it at the next rising edge.
   logic early_q;
   always_ff @(posedge ref_i or negedge rst_n) begin
     if (!rst_n) early_q <= 1'b0;
     else        early_q <= early_i;
   end
 
-  logic       start;
-  logic [1:0] gear;
-  logic       slip, slip_up, pass, loss, set;
+  logic        start;
+  logic [1:0]  gear;
+  logic        slip, slip_up, loss, set;
   logic [16:0] set_val;
   logic [1:0]  pull;
-  logic [6:0] run;
+  logic [6:0]  run;
   logic [16:0] integ;
   assign start = div_rst_q;
 
@@ -107,38 +98,40 @@ module lartic_loop #(
     .KP_TRK(KP_TRK), .KI_TRK(KI_TRK), .SLEW_KP_SH(SLEW_KP_SH), .SLEW_KI_SH(SLEW_KI_SH),
     .DW(DW)
   ) u_lf (
-    .clk_i     (ref_i),
-    .rst_ni    (rst_n),
-    .load_i    (start),
-    .init_i    (fine_init_i),
-    .gear_i    (gear),
-    .pull_i    (pull),
-    .e_i       (early_q),
-    .kick_i    (slip && gear == 2'd0),
-    .kick_up_i (slip_up),
-    .set_i     (set),
-    .set_val_i (set_val),
-    .integ_o   (integ),
-    .code_o    (code_o),
-    .fine_o    (fine_o)
+    .clk_i       (ref_i),
+    .rst_ni      (rst_n),
+    .load_i      (start),
+    .init_i      (fine_init_i),
+    .init_frac_i (fine_frac_i),
+    .gear_i      (gear),
+    .pull_i      (pull),
+    .e_i         (early_q),
+    .kick_i      (slip && gear == 2'd0),
+    .kick_up_i   (slip_up),
+    .set_i       (set),
+    .set_val_i   (set_val),
+    .integ_o     (integ),
+    .code_o      (code_o),
+    .fine_o      (fine_o)
   );
 
   lartic_fac #(.SLEW_RUN(SLEW_RUN), .SLEW_HOLD(SLEW_HOLD), .AVG_LOAD(AVG_LOAD)) u_fac (
-    .clk_i     (ref_i),
-    .rst_ni    (rst_n),
-    .start_i   (start),
-    .e_i       (early_q),
-    .fb_i      (fb_i),
-    .integ_i   (integ),
-    .loss_i    (loss),
-    .gear_o    (gear),
-    .slip_o    (slip),
-    .slip_up_o (slip_up),
-    .pass_o    (pass),
-    .run_o     (run),
-    .pull_o    (pull),
-    .set_o     (set),
-    .set_val_o (set_val)
+    .clk_i        (ref_i),
+    .rst_ni       (rst_n),
+    .start_i      (start),
+    .e_i          (early_q),
+    .fb_i         (fb_i),
+    .integ_i      (integ),
+    .loss_i       (loss),
+    .force_i      (force_i),
+    .force_gear_i (force_gear_i),
+    .gear_o       (gear),
+    .slip_o       (slip),
+    .slip_up_o    (slip_up),
+    .run_o        (run),
+    .pull_o       (pull),
+    .set_o        (set),
+    .set_val_o    (set_val)
   );
 
   lartic_lockdet u_lockdet (
@@ -146,7 +139,7 @@ module lartic_loop #(
     .rst_ni  (rst_n),
     .start_i (start),
     .gear_i  (gear),
-    .pass_i  (pass),
+    .e_i     (early_q),
     .slip_i  (slip),
     .run_i   (run),
     .lock_o  (lock_o),

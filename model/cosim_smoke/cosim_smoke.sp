@@ -1,43 +1,32 @@
-* cosim_smoke: the loop logic (rtl/lartic_cosim.sv) run by ngspice's d_cosim with Icarus,
-* from ideal stimuli. It proves the plumbing that the model deck and the transistor loop
-* share: the bit order of the two vectors, the bridges, the delays and the reset sequence.
-* Run from the run folder that holds lartic_cosim.vvp: `make -f model/cosim_smoke/Makefile`
-* (from the project root) compiles it into build/run/rtl/cosim_smoke/ and runs this deck.
-*
-* Facts this deck shows (each is a figure below):
-* - d_cosim lists a vector's nodes MSB first: [i23 .. i0] is din[23:0], [o175 .. o0]
-*   is dout[175:0] (a deck that lists LSB first reverses every bus).
-* - d_cosim's output delay defaults to 1 ns, adc_bridge's and dac_bridge's too: all are
-*   set to 1 ps here; the logic's outputs then move about 3 ps after ref crosses vdd/2.
-* - Icarus's shim moves at most 32 bits a Verilog port, so lartic_cosim's dout is six
-*   ports; the deck still lists dout[175:0] as one vector, MSB first.
-* - div_rst falls on the 4th ref rising edge after rst_n rises (2 synchroniser flops,
-*   then 2 cycles of divider reset), and band, m and the integrator are loaded by then.
-* - Acquisition starts with the phase pull-in (rtl/lartic_fac.sv): proportional only, at
-*   4 x the acquisition Kp of 8 units = 32 units. With early = 1 the code is fine_init + 32
-*   at the first edge after release, and fine_init - 32 two edges after early falls (one
-*   flop for early, one for the filter: D = 2), before the pull-in steps its gain down.
+* Loop logic by d_cosim, smoke test
 
 .param vdd=0.7
 .param tper=4n
 
-* Stimuli: ref rises at 2 ns + k 4 ns; fb (an ideal divider) rises 100 ps before ref,
-* so the detector says early; early falls at 60.5 ns (mid-cycle, away from any edge).
+* Ideal stimuli
+* fb rises 100 ps before ref, so the detector says early
 vref  ref  0 pulse(0 {vdd} 2n    10p 10p 1.99n {tper})
 vfb   fb   0 pulse(0 {vdd} 1.9n  10p 10p 1.99n {tper})
-vear  ear  0 pwl(0 {vdd} 60.5n {vdd} 60.51n 0)
-vrst  rstn 0 pwl(0 0 11n 0 11.01n {vdd})
+vear  ear  0 pwl(0 {vdd} 60.5n {vdd} 60.51n 0 81n 0 81.01n {vdd})
+vrst  rstn 0 pwl(0 0 11n 0 11.01n {vdd} 81n {vdd} 81.01n 0 91n 0 91.01n {vdd})
+vfrc  frc  0 pwl(0 0 81n 0 81.01n {vdd})
 vhi   hi   0 {vdd}
 vlo   lo   0 0
 
-* din, MSB first: [23] 0, ratio 24 = 11000, fine_init 64 = 01000000, band_init 37 = 100101,
-* rst_n, fb, early, ref.
-ain [lo  hi hi lo lo lo  lo hi lo lo lo lo lo lo  hi lo lo hi lo hi  rstn fb ear ref]
-+   [i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0]
+* din, MSB first
+* first reset: no force, fraction 0, ratio 24, fine_init 64, band_init 37
+* second reset: forced tracking (10), force, fraction 38 (100110)
+ain [frc lo  frc  frc lo lo frc frc lo  hi hi lo lo lo  lo hi lo lo lo lo lo lo
++    hi lo lo hi lo hi  rstn fb ear ref]
++   [i31 i30 i29 i28 i27 i26 i25 i24 i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10
++    i9 i8 i7 i6 i5 i4 i3 i2 i1 i0]
 +   tobit
 .model tobit adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-alogic [i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0]
+* Run the logic
+* d_cosim lists each vector MSB first, and its delay defaults to 1 ns, as the bridges' do
+alogic [i31 i30 i29 i28 i27 i26 i25 i24 i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10
++  i9 i8 i7 i6 i5 i4 i3 i2 i1 i0]
 + [o175 o174 o173 o172 o171 o170 o169 o168 o167 o166 o165 o164 o163 o162 o161 o160
 +  o159 o158 o157 o156 o155 o154 o153 o152 o151 o150 o149 o148 o147 o146 o145 o144
 +  o143 o142 o141 o140 o139 o138 o137 o136 o135 o134 o133 o132 o131 o130 o129 o128
@@ -52,18 +41,20 @@ alogic [i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i
 + logic
 .model logic d_cosim simulation="ivlng" sim_args=["lartic_cosim.vvp"] delay=1p
 
-* Back to analog (1 V = logic 1) for the measures: code [150:143], band [133:128],
-* m [137:134], div_rst [138], lock [139], gear [141:140], and four fine bits.
+* Back to analog, 1 V a logic 1
+* code, band, m, div_rst, lock, gear, four fine bits, integrator
 aout [o143 o144 o145 o146 o147 o148 o149 o150 o128 o129 o130 o131 o132 o133
-+     o134 o135 o136 o137 o138 o139 o140 o141 o31 o32 o95 o96]
++     o134 o135 o136 o137 o138 o139 o140 o141 o31 o32 o95 o96
++     o151 o152 o153 o154 o155 o156 o157 o158 o159 o160 o161 o162 o163 o164 o165 o166 o167]
 +    [c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 b4 b5 m0 m1 m2 m3 drst lock g0 g1
-+     f31 f32 f95 f96] toana
++     f31 f32 f95 f96
++     n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16] toana
 .model toana dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 
 .control
 set noaskquit
-tran 1p 80n 0 1p
-let tran_stop_v = 80n
+tran 1p 160n 0 1p
+let tran_stop_v = 160n
 let tran_end_v = time[length(time)-1]
 echo "tran_stop = $&tran_stop_v"
 echo "tran_end = $&tran_end_v"
@@ -71,6 +62,11 @@ let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) 
 let band = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5)
 let mval = v(m0) + 2*v(m1) + 4*v(m2) + 8*v(m3)
 let gear = v(g0) + 2*v(g1)
+let integ = v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(n6)
+let integ = integ + 128*v(n7) + 256*v(n8) + 512*v(n9) + 1024*v(n10) + 2048*v(n11)
+let integ = integ + 4096*v(n12) + 8192*v(n13) + 16384*v(n14) + 32768*v(n15) + 65536*v(n16)
+
+* First reset: acquisition with the phase pull-in
 meas tran div_rst_fall_ns when v(drst)=0.5 fall=1
 meas tran ref_edge_26 when v(ref)=0.35 rise=7
 meas tran ref_edge_30 when v(ref)=0.35 rise=8
@@ -84,17 +80,32 @@ meas tran f95_at_31ns find v(f95) at=31n
 meas tran f96_at_31ns find v(f96) at=31n
 meas tran f31_at_67ns find v(f31) at=67n
 meas tran f32_at_67ns find v(f32) at=67n
-meas tran lock_at_79ns find v(lock) at=79n
 let div_rst_delay_ps = (div_rst_fall_ns - ref_edge_26) * 1e12
 let code_delay_ps = (code_move_ps - ref_edge_30) * 1e12
 let div_rst_fall_ns = div_rst_fall_ns * 1e9
 echo "div_rst_fall_ns = $&div_rst_fall_ns"
 echo "div_rst_delay_ps = $&div_rst_delay_ps"
 echo "code_delay_ps = $&code_delay_ps"
-* expected: div_rst falls at the 26 ns edge, 1..5 ps after ref crosses vdd/2 (bridges
-* and d_cosim 1 ps each, the dac's half rise, the step); band 37; m 12; gear 0; code 96
-* at the first edge after release (30 ns), 32 at 66 ns; fine[95] = 1, fine[96] = 0;
-* fine[31] = 1, fine[32] = 0; code bit 5 moves 1..5 ps after the 30 ns edge (64 -> 96).
+
+* Second reset: forced tracking from 64 + 38/64
+meas tran div_rst_fall2_ns when v(drst)=0.5 fall=2
+meas tran forced_gear_at_105ns find gear at=105n
+meas tran forced_integ_at_105ns find integ at=105n
+meas tran forced_code_at_105ns find code at=105n
+meas tran forced_integ_at_111ns find integ at=111n
+meas tran forced_code_at_111ns find code at=111n
+meas tran forced_gear_at_150ns find gear at=150n
+let div_rst_fall2_ns = div_rst_fall2_ns * 1e9
+echo "div_rst_fall2_ns = $&div_rst_fall2_ns"
+echo "forced_gear = $&forced_gear_at_105ns"
+echo "forced_integ_at_load = $&forced_integ_at_105ns"
+echo "forced_code_at_load = $&forced_code_at_105ns"
+
+* Expected values
+* div_rst falls 1..5 ps after the 26 ns ref edge; band 37, m 12, gear 0
+* pull-in: code 96 at 31 ns, 32 at 67 ns; fine[95] 1, fine[96] 0, fine[31] 1, fine[32] 0
+* forced: div_rst falls at 106 ns; gear 2 in the reset sequence and after;
+* I = 64 x 1024 + 38 x 16 = 66144 and code 64 at load; no pull-in: I 66148, code 64 at 111 ns
 let fails = 0
 if abs(div_rst_fall_ns - 26.0) > 0.02
   let fails = fails + 1
@@ -121,6 +132,18 @@ if (code_delay_ps < 1) | (code_delay_ps > 5)
   let fails = fails + 1
 end
 if (f95_at_31ns <> 1) | (f96_at_31ns <> 0) | (f31_at_67ns <> 1) | (f32_at_67ns <> 0)
+  let fails = fails + 1
+end
+if abs(div_rst_fall2_ns - 106.0) > 0.02
+  let fails = fails + 1
+end
+if (forced_gear_at_105ns <> 2) | (forced_gear_at_150ns <> 2)
+  let fails = fails + 1
+end
+if (forced_integ_at_105ns <> 66144) | (forced_code_at_105ns <> 64)
+  let fails = fails + 1
+end
+if (forced_integ_at_111ns <> 66148) | (forced_code_at_111ns <> 64)
   let fails = fails + 1
 end
 echo "smoke_failures = $&fails"

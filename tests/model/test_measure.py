@@ -97,6 +97,16 @@ def test_lock_ppm_wrong():
     assert measure.lock_ppm(rec, n, 24) is None
 
 
+def test_lock_ppm_window_before_lock():
+    # the 32 cycles that raise lock at cycle 60: 250 ppm slow, lock not yet asserted
+    n = 100
+    rec = _rec(n, lambda k: k * 4e-9 * 250e-6, lock_from=60)
+    assert measure.lock_ppm(rec, 60, 24) is None
+    ppm = measure.lock_ppm(rec, 60, 24, need_lock=False)
+    assert ppm == pytest.approx(-250.0, rel=1e-3)
+    assert measure.lock_ppm(rec, 20, 24, need_lock=False) is None      # window before the run
+
+
 def test_recovery_and_hold():
     ma = np.array([0.0] * 10 + [25.0, 20, 10, 4, 2, 1, 0, 0, 0, 0, 0])
     assert measure.recovery_cycles(ma, 10, 0.0, 25.0, frac=0.1, hold=4) == 4
@@ -135,7 +145,21 @@ def test_logic_lines_ports():
     lines = loop.logic_lines(Path("x.vvp"), 24, 2, 73)
     inst = next(l for l in lines if l.startswith("Alogic"))
     din, dout = [g.split() for g in re.findall(r"\[([^\]]*)\]", inst)]
-    assert len(din) == 24 and din[-1] == "d_ref" and din[0] == "d_zero"   # MSB first
+    assert len(din) == 32 and din[-1] == "d_ref" and din[0] == "d_zero"   # MSB first
+    assert din[31 - 29] == "d_zero"                                       # not forced
     assert len(dout) == 176 and dout[0] == "d_o175" and dout[-1] == "d_o0"
     with pytest.raises(ValueError):
         loop.logic_lines(Path("x.vvp"), 23, 2, 73)
+
+
+def test_logic_lines_forced_tracking():
+    lines = loop.logic_lines(Path("x.vvp"), 24, 2, 73, fine_frac=33, force_gear=2)
+    inst = next(l for l in lines if l.startswith("Alogic"))
+    din = list(reversed(re.findall(r"\[([^\]]*)\]", inst)[0].split()))   # LSB first
+    bits = lambda lo, w: sum((din[lo + i] == "d_one") << i for i in range(w))
+    assert bits(10, 8) == 73 and bits(23, 6) == 33                    # code 73 + 33/64
+    assert bits(29, 1) == 1 and bits(30, 2) == 2                      # forced tracking
+    with pytest.raises(ValueError):
+        loop.logic_lines(Path("x.vvp"), 24, 2, 73, fine_frac=64)
+    with pytest.raises(ValueError):
+        loop.logic_lines(Path("x.vvp"), 24, 2, 73, force_gear=3)

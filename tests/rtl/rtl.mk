@@ -1,25 +1,30 @@
-# Loop-logic tests: lint, synthesis read, Verilator benches, the deliberate fault.
-# From the project root: make -f tests/rtl/rtl.mk test
-# Builds in build/rtl/ only. Each check prints PASS or FAIL on one line; the last line is
-# "N passed, N failed"; the target fails when a check failed.
+# Loop logic tests
 ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 B       := $(ROOT)/build/rtl
-RTL_LF  := $(ROOT)/rtl/lartic_lf.sv
-RTL_ALL := $(ROOT)/rtl/lartic_lf.sv $(ROOT)/rtl/lartic_fac.sv $(ROOT)/rtl/lartic_lockdet.sv \
-           $(ROOT)/rtl/lartic_loop.sv
 TB      := $(ROOT)/tests/rtl
+LOOP_RTL = $(1)/lartic_lf.sv $(1)/lartic_fac.sv $(1)/lartic_lockdet.sv $(1)/lartic_loop.sv
+RTL_ALL := $(call LOOP_RTL,$(ROOT)/rtl)
 FAULTS  := $(wildcard $(TB)/faults/*.patch)
-# No host-specific -march flag, no -O3: Verilator's default C++ flags.
-VFLAGS  := --cc --exe --build -Wall -Wno-fatal -j 2
-# (-Wno-fatal: the bench builds; the lint target alone judges warnings, with -Wall)
+CASES   := $(ROOT)/tests/cases/loop_tt_cycles.csv
+# Verilator's default C++ flags, no host-specific ones; the lint target judges warnings
+VFLAGS  := --cc --build -Wall -Wno-fatal -j 2
 
-.PHONY: test check-loop lint synth tb_lf tb_loop faults summary
+# Build tb_loop from the sources in $(1) into $(2)
+# The loop with Ki = 0 in tracking is a second model, linked as a library.
+define build_loop
+verilator $(VFLAGS) -Mdir $(2)/ki0 --prefix Vlartic_loop_ki0 -GKI_TRK=0 --top-module lartic_loop \
+  $(call LOOP_RTL,$(1)) > $(2)/build_ki0.log 2>&1 && \
+verilator $(VFLAGS) --exe -Mdir $(2) --top-module lartic_loop $(call LOOP_RTL,$(1)) $(TB)/tb_loop.cpp \
+  -CFLAGS -I$(2)/ki0 -LDFLAGS $(2)/ki0/libVlartic_loop_ki0.a -o tb_loop > $(2)/build.log 2>&1
+endef
+
+.PHONY: test check-loop lint synth tb_lf tb_lockdet tb_loop faults summary
 test:
 	@rm -f $(B)/results.log; mkdir -p $(B)
-	-@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) lint synth tb_lf tb_loop faults
+	-@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) lint synth tb_lf tb_lockdet tb_loop faults
 	@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) summary
 
-# tb_loop alone, with the summary: what signoff's [[fault]] runs on a planted copy
+# tb_loop alone, as signoff's fault entry runs it on a planted copy
 check-loop:
 	@rm -f $(B)/results.log; mkdir -p $(B)
 	-@$(MAKE) -s -f $(lastword $(MAKEFILE_LIST)) tb_loop
@@ -39,25 +44,34 @@ synth:
 
 tb_lf:
 	@mkdir -p $(B)/lf
-	@verilator $(VFLAGS) -Mdir $(B)/lf --top-module lartic_lf $(RTL_LF) $(TB)/tb_lf.cpp -o tb_lf > $(B)/lf/build.log 2>&1 \
+	@verilator $(VFLAGS) --exe -Mdir $(B)/lf --top-module lartic_lf $(ROOT)/rtl/lartic_lf.sv $(TB)/tb_lf.cpp -o tb_lf > $(B)/lf/build.log 2>&1 \
 	  || (echo "FAIL tb_lf_build: see $(B)/lf/build.log" | tee -a $(B)/results.log; false)
 	@$(B)/lf/tb_lf > $(B)/lf/run.log 2>&1; grep -E '^(PASS|FAIL) ' $(B)/lf/run.log | tee -a $(B)/results.log
 
+# The replay fails while the transistor loop's record is missing
+tb_lockdet:
+	@mkdir -p $(B)/lockdet
+	@verilator $(VFLAGS) --exe -Mdir $(B)/lockdet --top-module lartic_lockdet $(ROOT)/rtl/lartic_lockdet.sv $(TB)/tb_lockdet.cpp \
+	  -o tb_lockdet > $(B)/lockdet/build.log 2>&1 \
+	  || (echo "FAIL tb_lockdet_build: see $(B)/lockdet/build.log" | tee -a $(B)/results.log; false)
+	@$(B)/lockdet/tb_lockdet $(CASES) > $(B)/lockdet/run.log 2>&1; grep -vE '^(BENCH|[0-9]+ passed)' $(B)/lockdet/run.log; \
+	  grep -E '^(PASS|FAIL) ' $(B)/lockdet/run.log >> $(B)/results.log
+
 tb_loop:
 	@mkdir -p $(B)/loop
-	@verilator $(VFLAGS) -Mdir $(B)/loop --top-module lartic_loop $(RTL_ALL) $(TB)/tb_loop.cpp -o tb_loop > $(B)/loop/build.log 2>&1 \
-	  || (echo "FAIL tb_loop_build: see $(B)/loop/build.log" | tee -a $(B)/results.log; false)
+	@{ $(call build_loop,$(ROOT)/rtl,$(B)/loop); } \
+	  || (echo "FAIL tb_loop_build: see $(B)/loop/build*.log" | tee -a $(B)/results.log; false)
 	@$(B)/loop/tb_loop > $(B)/loop/run.log 2>&1; grep -vE '^(BENCH|[0-9]+ passed)' $(B)/loop/run.log; \
 	  grep -E '^(PASS|FAIL) ' $(B)/loop/run.log >> $(B)/results.log
 
-# Each patch is a deliberate test bug applied to a copy of rtl/; tb_loop must fail there.
+# Apply each deliberate test bug to a copy of rtl/: a check that passes here must fail there
 faults:
 	@for p in $(FAULTS); do n=$$(basename $$p .patch); d=$(B)/fault_$$n; rm -rf $$d; mkdir -p $$d; \
 	  cp -r $(ROOT)/rtl $$d/rtl; \
 	  if ! (cd $$d && patch -s --batch -N -p1 < $$p); then echo "FAIL fault_$$n: patch does not apply" | tee -a $(B)/results.log; continue; fi; \
-	  verilator $(VFLAGS) -Wno-fatal -Mdir $$d/obj --top-module lartic_loop $$d/rtl/lartic_lf.sv $$d/rtl/lartic_fac.sv \
-	    $$d/rtl/lartic_lockdet.sv $$d/rtl/lartic_loop.sv $(TB)/tb_loop.cpp -o tb_loop > $$d/build.log 2>&1 \
-	    || { echo "FAIL fault_$$n: build, see $$d/build.log" | tee -a $(B)/results.log; continue; }; \
+	  mkdir -p $$d/obj; \
+	  { $(call build_loop,$$d/rtl,$$d/obj); } \
+	    || { echo "FAIL fault_$$n: build, see $$d/obj/build*.log" | tee -a $(B)/results.log; continue; }; \
 	  $$d/obj/tb_loop > $$d/run.log 2>&1; \
 	  new=$$(grep '^FAIL ' $$d/run.log | sed 's/^FAIL \([^:]*\):.*/\1/' | while read c; do \
 	         grep -q "^PASS $$c:" $(B)/loop/run.log && echo $$c; done | tr '\n' ' '); \
@@ -66,8 +80,7 @@ faults:
 	  grep -E '^step: fb-to-ref swing' $$d/run.log | sed "s/^/  fault_$$n /"; \
 	done
 
-# A failed check whose name stands in signoff/pending as "rtl:NAME" is a listed miss: it is
-# printed as such and does not fail the target (the project's one list of what is not met).
+# A failed check listed as "rtl:NAME" in signoff/pending is a listed miss, not a failure
 PENDING := $(ROOT)/signoff/pending
 summary:
 	@p=$$(grep -c '^PASS ' $(B)/results.log); f=0; m=0; \

@@ -1,0 +1,442 @@
+==========================
+Lartic design review table
+==========================
+
+This table lists every fault found in Lartic's design. It covers the design review of
+the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
+the first cut (D1 to D6) and the project's own findings (P1 to P8). Each row gives the
+failing case, its severity, the fix or the reason for none, the test or run that covers
+it, and its status now. Use it to see what a run has shown and what is still open.
+
+You read the columns as follows:
+
+- **Severity** is high when a binding row fails, or cannot be measured, as the design
+  stood. It is medium when a block budget of the architecture is missed, or a row is at
+  risk without a case that fails it. It is low when only a bench or the simulator
+  failed. The design review of the architecture rated all eleven of its faults serious,
+  so they are marked high.
+- **Status** says what was run. "Closed" means the run was made and passed. "Open" means
+  the run has not been made, or was made and did not pass. Every figure names the command
+  or run that made it.
+- F numbers are entries of *Lartic design failures*. The block notes hold the full tables
+  behind the figures.
+
+The design review of the architecture
+=====================================
+
+The specification, the locked limits and the plan were read side by side, with no
+simulation. Each fix below is now part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 6 20 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - **R1** Range misses 3.0 GHz at ff and 6.0 GHz at ss.
+     - The plan's tt span is 2.4 to 7.6 GHz. At ff the bank shrinks 20 % and vreg rises
+       5 % with vdd, so band 63 at fine max lands near 3.1 to 3.7 GHz. At ss band 0 at
+       fine 0 lands near 5.2 to 6.4 GHz, and the cold end may be slower still.
+     - high
+     - A 2-bit tap on the regulator's reference divider (vtrim), chosen at power-up. With
+       the chosen tap, f(band 0, fine 0) >= 6.3 GHz and f(band 63, fine max) <= 2.85 GHz
+       at all six corner-temperature points.
+     - The dco bench's end points (band 0 fine 0, band 63 fine 128) at the six
+       corner-temperature points, with the tap the sequencer chooses. Speed factors and
+       the bank ratio are in the DCO's block note.
+     - Closed. The dco bench at the six points with the real regulator
+       (``signoff sim signoff/lartic.toml dco``): f(band 0, fine 0) >= 6.75 GHz and
+       f(band 63, fine 128) <= 2.64 GHz with the chosen tap, so 6.3 and 2.85 GHz are met.
+       Speed factors at equal tap: ss/tt 0.84, ff/tt 1.19. Bank ratio f(0, 0)/f(63, 128):
+       3.2 to 4.7.
+   * - **R2** Fine reach too short at 3 GHz for the band search and the ±1 % monitor
+       test.
+     - A fixed fine capacitance is half the share of f at 3 GHz. With 64 units the span is
+       2.2 % (tt) and about 1.5 % (ff). Counting fb edges over 128 cycles (0.78 % a count)
+       leaves ties between bands, and the locked code can sit where a ±1 % offset is out
+       of reach, so monitor_flag fails although the monitor is right.
+     - high
+     - 128 fine units; span >= 3.7 % at 3.0 GHz everywhere; band LSB <= a third of the
+       span. The band search counts DCO/2 through the monitor front end over 64 cycles
+       (±0.26 %), about 12.5 us for 7 ratios.
+     - The dco bench prints the fine span at 3 and 6 GHz and the unit at 6 GHz. The
+       monitor bench prints its applied offsets as measured %. The logic bench puts band
+       edges one count either side of a target.
+     - Partly closed (``signoff sim signoff/lartic.toml dco``): fine span at 3 GHz
+       >= 4.44 % (needs 3.7); band step over fine span 0.277 to 0.309 (needs <= 1/3);
+       fine unit at 6 GHz 0.081 to 0.0925 %, missing the 0.09 % budget at ss 125 C
+       (budget:dco_fine_unit). Open: the monitor and logic benches are not built.
+   * - **R3** Loop-filter output wraps at the ends of the fine range.
+     - N = 24, I = 52, acquisition Kp = 16 units, e = +1: 52 + 16 = 68 wraps to 4 in 6
+       bits, and the DCO runs 3 % fast when asked to slow. The delta-sigma carry at 63
+       does the same.
+     - high
+     - Code and delta-sigma output saturate to 0..128 (129 levels for 128 units).
+     - Verilator: I at the top, largest Kp, e = +1 for 100 cycles, the code never drops;
+       the same at the bottom; delta-sigma output never outside 0..128
+       (``make -f tests/rtl/rtl.mk test``).
+     - Closed: all pass.
+   * - **R4** Tracking Ki below the integrator's LSB.
+     - Ki = 1/256 unit in a 6.4 integrator shifts to 0, leaving a proportional-only loop
+       in which a 1 mV drift loses lock in 64 ns. With an arithmetic shift it steps only
+       downward.
+     - high
+     - Integrator 7.10. A gain the width cannot hold is refused as a bad write. The model
+       takes its widths from the RTL.
+     - Verilator: tracking gear, e = ±1 for 256 cycles moves I by exactly 256 Ki
+       (``make -f tests/rtl/rtl.mk test``).
+     - Closed: I moved exactly ±1024 LSB. Open: the refusal of a gain the width cannot
+       hold waits for the register block (lartic_regs).
+   * - **R5** A ratio write is not a clean mode change.
+     - 22 → 24 in tracking with a 0.1 % band error: the phase drifts 3.7 ps a cycle, e
+       keeps its sign about 550 cycles before the gear changes, and relock takes 2.2 us.
+       A RATIO written before the search ends is accepted against an unset band_fail. A
+       ratio change inside a monitor window raises a false sticky flag.
+     - high
+     - A RATIO write clears lock, forces the acquisition gear at once, aborts the monitor
+       window, resets the dividers for 2 cycles and releases them on a ref edge. It is
+       refused before the search is done.
+     - The logic bench writes RATIO in every sequencer state and monitor cycle, all 42
+       ratio pairs.
+     - Open: the register block, sequencer and monitor logic are not built
+       (signoff/pending).
+   * - **R6** Supply and temperature drift after the search.
+     - vreg follows vdd, so a slow 10 mV move shifts f by about 1.4 %, beyond the tracking
+       integrator's slew (0.07 %/us) and the fine reach. A 35 mV move makes every stored
+       band stale by 2 to 3 bands, so relock from the table fails.
+     - high
+     - tau_ref >= 5 us; a slew gear in tracking (lock kept); a band hop when I nears
+       either end, with the table updated; loss of lock relocks from the current band.
+     - The model bench with vdd stepped ±35 mV and ramped; relock with vdd or temperature
+       away from the search's.
+     - Open. The slew gear is built and holds lock through four supply moves at N = 24 in
+       the Verilator phase-domain loop (ramp_up_5us, ramp_down_5us,
+       step_up/down_filtered_5us: all pass). The band hop and the model bench are not
+       built.
+   * - **R7** Model agreement cannot be measured truthfully.
+     - The delta-sigma pattern and limit cycle differ between runs by up to about 5 ps, so
+       a step must be about 30 ps. Loss of lock on 16 equal signs fires for any step above
+       about 6 ps, regears the two runs a cycle apart, and the gap nears 100 %.
+     - high
+     - Loss of lock only on a slip or 64 equal signs; a reference step of about 25 ps in
+       tracking; the gap taken on a 16-cycle moving average of the fb-to-ref time; the
+       same RTL in both runs by d_cosim.
+     - The model against itself from two delta-sigma start states (gap <= 5 %); the loop
+       bench's step_gap_pct.
+     - Open. Loss of lock on a slip or 64 equal signs is built, and the same RTL runs in
+       the model and the transistor loop by d_cosim. The gap measure is not built.
+   * - **R8** The detector samples fb's level, and the divider's duty was unspecified.
+     - A reloading ÷M gives a pulse one input period wide (8 % at N = 24), so the
+       StrongARM says late for most of the phase circle and acquisition pushes the wrong
+       way.
+     - high
+     - divp's out is high for floor(M/2) of M input periods; out and outb come from one
+       latch.
+     - Divider bench: duty at each M. Detector bench: ref phase swept over a feedback
+       period at N = 12, 14 and 24.
+     - Closed for the divider: duty floor(M/2)/M within 0.05 % at every M at tt, ss and
+       ff, and out/outb skew <= 2.04 ps after the second pass
+       (``python3 benches/divider.py --only chain``). Closed for N = 12 and 24: the
+       detector is right on 100 % of the circle outside ±5 ps of the edges
+       (``python3 benches/bbpd.py --only r8``). Open for odd M: at N = 14 the 43 % duty
+       leaves a wrong arc at fb leading by 1.72 to 2.0 ns, 93.2 % right
+       (budget:odd_ratio_detector).
+   * - **R9** The lock detector cannot pass in the loop's own limit cycle.
+     - With 2 cycles of latency the noiseless loop gives runs of 5 equal signs (6.4
+       changes in 32 cycles, against 8 required), longer with the delta-sigma. Lock never
+       asserts, so lock_ppm and monitor_err print nothing and relock_ns is unbounded.
+     - high
+     - Lock from the settle test (integrator quiet over 32 cycles, no slip); limit cycle
+       and delta-sigma dither budgeted at 6 ps pp. D1 has since replaced this lock rule.
+     - Noiseless loop, target fraction swept in 1/64 steps at N = 12 and 24: lock within
+       40 cycles, never lost over 4000. The loop bench prints its longest run and sign
+       changes.
+     - Open. Lock from the settle test with no slip is built. In the Verilator loop lock
+       is never lost over 4000 cycles at any of 64 fractions at N = 12 and 24, but most
+       fractions lock after 180 cycles (worst 310), not within 40
+       (``make -f tests/rtl/rtl.mk test``). The transistor loop in the CI run of
+       2026-12-20 does not assert lock in 240 cycles at tt or ss. At tt it tracks from
+       cycle 153, is in the slew gear from 186 to 219, and has a longest run of 37 and 3
+       sign changes in the last 32 cycles. At ss it tracks from cycle 120, is in the slew
+       gear from 153 to 235, and has a longest run of 44.
+   * - **R10** 20 dB PSRR gives 16 to 22 ps pp, with no headroom at ss.
+     - 2 mV left on vreg moves f by 0.5 to 0.7 %, a TIE of 8 to 11 ps peak at 100 MHz.
+       vreg at 0.57 V against a 0.645 V trough leaves the pass device in triode.
+     - high
+     - PSRR >= 33 dB at 100 MHz at ss, at the trough; >= 0.1 V across the pass device
+       there; jitter_pp_ps defined as TIE pp at the root with the mean period removed
+       over >= 4 settled ripple cycles.
+     - A regulator PSRR run at ss (>= 33 dB at 100 MHz, at the trough); >= 0.1 V across
+       the pass device; the supply bench.
+     - PSRR closed: 33.70 dB at 100 MHz at ss, at the trough, with the real DCO and
+       buffer (transient, 20 mV on vdd; ``python3 benches/reg.py psrr``), after four
+       recorded attempts (F6). Headroom open: 0.097 V against 0.1 V
+       (budget:reg_headroom). The supply bench is not built.
+   * - **R11** The transistor runs do not fit CI's time.
+     - A loop run of about 1.8 to 5 M steps at 0.83 ps on several hundred BSIM-CMG
+       devices is 0.5 to 1.5 h a corner, before the monitor and dco runs. The plan had no
+       step budget.
+     - high
+     - A step budget a bench, from the ms a step of a first timed deck of the whole
+       netlist. The loop bench starts from the trimmed code and shares one 64-cycle window
+       for lock, monitor and spur, then the step. The dco bench steps band codes by PWL in
+       one transient.
+     - Every bench prints its steps and wall time; a timed slice of the whole netlist
+       gives the ms a step.
+     - Measured, open. The whole netlist runs at about 11 ms a time step on one thread:
+       259 k steps in 2,853 s for 200 cycles at tt
+       (``python3 benches/transistor_loop.py --band 9 --fine 69 --tap 0 --cycles 200``).
+       The dco bench takes 0.10 to 0.23 M steps and 4 to 9 min a corner-temperature. The
+       loop bench takes about 0.35 M steps and 50 to 60 min a corner for 240 cycles, over
+       its 25 min budget (budget:loop_bench_time). Every bench prints steps and wall_s.
+
+The second review of the plan
+=============================
+
+A second reading of the plan against the specification; nothing was simulated by that
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 6 20 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - **S1** The tap is fixed at power-up.
+     - The tap chosen at power-up leaves too little range when the supply later moves.
+     - high
+     - Raise the tap threshold by the worst later fall of f(band 0, fine 0) at a fixed
+       tap: F_thr = 7.6 GHz.
+     - The dco bench chooses the tap at the power-up points (0.665 and 0.735 V, -40 and
+       125 C) and checks both ends at the operating point.
+     - Closed. The worst later fall of f(band 0, fine 0) at a fixed tap is 0.814 to
+       0.841. The dco bench chooses the tap at the four power-up points and checks both
+       ends at the operating point; all six points meet 6.0 and 3.0 GHz with margin
+       (f_high >= 6.75, f_low <= 2.64; ``signoff sim signoff/lartic.toml dco``).
+   * - **S2** The slew gear raises Ki without Kp.
+     - The loop swings wider in the slew gear until it loses lock.
+     - high
+     - Slew gear Kp x4 with Ki x32. Kp x16 re-entered the slew gear itself (F19).
+     - Verilator phase-domain loop: 25 ps reference step in tracking, lock held and
+       integrator settled within 500 cycles; the same with the Kp multiplier removed must
+       fail (a planted test bug, also a signoff fault). Model: lock held 500 cycles after
+       the step.
+     - Closed. step_lock_holds and step_integrator_settles pass, and the planted copy
+       fails them (``signoff run --only faults``).
+       ``python3 model/loop.py --ratio 24 --step-ps 25 --cycles 400``: lock held 500
+       cycles after the step.
+   * - **S3** Taps are judged and bands searched before the filtered reference has
+       settled.
+     - The tap and band codes are taken on a vreg that is still moving.
+     - high
+     - byp shorts the reference filter's resistor. The sequencer holds byp high until the
+       tap is final, and for 0.6 us after each tap change.
+     - Regulator transient at ss with passives +20 %: byp held through tap changes, vreg
+       settled before counting, no step at the handover.
+     - Fixed in the regulator. At ss with passives +20 % vreg settles within 1 mV 0.53 us
+       after en and 0.31 us after a tap change with byp high; the byp handover steps vreg
+       by 0.022 mV (``python3 benches/reg.py case3``). Open: the sequencer's rule is
+       listed with lartic_seq, which is not built.
+   * - **S4** The monitor counter's hold time was set at the slow process, while leakage
+       is worst at fast and hot.
+     - A stopped count is lost at ff, 0.735 V, 125 C before it is read.
+     - high
+     - Static keepers in the counter.
+     - The ripple bench's hold at ff, 0.735 V, 125 C as well as at ss 125 C; the monitor
+       bench at that point.
+     - Fixed in the counter. The stopped count holds for the whole 60 ns window at ss
+       125 C and at ff 0.735 V 125 C, and is lost in 1.02 and 0.63 ns without the keepers
+       (``python3 benches/ripple.py``, with and without them). Open: the monitor bench's
+       point at ff 0.735 V 125 C is listed (bench_monitor) and not built.
+
+The review of the first cut
+===========================
+
+The first cut's netlists, benches, logic and CI run were read, with the tt loop's
+waveforms. One measurement was made (the bank lines' supply path, D3). All six are open;
+where the first cut's CI run of 2026-12-20 measured the case, the status gives the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 6 20 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - **D1** Lock never asserts on a loop that has settled.
+     - The tt transistor loop holds fb-to-ref within about ±10 ps and the code at 72 ± 1
+       from cycle ~100 to 240, yet lock never rises. The settle test is defeated by a ramp
+       of a fraction of an LSB a cycle (vreg still settling through the 8 us reference
+       filter), and each slew-gear excursion restarts the 32-cycle windows. A run-length
+       rule does not help: the settled tt loop ran 16 equal signs 33 cycles into
+       tracking. Replayed on the tt run's signs, the fix's rule first holds at cycle 213:
+       from cycle 151 the loop followed a ramp faster than tracking's Ki (the reference
+       filter drifting about 0.25 mV/us) with 37 equal signs, because the slew gear is
+       held off for 32 cycles after tracking begins.
+     - high
+     - Judge lock on the detector's signs in tracking: no slip, and a sign change of e
+       within the first 8 and within the last 8 cycles of a 32-cycle window. The window's
+       mean frequency error is then bounded by the limit-cycle swing over 64 ns (about
+       300 ppm for ±10 ps). The slew gear must take a ramp first, and the bench must not
+       make one (D4).
+     - The tt run's early sequence replayed into the lock detector raises lock; a
+       Verilator loop held 0.56 unit off with Ki = 0 never raises it; lock within 64
+       cycles of entering tracking in a settled loop (replacing R9's 40 cycles); the
+       transistor loop asserts lock at tt.
+     - Open. In the CI run of 2026-12-20 the transistor loop does not assert lock in 240
+       cycles at tt or ss. At tt it tracks from cycle 153, is in the slew gear from 186
+       to 219, and has a longest run of 37 and 3 sign changes in the last 32 cycles. At
+       ss it tracks from cycle 120, is in the slew gear from 153 to 235, and has a longest
+       run of 44.
+   * - **D2** Gear shifts stall when the residual exceeds the gear's Kp.
+     - A cold relock at N = 24 from fine 64, with 22 units left by the band search and the
+       pull-in at Kp x2 (16 units), keeps e at +1, slips at about cycle 98, and needs
+       about 303 cycles (1.21 us; about 1.6 us at N = 12). A warm start in the settle gear
+       from a kept code 5 units stale (3 mV of vdd, or about 14 C) sees its first sign
+       change at cycle 256. A gear timeout does not help, since the down-shift waits for a
+       sign change.
+     - high
+     - A cold relock starts from the fine code interpolated from the band search's count
+       (residual within 6 units). Ki runs during the pull-in. A warm start enters
+       acquisition without the pull-in. relock_ns is the worse of the cold and warm paths.
+     - The logic bench at N = 12 and 24 with the starting residual from -26 to +26 units
+       and both starting phase signs, and kept codes 0, ±2, ±4, ±8 and ±16 units off:
+       relock <= 250 cycles (budget 180).
+     - Open: the logic bench and the model bench are not built, and the first cut's CI
+       run has no relock figure. See P5 for the Verilator loop's lock times.
+   * - **D3** The bank control lines carry the supply ripple past the regulator.
+     - Measured at tt, 6.0 GHz (tap 0, band 9, fine 69, vreg ideal at 0.5035 V): the
+       lines' high level moves f by -0.355 % per 10 mV (vreg: +3.21 % per 10 mV). 20 mV at
+       100 MHz on the lines alone gives 23.3 ps pp TIE, and 24.1 ps pp through one 2-fin
+       kit inverter a line on the rippled vdd, against the 10 ps row. The band lines carry
+       80 % of it.
+     - high
+     - The capacitors' "on" level comes from a quiet rail: line drivers on vreg,
+       capacitors whose "on" level is vss, or a filtered rail with at least 30 dB at
+       100 MHz. R1 and R2 are then rerun.
+     - The supply bench drives every line through kit inverters on the rippled vdd, and
+       once more on a quiet copy, and prints both TIE figures.
+     - Open: the supply bench is not built, and the first cut's CI run has no supply
+       figure.
+   * - **D4** The transistor loop bench does not fit CI.
+     - 240 cycles took 55 min a corner (11 ms a step, about 1,250 steps a cycle). A warm
+       start in the settle gear plus the lock test and a figure window is about 101
+       cycles, 24 min before the trim, and one failed window passes 30 min.
+     - high
+     - Start in tracking from the trimmed code (a forced-gear field of the register block,
+       for bring-up) with a starting phase error of at least 20 ps, and take every figure
+       from the lock window: about 68 cycles, 16 min. The model agreement uses the
+       response to that phase error, the model started the same way. Where a corner still
+       needs over 30 min, the specification's two runs stand in there.
+     - The loop bench prints cycles, steps and wall time: <= 25 min a corner with its
+       trim.
+     - Open. The loop bench takes about 0.35 M steps and 50 to 60 min a corner for 240
+       cycles, against 25 min (R11, budget:loop_bench_time). The whole netlist runs at
+       about 11 ms a step: 259 k steps in 2,853 s for 200 cycles at tt
+       (``python3 benches/transistor_loop.py --band 9 --fine 69 --tap 0 --cycles 200``).
+   * - **D5** The ring's phase noise at 0.3 mW is not known.
+     - A hand estimate for a 3-stage ring at 0.3 mW gives about -84 dBc/Hz at 1 MHz from
+       6 GHz, about 1 ps rms after a 5 MHz loop before flicker. A ring at minimum length
+       can raise that several times.
+     - medium
+     - The ISF from 20 to 50 charge kicks in one transient, and .noise at the cycle's
+       bias points, at tt and ss, before the model's jitter figure. The ring is resized if
+       its share passes 2.5 ps.
+     - Phase noise by source at 1, 10 and 100 MHz, plotted.
+     - Open: not run. The first cut has no jitter figure.
+   * - **D6** The ff loop stops numerically.
+     - The loop bench at ff, -40 C stops at 102 ns with "timestep too small" (F41).
+     - high
+     - None yet: the cause is not found. F41 lists what was tried.
+     - The loop bench completes at ff.
+     - Open. In the CI run's loop bench at ff, reltol = 2e-3 stopped at 102 ns. From that
+       deck, rshunt = 1e9 stopped at 102 ns, reltol = 5e-3 at 26 ns and gear at 78 ns,
+       while a 2 ps maximum step ran through 130 ns, the end of that deck; it was not tried
+       over a whole run (F41). The lock and spur figures at ff are not measured.
+
+The project's own findings
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 6 20 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - **P1** Icarus's d_cosim shim carries at most 32 bits a Verilog port, lists vectors
+       MSB first, and allows one Icarus instance a deck.
+     - A 176-bit output port hung ngspice; buses came out bit-reversed; a second Icarus
+       instance failed (F16, F18, F25).
+     - low
+     - lartic_cosim has six output ports; decks list MSB first; one d_cosim a deck.
+     - ``make -f model/cosim_smoke/Makefile``
+     - Closed.
+   * - **P2** The whole-loop deck has no operating point with the logic's bridges in it.
+     - The operating point failed with nan on every node (F26).
+     - low
+     - A two-pass start: the operating point of the analog part with the logic's reset
+       values, then uic.
+     - ``python3 benches/transistor_loop.py --band 7 --fine 55 --tap 0 --cycles 3``
+     - Closed.
+   * - **P3** The real regulator compresses the taps under the DCO load.
+     - 0.498 to 0.552 V against 0.479 to 0.559 V ideal, at tt, 0.665 V, 125 C.
+     - medium
+     - Second passes of the DCO and the regulator.
+     - ``python3 benches/dco.py --corner tt_0p70_25c --temp 125`` (power-up table)
+     - Closed. After the DCO's and the regulator's second passes the dco bench with the
+       real regulator meets the range rows at every point (taps 0.474 to 0.617 V:
+       ``python3 benches/reg.py dc``).
+   * - **P4** The delta-sigma's one-unit dither alone is 3.6 ps pp at N = 24, over half of
+       the 6 ps limit-cycle budget.
+     - steady_swing_budget is 7.99 ps pp against 6 ps pp.
+     - medium
+     - None yet: a finer fine unit or a faster dither clock changes the architecture.
+     - ``make -f tests/rtl/rtl.mk test`` (steady_swing_budget 7.99 ps pp)
+     - Open (signoff/pending).
+   * - **P5** Lock within the 180-cycle relock budget is out of reach with three 32-cycle
+       settle windows.
+     - trimmed_start_lock_n24: median 223 cycles.
+     - medium
+     - None in the first cut. The plan now takes lock from D1's rule and bounds relock by
+       the gear timeouts (D1, D2).
+     - ``make -f tests/rtl/rtl.mk test`` (trimmed_start_lock_n24: median 223 cycles)
+     - Open (signoff/pending).
+   * - **P6** The regulator's en rising at ff, -40 C aborted with "timestep too small".
+     - en rising aborted at the node driven by en's inverter, for rise times of 0.1 to
+       2 ns (F5).
+     - low
+     - The bench bounds the maximum step at 5 ps in en-edge runs (F5).
+     - ``python3 benches/reg.py settle``
+     - Closed: ``python3 benches/reg.py en`` completes for en rise times of 20 ps to 2 ns
+       at ff, -40 C (F5).
+   * - **P7** The whole-loop bench's start left the regulator's reference filter 2 mV off
+       its running value, and the drift it made stopped the first transistor loops from
+       locking.
+     - The first two tt runs never asserted lock in 200 cycles (F40).
+     - low
+     - The bench holds byp high through the pull-in, as the sequencer leaves it (F40).
+     - vreg and the filter nodes of the first two closed-loop runs.
+     - Closed in the bench.
+   * - **P8** ngspice's default sparse solver spent most of a run refactoring once the
+       regulator had its cascoded loop.
+     - DCO decks ran 7x slower at ss: 82 s against 11 s for 5,070 steps, with 13.3 s of
+       18.3 s spent factoring (F39).
+     - low
+     - KLU for every transient deck of the dco and loop benches.
+     - ``rusage`` of a dco-bench deck at ss (F39)
+     - Closed: the same end-point deck at ss, tap 3, takes 12.8 s with KLU (F39).

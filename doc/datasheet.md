@@ -1,17 +1,21 @@
 # Lartic: per-tile bang-bang digital PLL, ASAP7 (first cut)
 
-A clock generator for one tile of a many-tile accelerator: 250 MHz reference in,
-N x 250 MHz out (N = 12..24, even: 3.0..6.0 GHz) into a 20 fF clock root, with an on-chip
-frequency monitor. Pre-layout, on the kit's predictive BSIM-CMG models; ideal passives with
-a 20 % spread; 0.15 fF of wiring on every local net. This sheet is for the first cut: every
-figure names the run that made it, and what was not run says so. The specification's rows
-not met yet, and the parts not built yet, are in `signoff/pending`.
+Lartic is a clock generator for one tile of a many-tile accelerator. It takes a 250 MHz
+reference and drives N x 250 MHz (N = 12..24, even: 3.0 to 6.0 GHz) into a 20 fF clock
+root, and it carries an on-chip frequency monitor. The design is pre-layout, on the kit's
+predictive BSIM-CMG models, with ideal passives of a 20 % spread and 0.15 fF of wiring on
+every local net.
+
+This sheet describes the first cut. Every figure names the run that made it, and what was
+not run says so. The specification's rows that are not met yet, and the parts that are not
+built yet, are listed in `signoff/pending`.
 
 ## Parameters
 
-Conditions: typical = tt, 0.70 V, 25 C; slow = ss, 0.665 V, 125 C, passives +20 %; fast =
-ff, 0.735 V, -40 C, passives -20 %. "dco bench" = `signoff sim signoff/lartic.toml dco`
-(each corner at -40 C and 125 C, and at its own temperature), with the real regulator.
+The corners are typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 125 C, passives +20 %) and
+fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
+`signoff sim signoff/lartic.toml dco` with the real regulator, run at each corner at
+-40 C, at 125 C and at the corner's own temperature.
 
 | Parameter | Min | Typ | Max | Unit | Conditions, run |
 |---|---|---|---|---|---|
@@ -22,44 +26,50 @@ ff, 0.735 V, -40 C, passives -20 %. "dco bench" = `signoff sim signoff/lartic.to
 | DCO range, lowest band, fine 128 (f_low) | 2.24 | 2.28 | 2.64 | GHz | same |
 | Band overlap, least over 63 pairs | 0.69 | 0.70 | | of the fine span | dco bench |
 | Fine span at 3 GHz | 4.44 | 5.64 | | % of f | dco bench |
-| Fine unit at 6 GHz | | 0.085 | 0.0925 | % of f | dco bench; budget 0.09 (ss 125 C exceeds it: signoff/pending) |
+| Fine unit at 6 GHz | | 0.085 | 0.0925 | % of f | dco bench; budget 0.09, exceeded at ss 125 C (signoff/pending) |
 | DCO gain at 6 GHz | 4.86 | 5.10 | 5.55 | MHz per fine unit | dco bench |
 | Band step at 6 GHz | 3.36 | 3.40 | 3.84 | % of f | dco bench |
 | Duty error at the clock root (3 and 6 GHz) | | 1.10 | 1.82 | % | dco bench (stretch limit 5) |
-| Tap threshold for the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; doc/blocks/dco.md |
-| Regulator output, taps 0..3 | 0.474 | | 0.617 | V | `python3 benches/reg.py dc`; vdd x (0.72 + 0.04 vtrim) nominal |
+| Tap threshold of the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; DCO block note, section "Choosing the tap: the threshold F_thr" |
+| Regulator output, taps 0..3 | 0.474 | | 0.617 | V | `python3 benches/reg.py dc`; nominal vdd x (0.72 + 0.04 vtrim) |
 | Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load, transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
 | Regulator headroom at the ss trough (0.645 V), top tap | | 0.097 | | V | same run; budget 0.1 (signoff/pending) |
-| Regulator settling after en | | 4.58 | 4.64 | tau_ref | `python3 benches/reg.py settle` |
+| Regulator settling after en | 4.41 | 4.58 | 4.64 | tau_ref | ss / tt / ff; `python3 benches/reg.py settle` |
 | Detector decision time | 23.6 | 31.3 | 42.1 | ps | ff / tt / ss; `python3 benches/bbpd.py --only timing,meta` |
 | Detector decision time at metastability | | 70 | 84 | ps | same, worst in a 0.25 ps sweep |
 | Detector offset, 3 sigma (15 mV threshold mismatch) | | | 1.72 | ps | tt, 25 seeds; `python3 benches/bbpd.py --only seeds` |
 | Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
-| Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (lower bound: the whole window) |
+| Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (a lower bound: the whole window) |
 | Power at 6.0 GHz, whole loop | | 0.629 | | mW | tt, loop bench in the CI run of 2026-12-20 (limit 30) |
 | Reference spur at 6.0 GHz | | -71.9 | -70.8 | dBc | tt / ss, same run, loop not locked; ff not measured |
 | Lock, N = 24, from the trimmed code | | not asserted in 240 cycles | | | tt and ss, same run (signoff/pending) |
 
-Not measured yet (signoff/pending): relock time, integrated jitter, bandwidth,
-supply-induced jitter, monitor reading in lock, monitor flags, model agreement, the logic
-bench and the flow.
+These are not measured yet (signoff/pending): relock time, integrated jitter, bandwidth,
+supply-induced jitter, the monitor reading in lock, monitor flags, model agreement, the
+logic bench and the flow.
 
 ## Plots
 
-- `doc/plots/dco_tuning.png`: f against band code at fine 0 and 128, both temperatures
-  (made by `python3 benches/dco_plot.py --ideal-reg` from the dco bench's sweeps with an
-  ideal regulator).
-- `doc/plots/lock_transient_model.png`: the behavioural loop locking at N = 24 (made by
-  `model/plot_lock.py` from `python3 model/loop.py --ratio 24`).
-- `doc/plots/lock_transient_tt.png`: the transistor loop at tt, 240 cycles, not locking (made by
-  `model/plot_lock.py` from that run's cycles.csv).
+| Plot | What it shows | Made by |
+|---|---|---|
+| `doc/plots/dco_tuning.png` | f against band code at fine 0 and 128, both temperatures | `python3 benches/dco_plot.py --ideal-reg`, from the dco bench's sweeps with an ideal regulator |
+| `doc/plots/lock_transient_model.png` | the behavioural loop locking at N = 24 | `model/plot_lock.py`, from `python3 model/loop.py --ratio 24` |
+| `doc/plots/lock_transient_tt.png` | the transistor loop at tt, 240 cycles, not locking | `model/plot_lock.py`, from that run's cycles.csv |
 
-## Pins (lartic_pll, the analog part; the logic is in rtl/)
+## Register map
+
+The register block (lartic_regs: CTRL, RATIO, GAINS, LOCK, MON_WINDOW, MON_THRESH,
+MON_COUNT, BAND_TABLE, STATUS) is not built yet (signoff/pending). In this cut you set
+the loop logic's gains as parameters of `rtl/lartic_loop.sv`.
+
+## Pins
+
+These are the pins of lartic_pll, the analog part. The logic is in `rtl/`.
 
 | Pin | Dir | Level | Function |
 |---|---|---|---|
-| vdd, vss | supply | 0.7 V +-5 % | tile supply and ground |
+| vdd, vss | supply | 0.7 V ±5 % | tile supply and ground |
 | ref | in | 0 / vdd | 250 MHz reference |
 | en | in | 0 / vdd | regulator enable; low pulls vreg to vss |
 | byp | in | 0 / vdd | high bypasses the reference filter's resistor (start-up and tap changes) |
@@ -74,16 +84,15 @@ bench and the flow.
 | vreg | out | 0.47..0.62 V | regulated DCO supply (observation) |
 | q0..q3 | out | 0 / vdd | monitor ripple counter |
 
-## Register map
+## Integrating and starting the PLL
 
-The register block (lartic_regs: CTRL, RATIO, GAINS, LOCK, MON_WINDOW, MON_THRESH,
-MON_COUNT, BAND_TABLE, STATUS) is not built yet (signoff/pending). The loop logic's gains
-are parameters of `rtl/lartic_loop.sv` in this cut.
+You raise en and hold byp high until the tap is final, and for 0.6 us after each tap
+change. At ss with byp high the reference settles in 0.53 us (regulator block note,
+section "Operation").
 
-## Integration notes
+The regulator holds the PLL's only ideal passives: 4.326 MOhm and 6.25 pF in its second
+version (regulator block note, section "Design"; the first cut's held 3.92 MOhm
+and 5.15 pF). They stand in for area, against the project's budget of 12 pF and 5 MOhm
+for the whole PLL.
 
-- Ideal passives of the regulator: 3.92 MOhm and 5.15 pF (the area proxy; the project's
-  budget is 12 pF and 5 MOhm for the whole PLL; no other block holds ideal passives).
-- Start-up: hold byp high from en until the tap is final and for 0.6 us after each tap
-  change (the reference settles in 0.53 us at ss with byp high; doc/blocks/reg.md).
-- The reference is taken as ideal (jitter-free) in every figure.
+Every figure takes the reference as ideal (jitter-free).

@@ -1,266 +1,292 @@
 # Lartic design failures
 
-One entry a design failure met on the way: symptom, cause, fix, and the run that shows the
-fix. Entries name the block; open ones say so.
+This list keeps one entry for each design failure met while building Lartic. Each entry
+gives the symptom, its cause, the fix and the run that shows the fix. Entries are grouped
+by block and numbered in the order they were met. An entry that is still open says so. A
+failure closed in a later pass keeps its number and is listed again where it was closed.
+You run every command from the project's root.
 
 ## lartic_reg (regulator)
 
-**F1. Power with en low was 740 uW (tt).** Cause: the pull-up on the pass device's gate fed
-the follower (its gate near 0), which fed the vreg pull-down. Fix: the reference filter is
-shorted while en is low (bypb = NOR(byp, enb)) and the follower's gate is pulled to vdd.
-Run: `python3 benches/reg.py dc` gives 0.3 uW at tt with en low.
+**F1. Power with en low was 740 uW (tt).** Cause: the pull-up on the pass device's gate
+fed the follower, whose gate was near 0, and the follower fed the vreg pull-down. Fix: the
+reference filter is shorted while en is low (bypb = NOR(byp, enb)), and the follower's
+gate is pulled to vdd. Run: `python3 benches/reg.py dc` gives 0.3 uW at tt with en low.
 
-**F2. vreg 19 mV high at ss tap 0, tap steps bent, with a 384-fin pass device.** Cause: the
-gate node sat near 0.43 V, leaving the follower 70 mV, out of saturation. Fix: pass device
-cut to 192 fins. Run: `python3 benches/reg.py dc`: ss tap 0 at +1.7 mV.
+**F2. vreg was 19 mV high at ss on tap 0, and the tap steps were bent, with a 384-fin pass
+device.** Cause: the gate node sat near 0.43 V, which left the follower 70 mV and out of
+saturation. Fix: the pass device was cut to 192 fins. Run: `python3 benches/reg.py dc`
+gives +1.7 mV at ss on tap 0.
 
-**F3. A longer follower and replica (L = 80 nm) gave 28 mV more error and 4 dB less PSRR.**
-Cause: the follower left saturation. Fix: L kept at 20 nm. Run: exploratory decks of the
-regulator's first cut (not kept).
+**F3. A longer follower and replica (L = 80 nm) gave 28 mV more error and 4 dB less
+PSRR.** Cause: the follower left saturation. Fix: L stays at 20 nm. Run: exploratory decks
+of the regulator's first cut (not kept).
 
-**F4. The settling transient aborted with "timestep too small"** (1 ns step against a 20 ps
-en edge). Fix: 1 ps step, 100 ps en edge. Run: `python3 benches/reg.py settle` at ss.
+**F4. The settling transient aborted with "timestep too small".** Cause: a 1 ns step
+against a 20 ps en edge. Fix: a 1 ps step and a 100 ps en edge. Run:
+`python3 benches/reg.py settle` at ss.
 
-**F5 (open in the first cut). At ff, -40 C, en rising aborts with "timestep too small"** at
-the node driven by en's inverter, for rise times of 0.1..2 ns, with gear integration, with
-rshunt, with 8-fin inverters. The loop and dco benches start with en high from the operating
-point, so they do not meet it. Second attempt under way.
+**F5 (open in the first cut). At ff, -40 C, en rising aborts with "timestep too small".**
+It stops at the node driven by en's inverter, for rise times of 0.1 to 2 ns, and also with
+gear integration, with rshunt and with 8-fin inverters. The loop and dco benches start
+with en high from the operating point, so they do not meet it. A second attempt followed
+(closed below).
 
-**F6 (open). PSRR at 100 MHz at ss is 12.5 dB against 33 dB** (first cut). Cause: with under
-0.1 V across it, the pass device's output conductance is about its gm, and the single FVF loop
-gives about 4x gain where about 45x at 100 MHz is needed. Run: `python3 benches/reg.py psrr`
-(AC 12.51 dB; transient with 20 mV on vdd 12.45 dB). Second attempt under way.
+**F6 (open in the first cut). PSRR at 100 MHz at ss is 12.5 dB against 33 dB.** Cause:
+with under 0.1 V across it, the pass device's output conductance is about its gm, and the
+single FVF loop gives about 4x gain where about 45x is needed at 100 MHz. Run:
+`python3 benches/reg.py psrr` (AC 12.51 dB; transient with 20 mV on vdd 12.45 dB). A
+second attempt followed (closed below).
 
 ## lartic_dco and lartic_buf
 
 **F7. f(band 0) was 29 GHz instead of about 8 GHz.** Cause: the capacitance of the
-capacitor-connected FinFETs was estimated at the wrong scale (about 0.042 fF a fin). Fix: a
-floor of 360 + 360 fins a ring node. Run: `python3 benches/dco.py --corner tt_0p70_25c
---temp 125` (power-up f 7.7..10.5 GHz).
+capacitor-connected FinFETs was estimated at the wrong scale (about 0.042 fF a fin). Fix:
+a floor of 360 + 360 fins a ring node. Run:
+`python3 benches/dco.py --corner tt_0p70_25c --temp 125` (power-up f 7.7 to 10.5 GHz).
 
-**F8. The first sweep gave a fine span of about 0 and overlap_min of -2.3e7.** Cause: in the
-bench, a text replace of "1.0" by the supply parameter also hit PWL times such as 1.05e-08,
-which scrambled the band and fine sources. Fix: PWL levels written as symbols, times to 9
-digits. Run: the same tt run.
+**F8. The first sweep gave a fine span of about 0 and an overlap_min of -2.3e7.** Cause: in
+the bench, a text replace of "1.0" by the supply parameter also hit PWL times such as
+1.05e-08, which scrambled the band and fine sources. Fix: PWL levels are written as
+symbols, and times to 9 digits. Run: the same tt run.
 
 **F9. "Timestep too small" on the band MSB's source at 42.9 ns.** Cause: 5 ps code edges
-switching the 64-fin band MSB switch and its 80 fF. Fix: 20 ps code edges (EDGE in
+switched the 64-fin band MSB switch and its 80 fF. Fix: 20 ps code edges (EDGE in
 benches/dco.py). Run: the same tt run reached its stop time.
 
-**F10. "Too few edges" in the ss end-point run, and in the loop bench's trim.** Cause: the
-period guess for a point (1/6 GHz, then 1.15/6 GHz in the trim) was too short for the slower
-codes, so the dwell held fewer periods than measured. Fix: 1/4 GHz guesses in the dco
-bench's end points; 1.5/6 GHz in the trim (benches/transistor_loop.py). Runs: the ss 125 C
-end-point decks; `python3 benches/transistor_loop.py --trim-only` (tap 0, band 7, fine 55 at
-tt).
+**F10. "Too few edges" in the ss end-point run and in the loop bench's trim.** Cause: the
+period guess for a point (1/6 GHz, then 1.15/6 GHz in the trim) was too short for the
+slower codes, so the dwell held fewer periods than were measured. Fix: 1/4 GHz guesses in
+the dco bench's end points and 1.5/6 GHz in the trim (benches/transistor_loop.py). Runs:
+the ss 125 C end-point decks, and `python3 benches/transistor_loop.py --trim-only` (tap 0,
+band 7, fine 55 at tt).
 
 ## Dividers (lartic_div2, lartic_divp, lartic_ripple4)
 
-**F11. divp would not start at tt: "Transient op failed, timestep too small (node rstb)".**
-Cause: the ring's dynamic nodes float while clk is low, so the starting DC solution is
-ill-conditioned at 25 C (little leakage). Fix: a 1-fin asynchronous set of each ring node to
-its all-zero level, gated by rst (it also makes reset work without a clock). Run: `python3
-benches/divider.py --corner tt_0p70_25c --only chain`.
+**F11. divp would not start at tt: "Transient op failed, timestep too small (node
+rstb)".** Cause: the ring's dynamic nodes float while clk is low, so the starting DC
+solution is ill-conditioned at 25 C, where there is little leakage. Fix: a 1-fin
+asynchronous set of each ring node to its all-zero level, gated by rst; it also makes the
+reset work without a clock. Run:
+`python3 benches/divider.py --corner tt_0p70_25c --only chain`.
 
-**F12. Ripple counter runs aborted with "Timestep too small" at about 0.87 ns.** Cause: with a
-50 ps maximum step, BSIM-CMG fails at a clock edge. Fix: 5 ps maximum step. Run: `python3
-benches/ripple.py --corner ss_0p665_125c`.
+**F12. Ripple counter runs aborted with "Timestep too small" at about 0.87 ns.** Cause:
+with a 50 ps maximum step, BSIM-CMG fails at a clock edge. Fix: a 5 ps maximum step. Run:
+`python3 benches/ripple.py --corner ss_0p665_125c`.
 
-**F13. divp frequency sweeps aborted at the 5 GHz step (2 ps maximum step).** Fix: 1 ps
-maximum step in the sweeps. Run: `python3 benches/divider.py --corner ss_0p665_125c --only
-fmax`.
+**F13. divp frequency sweeps aborted at the 5 GHz step (2 ps maximum step).** Fix: a 1 ps
+maximum step in the sweeps. Run:
+`python3 benches/divider.py --corner ss_0p665_125c --only fmax`.
 
 **F14. A bench reported "transient stopped short" at 4.29874E-08 of 4.29875E-08 s.** Cause:
 ngspice echoes the end time to 6 digits. Fix: stop times on a 10 ps grid in the divider
-bench, and benches/spice.py now allows 2e-5 relative for the echo's rounding. Run: the tt
-and ss chain runs above.
+bench, and benches/spice.py allows 2e-5 relative for the echo's rounding. Run: the tt and
+ss chain runs above.
 
-**F15 (open). out/outb skew 10.9 ps at tt, 14.5 ps at ss against <= 3 ps (design review R8).**
-Cause: one side of the output latch is pulled down directly, the other rises only as the
-latch regenerates through a 1-fin pmos. Run: `python3 benches/divider.py --corner
-tt_0p70_25c --only chain`. Second pass under way.
+**F15 (open in the first cut). out/outb skew was 10.9 ps at tt and 14.5 ps at ss, against
+<= 3 ps (design review R8).** Cause: one side of the output latch is pulled down directly,
+while the other rises only as the latch regenerates through a 1-fin pmos. Run:
+`python3 benches/divider.py --corner tt_0p70_25c --only chain`. A second pass followed
+(closed below).
 
 ## Loop logic (rtl/)
 
-**F16. A 176-bit d_cosim output port hung ngspice; no output above bit 31 reached the deck.**
-Cause: Icarus's d_cosim shim carries at most 32 bits a Verilog port. Fix: lartic_cosim has six
-output ports of at most 32 bits; the deck still lists dout[175:0] as one vector. Run: `make
--f model/cosim_smoke/Makefile` (cosim smoke: PASS).
+**F16. A 176-bit d_cosim output port hung ngspice, and no output above bit 31 reached the
+deck.** Cause: Icarus's d_cosim shim carries at most 32 bits a Verilog port. Fix:
+lartic_cosim has six output ports of at most 32 bits; the deck still lists dout[175:0] as
+one vector. Run: `make -f model/cosim_smoke/Makefile` (cosim smoke: PASS).
 
-**F17. Logic outputs arrived 1 ns after the reference edge.** Cause: d_cosim's `delay`, and
-the bridges' delays, default to 1 ns. Fix: 1 ps on d_cosim and both bridges (20 ps in the
-model deck). Run: the smoke deck prints code_delay_ps = 3.
+**F17. Logic outputs arrived 1 ns after the reference edge.** Cause: d_cosim's `delay` and
+the bridges' delays default to 1 ns. Fix: 1 ps on d_cosim and on both bridges (20 ps in
+the model deck). Run: the smoke deck prints code_delay_ps = 3.
 
-**F18. Buses came out bit-reversed.** Cause: d_cosim's node lists are MSB first. Fix: decks
-list din23..din0 and dout175..dout0. Run: the smoke deck's band 37 and m 12.
+**F18. Buses came out bit-reversed.** Cause: d_cosim's node lists are MSB first. Fix: the
+decks list din23..din0 and dout175..dout0. Run: the smoke deck's band 37 and m 12.
 
-**F19. The slew gear re-entered itself in tracking: 50.2 ps pp, 375 of 1500 locked cycles in
-slew.** Cause: with two cycles of latency the slew gear stays on a cycle past the zero
-crossing and its Kp x16 overshoots by 16 tracking Kp; the next run reaches 16 signs again.
-Fix: slew gear Kp x4 and Ki x32 (damping Kp/sqrt(Ki) nearly kept), no slew within 32 cycles of
-entering tracking, and exit only once the integrator stops drifting, restarting from the
-limit cycle's centre. Run: `make -f tests/rtl/rtl.mk test`: steady_no_slew_gear 0 of 1500,
-step_lock_holds PASS; the swing is now 7.99 ps pp (still over 6: signoff/pending).
+**F19. The slew gear re-entered itself in tracking: 50.2 ps pp, with 375 of 1500 locked
+cycles in slew.** Cause: with two cycles of latency the slew gear stays on a cycle past the
+zero crossing, and its Kp x16 overshoots by 16 tracking Kp, so the next run reaches 16
+signs again. Fix: slew gear Kp x4 and Ki x32 (damping Kp/sqrt(Ki) nearly kept), no slew
+within 32 cycles of entering tracking, and exit only once the integrator stops drifting,
+restarting from the limit cycle's centre. Run: `make -f tests/rtl/rtl.mk test` gives
+steady_no_slew_gear 0 of 1500 and step_lock_holds PASS. The swing is now 7.99 ps pp, still
+over 6 (signoff/pending).
 
-**F20. The 25 ps step lost lock with slew Kp x4 and exit at the next sign change.** Cause: Ki
-x16 left about 600 LSB of extra integrator, more than tracking's Kp (128 LSB) can hold. Fix:
-exit only when the integrator stops drifting. Run: the same, step_lock_holds PASS.
+**F20. The 25 ps step lost lock with slew Kp x4 and exit at the next sign change.** Cause:
+Ki x16 left about 600 LSB of extra integrator, more than tracking's Kp (128 LSB) can hold.
+Fix: exit only when the integrator stops drifting. Run: the same; step_lock_holds PASS.
 
-**F21. Supply ramps lost lock (runs of 240..400).** Cause: Ki x16 is only 1.5x the steepest
-supply slope (0.94 %/us). Fix: Ki x32. Run: the same, the four R6 cases PASS; a rebuild with
-Ki x16 (-GSLEW_KI_SH=4) loses all four.
+**F21. Supply ramps lost lock (runs of 240 to 400).** Cause: Ki x16 is only 1.5x the
+steepest supply slope (0.94 %/us). Fix: Ki x32. Run: the same; the four R6 cases PASS, and
+a rebuild with Ki x16 (-GSLEW_KI_SH=4) loses all four.
 
-**F22. Starts with fb up to 2 ns off slipped a cycle in settle and relocked from acquisition.**
-Cause: pulling the start phase in with the integrator running wound it up by about 10 units,
-and the settle test passed mid-transient. Fix: a proportional-only phase pull-in. Run: the
-same; the worst trimmed start went from no lock to 350 cycles (still over 180: pending).
+**F22. Starts with fb up to 2 ns off slipped a cycle in settle and relocked from
+acquisition.** Cause: pulling the start phase in with the integrator running wound it up
+by about 10 units, and the settle test passed mid-transient. Fix: a proportional-only
+phase pull-in. Run: the same; the worst trimmed start went from no lock to 350 cycles,
+still over 180 (signoff/pending).
 
-**F23. The testbench's noise kick made false cycle slips.** Cause: the kick moved the fb phase
-back across an edge, making an extra fb edge. Fix: the kick is clamped inside the current half
-cycle. Run: `TB_TRACE=1 build/rtl/loop/tb_loop | grep -c slip=1` gives 0.
+**F23. The testbench's noise kick made false cycle slips.** Cause: the kick moved the fb
+phase back across an edge, which made an extra fb edge. Fix: the kick is clamped inside
+the current half cycle. Run: `TB_TRACE=1 build/rtl/loop/tb_loop | grep -c slip=1` gives 0.
 
 ## Behavioural model (model/)
 
-**F24. Reference edges reached the logic up to 5 ps late.** Cause: a 10 ps ramp fell inside
-one 50 ps step. Fix: a PWL corner just past mid-swing on each ramp. Run: `python3
-model/loop.py --ratio 24` (reference period 4000 +- 0.09 ps).
+**F24. Reference edges reached the logic up to 5 ps late.** Cause: a 10 ps ramp fell
+inside one 50 ps step. Fix: a PWL corner just past mid-swing on each ramp. Run:
+`python3 model/loop.py --ratio 24` (reference period 4000 ± 0.09 ps).
 
 **F25. A second Icarus instance for the divider failed ("This VVP simulation has already
-run"); Icarus and Verilator together crashed ngspice (exit 139).** Fix: the model's divider and
-detector are XSPICE primitives; one d_cosim instance a deck. Run: `python3 model/loop.py
---ratio 24`.
+run"), and Icarus and Verilator together crashed ngspice (exit 139).** Fix: the model's
+divider and detector are XSPICE primitives, with one d_cosim instance a deck. Run:
+`python3 model/loop.py --ratio 24`.
 
 ## Transistor loop (benches/transistor_loop.py)
 
-**F26. The whole-loop deck's operating point failed (nan on every node, "Transient op
-failed").** Cause: the detector and divider feed d_cosim through bridges, and its outputs
-move while ngspice steps gmin and the sources; with div_rst low a TSPC divider has no
-operating point. The analog part alone, with the logic's outputs as sources at their reset
-values, converges. Fix: two passes: that analog circuit's op is written as .ic lines
-(wrnodev) and the loop starts from them with uic. Run: `python3 benches/transistor_loop.py
---band 7 --fine 55 --tap 0 --cycles 3` reached its stop time.
+**F26. The whole-loop deck's operating point failed ("Transient op failed", nan on every
+node).** Cause: the detector and divider feed d_cosim through bridges, whose outputs move
+while ngspice steps gmin and the sources, and with div_rst low a TSPC divider has no
+operating point. The analog part alone, with the logic's outputs as sources at their
+reset values, converges. Fix: two passes. That analog circuit's operating point is
+written as .ic lines (wrnodev), and the loop starts from them with uic. Run:
+`python3 benches/transistor_loop.py --band 7 --fine 55 --tap 0 --cycles 3` reached its
+stop time.
 
 **F27. A dco-bench deck ran without the BSIM-CMG models ("Unknown model type
-bsimcmg_va").** Cause: two runs in one folder: one rewrote .spiceinit while the other's
-ngspice read it. Fix: benches/spice.py writes .spiceinit only when it differs, by an atomic
-rename. Run: the trim above.
+bsimcmg_va").** Cause: two runs shared one folder, and one rewrote .spiceinit while the
+other's ngspice read it. Fix: benches/spice.py writes .spiceinit only when it differs, by
+an atomic rename. Run: the trim above.
 
 ## lartic_bbpd (detector)
 
-**F28. "Timestep too small" on the reference source at its ramp corners, whatever the
-tolerance or solver.** Cause: an ideal source drove ref straight onto the tail and precharge
-gates, and the device model failed to converge at the ramp's corner. Fix: the bench drives ref
-through 200 Ohm (a clock buffer's output resistance) and reruns a deck at another maximum step
-if ngspice still stops. Run: `python3 benches/bbpd.py --only meta` completes at all three
-corners.
+**F28. "Timestep too small" on the reference source at its ramp corners ("trouble with
+node vref#branch"), whatever the tolerance or solver.** Cause: an ideal source drove ref
+straight onto the tail and precharge gates, and the BSIM-CMG model (OSDI) failed to
+converge at the ramp's corner. Fix: the bench drives ref through 200 Ohm, a clock
+buffer's output resistance, and reruns a deck at another maximum step if ngspice still
+stops. Run: `python3 benches/bbpd.py --only meta` completes at all three corners.
 
-**F29. The decision flipped with fb 5.4 ps late at tt (4.4 at ff, 6.6 at ss), outside R8's
-+-5 ps.** Cause: the input pair keeps integrating the moving fb after ref rises, so the
-comparator samples late. Fix: one inverter on each of d and db, sides swapped, delaying fb by
-about as much and tracking over corners. Run: `--only meta`: flip at -1.1..-1.9 ps.
+**F29. The decision flipped with fb 5.4 ps late at tt (4.4 at ff, 6.6 at ss), outside
+R8's ±5 ps.** Cause: the input pair keeps integrating the moving fb after ref rises, so the
+comparator samples late. Fix: one inverter on each of d and db, sides swapped, which delays
+fb by about as much and tracks over corners. Run: `--only meta` gives a flip at -1.1 to
+-1.9 ps.
 
-**F30. Near the flip, decisions took 100..470 ps at ss, some late then flipping early.** Cause:
-after a late decision db fell and turned its input device off, leaving one internal node stuck
-near 0.27 V; the rising d then overturned the latch. Fix: hold devices that pull the losing
-side down once the output inverter has tripped. Run: `--only meta`: meta_decision_ps 54..84.
+**F30. Near the flip, decisions took 100 to 470 ps at ss, some late and then flipping
+early.** Cause: after a late decision db fell and turned its input device off, which left
+one internal node (xp) stuck near 0.27 V, and the rising d then overturned the latch. Fix:
+hold devices that pull the losing side down once the output inverter has tripped. Run:
+`--only meta` gives meta_decision_ps 54 to 84.
 
-**F31. The first mismatch run gave a 3-sigma offset of 2.71 ps (limit 2).** Cause: the 26
-copies shared one ref resistor, slowing the ref edge, and the hold devices were on during
-integration (0.30 ps per 15 mV). Fix: a driver a copy, hold devices switched by the output
-inverters, 1-fin input inverters (together; their shares were not separated). Run: `python3
-benches/bbpd.py --only seeds`: 1.723 ps over 25 seeds at tt.
+**F31. The first mismatch run gave a 3-sigma offset of 2.71 ps (limit 2), and a nominal
+flip 2.5 ps off the single-copy run.** Cause: the 26 copies shared one ref resistor, which
+slowed the ref edge at every tail, and the hold devices (then gated by xn / xp) were on
+during integration (0.30 ps per 15 mV). Fix: a ref and fb driver a copy, hold devices
+switched by the output inverters, and 1-fin input inverters, applied together, so their
+shares were not separated. Run: `python3 benches/bbpd.py --only seeds` gives 1.723 ps over
+25 seeds at tt.
 
 ## Dividers, second pass
 
-**F15 closed. out/outb skew 10.9 ps (tt), 14.5 ps (ss).** Fix: both latch nodes written by
-clocked inverters at once (p 3 : n 2 fins), outputs taken straight from the nodes. Run:
-`python3 benches/divider.py --corner C --only chain`: skew 1.75 / 2.04 / 1.51 ps at tt / ss /
-ff.
+**F15 closed. out/outb skew 10.9 ps (tt), 14.5 ps (ss).** Fix: both latch nodes are
+written at once by clocked inverters (p 3 : n 2 fins), and the outputs are taken straight
+from the nodes. Run: `python3 benches/divider.py --corner C --only chain` gives a skew of
+1.75 / 2.04 / 1.51 ps at tt / ss / ff.
 
-**F32. A cheaper (pseudo-nMOS) feedback gate broke the divider ring at M = 12** (y at
-0.22..0.38 V, one edge on out). Cause: on this kit a pmos fin is about as strong as an nmos
-fin; two rvt loads in series still leave 0.15 V behind a 4-stack at ff -40 C. Fix: a static
-complex gate whose pull-up is the dual of its pull-down. Run: the tt chain, every ratio exact.
+**F32. A cheaper, pseudo-nMOS feedback gate broke the divider ring at M = 12.** With a
+1-fin, 2x-length pmos load, y sat at 0.22 to 0.38 V behind a 3-stack, and out made one
+edge (tt chain run with that candidate). Cause: on this kit a pmos fin is about as strong
+as an nmos fin; even two rvt loads in series leave 0.15 V behind a 2-fin 4-stack at ff
+-40 C (DC decks build/run/dividers2/r_*.sp). Fix: a static complex gate whose pull-up is
+the dual of its pull-down. Run: the tt chain, every ratio exact.
 
-**F33. divp's operating point failed at ff, -40 C (nan on the nodes).** Cause: nodes between
-two off devices are numerically singular at -40 C. Fix: `.option rshunt=1e10` (70 pA a node)
-in the divider decks and the loop's decks. Run: `python3 benches/divider.py --corner
-ff_0p735_m40c --only chain`.
+**F33. divp's operating point failed at ff, -40 C (nan on the nodes).** Cause: nodes
+between two off devices are numerically singular at -40 C. Fix: `.option rshunt=1e10`
+(70 pA a node) in the divider decks and the loop's decks. Run:
+`python3 benches/divider.py --corner ff_0p735_m40c --only chain`.
 
 **F34. ripple4 without its keepers loses its count within 1 ns** (0.63 ns at ff, 0.735 V,
-125 C; 1.02 ns at ss, 125 C). Fix: the keepers stay (second review, case 4). Run: `python3
-benches/ripple.py --cells build/run/dividers2/nokeep` at both points, kept as the record.
+125 C; 1.02 ns at ss, 125 C). Fix: the keepers stay (second review, S4). Run:
+`python3 benches/ripple.py --cells build/run/dividers2/nokeep` at both points, kept as the
+record.
 
 ## lartic_dco, second pass
 
-**F35. The fine unit at 6 GHz passed at some points and failed at others; f_low at ff -40 C
-was 2.94 GHz (R1 asks <= 2.85).** Cause: ideal band capacitors (scaling with cap_scale)
-against a MOS fine bank, so the band-to-fine ratio moved 0.21..0.32 over the corners. Fix: MOS
-capacitors in both banks. Run: `python3 benches/dco.py --corner C --temp T --ideal-reg` at the
-six points: band step over fine span 0.277..0.309, f_low <= 2.64 GHz everywhere.
+**F35. The fine unit at 6 GHz passed at some points and failed at others, and f_low at ff
+-40 C was 2.94 GHz (R1 asks <= 2.85).** Cause: ideal band capacitors, scaling with
+cap_scale, against a MOS fine bank, so the band-to-fine ratio moved from 0.21 to 0.32 over
+the corners. Fix: MOS capacitors in both banks. Run:
+`python3 benches/dco.py --corner C --temp T --ideal-reg` at the six points gives a band
+step over fine span of 0.277 to 0.309 and f_low <= 2.64 GHz everywhere.
 
-**F36. With MOS band capacitors at l = 20n, f(band 0) was only 5.67 GHz at ss 125 C.** Cause:
-the off-state overlap and fringe capacitance is about 0.65 of the on-off step. Fix: l = 40n
-capacitors; no floor devices are needed any more. Run: exploratory decks, then the six runs
-above (f_high >= 6.84 GHz).
+**F36. With MOS band capacitors at l = 20n, f(band 0) was only 5.67 GHz at ss 125 C.**
+Cause: the off-state overlap and fringe capacitance is about 0.65 of the on-off step. Fix:
+l = 40n capacitors, so no floor devices are needed any more. Run: exploratory decks, then
+the six runs above (f_high >= 6.84 GHz).
 
-**F37. The band step was 0.33..0.36 of the fine span at the 7 -> 8 carry, 0.27 elsewhere.**
-Cause: bits 0..2 were each placed whole on one ring node, and the nodes do not weigh alike.
-Fix: every bit split across the three nodes. Run: `python3 benches/dco.py --corner
-ss_0p665_125c --temp 125 --ideal-reg`.
+**F37. The band step was 0.33 to 0.36 of the fine span at the 7 -> 8 carry, against 0.27
+elsewhere.** Cause: bits 0 to 2 were each placed whole on one ring node, and the nodes do
+not weigh alike. Fix: every bit is split across the three nodes. Run:
+`python3 benches/dco.py --corner ss_0p665_125c --temp 125 --ideal-reg`.
 
 ## lartic_reg, second pass
 
-**F6 closed. PSRR 12.5 dB at 100 MHz at ss.** Four attempts, recorded in doc/blocks/reg.md:
-follower level shift and a weak-inversion pass device (14.7 dB AC); bias copies RC-filtered
-(23.6 dB: the bias current had followed vdd); cascodes at the sense node (38.1 dB AC, but the
-loop oscillated at 1.69 GHz and the transient gave 13.8 dB: the AC figure was taken on an
-unstable loop); 100 fF with 2 kOhm from the sense node to vdd (100 fF alone still rang after a
-load step at tt and ff). Run: `python3 benches/reg.py psrr`: 33.70 dB at ss with the real DCO
-and buffer (transient, 20 mV at 100 MHz on vdd).
+**F6 closed. PSRR 12.5 dB at 100 MHz at ss.** Four attempts were made; the regulator's
+block note lists them (section "Attempts at PSRR"):
+- a follower level shift and a weak-inversion pass device: 14.7 dB AC;
+- bias copies RC-filtered, since the bias current had followed vdd: 23.6 dB;
+- cascodes at the sense node: 38.1 dB AC, but the loop oscillated at 1.69 GHz and the
+  transient gave 13.8 dB, so the AC figure was taken on an unstable loop;
+- 100 fF with 2 kOhm from the sense node to vdd (100 fF alone still rang after a load
+  step at tt and ff).
+
+Run: `python3 benches/reg.py psrr` gives 33.70 dB at ss with the real DCO and buffer
+(transient, 20 mV at 100 MHz on vdd).
 
 **F5 closed. en rising at ff, -40 C aborted ("timestep too small").** Cause, from the
-evidence: a numerical fault at one transient point after a run of doubling steps (a DC sweep of
-en converges everywhere; any change to the matrix moves it). Fix: the bench bounds the maximum
-step at 5 ps in en-edge runs and uses 10 ps / 2 ns steps in the settle runs. Run: `python3
-benches/reg.py en`: completes for en rise times of 20 ps..2 ns.
+evidence: a numerical fault at one transient point after a run of doubling steps. A DC
+sweep of en converges everywhere, and any change to the matrix moves the fault. Fix: the
+bench bounds the maximum step at 5 ps in en-edge runs and uses 10 ps / 2 ns steps in the
+settle runs. Run: `python3 benches/reg.py en` completes for en rise times of 20 ps to 2 ns.
 
-**F38. Start-up figures distorted by the load model.** Cause: the resistor-to-0.28 V DCO load
-pushed current into vreg below 0.28 V, which a ring does not do. Fix: a power-law load
-I = 0.56 mA (v/0.5586)^2.2, the DCO's measured current and slope at ss. Run: `python3
-benches/reg.py dc`: vreg 0.12 mV with en low at tt.
+**F38. Start-up figures were distorted by the load model.** Cause: the resistor-to-0.28 V
+DCO load pushed current into vreg below 0.28 V, which a ring does not do. Fix: a power-law
+load I = 0.56 mA (v/0.5586)^2.2, the DCO's measured current and slope at ss. Run:
+`python3 benches/reg.py dc` gives vreg 0.12 mV with en low at tt.
 
 ## Simulation speed
 
-**F39. With the second regulator, DCO decks ran 7x slower at ss (82 s against 11 s for 5,070
-steps).** Cause: ngspice's default sparse solver spent most of the run refactoring (factor
-time 13.3 s of 18.3 s for 1,029 time points; device load 3.3 s). Fix: KLU for every
-transient deck of the dco and loop benches (benches/spice.py, KLU; not for .noise). Run: the
-same end-point deck at ss, tap 3: 12.8 s with KLU.
+**F39. With the second regulator, DCO decks ran 7x slower at ss (82 s against 11 s for
+5,070 steps).** Cause: ngspice's default sparse solver spent most of the run refactoring
+(factor time 13.3 s of 18.3 s for 1,029 time points; device load 3.3 s). Fix: KLU for
+every transient deck of the dco and loop benches (benches/spice.py), but not for .noise.
+Run: the same end-point deck at ss, tap 3, takes 12.8 s with KLU.
 
 ## Transistor loop, first closed-loop runs
 
-**F40. The first two transistor loop runs at tt never asserted lock in 200 cycles; in tracking
-the phase ran off at about 0.6 ps a cycle and the slew gear took over.** Cause: the loop starts
-from an operating point at which the ring sits at its metastable point; the regulator's
-replica level there is 2 mV from its value with the ring running, and the reference filter
-(tau_ref 8 us) then drifted vreg by 0.5 mV over the 800 ns run: a frequency ramp of about
-0.004 fine units a cycle, the tracking integrator's own rate (runs `python3
-benches/transistor_loop.py --band 7 --fine 55 --tap 0 --cycles 200` on the first cut and
-`--band 9 --fine 69 --tap 0 --cycles 200` on the second; vreg and the filter nodes read from
-their decks). In the tile the sequencer runs the ring with byp high for tens of microseconds
-before the loop closes. Fix: the bench holds byp high for the first 40 ns (the pull-in), as
-the sequencer leaves it; vreg then settles within about 40 ns and stays within 7 uV over the
-next 10 cycles (`--cycles 12`). A first fix, .ic lines for the filter nodes at their running
-values, did not hold: under uic the filter node started 1 mV away from its .ic value. The
-closed-loop result with the fix is in the README (the CI run's loop bench).
+**F40. The first two transistor loop runs at tt never asserted lock in 200 cycles.** In
+tracking the phase ran off at about 0.6 ps a cycle, and the slew gear took over. Cause:
+the loop starts from an operating point at which the ring sits at its metastable point.
+The regulator's replica level there is 2 mV from its value with the ring running, and the
+reference filter (tau_ref 8 us) then drifted vreg by 0.5 mV over the 800 ns run. That is a
+frequency ramp of about 0.004 fine units a cycle, the tracking integrator's own rate. The
+runs were `python3 benches/transistor_loop.py --band 7 --fine 55 --tap 0 --cycles 200` on
+the first cut and `--band 9 --fine 69 --tap 0 --cycles 200` on the second; vreg and the
+filter nodes were read from their decks. In the tile the sequencer runs the ring with byp
+high for tens of microseconds before the loop closes. Fix: the bench holds byp high for
+the first 40 ns (the pull-in), as the sequencer leaves it. vreg then settles within about
+40 ns and stays within 7 uV over the next 10 cycles (`--cycles 12`). A first fix, .ic lines
+for the filter nodes at their running values, did not hold: under uic the filter node
+started 1 mV away from its .ic value. The closed-loop result with the fix is the CI run's
+loop bench (Lartic README, section "Results").
 
-**F41 (open). The loop bench at ff, -40 C stops with "Timestep too small" (cause unrecorded).**
-With the default reltol (1e-3) it stopped at 22.4 ns, as the logic released the divider; gear
-integration, a 3 ps maximum step and gmin = 1e-11 each still stopped at 22.4..30.2 ns, and
-reltol = 2e-3 ran through an 8-cycle deck (34 ns). In the whole 240-cycle run (the CI run's
-loop bench at ff) reltol = 2e-3 then stopped at 102 ns; from that deck, rshunt = 1e9 stopped at
-102 ns, reltol = 5e-3 at 26 ns and gear at 78 ns, while a 2 ps maximum step ran through 130 ns,
-the end of that deck (not tried over a whole run) (decks in the run folder of `python3
-benches/transistor_loop.py --corner ff_0p735_m40c`). Not fixed: the loop's figures at ff are
-not measured (signoff/pending). The loop decks keep reltol = 2e-3.
+**F41 (open). The loop bench at ff, -40 C stops with "Timestep too small" (cause
+unrecorded).** With the default reltol (1e-3) it stopped at 22.4 ns, as the logic released
+the divider. Gear integration, a 3 ps maximum step and gmin = 1e-11 each still stopped at
+22.4 to 30.2 ns; reltol = 2e-3 ran through an 8-cycle deck (34 ns). In the whole 240-cycle
+run (the CI run's loop bench at ff), reltol = 2e-3 then stopped at 102 ns. From that deck,
+rshunt = 1e9 stopped at 102 ns, reltol = 5e-3 at 26 ns and gear at 78 ns, while a 2 ps
+maximum step ran through 130 ns, the end of that deck; it was not tried over a whole run.
+The decks are in the run folder of
+`python3 benches/transistor_loop.py --corner ff_0p735_m40c`. Not fixed: the loop's figures
+at ff are not measured (signoff/pending). The loop decks keep reltol = 2e-3.
