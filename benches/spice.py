@@ -166,6 +166,8 @@ def _run_streaming(path: Path, folder: Path, name: str, timeout_s: int, t0: floa
             if m:
                 print(f"{name}: simulated {float(m.group(1)) * 1e9:.1f} ns, "
                       f"wall {time.time() - t0:.0f} s", flush=True)
+            elif line.startswith("progress_level:"):
+                print(f"{name}: {line.split(':', 1)[1].strip()} V", flush=True)
         proc.wait()
     finally:
         timer.cancel()
@@ -192,27 +194,43 @@ def check_log(log: str, name: str) -> None:
 
 
 def tran_control(tstep: str, tstop: str, tstart: str = "0", maxstep: str | None = None,
-                 uic: bool = False, after: str = "", progress: list[float] | None = None) -> str:
+                 uic: bool = False, after: str = "", progress: list[float] | None = None,
+                 end_when: tuple[str, float, int] | None = None) -> str:
     """A .control block that runs one transient, then echoes tran_stop, tran_end and
     tran_steps for run() to check, then AFTER (meas, wrdata, ...).
 
     PROGRESS lists simulated times at which the transient pauses, prints
-    `progress: T` and resumes; a pause changes no time step."""
+    `progress: T` and resumes; a pause changes no time step. END_WHEN = (vector, level,
+    count) ends the transient at a pause once the vector has stood above level at count
+    pauses in a row; it then echoes `tran_ended_early = 1` and its stop is that pause."""
     args = f"{tstep} {tstop} {tstart}" + (f" {maxstep}" if maxstep else "") + (" uic" if uic else "")
     stops = sorted(progress or [])
-    run = [f"stop when time > {stops[0]:.6e}"] if stops else []
+    run = ["let ended_early = 0", "let held = 0"]
+    run += [f"stop when time > {stops[0]:.6e}"] if stops else []
     run.append(f"tran {args}")
     for i in range(len(stops)):
-        run += ["let progress_t = time[length(time)-1]", 'echo "progress: $&progress_t"',
+        run += ["if ended_early = 0",
+                "let progress_t = time[length(time)-1]", 'echo "progress: $&progress_t"',
                 "delete all"]
+        if end_when:
+            vec, level, count = end_when
+            run += [f"let end_v = {vec}[length(time)-1]", f'echo "progress_level: {vec} $&end_v"',
+                    f"if end_v > {level:g}", "let held = held + 1", "else", "let held = 0", "end",
+                    f"if held >= {count}", "let ended_early = 1", "end"]
+        run.append("if ended_early = 0")
         if i + 1 < len(stops):
             run.append(f"stop when time > {stops[i + 1]:.6e}")
-        run.append("resume")
+        run += ["resume", "end", "end"]
     body = "\n".join(run)
     return f""".control
 set noaskquit
 {body}
+if ended_early = 0
 let tran_stop_v = {tstop}
+else
+let tran_stop_v = time[length(time)-1]
+echo "tran_ended_early = 1"
+end
 let tran_end_v = time[length(time)-1]
 let tran_steps_v = length(time)
 echo "tran_stop = $&tran_stop_v"

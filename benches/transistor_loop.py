@@ -29,19 +29,20 @@ MAXSTEP = "3.3p"           # 50 points a DCO period at 6 GHz
 GEAR_TRACKING = 2
 LOCK_WINDOW = 32           # reference cycles the lock rule judges
 PHASE_MIN = 20e-12         # least starting phase error
-PHASE_AIM = 23e-12         # starting phase error the reference shift aims at
+PHASE_AIM = 22e-12         # starting phase error the reference shift aims at
 
-# Start run: ring started from its operating point, divider released late
-START_CYCLES = 5           # reference cycles in all; vreg settles within 1 ns with byp high
-START_RELEASE = 2          # reference edge after which the divider is released
-START_MEASURE = 2.5e-9     # s of ring before the release that give f and vreg
+# Start run: the ring started from its operating point, the divider held
+START_CYCLES = 3           # reference cycles; vreg settles within 1 ns with byp high
+START_MEASURE = 2.5e-9     # s at the end of the start run that give f and vreg
 
 # Closed loop
 RST_RISE = 0.5e-9          # rst_n rises before the first reference edge
 RELEASE_EDGE = 3           # the logic releases the divider after reference edge 3
+BYP_LOW = 12e-9            # the reference filter's bypass released, before the divider
 T_CLKQ = 20e-12            # the logic's clock-to-out (mloop.logic_lines)
-CYCLES = 80                # reference cycles after the release
+CYCLES = 120               # reference cycles after the release, at most
 PROGRESS_CYCLES = 2        # a progress line every 2 reference cycles (< 1 min of wall)
+HELD_PAUSES = 2            # the run ends once lock has stood at 2 progress lines in a row
 
 LOOP_OPTIONS = [
     ".option rshunt=1e10                $ nodes between two off devices made the op singular at ff -40 C",
@@ -127,26 +128,25 @@ def release_time(edge: int) -> float:
 
 # ---------------------------------------------------------------- start run
 def start_deck(c: dict, t: dict, code: int) -> str:
-    """The whole netlist with the logic's outputs as sources at the trimmed codes; the
-    ring starts from its operating point, the reference filter bypassed as the sequencer
-    leaves it, and the divider is released after reference edge START_RELEASE. Writes
-    the last point's node voltages, the running ring's, for the closed loop."""
-    t_rel = release_time(START_RELEASE)
+    """The whole netlist with the logic's outputs as sources at the trimmed codes, the
+    divider held; the ring starts from its operating point with the reference filter
+    bypassed, as the sequencer leaves it. Writes the last point's node voltages, the
+    running ring's, for the closed loop."""
     t_stop = T_REF0 + START_CYCLES * T_REF
     mm = RATIO // 2
     L = pll_lines(c, t["tap"], f"lartic loop start: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
-                  f"band {t['band']}, fine {code}, divider released at {t_rel * 1e9:.3f} ns")
+                  f"band {t['band']}, fine {code}")
     L += ["Vbyp byp 0 {vdd}                   $ filter bypassed: the sequencer's start-up",
           mloop.ref_pwl(START_CYCLES + 1, None, 0.0),
-          f"Vdivrst div_rst 0 PWL(0 {{vdd}} {t_rel - 5e-12:.6e} {{vdd}} {t_rel + 5e-12:.6e} 0)"]
+          "Vdivrst div_rst 0 {vdd}            $ divider held"]
     L += [f"Vband{i} band{i} 0 {{{(t['band'] >> i) & 1}*vdd}}" for i in range(6)]
     L += [f"Vfine{i} fine{i} 0 {{{int(i < code)}*vdd}}" for i in range(128)]
     L += [f"Vm{i} m{i} 0 {{{(mm >> i) & 1}*vdd}}" for i in range(4)]
     L.append("Ikick 0 xpll.dco_out PULSE(0 100u 10p 5p 5p 20p 1)   $ start kick on the ring")
     after = "\n".join(["set wr_singlescale",
-                       "wrdata start.dat v(clk_root) v(vreg) v(ref) v(fb)",
+                       "wrdata start.dat v(clk_root) v(vreg)",
                        "wrnodev start_ic.txt"])
-    L.append(".save v(clk_root) v(vreg) v(ref) v(fb)")
+    L.append(".save v(clk_root) v(vreg)")
     L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP, after=after))
     L.append(".end")
     return "\n".join(L) + "\n"
@@ -160,46 +160,54 @@ def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
 
 
 def read_start(folder: Path, vdd: float) -> dict:
-    """Ring frequency and vreg over START_MEASURE before the release, and the phase of
-    fb's first edge against the next reference edge (s, > 0 when fb rose first)."""
+    """Ring frequency and vreg over the last START_MEASURE of the start run."""
     d = np.loadtxt(folder / "start.dat")
-    tt, vroot, vreg, vref, vfb = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
-    t_rel = release_time(START_RELEASE)
-    t0 = t_rel - START_MEASURE
+    tt, vroot, vreg = d[:, 0], d[:, 1], d[:, 2]
+    t1 = tt[-1]
+    t0 = t1 - START_MEASURE
     up = rising(tt, vroot, vdd / 2)
-    up = up[(up > t0) & (up < t_rel)]
+    up = up[up > t0]
     if len(up) < 8:
-        raise spice.BenchError(f"start: {len(up)} clock edges before the release; the ring did not run")
+        raise spice.BenchError(f"start: {len(up)} clock edges at the end; the ring did not run")
     f = (len(up) - 1) / (up[-1] - up[0])
-    m = (tt > t0) & (tt < t_rel)
+    m = tt > t0
     half = t0 + START_MEASURE / 2
     drift = np.mean(vreg[m & (tt > half)]) - np.mean(vreg[m & (tt <= half)])
-    # The divider's first edge comes early in the first cycle: take the one nearest the next
-    fb_up = rising(tt, vfb, vdd / 2)
-    fb_up = fb_up[fb_up > t_rel]
-    ref_up = rising(tt, vref, vdd / 2)
-    ref_up = ref_up[ref_up > t_rel + T_REF / 2]
-    if len(fb_up) == 0 or len(ref_up) == 0:
-        raise spice.BenchError("start: no fb edge after the divider's release")
-    nearest = fb_up[np.argmin(np.abs(fb_up - ref_up[0]))]
-    if abs(nearest - ref_up[0]) > T_REF / 2:
-        raise spice.BenchError("start: no fb edge within half a period of the reference")
-    return dict(f=f, vreg=float(np.mean(vreg[m])), drift=float(drift),
-                phase=float(ref_up[0] - nearest), span=float(nearest - t_rel))
+    return dict(f=f, vreg=float(np.mean(vreg[m])), drift=float(drift))
+
+
+def read_release(folder: Path, vdd: float) -> float:
+    """The divider's natural phase at the first judged reference edge (s, > 0 when fb
+    rose first), from the dry run. fb's first edge comes early in the first cycle, and
+    the loop starts at the target frequency, so the judged edge is one period later."""
+    d = np.loadtxt(folder / "dry.dat")
+    fb_up = rising(d[:, 0], d[:, 1], vdd / 2)
+    fb_up = fb_up[fb_up > release_time(RELEASE_EDGE)]
+    if len(fb_up) == 0:
+        raise spice.BenchError("dry run: no fb edge after the divider's release")
+    t_ref = T_REF0 + (RELEASE_EDGE + 1) * T_REF + 0.5 * mloop.T_EDGE
+    return float(t_ref - (fb_up[0] + T_REF))
 
 
 # ---------------------------------------------------------------- closed loop
-def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int], shift: float) -> tuple[str, float]:
+def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int], shift: float,
+              cycles: int = CYCLES, dry: bool = False) -> tuple[str, float]:
     """The closed loop from the running ring's voltages, the logic forced into tracking
     from the code INIT (integer, 1/64 fraction), the reference moved by SHIFT from the
     first edge after the divider's release."""
-    n_edges = RELEASE_EDGE + 1 + CYCLES
+    n_edges = RELEASE_EDGE + 1 + cycles
     t_stop = T_REF0 + n_edges * T_REF
+    if dry:
+        t_stop = release_time(RELEASE_EDGE) + 1.5e-9
     fine_int, fine_frac = init
     L = pll_lines(c, t["tap"], f"lartic transistor loop: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
                   f"band {t['band']}, fine {fine_int} + {fine_frac}/64, tracking, "
                   f"reference moved {shift * 1e12:.1f} ps")
-    L += ["Vbyp byp 0 0                       $ filter in: it holds the start run's level",
+    # Keep byp high while the logic's reset holds band 0, as the sequencer leaves it
+    L += [f"Vbyp byp 0 PWL(0 {{vdd}} {BYP_LOW:.4e} {{vdd}} {BYP_LOW + 100e-12:.4e} 0)",
+          # Start from an operating point with every node held at the start run's last
+          # values: under uic the device charges disagreed with them, and the kick left
+          # vreg 1.7 mV high for microseconds (F46)
           ".include start_ic.txt              $ the running ring, from the start run",
           mloop.ref_pwl(n_edges + 1, RELEASE_EDGE + 1, shift),
           f"Vrst rst_n 0 PWL(0 0 {RST_RISE:.4e} 0 {RST_RISE + 10e-12:.4e} {{vdd}})"]
@@ -222,10 +230,16 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int], shift: float) 
     after = "\n".join([f"eprvcd {' '.join(probes)} > loop.vcd",
                        "set wr_singlescale",
                        "wrdata root.dat v(clk_root) i(Vdd) v(vreg)"])
+    if dry:
+        L.append(".save v(fb)")
+        L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP,
+                                    after="set wr_singlescale\nwrdata dry.dat v(fb)"))
+        L.append(".end")
+        return "\n".join(L) + "\n", t_stop
     stops = [T_REF0 + k * T_REF for k in range(PROGRESS_CYCLES, n_edges, PROGRESS_CYCLES)]
-    L.append(".save v(clk_root) i(Vdd) v(vreg)")
-    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP, uic=True, after=after,
-                                progress=stops))
+    L.append(".save v(clk_root) i(Vdd) v(vreg) v(lock)")
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP, after=after,
+                                progress=stops, end_when=("v(lock)", float(c["vdd"]) / 2, HELD_PAUSES)))
     L.append(".end")
     return "\n".join(L) + "\n", t_stop
 
@@ -294,7 +308,9 @@ def report(c: dict, folder: Path, fig: dict, t0: float) -> None:
         p = -np.trapezoid(idd[m], tt[m]) / (tt[m][-1] - tt[m][0]) * c["vdd"]
         spice.emit("power_mw", p * 1e3, "{:.3f}")
         spice.emit("spur_dbc", spur_dbc(tt[m], vroot[m], f_target(RATIO)), "{:.1f}")
-    spice.emit("steps", fig.get("tran_steps", float("nan")), "{:.0f}")
+    spice.emit("loop_steps", fig.get("tran_steps", float("nan")), "{:.0f}")
+    steps = [int(x.split("steps=")[1].split()[0]) for x in (folder / "steps.txt").read_text().splitlines()]
+    spice.emit("steps", sum(steps), "{:.0f}")
     spice.emit("wall_s", time.time() - t0, "{:.0f}")
 
 
@@ -305,9 +321,10 @@ def main() -> None:
     ap.add_argument("--code", type=float, default=None, help="skip the trim: fine code")
     ap.add_argument("--slope", type=float, default=None, help="skip the trim: Hz a fine unit")
     ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
-    ap.add_argument("--start-only", action="store_true", help="stop after the start run")
+    ap.add_argument("--start-only", action="store_true", help="stop after the start and dry runs")
     ap.add_argument("--measure-only", action="store_true", help="measure the finished run again")
     ap.add_argument("--label", default="", help="a run folder of its own, while designing")
+    ap.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the release, at most")
     args = ap.parse_args()
     c = spice.corner(args.corner)
     folder = spice.run_dir("loop", args.label)
@@ -325,7 +342,7 @@ def main() -> None:
         spice.emit(k, t[k])
     vvp = mloop.build_vvp(folder, ROOT / "rtl")
 
-    # Start run: the running ring, its frequency, and the divider's natural phase
+    # Start run: the running ring and its frequency at the trimmed code
     code0 = int(min(128, max(0, round(t["code"]))))
     if not args.measure_only:
         print(f"loop: start run at fine {code0}", flush=True)
@@ -339,9 +356,14 @@ def main() -> None:
     init = (int(exact), int(round((exact - int(exact)) * 64)))
     if init[1] == 64:
         init = (init[0] + 1, 0)
-    # The closed loop runs at the target, not at the start run's code: fb moves by the
-    # frequency difference over the time from the release to the first edge it is judged by
-    natural = s["phase"] + (ft - s["f"]) / ft * s["span"]
+
+    # Dry run: the closed loop to just past the release, for the divider's natural phase;
+    # the ring's phase at the release sets it, and only the same deck reproduces that
+    if not args.measure_only:
+        print("loop: dry run to the divider's release", flush=True)
+        text, _ = loop_deck(c, vvp, t, init, 0.0, dry=True)
+        spice.run(text, folder, "dry")
+    natural = read_release(folder, vdd)
     shift = float(np.copysign(PHASE_AIM, natural) - natural)
     spice.emit("phase_natural_ps", natural * 1e12, "{:.1f}")
     spice.emit("reference_shift_ps", shift * 1e12, "{:.1f}")
@@ -349,10 +371,10 @@ def main() -> None:
         return
 
     # Closed loop
-    text, t_stop = loop_deck(c, vvp, t, init, shift)
+    text, t_stop = loop_deck(c, vvp, t, init, shift, args.cycles)
     if not args.measure_only:
-        print(f"loop: closed loop, {CYCLES} reference cycles after the release "
-              f"({t_stop * 1e9:.0f} ns)", flush=True)
+        print(f"loop: closed loop, at most {args.cycles} reference cycles after the release "
+              f"({t_stop * 1e9:.0f} ns), ended {2 * HELD_PAUSES} cycles into lock", flush=True)
         log = spice.run(text, folder, "loop", progress=True)
     else:
         log = (folder / "loop.log").read_text()

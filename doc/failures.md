@@ -290,3 +290,50 @@ maximum step ran through 130 ns, the end of that deck; it was not tried over a w
 The decks are in the run folder of
 `python3 benches/transistor_loop.py --corner ff_0p735_m40c`. Not fixed: the loop's figures
 at ff are not measured (signoff/pending). The loop decks keep reltol = 2e-3.
+
+## Loop logic, lock on the detector's signs
+
+**F42. A loop held 0.56 unit off with Ki = 0 at N = 12 raised lock 32 cycles after its
+release.** Cause: the decision at the release edge saw the held divider (e = late), so the
+window's first 8 cycles showed a sign change that the loop never made. Fix: the two
+decisions up to the release edge are in no window. Run: `make -f tests/rtl/rtl.mk test`,
+offset_no_integrator_n12_no_lock passes.
+
+**F43. With the new lock rule, the 4.9 % supply ramps lost lock (longest run 299).** Cause:
+the slew gear ended on a chatter of signs (1, 0, 1 in three cycles) at one zero crossing,
+where I shows no drift while the ramp goes on; tracking's Ki could not follow, and the
+hold-off kept the slew gear out for 32 cycles. Fix: the sign change before last must be at
+least 4 cycles back. Run: the same, ramp_up_5us and ramp_down_5us pass.
+
+**F44. With a 16-cycle hold-off, target fraction 44/64 at N = 24 stayed in the slew gear
+for good (19.8 ps pp).** Cause: the exit drift threshold (64 LSB) was below one slew Ki
+step (128 LSB), and an odd-length limit cycle drifts 128 at least. Fix: a threshold of
+128 LSB. Run: the same, r9_sweep_n24_swing back to 6.75 ps pp.
+
+**F45. 25 of 64 target fractions at N = 24 locked later than 64 cycles after entering
+tracking (worst 74).** Cause: I entered tracking up to 0.2 unit off, more than Kp, and the
+slew gear, which corrects that, was held off for 32 cycles. Fix: a 16-cycle hold-off.
+Run: the same, r9_sweep_n24_lock and r9_sweep_n12_lock pass (worst 60).
+
+
+## Transistor loop, started in tracking
+
+**F46. The first forced-tracking start at tt ran 0.75 % fast for 80 cycles and never
+crossed zero phase (longest run 79).** The closed loop started under uic from the node
+voltages that ended the start run. Cause: under uic the devices' charges disagreed with
+those voltages, and the first steps kicked every slow node of the regulator: vset
++1.74 mV, vsh +0.68 mV, the bias filters +0.5 and +0.96 mV. vreg then sat 1.7 to 2.3 mV
+high for microseconds, with byp high or low (the bypass switch is only weakly on at
+vsh = 0.23 V). Fix: the closed loop starts without uic, from ngspice's operating point
+with every node held at the start run's values, so the charges agree. vreg then stays
+within 0.02 mV of the start run's 503.34 mV. Runs: `python3 benches/transistor_loop.py
+--band 9 --code 68.53 --slope=-5.4e6 --tap 0 --label tt1` (before; vreg 505.7 mV), and
+the same start deck rerun with and without uic (503.33 mV without).
+
+**F47. The divider's first edge after its release comes 0.4 ns into the cycle, so the
+natural starting phase is about -380 ps, not a few tens of ps.** A loop in tracking needs
+hundreds of cycles to pull that in at 0.45 ps a cycle. Fix: the start run measures the
+phase of fb against the first judged reference edge, corrected for the frequency the loop
+will start at, and the closed loop moves the reference from that edge on so that the
+starting error is about 23 ps, in the natural direction. Run: the loop bench prints
+phase_natural_ps, reference_shift_ps and phase_start_ps.

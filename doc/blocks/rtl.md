@@ -292,23 +292,4 @@ errors of a whole band; the 42 ratio pairs of R5.
 
 ## Design notes
 
-1. Symptom: a loop held 0.56 unit off with Ki = 0 at N = 12 raised lock 32 cycles after
-   its release. Cause: the decision at the release edge saw the held divider (e = late),
-   so the window's first 8 cycles showed a sign change that the loop never made; its
-   phase crossed zero only once. Fix: the two decisions up to the release edge are in
-   no window. Run: `make -f tests/rtl/rtl.mk test`, offset_no_integrator_n12_no_lock
-   PASS.
-2. Symptom: with the new lock rule, the 4.9 % supply ramps lost lock (longest run 299).
-   Cause: the slew gear ended on a chatter of signs (1, 0, 1 in three cycles) at one
-   zero crossing, where I shows no drift while the ramp goes on. Tracking's Ki could not
-   follow, and the hold-off kept the slew gear out for 32 cycles. Fix: the sign change
-   before last must be at least 4 cycles back. Run: same, ramp_up_5us and ramp_down_5us
-   PASS.
-3. Symptom: with a 16-cycle hold-off, target fraction 44/64 at N = 24 stayed in the slew
-   gear for good (19.8 ps pp). Cause: the exit drift threshold (64 LSB) was below one
-   slew Ki step (128 LSB), and an odd-length limit cycle has a drift of 128 at least.
-   Fix: a threshold of 128 LSB. Run: same, r9_sweep_n24_swing back to 6.75 ps pp.
-4. Symptom: 25 of 64 target fractions at N = 24 locked later than 64 cycles after
-   entering tracking (worst 74). Cause: I entered tracking up to 0.2 unit off, more than
-   Kp, and the slew gear, which corrects that, was held off for 32 cycles. Fix: a
-   16-cycle hold-off. Run: same, r9_sweep_n24_lock and r9_sweep_n12_lock PASS (worst 60).
+The failures met while building the lock rule are F42 to F45 in *Lartic design failures*.
