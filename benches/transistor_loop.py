@@ -29,7 +29,7 @@ MAXSTEP = "3.3p"           # 50 points a DCO period at 6 GHz
 GEAR_TRACKING = 2
 LOCK_WINDOW = 32           # reference cycles the lock rule judges
 PHASE_MIN = 20e-12         # least starting phase error
-PHASE_AIM = 22e-12         # starting phase error the reference shift aims at
+PHASE_AIM = 26e-12         # aimed at: the first cycle runs a few ps off the target
 
 # Start run: the ring started from its operating point, the divider held
 START_CYCLES = 3           # reference cycles; vreg settles within 1 ns with byp high
