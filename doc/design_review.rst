@@ -4,7 +4,7 @@ Lartic design review table
 
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
-the first cut (D1 to D6) and the project's own findings (P1 to P8). Each row gives the
+the first cut (D1 to D6) and the project's own findings (P1 to P11). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -294,11 +294,14 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        Verilator loop held 0.56 unit off with Ki = 0 never raises it; lock within 64
        cycles of entering tracking in a settled loop (replacing R9's 40 cycles); the
        transistor loop asserts lock at tt.
-     - Open. In the CI run of 2026-12-20 the transistor loop does not assert lock in 240
-       cycles at tt or ss. At tt it tracks from cycle 153, is in the slew gear from 186
-       to 219, and has a longest run of 37 and 3 sign changes in the last 32 cycles. At
-       ss it tracks from cycle 120, is in the slew gear from 153 to 235, and has a longest
-       run of 44.
+     - Closed at tt and ss; ff open with D6. The lock rule is built (lartic_lockdet). In
+       ``make -f tests/rtl/rtl.mk test`` the tt transistor run's signs replayed into the
+       detector raise lock at cycle 61, as the run did (replay_tt_lock); the Verilator loop
+       held 0.56 unit off with Ki = 0 never locks at N = 12 or 24; over 64 target
+       fractions at N = 12 and 24, lock comes within 60 cycles of entering tracking and is
+       never lost in 4000. The transistor loop locks at tt (cycle 61, run tt5) and ss
+       (cycle 49, run ss5) from a 19.7 ps start; in the CI run of 2026-12-20 it locks at tt
+       at cycle 45 (103.9 ppm) and at ss at cycle 46 (56.7 ppm), from -23.0 and -26.4 ps.
    * - **D2** Gear shifts stall when the residual exceeds the gear's Kp.
      - A cold relock at N = 24 from fine 64, with 22 units left by the band search and the
        pull-in at Kp x2 (16 units), keeps e at +1, slips at about cycle 98, and needs
@@ -341,10 +344,15 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        needs over 30 min, the specification's two runs stand in there.
      - The loop bench prints cycles, steps and wall time: <= 25 min a corner with its
        trim.
-     - Open. The loop bench takes about 0.35 M steps and 50 to 60 min a corner for 240
-       cycles, against 25 min (R11, budget:loop_bench_time). The whole netlist runs at
-       about 11 ms a step: 259 k steps in 2,853 s for 200 cycles at tt
-       (``python3 benches/transistor_loop.py --band 9 --fine 69 --tap 0 --cycles 200``).
+     - Open. The loop bench starts in tracking (forced gear, from the register block's
+       bring-up field, now a port of the loop logic) from the trimmed code with the
+       running ring's voltages, moves the reference so that the starting phase error is
+       about 24 ps (printed), ends two progress pauses after lock, and prints cycles,
+       steps and wall time. At tt it took 2,230 s (run tt5: trim 165 s, start 94 s, dry run
+       105 s, closed loop 80 k steps in 1,868 s with four other ngspice runs on the
+       machine), against 25 min (budget:loop_bench_time). In the CI run of 2026-12-20 it took
+       1,866 s at tt and 1,827 s at ss, trim included, with the dco bench and three other
+       simulations sharing the 8 cores.
    * - **D5** The ring's phase noise at 0.3 mW is not known.
      - A hand estimate for a 3-stage ring at 0.3 mW gives about -84 dBc/Hz at 1 MHz from
        6 GHz, about 1 ps rms after a 5 MHz loop before flicker. A ring at minimum length
@@ -360,10 +368,11 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
      - high
      - None yet: the cause is not found. F41 lists what was tried.
      - The loop bench completes at ff.
-     - Open. In the CI run's loop bench at ff, reltol = 2e-3 stopped at 102 ns. From that
-       deck, rshunt = 1e9 stopped at 102 ns, reltol = 5e-3 at 26 ns and gear at 78 ns,
-       while a 2 ps maximum step ran through 130 ns, the end of that deck; it was not tried
-       over a whole run (F41). The lock and spur figures at ff are not measured.
+     - Open. The new bench (start run, operating point held at the running ring, forced
+       tracking) stops at ff with "Timestep too small" at the divider's release: at
+       18.4 ns in run ff4 and at 14.4 ns in the dry run of the CI run of 2026-12-20. The lock and
+       spur figures at ff are not measured. Before: the first cut's bench stopped at 102 ns
+       (F41).
 
 The project's own findings
 ==========================
@@ -440,3 +449,33 @@ The project's own findings
      - KLU for every transient deck of the dco and loop benches.
      - ``rusage`` of a dco-bench deck at ss (F39)
      - Closed: the same end-point deck at ss, tap 3, takes 12.8 s with KLU (F39).
+   * - **P9** A closed loop started under uic from a running ring's node voltages sat
+       1.7 to 2.3 mV high on vreg for microseconds.
+     - The first forced-tracking start at tt ran 0.75 % fast for 80 cycles and never
+       crossed zero phase (F46).
+     - high
+     - The closed loop starts from ngspice's operating point with every node held at the
+       start run's values, so the device charges agree with the voltages (F46).
+     - The start deck rerun with and without uic (vreg 505.6 against 503.33 mV).
+     - Closed: vreg stays within 0.02 mV of the start run's level; the loop locks at tt
+       and ss (runs tt5, ss5).
+   * - **P10** The divider's natural starting phase is set by the ring's phase at its
+       release, which a separate start run does not reproduce.
+     - A reference shift taken from the start run gave -92 and -102 ps starts at tt and
+       ss, and the slew gear then rang for 60 to 120 cycles (runs tt4, ss4; F47).
+     - high
+     - A dry run of the closed-loop deck itself to just past the release gives the natural
+       phase; the reference is moved from the first judged edge on (F47).
+     - The loop bench prints phase_natural_ps, reference_shift_ps and phase_start_ps.
+     - Closed: the starts came within 2.3 ps of the aim at tt and ss (runs tt5, ss5); the
+       bench now aims at 26 ps so that the start is at least 20 ps.
+   * - **P11** The slew gear's exit and hold-off did not suit the new lock rule.
+     - Supply ramps lost lock, one target fraction stayed in the slew gear for good, and
+       25 of 64 fractions locked later than 64 cycles after entering tracking (F43 to
+       F45); a decision that saw the held divider faked a sign change (F42).
+     - medium
+     - An exit needs the sign change before last at least 4 cycles back; exit drift
+       threshold 128 LSB; hold-off 16 cycles; the decisions up to the release are in no
+       lock window.
+     - ``make -f tests/rtl/rtl.mk test``
+     - Closed: ramp and sweep checks pass (worst 60 cycles after entering tracking).

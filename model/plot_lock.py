@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Plot a loop-model run's per-cycle record (cycles.csv or step_response.csv written by
-model/loop.py): fb-to-ref time and its 16-cycle moving average, the fine code, and where
-lock is asserted. Usage: python3 model/plot_lock.py CSV PNG [--title TEXT]"""
+"""Lock transient plot"""
 import argparse
 import csv
 
@@ -16,9 +14,10 @@ def main() -> None:
     ap.add_argument("csv")
     ap.add_argument("png")
     ap.add_argument("--title", default="")
+    ap.add_argument("--first", type=int, default=0, help="first cycle shown")
     a = ap.parse_args()
     with open(a.csv) as fh:
-        rows = list(csv.DictReader(fh))
+        rows = [r for r in csv.DictReader(fh) if int(r["cycle"]) >= a.first]
     k = np.array([int(r["cycle"]) for r in rows])
     tfr = np.array([float(r["fb_to_ref_ps"]) for r in rows])
     ma = np.array([float(r["ma16_ps"]) for r in rows])

@@ -11,17 +11,8 @@
 #include <vector>
 #include "Vlartic_lockdet.h"
 #include "verilated.h"
+#include "check.h"
 
-static int n_pass = 0, n_fail = 0;
-static void check(bool ok, const char* name, const char* fmt, ...) {
-  char buf[400];
-  va_list ap;
-  va_start(ap, fmt);
-  vsnprintf(buf, sizeof buf, fmt, ap);
-  va_end(ap);
-  std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", name, buf);
-  (ok ? n_pass : n_fail)++;
-}
 
 // Drive the detector as lartic_loop does
 // run follows lartic_fac: the run of equal signs up to the previous cycle

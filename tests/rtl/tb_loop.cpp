@@ -12,17 +12,8 @@
 #include "Vlartic_loop.h"
 #include "Vlartic_loop_ki0.h"
 #include "verilated.h"
+#include "check.h"
 
-static int n_pass = 0, n_fail = 0;
-static void check(bool ok, const char* name, const char* fmt, ...) {
-  char buf[400];
-  va_list ap;
-  va_start(ap, fmt);
-  vsnprintf(buf, sizeof buf, fmt, ap);
-  va_end(ap);
-  std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", name, buf);
-  (ok ? n_pass : n_fail)++;
-}
 
 // Phase-domain loop around the logic
 // f(code) = f0 (1 - unit (code - c_t)); one unit is 3.6 ps of fb phase a reference cycle

@@ -37,7 +37,35 @@ best figure. Only `SIGNOFF PASS` is a sign-off.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the CI run of 2026-12-20 on a clean clone (`make check`, that is
+`signoff run signoff/lartic.toml`; verdict SIGNOFF OPEN, every failing item on `signoff/pending`; `make check` took 3,397 s on 8 cores shared with three other simulations), unless a row names a block bench. Each
+limit is the specification's row; "arch." marks a block budget of the architecture. Every
+figure is from the schematic (transistors), or from the RTL where it says so.
+
+| Figure | Value | Limit | Corner | Run |
+|---|---|---|---|---|
+| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 6.75 GHz worst | >= 6.0 | ss, 125 C | dco bench |
+| Lowest frequency, band 63 fine 128 (range_low) | 2.64 GHz worst | <= 3.0 | ss, -40 C | dco bench |
+| Least band overlap (band_overlap) | 0.69 | >= 0.25 | ff, -40 C | dco bench |
+| Fine unit at 6 GHz | 0.081..0.0925 % | <= 0.09 (arch.) | ss 125 C worst | dco bench; unmet at ss 125 C |
+| Closed loop at N = 24, forced tracking from the trimmed code, -23.0 ps start (lock_typical, lock) | lock at cycle 45 after the release, 103.9 ppm over the window that raised it | <= 500 ppm with lock | tt | loop bench |
+| The same (lock) | lock at cycle 46, 56.7 ppm; start -26.4 ps | <= 500 ppm with lock | ss | loop bench |
+| The same (lock) | no figure: the run stops numerically at the divider's release (14.4 ns) | <= 500 ppm with lock | ff | loop bench; design review D6, open |
+| Whole-loop power at 6 GHz (power) | 0.627 mW | <= 30 mW | tt | loop bench, lock window |
+| Reference spur at the root (ref_spur) | -65.8 / -66.0 dBc | <= -30 dBc | tt / ss | loop bench, lock window; ff not measured |
+| Loop bench cost | 93.9 k steps, 1,866 s (tt); 96.1 k steps, 1,827 s (ss) | <= 25 min (arch.) | tt, ss | loop bench, trim included; unmet |
+| Duty error at the root (duty, stretch) | 1.35 % worst of the row's runs (1.82 % at ss, -40 C) | <= 5 | ss | dco bench |
+| Regulator PSRR at 100 MHz | 33.7 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr` |
+| Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
+| Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
+| Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
+| Monitor counter hold, stopped | >= 60 ns | >= 20 (arch.) | ss 125 C, ff 0.735 V 125 C | `python3 benches/ripple.py` |
+| Lock within 64 cycles of entering tracking (RTL) | 60 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` |
+
+The rows not listed (relock, jitter, bandwidth, supply jitter, the monitor rows, model
+agreement, logic and flow) have no bench yet; `signoff/pending` says so row by row.
+`doc/plots/lock_transient_tt.png` shows a tt loop run (run tt5 of the same day, which aimed
+the start at 22 ps and locked at cycle 61) and `doc/plots/dco_tuning.png` the DCO's tuning curves.
 
 ## Commands
 

@@ -41,9 +41,9 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
 | Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (a lower bound: the whole window) |
-| Power at 6.0 GHz, whole loop | | 0.629 | | mW | tt, loop bench in the CI run of 2026-12-20 (limit 30) |
-| Reference spur at 6.0 GHz | | -71.9 | -70.8 | dBc | tt / ss, same run, loop not locked; ff not measured |
-| Lock, N = 24, from the trimmed code | | not asserted in 240 cycles | | | tt and ss, same run (signoff/pending) |
+| Power at 6.0 GHz, whole loop | | 0.627 | | mW | tt, over the lock window; loop bench, CI run of 2026-12-20 (limit 30); 0.513 mW at ss |
+| Reference spur at 6.0 GHz | | -65.8 | -66.0 | dBc | tt / ss, over the lock window, same run; ff not measured (the run stops numerically) |
+| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 45 | 46 | cycles after the divider's release | tt / ss, same run; frequency error over the window that raised lock 103.9 / 56.7 ppm (limit 500); ff not measured (signoff/pending) |
 
 These are not measured yet (signoff/pending): relock time, integrated jitter, bandwidth,
 supply-induced jitter, the monitor reading in lock, monitor flags, model agreement, the
@@ -55,7 +55,7 @@ logic bench and the flow.
 |---|---|---|
 | `doc/plots/dco_tuning.png` | f against band code at fine 0 and 128, both temperatures | `python3 benches/dco_plot.py --ideal-reg`, from the dco bench's sweeps with an ideal regulator |
 | `doc/plots/lock_transient_model.png` | the behavioural loop locking at N = 24 | `model/plot_lock.py`, from `python3 model/loop.py --ratio 24` |
-| `doc/plots/lock_transient_tt.png` | the transistor loop at tt, 240 cycles, not locking | `model/plot_lock.py`, from that run's cycles.csv |
+| `doc/plots/lock_transient_tt.png` | the transistor loop at tt locking from a 19.7 ps start in forced tracking (run tt5 of 2026-12-20) | `python3 model/plot_lock.py tests/cases/loop_tt_cycles.csv doc/plots/lock_transient_tt.png --first 4` |
 
 ## Register map
 

@@ -290,6 +290,8 @@ maximum step ran through 130 ns, the end of that deck; it was not tried over a w
 The decks are in the run folder of
 `python3 benches/transistor_loop.py --corner ff_0p735_m40c`. Not fixed: the loop's figures
 at ff are not measured (signoff/pending). The loop decks keep reltol = 2e-3.
+The bench started from the running ring (F46, F47) stops the same way at the divider's
+release: at 14.4 ns in its dry run in the CI run of 2026-12-20, and at 18.4 ns in run ff4.
 
 ## Loop logic, lock on the detector's signs
 
