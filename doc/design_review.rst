@@ -370,7 +370,9 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
      - The loop bench completes at ff.
      - Open. The new bench (start run, operating point held at the running ring, forced
        tracking) stops at ff with "Timestep too small" at the divider's release: at
-       18.4 ns in run ff4 and at 14.4 ns in the dry run of the CI run of 2026-12-20. The lock and
+       18.4 ns in run ff4 and at 14.4 ns in the dry run of the CI run of 2026-12-20.
+       A trial with ``.option chgtol=1e-18`` ran past the release to 82 ns at about
+       five times tt's cost a simulated ns, not to lock (F41). The lock and
        spur figures at ff are not measured. Before: the first cut's bench stopped at 102 ns
        (F41).
 

@@ -292,6 +292,10 @@ The decks are in the run folder of
 at ff are not measured (signoff/pending). The loop decks keep reltol = 2e-3.
 The bench started from the running ring (F46, F47) stops the same way at the divider's
 release: at 14.4 ns in its dry run in the CI run of 2026-12-20, and at 18.4 ns in run ff4.
+A trial with `.option chgtol=1e-18` (the default charge tolerance, 1e-14 C, is larger than
+the charge of a 0.15 fF node) ran the ff closed loop past the release to 82 ns, but at about
+34 s of wall time a simulated ns, about five times tt's; it was stopped there, before lock,
+and is not in the bench (run ffE of 2026-12-20, in a copy of the project).
 
 ## Loop logic, lock on the detector's signs
 
