@@ -1,5 +1,4 @@
-"""Known data and wrong data for the loop model's VCD reader and figures (model/measure.py)
-and for the deck pieces of model/loop.py that need no simulator."""
+"""Loop figures and deck pieces: known and wrong data"""
 import re
 import sys
 from pathlib import Path

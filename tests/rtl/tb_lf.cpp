@@ -1,10 +1,4 @@
-// tb_lf: self-checking Verilator bench of lartic_lf alone (design review R3, R4).
-//   R3: I at the top, the largest Kp (acquisition, 8 units), e = +1 for 100 cycles: the
-//       code never drops and never leaves 0..128; the same at the bottom with e = -1.
-//   R3: the delta-sigma output stays in 0..128 for every integrator value near both ends.
-//   R4: tracking gear, e = +1 for 256 cycles moves I by exactly 256 * Ki (Ki = 4 LSB).
-//   Every cycle: the thermometer has exactly `code` ones, at the bottom.
-// Prints one line a check and ends with the counts.
+// Loop filter bench
 #include <cstdio>
 #include <cstdint>
 #include <cstdarg>
