@@ -1,14 +1,11 @@
-# Lartic: a per-tile bang-bang digital PLL on ASAP7.
-#   make loop     the typical closed loop on transistors (N = 24), its figures printed
-#   make check    the tests, then signoff over every corner (CI runs this)
-# Every run writes under build/ (never committed).
+# Lartic benches and checks
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/lartic.toml
 CORNER   ?= tt_0p70_25c
 
-.PHONY: all loop dco check test test-py test-rtl test-cosim signoff pending lock model clean
+.PHONY: all loop dco logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
 
 all: check
 
@@ -20,9 +17,21 @@ loop:
 dco:
 	$(PYTHON) benches/dco.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
-## The behavioural loop (model) at N = 24
+## The logic's self-checking bench around the model's equations, and its reset test
+logic:
+	$(PYTHON) benches/logic.py
+
+## The model bench at one corner: fit, jitter transfer, jitter estimate
 model:
-	$(PYTHON) model/loop.py --ratio 24
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+## Relock over all 42 ratio steps, the model around the whole logic (about 35 min)
+relock:
+	$(PYTHON) model/ctrl_loop.py --corner $(CORNER)
+
+## The ring's and the regulator's phase noise (ISF and .noise) at one corner
+noise:
+	$(PYTHON) benches/phase_noise.py --corner $(CORNER)
 
 ## Tests: Python (fits, parsers, bench plumbing), the RTL's Verilator tests, and the
 ## d_cosim plumbing that the model and the transistor loop share (ports, bit order, delays)

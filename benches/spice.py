@@ -195,23 +195,32 @@ def check_log(log: str, name: str) -> None:
 
 def tran_control(tstep: str, tstop: str, tstart: str = "0", maxstep: str | None = None,
                  uic: bool = False, after: str = "", progress: list[float] | None = None,
-                 end_when: tuple[str, float, int] | None = None) -> str:
+                 end_when: tuple[str, float, int] | None = None,
+                 actions: dict[float, str] | None = None) -> str:
     """A .control block that runs one transient, then echoes tran_stop, tran_end and
     tran_steps for run() to check, then AFTER (meas, wrdata, ...).
 
-    PROGRESS lists simulated times at which the transient pauses, prints
-    `progress: T` and resumes; a pause changes no time step. END_WHEN = (vector, level,
-    count) ends the transient at a pause once the vector has stood above level at count
-    pauses in a row; it then echoes `tran_ended_early = 1` and its stop is that pause."""
+    PROGRESS lists simulated times at which the transient pauses, prints `progress: T`
+    and resumes; a pause changes no time step. ACTIONS maps a pause time to control
+    lines run there before the transient resumes (alter a source, meas on the run so
+    far). END_WHEN = (vector, level, count) ends the transient at a pause once the vector
+    has stood above level at count pauses in a row; it then echoes `tran_ended_early = 1`
+    and its stop is that pause.
+
+    An option set at a pause does not act on the resumed transient: a chgtol or reltol
+    change between stop and resume left the step count as it was."""
     args = f"{tstep} {tstop} {tstart}" + (f" {maxstep}" if maxstep else "") + (" uic" if uic else "")
-    stops = sorted(progress or [])
+    actions = dict(actions or {})
+    stops = sorted(set(progress or []) | set(actions))
     run = ["let ended_early = 0", "let held = 0"]
     run += [f"stop when time > {stops[0]:.6e}"] if stops else []
     run.append(f"tran {args}")
-    for i in range(len(stops)):
+    for i, t in enumerate(stops):
         run += ["if ended_early = 0",
                 "let progress_t = time[length(time)-1]", 'echo "progress: $&progress_t"',
                 "delete all"]
+        if t in actions:
+            run.append(actions[t])
         if end_when:
             vec, level, count = end_when
             run += [f"let end_v = {vec}[length(time)-1]", f'echo "progress_level: {vec} $&end_v"',

@@ -20,16 +20,25 @@ import measure  # noqa: E402
 # The logic's instance and bridges are the model's (model/loop.py), so both run one RTL.
 _spec = importlib.util.spec_from_file_location("model_loop", ROOT / "model/loop.py")
 mloop = importlib.util.module_from_spec(_spec)
+sys.modules["model_loop"] = mloop      # its dataclasses look the module up
 _spec.loader.exec_module(mloop)
 
 RATIO = 24
 T_REF = mloop.T_REF
 T_REF0 = mloop.T_REF0
 MAXSTEP = "3.3p"           # 50 points a DCO period at 6 GHz
+# Take 2 ps steps at ff -40 C: at 3.3 ps Newton failed where the detector's tail and pair
+# collapse at a reference edge and the run never recovered (F41); 2 ps costs 1.65 times
+# the steps, a charge tolerance of 1e-18 C (the other cure) 2 to 2.5 times
+MAXSTEP_BY_PROCESS = {"tt": MAXSTEP, "ss": MAXSTEP, "ff": "2p"}
 GEAR_TRACKING = 2
 LOCK_WINDOW = 32           # reference cycles the lock rule judges
 PHASE_MIN = 20e-12         # least starting phase error
 PHASE_AIM = 26e-12         # aimed at: the first cycle runs a few ps off the target
+
+# Trim: the estimate from the end points fell within 0.15 band of the best band at tt,
+# ss and ff, so one band either side of it holds the target
+TRIM_BANDS = 1             # bands measured either side of the estimate
 
 # Start run: the ring started from its operating point, the divider held
 START_CYCLES = 3           # reference cycles; vreg settles within 1 ns with byp high
@@ -41,12 +50,12 @@ RELEASE_EDGE = 3           # the logic releases the divider after reference edge
 BYP_LOW = 12e-9            # the reference filter's bypass released, before the divider
 T_CLKQ = 20e-12            # the logic's clock-to-out (mloop.logic_lines)
 CYCLES = 120               # reference cycles after the release, at most
-PROGRESS_CYCLES = 2        # a progress line every 2 reference cycles (< 1 min of wall)
+PROGRESS_CYCLES = 1        # a progress line every reference cycle
 HELD_PAUSES = 2            # the run ends once lock has stood at 2 progress lines in a row
 
 LOOP_OPTIONS = [
     ".option rshunt=1e10                $ nodes between two off devices made the op singular at ff -40 C",
-    ".option reltol=2e-3                $ the default stopped the ff -40 C loop at the divider's start (F41)",
+    ".option reltol=2e-3                $ as in the runs of 2026-12-20; F41's cure is the step",
 ]
 
 
@@ -68,7 +77,7 @@ def trim(c: dict, folder: Path, ratio: int) -> dict:
     p0 = 0.5 * (1 / e[(0, 0)]["f"] + 1 / e[(0, 128)]["f"])
     p63 = 0.5 * (1 / e[(63, 0)]["f"] + 1 / e[(63, 128)]["f"])
     est = int(round((1 / ft - p0) / (p63 - p0) * 63))
-    bands = [x for x in range(est - 3, est + 4) if 0 <= x <= 63]
+    bands = [x for x in range(est - TRIM_BANDS, est + TRIM_BANDS + 1) if 0 <= x <= 63]
 
     # Measure its neighbours at fine 0, 64 and 128
     pts = []
@@ -99,6 +108,9 @@ def trim(c: dict, folder: Path, ratio: int) -> dict:
     if best is None:
         raise spice.BenchError(f"trim: no band of {bands} holds {ft:.3f} GHz at tap {tap}")
     band, code, poly = best
+    if abs(code - 64) > 32 and band in (bands[0], bands[-1]) and 0 < band < 63:
+        raise spice.BenchError(f"trim: band {band}, fine {code:.1f} lies at the window's end; "
+                               f"the band estimate {est} missed")
     slope = float(np.polyval(np.polyder(poly), code)) * 1e9     # Hz a fine unit
     spice.emit("trim_code_open_loop", code, "{:.2f}")
     return dict(tap=tap, band=band, code=float(code), slope=slope)
@@ -127,27 +139,31 @@ def release_time(edge: int) -> float:
 
 
 # ---------------------------------------------------------------- start run
-def start_deck(c: dict, t: dict, code: int) -> str:
+def start_deck(c: dict, t: dict, code: int, name: str = "start", cycles: int = START_CYCLES,
+               release: float | None = None) -> str:
     """The whole netlist with the logic's outputs as sources at the trimmed codes, the
-    divider held; the ring starts from its operating point with the reference filter
-    bypassed, as the sequencer leaves it. Writes the last point's node voltages, the
-    running ring's, for the closed loop."""
-    t_stop = T_REF0 + START_CYCLES * T_REF
+    divider held (or released at RELEASE, s); the ring starts from its operating point
+    with the reference filter bypassed, as the sequencer leaves it. Writes the last
+    point's node voltages, the running ring's, to NAME_ic.txt for the next run."""
+    t_stop = T_REF0 + cycles * T_REF
     mm = RATIO // 2
-    L = pll_lines(c, t["tap"], f"lartic loop start: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
+    L = pll_lines(c, t["tap"], f"lartic loop {name}: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
                   f"band {t['band']}, fine {code}")
     L += ["Vbyp byp 0 {vdd}                   $ filter bypassed: the sequencer's start-up",
-          mloop.ref_pwl(START_CYCLES + 1, None, 0.0),
-          "Vdivrst div_rst 0 {vdd}            $ divider held"]
+          mloop.ref_pwl(cycles + 1, None, 0.0)]
+    if release is None:
+        L.append("Vdivrst div_rst 0 {vdd}            $ divider held")
+    else:
+        L.append(f"Vdivrst div_rst 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 10e-12:.4e} 0)")
     L += [f"Vband{i} band{i} 0 {{{(t['band'] >> i) & 1}*vdd}}" for i in range(6)]
     L += [f"Vfine{i} fine{i} 0 {{{int(i < code)}*vdd}}" for i in range(128)]
     L += [f"Vm{i} m{i} 0 {{{(mm >> i) & 1}*vdd}}" for i in range(4)]
     L.append("Ikick 0 xpll.dco_out PULSE(0 100u 10p 5p 5p 20p 1)   $ start kick on the ring")
     after = "\n".join(["set wr_singlescale",
-                       "wrdata start.dat v(clk_root) v(vreg)",
-                       "wrnodev start_ic.txt"])
-    L.append(".save v(clk_root) v(vreg)")
-    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP, after=after))
+                       f"wrdata {name}.dat v(clk_root) v(vreg) v(fb)",
+                       f"wrnodev {name}_ic.txt"])
+    L.append(".save v(clk_root) v(vreg) v(fb)")
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after))
     L.append(".end")
     return "\n".join(L) + "\n"
 
@@ -159,9 +175,9 @@ def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
 
 
-def read_start(folder: Path, vdd: float) -> dict:
+def read_start(folder: Path, vdd: float, name: str = "start") -> dict:
     """Ring frequency and vreg over the last START_MEASURE of the start run."""
-    d = np.loadtxt(folder / "start.dat")
+    d = np.loadtxt(folder / f"{name}.dat")
     tt, vroot, vreg = d[:, 0], d[:, 1], d[:, 2]
     t1 = tt[-1]
     t0 = t1 - START_MEASURE
@@ -176,40 +192,59 @@ def read_start(folder: Path, vdd: float) -> dict:
     return dict(f=f, vreg=float(np.mean(vreg[m])), drift=float(drift))
 
 
-def read_release(folder: Path, vdd: float) -> float:
-    """The divider's natural phase at the first judged reference edge (s, > 0 when fb
-    rose first), from the dry run. fb's first edge comes early in the first cycle, and
-    the loop starts at the target frequency, so the judged edge is one period later."""
-    d = np.loadtxt(folder / "dry.dat")
-    fb_up = rising(d[:, 0], d[:, 1], vdd / 2)
-    fb_up = fb_up[fb_up > release_time(RELEASE_EDGE)]
-    if len(fb_up) == 0:
-        raise spice.BenchError("dry run: no fb edge after the divider's release")
+def release_action(vdd: float) -> tuple[float, str]:
+    """The pause just past the divider's release and its control lines: measure the
+    divider's natural phase at the first judged reference edge (> 0 when fb rose first),
+    then move the reference's edges from that one on so that the loop starts PHASE_AIM
+    off in the natural direction.
+
+    fb's first edge comes early in the first cycle, and the loop starts at the target
+    frequency, so the judged edge is one period later. The ring's phase at the release
+    sets the natural phase, so it is measured in the run that goes on to close the loop."""
+    t_pause = release_time(RELEASE_EDGE) + 1.5e-9
     t_ref = T_REF0 + (RELEASE_EDGE + 1) * T_REF + 0.5 * mloop.T_EDGE
-    return float(t_ref - (fb_up[0] + T_REF))
+    t_moved = T_REF0 + (RELEASE_EDGE + 1) * T_REF - 1e-12
+    lines = [
+        # Measure fb's first edge after the release
+        f"meas tran fb_first when v(fb)={vdd / 2:.6g} rise=1 from={release_time(RELEASE_EDGE):.6e}",
+        f"let phase_natural = {t_ref:.9e} - (fb_first + {T_REF:.6e})",
+        "if phase_natural < 0",
+        f"let reference_shift = -{PHASE_AIM:.6e} - phase_natural",
+        "else",
+        f"let reference_shift = {PHASE_AIM:.6e} - phase_natural",
+        "end",
+
+        # Move the reference's time points from the judged edge on (even entries are times)
+        "let ref_pwl = @vref[pwl]",
+        "let ref_index = vector(length(ref_pwl))",
+        f"let ref_moved = (ref_pwl gt {t_moved:.9e}) * (1 - (ref_index - 2 * floor(ref_index / 2)))",
+        "let ref_new = ref_pwl + reference_shift * ref_moved",
+        "alter @vref[pwl] = ref_new",
+        "let natural_ps = phase_natural * 1e12",
+        "let shift_ps = reference_shift * 1e12",
+        'echo "phase_natural_ps = $&natural_ps"',
+        'echo "reference_shift_ps = $&shift_ps"']
+    return t_pause, "\n".join(lines)
 
 
 # ---------------------------------------------------------------- closed loop
-def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int], shift: float,
-              cycles: int = CYCLES, dry: bool = False) -> tuple[str, float]:
+def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
+              cycles: int = CYCLES) -> tuple[str, float]:
     """The closed loop from the running ring's voltages, the logic forced into tracking
-    from the code INIT (integer, 1/64 fraction), the reference moved by SHIFT from the
-    first edge after the divider's release."""
+    from the code INIT (integer, 1/64 fraction); the reference is moved just after the
+    divider's release (release_action)."""
     n_edges = RELEASE_EDGE + 1 + cycles
     t_stop = T_REF0 + n_edges * T_REF
-    if dry:
-        t_stop = release_time(RELEASE_EDGE) + 1.5e-9
     fine_int, fine_frac = init
     L = pll_lines(c, t["tap"], f"lartic transistor loop: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
-                  f"band {t['band']}, fine {fine_int} + {fine_frac}/64, tracking, "
-                  f"reference moved {shift * 1e12:.1f} ps")
+                  f"band {t['band']}, fine {fine_int} + {fine_frac}/64, tracking")
     # Keep byp high while the logic's reset holds band 0, as the sequencer leaves it
     L += [f"Vbyp byp 0 PWL(0 {{vdd}} {BYP_LOW:.4e} {{vdd}} {BYP_LOW + 100e-12:.4e} 0)",
           # Start from an operating point with every node held at the start run's last
           # values: under uic the device charges disagreed with them, and the kick left
           # vreg 1.7 mV high for microseconds (F46)
           ".include start_ic.txt              $ the running ring, from the start run",
-          mloop.ref_pwl(n_edges + 1, RELEASE_EDGE + 1, shift),
+          mloop.ref_pwl(n_edges + 1, None, 0.0),
           f"Vrst rst_n 0 PWL(0 0 {RST_RISE:.4e} 0 {RST_RISE + 10e-12:.4e} {{vdd}})"]
 
     # Show the trimmed codes and the divider in reset until the logic's first output
@@ -230,18 +265,214 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int], shift: float,
     after = "\n".join([f"eprvcd {' '.join(probes)} > loop.vcd",
                        "set wr_singlescale",
                        "wrdata root.dat v(clk_root) i(Vdd) v(vreg)"])
-    if dry:
-        L.append(".save v(fb)")
-        L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP,
-                                    after="set wr_singlescale\nwrdata dry.dat v(fb)"))
-        L.append(".end")
-        return "\n".join(L) + "\n", t_stop
+    t_release, action = release_action(float(c["vdd"]))
     stops = [T_REF0 + k * T_REF for k in range(PROGRESS_CYCLES, n_edges, PROGRESS_CYCLES)]
-    L.append(".save v(clk_root) i(Vdd) v(vreg) v(lock)")
-    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP, after=after,
-                                progress=stops, end_when=("v(lock)", float(c["vdd"]) / 2, HELD_PAUSES)))
+    L.append(".save v(clk_root) i(Vdd) v(vreg) v(lock) v(fb)")
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after,
+                                progress=stops, actions={t_release: action},
+                                end_when=("v(lock)", float(c["vdd"]) / 2, HELD_PAUSES)))
     L.append(".end")
     return "\n".join(L) + "\n", t_stop
+
+
+# ---------------------------------------------------------------- in-lock run
+# Where the closed loop takes over 30 min, ten reference cycles started in lock stand in
+# for it on transistors (specification, "Verification"), the divider already running so
+# that no release falls inside the run
+LOCKSTART_RELEASE = 10e-9  # s: the divider released in the lock-start run
+LOCKSTART_CYCLES = 5       # reference cycles of the lock-start run: 3 with the divider running
+INLOCK_CYCLES = 10         # judged reference cycles
+INLOCK_PHASE_MAX = 10e-12  # fb within this of the first judged edge: in lock
+# The logic loads the fine code at reference edge 2 and drives it from edge 3; fb's
+# period is measured over the next cycles, and the reference aligned from edge 6 on
+INLOCK_FIRST = 7           # first judged reference edge
+
+
+def inlock_action(vdd: float) -> tuple[float, str]:
+    """The pause of the in-lock run and its control lines: from fb's two edges before the
+    pause, predict fb's edge nearest the first judged reference edge and move the
+    reference's edges from the one before on so that the judged edge crosses half swing
+    with it. The divider restarts from a held operating point, which moved its phase by
+    about 100 ps, so the phase is measured in this run, once the fine code is the trim's."""
+    t_moved = T_REF0 + (INLOCK_FIRST - 1) * T_REF - 1e-12
+    t_pause = t_moved - 1.45e-9
+    t_judged = T_REF0 + INLOCK_FIRST * T_REF + 0.5 * mloop.T_EDGE
+    t_from = T_REF0 + RELEASE_EDGE * T_REF + 0.2e-9
+    earliest = -1.4e-9         # the first moved edge at least 0.6 ns after the one before falls
+    lines = [
+        # Measure fb's period from its first two edges at the trimmed code
+        f"meas tran fb_one when v(fb)={vdd / 2:.6g} rise=1 from={t_from:.6e}",
+        f"meas tran fb_two when v(fb)={vdd / 2:.6g} rise=2 from={t_from:.6e}",
+        "let fb_period = fb_two - fb_one",
+
+        # Refuse a period 2 % off the reference's: fb is not dividing by N
+        f"if abs(fb_period - {T_REF:.6e}) > {0.02 * T_REF:.6e}",
+        'echo "Error: fb runs off its period in the in-lock run"',
+        "let ended_early = 1",
+        "end",
+
+        # Predict fb's edge nearest the judged edge, no earlier than the moved edges allow
+        f"let fb_ahead = ceil(({t_judged:.9e} + {earliest:.6e} - fb_two) / fb_period)",
+        f"let reference_shift = fb_two + fb_ahead * fb_period - {t_judged:.9e}",
+
+        # Move the reference's time points from the edge before the judged one on
+        "let ref_pwl = @vref[pwl]",
+        "let ref_index = vector(length(ref_pwl))",
+        f"let ref_moved = (ref_pwl gt {t_moved:.9e}) * (1 - (ref_index - 2 * floor(ref_index / 2)))",
+        "let ref_new = ref_pwl + reference_shift * ref_moved",
+        "alter @vref[pwl] = ref_new",
+        "let period_ns = fb_period * 1e9",
+        "let shift_ps = reference_shift * 1e12",
+        'echo "inlock_fb_period_ns = $&period_ns"',
+        'echo "inlock_reference_shift_ps = $&shift_ps"']
+    return t_pause, "\n".join(lines)
+
+
+def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str, float]:
+    """The in-lock run from the lock-start run's end: the divider running, its reset,
+    ratio and the band held by sources (the logic's own outputs for them drive no net:
+    its reset would clear them under the running divider), the logic forced into
+    tracking at INIT (integer, 1/64 fraction) on the fine lines, the reference aligned to
+    fb (inlock_action)."""
+    code, frac = init
+    n_edges = INLOCK_FIRST + INLOCK_CYCLES + 1
+    t_stop = T_REF0 + n_edges * T_REF + 3e-9
+    mm = RATIO // 2
+    L = pll_lines(c, t["tap"], f"lartic loop in lock: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
+                  f"band {t['band']}, fine {code} + {frac}/64, tracking")
+    L += ["Vbyp byp 0 0                       $ filter in, as after the start-up",
+          ".include lockstart_ic.txt          $ the running ring and dividers, from the lock-start run",
+          mloop.ref_pwl(n_edges + 2, None, 0.0),
+          f"Vrst rst_n 0 PWL(0 0 {RST_RISE:.4e} 0 {RST_RISE + 10e-12:.4e} {{vdd}})",
+          "Vdivrst div_rst 0 0                $ divider running"]
+    L += [f"Vband{i} band{i} 0 {{{(t['band'] >> i) & 1}*vdd}}" for i in range(6)]
+    L += [f"Vm{i} m{i} 0 {{{(mm >> i) & 1}*vdd}}" for i in range(4)]
+    undef = {f"fine{i}": ("vdd" if i < code else "0") for i in range(128)}
+    logic = mloop.logic_lines(vvp, RATIO, t["band"], code, fine="thermo", vdd="vdd", undef=undef,
+                              fine_frac=frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ)
+
+    # Leave the logic's reset, ratio and band outputs open
+    held = ["div_rst"] + [f"m{i}" for i in range(4)] + [f"band{i}" for i in range(6)]
+
+    def open_nets(line: str) -> str:
+        if not line.startswith("Alg_out"):
+            return line
+        head, nets, tail = line.rsplit("[", 1)[0], line.rsplit("[", 1)[1].split("]")[0], line.rsplit("]", 1)[1]
+        nets = " ".join(f"{n}_logic" if n in held else n for n in nets.split())
+        return f"{head}[{nets}]{tail}"
+
+    L += [open_nets(x) for x in logic]
+
+    d = mloop.DOUT
+    probes = ["d_ref", "d_fb", "d_early", "d_rst_n", f"d_o{d['lock'][0]}"] + \
+        [f"d_o{d['gear'][0] + i}" for i in range(2)] + \
+        [f"d_o{d['code'][0] + i}" for i in range(8)] + \
+        [f"d_o{d['integ'][0] + i}" for i in range(d['integ'][1])]
+    after = "\n".join([f"eprvcd {' '.join(probes)} > inlock.vcd",
+                       "set wr_singlescale",
+                       "wrdata inlock.dat v(clk_root) v(ref)"])
+    t_pause, action = inlock_action(float(c["vdd"]))
+    L.append(".save v(clk_root) v(ref) v(fb)")
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after,
+                                actions={t_pause: action}))
+    L.append(".end")
+    return "\n".join(L) + "\n", t_stop
+
+
+def count_per_cycle(t_clock: np.ndarray, t_ref: np.ndarray) -> np.ndarray:
+    """Clock rising edges in each reference cycle [t_ref[k], t_ref[k+1])."""
+    idx = np.searchsorted(t_clock, t_ref)
+    return np.diff(idx)
+
+
+def sign_agreement(e: np.ndarray, integ: np.ndarray, width: int = 17) -> np.ndarray:
+    """Per decision e[k] (+1 early, -1 late), +1 where the integrator's step that it
+    makes, integ[k+2] - integ[k+1] (the logic takes the decision at the next reference
+    edge and registers the sum at the one after), moves the code against the phase error
+    (up when fb is early: more capacitance, a slower ring), -1 where it moves with it,
+    0 where it stays. INTEG holds two values more than E."""
+    e = np.asarray(e)
+    if len(integ) != len(e) + 2:
+        raise spice.BenchError(f"sign_agreement: {len(e)} decisions need {len(e) + 2} integrator values")
+    half = 1 << (width - 1)
+    step = (np.diff(integ.astype(np.int64))[1:] + half) % (1 << width) - half
+    return np.sign(step) * e
+
+
+def report_inlock(c: dict, folder: Path) -> None:
+    """Count and correction sign over the judged cycles of the in-lock run."""
+    ev = measure.read_vcd(folder / "inlock.vcd")
+    d = mloop.DOUT
+    rec = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early", rst="d_rst_n",
+                         lock=f"d_o{d['lock'][0]}",
+                         code=[f"d_o{d['code'][0] + i}" for i in range(8)],
+                         gear=[f"d_o{d['gear'][0] + i}" for i in range(2)])
+    integ = sum((measure.level_at(ev[f"d_o{d['integ'][0] + i}"], rec["t_ref"] + T_REF / 2) == 1)
+                .astype(np.int64) << i for i in range(d["integ"][1]))
+    first = INLOCK_FIRST
+    last = first + INLOCK_CYCLES
+    if len(rec["t_ref"]) < last + 1:
+        raise spice.BenchError(f"in-lock run: {len(rec['t_ref'])} reference edges, {last + 1} needed")
+    spice.emit("inlock_phase_first_ps", rec["fb_to_ref"][first] * 1e12, "{:.1f}")
+    spice.emit("inlock_phase_worst_ps", np.nanmax(np.abs(rec["fb_to_ref"][first:last])) * 1e12, "{:.1f}")
+    if not abs(rec["fb_to_ref"][first]) <= INLOCK_PHASE_MAX:
+        raise spice.BenchError(f"in-lock run: fb is {rec['fb_to_ref'][first] * 1e12:.1f} ps from the "
+                               f"first judged reference edge, not in lock")
+
+    # Count the clock's edges in each judged reference cycle
+    data = np.loadtxt(folder / "inlock.dat")
+    vdd = float(c["vdd"])
+    t_clock = rising(data[:, 0], data[:, 1], vdd / 2)
+    t_ref = rising(data[:, 0], data[:, 2], vdd / 2)
+    t_ref = t_ref[t_ref > RST_RISE][first:last + 1]
+    counts = count_per_cycle(t_clock, t_ref)
+    print("inlock_counts: " + " ".join(str(int(x)) for x in counts), flush=True)
+    spice.emit("inlock_count_min", int(counts.min()))
+    spice.emit("inlock_count_max", int(counts.max()))
+    spice.emit("inlock_count_ok", int(len(counts) == INLOCK_CYCLES and np.all(counts == RATIO)))
+
+    # Check that each decision moves the integrator against the phase error
+    if len(integ) < last + 2:
+        raise spice.BenchError("in-lock run: the integrator's last step lies past the run")
+    agree = sign_agreement(rec["e"][first:last], integ[first:last + 2])
+    print("inlock_decisions: " + " ".join(f"{int(x):+d}" for x in rec["e"][first:last]), flush=True)
+    print("inlock_agreement: " + " ".join(f"{int(x):+d}" for x in agree), flush=True)
+    spice.emit("inlock_sign_agree", int(np.sum(agree > 0)))
+    spice.emit("inlock_sign_against", int(np.sum(agree < 0)))
+    spice.emit("inlock_sign_ok", int(len(agree) == INLOCK_CYCLES and np.all(agree > 0)))
+
+
+def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int) -> None:
+    """The lock-start run (divider released, no logic), then the in-lock run from its end."""
+    print(f"loop: lock-start run at fine {code}, divider released at "
+          f"{LOCKSTART_RELEASE * 1e9:.0f} ns", flush=True)
+    spice.run(start_deck(c, t, code, name="lockstart", cycles=LOCKSTART_CYCLES,
+                         release=LOCKSTART_RELEASE), folder, "lockstart")
+
+    # Start the logic at the code for the target, from fb's period at the trimmed code
+    d = np.loadtxt(folder / "lockstart.dat")
+    fb_up = rising(d[:, 0], d[:, 3], float(c["vdd"]) / 2)
+    fb_up = fb_up[fb_up > LOCKSTART_RELEASE + T_REF]
+    if len(fb_up) < 2:
+        raise spice.BenchError("lock-start run: under 2 fb edges after the divider's release")
+    f = RATIO / float(np.mean(np.diff(fb_up)))
+    spice.emit("lockstart_f_ghz", f / 1e9, "{:.5f}")
+    init = (code, 0)
+    if t.get("slope"):
+        exact = min(128.0, max(0.0, code + (f_target(RATIO) - f) / t["slope"]))
+        spice.emit("inlock_fine_exact", exact, "{:.3f}")
+        init = (int(exact), int(round((exact - int(exact)) * 64)))
+        if init[1] == 64:
+            init = (init[0] + 1, 0)
+    else:
+        print("inlock_note: no slope given; the logic starts at the trimmed integer code", flush=True)
+    text, t_stop = inlock_deck(c, vvp, t, init)
+    print(f"loop: in-lock run, {INLOCK_CYCLES} judged reference cycles ({t_stop * 1e9:.0f} ns)", flush=True)
+    fig = spice.figures(spice.run(text, folder, "inlock"))
+    period, shift = spice.need(fig, "inlock_fb_period_ns", "inlock_reference_shift_ps")
+    spice.emit("inlock_fb_period_ns", period, "{:.5f}")
+    spice.emit("inlock_reference_shift_ps", shift, "{:.1f}")
+    report_inlock(c, folder)
 
 
 def spur_dbc(t: np.ndarray, v: np.ndarray, f0: float) -> float:
@@ -308,10 +539,40 @@ def report(c: dict, folder: Path, fig: dict, t0: float) -> None:
         p = -np.trapezoid(idd[m], tt[m]) / (tt[m][-1] - tt[m][0]) * c["vdd"]
         spice.emit("power_mw", p * 1e3, "{:.3f}")
         spice.emit("spur_dbc", spur_dbc(tt[m], vroot[m], f_target(RATIO)), "{:.1f}")
-    spice.emit("loop_steps", fig.get("tran_steps", float("nan")), "{:.0f}")
-    steps = [int(x.split("steps=")[1].split()[0]) for x in (folder / "steps.txt").read_text().splitlines()]
-    spice.emit("steps", sum(steps), "{:.0f}")
+    stages(folder)
     spice.emit("wall_s", time.time() - t0, "{:.0f}")
+
+
+STAGES = ("trim", "start", "loop", "lockstart", "inlock")
+
+
+def stage_split(lines: list[str]) -> dict:
+    """Steps and wall seconds a stage from steps.txt lines ('NAME steps=N wall_s=W'):
+    the runs named after a stage, and trim for every other run (the dco bench's decks)."""
+    out = {k: [0, 0.0] for k in STAGES}
+    for line in lines:
+        parts = dict(x.split("=", 1) for x in line.split()[1:] if "=" in x)
+        if "steps" not in parts or "wall_s" not in parts:
+            raise spice.BenchError(f"steps.txt: unreadable line '{line}'")
+        name = line.split()[0]
+        key = name if name in STAGES else "trim"
+        out[key][0] += int(parts["steps"])
+        out[key][1] += float(parts["wall_s"])
+    return out
+
+
+def stages(folder: Path) -> None:
+    """Print the steps, wall time and cost a step of each stage, and the totals."""
+    lines = [x for x in (folder / "steps.txt").read_text().splitlines() if x.strip()]
+    split = stage_split(lines)
+    for k, (n, w) in split.items():
+        if k not in ("trim", "start", "loop") and not n:
+            continue
+        spice.emit(f"{k}_steps", n, "{:.0f}")
+        spice.emit(f"{k}_wall_s", w, "{:.0f}")
+        if n:
+            spice.emit(f"{k}_ms_per_step", 1e3 * w / n, "{:.1f}")
+    spice.emit("steps", sum(n for n, _ in split.values()), "{:.0f}")
 
 
 def main() -> None:
@@ -321,16 +582,23 @@ def main() -> None:
     ap.add_argument("--code", type=float, default=None, help="skip the trim: fine code")
     ap.add_argument("--slope", type=float, default=None, help="skip the trim: Hz a fine unit")
     ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
-    ap.add_argument("--start-only", action="store_true", help="stop after the start and dry runs")
+    ap.add_argument("--start-only", action="store_true", help="stop after the start run")
     ap.add_argument("--measure-only", action="store_true", help="measure the finished run again")
     ap.add_argument("--label", default="", help="a run folder of its own, while designing")
     ap.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the release, at most")
+    ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="the logic's SystemVerilog folder")
+    ap.add_argument("--inlock", action="store_true",
+                    help="the in-lock run in place of the closed loop (where that takes over 30 min)")
     args = ap.parse_args()
     c = spice.corner(args.corner)
     folder = spice.run_dir("loop", args.label)
     t0 = time.time()
     vdd = float(c["vdd"])
     ft = f_target(RATIO)
+
+    # Start a fresh stage record, unless measuring again
+    if not args.measure_only:
+        (folder / "steps.txt").write_text("")
 
     # Trim
     if args.band is not None:
@@ -340,12 +608,23 @@ def main() -> None:
         t = trim(c, folder, RATIO)
     for k in ("tap", "band"):
         spice.emit(k, t[k])
-    vvp = mloop.build_vvp(folder, ROOT / "rtl")
+    vvp = mloop.build_vvp(folder, Path(args.rtl))
+
+    code0 = int(min(128, max(0, round(t["code"]))))
+
+    # In-lock run, in place of the closed loop
+    if args.inlock:
+        if not args.measure_only:
+            inlock_run(c, folder, vvp, t, code0)
+        else:
+            report_inlock(c, folder)
+        stages(folder)
+        spice.emit("wall_s", time.time() - t0, "{:.0f}")
+        return
 
     # Start run: the running ring and its frequency at the trimmed code
-    code0 = int(min(128, max(0, round(t["code"]))))
     if not args.measure_only:
-        print(f"loop: start run at fine {code0}", flush=True)
+        print(f"loop: start run at fine {code0} ({time.time() - t0:.0f} s)", flush=True)
         spice.run(start_deck(c, t, code0), folder, "start")
     s = read_start(folder, vdd)
     exact = min(128.0, max(0.0, code0 + (ft - s["f"]) / t["slope"]))
@@ -356,30 +635,25 @@ def main() -> None:
     init = (int(exact), int(round((exact - int(exact)) * 64)))
     if init[1] == 64:
         init = (init[0] + 1, 0)
-
-    # Dry run: the closed loop to just past the release, for the divider's natural phase;
-    # the ring's phase at the release sets it, and only the same deck reproduces that
-    if not args.measure_only:
-        print("loop: dry run to the divider's release", flush=True)
-        text, _ = loop_deck(c, vvp, t, init, 0.0, dry=True)
-        spice.run(text, folder, "dry")
-    natural = read_release(folder, vdd)
-    shift = float(np.copysign(PHASE_AIM, natural) - natural)
-    spice.emit("phase_natural_ps", natural * 1e12, "{:.1f}")
-    spice.emit("reference_shift_ps", shift * 1e12, "{:.1f}")
     if args.start_only:
+        stages(folder)
         return
 
-    # Closed loop
-    text, t_stop = loop_deck(c, vvp, t, init, shift, args.cycles)
+    # Closed loop, the reference aimed just after the divider's release
+    text, t_stop = loop_deck(c, vvp, t, init, args.cycles)
     if not args.measure_only:
         print(f"loop: closed loop, at most {args.cycles} reference cycles after the release "
-              f"({t_stop * 1e9:.0f} ns), ended {2 * HELD_PAUSES} cycles into lock", flush=True)
+              f"({t_stop * 1e9:.0f} ns), ended {PROGRESS_CYCLES * (HELD_PAUSES - 1)} to "
+              f"{PROGRESS_CYCLES * HELD_PAUSES} cycles into lock ({time.time() - t0:.0f} s)", flush=True)
         log = spice.run(text, folder, "loop", progress=True)
     else:
         log = (folder / "loop.log").read_text()
         spice.check_log(log, "loop")
-    report(c, folder, spice.figures(log), t0)
+    fig = spice.figures(log)
+    natural, shift = spice.need(fig, "phase_natural_ps", "reference_shift_ps")
+    spice.emit("phase_natural_ps", natural, "{:.1f}")
+    spice.emit("reference_shift_ps", shift, "{:.1f}")
+    report(c, folder, fig, t0)
 
 
 if __name__ == "__main__":

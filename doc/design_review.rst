@@ -89,8 +89,9 @@ simulation. Each fix below is now part of the plan.
        takes its widths from the RTL.
      - Verilator: tracking gear, e = ±1 for 256 cycles moves I by exactly 256 Ki
        (``make -f tests/rtl/rtl.mk test``).
-     - Closed: I moved exactly ±1024 LSB. Open: the refusal of a gain the width cannot
-       hold waits for the register block (lartic_regs).
+     - Closed: I moved exactly ±1024 LSB. The register block refuses a gain the width
+       cannot hold, with bad_write set and nothing changed (``python3 benches/logic.py``,
+       the bad-write cases; ``make -f tests/rtl/rtl.mk test``, tb_regs).
    * - **R5** A ratio write is not a clean mode change.
      - 22 → 24 in tracking with a 0.1 % band error: the phase drifts 3.7 ps a cycle, e
        keeps its sign about 550 cycles before the gear changes, and relock takes 2.2 us.
@@ -102,8 +103,11 @@ simulation. Each fix below is now part of the plan.
        refused before the search is done.
      - The logic bench writes RATIO in every sequencer state and monitor cycle, all 42
        ratio pairs.
-     - Open: the register block, sequencer and monitor logic are not built
-       (signoff/pending).
+     - Closed in the logic. ``python3 benches/logic.py`` writes RATIO in every sequencer
+       state (refused before the search is done, taken cleanly in acquisition, settle and
+       tracking) and at 40 points of a monitor window (no flag, counts right), and steps
+       all 42 ratio pairs cold and warm: worst 153 cycles; failures = 0. The model's
+       relock_ns is listed with the model bench.
    * - **R6** Supply and temperature drift after the search.
      - vreg follows vdd, so a slow 10 mV move shifts f by about 1.4 %, beyond the tracking
        integrator's slew (0.07 %/us) and the fine reach. A 35 mV move makes every stored
@@ -113,9 +117,14 @@ simulation. Each fix below is now part of the plan.
        either end, with the table updated; loss of lock relocks from the current band.
      - The model bench with vdd stepped ±35 mV and ramped; relock with vdd or temperature
        away from the search's.
-     - Open. The slew gear is built and holds lock through four supply moves at N = 24 in
-       the Verilator phase-domain loop (ramp_up_5us, ramp_down_5us,
-       step_up/down_filtered_5us: all pass). The band hop and the model bench are not
+     - Open. The slew gear holds lock through four supply moves at N = 24 in the
+       Verilator phase-domain loop (ramp_up_5us, ramp_down_5us, step_up/down_filtered_5us:
+       all pass). The band hop and the table's drift move are built: in ``python3
+       benches/logic.py`` every ratio relocks within 144 cycles after vdd ±35 mV or the
+       other temperature end, and the vdd step and ramp cases end locked under 500 ppm
+       with a band hop; but at N = 12 a 35 mV step loses lock about 70 cycles after it, at
+       tt and ff, and regains it about 2,400 cycles later (the 64-equal-sign rule fires
+       before the slew gear has caught the slope). The model bench's supply steps are not
        built.
    * - **R7** Model agreement cannot be measured truthfully.
      - The delta-sigma pattern and limit cycle differ between runs by up to about 5 ps, so
@@ -128,7 +137,12 @@ simulation. Each fix below is now part of the plan.
      - The model against itself from two delta-sigma start states (gap <= 5 %); the loop
        bench's step_gap_pct.
      - Open. Loss of lock on a slip or 64 equal signs is built, and the same RTL runs in
-       the model and the transistor loop by d_cosim. The gap measure is not built.
+       the model and the transistor loop by d_cosim. The gap measure is built
+       (model/measure.py step_gap_pct, tested) and the model bench runs the model against
+       itself from two delta-sigma start states: 43.4 % at tt, 3.1 % at ss, 47.3 % at ff
+       against 5 % (6.9, 1.5 and 9.9 % up to the first zero crossing). The two runs agree
+       within 0.5 ps for 28 cycles; then the slew gear's undershoot differs (-20 against
+       -27.5 ps at tt). step_gap_pct is not wired into the loop bench.
    * - **R8** The detector samples fb's level, and the divider's duty was unspecified.
      - A reloading ÷M gives a pulse one input period wide (8 % at N = 24), so the
        StrongARM says late for most of the phase circle and acquisition pushes the wrong
@@ -243,8 +257,10 @@ review.
        settled before counting, no step at the handover.
      - Fixed in the regulator. At ss with passives +20 % vreg settles within 1 mV 0.53 us
        after en and 0.31 us after a tap change with byp high; the byp handover steps vreg
-       by 0.022 mV (``python3 benches/reg.py case3``). Open: the sequencer's rule is
-       listed with lartic_seq, which is not built.
+       by 0.022 mV (``python3 benches/reg.py case3``). Closed in the sequencer: byp is high
+       from reset until 219 cycles (0.88 us) after the last tap change, and the tap is the
+       lowest whose band 0, fine 0 count reaches 7.6 GHz (``make -f tests/rtl/rtl.mk
+       test``: seq_tap_typical, _slow, _fast, _none_reaches).
    * - **S4** The monitor counter's hold time was set at the slow process, while leakage
        is worst at fast and hot.
      - A stopped count is lost at ff, 0.735 V, 125 C before it is read.
@@ -316,8 +332,18 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
      - The logic bench at N = 12 and 24 with the starting residual from -26 to +26 units
        and both starting phase signs, and kept codes 0, ±2, ±4, ±8 and ±16 units off:
        relock <= 250 cycles (budget 180).
-     - Open: the logic bench and the model bench are not built, and the first cut's CI
-       run has no relock figure. See P5 for the Verilator loop's lock times.
+     - Closed in the logic; the model's relock_ns is listed with the model bench.
+       Acquisition is now a ladder of four gain steps (Kp 32, 8, 2 and 1/2 unit), each a
+       quarter of the one above, stepping down at a sign change once a whole limit cycle
+       has been averaged, and loading I with that cycle's mean code; every entry into
+       acquisition, warm or cold, starts with the phase pull-in; a drift of 8 units from
+       the lock code moves every ratio's table entry (F55, F56). ``python3
+       benches/logic.py``: failures = 0 at the tt, ss and ff parameter sets; cold relock
+       from -26..+26 units worst 150 cycles (170 with fb 1000 ps off), warm from kept
+       codes up to 16 units stale worst 139 (170), relock after vdd ±35 mV or the other
+       temperature end worst 144. ``make -f tests/rtl/rtl.mk test``: cold 150 / 156, warm
+       143 / 147 cycles at N = 24 / 12; the warm budget of 100 cycles is missed
+       (rtl:warm_relock_budget_n24, _n12).
    * - **D3** The bank control lines carry the supply ripple past the regulator.
      - Measured at tt, 6.0 GHz (tap 0, band 9, fine 69, vreg ideal at 0.5035 V): the
        lines' high level moves f by -0.355 % per 10 mV (vreg: +3.21 % per 10 mV). 20 mV at
@@ -344,15 +370,19 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        needs over 30 min, the specification's two runs stand in there.
      - The loop bench prints cycles, steps and wall time: <= 25 min a corner with its
        trim.
-     - Open. The loop bench starts in tracking (forced gear, from the register block's
-       bring-up field, now a port of the loop logic) from the trimmed code with the
-       running ring's voltages, moves the reference so that the starting phase error is
-       about 24 ps (printed), ends two progress pauses after lock, and prints cycles,
-       steps and wall time. At tt it took 2,230 s (run tt5: trim 165 s, start 94 s, dry run
-       105 s, closed loop 80 k steps in 1,868 s with four other ngspice runs on the
-       machine), against 25 min (budget:loop_bench_time). In the CI run of 2026-12-20 it took
-       1,866 s at tt and 1,827 s at ss, trim included, with the dco bench and three other
-       simulations sharing the 8 cores.
+     - Open. The loop bench starts in tracking (forced gear) from the trimmed code with the
+       running ring's voltages, aims the starting phase error at 26 ps (printed), and takes
+       its figures from the lock window. The separate dry run is gone (the reference is
+       moved at a pause 1.5 ns after the release, F61), the trim measures one band either
+       side of its estimate, and the run ends one or two cycles after lock; the bench prints
+       steps, wall time and ms a step for each stage. tt: 28.0 min (1,678 s, 81 k steps at
+       about 23 ms a step with six other runs on the machine; label h5_tt2) against 25; ff:
+       35.5 min (2,129 s, 2 ps steps, label h5_ff2), over the 30 min past which the
+       specification's two runs stand in. Of those, the ten-cycle in-lock run on
+       transistors is built (``--inlock``: 24 counts in 10 of 10 cycles, correction sign
+       right in 10 of 10, label h5_ffin5); the settling run with the fitted model is not
+       wired, so the whole ff loop runs in CI. The idle monitor front end costs 15 to 23 %
+       of a step, d_cosim 0 to 3 %.
    * - **D5** The ring's phase noise at 0.3 mW is not known.
      - A hand estimate for a 3-stage ring at 0.3 mW gives about -84 dBc/Hz at 1 MHz from
        6 GHz, about 1 ps rms after a 5 MHz loop before flicker. A ring at minimum length
@@ -362,19 +392,22 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        bias points, at tt and ss, before the model's jitter figure. The ring is resized if
        its share passes 2.5 ps.
      - Phase noise by source at 1, 10 and 100 MHz, plotted.
-     - Open: not run. The first cut has no jitter figure.
+     - Closed: the ring needs no resize. ``python3 benches/phase_noise.py`` (30 kicks a
+       node in one transient, .noise at 36 instants of the cycle) gives the ring
+       -85.8 dBc/Hz (thermal) and -86.6 dBc/Hz (flicker) at 1 MHz at tt; its share after a
+       10 MHz loop is 0.87 ps at tt, 1.04 at ss and 0.66 at ff, and 1.23, 1.51 and 0.88 ps
+       through the model's fitted loop (``python3 benches/model.py``). The regulator's
+       share is larger (P12). Plot: ``doc/plots/phase_noise_tt.png``.
    * - **D6** The ff loop stops numerically.
      - The loop bench at ff, -40 C stops at 102 ns with "timestep too small" (F41).
      - high
-     - None yet: the cause is not found. F41 lists what was tried.
+     - A 2 ps maximum step at ff (F41).
      - The loop bench completes at ff.
-     - Open. The new bench (start run, operating point held at the running ring, forced
-       tracking) stops at ff with "Timestep too small" at the divider's release: at
-       18.4 ns in run ff4 and at 14.4 ns in the dry run of the CI run of 2026-12-20.
-       A trial with ``.option chgtol=1e-18`` ran past the release to 82 ns at about
-       five times tt's cost a simulated ns, not to lock (F41). The lock and
-       spur figures at ff are not measured. Before: the first cut's bench stopped at 102 ns
-       (F41).
+     - Closed. The detector's input pair collapses at a reference edge at ff, -40 C, and
+       Newton failed at every step size once a 3.3 ps step had crossed it; the detector
+       alone stops the same way, and four circuit changes did not help (F41). The loop
+       bench takes 2 ps steps at ff (1.65 times the steps): the whole ff loop locks at
+       cycle 45, 109.4 ppm, 0.925 mW, spur -66.4 dBc (label h5_ff2, 2,129 s).
 
 The project's own findings
 ==========================
@@ -426,7 +459,8 @@ The project's own findings
      - None in the first cut. The plan now takes lock from D1's rule and bounds relock by
        the gear timeouts (D1, D2).
      - ``make -f tests/rtl/rtl.mk test`` (trimmed_start_lock_n24: median 223 cycles)
-     - Open (signoff/pending).
+     - Open at N = 12 only: with the gain ladder (D2) trimmed starts lock within 157 cycles
+       of rst_n at N = 24; at N = 12 one of 144 takes 183 (rtl:trimmed_start_lock_n12).
    * - **P6** The regulator's en rising at ff, -40 C aborted with "timestep too small".
      - en rising aborted at the node driven by en's inverter, for rise times of 0.1 to
        2 ns (F5).
@@ -481,3 +515,26 @@ The project's own findings
        lock window.
      - ``make -f tests/rtl/rtl.mk test``
      - Closed: ramp and sweep checks pass (worst 60 cycles after entering tracking).
+   * - **P12** The regulator's filter resistors, not the ring, set the random jitter.
+     - After a 10 MHz loop the regulator gives 3.29 ps rms at tt (ss 2.83, ff 3.19)
+       against the ring's 0.87; through the model's fitted loop 2.89 ps against 1.23, so
+       the ring and regulator give 3.14 ps against the 2.5 ps the architecture gave the
+       ring (F58). The jitter row (5 ps) and its stretch (4 ps) are met: 3.40 ps at tt.
+     - medium
+     - Lower the sink's gate-filter resistor (Rbf, 54 to 66 % of the variance) with a
+       larger capacitor, and weigh the reference filter's (Rf, 23 to 41 %), within the
+       12 pF of ideal capacitors.
+     - ``python3 benches/phase_noise.py --corner tt_0p70_25c``; ``python3
+       benches/model.py`` (jitter by source).
+     - Open (budget:ring_regulator_jitter).
+   * - **P13** Relock from stored codes in the model around the whole logic misses 1 us at
+       tt.
+     - All 42 ratio steps, cold and warm, from a search at reset: 1,048 ns at tt (warm,
+       14 -> 12), 872 ns cold; 580 ns at ss (F70). The Verilator logic bench, with ideal
+       dividers, gives at most 170 cycles (680 ns).
+     - high
+     - None yet. After the divider's release fb lags ref by 170 to 341 ps (its first edge
+       comes on the first DCO/2 edge after the release), which the pull-in and settle
+       steps take up to 262 cycles to absorb.
+     - ``python3 model/ctrl_loop.py --corner tt_0p70_25c`` (about 35 min).
+     - Open (lartic:spec:relock); not in CI yet for its cost.

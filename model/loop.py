@@ -6,6 +6,7 @@ import argparse
 import subprocess
 import sys
 import time
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ T_REF = 4e-9          # s: 250 MHz reference
 T_REF0 = 2e-9         # s: first reference rising edge
 T_RST = 9e-9          # s: rst_n rises (between reference edges)
 T_EDGE = 10e-12       # s: reference rise and fall (PWL)
+RTL = ROOT / "rtl"    # the logic's sources, all compiled (top lartic_cosim)
 
 # PLACEHOLDER DCO figures, typical corner (model/README.md), until the transistor fit
 PLACEHOLDER_TT = dict(f00=7.0e9, vnom=0.56, kv=1.75, kb=0.0448, kf=1.05e-3)
@@ -106,9 +108,11 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     return L
 
 
-def divider_lines(ratio: int) -> list[str]:
+def divider_lines(ratio: int, t_div2: float = 2e-12, t_divp: float = 2e-12) -> tuple[list[str], str]:
     """Ideal feedback divider: ÷2 then ÷M (M = N/2), out high floor(M/2) of M periods of
     DCO/2, all flops cleared by div_rst (released by the logic on a ref edge).
+    t_div2 is the delay from the DCO's edge to DCO/2, t_divp from DCO/2 to fb (the
+    transistor divider's, from the fit; 2 ps each by default, XSPICE's least).
 
     ÷M is a Johnson counter of k = ceil(M/2) flops: D0 = NOT Q(k-1) for even M; for odd M,
     D0 = NOR(Q(k-1), Q(k-2)), which drops one state. fb = Q0. measure.johnson_sequence
@@ -116,12 +120,15 @@ def divider_lines(ratio: int) -> list[str]:
     m = ratio // 2
     k = (m + 1) // 2
     q = [f"dv_q{i}" for i in range(k)]
-    L = ["* ---- ideal divider: 2 ps clock-to-out (1 ps clock, 1 ps output), 1 ps reset (the XSPICE default is 1 ns) ----",
+    # bridge 1 ps and clock 1 ps, the rest in the flop's output
+    out2 = max(1e-12, t_div2 - 2e-12)
+    outp = max(1e-12, t_divp - 1e-12)
+    L = [f"* ---- ideal divider: {t_div2 * 1e12:.1f} ps to DCO/2, {t_divp * 1e12:.1f} ps to fb, 1 ps reset ----",
          "Adv_in [dco_out div_rst] [d_dco d_div_rst] dv_adc",
          ".model dv_adc adc_bridge(in_low={vhi/2} in_high={vhi/2} rise_delay=1p fall_delay=1p)",
          "Adv_t d_one d_dco NULL d_div_rst d_dco2 d_dco2b dv_tff",
-         ".model dv_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
-         ".model dv_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)"]
+         f".model dv_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={out2:.4g} fall_delay={out2:.4g})",
+         f".model dv_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={outp:.4g} fall_delay={outp:.4g})"]
     if m % 2 == 0:
         d0 = f"{q[-1]}_b"
     else:
@@ -137,31 +144,50 @@ def divider_lines(ratio: int) -> list[str]:
     return L, q[0]
 
 
-def detector_lines(fb_digital: str, t_dec: float) -> list[str]:
+def detector_delays(flip: float) -> tuple[float, float]:
+    """Delays of the detector's ref bridge and fb buffer that put its flip at FLIP.
+
+    The detector says early when fb's digital edge (0.5 ps before fb crosses half swing)
+    plus the fb delay comes before ref's crossing plus the ref delay: the lead at the
+    flip is then fb delay - ref delay - 0.5 ps. Both delays are at least 1 ps."""
+    d_ref = 1e-12 + max(0.0, -flip - 0.5e-12)
+    d_fb = 1e-12 + max(0.0, flip + 0.5e-12)
+    return d_ref, d_fb
+
+
+def detector_lines(fb_digital: str, t_dec: float, flip: float = -1.5e-12) -> list[str]:
     """Ideal bang-bang detector: early = fb's level at ref's rising edge (fb rose before
     ref, within half a period), held until the next ref edge; t_dec is the decision
-    delay the StrongARM and its latch would take."""
-    return ["* ---- ideal detector: D flip-flop, D = fb, clocked by ref ----",
+    delay the StrongARM and its latch take, FLIP the lead (fb before ref) at which its
+    decision turns early."""
+    d_ref, d_fb = detector_delays(flip)
+    return [f"* ---- ideal detector: D flip-flop, D = fb, clocked by ref; flip at {flip * 1e12:.3f} ps ----",
             "Apd_in [ref] [d_ref_pd] pd_adc",
-            ".model pd_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-            f"Apd {fb_digital} d_ref_pd NULL NULL d_early_pd NULL pd_dff",
-            f".model pd_dff d_dff(clk_delay=1p rise_delay={t_dec:g} fall_delay={t_dec:g})",
+            f".model pd_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={d_ref:.4g} fall_delay={d_ref:.4g})",
+            f"Apd_fb {fb_digital} d_fb_pd pd_buf",
+            f".model pd_buf d_buffer(rise_delay={d_fb:.4g} fall_delay={d_fb:.4g})",
+            "Apd d_fb_pd d_ref_pd NULL NULL d_early_pd NULL pd_dff",
+            f".model pd_dff d_dff(clk_delay=1p rise_delay={max(1e-12, t_dec - 1e-12):.4g} "
+            f"fall_delay={max(1e-12, t_dec - 1e-12):.4g})",
             "Apd_out [d_early_pd] [early] pd_dac",
             ".model pd_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)"]
 
 
-def ref_pwl(n_cycles: int, step_cycle: int | None, step_s: float) -> str:
+def ref_pwl(n_cycles: int, step_cycle: int | None, step_s: float, jitter=None) -> str:
     """The reference as a PWL: rising edges at T_REF0 + k T_REF, each moved by step_s
-    from cycle step_cycle on (a phase step; positive = ref later)."""
+    from cycle step_cycle on (a phase step; positive = ref later), and by jitter[k]
+    (s) where a jitter sequence is given."""
     pts = ["0 0"]
     for k in range(n_cycles):
         t = T_REF0 + k * T_REF + (step_s if step_cycle is not None and k >= step_cycle else 0.0)
+        if jitter is not None and k < len(jitter):
+            t += float(jitter[k])
         # a corner just past mid-ramp: the bridge's crossing lands on that time point
         # (within 1 % of the ramp), not anywhere inside a step of up to 50 ps
         tm, tf = t + 0.51 * T_EDGE, t + T_REF / 2 + 0.51 * T_EDGE
-        pts += [f"{t:.7e} 0", f"{tm:.7e} {{0.51*vdd}}", f"{t + T_EDGE:.7e} {{vdd}}",
-                f"{t + T_REF / 2:.7e} {{vdd}}", f"{tf:.7e} {{0.49*vdd}}",
-                f"{t + T_REF / 2 + T_EDGE:.7e} 0"]
+        pts += [f"{t:.9e} 0", f"{tm:.9e} {{0.51*vdd}}", f"{t + T_EDGE:.9e} {{vdd}}",
+                f"{t + T_REF / 2:.9e} {{vdd}}", f"{tf:.9e} {{0.49*vdd}}",
+                f"{t + T_REF / 2 + T_EDGE:.9e} 0"]
     return "Vref ref 0 PWL(" + " ".join(pts) + ")"
 
 
@@ -186,11 +212,14 @@ def trimmed_start(p: dict, vreg: float, ratio: int, offset_units: float) -> tupl
     fine code rounded, plus offset_units. Returns band, fine, and the residual error
     (fine code minus exact code, units)."""
     f_target = ratio / T_REF
-    f0 = p["f00"] * (1 + p["kv"] * (vreg - p["vnom"]))
+    dv = vreg - p["vnom"]
+    f0 = p["f00"] * (1 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
+    kb = p["kb"] + p.get("kbv", 0.0) * dv
+    kf = p["kf"] + p.get("kfv", 0.0) * dv
     need = f0 / f_target - 1.0                      # kb*band + kf*fine
     best = None
     for band in range(64):
-        k = (need - p["kb"] * band) / p["kf"]
+        k = (need - kb * band) / kf
         if 0 <= k <= 128 and (best is None or abs(k - 64) < abs(best[1] - 64)):
             best = (band, k)
     if best is None:
@@ -223,42 +252,200 @@ def build_osdi(folder: Path) -> Path:
     return osdi
 
 
-def deck(args, osdi: Path, vvp: Path, band: int, fine: int, n_ref: int,
-         step_cycle: int | None) -> str:
-    c = spice.corner(args.corner)
-    vdd = c["vdd"]
-    vreg = vdd * (0.72 + 0.04 * args.vtrim)
-    p = PLACEHOLDER_TT
+@dataclass
+class Blocks:
+    """The loop's behavioural blocks at one corner: the DCO's equation and the fitted
+    delays and offset (model/fit.py), or the placeholders."""
+    vdd: float
+    vreg: float
+    dco: dict                      # f00, vnom, kv, kv2, kb, kf, kbv, kfv
+    t_div2: float = 2e-12          # s: DCO edge to DCO/2
+    t_divp: float = 2e-12          # s: DCO/2 to fb
+    t_dec: float = 100e-12         # s: ref to early
+    flip: float = -1.5e-12         # s: lead (fb before ref) where early begins
+    source: str = "placeholder"
+
+
+@dataclass
+class Start:
+    """How a model run starts, and what moves its reference."""
+    ratio: int
+    band: int
+    fine: int
+    fine_frac: int = 0             # 1/64 unit
+    force_gear: int | None = None  # None, or 0 acquisition, 1 settle, 2 tracking
+    t_rst: float = T_RST           # s: rst_n rises
+    shift: float = 0.0             # s: reference moved from edge shift_edge on
+    shift_edge: int | None = None
+    jitter: np.ndarray | None = None   # s: added to each reference edge
+    fm_sigma: float = 0.0
+    seed: int = 1
+
+
+def placeholder_blocks(corner: str | None, vtrim: int = 2) -> Blocks:
+    """The typical-corner placeholders, vreg from the ideal tap at the corner's vdd."""
+    vdd = float(spice.corner(corner)["vdd"])
+    return Blocks(vdd=vdd, vreg=vdd * (0.72 + 0.04 * vtrim), dco=dict(PLACEHOLDER_TT))
+
+
+def fitted_blocks(params: dict, ratio: int) -> Blocks:
+    """The blocks from a fit (model/fit.py's parameters): the DCO fit nearest RATIO, vreg
+    at its nominal value (the corner's vdd, the fit's tap)."""
+    import fit
+    d = fit.pick(params, ratio)
+    return Blocks(vdd=float(params["vdd"]), vreg=float(d["vnom"]),
+                  dco={k: float(d[k]) for k in ("f00", "vnom", "kv", "kv2", "kb", "kf", "kbv", "kfv")},
+                  t_div2=params["divider"]["t_div2_ps"] * 1e-12,
+                  t_divp=params["divider"]["t_divp_ps"] * 1e-12,
+                  t_dec=params["detector"]["decision_ps"] * 1e-12,
+                  flip=params["detector"]["flip_ps"] * 1e-12,
+                  source=f"fit at {params['corner']}, tap {params['tap']}")
+
+
+def dco_frequency(b: Blocks, band: int, code: float) -> float:
+    """f of the DCO at BAND and fine CODE (fractional), vreg at its nominal value."""
+    p = b.dco
+    dv = b.vreg - p["vnom"]
+    f0 = p["f00"] * (1 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
+    return f0 / (1 + (p["kb"] + p.get("kbv", 0.0) * dv) * band + (p["kf"] + p.get("kfv", 0.0) * dv) * code)
+
+
+def centred(b: Blocks, band: int, code: float, f: float) -> Blocks:
+    """A copy whose f00 puts f(BAND, CODE) at F, the other parameters kept."""
+    dco = dict(b.dco, f00=b.dco["f00"] * f / dco_frequency(b, band, code))
+    return replace(b, dco=dco)
+
+
+def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0.1e-12,
+         progress_every: int = 0) -> tuple[str, str]:
+    """The model loop as a deck: returns its text and the divider's digital fb net."""
     t_stop = T_REF0 + n_ref * T_REF
-    L = [f"* lartic loop model: N = {args.ratio}, corner {c['name']} (vdd only; DCO "
-         f"figures are the typical-corner PLACEHOLDERS)",
+    p = b.dco
+    L = [f"* lartic loop model: N = {s.ratio}, {b.source}",
          ".control", f"pre_osdi {osdi}", ".endc",
-         f".param vdd={vdd}", f".param vhi={vdd}",
-         f"Vvreg vreg 0 {vreg:.6f}          $ ideal regulator: vdd*(0.72 + 0.04*vtrim), vtrim = {args.vtrim}",
-         fm_pwl(args.fm_sigma, args.seed, t_stop),
+         f".param vdd={b.vdd}", f".param vhi={b.vdd}",
+         f"Vvreg vreg 0 {b.vreg:.6f}          $ regulated supply, held",
+         fm_pwl(s.fm_sigma, s.seed, t_stop),
          "* ---- DCO: band and code bits (0..vdd) summed into code volts ----",
          "Bband band 0 V = (" + " + ".join(f"{1 << i}*v(band{i})" for i in range(6)) + ")/{vdd}",
          "Bfine fine 0 V = (" + " + ".join(f"{1 << i}*v(code{i})" for i in range(8)) + ")/{vdd}",
-         f"Ndco vreg band fine fm dco_out lartic_dco_m",
-         f".model lartic_dco_m lartic_dco f00={p['f00']:g} vnom={p['vnom']:g} kv={p['kv']:g} "
-         f"kb={p['kb']:g} kf={p['kf']:g} vhi={{vhi}} w=0.05 tres={args.tres_ps * 1e-12:g}",
+         "Ndco vreg band fine fm dco_out lartic_dco_m",
+         f".model lartic_dco_m lartic_dco f00={p['f00']:.9g} vnom={p['vnom']:.6g} kv={p['kv']:.6g} "
+         f"kv2={p.get('kv2', 0.0):.6g} kb={p['kb']:.6g} kf={p['kf']:.6g} kbv={p.get('kbv', 0.0):.6g} "
+         f"kfv={p.get('kfv', 0.0):.6g} vhi={{vhi}} w=0.05 tres={tres:g}",
          "* ---- reference and start-up ----",
-         ref_pwl(n_ref + 1, step_cycle, args.step_ps * 1e-12),
-         f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 10e-12:.4e} {{vdd}})"]
-    div, fb_d = divider_lines(args.ratio)
+         ref_pwl(n_ref + 1, s.shift_edge, s.shift, s.jitter),
+         f"Vrst rst_n 0 PWL(0 0 {s.t_rst:.4e} 0 {s.t_rst + 10e-12:.4e} {{vdd}})"]
+    div, fb_d = divider_lines(s.ratio, b.t_div2, b.t_divp)
     L += div
-    L += detector_lines(fb_d, args.t_dec_ps * 1e-12)
-    L += logic_lines(vvp, args.ratio, band, fine, fine="code")
-    probes = ["d_ref_pd", fb_d, "d_early_pd", "d_rst_n"] + \
+    L += detector_lines(fb_d, b.t_dec, b.flip)
+    L += logic_lines(vvp, s.ratio, s.band, s.fine, fine="code", fine_frac=s.fine_frac,
+                     force_gear=s.force_gear)
+    probes = ["d_ref", "d_fb", "d_early_pd", "d_rst_n"] + \
         [f"d_o{DOUT['lock'][0]}", f"d_o{DOUT['div_rst'][0]}", f"d_o{DOUT['lol'][0]}",
          f"d_o{DOUT['slip'][0]}"] + \
         [f"d_o{DOUT['gear'][0] + i}" for i in range(2)] + \
         [f"d_o{DOUT['code'][0] + i}" for i in range(8)] + \
         [f"d_o{DOUT['band'][0] + i}" for i in range(6)]
     after = f"eprvcd {' '.join(probes)} > loop.vcd"
-    L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "50p", after=after))
+    # Keep one analog vector: a long run would hold every node a step
+    L.append(".save v(vreg)")
+    stops = [T_REF0 + k * T_REF for k in range(progress_every, n_ref, progress_every)] \
+        if progress_every else None
+    L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "50p", after=after, progress=stops))
     L.append(".end")
-    return "\n".join(L) + "\n", dict(fb=fb_d, vreg=vreg)
+    return "\n".join(L) + "\n", fb_d
+
+
+def simulate(b: Blocks, s: Start, folder: Path, n_ref: int, name: str = "loop",
+             progress_every: int = 0) -> dict:
+    """Run the model and read its cycles: measure.cycles' record plus steps and wall_s.
+    The run's VCD is NAME.vcd in FOLDER."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = build_osdi(folder)
+    vvp = build_vvp(folder, RTL)
+    text, _ = deck(b, s, osdi, vvp, n_ref, progress_every=progress_every)
+    text = text.replace("> loop.vcd", f"> {name}.vcd")
+    t0 = time.time()
+    log = spice.run(text, folder, name, progress=bool(progress_every))
+    wall = time.time() - t0
+    fig = spice.figures(log)
+    ev = measure.read_vcd(folder / f"{name}.vcd")
+    rec = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early_pd", rst="d_rst_n",
+                         lock=f"d_o{DOUT['lock'][0]}",
+                         code=[f"d_o{DOUT['code'][0] + i}" for i in range(8)],
+                         gear=[f"d_o{DOUT['gear'][0] + i}" for i in range(2)])
+    rec["steps"] = int(fig.get("tran_steps", 0))
+    rec["wall_s"] = wall
+    return rec
+
+
+# ---------------------------------------------------------------- the loop bench's start
+RST_RISE = 0.5e-9           # s: rst_n rises before the first reference edge, as on transistors
+RELEASE_EDGE = 3            # the logic releases the divider after reference edge 3
+LOCK_WINDOW = 32            # reference cycles the lock rule judges
+
+
+def first_judged(rec: dict, release_edge: int = RELEASE_EDGE) -> int:
+    """The first cycle after the divider's release with an fb edge near ref."""
+    seen = np.flatnonzero(~np.isnan(rec["fb_to_ref"][release_edge + 1:]))
+    if len(seen) == 0:
+        raise spice.BenchError("no fb edge near a reference edge after the divider's release")
+    return release_edge + 1 + int(seen[0])
+
+
+def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int, tap: int,
+               phase_start: float, cycles: int, f_start: float | None = None,
+               force_gear: int | None = 2, ratio: int = 24, name: str = "model",
+               jitter=None) -> dict:
+    """The fitted model started as the transistor loop is: the logic forced into
+    FORCE_GEAR from fine code FINE + FINE_FRAC/64 at BAND, vreg at the fit's tap (TAP
+    must be it), the reference moved so that the first judged cycle's fb-to-ref time is
+    PHASE_START (s), then CYCLES reference cycles. F_START (Hz), when given, is the
+    transistor ring's measured frequency at that code: f00 is centred on it, the rest
+    as fitted. Two dry runs to just past the release give the divider's natural phase.
+    JITTER (s, one value a reference edge from edge 0) moves the reference edges.
+
+    Returns per-cycle fb_to_ref, e, code, gear, lock from the first judged cycle on,
+    phase_start (s), lock_cycle (None if lock never rose), lock_ppm (the window that
+    raised lock, need_lock False, as on transistors), steps and wall_s."""
+    if tap != params["tap"]:
+        raise spice.BenchError(f"the fit is at tap {params['tap']}, the start at tap {tap}")
+    b = fitted_blocks(params, ratio)
+    code = fine + fine_frac / 64
+    if f_start is not None:
+        b = centred(b, band, code, f_start)
+    s = Start(ratio=ratio, band=band, fine=fine, fine_frac=fine_frac, force_gear=force_gear,
+              t_rst=RST_RISE)
+
+    # Find the divider's natural phase at the first judged edge
+    # A second dry run with the reference moved corrects the first: the logic's code
+    # update moves with the reference edge, and with it fb's first judged edge (2 ps for
+    # a 0.3 ns move at tt).
+    dry = simulate(b, s, folder, RELEASE_EDGE + 4, name=f"{name}_dry")
+    k = first_judged(dry)
+    natural = float(dry["fb_to_ref"][k])
+    s = replace(s, shift=phase_start - natural, shift_edge=k)
+    dry2 = simulate(b, s, folder, RELEASE_EDGE + 4, name=f"{name}_dry2")
+    natural = float(dry2["fb_to_ref"][k]) - s.shift
+
+    # Move the reference from that edge on, then run
+    s = replace(s, shift=phase_start - natural, shift_edge=k, jitter=jitter)
+    rec = simulate(b, s, folder, k + cycles, name=name, progress_every=max(50, cycles // 8))
+    k = first_judged(rec)
+    out = {key: np.asarray(rec[key])[k:] for key in ("t_ref", "fb_to_ref", "e", "code", "gear", "lock")}
+    out["phase_start"] = float(rec["fb_to_ref"][k])
+    n = len(out["lock"]) - 1          # the last decision lies past the end of the run
+    lc = measure.lock_cycle(out["lock"][:n])
+    out["lock_cycle"] = lc
+    out["lock_ppm"] = None if lc is None else measure.lock_ppm(out, lc, ratio, T_REF, LOCK_WINDOW,
+                                                               need_lock=False)
+    out["natural"] = natural
+    out["shift"] = s.shift
+    out["steps"] = dry["steps"] + dry2["steps"] + rec["steps"]
+    out["wall_s"] = dry["wall_s"] + dry2["wall_s"] + rec["wall_s"]
+    return out
 
 
 def main() -> None:
@@ -268,39 +455,30 @@ def main() -> None:
     ap.add_argument("--step-ps", type=float, default=0.0, help="ref phase step after lock")
     ap.add_argument("--hold", type=int, default=500, help="ref cycles run after the step")
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--vtrim", type=int, default=2)
+    ap.add_argument("--fit", default=None, help="fit.json of model/fit.py (default: placeholders)")
+    ap.add_argument("--vtrim", type=int, default=2, help="placeholders only: the ideal tap")
     ap.add_argument("--offset-units", type=float, default=0.0,
                     help="added to the trimmed fine code before rounding")
     ap.add_argument("--fm-sigma", type=float, default=0.0, help="white FM rms (off: 0)")
     ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--tres-ps", type=float, default=0.1)
-    ap.add_argument("--t-dec-ps", type=float, default=100.0)
-    ap.add_argument("--rtl", default=str(ROOT / "rtl"))
     ap.add_argument("--label", default=None)
     args = ap.parse_args()
 
     label = args.label or (f"n{args.ratio}" + (f"_step{args.step_ps:g}" if args.step_ps else ""))
     folder = ROOT / "build/run/model" / label
-    folder.mkdir(parents=True, exist_ok=True)
-    c = spice.corner(args.corner)
-    vreg = c["vdd"] * (0.72 + 0.04 * args.vtrim)
-    band, fine, resid = trimmed_start(PLACEHOLDER_TT, vreg, args.ratio, args.offset_units)
+    if args.fit:
+        import fit
+        b = fitted_blocks(fit.load(Path(args.fit)), args.ratio)
+    else:
+        b = placeholder_blocks(args.corner, args.vtrim)
+    band, fine, resid = trimmed_start(b.dco, b.vreg, args.ratio, args.offset_units)
     step_cycle = args.cycles if args.step_ps else None
     n_ref = args.cycles + (args.hold if args.step_ps else 0)
+    s = Start(ratio=args.ratio, band=band, fine=fine, shift=args.step_ps * 1e-12,
+              shift_edge=step_cycle, fm_sigma=args.fm_sigma, seed=args.seed)
+    print(f"model: N = {args.ratio}, {b.source}, band {band}, fine {fine}, {n_ref} cycles", flush=True)
+    rec = simulate(b, s, folder, n_ref, progress_every=100)
 
-    osdi = build_osdi(folder)
-    vvp = build_vvp(folder, Path(args.rtl))
-    text, info = deck(args, osdi, vvp, band, fine, n_ref, step_cycle)
-    t0 = time.time()
-    log = spice.run(text, folder, "loop")
-    wall = time.time() - t0
-    fig = spice.figures(log)
-
-    ev = measure.read_vcd(folder / "loop.vcd")
-    rec = measure.cycles(ev, ref="d_ref_pd", fb=info["fb"], early="d_early_pd", rst="d_rst_n",
-                         lock=f"d_o{DOUT['lock'][0]}",
-                         code=[f"d_o{DOUT['code'][0] + i}" for i in range(8)],
-                         gear=[f"d_o{DOUT['gear'][0] + i}" for i in range(2)])
     spice.emit("band_init", band)
     spice.emit("fine_init", fine)
     spice.emit("residual_units", resid, "{:.3f}")
@@ -335,8 +513,8 @@ def main() -> None:
         rec_c = measure.recovery_cycles(ma, end, pre, args.step_ps * 1e-12)
         if rec_c is not None:
             spice.emit("step_recovery_cycles", rec_c)
-    spice.emit("steps", fig.get("tran_steps", float("nan")), "{:.0f}")
-    spice.emit("wall_s", wall, "{:.1f}")
+    spice.emit("steps", rec["steps"], "{:.0f}")
+    spice.emit("wall_s", rec["wall_s"], "{:.1f}")
 
 
 if __name__ == "__main__":

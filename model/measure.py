@@ -1,4 +1,4 @@
-"""Loop figures from the VCD"""
+"""Loop figures"""
 from __future__ import annotations
 
 import csv
@@ -194,3 +194,162 @@ def johnson_sequence(m: int, clocks: int) -> list[int]:
         q = [d0] + q[:-1]
         out.append(q[0])
     return out
+
+
+# ---------------------------------------------------------------- model agreement (R7)
+def step_gap_pct(a, b, phase_start: float, n: int = 16) -> float:
+    """The largest gap between the n-cycle moving averages of two runs' fb-to-ref times
+    (s, both from their first judged cycle), as % of the starting phase error. Windows
+    with a missing edge in either run are skipped; ValueError when none is left."""
+    a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
+    if not np.isfinite(phase_start) or phase_start == 0:
+        raise ValueError("the starting phase error must be finite and not 0")
+    m = min(len(a), len(b))
+    if m < n:
+        raise ValueError(f"{m} common cycles; the average needs {n}")
+    gap = np.abs(moving_average(a[:m], n) - moving_average(b[:m], n))
+    if np.all(np.isnan(gap)):
+        raise ValueError("no window with an edge in every cycle of both runs")
+    return float(100 * np.nanmax(gap) / abs(phase_start))
+
+
+def first_crossing(ma) -> int:
+    """The first index at which a moving average has changed sign from its first
+    defined value (the response's first zero crossing); ValueError if it never does."""
+    ma = np.asarray(ma, dtype=float)
+    ok = np.flatnonzero(~np.isnan(ma))
+    if len(ok) == 0:
+        raise ValueError("no defined value")
+    sign = np.sign(ma[ok[0]])
+    cross = ok[np.sign(ma[ok]) != sign]
+    if len(cross) == 0:
+        raise ValueError("the average never crosses zero")
+    return int(cross[0])
+
+
+# ---------------------------------------------------------------- jitter transfer and jitter
+def displacement(t_edges, t_ref: float = 4e-9) -> np.ndarray:
+    """Each edge's time less its place on the ideal grid of period t_ref, mean removed."""
+    t = np.asarray(t_edges, dtype=float)
+    if len(t) < 2 or not np.all(np.isfinite(t)):
+        raise ValueError("edges: two or more, all finite")
+    k = np.round((t - t[0]) / t_ref)
+    if np.any(np.diff(k) != 1):
+        raise ValueError("edges are not one a reference cycle")
+    x = t - t[0] - k * t_ref
+    return x - x.mean()
+
+
+def jitter_transfer(x, y, segment: int = 128, t_ref: float = 4e-9):
+    """Transfer from x to y (one sample a reference cycle) by Welch's cross-spectrum:
+    H = S_xy / S_xx over Hann segments with half overlap. Returns frequencies (Hz, the
+    bins above 0) and H."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise ValueError("x and y: one sample a cycle each, equal lengths")
+    if len(x) < 2 * segment:
+        raise ValueError(f"{len(x)} samples; two segments of {segment} at least")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError("x or y is not finite")
+    if np.std(x) == 0:
+        raise ValueError("x does not move: no excitation")
+    w = np.hanning(segment)
+    sxx = np.zeros(segment // 2 + 1)
+    sxy = np.zeros(segment // 2 + 1, dtype=complex)
+    for i in range(0, len(x) - segment + 1, segment // 2):
+        fx = np.fft.rfft(w * (x[i:i + segment] - np.mean(x[i:i + segment])))
+        fy = np.fft.rfft(w * (y[i:i + segment] - np.mean(y[i:i + segment])))
+        sxx += np.abs(fx) ** 2
+        sxy += np.conj(fx) * fy
+    f = np.fft.rfftfreq(segment, t_ref)
+    return f[1:], sxy[1:] / sxx[1:]
+
+
+def smooth(h, bins: int = 3) -> np.ndarray:
+    """Centred running mean of a complex transfer over BINS bins (fewer at the ends)."""
+    h = np.asarray(h, dtype=complex)
+    half = bins // 2
+    return np.array([h[max(0, i - half): i + half + 1].mean() for i in range(len(h))])
+
+
+def bandwidth_3db(f, h) -> float:
+    """The highest frequency at which |H| falls through -3 dB (1/sqrt 2) from above,
+    interpolated in dB against log f: above it |H| stays below -3 dB. A noisy estimate
+    that dips and recovers is read at its last fall, the wider bandwidth. ValueError if
+    |H| starts below -3 dB or never falls there."""
+    f, mag = np.asarray(f, dtype=float), np.abs(np.asarray(h))
+    if len(f) < 2 or f.shape != mag.shape:
+        raise ValueError("f and H: one value a frequency, two or more")
+    db = 20 * np.log10(np.maximum(mag, 1e-12)) + 3.0103
+    if db[0] < 0:
+        raise ValueError(f"|H| is {db[0] - 3.0103:.1f} dB at the lowest frequency, {f[0]:.3g} Hz")
+    above = np.flatnonzero(db >= 0)
+    i = int(above[-1]) + 1
+    if i >= len(f):
+        raise ValueError("|H| never falls to -3 dB")
+    a, b = db[i - 1], db[i]
+    lf = np.log10(f[i - 1]) + (np.log10(f[i]) - np.log10(f[i - 1])) * a / (a - b)
+    return float(10 ** lf)
+
+
+def loop_transfer(f, gain_hz: float, zero_hz: float, delay_s: float) -> np.ndarray:
+    """H = G / (1 + G) of a type-2 loop, G(s) = wk (s + wz) e^(-s delay) / s^2, with
+    wk = 2 pi gain_hz and wz = 2 pi zero_hz: the linearised loop the jitter transfer is
+    fitted to."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    g = 2 * np.pi * gain_hz * (s + 2 * np.pi * zero_hz) / s ** 2 * np.exp(-s * delay_s)
+    return g / (1 + g)
+
+
+LOOP_FIT_MAX_RMS = 0.35     # rms of H's misfit: worse is refused
+
+
+def fit_loop(f, h, f_max: float = 62.5e6) -> dict:
+    """gain_hz, zero_hz and delay_s of loop_transfer nearest a measured H (least squares on
+    the complex values up to f_max, where a continuous loop stands for the sampled one),
+    by a grid and then a finer grid about its best; rms is the misfit. ValueError when
+    the misfit passes LOOP_FIT_MAX_RMS or the data are too few."""
+    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
+    m = f <= f_max
+    if f.shape != h.shape or m.sum() < 6:
+        raise ValueError("H: one value a frequency, 6 or more up to f_max")
+    fm, hm = f[m], h[m]
+
+    def search(gains, ratios, delays):
+        best = None
+        for gk in gains:
+            for zr in ratios:
+                for tau in delays:
+                    e = np.sum(np.abs(hm - loop_transfer(fm, gk, zr * gk, tau)) ** 2)
+                    if best is None or e < best[0]:
+                        best = (e, gk, zr, tau)
+        return best
+
+    e, gk, zr, tau = search(np.logspace(6, 8.3, 47), np.logspace(-2.5, -0.3, 23), np.arange(0, 16.1e-9, 1e-9))
+    e, gk, zr, tau = search(gk * np.logspace(-0.05, 0.05, 11), zr * np.logspace(-0.1, 0.1, 11),
+                            tau + np.arange(-0.5e-9, 0.51e-9, 0.1e-9))
+    rms = float(np.sqrt(e / len(fm)))
+    if rms > LOOP_FIT_MAX_RMS:
+        raise ValueError(f"the loop fits H with rms misfit {rms:.3f}, over {LOOP_FIT_MAX_RMS}")
+    return dict(gain_hz=float(gk), zero_hz=float(gk * zr), delay_s=float(max(tau, 0.0)), rms=rms)
+
+
+def integrated_jitter(y, f_lo: float, f_hi: float, t_ref: float = 4e-9) -> float:
+    """rms (s) of the time displacement y (one sample a reference cycle) between f_lo and
+    f_hi, from its periodogram (Hann window, power kept); ValueError if no bin lies in
+    the band."""
+    y = np.asarray(y, dtype=float)
+    if len(y) < 16 or not np.all(np.isfinite(y)):
+        raise ValueError("y: 16 finite samples at least")
+    w = np.hanning(len(y))
+    spec = np.abs(np.fft.rfft(w * (y - y.mean()))) ** 2
+    # one-sided power a bin, scaled so that the sum is the variance
+    p = spec / np.sum(w ** 2) / len(y)
+    p[1:] *= 2
+    if len(y) % 2 == 0:
+        p[-1] /= 2
+    f = np.fft.rfftfreq(len(y), t_ref)
+    band = (f >= f_lo) & (f <= f_hi)
+    if not band.any():
+        raise ValueError(f"no bin between {f_lo:g} and {f_hi:g} Hz")
+    return float(np.sqrt(np.sum(p[band])))

@@ -1,16 +1,19 @@
 // Lartic loop filter
 `timescale 1ps/1ps
 module lartic_lf #(
-  parameter int unsigned KP_ACQ    = 8192, // acquisition: 8 units, holds a +-8 unit error
-  parameter int unsigned KI_ACQ    = 256,  // acquisition: 1/4 unit a cycle, Kp/Ki = 32
-  parameter int unsigned KP_SET    = 1024, // settle: 1 unit
-  parameter int unsigned KI_SET    = 32,   // settle: 1/32 unit, Kp/Ki = 32
-  parameter int unsigned KP_TRK    = 128,  // tracking: 1/8 unit = 0.45 ps a cycle at 6 GHz
-  parameter int unsigned KI_TRK    = 4,    // tracking: 4 LSB; zero near 1.2 MHz (Kp/Ki = 32)
-  parameter int unsigned SLEW_KP_SH = 2,   // slew gear: Kp x4 = sqrt(32): Kp/sqrt(Ki) near tracking
-  parameter int unsigned SLEW_KI_SH = 5,   // slew gear: Ki x32: 1.4 x the 5 us supply slope (R6)
-  parameter int unsigned KICK      = 4096, // slip kick in acquisition: 4 units
-  parameter int unsigned DW        = 6     // fraction bits the delta-sigma dithers
+  parameter int unsigned KP_ACQ0    = 32768, // acquisition, upper step: 32 units, above 26 left
+  parameter int unsigned KI_ACQ0    = 2048,  // 2 units a cycle, Kp/Ki = 16
+  parameter int unsigned KP_ACQ     = 8192,  // acquisition, lower step: 8 units
+  parameter int unsigned KI_ACQ     = 256,   // 1/4 unit, Kp/Ki = 32
+  parameter int unsigned KP_SET0    = 2048,  // settle, upper step: 2 units
+  parameter int unsigned KI_SET0    = 64,    // 1/16 unit, Kp/Ki = 32
+  parameter int unsigned KP_SET     = 512,   // settle, lower step: 1/2 unit
+  parameter int unsigned KI_SET     = 16,    // 1/64 unit, Kp/Ki = 32
+  parameter int unsigned SLEW_KP_SH = 2,     // slew gear: Kp x4 = sqrt(32): Kp/sqrt(Ki) near tracking
+  parameter int unsigned SLEW_KI_SH = 5,     // slew gear: Ki x32: 1.4 x the 5 us supply slope (R6)
+  parameter int unsigned KICK       = 4096,  // slip kick in acquisition: 4 units
+  parameter int unsigned HOP_RUN    = 8,     // cycles I stays beyond an eighth before a band hop
+  parameter int unsigned DW         = 6      // fraction bits the delta-sigma dithers
 ) (
   input  logic         clk_i,       // ref: the 250 MHz reference
   input  logic         rst_ni,      // ref: reset, released synchronously to clk_i
@@ -18,12 +21,20 @@ module lartic_lf #(
   input  logic [7:0]   init_i,      // ref: trimmed fine code 0..128, loaded while load_i
   input  logic [5:0]   init_frac_i, // ref: fraction of the loaded I, 1/64 unit
   input  logic [1:0]   gear_i,      // ref: 0 acquisition, 1 settle, 2 tracking, 3 slew
-  input  logic [1:0]   pull_i,      // ref: acquisition's phase pull-in, Kp x 2^pull, Ki = 0
+  input  logic [16:0]  kp_trk_i,    // ref: tracking Kp, integrator LSBs
+  input  logic [16:0]  ki_trk_i,    // ref: tracking Ki, integrator LSBs
+  input  logic         level_i,     // ref: step within acquisition or settle, 0 upper, 1 lower
   input  logic         e_i,         // ref: early through the loop's one flop, 1 = DCO fast
   input  logic         kick_i,      // ref: a cycle slip seen in acquisition, one cycle
   input  logic         kick_up_i,   // ref: 1 = fb fast, the kick raises the code
   input  logic         set_i,       // ref: a gear down-shift, I restarts from set_val_i
   input  logic [16:0]  set_val_i,   // ref: the value I restarts from
+  input  logic         hop_en_i,    // ref: band hops allowed
+  input  logic         band_min_i,  // ref: band is 0, no hop down
+  input  logic         band_max_i,  // ref: band is 63, no hop up
+  input  logic [6:0]   step_i,      // ref: measured band step, fine units
+  output logic         hop_up_o,    // ref: one-cycle pulse: band + 1 with this edge
+  output logic         hop_down_o,  // ref: one-cycle pulse: band - 1 with this edge
   output logic [16:0]  integ_o,     // ref: integrator I, 7.10 unsigned
   output logic [7:0]   code_o,      // ref: delta-sigma output 0..128, binary
   output logic [127:0] fine_o       // ref: thermometer of code_o, registered
@@ -31,6 +42,8 @@ module lartic_lf #(
   localparam int unsigned FW     = 10;              // integrator fraction bits
   localparam int          IMAX   = (1 << 17) - 1;   // 128 - 2^-10 units
   localparam int          VMAX   = 128 << FW;       // 128.0 units
+  localparam int          HOP_HI = 112 << FW;       // 7/8 of I's range
+  localparam int          HOP_LO = 16 << FW;        // 1/8 of I's range
 
   localparam logic [1:0] GearAcq = 2'd0, GearSet = 2'd1, GearTrk = 2'd2;  // 3: slew
 
@@ -39,16 +52,29 @@ module lartic_lf #(
   logic [7:0]    code_q, code_d;
   logic [127:0]  fine_q, fine_d;
 
-  // Take the present gear's gains
-  // 32-bit signed sums hold 17-bit I + 17-bit gain + 13-bit kick with room to spare
+  // Take the present step's gains
+  // 32-bit signed sums hold 17-bit I + 19-bit gain + 13-bit kick with room to spare.
   int kp, ki;
   always_comb begin
     unique case (gear_i)
-      GearAcq:  begin kp = int'(KP_ACQ << pull_i);  ki = (pull_i != 2'd0) ? 0 : int'(KI_ACQ); end
-      GearSet:  begin kp = int'(KP_SET);            ki = int'(KI_SET);            end
-      GearTrk:  begin kp = int'(KP_TRK);            ki = int'(KI_TRK);            end
-      default:  begin kp = int'(KP_TRK << SLEW_KP_SH); ki = int'(KI_TRK << SLEW_KI_SH); end
+      GearAcq:  begin kp = int'(level_i ? KP_ACQ : KP_ACQ0); ki = int'(level_i ? KI_ACQ : KI_ACQ0); end
+      GearSet:  begin kp = int'(level_i ? KP_SET : KP_SET0); ki = int'(level_i ? KI_SET : KI_SET0); end
+      GearTrk:  begin kp = int'(kp_trk_i);          ki = int'(ki_trk_i);          end
+      default:  begin kp = int'(kp_trk_i) << SLEW_KP_SH; ki = int'(ki_trk_i) << SLEW_KI_SH; end
     endcase
+  end
+
+  // Hop a band when I stays near an end
+  // A higher band is a slower DCO: the same frequency then needs a code lower by the step.
+  logic [3:0] beyond_q, beyond_d;
+  logic       high, low;
+  always_comb begin
+    high       = int'(integ_q) > HOP_HI;
+    low        = int'(integ_q) < HOP_LO;
+    beyond_d   = ((high || low) && beyond_q != 4'(HOP_RUN)) ? beyond_q + 4'd1 : 4'd0;
+    hop_up_o   = hop_en_i && !load_i && high && !band_max_i && beyond_q == 4'(HOP_RUN);
+    hop_down_o = hop_en_i && !load_i && low && !band_min_i && beyond_q == 4'(HOP_RUN);
+    if (load_i || !hop_en_i) beyond_d = 4'd0;
   end
 
   int integ_sum, prop_sum, prop;
@@ -60,6 +86,8 @@ module lartic_lf #(
     // Integrate, saturating
     integ_sum = int'(integ_q) + (e_i ? ki : -ki);
     if (kick_i) integ_sum = integ_sum + (kick_up_i ? int'(KICK) : -int'(KICK));
+    if (hop_up_o)   integ_sum = integ_sum - (int'(step_i) << FW);
+    if (hop_down_o) integ_sum = integ_sum + (int'(step_i) << FW);
     if (set_i)                 integ_sum = int'(set_val_i);
     if (integ_sum < 0)         integ_d = '0;
     else if (integ_sum > IMAX) integ_d = 17'(IMAX);
@@ -91,15 +119,17 @@ module lartic_lf #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      integ_q <= '0;
-      acc_q   <= '0;
-      code_q  <= '0;
-      fine_q  <= '0;
+      integ_q  <= '0;
+      beyond_q <= 4'd0;
+      acc_q    <= '0;
+      code_q   <= '0;
+      fine_q   <= '0;
     end else begin
-      integ_q <= integ_d;
-      acc_q   <= acc_d;
-      code_q  <= code_d;
-      fine_q  <= fine_d;
+      integ_q  <= integ_d;
+      beyond_q <= beyond_d;
+      acc_q    <= acc_d;
+      code_q   <= code_d;
+      fine_q   <= fine_d;
     end
   end
 

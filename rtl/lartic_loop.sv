@@ -1,17 +1,21 @@
 // Lartic loop logic
 `timescale 1ps/1ps
 module lartic_loop #(
-  parameter int unsigned KP_ACQ     = 8192, // loop-filter gains, integrator LSBs (lartic_lf)
+  parameter int unsigned KP_ACQ0    = 32768, // loop-filter gains, integrator LSBs (lartic_lf)
+  parameter int unsigned KI_ACQ0    = 2048,
+  parameter int unsigned KP_ACQ     = 8192,
   parameter int unsigned KI_ACQ     = 256,
-  parameter int unsigned KP_SET     = 1024,
-  parameter int unsigned KI_SET     = 32,
+  parameter int unsigned KP_SET0    = 2048,
+  parameter int unsigned KI_SET0    = 64,
+  parameter int unsigned KP_SET     = 512,
+  parameter int unsigned KI_SET     = 16,
   parameter int unsigned KP_TRK     = 128,
   parameter int unsigned KI_TRK     = 4,
   parameter int unsigned SLEW_KP_SH = 2,
   parameter int unsigned SLEW_KI_SH = 5,
   parameter int unsigned SLEW_RUN   = 16,   // equal signs before the slew gear (lartic_fac)
   parameter int unsigned SLEW_HOLD  = 16,   // cycles after entering tracking with no slew gear
-  parameter bit          AVG_LOAD   = 1'b1, // down-shift loads I with the window's mean
+  parameter bit          AVG_LOAD   = 1'b1, // down-shift loads I with the measured mean code
   parameter int unsigned DW         = 6     // fraction bits the delta-sigma dithers
 ) (
   input  logic         ref_i,        // clock: 250 MHz reference
@@ -86,16 +90,17 @@ module lartic_loop #(
 
   logic        start;
   logic [1:0]  gear;
-  logic        slip, slip_up, loss, set;
+  logic        slip, slip_up, loss, set, level;
   logic [16:0] set_val;
-  logic [1:0]  pull;
   logic [6:0]  run;
   logic [16:0] integ;
+  logic        hop_up, hop_down;   // never high: hops disabled
   assign start = div_rst_q;
 
   lartic_lf #(
-    .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_SET(KP_SET), .KI_SET(KI_SET),
-    .KP_TRK(KP_TRK), .KI_TRK(KI_TRK), .SLEW_KP_SH(SLEW_KP_SH), .SLEW_KI_SH(SLEW_KI_SH),
+    .KP_ACQ0(KP_ACQ0), .KI_ACQ0(KI_ACQ0), .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ),
+    .KP_SET0(KP_SET0), .KI_SET0(KI_SET0), .KP_SET(KP_SET), .KI_SET(KI_SET),
+    .SLEW_KP_SH(SLEW_KP_SH), .SLEW_KI_SH(SLEW_KI_SH),
     .DW(DW)
   ) u_lf (
     .clk_i       (ref_i),
@@ -104,12 +109,20 @@ module lartic_loop #(
     .init_i      (fine_init_i),
     .init_frac_i (fine_frac_i),
     .gear_i      (gear),
-    .pull_i      (pull),
+    .kp_trk_i    (17'(KP_TRK)),
+    .ki_trk_i    (17'(KI_TRK)),
+    .level_i     (level),
     .e_i         (early_q),
     .kick_i      (slip && gear == 2'd0),
     .kick_up_i   (slip_up),
     .set_i       (set),
     .set_val_i   (set_val),
+    .hop_en_i    (1'b0),          // band static here: no hop
+    .band_min_i  (1'b0),
+    .band_max_i  (1'b0),
+    .step_i      (7'd0),
+    .hop_up_o    (hop_up),
+    .hop_down_o  (hop_down),
     .integ_o     (integ),
     .code_o      (code_o),
     .fine_o      (fine_o)
@@ -119,9 +132,11 @@ module lartic_loop #(
     .clk_i        (ref_i),
     .rst_ni       (rst_n),
     .start_i      (start),
+    .hop_i        (1'b0),          // band static here: no hop
     .e_i          (early_q),
     .fb_i         (fb_i),
     .integ_i      (integ),
+    .code_i       (code_o),
     .loss_i       (loss),
     .force_i      (force_i),
     .force_gear_i (force_gear_i),
@@ -129,7 +144,7 @@ module lartic_loop #(
     .slip_o       (slip),
     .slip_up_o    (slip_up),
     .run_o        (run),
-    .pull_o       (pull),
+    .level_o      (level),
     .set_o        (set),
     .set_val_o    (set_val)
   );
@@ -153,4 +168,7 @@ module lartic_loop #(
   assign gear_o    = gear;
   assign integ_o   = integ;
   assign slip_o    = slip;
+
+  logic unused;
+  assign unused = hop_up ^ hop_down;
 endmodule

@@ -44,10 +44,10 @@ alogic [i31 i30 i29 i28 i27 i26 i25 i24 i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 
 * Back to analog, 1 V a logic 1
 * code, band, m, div_rst, lock, gear, four fine bits, integrator
 aout [o143 o144 o145 o146 o147 o148 o149 o150 o128 o129 o130 o131 o132 o133
-+     o134 o135 o136 o137 o138 o139 o140 o141 o31 o32 o95 o96
++     o134 o135 o136 o137 o138 o139 o140 o141 o47 o48 o97 o98
 +     o151 o152 o153 o154 o155 o156 o157 o158 o159 o160 o161 o162 o163 o164 o165 o166 o167]
 +    [c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 b4 b5 m0 m1 m2 m3 drst lock g0 g1
-+     f31 f32 f95 f96
++     f47 f48 f97 f98
 +     n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16] toana
 .model toana dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 
@@ -76,10 +76,10 @@ meas tran gear_at_40ns find gear at=40n
 meas tran code_at_31ns find code at=31n
 meas tran code_at_67ns find code at=67n
 meas tran code_move_ps when v(c5)=0.5 cross=1
-meas tran f95_at_31ns find v(f95) at=31n
-meas tran f96_at_31ns find v(f96) at=31n
-meas tran f31_at_67ns find v(f31) at=67n
-meas tran f32_at_67ns find v(f32) at=67n
+meas tran f97_at_31ns find v(f97) at=31n
+meas tran f98_at_31ns find v(f98) at=31n
+meas tran f47_at_67ns find v(f47) at=67n
+meas tran f48_at_67ns find v(f48) at=67n
 let div_rst_delay_ps = (div_rst_fall_ns - ref_edge_26) * 1e12
 let code_delay_ps = (code_move_ps - ref_edge_30) * 1e12
 let div_rst_fall_ns = div_rst_fall_ns * 1e9
@@ -103,7 +103,7 @@ echo "forced_code_at_load = $&forced_code_at_105ns"
 
 * Expected values
 * div_rst falls 1..5 ps after the 26 ns ref edge; band 37, m 12, gear 0
-* pull-in: code 96 at 31 ns, 32 at 67 ns; fine[95] 1, fine[96] 0, fine[31] 1, fine[32] 0
+* pull-in: code 98 at 31 ns, 48 at 67 ns; fine[97] 1, fine[98] 0, fine[47] 1, fine[48] 0
 * forced: div_rst falls at 106 ns; gear 2 in the reset sequence and after;
 * I = 64 x 1024 + 38 x 16 = 66144 and code 64 at load; no pull-in: I 66148, code 64 at 111 ns
 let fails = 0
@@ -122,16 +122,16 @@ end
 if gear_at_40ns <> 0
   let fails = fails + 1
 end
-if code_at_31ns <> 96
+if code_at_31ns <> 98
   let fails = fails + 1
 end
-if code_at_67ns <> 32
+if code_at_67ns <> 48
   let fails = fails + 1
 end
 if (code_delay_ps < 1) | (code_delay_ps > 5)
   let fails = fails + 1
 end
-if (f95_at_31ns <> 1) | (f96_at_31ns <> 0) | (f31_at_67ns <> 1) | (f32_at_67ns <> 0)
+if (f97_at_31ns <> 1) | (f98_at_31ns <> 0) | (f47_at_67ns <> 1) | (f48_at_67ns <> 0)
   let fails = fails + 1
 end
 if abs(div_rst_fall2_ns - 106.0) > 0.02

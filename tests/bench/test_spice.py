@@ -66,3 +66,119 @@ def test_spur_of_a_phase_modulated_square():
     assert tl.spur_dbc(t, v, f0) == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
     clean = np.sin(2 * np.pi * f0 * t)
     assert tl.spur_dbc(t, clean, f0) < -80
+
+
+def test_tran_control_runs_actions_at_their_pause():
+    text = spice.tran_control("1p", "10n", progress=[2e-9, 6e-9], actions={4e-9: "alter v1 dc=1"})
+    lines = text.splitlines()
+    assert lines.index("alter v1 dc=1") > lines.index("tran 1p 10n 0")
+    stops = [x for x in lines if x.startswith("stop when")]
+    assert stops == ["stop when time > 2.000000e-09", "stop when time > 4.000000e-09",
+                     "stop when time > 6.000000e-09"]
+    # the action follows the second pause's progress line, before its resume
+    k = lines.index("alter v1 dc=1")
+    assert lines[k - 1] == "delete all" and lines.index("stop when time > 6.000000e-09") > k
+
+
+def test_stage_split_sums_each_stage():
+    tl = _load("transistor_loop", ROOT / "benches/transistor_loop.py")
+    split = tl.stage_split(["pu_0.700_25 steps=2756 wall_s=24.0", "ends_t0 steps=5070 wall_s=36.0",
+                            "trim_bands steps=5000 wall_s=40.0", "start steps=4330 wall_s=90.5",
+                            "loop steps=60000 wall_s=1400.0"])
+    assert split == {"trim": [12826, 100.0], "start": [4330, 90.5], "loop": [60000, 1400.0],
+                     "lockstart": [0, 0.0], "inlock": [0, 0.0]}
+    with pytest.raises(spice.BenchError):
+        tl.stage_split(["loop steps=60000"])
+
+
+def _release_run(tmp_path, t_fb):
+    """The release action on a reference and an fb edge at T_FB: its log."""
+    tl = _load("transistor_loop", ROOT / "benches/transistor_loop.py")
+    vdd = 0.7
+    t_pause, action = tl.release_action(vdd)
+    fb = "Vfb fb 0 0" if t_fb is None else \
+        f"Vfb fb 0 PWL(0 0 {t_fb - 5e-12:.6e} 0 {t_fb + 5e-12:.6e} {vdd})"
+    after = "\n".join(f"meas tran ref{k} when v(ref)={vdd / 2} rise={k}" for k in (4, 5, 6))
+    deck = "\n".join(["* release action test", f".param vdd={vdd}", tl.mloop.ref_pwl(8, None, 0.0), fb,
+                      "Rref ref 0 1k", "Rfb fb 0 1k",
+                      spice.tran_control("1p", "26n", "0", "10p", after=after, actions={t_pause: action}),
+                      ".end"]) + "\n"
+    return spice.run(deck, tmp_path, "release")
+
+
+@pytest.mark.parametrize("t_fb, natural_ps", [(14.40e-9, -395.0), (14.20e-9, -195.0)])
+def test_release_action_aims_the_reference(tmp_path, t_fb, natural_ps):
+    fig = spice.figures(_release_run(tmp_path, t_fb))
+    shift_ps = -26.0 - natural_ps
+    assert fig["phase_natural_ps"] == pytest.approx(natural_ps, abs=0.2)
+    assert fig["reference_shift_ps"] == pytest.approx(shift_ps, abs=0.2)
+    # the edge before the judged one stays, the judged one and the next move
+    assert fig["ref4"] == pytest.approx(14.005e-9, abs=0.2e-12)
+    assert fig["ref5"] == pytest.approx(18.005e-9 + shift_ps * 1e-12, abs=0.2e-12)
+    assert fig["ref6"] == pytest.approx(22.005e-9 + shift_ps * 1e-12, abs=0.2e-12)
+    # the loop then starts PHASE_AIM off: fb's judged edge one period on
+    assert (fig["ref5"] - (t_fb + 4e-9)) * 1e12 == pytest.approx(-26.0, abs=0.2)
+
+
+def test_release_action_fails_without_an_fb_edge(tmp_path):
+    with pytest.raises(spice.BenchError):
+        _release_run(tmp_path, None)
+
+
+def test_count_per_cycle_counts_edges_between_reference_edges():
+    tl = _load("transistor_loop", ROOT / "benches/transistor_loop.py")
+    t_ref = 2e-9 + 4e-9 * np.arange(4)
+    t_clock = np.concatenate([np.arange(1.9e-9, 6.0e-9, 1 / 6e9), np.arange(6.01e-9, 14e-9, 1 / 3e9)])
+    counts = tl.count_per_cycle(t_clock, t_ref)
+    assert list(counts) == [24, 12, 12]
+
+
+def _inlock_run(tmp_path, edges, high=2e-9):
+    """The in-lock action on a reference and fb edges at EDGES: its log."""
+    tl = _load("transistor_loop", ROOT / "benches/transistor_loop.py")
+    vdd = 0.7
+    t_pause, action = tl.inlock_action(vdd)
+    pts = ["0 0"] + [f"{x - 5e-12:.9e} 0 {x + 5e-12:.9e} {vdd} {x + high:.9e} {vdd} {x + high + 10e-12:.9e} 0"
+                     for x in edges]
+    after = "\n".join(f"meas tran ref{k} when v(ref)={vdd / 2} rise={k}" for k in (6, 7, 8))
+    deck = "\n".join(["* in-lock action test", f".param vdd={vdd}", tl.mloop.ref_pwl(12, None, 0.0),
+                      "Vfb fb 0 PWL(" + " ".join(pts) + ")", "Rref ref 0 1k", "Rfb fb 0 1k",
+                      spice.tran_control("1p", "46n", "0", "10p", after=after, actions={t_pause: action}),
+                      ".end"]) + "\n"
+    return spice.run(deck, tmp_path, "inlock")
+
+
+@pytest.mark.parametrize("fb_first, period", [(3.1e-9, 3.9975e-9), (5.2e-9, 4.0020e-9)])
+def test_inlock_action_aligns_the_judged_edge_with_fb(tmp_path, fb_first, period):
+    edges = fb_first + period * np.arange(11)
+    fig = spice.figures(_inlock_run(tmp_path, edges))
+    assert fig["inlock_fb_period_ns"] == pytest.approx(period * 1e9, abs=1e-5)
+    # the edges before stay, the judged edge (the 8th) crosses with fb's nearest edge
+    assert fig["ref6"] == pytest.approx(22.005e-9, abs=0.2e-12)
+    nearest = edges[np.argmin(np.abs(edges - fig["ref8"]))]
+    assert fig["ref8"] == pytest.approx(nearest, abs=0.2e-12)
+    assert fig["ref7"] - fig["ref6"] >= 2.5e-9
+    assert fig["inlock_reference_shift_ps"] == pytest.approx((fig["ref8"] - 30.005e-9) * 1e12, abs=0.2)
+
+
+def test_inlock_action_refuses_an_fb_off_its_period(tmp_path):
+    with pytest.raises(spice.BenchError):
+        _inlock_run(tmp_path, 3.1e-9 + 1.01e-9 * np.arange(40), high=0.5e-9)
+
+
+def test_sign_agreement_follows_the_integrator():
+    tl = _load("transistor_loop", ROOT / "benches/transistor_loop.py")
+    # a decision moves the integrator one cycle later: up after early, down after late
+    e = np.array([1, 1, -1, -1])
+    integ = np.array([100, 100, 140, 180, 140, 100])
+    assert list(tl.sign_agreement(e, integ)) == [1, 1, 1, 1]
+    # the step that follows at once belongs to the decision before
+    assert list(tl.sign_agreement(np.array([1, -1]), np.array([100, 140, 180, 140]))) == [1, 1]
+    # across the 17-bit wrap
+    wrap = np.array([(1 << 17) - 60, (1 << 17) - 20, 20, 60])
+    assert list(tl.sign_agreement(np.array([1, 1]), wrap)) == [1, 1]
+    # with the error, or standing still
+    assert list(tl.sign_agreement(np.array([1, -1]), np.array([100, 100, 60, 100]))) == [-1, -1]
+    assert list(tl.sign_agreement(np.array([-1]), np.array([7, 7, 7]))) == [0]
+    with pytest.raises(spice.BenchError):
+        tl.sign_agreement(np.array([1, 1]), np.array([1, 2, 3]))

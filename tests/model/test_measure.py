@@ -162,3 +162,147 @@ def test_logic_lines_forced_tracking():
         loop.logic_lines(Path("x.vvp"), 24, 2, 73, fine_frac=64)
     with pytest.raises(ValueError):
         loop.logic_lines(Path("x.vvp"), 24, 2, 73, force_gear=3)
+
+
+# ---- model agreement (R7) ----
+def _response(n, start, tau, offset=0.0):
+    k = np.arange(n)
+    return start * np.exp(-k / tau) + offset
+
+
+def test_step_gap_known_both_orders():
+    a = _response(80, 26e-12, 12.0)
+    b = _response(80, 26e-12, 12.0, offset=1.3e-12)        # 1.3 ps apart: 5 %
+    assert measure.step_gap_pct(a, b, 26e-12) == pytest.approx(5.0, rel=1e-9)
+    assert measure.step_gap_pct(b, a, 26e-12) == pytest.approx(5.0, rel=1e-9)
+    assert measure.step_gap_pct(a, b, -26e-12) == pytest.approx(5.0, rel=1e-9)
+    # twice as slow a response is a large gap, not a small one
+    slow = _response(80, 26e-12, 24.0)
+    assert measure.step_gap_pct(a, slow, 26e-12) > 20.0
+    # a swapped sign is the whole response apart
+    assert measure.step_gap_pct(a, -a, 26e-12) > 100.0
+
+
+def test_step_gap_skips_gaps_and_refuses_missing():
+    a = _response(80, 26e-12, 12.0)
+    b = a.copy()
+    b[40] = np.nan                                      # one missing edge
+    assert measure.step_gap_pct(a, b, 26e-12) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.step_gap_pct(a[:10], b[:10], 26e-12)   # shorter than the average
+    with pytest.raises(ValueError):
+        measure.step_gap_pct(a, b, 0.0)
+    with pytest.raises(ValueError):
+        measure.step_gap_pct(a, np.full(80, np.nan), 26e-12)
+
+
+def test_first_crossing_known_and_wrong():
+    ma = np.array([np.nan, np.nan, 20.0, 10.0, 1.0, -2.0, 3.0])
+    assert measure.first_crossing(ma) == 5
+    assert measure.first_crossing(-ma) == 5
+    with pytest.raises(ValueError):
+        measure.first_crossing(np.array([np.nan, 3.0, 2.0]))
+    with pytest.raises(ValueError):
+        measure.first_crossing(np.full(4, np.nan))
+
+
+# ---- jitter transfer and jitter ----
+def _lowpass(x, alpha):
+    y = np.zeros_like(x)
+    for i in range(1, len(x)):
+        y[i] = y[i - 1] + alpha * (x[i] - y[i - 1])
+    return y
+
+
+def test_bandwidth_known_lowpass():
+    print("bandwidth: white x through a first-order low-pass of known corner")
+    rng = np.random.default_rng(7)
+    x = 1e-12 * rng.standard_normal(8192)
+    alpha = 0.2
+    # -3 dB of y[k] = y[k-1] + a (x[k] - y[k-1]), sampled at 250 MHz
+    w = np.linspace(1e-4, np.pi, 200000)
+    h = alpha / np.abs(1 - (1 - alpha) * np.exp(-1j * w))
+    f3 = w[np.argmax(h < 1 / np.sqrt(2))] / (2 * np.pi * 4e-9)
+    f, H = measure.jitter_transfer(x, _lowpass(x, alpha))
+    bw = measure.bandwidth_3db(f, H)
+    assert bw == pytest.approx(f3, rel=0.08)
+    # the sign of y does not change |H|; half the corner is found as half
+    assert measure.bandwidth_3db(*measure.jitter_transfer(x, -_lowpass(x, alpha))) == pytest.approx(bw, rel=1e-9)
+    slow = measure.bandwidth_3db(*measure.jitter_transfer(x, _lowpass(x, alpha / 2)))
+    assert slow == pytest.approx(bw / 2, rel=0.15)
+
+
+def test_bandwidth_wrong():
+    x = np.random.default_rng(1).standard_normal(1024)
+    with pytest.raises(ValueError):
+        measure.jitter_transfer(np.zeros(1024), x)             # no excitation
+    with pytest.raises(ValueError):
+        measure.jitter_transfer(x, x[:-1])
+    with pytest.raises(ValueError):
+        measure.jitter_transfer(x[:200], x[:200])
+    with pytest.raises(ValueError, match="never"):
+        measure.bandwidth_3db(*measure.jitter_transfer(x, x))   # all-pass: no -3 dB
+    with pytest.raises(ValueError, match="lowest"):
+        measure.bandwidth_3db([1e6, 2e6], [0.1, 0.05])
+
+
+def test_bandwidth_reads_the_last_fall_both_orders():
+    f = np.array([1, 2, 3, 4, 5, 6, 7, 8]) * 1e6
+    db = np.array([2.0, 1.0, -4.0, -1.0, -2.0, -5.0, -9.0, -12.0])    # a dip, then the fall
+    h = 10 ** (db / 20)
+    bw = measure.bandwidth_3db(f, h)
+    assert 5e6 < bw < 6e6
+    # the dip moved above the fall: the fall is still read
+    db2 = np.array([2.0, 1.0, 0.0, -1.0, -2.0, -5.0, -1.0, -12.0])
+    assert 7e6 < measure.bandwidth_3db(f, 10 ** (db2 / 20)) < 8e6
+
+
+def test_fit_loop_known_and_wrong():
+    print("loop fit: a known type-2 loop, then noise")
+    f = np.arange(1, 64) * 1.953125e6
+    true = dict(gain_hz=9e6, zero_hz=1.5e6, delay_s=10e-9)
+    h = measure.loop_transfer(f, **true)
+    p = measure.fit_loop(f, h)
+    assert p["gain_hz"] == pytest.approx(9e6, rel=0.03)
+    assert p["delay_s"] == pytest.approx(10e-9, abs=0.2e-9)
+    assert p["rms"] < 0.02
+    rng = np.random.default_rng(4)
+    noisy = h + 0.1 * (rng.standard_normal(len(f)) + 1j * rng.standard_normal(len(f)))
+    assert measure.fit_loop(f, noisy)["gain_hz"] == pytest.approx(9e6, rel=0.15)
+    # half the gain is found as half
+    assert measure.fit_loop(f, measure.loop_transfer(f, 4.5e6, 0.75e6, 10e-9))["gain_hz"] == \
+        pytest.approx(4.5e6, rel=0.03)
+    with pytest.raises(ValueError, match="misfit"):
+        measure.fit_loop(f, -h)                                   # a swapped sign fits no loop
+    with pytest.raises(ValueError):
+        measure.fit_loop(f[:4], h[:4])
+
+
+def test_smooth_known():
+    h = np.array([1, 2, 3, 4, 5], dtype=complex)
+    assert np.allclose(measure.smooth(h, 3), [1.5, 2, 3, 4, 4.5])
+    assert np.allclose(measure.smooth(h, 1), h)
+
+
+def test_integrated_jitter_known():
+    n = 4096
+    k = np.arange(n)
+    f0 = 100 * 250e6 / n                                      # a bin: 6.1 MHz
+    y = 2e-12 * np.sin(2 * np.pi * f0 * k * 4e-9)             # 2 ps peak: 1.414 ps rms
+    assert measure.integrated_jitter(y, 1e6, 125e6) == pytest.approx(np.sqrt(2) * 1e-12, rel=0.01)
+    assert measure.integrated_jitter(y, 10e6, 125e6) < 0.05e-12   # outside the band
+    rng = np.random.default_rng(2)
+    w = 1e-12 * rng.standard_normal(n)                        # white: half the power below 62.5 MHz
+    assert measure.integrated_jitter(w, 0, 62.5e6) == pytest.approx(1e-12 / np.sqrt(2), rel=0.05)
+    with pytest.raises(ValueError):
+        measure.integrated_jitter(y[:8], 1e6, 125e6)
+    with pytest.raises(ValueError):
+        measure.integrated_jitter(y, 200e6, 300e6)
+
+
+def test_displacement_known_and_wrong():
+    t = 2e-9 + 4e-9 * np.arange(10) + np.array([0, 1, 0, -1, 0, 1, 0, -1, 0, 0]) * 1e-12
+    x = measure.displacement(t)
+    assert np.allclose(x, np.array([0, 1, 0, -1, 0, 1, 0, -1, 0, 0]) * 1e-12 - 0.0)
+    with pytest.raises(ValueError):
+        measure.displacement(np.delete(t, 4))                  # a missing edge

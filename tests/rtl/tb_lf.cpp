@@ -2,6 +2,8 @@
 #include <cstdio>
 #include <cstdint>
 #include <cstdarg>
+#include <cstdlib>
+#include <cstring>
 #include <memory>
 #include "Vlartic_lf.h"
 #include "verilated.h"
@@ -23,7 +25,8 @@ struct Bench {
   }
   void reset() {
     m->rst_ni = 0; m->load_i = 0; m->e_i = 0; m->kick_i = 0; m->kick_up_i = 0;
-    m->gear_i = 0; m->init_i = 0;
+    m->gear_i = 0; m->init_i = 0; m->kp_trk_i = 128; m->ki_trk_i = 4;
+    m->hop_en_i = 0; m->band_min_i = 0; m->band_max_i = 0; m->step_i = 40;
     m->clk_i = 0; m->eval();
     m->rst_ni = 1; m->eval();
   }
@@ -120,6 +123,79 @@ int main(int argc, char** argv) {
     moved = (int32_t)b.m->integ_o - (int32_t)i1;
     check(moved == -256 * 4, "r4_tracking_ki_exact_down", "I moved %d LSB, expected %d",
           moved, -256 * 4);
+  }
+  // D2: the gain ladder, each step's Ki from I and its Kp from the code, e = +1 then -1
+  {
+    struct Step { int gear, level, kp, ki; };
+    const Step steps[4] = {{0, 0, 32768, 2048}, {0, 1, 8192, 256}, {1, 0, 2048, 64}, {1, 1, 512, 16}};
+    int bad = 0;
+    char got[200] = "";
+    for (const Step& st : steps) {
+      b.load(64);
+      b.m->gear_i = st.gear; b.m->level_i = st.level; b.m->e_i = 1;
+      uint32_t i0 = b.m->integ_o;
+      for (int i = 0; i < 8; ++i) b.tick();
+      int32_t up = (int32_t)b.m->integ_o - (int32_t)i0;
+      // the code holds I + Kp within the dither's one unit
+      int want_code = (int)((b.m->integ_o + st.kp) >> 10);
+      int code_up = b.m->code_o;
+      b.m->e_i = 0;
+      uint32_t i1 = b.m->integ_o;
+      for (int i = 0; i < 8; ++i) b.tick();
+      int32_t down = (int32_t)b.m->integ_o - (int32_t)i1;
+      if (up != 8 * st.ki || down != -8 * st.ki || std::abs(code_up - want_code) > 1) ++bad;
+      std::snprintf(got + std::strlen(got), sizeof got - std::strlen(got), " %d/%d: I %+d %+d, code %d (I + Kp %d);",
+                    st.gear, st.level, up, down, code_up, want_code);
+    }
+    b.m->level_i = 0;
+    check(bad == 0, "d2_gain_ladder", "gear/step, 8 cycles each sign:%s expected Ki x 8 = 16384, "
+          "2048, 512, 128 LSB", got);
+  }
+  // R6: band hop after 8 cycles beyond 7/8, I down by the step; and the mirror
+  {
+    b.m->hop_en_i = 1; b.m->step_i = 40; b.m->gear_i = 2;
+    b.load(113);
+    int up_at = -1, down = 0;
+    uint32_t before = 0, after = 0;
+    for (int i = 0; i < 20 && up_at < 0; ++i) {
+      b.m->e_i = i & 1;
+      b.m->clk_i = 0; b.m->eval();
+      if (b.m->hop_up_o) { up_at = i; before = b.m->integ_o; }
+      down += b.m->hop_down_o;
+      b.tick();
+      if (up_at >= 0) after = b.m->integ_o;
+    }
+    int32_t step = (int32_t)before - (int32_t)after;
+    check(up_at == 8 && down == 0 && std::abs(step - 40 * 1024) <= 4, "r6_hop_up",
+          "hop up at cycle %d beyond 7/8 (expected 8), I down by %d LSB (40 units = %d, "
+          "+- Ki), %d hops down", up_at, step, 40 * 1024, down);
+    b.load(15);
+    int down_at = -1, up = 0;
+    for (int i = 0; i < 20 && down_at < 0; ++i) {
+      b.m->e_i = i & 1;
+      b.m->clk_i = 0; b.m->eval();
+      if (b.m->hop_down_o) { down_at = i; before = b.m->integ_o; }
+      up += b.m->hop_up_o;
+      b.tick();
+      if (down_at >= 0) after = b.m->integ_o;
+    }
+    step = (int32_t)after - (int32_t)before;
+    check(down_at == 8 && up == 0 && std::abs(step - 40 * 1024) <= 4, "r6_hop_down",
+          "hop down at cycle %d below 1/8 (expected 8), I up by %d LSB, %d hops up", down_at,
+          step, up);
+    // No hop past band 63, none in the middle of the range
+    b.m->band_max_i = 1;
+    b.load(120);
+    int hops = 0;
+    for (int i = 0; i < 50; ++i) { b.m->clk_i = 0; b.m->eval(); hops += b.m->hop_up_o; b.tick(); }
+    b.m->band_max_i = 0;
+    b.load(100);
+    for (int i = 0; i < 50; ++i) {
+      b.m->e_i = i & 1; b.m->clk_i = 0; b.m->eval();
+      hops += b.m->hop_up_o + b.m->hop_down_o; b.tick();
+    }
+    check(hops == 0, "r6_hop_limits", "%d hops at band 63 or with I at 100 units", hops);
+    b.m->hop_en_i = 0;
   }
   check(b.thermo_errors == 0, "thermometer_matches_code", "%llu cycles with a wrong fine bus",
         (unsigned long long)b.thermo_errors);

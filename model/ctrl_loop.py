@@ -1,0 +1,561 @@
+#!/usr/bin/env python3
+"""Model loop around lartic_ctrl"""
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import spice  # noqa: E402
+import measure  # noqa: E402
+from loop import T_REF, T_REF0, T_RST, T_EDGE, build_osdi, detector_lines  # noqa: E402
+
+RATIOS = (12, 14, 16, 18, 20, 22, 24)
+LOCK_WINDOW = 32          # ref cycles: the lock detector's window
+LIMIT_PPM = 500.0         # frequency error allowed while locked
+F_THRESHOLD = 7.6e9       # Hz: the sequencer's tap threshold (design review S1)
+
+# Register addresses and fields (lartic_ctrl register map)
+CTRL, RATIO = 0x0, 0x1
+CTRL_ENABLE, CTRL_WARM = 1 << 0, 1 << 1
+
+# Bus master operations (model/lartic_model_ctrl.sv)
+OP_END, OP_WRITE, OP_SEARCH = 0, 1, 2
+
+# Outputs of model/lartic_model_ctrl.sv, dout[63:0]; (first bit, width)
+DOUT_W = 64
+DOUT = dict(band=(0, 6), code=(6, 8), m=(14, 4), div_rst=(18, 1), lock=(19, 1), gear=(20, 2),
+            vtrim=(22, 2), reg_en=(24, 1), bypass=(25, 1), mon_en=(26, 1), mon_clr=(27, 1),
+            status=(32, 16), index=(48, 8), ratio_write=(56, 1), ctrl_write=(57, 1),
+            done=(58, 1))
+STATUS_SEARCH_DONE, STATUS_BAND_FAIL, STATUS_BAD_WRITE, STATUS_TAP_FLAG = 2, 3, 11, 12
+
+# DCO figures typed in from the CI run's dco bench (command.log at each corner):
+# f(band, fine) at the band and fine ends, GHz, per tap measured, as
+# (band 0 fine 0, band 0 fine 128, band 63 fine 0, band 63 fine 128). vreg per tap
+# from the regulator's DC run (Lartic regulator, "DC"); the dco bench's own vreg agrees
+# within 0.2 mV where it printed one. Until model/fit.py covers all seven ratios, these
+# stand for the fit.
+DCO_BENCH = {
+    "tt_0p70_25c": dict(ends={0: (8.8565, 7.6259, 2.3782, 2.2800)},
+                        vreg=(0.5035, 0.5303, 0.5570, 0.5837)),
+    "ss_0p665_125c": dict(ends={0: (6.7493, 5.9643, 2.0769, 1.9956),
+                                1: (7.2063, 6.3705, 2.2387, 2.1515),
+                                2: (7.6507, 6.7758, 2.4029, 2.3097)},
+                          vreg=(0.4742, 0.4987, 0.5235, 0.5483)),
+    "ff_0p735_m40c": dict(ends={0: (11.8610, 9.8364, 2.6511, 2.5354)},
+                          vreg=(0.5321, 0.5604, 0.5887, 0.6170)),
+}
+ENDS_CODES = ((0, 0), (0, 128), (63, 0), (63, 128))
+
+
+def fit_ends(ends_ghz) -> tuple[float, float, float]:
+    """f00 (Hz), kb and kf of f = f00 / (1 + kb band + kf fine) from the four end points,
+    by least squares on 1/f, which is linear in the codes."""
+    f = np.asarray(ends_ghz, dtype=float) * 1e9
+    if f.shape != (4,) or np.any(~np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("four positive end frequencies")
+    a = np.array([[1.0, b, k] for b, k in ENDS_CODES])
+    c = np.linalg.lstsq(a, 1.0 / f, rcond=None)[0]
+    f00, kb, kf = 1.0 / c[0], c[1] / c[0], c[2] / c[0]
+    if kb <= 0 or kf <= 0:
+        raise ValueError("band and fine must both slow the DCO")
+    return f00, kb, kf
+
+
+def dco_parameters(corner_name: str) -> dict:
+    """The DCO at a corner: f00, kb, kf at the tap the power-up rule picks (the lowest
+    whose band 0, fine 0 reaches F_THRESHOLD), vnom its vreg, kv from the taps measured
+    (the slow corner's three, where a corner has one), vreg per tap, and that tap."""
+    if corner_name not in DCO_BENCH:
+        raise spice.BenchError(f"no dco bench figures for corner '{corner_name}'")
+    bench = DCO_BENCH[corner_name]
+    fits = {tap: fit_ends(e) for tap, e in bench["ends"].items()}
+    passing = [tap for tap, (f00, _, _) in sorted(fits.items()) if f00 >= F_THRESHOLD]
+    if not passing:
+        raise spice.BenchError(f"{corner_name}: no measured tap reaches {F_THRESHOLD / 1e9} GHz")
+    tap = passing[0]
+    f00, kb, kf = fits[tap]
+    kv = supply_slope(DCO_BENCH["ss_0p665_125c"] if len(fits) < 2 else bench)
+    return dict(f00=f00, kb=kb, kf=kf, vnom=bench["vreg"][tap], kv=kv,
+                vreg=tuple(bench["vreg"]), tap=tap)
+
+
+def supply_slope(bench: dict) -> float:
+    """kv: the slope of f(band 0, fine 0) against vreg over the measured taps, as a share
+    of f at the highest of them (1/V)."""
+    taps = sorted(bench["ends"])
+    v = np.array([bench["vreg"][t] for t in taps])
+    f = np.array([fit_ends(bench["ends"][t])[0] for t in taps])
+    slope = np.polyfit(v, f, 1)[0]
+    return float(slope / f[-1])
+
+
+def divider_states() -> str:
+    """The ÷M state table for XSPICE d_state: inputs m[3:0], output fb. State 0 is the
+    reset state (fb low); state (M, s) counts s = 0..M-1 with fb high for s < floor(M/2).
+    The first clock after reset enters (m, 0), so fb rises on it."""
+    index = {}
+    for m in range(6, 13):
+        for s in range(m):
+            index[(m, s)] = len(index) + 1
+    lines = [f"* lartic divp: M = 6..12, fb high floor(M/2) of M"]
+
+    def inputs(code):
+        return " ".join(str((code >> i) & 1) for i in (3, 2, 1, 0))
+
+    for code in range(16):
+        lines.append(f"0 0s {inputs(code)} -> {index.get((code, 0), 0)}")
+    for (m, s), k in index.items():
+        out = "1s" if s < m // 2 else "0s"
+        for code in range(16):
+            lines.append(f"{k} {out} {inputs(code)} -> {index[(m, (s + 1) % m)]}")
+    return "\n".join(lines) + "\n"
+
+
+def divider_sequence(table: str, m: int, clocks: int) -> list[int]:
+    """fb after each clock from the reset state, stepping the d_state table above."""
+    nxt, out = {}, {}
+    for line in table.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        left, right = line.split("->")
+        f = left.split()
+        state, level, bits = int(f[0]), f[1], f[2:]
+        out[state] = 1 if level.startswith("1") else 0
+        nxt[(state, int("".join(bits), 2))] = int(right)
+    state, seq = 0, []
+    for _ in range(clocks):
+        state = nxt[(state, m)]
+        seq.append(out[state])
+    return seq
+
+
+def euler_tour(ratios=RATIOS, start: int = 24) -> list[tuple[int, int]]:
+    """Every ordered step (N1, N2), N1 != N2, once, in one chain from start back to
+    start (Hierholzer's walk on the complete directed graph)."""
+    if start not in ratios:
+        raise ValueError(f"start {start} is not among the ratios")
+    out = {n: [x for x in reversed(ratios) if x != n] for n in ratios}
+    stack, path = [start], []
+    while stack:
+        n = stack[-1]
+        if out[n]:
+            stack.append(out[n].pop())
+        else:
+            path.append(stack.pop())
+    path.reverse()
+    return list(zip(path[:-1], path[1:]))
+
+
+def schedule(path: str, slot: int, start: int = 24, settle: int = 320) -> tuple[list, list]:
+    """The bus writes of one run and the steps they make.
+
+    path "cold": CTRL.warm stays 0; the first write locks at start (after settle cycles
+    it is the first step's N1), then the 42 steps. path "warm": CTRL.warm is set; the
+    first pass visits every ratio once (no kept code yet: cold steps), then the 42 steps,
+    each to a ratio with a kept code. Returns (entries, steps), entries as (op, cycle,
+    addr, data) with cycles counted from the search's end, steps as (n_from, n_to, path)."""
+    if path not in ("cold", "warm"):
+        raise ValueError("path is 'cold' or 'warm'")
+    if slot < 2 * LOCK_WINDOW:
+        raise ValueError(f"slot of at least {2 * LOCK_WINDOW} cycles")
+    ctrl = CTRL_ENABLE | (CTRL_WARM if path == "warm" else 0)
+    entries = [(OP_WRITE, 4, CTRL, CTRL_ENABLE), (OP_SEARCH, 0, 0, 0)]
+    steps = []
+    cycle = 2
+    if path == "warm":
+        entries.append((OP_WRITE, 1, CTRL, ctrl))
+    entries.append((OP_WRITE, cycle, RATIO, start))
+    cycle += settle
+    chain = []
+    if path == "warm":
+        first = [n for n in RATIOS if n != start]
+        chain += [(a, b, "cold") for a, b in zip([start] + first[:-1], first)]
+        last = first[-1]
+        tour = euler_tour(start=last)
+    else:
+        tour = euler_tour(start=start)
+    chain += [(a, b, path) for a, b in tour]
+    for a, b, kind in chain:
+        entries.append((OP_WRITE, cycle, RATIO, b))
+        steps.append((a, b, kind))
+        cycle += slot
+    entries.append((OP_END, cycle, 0, 0))
+    return entries, steps
+
+
+def entries_hex(entries) -> str:
+    """$readmemh text: one 48-bit word an entry, {op, cycle[23:0], addr, data}."""
+    lines = []
+    for op, cycle, addr, data in entries:
+        if not (0 <= op < 16 and 0 <= cycle < 1 << 24 and 0 <= addr < 16 and 0 <= data < 1 << 16):
+            raise ValueError(f"entry out of range: {(op, cycle, addr, data)}")
+        lines.append(f"{(op << 44) | (cycle << 20) | (addr << 16) | data:012x}")
+    return "\n".join(lines) + "\n"
+
+
+def ref_repeat() -> str:
+    """The reference as one PWL period repeated: rising at T_REF0 + k T_REF, falling half a
+    period later, each ramp with a corner just past mid-swing (model/loop.py's ref_pwl)."""
+    t0, h = T_REF0, T_REF / 2
+    pts = [(0.0, "0"), (t0, "0"), (t0 + 0.51 * T_EDGE, "{0.51*vdd}"), (t0 + T_EDGE, "{vdd}"),
+           (t0 + h, "{vdd}"), (t0 + h + 0.51 * T_EDGE, "{0.49*vdd}"),
+           (t0 + h + T_EDGE, "0"), (t0 + T_REF, "0")]
+    body = " ".join(f"{t:.7e} {v}" for t, v in pts)
+    return f"Vref ref 0 PWL({body}) r={t0:.7e}"
+
+
+def logic_lines(vvp: Path, t_clkq: float = 20e-12, t_rise: float = 10e-12) -> list[str]:
+    """lartic_model_ctrl by d_cosim, its inputs digital, and the bridges to the analog
+    nets it drives: band0..5 and code0..7 (DCO), vtrim0..1 and reg_en (regulator)."""
+    din = ["d_ref_pd", "d_early_pd", "d_fb", "d_rst_n", "d_q0", "d_q1", "d_q2", "d_q3"]
+    dout = [f"d_o{k}" for k in range(DOUT_W)]
+    L = ["* ---- logic: model/lartic_model_ctrl.sv around lartic_ctrl, by d_cosim (Icarus) ----",
+         # d_cosim lists a vector MSB first; the wrapper's ports dout1, dout0 follow on
+         f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] lg_cosim",
+         f'.model lg_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={t_clkq:g}']
+    analog = []
+    for name in ("band", "code", "vtrim", "reg_en"):
+        lo, w = DOUT[name]
+        analog += [(f"d_o{lo + i}", f"{name}{i}" if w > 1 else name) for i in range(w)]
+    L.append(f"Alg_out [{' '.join(d for d, _ in analog)}] [{' '.join(a for _, a in analog)}] lg_dac")
+    L.append(f".model lg_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+             f"t_rise={t_rise:g} t_fall={t_rise:g})")
+    return L
+
+
+def net(name: str, bit: int = 0) -> str:
+    """The digital net of one output bit of the wrapper."""
+    lo, w = DOUT[name]
+    if not 0 <= bit < w:
+        raise ValueError(f"{name} has {w} bits")
+    return f"d_o{lo + bit}"
+
+
+def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
+         progress: list[float], t_dec: float = 100e-12, tres: float = 0.1e-12) -> str:
+    """The model loop around lartic_ctrl as a deck, ending when the write list is done."""
+    vdd = corner["vdd"]
+    v_off = dco["vnom"] - 0.9 / dco["kv"]
+    v = dco["vreg"]
+    tap = (f"(v(vtrim1) > {{vdd/2}} ? (v(vtrim0) > {{vdd/2}} ? {v[3]} : {v[2]}) : "
+           f"(v(vtrim0) > {{vdd/2}} ? {v[1]} : {v[0]}))")
+    L = [f"* Lartic model loop around lartic_ctrl, corner {corner['name']}",
+         ".control", f"pre_osdi {osdi}", ".endc",
+         f".param vdd={vdd}",
+         "* ---- regulator: ideal, the tap's vreg from the regulator's DC run ----",
+         # The equation has no stopped ring: with en low the DCO runs at a tenth of f00.
+         f"Bvreg vreg 0 V = v(reg_en) > {{vdd/2}} ? {tap} : {v_off:.4f}",
+         "Vfm fm 0 0",
+         "* ---- DCO: band and delta-sigma code bits summed into code volts ----",
+         "Bband band 0 V = (" + " + ".join(f"{1 << i}*v(band{i})" for i in range(6)) + ")/{vdd}",
+         "Bfine fine 0 V = (" + " + ".join(f"{1 << i}*v(code{i})" for i in range(8)) + ")/{vdd}",
+         "Ndco vreg band fine fm dco_out lartic_dco_m",
+         f".model lartic_dco_m lartic_dco f00={dco['f00']:.6g} vnom={dco['vnom']:g} "
+         f"kv={dco['kv']:.4g} kb={dco['kb']:.5g} kf={dco['kf']:.5g} vhi={{vdd}} w=0.05 tres={tres:g}",
+         "* ---- reference and reset ----",
+         ref_repeat(),
+         f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 10e-12:.4e} {{vdd}})",
+         "Ain [rst_n dco_out] [d_rst_n d_dco] in_adc",
+         ".model in_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+         "Aone d_one one_pu", ".model one_pu d_pullup",
+         "* ---- feedback divider: ÷2 then ÷M from m[3:0], cleared by div_rst ----",
+         f"Ahalf d_one d_dco NULL {net('div_rst')} d_half d_half_b ff_t",
+         ".model ff_t d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+         f"Adivp [{' '.join(net('m', i) for i in (3, 2, 1, 0))}] d_half {net('div_rst')} [d_fb] divp",
+         ".model divp d_state(clk_delay=2p reset_delay=1p state_file=\"divp_states.txt\" reset_state=0)",
+         "* ---- monitor front end: ÷2 with enable, 4-bit ripple counter, both cleared ----",
+         f"Amon {net('mon_en')} {net('mon_en')} d_dco NULL {net('mon_clr')} d_mon d_mon_b ff_jk",
+         ".model ff_jk d_jkff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+         f"Acount0 d_one d_mon NULL {net('mon_clr')} d_q0 d_q0_b ff_t",
+         f"Acount1 d_one d_q0_b NULL {net('mon_clr')} d_q1 d_q1_b ff_t",
+         f"Acount2 d_one d_q1_b NULL {net('mon_clr')} d_q2 d_q2_b ff_t",
+         f"Acount3 d_one d_q2_b NULL {net('mon_clr')} d_q3 d_q3_b ff_t"]
+    L += detector_lines("d_fb", t_dec)
+    L += logic_lines(vvp)
+    probes = ["d_ref_pd", "d_fb", "d_early_pd", "d_rst_n"] + \
+        [net(n, i) for n in ("lock", "div_rst", "gear", "code", "band", "m", "vtrim", "reg_en",
+                             "status", "ratio_write", "ctrl_write", "done")
+         for i in range(DOUT[n][1])]
+    after = f"eprvcd {' '.join(probes)} > ctrl_loop.vcd"
+    # Run the master's done flag through a bridge to end the run at its last slot
+    L += [f"Adone [{net('done')}] [done] done_dac",
+          ".model done_dac dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)"]
+
+    # Keep one analog vector: all of them took 0.12 GB a simulated microsecond
+    L.append(".save v(done)")
+    L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "50p", after=after,
+                                progress=progress, end_when=("v(done)", 0.5, 1)))
+    L.append(".end")
+    return "\n".join(L) + "\n"
+
+
+def build_vvp(folder: Path, rtl: Path) -> Path:
+    """Compile the wrapper and the logic (rtl/*.sv but the old d_cosim top) with Icarus."""
+    srcs = [s for s in sorted(rtl.glob("*.sv")) if s.name != "lartic_cosim.sv"]
+    if not any(s.name == "lartic_ctrl.sv" for s in srcs):
+        raise spice.BenchError(f"no lartic_ctrl.sv in {rtl}")
+    vvp = folder / "lartic_model_ctrl.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-s", "lartic_model_ctrl", "-o", str(vvp),
+                        str(ROOT / "model/lartic_model_ctrl.sv")] + [str(s) for s in srcs],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise spice.BenchError("iverilog: " + r.stderr)
+    return vvp
+
+
+# ---- relock from the per-cycle record ----
+
+def window_ppm(t_ref: np.ndarray, fb_to_ref: np.ndarray, window: int = LOCK_WINDOW,
+               t_period: float = T_REF) -> np.ndarray:
+    """Frequency error of fb against the reference over the window of cycles ending at
+    each cycle, ppm: the fb edges nearest the two end cycles' ref edges; nan where either
+    is missing or the cycle has no full window behind it."""
+    t_fb = np.asarray(t_ref, float) - np.asarray(fb_to_ref, float)
+    out = np.full(len(t_fb), np.nan)
+    if len(t_fb) > window:
+        span = t_fb[window:] - t_fb[:-window]
+        with np.errstate(invalid="ignore", divide="ignore"):
+            out[window:] = (window * t_period / span - 1.0) * 1e6
+    return out
+
+
+def relock_cycle(lock, ppm, start: int, end: int, hold: int = LOCK_WINDOW,
+                 limit_ppm: float = LIMIT_PPM):
+    """First cycle r in [start, end - hold] from which lock stays asserted and the
+    window's frequency error stays within limit_ppm up to end (exclusive); None if
+    there is none (never locked, lost again, off frequency, or held under hold cycles)."""
+    lock = np.asarray(lock, bool)
+    ppm = np.asarray(ppm, float)
+    if not (0 <= start < end <= len(lock)) or len(ppm) != len(lock):
+        raise ValueError("start < end within the record, lock and ppm of one length")
+    good = lock[start:end] & (np.abs(ppm[start:end]) <= limit_ppm)
+    bad = np.flatnonzero(~good)
+    r = start if len(bad) == 0 else start + int(bad[-1]) + 1
+    return r if end - r >= hold else None
+
+
+def step_records(rec: dict, ppm: np.ndarray, write_cycles: list[int], steps: list,
+                 m_at_end: list[int], band_at_end: list[int], end_cycle: int) -> list[dict]:
+    """One record a step: from its write's ref edge to the next write (or end_cycle)."""
+    if len(write_cycles) != len(steps) + 1:
+        raise ValueError(f"{len(write_cycles)} RATIO writes seen for {len(steps)} steps "
+                         f"and the first lock")
+    out = []
+    for i, (n_from, n_to, path) in enumerate(steps):
+        k = write_cycles[i + 1]
+        k_end = write_cycles[i + 2] if i + 2 < len(write_cycles) else end_cycle
+        r = relock_cycle(rec["lock"], ppm, k, k_end)
+        out.append(dict(step=i + 1, n_from=n_from, n_to=n_to, path=path, write_cycle=k,
+                        slot_cycles=k_end - k, m_end=m_at_end[i + 1],
+                        band_end=band_at_end[i + 1],
+                        relock_cycles=None if r is None else r - k,
+                        relock_ns=None if r is None else (rec["t_ref"][r] - rec["t_ref"][k]) * 1e9,
+                        ppm_end=float(ppm[k_end - 1])))
+    return out
+
+
+def worst(records: list[dict], path: str | None = None):
+    """The step with the longest relock among those of path (all if None); None if any
+    of them never relocked or there are none."""
+    chosen = [r for r in records if path is None or r["path"] == path]
+    if not chosen or any(r["relock_ns"] is None for r in chosen):
+        return None
+    return max(chosen, key=lambda r: r["relock_ns"])
+
+
+def write_steps_csv(path: Path, records: list[dict]) -> None:
+    """Every step's record, one a row."""
+    keys = ["run", "step", "n_from", "n_to", "path", "write_cycle", "slot_cycles", "relock_cycles",
+            "relock_ns", "ppm_end", "m_end", "band_end"]
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(keys)
+        for r in records:
+            w.writerow(["" if r.get(k) is None else (f"{r[k]:.3f}" if isinstance(r[k], float) else r[k])
+                        for k in keys])
+
+
+# ---- runs ----
+
+def bits_at(ev: dict, name: str, t: np.ndarray) -> np.ndarray:
+    """The value of one of the wrapper's outputs at times t."""
+    lo, w = DOUT[name]
+    return sum((measure.level_at(ev[f"d_o{lo + i}"], t) == 1).astype(int) << i for i in range(w))
+
+
+def analyse(folder: Path, steps: list, run_name: str) -> tuple[list[dict], dict]:
+    """The step records of one run from its VCD, and the run's own figures."""
+    ev = measure.read_vcd(folder / "ctrl_loop.vcd")
+    rec = measure.cycles(ev, ref="d_ref_pd", fb="d_fb", early="d_early_pd", rst="d_rst_n",
+                         lock=net("lock"), code=[net("code", i) for i in range(8)],
+                         gear=[net("gear", i) for i in range(2)], t_ref=T_REF)
+    t_ref = rec["t_ref"]
+    n = len(t_ref)
+    ppm = window_ppm(t_ref, rec["fb_to_ref"])
+    writes = measure.rising(ev[net("ratio_write")])
+    write_cycles = [int(np.searchsorted(t_ref, t, side="right")) for t in writes]
+    if any(k >= n for k in write_cycles):
+        raise spice.BenchError(f"{run_name}: a RATIO write after the last ref edge")
+    ends = write_cycles[1:] + [n]
+    mid = np.array([t_ref[k - 1] + T_REF / 2 for k in ends])
+    m_end = list(bits_at(ev, "m", mid))
+    band_end = list(bits_at(ev, "band", mid))
+    records = step_records(rec, ppm, write_cycles, steps, m_end, band_end, n)
+    for r in records:
+        r["run"] = run_name
+        if r["m_end"] != r["n_to"] // 2:
+            raise spice.BenchError(f"{run_name}: step {r['step']} ({r['n_from']} -> {r['n_to']}) "
+                                   f"ended with M = {r['m_end']}: the write was refused")
+    t_last = np.array([t_ref[-1] + T_REF / 2])
+    status = int(bits_at(ev, "status", t_last)[0])
+    search = measure.rising(ev[net("status", STATUS_SEARCH_DONE)])
+    run = dict(cycles=n, status=status,
+               search_cycles=int(np.searchsorted(t_ref, search[0])) if len(search) else None,
+               tap=int(bits_at(ev, "vtrim", t_last)[0]),
+               band_fail=(status >> STATUS_BAND_FAIL) & 0x7F,
+               bad_write=(status >> STATUS_BAD_WRITE) & 1,
+               first_lock_ns=None)
+    first = relock_cycle(rec["lock"], ppm, write_cycles[0], ends[0])
+    if first is not None:
+        run["first_lock_ns"] = (t_ref[first] - t_ref[write_cycles[0]]) * 1e9
+    return records, run
+
+
+def run_folder(label: str) -> Path:
+    """$SIGNOFF_DIR under signoff, else build/run/model_ctrl/LABEL."""
+    base = os.environ.get("SIGNOFF_DIR")
+    folder = Path(base) if base else ROOT / "build/run/model_ctrl" / label
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run_one(name: str, args, corner: dict, dco: dict, osdi: Path, vvp: Path) -> dict:
+    """One run (cold or warm): its files, the simulation, and its step records."""
+    folder = run_folder(args.label) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    entries, steps = schedule(name, args.slot, start=args.start, settle=args.settle)
+    (folder / "bus_writes.hex").write_text(entries_hex(entries))
+    (folder / "divp_states.txt").write_text(divider_states())
+    cycles = args.search_bound + entries[-1][1] + 8
+    t_stop = T_REF0 + cycles * T_REF
+    progress = list(np.arange(1, int(t_stop / 1e-6) + 1) * 1e-6)
+    text = deck(corner, dco, osdi, vvp, t_stop, progress, tres=args.tres_ps * 1e-12)
+    print(f"{name}: {len(steps)} steps of {args.slot} cycles, at most {cycles} ref cycles; "
+          f"running in {folder}", flush=True)
+    t0 = time.time()
+    log = spice.run(text, folder, name, timeout_s=args.timeout, progress=True)
+    wall = time.time() - t0
+    fig = spice.figures(log)
+    if "tran_ended_early" not in fig:
+        raise spice.BenchError(f"{name}: the write list did not finish within {cycles} cycles "
+                               f"(search over {args.search_bound} cycles?)")
+    records, run = analyse(folder, steps, name)
+    run.update(steps=fig.get("tran_steps"), wall_s=wall, folder=folder)
+    return dict(records=records, run=run)
+
+
+def report(results: dict, folder: Path) -> bool:
+    """Print each run's figures and the worst steps; relock_ns only if every step relocked."""
+    records = [r for res in results.values() for r in res["records"]]
+    for name, res in results.items():
+        run = res["run"]
+        spice.emit(f"{name}_search_cycles", run["search_cycles"] if run["search_cycles"] is not None else float("nan"))
+        spice.emit(f"{name}_tap", run["tap"])
+        if run.get("first_lock_ns") is not None:
+            spice.emit(f"{name}_first_lock_ns", run["first_lock_ns"], "{:.1f}")
+        spice.emit(f"{name}_band_fail", run["band_fail"])
+        spice.emit(f"{name}_bad_write", run["bad_write"])
+        spice.emit(f"{name}_steps", run["steps"], "{:.0f}")
+        spice.emit(f"{name}_wall_s", run["wall_s"], "{:.1f}")
+        spice.emit(f"{name}_ms_a_step", 1e3 * run["wall_s"] / run["steps"], "{:.3f}")
+    path = folder / "relock_steps.csv"
+    write_steps_csv(path, records)
+    print(f"csv: {path}")
+    missed = [r for r in records if r["relock_ns"] is None]
+    for r in missed:
+        print(f"step {r['run']} {r['step']}: {r['n_from']} -> {r['n_to']} ({r['path']}) never "
+              f"relocked within {r['slot_cycles'] - LOCK_WINDOW} cycles")
+    for path_name in ("cold", "warm"):
+        w = worst(records, path_name)
+        if w is not None:
+            spice.emit(f"relock_{path_name}_ns", w["relock_ns"], "{:.1f}")
+            print(f"relock_{path_name}_step: {w['n_from']} -> {w['n_to']} ({w['run']} run, step {w['step']})")
+    bad = [res["run"] for res in results.values()
+           if res["run"]["bad_write"] or res["run"]["band_fail"]]
+    if missed or bad or not records:
+        print("relock_ns not printed: " + ("a step never relocked" if missed else
+                                           "a refused write or a failed band" if bad else "no steps"))
+        return False
+    w = worst(records)
+    spice.emit("relock_ns", w["relock_ns"], "{:.1f}")
+    print(f"relock_step: {w['n_from']} -> {w['n_to']} ({w['path']}, {w['run']} run, step {w['step']})")
+    return True
+
+
+def main() -> None:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--runs", default="cold,warm", help="cold, warm or both")
+    ap.add_argument("--slot", type=int, default=320, help="ref cycles from one RATIO write to the next")
+    ap.add_argument("--settle", type=int, default=320, help="ref cycles for the first lock")
+    ap.add_argument("--start", type=int, default=24, help="the first ratio")
+    ap.add_argument("--search-bound", type=int, default=20000,
+                    help="ref cycles allowed for the start-up and band search")
+    ap.add_argument("--tres-ps", type=float, default=0.1, help="DCO: largest step across an edge")
+    ap.add_argument("--jobs", type=int, default=1, choices=(1, 2))
+    ap.add_argument("--timeout", type=int, default=7200)
+    ap.add_argument("--rtl", default=str(ROOT / "rtl"))
+    ap.add_argument("--label", default=None)
+    args = ap.parse_args()
+
+    corner = spice.corner(args.corner)
+    args.label = args.label or corner["name"]
+    dco = dco_parameters(corner["name"])
+    folder = run_folder(args.label)
+    print(f"corner {corner['name']}: DCO from the dco bench's ends at tap {dco['tap']}: "
+          f"f00 {dco['f00'] / 1e9:.4f} GHz, kb {dco['kb']:.5f}, kf {dco['kf']:.4e}, "
+          f"kv {dco['kv']:.3f}/V, vnom {dco['vnom']} V", flush=True)
+    osdi = build_osdi(folder)
+    vvp = build_vvp(folder, Path(args.rtl))
+    names = [n.strip() for n in args.runs.split(",") if n.strip()]
+    if not names or any(n not in ("cold", "warm") for n in names):
+        raise spice.BenchError("--runs: cold, warm or cold,warm")
+
+    results, errors = {}, []
+
+    def work(name):
+        try:
+            results[name] = run_one(name, args, corner, dco, osdi, vvp)
+        except (spice.BenchError, measure.VcdError, ValueError) as exc:
+            errors.append(f"{name}: {exc}")
+
+    if args.jobs == 1:
+        for name in names:
+            work(name)
+    else:
+        threads = [threading.Thread(target=work, args=(n,)) for n in names]
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+    if errors:
+        raise spice.BenchError("; ".join(errors))
+    results = {n: results[n] for n in names}
+    if not report(results, folder):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    spice.main_guard(main)

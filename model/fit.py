@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+"""Model fit at one corner"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+# DCO fit points
+TARGETS = (24, 12)          # ratios whose codes the fit covers
+BANDS_EITHER_SIDE = 2       # bands fitted either side of each target's band
+CODES = (0, 64, 128)        # fine codes a band
+VDD_MOVE = 0.035            # V: the supply moved either way, the tap kept
+
+# Tolerances
+MAX_RESIDUAL_PCT = 0.045    # half a fine unit at 6 GHz: a worse fit is refused
+MIN_VREG_SPAN = 5e-3        # V: the least vreg range that fixes kv
+
+# Divider and detector runs
+DIVIDER_M = 12              # the divider at N = 24
+DETECTOR_T = 1e-9           # s: detector runs at 1 GHz, each cycle reset (as the bbpd bench)
+COARSE_LEADS = [k * 1e-12 for k in range(-10, 11)]
+FINE_STEP = 0.25e-12
+
+
+class FitError(ValueError):
+    """The data cannot give a fit within tolerance, or an input is missing."""
+
+
+# ---------------------------------------------------------------- equations
+def fit_dco(band, fine, vreg, f, vnom: float | None = None) -> dict:
+    """The DCO's f(band, fine, vreg) as lartic_dco.va states it, with dv = vreg - vnom:
+
+        f = f00 (1 + kv dv + kv2 dv^2) / (1 + (kb + kbv dv) band + (kf + kfv dv) fine)
+
+    Multiplying out gives a form linear in a = 1/f00, a kb, a kf, a kbv, a kfv, kv, kv2:
+        T = a + a kb band + a kf fine + a kbv band dv + a kfv fine dv - kv T dv - kv2 T dv^2
+    solved by least squares. Residuals are f's, in % of f; the fit is refused above
+    MAX_RESIDUAL_PCT anywhere."""
+    b, k, v, fx = (np.asarray(x, dtype=float) for x in (band, fine, vreg, f))
+    if not (len(b) == len(k) == len(v) == len(fx)):
+        raise FitError("band, fine, vreg and f differ in length")
+    if len(fx) < 9:
+        raise FitError(f"{len(fx)} points; at least 9")
+    if not np.all(np.isfinite(np.concatenate([b, k, v, fx]))) or np.any(fx <= 0):
+        raise FitError("a point is not a finite positive frequency")
+    if len(set(b)) < 2 or len(set(k)) < 2:
+        raise FitError("the points need two bands and two fine codes at least")
+    if np.ptp(v) < MIN_VREG_SPAN or len(set(np.round(v, 4))) < 3:
+        raise FitError(f"vreg spans {np.ptp(v) * 1e3:.1f} mV at {len(set(np.round(v, 4)))} levels; "
+                       f"at least {MIN_VREG_SPAN * 1e3:.0f} mV at 3 levels fixes kv and kv2")
+    vnom = float(np.median(v)) if vnom is None else float(vnom)
+
+    # Solve the linear form
+    T = 1.0 / fx
+    dv = v - vnom
+    A = np.stack([np.ones_like(T), b, k, b * dv, k * dv, -T * dv, -T * dv ** 2], axis=1)
+    scale = np.abs(A).max(axis=0)
+    x, *_ = np.linalg.lstsq(A / scale, T, rcond=None)
+    a, ab, af, abv, afv, kv, kv2 = x / scale
+    if a <= 0:
+        raise FitError("f00 came out negative")
+    p = dict(f00=1.0 / a, vnom=vnom, kv=kv, kv2=kv2, kb=ab / a, kf=af / a, kbv=abv / a, kfv=afv / a)
+
+    # Check the residual
+    r = dco_frequency(p, b, k, v) / fx - 1.0
+    p["rms_pct"] = float(100 * np.sqrt(np.mean(r ** 2)))
+    p["max_pct"] = float(100 * np.max(np.abs(r)))
+    p["points"] = int(len(fx))
+    if p["max_pct"] > MAX_RESIDUAL_PCT:
+        raise FitError(f"residual {p['max_pct']:.4f} % of f, over {MAX_RESIDUAL_PCT} %")
+    if p["kb"] <= 0 or p["kf"] <= 0:
+        raise FitError(f"a bank speeds the ring up (kb {p['kb']:.3g}, kf {p['kf']:.3g})")
+    return {key: float(val) if not isinstance(val, int) else val for key, val in p.items()}
+
+
+def dco_frequency(p: dict, band, fine, vreg):
+    """f of lartic_dco.va with parameters p (fm = 0); kv2, kbv and kfv default to 0."""
+    dv = np.asarray(vreg) - p["vnom"]
+    f0 = p["f00"] * (1.0 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
+    kb = p["kb"] + p.get("kbv", 0.0) * dv
+    kf = p["kf"] + p.get("kfv", 0.0) * dv
+    return f0 / (1.0 + kb * np.asarray(band) + kf * np.asarray(fine))
+
+
+def edge_delay(t_in, t_out, period: float) -> float:
+    """Mean delay from each output edge back to the input edge before it, s."""
+    t_in, t_out = np.asarray(t_in), np.asarray(t_out)
+    if len(t_in) == 0 or len(t_out) == 0:
+        raise FitError("no edges to time")
+    d = []
+    for t in t_out:
+        before = t_in[t_in < t]
+        if len(before):
+            d.append(t - before[-1])
+    if not d:
+        raise FitError("no output edge follows an input edge")
+    d = np.array(d)
+    if np.ptp(d) > 0.05 * period:
+        raise FitError(f"delays spread {np.ptp(d) * 1e12:.1f} ps: edges are not paired")
+    return float(np.mean(d))
+
+
+def flip_lead(leads, early) -> float:
+    """Lead (fb before ref, s) midway between the last late and the first early
+    decision of a sweep in rising lead."""
+    lv = np.asarray(early, dtype=bool)
+    if lv.all() or not lv.any():
+        raise FitError("the sweep never flips")
+    if not np.all(np.diff(lv.astype(int)) >= 0):
+        raise FitError("the decisions flip more than once")
+    i = int(np.argmax(lv))
+    return 0.5 * (leads[i - 1] + leads[i])
+
+
+def pick(params: dict, ratio: int) -> dict:
+    """The DCO fit whose target ratio is nearest RATIO."""
+    dco = params.get("dco")
+    if not dco:
+        raise FitError("no DCO fit in the parameters")
+    key = min(dco, key=lambda n: abs(int(n[1:]) - ratio))
+    return dco[key]
+
+
+def load(path: Path) -> dict:
+    """Parameters written by a fit; FitError if the file is missing or incomplete."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"no fit at {path}")
+    p = json.loads(path.read_text())
+    for key in ("corner", "tap", "vdd", "dco", "divider", "detector"):
+        if key not in p:
+            raise FitError(f"{path}: no '{key}'")
+    return p
+
+
+# ---------------------------------------------------------------- transistor runs
+class Runs:
+    """The fit's transistor runs at one corner, in one folder, at most two at a time."""
+
+    def __init__(self, c: dict, folder: Path):
+        import dco
+        self.dco = dco
+        self.c = c
+        self.dir = folder
+        self.vdd = float(c["vdd"])
+        self.temp = float(c["temp"])
+        self.steps = 0
+        self.t0 = time.time()
+
+    def note(self, name: str, log: str) -> None:
+        n = sum(int(float(s)) for s in re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M))
+        self.steps += n
+        print(f"fit: {name} done, {n} steps (total {self.steps}), wall {time.time() - self.t0:.0f} s",
+              flush=True)
+
+    def tap_and_ends(self) -> tuple[int, dict]:
+        """The tap the sequencer chooses at the corner, and the bank's end points there
+        (the dco bench's own decks)."""
+        b = self.dco.Bench.__new__(self.dco.Bench)
+        b.c, b.temp, b.ideal, b.vop, b.dir = self.c, self.temp, False, self.vdd, self.dir
+        b.sim = lambda name, text: self.note(name, spice.run(text, self.dir, name))
+        tap, _ = b.power_up(self.vdd, self.temp)
+        return tap, b.ends(tap)
+
+    def bands_near(self, ends: dict, ratio: int) -> list[int]:
+        """Bands either side of the one holding RATIO x 250 MHz, from 1/f linear in band."""
+        ft = ratio * 0.25
+        p0 = 0.5 * (1 / ends[(0, 0)]["f"] + 1 / ends[(0, 128)]["f"])
+        p63 = 0.5 * (1 / ends[(63, 0)]["f"] + 1 / ends[(63, 128)]["f"])
+        est = int(round((1 / ft - p0) / (p63 - p0) * 63))
+        est = min(63 - BANDS_EITHER_SIDE, max(BANDS_EITHER_SIDE, est))
+        return list(range(est - BANDS_EITHER_SIDE, est + BANDS_EITHER_SIDE + 1))
+
+    def sweep(self, tap: int, ratio: int, bands: list[int], vsup: float) -> list[tuple]:
+        """f and vreg at each band and fine code, supply VSUP, one PWL transient."""
+        ft = ratio * 0.25e9
+        pts = []
+        for i, x in enumerate(bands):
+            pts += [(x, k, 1.5 / ft) for k in (CODES if i % 2 == 0 else tuple(reversed(CODES)))]
+        sched, wins = self.dco.schedule(pts, 1.0e-9)
+        name = f"fit_n{ratio}_{vsup * 1e3:.0f}mv"
+        text = self.dco.deck(f"model fit: N = {ratio}, bands {bands[0]}..{bands[-1]}, "
+                             f"vdd {vsup:.3f} V, tap {tap}", self.c, self.temp, vsup, tap,
+                             False, sched, [(name, wins[-1][3], "")])
+        self.note(name, spice.run(text, self.dir, name))
+        s = self.dco.read_points(self.dir / f"{name}.dat", wins, vsup)
+        return [(b, k, vsup, m["vreg"], m["f"] * 1e9) for (b, k), m in sorted(s.items())]
+
+    def divider(self) -> dict:
+        """Delays of div2 (tap to q) and divp (its clock to out) at N = 24."""
+        import divider
+        text, t_rst, _ = divider.chain_deck(self.c, DIVIDER_M)
+        name = f"chain_m{DIVIDER_M}"
+        self.note(name, spice.run(text, self.dir, name))
+        t, d2q, out, _, _ = (np.array(x) for x in divider.read_wr(self.dir / f"{name}.txt"))
+        half = self.vdd / 2
+        per2 = 1.0 / (2 * DIVIDER_M * divider.F_REF)
+        # tap is the deck's pulse source: 10 ps ramps from 0, mid-swing 5 ps in
+        n = int(t[-1] / per2) + 1
+        tap_up = np.arange(n) * per2 + 5e-12
+        q_up = np.array(divider.crossings(list(t), list(d2q), half, True))
+        o_up = np.array(divider.crossings(list(t), list(out), half, True))
+        q_up, o_up = q_up[q_up > t_rst], o_up[o_up > t_rst]
+        return dict(t_div2_ps=1e12 * edge_delay(tap_up, q_up, per2),
+                    t_divp_ps=1e12 * edge_delay(q_up, o_up, 2 * per2))
+
+    def detector(self) -> dict:
+        """The detector's flip (lead where its decision turns early) and decision time,
+        as the bbpd bench takes them: fb through 2 kOhm, ref through 200 Ohm, 20 ps edges."""
+        import bbpd
+        T = DETECTOR_T
+        folder = self.dir / "detector"
+
+        # Sweep the lead coarsely, each test after a preset of the other sign
+        leads = COARSE_LEADS
+        seq, test, t_ref, rises, falls = [], [], [], [], []
+        for L in leads:
+            for x, is_test in ((-T / 4 if L >= 0 else T / 4, False), (L, True)):
+                seq.append(x)
+                test.append(is_test)
+        t_ref = [1e-9 + k * T for k in range(len(seq))]
+        rises = [tr - x for tr, x in zip(t_ref, seq)]
+        falls = [r + T / 2 for r in rises]
+        name = "detector_coarse"
+        self.note(name, bbpd.run_deck(bbpd.cycles_deck(self.c, t_ref, rises, falls, t_ref[-1] + T,
+                                                       [{}], name), folder, name))
+        dec = bbpd.decisions(bbpd.load(folder, name), "v(early0)", t_ref, [T] * len(t_ref), self.vdd)
+        lv = [d[0] for d, s in zip(dec, test) if s]
+        td = [d[1] for d, s, x in zip(dec, test, seq) if s and abs(x) >= 5e-12]
+        if any(np.isnan(td)):
+            raise FitError("detector: early kept its preset level at a lead of 5 ps or more")
+        centre = round(flip_lead(leads, lv) * 4e12) / 4e12
+
+        # Sweep finely across the flip, each test after a late preset
+        fine = [centre + k * FINE_STEP for k in range(-8, 9)]
+        seq, test, t_ref, rises, falls = bbpd.sweep_cycles(fine, T, -T / 4)
+        name = "detector_fine"
+        self.note(name, bbpd.run_deck(bbpd.cycles_deck(self.c, t_ref, rises, falls, t_ref[-1] + T,
+                                                       [{}], name), folder, name))
+        dec = bbpd.decisions(bbpd.load(folder, name), "v(early0)", t_ref, [T] * len(t_ref), self.vdd)
+        lv = [d[0] for d, s in zip(dec, test) if s]
+        return dict(flip_ps=1e12 * flip_lead(fine, lv), decision_ps=1e12 * float(np.max(td)))
+
+
+def run(c: dict, folder: Path) -> dict:
+    """Every transistor run of the fit, then the fits: the parameters as a dict."""
+    r = Runs(c, folder)
+    print(f"fit: corner {c['name']}, vdd {r.vdd} V, {r.temp:g} C; tap and bank ends", flush=True)
+    tap, ends = r.tap_and_ends()
+    jobs = []
+    for ratio in TARGETS:
+        bands = r.bands_near(ends, ratio)
+        for vsup in (r.vdd - VDD_MOVE, r.vdd, r.vdd + VDD_MOVE):
+            jobs.append((ratio, bands, vsup))
+    print(f"fit: tap {tap}; {len(jobs)} sweeps, {len(CODES)} fine codes a band", flush=True)
+
+    # Run the sweeps, the divider and the detector, two at a time
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        sweeps = [ex.submit(r.sweep, tap, *j) for j in jobs]
+        fut_div = ex.submit(r.divider)
+        fut_det = ex.submit(r.detector)
+        data = {ratio: [] for ratio in TARGETS}
+        for j, s in zip(jobs, sweeps):
+            data[j[0]] += s.result()
+        div, det = fut_div.result(), fut_det.result()
+
+    # Fit each target's points
+    out = dict(corner=c["name"], vdd=r.vdd, temp=r.temp, tap=tap, dco={}, divider=div,
+               detector=det)
+    with open(folder / "fit_points.csv", "w") as fh:
+        fh.write("ratio,band,fine,vdd,vreg,f_hz\n")
+        for ratio, pts in data.items():
+            for b, k, vs, vr, f in pts:
+                fh.write(f"{ratio},{b},{k},{vs:.4f},{vr:.6f},{f:.6e}\n")
+    for ratio, pts in data.items():
+        b, k, vs, vr, f = (np.array(x) for x in zip(*pts))
+        vnom = float(np.mean(vr[np.isclose(vs, r.vdd)]))
+        p = fit_dco(b, k, vr, f, vnom=vnom)
+        # vreg against vdd, for supply steps
+        p["vreg_per_vdd"] = float(np.polyfit(vs, vr, 1)[0])
+        p["bands"] = [int(min(b)), int(max(b))]
+        out["dco"][f"n{ratio}"] = p
+    out["steps"] = r.steps
+    out["wall_s"] = time.time() - r.t0
+    return out
+
+
+def report(p: dict) -> None:
+    """Print the fit as `name = value`."""
+    spice.emit("fit_tap", p["tap"])
+    for key, d in p["dco"].items():
+        for name, fmt in (("f00", "{:.6e}"), ("vnom", "{:.5f}"), ("kv", "{:.4f}"), ("kv2", "{:.3f}"),
+                          ("kb", "{:.5e}"), ("kf", "{:.5e}"), ("kbv", "{:.4e}"), ("kfv", "{:.4e}"),
+                          ("vreg_per_vdd", "{:.4f}"), ("rms_pct", "{:.4f}"),
+                          ("max_pct", "{:.4f}")):
+            spice.emit(f"fit_{key}_{name}", d[name], fmt)
+    spice.emit("fit_div2_ps", p["divider"]["t_div2_ps"], "{:.2f}")
+    spice.emit("fit_divp_ps", p["divider"]["t_divp_ps"], "{:.2f}")
+    spice.emit("fit_flip_ps", p["detector"]["flip_ps"], "{:.3f}")
+    spice.emit("fit_decision_ps", p["detector"]["decision_ps"], "{:.2f}")
+    spice.emit("fit_steps", p["steps"])
+    spice.emit("fit_wall_s", p["wall_s"], "{:.0f}")
+
+
+def main() -> None:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--folder", default=None, help="run folder (default build/run/model/<corner>/fit)")
+    a = ap.parse_args()
+    c = spice.corner(a.corner)
+    folder = Path(a.folder) if a.folder else ROOT / "build/run/model" / c["name"] / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        p = run(c, folder)
+    except FitError as exc:
+        raise spice.BenchError(f"fit: {exc}") from exc
+    (folder / "fit.json").write_text(json.dumps(p, indent=1))
+    report(p)
+    print(f"fit: parameters in {folder / 'fit.json'}", flush=True)
+
+
+if __name__ == "__main__":
+    spice.main_guard(main)

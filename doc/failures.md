@@ -280,7 +280,7 @@ for the filter nodes at their running values, did not hold: under uic the filter
 started 1 mV away from its .ic value. The closed-loop result with the fix is the CI run's
 loop bench (Lartic README, section "Results").
 
-**F41 (open). The loop bench at ff, -40 C stops with "Timestep too small" (cause
+**F41 (closed, see below). The loop bench at ff, -40 C stops with "Timestep too small" (cause
 unrecorded).** With the default reltol (1e-3) it stopped at 22.4 ns, as the logic released
 the divider. Gear integration, a 3 ps maximum step and gmin = 1e-11 each still stopped at
 22.4 to 30.2 ns; reltol = 2e-3 ran through an 8-cycle deck (34 ns). In the whole 240-cycle
@@ -343,3 +343,146 @@ phase of fb against the first judged reference edge, corrected for the frequency
 will start at, and the closed loop moves the reference from that edge on so that the
 starting error is about 23 ps, in the natural direction. Run: the loop bench prints
 phase_natural_ps, reference_shift_ps and phase_start_ps.
+
+
+## The whole logic (lartic_ctrl and its blocks)
+
+**F48. A RATIO write changed lock and gear one cycle late.** Cause: the loop's start came
+only from the registered divider reset. Fix: the write's own pulse also starts the loop.
+Run: `make -f tests/rtl/rtl.mk test`, ratio_write_mode_change.
+
+**F49. The monitor flagged after every RATIO write.** Cause: its windows ran during
+acquisition, where the frequency is still moving. Fix: windows run only in lock or in a
+forced gear, and a loss of lock drops the window in progress. Run: the same,
+mon_no_flag_on_ratio_write.
+
+**F50. After a re-search at N = 24 the sequencer waited for RATIO instead of relocking.**
+Cause: the search's finish pulse came on the same edge as the table write for N = 24, the
+last ratio. Fix: the finish pulse is one cycle later. Found by reading the code; the same
+bench's research_drops_kept covers it.
+
+**F51. Enable taken low during the search left the search running monitor windows with the
+regulator off.** Fix: the sequencer stops the search. Run: the same, seq_enable_low_in_search.
+
+**F52. Ki at its full rate through the phase pull-in made trimmed starts worse** (85 and
+115 of 144 over 180 cycles at N = 24 and 12). Fix: Ki shifted down with the pull-in level
+(KI_ACQ >> pull). Run: the same, trimmed_start_lock_n24 and _n12.
+
+**F53. The logic bench hung at odd M.** Cause: each fb edge time was rounded to a 1e-9 grid
+of the divider's phase, which could land just short of the edge at floor(M/2)/M, so the
+same edge was found at every step. Fix: the bench steps exactly onto the computed edge and
+counts a phase within 1e-9 of an edge as past it. Run: `python3 benches/logic.py` at
+N = 14, 18 and 22.
+
+**F54. The logic bench read a frequency error near -2,000,000 ppm between cycles.** Cause:
+it read the history slot of the next cycle, which still held an edge 64 cycles old. Fix:
+it reads the newest stored edge. Run: the same, every relock case.
+
+**F55. Cold relock from 26 units off took 405 cycles at N = 24 and 430 at N = 12, and warm
+relock 623 and 634** (limit 250, D2). Cause: acquisition shifted down on a settle test that
+passed while I was still over a unit off (an integrator riding a limit cycle is quiet before
+it is centred); the settle gear (Kp 1 unit, Ki 1/32) then could not hold the phase and
+closed the gap at 1/32 unit a cycle while the phase drifted up to 0.9 ns. The warm path had
+no pull-in. Attempts: a ladder with a 16-sign balance test, step timeouts and I loaded at
+the midpoint of the last two sign changes (worse: some starts never locked in 1,000 cycles;
+with Ki large the limit cycle swings I by about 5 units); the mean code over a span (worst
+330); each step opening its own span after a slip blank, with an up-shift after 24 equal
+signs (worst 199 to 226). Fix: a ladder of four gain steps, each Kp a quarter of the one
+above (32, 8, 2, 1/2 unit), a step down at a sign change once a whole limit cycle has been
+averaged, I loaded with that cycle's mean code, no span in the upper step's first 8 cycles
+or across a slip, and the pull-in on every entry. Runs: `make -f tests/rtl/rtl.mk test`
+(cold 150 / 156, warm 143 / 147 cycles) and `python3 benches/logic.py` (failures = 0).
+
+**F56. After a drift, every other ratio started 2 to 4 bands off** (R6's failing case; the
+logic bench's drift_relock cases: 445 to 1,381 cycles, some never). Cause: a band hop moved
+only the present ratio's table entry. Fix: while locked, a drift of 8 units from the lock
+code moves every entry by the drift times N0/N, then by whole bands until its fine start is
+near 64 (a fine unit is 0.1415 to 0.1418 ps at every band of the tt table, so the scaling
+holds); a relock after a loss of lock no longer counts the drift twice. Runs: the same,
+drift_moves_table, drift_back_moves_table, drift_relock_* (worst 144 cycles).
+
+**F57. Icarus and Yosys refused code that Verilator took.** An enum assigned from a
+ternary needs a cast, and a signal used in an always_comb before its declaration fails.
+Fix: if statements, declarations moved up. Run: the reset test and `make -f
+tests/rtl/rtl.mk test` (lint, synth).
+
+## Phase noise (ISF and .noise)
+
+**F58. The regulator, not the ring, set the random jitter.** The phase-noise bench gave
+3.29 ps rms from the regulator after a 10 MHz first-order loop at tt (ss 2.83, ff 3.19),
+against 0.87 ps from the ring. Cause: the thermal noise of the sink's gate-filter resistor
+(Rbf, 200 kOhm with 0.5 pF: 54..66 % of the variance, below 1.6 MHz) and of the reference
+filter's resistor (Rf, 3.8 MOhm with 2.15 pF: 23..41 %, below 19.5 kHz) reaches vreg, and
+vreg moves f by 19.3 GHz/V. Run: `python3 benches/phase_noise.py --corner tt_0p70_25c`.
+
+**F59. The bias-point noise deck reported 9e6 A²/Hz in the buffer's first stage.** Cause:
+with its input held at one instant of the cycle the buffer's feedback stage sat at a
+singular point. Fix: the buffer is left out of that deck (its noise does not reach the held
+ring nodes) and the bench refuses any device above 1e-19 A²/Hz. Run: the same.
+
+**F60. The first regulator .noise run had a negative load resistor.** Cause: the ring's
+current was read with the wrong sign. Fix: its magnitude is used. Run: the same.
+
+## Transistor loop at ff, and its cost
+
+**F41, closed. The ff -40 C loop stopped with "Timestep too small" at 14.39 ns, as fb first
+rose 0.39 ns after the divider's release.** Cause: in the detector, with ref high, the input
+pair's drain fell 0.44 V within one 3.3 ps step, and the next step failed Newton at every
+size down to 4e-24 s (itl4 = 100 too); every step before it was 3.3 ps, because the default
+chgtol never shortens a step. The detector alone at ff -40 C, fb edges anywhere in the
+cycle, three seeds, stops at its first reference edge; it runs 242 ns with a 2 ps maximum
+step or with chgtol 1e-18 (2 to 2.5 times the steps of the whole loop), and still stops with
+chgtol 1e-16 or 1e-17, gear, vntol, gmin, reltol 1e-4 or itl4, and with four circuit changes
+(input pair lvt, inverters of 2 fins, tail of 3 fins, 1 fF on the tail). Fix: a 2 ps maximum
+step at ff (1.65 times the steps); tt and ss keep 3.3 ps. Run: `python3
+benches/transistor_loop.py --corner ff_0p735_m40c` (label h5_ff2): lock at cycle 45,
+109.4 ppm, 2,129 s with its trim.
+
+**F61. An option set between stop and resume does not act.** Changing chgtol or reltol at a
+pause left the step count unchanged (305 steps, against 1,382 with the option in the deck);
+`alter` of a source between stop and resume does act. The loop bench now moves the
+reference's remaining edges at a pause 1.5 ns after the release, in place of a separate dry
+run.
+
+**F62. The in-lock start put fb 106 ps off the predicted phase, and one cycle counted 25.**
+Cause: restarting from the held operating point shifted the divider's phase; the clock root
+ran at double rate for about 0.8 ns. Fix: the in-lock run measures fb's phase itself and
+aligns the reference to it. Runs: labels h5_ffin1, h5_ffin4.
+
+**F63. The logic's reset broke the running divider in the in-lock run (fb period 1.01 ns).**
+Cause: during reset the logic drives band 0, m 0 and code 0 onto a divider that is already
+running. Fix: band, m and div_rst are held by sources in the in-lock run. Run: h5_ffin3.
+
+**F64. A correction sign was judged one cycle early (9 of 10 right).** A decision at cycle k
+moves the integrator from cycle k+1 to k+2 (two cycles of latency). Fix: the bench compares
+each decision with that step. Run: h5_ffin5, 10 of 10.
+
+## Model (fit, bandwidth, jitter, relock)
+
+**F65. The first tt fit missed by 0.20 % against 0.045 %.** Cause: f is curved in vreg,
+and the banks' shares move with the supply (their lines sit at vdd). Fix: a square term in
+vreg and vreg terms on the band and fine weights; the largest residual is now 0.012 %.
+Run: `python3 benches/model.py --corner tt_0p70_25c`.
+
+**F66. The model started at -17.90 ps when -19.75 ps was asked.** Cause: the logic's code
+update moves with the shifted reference edge, and with it fb's first judged edge. Fix: a
+second dry run with the reference already moved. Run: the same, through run_fitted.
+
+**F67. The jitter transfer's -3 dB point read 19.4 MHz with |H| back above -3 dB at 20.5
+and 22.5 MHz.** Cause: the loop's own jitter is as large as the 1 ps excitation, so 1 MHz
+bins scatter. Fix: 128-cycle segments, a 3-bin running mean and the last -3 dB fall: 23.7
+to 23.8 MHz. Run: the same.
+
+**F68. The regulator's share read 5.84 ps at tt.** Cause: 1 - H taken from the measured H
+scatters by about 0.15 where H is near 1. Fix: 1 - H of a type-2 loop fitted to the
+measured transfer: 2.59 ps on the same run. Run: the same.
+
+**F69. The model loop around the whole logic grew to 1.2 GB after 10 us.** Cause: ngspice
+kept every analog vector. Fix: only the needed vector is saved (61 MB, and about 15 %
+faster). Run: `python3 model/ctrl_loop.py --corner tt_0p70_25c`.
+
+**F70. Relock from stored codes took up to 1,048 ns at tt in the model around the whole
+logic, against 1,000 ns** (warm path, 14 -> 12; cold worst 872 ns, 24 -> 14; ss 580 ns).
+Cause: after the divider's release fb lags ref by 170 to 341 ps, since fb's first edge
+comes on the first DCO/2 edge after the release; the pull-in spends 35 to 103 cycles on it
+and the settle steps 65 to 165 more. Open (lartic:spec:relock). Run: the same.

@@ -1,99 +1,421 @@
-# Behavioural loop model (model/)
+# Behavioural loop model
 
-The model closes the loop on behavioural blocks in one ngspice deck, around the real loop
-logic (`rtl/lartic_cosim.sv`, run by d_cosim in Icarus). This first step of the model
-locks at N = 24. Its DCO parameters are typical-corner placeholders, not yet fitted to
-the transistors.
+The model closes the Lartic loop on behavioural blocks in one ngspice deck, around the
+same loop logic that the transistor loop runs (`rtl/lartic_cosim.sv`, by d_cosim in
+Icarus). You use it for what transistors cannot reach in CI time: the jitter transfer,
+the jitter estimate, long runs and relock. Its parameters are fitted at each corner from
+transistor runs that the model bench makes itself, at that corner, before it runs the
+model.
 
 ## Design
 
-| Part | What it is |
-|---|---|
-| `model/lartic_dco.va` | f = f0(vreg)·(1 + fm)/(1 + kb·band + kf·fine), with f0(vreg) = f00·(1 + kv·(vreg − vnom)); phase = ∫f dt (an unwrapped `idt`); out = vhi/2·(1 + tanh(sin(2π·phase)/w)). `$bound_step` puts the step across each edge at ≤ 0.1 ps. Band and fine enter as volts (1 V a code step), summed from dac_bridges on the logic's binary band[5:0] and code[7:0]. `fm` is a seeded white-FM input, off by default. |
-| Divider | ideal: XSPICE `d_tff` ÷2, then a Johnson ÷M whose out is high floor(M/2) of M, cleared by div_rst |
-| Detector | ideal: `d_dff`, fb's level at ref's rise, 100 ps decision delay |
-| `model/loop.py` | writes and runs the deck; `logic_lines()` gives the logic instance and its bridges alone (thermometer or binary fine outputs), which the transistor loop reuses |
-| `model/measure.py` | VCD reader and figures |
-| `tests/model/test_measure.py` | 23 cases with known and wrong data: VCD, runs, moving average, lock_ppm, divider sequence, trimmed start, d_cosim port order |
+```
+ ref (PWL, 250 MHz) ─┬─► detector: d_dff, D = fb, clock = ref ─► early ─┐
+                     │   (fitted flip and decision time)                 ▼
+                     └──────────────────────────────────────► logic: rtl/lartic_cosim.sv
+                                                              (d_cosim, Icarus)
+ fb ◄─ ÷M Johnson ◄─ ÷2 ◄─ adc_bridge ◄─ lartic_dco.va ◄─ band[5:0], code[7:0]
+      (fitted delays)                   (OpenVAF)           (dac_bridges, summed to volts)
+```
 
-Every XSPICE delay is set (*Lartic behavioural loop model*, section "How the blocks are
-ideal, and the delays set").
+| Part | File | What it is |
+|---|---|---|
+| DCO | `model/lartic_dco.va` | the equation below; phase = ∫f dt, an unwrapped `idt`; out = vhi/2·(1 + tanh(sin(2π·phase)/w)); the step across each edge is at most 0.1 ps |
+| Divider | `model/loop.py`, `divider_lines` | XSPICE `d_tff` ÷2, then a Johnson ÷M (out high floor(M/2) of M), cleared by div_rst; the transistor divider's two delays |
+| Detector | `model/loop.py`, `detector_lines` | `d_dff` sampling fb at ref's rise; a ref delay and an fb delay put its flip at the StrongARM's; its output delay is the decision time |
+| Logic | `rtl/lartic_cosim.sv` | the RTL by d_cosim, 20 ps clock-to-out, output bridges 10 ps |
+| Fit | `model/fit.py` | the transistor runs and the least-squares fit |
+| Bench | `benches/model.py` | fit, then the model runs and the figures |
+| Measures | `model/measure.py` | VCD reader, lock figures, step gap, jitter transfer, integrated jitter |
 
-The reasons for the sizes:
+### The DCO's equation
 
-| Value | Why |
-|---|---|
-| tres = 0.1 ps | keeps the bridge's edge error far below the 3.6 ps a fine unit moves fb in one reference cycle |
-| decision delay 100 ps | inside the detector's 150 ps budget |
-| logic clock-to-out 20 ps, code ramps 10 ps | keep code changes early in the 4 ns cycle and monotonic (all bits ramp together) |
+With dv = vreg − vnom, and band and fine as numbers (the logic's band and delta-sigma
+code):
+
+    f = f00 · (1 + kv·dv + kv2·dv²) · (1 + fm) / (1 + (kb + kbv·dv)·band + (kf + kfv·dv)·fine)
+
+The denominator is the ring's load: the fixed part, plus each bank as a share of it, so
+the period grows linearly with the switched capacitance. The numerator is the ring's
+drive against its supply. kbv and kfv are there because a bank's share moves with the
+supply: the banks' lines sit at vdd (design review D3), and their MOS capacitance moves
+with the ring's swing. `fm` is a fractional-frequency input for noise, off by default.
+
+| Parameter | Unit | Meaning | tt fit (N = 24) |
+|---|---|---|---|
+| f00 | Hz | f at band 0, fine 0, vreg = vnom | 8.849 GHz |
+| vnom | V | vreg at the corner's vdd with the chosen tap | 0.50346 |
+| kv, kv2 | 1/V, 1/V² | drive against vreg | 2.939, −1.75 |
+| kb | 1/LSB | band bank's share | 0.04321 |
+| kf | 1/unit | fine bank's share | 1.2532e-3 |
+| kbv, kfv | 1/(LSB·V), 1/(unit·V) | the shares' move with vreg | 0.0310, 8.92e-4 |
+
+### What is fitted, and from which runs
+
+The fit runs at the corner's vdd and temperature, with the real regulator, and takes the
+tap as the start-up sequencer takes it. Every run is a deck in the run folder that you
+can rerun with `ngspice -b`.
+
+| Quantity | Run (deck) | Points |
+|---|---|---|
+| tap | `pu_<vdd>_<temp>.sp`, the dco bench's power-up deck: f(band 0, fine 0) at each tap, the lowest tap at 7.6 GHz or faster | 4 |
+| bands near 6.0 and 3.0 GHz | `ends_t<tap>.sp`, the dco bench's end points, 1/f taken linear in band | 4 |
+| DCO at N = 24 and N = 12 | `fit_n<N>_<vdd>mv.sp`: five bands around the target's, fine 0, 64 and 128, one PWL transient each at vdd − 35 mV, vdd and vdd + 35 mV (tap held); f and mean vreg from 4 periods after 2 of settling | 45 a target |
+| divider delays | `chain_m12.sp`, the divider bench's chain at M = 12: tap at 6.0 GHz from a 10 ps source, div2 then divp, 0.5 fF on out and outb | t_div2 (tap to DCO/2), t_divp (DCO/2 to fb) |
+| detector flip and decision | `detector/detector_coarse.sp` and `detector_fine.sp`, the bbpd bench's decks at 1 GHz (fb through 2 kΩ, ref through 200 Ω, 20 ps edges): lead −10..10 ps in 1 ps steps, each after a preset of the other sign, then 17 leads 0.25 ps apart across the flip | flip_ps, decision_ps (ref rise to early, leads of 5 ps or more) |
+
+The DCO is fitted by least squares on the equation multiplied out, which is linear in its
+seven unknowns:
+
+    T = a + a·kb·band + a·kf·fine + a·kbv·band·dv + a·kfv·fine·dv − kv·T·dv − kv2·T·dv²,   a = 1/f00
+
+A fit is refused when any point misses by more than 0.045 % of f, half a fine unit at
+6 GHz; it then needs at least 9 points, two bands, two fine codes and three vreg levels
+5 mV apart. Each target has its own fit, and the model at ratio N takes the one nearest
+(N ≤ 18: the N = 12 fit). Between the two targets the bank's share of f moves only
+slightly (kb 0.04321 at N = 24 and 0.04305 at N = 12 at tt).
+
+The supply is moved by vdd rather than by the tap. The R6 runs move vdd, and a vdd step
+moves vreg through the regulator (0.716 V/V at tt, `vreg_per_vdd`) and the bank lines
+together, so the fit holds along that line. The model itself holds vreg at vnom.
+
+The fit costs 132 561 transient steps at tt: 84 k of regulator, DCO and buffer (about
+3.5 ms a step), 8 k of the divider and 41 k of the detector (both much cheaper a step),
+281 s of wall on two processes.
+
+### Delays and offsets in the deck
+
+- Divider: the adc bridge from the DCO takes 1 ps and each flop's clock 1 ps; the ÷2
+  flop's output delay is t_div2 − 2 ps and each Johnson flop's t_divp − 1 ps. At tt,
+  t_divp is 183 ps because divp's output latch moves on its clock's fall; it stays
+  under the 333 ps period of DCO/2.
+- Detector: it says early when fb's digital edge, delayed by d_fb, comes before ref's
+  crossing delayed by d_ref. With d_ref = 1 ps + max(0, −flip − 0.5 ps) and d_fb =
+  1 ps + max(0, flip + 0.5 ps), the flip falls where the transistor detector's does
+  (fb's analog crossing is 0.5 ps after its digital edge). The flop's output delay is
+  the decision time less its 1 ps clock delay.
+- Reference: a PWL whose ramps carry a corner just past mid-swing, so the bridge sees each
+  edge within 0.09 ps. Edge times are written with 10 significant digits: with 7, a run
+  past 10 µs put the edges on a 1 ps grid.
+- Only `v(vreg)` is saved as an analog vector: a 3000-cycle run is 4 M steps.
 
 ## Running the model
 
 ```
-python3 model/loop.py --ratio 24
-python3 model/loop.py --ratio 24 --step-ps 25 --cycles 400
-python3 model/plot_lock.py build/run/model/n24/cycles.csv doc/plots/lock_transient_model.png
+python3 benches/model.py --corner tt_0p70_25c            # fit, then the model bench
+python3 benches/model.py --corner tt_0p70_25c --fit build/run/model/dev/tt_0p70_25c/fit.json
+python3 model/fit.py --corner tt_0p70_25c                 # the fit alone
+python3 model/loop.py --ratio 24 --fit build/run/model/dev/tt_0p70_25c/fit.json
 python3 -m pytest -q tests/model
 ```
 
-The first command locks from the trimmed start; the second adds a 25 ps reference step
-after lock. Each writes its run folder under `build/run/model/`.
+Under signoff the corner comes from `SIGNOFF_CORNER` and the cells from
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Outside it, the bench writes
+`build/run/model/dev/<corner>/`. `--rtl DIR` compiles the logic from DIR instead of
+`rtl/`. `--no-ring` leaves out the ring's phase noise runs.
+
+### What the bench runs
+
+1. The fit above, written to `fit.json` in the run folder, and printed as `fit_*`.
+2. The model at N = 24 from the code at which it runs at 6.0 GHz (band, fine and 1/64
+   fraction), in the tracking gear (forced, as the loop bench starts), phase error 0.
+   Two runs side by side, one process each:
+   - `transfer`: 256 cycles to settle, then 3072 cycles with white jitter on the
+     reference, 1.0 ps rms an edge (Gaussian, seed 11). This amplitude is about the
+     noiseless loop's own jitter (1.30 ps rms at tt), so the jitter at the detector is
+     about a quarter above the loop's own; a bang-bang loop's gain falls as that jitter
+     rises, and its bandwidth with it.
+   - `limit`, with no excitation: 256 cycles to settle, then 1024 cycles. Then the two
+     self-agreement runs, one after the other.
+3. The ring's phase noise at the same tap, band and fine code, from the phase noise
+   bench's runs (*Ring phase noise*, Method), its own output kept in
+   `ring/phase_noise.out`.
+
+### What the bench prints
+
+| Figure | How it is taken |
+|---|---|
+| `bandwidth_mhz` | −3 dB of the jitter transfer from the reference's edge times to fb's, both less their ideal grid: Welch cross-spectrum over 128-cycle Hann segments with half overlap (1.95 MHz bins), a 3-bin running mean, the last fall through −3 dB |
+| `peaking_db` | the largest \|H\| of that estimate |
+| `excitation_ps` | the rms of the reference's displacement over the measured cycles |
+| `jitter_limit_ps` | fb's displacement in the noiseless run, integrated from 10 kHz to 125 MHz (Hann periodogram; its lowest bin is printed as `lowest_bin_khz`, 244 kHz) |
+| `limit_pp_ps` | the same displacement, peak to peak |
+| `loop_gain_mhz`, `loop_zero_mhz`, `loop_delay_ns`, `loop_fit_rms` | the linearised type-2 loop fitted to the measured H up to 62.5 MHz (below), and its misfit |
+| `bandwidth_fit_mhz` | −3 dB of that fitted loop, a check on `bandwidth_mhz` |
+| `jitter_ring_ps`, `jitter_regulator_ps` | the phase noise bench's L(f) for the ring (thermal and flicker) and for the regulator, times \|1 − H\|² of the fitted loop, 10 kHz to 125 MHz |
+| `jitter_rms_ps` | the root sum of squares of the three; printed only when the ring's part exists |
+| `self_gap_pct`, `self_gap_recovery_pct` | R7: the model against itself from two delta-sigma start states (below), over the whole 120 cycles and up to the first zero crossing of either average |
+| `steps`, `wall_s` | all transient steps of the bench, and its wall time |
+
+The noise passes through 1 − H, which the measured H cannot give where H is near 1: its
+estimate scatters by about 0.15 there, and a scatter of 0.15 on 1 − H at a few MHz
+doubled the regulator's share in a first try (5.84 ps, against 2.59 ps from the same
+run's H through the fitted loop, at tt). The bench
+therefore fits the loop that a bang-bang detector, a proportional and integral filter
+and the logic's latency make when linearised,
+
+    H = G / (1 + G),   G(s) = 2π·gain·(s + 2π·zero)·e^(−s·delay) / s²,
+
+to the complex H up to 62.5 MHz, by a grid over gain (1 to 200 MHz), zero (0.3 to 50 %
+of gain) and delay (0 to 16 ns), then a finer grid about the best. A misfit over 0.35 rms
+is refused. The fitted loop's 1 − H is used for the noise at every frequency.
+
+`relock_ns` is not printed: the relock runs around `lartic_ctrl` are a separate part.
+
+Every figure comes from the model, except the `fit_*` figures, which come from the
+transistor runs.
+
+## The loop bench's model run
+
+The loop bench compares the model with the transistor loop on the response to the same
+starting phase error (R7, D4). It calls:
+
+```
+loop.run_fitted(params, folder, band, fine, fine_frac, tap, phase_start, cycles,
+                f_start=None, force_gear=2, ratio=24)
+```
+
+`params` is the fit (`fit.load(path)` or `fit.run(corner, folder)`). The run starts as
+the transistor loop does: rst_n at 0.5 ns, the divider released after reference edge 3,
+the logic forced into FORCE_GEAR from FINE + FINE_FRAC/64 at BAND, the same RTL by
+d_cosim. Two dry runs to just past the release give the divider's natural phase (the
+second with the reference already moved, since the logic's code update moves with the
+reference edge and moves fb's first judged edge by about 2 ps for 0.3 ns), and the
+reference is moved from the first judged edge on so that its fb-to-ref time is
+PHASE_START. Give `f_start`, the transistor ring's measured frequency at that code (the
+loop bench's `f_start_ghz`), to centre f00 on it; the other parameters stay as fitted.
+TAP must be the fit's.
+
+It returns, from the first judged cycle on, `fb_to_ref`, `e`, `code`, `gear`, `lock`
+and `t_ref`, and `phase_start`, `lock_cycle` (None if lock never rose), `lock_ppm` (the
+32 cycles that raised lock, as the transistor bench takes it), `steps` and `wall_s`.
+
+`measure.step_gap_pct(a, b, phase_start)` is the figure: the largest gap between the two
+runs' 16-cycle moving averages of fb-to-ref, in % of the starting phase error. Windows
+with a missing edge in either run are skipped; it refuses a start of 0 and runs shorter
+than 16 cycles.
+
+The self-agreement runs use this path. Both start from the same band, at the same
+frequency (f_start) and the same 26 ps phase error. The second has its fine fraction
+moved by 32/64, with f00 centred so that its frequency is the same, so only the
+delta-sigma's accumulator pattern differs.
 
 ## Results
 
-These are at the typical corner's supply with the placeholder DCO, not fitted to the
-transistors.
+The model's figures are from the model; the `fit_*` figures are from transistor runs.
+The logic was compiled from the committed `rtl/` (commit 41941c2, copied aside with
+`git show`), because the working tree's `rtl/lartic_fac.sv` did not compile in Icarus at
+the time ("This assignment requires an explicit cast", line 169).
 
-| Figure | Value | Command (run folder) |
-|---|---|---|
-| lock_cycle | none within 298 cycles | `python3 model/loop.py --ratio 24` (build/run/model/n24) |
-| longest_run, sign_changes_32 | 21, 2 | same |
-| steps, wall_s | 383 959, 23.0 to 25.8 s | same |
-| lock_cycle | 298 | `python3 model/loop.py --ratio 24 --step-ps 25 --cycles 400` (build/run/model/n24_step25) |
-| lock_ppm (cycles 366..397) | 76.7 ppm | same |
-| longest_run, sign_changes_32 (before the step) | 20, 2 | same |
-| lock held for 500 cycles after the 25 ps step | yes (lock_held_after_step = 1) | same |
-| fb_to_ref 16-cycle average: before / peak after the step | −0.56 ps / 34.2 ps | same; per cycle in step_response.csv |
-| longest_run after the step | 23 | same |
-| lock_ppm_end (last 32 cycles) | −6.8 ppm | same |
-| steps, wall_s | 1 150 180, 86.2 s | same |
-| pytest | 23 passed | `python3 -m pytest -q tests/model` |
+Commands (run one after another, at most two ngspice processes each):
 
-`doc/plots/lock_transient_model.png` is made by
-`python3 model/plot_lock.py build/run/model/n24/cycles.csv doc/plots/lock_transient_model.png`
-from the first run above.
+| Corner | Command |
+|---|---|
+| tt, fit | `python3 benches/model.py --corner tt_0p70_25c` (stopped after the fit, at the logic's compile) |
+| tt, model | `python3 benches/model.py --corner tt_0p70_25c --fit <the fit above> --rtl <rtl of 41941c2>` |
+| ss, fit and model | `python3 benches/model.py --corner ss_0p665_125c --rtl <rtl of 41941c2>` |
+| ff, fit and model | `python3 benches/model.py --corner ff_0p735_m40c --rtl <rtl of 41941c2>` |
 
-Not run: other corners (only vdd follows `--corner`, and the DCO parameters are
-typical-corner placeholders), other ratios, the phase-noise input with noise on, and R7's
-self-agreement from two start states.
+### Fit
+
+| Figure | tt_0p70_25c | ss_0p665_125c | ff_0p735_m40c |
+|---|---|---|---|
+| tap | 0 | 2 | 0 |
+| N = 24: f00, vnom | 8.849 GHz, 0.50346 V | 7.650 GHz, 0.52350 V | 11.835 GHz, 0.53195 V |
+| N = 24: kv, kv2 | 2.939 /V, −1.75 /V² | 2.304 /V, −1.56 /V² | 2.853 /V, −1.28 /V² |
+| N = 24: kb, kf | 0.04321, 1.2532e-3 | 0.03469, 1.0055e-3 | 0.05506, 1.5952e-3 |
+| N = 24: kbv, kfv | 0.0311, 8.92e-4 | 0.0205, 5.97e-4 | 0.0550, 1.51e-3 |
+| N = 24: residual rms, max | 0.0051 %, 0.0119 % | 0.0050 %, 0.0106 % | 0.0102 %, 0.0303 % |
+| N = 12: residual rms, max | 0.0029 %, 0.0073 % | 0.0018 %, 0.0039 % | 0.0058 %, 0.0155 % |
+| vreg per vdd | 0.716 | 0.794 | 0.717 |
+| t_div2, t_divp | 43.6 ps, 183.3 ps | 57.3 ps, 186.8 ps | 34.7 ps, 181.5 ps |
+| flip, decision | −1.625 ps, 31.2 ps | −1.875 ps, 42.1 ps | −1.125 ps, 23.5 ps |
+| steps, wall | 132 561, 281 s | 132 559, 261 s | 132 555, 344 s |
+
+The detector's figures agree with the detector bench's (*lartic_bbpd*, results: flip
+−1.625, −1.875 and −1.125 ps, decision 31.25, 42.09 and 23.55 ps).
+
+### Model
+
+| Figure | tt_0p70_25c | ss_0p665_125c | ff_0p735_m40c | Limit |
+|---|---|---|---|---|
+| start: band, fine | 9, 68.5625 | 6, 66.4844 | 16, 57.3281 | |
+| excitation_ps (rms) | 1.005 | 1.006 | 1.006 | |
+| bandwidth_mhz | 23.84 | 18.57 | 20.01 | ≤ 25 |
+| peaking_db | 2.42 | 1.66 | 2.39 | |
+| fitted loop: gain, zero, delay, misfit | 8.13 MHz, 1.41 MHz, 10.4 ns, 0.157 | 7.76 MHz, 1.48 MHz, 10.1 ns, 0.148 | 8.51 MHz, 0.68 MHz, 10.7 ns, 0.179 | |
+| bandwidth_fit_mhz | 19.29 | 18.02 | 20.35 | |
+| jitter_limit_ps (limit_pp_ps) | 1.301 (4.96) | 1.164 (4.39) | 1.195 (4.75) | |
+| jitter_ring_ps | 1.231 | 1.505 | 0.882 | |
+| jitter_regulator_ps | 2.892 | 2.490 | 2.976 | |
+| jitter_rms_ps | 3.402 | 3.133 | 3.326 | ≤ 5 (stretch 4) |
+| self_gap_pct (whole 120 cycles) | 43.36 | 3.14 | 47.27 | R7: ≤ 5 |
+| self_gap_recovery_pct (to the first crossing) | 6.91 (32 cycles) | 1.52 (32) | 9.86 (33) | |
+| steps (all), wall_s | 6.46 M, 1374 s (fit not rerun) | 6.53 M, 1486 s | 6.62 M, 1544 s | about 15 min |
+
+At tt the ring's phase noise runs took 140 226 steps and 518 s, the transfer run 4.29 M
+model steps and 854 s, beside the noiseless run (1.67 M steps, 244 s) and the
+self-agreement runs; with the fit (281 s) the bench is about 1650 s at tt. At ss it took
+1486 s with the fit: phase noise 140 222 steps and 556 s, transfer 4.25 M steps and
+666 s. The machine was shared with other work throughout.
+
+The fitted loop's bandwidth is lower than the measured one (19.3 against 23.8 MHz at
+tt): the continuous loop with one delay does not follow the sampled loop's H closely
+near its crossing. The row takes the measured figure; the fitted loop serves only the
+noise, where its 1 − H matters most well below the crossing.
+
+Not run: the other temperature ends, N = 12 in the model, a second excitation
+amplitude.
 
 ## Open items
 
-- **Lock is slow.** It first asserts at cycle 298, against ≤ 180 cycles to lock (Lartic
-  architecture, "Loop and budgets") and R9's ≤ 40 from the trimmed start. In tracking the
-  loop sits in a limit cycle of about ±15 ps with a period near 40 cycles. The logic
-  enters its slew gear (gear 3) every 16 to 20 cycles, since runs of 16 to 23 equal signs
-  occur (longest_run 20 to 23, against the tracking budget's 5). The 0.4-unit residual
-  takes the tracking integrator (4 LSB a cycle) about 100 cycles to absorb. These are the
-  logic's dynamics seen through the model; the model was not changed for them.
-- `step_recovery_cycles` is not printed: the limit cycle (±15 ps) never lets the moving
-  average stay within 10 % of the step (2.5 ps) of its mean for 16 cycles.
-- In acquisition, gear and code swing between 58 and 81 for 35 cycles, from an initial
-  phase of fb about 160 ps late (the divider released one DCO period after ref).
+- **R7's self-agreement fails at tt and ff.** From a 26 ps start the two delta-sigma start states
+  follow each other closely at first (averages within 0.5 ps over the first 28 cycles),
+  but the undershoot that follows (the slew gear is on from cycle 17) reaches −20.4 ps
+  in one run and −27.5 ps in the other, and the averages part by up to 11.3 ps (43.4 % of
+  the start) at cycle 46. Up to the averages' first zero crossing (cycle 32) the gap is
+  6.9 %. At ff the gap is 47.3 % (9.9 % to the first crossing); at ss the whole run
+  stays within 3.14 %. The gap comes from the loop logic's
+  slew gear, which the model runs unchanged; the measure and the model were not changed
+  for it.
+- **The bench takes longer than its 15 minutes.** It took 1486 s at ss and 1544 s at ff
+  with the fit, on a shared machine: the ring's phase noise runs (518 to 556 s) and the
+  3328-cycle transfer run (666 to 854 s) are most of it.
+- **The bandwidth is close to its limit at tt.** 23.84 MHz against 25 MHz with 1.0 ps
+  rms of excitation; a bang-bang loop's bandwidth rises as the jitter it sees falls, so
+  a quieter ring would raise it.
+- `relock_ns` is not printed by this bench.
+- The fit covers the codes near N = 12 and N = 24 only; ratios between take the nearer
+  fit.
 
-## Design failures
+## Failures met on the model
 
-Four of the failures met on the model are also entries of *Lartic design failures* (F16
-to F18, F24, F25). The model's runs show each fix as follows.
-
-| Failure | Model's symptom | Model's fix and run |
+| Symptom | Cause | Fix, and the run that shows it |
 |---|---|---|
-| F16, F18: d_cosim ports | The logic's outputs never moved in the deck (all 0), with no error. `ivlng` maps a vector port MSB first and passes nothing through an output port wider than 32 bits: in probe decks a 32-bit port works, a 33-bit port stays 0, and a 176-bit `dout` hung ngspice once a bit changed. | The instance lists `[din23 .. din0] [dout175 .. dout0]`, and `rtl/lartic_cosim.sv` declares dout as ports of ≤ 32 bits from the top down. `python3 model/loop.py --ratio 24`: the code moves (csv in build/run/model/n24). |
-| F24: late reference edges | The reference edges seen by XSPICE were 5 ps late at some cycles (period 4000 ± 5 ps): the adc_bridge sees a crossing only at a time point, and a 10 ps PWL ramp fell inside one 50 ps step. | A PWL corner just past mid-swing on each ramp. Same command: the ref period from loop.vcd is 4000 ± 0.09 ps. |
-| F17: 1 ns logic delay | div_rst released 1 ns after the ref edge: d_cosim's default output delay is 1 ns. | `delay=20p` on the d_cosim model. Same command: div_rst falls 20 ps after the ref edge in loop.vcd. |
-| F25: a second d_cosim instance | An ideal divider in Verilog as a second d_cosim instance failed: two `ivlng` instances ("This VVP simulation has already run and can not be reused"), and a Verilator instance beside `ivlng` ended ngspice with exit 139. | Divider and detector as XSPICE primitives. The commands above. |
+| The logic's outputs never moved (*Lartic design failures*, F16, F18) | `ivlng` maps a vector MSB first and passes nothing through a port wider than 32 bits | the instance lists `[din31 .. din0] [dout175 .. dout0]`; `rtl/lartic_cosim.sv` cuts dout into ports of ≤ 32 bits |
+| div_rst released 1 ns after the ref edge (F17) | d_cosim's default output delay is 1 ns | `delay=20p` on the d_cosim model |
+| Reference edges seen 5 ps late (F24) | the adc bridge sees a crossing only at a time point | a PWL corner just past mid-swing on each ramp |
+| A second d_cosim instance failed (F25) | one `ivlng` a deck; Verilator beside it crashed ngspice | divider and detector as XSPICE primitives |
+| The first tt fit was refused: 0.20 % residual against 0.045 % | f is not linear in vreg, and the banks' shares move with the supply (the lines sit at vdd) | kv2, kbv and kfv in the equation: 0.012 % (`python3 benches/model.py --corner tt_0p70_25c`) |
+| The model started 1.85 ps off the asked phase error (−17.90 for −19.75 ps) | the logic's code update moves with the shifted reference edge, and moves fb's first judged edge with it | a second dry run with the reference moved: −19.750 ps |
+| The first bandwidth estimate was 19.4 MHz, with \|H\| back above −3 dB at 20.5 and 22.5 MHz | 1 MHz bins of a 4352-cycle run scatter by ±3 dB, since the loop's own jitter (1.27 ps) is as large as the excitation | 128-cycle segments, a 3-bin mean and the last fall: 23.65 MHz, and 24.1 to 24.9 MHz on either three quarters of the same run |
+| The regulator's share came out 5.84 ps at tt | 1 − H from the measured H scatters by about 0.15 where H is near 1 | 1 − H of the loop fitted to H: 2.59 ps from the same run |
+| Reference edges past 10 µs would sit on a 1 ps grid | the PWL's times were written with 7 significant digits | 10 digits |
 
-One more failure was met in the measure. The 16-cycle moving average was all NaN, because
-the cycles before the divider is released have no fb edge (NaN), and a cumulative sum
-carried that forward. Windows with a gap are now NaN and the rest are not, with a pytest
-case for it (`python3 -m pytest -q tests/model`).
+## Relock around the whole logic (model/ctrl_loop.py)
+
+This run closes the model loop around the whole logic, `rtl/lartic_ctrl.sv`, from reset.
+The sequencer chooses the tap, the band search fills the table for all seven ratios, and
+then a small bus master writes RATIO every 320 reference cycles, through all 42 ordered
+ratio steps. You get `relock_ns`, the worst relock over every step and both paths.
+
+### Design
+
+| Part | What it is |
+|---|---|
+| `model/lartic_model_ctrl.sv` | the d_cosim top: `lartic_ctrl` and a bus master that plays a list of register writes (`bus_writes.hex`, read by `$readmemh`) at given reference cycles, and reads STATUS on every idle cycle. Ports: `din[7:0]` = {q[3:0], rst_n, fb, early, ref}; `dout1[63:32]`, `dout0[31:0]` (at most 32 bits a port, for Icarus's shim) |
+| DCO | `model/lartic_dco.va`, band and the binary delta-sigma code (`code_o`) summed into volts from dac_bridges |
+| Regulator | ideal: vreg of the tap that `vtrim_o` selects, from the regulator's DC run at the corner; with `reg_en_o` low, the DCO runs at a tenth of f00, since its equation has no stopped ring |
+| Feedback divider | XSPICE `d_tff` ÷2, then ÷M as a `d_state` table driven by `m_o` (M = 6..12, out high floor(M/2) of M, the first DCO/2 edge after reset raises fb), both cleared by `div_rst_o` |
+| Detector | `model/loop.py`'s ideal detector, 100 ps decision delay |
+| Monitor front end | XSPICE `d_jkff` ÷2 with J = K = `mon_en_o`, then a 4-bit ripple counter of `d_tff`s, each bit clocked by the one before falling; both cleared by `mon_clr_o`; q[3:0] go into the logic |
+| `model/ctrl_loop.py` | writes the write list, the ÷M table and the deck, runs ngspice, reads the VCD and measures each step |
+| `tests/model/test_ctrl_loop.py` | known and wrong data for the relock measure, the schedule, the ÷M table, the DCO figures and the wrapper's ports |
+
+The bus master reads one 48-bit entry at a time, {op[3:0], cycle[23:0], addr[3:0],
+data[15:0]}. Op 1 writes data to addr when the cycle count reaches cycle. Op 2 waits
+until STATUS reports the search done, then restarts the count. Op 0 raises `done` at its
+cycle, and the run ends there.
+
+The two model choices that differ from the chip are these. The wrapper sets
+`REG_WAIT` = 16 cycles in place of 10,000, because the ideal regulator has no reference
+filter to settle; that spares 40 us of simulated time a run. The DCO's `tres` is 0.1 ps, as
+in the rest of the model; `--tres-ps 1` takes a third fewer steps (see the cost).
+
+### DCO figures at each corner
+
+Until `model/fit.py`'s fit covers all seven ratios, the DCO's figures come from the CI
+run's dco bench (its command.log at each corner). f00, kb and kf are a least-squares fit of
+1/f to the four band and fine end points at the tap that the power-up rule picks (the
+lowest whose band 0, fine 0 reaches 7.6 GHz). kv comes from the slow corner's three
+measured taps, and serves the other corners as well, where the bench measured tap 0 alone;
+it only sets the sequencer's tap choice, and tap 0 clears 7.6 GHz there.
+
+| Corner | Tap | f00 | kb | kf | kv | vnom | Fine unit at 6 GHz (bench) |
+|---|---|---|---|---|---|---|---|
+| tt, 0.70 V, 25 C | 0 | 8.854 GHz | 0.04322 | 1.257e-3 | 2.383 /V | 0.5035 V | 0.0852 % (0.0850 %) |
+| ss, 0.665 V, 125 C | 2 | 7.650 GHz | 0.03466 | 1.006e-3 | 2.383 /V | 0.5235 V | 0.0789 % (0.0791 %) |
+| ff, 0.735 V, -40 C | 0 | 11.856 GHz | 0.05511 | 1.601e-3 | 2.383 /V | 0.5321 V | 0.0810 % (0.0810 %) |
+
+The model's band step is uniform (2.93 % at 6 GHz at tt), while the bench measured
+3.40 % near 6 GHz, since the binary band bank is not linear in its code.
+
+### How relock is measured
+
+Each run chains its steps after one band search. The cold run leaves CTRL.warm at 0,
+locks at N = 24, then makes the 42 steps along one Euler tour of the ratios. The warm
+run sets CTRL.warm, visits every ratio once (cold steps, as no ratio has a kept code yet),
+then makes the 42 steps, each to a ratio with a kept code.
+
+A step's relock time runs from the reference edge at which lartic_ctrl takes the RATIO
+write to the first cycle from which lock stays asserted, and the frequency error of fb
+over the 32-cycle window ending at each cycle stays within 500 ppm, up to the next write.
+Lock must hold for at least 32 cycles before that write. A step that never meets this
+is printed as "never relocked within 288 cycles", and then `relock_ns` is not printed.
+Neither is it when the run ends with STATUS.bad_write set or a band failed, or when `m_o`
+shows a write was refused.
+
+### Running it
+
+```
+python3 model/ctrl_loop.py --corner tt_0p70_25c
+python3 model/ctrl_loop.py --corner tt_0p70_25c --jobs 2
+python3 -m pytest -q tests/model/test_ctrl_loop.py
+```
+
+The first runs the cold and the warm run one after the other; `--jobs 2` runs them side
+by side. Each run prints its progress, its search length, the tap, the band failures,
+steps and wall time; then you get `relock_cold_ns`, `relock_warm_ns` and `relock_ns` with
+the step that gave each. Every step's time is in `relock_steps.csv` in the run folder
+(`build/run/model_ctrl/<corner>/`, or `$SIGNOFF_DIR`).
+
+### Results
+
+These come from the model with the DCO figures above (not yet the fit), one run at a
+time on a shared 8-core machine. tt ran at tres = 0.1 ps, ss at tres = 1 ps.
+
+| Figure | tt, 0.70 V, 25 C (tres 0.1 ps) | ss, 0.665 V, 125 C (tres 1 ps) |
+|---|---|---|
+| search done after reset, tap | 3,290 cycles (13.2 us), tap 0 | 3,728 cycles (14.9 us), tap 2 |
+| relock_cold_ns (48 cold steps) | 872.0, 24 → 14; median 630 | 580.0, 14 → 18; median 500 |
+| relock_warm_ns (42 warm steps) | **1048.0**, 14 → 12 (24 → 14: 1008); median 704 | 580.0, 12 → 18; median 508 |
+| relock_ns (limit 1000) | **1048.0, not met** | 580.0 |
+| cold run: steps, wall time | 17,586,900; 1,530 s | 11,286,400; 1,418 s |
+| warm run: steps, wall time | 19,251,300; 2,101 s | 12,521,000; 1,429 s |
+
+Commands: `python3 model/ctrl_loop.py --corner tt_0p70_25c` (build/run/model_ctrl/tt_0p70_25c)
+and `python3 model/ctrl_loop.py --corner ss_0p665_125c --tres-ps 1 --label ss_0p665_125c_tres1`
+(build/run/model_ctrl/ss_0p665_125c_tres1). Every step's time is in each folder's
+`relock_steps.csv`. No run ended with a refused write or a failed band.
+
+At tt the warm path is slower than the cold one. In the 14 → 12 step the kept code (74)
+is loaded, but after the divider's release fb lags ref by 329 ps, because the first fb
+edge comes on the first DCO/2 edge after the release. Acquisition pulls that phase in at
+Kp = 16 units, swings the code between 61 and 83 until about cycle 104, and settle runs
+to about cycle 204; lock asserts at cycle 262. Over all tt steps, fb lags by 170 to 341 ps
+two cycles after the write; acquisition takes 46 to 86 cycles and settle 33 to 101 on the
+cold path, and 35 to 103 and 65 to 165 on the warm path, against the 80 and 60 of the
+relock budget (Lartic architecture, "Loop and budgets").
+
+### Cost
+
+A cold run is about 17,300 reference cycles (69 us) and a warm run about 19,000 (76 us).
+At tres = 0.1 ps the model takes about 1,050 steps a reference cycle (18 to 19 M steps a
+run); at 1 ps about 700. On the shared machine a step took 0.09 to 0.13 ms, so a run took
+24 to 35 min at 0.1 ps and 24 min at 1 ps. With both runs side by side a corner takes
+about 35 min, against the 10 min planned. A 282-cycle slot, which still judges relock up
+to 1.0 us, would save 12 %.
+
+Not run: ff; the full schedule at both tres values at one corner (three tt steps gave
+752, 744 and 636 ns at 1 ps against 640, 732 and 616 ns at 0.1 ps); vdd moved by 35 mV,
+or the other temperature end, since the search (R6).

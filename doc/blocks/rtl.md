@@ -1,22 +1,220 @@
 # Loop logic (rtl/)
 
 The loop logic of Lartic is synthesisable SystemVerilog in the reference domain
-(250 MHz). `lartic_loop` is the top: it holds the reset synchroniser, the divider reset
-sequence and the early flop, and it joins three blocks. `lartic_lf` is the loop filter,
-its delta-sigma and the fine thermometer. `lartic_fac` is the cycle-slip detector and
-the gear controller. `lartic_lockdet` gives lock and loss of lock. `lartic_cosim` wraps
-`lartic_loop` for ngspice's d_cosim. The band hop, sequencer, band search, monitor and
-register block are not built yet.
+(250 MHz); only the monitor's overflow counter runs in the monitor's own domain.
+`lartic_ctrl` is the product top: behind a register bus it powers the regulator, chooses
+the tap, searches a band for each ratio, runs the loop and checks its frequency.
+`lartic_loop` is the loop alone with quasi-static inputs, for the transistor loop bench
+and the behavioural model, and `lartic_cosim` wraps it for ngspice's d_cosim. Both tops
+use the same loop blocks.
 
-| Module | Role |
+| Module | Role | Used by |
+|---|---|---|
+| `lartic_ctrl` | top: reset synchroniser, early flop, divider restart, band register, drift reference, DCO drive | product, logic bench |
+| `lartic_regs` | register map, refusal of bad writes, band table and its drift moves | `lartic_ctrl` |
+| `lartic_seq` | start-up: regulator, settling wait, tap choice, search, RATIO, run | `lartic_ctrl` |
+| `lartic_bandsearch` | band and fine start for the seven ratios | `lartic_ctrl` |
+| `lartic_mon` | monitor front end and its windows, frequency check | `lartic_ctrl` |
+| `lartic_lf` | integrator 7.10, proportional path, delta-sigma, thermometer, band hop | both tops |
+| `lartic_fac` | cycle-slip detector, gear ladder and its span measure, slew gear, forced gear | both tops |
+| `lartic_lockdet` | lock on the detector's signs, loss of lock | both tops |
+| `lartic_loop` | reset synchroniser, divider reset sequence, early flop, the three loop blocks | loop bench, model |
+| `lartic_cosim` | d_cosim wrapper of `lartic_loop`: one 32-bit input vector, six output ports | loop bench, model |
+
+## Ports of lartic_ctrl
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| ref_i | in | 1 | 250 MHz reference, the logic's clock |
+| rst_ni | in | 1 | asynchronous reset, active low, released through two ref flops |
+| addr_i, wdata_i | in | 4, 16 | register address and write data |
+| we_i | in | 1 | write strobe, sampled at ref's rising edge |
+| re_i | in | 1 | read strobe; rdata_o is valid the cycle after |
+| rdata_o | out | 16 | read data (registered) |
+| early_i | in | 1 | detector output, 1 = fb rose before ref (one flop inside) |
+| fb_i | in | 1 | divider output, for the slip detector |
+| mon_q_i | in | 4 | ripple4 q[3:0]; q[3]'s falling edge clocks the overflow counter |
+| mon_en_o, mon_clr_o | out | 1, 1 | monitor div2 enable; counter clear (one-cycle pulse) |
+| reg_en_o, byp_o, vtrim_o | out | 1, 1, 2 | regulator enable, reference filter bypass, tap |
+| band_o, fine_o | out | 6, 128 | DCO band; fine thermometer, fine[k] = 1 for k < code |
+| m_o, div_rst_o | out | 4, 1 | divp modulus M = N/2 (moves only while div_rst_o is high); divider reset |
+| lock_o, gear_o, code_o | out | 1, 2, 8 | lock; gear (0 acquisition, 1 settle, 2 tracking, 3 slew); code 0..128 |
+
+A write or read in the two cycles after rst_ni rises is lost: the register block is
+still in reset there. The parameter REG_WAIT (10000) sets the regulator's settling wait;
+keep it unless a bench must shorten the start-up.
+
+## Register map
+
+Every register is 16 bits. A bad write is refused: nothing changes and STATUS.bad_write
+sets. Writes to read-only registers and to addresses 0xC..0xF are ignored and are not bad.
+
+| Addr | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x0001 | [0] enable, [1] warm, [2] research (reads 0), [3] force, [5:4] force_gear, [6] mon_run |
+| 0x1 | RATIO | rw | 0 | [4:0] N of the last accepted write, even 12..24; 0 before the first |
+| 0x2 | GAINS | rw | 0x0027 | [3:0] kp_shift (tracking Kp = 2^kp_shift LSB), [7:4] ki_shift (Ki = 2^ki_shift LSB) |
+| 0x3 | LOCK | r, w1c | - | [0] lock, [1] loss of lock (sticky, write 1 clears), [3:2] gear, [11:4] code |
+| 0x4 | MON_WINDOW | rw | 64 | W, ref cycles, 1..2048 |
+| 0x5 | MON_THRESH | rw | 2 | T, counts |
+| 0x6 | MON_COUNT | r | 0 | the last monitor window's count |
+| 0x7 | TABLE_SEL | rw | 12 | [4:0] N whose entries BAND_TABLE and KEPT_FINE address |
+| 0x8 | BAND_TABLE | rw | 0x1000 | [5:0] band, [13:6] fine start, [15] found |
+| 0x9 | STATUS | r, w1c | - | [0] lock, [1] loss of lock, [2] search done, [9:3] band_fail, [10] mon_flag, [11] bad_write, [12] tap_flag, [15:13] sequencer state |
+| 0xA | VTRIM | r | 0 | [1:0] the tap chosen |
+| 0xB | KEPT_FINE | rw | 0 | [7:0] kept fine code, [14:8] band step (fine units), [15] kept valid |
+
+The fields in more detail:
+
+- **CTRL.enable** runs the sequencer; it is set at reset, so the PLL starts on its own.
+  Writing 0 turns the regulator off, holds the dividers and clears lock; writing 1 again
+  starts over from the settling wait, with a new tap choice and a new search.
+- **CTRL.warm**: a RATIO write to a ratio whose kept code is valid starts warm (see
+  "RATIO writes").
+- **CTRL.research** (write 1) drops every kept code and searches the bands again. RATIO
+  writes are refused until the search is done; the running ratio then restarts cold from
+  the new table, or the sequencer waits for RATIO if that ratio's band failed.
+- **CTRL.force, force_gear** hold the loop in a gear (0 acquisition, 1 settle,
+  2 tracking; 3 acts as tracking). A RATIO write then starts in that gear; raised while
+  the loop runs, force moves the gear at the next cycle.
+- **CTRL.mon_run** runs monitor windows back to back while the loop is locked, or while
+  force is set.
+- **LOCK.code** and **STATUS.lock** read the live state; the loss-of-lock flag sets when a
+  held lock is lost and stays until you write 1 to LOCK[1] or STATUS[1].
+- **STATUS.band_fail** bit i is N = 12 + 2i: after the search, the ratio's entry is not
+  found. Writing a found entry to BAND_TABLE clears the bit and makes the ratio
+  acceptable. **mon_flag** is sticky until you write 1 to STATUS[10]; **bad_write** until
+  you write 1 to STATUS[11]. **tap_flag**: no tap reached F_thr.
+- **STATUS state**: 0 off, 1 settling wait, 2 tap choice, 3 band search, 4 waiting for
+  RATIO, 5 running.
+- **BAND_TABLE** holds the search's band and fine start for TABLE_SEL's ratio. A band hop
+  moves the band by one and the fine start by the band step, and a drift of the locked
+  code moves every ratio's entry (see "Band hop and drift"). **KEPT_FINE** holds the
+  fine code (the integrator rounded) at which the ratio last held lock, updated every
+  locked cycle, and the band step the search measured.
+
+A write is refused in these cases:
+
+| Register | Refused when |
 |---|---|
-| `lartic_loop` | reset synchroniser, divider reset sequence, early flop, the three blocks |
-| `lartic_lf` | integrator 7.10, proportional path, first-order delta-sigma, thermometer |
-| `lartic_fac` | cycle-slip detector, gears, settle test, slew gear, forced gear |
-| `lartic_lockdet` | lock on the detector's signs, loss of lock, sticky flag |
-| `lartic_cosim` | d_cosim wrapper: one 32-bit input vector, six output ports |
+| RATIO | N odd, below 12 or above 24; the search not done (during start-up and a re-search); the ratio's entry not found (its band failed) |
+| GAINS | kp_shift > 14 or ki_shift > 11: the slew gear's Kp × 4 and Ki × 32 must stay within the integrator's 17 bits (2^16 LSB = 64 units); every shift holds Ki >= 1 LSB (R4) |
+| MON_WINDOW | W = 0, or W > 2048: W N/2 must fit MON_COUNT's 16 bits at N = 24 with room for a DCO 2.6 times fast |
+| TABLE_SEL | N odd, below 12 or above 24 |
+| BAND_TABLE | the search not done, or a fine start above 128 |
+| KEPT_FINE | the search not done, or a kept code above 128 |
 
-## Starting the loop
+## Start-up sequence
+
+From reset, with CTRL.enable set, the sequencer runs these steps. Times are at 250 MHz.
+
+| Step | STATUS state | What happens | Time |
+|---|---|---|---|
+| Reset release | 0 | rst_ni's release passes two ref flops | 2 cycles |
+| Settling wait | 1 | reg_en high, byp high, tap 0: 5 tau_ref counted | 10000 cycles, 40 us |
+| Tap choice | 2 | band 0, fine 0: a 64-cycle window at each tap from 0 up; the lowest tap counting at least 973 (F_thr = 7.6 GHz, design review S1) is kept; none: tap 3 and tap_flag | 67 cycles a tap, + 150 after each change |
+| Band search | 3 | byp low; seven ratios | 3200 cycles, 12.8 us |
+| Waiting for RATIO | 4 | dividers held | until a RATIO write |
+| Running | 5 | the loop acquires and tracks | |
+
+The settling wait is 5 tau_ref with tau_ref = 8 us, its value at ss with the passives
++20 %. byp stays high until the tap is final and for 150 cycles (0.6 us) after each
+tap change (S3), since the reference filter needs 0.53 us to settle at ss with byp high.
+The tap threshold is 7.6 GHz / 2 × 64 cycles × 4 ns = 972.8 counts of DCO/2.
+
+Start-up from the reset's release to STATUS.search_done took 53.1 to 56.5 us on four
+DCO models, the slowest with all three tap changes (`make -f tests/rtl/rtl.mk tb_seq`),
+against 60 us.
+
+## Band search
+
+For each ratio from N = 12 to 24, the search counts DCO/2 through the monitor front end
+(mon_en, mon_clr, mon_q and the overflow counter) over 64 ref cycles, where the target
+is 64 × N/2 = 32N counts (one count is 0.26 % at N = 12):
+
+1. A binary search over the 64 bands at fine 64, six windows, finds the highest band that
+   still counts at least the target. Its count and the count of the band after it (the
+   last trial that fell short) are kept. If no trial reaches the target, one more window
+   measures band 0.
+2. Of those two bands, the one whose count is nearer the target is chosen.
+3. One 32-cycle window at the chosen band's far fine end (fine 128 if the band is fast,
+   fine 0 if slow) gives the fine gain, counts per 64 units.
+4. The fine start is 64 ± 64 × (count − target) / gain, and the band step is
+   64 × (the two bands' count difference) / gain, both by a divider that takes one
+   quotient bit a cycle. With only one band measured (band 63 reached), the step is
+   43 units, the bound of R2.
+5. The entry is found when the fine start lies in 0..128 and the gain is positive.
+   Otherwise the ratio's band_fail bit is set.
+
+The search takes 457 cycles a ratio, 3200 cycles (12.8 us) for the seven, against the
+13 us of R2; a ratio that needs the extra window takes 67 cycles more. During the search band_o and fine_o come from the search, and code_o shows
+its fine code.
+
+## RATIO writes
+
+A RATIO write is accepted only as the refusal table allows (R5). At its own edge it
+clears lock, forces the acquisition gear (or the forced gear), drops a monitor window in
+progress and raises div_rst. The dividers stay in reset for 2 cycles, while m = N/2, the
+table's band and the starting code load; div_rst then falls on a ref rising edge, and
+lock cannot rise again for at least 32 cycles.
+
+- **Cold start**: band and fine start from the table, then the gear ladder from its upper
+  step (see "Gears").
+- **Warm start**: with CTRL.warm set and the ratio's kept code valid, band from the table
+  and the kept code, then the same ladder. The upper step is the phase pull-in, so a warm
+  start pulls in a far phase as a cold one does.
+- **Loss of lock** relocks from the present band and integrator, from the upper step.
+
+A RATIO write to the running ratio restarts it the same way.
+
+## Band hop and drift
+
+When the integrator stays above 7/8 of its range (112 units) for 8 cycles, the band
+steps up by one and I steps down by the band step; below 1/8 (16 units), the band steps
+down and I up (design review R6). A higher band is a slower DCO, so the same frequency
+then needs a code lower by the step. The hop moves the table's band and fine start with
+it, and the kept code follows while lock holds. There is no hop beyond band 0 or 63, and
+none while the step is 0. A hop before tracking sends the loop back to the upper
+acquisition step, so a start with no lock in reach hops and keeps going until it is in
+reach or the band reaches 0 or 63. `lartic_loop` has a static band and never hops.
+
+A supply or temperature move shifts every ratio alike, so the table follows the drift of
+the locked code. The drift is d = (band − band_ref) × step + code − code_ref, in fine
+units of the running ratio N0, where the reference is the code at which lock rose, or the
+restart's table entry when lock rose in another band than the one loaded. When |d|
+reaches 8 units while locked:
+
+1. The running ratio's entry takes the present band and code, and the reference moves
+   there.
+2. Each other found entry moves by d × N0/N units (rounded): vdd and temperature scale
+   every period alike, and a fine unit is the same period at every band (0.1415 to
+   0.1418 ps over bands 5 to 60 in the dco bench's tt table), so the code moves with the
+   ratio's period, 1/N.
+3. The entry then steps whole bands, by its own band step, until its fine start lies
+   within half a step of 64, the middle of the fine reach. Its kept code moves with it,
+   and is dropped if it leaves 0..128.
+
+The other entries move one band step a cycle, at most 70 cycles for the six; a drift
+that comes meanwhile waits for the next. A search drops a move in progress. A relock
+after a drift then starts within 16 units (8 units of unrecorded drift at N = 24 is 16 at
+N = 12) plus the search's residual.
+
+## Monitor
+
+A monitor window latches N, W and T at its start, pulses mon_clr for one cycle, holds
+mon_en high for W cycles, waits 2 cycles, then reads 16 × overflows + q[3:0]. It flags
+when the count differs from W N/2 by more than T, and writes the count to MON_COUNT. The
+overflow counter counts q[3]'s falling edges in the monitor's domain, is cleared with the
+ripple, saturates at 4095, and is read only while the ripple is stopped, so both are
+steady when sampled. A window runs in W + 3 cycles.
+
+Windows run back to back while CTRL.mon_run is set and the loop is locked, or forced for
+bring-up: acquisition would flag every window. A RATIO write, a re-search, a loss of lock
+or a stop drops the window in progress with no result and no flag. The tap choice and
+the band search use the same front end; the sequencer's windows come first and never
+overlap a monitor window.
+
+## Starting lartic_loop
 
 You hold rst_n low while you set the quasi-static inputs: band_init, fine_init and
 fine_frac (the trimmed code), the ratio N, and, for bring-up, force and force_gear.
@@ -34,15 +232,38 @@ cycle later. A detector decision at ref edge k therefore moves the DCO from edge
 
 ## Gears
 
-Without force, the reset sequence ends in acquisition, and the controller shifts down
-to settle and then to tracking:
+Without force, the reset sequence ends in acquisition, and the controller steps down a
+ladder of four steps, two in acquisition and two in settle, then enters tracking. Each
+step's Kp is a quarter of the one above, so it exceeds the error the step above leaves
+(design review D2):
 
-- **Acquisition** starts with a phase pull-in: Kp × 4, then × 2, with the integrator
-  held, one level off at each sign change of e. The settle window starts after that.
-- **Down-shifts** (acquisition → settle → tracking) need the settle test to pass: over a
-  32-cycle window, the range of I over the first 8 samples overlaps its range over the
-  last 8. The shift then acts at the next sign change of e, and I restarts from the
-  passed window's mean.
+| Gear | Step | Kp | Ki | Kp/Ki |
+|---|---|---|---|---|
+| acquisition | upper (phase pull-in) | 32 units | 2 units | 16 |
+| acquisition | lower | 8 | 1/4 | 32 |
+| settle | upper | 2 | 1/16 | 32 |
+| settle | lower | 1/2 | 1/64 | 32 |
+| tracking | | 1/8 (GAINS) | 1/256 (GAINS) | 32 |
+
+- **Measure**: in each step the controller sums the code over a span of whole limit
+  cycles: from a sign change of e to the first sign change of the same direction at
+  least 8 cycles later. The phase is near zero at both ends, so the span's mean code is
+  the frequency target to within (Kp + residual)/span, whatever I did meanwhile: at most
+  about a sixth of the step's Kp, under the next step's Kp of a quarter.
+- **Down-shift**: when a span closes, the controller steps down and loads I with the
+  span's mean code. It shifts at that sign change, so the phase is within one step of
+  zero. The next step measures afresh from its own first sign change. The lower settle
+  step shifts into tracking the same way.
+- **Upper acquisition step**: it is the phase pull-in of every start, cold, warm or after
+  a loss of lock. Its Kp of 32 units holds the 26 units a cold start can be off, and its
+  Ki of 2 units a cycle closes a frequency error while the phase comes in (D2). No span
+  opens in its first 8 cycles: a divider released near half a reference period off wraps
+  the phase at once, while the slip detector is still blank.
+- **Up-shift**: 24 equal signs in a lower step (the residual exceeds its Kp) send the
+  controller up one step at once. A slip in the lower acquisition step, a loss of lock in
+  settle or tracking, and a band hop before tracking send it to the upper step. A span
+  that a slip crosses, or that would open within 3 cycles of one, is dropped.
+
 - **Slew gear** (part of tracking): after 16 equal signs in tracking, Ki × 32 and Kp × 4.
   It is held off for 16 cycles after tracking is entered. It ends at a sign change once
   it has seen two sign changes, the sign change before last is at least 4 cycles back,
@@ -51,22 +272,28 @@ to settle and then to tracking:
 - **Loss of lock** (a cycle slip, or 64 equal signs in tracking) sends the controller
   back to acquisition, from the present band.
 
+The measured mean replaces the architecture's settle test and gear timeouts. The settle
+test passed while I was still a unit or more off, since an integrator that rides a
+limit cycle is quiet long before it is centred, and a timeout cannot act without a sign
+change. A span closes at the limit cycle's own pace, about 20 cycles a step, and a step
+that sees no sign change has a residual beyond its Kp and steps up instead of waiting.
+
 ### Forced gear (bring-up)
 
 With force high, the reset sequence ends in force_gear (0 acquisition, 1 settle,
 2 tracking; 3 reads as tracking), and the controller stays there:
 
-- A forced acquisition or settle never shifts down. A forced acquisition keeps its
-  phase pull-in.
+- A forced acquisition or settle never leaves its gear: it steps between its own two
+  steps only. A forced acquisition keeps its phase pull-in.
 - A forced tracking starts with no pull-in. It keeps the slew gear, with the same entry
   rule, exit rule and 16-cycle hold-off as in normal tracking.
 - A loss of lock still clears lock and sets the sticky flag, but the gear stays.
 - If you raise force after the reset sequence, the gear moves to force_gear at the next
   cycle, and I is not reloaded.
 
-With force low, nothing changes. The register block will drive force and force_gear
-from a bring-up field later. The transistor loop bench uses forced tracking from the
-trimmed code.
+With force low, nothing changes. In lartic_ctrl, CTRL.force and CTRL.force_gear drive
+force and force_gear; in lartic_loop they are inputs. The transistor loop bench uses
+forced tracking from the trimmed code.
 
 ## Lock
 
@@ -91,8 +318,7 @@ Once lock is high, it holds until one of these happens:
 
 The decisions taken up to the divider's release saw the held divider, not the loop. So
 they are in no window: the first window starts with the first decision after the release.
-A settled loop therefore locks 33 cycles after it enters tracking. The settle test no
-longer raises lock; it only drives the down-shifts.
+A settled loop therefore locks 33 cycles after it enters tracking.
 
 ## d_cosim interface
 
@@ -149,22 +375,26 @@ Keep these facts in mind when you write a deck. The smoke deck shows each of the
   3 ps after ref crosses vdd/2.
 
 The smoke deck runs two resets. In the first, the values are those of an unforced
-start: div_rst falls at the 26 ns edge (3 ps after it); band 37, m 12 and gear 0; the
-pull-in's code is 96 at 31 ns and 32 at 67 ns. In the second, the logic runs forced
-tracking from 64 + 38/64: the gear is 2 in the reset sequence and after it; I is 66 144
-LSB (64 × 1024 + 38 × 16) and the code 64 at load; there is no pull-in, so at the first
-edge after the release I is 66 148 and the code 64.
+start: div_rst falls at the 26 ns edge (3 ps after it); band 37, m 12 and gear 0. The
+pull-in's code was 96 at 31 ns and 32 at 67 ns while the pull-in held I; with Ki at
+2 units a cycle in the upper step it is 98 and 48 (`make -f model/cosim_smoke/Makefile`,
+which still checks the old values and so reports smoke_failures = 3). In the second, the
+logic runs forced tracking from 64 + 38/64: the gear is 2 in the reset sequence and after
+it; I is 66 144 LSB (64 × 1024 + 38 × 16) and the code 64 at load; there is no pull-in,
+so at the first edge after the release I is 66 148 and the code 64.
 
 ## Gains
 
-The gains are parameters of `lartic_loop`, in integrator LSBs (2⁻¹⁰ unit). The register
-block will drive them later.
+The gains are in integrator LSBs (2⁻¹⁰ unit). The tracking pair comes from the GAINS
+register in `lartic_ctrl` (reset: Kp = 2⁷, Ki = 2²) and from the parameters KP_TRK and
+KI_TRK in `lartic_loop`; the other gears' gains are parameters of `lartic_lf`.
 
 | gear | Kp | Ki | reason |
 |---|---|---|---|
-| acquisition, pull-in | 32768, then 16384 (32, 16 units) | 0 | pulls up to 2 ns of start phase in about 20 cycles with no integrator wind-up |
-| acquisition | 8192 (8 units) | 256 (1/4 unit) | Kp holds an error of up to 8 units (about 29 ps a cycle at 6 GHz); Kp/Ki = 32 |
-| settle | 1024 (1 unit) | 32 | an eighth of acquisition, same ratio |
+| acquisition, upper step (pull-in) | 32768 (32 units) | 2048 (2 units) | Kp holds the 26 units a cold start can be off and pulls 1 ns of start phase in about 10 cycles at N = 24; Ki closes 26 units in about 13 cycles of one sign; Kp/Ki = 16 keeps its limit cycle of I within about 5 units, under the next Kp |
+| acquisition, lower step | 8192 (8 units) | 256 (1/4 unit) | a quarter of the upper step; Kp/Ki = 32 keeps runs short, so spans close |
+| settle, upper step | 2048 (2 units) | 64 (1/16 unit) | a quarter again |
+| settle, lower step | 512 (1/2 unit) | 16 (1/64 unit) | a quarter again; four times tracking's Kp |
 | tracking | 128 (1/8 unit) | 4 | see below |
 | slew | 512 (× 4) | 128 (× 32) | Ki: 1.4 × the steepest supply slope; Kp/√Ki at 0.71 of tracking's |
 | slip kick (acquisition) | 4096 (4 units) | | one step of the frequency sign a cycle slip gives |
@@ -209,87 +439,151 @@ The exit rule has two guards:
 
 ## Figures (measured)
 
-All figures come from `make -f tests/rtl/rtl.mk test` (Verilator 5.046; no transistor
-corner applies), unless said. The phase-domain loop of `tests/rtl/tb_loop.cpp` has
-D = 2, one unit is 3.6 ps a cycle at N = 24 (1.8 ps at N = 12), and the ring noise is
-0.2 ps rms white unless the row says "noiseless".
+All figures come from `make -f tests/rtl/rtl.mk test` (Verilator 5.046, Icarus 13; no
+transistor corner applies), unless said. They were taken on the gear ladder and the
+drifting table described above (2026-12-20, before their commit).
+
+### Loop filter, lock rule and phase-domain loop (lartic_loop)
+
+The phase-domain loop of `tests/rtl/tb_loop.cpp` has D = 2, one unit is 3.6 ps a cycle
+at N = 24 (1.8 ps at N = 12), and the ring noise is 0.2 ps rms white unless the row says
+"noiseless".
 
 | check | result |
 |---|---|
-| lint (verilator -Wall) | clean |
-| yosys read_slang + synth + check | clean |
-| R3, R4, thermometer (tb_lf, 7 checks) | all pass |
-| lock rule (tb_lockdet, 9 checks): alternating signs | lock after 32 cycles |
-| lock rule: runs of 15 / runs of 16 | lock after 46 cycles / no lock in 1000 |
-| lock rule: acquisition, settle / slew | no lock / lock, held across tracking and slew |
-| lock rule: slip at cycle 20 | lock after 53 cycles, sticky flag clear |
-| lock rule: 64 equal signs | lock falls at the 65th sign, sticky flag set |
-| lock rule: gear out of tracking, reset sequence | lock cleared, sticky flag clear |
-| replay of the tt transistor run | **fails: tests/cases/loop_tt_cycles.csv not written yet** |
-| lock from a 3.3-unit error, fb starting 1 ns late (N = 24) | 233 cycles after rst_n (budget 250), 47 after entering tracking |
+| lint (verilator -Wall), lartic_cosim and lartic_ctrl | clean |
+| yosys read_slang + synth + check, lartic_loop and lartic_ctrl | clean |
+| R3, R4, thermometer (tb_lf) | all pass |
+| D2: the gain ladder, 8 cycles of each sign in each step | I moved 16384, 2048, 512, 128 LSB each way, as designed; code at I + Kp |
+| R6: band hop after 8 cycles beyond 7/8 / below 1/8, step 40 units | at cycle 8; I moved by 40 units ± Ki |
+| R6: no hop at band 63, none at 100 units | none |
+| lock rule (tb_lockdet, 10 checks) | all pass; lock after 32 cycles of alternating signs |
+| replay of the tt transistor run | lock rises at cycle 61 of 64 |
+| lock from a 3.3-unit error, fb starting 1 ns late (N = 24) | 138 cycles after rst_n (budget 250), 41 after entering tracking |
 | steady state, 1500 cycles: slew-gear cycles | 0 |
-| steady state: fb-to-ref swing | **7.10 ps pp, 1.30 ps rms (budget 6 ps pp): FAIL** |
-| steady state: longest run; sign changes in 32 cycles | 6; 17.0 mean, 10 min |
-| 25 ps ref step: lock held, no loss of lock | held, 47 cycles in the slew gear, longest run 22 |
-| 25 ps ref step: integrator back in its locked band | 97 cycles (limit 500) |
-| 25 ps ref step: swing 800..1000 cycles after | 6.18 ps pp (not growing) |
-| trimmed start, residual −1..+1 unit × 16 start phases, N = 24: lock ≤ 180 after rst_n | **40 of 144 later: FAIL**; median 164, worst 222 |
-| same, N = 12 | **54 of 144 later: FAIL**; median 171, worst 235 |
-| noiseless, 64 target fractions, N = 24: lock ≤ 64 cycles after entering tracking, never lost in 4000 (D1) | worst 60; never lost |
-| same, N = 12 | worst 60; never lost |
-| same, N = 24: lock ≤ 180 after rst_n | **21 of 64 later: FAIL** (worst 212) |
-| same, N = 12: lock ≤ 180 after rst_n | **31 of 64 later: FAIL** (worst 211) |
-| same, N = 24: worst swing | **6.75 ps pp, 2.05 ps rms at 63/64: FAIL** |
+| steady state: fb-to-ref swing | **7.97 ps pp, 1.29 ps rms (budget 6 ps pp): FAIL** |
+| 25 ps ref step: lock held; integrator back in its band | held; 143 cycles (limit 500) |
+| trimmed start, residual −1..+1 unit × 16 start phases, N = 24: lock ≤ 180 after rst_n | all 144; median 134, worst 157 |
+| same, N = 12 | **1 of 144 later: FAIL**; median 144, worst 183 |
+| noiseless, 64 target fractions: lock ≤ 64 cycles after entering tracking, never lost in 4000 (D1) | worst 53 (N = 24), 57 (N = 12); never lost |
+| same, N = 24 / N = 12: lock ≤ 180 after rst_n | all 64; worst 140 / 150 |
+| same, N = 24: worst swing | **6.75 ps pp, 2.05 ps rms at 1/64: FAIL** |
 | same, N = 12: worst swing | 3.38 ps pp, 1.03 ps rms |
-| R6: 4.9 % linear ramp over 5 µs, up / down (N = 24) | held; \|fb-to-ref\| ≤ 33.1 / 25.3 ps; longest run 37 / 34 |
-| R6: 35 mV step through a 5 µs filter, up / down | held; \|fb-to-ref\| ≤ 37.6 / 36.8 ps; longest run 37 / 34 |
-| code held 0.56 unit off with Ki = 0 (tracking forced), ± and 4 start phases, 4000 cycles, N = 24 (504 ppm) and N = 12 (252 ppm) | no lock in any cycle; the run never ends (4000) |
-| forced tracking from 64 + 11/64 or 64 + 37/64, residual −1/4..+1/4 unit, phase error ±20, 25, 30 ps, N = 24: lock ≤ 100 cycles after the release | all 108; median 53, worst 72 |
-| same, N = 12 | all 108; median 55, worst 95 |
-| forced acquisition, forced settle, 3000 cycles each (N = 24) | never left their gear after the release; never locked |
-| forced tracking, 1 ns reference step after lock | never left tracking and slew; lock lost (sticky flag set) and regained |
-| force to settle raised after lock | settle at the next cycle, 1000 cycles after |
-| fault `slew_kp_removed` (slew Kp × 1, Ki × 32 kept) | caught by 13 checks, among them step_lock_holds (swing 455 ps pp after the step) |
+| R6: 4.9 % ramps and 35 mV steps through a 5 µs filter (N = 24) | held; \|fb-to-ref\| ≤ 54.4 ps |
+| code held 0.56 unit off with Ki = 0, N = 24 and 12 | no lock in 4000 cycles |
+| forced tracking from 64 + 11/64 or 64 + 37/64, N = 24 / 12: lock ≤ 100 cycles after the release | all 108; worst 72 / 95 |
+| forced acquisition, settle, tracking; force raised late | held their gear |
+| fault `slew_kp_removed` (slew Kp × 1, Ki × 32 kept) | caught by 12 checks (swing 276 ps pp after the step) |
+
+Against the figures before the ladder (pull-in at Kp × 4 and × 2, then the 32-cycle settle
+test), the trimmed starts late went from 42 to 0 (N = 24) and from 85 to 1 (N = 12) of
+144, the 64-fraction sweeps from 1 and 20 late to none, and the 3.3-unit lock from 191 to
+138 cycles.
+
+### Control logic (lartic_ctrl)
+
+The benches `tb_regs`, `tb_seq`, `tb_bandsearch` and `tb_ctrl` run `lartic_ctrl` in a
+phase-domain chip model (`tests/rtl/chip.h`): f = f0 s(tap) / (1 + kb band + kf code),
+with taps s = 0.9, 1.0, 1.1, 1.2, and a monitor front end that counts DCO/2 while mon_en
+is high. Four DCO models are used: typical (f0 = 7.2 GHz, kb = 0.0275, kf = 0.0009), slow
+(6.5 GHz, tap 3), fast (8.6 GHz, tap 0) and least span (fine span 3.7 % at 3 GHz).
+`tb_mon` runs `lartic_mon` alone.
+
+| check | result |
+|---|---|
+| reset values; RATIO before the search; bad_write w1c | as the map |
+| 13 bad writes (each rule above) | all refused, nothing changed |
+| largest held values (kp_shift 14, ki_shift 11, W = 2048, fine 128) | taken |
+| written table entry for a failed ratio | RATIO accepted |
+| forced acquisition, settle, tracking from CTRL | 0 cycles out of the gear in 400 |
+| tap choice, four models | taps 2, 3, 0, and 3 with tap_flag; byp high to the tap's end and 150 cycles after each change |
+| start-up to search done | 53.1 .. 56.5 us (limit 60) |
+| enable low, then high | regulator off, dividers held; a full start-up again |
+| enable low during the search | search and its monitor windows stop |
+| band search time | 12.8 us for seven ratios (limit 13) |
+| fine start residual against the model, N = 20..24 / 12..18 | worst +2.20 / −3.03 units (D2: about 6) |
+| band chosen | within 4 units of the nearest band's distance from fine 64 |
+| band step against the model | worst 16 % off |
+| band_fail, DCO too fast for N = 22, 24 / too slow for N = 12..18 | 0x60 / 0x0f, as the model |
+| cold lock after a RATIO write, N = 24 / 24 → 12 | 124 / 148 cycles |
+| RATIO write in lock | lock and gear 0 at its edge; dividers in reset 2 cycles; lock low 147 cycles |
+| MON_COUNT in lock, W = 64, N = 24 / 12 | 768 / 384; no flag, none across the RATIO write |
+| m moves outside div_rst | none |
+| re-search | RATIO refused meanwhile; kept codes dropped; relock 133 cycles after |
+| warm start, kept code 50 (N = 24) | loads 50; swings 50 units in 10 cycles, as the cold pull-in (51) |
+| loss of lock on a 2 % jump of the DCO, table band moved by 3 | lock lost, acquisition, relock after 181 cycles on the present band; sticky flag set |
+| D2, cold: fine start −26..+26 units off, fb 400 ps early or late, N = 24 / 12: lock ≤ 250 (budget 180) | worst 150 / 156; none over 180 |
+| D2, warm: kept code 0, ±2, ±4, ±8, ±16 off, same phases: lock ≤ 250 (budget 100) | worst 143 / 147; **all 18 over the 100 budget: FAIL** |
+| band hop under a 6 % drift over 25 us (N = 24) | band 10 → 11, table band 11, lock held |
+| other ratios' entries after that drift, against the model | within 11.6 units (limit 20); unmoved, N = 12 would be about 130 off |
+| the drift undone at once: lock lost, relock in the band before | relock after 251 cycles; entries back within 5.3 units (limit 20); unmoved, 167 off |
+| monitor window timing (tb_mon) | en high W cycles, clr the cycle before, read 2 cycles after en falls |
+| monitor flag rule: ±3 / ±2 counts at T = 2, ±1 % at N = 12 and W = 32 | flagged / not flagged / flagged |
+| N and W changed inside a window; abort | latched; no result |
+| sequencer windows of 64 and 32 cycles at 7.6 GHz | 972 and 486 counts; no monitor result |
+| overflow counter | W = 2048 reads 24576; a count of 81920 saturates at 65520 |
+| Icarus reset test | reset_unknown = 0; the copy with m out of reset counts 4 |
+
+### Relocks in the logic bench
+
+`python3 benches/logic.py` (the DCO sets of the dco bench at tt, ss and ff; see the logic
+bench's document) prints `failures = 0`, `band_fail_flagged = 1`, `reset_unknown = 0`,
+2 089 722 reference cycles, 37 s. Every relock it counts, from `relock.csv`:
+
+| case (tt / ss / ff) | relocks | worst, cycles | median | over 180 |
+|---|---|---|---|---|
+| residual: −26..+26 units, fb 30 ps early or late | 108 each | 150 / 147 / 148 | 126 / 127 / 126 | 0 |
+| residual_far_phase: fb 1000 ps early or late | 108 each | 169 / 170 / 166 | 141 / 142 / 140 | 0 |
+| kept_stale: warm, kept code 0..±16 units stale | 36 each | 138 / 132 / 139 | 126 / 125 / 127 | 0 |
+| kept_stale_far_phase | 36 each | 170 / 162 / 165 | 139 / 139 / 141 | 0 |
+| drift_relock: vdd ±35 mV or the other temperature end | 18 each | 139 / 144 / 142 | 121 / 125 / 124 | 0 |
+| ratio_steps_cold, ratio_steps_warm: all 42 steps | 42 each | 136, 141 / 153, 138 / 141, 152 | 123 .. 127 | 0 |
 
 ### The ngspice model around this RTL (placeholder DCO, typical-corner supply)
 
-`model/loop.py` runs the same RTL by d_cosim. These runs start unforced, in acquisition:
+`model/loop.py` runs the same RTL by d_cosim. The run starts unforced, in acquisition:
 
 | figure | value | command |
 |---|---|---|
-| lock_cycle; entering tracking | 150; 117 | `python3 model/loop.py --ratio 24` |
-| lock_ppm | −8.2 | same |
-| longest_run, sign_changes_32 | 2, 25 | same |
-| steps, wall_s | 384 218, 58.4 s | same |
-| lock_cycle, lock_ppm, lock_ppm_end | 150, −8.1, 20.3 | `python3 model/loop.py --ratio 24 --step-ps 25 --cycles 400` |
-| longest_run, sign_changes_32 (before the step) | 4, 23 | same |
-| lock held 500 cycles after the 25 ps step | yes (lock_held_after_step = 1) | same |
-| fb_to_ref 16-cycle average before / peak after | −0.06 ps / 22.99 ps | same |
-| step_recovery_cycles; longest_run_after_step | 99; 24 | same |
-| steps, wall_s | 1 151 690, 161.9 s | same |
+| lock_cycle | 124 | `python3 model/loop.py --ratio 24` |
+| lock_ppm | −11.5 | same |
+| longest_run, sign_changes_32 | 4, 24 | same |
+| steps, wall_s | 384 130, 30.0 s | same |
+
+Before the ladder the same command gave lock_cycle 150 and lock_ppm −8.2. The run with
+the 25 ps step (`--step-ps 25 --cycles 400`) has not been repeated since.
 
 ## Unmet
 
-- **Lock within 180 cycles of rst_n from the trimmed start** (architecture relock
-  budget): medians 164 (N = 24) and 171 (N = 12). The acquisition and settle windows
-  take 32 cycles each, plus the pull-in and the waits for sign changes, before the
-  32-cycle lock window. The mean of I over a settle window also carries a phase
-  transient: a loop that enters tracking with more than Kp of residual needs the slew
-  gear first.
-- **Swing at N = 24**: 7.10 ps pp with noise, 6.75 ps pp / 2.05 ps rms noiseless at the
+- **Warm relock budget (architecture, 100 cycles)**: a warm start takes 121 to 165
+  cycles. It now has the phase pull-in the cold start has (a far phase needs it), the four
+  steps take about 20 cycles each, and lock needs 32 cycles of tracking after them. The
+  architecture's warm budget assumed a start with no pull-in.
+- **Lock within 180 cycles of rst_n from the trimmed start**, N = 12: 1 of 144 starts
+  (183 cycles, fb released half a reference period off).
+- **Swing at N = 24**: 7.97 ps pp with noise, 6.75 ps pp / 2.05 ps rms noiseless at the
   worst fraction (budget 6 ps pp, 1.7 ps rms). At N = 12 the budget is met. The one-unit
   delta-sigma term (3.6 ps at N = 24) is more than half the budget. A finer unit, or a
   delta-sigma clocked faster than the reference (Mahmoud, 4.5.2.1), is an architecture
   choice.
-- **Replay of the tt transistor run**: the check fails until the loop bench writes
-  `tests/cases/loop_tt_cycles.csv`. On records of the phase-domain loop written in that
-  format, the replay matched the recorded lock on every cycle.
-- A 4.9 % move at N = 12 (109 fine units) exceeds the fine bank without the band hop,
-  which is not built, so the ramp checks run at N = 24 only.
+- A divider released near half a reference period off wraps the phase: the upper step
+  then pulls up to 2 ns in, winding I up by up to 50 units at N = 12, and such starts take
+  up to about 220 cycles (seen in a sweep outside the benches, fb 30 ps either side of
+  half a period).
+- **Lock through a 35 mV vdd step at N = 12** (logic bench `vdd_step`, tt and ff): lock
+  is lost about 70 cycles after the step and regained about 2 400 cycles later, locked
+  at the end as the case asks. The fb phase runs 46 ps early over 64 equal signs while
+  the slew gear (Ki 128 LSB a cycle) catches the filtered step's first slope, about
+  80 LSB a cycle at N = 12, and the lock rule counts that as a loss. The relock then
+  waits for the slope to fall below the lower steps' Ki (64 and 16 LSB a cycle).
+  Neither the slew gear nor the lock rule was changed here.
+- The fine start's residual at N = 12 is limited by the count: one count of 384 is 0.26 %,
+  about 9 fine units at the least fine span. The models here give at most 3 units.
 
-Not run: the transistor loop; corners other than the model's typical supply; band
-errors of a whole band; the 42 ratio pairs of R5.
+Not run: the transistor loop; corners other than the model's typical supply; `lartic_ctrl`
+under ngspice.
 
 ## Design notes
 
-The failures met while building the lock rule are F42 to F45 in *Lartic design failures*.
+The failures met while building the lock rule are F42 to F45 in *Lartic design failures*;
+those met while building the gear ladder and the drifting table follow them there.
