@@ -310,14 +310,16 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        Verilator loop held 0.56 unit off with Ki = 0 never raises it; lock within 64
        cycles of entering tracking in a settled loop (replacing R9's 40 cycles); the
        transistor loop asserts lock at tt.
-     - Closed at tt and ss; ff open with D6. The lock rule is built (lartic_lockdet). In
+     - Closed at tt, ss and ff. The lock rule is built (lartic_lockdet). In
        ``make -f tests/rtl/rtl.mk test`` the tt transistor run's signs replayed into the
        detector raise lock at cycle 61, as the run did (replay_tt_lock); the Verilator loop
        held 0.56 unit off with Ki = 0 never locks at N = 12 or 24; over 64 target
        fractions at N = 12 and 24, lock comes within 60 cycles of entering tracking and is
        never lost in 4000. The transistor loop locks at tt (cycle 61, run tt5) and ss
        (cycle 49, run ss5) from a 19.7 ps start; in the CI run of 2026-12-20 it locks at tt
-       at cycle 45 (103.9 ppm) and at ss at cycle 46 (56.7 ppm), from -23.0 and -26.4 ps.
+       at cycle 45 (103.9 ppm) and at ss at cycle 46 (56.7 ppm), from -23.0 and -26.4 ps;
+       in the CI run of commit 9cb5b10 at cycle 45 at tt (103.9 ppm), 46 at ss (46.4 ppm)
+       and 45 at ff (109.4 ppm).
    * - **D2** Gear shifts stall when the residual exceeds the gear's Kp.
      - A cold relock at N = 24 from fine 64, with 22 units left by the band search and the
        pull-in at Kp x2 (16 units), keeps e at +1, slips at about cycle 98, and needs
@@ -375,7 +377,8 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        its figures from the lock window. The separate dry run is gone (the reference is
        moved at a pause 1.5 ns after the release, F61), the trim measures one band either
        side of its estimate, and the run ends one or two cycles after lock; the bench prints
-       steps, wall time and ms a step for each stage. tt: 28.0 min (1,678 s, 81 k steps at
+       steps, wall time and ms a step for each stage. In the CI run of commit 9cb5b10 it
+       took 1,698 s at tt, 1,645 s at ss and 2,499 s at ff. Before it: tt 28.0 min (1,678 s, 81 k steps at
        about 23 ms a step with six other runs on the machine; label h5_tt2) against 25; ff:
        35.5 min (2,129 s, 2 ps steps, label h5_ff2), over the 30 min past which the
        specification's two runs stand in. Of those, the ten-cycle in-lock run on
@@ -407,7 +410,8 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        Newton failed at every step size once a 3.3 ps step had crossed it; the detector
        alone stops the same way, and four circuit changes did not help (F41). The loop
        bench takes 2 ps steps at ff (1.65 times the steps): the whole ff loop locks at
-       cycle 45, 109.4 ppm, 0.925 mW, spur -66.4 dBc (label h5_ff2, 2,129 s).
+       cycle 45, 109.4 ppm, 0.925 mW, spur -66.4 dBc (label h5_ff2, 2,129 s); in the CI run
+       of commit 9cb5b10 at cycle 45, 109.4 ppm, spur -66.5 dBc, 2,499 s.
 
 The project's own findings
 ==========================

@@ -5,18 +5,21 @@ digital PLL that multiplies a 250 MHz reference by an even ratio N = 12..24 (3.0
 into a 20 fF clock root, with an on-chip frequency monitor so that each tile can prove its
 own clock. It is a pre-layout design on the kit's predictive models.
 
-The analog blocks are hand-written SPICE on the kit's FinFETs; the loop logic is
-SystemVerilog, run inside ngspice by d_cosim. The whole loop runs on transistors at N = 24
-and locks at the typical corner; the slow and fast corners, the model and most of the
-logic are still open, and `signoff/pending` lists every open row, part and case with its
-best figure. Only `SIGNOFF PASS` is a sign-off.
+The analog blocks are hand-written SPICE on the kit's FinFETs; the logic is
+SystemVerilog behind a small register bus, run inside ngspice by d_cosim. The whole loop
+runs on transistors at N = 24 and locks at the typical, slow and fast corners; the logic
+passes its self-checking bench around the model; the model, fitted at each corner from
+its own transistor runs, gives the loop's bandwidth and jitter. Relock within 1 us, the
+supply and monitor benches, model agreement and the flow are still open, and
+`signoff/pending` lists every open row, part and case with its best figure. Only
+`SIGNOFF PASS` is a sign-off.
 
 ## Block diagram
 
 ```
  ref 250M ───────────────┬──────────────────────────────────────────────────┐
              ┌─────────┐ │ early  ┌──────────── logic (ref domain, rtl/) ───┴─────────┐
- fb, fbb ───►│ bbpd    ├─┼───────►│ loop filter + delta-sigma · gears · lock detect    │
+ fb, fbb ───►│ bbpd    ├─┼───────►│ seq · bandsearch · fac · lf+ΔΣ · lockdet · mon · regs│
              │StrongARM│ │  fb ──►└─┬vtrim[1:0]─┬band[5:0]─┬fine[127:0]─┬m[3:0],div_rst┘
              └─────────┘ │          │            │          │            │
  vdd 0.7 ─► reg (FVF, tapped RC ref)─vreg─► dco (3-stage ring) ──► buf ──► clk_root (20 fF)
@@ -29,32 +32,42 @@ best figure. Only `SIGNOFF PASS` is a sign-off.
 | Path | Contents |
 |---|---|
 | `analog/` | one subcircuit a block: `lartic_reg`, `lartic_dco`, `lartic_buf`, `lartic_div2`, `lartic_divp`, `lartic_bbpd`, `lartic_ripple4`; `lartic_pll.sp` is the top the benches include |
-| `rtl/` | the loop logic: `lartic_lf` (gear-shifted PI filter, delta-sigma, thermometer), `lartic_fac` (gears, slip detector, forced gear), `lartic_lockdet`, `lartic_loop`, and `lartic_cosim` (the wrapper d_cosim runs) |
-| `model/` | the behavioural loop in ngspice: a Verilog-A DCO, XSPICE divider and detector, the same RTL by d_cosim |
-| `benches/` | the signoff benches (`dco.py`, `transistor_loop.py`) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
+| `rtl/` | the logic: `lartic_ctrl` (top), `lartic_regs` (register map), `lartic_seq` (start-up), `lartic_bandsearch`, `lartic_mon` (frequency monitor), `lartic_lf` (gear-shifted PI filter, delta-sigma, thermometer, band hop), `lartic_fac` (gear ladder, slip detector, slew and forced gears), `lartic_lockdet`; `lartic_loop` and `lartic_cosim`, the loop alone for the transistor loop and the model |
+| `model/` | the behavioural loop in ngspice (a Verilog-A DCO, XSPICE dividers and detector, the RTL by d_cosim), its fit (`fit.py`), the ring's phase noise from the ISF (`ring_noise.py`), and the loop around the whole logic (`ctrl_loop.py`) |
+| `benches/` | the signoff benches (`dco.py`, `transistor_loop.py`, `model.py`, `logic.py` with the C++ bench in `logic/`), the phase-noise bench (`phase_noise.py`) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
 | `signoff/` | `lartic.toml` (cells and benches), `lartic.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built yet) |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `blocks/` (one note a block), `plots/` |
 
 ## Results
 
-The figures below are from the CI run of 2026-12-20 on a clean clone (`make check`, that is
-`signoff run signoff/lartic.toml`; verdict SIGNOFF OPEN, every failing item on `signoff/pending`; `make check` took 3,397 s on 8 cores shared with three other simulations), unless a row names a block bench. Each
-limit is the specification's row; "arch." marks a block budget of the architecture. Every
-figure is from the schematic (transistors), or from the RTL where it says so.
+The figures below are from the CI run of 2026-12-20 on a clean clone of commit 9cb5b10
+(`make check`, that is `signoff run signoff/lartic.toml`; verdict SIGNOFF OPEN, every
+failing item on `signoff/pending`; `make check` took 3,877 s on 8 cores), unless a row
+names another run. Each limit is the specification's row; "arch." marks a block budget of
+the architecture. Each row says whether it comes from the schematic (transistors), the
+model or the RTL.
 
 | Figure | Value | Limit | Corner | Run |
 |---|---|---|---|---|
-| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 6.75 GHz worst | >= 6.0 | ss, 125 C | dco bench |
-| Lowest frequency, band 63 fine 128 (range_low) | 2.64 GHz worst | <= 3.0 | ss, -40 C | dco bench |
-| Least band overlap (band_overlap) | 0.69 | >= 0.25 | ff, -40 C | dco bench |
+| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 6.75 GHz worst | >= 6.0 | ss, 125 C | dco bench, schematic |
+| Lowest frequency, band 63 fine 128 (range_low) | 2.64 GHz worst | <= 3.0 | ss, -40 C | dco bench, schematic |
+| Least band overlap (band_overlap) | 0.69 | >= 0.25 | ff, -40 C | dco bench, schematic |
 | Fine unit at 6 GHz | 0.081..0.0925 % | <= 0.09 (arch.) | ss 125 C worst | dco bench; unmet at ss 125 C |
-| Closed loop at N = 24, forced tracking from the trimmed code, -23.0 ps start (lock_typical, lock) | lock at cycle 45 after the release, 103.9 ppm over the window that raised it | <= 500 ppm with lock | tt | loop bench |
-| The same (lock) | lock at cycle 46, 56.7 ppm; start -26.4 ps | <= 500 ppm with lock | ss | loop bench |
-| The same (lock) | no figure: the run stops numerically at the divider's release (14.4 ns) | <= 500 ppm with lock | ff | loop bench; design review D6, open |
+| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 45 after the release, 103.9 ppm over the window that raised it; start -23.0 ps | <= 500 ppm with lock | tt | loop bench, schematic |
+| The same (lock) | cycle 46, 46.4 ppm; start -26.3 ps | <= 500 ppm with lock | ss | loop bench, schematic |
+| The same (lock) | cycle 45, 109.4 ppm; start -24.0 ps | <= 500 ppm with lock | ff | loop bench, schematic, 2 ps steps |
 | Whole-loop power at 6 GHz (power) | 0.627 mW | <= 30 mW | tt | loop bench, lock window |
-| Reference spur at the root (ref_spur) | -65.8 / -66.0 dBc | <= -30 dBc | tt / ss | loop bench, lock window; ff not measured |
-| Loop bench cost | 93.9 k steps, 1,866 s (tt); 96.1 k steps, 1,827 s (ss) | <= 25 min (arch.) | tt, ss | loop bench, trim included; unmet |
-| Duty error at the root (duty, stretch) | 1.35 % worst of the row's runs (1.82 % at ss, -40 C) | <= 5 | ss | dco bench |
+| Reference spur at the root (ref_spur) | -65.9 / -66.0 / -66.5 dBc | <= -30 dBc | tt / ss / ff | loop bench, lock window |
+| Loop bench cost, trim included | 1,698 s (tt), 1,645 s (ss), 2,499 s (ff) | <= 25 min (arch.) | | loop bench; unmet (signoff/pending) |
+| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 23.84 / 18.57 / 20.01 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter |
+| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 3.40 / 3.13 / 3.33 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
+| Of which ring, regulator, limit cycle and delta-sigma | 1.23, 2.89, 1.30 ps rms | ring <= 2.5 (arch.) | tt | model bench; the regulator's share is over the ring's budget (signoff/pending) |
+| Logic bench failures (logic) | 0 | 0 | parameter sets of tt, ss, ff | logic bench, RTL |
+| Ratio whose search must fail, flagged and refused (band_search_fail) | 1 | 1 | | logic bench, RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | Icarus reset test of lartic_ctrl |
+| Relock from stored codes, worst of 42 ratio steps (relock) | 1,048 ns (tt, warm 14 -> 12), 580 ns (ss) | <= 1,000 ns | tt, ss | `python3 model/ctrl_loop.py`, model around the whole logic, outside CI; unmet |
+| Model against itself from two delta-sigma start states | 43.4 / 3.1 / 47.3 % | <= 5 % (design review R7) | tt / ss / ff | model bench; unmet |
+| Duty error at the root (duty, stretch) | 1.35 % worst of the row's runs | <= 5 | ss | dco bench |
 | Regulator PSRR at 100 MHz | 33.7 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr` |
 | Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
 | Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
@@ -62,10 +75,11 @@ figure is from the schematic (transistors), or from the RTL where it says so.
 | Monitor counter hold, stopped | >= 60 ns | >= 20 (arch.) | ss 125 C, ff 0.735 V 125 C | `python3 benches/ripple.py` |
 | Lock within 64 cycles of entering tracking (RTL) | 60 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` |
 
-The rows not listed (relock, jitter, bandwidth, supply jitter, the monitor rows, model
-agreement, logic and flow) have no bench yet; `signoff/pending` says so row by row.
-`doc/plots/lock_transient_tt.png` shows a tt loop run (run tt5 of the same day, which aimed
-the start at 22 ps and locked at cycle 61) and `doc/plots/dco_tuning.png` the DCO's tuning curves.
+The rows not listed (supply jitter, the monitor rows, model agreement and the flow) have
+no bench yet; `signoff/pending` says so row by row. `doc/plots/lock_transient_tt.png` shows
+a tt loop run (run tt5 of the same day, which aimed the start at 22 ps and locked at cycle
+61), `doc/plots/dco_tuning.png` the DCO's tuning curves and `doc/plots/phase_noise_tt.png`
+the phase noise by source.
 
 ## Commands
 
@@ -74,11 +88,20 @@ make loop     # the typical closed loop on transistors at N = 24: trims, locks, 
 make check    # the tests (pytest, Verilator, d_cosim smoke), then signoff over every corner; CI runs this
 ```
 
-`make dco CORNER=ss_0p665_125c TEMP=-40` runs one dco bench point while you design;
-`make model` runs the behavioural loop; the block benches run as `python3 benches/reg.py`,
-`python3 benches/divider.py`, `python3 benches/ripple.py` and `python3 benches/bbpd.py`.
-The loop bench prints its progress (simulated time, wall time and the lock level) every two
-reference cycles.
+While you design, these run one bench (CORNER=ss_0p665_125c and so on picks the corner):
+
+| Command | What it runs |
+|---|---|
+| `make dco CORNER=ss_0p665_125c TEMP=-40` | one dco bench point |
+| `make logic` | the logic bench and its reset test (about a minute) |
+| `make model` | the model bench: fit, jitter transfer, jitter estimate (about 25 min) |
+| `make noise` | the ring's and regulator's phase noise from the ISF and .noise (about 8 min) |
+| `make relock` | relock over all 42 ratio steps around the whole logic (about 35 min) |
+| `python3 benches/transistor_loop.py --corner C --inlock --band B --code F --slope S --tap T` | ten cycles on transistors started in lock: DCO count and correction sign |
+| `python3 benches/reg.py`, `divider.py`, `ripple.py`, `bbpd.py` | the block benches |
+
+The loop bench prints its progress (simulated time, wall time and the lock level) every
+reference cycle, and each stage's steps, wall time and ms a step.
 
 ## Tools it needs
 

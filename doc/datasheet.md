@@ -1,4 +1,4 @@
-# Lartic: per-tile bang-bang digital PLL, ASAP7 (first cut)
+# Lartic: per-tile bang-bang digital PLL, ASAP7 (second cut)
 
 Lartic is a clock generator for one tile of a many-tile accelerator. It takes a 250 MHz
 reference and drives N x 250 MHz (N = 12..24, even: 3.0 to 6.0 GHz) into a 20 fF clock
@@ -6,8 +6,10 @@ root, and it carries an on-chip frequency monitor. The design is pre-layout, on 
 predictive BSIM-CMG models, with ideal passives of a 20 % spread and 0.15 fF of wiring on
 every local net.
 
-This sheet describes the first cut. Every figure names the run that made it, and what was
-not run says so. The specification's rows that are not met yet, and the parts that are not
+This sheet describes the second cut: the analog blocks of the first cut, the whole logic
+behind its register bus, and the model fitted at each corner. Every figure names the run
+that made it and says whether it comes from the schematic (transistors), the model or the
+RTL; what was not run says so. The specification's rows that are not met yet, and the parts that are not
 built yet, are listed in `signoff/pending`.
 
 ## Parameters
@@ -41,13 +43,19 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
 | Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (a lower bound: the whole window) |
-| Power at 6.0 GHz, whole loop | | 0.627 | | mW | tt, over the lock window; loop bench, CI run of 2026-12-20 (limit 30); 0.513 mW at ss |
-| Reference spur at 6.0 GHz | | -65.8 | -66.0 | dBc | tt / ss, over the lock window, same run; ff not measured (the run stops numerically) |
-| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 45 | 46 | cycles after the divider's release | tt / ss, same run; frequency error over the window that raised lock 103.9 / 56.7 ppm (limit 500); ff not measured (signoff/pending) |
+| Power at 6.0 GHz, whole loop | | 0.627 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit 9cb5b10 (limit 30); 0.513 mW at ss, 0.925 mW at ff |
+| Reference spur at 6.0 GHz | | -65.9 | -66.0 | dBc | tt / ss, schematic, over the lock window, same run; ff -66.5 |
+| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 45 | 46 | cycles after the divider's release | tt / ss / ff, schematic; frequency error over the window that raised lock 103.9 / 46.4 / 109.4 ppm (limit 500); loop bench, CI run of commit 9cb5b10 |
+| Tracking bandwidth (-3 dB of the jitter transfer) | 18.6 | 23.8 | 23.8 | MHz | model, 1 ps rms white reference jitter, N = 24, ss / tt; ff 20.0; `python3 benches/model.py`, CI run of commit 9cb5b10 (limit 25) |
+| Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 3.13 | 3.40 | 3.40 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ss / tt, ff 3.33; model bench (limit 5, stretch 4) |
+| Of which: ring, regulator, limit cycle | | 1.23, 2.89, 1.30 | | ps rms | tt, same run |
+| Ring phase noise at 1 MHz (thermal, flicker) | | -85.8, -86.6 | | dBc/Hz | tt, ISF and .noise; `python3 benches/phase_noise.py` |
+| Relock from stored codes, worst of 42 ratio steps | 580 | 1048 | 1048 | ns | model around the whole logic, worst of cold and warm, ss / tt (ff not run); tt misses 1000 ns on the warm path (14 -> 12); `python3 model/ctrl_loop.py`, outside CI (signoff/pending) |
+| Relock, logic bench | | 153 | 170 | reference cycles | RTL around the model's equations: all 42 ratio steps (153), starts 26 units and 1000 ps off (170); `python3 benches/logic.py` |
+| Start-up, reset to search done | 53.1 | | 56.5 | us | RTL, four DCO models; `make -f tests/rtl/rtl.mk test` (limit 60) |
 
-These are not measured yet (signoff/pending): relock time, integrated jitter, bandwidth,
-supply-induced jitter, the monitor reading in lock, monitor flags, model agreement, the
-logic bench and the flow.
+These are not measured yet (signoff/pending): supply-induced jitter, the monitor reading
+in lock, monitor flags, model agreement and the flow.
 
 ## Plots
 
@@ -55,13 +63,35 @@ logic bench and the flow.
 |---|---|---|
 | `doc/plots/dco_tuning.png` | f against band code at fine 0 and 128, both temperatures | `python3 benches/dco_plot.py --ideal-reg`, from the dco bench's sweeps with an ideal regulator |
 | `doc/plots/lock_transient_model.png` | the behavioural loop locking at N = 24 | `model/plot_lock.py`, from `python3 model/loop.py --ratio 24` |
+| `doc/plots/phase_noise_tt.png` | phase noise by source (ring thermal and flicker, regulator) at tt and ss | `python3 benches/phase_noise.py --plot tt_0p70_25c ss_0p665_125c` |
 | `doc/plots/lock_transient_tt.png` | the transistor loop at tt locking from a 19.7 ps start in forced tracking (run tt5 of 2026-12-20) | `python3 model/plot_lock.py tests/cases/loop_tt_cycles.csv doc/plots/lock_transient_tt.png --first 4` |
 
 ## Register map
 
-The register block (lartic_regs: CTRL, RATIO, GAINS, LOCK, MON_WINDOW, MON_THRESH,
-MON_COUNT, BAND_TABLE, STATUS) is not built yet (signoff/pending). In this cut you set
-the loop logic's gains as parameters of `rtl/lartic_loop.sv`.
+You reach the logic through a synchronous bus in the reference domain (addr[3:0],
+wdata[15:0], we, re; rdata is valid the cycle after re). Every register is 16 bits. A bad
+write is refused: nothing changes and STATUS.bad_write sets. The loop logic block note
+(section "Register map") gives each field in detail.
+
+| Addr | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x0001 | [0] enable, [1] warm, [2] research (reads 0), [3] force, [5:4] force_gear, [6] mon_run |
+| 0x1 | RATIO | rw | 0 | [4:0] N, even 12..24 |
+| 0x2 | GAINS | rw | 0x0027 | [3:0] kp_shift, [7:4] ki_shift: tracking Kp = 2^kp_shift, Ki = 2^ki_shift integrator LSBs |
+| 0x3 | LOCK | r, w1c | - | [0] lock, [1] loss of lock (sticky), [3:2] gear, [11:4] code |
+| 0x4 | MON_WINDOW | rw | 64 | W, reference cycles, 1..2048 |
+| 0x5 | MON_THRESH | rw | 2 | T, counts |
+| 0x6 | MON_COUNT | r | 0 | the last window's count |
+| 0x7 | TABLE_SEL | rw | 12 | [4:0] N whose entries BAND_TABLE and KEPT_FINE address |
+| 0x8 | BAND_TABLE | rw | 0x1000 | [5:0] band, [13:6] fine start, [15] found |
+| 0x9 | STATUS | r, w1c | - | [0] lock, [1] loss of lock, [2] search done, [9:3] band_fail, [10] mon_flag, [11] bad_write, [12] tap_flag, [15:13] sequencer state |
+| 0xA | VTRIM | r | 0 | [1:0] the tap chosen |
+| 0xB | KEPT_FINE | rw | 0 | [7:0] kept fine code, [14:8] band step, [15] kept valid |
+
+A write is refused when: RATIO is odd, out of 12..24, written before the search is done,
+or names a ratio whose band failed; GAINS has kp_shift > 14 or ki_shift > 11; MON_WINDOW
+is 0 or above 2048; TABLE_SEL is odd or out of range; BAND_TABLE or KEPT_FINE is written
+before the search is done or with a code above 128.
 
 ## Pins
 
@@ -86,13 +116,30 @@ These are the pins of lartic_pll, the analog part. The logic is in `rtl/`.
 
 ## Integrating and starting the PLL
 
-You raise en and hold byp high until the tap is final, and for 0.6 us after each tap
-change. At ss with byp high the reference settles in 0.53 us (regulator block note,
-section "Operation").
+You connect lartic_ctrl (`rtl/`) to lartic_pll pin for pin: its outputs drive en, byp,
+vtrim, band, fine, m, div_rst, mon_en and mon_clr, and it takes early, fb and q[3:0].
+Clock the logic from the reference.
+
+After reset the sequencer starts on its own (CTRL.enable resets to 1): it raises en with
+byp high, waits 40 us, chooses the lowest tap at which band 0, fine 0 counts at least
+7.6 GHz, keeps byp high for 0.6 us after each tap change, drops byp, and searches a band
+and a fine start for each of the seven ratios (12.8 us). STATUS.search_done then sets,
+within 60 us of reset. You then write RATIO; the loop locks, and LOCK[0] rises.
+
+To change frequency you write RATIO again. Lock drops at once, the dividers restart on a
+reference edge, and the loop relocks from the stored band and fine start (cold) or, with
+CTRL.warm set, from the code at which that ratio last held lock. The table follows a
+supply or temperature drift while the loop is locked. STATUS.band_fail shows a ratio with
+no band in reach; its RATIO write is refused.
+
+To check the clock, you set MON_WINDOW and MON_THRESH and CTRL.mon_run: each window
+counts DCO/2 against W N/2 and sets STATUS.mon_flag when the count is off by more than T.
+
+For bring-up, CTRL.force with force_gear holds the loop in one gear; the transistor loop
+bench runs in forced tracking from the trimmed code.
 
 The regulator holds the PLL's only ideal passives: 4.326 MOhm and 6.25 pF in its second
-version (regulator block note, section "Design"; the first cut's held 3.92 MOhm
-and 5.15 pF). They stand in for area, against the project's budget of 12 pF and 5 MOhm
-for the whole PLL.
+version (regulator block note, section "Design"). They stand in for area, against the
+project's budget of 12 pF and 5 MOhm for the whole PLL.
 
 Every figure takes the reference as ideal (jitter-free).

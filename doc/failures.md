@@ -413,7 +413,13 @@ tests/rtl/rtl.mk test` (lint, synth).
 against 0.87 ps from the ring. Cause: the thermal noise of the sink's gate-filter resistor
 (Rbf, 200 kOhm with 0.5 pF: 54..66 % of the variance, below 1.6 MHz) and of the reference
 filter's resistor (Rf, 3.8 MOhm with 2.15 pF: 23..41 %, below 19.5 kHz) reaches vreg, and
-vreg moves f by 19.3 GHz/V. Run: `python3 benches/phase_noise.py --corner tt_0p70_25c`.
+vreg moves f by 19.3 GHz/V. Run: `python3 benches/phase_noise.py --corner tt_0p70_25c`. Open. Attempt 1 (in a copy of the project, not adopted yet): Rbf
+removed and 3.6 pF straight on the sink's diode, the sink devices at 100 nm, Rf 1.776 MOhm
+with Cf 4.6 pF (tau_ref unchanged) and a 32-fin bypass switch gave 1.54 ps at tt and 1.30 ps
+at ss, PSRR 34.2 dB at 100 MHz at ss, tap changes settled in 534 and 461 ns; but vreg then
+took 1.33 us to settle after en, the PSRR at 10 MHz fell from 36.6 to 32.9 dB, the headroom
+at the ss trough fell 0.7 mV, and the ff settle run stopped with "timestep too small" at
+the enable's node.
 
 **F59. The bias-point noise deck reported 9e6 A²/Hz in the buffer's first stage.** Cause:
 with its input held at one instant of the cycle the buffer's feedback stage sat at a
