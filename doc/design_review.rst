@@ -542,3 +542,15 @@ The project's own findings
        steps take up to 262 cycles to absorb.
      - ``python3 model/ctrl_loop.py --corner tt_0p70_25c`` (about 35 min).
      - Open (lartic:spec:relock); not in CI yet for its cost.
+   * - **P14** The sequencer's settling wait is 3.4 tau_ref at ss, not 5.
+     - The wait counts 10,000 cycles (40 us), taken as 5 tau_ref with tau_ref = 8 us; the
+       reference filter's tau at ss with passives +20 % is 11.76 us (8.17 at tt, 5.23 at
+       ff), so 5 tau is 58.8 us there, against the 60 us start-up limit.
+     - low
+     - None yet. byp is high through the wait and shorts the filter, so vreg settles within
+       0.53 us at ss (S3) and the count waits on nothing that byp has not settled; either the
+       wait shrinks to the byp settling with its reason, or it grows to 5 tau at ss within
+       the start-up limit.
+     - ``make -f tests/rtl/rtl.mk test`` (tb_seq: start-up 53.1 to 56.5 us); ``python3
+       benches/reg.py settle``.
+     - Open (budget:seq_settle_wait).
