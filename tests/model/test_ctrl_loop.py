@@ -1,4 +1,4 @@
-"""Model loop around lartic_ctrl: relock, schedule and deck pieces with known and wrong data"""
+"""Model loop around lartic_ctrl"""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Model fit: known data, wrong data, missing input"""
+"""Model fit"""
 import json
 import sys
 from pathlib import Path

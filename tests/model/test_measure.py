@@ -1,4 +1,4 @@
-"""Loop figures and deck pieces: known and wrong data"""
+"""Loop figures"""
 import re
 import sys
 from pathlib import Path

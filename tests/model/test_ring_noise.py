@@ -1,4 +1,4 @@
-"""Ring phase noise: known and wrong data"""
+"""Ring phase noise"""
 import sys
 from pathlib import Path
 
