@@ -25,9 +25,11 @@ logic:
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-## Relock over all 42 ratio steps, the model around the whole logic (about 35 min)
+## Relock over all 42 ratio steps, the model around the whole logic, from a model bench
+## fit at the corner (about 5 min; `make model` first)
+FIT      ?= build/run/model/dev/$(CORNER)/fit.json
 relock:
-	$(PYTHON) model/ctrl_loop.py --corner $(CORNER)
+	$(PYTHON) model/ctrl_loop.py --corner $(CORNER) --fit $(FIT) --jobs 2
 
 ## The ring's and the regulator's phase noise (ISF and .noise) at one corner
 noise:

@@ -1,46 +1,13 @@
-"""dco bench: range, band overlap, fine span and unit, duty and power of the ring DCO.
-
-Cells: lartic_reg (FVF regulator), lartic_dco (ring and banks), lartic_buf (buffer into
-the 20 fF clock root). Open loop, one process corner and one temperature a run.
-
-The tap is chosen as the start-up sequencer chooses it (architecture, lartic_seq; second
-review, case 1): at a power-up point (vdd 0.665 or 0.735 V, -40 or 125 C) the lowest
-vtrim at which band 0, fine 0 runs at F_THR or faster (none: the top tap). The tap then
-stays while vdd and temperature move, so the figures are taken at the operating point
-(the corner's vdd and this run's temperature) with each of the taps the four power-up
-points chose, and the worst is printed.
-
-Runs (every deck is written to the run folder and can be rerun with `ngspice -b`):
-  pu_<vdd>_<temp>.sp  one deck a power-up point: four short transients, one a tap,
-                      f(band 0, fine 0) from the buffered output.
-  ends_t<tap>.sp      at the operating point: band 0 fine 0 and band 63 fine 128,
-                      stepped by PWL in one transient (the end points, R1).
-  sweep_t<tap>.sp     at the operating point, at the lowest and the highest chosen tap:
-                      every band at fine 0 and 128, and fine 64 at the bands near 6.0 GHz,
-                      stepped by PWL in one transient; about 4 periods a point after 2
-                      periods of settling.
-Each transient starts from the DC operating point (the regulator's reference filter is
-then charged, as after 5 tau of start-up), with a 20 ps current kick on the ring node.
-Frequency is taken from rising crossings of the clock root at vdd/2, linearly
-interpolated.
-
-Figures (`name = value`): f_high_ghz, f_low_ghz, overlap_min, fine_span_3g_pct,
-fine_span_6g_pct, fine_unit_6g_pct, duty_err_pct, dco_power_mw, buf_power_mw,
-band_step_6g_pct, band_to_span_6g (band step over fine span at the band holding 6 GHz),
-kdco_6g_mhz, tap, steps, wall_s, and the power-up frequencies, the end points and the bank
-ratio f(0, 0) / f(63, 128) a tap for the review.
-fine_unit_6g_pct is the unit's share of f where f = 6.0 GHz: (dT/dk) / T6, dT/dk the
-larger half-span slope of the period in the band that holds 6.0 GHz.
-
-  python3 benches/dco.py --corner tt_0p70_25c --temp 125
-  python3 benches/dco.py --corner ss_0p665_125c --ideal-reg   (vreg from an ideal source)
-"""
+"""dco bench: range, overlap, fine step, duty and power of the ring DCO"""
 from __future__ import annotations
 
 import argparse
+import bisect
 import concurrent.futures as cf
+import math
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -52,11 +19,25 @@ PU_VDD = (0.665, 0.735)  # power-up supply ends
 PU_TEMP = (-40, 125)     # power-up temperature ends
 TAPS = (0, 1, 2, 3)
 TSTEP = "1p"
-MAXSTEP = "3p"           # ~50+ points a cycle at 6 GHz, more below (known-here: trap, 50 a cycle)
+MAXSTEP = "3p"           # power-up and end points: 24 steps a cycle at 14 GHz, more below
 CROOT = "20f"            # the clock root, as the specification models it
-NPER = 4                 # periods measured a point
+NPER = 4                 # periods measured a point (other benches' trim and fit)
 NSETTLE = 2              # periods allowed to settle after a code change
 EDGE = 20e-12            # code edges: 5 ps edges on the 64-fin band MSB switch stalled the step
+
+# this bench's own runs
+FAST_NPER = 2            # periods measured a point
+FAST_NSETTLE = 1         # whole periods before them, at least
+PU_STOP = 1.2e-9         # power-up transient
+PU_FROM = 0.7e-9         # power-up window start: f within 0.1 % of its end value
+SWEEP_MARGIN = 1.03      # period estimate over 1/f linear in band (within 0.31 % in CI)
+SWEEP_GROUPS = 5         # transients a swept tap, each with its own max step
+STEPS_A_PERIOD = 45      # at the fastest point of a group, timed on the ring node
+STEPS_AN_EDGE = 2        # on the root's 20-80 % rise, where the duty is read
+DUTY_BANDS = 1           # bands either side of the predicted 3 and 6 GHz bands
+WORKERS = 2              # ngspice runs at a time
+LEAD_IN = 0.4e-9         # band 0, fine 0 before a group's first code
+START = 0.8e-9           # start-up added to a group's first dwell
 
 
 def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:
@@ -110,32 +91,38 @@ def code_sources(sched: list[tuple[float, int, int]]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def control(runs: list[tuple[str, float, str]]) -> str:
+def control(runs: list[tuple[str, float, str]], maxstep: str = MAXSTEP) -> str:
     """A .control block running one transient a (label, stop, alters) and writing
-    time, v(root), i(Vmd), i(Vmb), i(Vdb), v(vreg) for each; echoes the stop checks."""
+    time, v(root), i(Vmd), i(Vmb), i(Vdb), v(vreg), v(ring) for each; echoes the stop
+    checks."""
     body = ["set noaskquit", "set wr_singlescale", "option method=trap"]
     for label, stop, alters in runs:
         body.append(alters)
-        body += [f"tran {TSTEP} {stop:.5e} 0 {MAXSTEP}",
+        body += [f"tran {TSTEP} {stop:.5e} 0 {maxstep}",
                  f"let tran_stop_v = {stop:.5e}",
                  "let tran_end_v = time[length(time)-1]",
                  "let tran_steps_v = length(time)",
                  'echo "tran_stop = $&tran_stop_v"',
                  'echo "tran_end = $&tran_end_v"',
                  'echo "tran_steps = $&tran_steps_v"',
-                 f"wrdata {label}.dat v(root) i(Vmd) i(Vmb) i(Vdb) v(vreg)"]
+                 f"wrdata {label}.dat v(root) i(Vmd) i(Vmb) i(Vdb) v(vreg) v(ring)"]
     return ".control\n" + "\n".join(b for b in body if b) + "\n.endc\n"
 
 
 def deck(title: str, c: dict, temp: float, vsup: float, tap: int, ideal: bool,
-         sched: list, runs: list) -> str:
+         sched: list, runs: list, maxstep: str = MAXSTEP) -> str:
     return (f"* {title}\n" + spice.KLU + spice.header(c, temp) + spice.cells() + netlist(vsup, tap, ideal)
-            + code_sources(sched) + control(runs) + ".end\n")
+            + code_sources(sched) + control(runs, maxstep) + ".end\n")
 
 
 def load(path: Path):
-    """Columns of a wrdata file: t, v(root), i(Vmd), i(Vmb), i(Vdb), v(vreg)."""
-    rows = [list(map(float, ln.split())) for ln in path.read_text().splitlines() if ln.strip()]
+    """Columns of a wrdata file: t, v(root), i(Vmd), i(Vmb), i(Vdb), v(vreg), v(ring)."""
+    try:
+        rows = [list(map(float, ln.split())) for ln in path.read_text().splitlines() if ln.strip()]
+    except ValueError as exc:
+        raise spice.BenchError(f"{path}: unreadable number: {exc}") from exc
+    if not rows or any(len(r) != 7 for r in rows):
+        raise spice.BenchError(f"{path}: not seven columns in every row")
     return [list(col) for col in zip(*rows)]
 
 
@@ -148,39 +135,72 @@ def crossings(t, v, level, rising=True):
     return out
 
 
-def measure(data, t0: float, t1: float, vsup: float) -> dict:
-    """Frequency, duty and supply powers over the last NPER periods in [t0, t1]."""
-    t, v, imd, imb, idb, vreg = data
-    ups = [x for x in crossings(t, v, vsup / 2, True) if t0 < x < t1]
-    dns = [x for x in crossings(t, v, vsup / 2, False) if t0 < x < t1]
-    if len(ups) < NPER + 1 + NSETTLE:
+def rise_time(data, t0: float, t1: float, vsup: float) -> float:
+    """Mean 20-80 % rise of the clock root in [t0, t1] (s)."""
+    t, v = data[0], data[1]
+    i0, i1 = max(0, bisect.bisect_left(t, t0) - 1), bisect.bisect_right(t, t1) + 1
+    lows = [x for x in crossings(t[i0:i1], v[i0:i1], 0.2 * vsup, True) if t0 < x < t1]
+    highs = [x for x in crossings(t[i0:i1], v[i0:i1], 0.8 * vsup, True) if t0 < x < t1]
+    rises = [min([h for h in highs if h > x] or [x]) - x for x in lows[:-1]]
+    if not rises or min(rises) <= 0:
+        raise spice.BenchError(f"no whole root edge in {t0:.3e}..{t1:.3e} s")
+    return sum(rises) / len(rises)
+
+
+def mean(t, y, a: float, b: float) -> float:
+    """Mean of Y over exactly [A, B], the steps cut at A and B interpolated."""
+    s = 0.0
+    for i in range(max(1, bisect.bisect_right(t, a)), min(len(t), bisect.bisect_left(t, b) + 1)):
+        lo, hi = max(t[i - 1], a), min(t[i], b)
+        if hi <= lo:
+            continue
+        slope = (y[i] - y[i - 1]) / (t[i] - t[i - 1])
+        s += (y[i - 1] + slope * (0.5 * (lo + hi) - t[i - 1])) * (hi - lo)
+    return s / (b - a)
+
+
+def measure(data, t0: float, t1: float, vsup: float, nper: int = NPER, nsettle: int = NSETTLE,
+            ring: bool = False) -> dict:
+    """Frequency, duty and supply powers over the last NPER periods in [t0, t1]: the
+    period from the clock root, or with RING from the ring node, the duty from the root."""
+    t, v, imd, imb, idb, vreg, vring = data
+    i0, i1 = max(0, bisect.bisect_left(t, t0) - 1), bisect.bisect_right(t, t1) + 1
+    ts = t[i0:i1]
+    ups = [x for x in crossings(ts, v[i0:i1], vsup / 2, True) if t0 < x < t1]
+    dns = [x for x in crossings(ts, v[i0:i1], vsup / 2, False) if t0 < x < t1]
+    if len(ups) < nper + 1 + nsettle:
         raise spice.BenchError(f"too few edges in {t0:.3e}..{t1:.3e} s: {len(ups)}")
-    a, b = ups[-NPER - 1], ups[-1]
-    per = (b - a) / NPER
-    highs = [min([d for d in dns if d > u] or [u]) - u for u in ups[-NPER - 1:-1]]
+    a, b = ups[-nper - 1], ups[-1]
+    highs = [min([d for d in dns if d > u] or [u]) - u for u in ups[-nper - 1:-1]]
+
+    # Time the ring node where steps are long: its edges slow down with the band, the root's do not
+    if ring:
+        level = 0.5 * mean(t, vreg, a, b)
+        rups = [x for x in crossings(ts, vring[i0:i1], level, True) if t0 < x < t1]
+        if len(rups) < nper + 1 + nsettle:
+            raise spice.BenchError(f"too few ring edges in {t0:.3e}..{t1:.3e} s: {len(rups)}")
+        a, b = rups[-nper - 1], rups[-1]
+    per = (b - a) / nper
     duty = sum(highs) / len(highs) / per
-    def avg(col):
-        s, w = 0.0, 0.0
-        for i in range(1, len(t)):
-            if a <= t[i - 1] and t[i] <= b:
-                dt = t[i] - t[i - 1]
-                s += 0.5 * (col[i] + col[i - 1]) * dt
-                w += dt
-        return s / w
-    vr = avg(vreg)
+
+    # Average over whole periods: the buffer's current peaks at the window's own edges
+    vr = mean(t, vreg, a, b)
     return {"f": 1e-9 / per, "duty": duty, "vreg": vr,
-            "p_dco": abs(avg(imd)) * vr, "p_buf": abs(avg(imb)) * vr + abs(avg(idb)) * vsup}
+            "p_dco": abs(mean(t, imd, a, b)) * vr,
+            "p_buf": abs(mean(t, imb, a, b)) * vr + abs(mean(t, idb, a, b)) * vsup}
 
 
-def schedule(points: list[tuple[int, int, float]], t_first: float) -> tuple[list, list]:
-    """(band, fine, period) -> PWL schedule [(start, band, fine)] and windows."""
+def schedule(points: list[tuple[int, int, float]], t_first: float,
+             dwell: float = NPER + NSETTLE + 0.5) -> tuple[list, list]:
+    """(band, fine, period) -> PWL schedule [(start, band, fine)] and windows of DWELL
+    periods a point."""
     sched, wins, t = [], [], t_first
     for k, (b, f, per) in enumerate(points):
-        dwell = (NPER + NSETTLE + 0.5) * per
+        length = dwell * per
         start = 0.0 if k == 0 else t
         sched.append((start, b, f))
-        wins.append((b, f, start, t + dwell if k else t_first + dwell))
-        t = (t + dwell) if k else (t_first + dwell)
+        wins.append((b, f, start, t + length if k else t_first + length))
+        t = (t + length) if k else (t_first + length)
     return sched, wins
 
 
@@ -188,88 +208,164 @@ def schedule(points: list[tuple[int, int, float]], t_first: float) -> tuple[list
 END_POINTS = [(0, 0, 1 / 4e9), (63, 128, 1 / 1.2e9), (63, 0, 1 / 1.2e9), (0, 128, 1 / 4e9)]
 
 
-def read_points(path: Path, wins: list, vsup: float) -> dict:
+def read_points(path: Path, wins: list, vsup: float, nper: int = NPER, nsettle: int = NSETTLE,
+                ring: bool = False) -> dict:
     data = load(path)
-    return {(b, f): measure(data, s, e, vsup) for b, f, s, e in wins}
+    return {(b, f): measure(data, s, e, vsup, nper, nsettle, ring) for b, f, s, e in wins}
 
 
 def sweep_points(e: dict) -> list:
     """Every band at fine 0 and 128, and fine 64 at the bands near 6.0 GHz, with a
-    period estimate a point (1/f linear in band code between the measured ends, +15 %)."""
+    period estimate a point (1/f linear in band code between the measured ends)."""
     p0 = {f: 1 / (e[(0, f)]["f"] * 1e9) for f in (0, 128)}
     p63 = {f: 1 / (e[(63, f)]["f"] * 1e9) for f in (0, 128)}
     def per(b, f):
         f = 0 if f == 0 else 128
-        return 1.15 * (p0[f] + (p63[f] - p0[f]) * b / 63)
-    b6 = min(range(64), key=lambda b: abs(1.15 / per(b, 0) - 6e9))
+        return p0[f] + (p63[f] - p0[f]) * b / 63
+    b6 = min(range(64), key=lambda b: abs(1 / per(b, 0) - 6e9))
     pts = []
     for b in range(64):
         codes = (0, 64, 128) if abs(b - b6) <= 1 else (0, 128)
         codes = codes if b % 2 == 0 else tuple(reversed(codes))
-        pts += [(b, f, per(b, f)) for f in codes]
+        pts += [(b, f, SWEEP_MARGIN * per(b, f)) for f in codes]
     return pts
 
 
+def cover_band(e: dict, fx: float) -> int:
+    """The band the figures take for FX GHz (the lowest whose fine range holds it, else
+    the nearest), predicted from the end points with 1/f linear in band."""
+    def f(b, k):
+        p0, p63 = 1 / e[(0, k)]["f"], 1 / e[(63, k)]["f"]
+        return 1 / (p0 + (p63 - p0) * b / 63)
+    return min(range(64), key=lambda b: 0 if f(b, 128) <= fx <= f(b, 0) else
+               min(abs(f(b, 128) - fx), abs(f(b, 0) - fx)))
+
+
+def groups(points: list, count: int, edge: float = 0.0, duty: set = frozenset()) -> list[tuple[list, float]]:
+    """POINTS split by band into runs of equal period ratio (COUNT in all), each with the
+    max step that gives STEPS_A_PERIOD at its fastest point (s); bands in DUTY get their
+    own run, with at most EDGE / STEPS_AN_EDGE."""
+    fast = {b: per for b, f, per in points if f == 0}
+    lo, hi = min(fast.values()), max(fast.values())
+    base = lambda b: min(count - 1, int(count * math.log(fast[b] / lo) / math.log(hi / lo)))  # noqa: E731
+    step = {}
+    for b in sorted(fast):
+        step.setdefault(base(b), fast[b] / SWEEP_MARGIN / STEPS_A_PERIOD)
+
+    def h(b):
+        return min(step[base(b)], edge / STEPS_AN_EDGE) if edge and b in duty else step[base(b)]
+
+    runs = []
+    for b in sorted(fast):
+        if runs and h(runs[-1][-1]) == h(b):
+            runs[-1].append(b)
+        else:
+            runs.append([b])
+    return [([p for p in points if p[0] in run], h(run[0])) for run in runs]
+
+
 class Bench:
-    def __init__(self, cname: str | None, temp: float | None, ideal: bool):
+    def __init__(self, cname: str | None, temp: float | None, ideal: bool, folder: str | None = None):
         self.c = spice.corner(cname)
         self.temp = float(temp) if temp is not None else float(self.c["temp"])
         self.ideal = ideal
         self.vop = float(self.c["vdd"])
         label = f"{self.c['name']}_{self.temp:g}c" + ("_ideal" if ideal else "")
         self.dir = spice.run_dir("dco", "" if os.environ.get("SIGNOFF_DIR") else label)
+        if folder:
+            self.dir = Path(folder).resolve()
+            self.dir.mkdir(parents=True, exist_ok=True)
         self.steps = 0
+        self.lock = threading.Lock()
+        self.t0 = time.time()
 
     def sim(self, name: str, text: str) -> str:
         log = spice.run(text, self.dir, name)
-        self.steps += sum(int(float(s)) for s in spice.re.findall(r"^tran_steps\s*=\s*(\S+)", log, spice.re.M))
+        n = sum(int(float(s)) for s in spice.re.findall(r"^tran_steps\s*=\s*(\S+)", log, spice.re.M))
+        with self.lock:
+            self.steps += n
+            print(f"dco: {name} done, {n} steps, wall {time.time() - self.t0:.0f} s", flush=True)
         return log
 
     # ---- power-up: tap choice --------------------------------------------------------
     def power_up(self, vsup: float, temp: float) -> tuple[int, dict]:
         name = f"pu_{vsup:.3f}_{temp:g}".replace("-", "m")
-        stop = 2.0e-9
         runs = []
         for tap in TAPS:
             alters = (f"alter Vt0 dc={(tap & 1) * vsup}\nalter Vt1 dc={(tap >> 1) * vsup}"
                       if not self.ideal else f"alter Vreg dc={vsup * (0.72 + 0.04 * tap)}")
-            runs.append((f"{name}_t{tap}", stop, alters))
+            runs.append((f"{name}_t{tap}", PU_STOP, alters))
         text = deck(f"dco bench, power-up point vdd {vsup} V, {temp} C: f(band 0, fine 0) a tap",
                     self.c, temp, vsup, 0, self.ideal, [(0.0, 0, 0)], runs)
         self.sim(name, text)
         f = {}
         for tap in TAPS:
-            m = measure(load(self.dir / f"{name}_t{tap}.dat"), 0.8e-9, stop, vsup)
+            m = measure(load(self.dir / f"{name}_t{tap}.dat"), PU_FROM, PU_STOP, vsup, FAST_NPER, 0)
             f[tap] = m["f"]
         chosen = next((t for t in TAPS if f[t] >= F_THR_GHZ), TAPS[-1])
         return chosen, f
 
     # ---- operating point: ends, then the sweep ----------------------------------------
     def ends(self, tap: int) -> dict:
-        sched, wins = schedule(END_POINTS, 1.0e-9)
+        # Hold each point three guessed periods: the guesses are 1.7x slow or more
+        sched, wins = schedule(END_POINTS, 1.0e-9, FAST_NPER + FAST_NSETTLE)
         stop = wins[-1][3]
         text = deck(f"dco bench, end points at the operating point, tap {tap}",
                     self.c, self.temp, self.vop, tap, self.ideal, sched, [(f"ends_t{tap}", stop, "")])
         self.sim(f"ends_t{tap}", text)
-        return read_points(self.dir / f"ends_t{tap}.dat", wins, self.vop)
+        e = read_points(self.dir / f"ends_t{tap}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE)
+        e[(0, 0)]["rise"] = rise_time(load(self.dir / f"ends_t{tap}.dat"), *wins[0][2:], self.vop)
+        return e
+
+    def sweep_group(self, tap: int, k: int, pts: list, maxstep: float) -> dict:
+        name = f"sweep_t{tap}_g{k}"
+        sched, wins = schedule(pts, START, FAST_NPER + FAST_NSETTLE + 1)
+
+        # Start from band 0, fine 0, as every other deck does: at ff, -40 C an operating
+        # point at band 39, fine 128 needed source stepping and the transient then stopped
+        # at 55 fs (time step too small)
+        sched = [(0.0, 0, 0), (LEAD_IN, *sched[0][1:])] + sched[1:]
+        text = deck(f"dco bench, band sweep at the operating point, tap {tap}, bands "
+                    f"{pts[0][0]}..{pts[-1][0]}", self.c, self.temp, self.vop, tap, self.ideal,
+                    sched, [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p")
+        with self.lock:
+            print(f"dco: {name} bands {pts[0][0]}..{pts[-1][0]}, max step {maxstep * 1e12:.2f} ps",
+                  flush=True)
+        self.sim(name, text)
+        return read_points(self.dir / f"{name}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE, ring=True)
 
     def sweep(self, tap: int, e: dict) -> dict:
-        sched, wins = schedule(sweep_points(e), 1.0e-9)
-        stop = wins[-1][3]
-        text = deck(f"dco bench, band sweep at the operating point, tap {tap}",
-                    self.c, self.temp, self.vop, tap, self.ideal, sched, [(f"sweep_t{tap}", stop, "")])
-        self.sim(f"sweep_t{tap}", text)
-        s = read_points(self.dir / f"sweep_t{tap}.dat", wins, self.vop)
+        # Give the bands near 3 and 6 GHz the root's step: the duty is read there
+        duty = {b for fx in (3.0, 6.0) for b in range(cover_band(e, fx) - DUTY_BANDS,
+                                                       cover_band(e, fx) + DUTY_BANDS + 1) if 0 <= b <= 63}
+        parts = list(enumerate(groups(sweep_points(e), SWEEP_GROUPS, e[(0, 0)]["rise"], duty)))
+
+        # Run the longest groups first
+        cost = lambda p: (START + sum(x[2] for x in p[1][0]) * (FAST_NPER + FAST_NSETTLE + 1)) / p[1][1]  # noqa: E731
+        parts.sort(key=cost, reverse=True)
+        s = {}
+        with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+            for part in ex.map(lambda p: self.sweep_group(tap, p[0], *p[1]), parts):
+                s.update(part)
+
+        # Write the sweep table
         with open(self.dir / f"sweep_t{tap}.csv", "w") as fh:
             fh.write("band,fine,f_ghz,duty,p_dco_mw,p_buf_mw\n")
             for (b, f), m in sorted(s.items()):
                 fh.write(f"{b},{f},{m['f']:.6f},{m['duty']:.5f},{1e3 * m['p_dco']:.5f},{1e3 * m['p_buf']:.5f}\n")
+
+        # Refuse a duty read at a band that ran at the long step
+        fr = self.figures(s)
+        for k in ("band_3g", "band_6g"):
+            if int(fr[k]) not in duty:
+                raise spice.BenchError(f"tap {tap}: {k} = {fr[k]:.0f} is outside the bands run at "
+                                       f"the root's step {sorted(duty)}")
         return s
 
     def run(self):
-        t0 = time.time()
+        # Choose the tap at the four power-up points
         pu = [(v, t) for v in PU_VDD for t in PU_TEMP]
-        with cf.ThreadPoolExecutor(max_workers=2) as ex:   # at most two ngspice at a time
+        with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
             res = list(ex.map(lambda p: self.power_up(*p), pu))
         taps = {}
         for (v, t), (tap, f) in zip(pu, res):
@@ -278,15 +374,19 @@ class Bench:
                 spice.emit(f"pu_{key}_tap{k}_f_ghz", x, "{:.4f}")
             spice.emit(f"pu_{key}_tap", tap, "{:d}")
             taps.setdefault(tap, []).append((v, t))
-        with cf.ThreadPoolExecutor(max_workers=2) as ex:
+
+        # Run the end points at every chosen tap
+        with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
             end = dict(zip(taps, ex.map(self.ends, taps)))
-        # the sweep at the lowest and the highest chosen tap only: f(band 0) is lowest at
-        # the lowest tap, f(band 63, fine 128) highest at the highest, and the shares
-        # (unit, span, band step) barely move with the tap; taps between are covered by
-        # their end points (<= 0.5 M steps a run with four taps chosen)
+
+        # Sweep the lowest and the highest chosen tap only
+        # f(band 0) is lowest at the lowest tap and f(band 63, fine 128) highest at the
+        # highest; the shares (unit, span, band step) barely move with the tap, and the
+        # taps between are covered by their end points
         swept = sorted({min(taps), max(taps)})
-        with cf.ThreadPoolExecutor(max_workers=2) as ex:
-            swp = dict(zip(swept, ex.map(lambda t: self.sweep(t, end[t]), swept)))
+        swp = {tap: self.sweep(tap, end[tap]) for tap in swept}
+
+        # Print the end points a tap
         worst = {}
         for tap in sorted(taps):
             e = end[tap]
@@ -296,8 +396,11 @@ class Bench:
             spice.emit(f"tap{tap}_end_f_b0_f128_ghz", e[(0, 128)]["f"], "{:.4f}")
             spice.emit(f"tap{tap}_bank_ratio", e[(0, 0)]["f"] / e[(63, 128)]["f"], "{:.4f}")
             spice.emit(f"tap{tap}_end_vreg_v", e[(0, 0)]["vreg"], "{:.4f}")
+            spice.emit(f"tap{tap}_root_rise_ps", 1e12 * e[(0, 0)]["rise"], "{:.2f}")
             for k, x in (("f_high_ghz", e[(0, 0)]["f"]), ("f_low_ghz", e[(63, 128)]["f"])):
                 worst[k] = x if k not in worst else (min if k == "f_high_ghz" else max)(worst[k], x)
+
+        # Print the swept figures a tap, then the worst over the taps
         for tap in swept:
             fr = self.figures(swp[tap])
             for k, x in fr.items():
@@ -316,7 +419,7 @@ class Bench:
         spice.emit("tap", max(taps), "{:d}")
         spice.emit("tap_min", min(taps), "{:d}")
         spice.emit("steps", self.steps, "{:d}")
-        spice.emit("wall_s", time.time() - t0, "{:.1f}")
+        spice.emit("wall_s", time.time() - self.t0, "{:.1f}")
 
     def figures(self, s: dict) -> dict:
         f0 = [s[(b, 0)]["f"] for b in range(64)]
@@ -357,9 +460,10 @@ def main():
     ap.add_argument("--corner")
     ap.add_argument("--temp", type=float)
     ap.add_argument("--ideal-reg", action="store_true", help="vreg from an ideal source")
+    ap.add_argument("--folder", help="run folder (default build/run/dco/dev/<corner>_<temp>c)")
     a = ap.parse_args()
     temp = a.temp if a.temp is not None else (float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None)
-    Bench(a.corner, temp, a.ideal_reg).run()
+    Bench(a.corner, temp, a.ideal_reg, a.folder).run()
 
 
 if __name__ == "__main__":

@@ -1,11 +1,4 @@
-"""doc/plots/dco_tuning.png: f at the clock root against band code, at fine 0 and 128, at
-the six corner-temperature points, from the sweep tables that benches/dco.py writes
-(sweep_t<tap>.csv; the lowest swept tap of each run, as the sequencer chose it).
-
-  python3 benches/dco.py --corner tt_0p70_25c --temp -40      (and the other five points)
-  python3 benches/dco_plot.py
-  python3 benches/dco_plot.py --ideal-reg   (from the runs made with --ideal-reg)
-"""
+"""dco tuning plot: f against band code at the three corners"""
 import argparse
 import csv
 import sys
@@ -21,6 +14,7 @@ TEMPS = ((-40, "tab:blue"), (125, "tab:red"))
 
 
 def table(corner: str, temp: int, suffix: str) -> tuple[int, list]:
+    """The lowest swept tap's sweep table of one run."""
     d = ROOT / "build/run/dco/dev" / f"{corner}_{temp}c{suffix}"
     tabs = sorted(d.glob("sweep_t*.csv"), key=lambda p: int(p.stem.split("_t")[-1]))
     if not tabs:
@@ -36,6 +30,7 @@ def main():
     for ax, (corner, title) in zip(axs, CORNERS):
         for temp, col in TEMPS:
             tap, rows = table(corner, temp, suffix)
+            print(f"dco_plot: {corner} at {temp} C, tap {tap}, {len(rows)} points", flush=True)
             for fine, ls in (("0", "-"), ("128", "--")):
                 pts = sorted((int(r["band"]), float(r["f_ghz"])) for r in rows if r["fine"] == fine)
                 ax.plot(*zip(*pts), ls, color=col, lw=1.0, label=f"{temp} C, fine {fine}, tap {tap}")

@@ -22,6 +22,7 @@ import spice  # noqa: E402
 import measure  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
+import ctrl_loop  # noqa: E402
 
 RATIO = 24
 SETTLE = 256               # reference cycles dropped at the start of each long run
@@ -137,12 +138,39 @@ def self_agreement(params: dict, folder: Path, code: tuple) -> tuple[float, floa
     return gap, gap_recovery, sum(r["steps"] for r in runs)
 
 
+def relock_blocks(params: dict, runs_folder: Path) -> dict:
+    """The relock model's one DCO set and delays, from the fit and its power-up run in
+    RUNS_FOLDER."""
+    dco = ctrl_loop.dco_from_fit(params, ctrl_loop.power_up_taps(runs_folder, float(params["vdd"]),
+                                                                  float(params["temp"])))
+    print(f"model: relock blocks from the fit: {ctrl_loop.describe(dco)}", flush=True)
+    spice.emit("relock_dco_dev_pct", dco["max_dev_pct"], "{:.4f}")
+    return dco
+
+
+def relock(c: dict, params: dict, dco: dict, folder: Path, rtl: Path) -> int:
+    """Relock over every ratio step, the model around the whole logic, its cold and warm
+    runs side by side: prints relock_ns only if every step relocked. Returns the runs'
+    steps."""
+    print("model: relock around the whole logic, cold and warm runs side by side", flush=True)
+    t0 = time.time()
+    results = ctrl_loop.relock(c, dco, folder / "relock", rtl=rtl, jobs=2)
+    print(f"relock_ns_run: model around the whole logic (model/ctrl_loop.py: search from reset, "
+          f"then the 42 ratio steps, cold and warm), fitted at {params['corner']}", flush=True)
+    ctrl_loop.report(results, folder)
+    steps = int(sum(r["run"]["steps"] for r in results.values()))
+    spice.emit("relock_steps", steps, "{:.0f}")
+    spice.emit("relock_wall_s", time.time() - t0, "{:.0f}")
+    return steps
+
+
 def main() -> None:
     ap = argparse.ArgumentParser(description="the Lartic model bench: fit, then the model loop")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--fit", default=None, help="use this fit.json, skip the transistor fit")
     ap.add_argument("--excite-ps", type=float, default=EXCITE_PS)
     ap.add_argument("--no-ring", action="store_true", help="leave the ring's noise out")
+    ap.add_argument("--no-relock", action="store_true", help="leave the relock runs out (while designing)")
     ap.add_argument("--rtl", default=None, help="the logic's sources (default rtl/)")
     a = ap.parse_args()
     if a.rtl:
@@ -157,7 +185,9 @@ def main() -> None:
         params = fit.load(Path(a.fit))
         if params["corner"] != c["name"]:
             raise spice.BenchError(f"{a.fit} is a fit at {params['corner']}, not {c['name']}")
+        runs_folder = ctrl_loop.fit_folder(Path(a.fit))
     else:
+        runs_folder = folder / "fit"
         try:
             params = fit.run(c, folder / "fit")
         except fit.FitError as exc:
@@ -166,6 +196,7 @@ def main() -> None:
     (folder / "fit.json").write_text(json.dumps(params, indent=1))
     fit.report(params)
     print(f"model: parameters in {folder / 'fit.json'}", flush=True)
+    relock_dco = None if a.no_relock else relock_blocks(params, runs_folder)
 
     # Start at the trimmed code
     b = loop.fitted_blocks(params, RATIO)
@@ -239,7 +270,13 @@ def main() -> None:
     # R7: the model against itself
     spice.emit("self_gap_pct", gap, "{:.2f}")
     spice.emit("self_gap_recovery_pct", gap_recovery, "{:.2f}")
-    spice.emit("steps", steps)
+
+    # Relock over every ratio step
+    if a.no_relock:
+        print("model: relock runs left out (--no-relock); relock_ns not printed", flush=True)
+    else:
+        steps += relock(c, params, relock_dco, folder, loop.RTL)
+    spice.emit("steps", steps, "{:.0f}")
     spice.emit("wall_s", time.time() - t0, "{:.0f}")
 
 

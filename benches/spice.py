@@ -114,12 +114,12 @@ osdi {OSDI}
 """
 
 
-def run(deck: str, folder: Path, name: str, timeout_s: int = 3600,
-        progress: bool = False) -> str:
+def run(deck: str, folder: Path, name: str, progress: bool = False) -> str:
     """Write NAME.sp and .spiceinit in FOLDER, run ngspice in batch mode, return the log.
 
-    Raises BenchError on an ngspice error, a non-zero exit, a time-out or a 'tran_end'
-    short of 'tran_stop' (both echoed by tran_control below)."""
+    Raises BenchError on an ngspice error, a non-zero exit or a 'tran_end' short of
+    'tran_stop' (both echoed by tran_control below). A run is bounded by its deck's stop
+    time, not by a wall-clock limit; signoff's bench minutes bound the whole bench."""
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists() or init.read_text() != SPICEINIT:
@@ -131,13 +131,10 @@ def run(deck: str, folder: Path, name: str, timeout_s: int = 3600,
     path.write_text(deck)
     t0 = time.time()
     if progress:
-        returncode, log = _run_streaming(path, folder, name, timeout_s, t0)
+        returncode, log = _run_streaming(path, folder, name, t0)
     else:
-        try:
-            proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                  text=True, timeout=timeout_s)
-        except subprocess.TimeoutExpired as exc:
-            raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from exc
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True)
         returncode, log = proc.returncode, proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
     wall = time.time() - t0
@@ -151,28 +148,21 @@ def run(deck: str, folder: Path, name: str, timeout_s: int = 3600,
     return log
 
 
-def _run_streaming(path: Path, folder: Path, name: str, timeout_s: int, t0: float):
+def _run_streaming(path: Path, folder: Path, name: str, t0: float):
     """Run ngspice and echo each `progress: T` line of its log as it comes (a deck made
     with tran_control(..., progress=...) prints one at every stop)."""
     proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, bufsize=1)
-    timer = threading.Timer(timeout_s, proc.kill)
-    timer.start()
     lines = []
-    try:
-        for line in proc.stdout:
-            lines.append(line)
-            m = re.match(r"^progress:\s*(\S+)", line)
-            if m:
-                print(f"{name}: simulated {float(m.group(1)) * 1e9:.1f} ns, "
-                      f"wall {time.time() - t0:.0f} s", flush=True)
-            elif line.startswith("progress_level:"):
-                print(f"{name}: {line.split(':', 1)[1].strip()} V", flush=True)
-        proc.wait()
-    finally:
-        timer.cancel()
-    if time.time() - t0 >= timeout_s:
-        raise BenchError(f"{name}: ngspice ran past {timeout_s} s")
+    for line in proc.stdout:
+        lines.append(line)
+        m = re.match(r"^progress:\s*(\S+)", line)
+        if m:
+            print(f"{name}: simulated {float(m.group(1)) * 1e9:.1f} ns, "
+                  f"wall {time.time() - t0:.0f} s", flush=True)
+        elif line.startswith("progress_level:"):
+            print(f"{name}: {line.split(':', 1)[1].strip()} V", flush=True)
+    proc.wait()
     return proc.returncode, "".join(lines)
 
 

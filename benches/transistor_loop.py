@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import importlib.util
+import json
 import sys
 import time
 from pathlib import Path
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import dco  # noqa: E402
 import measure  # noqa: E402
+import fit  # noqa: E402
 
 # The logic's instance and bridges are the model's (model/loop.py), so both run one RTL.
 _spec = importlib.util.spec_from_file_location("model_loop", ROOT / "model/loop.py")
@@ -52,6 +54,18 @@ T_CLKQ = 20e-12            # the logic's clock-to-out (mloop.logic_lines)
 CYCLES = 120               # reference cycles after the release, at most
 PROGRESS_CYCLES = 1        # a progress line every reference cycle
 HELD_PAUSES = 2            # the run ends once lock has stood at 2 progress lines in a row
+ROOT_COLUMNS = ("t", "clk_root", "i(Vdd)", "vreg", "fb", "ref")   # root.dat, as wrdata writes it
+
+# Runs a corner, by its known cost: with its trim the whole loop took 1,698 s at tt,
+# 1,645 s at ss and 2,499 s at ff (2 ps steps) in the CI run of commit 9cb5b10. Past
+# 30 min the specification's two runs stand in: the in-lock run on transistors, and the
+# settling run with the model fitted at the corner
+TWO_RUNS_BY_PROCESS = {"tt": False, "ss": False, "ff": True}
+
+# The model from the same start
+MODEL_CYCLES = CYCLES      # reference cycles of each model run, from its first judged cycle
+MODEL_PHASE = -PHASE_AIM   # the settling run's start: fb late, as in every transistor loop so far
+GAP_AVERAGE = 16           # cycles of the moving average the step gap is taken on
 
 LOOP_OPTIONS = [
     ".option rshunt=1e10                $ nodes between two off devices made the op singular at ff -40 C",
@@ -90,6 +104,8 @@ def trim(c: dict, folder: Path, ratio: int) -> dict:
                     [("trim_bands", stop, "")])
     spice.run(text, folder, "trim_bands")
     s = dco.read_points(folder / "trim_bands.dat", wins, float(c["vdd"]))
+    points = [(x, k, s[(x, k)]["vreg"], s[(x, k)]["f"] * 1e9) for x in bands for k in (0, 64, 128)]
+    write_trim_points(folder, points)
 
     # Keep the band whose fine code for the target lies nearest mid-range
     best = None
@@ -113,7 +129,73 @@ def trim(c: dict, folder: Path, ratio: int) -> dict:
                                f"the band estimate {est} missed")
     slope = float(np.polyval(np.polyder(poly), code)) * 1e9     # Hz a fine unit
     spice.emit("trim_code_open_loop", code, "{:.2f}")
-    return dict(tap=tap, band=band, code=float(code), slope=slope)
+    return dict(tap=tap, band=band, code=float(code), slope=slope, points=points)
+
+
+def write_trim_points(folder: Path, points: list[tuple]) -> None:
+    """The trim's points (band, fine, vreg, f in Hz), for the model's fit."""
+    with open(folder / "trim_points.csv", "w") as fh:
+        fh.write("band,fine,vreg_v,f_hz\n")
+        for b, k, v, f in points:
+            fh.write(f"{b},{k},{v:.6f},{f:.6e}\n")
+
+
+def read_trim_points(folder: Path) -> list[tuple]:
+    """The trim's points written by write_trim_points; BenchError if missing or garbled."""
+    path = folder / "trim_points.csv"
+    if not path.exists():
+        raise spice.BenchError(f"no trim points at {path}: the model's fit needs the trim's runs")
+    lines = path.read_text().split()
+    if not lines or lines[0] != "band,fine,vreg_v,f_hz":
+        raise spice.BenchError(f"{path}: not a trim point table")
+    out = []
+    for line in lines[1:]:
+        try:
+            b, k, v, f = line.split(",")
+            out.append((int(b), int(k), float(v), float(f)))
+        except ValueError as exc:
+            raise spice.BenchError(f"{path}: unreadable line '{line}'") from exc
+    return out
+
+
+def power_up_points(c: dict, folder: Path) -> list[tuple]:
+    """The power-up run's points (vreg, f in Hz): the ring at band 0, fine 0 on each tap,
+    measured as the dco bench measures them; BenchError if the run is missing."""
+    vdd, temp = float(c["vdd"]), float(c["temp"])
+    name = f"pu_{vdd:.3f}_{temp:g}".replace("-", "m")
+    out = []
+    for tap in dco.TAPS:
+        path = folder / f"{name}_t{tap}.dat"
+        if not path.exists():
+            raise spice.BenchError(f"no power-up run at {path}: kv needs the trim's runs")
+        m = dco.measure(dco.load(path), dco.PU_FROM, dco.PU_STOP, vdd, dco.FAST_NPER, 0)
+        out.append((m["vreg"], m["f"] * 1e9))
+    return out
+
+
+def read_vreg(folder: Path) -> tuple[np.ndarray, np.ndarray]:
+    """The closed loop's vreg (t s, V) from root.dat; BenchError without its column."""
+    path = folder / "root.dat"
+    if not path.exists():
+        raise spice.BenchError(f"no closed-loop waveforms at {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(ROOT_COLUMNS):
+        raise spice.BenchError(f"root.dat: {data.shape[1]} columns, {len(ROOT_COLUMNS)} needed "
+                               f"({', '.join(ROOT_COLUMNS)})")
+    t, v = data[:, 0], data[:, ROOT_COLUMNS.index("vreg")]
+    if len(t) < 2 or not np.all(np.isfinite(v)) or np.any(v <= 0):
+        raise spice.BenchError("root.dat: vreg is not a positive voltage throughout")
+    return t, v
+
+
+def init_code(code0: int, f: float, slope: float) -> tuple[float, tuple[int, int]]:
+    """The fine code for the target from the ring's F (Hz) at CODE0 and the trim's SLOPE
+    (Hz a unit): the exact code, and as integer and 1/64 fraction."""
+    exact = min(128.0, max(0.0, code0 + (f_target(RATIO) - f) / slope))
+    init = (int(exact), int(round((exact - int(exact)) * 64)))
+    if init[1] == 64:
+        init = (init[0] + 1, 0)
+    return exact, init
 
 
 # ---------------------------------------------------------------- shared deck parts
@@ -264,10 +346,10 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
         [f"d_o{d['band'][0] + i}" for i in range(6)]
     after = "\n".join([f"eprvcd {' '.join(probes)} > loop.vcd",
                        "set wr_singlescale",
-                       "wrdata root.dat v(clk_root) i(Vdd) v(vreg)"])
+                       "wrdata root.dat v(clk_root) i(Vdd) v(vreg) v(fb) v(ref)"])
     t_release, action = release_action(float(c["vdd"]))
     stops = [T_REF0 + k * T_REF for k in range(PROGRESS_CYCLES, n_edges, PROGRESS_CYCLES)]
-    L.append(".save v(clk_root) i(Vdd) v(vreg) v(lock) v(fb)")
+    L.append(".save v(clk_root) i(Vdd) v(vreg) v(lock) v(fb) v(ref)")
     L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after,
                                 progress=stops, actions={t_release: action},
                                 end_when=("v(lock)", float(c["vdd"]) / 2, HELD_PAUSES)))
@@ -370,9 +452,9 @@ def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str
         [f"d_o{d['integ'][0] + i}" for i in range(d['integ'][1])]
     after = "\n".join([f"eprvcd {' '.join(probes)} > inlock.vcd",
                        "set wr_singlescale",
-                       "wrdata inlock.dat v(clk_root) v(ref)"])
+                       "wrdata inlock.dat v(clk_root) v(ref) i(Vdd)"])
     t_pause, action = inlock_action(float(c["vdd"]))
-    L.append(".save v(clk_root) v(ref) v(fb)")
+    L.append(".save v(clk_root) v(ref) v(fb) i(Vdd)")
     L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after,
                                 actions={t_pause: action}))
     L.append(".end")
@@ -420,11 +502,15 @@ def report_inlock(c: dict, folder: Path) -> None:
                                f"first judged reference edge, not in lock")
 
     # Count the clock's edges in each judged reference cycle
-    data = np.loadtxt(folder / "inlock.dat")
+    data = np.loadtxt(folder / "inlock.dat", ndmin=2)
+    if data.shape[1] != 4:
+        raise spice.BenchError(f"inlock.dat: {data.shape[1]} columns, 4 needed (t, clk_root, ref, i(Vdd))")
     vdd = float(c["vdd"])
     t_clock = rising(data[:, 0], data[:, 1], vdd / 2)
     t_ref = rising(data[:, 0], data[:, 2], vdd / 2)
     t_ref = t_ref[t_ref > RST_RISE][first:last + 1]
+    if len(t_ref) < INLOCK_CYCLES + 1:
+        raise spice.BenchError(f"inlock.dat: {len(t_ref)} judged reference edges, {INLOCK_CYCLES + 1} needed")
     counts = count_per_cycle(t_clock, t_ref)
     print("inlock_counts: " + " ".join(str(int(x)) for x in counts), flush=True)
     spice.emit("inlock_count_min", int(counts.min()))
@@ -441,38 +527,55 @@ def report_inlock(c: dict, folder: Path) -> None:
     spice.emit("inlock_sign_against", int(np.sum(agree < 0)))
     spice.emit("inlock_sign_ok", int(len(agree) == INLOCK_CYCLES and np.all(agree > 0)))
 
+    # Take power and spur over the judged cycles
+    print(f"power_mw_run: transistor in-lock run, the {INLOCK_CYCLES} judged reference cycles", flush=True)
+    print(f"spur_dbc_run: transistor in-lock run, the {INLOCK_CYCLES} judged reference cycles", flush=True)
+    power_and_spur(c, data[:, 0], data[:, 1], data[:, 3], t_ref[0], t_ref[-1])
 
-def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int) -> None:
-    """The lock-start run (divider released, no logic), then the in-lock run from its end."""
-    print(f"loop: lock-start run at fine {code}, divider released at "
-          f"{LOCKSTART_RELEASE * 1e9:.0f} ns", flush=True)
-    spice.run(start_deck(c, t, code, name="lockstart", cycles=LOCKSTART_CYCLES,
-                         release=LOCKSTART_RELEASE), folder, "lockstart")
 
-    # Start the logic at the code for the target, from fb's period at the trimmed code
-    d = np.loadtxt(folder / "lockstart.dat")
+def read_lockstart(c: dict, folder: Path) -> float:
+    """The ring's frequency at the trimmed code, from fb's period after the release in
+    the lock-start run."""
+    d = np.loadtxt(folder / "lockstart.dat", ndmin=2)
     fb_up = rising(d[:, 0], d[:, 3], float(c["vdd"]) / 2)
     fb_up = fb_up[fb_up > LOCKSTART_RELEASE + T_REF]
     if len(fb_up) < 2:
         raise spice.BenchError("lock-start run: under 2 fb edges after the divider's release")
-    f = RATIO / float(np.mean(np.diff(fb_up)))
+    return RATIO / float(np.mean(np.diff(fb_up)))
+
+
+def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int,
+               measure_only: bool = False) -> tuple[float, tuple[int, int]]:
+    """The lock-start run (divider released, no logic), then the in-lock run from its end.
+    Returns the ring's frequency at CODE and the start code (integer, 1/64 fraction)."""
+    if not measure_only:
+        print(f"loop: lock-start run at fine {code}, divider released at "
+              f"{LOCKSTART_RELEASE * 1e9:.0f} ns", flush=True)
+        spice.run(start_deck(c, t, code, name="lockstart", cycles=LOCKSTART_CYCLES,
+                             release=LOCKSTART_RELEASE), folder, "lockstart")
+
+    # Start the logic at the code for the target, from fb's period at the trimmed code
+    f = read_lockstart(c, folder)
     spice.emit("lockstart_f_ghz", f / 1e9, "{:.5f}")
     init = (code, 0)
     if t.get("slope"):
-        exact = min(128.0, max(0.0, code + (f_target(RATIO) - f) / t["slope"]))
+        exact, init = init_code(code, f, t["slope"])
         spice.emit("inlock_fine_exact", exact, "{:.3f}")
-        init = (int(exact), int(round((exact - int(exact)) * 64)))
-        if init[1] == 64:
-            init = (init[0] + 1, 0)
     else:
         print("inlock_note: no slope given; the logic starts at the trimmed integer code", flush=True)
     text, t_stop = inlock_deck(c, vvp, t, init)
-    print(f"loop: in-lock run, {INLOCK_CYCLES} judged reference cycles ({t_stop * 1e9:.0f} ns)", flush=True)
-    fig = spice.figures(spice.run(text, folder, "inlock"))
+    if measure_only:
+        log = (folder / "inlock.log").read_text()
+        spice.check_log(log, "inlock")
+    else:
+        print(f"loop: in-lock run, {INLOCK_CYCLES} judged reference cycles ({t_stop * 1e9:.0f} ns)", flush=True)
+        log = spice.run(text, folder, "inlock")
+    fig = spice.figures(log)
     period, shift = spice.need(fig, "inlock_fb_period_ns", "inlock_reference_shift_ps")
     spice.emit("inlock_fb_period_ns", period, "{:.5f}")
     spice.emit("inlock_reference_shift_ps", shift, "{:.1f}")
     report_inlock(c, folder)
+    return f, init
 
 
 def spur_dbc(t: np.ndarray, v: np.ndarray, f0: float) -> float:
@@ -494,9 +597,49 @@ def spur_dbc(t: np.ndarray, v: np.ndarray, f0: float) -> float:
     return 20 * np.log10(side / peak(f0))
 
 
-def report(c: dict, folder: Path, fig: dict, t0: float) -> None:
+def power_and_spur(c: dict, t: np.ndarray, vroot: np.ndarray, idd: np.ndarray,
+                   t_a: float, t_b: float) -> None:
+    """Print the tile's power and the reference spur at the clock root over [T_A, T_B]."""
+    m = (t >= t_a) & (t <= t_b)
+    if m.sum() < 2 or t[m][-1] - t[m][0] < 0.9 * (t_b - t_a):
+        raise spice.BenchError(f"the run does not cover {t_a * 1e9:.1f}..{t_b * 1e9:.1f} ns")
+    p = -np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0]) * c["vdd"]
+    spice.emit("power_mw", p * 1e3, "{:.3f}")
+    spice.emit("spur_dbc", spur_dbc(t[m], vroot[m], f_target(RATIO)), "{:.1f}")
+
+
+def fb_to_ref_analog(t: np.ndarray, v_fb: np.ndarray, v_ref: np.ndarray, ref_edges: np.ndarray,
+                     vdd: float) -> np.ndarray:
+    """fb-to-ref time (s, > 0 when fb rose first) at each of the bridge's reference edges
+    REF_EDGES (s), from the waveforms' half-swing crossings; nan where no fb edge lies
+    within half a reference period. The bridges' digital fb edges come up to a time step
+    (3.3 ps) late, as much as a tenth of the starting phase error."""
+    ref_up = rising(t, v_ref, vdd / 2)
+    fb_up = rising(t, v_fb, vdd / 2)
+    if len(ref_up) == 0:
+        raise spice.BenchError("no rising reference edge in the waveform")
+    out = np.full(len(ref_edges), np.nan)
+    for k, t_digital in enumerate(ref_edges):
+        j = int(np.argmin(np.abs(ref_up - t_digital)))
+        if abs(ref_up[j] - t_digital) > 10e-12:
+            raise spice.BenchError(f"no reference crossing in the waveform within 10 ps of the "
+                                   f"bridge's edge at {t_digital * 1e9:.3f} ns")
+        if len(fb_up) == 0:
+            continue
+        i = int(np.argmin(np.abs(fb_up - ref_up[j])))
+        if abs(fb_up[i] - ref_up[j]) < T_REF / 2:
+            out[k] = ref_up[j] - fb_up[i]
+    return out
+
+
+def report(c: dict, folder: Path) -> tuple[dict, int, int]:
     """Figures of the finished closed loop, all from its lock window: the 32 reference
-    cycles that raised lock."""
+    cycles that raised lock. Returns the per-cycle record (fb_to_ref_analog added), the
+    first judged cycle and the number of cycles with a decision."""
+    data = np.loadtxt(folder / "root.dat", ndmin=2)
+    if data.shape[1] != len(ROOT_COLUMNS):
+        raise spice.BenchError(f"root.dat: {data.shape[1]} columns, {len(ROOT_COLUMNS)} needed "
+                               f"({', '.join(ROOT_COLUMNS)})")
     ev = measure.read_vcd(folder / "loop.vcd")
     d = mloop.DOUT
     rec = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early", rst="d_rst_n",
@@ -504,6 +647,8 @@ def report(c: dict, folder: Path, fig: dict, t0: float) -> None:
                          code=[f"d_o{d['code'][0] + i}" for i in range(8)],
                          gear=[f"d_o{d['gear'][0] + i}" for i in range(2)])
     measure.write_csv(folder / "cycles.csv", rec, measure.moving_average(rec["fb_to_ref"], 16))
+    rec["fb_to_ref_analog"] = fb_to_ref_analog(data[:, 0], data[:, 4], data[:, 5], rec["t_ref"],
+                                               float(c["vdd"]))
 
     # Drop the last record: its decision lies past the end of the run
     n = len(rec["lock"]) - 1
@@ -525,6 +670,7 @@ def report(c: dict, folder: Path, fig: dict, t0: float) -> None:
         spice.emit("lock_held_to_end", int(held))
         ppm = measure.lock_ppm(rec, lc, RATIO, T_REF, LOCK_WINDOW, need_lock=False)
         if held and ppm is not None:
+            print("lock_ppm_run: transistor closed loop, the window that raised lock", flush=True)
             spice.emit("lock_ppm", abs(ppm), "{:.1f}")
             spice.emit("lock_ppm_signed", ppm, "{:.1f}")
         else:
@@ -532,15 +678,114 @@ def report(c: dict, folder: Path, fig: dict, t0: float) -> None:
         spice.emit("sign_changes_window", measure.sign_changes(rec["e"][lc - LOCK_WINDOW:lc]))
 
         # Power and spur over the lock window
-        t_a, t_b = rec["t_ref"][lc - LOCK_WINDOW], rec["t_ref"][lc]
-        data = np.loadtxt(folder / "root.dat")
-        tt, vroot, idd = data[:, 0], data[:, 1], data[:, 2]
-        m = (tt >= t_a) & (tt <= t_b)
-        p = -np.trapezoid(idd[m], tt[m]) / (tt[m][-1] - tt[m][0]) * c["vdd"]
-        spice.emit("power_mw", p * 1e3, "{:.3f}")
-        spice.emit("spur_dbc", spur_dbc(tt[m], vroot[m], f_target(RATIO)), "{:.1f}")
-    stages(folder)
-    spice.emit("wall_s", time.time() - t0, "{:.0f}")
+        print("power_mw_run: transistor closed loop, the window that raised lock", flush=True)
+        print("spur_dbc_run: transistor closed loop, the window that raised lock", flush=True)
+        power_and_spur(c, data[:, 0], data[:, 1], data[:, 2],
+                       rec["t_ref"][lc - LOCK_WINDOW], rec["t_ref"][lc])
+    return rec, first, n
+
+
+# ---------------------------------------------------------------- the model from the same start
+def fit_model(c: dict, folder: Path, t: dict) -> dict:
+    """The model fitted at the corner for the start at N = 24: the DCO from the trim's
+    points, kv from the power-up run's taps at band 0, fine 0, the divider and detector
+    by the fit's own decks (model/fit.py)."""
+    points = t.get("points") or read_trim_points(folder)
+    supply = power_up_points(c, folder)
+    try:
+        params = fit.run_loop_subset(c, folder / "fit", t["tap"], points, supply)
+    except fit.FitError as exc:
+        raise spice.BenchError(f"model fit: {exc}") from exc
+    (folder / "fit" / "fit.json").write_text(json.dumps(params, indent=1))
+    d = params["dco"]["n24"]
+    spice.emit("model_fit_f00_ghz", d["f00"] / 1e9, "{:.5f}")
+    spice.emit("model_fit_kb", d["kb"], "{:.5e}")
+    spice.emit("model_fit_kf", d["kf"], "{:.5e}")
+    print("model_fit_kv_run: power-up run, band 0, fine 0 on taps 0..3, slope of ln f at the "
+          "trim's vreg", flush=True)
+    spice.emit("model_fit_kv", d["kv"], "{:.4f}")
+    spice.emit("model_fit_max_pct", d["max_pct"], "{:.4f}")
+    spice.emit("model_fit_div2_ps", params["divider"]["t_div2_ps"], "{:.2f}")
+    spice.emit("model_fit_divp_ps", params["divider"]["t_divp_ps"], "{:.2f}")
+    spice.emit("model_fit_flip_ps", params["detector"]["flip_ps"], "{:.3f}")
+    spice.emit("model_fit_decision_ps", params["detector"]["decision_ps"], "{:.2f}")
+    return params
+
+
+def f_at(params: dict, band: int, code_from: float, f_from: float, code_to: float) -> float:
+    """The fitted DCO's frequency at CODE_TO when it runs at F_FROM (Hz) at CODE_FROM:
+    f00 centred on the transistor ring's measured point, the fitted gain kept."""
+    b = mloop.fitted_blocks(params, RATIO)
+    return f_from * mloop.dco_frequency(b, band, code_to) / mloop.dco_frequency(b, band, code_from)
+
+
+def run_model(params: dict, folder: Path, t: dict, code0: int, f_code0: float,
+              init: tuple[int, int], phase_start: float, vreg_wave: tuple | None = None,
+              vreg_start: float | None = None) -> dict:
+    """The fitted model started as the transistor loop: band, tap and start code INIT,
+    the ring's measured F_CODE0 (Hz) at CODE0, the tracking gear forced, PHASE_START (s)
+    at the first judged cycle, MODEL_CYCLES cycles, the same RTL. VREG_WAVE (t s, V),
+    when given, is the transistor loop's vreg, driven into the model's DCO; VREG_START
+    (V) the vreg at which F_CODE0 was measured."""
+    code = init[0] + init[1] / 64
+    f_init = f_at(params, t["band"], code0, f_code0, code)
+    if t.get("slope"):
+        b = mloop.centred(mloop.fitted_blocks(params, RATIO), t["band"], code, f_init)
+        slope = mloop.dco_frequency(b, t["band"], code + 0.5) - mloop.dco_frequency(b, t["band"], code - 0.5)
+        spice.emit("model_fine_gain_ratio", slope / t["slope"], "{:.4f}")
+    print(f"loop: model run from band {t['band']}, fine {init[0]} + {init[1]}/64 at "
+          f"{f_init / 1e9:.5f} GHz, {phase_start * 1e12:.1f} ps, {MODEL_CYCLES} cycles", flush=True)
+    m = mloop.run_fitted(params, folder / "model", t["band"], init[0], init[1], t["tap"], phase_start,
+                         MODEL_CYCLES, f_start=f_init, force_gear=GEAR_TRACKING, ratio=RATIO,
+                         name="model", vreg_wave=vreg_wave, vreg_start=vreg_start)
+    spice.emit("model_phase_start_ps", m["phase_start"] * 1e12, "{:.1f}")
+    n = len(m["lock"]) - 1
+    m["held"] = m["lock_cycle"] is not None and measure.lock_held(m["lock"], m["lock_cycle"], n)
+    if m["lock_cycle"] is None:
+        print("model_note: lock never asserted in the model run", flush=True)
+    else:
+        spice.emit("model_lock_cycle", m["lock_cycle"])
+        spice.emit("model_lock_held_to_end", int(m["held"]))
+    spice.emit("model_longest_run", measure.longest_run(m["e"][:n]))
+    return m
+
+
+def step_gap(fb_transistor, fb_model, phase_start: float, folder: Path) -> float:
+    """The largest gap between the transistor's and the model's responses to the starting
+    phase error (fb-to-ref, s, each from its first judged cycle) on the GAP_AVERAGE-cycle
+    moving average, % of PHASE_START; both written side by side to model_gap.csv."""
+    a = np.asarray(fb_transistor, dtype=float)
+    b = np.asarray(fb_model, dtype=float)
+    try:
+        gap = measure.step_gap_pct(a, b, phase_start, GAP_AVERAGE)
+    except ValueError as exc:
+        raise spice.BenchError(f"step gap: {exc}") from exc
+    m = min(len(a), len(b))
+    ma_a = measure.moving_average(a[:m], GAP_AVERAGE)
+    ma_b = measure.moving_average(b[:m], GAP_AVERAGE)
+    with open(folder / "model_gap.csv", "w") as fh:
+        fh.write("cycle,transistor_ps,model_ps,transistor_ma_ps,model_ma_ps\n")
+        for k in range(m):
+            fh.write(f"{k},{a[k] * 1e12:.4f},{b[k] * 1e12:.4f},{ma_a[k] * 1e12:.4f},{ma_b[k] * 1e12:.4f}\n")
+    return gap
+
+
+def settling_figures(m: dict) -> None:
+    """The lock figures of the model's settling run, which stands in for the transistor
+    loop's: from the window that raised lock, lock held to the end."""
+    print("lock_ppm_run: model settling run (fitted behavioural DCO, dividers and detector, "
+          "the RTL by d_cosim), the window that raised lock", flush=True)
+    if m["lock_cycle"] is None:
+        print("lock_note: lock never asserted in the model's settling run; lock_ppm not printed", flush=True)
+        return
+    lc = m["lock_cycle"]
+    spice.emit("model_sign_changes_window", measure.sign_changes(m["e"][max(0, lc - LOCK_WINDOW):lc]))
+    if m["held"] and m["lock_ppm"] is not None:
+        spice.emit("lock_ppm", abs(m["lock_ppm"]), "{:.1f}")
+        spice.emit("lock_ppm_signed", m["lock_ppm"], "{:.1f}")
+    else:
+        print("lock_note: lock not held to the end of the model's settling run; lock_ppm not printed",
+              flush=True)
 
 
 STAGES = ("trim", "start", "loop", "lockstart", "inlock")
@@ -561,18 +806,34 @@ def stage_split(lines: list[str]) -> dict:
     return out
 
 
-def stages(folder: Path) -> None:
-    """Print the steps, wall time and cost a step of each stage, and the totals."""
+def not_rerun(lines: list[str]) -> list[str]:
+    """The steps.txt lines of the runs --measure-only reuses: it reruns the trim, whose
+    lines would otherwise count twice."""
+    return [x for x in lines if x.split() and x.split()[0] in STAGES]
+
+
+def stages(folder: Path, more: dict | None = None) -> None:
+    """Print the steps, wall time and cost a step of each stage, and the totals. MORE
+    adds stages run in folders of their own (the model's fit and runs): name to
+    (steps, wall seconds)."""
     lines = [x for x in (folder / "steps.txt").read_text().splitlines() if x.strip()]
     split = stage_split(lines)
+    split.update({k: list(v) for k, v in (more or {}).items()})
     for k, (n, w) in split.items():
         if k not in ("trim", "start", "loop") and not n:
             continue
         spice.emit(f"{k}_steps", n, "{:.0f}")
         spice.emit(f"{k}_wall_s", w, "{:.0f}")
         if n:
-            spice.emit(f"{k}_ms_per_step", 1e3 * w / n, "{:.1f}")
+            spice.emit(f"{k}_ms_per_step", 1e3 * w / n, "{:.3f}" if w / n < 1e-3 else "{:.1f}")
     spice.emit("steps", sum(n for n, _ in split.values()), "{:.0f}")
+
+
+def two_runs(process: str) -> bool:
+    """Whether the two runs stand in for the whole loop at a corner of PROCESS."""
+    if process not in TWO_RUNS_BY_PROCESS:
+        raise spice.BenchError(f"no run rule for process '{process}'")
+    return TWO_RUNS_BY_PROCESS[process]
 
 
 def main() -> None:
@@ -583,22 +844,29 @@ def main() -> None:
     ap.add_argument("--slope", type=float, default=None, help="skip the trim: Hz a fine unit")
     ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
     ap.add_argument("--start-only", action="store_true", help="stop after the start run")
-    ap.add_argument("--measure-only", action="store_true", help="measure the finished run again")
+    ap.add_argument("--measure-only", action="store_true",
+                    help="measure the finished transistor runs again (the model's fit and runs are rerun)")
     ap.add_argument("--label", default="", help="a run folder of its own, while designing")
     ap.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the release, at most")
     ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="the logic's SystemVerilog folder")
-    ap.add_argument("--inlock", action="store_true",
-                    help="the in-lock run in place of the closed loop (where that takes over 30 min)")
+    runs = ap.add_mutually_exclusive_group()
+    runs.add_argument("--inlock", action="store_true",
+                      help="the two runs (in-lock on transistors, settling on the model) at any corner")
+    runs.add_argument("--whole", action="store_true",
+                      help="the whole closed loop on transistors at any corner (ff: outside CI)")
     args = ap.parse_args()
     c = spice.corner(args.corner)
     folder = spice.run_dir("loop", args.label)
     t0 = time.time()
     vdd = float(c["vdd"])
-    ft = f_target(RATIO)
+    mloop.RTL = Path(args.rtl).resolve()
 
-    # Start a fresh stage record, unless measuring again
+    # Start a fresh stage record; measuring again, keep the runs that are not rerun
+    record = folder / "steps.txt"
     if not args.measure_only:
-        (folder / "steps.txt").write_text("")
+        record.write_text("")
+    elif args.band is None and record.exists():
+        record.write_text("".join(x + "\n" for x in not_rerun(record.read_text().splitlines())))
 
     # Trim
     if args.band is not None:
@@ -608,17 +876,22 @@ def main() -> None:
         t = trim(c, folder, RATIO)
     for k in ("tap", "band"):
         spice.emit(k, t[k])
-    vvp = mloop.build_vvp(folder, Path(args.rtl))
+    vvp = mloop.build_vvp(folder, mloop.RTL)
 
     code0 = int(min(128, max(0, round(t["code"]))))
 
-    # In-lock run, in place of the closed loop
-    if args.inlock:
-        if not args.measure_only:
-            inlock_run(c, folder, vvp, t, code0)
-        else:
-            report_inlock(c, folder)
-        stages(folder)
+    # Two runs in place of the whole loop: in-lock on transistors, settling on the model
+    if args.inlock or (two_runs(c["process"]) and not args.whole):
+        print(f"loop: at {c['name']} the two runs stand in for the whole loop: the in-lock run on "
+              f"transistors, the settling run with the fitted model", flush=True)
+        f_code0, init = inlock_run(c, folder, vvp, t, code0, args.measure_only)
+        params = fit_model(c, folder, t)
+        m = run_model(params, folder, t, code0, f_code0, init, MODEL_PHASE)
+        settling_figures(m)
+        print(f"step_gap_pct_run: none at {c['name']}: the whole loop does not run on transistors "
+              f"here, so there is no transistor response to the starting phase error; "
+              f"step_gap_pct not printed", flush=True)
+        stages(folder, {"fit": (params["steps"], params["wall_s"]), "model": (m["steps"], m["wall_s"])})
         spice.emit("wall_s", time.time() - t0, "{:.0f}")
         return
 
@@ -627,14 +900,11 @@ def main() -> None:
         print(f"loop: start run at fine {code0} ({time.time() - t0:.0f} s)", flush=True)
         spice.run(start_deck(c, t, code0), folder, "start")
     s = read_start(folder, vdd)
-    exact = min(128.0, max(0.0, code0 + (ft - s["f"]) / t["slope"]))
+    exact, init = init_code(code0, s["f"], t["slope"])
     spice.emit("f_start_ghz", s["f"] / 1e9, "{:.5f}")
     spice.emit("vreg_start_v", s["vreg"], "{:.5f}")
     spice.emit("vreg_drift_mv", s["drift"] * 1e3, "{:.3f}")
     spice.emit("fine_init_exact", exact, "{:.3f}")
-    init = (int(exact), int(round((exact - int(exact)) * 64)))
-    if init[1] == 64:
-        init = (init[0] + 1, 0)
     if args.start_only:
         stages(folder)
         return
@@ -653,7 +923,30 @@ def main() -> None:
     natural, shift = spice.need(fig, "phase_natural_ps", "reference_shift_ps")
     spice.emit("phase_natural_ps", natural, "{:.1f}")
     spice.emit("reference_shift_ps", shift, "{:.1f}")
-    report(c, folder, fig, t0)
+    rec, first, n = report(c, folder)
+
+    # The model from the same start, compared on the response to the starting phase error
+    print(f"loop: the model from the same start ({time.time() - t0:.0f} s)", flush=True)
+    params = fit_model(c, folder, t)
+    analog = rec["fb_to_ref_analog"][first:n]
+    phase = float(analog[0])
+    spice.emit("phase_start_analog_ps", phase * 1e12, "{:.2f}")
+    # Feed the model the transistor loop's vreg
+    print("model_vreg_run: transistor closed loop's vreg (root.dat) from its time origin, "
+          "averaged over a reference period at each of the model's reference edges", flush=True)
+    wave = read_vreg(folder)
+    judged = (wave[0] >= rec["t_ref"][first]) & (wave[0] <= rec["t_ref"][n])
+    level = np.trapezoid(wave[1][judged], wave[0][judged]) / np.ptp(wave[0][judged])
+    spice.emit("loop_vreg_rise_uv", (level - s["vreg"]) * 1e6, "{:.1f}")
+    m = run_model(params, folder, t, code0, s["f"], init, phase, vreg_wave=wave, vreg_start=s["vreg"])
+    if m["held"] and m["lock_ppm"] is not None:
+        spice.emit("model_lock_ppm", m["lock_ppm"], "{:.1f}")
+    print(f"step_gap_pct_run: transistor closed loop (fb and ref timed on their waveforms) against "
+          f"the model from its start, over the transistor's {n - first} cycles, on the "
+          f"{GAP_AVERAGE}-cycle moving average", flush=True)
+    spice.emit("step_gap_pct", step_gap(analog, m["fb_to_ref"], phase, folder), "{:.1f}")
+    stages(folder, {"fit": (params["steps"], params["wall_s"]), "model": (m["steps"], m["wall_s"])})
+    spice.emit("wall_s", time.time() - t0, "{:.0f}")
 
 
 if __name__ == "__main__":

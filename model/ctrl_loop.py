@@ -9,6 +9,7 @@ import subprocess
 import sys
 import threading
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import measure  # noqa: E402
-from loop import T_REF, T_REF0, T_RST, T_EDGE, build_osdi, detector_lines  # noqa: E402
+import fit  # noqa: E402
+from loop import (T_REF, T_REF0, T_RST, REF_CROSS, T_AFTER, build_osdi, detector_delays,  # noqa: E402
+                  detector_lines, ref_edges)
 
 RATIOS = (12, 14, 16, 18, 20, 22, 24)
 LOCK_WINDOW = 32          # ref cycles: the lock detector's window
@@ -40,65 +43,172 @@ DOUT = dict(band=(0, 6), code=(6, 8), m=(14, 4), div_rst=(18, 1), lock=(19, 1), 
             done=(58, 1))
 STATUS_SEARCH_DONE, STATUS_BAND_FAIL, STATUS_BAD_WRITE, STATUS_TAP_FLAG = 2, 3, 11, 12
 
-# DCO figures typed in from the CI run's dco bench (command.log at each corner):
-# f(band, fine) at the band and fine ends, GHz, per tap measured, as
-# (band 0 fine 0, band 0 fine 128, band 63 fine 0, band 63 fine 128). vreg per tap
-# from the regulator's DC run (Lartic regulator, "DC"); the dco bench's own vreg agrees
-# within 0.2 mV where it printed one. Until model/fit.py covers all seven ratios, these
-# stand for the fit.
-DCO_BENCH = {
-    "tt_0p70_25c": dict(ends={0: (8.8565, 7.6259, 2.3782, 2.2800)},
-                        vreg=(0.5035, 0.5303, 0.5570, 0.5837)),
-    "ss_0p665_125c": dict(ends={0: (6.7493, 5.9643, 2.0769, 1.9956),
-                                1: (7.2063, 6.3705, 2.2387, 2.1515),
-                                2: (7.6507, 6.7758, 2.4029, 2.3097)},
-                          vreg=(0.4742, 0.4987, 0.5235, 0.5483)),
-    "ff_0p735_m40c": dict(ends={0: (11.8610, 9.8364, 2.6511, 2.5354)},
-                          vreg=(0.5321, 0.5604, 0.5887, 0.6170)),
-}
-ENDS_CODES = ((0, 0), (0, 128), (63, 0), (63, 128))
+# The fit's two DCO sets and the fine code their frequencies are matched at
+FIT_SETS = ("n24", "n12")
+MID_FINE = 64
+VNOM_AGREE = 1e-3         # V: the power-up's vreg at the fit's tap against the sets' vnom
+OFF_SHARE = 0.1           # f at band 0, fine 0 with the regulator off, share of f00
 
 
-def fit_ends(ends_ghz) -> tuple[float, float, float]:
-    """f00 (Hz), kb and kf of f = f00 / (1 + kb band + kf fine) from the four end points,
-    by least squares on 1/f, which is linear in the codes."""
-    f = np.asarray(ends_ghz, dtype=float) * 1e9
-    if f.shape != (4,) or np.any(~np.isfinite(f)) or np.any(f <= 0):
-        raise ValueError("four positive end frequencies")
-    a = np.array([[1.0, b, k] for b, k in ENDS_CODES])
-    c = np.linalg.lstsq(a, 1.0 / f, rcond=None)[0]
-    f00, kb, kf = 1.0 / c[0], c[1] / c[0], c[2] / c[0]
-    if kb <= 0 or kf <= 0:
-        raise ValueError("band and fine must both slow the DCO")
-    return f00, kb, kf
+def dco_from_fit(params: dict, taps: dict) -> dict:
+    """One DCO parameter set for every ratio, from the fit's two sets and the power-up run.
+
+    f00, kb: 1/f linear in band through both sets' f at their middle band and fine 64,
+    at the fit's tap; kf: the mean of the sets' period per fine unit there; kv, kv2: f at
+    band 0, fine 0 over the four taps of the power-up run (TAPS as {tap: (f_hz, vreg)}),
+    exact at the fit's tap; kbv, kfv: 0, as vreg leaves the tap only for the tap choice,
+    which counts at band 0, fine 0. vreg per tap is the power-up's."""
+    dco = params.get("dco") or {}
+    missing = [k for k in FIT_SETS if k not in dco]
+    if missing:
+        raise spice.BenchError(f"the fit has no DCO set {', '.join(missing)} (it needs "
+                               f"{' and '.join(FIT_SETS)}; a loop-subset fit has n24 alone)")
+    tap = int(params["tap"])
+    if sorted(taps) != [0, 1, 2, 3]:
+        raise spice.BenchError(f"the power-up run has taps {sorted(taps)}, not 0..3")
+    f_tap = {t: float(taps[t][0]) for t in taps}
+    v_tap = {t: float(taps[t][1]) for t in taps}
+    if not all(np.isfinite(list(f_tap.values()) + list(v_tap.values()))):
+        raise spice.BenchError("the power-up run gave a non-finite tap figure")
+    vnom = v_tap[tap]
+    for key in FIT_SETS:
+        if abs(dco[key]["vnom"] - vnom) > VNOM_AGREE:
+            raise spice.BenchError(f"set {key}: vnom {dco[key]['vnom']:.4f} V against the power-up's "
+                                   f"{vnom:.4f} V at tap {tap}")
+
+    # Match both sets at their middle band, fine 64, the tap's vreg
+    mid = {k: 0.5 * (dco[k]["bands"][0] + dco[k]["bands"][1]) for k in FIT_SETS}
+    period = {k: 1.0 / float(fit.dco_frequency(dco[k], mid[k], MID_FINE, vnom)) for k in FIT_SETS}
+    per_fine = {k: fine_period(dco[k], vnom) for k in FIT_SETS}
+    c = float(np.mean(list(per_fine.values())))
+    (b1, b2), (t1, t2) = (mid[k] for k in FIT_SETS), (period[k] - MID_FINE * c for k in FIT_SETS)
+    if b1 == b2:
+        raise spice.BenchError("both DCO sets sit at the same band")
+    ab = (t2 - t1) / (b2 - b1)
+    a = t1 - ab * b1
+    if a <= 0 or ab <= 0 or c <= 0:
+        raise spice.BenchError("the two sets give no DCO that slows with band and fine")
+
+    # Fit the supply terms to the taps
+    dv = np.array([v_tap[t] - vnom for t in sorted(taps)])
+    r = np.array([f_tap[t] / f_tap[tap] - 1.0 for t in sorted(taps)])
+    kv, kv2 = np.linalg.lstsq(np.stack([dv, dv ** 2], axis=1), r, rcond=None)[0]
+    out = dict(f00=1.0 / a, vnom=vnom, kv=float(kv), kv2=float(kv2), kb=ab / a, kf=c / a,
+               kbv=0.0, kfv=0.0, vreg=tuple(v_tap[t] for t in sorted(taps)), tap=tap,
+               t_div2=params["divider"]["t_div2_ps"] * 1e-12,
+               t_divp=params["divider"]["t_divp_ps"] * 1e-12,
+               t_dec=params["detector"]["decision_ps"] * 1e-12,
+               flip=params["detector"]["flip_ps"] * 1e-12,
+               mid_bands=mid, fine_gain_ratio={k: c / per_fine[k] for k in FIT_SETS})
+    out["v_off"] = off_level(out)
+    out["max_dev_pct"] = max(set_deviation(out, dco[k], vnom) for k in FIT_SETS)
+
+    # Check that the model picks the fit's tap
+    model_f = [f00_at(out, v) for v in out["vreg"]]
+    chosen = next((t for t in range(4) if model_f[t] >= F_THRESHOLD), 3)
+    if chosen != tap:
+        raise spice.BenchError(f"the model's band 0, fine 0 ({', '.join(f'{f / 1e9:.4f}' for f in model_f)} "
+                               f"GHz a tap) picks tap {chosen}, the fit's power-up tap {tap}")
+    out["tap_f"] = tuple(model_f)
+    return out
 
 
-def dco_parameters(corner_name: str) -> dict:
-    """The DCO at a corner: f00, kb, kf at the tap the power-up rule picks (the lowest
-    whose band 0, fine 0 reaches F_THRESHOLD), vnom its vreg, kv from the taps measured
-    (the slow corner's three, where a corner has one), vreg per tap, and that tap."""
-    if corner_name not in DCO_BENCH:
-        raise spice.BenchError(f"no dco bench figures for corner '{corner_name}'")
-    bench = DCO_BENCH[corner_name]
-    fits = {tap: fit_ends(e) for tap, e in bench["ends"].items()}
-    passing = [tap for tap, (f00, _, _) in sorted(fits.items()) if f00 >= F_THRESHOLD]
-    if not passing:
-        raise spice.BenchError(f"{corner_name}: no measured tap reaches {F_THRESHOLD / 1e9} GHz")
-    tap = passing[0]
-    f00, kb, kf = fits[tap]
-    kv = supply_slope(DCO_BENCH["ss_0p665_125c"] if len(fits) < 2 else bench)
-    return dict(f00=f00, kb=kb, kf=kf, vnom=bench["vreg"][tap], kv=kv,
-                vreg=tuple(bench["vreg"]), tap=tap)
+def set_deviation(p: dict, fit_set: dict, vreg: float) -> float:
+    """Largest gap of the combined set's f from a fit set's over its bands at fine 0, 64
+    and 128, at vreg (% of f)."""
+    b = np.arange(fit_set["bands"][0], fit_set["bands"][1] + 1)
+    band, fine = (x.ravel() for x in np.meshgrid(b, (0, MID_FINE, 2 * MID_FINE)))
+    return float(100 * np.max(np.abs(fit.dco_frequency(p, band, fine, vreg)
+                                     / fit.dco_frequency(fit_set, band, fine, vreg) - 1.0)))
 
 
-def supply_slope(bench: dict) -> float:
-    """kv: the slope of f(band 0, fine 0) against vreg over the measured taps, as a share
-    of f at the highest of them (1/V)."""
-    taps = sorted(bench["ends"])
-    v = np.array([bench["vreg"][t] for t in taps])
-    f = np.array([fit_ends(bench["ends"][t])[0] for t in taps])
-    slope = np.polyfit(v, f, 1)[0]
-    return float(slope / f[-1])
+def fine_period(p: dict, vreg: float) -> float:
+    """A fit set's period per fine unit, d(1/f)/d(fine), at vreg (s)."""
+    dv = vreg - p["vnom"]
+    f0 = p["f00"] * (1.0 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
+    return (p["kf"] + p.get("kfv", 0.0) * dv) / f0
+
+
+def f00_at(p: dict, vreg: float) -> float:
+    """f at band 0, fine 0 of the combined set at vreg (Hz)."""
+    dv = vreg - p["vnom"]
+    return p["f00"] * (1.0 + p["kv"] * dv + p["kv2"] * dv ** 2)
+
+
+def off_level(p: dict) -> float:
+    """vreg with the regulator off: the level below vnom at which f00 falls to OFF_SHARE."""
+    kv, kv2 = p["kv"], p["kv2"]
+    if abs(kv2) < 1e-12:
+        return p["vnom"] - (1.0 - OFF_SHARE) / kv
+    disc = kv * kv - 4.0 * kv2 * (1.0 - OFF_SHARE)
+    if disc < 0:
+        raise spice.BenchError(f"kv {kv:.3f}, kv2 {kv2:.3f}: f never falls to {OFF_SHARE} of f00")
+    roots = [(-kv + s * np.sqrt(disc)) / (2.0 * kv2) for s in (1, -1)]
+    return p["vnom"] + max(x for x in roots if x < 0)
+
+
+def power_up_name(vdd: float, temp: float) -> str:
+    """The dco bench's power-up run name (benches/dco.py, Bench.power_up)."""
+    return f"pu_{vdd:.3f}_{temp:g}".replace("-", "m")
+
+
+def fit_folder(fit_json: Path) -> Path:
+    """The folder of a fit's transistor runs: beside fit.json (model bench) or holding it
+    (model/fit.py)."""
+    fit_json = Path(fit_json)
+    for d in (fit_json.parent / "fit", fit_json.parent):
+        if list(d.glob("pu_*_t0.dat")):
+            return d
+    raise spice.BenchError(f"no power-up run (pu_*_t0.dat) beside {fit_json} or in its fit/ folder")
+
+
+def power_up_taps(folder: Path, vdd: float, temp: float) -> dict:
+    """f (Hz) and vreg of band 0, fine 0 at each tap from the fit's power-up run, measured
+    as the dco bench measures them: the last periods of the root in its window."""
+    import dco as dco_bench
+    name = power_up_name(vdd, temp)
+    taps = {}
+    for tap in dco_bench.TAPS:
+        path = Path(folder) / f"{name}_t{tap}.dat"
+        if not path.exists():
+            raise spice.BenchError(f"no power-up run {path}")
+        try:
+            rows = np.loadtxt(path, ndmin=2)
+        except ValueError as exc:
+            raise spice.BenchError(f"{path}: unreadable: {exc}") from exc
+        # Columns t, root, three currents, vreg (and the ring node, in newer runs)
+        if rows.shape[1] < 6:
+            raise spice.BenchError(f"{path}: {rows.shape[1]} columns, not 6 or 7")
+        t, root, vreg = list(rows[:, 0]), list(rows[:, 1]), list(rows[:, 5])
+        ups = [x for x in dco_bench.crossings(t, root, vdd / 2, True)
+               if dco_bench.PU_FROM < x < dco_bench.PU_STOP]
+        if len(ups) < dco_bench.FAST_NPER + 1:
+            raise spice.BenchError(f"{path}: {len(ups)} root edges in the power-up window")
+        a, b = ups[-dco_bench.FAST_NPER - 1], ups[-1]
+        taps[tap] = (dco_bench.FAST_NPER / (b - a), dco_bench.mean(t, vreg, a, b))
+    return taps
+
+
+def fitted_dco(fit_json: Path, corner_name: str) -> dict:
+    """The relock model's blocks from a fit.json and its folder's power-up run."""
+    try:
+        params = fit.load(Path(fit_json))
+    except fit.FitError as exc:
+        raise spice.BenchError(str(exc)) from exc
+    if params["corner"] != corner_name:
+        raise spice.BenchError(f"{fit_json} is a fit at {params['corner']}, not {corner_name}")
+    folder = fit_folder(fit_json)
+    return dco_from_fit(params, power_up_taps(folder, float(params["vdd"]), float(params["temp"])))
+
+
+def describe(d: dict) -> str:
+    """The blocks in one line, for the run's log."""
+    return (f"f00 {d['f00'] / 1e9:.4f} GHz, kb {d['kb']:.5f}, kf {d['kf']:.4e}, kv {d['kv']:.3f}/V, "
+            f"kv2 {d['kv2']:.2f}/V^2, vnom {d['vnom']:.4f} V at tap {d['tap']}; within "
+            f"{d['max_dev_pct']:.4f} % of both sets; fine gain against the "
+            f"sets {', '.join(f'{k} {v:.4f}' for k, v in d['fine_gain_ratio'].items())}; divider "
+            f"{d['t_div2'] * 1e12:.1f} + {d['t_divp'] * 1e12:.1f} ps, detector flip "
+            f"{d['flip'] * 1e12:.3f} ps, decision {d['t_dec'] * 1e12:.1f} ps")
 
 
 def divider_states() -> str:
@@ -205,17 +315,6 @@ def entries_hex(entries) -> str:
     return "\n".join(lines) + "\n"
 
 
-def ref_repeat() -> str:
-    """The reference as one PWL period repeated: rising at T_REF0 + k T_REF, falling half a
-    period later, each ramp with a corner just past mid-swing (model/loop.py's ref_pwl)."""
-    t0, h = T_REF0, T_REF / 2
-    pts = [(0.0, "0"), (t0, "0"), (t0 + 0.51 * T_EDGE, "{0.51*vdd}"), (t0 + T_EDGE, "{vdd}"),
-           (t0 + h, "{vdd}"), (t0 + h + 0.51 * T_EDGE, "{0.49*vdd}"),
-           (t0 + h + T_EDGE, "0"), (t0 + T_REF, "0")]
-    body = " ".join(f"{t:.7e} {v}" for t, v in pts)
-    return f"Vref ref 0 PWL({body}) r={t0:.7e}"
-
-
 def logic_lines(vvp: Path, t_clkq: float = 20e-12, t_rise: float = 10e-12) -> list[str]:
     """lartic_model_ctrl by d_cosim, its inputs digital, and the bridges to the analog
     nets it drives: band0..5 and code0..7 (DCO), vtrim0..1 and reg_en (regulator)."""
@@ -244,37 +343,50 @@ def net(name: str, bit: int = 0) -> str:
 
 
 def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
-         progress: list[float], t_dec: float = 100e-12, tres: float = 0.1e-12) -> str:
-    """The model loop around lartic_ctrl as a deck, ending when the write list is done."""
+         progress: list[float], tres: float = 0.1e-12, ref_file: str = "ref.txt") -> str:
+    """The model loop around lartic_ctrl as a deck, ending when the write list is done.
+    DCO is dco_from_fit's set; REF_FILE, in the folder it runs in, holds loop.ref_edges
+    of every cycle to t_stop."""
     vdd = corner["vdd"]
-    v_off = dco["vnom"] - 0.9 / dco["kv"]
-    v = dco["vreg"]
+    v = [f"{x:.5f}" for x in dco["vreg"]]
     tap = (f"(v(vtrim1) > {{vdd/2}} ? (v(vtrim0) > {{vdd/2}} ? {v[3]} : {v[2]}) : "
            f"(v(vtrim0) > {{vdd/2}} ? {v[1]} : {v[0]}))")
+    # the divider's delays: ÷2 after a 1 ps bridge and 1 ps clock, ÷M in its clock delay
+    half_out = max(1e-12, dco["t_div2"] - 2e-12)
+    divp_clk = max(1e-12, dco["t_divp"])
+    # the logic's reference input: the detector's, its bridge delay after ref's crossing
+    t_logic_ref = T_REF0 + REF_CROSS + detector_delays(dco["flip"])[0] + T_AFTER
     L = [f"* Lartic model loop around lartic_ctrl, corner {corner['name']}",
          ".control", f"pre_osdi {osdi}", ".endc",
          f".param vdd={vdd}",
-         "* ---- regulator: ideal, the tap's vreg from the regulator's DC run ----",
+         "* ---- regulator: ideal, each tap's vreg from the fit's power-up run ----",
          # The equation has no stopped ring: with en low the DCO runs at a tenth of f00.
-         f"Bvreg vreg 0 V = v(reg_en) > {{vdd/2}} ? {tap} : {v_off:.4f}",
+         f"Bvreg vreg 0 V = v(reg_en) > {{vdd/2}} ? {tap} : {dco['v_off']:.4f}",
          "Vfm fm 0 0",
          "* ---- DCO: band and delta-sigma code bits summed into code volts ----",
          "Bband band 0 V = (" + " + ".join(f"{1 << i}*v(band{i})" for i in range(6)) + ")/{vdd}",
          "Bfine fine 0 V = (" + " + ".join(f"{1 << i}*v(code{i})" for i in range(8)) + ")/{vdd}",
          "Ndco vreg band fine fm dco_out lartic_dco_m",
-         f".model lartic_dco_m lartic_dco f00={dco['f00']:.6g} vnom={dco['vnom']:g} "
-         f"kv={dco['kv']:.4g} kb={dco['kb']:.5g} kf={dco['kf']:.5g} vhi={{vdd}} w=0.05 tres={tres:g}",
-         "* ---- reference and reset ----",
-         ref_repeat(),
-         f"Vrst rst_n 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + 10e-12:.4e} {{vdd}})",
-         "Ain [rst_n dco_out] [d_rst_n d_dco] in_adc",
+         f".model lartic_dco_m lartic_dco f00={dco['f00']:.9g} vnom={dco['vnom']:.6g} "
+         f"kv={dco['kv']:.6g} kv2={dco['kv2']:.6g} kb={dco['kb']:.6g} kf={dco['kf']:.6g} "
+         f"kbv={dco['kbv']:.6g} kfv={dco['kfv']:.6g} vhi={{vdd}} w=0.05 tres={tres:g}",
+         "* ---- reference and reset: crossings from a file (model/loop.py, deck) ----",
+         "Aref [d_ref_x d_rst_x] ref_src",
+         f'.model ref_src d_source(input_file="{ref_file}")',
+         "Arst d_rst_x d_rst_n rst_bridge", ".model rst_bridge d_buffer(rise_delay=1p fall_delay=1p)",
+         # Put a time point just after each rise of the logic's reference (loop.py, deck)
+         f"Vbreak break 0 PWL(0 0 {t_logic_ref:.7e} 0 {t_logic_ref + T_REF:.7e} 0) r={t_logic_ref:.7e}",
+         "Ain [dco_out] [d_dco] in_adc",
          ".model in_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
          "Aone d_one one_pu", ".model one_pu d_pullup",
-         "* ---- feedback divider: ÷2 then ÷M from m[3:0], cleared by div_rst ----",
-         f"Ahalf d_one d_dco NULL {net('div_rst')} d_half d_half_b ff_t",
+         f"* ---- feedback divider: ÷2 then ÷M from m[3:0], cleared by div_rst; fitted delays ----",
+         f"Ahalf d_one d_dco NULL {net('div_rst')} d_half d_half_b ff_half",
+         f".model ff_half d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={half_out:.4g} "
+         f"fall_delay={half_out:.4g})",
          ".model ff_t d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
          f"Adivp [{' '.join(net('m', i) for i in (3, 2, 1, 0))}] d_half {net('div_rst')} [d_fb] divp",
-         ".model divp d_state(clk_delay=2p reset_delay=1p state_file=\"divp_states.txt\" reset_state=0)",
+         f".model divp d_state(clk_delay={divp_clk:.4g} reset_delay=1p state_file=\"divp_states.txt\" "
+         "reset_state=0)",
          "* ---- monitor front end: ÷2 with enable, 4-bit ripple counter, both cleared ----",
          f"Amon {net('mon_en')} {net('mon_en')} d_dco NULL {net('mon_clr')} d_mon d_mon_b ff_jk",
          ".model ff_jk d_jkff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
@@ -282,7 +394,7 @@ def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
          f"Acount1 d_one d_q0_b NULL {net('mon_clr')} d_q1 d_q1_b ff_t",
          f"Acount2 d_one d_q1_b NULL {net('mon_clr')} d_q2 d_q2_b ff_t",
          f"Acount3 d_one d_q2_b NULL {net('mon_clr')} d_q3 d_q3_b ff_t"]
-    L += detector_lines("d_fb", t_dec)
+    L += detector_lines("d_fb", dco["t_dec"], dco["flip"], ref_digital="d_ref_x", early_analog=False)
     L += logic_lines(vvp)
     probes = ["d_ref_pd", "d_fb", "d_early_pd", "d_rst_n"] + \
         [net(n, i) for n in ("lock", "div_rst", "gear", "code", "band", "m", "vtrim", "reg_en",
@@ -295,7 +407,8 @@ def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
 
     # Keep one analog vector: all of them took 0.12 GB a simulated microsecond
     L.append(".save v(done)")
-    L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "50p", after=after,
+    # The DCO bounds the step at its edges; 1 ns only keeps a stopped DCO sampled
+    L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "1n", after=after,
                                 progress=progress, end_when=("v(done)", 0.5, 1)))
     L.append(".end")
     return "\n".join(L) + "\n"
@@ -441,33 +554,76 @@ def run_folder(label: str) -> Path:
     return folder
 
 
-def run_one(name: str, args, corner: dict, dco: dict, osdi: Path, vvp: Path) -> dict:
-    """One run (cold or warm): its files, the simulation, and its step records."""
-    folder = run_folder(args.label) / name
+@dataclass
+class Plan:
+    """The write list's timing and the DCO's step rule."""
+    slot: int = 320             # ref cycles from one RATIO write to the next
+    settle: int = 320           # ref cycles for the first lock
+    start: int = 24             # the first ratio
+    search_bound: int = 20000   # ref cycles allowed for the start-up and band search
+    tres_ps: float = 0.1        # DCO: step past an edge
+
+
+def run_one(name: str, plan: Plan, corner: dict, dco: dict, folder: Path, osdi: Path,
+            vvp: Path) -> dict:
+    """One run (cold or warm) in FOLDER/NAME: its files, the simulation, its step records."""
+    folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    entries, steps = schedule(name, args.slot, start=args.start, settle=args.settle)
+    entries, steps = schedule(name, plan.slot, start=plan.start, settle=plan.settle)
     (folder / "bus_writes.hex").write_text(entries_hex(entries))
     (folder / "divp_states.txt").write_text(divider_states())
-    cycles = args.search_bound + entries[-1][1] + 8
+    cycles = plan.search_bound + entries[-1][1] + 8
     t_stop = T_REF0 + cycles * T_REF
     progress = list(np.arange(1, int(t_stop / 1e-6) + 1) * 1e-6)
-    text = deck(corner, dco, osdi, vvp, t_stop, progress, tres=args.tres_ps * 1e-12)
-    print(f"{name}: {len(steps)} steps of {args.slot} cycles, at most {cycles} ref cycles; "
+    (folder / "ref.txt").write_text(ref_edges(cycles + 1, None, 0.0, t_rst=T_RST))
+    text = deck(corner, dco, osdi, vvp, t_stop, progress, tres=plan.tres_ps * 1e-12)
+    print(f"{name}: {len(steps)} steps of {plan.slot} cycles, at most {cycles} ref cycles; "
           f"running in {folder}", flush=True)
     t0 = time.time()
-    log = spice.run(text, folder, name, timeout_s=args.timeout, progress=True)
+    log = spice.run(text, folder, name, progress=True)
     wall = time.time() - t0
     fig = spice.figures(log)
     if "tran_ended_early" not in fig:
         raise spice.BenchError(f"{name}: the write list did not finish within {cycles} cycles "
-                               f"(search over {args.search_bound} cycles?)")
+                               f"(search over {plan.search_bound} cycles?)")
     records, run = analyse(folder, steps, name)
     run.update(steps=fig.get("tran_steps"), wall_s=wall, folder=folder)
     return dict(records=records, run=run)
 
 
+def relock(corner: dict, dco: dict, folder: Path, names=("cold", "warm"), plan: Plan | None = None,
+           rtl: Path = ROOT / "rtl", jobs: int = 2) -> dict:
+    """The cold and warm runs around the whole logic, JOBS at a time: {name: result}."""
+    plan = plan or Plan()
+    if not names or any(n not in ("cold", "warm") for n in names):
+        raise spice.BenchError("runs: cold, warm or both")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = build_osdi(folder)
+    vvp = build_vvp(folder, Path(rtl))
+    results, errors = {}, []
+
+    def work(name):
+        try:
+            results[name] = run_one(name, plan, corner, dco, folder, osdi, vvp)
+        except (spice.BenchError, measure.VcdError, ValueError) as exc:
+            errors.append(f"{name}: {exc}")
+
+    # Run each path in its own ngspice, JOBS at a time
+    for k in range(0, len(names), jobs):
+        threads = [threading.Thread(target=work, args=(n,)) for n in names[k:k + jobs]]
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+    if errors:
+        raise spice.BenchError("; ".join(errors))
+    return {n: results[n] for n in names}
+
+
 def report(results: dict, folder: Path) -> bool:
-    """Print each run's figures and the worst steps; relock_ns only if every step relocked."""
+    """Print each run's figures and the worst steps; relock_ns only if both paths ran and
+    every step relocked."""
     records = [r for res in results.values() for r in res["records"]]
     for name, res in results.items():
         run = res["run"]
@@ -494,9 +650,12 @@ def report(results: dict, folder: Path) -> bool:
             print(f"relock_{path_name}_step: {w['n_from']} -> {w['n_to']} ({w['run']} run, step {w['step']})")
     bad = [res["run"] for res in results.values()
            if res["run"]["bad_write"] or res["run"]["band_fail"]]
-    if missed or bad or not records:
+    paths = {r["path"] for r in records}
+    if missed or bad or paths != {"cold", "warm"}:
         print("relock_ns not printed: " + ("a step never relocked" if missed else
-                                           "a refused write or a failed band" if bad else "no steps"))
+                                           "a refused write or a failed band" if bad else
+                                           "it is the worse of the cold and warm paths, and "
+                                           f"only {', '.join(sorted(paths)) or 'no'} steps ran"))
         return False
     w = worst(records)
     spice.emit("relock_ns", w["relock_ns"], "{:.1f}")
@@ -507,52 +666,30 @@ def report(results: dict, folder: Path) -> bool:
 def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--fit", default=None, help="fit.json of model/fit.py or the model bench")
     ap.add_argument("--runs", default="cold,warm", help="cold, warm or both")
-    ap.add_argument("--slot", type=int, default=320, help="ref cycles from one RATIO write to the next")
-    ap.add_argument("--settle", type=int, default=320, help="ref cycles for the first lock")
-    ap.add_argument("--start", type=int, default=24, help="the first ratio")
-    ap.add_argument("--search-bound", type=int, default=20000,
+    ap.add_argument("--slot", type=int, default=Plan.slot, help="ref cycles from one RATIO write to the next")
+    ap.add_argument("--settle", type=int, default=Plan.settle, help="ref cycles for the first lock")
+    ap.add_argument("--start", type=int, default=Plan.start, help="the first ratio")
+    ap.add_argument("--search-bound", type=int, default=Plan.search_bound,
                     help="ref cycles allowed for the start-up and band search")
-    ap.add_argument("--tres-ps", type=float, default=0.1, help="DCO: largest step across an edge")
+    ap.add_argument("--tres-ps", type=float, default=Plan.tres_ps, help="DCO: step past an edge")
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2))
-    ap.add_argument("--timeout", type=int, default=7200)
     ap.add_argument("--rtl", default=str(ROOT / "rtl"))
     ap.add_argument("--label", default=None)
     args = ap.parse_args()
 
     corner = spice.corner(args.corner)
-    args.label = args.label or corner["name"]
-    dco = dco_parameters(corner["name"])
-    folder = run_folder(args.label)
-    print(f"corner {corner['name']}: DCO from the dco bench's ends at tap {dco['tap']}: "
-          f"f00 {dco['f00'] / 1e9:.4f} GHz, kb {dco['kb']:.5f}, kf {dco['kf']:.4e}, "
-          f"kv {dco['kv']:.3f}/V, vnom {dco['vnom']} V", flush=True)
-    osdi = build_osdi(folder)
-    vvp = build_vvp(folder, Path(args.rtl))
-    names = [n.strip() for n in args.runs.split(",") if n.strip()]
-    if not names or any(n not in ("cold", "warm") for n in names):
-        raise spice.BenchError("--runs: cold, warm or cold,warm")
-
-    results, errors = {}, []
-
-    def work(name):
-        try:
-            results[name] = run_one(name, args, corner, dco, osdi, vvp)
-        except (spice.BenchError, measure.VcdError, ValueError) as exc:
-            errors.append(f"{name}: {exc}")
-
-    if args.jobs == 1:
-        for name in names:
-            work(name)
-    else:
-        threads = [threading.Thread(target=work, args=(n,)) for n in names]
-        for t in threads:
-            t.start()
-        for t in threads:
-            t.join()
-    if errors:
-        raise spice.BenchError("; ".join(errors))
-    results = {n: results[n] for n in names}
+    if not args.fit:
+        raise spice.BenchError(f"no --fit: the relock model takes its blocks from a fit at the corner "
+                               f"(python3 model/fit.py --corner {corner['name']} writes "
+                               f"build/run/model/{corner['name']}/fit/fit.json)")
+    dco = fitted_dco(Path(args.fit), corner["name"])
+    print(f"corner {corner['name']}: blocks from {args.fit}: {describe(dco)}", flush=True)
+    folder = run_folder(args.label or corner["name"])
+    plan = Plan(args.slot, args.settle, args.start, args.search_bound, args.tres_ps)
+    names = tuple(n.strip() for n in args.runs.split(",") if n.strip())
+    results = relock(corner, dco, folder, names, plan, Path(args.rtl), args.jobs)
     if not report(results, folder):
         sys.exit(1)
 

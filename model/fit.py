@@ -26,6 +26,8 @@ VDD_MOVE = 0.035            # V: the supply moved either way, the tap kept
 # Tolerances
 MAX_RESIDUAL_PCT = 0.045    # half a fine unit at 6 GHz: a worse fit is refused
 MIN_VREG_SPAN = 5e-3        # V: the least vreg range that fixes kv
+HELD_VREG_SPAN = 0.1e-3     # V: the most vreg may move in a held-vreg fit (0.03 % of f)
+SLOPE_REACH = 2e-3          # V: how far past its points the supply slope is taken
 
 # Divider and detector runs
 DIVIDER_M = 12              # the divider at N = 24
@@ -48,15 +50,7 @@ def fit_dco(band, fine, vreg, f, vnom: float | None = None) -> dict:
         T = a + a kb band + a kf fine + a kbv band dv + a kfv fine dv - kv T dv - kv2 T dv^2
     solved by least squares. Residuals are f's, in % of f; the fit is refused above
     MAX_RESIDUAL_PCT anywhere."""
-    b, k, v, fx = (np.asarray(x, dtype=float) for x in (band, fine, vreg, f))
-    if not (len(b) == len(k) == len(v) == len(fx)):
-        raise FitError("band, fine, vreg and f differ in length")
-    if len(fx) < 9:
-        raise FitError(f"{len(fx)} points; at least 9")
-    if not np.all(np.isfinite(np.concatenate([b, k, v, fx]))) or np.any(fx <= 0):
-        raise FitError("a point is not a finite positive frequency")
-    if len(set(b)) < 2 or len(set(k)) < 2:
-        raise FitError("the points need two bands and two fine codes at least")
+    b, k, v, fx = points(band, fine, vreg, f)
     if np.ptp(v) < MIN_VREG_SPAN or len(set(np.round(v, 4))) < 3:
         raise FitError(f"vreg spans {np.ptp(v) * 1e3:.1f} mV at {len(set(np.round(v, 4)))} levels; "
                        f"at least {MIN_VREG_SPAN * 1e3:.0f} mV at 3 levels fixes kv and kv2")
@@ -73,7 +67,79 @@ def fit_dco(band, fine, vreg, f, vnom: float | None = None) -> dict:
         raise FitError("f00 came out negative")
     p = dict(f00=1.0 / a, vnom=vnom, kv=kv, kv2=kv2, kb=ab / a, kf=af / a, kbv=abv / a, kfv=afv / a)
 
-    # Check the residual
+    return checked(p, b, k, v, fx)
+
+
+def fit_dco_held(band, fine, vreg, f) -> dict:
+    """The DCO's f(band, fine) with vreg held at the points' mean, as the model deck holds
+    it: lartic_dco.va's equation with kv, kv2, kbv and kfv at 0,
+
+        f = f00 / (1 + kb band + kf fine),   solved as   T = a + a kb band + a kf fine
+
+    for points taken at one supply, where the regulator keeps vreg within HELD_VREG_SPAN.
+    The same refusals as fit_dco otherwise."""
+    b, k, v, fx = points(band, fine, vreg, f)
+    if np.ptp(v) > HELD_VREG_SPAN:
+        raise FitError(f"vreg moves {np.ptp(v) * 1e3:.3f} mV over the points; a held-vreg fit "
+                       f"allows {HELD_VREG_SPAN * 1e3:.1f} mV")
+
+    # Solve the linear form
+    T = 1.0 / fx
+    A = np.stack([np.ones_like(T), b, k], axis=1)
+    scale = np.abs(A).max(axis=0)
+    x, *_ = np.linalg.lstsq(A / scale, T, rcond=None)
+    a, ab, af = x / scale
+    if a <= 0:
+        raise FitError("f00 came out negative")
+    p = dict(f00=1.0 / a, vnom=float(np.mean(v)), kv=0.0, kv2=0.0, kb=ab / a, kf=af / a,
+             kbv=0.0, kfv=0.0)
+    return checked(p, b, k, v, fx)
+
+
+def supply_slope(vreg, f, at: float) -> float:
+    """kv: the ring's fractional frequency per volt of vreg, d(ln f)/d(vreg), at vreg AT,
+    from points of one band and fine code at several vreg (the power-up run's taps):
+
+        ln f = c0 + c1 vreg + c2 vreg^2,   kv = c1 + 2 c2 AT
+
+    FitError for fewer than 3 points, a span under MIN_VREG_SPAN, AT more than
+    SLOPE_REACH outside the points, or a ring that slows as vreg rises."""
+    v, fx = (np.asarray(x, dtype=float) for x in (vreg, f))
+    if v.shape != fx.shape or len(v) < 3:
+        raise FitError(f"supply slope: {len(fx)} points of vreg and f; at least 3 of each")
+    if not np.all(np.isfinite(np.concatenate([v, fx]))) or np.any(fx <= 0):
+        raise FitError("supply slope: a point is not a finite positive frequency")
+    if np.ptp(v) < MIN_VREG_SPAN:
+        raise FitError(f"supply slope: vreg spans {np.ptp(v) * 1e3:.1f} mV, under "
+                       f"{MIN_VREG_SPAN * 1e3:.0f} mV")
+    if not v.min() - SLOPE_REACH <= at <= v.max() + SLOPE_REACH:
+        raise FitError(f"supply slope: {at:.4f} V lies outside the points' "
+                       f"{v.min():.4f}..{v.max():.4f} V")
+
+    # Fit ln f in vreg about AT: the linear coefficient is the slope there
+    c1 = float(np.polyfit(v - at, np.log(fx), 2)[1])
+    if c1 <= 0:
+        raise FitError(f"supply slope: the ring slows as vreg rises ({c1:.3g} /V)")
+    return c1
+
+
+def points(band, fine, vreg, f) -> tuple:
+    """The fit's points as float arrays; FitError on a missing or garbled one."""
+    b, k, v, fx = (np.asarray(x, dtype=float) for x in (band, fine, vreg, f))
+    if not (len(b) == len(k) == len(v) == len(fx)):
+        raise FitError("band, fine, vreg and f differ in length")
+    if len(fx) < 9:
+        raise FitError(f"{len(fx)} points; at least 9")
+    if not np.all(np.isfinite(np.concatenate([b, k, v, fx]))) or np.any(fx <= 0):
+        raise FitError("a point is not a finite positive frequency")
+    if len(set(b)) < 2 or len(set(k)) < 2:
+        raise FitError("the points need two bands and two fine codes at least")
+    return b, k, v, fx
+
+
+def checked(p: dict, b, k, v, fx) -> dict:
+    """P with its residual (in % of f) added; FitError above MAX_RESIDUAL_PCT or when a
+    bank speeds the ring up."""
     r = dco_frequency(p, b, k, v) / fx - 1.0
     p["rms_pct"] = float(100 * np.sqrt(np.mean(r ** 2)))
     p["max_pct"] = float(100 * np.max(np.abs(r)))
@@ -295,6 +361,37 @@ def run(c: dict, folder: Path) -> dict:
     out["steps"] = r.steps
     out["wall_s"] = time.time() - r.t0
     return out
+
+
+def run_loop_subset(c: dict, folder: Path, tap: int, trim_points: list[tuple],
+                    supply_points: list[tuple] | None = None) -> dict:
+    """The part of the fit that the loop bench's model run at N = 24 needs: the DCO near
+    the trimmed code from the trim's own points (band, fine, vreg, f in Hz, at the
+    corner's supply; fit_dco_held), and the divider and detector by this module's decks,
+    two at a time. SUPPLY_POINTS (vreg, f in Hz, one band and fine code at several
+    vreg), when given, set kv at the trim's vreg (supply_slope). The parameters as run()
+    gives them, the DCO under n24 alone."""
+    # Fit the DCO first: a refusal spends no run
+    if not trim_points:
+        raise FitError("no trim points")
+    b, k, v, f = zip(*trim_points)
+    p = fit_dco_held(b, k, v, f)
+    p["bands"] = [int(min(b)), int(max(b))]
+    if supply_points:
+        sv, sf = zip(*supply_points)
+        p["kv"] = supply_slope(sv, sf, p["vnom"])
+
+    # Run the divider and the detector side by side
+    r = Runs(c, folder)
+    print(f"fit: loop subset at {c['name']}, tap {tap}: DCO from {len(trim_points)} trim points "
+          f"(max residual {p['max_pct']:.4f} %), kv {p['kv']:.4f} /V from "
+          f"{len(supply_points or [])} supply points; divider and detector runs", flush=True)
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        fut_div = ex.submit(r.divider)
+        fut_det = ex.submit(r.detector)
+        div, det = fut_div.result(), fut_det.result()
+    return dict(corner=c["name"], vdd=r.vdd, temp=r.temp, tap=int(tap), dco={"n24": p},
+                divider=div, detector=det, subset="loop", steps=r.steps, wall_s=time.time() - r.t0)
 
 
 def report(p: dict) -> None:

@@ -19,7 +19,7 @@ module lartic_dco(vreg, band, fine, fm, out);
   parameter real kfv  = 0.0;                       // 1/(unit V): fine share per volt of vreg
   parameter real vhi  = 0.7      from (0:inf);     // V: output high level
   parameter real w    = 0.05     from (0:1);       // edge sharpness, of sin near 0
-  parameter real tres = 0.1e-12  from (0:inf);     // s: largest step across an edge
+  parameter real tres = 0.1e-12  from (0:inf);     // s: step past an edge
 
   real dv, f, f0, p, h, t_edge;
 
@@ -36,12 +36,14 @@ module lartic_dco(vreg, band, fine, fm, out);
     // Output: a smooth square of the phase, rising at whole cycles
     V(out) <+ 0.5 * vhi * (1.0 + tanh(sin(`M_TWO_PI * p) / w));
 
-    // Bound the step near each edge
-    // OpenVAF has no cross or timer, so the output must stay a function of the phase; each
-    // step covers at most 0.9 of the time to the next half cycle, so the step across an
-    // edge is at most tres and a bridge into XSPICE sees the edge within tres.
+    // Land one step just past each half-cycle edge
+    // OpenVAF has no cross or timer, so the output stays a function of the phase. Bound
+    // each step at the time to the next edge plus tres: a bridge then sees the edge within
+    // tres, and a half cycle takes one step. A bound of 0.9 of that time approached each
+    // edge in shrinking steps instead (about 25 a half cycle), as ngspice rejects a step
+    // whose bound at its end is under 0.9 of it and regrows by doubling.
     h = 2.0 * p - floor(2.0 * p);
     t_edge = (1.0 - h) / (2.0 * max(f, 1.0));
-    $bound_step(max(tres, 0.9 * t_edge));
+    $bound_step(t_edge + tres);
   end
 endmodule

@@ -21,6 +21,8 @@ T_REF = 4e-9          # s: 250 MHz reference
 T_REF0 = 2e-9         # s: first reference rising edge
 T_RST = 9e-9          # s: rst_n rises (between reference edges)
 T_EDGE = 10e-12       # s: reference rise and fall (PWL)
+REF_CROSS = 0.51 * T_EDGE   # s: ref_pwl's corner past mid-swing, where a bridge sees ref
+T_AFTER = 1e-15       # s: a time point this far after the event it is for (rounding)
 RTL = ROOT / "rtl"    # the logic's sources, all compiled (top lartic_cosim)
 
 # PLACEHOLDER DCO figures, typical corner (model/README.md), until the transistor fit
@@ -39,7 +41,7 @@ def _bits(value: int, width: int) -> list[int]:
 def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str = "code",
                 vdd: str = "vdd", t_rise: float = 10e-12, t_clkq: float = 20e-12,
                 undef: dict[str, str] | None = None, fine_frac: int = 0,
-                force_gear: int | None = None) -> list[str]:
+                force_gear: int | None = None, digital: tuple[str, ...] = ()) -> list[str]:
     """The logic instance (lartic_cosim by d_cosim) and its bridges, as netlist lines.
 
     Analog nets read:  ref, early, fb (0..vdd, threshold vdd/2), rst_n.
@@ -47,13 +49,18 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     either code0..7 (fine="code": the binary delta-sigma output, for the behavioural DCO)
     or fine0..127 (fine="thermo": the thermometer, for the transistor DCO).
     Digital nets, for eprvcd: d_ref d_early d_fb d_rst_n and d_o<k> for dout[k].
-    band_init, fine_init and ratio are constant inputs (pull-ups and pull-downs)."""
+    band_init, fine_init and ratio are constant inputs (pull-ups and pull-downs).
+    Inputs named in DIGITAL (of ref, early, fb, rst_n) come as the digital nets d_<name>,
+    driven elsewhere, with no bridge."""
     if not (12 <= ratio <= 24 and ratio % 2 == 0):
         raise ValueError(f"ratio {ratio}: an even N from 12 to 24")
     if not (0 <= band_init <= 63 and 0 <= fine_init <= 128 and 0 <= fine_frac <= 63):
         raise ValueError("band_init 0..63, fine_init 0..128, fine_frac 0..63")
     if force_gear not in (None, 0, 1, 2):
         raise ValueError("force_gear: None, or 0 acquisition, 1 settle, 2 tracking")
+    analog_in = [n for n in ("ref", "early", "fb", "rst_n") if n not in digital]
+    if set(digital) - {"ref", "early", "fb", "rst_n"}:
+        raise ValueError("digital: ref, early, fb, rst_n")
     din = ["d_ref", "d_early", "d_fb", "d_rst_n"]
     consts = (_bits(band_init, 6) + _bits(fine_init, 8) + _bits(ratio, 5) + _bits(fine_frac, 6)
               + [int(force_gear is not None)] + _bits(force_gear or 0, 2))
@@ -61,10 +68,12 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     dout = [f"d_o{k}" for k in range(DOUT_W)]
     L = ["* ---- logic: rtl/lartic_cosim.sv by d_cosim (Icarus), and its bridges ----",
          "Alg_pu d_one lg_pu", ".model lg_pu d_pullup",
-         "Alg_pd d_zero lg_pd", ".model lg_pd d_pulldown",
-         # into the logic: one threshold at vdd/2; 1 ps is the bridge's least delay
-         "Alg_in [ref early fb rst_n] [d_ref d_early d_fb d_rst_n] lg_adc",
-         f".model lg_adc adc_bridge(in_low={{{vdd}/2}} in_high={{{vdd}/2}} rise_delay=1p fall_delay=1p)",
+         "Alg_pd d_zero lg_pd", ".model lg_pd d_pulldown"]
+    if analog_in:
+        # into the logic: one threshold at vdd/2; 1 ps is the bridge's least delay
+        L += [f"Alg_in [{' '.join(analog_in)}] [{' '.join('d_' + n for n in analog_in)}] lg_adc",
+              f".model lg_adc adc_bridge(in_low={{{vdd}/2}} in_high={{{vdd}/2}} rise_delay=1p fall_delay=1p)"]
+    L += [
          # d_cosim lists a vector MSB first: din[31] .. din[0], dout[175] .. dout[0]
          # (rtl/lartic_cosim.sv cuts dout into ports of <= 32 bits, declared top down)
          f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] lg_cosim",
@@ -108,15 +117,17 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     return L
 
 
-def divider_lines(ratio: int, t_div2: float = 2e-12, t_divp: float = 2e-12) -> tuple[list[str], str]:
+def divider_lines(ratio: int, t_div2: float = 2e-12, t_divp: float = 2e-12,
+                  reset: str = "d_div_rst") -> tuple[list[str], str]:
     """Ideal feedback divider: ÷2 then ÷M (M = N/2), out high floor(M/2) of M periods of
-    DCO/2, all flops cleared by div_rst (released by the logic on a ref edge).
-    t_div2 is the delay from the DCO's edge to DCO/2, t_divp from DCO/2 to fb (the
+    DCO/2, all flops cleared by the digital net RESET (released by the logic on a ref
+    edge). t_div2 is the delay from the DCO's edge to DCO/2, t_divp from DCO/2 to fb (the
     transistor divider's, from the fit; 2 ps each by default, XSPICE's least).
 
     ÷M is a Johnson counter of k = ceil(M/2) flops: D0 = NOT Q(k-1) for even M; for odd M,
-    D0 = NOR(Q(k-1), Q(k-2)), which drops one state. fb = Q0. measure.johnson_sequence
-    is the same rule in Python, and tests/model checks its period and duty."""
+    D0 = NOR(Q(k-1), Q(k-2)), which drops one state. fb = Q0, a digital net (returned):
+    fb's half-swing crossing is 0.5 ps after it. measure.johnson_sequence is the same
+    rule in Python, and tests/model checks its period and duty."""
     m = ratio // 2
     k = (m + 1) // 2
     q = [f"dv_q{i}" for i in range(k)]
@@ -124,9 +135,9 @@ def divider_lines(ratio: int, t_div2: float = 2e-12, t_divp: float = 2e-12) -> t
     out2 = max(1e-12, t_div2 - 2e-12)
     outp = max(1e-12, t_divp - 1e-12)
     L = [f"* ---- ideal divider: {t_div2 * 1e12:.1f} ps to DCO/2, {t_divp * 1e12:.1f} ps to fb, 1 ps reset ----",
-         "Adv_in [dco_out div_rst] [d_dco d_div_rst] dv_adc",
+         "Adv_in [dco_out] [d_dco] dv_adc",
          ".model dv_adc adc_bridge(in_low={vhi/2} in_high={vhi/2} rise_delay=1p fall_delay=1p)",
-         "Adv_t d_one d_dco NULL d_div_rst d_dco2 d_dco2b dv_tff",
+         f"Adv_t d_one d_dco NULL {reset} d_dco2 d_dco2b dv_tff",
          f".model dv_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={out2:.4g} fall_delay={out2:.4g})",
          f".model dv_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={outp:.4g} fall_delay={outp:.4g})"]
     if m % 2 == 0:
@@ -137,10 +148,7 @@ def divider_lines(ratio: int, t_div2: float = 2e-12, t_divp: float = 2e-12) -> t
         d0 = "dv_d0"
     for i in range(k):
         d = d0 if i == 0 else q[i - 1]
-        L.append(f"Adv_j{i} {d} d_dco2 NULL d_div_rst {q[i]} {q[i]}_b dv_dff")
-    L.append(f"Adv_fb [{q[0]}] [fb] dv_dac")
-    L.append(".model dv_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)")
-    L.append(f"* d_fb for the detector is {q[0]} itself (no bridge in the phase path)")
+        L.append(f"Adv_j{i} {d} d_dco2 NULL {reset} {q[i]} {q[i]}_b dv_dff")
     return L, q[0]
 
 
@@ -155,22 +163,31 @@ def detector_delays(flip: float) -> tuple[float, float]:
     return d_ref, d_fb
 
 
-def detector_lines(fb_digital: str, t_dec: float, flip: float = -1.5e-12) -> list[str]:
+def detector_lines(fb_digital: str, t_dec: float, flip: float = -1.5e-12,
+                   ref_digital: str | None = None, early_analog: bool = True) -> list[str]:
     """Ideal bang-bang detector: early = fb's level at ref's rising edge (fb rose before
     ref, within half a period), held until the next ref edge; t_dec is the decision
     delay the StrongARM and its latch take, FLIP the lead (fb before ref) at which its
-    decision turns early."""
+    decision turns early. The reference is the analog net ref, or the digital net
+    REF_DIGITAL at ref's half-swing crossing; early goes out as the digital net
+    d_early_pd and, with EARLY_ANALOG, as the analog net early too."""
     d_ref, d_fb = detector_delays(flip)
-    return [f"* ---- ideal detector: D flip-flop, D = fb, clocked by ref; flip at {flip * 1e12:.3f} ps ----",
-            "Apd_in [ref] [d_ref_pd] pd_adc",
-            f".model pd_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={d_ref:.4g} fall_delay={d_ref:.4g})",
-            f"Apd_fb {fb_digital} d_fb_pd pd_buf",
-            f".model pd_buf d_buffer(rise_delay={d_fb:.4g} fall_delay={d_fb:.4g})",
-            "Apd d_fb_pd d_ref_pd NULL NULL d_early_pd NULL pd_dff",
-            f".model pd_dff d_dff(clk_delay=1p rise_delay={max(1e-12, t_dec - 1e-12):.4g} "
-            f"fall_delay={max(1e-12, t_dec - 1e-12):.4g})",
-            "Apd_out [d_early_pd] [early] pd_dac",
-            ".model pd_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)"]
+    L = [f"* ---- ideal detector: D flip-flop, D = fb, clocked by ref; flip at {flip * 1e12:.3f} ps ----"]
+    if ref_digital is None:
+        L += ["Apd_in [ref] [d_ref_pd] pd_adc",
+              f".model pd_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={d_ref:.4g} fall_delay={d_ref:.4g})"]
+    else:
+        L += [f"Apd_in {ref_digital} d_ref_pd pd_in",
+              f".model pd_in d_buffer(rise_delay={d_ref:.4g} fall_delay={d_ref:.4g})"]
+    L += [f"Apd_fb {fb_digital} d_fb_pd pd_buf",
+          f".model pd_buf d_buffer(rise_delay={d_fb:.4g} fall_delay={d_fb:.4g})",
+          "Apd d_fb_pd d_ref_pd NULL NULL d_early_pd NULL pd_dff",
+          f".model pd_dff d_dff(clk_delay=1p rise_delay={max(1e-12, t_dec - 1e-12):.4g} "
+          f"fall_delay={max(1e-12, t_dec - 1e-12):.4g})"]
+    if early_analog:
+        L += ["Apd_out [d_early_pd] [early] pd_dac",
+              ".model pd_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)"]
+    return L
 
 
 def ref_pwl(n_cycles: int, step_cycle: int | None, step_s: float, jitter=None) -> str:
@@ -189,6 +206,67 @@ def ref_pwl(n_cycles: int, step_cycle: int | None, step_s: float, jitter=None) -
                 f"{t + T_REF / 2:.9e} {{vdd}}", f"{tf:.9e} {{0.49*vdd}}",
                 f"{t + T_REF / 2 + T_EDGE:.9e} 0"]
     return "Vref ref 0 PWL(" + " ".join(pts) + ")"
+
+
+def ref_times(n_cycles: int, step_cycle: int | None, step_s: float, jitter=None) -> np.ndarray:
+    """The reference's rising edges, as ref_pwl places them: T_REF0 + k T_REF, moved by
+    step_s from cycle step_cycle on and by jitter[k] where given."""
+    k = np.arange(n_cycles)
+    t = T_REF0 + k * T_REF
+    if step_cycle is not None:
+        t = t + np.where(k >= step_cycle, step_s, 0.0)
+    if jitter is not None:
+        j = np.zeros(n_cycles)
+        m = min(n_cycles, len(jitter))
+        j[:m] = np.asarray(jitter, float)[:m]
+        t = t + j
+    return t
+
+
+def ref_edges(n_cycles: int, step_cycle: int | None, step_s: float, jitter=None,
+              t_rst: float = T_RST) -> str:
+    """The reference and rst_n as a d_source file: ref's half-swing crossings where
+    ref_pwl puts them (REF_CROSS past each edge), and rst_n's half way up its ramp."""
+    rises = ref_times(n_cycles, step_cycle, step_s, jitter)
+    if rises[0] <= 0 or np.any(np.diff(rises) <= T_REF / 2):
+        raise ValueError("reference edges out of order: a move of half a period or more")
+    events = [(t_rst + T_EDGE / 2, 1, 1)]
+    for t in rises:
+        events += [(t + REF_CROSS, 0, 1), (t + T_REF / 2 + REF_CROSS, 0, 0)]
+    state = [0, 0]
+    lines = ["0 0s 0s"]
+    for t, i, v in sorted(events):
+        state[i] = v
+        lines.append(f"{t:.12e} {state[0]}s {state[1]}s")
+    return "\n".join(lines) + "\n"
+
+
+def time_points(times) -> str:
+    """A dummy source with a corner, so a time point, at each of TIMES."""
+    return "Vbreak break 0 PWL(0 0 " + " ".join(f"{t:.12e} 0" for t in times) + ")"
+
+
+def vreg_pwl(times, wave: tuple, span: float = T_REF) -> str:
+    """vreg as a PWL with corners at TIMES (the deck's own time points) and at 0: WAVE
+    (t s, V) averaged over SPAN centred on each, which takes out the ring's and the
+    reference's ripple. Corners past the waveform's end are left off: the PWL holds its
+    last value there."""
+    t, v = (np.asarray(x, dtype=float) for x in wave)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or np.any(np.diff(t) < 0):
+        raise ValueError("vreg waveform: times and volts of equal length, times rising")
+    if not np.all(np.isfinite(v)) or np.any(v <= 0):
+        raise ValueError("vreg waveform: a level that is not a finite positive voltage")
+
+    # Average through the running integral, exact for a piecewise-linear waveform
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    corners = [0.0] + [float(x) for x in times if 0 < x <= t[-1]]
+    pts = []
+    for c in corners:
+        a, b = max(t[0], c - span / 2), min(t[-1], c + span / 2)
+        level = (np.interp(b, t, area) - np.interp(a, t, area)) / (b - a)
+        pts.append(f"{c:.12e} {level:.9f}")
+    pts[0] = "0 " + pts[0].split()[1]
+    return "Vvreg vreg 0 PWL(" + " ".join(pts) + ")   $ regulated supply, the transistor loop's"
 
 
 def fm_pwl(sigma: float, seed: int, t_stop: float, t_sample: float = 0.5e-9) -> str:
@@ -264,6 +342,7 @@ class Blocks:
     t_dec: float = 100e-12         # s: ref to early
     flip: float = -1.5e-12         # s: lead (fb before ref) where early begins
     source: str = "placeholder"
+    vreg_wave: tuple | None = None   # (t s, V): vreg over the run, or None: held at vreg
 
 
 @dataclass
@@ -303,7 +382,7 @@ def fitted_blocks(params: dict, ratio: int) -> Blocks:
 
 
 def dco_frequency(b: Blocks, band: int, code: float) -> float:
-    """f of the DCO at BAND and fine CODE (fractional), vreg at its nominal value."""
+    """f of the DCO at BAND and fine CODE (fractional), vreg at b.vreg."""
     p = b.dco
     dv = b.vreg - p["vnom"]
     f0 = p["f00"] * (1 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
@@ -317,14 +396,22 @@ def centred(b: Blocks, band: int, code: float, f: float) -> Blocks:
 
 
 def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0.1e-12,
-         progress_every: int = 0) -> tuple[str, str]:
-    """The model loop as a deck: returns its text and the divider's digital fb net."""
+         progress_every: int = 0, ref_file: str = "ref.txt") -> tuple[str, str]:
+    """The model loop as a deck: returns its text and the divider's digital fb net.
+    REF_FILE, in the folder it runs in, holds ref_edges(n_ref + 1, ...) of this start."""
     t_stop = T_REF0 + n_ref * T_REF
     p = b.dco
+    marks = ref_times(n_ref + 1, s.shift_edge, s.shift, s.jitter) + REF_CROSS + 1e-12 + T_AFTER
+    if b.vreg_wave is None:
+        vreg = f"Vvreg vreg 0 {b.vreg:.6f}          $ regulated supply, held"
+    else:
+        # Put vreg's corners on the time points the deck already has: a new corner
+        # would be a breakpoint, and each costs about 5 steps
+        vreg = vreg_pwl(marks, b.vreg_wave)
     L = [f"* lartic loop model: N = {s.ratio}, {b.source}",
          ".control", f"pre_osdi {osdi}", ".endc",
          f".param vdd={b.vdd}", f".param vhi={b.vdd}",
-         f"Vvreg vreg 0 {b.vreg:.6f}          $ regulated supply, held",
+         vreg,
          fm_pwl(s.fm_sigma, s.seed, t_stop),
          "* ---- DCO: band and code bits (0..vdd) summed into code volts ----",
          "Bband band 0 V = (" + " + ".join(f"{1 << i}*v(band{i})" for i in range(6)) + ")/{vdd}",
@@ -333,14 +420,32 @@ def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0
          f".model lartic_dco_m lartic_dco f00={p['f00']:.9g} vnom={p['vnom']:.6g} kv={p['kv']:.6g} "
          f"kv2={p.get('kv2', 0.0):.6g} kb={p['kb']:.6g} kf={p['kf']:.6g} kbv={p.get('kbv', 0.0):.6g} "
          f"kfv={p.get('kfv', 0.0):.6g} vhi={{vhi}} w=0.05 tres={tres:g}",
-         "* ---- reference and start-up ----",
-         ref_pwl(n_ref + 1, s.shift_edge, s.shift, s.jitter),
-         f"Vrst rst_n 0 PWL(0 0 {s.t_rst:.4e} 0 {s.t_rst + 10e-12:.4e} {{vdd}})"]
-    div, fb_d = divider_lines(s.ratio, b.t_div2, b.t_divp)
+         # The reference, rst_n, fb, early and div_rst stay digital, each delayed as its
+         # bridge would: an analog edge is a breakpoint, after which ngspice restarts
+         # from a tenth of the step and doubles back up (about 5 steps an edge).
+         "* ---- reference and start-up: crossings from a file, 1 ps logic bridges ----",
+         "Aref [d_ref_x d_rst_x] ref_src",
+         f'.model ref_src d_source(input_file="{ref_file}")',
+         "Alg_ref d_ref_x d_ref lg_bridge", "Alg_rst d_rst_x d_rst_n lg_bridge",
+         ".model lg_bridge d_buffer(rise_delay=1p fall_delay=1p)",
+         # Put a time point just after each d_ref rise
+         # d_cosim dates the logic's outputs from the end of the step that holds the rise;
+         # a step past it by more than the 20 ps delay makes d_cosim cut the step, and a
+         # rejection after that stops Icarus ("XSPICE time is behind vtime").
+         time_points(marks)]
+    div, fb_d = divider_lines(s.ratio, b.t_div2, b.t_divp, reset="d_div_rst")
     L += div
-    L += detector_lines(fb_d, b.t_dec, b.flip)
+    # fb crosses half swing 0.5 ps after its digital edge, then the logic's bridge
+    L += [f"Alg_fb {fb_d} d_fb lg_fb", ".model lg_fb d_buffer(rise_delay=1.5p fall_delay=1.5p)",
+          # div_rst: half way up the logic's 10 ps ramp, then the divider's bridge
+          f"Adv_rst d_o{DOUT['div_rst'][0]} d_div_rst dv_rst",
+          ".model dv_rst d_buffer(rise_delay=6p fall_delay=6p)"]
+    L += detector_lines(fb_d, b.t_dec, b.flip, ref_digital="d_ref_x", early_analog=False)
+    # early: half way up its 1 ps ramp, then the logic's bridge
+    L += ["Alg_early d_early_pd d_early lg_early",
+          ".model lg_early d_buffer(rise_delay=1.5p fall_delay=1.5p)"]
     L += logic_lines(vvp, s.ratio, s.band, s.fine, fine="code", fine_frac=s.fine_frac,
-                     force_gear=s.force_gear)
+                     force_gear=s.force_gear, digital=("ref", "early", "fb", "rst_n"))
     probes = ["d_ref", "d_fb", "d_early_pd", "d_rst_n"] + \
         [f"d_o{DOUT['lock'][0]}", f"d_o{DOUT['div_rst'][0]}", f"d_o{DOUT['lol'][0]}",
          f"d_o{DOUT['slip'][0]}"] + \
@@ -352,7 +457,8 @@ def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0
     L.append(".save v(vreg)")
     stops = [T_REF0 + k * T_REF for k in range(progress_every, n_ref, progress_every)] \
         if progress_every else None
-    L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "50p", after=after, progress=stops))
+    # The DCO bounds the step at its edges; 1 ns only keeps a stopped DCO sampled
+    L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "1n", after=after, progress=stops))
     L.append(".end")
     return "\n".join(L) + "\n", fb_d
 
@@ -365,7 +471,8 @@ def simulate(b: Blocks, s: Start, folder: Path, n_ref: int, name: str = "loop",
     folder.mkdir(parents=True, exist_ok=True)
     osdi = build_osdi(folder)
     vvp = build_vvp(folder, RTL)
-    text, _ = deck(b, s, osdi, vvp, n_ref, progress_every=progress_every)
+    (folder / f"{name}_ref.txt").write_text(ref_edges(n_ref + 1, s.shift_edge, s.shift, s.jitter, s.t_rst))
+    text, _ = deck(b, s, osdi, vvp, n_ref, progress_every=progress_every, ref_file=f"{name}_ref.txt")
     text = text.replace("> loop.vcd", f"> {name}.vcd")
     t0 = time.time()
     log = spice.run(text, folder, name, progress=bool(progress_every))
@@ -398,7 +505,7 @@ def first_judged(rec: dict, release_edge: int = RELEASE_EDGE) -> int:
 def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int, tap: int,
                phase_start: float, cycles: int, f_start: float | None = None,
                force_gear: int | None = 2, ratio: int = 24, name: str = "model",
-               jitter=None) -> dict:
+               jitter=None, vreg_wave: tuple | None = None, vreg_start: float | None = None) -> dict:
     """The fitted model started as the transistor loop is: the logic forced into
     FORCE_GEAR from fine code FINE + FINE_FRAC/64 at BAND, vreg at the fit's tap (TAP
     must be it), the reference moved so that the first judged cycle's fb-to-ref time is
@@ -406,6 +513,9 @@ def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int,
     transistor ring's measured frequency at that code: f00 is centred on it, the rest
     as fitted. Two dry runs to just past the release give the divider's natural phase.
     JITTER (s, one value a reference edge from edge 0) moves the reference edges.
+    VREG_WAVE (t s, V), when given, drives the DCO's vreg from the same time origin (the
+    transistor loop's regulator output), with the fit's kv; VREG_START (V) is then the
+    vreg at which F_START was measured, where f00 is centred.
 
     Returns per-cycle fb_to_ref, e, code, gear, lock from the first judged cycle on,
     phase_start (s), lock_cycle (None if lock never rose), lock_ppm (the window that
@@ -414,6 +524,14 @@ def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int,
         raise spice.BenchError(f"the fit is at tap {params['tap']}, the start at tap {tap}")
     b = fitted_blocks(params, ratio)
     code = fine + fine_frac / 64
+
+    # Drive vreg with the regulator's waveform, centred where f_start was measured
+    if vreg_wave is not None:
+        if vreg_start is None or f_start is None:
+            raise spice.BenchError("a vreg waveform needs f_start and the vreg it was measured at")
+        if b.dco["kv"] <= 0:
+            raise spice.BenchError("a vreg waveform needs the fit's kv; this fit holds vreg")
+        b = replace(b, vreg=float(vreg_start), vreg_wave=vreg_wave)
     if f_start is not None:
         b = centred(b, band, code, f_start)
     s = Start(ratio=ratio, band=band, fine=fine, fine_frac=fine_frac, force_gear=force_gear,

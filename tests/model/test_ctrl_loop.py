@@ -143,6 +143,11 @@ def test_report_prints_relock_only_when_every_step_relocked(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "relock_ns =" not in out and "never relocked" in out
 
+    cold_only = {"cold": run_result([record(400.0), record(600.0, step=2)])}
+    assert not ctrl_loop.report(cold_only, tmp_path)
+    out = capsys.readouterr().out
+    assert "relock_ns =" not in out and "relock_cold_ns = 600.0" in out and "only cold" in out
+
     refused = {"cold": run_result([record(400.0)], bad_write=1)}
     assert not ctrl_loop.report(refused, tmp_path)
     assert "relock_ns =" not in capsys.readouterr().out
@@ -202,30 +207,152 @@ def test_divider_illegal_m_stays_in_reset():
     assert ctrl_loop.divider_sequence(ctrl_loop.divider_states(), 3, 10) == [0] * 10
 
 
-def test_fit_ends_known():
-    f00, kb, kf = 8.0e9, 0.04, 1.2e-3
-    ends = [f00 / (1 + kb * b + kf * k) / 1e9 for b, k in ctrl_loop.ENDS_CODES]
-    got = ctrl_loop.fit_ends(ends)
-    assert got[0] == pytest.approx(f00, rel=1e-9)
-    assert got[1] == pytest.approx(kb, rel=1e-9) and got[2] == pytest.approx(kf, rel=1e-9)
+# ---- one DCO set from the fit ----
+
+TRUE = dict(f00=8.0e9, vnom=0.50, kv=2.9, kv2=-2.0, kb=0.043, kf=1.25e-3, kbv=0.0, kfv=0.0)
+TAP_V = (0.50, 0.527, 0.554, 0.581)
 
 
-@pytest.mark.parametrize("bad", [(8.0, 7.0, 2.0), (8.0, 7.0, -2.0, 1.9), (8.0, float("nan"), 2.0, 1.9),
-                                 (2.0, 2.2, 8.0, 7.0)])
-def test_fit_ends_wrong(bad):
-    with pytest.raises(ValueError):
-        ctrl_loop.fit_ends(bad)
+def fit_set(bands, **moved):
+    """A fit set that is the true DCO over BANDS, its supply terms changed as the
+    sweeps see them (they do not move f at vnom)."""
+    return dict(TRUE, kv=3.0, kv2=-1.5, kbv=0.03, kfv=9e-4, bands=list(bands), **moved)
 
 
-def test_dco_parameters_pick_the_tap():
-    ss = ctrl_loop.dco_parameters("ss_0p665_125c")
-    assert ss["tap"] == 2 and ss["vnom"] == pytest.approx(0.5235)
-    assert ss["f00"] == pytest.approx(7.65e9, rel=2e-3)
-    tt = ctrl_loop.dco_parameters("tt_0p70_25c")
-    assert tt["tap"] == 0 and tt["kv"] == pytest.approx(ss["kv"])
-    assert 2.0 < ss["kv"] < 2.8
+def params(sets=("n24", "n12"), tap=0):
+    dco = {"n24": fit_set((7, 11)), "n12": fit_set((41, 45))}
+    return dict(corner="tt_0p70_25c", vdd=0.7, temp=25.0, tap=tap,
+                dco={k: v for k, v in dco.items() if k in sets},
+                divider=dict(t_div2_ps=43.6, t_divp_ps=183.3),
+                detector=dict(flip_ps=-1.625, decision_ps=31.2))
+
+
+def taps(f00=TRUE["f00"], vnom=TAP_V[0]):
+    """The power-up's f and vreg a tap for the true DCO at band 0, fine 0."""
+    return {t: (f00 * (1 + TRUE["kv"] * (v - vnom) + TRUE["kv2"] * (v - vnom) ** 2), v)
+            for t, v in enumerate(TAP_V)}
+
+
+def f_true(band, fine):
+    return TRUE["f00"] / (1 + TRUE["kb"] * band + TRUE["kf"] * fine)
+
+
+def test_dco_from_fit_known_sets_give_f_at_both_bands():
+    d = ctrl_loop.dco_from_fit(params(), taps())
+    for band in (9, 43):
+        got = d["f00"] / (1 + d["kb"] * band + d["kf"] * 64)
+        assert got == pytest.approx(f_true(band, 64), rel=1e-9)
+    assert d["f00"] == pytest.approx(TRUE["f00"], rel=1e-9)
+    assert d["kb"] == pytest.approx(TRUE["kb"], rel=1e-9)
+    assert d["kf"] == pytest.approx(TRUE["kf"], rel=1e-9)
+    assert d["kv"] == pytest.approx(TRUE["kv"], rel=1e-6) and d["kv2"] == pytest.approx(TRUE["kv2"], rel=1e-6)
+    assert d["kbv"] == 0 and d["kfv"] == 0
+    assert d["tap"] == 0 and d["vreg"] == TAP_V and d["vnom"] == TAP_V[0]
+    assert d["max_dev_pct"] < 1e-9
+
+
+def test_dco_from_fit_takes_the_delays():
+    d = ctrl_loop.dco_from_fit(params(), taps())
+    assert d["t_div2"] == pytest.approx(43.6e-12) and d["t_divp"] == pytest.approx(183.3e-12)
+    assert d["flip"] == pytest.approx(-1.625e-12) and d["t_dec"] == pytest.approx(31.2e-12)
+
+
+@pytest.mark.parametrize("slow", ["n24", "n12"])
+def test_dco_from_fit_midway_between_unequal_fine_gains(slow):
+    p = params()
+    p["dco"][slow]["kf"] = TRUE["kf"] * 1.02
+    d = ctrl_loop.dco_from_fit(p, taps())
+    ratio = d["fine_gain_ratio"]
+    other = "n12" if slow == "n24" else "n24"
+    assert ratio[slow] < 1.0 < ratio[other]
+    assert 0.5 * (1 / ratio[slow] + 1 / ratio[other]) == pytest.approx(1.0, rel=1e-9)
+    # both sets' f at their middle band, fine 64 still met
+    for key in ("n24", "n12"):
+        band = sum(p["dco"][key]["bands"]) / 2
+        want = ctrl_loop.fit.dco_frequency(p["dco"][key], band, 64, TAP_V[0])
+        assert d["f00"] / (1 + d["kb"] * band + d["kf"] * 64) == pytest.approx(want, rel=1e-9)
+    assert d["max_dev_pct"] > 0.01
+
+
+@pytest.mark.parametrize("have", [("n24",), ("n12",), ()])
+def test_dco_from_fit_missing_a_set_fails(have):
+    with pytest.raises(spice.BenchError, match="no DCO set"):
+        ctrl_loop.dco_from_fit(params(sets=have), taps())
+
+
+def test_dco_from_fit_refuses_a_tap_the_model_would_not_pick():
+    # f00 7.5 GHz at tap 0: the model's band 0, fine 0 reaches 7.6 GHz only at tap 1
+    p = params()
+    for key in p["dco"]:
+        p["dco"][key]["f00"] = 7.5e9
+    with pytest.raises(spice.BenchError, match="picks tap 1"):
+        ctrl_loop.dco_from_fit(p, taps(f00=7.5e9))
+    # the same DCO fitted at tap 1 is taken
+    p = params(tap=1)
+    for key in p["dco"]:
+        p["dco"][key].update(f00=7.5e9 * (1 + TRUE["kv"] * 0.027 + TRUE["kv2"] * 0.027 ** 2), vnom=TAP_V[1])
+    assert ctrl_loop.dco_from_fit(p, taps(f00=7.5e9))["tap"] == 1
+
+
+def test_dco_from_fit_refuses_missing_tap_and_vreg_gap():
+    t = taps()
+    del t[3]
+    with pytest.raises(spice.BenchError, match="taps"):
+        ctrl_loop.dco_from_fit(params(), t)
+    far = {k: (f, v + 5e-3) for k, (f, v) in taps().items()}
+    with pytest.raises(spice.BenchError, match="vnom"):
+        ctrl_loop.dco_from_fit(params(), far)
+
+
+def test_off_level_gives_a_tenth_of_f00():
+    d = ctrl_loop.dco_from_fit(params(), taps())
+    assert ctrl_loop.f00_at(d, d["v_off"]) == pytest.approx(0.1 * d["f00"], rel=1e-9)
+    assert d["v_off"] < d["vnom"] - 0.2
+    linear = dict(d, kv2=0.0)
+    assert ctrl_loop.off_level(linear) == pytest.approx(d["vnom"] - 0.9 / d["kv"])
+
+
+def write_power_up(folder, vdd=0.7, temp=25.0, f=(8.0e9, 8.6e9, 9.2e9, 9.8e9), columns=6, skip=()):
+    """Power-up files as the dco bench writes them: a sine root at F, vreg a tap."""
+    name = ctrl_loop.power_up_name(vdd, temp)
+    t = np.arange(0, 1.2e-9, 0.5e-12)
+    for tap, fx in enumerate(f):
+        if tap in skip:
+            continue
+        cols = [t, vdd / 2 * (1 + np.sin(2 * np.pi * fx * t)), 0 * t, 0 * t, 0 * t, 0 * t + TAP_V[tap]]
+        cols += [cols[1]] * (columns - 6)
+        np.savetxt(folder / f"{name}_t{tap}.dat", np.stack(cols, axis=1))
+
+
+@pytest.mark.parametrize("columns", [6, 7])
+def test_power_up_taps_known(tmp_path, columns):
+    f = (8.0e9, 8.6e9, 9.2e9, 9.8e9)
+    write_power_up(tmp_path, columns=columns, f=f)
+    got = ctrl_loop.power_up_taps(tmp_path, 0.7, 25.0)
+    for tap in range(4):
+        assert got[tap][0] == pytest.approx(f[tap], rel=2e-3)
+        assert got[tap][1] == pytest.approx(TAP_V[tap], abs=1e-9)
+
+
+def test_power_up_taps_missing_or_garbled_fails(tmp_path):
+    write_power_up(tmp_path, skip=(2,))
+    with pytest.raises(spice.BenchError, match="no power-up run"):
+        ctrl_loop.power_up_taps(tmp_path, 0.7, 25.0)
+    write_power_up(tmp_path)
+    (tmp_path / f"{ctrl_loop.power_up_name(0.7, 25.0)}_t1.dat").write_text("0 0.1 x\n")
     with pytest.raises(spice.BenchError):
-        ctrl_loop.dco_parameters("nokit_corner")
+        ctrl_loop.power_up_taps(tmp_path, 0.7, 25.0)
+    # a corner at -40 C names its run with an m
+    assert ctrl_loop.power_up_name(0.735, -40.0) == "pu_0.735_m40"
+
+
+def test_fit_folder_beside_or_holding_fit_json(tmp_path):
+    (tmp_path / "fit").mkdir()
+    write_power_up(tmp_path / "fit")
+    assert ctrl_loop.fit_folder(tmp_path / "fit.json") == tmp_path / "fit"
+    assert ctrl_loop.fit_folder(tmp_path / "fit" / "fit.json") == tmp_path / "fit"
+    with pytest.raises(spice.BenchError, match="no power-up run"):
+        ctrl_loop.fit_folder(tmp_path / "elsewhere" / "fit.json")
 
 
 def test_wrapper_ports_fit_the_shim():
@@ -235,11 +362,32 @@ def test_wrapper_ports_fit_the_shim():
     assert max(lo + w for lo, w in ctrl_loop.DOUT.values()) <= ctrl_loop.DOUT_W
 
 
-def test_reference_repeats_one_period():
-    text = ctrl_loop.ref_repeat()
-    times = [float(x) for x in text.split("(")[1].split(")")[0].split()[::2]]
-    assert times[1] == pytest.approx(ctrl_loop.T_REF0) and times[-1] - times[1] == pytest.approx(T)
-    assert text.endswith(f"r={ctrl_loop.T_REF0:.7e}")
+def test_deck_reference_digital_with_a_time_point_each_period(tmp_path):
+    corner = spice.corner("tt_0p70_25c")
+    dco = ctrl_loop.dco_from_fit(params(), taps())
+    text = ctrl_loop.deck(corner, dco, tmp_path / "x.osdi", tmp_path / "x.vvp", 1e-6, [], ref_file="r.txt")
+    assert 'd_source(input_file="r.txt")' in text and "Vref" not in text
+    assert "Apd_in d_ref_x d_ref_pd pd_in" in text and "pd_dac" not in text
+    line = next(x for x in text.splitlines() if x.startswith("Vbreak"))
+    times = [float(x) for x in line.split("(")[1].split(")")[0].split()[::2]]
+    t_logic = (ctrl_loop.T_REF0 + ctrl_loop.REF_CROSS + ctrl_loop.detector_delays(dco["flip"])[0]
+               + ctrl_loop.T_AFTER)
+    assert times[1] == pytest.approx(t_logic, abs=1e-18) and times[2] - times[1] == pytest.approx(T)
+    assert line.endswith(f"r={t_logic:.7e}")
+
+
+def test_deck_carries_the_fitted_delays_and_taps(tmp_path):
+    corner = spice.corner("tt_0p70_25c")
+    dco = ctrl_loop.dco_from_fit(params(), taps())
+    text = ctrl_loop.deck(corner, dco, tmp_path / "x.osdi", tmp_path / "x.vvp", 1e-6, [])
+    half = next(x for x in text.splitlines() if x.startswith(".model ff_half"))
+    assert "rise_delay=4.16e-11" in half and "fall_delay=4.16e-11" in half
+    assert "clk_delay=1.833e-10" in next(x for x in text.splitlines() if x.startswith(".model divp"))
+    assert "rise_delay=3.02e-11" in next(x for x in text.splitlines() if x.startswith(".model pd_dff"))
+    assert "flip at -1.625 ps" in text
+    vreg = next(x for x in text.splitlines() if x.startswith("Bvreg"))
+    assert all(f"{v:.5f}" in vreg for v in TAP_V) and f"{dco['v_off']:.4f}" in vreg
+    assert "kv2=-2 " in text and "kbv=0 " in text
 
 
 def test_logic_instance_lists_ports_msb_first(tmp_path):

@@ -160,3 +160,48 @@ def test_bench_start_code_known():
     assert 0 <= frac < 64
     e = bench.error_transfer(dict(gain_hz=9e6, zero_hz=1.5e6, delay_s=10e-9))
     assert e(np.array([1e3]))[0] < 1e-3 and e(np.array([1e9]))[0] == pytest.approx(1.0, abs=0.1)
+
+
+# The loop bench's subset: the trim's nine points at one supply, vreg held
+def held_grid():
+    b, k = np.meshgrid([8, 9, 10], [0, 64, 128], indexing="ij")
+    return b.ravel(), k.ravel(), np.full(9, TRUE["vnom"])
+
+
+def test_held_fit_recovers_known():
+    print("fit: held-vreg DCO from nine trim points")
+    b, k, v = held_grid()
+    true = dict(TRUE, kv=0.0, kv2=0.0, kbv=0.0, kfv=0.0)
+    p = fit.fit_dco_held(b, k, v, fit.dco_frequency(true, b, k, v))
+    for key in ("f00", "kb", "kf"):
+        assert p[key] == pytest.approx(true[key], rel=1e-9), key
+    assert p["kv"] == 0.0 and p["vnom"] == pytest.approx(TRUE["vnom"]) and p["max_pct"] < 1e-6
+
+
+def test_held_fit_refuses_wrong_sign_and_moving_vreg():
+    b, k, v = held_grid()
+    fast = dict(TRUE, kf=-1.2e-3, kv=0.0, kv2=0.0, kbv=0.0, kfv=0.0)
+    with pytest.raises(fit.FitError, match="speeds"):
+        fit.fit_dco_held(b, k, v, fit.dco_frequency(fast, b, k, v))
+    v_moving = v + np.linspace(0, 0.5e-3, 9)
+    with pytest.raises(fit.FitError, match="held-vreg"):
+        fit.fit_dco_held(b, k, v_moving, fit.dco_frequency(TRUE, b, k, v_moving))
+
+
+@pytest.mark.parametrize("change, msg", [
+    (lambda b, k, v, f: (b[:6], k[:6], v[:6], f[:6]), "at least 9"),
+    (lambda b, k, v, f: (b, k, v, np.where(np.arange(9) == 4, np.nan, f)), "finite"),
+    (lambda b, k, v, f: (np.full_like(b, 9), k, v, f), "two bands"),
+    (lambda b, k, v, f: (b, k[:-1], v, f), "length"),
+])
+def test_held_fit_refuses_missing_input(change, msg):
+    b, k, v = held_grid()
+    f = fit.dco_frequency(TRUE, b, k, v)
+    with pytest.raises(fit.FitError, match=msg):
+        fit.fit_dco_held(*change(b, k, v, f))
+
+
+def test_loop_subset_refuses_no_points_before_any_run(tmp_path):
+    with pytest.raises(fit.FitError, match="no trim points"):
+        fit.run_loop_subset({"name": "tt_0p70_25c", "vdd": 0.7, "temp": 25}, tmp_path, 0, [])
+    assert not any(tmp_path.iterdir())

@@ -1,0 +1,182 @@
+"""Cases for the dco bench's measures: period, duty, power, schedule and groups."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import dco  # noqa: E402
+import spice  # noqa: E402
+
+VSUP = 0.7
+
+
+def _square(t, f, duty, high, delay=0.0):
+    """A square wave of F and DUTY from 0 to HIGH with 1 ps edges, DELAY late."""
+    phase = ((t - delay) * f) % 1.0
+    ramp = 1e-12 * f
+    v = np.where(phase < duty, high, 0.0)
+    v = np.where(phase < ramp, high * phase / ramp, v)
+    return np.where((phase >= duty) & (phase < duty + ramp), high * (1 - (phase - duty) / ramp), v)
+
+
+def _clock(f, duty, t_end, step, spike_amp=0.0, ring_f=None):
+    """Columns of a clock at F with DUTY on the root, sampled every STEP; the ring node a
+    0.5 V square at RING_F (default F), 30 ps earlier; the buffer current is 1 mA plus a
+    2 ps spike of SPIKE_AMP at each rising edge of the root."""
+    t = np.arange(0.0, t_end, step)
+    v = _square(t, f, duty, VSUP)
+    ring = _square(t, ring_f or f, 0.5, 0.5, -30e-12)
+    spike = np.where((t * f) % 1.0 < 2e-12 * f, spike_amp, 0.0)
+    imd = np.full_like(t, -0.5e-3)
+    imb = np.zeros_like(t)
+    idb = 1e-3 + spike
+    vreg = np.full_like(t, 0.5)
+    return [list(c) for c in (t, v, imd, imb, idb, vreg, ring)]
+
+
+def test_measure_reads_a_known_clock():
+    data = _clock(5e9, 0.4, 3e-9, 0.25e-12)
+    m = dco.measure(data, 0.0, 3e-9, VSUP, nper=2, nsettle=1)
+    assert m["f"] == pytest.approx(5.0, rel=1e-5)
+    assert m["duty"] == pytest.approx(0.4, abs=1e-3)
+    assert m["p_dco"] == pytest.approx(0.25e-3, rel=1e-6)
+    assert m["p_buf"] == pytest.approx(0.7e-3, rel=1e-6)
+
+
+def test_measure_times_the_ring_node_when_asked():
+    # a ring at another f shows which node was timed
+    data = _clock(5e9, 0.4, 3e-9, 0.25e-12, ring_f=4e9)
+    assert dco.measure(data, 0.0, 3e-9, VSUP, 2, 1)["f"] == pytest.approx(5.0, rel=1e-5)
+    assert dco.measure(data, 0.0, 3e-9, VSUP, 2, 1, ring=True)["f"] == pytest.approx(4.0, rel=1e-5)
+    same = dco.measure(_clock(5e9, 0.4, 3e-9, 0.25e-12), 0.0, 3e-9, VSUP, 2, 1, ring=True)
+    assert same["f"] == pytest.approx(5.0, rel=1e-5) and same["duty"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_measure_counts_the_spikes_at_the_window_edges():
+    # 1 ps steps: the steps cut by the window hold half of a 2 ps spike at each end
+    t, v, imd, imb, idb, vreg, ring = data = _clock(5e9, 0.5, 3e-9, 1e-12, 20e-3)
+    m = dco.measure(data, 0.0, 3e-9, VSUP, nper=2, nsettle=1)
+    ups = [x for x in dco.crossings(t, v, VSUP / 2) if x < 3e-9]
+    a, b = ups[-3], ups[-1]
+    grid = np.linspace(a, b, 400001)
+    expected = np.trapezoid(np.interp(grid, t, idb), grid) / (b - a) * VSUP
+    assert m["p_buf"] == pytest.approx(expected, rel=1e-4)
+    assert expected > 1.05e-3 * VSUP
+
+
+def test_mean_interpolates_the_cut_steps():
+    t, y = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0]
+    assert dco.mean(t, y, 0.5, 2.5) == pytest.approx(1.5)
+    assert dco.mean(t, y, 0.25, 0.75) == pytest.approx(0.5)
+    assert dco.mean(t, [3.0, 2.0, 1.0, 0.0], 0.5, 2.5) == pytest.approx(1.5)
+
+
+def test_measure_refuses_a_window_without_enough_edges():
+    data = _clock(5e9, 0.5, 3e-9, 0.25e-12)
+    with pytest.raises(spice.BenchError):
+        dco.measure(data, 0.0, 0.5e-9, VSUP, nper=2, nsettle=1)
+    flat = [data[0], [0.0] * len(data[0])] + data[2:]
+    with pytest.raises(spice.BenchError):
+        dco.measure(flat, 0.0, 3e-9, VSUP, nper=2, nsettle=1)
+    still_ring = data[:6] + [[0.25] * len(data[0])]
+    with pytest.raises(spice.BenchError):
+        dco.measure(still_ring, 0.0, 3e-9, VSUP, nper=2, nsettle=1, ring=True)
+
+
+def test_load_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "x.dat"
+    path.write_text("0 0.1 0 0 0 0.5 0.2\n1e-12 0.2 nan? 0 0 0.5 0.2\n")
+    with pytest.raises(spice.BenchError):
+        dco.load(path)
+    path.write_text("0 0.1 0 0 0 0.5 0.2\n1e-12 0.2 0 0 0.5 0.2\n")
+    with pytest.raises(spice.BenchError):
+        dco.load(path)
+
+
+def test_schedule_gives_each_point_its_dwell():
+    sched, wins = dco.schedule([(0, 0, 100e-12), (1, 0, 200e-12)], 1e-9, dwell=4)
+    assert [x[1:] for x in sched] == [(0, 0), (1, 0)]
+    assert [x[0] for x in sched] == [0.0, pytest.approx(1.4e-9)]
+    assert wins[0][2:] == (0.0, pytest.approx(1.4e-9))
+    assert wins[1][2:] == (pytest.approx(1.4e-9), pytest.approx(2.2e-9))
+
+
+def _ends(f00, f0128, f630, f63128):
+    return {(0, 0): {"f": f00}, (0, 128): {"f": f0128}, (63, 0): {"f": f630}, (63, 128): {"f": f63128}}
+
+
+def test_groups_cover_every_point_once_with_rising_steps():
+    pts = dco.sweep_points(_ends(8.85, 7.63, 2.38, 2.28))
+    parts = dco.groups(pts, 4)
+    assert sorted(p for grp, _ in parts for p in grp) == sorted(pts)
+    bands = [sorted({b for b, _, _ in grp}) for grp, _ in parts]
+    assert all(a[-1] + 1 == b[0] for a, b in zip(bands, bands[1:]))
+    steps = [h for _, h in parts]
+    assert steps == sorted(steps) and steps[-1] > 2.5 * steps[0]
+    # the fastest point of each group gets STEPS_A_PERIOD steps
+    assert steps[0] == pytest.approx(1e-9 / 8.85 / dco.STEPS_A_PERIOD, rel=1e-9)
+
+
+def test_sweep_points_find_the_6ghz_band_from_the_ends():
+    pts = dco.sweep_points(_ends(8.85, 7.63, 2.38, 2.28))
+    mid = sorted({b for b, f, _ in pts if f == 64})
+    b6 = round((1 / 6.0 - 1 / 8.85) / ((1 / 2.38 - 1 / 8.85) / 63))
+    assert mid == [b6 - 1, b6, b6 + 1]
+    # the estimate is the period with its margin, never shorter
+    per = {(b, f): p for b, f, p in pts}
+    assert per[(0, 0)] == pytest.approx(dco.SWEEP_MARGIN / 8.85e9)
+    assert per[(63, 128)] == pytest.approx(dco.SWEEP_MARGIN / 2.28e9)
+
+
+def _bank(duty=None):
+    """A linear bank: T = 110 ps + 5 ps a band + 0.12 ps a fine unit, duty 0.5."""
+    s = {}
+    for b in range(64):
+        for k in (0, 64, 128):
+            s[(b, k)] = {"f": 1e3 / (110 + 5 * b + 0.12 * k), "duty": 0.5, "p_dco": 2.7e-4,
+                         "p_buf": 1.1e-4, "vreg": 0.5}
+    for key, d in (duty or {}).items():
+        s[key]["duty"] = d
+    return s
+
+
+def test_figures_of_a_linear_bank():
+    fr = dco.Bench.figures(None, _bank())
+    assert fr["f_high_ghz"] == pytest.approx(1e3 / 110)
+    assert fr["f_low_ghz"] == pytest.approx(1e3 / (110 + 315 + 15.36))
+    # band b+1 starts 5 ps above band b, whose fine range is 15.36 ps long
+    t = 110 + 5 * np.arange(64)
+    ov = ((1 / (t[1:]) - 1 / (t[:-1] + 15.36)) / (1 / t[:-1] - 1 / (t[:-1] + 15.36)))
+    assert fr["overlap_min"] == pytest.approx(ov.min())
+    assert fr["fine_unit_6g_pct"] == pytest.approx(100 * 6.0 * 0.12e-3, rel=1e-6)
+    assert fr["duty_err_pct"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.47, 0.52), (0.52, 0.47)])
+def test_figures_take_the_worst_duty_either_side(low, high):
+    plain = dco.Bench.figures(None, _bank())
+    b3, b6 = int(plain["band_3g"]), int(plain["band_6g"])
+    fr = dco.Bench.figures(None, _bank({(b3, 0): low, (b6, 128): high}))
+    assert fr["duty_err_pct"] == pytest.approx(3.0)
+
+
+def test_cover_band_predicts_the_band_the_figures_take():
+    s = _bank()
+    fr = dco.Bench.figures(None, s)
+    e = {k: s[k] for k in ((0, 0), (0, 128), (63, 0), (63, 128))}
+    assert dco.cover_band(e, 3.0) == fr["band_3g"]
+    assert dco.cover_band(e, 6.0) == fr["band_6g"]
+    # outside the range: the nearest end, as the figures take it
+    assert (dco.cover_band(e, 20.0), dco.cover_band(e, 1.0)) == (0, 63)
+
+
+def test_rise_time_of_a_known_edge():
+    # 1 ps linear edges: 20 to 80 % takes 0.6 ps
+    data = _clock(5e9, 0.5, 3e-9, 0.05e-12)
+    assert dco.rise_time(data, 0.0, 3e-9, VSUP) == pytest.approx(0.6e-12, rel=0.02)
+    flat = [data[0], [0.0] * len(data[0])] + data[2:]
+    with pytest.raises(spice.BenchError):
+        dco.rise_time(flat, 0.0, 3e-9, VSUP)

@@ -31,6 +31,181 @@ Without `--fit`, `loop.py` uses placeholders at the typical corner (`PLACEHOLDER
 also the `.va` defaults: f00 7.0 GHz, vnom 0.56 V, kv 1.75 /V, kb 0.0448, kf 1.05e-3),
 with vreg from an ideal tap, vdd·(0.72 + 0.04·vtrim).
 
+## The loop bench's model run
+
+After its transistor loop, the loop bench (`benches/transistor_loop.py`) fits the model at
+the corner and runs it from the same start. The fit takes only what that start needs
+(`fit.run_loop_subset`): the DCO from the trim's nine points (three bands at fine 0, 64
+and 128, one supply), kv from the power-up run, and the divider and detector from this
+folder's own decks, two at a time. `run_fitted` then starts the model at the transistor
+loop's band, tap, fine code and fraction, in the forced tracking gear, with the starting
+phase error of the transistor loop's first judged cycle, timed on the fb and ref
+waveforms.
+
+The regulator is not part of the model, so its output is the model's boundary
+condition:
+
+- The model DCO's vreg input follows the transistor loop's own vreg (column `vreg` of
+  `root.dat`), from the same time origin. `loop.vreg_pwl` averages it over one reference
+  period around each of the deck's reference time points and puts the PWL's corners on
+  those points only, so it adds no time point: at tt, 60 cycles from the loop bench's
+  start with a flat waveform follow the held run to 0.01 ps, in 5,346 steps against
+  5,348 (a script outside the bench). Past the transistor run's end the
+  PWL holds its last value.
+- kv is the slope of ln f against vreg at the trim's vreg, from the power-up run's four
+  taps at band 0, fine 0 (`fit.supply_slope`, a quadratic through the four points). The
+  trim's points do not serve: they lie at one vreg. At band 0 the slope is 2.87 /V at tt
+  and 2.30 /V at ss; the model bench's whole fit puts it 6 to 8 % lower at the loop's
+  band and fine code (2.71 /V at tt, band 9, fine 64), which the bench does not correct.
+- f00 is centred on the ring's frequency from the start run at that run's own vreg
+  (`vreg_start_v`), where it was measured.
+
+With vreg held, as the model bench and `ctrl_loop.py` run it, `run_fitted` and `deck` are
+unchanged.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| `step_gap_pct` | transistor closed loop and model | largest gap of the 16-cycle moving averages of fb-to-ref, % of the start, over the transistor's cycles |
+| `model_lock_cycle`, `model_lock_ppm` | model | the model's lock, as the transistor loop's is taken |
+| `model_fine_gain_ratio` | model and trim | the model's fine gain at the start code over the trim's |
+| `model_fit_kv` | power-up run | the model DCO's supply slope, /V |
+| `loop_vreg_rise_uv` | transistor closed loop | its mean vreg over the judged cycles less the start run's |
+| `fit_steps`, `fit_wall_s`, `model_steps`, `model_wall_s` | fit and model | the added cost |
+
+At ff the whole transistor loop takes over 30 min, so the bench runs the two runs that
+stand in for it: ten cycles started in lock on transistors (count, correction sign,
+`power_mw`, `spur_dbc`) and the model's settling run from the trimmed start, 26 ps late
+(`lock_ppm`), vreg held. The bench prints a `NAME_run:` line naming the run of each row's
+figure, and no `step_gap_pct` at ff, where there is no transistor response to compare.
+The rule is fixed by process in `TWO_RUNS_BY_PROCESS`; `--whole` runs the whole loop at
+ff outside CI, and `--inlock` runs the two runs at any corner.
+
+Results of 2026-12-21. The transistor figures and the ff column are from the runs with the
+model deck of that hour (it was being changed for speed); the model's figures at tt and ss
+are from `--measure-only` on the same saved transistor runs, with vreg held and then fed.
+
+| Figure | tt_0p70_25c | ss_0p665_125c | ff_0p735_m40c |
+|---|---|---|---|
+| run | whole loop, then the model | whole loop, then the model | two runs |
+| `step_gap_pct` (limit 20), vreg held | 24.5 | 24.5 | not printed |
+| `step_gap_pct`, vreg fed | 13.5 | 16.0 | not printed |
+| `model_fit_kv`, `loop_vreg_rise_uv` | 2.867 /V, 16.5 µV | 2.303 /V, 16.6 µV | |
+| start: transistor, model | −22.92 ps, −22.9 ps | −23.64 ps, −23.6 ps | model −26.0 ps |
+| `lock_cycle` | 45 | 46 | |
+| `model_lock_cycle`: vreg held, fed | 47, 46 | 50, 47 | 48 (held) |
+| `lock_ppm` | 103.9 (transistor) | 46.4 (transistor) | 201.8 (model settling run) |
+| `power_mw`, `spur_dbc` | 0.627, −65.9 (lock window) | 0.513, −66.0 (lock window) | 0.925, −56.3 (10 in-lock cycles) |
+| fit: steps, wall | 48,922, 30 s | 48,922, 33 s | 48,922, 62 s |
+| model: steps, vreg held, fed | 9,867, 9,526 | 10,020, 10,071 | 9,460 |
+| bench wall | 1,933 s | 1,725 s | 1,387 s |
+
+The commands were `python3 benches/transistor_loop.py --corner tt_0p70_25c --label d_tt`,
+the same with `--corner ss_0p665_125c --label d_ss`, each then again with
+`--measure-only`, and at ff the bench at its default (then `--measure-only` for the last
+figures). The machine ran other work beside them. `--measure-only` reruns the trim, the
+fit and the model, not the start run or the closed loop.
+
+What is left of the gap at tt is mostly f_start. Taken cycle by cycle, the transistor
+ring runs 34.7 ppm above the fitted DCO at its code and vreg at tt, 9.6 ppm at ss (78.5
+and 50.0 ppm with vreg held). In the start run itself, a line through the clock's
+crossings over its last 8 ns, corrected to the same vreg, gives 34.1 ppm above f_start at
+tt and 8.5 ppm at ss: the start run's f is taken from the first and last crossing of a
+2.5 ns window, and such windows scatter from 0 to 50 ppm at tt. The start code of the
+transistor loop comes from the same f_start, so a better estimate needs a new
+transistor run. These figures came from scripts outside the bench, on the saved runs.
+
+## Time steps
+
+The model deck takes about three time points a DCO cycle. Three rules hold it there; keep
+them when you change the deck.
+
+- The DCO bounds each step at the time to its next half-cycle edge plus `tres` (0.1 ps):
+  a half cycle is one step, and the bridge into the divider sees each edge 0.1 ps after
+  it crosses, as the earlier rule did on average.
+- The reference, `rst_n`, fb, early and div_rst reach the logic as digital nets, each
+  behind its bridge's delay: ref and `rst_n` 1 ps (their crossings come from a `d_source`
+  file, `ref_edges`), fb and early 1.5 ps (half their 1 ps ramp, then the bridge), div_rst
+  6 ps (half the logic's 10 ps ramp, then the bridge). An analog edge is a breakpoint,
+  after which ngspice restarts from a tenth of the step and doubles back up.
+- A dummy PWL (`time_points`) puts a time point 1 fs after each rise of the logic's
+  reference. `d_cosim` dates the logic's outputs from the end of the step that holds
+  its input edge; when that step runs past the edge by more than the 20 ps delay,
+  `d_cosim` cuts it, and a rejected step after the cut stops the run with "XSPICE time
+  is behind vtime" and an Icarus time reversal.
+
+`fb_to_ref` is timed on `d_fb`, 1.5 ps after the divider's edge, so it is ref's crossing
+less fb's crossing, as on transistors. Before, fb went through a 1 ps dac ramp into an
+adc, and `d_fb` lagged the divider by 1.9 to 6.0 ps, by the step.
+
+| Run (tt, the CI run's fit) | Steps before | Steps now | Wall now |
+|---|---|---|---|
+| `loop.py --ratio 24 --cycles 200 --fit FIT` | 257,718 | 13,950 | 3.8 s |
+| `loop.py --ratio 12 --cycles 200 --fit FIT` | 148,414 | 7,322 | 2.1 s |
+| model bench, limit run (1,280 cycles, 5.1 us) | 1,646,000 | 92,112 | 16.5 s |
+| model bench, transfer run (3,328 cycles) | 4,268,970 | 241,413 | 37 to 75 s |
+| `ctrl_loop.py --corner tt_0p70_25c`, cold run | 17,586,900 | 962,071 | 118 to 200 s |
+| `ctrl_loop.py --corner tt_0p70_25c`, warm run | 19,251,300 | 1,052,330 | 220 to 278 s |
+
+FIT is the CI run's `fit.json` at tt. The wall times are on a shared machine with other
+runs beside them; the model bench ran with `--fit FIT --no-ring`.
+
+## Relock around the whole logic (ctrl_loop.py)
+
+`ctrl_loop.py` closes the model around the whole logic (`lartic_ctrl` in
+`lartic_model_ctrl.sv`, with a bus master playing a write list): the search from reset,
+then every one of the 42 ratio steps, once with CTRL.warm clear (cold) and once with it set
+(warm, after a first pass that keeps a code for each ratio). The model bench runs both
+after its limit and transfer runs, side by side, and prints the relock row; you can run
+them alone with a fit at the corner:
+
+```
+python3 model/ctrl_loop.py --corner tt_0p70_25c --fit FIT --jobs 2
+```
+
+FIT is a `fit.json` of `fit.py` or of the model bench; the fit's transistor runs must sit
+beside it (`fit/`) or with it, since the power-up run is read from there. Without `--fit`
+the script stops and says how to get a fit: there are no typed-in figures. A fit without
+both DCO sets (the loop bench's subset has `n24` alone) is refused.
+
+| Block | Taken from the fit |
+|---|---|
+| DCO f00, kb | 1/f linear in band through the `n24` and `n12` sets' f at their middle band and fine 64, at the fit's tap |
+| DCO kf | the mean of the two sets' period per fine unit there |
+| DCO kv, kv2 | band 0, fine 0 at the four taps of the power-up run (least squares, exact at the fit's tap) |
+| DCO kbv, kfv | 0: vreg leaves the fit's tap only for the tap choice, which counts at band 0, fine 0 |
+| vreg per tap | the power-up run's, measured as the dco bench measures it; with the regulator off, the level where f00 falls to a tenth |
+| ÷2 and ÷M | `t_div2_ps` in the ÷2 flop's output, `t_divp_ps` in the ÷M state machine's clock delay |
+| detector | `flip_ps` and `decision_ps` |
+
+The script stops if the power-up's vreg at the fit's tap is more than 1 mV from the sets'
+vnom, or if the model's band 0, fine 0 would make the sequencer pick another tap than the
+fit's. On the CI run's fits the one set stays within 0.0079 % (tt), 0.0089 % (ss) and
+0.0224 % (ff) of both sets over their bands at fine 0, 64 and 128, a quarter of a fine
+unit at most (`relock_dco_dev_pct`).
+
+| Figure | Meaning |
+|---|---|
+| `relock_ns` | worst relock over every step of both runs, printed only when both runs ran, every step relocked, no write was refused and no band failed |
+| `relock_cold_ns`, `relock_warm_ns` | worst of the cold steps and of the warm steps; the lines `relock_cold_step:` and `relock_warm_step:` name the step and run |
+| `cold_search_cycles`, `cold_tap`, `cold_first_lock_ns`, `cold_band_fail`, `cold_bad_write` | the cold run's search, tap, first lock and status (the same for `warm_`) |
+| `cold_steps`, `cold_wall_s`, `warm_steps`, `warm_wall_s`, `relock_steps`, `relock_wall_s` | the cost |
+
+A step relocks at the first cycle from which lock stays asserted and the 32-cycle window's
+frequency error stays within 500 ppm to the next write, held at least 32 cycles. Every
+step's record is in `relock_steps.csv` in the run folder (the model bench's own folder
+under signoff).
+
+| Corner (CI run's fit) | relock_ns | Worst cold step | Worst warm step | Steps | Relock wall | Bench wall |
+|---|---|---|---|---|---|---|
+| tt_0p70_25c | 596.0 | 580.0 ns, 18 -> 20 | 596.0 ns, 16 -> 18 | 1,910,666 | 396 s | 512 s |
+| ss_0p665_125c | 592.0 | 572.0 ns, 14 -> 20 | 592.0 ns, 24 -> 16 | 2,019,775 | 176 s | 347 s |
+| ff_0p735_m40c | 608.0 | 604.0 ns, 12 -> 14 | 608.0 ns, 24 -> 20 | 1,981,264 | 269 s | 314 s |
+
+Run: `python3 benches/model.py --corner C --fit FIT --no-ring` with the CI run's `fit.json`
+at each corner, one corner at a time, two processes each, on a shared machine. Every
+step relocked, in 117 to 152 cycles; the warm steps took 130.5 to 131.2 cycles on
+average and the cold ones 130.2 to 131.0, so the kept codes do not shorten relock.
+
 ## d_cosim with Icarus on this machine
 
 - `ivlng` lists a vector port MSB first: the instance reads `[din31 .. din0]` and

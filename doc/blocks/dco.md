@@ -100,23 +100,118 @@ first cut's flag there (7.418 GHz at the top tap) is gone.
 ## Running the bench
 
 ```
-python3 benches/dco.py --corner C --temp T [--ideal-reg]
+python3 benches/dco.py --corner C --temp T [--ideal-reg] [--folder F]
 ```
 
 The bench runs one process corner at one temperature. It emulates the sequencer's tap
 choice at the four power-up points (0.665 and 0.735 V, -40 and 125 C), then runs at the
-operating point (the corner's vdd and the given temperature):
-- **End points**, at every chosen tap: one PWL transient of (0, 0), (63, 128), (63, 0)
-  and (0, 128). They print all four corners of the bank and the bank ratio a tap.
-- **Sweep**, at the lowest and the highest chosen tap only, so that a run with four taps
-  chosen stays under 0.5 M steps: one PWL transient of every band at fine 0 and 128, and
-  fine 64 at three bands near 6 GHz. Each point has 2 periods of settling, then 4 measured
-  periods, from rising crossings of the root at vdd/2, interpolated.
+operating point (the corner's vdd and the given temperature). At most two ngspice runs go
+at a time. Every deck is written to the run folder (`build/run/dco/dev/<corner>_<temp>c`,
+or F), and you can rerun any of them with `ngspice -b`.
+
+| Run | Deck | Points | Max step | Period timed on |
+|---|---|---|---|---|
+| Power-up | `pu_<vdd>_<temp>.sp`, four 1.2 ns transients, one a tap | band 0, fine 0 | 3 ps | root, last 2 periods after 0.7 ns |
+| End points | `ends_t<tap>.sp`, at every chosen tap | (0, 0), (63, 128), (63, 0), (0, 128) | 3 ps | root |
+| Sweep | `sweep_t<tap>_g<k>.sp`, at the lowest and the highest chosen tap | every band at fine 0 and 128; fine 64 at three bands near 6 GHz | 45 steps a period at the group's fastest point; half the root's 20-80 % rise at the bands near 3 and 6 GHz | ring node |
+
+- **Power-up.** The tap is the lowest at which f(band 0, fine 0) >= F_thr, else the top
+  tap. The power-up f of every tap is printed.
+- **End points.** One PWL transient a chosen tap, each code held three guessed periods
+  (the guesses are at least 1.7x slow). They print all four corners of the bank, the bank
+  ratio, and the root's 20-80 % rise (`tap<k>_root_rise_ps`). f_high and f_low are the
+  worst of these and the sweep's ends.
+- **Sweep.** The points are split by band into groups of equal period ratio (five, plus
+  the duty bands where they need a shorter step), one transient each. The step is sized
+  to the group, so a slow band does not run at the fast bands' step. Each group starts
+  at band 0, fine 0, and steps to its first code after 0.4 ns.
+- **A point.** Each code is held for 4 estimated periods. The estimate is 1/f linear in
+  the band between the end points, plus 3 % (the measured periods lie within 0.31 % of
+  that line). The last 2 whole periods are measured, after at least one period of
+  settling. Power is averaged over exactly those 2 periods, with the steps that the
+  window cuts included in part.
+- **Duty.** The duty is read on the root, whose edges stay sharp at every band. The bands
+  near 3 and 6 GHz (predicted from the end points, one band either side) therefore run
+  at a step of half the root's 20-80 % rise. If the sweep then finds the 3 or 6 GHz band
+  outside them, the bench stops with an error.
+- **Ring-node timing.** In the sweep you get the period from the ring node at vreg/2,
+  because its edges slow down with the band while the root's do not. In an exploratory
+  deck of bands 39 to 52 at tt, 25 C, run at 6.07 ps (0.7x the root's 20-80 % rise), the
+  period timed on the root scattered by 0.06 % (sd) against CI, and on the ring node by
+  0.009 %.
 - Every transient starts from the DC operating point (reference filter charged, as after
-  5 tau) with a 20 ps kick on the ring node, and is checked to reach its stop time.
-- A point takes about 0.1 M steps and 4 min with one tap chosen, and 0.22 M steps and
-  5 min with three (ideal vreg). With lartic_reg as it stood at 08:17 the end-point deck
-  ran about 10x slower a step.
+  5 tau) with a 20 ps kick on the ring node, and is checked to reach its stop time. The
+  bench prints its steps and wall time (`steps`, `wall_s`) and a progress line for each
+  deck.
+
+### Cost and accuracy of the bench
+
+The bench was cut for CI time (three corners, each at its own temperature and at -40 and
+125 C). The table compares the CI run of the previous bench (3 ps everywhere, 4 measured
+periods after 2 of settling, four 2 ns power-up transients) with the current bench, run
+with `python3 benches/dco.py --corner C --temp T --folder build/run/dco_fast/...` on the
+same netlists. Wall time depends on the load on the machine: CI ran 8 benches on 8 cores.
+
+| Figure | tt, 25 C, CI | tt, 25 C, now | ss, 125 C, CI | ss, 125 C, now | ff, -40 C, CI | ff, -40 C, now |
+|---|---|---|---|---|---|---|
+| `f_high_ghz` | 8.8540 | 8.8571 | 6.7493 | 6.7501 | 11.8532 | 11.8597 |
+| `f_low_ghz` | 2.2800 | 2.2810 | 2.3097 | 2.3116 | 2.5356 | 2.5353 |
+| `overlap_min` | 0.7012 | 0.6962 | 0.7018 | 0.6978 | 0.6917 | 0.6917 |
+| `fine_span_3g_pct` | 5.641 | 5.639 | 5.302 | 5.338 | 5.433 | 5.422 |
+| `fine_span_6g_pct` | 11.671 | 11.689 | 10.780 | 10.799 | 11.540 | 11.533 |
+| `fine_unit_6g_pct` | 0.0850 | 0.0852 | 0.0925 | 0.0925 | 0.0810 | 0.0810 |
+| `duty_err_pct` | 1.100 | 1.109 | 1.352 | 1.385 | 0.996 | 1.014 |
+| `dco_power_mw` | 0.2717 | 0.2713 | 0.2453 | 0.2455 | 0.4332 | 0.4328 |
+| `buf_power_mw` | 0.1094 | 0.1126 | 0.1155 | 0.1167 | 0.1143 | 0.1167 |
+| `band_step_6g_pct` | 3.403 | 3.332 | 3.836 | 3.854 | 3.361 | 3.368 |
+| `band_to_span_6g` | 0.2916 | 0.2850 | 0.2936 | 0.2933 | 0.2913 | 0.2921 |
+| `kdco_6g_mhz` | 5.098 | 5.110 | 5.551 | 5.549 | 4.862 | 4.857 |
+| `tap_min` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `tap` | 0 | 0 | 2 | 2 | 0 | 0 |
+| `steps` | 106,614 | 40,655 | 224,820 | 74,286 | 95,026 | 43,435 |
+| `wall_s` | 1024 | 200 | 1132 | 465 | 791 | 248 |
+| taps at the power-up points | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 2, 0, 0 | 1, 2, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| bands holding 3 and 6 GHz, a swept tap | 42, 8 | 42, 8 | 32, 0; 41, 5 | 32, 0; 41, 5 | 50, 14 | 50, 14 |
+
+What the table shows:
+- **Steps fall to 0.38 (tt), 0.33 (ss, two swept taps) and 0.46 (ff) of CI's.** A tt
+  point is 6,768 power-up, 2,542 end-point and 31,345 sweep steps. The sweep held 98.5 %
+  of CI's steps, nearly all at its 3 ps max step. Its slow bands ran 110 to 146 steps a
+  period, where 45 are enough once the period is timed on the ring node.
+- **The figures stay within the accuracy set for the cut.** That is 0.2 % on f_high and
+  f_low, 0.02 on overlap_min, 0.002 on fine_unit_6g_pct, and 0.3 points on duty_err_pct.
+  The largest differences are 0.08 % (f_low, ss), 0.005 (overlap_min, tt), 0.0002 (fine
+  unit) and 0.033 points (duty, ss). The taps and the 3 and 6 GHz bands are the same.
+- **Differences of neighbouring points move more.** band_step_6g_pct and band_to_span_6g
+  differ by up to 2.3 %, and fine_span_3g_pct by up to 0.7 %. Each is a difference of two
+  points about 3 % apart in f, so each point's 0.02 to 0.04 % scatter counts 30x. CI's own
+  figures scatter as much: the same CI waveforms measured over 2 periods instead of 4 move
+  fine_span_6g_pct by up to 0.9 %.
+- **buf_power_mw is 1 to 3 % higher.** The previous bench dropped the time steps cut by
+  its averaging window. The window opens and closes on the root's rising edge, where the
+  buffer draws its peak current. Over the sweep points of the CI runs at tt, ss and ff,
+  the buffer's power read 0.2 to 9 % low (median 2 to 5 %), depending on where the steps
+  fell; the DCO's moved by less than 0.5 %. The bench now integrates over exactly the
+  measured periods. The same CI waveforms, integrated so, give 0.1124 mW at tt (CI
+  printed 0.1094; the current bench 0.1126).
+- Wall time is the machine's load as much as the bench's. CI ran 8 benches on 8 cores;
+  the current runs shared the machine with other work (load 8 to 10 on 8 cores).
+
+Steps at each of CI's nine points (its own temperature and -40 and 125 C a corner; ss at
+125 C and ff at -40 C run twice there). The current bench was run once at each of the
+seven distinct points; f_high, f_low, overlap_min, fine_unit_6g_pct, duty_err_pct, the
+taps and the 3 and 6 GHz bands were within the accuracy above at all seven.
+
+| Corner | Temperature | CI steps | Steps now | Ratio | Wall now (s) |
+|---|---|---|---|---|---|
+| tt | 25 C | 106,614 | 40,655 | 0.38 | 200 |
+| tt | -40 C | 102,715 | 41,246 | 0.40 | 235 |
+| tt | 125 C | 108,214 | 40,579 | 0.37 | 208 |
+| ss | 125 C (twice) | 224,820 | 74,286 | 0.33 | 465 |
+| ss | -40 C | 208,946 | 75,364 | 0.36 | 305 |
+| ff | -40 C (twice) | 95,026 | 43,435 | 0.46 | 248 |
+| ff | 125 C | 100,724 | 42,381 | 0.42 | 209 |
+| all nine | | 1,266,905 | 475,667 | 0.38 | |
 
 Two figures are defined as follows. `fine_unit_6g_pct` is the unit's share of f where
 f = 6.0 GHz, (dT/dk)/T6, from the period slope of the band holding 6.0 GHz. The first cut
@@ -124,14 +219,19 @@ divided a unit in Hz, taken at that band's own frequency (up to ~6.6 GHz), by 6.
 that overstates it by (f/6)^2 (up to ~1.2x) and depends on where the band falls.
 `band_to_span_6g` is the band step over the fine span at the band holding 6.0 GHz.
 
-The bench keeps the first cut's function names and signatures (`Bench.power_up`,
-`Bench.ends`, `schedule`, `deck`, `read_points`, `F_THR_GHZ`).
+The loop bench's trim and the model's fit use the bench's decks (`Bench.power_up`,
+`Bench.ends`, `schedule`, `deck`, `read_points`, `F_THR_GHZ`). Their own sweeps keep the
+defaults: 4 measured periods after 2 of settling, timed on the root, at 3 ps. The
+power-up and end-point decks they call are the ones above. Every deck now also writes
+v(ring), as a seventh column.
+
 `benches/dco_plot.py` draws three panels (tt, ss, ff), both temperatures, fine 0 and 128.
 
 ## Results at the six corner-temperature points (R1)
 
 The six runs, one at a time (at most two ngspice processes), with the netlists committed
-with this page:
+with this page. They were made with the previous bench (see "Cost and accuracy of the
+bench"), whose figures the current one matches within the table there:
 
 ```
 python3 benches/dco.py --corner tt_0p70_25c   --temp 125 --ideal-reg
@@ -268,6 +368,16 @@ rest).
   period is linear in the code to within the band step's 0.28 to 0.31 spread, the two
   differ little, but the estimate should take the band from the end points' measured
   f(b, 0).
+
+- **f_high reads slightly low.** The trapezoidal rule reads f low by about 2.2 %/N^2 at
+  N steps a period (tt, 25 C; 11 points run at 3 and 6 ps in an exploratory deck). The end
+  points run at 3 ps, as in CI, so f(band 0, fine 0) is read about 0.15 % low at tt
+  (39 steps a period) and 0.3 % low at ff (28). f_high, the worst of the end points and the
+  sweep, takes that value. The figure is conservative, so it is left as CI had it.
+- **The power-up decks repeat.** The four power-up decks do not depend on the run's
+  temperature, so CI runs the same sixteen transients at the three temperatures of a
+  corner. They are about 6,800 steps a point (15 % of a point at ff). The bench does not
+  share them between runs.
 
 ## Design failures
 
