@@ -6,6 +6,8 @@ module lartic_fac #(
   parameter int unsigned UP_RUN     = 24,   // equal signs in a lower step: back up one step
   parameter int unsigned SLEW_RUN   = 16,   // equal signs in tracking before the slew gear
   parameter int unsigned SLEW_HOLD  = 16,   // cycles after entering tracking with no slew gear
+  parameter int unsigned SLEW_RAMP  = 6,    // equal signs in the slew gear's first step before Ki rises
+  parameter int unsigned SLEW_STEP  = 12,   // cycles after Ki rose in which a crossing ends a phase step
   parameter int unsigned SLEW_DRIFT = 128,  // slew exit: I drift over one limit cycle, LSB
   parameter int unsigned SLEW_SPAN  = 4,    // slew exit: cycles that limit cycle spans at least
   parameter int unsigned BLANK      = 4,    // cycles after the divider reset with no slip test
@@ -23,7 +25,8 @@ module lartic_fac #(
   input  logic        force_i,      // static: hold the gear at force_gear_i
   input  logic [1:0]  force_gear_i, // static: 0 acquisition, 1 settle, 2 tracking
   output logic [1:0]  gear_o,       // ref: 0 acquisition, 1 settle, 2 tracking, 3 slew
-  output logic        level_o,      // ref: step within acquisition or settle, 0 upper, 1 lower
+  output logic        level_o,      // ref: step within a gear: acquisition, settle 0 upper,
+                                    //   1 lower; slew 0 Kp raised, 1 Kp and Ki raised
   output logic        slip_o,       // ref: one-cycle pulse, a cycle slip seen
   output logic        slip_up_o,    // ref: with slip_o, 1 = fb fast, the code must rise
   output logic [6:0]  run_o,        // ref: present run of equal signs, saturating
@@ -135,7 +138,12 @@ module lartic_fac #(
   logic [16:0] integ_before_q, integ_before_d; // I at the sign change before it
   logic [5:0]  age_last_q, age_last_d;         // cycles since the last sign change
   logic [5:0]  age_before_q, age_before_d;     // cycles since the one before it
-  logic [1:0]  slew_changes_q, slew_changes_d; // sign changes in the slew gear, to 2
+  logic [1:0]  slew_changes_q, slew_changes_d; // sign changes since Ki rose, to 2
+  logic [16:0] integ_base_q, integ_base_d;     // I at the start of the run that raised Ki
+  logic        base_stale_q, base_stale_d;     // a band hop since the last sign change
+  logic [3:0]  ramp_age_q, ramp_age_d;         // cycles since Ki rose, saturating
+  logic        phase_reset_q, phase_reset_d;   // I taken back to its base, no quiet spell since
+  logic [5:0]  quiet_q, quiet_d;               // cycles since the slew gear, saturating
   logic [17:0] centre_sum;
   logic [16:0] drift;
   gear_e       forced;                   // the forced gear; 3 reads as tracking
@@ -193,12 +201,50 @@ module lartic_fac #(
     end
 
     // Enter and leave the slew gear
+    // A phase step needs only Kp, a frequency step needs I. The first step raises Kp and a
+    // sign change ends it, I as tracking left it. A run SLEW_RAMP cycles longer raises Ki
+    // too: a 5 us supply ramp outgrows the loss-of-lock run if Ki waits longer (R6).
+    integ_base_d  = integ_base_q;
+    base_stale_d  = (!sign_change && base_stale_q) || hop_i;
+    ramp_age_d    = (ramp_age_q == 4'd15) ? ramp_age_q : ramp_age_q + 4'd1;
+    phase_reset_d = phase_reset_q;
+    quiet_d       = (gear_q == GearSlew) ? 6'd0 : ((quiet_q == 6'd63) ? quiet_q : quiet_q + 6'd1);
     unique case (gear_q)
-      GearTrk: if (run_d >= 7'(SLEW_RUN) && hold_q == 6'd0) gear_d = GearSlew;
-      GearSlew: if (sign_change && slew_changes_q == 2'd2 && drift <= 17'(SLEW_DRIFT)
-                    && age_before_q >= 6'(SLEW_SPAN)) begin
-        gear_d = GearTrk;
-        set_d  = 1'b1;
+      GearTrk: if (run_d >= 7'(SLEW_RUN) && hold_q == 6'd0) begin
+        gear_d  = GearSlew;
+        level_d = 1'b0;
+        if (quiet_q == 6'd63) phase_reset_d = 1'b0;
+      end
+      GearSlew: begin
+        if (!level_q) begin
+          if (sign_change) gear_d = GearTrk;
+          else if (run_d >= 7'(SLEW_RUN + SLEW_RAMP)) begin
+            level_d      = 1'b1;
+            integ_base_d = integ_last_q;
+            ramp_age_d   = 4'd0;
+          end
+        end else if (sign_change && slew_changes_q == 2'd0) begin
+          // End a phase step: a crossing soon after Ki rose
+          // I returns to its value before the run and Kp alone takes back the overshoot.
+          // A frequency step taken for one comes back within 63 cycles: its next crossing
+          // keeps the ramp-matched I.
+          // A band hop since moved I by the band step: I is left as it is.
+          set_d = !base_stale_q;
+          if (!phase_reset_q && ramp_age_q < 4'(SLEW_STEP)) begin
+            set_value     = integ_base_q;
+            level_d       = 1'b0;
+            phase_reset_d = 1'b1;
+          end else begin
+            // Match I to a frequency step: a linear I ramp crosses at twice the step
+            set_value = 17'((18'(integ_i) + 18'(integ_base_q)) >> 1);
+          end
+        end else if (sign_change && slew_changes_q == 2'd2 && drift <= 17'(SLEW_DRIFT)
+                     && age_before_q >= 6'(SLEW_SPAN)) begin
+          // Leave once the limit cycle stops drifting, I at its centre
+          gear_d  = GearTrk;
+          level_d = 1'b0;
+          set_d   = 1'b1;
+        end
       end
       default: ;
     endcase
@@ -209,12 +255,14 @@ module lartic_fac #(
     // Track the last two sign changes
     // A slew limit cycle spans SLEW_SPAN cycles at least: a chatter of signs at one
     // zero crossing shows no drift and must not end the slew gear.
-    integ_last_d   = sign_change ? integ_i : integ_last_q;
+    // The first cycle after the reset sequence counts as a sign change: a forced tracking
+    // start may run from there into the slew gear with no sign change at all.
+    integ_last_d   = (sign_change || run_q == 7'd0) ? (set_d ? set_value : integ_i) : integ_last_q;
     integ_before_d = sign_change ? integ_last_q : integ_before_q;
     age_last_d     = sign_change ? 6'd0 : ((age_last_q == 6'd63) ? age_last_q : age_last_q + 6'd1);
     age_before_d   = sign_change ? ((age_last_q == 6'd63) ? age_last_q : age_last_q + 6'd1)
                    : ((age_before_q == 6'd63) ? age_before_q : age_before_q + 6'd1);
-    slew_changes_d = (gear_q != GearSlew) ? 2'd0
+    slew_changes_d = (gear_q != GearSlew || !level_q) ? 2'd0
                    : ((sign_change && slew_changes_q != 2'd2) ? slew_changes_q + 2'd1
                                                               : slew_changes_q);
 
@@ -282,6 +330,11 @@ module lartic_fac #(
       age_last_q     <= 6'd0;
       age_before_q   <= 6'd0;
       slew_changes_q <= 2'd0;
+      integ_base_q   <= '0;
+      base_stale_q   <= 1'b0;
+      ramp_age_q     <= 4'd0;
+      phase_reset_q  <= 1'b0;
+      quiet_q        <= 6'd63;
     end else begin
       count_q        <= count_now;
       blank_q        <= blank_d;
@@ -303,6 +356,11 @@ module lartic_fac #(
       age_last_q     <= age_last_d;
       age_before_q   <= age_before_d;
       slew_changes_q <= slew_changes_d;
+      integ_base_q   <= integ_base_d;
+      base_stale_q   <= base_stale_d;
+      ramp_age_q     <= ramp_age_d;
+      phase_reset_q  <= phase_reset_d;
+      quiet_q        <= quiet_d;
     end
   end
 

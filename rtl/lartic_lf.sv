@@ -9,8 +9,8 @@ module lartic_lf #(
   parameter int unsigned KI_SET0    = 64,    // 1/16 unit, Kp/Ki = 32
   parameter int unsigned KP_SET     = 512,   // settle, lower step: 1/2 unit
   parameter int unsigned KI_SET     = 16,    // 1/64 unit, Kp/Ki = 32
-  parameter int unsigned SLEW_KP_SH = 2,     // slew gear: Kp x4 = sqrt(32): Kp/sqrt(Ki) near tracking
-  parameter int unsigned SLEW_KI_SH = 5,     // slew gear: Ki x32: 1.4 x the 5 us supply slope (R6)
+  parameter int unsigned SLEW_KP_SH = 2,     // slew gear: Kp x4, 1/2 unit, short of 500 ppm (D1)
+  parameter int unsigned SLEW_KI_SH = 5,     // slew gear, second step: Ki x32, 1.4 x the supply slope (R6)
   parameter int unsigned KICK       = 4096,  // slip kick in acquisition: 4 units
   parameter int unsigned HOP_RUN    = 8,     // cycles I stays beyond an eighth before a band hop
   parameter int unsigned DW         = 6      // fraction bits the delta-sigma dithers
@@ -23,7 +23,8 @@ module lartic_lf #(
   input  logic [1:0]   gear_i,      // ref: 0 acquisition, 1 settle, 2 tracking, 3 slew
   input  logic [16:0]  kp_trk_i,    // ref: tracking Kp, integrator LSBs
   input  logic [16:0]  ki_trk_i,    // ref: tracking Ki, integrator LSBs
-  input  logic         level_i,     // ref: step within acquisition or settle, 0 upper, 1 lower
+  input  logic         level_i,     // ref: step within a gear: acquisition, settle 0 upper,
+                                    //   1 lower; slew 0 Kp raised, 1 Kp and Ki raised
   input  logic         e_i,         // ref: early through the loop's one flop, 1 = DCO fast
   input  logic         kick_i,      // ref: a cycle slip seen in acquisition, one cycle
   input  logic         kick_up_i,   // ref: 1 = fb fast, the kick raises the code
@@ -60,7 +61,10 @@ module lartic_lf #(
       GearAcq:  begin kp = int'(level_i ? KP_ACQ : KP_ACQ0); ki = int'(level_i ? KI_ACQ : KI_ACQ0); end
       GearSet:  begin kp = int'(level_i ? KP_SET : KP_SET0); ki = int'(level_i ? KI_SET : KI_SET0); end
       GearTrk:  begin kp = int'(kp_trk_i);          ki = int'(ki_trk_i);          end
-      default:  begin kp = int'(kp_trk_i) << SLEW_KP_SH; ki = int'(ki_trk_i) << SLEW_KI_SH; end
+      default:  begin
+        kp = int'(kp_trk_i) << SLEW_KP_SH;
+        ki = level_i ? int'(ki_trk_i) << SLEW_KI_SH : int'(ki_trk_i);
+      end
     endcase
   end
 

@@ -3,6 +3,7 @@
 #include <cstdint>
 #include <cstdarg>
 #include <cstdlib>
+#include <cmath>
 #include <cstring>
 #include <memory>
 #include "Vlartic_lf.h"
@@ -150,6 +151,35 @@ int main(int argc, char** argv) {
     b.m->level_i = 0;
     check(bad == 0, "d2_gain_ladder", "gear/step, 8 cycles each sign:%s expected Ki x 8 = 16384, "
           "2048, 512, 128 LSB", got);
+  }
+  // R6, R7: slew gear, Kp x4 in both steps and Ki x32 in the second only, e = +1 then -1.
+  // Kp is the mean of code - I over 64 cycles (the dither's error stays under 1/32 unit).
+  {
+    struct Step { int level, kp, ki; };
+    const Step steps[2] = {{0, 512, 4}, {1, 512, 128}};
+    int bad = 0;
+    char got[240] = "";
+    for (const Step& st : steps) {
+      for (int e : {1, 0}) {
+        b.load(64);
+        b.m->gear_i = 3; b.m->level_i = st.level; b.m->e_i = e;
+        uint32_t i0 = b.m->integ_o;
+        long excess = 0;
+        for (int i = 0; i < 64; ++i) {
+          b.tick();
+          excess += (long)b.m->code_o * 1024 - (long)b.m->integ_o;
+        }
+        int32_t moved = (int32_t)b.m->integ_o - (int32_t)i0;
+        double kp = excess / 64.0;
+        int sign = e ? 1 : -1;
+        if (moved != sign * 64 * st.ki || std::abs(kp - sign * st.kp) > 64) ++bad;
+        std::snprintf(got + std::strlen(got), sizeof got - std::strlen(got),
+                      " step %d e %+d: I %+d, Kp %+.0f;", st.level, sign, moved, kp);
+      }
+    }
+    b.m->gear_i = 0; b.m->level_i = 0;
+    check(bad == 0, "slew_gear_gains", "64 cycles each:%s expected I +-256 and +-8192, Kp +-512 "
+          "(tracking 128 and 4 LSB)", got);
   }
   // R6: band hop after 8 cycles beyond 7/8, I down by the step; and the mirror
   {

@@ -184,8 +184,15 @@ static void run_lock_and_step() {
   L.ref_shift = 25.0;
   int last_out = -1, lost_step = 0, slew_cycles = 0, longest_step = 0, run = 0, last_e = -1;
   double sw_early_min = 1e9, sw_early_max = -1e9, sw_late_min = 1e9, sw_late_max = -1e9;
+  double overshoot = 0;
+  int last_outside = -1;
   for (int i = 0; i < 1000; ++i) {
     L.cycle();
+    // Take the overshoot below the steady swing and the last cycle outside it
+    if (i < 200) {
+      overshoot = std::fmax(overshoot, S.th_min - L.theta);
+      if (L.theta < S.th_min - 1.0 || L.theta > S.th_max + 1.0) last_outside = i;
+    }
     if (!m.lock_o) ++lost_step;
     if (m.gear_o == 3) ++slew_cycles;
     int e = m.early_i;
@@ -202,6 +209,12 @@ static void run_lock_and_step() {
               sw_early_max - sw_early_min, sw_late_max - sw_late_min);
   std::printf("step: longest run of equal signs = %d; %d cycles in the slew gear\n",
               longest_step, slew_cycles);
+  std::printf("step: overshoot %.2f ps below the steady swing; back within it +- 1 ps %d "
+              "cycles after the step\n", overshoot, last_outside + 1);
+  check(overshoot <= 0.3 * 25.0 && last_outside + 1 <= 48, "step_recovers",
+        "25 ps step: overshoot %.2f ps below the steady swing (limit 30 %%, 7.5 ps), back "
+        "within %.2f..%.2f ps %d cycles after the step (limit 48)", overshoot, S.th_min - 1.0,
+        S.th_max + 1.0, last_outside + 1);
   check(lost_step == 0 && !m.lol_o, "step_lock_holds",
         "%d of 1000 cycles unlocked after the 25 ps step, loss-of-lock flag %d", lost_step,
         m.lol_o);
