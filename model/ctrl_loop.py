@@ -346,6 +346,24 @@ def relock_cycle(lock, ppm, start: int, end: int, hold: int = LOCK_WINDOW,
     return r if end - r >= hold else None
 
 
+def gear_entries(gear, start: int, end: int) -> dict:
+    """Cycles from start to the first entry into settle (gear 1) and into tracking (gear 2
+    or its slew gear 3) within [start, end); None where the gear never came."""
+    g = np.asarray(gear)[start:end]
+    settle = np.flatnonzero(g == 1)
+    track = np.flatnonzero(g >= 2)
+    return dict(settle_cycles=int(settle[0]) if len(settle) else None,
+                track_cycles=int(track[0]) if len(track) else None)
+
+
+def release_lag_ps(fb_to_ref, start: int, end: int, reset: int = 2):
+    """fb-to-ref at the first cycle with an fb edge after the divider's release (reset
+    cycles after start), ps, + = fb early; None if fb never came near a ref edge."""
+    x = np.asarray(fb_to_ref, float)[min(start + reset, end):end]
+    ok = np.flatnonzero(np.isfinite(x))
+    return float(x[ok[0]] * 1e12) if len(ok) else None
+
+
 def step_records(rec: dict, ppm: np.ndarray, write_cycles: list[int], steps: list,
                  m_at_end: list[int], band_at_end: list[int], end_cycle: int) -> list[dict]:
     """One record a step: from its write's ref edge to the next write (or end_cycle)."""
@@ -362,7 +380,10 @@ def step_records(rec: dict, ppm: np.ndarray, write_cycles: list[int], steps: lis
                         band_end=band_at_end[i + 1],
                         relock_cycles=None if r is None else r - k,
                         relock_ns=None if r is None else (rec["t_ref"][r] - rec["t_ref"][k]) * 1e9,
-                        ppm_end=float(ppm[k_end - 1])))
+                        ppm_end=float(ppm[k_end - 1]),
+                        lag_ps=release_lag_ps(rec["fb_to_ref"], k, k_end)))
+        if "gear" in rec:
+            out[-1].update(gear_entries(rec["gear"], k, k_end))
     return out
 
 
@@ -375,10 +396,19 @@ def worst(records: list[dict], path: str | None = None):
     return max(chosen, key=lambda r: r["relock_ns"])
 
 
+def median_ns(records: list[dict], path: str | None = None):
+    """The median relock of the steps of path (all if None); None if any of them never
+    relocked or there are none."""
+    chosen = [r["relock_ns"] for r in records if path is None or r["path"] == path]
+    if not chosen or any(x is None for x in chosen):
+        return None
+    return float(np.median(chosen))
+
+
 def write_steps_csv(path: Path, records: list[dict]) -> None:
     """Every step's record, one a row."""
     keys = ["run", "step", "n_from", "n_to", "path", "write_cycle", "slot_cycles", "relock_cycles",
-            "relock_ns", "ppm_end", "m_end", "band_end"]
+            "relock_ns", "ppm_end", "m_end", "band_end", "lag_ps", "settle_cycles", "track_cycles"]
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(keys)
@@ -441,6 +471,26 @@ def run_folder(label: str) -> Path:
     return folder
 
 
+def analyse_saved(name: str, args) -> dict:
+    """One finished run (cold or warm) read back from its folder, with no simulation."""
+    folder = run_folder(args.label) / name
+    log_path, steps_path = folder / f"{name}.log", folder / "steps.txt"
+    for f in (folder / "ctrl_loop.vcd", log_path, steps_path):
+        if not f.is_file():
+            raise spice.BenchError(f"{name}: no {f}")
+    if "tran_ended_early" not in spice.figures(log_path.read_text(errors="replace")):
+        raise spice.BenchError(f"{name}: the saved run did not finish its write list")
+    # Take the run's last line of steps.txt: "NAME steps=N wall_s=S"
+    lines = [x.split() for x in steps_path.read_text().splitlines() if x.split()[:1] == [name]]
+    fields = dict(f.split("=", 1) for f in lines[-1][1:] if "=" in f) if lines else {}
+    if not {"steps", "wall_s"} <= set(fields):
+        raise spice.BenchError(f"{name}: no steps and wall time in {steps_path}")
+    _, steps = schedule(name, args.slot, start=args.start, settle=args.settle)
+    records, run = analyse(folder, steps, name)
+    run.update(steps=float(fields["steps"]), wall_s=float(fields["wall_s"]), folder=folder)
+    return dict(records=records, run=run)
+
+
 def run_one(name: str, args, corner: dict, dco: dict, osdi: Path, vvp: Path) -> dict:
     """One run (cold or warm): its files, the simulation, and its step records."""
     folder = run_folder(args.label) / name
@@ -491,7 +541,12 @@ def report(results: dict, folder: Path) -> bool:
         w = worst(records, path_name)
         if w is not None:
             spice.emit(f"relock_{path_name}_ns", w["relock_ns"], "{:.1f}")
-            print(f"relock_{path_name}_step: {w['n_from']} -> {w['n_to']} ({w['run']} run, step {w['step']})")
+            spice.emit(f"relock_{path_name}_median_ns", median_ns(records, path_name), "{:.1f}")
+            lag = "?" if w.get("lag_ps") is None else f"{w['lag_ps']:+.0f}"
+            print(f"relock_{path_name}_step: {w['n_from']} -> {w['n_to']} ({w['run']} run, step "
+                  f"{w['step']}): settle at {w.get('settle_cycles')}, tracking at "
+                  f"{w.get('track_cycles')}, lock at {w['relock_cycles']} cycles; fb {lag} ps "
+                  f"from ref after the release")
     bad = [res["run"] for res in results.values()
            if res["run"]["bad_write"] or res["run"]["band_fail"]]
     if missed or bad or not records:
@@ -518,20 +573,30 @@ def main() -> None:
     ap.add_argument("--timeout", type=int, default=7200)
     ap.add_argument("--rtl", default=str(ROOT / "rtl"))
     ap.add_argument("--label", default=None)
+    ap.add_argument("--analyse", action="store_true",
+                    help="read the finished runs in the label's folder back, simulate nothing")
     args = ap.parse_args()
 
     corner = spice.corner(args.corner)
     args.label = args.label or corner["name"]
     dco = dco_parameters(corner["name"])
     folder = run_folder(args.label)
+    names = [n.strip() for n in args.runs.split(",") if n.strip()]
+    if not names or any(n not in ("cold", "warm") for n in names):
+        raise spice.BenchError("--runs: cold, warm or cold,warm")
+
+    # Read the saved runs back
+    if args.analyse:
+        print(f"analysing the saved runs in {folder}", flush=True)
+        if not report({n: analyse_saved(n, args) for n in names}, folder):
+            sys.exit(1)
+        return
+
     print(f"corner {corner['name']}: DCO from the dco bench's ends at tap {dco['tap']}: "
           f"f00 {dco['f00'] / 1e9:.4f} GHz, kb {dco['kb']:.5f}, kf {dco['kf']:.4e}, "
           f"kv {dco['kv']:.3f}/V, vnom {dco['vnom']} V", flush=True)
     osdi = build_osdi(folder)
     vvp = build_vvp(folder, Path(args.rtl))
-    names = [n.strip() for n in args.runs.split(",") if n.strip()]
-    if not names or any(n not in ("cold", "warm") for n in names):
-        raise spice.BenchError("--runs: cold, warm or cold,warm")
 
     results, errors = {}, []
 

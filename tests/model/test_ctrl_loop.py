@@ -105,6 +105,55 @@ def test_step_records_known():
         ctrl_loop.step_records(rec, ppm, writes[:2], steps, [12, 6], [8, 42], len(rec["lock"]))
 
 
+def test_gear_entries_known():
+    gear = [0] * 10 + [1] * 5 + [0] * 3 + [1] * 4 + [2] * 6 + [3] * 2 + [2] * 10
+    assert ctrl_loop.gear_entries(gear, 0, len(gear)) == dict(settle_cycles=10, track_cycles=22)
+    assert ctrl_loop.gear_entries(gear, 5, len(gear)) == dict(settle_cycles=5, track_cycles=17)
+    # the slew gear alone counts as tracking; a gear never reached is None
+    assert ctrl_loop.gear_entries([0, 0, 3, 2], 0, 4) == dict(settle_cycles=None, track_cycles=2)
+    assert ctrl_loop.gear_entries(gear, 0, 10) == dict(settle_cycles=None, track_cycles=None)
+
+
+def test_release_lag_known_sign_and_size():
+    x = np.full(20, np.nan)
+    x[3:] = -250e-12                 # fb 250 ps late from the first edge after the release
+    assert ctrl_loop.release_lag_ps(x, 1, 20) == pytest.approx(-250.0)
+    x[3] = +40e-12
+    assert ctrl_loop.release_lag_ps(x, 1, 20) == pytest.approx(40.0)
+    # held divider all through: no lag
+    assert ctrl_loop.release_lag_ps(np.full(20, np.nan), 1, 20) is None
+
+
+def test_median_known_and_missing():
+    recs = [record(400.0, step=1), record(100.0, step=2), record(600.0, step=3)]
+    assert ctrl_loop.median_ns(recs) == pytest.approx(400.0)
+    assert ctrl_loop.median_ns(list(reversed(recs))) == pytest.approx(400.0)
+    assert ctrl_loop.median_ns(recs + [record(300.0, "warm", 4)], "warm") == pytest.approx(300.0)
+    assert ctrl_loop.median_ns(recs + [record(None, step=4)]) is None
+    assert ctrl_loop.median_ns(recs, "warm") is None
+
+
+class Args:
+    slot, start, settle, label = 320, 24, 320, None
+
+
+def test_analyse_saved_needs_a_finished_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spice.BenchError, match="no "):
+        ctrl_loop.analyse_saved("cold", Args())
+    folder = tmp_path / "cold"
+    folder.mkdir()
+    (folder / "ctrl_loop.vcd").write_text("")
+    (folder / "steps.txt").write_text("cold steps=100 wall_s=1.0\n")
+    (folder / "cold.log").write_text("tran_end = 1e-06\n")
+    with pytest.raises(spice.BenchError, match="did not finish"):
+        ctrl_loop.analyse_saved("cold", Args())
+    (folder / "cold.log").write_text("tran_ended_early = 1\n")
+    (folder / "steps.txt").write_text("warm steps=100 wall_s=1.0\n")
+    with pytest.raises(spice.BenchError, match="no steps and wall time"):
+        ctrl_loop.analyse_saved("cold", Args())
+
+
 def record(ns, path="cold", step=1):
     return dict(run=path, step=step, n_from=12, n_to=24, path=path, relock_ns=ns,
                 slot_cycles=320, write_cycle=0, relock_cycles=None if ns is None else ns / 4)
@@ -136,6 +185,7 @@ def test_report_prints_relock_only_when_every_step_relocked(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "relock_ns = 600.0" in out and "relock_cold_ns = 600.0" in out
     assert "relock_warm_ns = 300.0" in out
+    assert "relock_cold_median_ns = 500.0" in out and "relock_warm_median_ns = 300.0" in out
     assert (tmp_path / "relock_steps.csv").read_text().count("\n") == 4
 
     missed = {"cold": run_result([record(400.0), record(None, step=2)])}
