@@ -4,7 +4,7 @@ Lartic design review table
 
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
-the first cut (D1 to D6) and the project's own findings (P1 to P11). Each row gives the
+the first cut (D1 to D6) and the project's own findings (P1 to P17). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -137,12 +137,15 @@ simulation. Each fix below is now part of the plan.
      - The model against itself from two delta-sigma start states (gap <= 5 %); the loop
        bench's step_gap_pct.
      - Open. Loss of lock on a slip or 64 equal signs is built, and the same RTL runs in
-       the model and the transistor loop by d_cosim. The gap measure is built
-       (model/measure.py step_gap_pct, tested) and the model bench runs the model against
-       itself from two delta-sigma start states: 43.4 % at tt, 3.1 % at ss, 47.3 % at ff
-       against 5 % (6.9, 1.5 and 9.9 % up to the first zero crossing). The two runs agree
-       within 0.5 ps for 28 cycles; then the slew gear's undershoot differs (-20 against
-       -27.5 ps at tt). step_gap_pct is not wired into the loop bench.
+       the model and the transistor loop by d_cosim. The model bench runs the model
+       against itself from two delta-sigma start states: 43.4 % at tt, 3.1 % at ss,
+       47.3 % at ff before the slew gear's two steps (P15); after them 6.85 %, 6.06 % and
+       3.54 % against 5 % (model bench with CI's fits). With a 2 ps start, where the slew
+       gear hardly acts, the gap is already 4.56 % (tt) and 8.87 % (ss): the tracking limit
+       cycle and the two start states differ by up to 2.3 ps in 16-cycle means. The loop
+       bench prints step_gap_pct, the model fed the transistor loop's vreg (P17): 13.5 %
+       at tt and 16.0 % at ss against 20 %; at ff no transistor step response exists
+       while the two runs stand in (lartic:spec:model_agreement).
    * - **R8** The detector samples fb's level, and the divider's duty was unspecified.
      - A reloading ÷M gives a pulse one input period wide (8 % at N = 24), so the
        StrongARM says late for most of the phase circle and acquisition pushes the wrong
@@ -207,6 +210,10 @@ simulation. Each fix below is now part of the plan.
        The dco bench takes 0.10 to 0.23 M steps and 4 to 9 min a corner-temperature. The
        loop bench takes about 0.35 M steps and 50 to 60 min a corner for 240 cycles, over
        its 25 min budget (budget:loop_bench_time). Every bench prints steps and wall_s.
+       Since then: the dco bench takes 0.38 of its steps (F75), the model loop about a
+       twentieth (P16), and at ff the specification's two runs stand in for the whole
+       loop (D4); the benches are listed longest first. The loop bench at tt is still over
+       25 min; the CI time is in the README.
 
 The second review of the plan
 =============================
@@ -243,8 +250,11 @@ review.
        integrator settled within 500 cycles; the same with the Kp multiplier removed must
        fail (a planted test bug, also a signoff fault). Model: lock held 500 cycles after
        the step.
-     - Closed. step_lock_holds and step_integrator_settles pass, and the planted copy
-       fails them (``signoff run --only faults``).
+     - Closed. step_lock_holds and step_integrator_settles pass. Since the slew gear
+       works in two steps (Kp first, then Ki, P15), a copy without the Kp multiplier still
+       holds lock after the 25 ps step, but its slew limit cycle grows to 333..665 ps pp
+       over the target fractions and the 5 us supply ramps lose lock: the planted copy
+       fails ramp_up_5us and ten other checks (``signoff run --only faults``).
        ``python3 model/loop.py --ratio 24 --step-ps 25 --cycles 400``: lock held 500
        cycles after the step.
    * - **S3** Taps are judged and bands searched before the filtered reference has
@@ -373,19 +383,16 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
      - The loop bench prints cycles, steps and wall time: <= 25 min a corner with its
        trim.
      - Open. The loop bench starts in tracking (forced gear) from the trimmed code with the
-       running ring's voltages, aims the starting phase error at 26 ps (printed), and takes
-       its figures from the lock window. The separate dry run is gone (the reference is
-       moved at a pause 1.5 ns after the release, F61), the trim measures one band either
-       side of its estimate, and the run ends one or two cycles after lock; the bench prints
-       steps, wall time and ms a step for each stage. In the CI run of commit 9cb5b10 it
-       took 1,698 s at tt, 1,645 s at ss and 2,499 s at ff. Before it: tt 28.0 min (1,678 s, 81 k steps at
-       about 23 ms a step with six other runs on the machine; label h5_tt2) against 25; ff:
-       35.5 min (2,129 s, 2 ps steps, label h5_ff2), over the 30 min past which the
-       specification's two runs stand in. Of those, the ten-cycle in-lock run on
-       transistors is built (``--inlock``: 24 counts in 10 of 10 cycles, correction sign
-       right in 10 of 10, label h5_ffin5); the settling run with the fitted model is not
-       wired, so the whole ff loop runs in CI. The idle monitor front end costs 15 to 23 %
-       of a step, d_cosim 0 to 3 %.
+       running ring's voltages, aims the starting phase error at 26 ps (printed), takes
+       its figures from the lock window and ends one or two cycles after lock; it prints
+       steps, wall time and ms a step for each stage. It then fits the model from its own
+       runs and runs it from the same start (step_gap_pct, about 1 to 1.3 min). At ff,
+       where the whole loop took 2,499 s in CI, the specification's two runs stand in:
+       ten cycles in lock on transistors (24 counts in 10 of 10 cycles, correction sign
+       right in 10 of 10, power and spur) and the model's settling run (lock_ppm), 1,387 s
+       in all (build/run/loopmodel/ff_run, 2026-12-21). tt took 1,933 s and ss 1,725 s on
+       a loaded machine (labels d_tt, d_ss), over 25 min (budget:loop_bench_time). The
+       idle monitor front end costs 15 to 23 % of a step, d_cosim 0 to 3 %.
    * - **D5** The ring's phase noise at 0.3 mW is not known.
      - A hand estimate for a 3-stage ring at 0.3 mW gives about -84 dBc/Hz at 1 MHz from
        6 GHz, about 1 ps rms after a 5 MHz loop before flicker. A ring at minimum length
@@ -534,14 +541,17 @@ The project's own findings
    * - **P13** Relock from stored codes in the model around the whole logic misses 1 us at
        tt.
      - All 42 ratio steps, cold and warm, from a search at reset: 1,048 ns at tt (warm,
-       14 -> 12), 872 ns cold; 580 ns at ss (F70). The Verilator logic bench, with ideal
-       dividers, gives at most 170 cycles (680 ns).
+       14 -> 12), 872 ns cold; 580 ns at ss (F70).
      - high
-     - None yet. After the divider's release fb lags ref by 170 to 341 ps (its first edge
-       comes on the first DCO/2 edge after the release), which the pull-in and settle
-       steps take up to 262 cycles to absorb.
-     - ``python3 model/ctrl_loop.py --corner tt_0p70_25c`` (about 35 min).
-     - Open (lartic:spec:relock); not in CI yet for its cost.
+     - None was needed in the logic: the tt run had been compiled before the ladder of
+       gain steps (its logic still held Kp 8 and 16 units), while the ss run had the
+       ladder (F80). The model now takes its DCO, dividers and detector from the fit at
+       the corner and runs in the model bench (F71).
+     - The model bench: ``relock_ns``, the worse of the cold and warm paths over all 42
+       steps.
+     - Closed: 596 ns at tt, 592 ns at ss, 608 ns at ff, every step relocked in 117 to 152
+       cycles (``python3 benches/model.py --corner C --fit FIT --no-ring`` with the CI
+       run's fits, 2026-12-21); the CI figures are in the README.
    * - **P14** The sequencer's settling wait is 3.4 tau_ref at ss, not 5.
      - The wait counts 10,000 cycles (40 us), taken as 5 tau_ref with tau_ref = 8 us; the
        reference filter's tau at ss with passives +20 % is 11.76 us (8.17 at tt, 5.23 at
@@ -554,3 +564,39 @@ The project's own findings
      - ``make -f tests/rtl/rtl.mk test`` (tb_seq: start-up 53.1 to 56.5 us); ``python3
        benches/reg.py settle``.
      - Open (budget:seq_settle_wait).
+   * - **P15** A 25 ps phase step in tracking rang for over 100 cycles.
+     - 16 equal signs brought the slew gear (Kp x4 and Ki x32 at once); the phase crossed
+       zero with about one unit of excess in I, swung to -20..-27 ps and rang at ±10 ps
+       for over 100 cycles, differently from one delta-sigma start state to the other
+       (the model against itself gapped 43 % at tt, R7).
+     - high
+     - The slew gear in two steps: Kp alone first; Ki x32 only after 6 more equal signs.
+       A crossing within 12 cycles of Ki rising restores I to its value before the run (a
+       phase step); a later one sets I to the mean of I now and before (a frequency step
+       on a linear ramp crosses at twice the step) (F79).
+     - ``make -f tests/rtl/rtl.mk test`` (step_recovers, slew_gear_gains); the model
+       bench's self_gap_pct.
+     - Open: back inside the steady swing 34 cycles after the step (was 116), but the
+       overshoot is 9.55 ps below the swing against 7.5 ps (rtl:step_recovers); self gap
+       6.85 % at tt, 6.06 % at ss, 3.54 % at ff against 5 % (R7); lock is lost mid-run in
+       7 of the logic bench's 24 vdd cases, 5 before (R6).
+   * - **P16** The model loop cost 54 to 62 steps a DCO cycle.
+     - Relock over 42 steps took about 35 min a corner with two processes, too long for
+       CI; the model bench's transfer run took 765 s.
+     - medium
+     - The DCO's step lands just past each edge; the logic's inputs are digital nets;
+       a time point 1 fs after each reference rise (F71, F72, F73).
+     - Old and new decks from the same start: N = 24, all 304 cycles' codes equal and
+       fb-to-ref within 0.108 ps.
+     - Closed: 2.9 steps a cycle at N = 24, 3.0 at N = 12; relock about 200 to 400 s a
+       corner.
+   * - **P17** The model lagged the transistor loop from the first cycle.
+     - step_gap_pct read 24.5 % at tt and ss: the model held vreg at the start run's
+       level while the transistor regulator's vreg sat about 16.5 uV higher once the
+       reference filter was released (about 40 to 47 ppm).
+     - medium
+     - The model's vreg input follows the transistor loop's own vreg; kv at the corner
+       from the power-up run's four taps (F81).
+     - The loop bench's step_gap_pct.
+     - 13.5 % at tt and 16.0 % at ss on the saved transistor runs (``--measure-only``);
+       the CI figures are in the README.

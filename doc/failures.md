@@ -491,4 +491,89 @@ faster). Run: `python3 model/ctrl_loop.py --corner tt_0p70_25c`.
 logic, against 1,000 ns** (warm path, 14 -> 12; cold worst 872 ns, 24 -> 14; ss 580 ns).
 Cause: after the divider's release fb lags ref by 170 to 341 ps, since fb's first edge
 comes on the first DCO/2 edge after the release; the pull-in spends 35 to 103 cycles on it
-and the settle steps 65 to 165 more. Open (lartic:spec:relock). Run: the same.
+and the settle steps 65 to 165 more. Closed by F80: that run's logic predated the ladder of
+gain steps. Run: the same.
+
+## Model loop cost, and the dco bench's cost
+
+**F71. The model loop took 54 to 62 ngspice steps a DCO cycle.** Cause: ngspice reads the
+DCO's `$bound_step` at a step's end and rejects the step when the bound there is below 0.9
+of it; the retry runs at the small bound and grows back by doubling, about 25 time points
+a half cycle. Fix: the bound is the time to the next edge plus `tres` (0.1 ps), with a
+1 ns maximum step: 2.9 steps a cycle at N = 24 and 3.0 at N = 12. The model bench's limit
+run fell from 1,646,000 to 92,112 steps, and relock over all 42 steps from about 1,530 s
+to about 200 s a run. Run: `python3 model/ctrl_loop.py --corner tt_0p70_25c --jobs 2`.
+
+**F72. With digital inputs to the logic, ngspice stopped with "XSPICE time is behind
+vtime" and an Icarus time reversal at reference edges** (139 messages in 200 cycles).
+Cause: a step ran over 20 ps past the logic's input edge, `d_cosim` cut it, and the DCO's
+bound then rejected the retried step, which ended before the Icarus time. Fix: a dummy PWL
+time point 1 fs after each rise of the logic's reference. Run: `tests/model/test_loop_deck.py`.
+
+**F73. The model's `d_fb` lagged the divider's fb by 1.9 to 6.0 ps, varying with the
+step.** Cause: fb went through a 1 ps dac ramp into an adc, and the adc reports the first
+time point past the crossing. This put noise into the limit jitter, the transfer, the
+self-agreement and the start phase. Fix: fb stays digital, 1.5 ps after the divider's
+edge; the limit jitter reads 1.124 ps where it read 1.301 ps. Run: the model bench at tt
+with CI's fit.
+
+**F74. The model's relock figure moved with numerical detail.** With the old deck the cold
+run's worst step fell from 218 to 140 cycles when `tres` alone went from 0.1 to 0.05 ps;
+with the new deck the worst is 217 cycles (median 126) and a 0.22 ps shift of the logic's
+clock-to-out moves it to 258. Cause: a step whose gear changes fall on a sign decision near
+zero phase takes a whole extra limit cycle. Fix: none in the deck; the relock row keeps
+margin for it (see the review table, relock).
+
+**F75. The dco bench's sweep spent 110 to 146 steps a period on the slow bands.** Cause:
+98.5 % of its steps sat at the 3 ps maximum step, sized for the clock root's fast edges,
+and each code was held about 7.5 periods. Fix: periods timed on the ring node, band groups
+with a step of a 45th of the group's fastest period, 4 periods a point (2 measured): 0.38 of
+the steps over the nine points, every figure within 0.2 % of CI's. Run: `python3
+benches/dco.py --corner C --temp T` at tt 25 C, ss 125 C and ff -40 C.
+
+**F76. The buffer's power read 0.2 to 9 % low.** Cause: the average dropped the time steps
+cut by the window, and the window starts and ends on the root's rising edge, where the
+buffer's current peaks. Fix: the power is integrated over exactly the measured periods.
+Run: `tests/bench/test_dco.py`.
+
+**F77. An ff -40 C sweep group stopped at 55 fs ("Timestep too small").** Cause: a group
+that started at band 39, fine 128 needed source stepping for its operating point. Fix:
+every group starts at band 0, fine 0 and steps to its first code at 0.4 ns. Run: the dco
+bench at ff -40 C and 125 C.
+
+## Loop bench, the model beside the transistors
+
+**F78. The model-to-transistor gap read 23.8 or 20.4 % on the same trace at tt.** Cause:
+the adc bridge reports fb at the first time point past its crossing, up to one 3.3 ps step
+late. Fix: the loop deck writes v(fb) and v(ref), and the gap and its start are timed on
+their crossings.
+
+**F79. A 25 ps phase step in tracking rang at ±10 ps for over 100 cycles.** Cause: the
+slew gear raised Kp x4 and Ki x32 together, so at the zero crossing I held about a unit of
+excess and the phase swung past -20 ps. Fix: Kp alone first, Ki after 6 more equal signs;
+a crossing within 12 cycles of Ki rising restores I to its value at the start of the run,
+a later one takes the mean of I now and then. On the way: Ki held back 16 cycles lost lock
+on the 5 us ramps (run 68 against 64); Kp x8 let a loop with no integrator hold a 500 ppm
+offset and lock (D1); the ramp-matched I after a phase step left I 0.4 unit high and rang
+(model gap 28 %); I taken when Ki rose was 88 LSB high, since tracking Ki had moved it for
+22 cycles; a band hop in the slew gear made the stored I a band step off (10 vdd losses of
+lock). Run: `make -f tests/rtl/rtl.mk test` (step_recovers: 34 cycles, was 116).
+
+**F80. The relock figure of 1,048 ns at tt came from logic older than the gain ladder.**
+Cause: the tt run's compiled logic (`lartic_model_ctrl.vvp`) predated the commit of the
+ladder and still held Kp 8 and 16 units; the ss run had the ladder. Fix: the model bench
+compiles the logic in its own folder on every run, and the relock now runs there. Run:
+`python3 model/ctrl_loop.py --analyse` on the saved runs, and the same runs again with the
+ladder: 592 ns at tt, 572 ns at ss.
+
+**F81. The model lagged the transistor loop by about 0.26 ps a cycle from the first
+cycle (step_gap_pct 24.5 % at tt and ss).** Cause: once the reference filter is released,
+the transistor regulator's vreg sits about 16.5 uV above its level in the start run, where
+the ring's frequency is measured; the model held vreg and its loop fit had no kv. Fix: the
+model's vreg follows the transistor loop's own vreg, with kv from the power-up run's four
+taps: 13.5 % at tt, 16.0 % at ss. Run: `python3 benches/transistor_loop.py --corner C
+--label d_tt --measure-only`.
+
+**F82. `--measure-only` counted the loop bench's trim twice.** Cause: steps.txt was kept
+while the trim ran again and appended to it. Fix: only the start, loop, lock-start and
+in-lock records are kept before the trim reruns.
