@@ -26,9 +26,10 @@ import ctrl_loop  # noqa: E402
 
 RATIO = 24
 SETTLE = 256               # reference cycles dropped at the start of each long run
-TRANSFER_CYCLES = 3072     # cycles the jitter transfer is taken over
+TRANSFER_CYCLES = 16384    # cycles the jitter transfer is taken over: 255 segments average H
+                           # where 47 left the -3 dB point to scatter (F83)
 LIMIT_CYCLES = 1024        # cycles of the noiseless run: 244 kHz its lowest bin
-SEGMENT = 128              # cycles a Welch segment: 1.95 MHz a bin, 47 segments
+SEGMENT = 128              # cycles a Welch segment: 1.95 MHz a bin, 255 segments
 SMOOTH = 3                 # bins in the running mean of H
 EXCITE_PS = 1.0            # ps rms of white reference jitter: about the noiseless loop's own
 SEED = 11

@@ -212,7 +212,7 @@ simulation. Each fix below is now part of the plan.
        its 25 min budget (budget:loop_bench_time). Every bench prints steps and wall_s.
        Since then: the dco bench takes 0.38 of its steps (F75), the model loop about a
        twentieth (P16), and at ff the specification's two runs stand in for the whole
-       loop (D4); the benches are listed longest first. The loop bench at tt is still over
+       loop (D4). The loop bench at tt is still over
        25 min; the CI time is in the README.
 
 The second review of the plan

@@ -94,10 +94,10 @@ While you design, these run one bench (CORNER=ss_0p665_125c and so on picks the 
 |---|---|
 | `make dco CORNER=ss_0p665_125c TEMP=-40` | one dco bench point |
 | `make logic` | the logic bench and its reset test (about a minute) |
-| `make model` | the model bench: fit, jitter transfer, jitter estimate (about 25 min) |
+| `make model` | the model bench: fit, jitter transfer, jitter estimate, relock over all 42 ratio steps (about 15 min) |
 | `make noise` | the ring's and regulator's phase noise from the ISF and .noise (about 8 min) |
-| `make relock` | relock over all 42 ratio steps around the whole logic (about 35 min) |
-| `python3 benches/transistor_loop.py --corner C --inlock --band B --code F --slope S --tap T` | ten cycles on transistors started in lock: DCO count and correction sign |
+| `make relock` | relock alone, from the fit that `make model` left (about 5 min) |
+| `python3 benches/transistor_loop.py --corner C --inlock` | the two runs that stand in for the whole loop (as at ff): ten cycles on transistors started in lock (count, correction sign, power, spur) and the model's settling run |
 | `python3 benches/reg.py`, `divider.py`, `ripple.py`, `bbpd.py` | the block benches |
 
 The loop bench prints its progress (simulated time, wall time and the lock level) every

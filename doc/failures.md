@@ -577,3 +577,10 @@ taps: 13.5 % at tt, 16.0 % at ss. Run: `python3 benches/transistor_loop.py --cor
 **F82. `--measure-only` counted the loop bench's trim twice.** Cause: steps.txt was kept
 while the trim ran again and appended to it. Fix: only the start, loop, lock-start and
 in-lock records are kept before the trim reruns.
+
+**F83. The jitter transfer's -3 dB point read 26.78 MHz at ff against 25 MHz** (CI run of
+commit 67d3649; the loop fitted to the same H gave 21.46 MHz). Cause: over 3,072 cycles
+(47 Welch segments) |H| lay between -2.8 and -3.1 dB from 23 to 27 MHz, so the last -3 dB
+fall moved by several MHz from run to run. Fix: 16,384 cycles (255 segments): 21.69 MHz
+at ff with the same fit (fit 21.39 MHz). Run: `python3 benches/model.py --corner
+ff_0p735_m40c --fit FIT --no-ring --no-relock`.

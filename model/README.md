@@ -143,8 +143,8 @@ adc, and `d_fb` lagged the divider by 1.9 to 6.0 ps, by the step.
 | `loop.py --ratio 12 --cycles 200 --fit FIT` | 148,414 | 7,322 | 2.1 s |
 | model bench, limit run (1,280 cycles, 5.1 us) | 1,646,000 | 92,112 | 16.5 s |
 | model bench, transfer run (3,328 cycles) | 4,268,970 | 241,413 | 37 to 75 s |
-| `ctrl_loop.py --corner tt_0p70_25c`, cold run | 17,586,900 | 962,071 | 118 to 200 s |
-| `ctrl_loop.py --corner tt_0p70_25c`, warm run | 19,251,300 | 1,052,330 | 220 to 278 s |
+| `ctrl_loop.py --corner tt_0p70_25c`, cold run (typed-in DCO figures, before the fit) | 17,586,900 | 962,071 | 118 to 200 s |
+| `ctrl_loop.py --corner tt_0p70_25c`, warm run (the same) | 19,251,300 | 1,052,330 | 220 to 278 s |
 
 FIT is the CI run's `fit.json` at tt. The wall times are on a shared machine with other
 runs beside them; the model bench ran with `--fit FIT --no-ring`.

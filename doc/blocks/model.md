@@ -120,7 +120,7 @@ Under signoff the corner comes from `SIGNOFF_CORNER` and the cells from
 2. The model at N = 24 from the code at which it runs at 6.0 GHz (band, fine and 1/64
    fraction), in the tracking gear (forced, as the loop bench starts), phase error 0.
    Two runs side by side, one process each:
-   - `transfer`: 256 cycles to settle, then 3072 cycles with white jitter on the
+   - `transfer`: 256 cycles to settle, then 16,384 cycles with white jitter on the
      reference, 1.0 ps rms an edge (Gaussian, seed 11). This amplitude is about the
      noiseless loop's own jitter (1.30 ps rms at tt), so the jitter at the detector is
      about a quarter above the loop's own; a bang-bang loop's gain falls as that jitter
@@ -330,25 +330,19 @@ cycle, and the run ends there.
 The two model choices that differ from the chip are these. The wrapper sets
 `REG_WAIT` = 16 cycles in place of 10,000, because the ideal regulator has no reference
 filter to settle; that spares 40 us of simulated time a run. The DCO's `tres` is 0.1 ps, as
-in the rest of the model; `--tres-ps 1` takes a third fewer steps (see the cost).
+in the rest of the model.
 
-### DCO figures at each corner
+### DCO figures from the fit
 
-Until `model/fit.py`'s fit covers all seven ratios, the DCO's figures come from the CI
-run's dco bench (its command.log at each corner). f00, kb and kf are a least-squares fit of
-1/f to the four band and fine end points at the tap that the power-up rule picks (the
-lowest whose band 0, fine 0 reaches 7.6 GHz). kv comes from the slow corner's three
-measured taps, and serves the other corners as well, where the bench measured tap 0 alone;
-it only sets the sequencer's tap choice, and tap 0 clears 7.6 GHz there.
-
-| Corner | Tap | f00 | kb | kf | kv | vnom | Fine unit at 6 GHz (bench) |
-|---|---|---|---|---|---|---|---|
-| tt, 0.70 V, 25 C | 0 | 8.854 GHz | 0.04322 | 1.257e-3 | 2.383 /V | 0.5035 V | 0.0852 % (0.0850 %) |
-| ss, 0.665 V, 125 C | 2 | 7.650 GHz | 0.03466 | 1.006e-3 | 2.383 /V | 0.5235 V | 0.0789 % (0.0791 %) |
-| ff, 0.735 V, -40 C | 0 | 11.856 GHz | 0.05511 | 1.601e-3 | 2.383 /V | 0.5321 V | 0.0810 % (0.0810 %) |
-
-The model's band step is uniform (2.93 % at 6 GHz at tt), while the bench measured
-3.40 % near 6 GHz, since the binary band bank is not linear in its code.
+The model bench's fit at the corner holds two DCO sets, near N = 24 and near N = 12. The
+relock run needs one set for every ratio, so `ctrl_loop.dco_from_fit` builds it: f00 and
+kb so that 1/f, linear in band, passes through both sets' f at their middle band and fine
+64; kf the mean of the two sets' period per fine unit; kv and kv2 from band 0, fine 0 at
+the four taps of the fit's power-up run; vreg per tap from that run. The fit's divider
+delays go into the ÷2 and ÷M, its flip and decision time into the detector. The one set
+stays within 0.008 % (tt), 0.009 % (ss) and 0.022 % (ff) of both fit sets at their codes
+(`relock_dco_dev_pct`). A fit that lacks a set, or whose power-up run would make the model
+choose another tap, is refused.
 
 ### How relock is measured
 
@@ -367,55 +361,47 @@ shows a write was refused.
 
 ### Running it
 
+The model bench runs relock after its other runs. To run it alone, fit first:
+
 ```
-python3 model/ctrl_loop.py --corner tt_0p70_25c
-python3 model/ctrl_loop.py --corner tt_0p70_25c --jobs 2
+make model CORNER=tt_0p70_25c
+make relock CORNER=tt_0p70_25c
+python3 model/ctrl_loop.py --corner tt_0p70_25c --analyse --label tt_0p70_25c
 python3 -m pytest -q tests/model/test_ctrl_loop.py
 ```
 
-The first runs the cold and the warm run one after the other; `--jobs 2` runs them side
-by side. Each run prints its progress, its search length, the tap, the band failures,
-steps and wall time; then you get `relock_cold_ns`, `relock_warm_ns` and `relock_ns` with
-the step that gave each. Every step's time is in `relock_steps.csv` in the run folder
-(`build/run/model_ctrl/<corner>/`, or `$SIGNOFF_DIR`).
+`make relock` runs the cold and the warm run side by side from the fit in
+`build/run/model/dev/<corner>/fit.json`. You get `relock_cold_ns`, `relock_warm_ns`,
+their medians and `relock_ns`, with the step that gave each, its gear entries and the lag
+of fb at the divider's release. Every step's time is in `relock_steps.csv`. `--analyse`
+reads a finished run back without simulating.
 
 ### Results
 
-These come from the model with the DCO figures above (not yet the fit), one run at a
-time on a shared 8-core machine. tt ran at tres = 0.1 ps, ss at tres = 1 ps.
+From the model bench with the CI run's fits (`python3 benches/model.py --corner C --fit
+FIT --no-ring`, 2026-12-21); the CI figures are in the README.
 
-| Figure | tt, 0.70 V, 25 C (tres 0.1 ps) | ss, 0.665 V, 125 C (tres 1 ps) |
-|---|---|---|
-| search done after reset, tap | 3,290 cycles (13.2 us), tap 0 | 3,728 cycles (14.9 us), tap 2 |
-| relock_cold_ns (48 cold steps) | 872.0, 24 → 14; median 630 | 580.0, 14 → 18; median 500 |
-| relock_warm_ns (42 warm steps) | **1048.0**, 14 → 12 (24 → 14: 1008); median 704 | 580.0, 12 → 18; median 508 |
-| relock_ns (limit 1000) | **1048.0, not met** | 580.0 |
-| cold run: steps, wall time | 17,586,900; 1,530 s | 11,286,400; 1,418 s |
-| warm run: steps, wall time | 19,251,300; 2,101 s | 12,521,000; 1,429 s |
+| Figure | tt, 0.70 V, 25 C | ss, 0.665 V, 125 C | ff, 0.735 V, -40 C |
+|---|---|---|---|
+| relock_ns (limit 1000) | 596.0 | 592.0 | 608.0 |
+| worst cold step | 580.0, 18 → 20 | 572.0, 14 → 20 | 604.0, 12 → 14 |
+| worst warm step | 596.0, 16 → 18 | 592.0, 24 → 16 | 608.0, 24 → 20 |
+| relock steps, wall time | 1,910,666; 396 s | 2,019,775; 176 s | 1,981,264; 269 s |
 
-Commands: `python3 model/ctrl_loop.py --corner tt_0p70_25c` (build/run/model_ctrl/tt_0p70_25c)
-and `python3 model/ctrl_loop.py --corner ss_0p665_125c --tres-ps 1 --label ss_0p665_125c_tres1`
-(build/run/model_ctrl/ss_0p665_125c_tres1). Every step's time is in each folder's
-`relock_steps.csv`. No run ended with a refused write or a failed band.
-
-At tt the warm path is slower than the cold one. In the 14 → 12 step the kept code (74)
-is loaded, but after the divider's release fb lags ref by 329 ps, because the first fb
-edge comes on the first DCO/2 edge after the release. Acquisition pulls that phase in at
-Kp = 16 units, swings the code between 61 and 83 until about cycle 104, and settle runs
-to about cycle 204; lock asserts at cycle 262. Over all tt steps, fb lags by 170 to 341 ps
-two cycles after the write; acquisition takes 46 to 86 cycles and settle 33 to 101 on the
-cold path, and 35 to 103 and 65 to 165 on the warm path, against the 80 and 60 of the
-relock budget (Lartic architecture, "Loop and budgets").
+Every step relocked, in 117 to 152 cycles; no band failed and no write was refused. At
+the divider's release fb lags ref by one DCO period of the new ratio, because the logic
+releases the divider 20 ps after the reference edge and the ÷2 misses that DCO edge; the
+upper acquisition step (Kp 32 units) takes it in about 7 cycles. The warm path is no faster
+than the cold one: the ladder's steps, not the start, set the time (about 24, 20, 21 and 21
+cycles, then about 36 to lock). An earlier run gave 1,048 ns at tt; its compiled logic
+predated the ladder (F80).
 
 ### Cost
 
-A cold run is about 17,300 reference cycles (69 us) and a warm run about 19,000 (76 us).
-At tres = 0.1 ps the model takes about 1,050 steps a reference cycle (18 to 19 M steps a
-run); at 1 ps about 700. On the shared machine a step took 0.09 to 0.13 ms, so a run took
-24 to 35 min at 0.1 ps and 24 min at 1 ps. With both runs side by side a corner takes
-about 35 min, against the 10 min planned. A 282-cycle slot, which still judges relock up
-to 1.0 us, would save 12 %.
+A cold run is about 17,300 reference cycles (69 us) and a warm run about 19,000 (76 us),
+at about three steps a DCO cycle (F71): 0.9 to 1.1 M steps a run, 3 to 7 min a corner with
+both runs side by side. The worst step moves with sub-picosecond numerical detail (F74):
+with the typed-in DCO figures of the dco bench, a 0.22 ps shift of the logic's
+clock-to-out moved it from 217 to 258 cycles.
 
-Not run: ff; the full schedule at both tres values at one corner (three tt steps gave
-752, 744 and 636 ns at 1 ps against 640, 732 and 616 ns at 0.1 ps); vdd moved by 35 mV,
-or the other temperature end, since the search (R6).
+Not run: vdd moved by 35 mV, or the other temperature end, since the search (R6).
