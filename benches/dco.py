@@ -1,4 +1,4 @@
-"""dco bench: range, overlap, fine step, duty and power of the ring DCO"""
+"""DCO bench"""
 from __future__ import annotations
 
 import argparse

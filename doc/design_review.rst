@@ -139,12 +139,12 @@ simulation. Each fix below is now part of the plan.
      - Open. Loss of lock on a slip or 64 equal signs is built, and the same RTL runs in
        the model and the transistor loop by d_cosim. The model bench runs the model
        against itself from two delta-sigma start states: 43.4 % at tt, 3.1 % at ss,
-       47.3 % at ff before the slew gear's two steps (P15); after them 6.85 %, 6.06 % and
-       3.54 % against 5 % (model bench with CI's fits). With a 2 ps start, where the slew
+       47.3 % at ff before the slew gear's two steps (P15); after them 6.13 %, 5.81 % and
+       6.57 % against 5 % (CI run of commit 40690c1). With a 2 ps start, where the slew
        gear hardly acts, the gap is already 4.56 % (tt) and 8.87 % (ss): the tracking limit
        cycle and the two start states differ by up to 2.3 ps in 16-cycle means. The loop
-       bench prints step_gap_pct, the model fed the transistor loop's vreg (P17): 13.5 %
-       at tt and 16.0 % at ss against 20 %; at ff no transistor step response exists
+       bench prints step_gap_pct, the model fed the transistor loop's vreg (P17): 8.0 %
+       at tt and 6.4 % at ss against 20 % (CI run of commit 40690c1); at ff no transistor step response exists
        while the two runs stand in (lartic:spec:model_agreement).
    * - **R8** The detector samples fb's level, and the divider's duty was unspecified.
      - A reloading ÷M gives a pulse one input period wide (8 % at N = 24), so the
@@ -212,8 +212,8 @@ simulation. Each fix below is now part of the plan.
        its 25 min budget (budget:loop_bench_time). Every bench prints steps and wall_s.
        Since then: the dco bench takes 0.38 of its steps (F75), the model loop about a
        twentieth (P16), and at ff the specification's two runs stand in for the whole
-       loop (D4). The loop bench at tt is still over
-       25 min; the CI time is in the README.
+       loop (D4). The loop bench at tt is still over 25 min (1,873 s); ``.ci/run`` took
+       2,531 s in the CI run of commit 40690c1, within 45 min.
 
 The second review of the plan
 =============================
@@ -389,9 +389,9 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        runs and runs it from the same start (step_gap_pct, about 1 to 1.3 min). At ff,
        where the whole loop took 2,499 s in CI, the specification's two runs stand in:
        ten cycles in lock on transistors (24 counts in 10 of 10 cycles, correction sign
-       right in 10 of 10, power and spur) and the model's settling run (lock_ppm), 1,387 s
-       in all (build/run/loopmodel/ff_run, 2026-12-21). tt took 1,933 s and ss 1,725 s on
-       a loaded machine (labels d_tt, d_ss), over 25 min (budget:loop_bench_time). The
+       right in 10 of 10, power and spur) and the model's settling run (lock_ppm), 1,115 s
+       in all in the CI run of commit 40690c1; tt took 1,873 s and ss 1,593 s there, over
+       25 min (budget:loop_bench_time). The
        idle monitor front end costs 15 to 23 % of a step, d_cosim 0 to 3 %.
    * - **D5** The ring's phase noise at 0.3 mW is not known.
      - A hand estimate for a 3-stage ring at 0.3 mW gives about -84 dBc/Hz at 1 MHz from
@@ -549,9 +549,8 @@ The project's own findings
        the corner and runs in the model bench (F71).
      - The model bench: ``relock_ns``, the worse of the cold and warm paths over all 42
        steps.
-     - Closed: 596 ns at tt, 592 ns at ss, 608 ns at ff, every step relocked in 117 to 152
-       cycles (``python3 benches/model.py --corner C --fit FIT --no-ring`` with the CI
-       run's fits, 2026-12-21); the CI figures are in the README.
+     - Closed: 584 ns at tt, 576 ns at ss, 604 ns at ff in the CI run of commit 40690c1
+       (model bench); every step relocked.
    * - **P14** The sequencer's settling wait is 3.4 tau_ref at ss, not 5.
      - The wait counts 10,000 cycles (40 us), taken as 5 tau_ref with tau_ref = 8 us; the
        reference filter's tau at ss with passives +20 % is 11.76 us (8.17 at tt, 5.23 at
@@ -578,7 +577,7 @@ The project's own findings
        bench's self_gap_pct.
      - Open: back inside the steady swing 34 cycles after the step (was 116), but the
        overshoot is 9.55 ps below the swing against 7.5 ps (rtl:step_recovers); self gap
-       6.85 % at tt, 6.06 % at ss, 3.54 % at ff against 5 % (R7); lock is lost mid-run in
+       6.13 % at tt, 5.81 % at ss, 6.57 % at ff against 5 % (R7); lock is lost mid-run in
        7 of the logic bench's 24 vdd cases, 5 before (R6).
    * - **P16** The model loop cost 54 to 62 steps a DCO cycle.
      - Relock over 42 steps took about 35 min a corner with two processes, too long for
@@ -598,5 +597,6 @@ The project's own findings
      - The model's vreg input follows the transistor loop's own vreg; kv at the corner
        from the power-up run's four taps (F81).
      - The loop bench's step_gap_pct.
-     - 13.5 % at tt and 16.0 % at ss on the saved transistor runs (``--measure-only``);
-       the CI figures are in the README.
+     - Closed at tt and ss: 8.0 % and 6.4 % in the CI run of commit 40690c1 (13.5 % and
+       16.0 % on the earlier transistor runs, before the slew gear's two steps); ff has
+       no transistor step response while the two runs stand in (lartic:spec:model_agreement).

@@ -1,4 +1,4 @@
-"""Cases for the dco bench's measures: period, duty, power, schedule and groups."""
+"""dco bench measures"""
 import sys
 from pathlib import Path
 

@@ -43,19 +43,21 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
 | Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (a lower bound: the whole window) |
-| Power at 6.0 GHz, whole loop | | 0.627 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit 9cb5b10 (limit 30); 0.513 mW at ss, 0.925 mW at ff |
-| Reference spur at 6.0 GHz | | -65.9 | -66.0 | dBc | tt / ss, schematic, over the lock window, same run; ff -66.5 |
-| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 45 | 46 | cycles after the divider's release | tt / ss / ff, schematic; frequency error over the window that raised lock 103.9 / 46.4 / 109.4 ppm (limit 500); loop bench, CI run of commit 9cb5b10 |
-| Tracking bandwidth (-3 dB of the jitter transfer) | 18.6 | 23.8 | 23.8 | MHz | model, 1 ps rms white reference jitter, N = 24, ss / tt; ff 20.0; `python3 benches/model.py`, CI run of commit 9cb5b10 (limit 25) |
-| Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 3.13 | 3.40 | 3.40 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ss / tt, ff 3.33; model bench (limit 5, stretch 4) |
-| Of which: ring, regulator, limit cycle | | 1.23, 2.89, 1.30 | | ps rms | tt, same run |
+| Power at 6.0 GHz, whole loop | | 0.627 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit 40690c1 (limit 30); 0.513 mW at ss, 0.925 mW at ff (the ten in-lock cycles) |
+| Reference spur at 6.0 GHz | | -75.2 | -71.3 | dBc | tt / ss, schematic, over the lock window, same run; ff -56.3 over the ten in-lock cycles (a short window, partly leakage) |
+| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 48 | 50 | cycles after the divider's release | ss / tt, schematic; frequency error over the window that raised lock 86.3 / 21.2 ppm (limit 500); ff: the model's settling run, cycle 50, 102.1 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit 40690c1 |
+| Tracking bandwidth (-3 dB of the jitter transfer) | 17.6 | 19.3 | 21.7 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ss / tt / ff; `python3 benches/model.py`, CI run of commit 40690c1 (limit 25) |
+| Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 3.25 | 3.51 | 3.72 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ss / tt / ff; model bench, same run (limit 5, stretch 4) |
+| Of which: ring, regulator, limit cycle | | 1.20, 3.11, 1.07 | | ps rms | tt, same run |
 | Ring phase noise at 1 MHz (thermal, flicker) | | -85.8, -86.6 | | dBc/Hz | tt, ISF and .noise; `python3 benches/phase_noise.py` |
-| Relock from stored codes, worst of 42 ratio steps | 580 | 1048 | 1048 | ns | model around the whole logic, worst of cold and warm, ss / tt (ff not run); tt misses 1000 ns on the warm path (14 -> 12); `python3 model/ctrl_loop.py`, outside CI (signoff/pending) |
+| Relock from stored codes, worst of 42 ratio steps | 576 | 584 | 604 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, ss / tt / ff; model bench, same run (limit 1000) |
 | Relock, logic bench | | 153 | 170 | reference cycles | RTL around the model's equations: all 42 ratio steps (153), starts 26 units and 1000 ps off (170); `python3 benches/logic.py` |
 | Start-up, reset to search done | 53.1 | | 56.5 | us | RTL, four DCO models; `make -f tests/rtl/rtl.mk test` (limit 60) |
 
-These are not measured yet (signoff/pending): supply-induced jitter, the monitor reading
-in lock, monitor flags, model agreement and the flow.
+The model follows the transistor loop within 8.0 % at tt and 6.4 % at ss (16-cycle mean of fb-to-ref from the
+starting phase error; limit 20 %; loop bench, same run). These are not measured yet
+(signoff/pending): supply-induced jitter, the monitor reading in lock, monitor flags,
+model agreement at ff and the flow.
 
 ## Plots
 
