@@ -1,5 +1,6 @@
 """Loop bench model cases"""
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -22,12 +23,8 @@ def _bench():
 
 tl = _bench()
 
-# Typical-corner figures of the loop bench's subset fit (N = 24, tap 0)
-PARAMS = dict(corner="tt_0p70_25c", vdd=0.7, temp=25, tap=0,
-              dco={"n24": dict(f00=8.849e9, vnom=0.50346, kv=0.0, kv2=0.0, kb=0.04321, kf=1.2542e-3,
-                               kbv=0.0, kfv=0.0)},
-              divider=dict(t_div2_ps=43.58, t_divp_ps=183.34),
-              detector=dict(flip_ps=-1.625, decision_ps=31.18))
+# Typical-corner figures of the loop bench's subset fit (N = 24, tap 0), vreg held
+PARAMS = json.loads((Path(__file__).resolve().parents[1] / "cases/loop_fit_tt.json").read_text())
 
 
 def test_trim_points_round_trip(tmp_path):
