@@ -186,7 +186,8 @@ def main() -> None:
         params = fit.load(Path(a.fit))
         if params["corner"] != c["name"]:
             raise spice.BenchError(f"{a.fit} is a fit at {params['corner']}, not {c['name']}")
-        runs_folder = ctrl_loop.fit_folder(Path(a.fit))
+        # Find the fit's own runs only where relock needs its power-up run
+        runs_folder = None if a.no_relock else ctrl_loop.fit_folder(Path(a.fit))
     else:
         runs_folder = folder / "fit"
         try:

@@ -584,3 +584,20 @@ commit 67d3649; the loop fitted to the same H gave 21.46 MHz). Cause: over 3,072
 fall moved by several MHz from run to run. Fix: 16,384 cycles (255 segments): 21.69 MHz
 at ff with the same fit (fit 21.39 MHz). Run: `python3 benches/model.py --corner
 ff_0p735_m40c --fit FIT --no-ring --no-relock`.
+
+**F84. Ending the pull-in at fb's first crossing, I reloaded to the start code, was tried
+for relock and not adopted.** It cut the Verilator loop's median relock from 120..127 to
+107..111 cycles, but cold starts 26 units off took 209 and 193 cycles against the 180
+budget and warm starts 16 units stale 174 against 143/147, since Ki had wound I up during
+the pull-in. The logic already met the relock row, so it stays as it was. Run: the RTL
+bench with the patch on a copy (`make -f tests/rtl/rtl.mk test`).
+
+**F85. The relock model could not read the model bench's older power-up runs** ("not
+seven columns in every row"). Cause: the dco bench now writes the ring node as a seventh
+column. Fix: the relock model reads only time, root and vreg. Run:
+`tests/model/test_ctrl_loop.py`.
+
+**F86. The model bench with `--fit` and `--no-relock` stopped for a missing power-up run.**
+Cause: it looked for the fit's own runs before knowing that relock was left out. Fix: it
+looks for them only when relock runs. Run: `python3 benches/model.py --corner
+ff_0p735_m40c --fit FIT --no-ring --no-relock`.
