@@ -80,13 +80,14 @@ def pwl(points: list[tuple[float, str]]) -> str:
 
 
 def code_sources(sched: list[tuple[float, int, int]]) -> str:
-    """Band and fine sources for a schedule of (start time, band, fine code)."""
+    """Band and fine line sources for a schedule of (start time, band, fine code); a line
+    at 0 V switches its capacitor on."""
     lines = []
     for i in range(6):
-        pts = [(t, "{vsup}" if (b >> i) & 1 else "0") for t, b, _ in sched]
+        pts = [(t, spice.line_level((b >> i) & 1, "{vsup}")) for t, b, _ in sched]
         lines.append(f"Vb{i} b{i} 0 {pwl(pts)}")
     for name, lo in (("A", 1), ("B", 64), ("C", 128)):
-        pts = [(t, "{vsup}" if f >= lo else "0") for t, _, f in sched]
+        pts = [(t, spice.line_level(f >= lo, "{vsup}")) for t, _, f in sched]
         lines.append(f"Vf{name} f{name} 0 {pwl(pts)}")
     return "\n".join(lines) + "\n"
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -175,6 +176,9 @@ def main() -> None:
     print(f"wall_s = {time.time() - t0:.1f}", flush=True)
     if unknown is not None:
         print(f"reset_unknown = {unknown}", flush=True)
+    cpu = sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"core_s = {cpu:.0f}", flush=True)
 
 
 if __name__ == "__main__":

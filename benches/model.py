@@ -280,6 +280,7 @@ def main() -> None:
         steps += relock(c, params, relock_dco, folder, loop.RTL)
     spice.emit("steps", steps, "{:.0f}")
     spice.emit("wall_s", time.time() - t0, "{:.0f}")
+    spice.emit_core_seconds()
 
 
 if __name__ == "__main__":

@@ -58,7 +58,8 @@ GRID_HZ = np.logspace(3, 9, 121)
 
 
 def drive_codes(band: int, fine: int) -> str:
-    return spice.drive_bits("band", 6, band) + spice.drive_bits("fine", 128, fine, thermo=True)
+    return (spice.drive_bits("band", 6, band, active_low=True)
+            + spice.drive_bits("fine", 128, fine, thermo=True, active_low=True))
 
 
 def ring_lines(tap: int, band: int, fine: int, vreg: str) -> list[str]:

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -264,18 +265,40 @@ def emit(name: str, value: float, fmt: str = "{:.6g}") -> None:
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
+def core_seconds() -> float:
+    """CPU seconds of this process and every child it has waited for (ngspice, Icarus,
+    Verilator, make): what the bench cost the machine, whatever ran in parallel."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        r = resource.getrusage(who)
+        total += r.ru_utime + r.ru_stime
+    return total
+
+
+def emit_core_seconds() -> None:
+    """Print the bench's core-seconds as its last figure: 'core_s = N'."""
+    emit("core_s", core_seconds(), "{:.0f}")
+
+
 def bus(prefix: str, width: int) -> str:
     """Nets PREFIX0 .. PREFIX(WIDTH-1), LSB first, as the subcircuits' ports list them."""
     return " ".join(f"{prefix}{i}" for i in range(width))
 
 
-def drive_bits(prefix: str, width: int, value: int, level: str = "vdd", thermo: bool = False) -> str:
-    """DC sources for a bus: binary VALUE, or a thermometer of VALUE ones."""
+def drive_bits(prefix: str, width: int, value: int, level: str = "vdd", thermo: bool = False,
+               active_low: bool = False) -> str:
+    """DC sources for a bus: binary VALUE, or a thermometer of VALUE ones; with ACTIVE_LOW
+    a one is 0 V (the DCO's band and fine lines)."""
     lines = []
     for i in range(width):
         on = (i < value) if thermo else bool((value >> i) & 1)
-        lines.append(f"V{prefix}{i} {prefix}{i} 0 {{{level if on else 0}}}")
+        lines.append(f"V{prefix}{i} {prefix}{i} 0 {{{level if on != active_low else 0}}}")
     return "\n".join(lines) + "\n"
+
+
+def line_level(on: bool, high: str = "vdd") -> str:
+    """The level of a DCO band or fine line: 0 V switches its capacitor on."""
+    return "0" if on else high
 
 
 def main_guard(fn):

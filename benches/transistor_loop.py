@@ -237,8 +237,8 @@ def start_deck(c: dict, t: dict, code: int, name: str = "start", cycles: int = S
         L.append("Vdivrst div_rst 0 {vdd}            $ divider held")
     else:
         L.append(f"Vdivrst div_rst 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 10e-12:.4e} 0)")
-    L += [f"Vband{i} band{i} 0 {{{(t['band'] >> i) & 1}*vdd}}" for i in range(6)]
-    L += [f"Vfine{i} fine{i} 0 {{{int(i < code)}*vdd}}" for i in range(128)]
+    L += [f"Vband{i} band{i} 0 {{{spice.line_level((t['band'] >> i) & 1)}}}" for i in range(6)]
+    L += [f"Vfine{i} fine{i} 0 {{{spice.line_level(i < code)}}}" for i in range(128)]
     L += [f"Vm{i} m{i} 0 {{{(mm >> i) & 1}*vdd}}" for i in range(4)]
     L.append("Ikick 0 xpll.dco_out PULSE(0 100u 10p 5p 5p 20p 1)   $ start kick on the ring")
     after = "\n".join(["set wr_singlescale",
@@ -333,8 +333,8 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
     mm = RATIO // 2
     undef = {"div_rst": "vdd"}
     undef.update({f"m{i}": ("vdd" if (mm >> i) & 1 else "0") for i in range(4)})
-    undef.update({f"band{i}": ("vdd" if (t["band"] >> i) & 1 else "0") for i in range(6)})
-    undef.update({f"fine{i}": ("vdd" if i < fine_int else "0") for i in range(128)})
+    undef.update({f"band{i}": spice.line_level((t["band"] >> i) & 1) for i in range(6)})
+    undef.update({f"fine{i}": spice.line_level(i < fine_int) for i in range(128)})
     L += mloop.logic_lines(vvp, RATIO, t["band"], fine_int, fine="thermo", vdd="vdd", undef=undef,
                            fine_frac=fine_frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ)
 
@@ -427,9 +427,9 @@ def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str
           mloop.ref_pwl(n_edges + 2, None, 0.0),
           f"Vrst rst_n 0 PWL(0 0 {RST_RISE:.4e} 0 {RST_RISE + 10e-12:.4e} {{vdd}})",
           "Vdivrst div_rst 0 0                $ divider running"]
-    L += [f"Vband{i} band{i} 0 {{{(t['band'] >> i) & 1}*vdd}}" for i in range(6)]
+    L += [f"Vband{i} band{i} 0 {{{spice.line_level((t['band'] >> i) & 1)}}}" for i in range(6)]
     L += [f"Vm{i} m{i} 0 {{{(mm >> i) & 1}*vdd}}" for i in range(4)]
-    undef = {f"fine{i}": ("vdd" if i < code else "0") for i in range(128)}
+    undef = {f"fine{i}": spice.line_level(i < code) for i in range(128)}
     logic = mloop.logic_lines(vvp, RATIO, t["band"], code, fine="thermo", vdd="vdd", undef=undef,
                               fine_frac=frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ)
 

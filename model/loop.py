@@ -47,7 +47,8 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     Analog nets read:  ref, early, fb (0..vdd, threshold vdd/2), rst_n.
     Analog nets driven (0..vdd): band0..5, m0..3, div_rst, lock, gear0..1, lol, slip and
     either code0..7 (fine="code": the binary delta-sigma output, for the behavioural DCO)
-    or fine0..127 (fine="thermo": the thermometer, for the transistor DCO).
+    or fine0..127 (fine="thermo": the thermometer, for the transistor DCO, whose band and
+    fine lines are then driven inverted: a line at 0 V switches its capacitor on).
     Digital nets, for eprvcd: d_ref d_early d_fb d_rst_n and d_o<k> for dout[k].
     band_init, fine_init and ratio are constant inputs (pull-ups and pull-downs).
     Inputs named in DIGITAL (of ref, early, fb, rst_n) come as the digital nets d_<name>,
@@ -79,21 +80,23 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
          f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] lg_cosim",
          # delay: the logic's clock-to-out (d_cosim's default is 1 ns)
         f'.model lg_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={t_clkq:g}']
-    out_d, out_a = [], []
+    out_d, out_a, out_inv = [], [], []
 
-    def take(name, nets):
+    def take(name, nets, inverted=False):
         lo, w = DOUT[name]
         for i in range(w):
             out_d.append(f"d_o{lo + i}")
             out_a.append(nets[i] if isinstance(nets, list) else nets)
+            out_inv.append(inverted)
 
     if fine == "code":
         take("code", [f"code{i}" for i in range(8)])
     elif fine == "thermo":
-        take("fine", [f"fine{i}" for i in range(128)])
+        take("fine", [f"fine{i}" for i in range(128)], inverted=True)
     else:
         raise ValueError("fine is 'code' or 'thermo'")
-    take("band", [f"band{i}" for i in range(6)])
+    # Drive the transistor DCO's lines inverted: a line at 0 V switches its capacitor on
+    take("band", [f"band{i}" for i in range(6)], inverted=fine == "thermo")
     take("m", [f"m{i}" for i in range(4)])
     take("div_rst", "div_rst")
     take("lock", "lock")
@@ -107,12 +110,13 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     # event: the transistor loop needs div_rst high and a legal m there, as a divider
     # with an undefined reset has no operating point. The others show vdd/2.
     undef = undef or {}
-    groups: dict[str, list[tuple[str, str]]] = {}
-    for dn, an in zip(out_d, out_a):
-        groups.setdefault(undef.get(an, f"{vdd}/2"), []).append((dn, an))
-    for k, (level, pairs) in enumerate(sorted(groups.items())):
+    groups: dict[tuple[str, bool], list[tuple[str, str]]] = {}
+    for dn, an, inv in zip(out_d, out_a, out_inv):
+        groups.setdefault((undef.get(an, f"{vdd}/2"), inv), []).append((dn, an))
+    for k, ((level, inv), pairs) in enumerate(sorted(groups.items())):
+        low, high = (f"{{{vdd}}}", "0") if inv else ("0", f"{{{vdd}}}")
         L.append(f"Alg_out{k} [{' '.join(p[0] for p in pairs)}] [{' '.join(p[1] for p in pairs)}] lg_dac{k}")
-        L.append(f".model lg_dac{k} dac_bridge(out_low=0 out_high={{{vdd}}} out_undef={{{level}}} "
+        L.append(f".model lg_dac{k} dac_bridge(out_low={low} out_high={high} out_undef={{{level}}} "
                  f"t_rise={t_rise:g} t_fall={t_rise:g})")
     return L
 
