@@ -55,6 +55,7 @@ CYCLES = 120               # reference cycles after the release, at most
 PROGRESS_CYCLES = 1        # a progress line every reference cycle
 HELD_PAUSES = 2            # the run ends once lock has stood at 2 progress lines in a row
 ROOT_COLUMNS = ("t", "clk_root", "i(Vdd)", "vreg", "fb", "ref")   # root.dat, as wrdata writes it
+INLOCK_COLUMNS = ("t", "clk_root", "i(Vdd)", "fb", "ref")          # inlock.dat
 
 # Runs a corner, by its known cost: with its trim the whole loop took 1,698 s at tt,
 # 1,645 s at ss and 2,499 s at ff (2 ps steps) in the CI run of commit 9cb5b10. Past
@@ -251,15 +252,42 @@ def start_deck(c: dict, t: dict, code: int, name: str = "start", cycles: int = S
 
 
 def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
-    """Rising crossings of LEVEL, linearly interpolated."""
-    a, b = v[:-1] - level, v[1:] - level
-    i = np.flatnonzero((a < 0) & (b >= 0))
-    return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
+    """Rising crossings of LEVEL, linearly interpolated; BenchError on a garbled waveform."""
+    try:
+        return measure.crossings(t, v, level)
+    except ValueError as exc:
+        raise spice.BenchError(f"waveform: {exc}") from exc
+
+
+def read_waves(path: Path, columns: tuple[str, ...]) -> np.ndarray:
+    """A wrdata table of COLUMNS; BenchError if missing or of other columns."""
+    if not path.exists():
+        raise spice.BenchError(f"no waveforms at {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(columns):
+        raise spice.BenchError(f"{path.name}: {data.shape[1]} columns, {len(columns)} needed "
+                               f"({', '.join(columns)})")
+    return data
+
+
+def timed(rec: dict, t: np.ndarray, v_fb: np.ndarray, v_ref: np.ndarray, vdd: float) -> dict:
+    """The logic's per-cycle record REC with its times from the waveforms: t_ref and
+    fb_to_ref from the half-swing crossings of ref and fb, the logic's own fb-to-ref kept
+    as fb_to_ref_sampled. The bridges date an edge at the first time point past its
+    crossing, up to a step (3.3 ps) late; decisions, codes and lock stay the logic's."""
+    try:
+        t_ref, fb_to_ref = measure.fb_to_ref_crossings(rec["t_ref"], rising(t, v_ref, vdd / 2),
+                                                       rising(t, v_fb, vdd / 2), T_REF)
+    except ValueError as exc:
+        raise spice.BenchError(f"waveform: {exc}") from exc
+    out = dict(rec)
+    out.update(t_ref=t_ref, fb_to_ref=fb_to_ref, fb_to_ref_sampled=rec["fb_to_ref"])
+    return out
 
 
 def read_start(folder: Path, vdd: float, name: str = "start") -> dict:
     """Ring frequency and vreg over the last START_MEASURE of the start run."""
-    d = np.loadtxt(folder / f"{name}.dat")
+    d = read_waves(folder / f"{name}.dat", ("t", "clk_root", "vreg", "fb"))
     tt, vroot, vreg = d[:, 0], d[:, 1], d[:, 2]
     t1 = tt[-1]
     t0 = t1 - START_MEASURE
@@ -452,7 +480,7 @@ def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str
         [f"d_o{d['integ'][0] + i}" for i in range(d['integ'][1])]
     after = "\n".join([f"eprvcd {' '.join(probes)} > inlock.vcd",
                        "set wr_singlescale",
-                       "wrdata inlock.dat v(clk_root) v(ref) i(Vdd)"])
+                       "wrdata inlock.dat v(clk_root) i(Vdd) v(fb) v(ref)"])
     t_pause, action = inlock_action(float(c["vdd"]))
     L.append(".save v(clk_root) v(ref) v(fb) i(Vdd)")
     L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after,
@@ -482,35 +510,40 @@ def sign_agreement(e: np.ndarray, integ: np.ndarray, width: int = 17) -> np.ndar
 
 
 def report_inlock(c: dict, folder: Path) -> None:
-    """Count and correction sign over the judged cycles of the in-lock run."""
+    """Phase, count and correction sign over the judged cycles of the in-lock run, every
+    time from the waveforms' crossings."""
+    data = read_waves(folder / "inlock.dat", INLOCK_COLUMNS)
+    col = {k: data[:, INLOCK_COLUMNS.index(k)] for k in INLOCK_COLUMNS}
+    vdd = float(c["vdd"])
     ev = measure.read_vcd(folder / "inlock.vcd")
     d = mloop.DOUT
-    rec = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early", rst="d_rst_n",
-                         lock=f"d_o{d['lock'][0]}",
-                         code=[f"d_o{d['code'][0] + i}" for i in range(8)],
-                         gear=[f"d_o{d['gear'][0] + i}" for i in range(2)])
-    integ = sum((measure.level_at(ev[f"d_o{d['integ'][0] + i}"], rec["t_ref"] + T_REF / 2) == 1)
+    logic = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early", rst="d_rst_n",
+                           lock=f"d_o{d['lock'][0]}",
+                           code=[f"d_o{d['code'][0] + i}" for i in range(8)],
+                           gear=[f"d_o{d['gear'][0] + i}" for i in range(2)])
+    integ = sum((measure.level_at(ev[f"d_o{d['integ'][0] + i}"], logic["t_ref"] + T_REF / 2) == 1)
                 .astype(np.int64) << i for i in range(d["integ"][1]))
     first = INLOCK_FIRST
     last = first + INLOCK_CYCLES
-    if len(rec["t_ref"]) < last + 1:
-        raise spice.BenchError(f"in-lock run: {len(rec['t_ref'])} reference edges, {last + 1} needed")
-    spice.emit("inlock_phase_first_ps", rec["fb_to_ref"][first] * 1e12, "{:.1f}")
-    spice.emit("inlock_phase_worst_ps", np.nanmax(np.abs(rec["fb_to_ref"][first:last])) * 1e12, "{:.1f}")
-    if not abs(rec["fb_to_ref"][first]) <= INLOCK_PHASE_MAX:
-        raise spice.BenchError(f"in-lock run: fb is {rec['fb_to_ref'][first] * 1e12:.1f} ps from the "
+    if len(logic["t_ref"]) < last + 1:
+        raise spice.BenchError(f"in-lock run: {len(logic['t_ref'])} reference edges, {last + 1} needed")
+    rec = timed(logic, col["t"], col["fb"], col["ref"], vdd)
+
+    # Time fb against ref on the judged cycles
+    phase = rec["fb_to_ref"][first:last]
+    if np.any(np.isnan(phase)):
+        missing = [first + int(k) for k in np.flatnonzero(np.isnan(phase))]
+        raise spice.BenchError(f"in-lock run: no fb edge within half a period of reference edge(s) {missing}")
+    spice.emit("inlock_phase_first_ps", phase[0] * 1e12, "{:.2f}")
+    spice.emit("inlock_phase_first_sampled_ps", rec["fb_to_ref_sampled"][first] * 1e12, "{:.2f}")
+    spice.emit("inlock_phase_worst_ps", np.max(np.abs(phase)) * 1e12, "{:.2f}")
+    if not abs(phase[0]) <= INLOCK_PHASE_MAX:
+        raise spice.BenchError(f"in-lock run: fb is {phase[0] * 1e12:.1f} ps from the "
                                f"first judged reference edge, not in lock")
 
     # Count the clock's edges in each judged reference cycle
-    data = np.loadtxt(folder / "inlock.dat", ndmin=2)
-    if data.shape[1] != 4:
-        raise spice.BenchError(f"inlock.dat: {data.shape[1]} columns, 4 needed (t, clk_root, ref, i(Vdd))")
-    vdd = float(c["vdd"])
-    t_clock = rising(data[:, 0], data[:, 1], vdd / 2)
-    t_ref = rising(data[:, 0], data[:, 2], vdd / 2)
-    t_ref = t_ref[t_ref > RST_RISE][first:last + 1]
-    if len(t_ref) < INLOCK_CYCLES + 1:
-        raise spice.BenchError(f"inlock.dat: {len(t_ref)} judged reference edges, {INLOCK_CYCLES + 1} needed")
+    t_clock = rising(col["t"], col["clk_root"], vdd / 2)
+    t_ref = rec["t_ref"][first:last + 1]
     counts = count_per_cycle(t_clock, t_ref)
     print("inlock_counts: " + " ".join(str(int(x)) for x in counts), flush=True)
     spice.emit("inlock_count_min", int(counts.min()))
@@ -530,13 +563,13 @@ def report_inlock(c: dict, folder: Path) -> None:
     # Take power and spur over the judged cycles
     print(f"power_mw_run: transistor in-lock run, the {INLOCK_CYCLES} judged reference cycles", flush=True)
     print(f"spur_dbc_run: transistor in-lock run, the {INLOCK_CYCLES} judged reference cycles", flush=True)
-    power_and_spur(c, data[:, 0], data[:, 1], data[:, 3], t_ref[0], t_ref[-1])
+    power_and_spur(c, col["t"], col["clk_root"], col["i(Vdd)"], t_ref[0], t_ref[-1])
 
 
 def read_lockstart(c: dict, folder: Path) -> float:
     """The ring's frequency at the trimmed code, from fb's period after the release in
     the lock-start run."""
-    d = np.loadtxt(folder / "lockstart.dat", ndmin=2)
+    d = read_waves(folder / "lockstart.dat", ("t", "clk_root", "vreg", "fb"))
     fb_up = rising(d[:, 0], d[:, 3], float(c["vdd"]) / 2)
     fb_up = fb_up[fb_up > LOCKSTART_RELEASE + T_REF]
     if len(fb_up) < 2:
@@ -608,47 +641,21 @@ def power_and_spur(c: dict, t: np.ndarray, vroot: np.ndarray, idd: np.ndarray,
     spice.emit("spur_dbc", spur_dbc(t[m], vroot[m], f_target(RATIO)), "{:.1f}")
 
 
-def fb_to_ref_analog(t: np.ndarray, v_fb: np.ndarray, v_ref: np.ndarray, ref_edges: np.ndarray,
-                     vdd: float) -> np.ndarray:
-    """fb-to-ref time (s, > 0 when fb rose first) at each of the bridge's reference edges
-    REF_EDGES (s), from the waveforms' half-swing crossings; nan where no fb edge lies
-    within half a reference period. The bridges' digital fb edges come up to a time step
-    (3.3 ps) late, as much as a tenth of the starting phase error."""
-    ref_up = rising(t, v_ref, vdd / 2)
-    fb_up = rising(t, v_fb, vdd / 2)
-    if len(ref_up) == 0:
-        raise spice.BenchError("no rising reference edge in the waveform")
-    out = np.full(len(ref_edges), np.nan)
-    for k, t_digital in enumerate(ref_edges):
-        j = int(np.argmin(np.abs(ref_up - t_digital)))
-        if abs(ref_up[j] - t_digital) > 10e-12:
-            raise spice.BenchError(f"no reference crossing in the waveform within 10 ps of the "
-                                   f"bridge's edge at {t_digital * 1e9:.3f} ns")
-        if len(fb_up) == 0:
-            continue
-        i = int(np.argmin(np.abs(fb_up - ref_up[j])))
-        if abs(fb_up[i] - ref_up[j]) < T_REF / 2:
-            out[k] = ref_up[j] - fb_up[i]
-    return out
-
-
 def report(c: dict, folder: Path) -> tuple[dict, int, int]:
-    """Figures of the finished closed loop, all from its lock window: the 32 reference
-    cycles that raised lock. Returns the per-cycle record (fb_to_ref_analog added), the
-    first judged cycle and the number of cycles with a decision."""
-    data = np.loadtxt(folder / "root.dat", ndmin=2)
-    if data.shape[1] != len(ROOT_COLUMNS):
-        raise spice.BenchError(f"root.dat: {data.shape[1]} columns, {len(ROOT_COLUMNS)} needed "
-                               f"({', '.join(ROOT_COLUMNS)})")
+    """Figures of the finished closed loop, every time from the crossings of fb and ref,
+    the lock figures from its lock window: the 32 reference cycles that raised lock.
+    Returns the per-cycle record, the first judged cycle and the number of cycles with
+    a decision."""
+    data = read_waves(folder / "root.dat", ROOT_COLUMNS)
+    col = {k: data[:, ROOT_COLUMNS.index(k)] for k in ROOT_COLUMNS}
     ev = measure.read_vcd(folder / "loop.vcd")
     d = mloop.DOUT
-    rec = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early", rst="d_rst_n",
-                         lock=f"d_o{d['lock'][0]}",
-                         code=[f"d_o{d['code'][0] + i}" for i in range(8)],
-                         gear=[f"d_o{d['gear'][0] + i}" for i in range(2)])
-    measure.write_csv(folder / "cycles.csv", rec, measure.moving_average(rec["fb_to_ref"], 16))
-    rec["fb_to_ref_analog"] = fb_to_ref_analog(data[:, 0], data[:, 4], data[:, 5], rec["t_ref"],
-                                               float(c["vdd"]))
+    logic = measure.cycles(ev, ref="d_ref", fb="d_fb", early="d_early", rst="d_rst_n",
+                           lock=f"d_o{d['lock'][0]}",
+                           code=[f"d_o{d['code'][0] + i}" for i in range(8)],
+                           gear=[f"d_o{d['gear'][0] + i}" for i in range(2)])
+    rec = timed(logic, col["t"], col["fb"], col["ref"], float(c["vdd"]))
+    measure.write_csv(folder / "cycles.csv", rec, measure.moving_average(rec["fb_to_ref"], GAP_AVERAGE))
 
     # Drop the last record: its decision lies past the end of the run
     n = len(rec["lock"]) - 1
@@ -656,7 +663,10 @@ def report(c: dict, folder: Path) -> tuple[dict, int, int]:
     if len(seen) == 0:
         raise spice.BenchError("no fb edge near a reference edge after the divider's release")
     first = RELEASE_EDGE + 1 + int(seen[0])
-    spice.emit("phase_start_ps", rec["fb_to_ref"][first] * 1e12, "{:.1f}")
+    print("phase_start_run: transistor closed loop, fb and ref timed on their waveforms; "
+          "phase_start_sampled_ps: the same edge as the logic's bridges dated it", flush=True)
+    spice.emit("phase_start_ps", rec["fb_to_ref"][first] * 1e12, "{:.2f}")
+    spice.emit("phase_start_sampled_ps", rec["fb_to_ref_sampled"][first] * 1e12, "{:.2f}")
     if abs(rec["fb_to_ref"][first]) < PHASE_MIN:
         raise spice.BenchError(f"the starting phase error is under {PHASE_MIN * 1e12:.0f} ps")
     spice.emit("cycles", n - first)
@@ -670,7 +680,8 @@ def report(c: dict, folder: Path) -> tuple[dict, int, int]:
         spice.emit("lock_held_to_end", int(held))
         ppm = measure.lock_ppm(rec, lc, RATIO, T_REF, LOCK_WINDOW, need_lock=False)
         if held and ppm is not None:
-            print("lock_ppm_run: transistor closed loop, the window that raised lock", flush=True)
+            print("lock_ppm_run: transistor closed loop, the window that raised lock, fb timed on "
+                  "its waveform", flush=True)
             spice.emit("lock_ppm", abs(ppm), "{:.1f}")
             spice.emit("lock_ppm_signed", ppm, "{:.1f}")
         else:
@@ -680,7 +691,7 @@ def report(c: dict, folder: Path) -> tuple[dict, int, int]:
         # Power and spur over the lock window
         print("power_mw_run: transistor closed loop, the window that raised lock", flush=True)
         print("spur_dbc_run: transistor closed loop, the window that raised lock", flush=True)
-        power_and_spur(c, data[:, 0], data[:, 1], data[:, 2],
+        power_and_spur(c, col["t"], col["clk_root"], col["i(Vdd)"],
                        rec["t_ref"][lc - LOCK_WINDOW], rec["t_ref"][lc])
     return rec, first, n
 
@@ -893,6 +904,7 @@ def main() -> None:
               f"step_gap_pct not printed", flush=True)
         stages(folder, {"fit": (params["steps"], params["wall_s"]), "model": (m["steps"], m["wall_s"])})
         spice.emit("wall_s", time.time() - t0, "{:.0f}")
+        spice.emit_core_seconds()
         return
 
     # Start run: the running ring and its frequency at the trimmed code
@@ -907,6 +919,8 @@ def main() -> None:
     spice.emit("fine_init_exact", exact, "{:.3f}")
     if args.start_only:
         stages(folder)
+        spice.emit("wall_s", time.time() - t0, "{:.0f}")
+        spice.emit_core_seconds()
         return
 
     # Closed loop, the reference aimed just after the divider's release
@@ -928,9 +942,8 @@ def main() -> None:
     # The model from the same start, compared on the response to the starting phase error
     print(f"loop: the model from the same start ({time.time() - t0:.0f} s)", flush=True)
     params = fit_model(c, folder, t)
-    analog = rec["fb_to_ref_analog"][first:n]
-    phase = float(analog[0])
-    spice.emit("phase_start_analog_ps", phase * 1e12, "{:.2f}")
+    response = rec["fb_to_ref"][first:n]
+    phase = float(response[0])
     # Feed the model the transistor loop's vreg
     print("model_vreg_run: transistor closed loop's vreg (root.dat) from its time origin, "
           "averaged over a reference period at each of the model's reference edges", flush=True)
@@ -944,9 +957,10 @@ def main() -> None:
     print(f"step_gap_pct_run: transistor closed loop (fb and ref timed on their waveforms) against "
           f"the model from its start, over the transistor's {n - first} cycles, on the "
           f"{GAP_AVERAGE}-cycle moving average", flush=True)
-    spice.emit("step_gap_pct", step_gap(analog, m["fb_to_ref"], phase, folder), "{:.1f}")
+    spice.emit("step_gap_pct", step_gap(response, m["fb_to_ref"], phase, folder), "{:.1f}")
     stages(folder, {"fit": (params["steps"], params["wall_s"]), "model": (m["steps"], m["wall_s"])})
     spice.emit("wall_s", time.time() - t0, "{:.0f}")
+    spice.emit_core_seconds()
 
 
 if __name__ == "__main__":

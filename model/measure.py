@@ -94,6 +94,49 @@ def cycles(ev: dict, ref: str, fb: str, early: str, rst: str, lock: str, code: l
                 code=code_v, gear=gear_v, k0=k0, cycle_of_ref=lambda k_pwl: k_pwl - k0)
 
 
+# ---------------------------------------------------------------- times from the waveforms
+def crossings(t, v, level: float) -> np.ndarray:
+    """Times (s) at which V rises through LEVEL, linearly interpolated between time
+    points. ValueError for unequal lengths, under two points, a value that is not
+    finite or time running back."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("t and v: one value a time point, two or more")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise ValueError("t or v is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time runs back")
+    a, b = v[:-1] - level, v[1:] - level
+    i = np.flatnonzero((a < 0) & (b >= 0))
+    return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
+
+
+def fb_to_ref_crossings(ref_digital, ref_up, fb_up, t_ref: float = 4e-9,
+                        match: float = 10e-12) -> tuple[np.ndarray, np.ndarray]:
+    """For each reference edge the logic saw (REF_DIGITAL, s), ref's own crossing and the
+    fb-to-ref time to fb's nearest crossing (s, > 0 when fb rose first; nan where none
+    lies within half a reference period). REF_UP and FB_UP are rising crossings. A
+    bridge dates an edge at the first time point past it, so each digital edge must
+    have a crossing at most MATCH before or after it; ValueError where none has."""
+    ref_digital = np.asarray(ref_digital, dtype=float)
+    ref_up, fb_up = np.asarray(ref_up, dtype=float), np.asarray(fb_up, dtype=float)
+    if len(ref_up) == 0:
+        raise ValueError("no rising reference crossing")
+    t_cross = np.full(len(ref_digital), np.nan)
+    fb_to_ref = np.full(len(ref_digital), np.nan)
+    for k, t_digital in enumerate(ref_digital):
+        j = int(np.argmin(np.abs(ref_up - t_digital)))
+        if abs(ref_up[j] - t_digital) > match:
+            raise ValueError(f"no reference crossing within {match * 1e12:.0f} ps of the logic's "
+                             f"edge at {t_digital * 1e9:.4f} ns")
+        t_cross[k] = ref_up[j]
+        if len(fb_up):
+            i = int(np.argmin(np.abs(fb_up - ref_up[j])))
+            if abs(fb_up[i] - ref_up[j]) < t_ref / 2:
+                fb_to_ref[k] = ref_up[j] - fb_up[i]
+    return t_cross, fb_to_ref
+
+
 def lock_cycle(lock: np.ndarray):
     """First cycle with lock asserted, or None."""
     idx = np.flatnonzero(lock)

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 
@@ -107,29 +108,83 @@ def _edges(t, times, vdd, ramp=10e-12):
     return v
 
 
-def test_fb_to_ref_analog_known_and_signed():
-    print("loop model: fb-to-ref from waveforms, fb first and fb last")
+def _logic(t_ref_digital, t_fb_digital, lock_from=0):
+    """A record as measure.cycles gives it, from the logic's sampled edges."""
+    n = len(t_ref_digital)
+    t_ref, t_fb = np.asarray(t_ref_digital), np.asarray(t_fb_digital)
+    return dict(t_ref=t_ref, fb_to_ref=t_ref - t_fb,
+                e=np.where(np.arange(n) % 2 == 0, 1, -1), lock=np.arange(n) >= lock_from,
+                code=np.full(n, 70), gear=np.full(n, 2))
+
+
+def _sampled(t, times):
+    """Each time as a bridge dates it: the first time point at or past it."""
+    return t[np.searchsorted(t, times)]
+
+
+def test_timed_known_and_signed():
+    print("loop bench: fb-to-ref from the waveforms, fb first and fb last")
     vdd = 0.7
     t = np.arange(0, 20e-9, 3.3e-12)
     t_ref = 2e-9 + 4e-9 * np.arange(4)
     lead = np.array([5e-12, -7e-12, 12.5e-12, -0.4e-12])       # > 0: fb rose first
     v_ref = _edges(t, t_ref, vdd)
     v_fb = _edges(t, t_ref - lead, vdd)
-    got = tl.fb_to_ref_analog(t, v_fb, v_ref, t_ref + 1.1e-12, vdd)
-    assert np.allclose(got, lead, atol=0.05e-12)
+    rec = _logic(_sampled(t, t_ref), _sampled(t, t_ref - lead))
+    got = tl.timed(rec, t, v_fb, v_ref, vdd)
+    assert np.allclose(got["fb_to_ref"], lead, rtol=0, atol=0.05e-12)
+    assert np.allclose(got["t_ref"], t_ref, rtol=0, atol=0.05e-12)
+    assert np.array_equal(got["fb_to_ref_sampled"], rec["fb_to_ref"])
+    assert np.array_equal(got["e"], rec["e"]) and np.array_equal(got["lock"], rec["lock"])
+    # fb and ref swapped: every sign turns
+    swapped = tl.timed(_logic(_sampled(t, t_ref - lead), _sampled(t, t_ref)), t, v_ref, v_fb, vdd)
+    assert np.allclose(swapped["fb_to_ref"], -lead, rtol=0, atol=0.05e-12)
 
 
-def test_fb_to_ref_analog_missing_edges():
+def test_timed_lock_ppm_off_the_step_grid():
+    print("loop bench: lock_ppm of a ring 120 ppm fast over the 32 cycles that raise lock")
+    vdd = 0.7
+    t = np.arange(0, 150e-9, 3.3e-12)
+    t_ref = 2e-9 + 4e-9 * np.arange(36)
+    t_fb = 2e-9 + 9e-12 + 4e-9 / (1 + 120e-6) * np.arange(36)
+    rec = _logic(_sampled(t, t_ref), _sampled(t, t_fb), lock_from=34)
+    got = tl.timed(rec, t, _edges(t, t_fb, vdd), _edges(t, t_ref, vdd), vdd)
+    ppm = measure.lock_ppm(got, 34, 24, 4e-9, 32, need_lock=False)
+    assert ppm == pytest.approx(120.0, abs=0.5)
+    # the sampled edges of the same run read a value of the step grid (3.3 ps in 128 ns)
+    assert measure.lock_ppm(rec, 34, 24, 4e-9, 32, need_lock=False) == pytest.approx(125.8, abs=0.1)
+    # fb slow: the sign turns
+    t_slow = 2e-9 - 9e-12 + 4e-9 / (1 - 120e-6) * np.arange(36)
+    slow = tl.timed(_logic(_sampled(t, t_ref), _sampled(t, t_slow), lock_from=34), t,
+                    _edges(t, t_slow, vdd), _edges(t, t_ref, vdd), vdd)
+    assert measure.lock_ppm(slow, 34, 24, 4e-9, 32, need_lock=False) == pytest.approx(-120.0, abs=0.5)
+
+
+def test_timed_missing_or_garbled():
     vdd = 0.7
     t = np.arange(0, 20e-9, 3.3e-12)
     t_ref = 2e-9 + 4e-9 * np.arange(4)
     v_ref = _edges(t, t_ref, vdd)
-    got = tl.fb_to_ref_analog(t, _edges(t, t_ref[:2] - 5e-12, vdd), v_ref, t_ref, vdd)
-    assert np.allclose(got[:2], 5e-12, atol=0.05e-12) and np.all(np.isnan(got[2:]))
+    rec = _logic(_sampled(t, t_ref), _sampled(t, t_ref - 5e-12))
+    got = tl.timed(rec, t, _edges(t, t_ref[:2] - 5e-12, vdd), v_ref, vdd)
+    assert np.allclose(got["fb_to_ref"][:2], 5e-12, atol=0.05e-12) and np.all(np.isnan(got["fb_to_ref"][2:]))
     with pytest.raises(spice.BenchError, match="within 10 ps"):
-        tl.fb_to_ref_analog(t, v_ref, v_ref, t_ref + 50e-12, vdd)
+        tl.timed(_logic(t_ref + 50e-12, t_ref), t, v_ref, v_ref, vdd)
     with pytest.raises(spice.BenchError, match="no rising reference"):
-        tl.fb_to_ref_analog(t, v_ref, np.zeros_like(t), t_ref, vdd)
+        tl.timed(rec, t, v_ref, np.zeros_like(t), vdd)
+    with pytest.raises(spice.BenchError, match="not finite"):
+        tl.timed(rec, t, np.where(t > 5e-9, np.nan, v_ref), v_ref, vdd)
+
+
+def test_read_waves_missing_or_garbled(tmp_path):
+    columns = ("t", "clk_root", "i(Vdd)", "fb", "ref")
+    with pytest.raises(spice.BenchError, match="no waveforms"):
+        tl.read_waves(tmp_path / "inlock.dat", columns)
+    np.savetxt(tmp_path / "inlock.dat", np.zeros((10, 4)))
+    with pytest.raises(spice.BenchError, match="4 columns, 5 needed"):
+        tl.read_waves(tmp_path / "inlock.dat", columns)
+    np.savetxt(tmp_path / "inlock.dat", np.arange(50.0).reshape(10, 5))
+    assert tl.read_waves(tmp_path / "inlock.dat", columns)[3, 4] == 19.0
 
 
 def test_two_runs_rule_by_process():

@@ -106,6 +106,62 @@ def test_lock_ppm_window_before_lock():
     assert measure.lock_ppm(rec, 20, 24, need_lock=False) is None      # window before the run
 
 
+# ---- times from the waveforms ----
+def _edges(t, times, vdd=0.7, ramp=10e-12):
+    """A waveform rising through vdd/2 at each of TIMES and falling 2 ns later."""
+    v = np.zeros_like(t)
+    for x in times:
+        v += vdd * np.clip((t - x) / ramp + 0.5, 0, 1) - vdd * np.clip((t - x - 2e-9) / ramp + 0.5, 0, 1)
+    return v
+
+
+def test_crossings_known_between_time_points():
+    print("measure: rising crossings on a 3.3 ps grid, off the grid")
+    t = np.arange(0, 12e-9, 3.3e-12)
+    rises = np.array([1.0011e-9, 5.0027e-9, 9.0002e-9])
+    got = measure.crossings(t, _edges(t, rises), 0.35)
+    assert np.allclose(got, rises, rtol=0, atol=1e-15)
+    # falling edges 2 ns later are not counted; a higher level crosses later on the ramp
+    assert len(got) == 3
+    assert np.allclose(measure.crossings(t, _edges(t, rises), 0.4375), rises + 1.25e-12, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.arange(4.0), np.arange(3.0)),                   # unequal lengths
+    (np.arange(1.0), np.arange(1.0)),                   # one point
+    (np.arange(4.0), np.array([0, np.nan, 1, 0])),      # a value lost
+    (np.array([0, 2, 1, 3.0]), np.array([0, 1, 0, 1.0])),   # time runs back
+])
+def test_crossings_refuse_garbled(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+
+
+def test_fb_to_ref_crossings_known_and_signed():
+    print("measure: fb-to-ref from crossings, fb first and fb last, digital edges a step late")
+    t_ref = 2e-9 + 4e-9 * np.arange(5)
+    lead = np.array([5e-12, -7e-12, 12.5e-12, -0.4e-12, 26.3e-12])      # > 0: fb rose first
+    late = np.array([3.2e-12, 0.1e-12, 1.7e-12, 3.3e-12, 2.0e-12])      # the bridge's lag
+    got_ref, got = measure.fb_to_ref_crossings(t_ref + late, t_ref, t_ref - lead)
+    assert np.allclose(got_ref, t_ref, rtol=0, atol=1e-18)
+    assert np.allclose(got, lead, rtol=0, atol=1e-18)
+    # ref and fb swapped: every sign turns
+    _, swapped = measure.fb_to_ref_crossings(t_ref - lead, t_ref - lead, t_ref)
+    assert np.allclose(swapped, -lead, rtol=0, atol=1e-18)
+
+
+def test_fb_to_ref_crossings_missing_edges():
+    t_ref = 2e-9 + 4e-9 * np.arange(4)
+    _, got = measure.fb_to_ref_crossings(t_ref, t_ref, t_ref[:2] - 5e-12)
+    assert np.allclose(got[:2], 5e-12) and np.all(np.isnan(got[2:]))
+    _, none = measure.fb_to_ref_crossings(t_ref, t_ref, [])
+    assert np.all(np.isnan(none))
+    with pytest.raises(ValueError, match="within 10 ps"):
+        measure.fb_to_ref_crossings(t_ref + 11e-12, t_ref, t_ref)
+    with pytest.raises(ValueError, match="no rising reference"):
+        measure.fb_to_ref_crossings(t_ref, [], t_ref)
+
+
 def test_recovery_and_hold():
     ma = np.array([0.0] * 10 + [25.0, 20, 10, 4, 2, 1, 0, 0, 0, 0, 0])
     assert measure.recovery_cycles(ma, 10, 0.0, 25.0, frac=0.1, hold=4) == 4
