@@ -601,3 +601,26 @@ column. Fix: the relock model reads only time, root and vreg. Run:
 Cause: it looked for the fit's own runs before knowing that relock was left out. Fix: it
 looks for them only when relock runs. Run: `python3 benches/model.py --corner
 ff_0p735_m40c --fit FIT --no-ring --no-relock`.
+
+## Quiet bank drive and the supply bench
+
+**F87. 20 mV at 100 MHz on the tile supply gave 21.5 ps pp at the root at tt and 12.4 ps
+at ss, against 10 ps** (design review D3). Cause: the band and fine capacitors were pmos
+gate capacitors switched on with their line at vdd, so the line's level, the tile supply
+itself, set how far each channel inverted: -0.355 % of f per 10 mV of the lines, 23.2 ps
+pp from the lines alone at tt. Fix: the capacitors are nmos_slvt switched on with the line
+at vss, which is quiet; the off level, vdd, leaves only overlap capacitance, which does not
+move with it. An nmos on at vss inverts only over the ring node's upper swing, so at the
+same fins and l = 40n its step was 0.48 of the pmos's (tt 25 C: f(63, 128) 3.71 against
+2.28 GHz). Doubling the fins kept the step but doubled the off load (f(0, 0) at ff -40 C
+11.76 -> 6.40 GHz); doubling the length to 80n kept both (f(0, 0) unchanged, f(63, 128)
+2.38 GHz at tt, 2.58 GHz at ff -40 C, end points with an ideal vreg). Run: the supply bench,
+`python3 benches/supply.py --corner C`: 1.50 / 3.65 / 0.83 ps pp at tt / ss / ff, the
+lines alone 0.60 / 0.72 / 0.60 ps.
+
+**F88. The supply bench's first TIE read a sine's peak-to-peak 12 % high** (its own test:
+4.46 ps for a 2 ps peak modulation). Cause: the mean period came from a least-squares line
+through the edges, which tilts with a sine over whole ripple cycles. Fix: the mean period
+is the first edge to the last over whole ripple cycles; the vreg ripple's amplitude is
+read with the window's mean removed first (a DC level leaked 4 % into it). Run:
+`python3 -m pytest -q tests/bench/test_supply.py`.
