@@ -34,10 +34,37 @@ SWEEP_MARGIN = 1.03      # period estimate over 1/f linear in band (within 0.31 
 SWEEP_GROUPS = 5         # transients a swept tap, each with its own max step
 STEPS_A_PERIOD = 45      # at the fastest point of a group, timed on the ring node
 STEPS_AN_EDGE = 2        # on the root's 20-80 % rise, where the duty is read
+DUTY_STEPS_AN_EDGE = 4   # the same, where the duty alone is run: 2 scattered it by 0.4 points
 DUTY_BANDS = 1           # bands either side of the predicted 3 and 6 GHz bands
 WORKERS = 2              # ngspice runs at a time
 LEAD_IN = 0.4e-9         # band 0, fine 0 before a group's first code
 START = 0.8e-9           # start-up added to a group's first dwell
+
+
+def own_point(env: dict) -> bool:
+    """True where signoff runs the bench at the corner's own point, which judges the duty
+    alone; False at a point of the range rows' temperatures, and outside signoff.
+
+    signoff sets the same variables at both kinds of run (ss at 125 C, ff at -40 C), and
+    names the range rows' run folder <corner>[_<param>_<value>...]_temp_<T>; only that
+    name tells them apart, so a folder of any other form stops the bench."""
+    folder = env.get("SIGNOFF_DIR")
+    if not folder:
+        return False
+    name, corner, temp = Path(folder).name, env.get("SIGNOFF_CORNER", ""), env.get("SIGNOFF_TEMP", "")
+    if not corner or not name.startswith(corner):
+        raise spice.BenchError(f"run folder '{name}' does not start with the corner '{corner}'")
+    rest = name[len(corner):]
+    if "_temp_" not in rest:
+        return True
+    try:
+        same = float(rest.rsplit("_temp_", 1)[1]) == float(temp)
+    except ValueError:
+        same = False
+    if not same:
+        raise spice.BenchError(f"run folder '{name}' names another temperature than "
+                               f"SIGNOFF_TEMP = '{temp}'")
+    return False
 
 
 def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:
@@ -55,6 +82,13 @@ def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:
         lines.append(f"Vreg vreg 0 {{vsup*{0.72 + 0.04 * tap:.2f}}}   $ ideal regulator")
     else:
         lines.append("Xreg vdd 0 en byp vtrim0 vtrim1 vreg lartic_reg")
+
+    # Seed the operating point near the ring's metastable point: from 0 V, gmin and source
+    # stepping failed at tt, 0.735 V, -40 C (tap 1, nmos bank all off)
+    vreg = vsup * (0.72 + 0.04 * tap)
+    seeds = ([] if ideal_reg else [f"v(vreg)={vreg:.3f}"]) + [f"v({n})={vreg / 2:.3f}" for n in
+                                                              ("ring", "xdco.n1", "xdco.n2")]
+    lines.append(".nodeset " + " ".join(seeds))
     lines += ["Vmd vreg vreg_dco 0            $ DCO current",
               "Vmb vreg vreg_buf 0            $ buffer first-stage current",
               "Vdb vdd vdd_buf 0              $ buffer current from vdd",
@@ -110,10 +144,15 @@ def control(runs: list[tuple[str, float, str]], maxstep: str = MAXSTEP) -> str:
     return ".control\n" + "\n".join(b for b in body if b) + "\n.endc\n"
 
 
+# The nmos bank's devices, off with source, drain and body on one line, left the operating
+# point singular at tt, 0.665 V, -40 C, and the transient then stopped at 16 fs
+RSHUNT = ".option rshunt=1e10                $ 70 pA a node: off bank devices made the op singular\n"
+
+
 def deck(title: str, c: dict, temp: float, vsup: float, tap: int, ideal: bool,
          sched: list, runs: list, maxstep: str = MAXSTEP) -> str:
-    return (f"* {title}\n" + spice.KLU + spice.header(c, temp) + spice.cells() + netlist(vsup, tap, ideal)
-            + code_sources(sched) + control(runs, maxstep) + ".end\n")
+    return (f"* {title}\n" + spice.KLU + RSHUNT + spice.header(c, temp) + spice.cells()
+            + netlist(vsup, tap, ideal) + code_sources(sched) + control(runs, maxstep) + ".end\n")
 
 
 def load(path: Path):
@@ -216,14 +255,17 @@ def read_points(path: Path, wins: list, vsup: float, nper: int = NPER, nsettle: 
 
 
 def sweep_points(e: dict) -> list:
-    """Every band at fine 0 and 128, and fine 64 at the bands near 6.0 GHz, with a
-    period estimate a point (1/f linear in band code between the measured ends)."""
+    """Every band at fine 0 and 128, and fine 64 at the band predicted to hold 6.0 GHz
+    and either side, with a period estimate a point (1/f linear in band code between the
+    measured ends)."""
     p0 = {f: 1 / (e[(0, f)]["f"] * 1e9) for f in (0, 128)}
     p63 = {f: 1 / (e[(63, f)]["f"] * 1e9) for f in (0, 128)}
     def per(b, f):
         f = 0 if f == 0 else 128
         return p0[f] + (p63[f] - p0[f]) * b / 63
-    b6 = min(range(64), key=lambda b: abs(1 / per(b, 0) - 6e9))
+
+    # Take the fine unit's half-span slopes at the band whose fine range holds 6.0 GHz
+    b6 = cover_band(e, 6.0)
     pts = []
     for b in range(64):
         codes = (0, 64, 128) if abs(b - b6) <= 1 else (0, 128)
@@ -242,10 +284,44 @@ def cover_band(e: dict, fx: float) -> int:
                min(abs(f(b, 128) - fx), abs(f(b, 0) - fx)))
 
 
-def groups(points: list, count: int, edge: float = 0.0, duty: set = frozenset()) -> list[tuple[list, float]]:
+def holding_band(f0: dict, f1: dict, fx: float) -> int:
+    """The band the figures take for FX GHz, from f at fine 0 (F0) and 128 (F1) by band:
+    the lowest whose fine range holds it, else the nearest. A partial sweep must hold the
+    band below that one (no lower band then holds FX), or the range's end beyond FX."""
+    bands = sorted(f0)
+    whole = bands == list(range(64))
+    held = [b for b in bands if f1[b] <= fx <= f0[b]]
+    if held:
+        b = held[0]
+        if whole or b == 0 or b - 1 in f0:
+            return b
+        raise spice.BenchError(f"{fx} GHz: band {b - 1}, below band {b}, was not run")
+    if whole:
+        return min(bands, key=lambda b: min(abs(f1[b] - fx), abs(f0[b] - fx)))
+    if 0 in f0 and fx > f0[0]:
+        return 0
+    if 63 in f0 and fx < f1[63]:
+        return 63
+    raise spice.BenchError(f"{fx} GHz: no band of {bands} holds it")
+
+
+def duty_figures(s: dict) -> dict:
+    """The duty error at the root (worst over fine 0 and 128 of the bands holding 3 and
+    6 GHz) from the points S[(band, fine)], a whole or a partial sweep."""
+    f0 = {b: m["f"] for (b, k), m in s.items() if k == 0}
+    f1 = {b: m["f"] for (b, k), m in s.items() if k == 128}
+    if set(f0) != set(f1):
+        raise spice.BenchError(f"bands run at one fine end only: {sorted(set(f0) ^ set(f1))}")
+    b3, b6 = holding_band(f0, f1, 3.0), holding_band(f0, f1, 6.0)
+    duty = max(abs(s[(b, f)]["duty"] - 0.5) for b in (b3, b6) for f in (0, 128))
+    return {"duty_err_pct": 100 * duty, "band_3g": float(b3), "band_6g": float(b6)}
+
+
+def groups(points: list, count: int, edge: float = 0.0, duty: set = frozenset(),
+           per_edge: int = STEPS_AN_EDGE) -> list[tuple[list, float]]:
     """POINTS split by band into runs of equal period ratio (COUNT in all), each with the
     max step that gives STEPS_A_PERIOD at its fastest point (s); bands in DUTY get their
-    own run, with at most EDGE / STEPS_AN_EDGE."""
+    own run, with at most EDGE / PER_EDGE."""
     fast = {b: per for b, f, per in points if f == 0}
     lo, hi = min(fast.values()), max(fast.values())
     base = lambda b: min(count - 1, int(count * math.log(fast[b] / lo) / math.log(hi / lo)))  # noqa: E731
@@ -254,7 +330,7 @@ def groups(points: list, count: int, edge: float = 0.0, duty: set = frozenset())
         step.setdefault(base(b), fast[b] / SWEEP_MARGIN / STEPS_A_PERIOD)
 
     def h(b):
-        return min(step[base(b)], edge / STEPS_AN_EDGE) if edge and b in duty else step[base(b)]
+        return min(step[base(b)], edge / per_edge) if edge and b in duty else step[base(b)]
 
     runs = []
     for b in sorted(fast):
@@ -272,10 +348,11 @@ class Bench:
         self.ideal = ideal
         self.vop = float(self.c["vdd"])
         label = f"{self.c['name']}_{self.temp:g}c" + ("_ideal" if ideal else "")
-        self.dir = spice.run_dir("dco", "" if os.environ.get("SIGNOFF_DIR") else label)
         if folder:
             self.dir = Path(folder).resolve()
             self.dir.mkdir(parents=True, exist_ok=True)
+        else:
+            self.dir = spice.run_dir("dco", "" if os.environ.get("SIGNOFF_DIR") else label)
         self.steps = 0
         self.lock = threading.Lock()
         self.t0 = time.time()
@@ -318,8 +395,8 @@ class Bench:
         e[(0, 0)]["rise"] = rise_time(load(self.dir / f"ends_t{tap}.dat"), *wins[0][2:], self.vop)
         return e
 
-    def sweep_group(self, tap: int, k: int, pts: list, maxstep: float) -> dict:
-        name = f"sweep_t{tap}_g{k}"
+    def sweep_group(self, tap: int, k: int, pts: list, maxstep: float, kind: str = "sweep") -> dict:
+        name = f"{kind}_t{tap}_g{k}"
         sched, wins = schedule(pts, START, FAST_NPER + FAST_NSETTLE + 1)
 
         # Start from band 0, fine 0, as every other deck does: at ff, -40 C an operating
@@ -335,35 +412,52 @@ class Bench:
         self.sim(name, text)
         return read_points(self.dir / f"{name}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE, ring=True)
 
-    def sweep(self, tap: int, e: dict) -> dict:
+    def sweep(self, tap: int, e: dict, duty_only: bool = False) -> dict:
         # Give the bands near 3 and 6 GHz the root's step: the duty is read there
-        duty = {b for fx in (3.0, 6.0) for b in range(cover_band(e, fx) - DUTY_BANDS,
-                                                       cover_band(e, fx) + DUTY_BANDS + 1) if 0 <= b <= 63}
-        parts = list(enumerate(groups(sweep_points(e), SWEEP_GROUPS, e[(0, 0)]["rise"], duty)))
+        # (the duty alone: one band more below, which shows that no lower band holds it)
+        below = DUTY_BANDS + (1 if duty_only else 0)
+        near = [{b for b in range(cover_band(e, fx) - below, cover_band(e, fx) + DUTY_BANDS + 1)
+                 if 0 <= b <= 63} for fx in (3.0, 6.0)]
+        duty = near[0] | near[1]
+        kind = "duty" if duty_only else "sweep"
+        if duty_only:
+            # Run the duty bands alone at both fine ends, one transient a frequency
+            pts = [p for p in sweep_points(e) if p[1] in (0, 128)]
+            sets = [duty] if near[0] & near[1] else near
+            parts = list(enumerate(g for x in sets for g in groups(
+                [p for p in pts if p[0] in x], 1, e[(0, 0)]["rise"], duty, DUTY_STEPS_AN_EDGE)))
+        else:
+            parts = list(enumerate(groups(sweep_points(e), SWEEP_GROUPS, e[(0, 0)]["rise"], duty)))
 
         # Run the longest groups first
         cost = lambda p: (START + sum(x[2] for x in p[1][0]) * (FAST_NPER + FAST_NSETTLE + 1)) / p[1][1]  # noqa: E731
         parts.sort(key=cost, reverse=True)
         s = {}
         with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
-            for part in ex.map(lambda p: self.sweep_group(tap, p[0], *p[1]), parts):
+            for part in ex.map(lambda p: self.sweep_group(tap, p[0], *p[1], kind), parts):
                 s.update(part)
 
         # Write the sweep table
-        with open(self.dir / f"sweep_t{tap}.csv", "w") as fh:
+        with open(self.dir / f"{kind}_t{tap}.csv", "w") as fh:
             fh.write("band,fine,f_ghz,duty,p_dco_mw,p_buf_mw\n")
             for (b, f), m in sorted(s.items()):
                 fh.write(f"{b},{f},{m['f']:.6f},{m['duty']:.5f},{1e3 * m['p_dco']:.5f},{1e3 * m['p_buf']:.5f}\n")
 
         # Refuse a duty read at a band that ran at the long step
-        fr = self.figures(s)
+        fr = duty_figures(s) if duty_only else self.figures(s)
         for k in ("band_3g", "band_6g"):
             if int(fr[k]) not in duty:
                 raise spice.BenchError(f"tap {tap}: {k} = {fr[k]:.0f} is outside the bands run at "
                                        f"the root's step {sorted(duty)}")
         return s
 
-    def run(self):
+    def run(self, duty_only: bool = False):
+        if duty_only:
+            print(f"dco: the corner's own point ({self.dir.name}): the duty alone, at the bands "
+                  "holding 3 and 6 GHz; range and overlap are judged at the range points", flush=True)
+        else:
+            print(f"dco: the whole band sweep ({self.dir.name})", flush=True)
+
         # Choose the tap at the four power-up points
         pu = [(v, t) for v in PU_VDD for t in PU_TEMP]
         with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
@@ -376,20 +470,21 @@ class Bench:
             spice.emit(f"pu_{key}_tap", tap, "{:d}")
             taps.setdefault(tap, []).append((v, t))
 
-        # Run the end points at every chosen tap
-        with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
-            end = dict(zip(taps, ex.map(self.ends, taps)))
-
         # Sweep the lowest and the highest chosen tap only
         # f(band 0) is lowest at the lowest tap and f(band 63, fine 128) highest at the
         # highest; the shares (unit, span, band step) barely move with the tap, and the
         # taps between are covered by their end points
         swept = sorted({min(taps), max(taps)})
-        swp = {tap: self.sweep(tap, end[tap]) for tap in swept}
+
+        # Run the end points at every chosen tap (the duty alone: at the swept taps)
+        ended = swept if duty_only else sorted(taps)
+        with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+            end = dict(zip(ended, ex.map(self.ends, ended)))
+        swp = {tap: self.sweep(tap, end[tap], duty_only) for tap in swept}
 
         # Print the end points a tap
         worst = {}
-        for tap in sorted(taps):
+        for tap in ended:
             e = end[tap]
             spice.emit(f"tap{tap}_end_f_b0_f0_ghz", e[(0, 0)]["f"], "{:.4f}")
             spice.emit(f"tap{tap}_end_f_b63_f128_ghz", e[(63, 128)]["f"], "{:.4f}")
@@ -400,6 +495,15 @@ class Bench:
             spice.emit(f"tap{tap}_root_rise_ps", 1e12 * e[(0, 0)]["rise"], "{:.2f}")
             for k, x in (("f_high_ghz", e[(0, 0)]["f"]), ("f_low_ghz", e[(63, 128)]["f"])):
                 worst[k] = x if k not in worst else (min if k == "f_high_ghz" else max)(worst[k], x)
+
+        # Print the duty a swept tap, then the worst over the taps
+        if duty_only:
+            for tap in swept:
+                for k, x in duty_figures(swp[tap]).items():
+                    spice.emit(f"tap{tap}_{k}", x, "{:.4f}")
+            spice.emit("duty_err_pct", max(duty_figures(swp[t])["duty_err_pct"] for t in swept), "{:.4f}")
+            self.close(taps)
+            return
 
         # Print the swept figures a tap, then the worst over the taps
         for tap in swept:
@@ -416,11 +520,15 @@ class Bench:
                  "band_step_6g_pct", "band_to_span_6g", "kdco_6g_mhz"]
         for k in order:
             spice.emit(k, worst[k], "{:.4f}")
+        self.close(taps)
+
+    def close(self, taps: dict) -> None:
         spice.emit("f_thr_ghz", F_THR_GHZ)
         spice.emit("tap", max(taps), "{:d}")
         spice.emit("tap_min", min(taps), "{:d}")
         spice.emit("steps", self.steps, "{:d}")
         spice.emit("wall_s", time.time() - self.t0, "{:.1f}")
+        spice.emit_core_seconds()
 
     def figures(self, s: dict) -> dict:
         f0 = [s[(b, 0)]["f"] for b in range(64)]
@@ -429,9 +537,8 @@ class Bench:
         # overlap of bands b and b+1: the part of band b's fine range that band b+1 also
         # covers, as a share of band b's fine range
         ov = [(f0[b + 1] - f1[b]) / span[b] for b in range(63)]
-        cover = lambda fx: min(range(64), key=lambda b: 0 if f1[b] <= fx <= f0[b] else  # noqa: E731
-                               min(abs(f1[b] - fx), abs(f0[b] - fx)))
-        b3, b6 = cover(3.0), cover(6.0)
+        dty = duty_figures(s)
+        b3, b6 = int(dty["band_3g"]), int(dty["band_6g"])
         # fine unit as a share of f where f = 6.0 GHz: the period grows by the same step a
         # unit (caps add linearly), so a unit moves f there by (dT/dk) / T6; dT/dk is the
         # larger of the two half-span slopes of the band that holds 6.0 GHz
@@ -439,7 +546,6 @@ class Bench:
         slopes = [(per(b6, 64) - per(b6, 0)) / 64, (per(b6, 128) - per(b6, 64)) / 64] \
             if (b6, 64) in s else [(per(b6, 128) - per(b6, 0)) / 128]
         units = [6.0 * 6.0 * x for x in slopes]   # GHz a unit at 6.0 GHz: f^2 dT
-        duty = max(abs(s[(b, f)]["duty"] - 0.5) for b in (b3, b6) for f in (0, 128))
         return {
             "f_high_ghz": f0[0], "f_low_ghz": f1[63], "overlap_min": min(ov),
             "overlap_band": float(min(range(63), key=lambda b: ov[b])),
@@ -448,7 +554,7 @@ class Bench:
             "kdco_6g_mhz": 1e3 * max(units),
             "band_step_6g_pct": 100 * (f0[b6] - f0[min(b6 + 1, 63)]) / 6.0,
             "band_to_span_6g": (f0[b6] - f0[min(b6 + 1, 63)]) / span[b6],
-            "duty_err_pct": 100 * duty,
+            "duty_err_pct": dty["duty_err_pct"],
             "dco_power_mw": 1e3 * s[(b6, 0)]["p_dco"], "buf_power_mw": 1e3 * s[(b6, 0)]["p_buf"],
             "vreg_v": s[(b6, 0)]["vreg"],
             "band_3g": float(b3), "band_6g": float(b6),
@@ -462,9 +568,12 @@ def main():
     ap.add_argument("--temp", type=float)
     ap.add_argument("--ideal-reg", action="store_true", help="vreg from an ideal source")
     ap.add_argument("--folder", help="run folder (default build/run/dco/dev/<corner>_<temp>c)")
+    ap.add_argument("--duty-only", action="store_true",
+                    help="the duty alone, as at a corner's own point under signoff")
     a = ap.parse_args()
     temp = a.temp if a.temp is not None else (float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None)
-    Bench(a.corner, temp, a.ideal_reg, a.folder).run()
+    duty_only = a.duty_only or own_point(dict(os.environ))
+    Bench(a.corner, temp, a.ideal_reg, a.folder).run(duty_only)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 """dco bench measures"""
+import math
 import sys
 from pathlib import Path
 
@@ -123,8 +124,9 @@ def test_groups_cover_every_point_once_with_rising_steps():
 def test_sweep_points_find_the_6ghz_band_from_the_ends():
     pts = dco.sweep_points(_ends(8.85, 7.63, 2.38, 2.28))
     mid = sorted({b for b, f, _ in pts if f == 64})
-    b6 = round((1 / 6.0 - 1 / 8.85) / ((1 / 2.38 - 1 / 8.85) / 63))
-    assert mid == [b6 - 1, b6, b6 + 1]
+    # the lowest band whose fine-128 end, 1/f linear in band, falls to 6.0 GHz
+    b6 = math.ceil((1 / 6.0 - 1 / 7.63) / ((1 / 2.28 - 1 / 7.63) / 63))
+    assert mid == [b6 - 1, b6, b6 + 1] and b6 == 8
     # the estimate is the period with its margin, never shorter
     per = {(b, f): p for b, f, p in pts}
     assert per[(0, 0)] == pytest.approx(dco.SWEEP_MARGIN / 8.85e9)
@@ -180,3 +182,58 @@ def test_rise_time_of_a_known_edge():
     flat = [data[0], [0.0] * len(data[0])] + data[2:]
     with pytest.raises(spice.BenchError):
         dco.rise_time(flat, 0.0, 3e-9, VSUP)
+
+
+# ---- the corner's own point: the duty alone
+def _env(folder, corner="ss_0p665_125c", temp="125"):
+    return {"SIGNOFF_DIR": f"/x/build/signoff/lartic/dco/{folder}", "SIGNOFF_CORNER": corner,
+            "SIGNOFF_TEMP": temp}
+
+
+def test_own_point_told_from_the_run_folder():
+    # ss at 125 C: the same variables at both kinds of run, the folder's name alone differs
+    assert dco.own_point(_env("ss_0p665_125c")) is True
+    assert dco.own_point(_env("ss_0p665_125c_temp_125")) is False
+    assert dco.own_point(_env("ss_0p665_125c_temp_-40", temp="-40")) is False
+    assert dco.own_point(_env("ss_0p665_125c_cwire_3e-16")) is True
+    assert dco.own_point(_env("ss_0p665_125c_cwire_3e-16_temp_125")) is False
+    assert dco.own_point({}) is False
+
+
+@pytest.mark.parametrize("folder, temp", [("ss_0p665_125c_temp_-40", "125"), ("tt_0p70_25c", "125"),
+                                          ("ss_0p665_125c_temp_hot", "125")])
+def test_own_point_refuses_a_folder_it_cannot_read(folder, temp):
+    with pytest.raises(spice.BenchError):
+        dco.own_point(_env(folder, temp=temp))
+
+
+def _part(s, bands):
+    return {k: v for k, v in s.items() if k[0] in bands and k[1] in (0, 128)}
+
+
+def test_duty_from_the_bands_near_3_and_6_ghz_alone():
+    full = dco.Bench.figures(None, _bank())
+    b3, b6 = int(full["band_3g"]), int(full["band_6g"])
+    s = _bank({(b3, 128): 0.535, (b6, 0): 0.48, (b3 - 2, 0): 0.40})
+    part = dco.duty_figures(_part(s, {b3 - 1, b3, b3 + 1, b6 - 1, b6, b6 + 1}))
+    assert (part["band_3g"], part["band_6g"]) == (b3, b6)
+    assert part["duty_err_pct"] == pytest.approx(3.5)
+    assert dco.Bench.figures(None, s)["duty_err_pct"] == pytest.approx(part["duty_err_pct"])
+
+
+def test_duty_alone_refuses_bands_that_miss_the_lower_neighbour():
+    s = _bank()
+    b3 = int(dco.Bench.figures(None, s)["band_3g"])
+    with pytest.raises(spice.BenchError):
+        dco.duty_figures(_part(s, {b3, b3 + 1, 0, 1, 2}))
+    with pytest.raises(spice.BenchError):
+        dco.duty_figures(_part(s, {b3 + 5, b3 + 6, 0, 1}))
+    with pytest.raises(spice.BenchError):
+        dco.duty_figures({k: v for k, v in _part(s, {b3 - 1, b3, 0, 1}).items() if k != (b3, 128)})
+
+
+def test_duty_bands_alone_run_at_the_finer_edge_step():
+    pts = [p for p in dco.sweep_points(_ends(8.85, 7.63, 2.38, 2.28)) if p[0] in (40, 41, 42)]
+    parts = dco.groups(pts, 1, 8e-12, {40, 41, 42}, dco.DUTY_STEPS_AN_EDGE)
+    assert [h for _, h in parts] == [pytest.approx(8e-12 / dco.DUTY_STEPS_AN_EDGE)]
+    assert sorted(p for grp, _ in parts for p in grp) == sorted(pts)
