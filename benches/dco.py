@@ -6,6 +6,7 @@ import bisect
 import concurrent.futures as cf
 import math
 import os
+import re
 import sys
 import threading
 import time
@@ -47,24 +48,22 @@ def own_point(env: dict) -> bool:
 
     signoff sets the same variables at both kinds of run (ss at 125 C, ff at -40 C), and
     names the range rows' run folder <corner>[_<param>_<value>...]_temp_<T>; only that
-    name tells them apart, so a folder of any other form stops the bench."""
-    folder = env.get("SIGNOFF_DIR")
-    if not folder:
+    name tells them apart. A folder of any form not known for the own point runs the
+    whole bench, which costs time but never leaves a range figure out."""
+    folder, corner = env.get("SIGNOFF_DIR"), env.get("SIGNOFF_CORNER", "")
+    if not folder or not corner:
         return False
-    name, corner, temp = Path(folder).name, env.get("SIGNOFF_CORNER", ""), env.get("SIGNOFF_TEMP", "")
-    if not corner or not name.startswith(corner):
-        raise spice.BenchError(f"run folder '{name}' does not start with the corner '{corner}'")
-    rest = name[len(corner):]
-    if "_temp_" not in rest:
-        return True
+    name = Path(folder).name
+    rest = name[len(corner):] if name.startswith(corner) else None
+    if rest is None or not re.fullmatch(r"(_[a-z]\w*?_[^_]+)*", rest):
+        return False
+    if any(key == "temp" for key in re.findall(r"_([a-z]\w*?)_[^_]+", rest)):
+        return False
     try:
-        same = float(rest.rsplit("_temp_", 1)[1]) == float(temp)
-    except ValueError:
-        same = False
-    if not same:
-        raise spice.BenchError(f"run folder '{name}' names another temperature than "
-                               f"SIGNOFF_TEMP = '{temp}'")
-    return False
+        own_temp = float(spice.corners()[corner]["temp"])
+        return float(env.get("SIGNOFF_TEMP", own_temp)) == own_temp
+    except (KeyError, ValueError):
+        return False
 
 
 def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:

@@ -200,11 +200,12 @@ def test_own_point_told_from_the_run_folder():
     assert dco.own_point({}) is False
 
 
-@pytest.mark.parametrize("folder, temp", [("ss_0p665_125c_temp_-40", "125"), ("tt_0p70_25c", "125"),
-                                          ("ss_0p665_125c_temp_hot", "125")])
-def test_own_point_refuses_a_folder_it_cannot_read(folder, temp):
-    with pytest.raises(spice.BenchError):
-        dco.own_point(_env(folder, temp=temp))
+@pytest.mark.parametrize("folder, corner, temp", [
+    ("ss_0p665_125c_temp_-40", "ss_0p665_125c", "125"), ("tt_0p70_25c", "tt_0p70_25c", "125"),
+    ("ss_0p665_125c_temp_hot", "ss_0p665_125c", "125"), ("ss_0p665_125c_-40", "ss_0p665_125c", "125"),
+    ("temp_125", "ss_0p665_125c", "125"), ("ss_0p665_125c", "nokit_corner", "125")])
+def test_own_point_runs_the_whole_bench_where_the_folder_is_not_known(folder, corner, temp):
+    assert dco.own_point(_env(folder, corner=corner, temp=temp)) is False
 
 
 def _part(s, bands):
