@@ -34,7 +34,7 @@ int main(int argc, char** argv) {
     P.reset();
     start(P, 9, 64, 12);
     double f = f_measured(P, 1000);
-    double want = 1000.0 / (1000.0 / 6.371197 + 0.5 * (1000.0 / 5.711422 - 1000.0 / 6.371197));
+    double want = 1000.0 / (1000.0 / 6.658238 + 0.5 * (1000.0 / 5.985809 - 1000.0 / 6.658238));
     check(std::fabs(f / want - 1.0) < 1e-9, "dco_table_tt", "band 9, code 64: %.6f GHz, want "
           "%.6f GHz (period halfway between fine 0 and fine 128)", f, want);
     double ppm = P.window_ppm();
@@ -44,8 +44,8 @@ int main(int argc, char** argv) {
     P.write(TAP, 1);
     P.run(2);
     f = f_measured(P, 1000);
-    check(std::fabs(f / (want * 1.0734) - 1.0) < 1e-9, "dco_tap_gain",
-          "tap 1: %.6f GHz, want %.6f", f, want * 1.0734);
+    check(std::fabs(f / (want * 1.0730) - 1.0) < 1e-9, "dco_tap_gain",
+          "tap 1: %.6f GHz, want %.6f", f, want * 1.0730);
   }
 
   // A slow DCO reads a negative ppm
@@ -53,9 +53,9 @@ int main(int argc, char** argv) {
     Plant P(dco_tt);
     P.noise_ps = 0;
     P.reset();
-    start(P, 10, 64, 12);
+    start(P, 11, 64, 12);
     double ppm = P.window_ppm();
-    double f = 1000.0 / (1000.0 / 6.178340 + 0.5 * (1000.0 / 5.556398 - 1000.0 / 6.178340));
+    double f = 1000.0 / (1000.0 / 6.284338 + 0.5 * (1000.0 / 5.683565 - 1000.0 / 6.284338));
     check(std::fabs(ppm - (f / 6.0 - 1.0) * 1e6) < 0.01 && ppm < 0, "window_ppm_slow",
           "%+.3f ppm, want %+.3f", ppm, (f / 6.0 - 1.0) * 1e6);
   }
@@ -73,7 +73,7 @@ int main(int argc, char** argv) {
     P.write(MON_EN, 0);
     P.run(2);
     int count = P.read(0);
-    double f = 1000.0 / (1000.0 / 5.830663 + 0.5 * (1000.0 / 5.308594 - 1000.0 / 5.830663));
+    double f = 1000.0 / (1000.0 / 5.930592 + 0.5 * (1000.0 / 5.369542 - 1000.0 / 5.930592));
     double want = f * 128.0;
     check(std::fabs(count - want) <= 1.0, "monitor_count", "%d counts over 64 cycles, want "
           "%.2f", count, want);
@@ -94,7 +94,7 @@ int main(int argc, char** argv) {
     P.noise_ps = 0;
     P.start_ps = lead;
     P.reset();
-    double f = 1000.0 / (1000.0 / 6.371197 + 0.5 * (1000.0 / 5.711422 - 1000.0 / 6.371197));
+    double f = 1000.0 / (1000.0 / 6.658238 + 0.5 * (1000.0 / 5.985809 - 1000.0 / 6.658238));
     P.drift = 6.0 / f - 1.0;                // on target at N = 24
     P.write(DIV_RST, 1);
     P.write(BAND, 9);
@@ -116,8 +116,8 @@ int main(int argc, char** argv) {
     P.vdd_of = [](uint64_t) { return 0.71; };
     P.run(2);
     double f1 = f_measured(P, 200);
-    check(std::fabs(f1 / f0 - 1.0 - 0.0204) < 1e-9, "supply_kv", "+10 mV: f x %.5f, want "
-          "1.02040", f1 / f0);
+    check(std::fabs(f1 / f0 - 1.0 - 0.0203) < 1e-9, "supply_kv", "+10 mV: f x %.5f, want "
+          "1.02030", f1 / f0);
     P.vdd_of = nullptr;
     P.run(2);
     P.write(BYPASS, 0);

@@ -624,3 +624,36 @@ through the edges, which tilts with a sine over whole ripple cycles. Fix: the me
 is the first edge to the last over whole ripple cycles; the vreg ripple's amplitude is
 read with the window's mean removed first (a DC level leaked 4 % into it). Run:
 `python3 -m pytest -q tests/bench/test_supply.py`.
+
+**F89. With the nmos bank every tt deck of the dco bench stopped at power-up.** At 0.665 V
+-40 C the transient stopped at 16 fs ("Timestep too small"); with a shunt added, 0.735 V
+-40 C on tap 1 found no operating point (gmin, source stepping and the transient's own op
+all failed). Cause: the bank's off devices have source, drain and body on one line, which
+leaves the ring nodes with no DC path but the ring's own devices at a near-metastable
+point. Fix: every dco bench deck (and so the loop bench's trim and the model's fit, which
+use them) carries `.option rshunt=1e10`, as the loop's decks already did, and a `.nodeset`
+of vreg and the three ring nodes near the ring's metastable point. Run: `python3
+benches/dco.py --corner tt_0p70_25c --temp -40` (and at 25 and 125 C) complete.
+
+**F90. The duty error at the clock root rose to 6.81 % at ff -40 C with the nmos bank,
+against 5 % (stretch row; 1.0 to 1.4 % with the pmos bank).** Cause: an nmos capacitor on at
+vss turns on only where the ring node is above its threshold, so the node dwells high, the
+more so at low temperature and high band; the buffer's self-biased stage pulls its input's
+mean to its trip point, a loop gain near 2, and corrects only part of it. Moving fins off
+`out` (17:32:17 fins a node) took 0.4 points off and cost range. Open: the duty needs a
+duty-cycle correction in the buffer or a symmetric bank (budget:buf_duty). Run: the dco
+bench at each corner's own point: 4.92 / 2.78 / 6.81 % at tt / ss / ff.
+
+**F91. With l = 80n the fine unit was 0.0903 % at 6 GHz at ss 125 C, against 0.09 %;
+at l = 76n the band search's cold start landed 6.5 units from the target at ff, against
+6.** Cause: the unit is the fine capacitor's share of f, and the band search's count is
+good to 0.26 % of f at N = 12, which smaller units turn into more units. Fix: fine units at
+l = 78n and the band LSB at 22 fins a node: unit 0.075 to 0.087 %, span at 3 GHz 4.74 to
+5.71 %, cold start within 4.9 units. Runs: the dco bench at the seven points (runs a3 of
+2026-12-21) and `python3 benches/logic.py` with their tables.
+
+**F92. The dco bench's fine unit was the whole span's mean slope, not the steeper half's.**
+Cause: the fine-64 points were placed on bands predicted from the end points, up to 5
+bands from the one that holds 6 GHz, so the figure fell back to the mean. Fix: fine 64 on
+the band that holds 6 GHz. Run: `python3 -m pytest -q tests/bench/test_dco.py` and the dco
+bench's runs a3.
