@@ -31,6 +31,10 @@ FIT      ?= build/run/model/dev/$(CORNER)/fit.json
 relock:
 	$(PYTHON) model/ctrl_loop.py --corner $(CORNER) --fit $(FIT) --jobs 2
 
+## The quiet drive's fast paths at tt and ss: f(t) through a band hop and a vdd step
+drive:
+	$(PYTHON) benches/drive.py
+
 ## The ring's and the regulator's phase noise (ISF and .noise) at one corner
 noise:
 	$(PYTHON) benches/phase_noise.py --corner $(CORNER)

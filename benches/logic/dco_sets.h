@@ -16,6 +16,13 @@ struct DcoSet {
   double tau_ref_us;           // regulator reference filter, R_f C_f at the corner
   double f0[64];               // GHz at fine 0, band 0..63
   double f128[64];             // GHz at fine 128
+  struct {
+    double kv;                 // fractional f per volt of vdd at once, the reference held
+    double kv_bias;            // fractional f per volt of vdd through the regulator's bias filters
+    double tau_bias_us;        // their time constant
+    double hop_ps[2];          // the ring's shift at a band hop up, down (+ = late), ps
+  } fast;                      // drive bench: means of the +-35 mV steps; hops at the worst
+                               // of four ring phases
 };
 
 // dco bench, run tt25 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 0
@@ -44,6 +51,7 @@ static const DcoSet dco_tt = {
      2.957260, 2.919511, 2.880174, 2.845364, 2.810251, 2.776486, 2.743234, 2.710560,
      2.679257, 2.648375, 2.618307, 2.589034, 2.560066, 2.531678, 2.504328, 2.477608,
   },
+  {0.0154, 0.160, 0.106, {-14.8, -12.0}},   // drive bench, runs final and final_hops
 };
 
 // dco bench, run ss125 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 2, the tap chosen at 0.665 V, 125 C
@@ -72,6 +80,7 @@ static const DcoSet dco_ss = {
      2.723511, 2.689786, 2.656748, 2.624644, 2.593823, 2.562524, 2.532793, 2.503794,
      2.475428, 2.447369, 2.419664, 2.393339, 2.367232, 2.341876, 2.316557, 2.292206,
   },
+  {0.0168, 0.179, 0.154, {-13.5, -10.2}},   // drive bench, runs final and final_hops
 };
 
 // dco bench, run ffm40 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 0, the tap chosen at 0.735 V, -40 C
@@ -100,6 +109,7 @@ static const DcoSet dco_ff = {
      3.251053, 3.205715, 3.162582, 3.119512, 3.078086, 3.037594, 3.001880, 2.963508,
      2.926087, 2.886965, 2.851071, 2.816894, 2.782438, 2.749660, 2.717359, 2.686468,
   },
+  {0.0142, 0.096, 0.068, {-16.9, -13.7}},   // drive bench, runs final and final_hops
 };
 // The typical set with the band bank's fixed load raised by 93.9 ps of period at tap 0:
 // band 0, fine 0 at the top tap falls to 5.96 GHz, so no tap reaches the tap threshold and

@@ -43,6 +43,8 @@ struct Plant {
   double vdd, temp;
   double ref_v = 0;                 // regulator reference, as the vdd it stands for
   double tau_ref;                   // ps
+  double bias_v = 0;                // regulator bias after its filters, as the vdd it stands for
+  double tau_bias;                  // ps
   double drift = 0;                 // fractional f moved since the search (a case's knob)
 
   // DCO, divider, detector
@@ -70,6 +72,7 @@ struct Plant {
   bool last_lock = false;
   int last_m = -1;
   bool last_div_rst = true;
+  int last_band = -1;
 
   // Checks that hold in every case, counted over the plant's life
   long m_outside_reset = 0;         // m changed while the divider ran
@@ -80,7 +83,8 @@ struct Plant {
   double last_lock_ppm = 0;
 
   explicit Plant(const DcoSet& s, uint64_t seed = 20261220)
-      : set(s), vdd(s.vdd), temp(s.temp), tau_ref(s.tau_ref_us * 1e6), rng(seed) {}
+      : set(s), vdd(s.vdd), temp(s.temp), tau_ref(s.tau_ref_us * 1e6), bias_v(s.vdd),
+        tau_bias(s.fast.tau_bias_us * 1e6), rng(seed) {}
 
   // DCO frequency at the logic's present outputs, cycles a ps
   double dco_rate() const {
@@ -90,8 +94,10 @@ struct Plant {
     double p0 = 1000.0 / set.f0[band], p1 = 1000.0 / set.f128[band];
     double period = p0 + code / 128.0 * (p1 - p0) + set.extra_ps;
     double gain = set.tap_gain[m->vtrim_o & 3] / set.tap_gain[set.table_tap];
-    double scale = gain * (1.0 + set.kv * (ref_v - set.vdd)) * (1.0 + set.kt * (temp - set.temp))
-                   * (1.0 + drift);
+    // Supply: all of it through the reference, less what acts at once or through the bias
+    double supply = 1.0 + set.kv * (ref_v - set.vdd) + set.fast.kv * (vdd - ref_v)
+                    + set.fast.kv_bias * (bias_v - ref_v);
+    double scale = gain * supply * (1.0 + set.kt * (temp - set.temp)) * (1.0 + drift);
     return std::fmax(0.0, scale / period);
   }
   double fb_rate() const { return ratio > 0 ? f_dco / ratio : 0.0; }
@@ -172,6 +178,16 @@ struct Plant {
     last_m = mm;
     last_div_rst = m->div_rst_o;
     f_dco = dco_rate();
+
+    // Shift the ring's phase at a band hop: the lines' edges kick the ring nodes
+    int band = m->band_o & 63;
+    if (last_band >= 0 && std::abs(band - last_band) == 1) {
+      double shift = set.fast.hop_ps[band > last_band ? 0 : 1];
+      if (m->mon_en_o && !m->mon_clr_o) mon_ph -= shift * f_dco;
+      // Show the logic at once an fb edge that the shift moved to before now
+      if (!div_held) { fb_ph -= shift * fb_rate(); eval(); }
+    }
+    last_band = band;
   }
 
   // One reference cycle: rising edge, then falling edge
@@ -180,6 +196,8 @@ struct Plant {
     if (!m->reg_en_o) ref_v = 0.0;
     else if (m->byp_o) ref_v = vdd;
     else ref_v += (vdd - ref_v) * (1.0 - std::exp(-tref / tau_ref));
+    if (!m->reg_en_o) bias_v = vdd;
+    else bias_v += (vdd - bias_v) * (1.0 - std::exp(-tref / tau_bias));
     f_dco = dco_rate();
 
     double t_rise = (double)k * tref;

@@ -114,7 +114,7 @@ int main(int argc, char** argv) {
     start(P, 9, 64, 12);
     double f0 = f_measured(P, 200);
     P.vdd_of = [](uint64_t) { return 0.71; };
-    P.run(2);
+    P.run(2 + (long)std::lround(20 * P.tau_bias / 4000.0));   // the bias filters settled
     double f1 = f_measured(P, 200);
     check(std::fabs(f1 / f0 - 1.0 - 0.0203) < 1e-9, "supply_kv", "+10 mV: f x %.5f, want "
           "1.02030", f1 / f0);
@@ -126,6 +126,48 @@ int main(int argc, char** argv) {
     double rise = (P.ref_v - 0.70) / 0.01;
     check(std::fabs(rise - (1.0 - std::exp(-1.0))) < 0.002, "reference_filter",
           "after tau_ref: %.4f of the step, want %.4f", rise, 1.0 - std::exp(-1.0));
+  }
+
+  // Supply's fast paths: at once, then through the bias filters, the reference held
+  {
+    Plant P(dco_tt);
+    P.noise_ps = 0;
+    P.reset();
+    start(P, 9, 64, 12);
+    P.write(BYPASS, 0);
+    P.run(2);
+    P.tau_ref = 1e15;
+    double f0 = f_measured(P, 8);
+    P.vdd_of = [](uint64_t) { return 0.71; };
+    P.run(1);
+    double f1 = f_measured(P, 1);
+    double want = 1.0 + 0.01 * (dco_tt.fast.kv + dco_tt.fast.kv_bias
+                                * (1.0 - std::exp(-2 * 4000.0 / P.tau_bias)));
+    check(std::fabs(f1 / f0 - want) < 1e-6, "supply_fast", "+10 mV, second cycle: f x %.6f, "
+          "want %.6f", f1 / f0, want);
+    P.run((long)std::lround(20 * P.tau_bias / 4000.0));
+    f1 = f_measured(P, 8);
+    want = 1.0 + 0.01 * (dco_tt.fast.kv + dco_tt.fast.kv_bias);
+    check(std::fabs(f1 / f0 - want) < 1e-6, "supply_bias", "+10 mV, 20 bias time constants: "
+          "f x %.6f, want %.6f", f1 / f0, want);
+  }
+
+  // Band hop: the ring's phase shifts by the set's kick, up and down
+  for (int up : {1, 0}) {
+    DcoSet quiet = dco_tt;
+    quiet.fast.hop_ps[0] = quiet.fast.hop_ps[1] = 0.0;
+    Plant P(dco_tt), Q(quiet);
+    for (Plant* x : {&P, &Q}) {
+      x->noise_ps = 0;
+      x->reset();
+      start(*x, 9, 64, 12);
+      x->write(BAND, up ? 10 : 8);
+      x->run(4);
+    }
+    double shift = (Q.fb_ph - P.fb_ph) / P.fb_rate();
+    double want = dco_tt.fast.hop_ps[up ? 0 : 1];
+    check(std::fabs(shift - want) < 1e-6 && want != 0.0, up ? "hop_up_kick" : "hop_down_kick",
+          "fb %+.4f ps later than without the kick, want %+.4f", shift, want);
   }
 
   std::printf("%d passed, %d failed\n", n_pass, n_fail);
