@@ -23,8 +23,6 @@ BANDS_EITHER_SIDE = 2       # bands fitted either side of each target's band
 CODES = (0, 64, 128)        # fine codes a band
 VDD_MOVE = 0.035            # V: the supply moved either way, the tap kept
 
-RSHUNT = ".option rshunt=1e10               $ 10 GOhm from every node: no singular bank drain\n"
-
 # Tolerances
 MAX_RESIDUAL_PCT = 0.045    # half a fine unit at 6 GHz: a worse fit is refused
 MIN_VREG_SPAN = 5e-3        # V: the least vreg range that fixes kv
@@ -263,10 +261,6 @@ class Runs:
                              f"vdd {vsup:.3f} V, tap {tap}", self.c, self.temp, vsup, tap,
                              False, sched, [(name, wins[-1][3], "")])
 
-        # Shunt every node by 10 GOhm: with the banks switched on at vss, the operating
-        # point at 0.665 and 0.735 V came out singular at a bank device's drain, and the
-        # transient stopped within 4 ps (the loop bench's cure at ff -40 C)
-        text = text.replace("\n", "\n" + RSHUNT, 1)
         self.note(name, spice.run(text, self.dir, name))
         s = self.dco.read_points(self.dir / f"{name}.dat", wins, vsup)
         return [(b, k, vsup, m["vreg"], m["f"] * 1e9) for (b, k), m in sorted(s.items())]
