@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/lartic.toml
 CORNER   ?= tt_0p70_25c
 
-.PHONY: all loop dco logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
+.PHONY: all loop dco supply drive logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
 
 all: check
 
@@ -16,6 +16,10 @@ loop:
 ## The dco bench at one corner and temperature (TEMP), while designing
 dco:
 	$(PYTHON) benches/dco.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+## Supply-induced jitter at one corner: 20 mV at 100 MHz on the tile supply, TIE at the root
+supply:
+	$(PYTHON) benches/supply.py --corner $(CORNER)
 
 ## The logic's self-checking bench around the model's equations, and its reset test
 logic:

@@ -100,14 +100,14 @@ def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:
     return "\n".join(lines) + "\n"
 
 
-def pwl(points: list[tuple[float, str]]) -> str:
+def pwl(points: list[tuple[float, str]], edge: float = EDGE) -> str:
     """PWL text for a level ('0' or '{vsup}') held between changes, EDGE long edges."""
     out, last = [], None
     for t, v in points:
         if last is None:
             out.append(f"0 {v}")
         elif v != last:
-            out.append(f"{t:.9e} {last} {t + EDGE:.9e} {v}")
+            out.append(f"{t:.9e} {last} {t + edge:.9e} {v}")
         last = v
     return "PWL(" + " ".join(out) + ")"
 

@@ -13,6 +13,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import dco  # noqa: E402
 import spice  # noqa: E402
 import supply  # noqa: E402
 import transistor_loop  # noqa: E402
@@ -61,17 +62,7 @@ RSHUNT = ".option rshunt=1e10\n"
 def load(path: Path, stop: float) -> np.ndarray:
     """Columns t, v(root), v(ring), v(vreg), v(vdd) of a run; BenchError if the file is
     missing, garbled, not of five finite columns, or ends before STOP."""
-    if not path.exists():
-        raise spice.BenchError(f"no waveforms at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as exc:
-        raise spice.BenchError(f"{path}: unreadable: {exc}") from exc
-    if data.shape[1] != len(COLUMNS) or len(data) < 2 or not np.all(np.isfinite(data)):
-        raise spice.BenchError(f"{path}: not {len(COLUMNS)} finite columns ({', '.join(COLUMNS)})")
-    if data[-1, 0] < stop * (1 - 1e-6):
-        raise spice.BenchError(f"{path}: waveforms end at {data[-1, 0]:.4e} s, before {stop:.4e} s")
-    return data
+    return spice.load_table(path, COLUMNS, stop)
 
 
 def rising(t, v, level) -> np.ndarray:
@@ -223,18 +214,6 @@ def edges_of(data: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
 
 
 # ---------------------------------------------------------------- decks
-def pwl(points: list[tuple[float, str]], edge: float) -> str:
-    """PWL text for a level held between changes, EDGE long edges."""
-    out, last = [], None
-    for t, v in points:
-        if last is None:
-            out.append(f"0 {v}")
-        elif v != last:
-            out.append(f"{t:.9e} {last} {t + edge:.9e} {v}")
-        last = v
-    return "PWL(" + " ".join(out) + ")"
-
-
 def scheduled_drivers(sched: list[tuple[float, int, int]]) -> tuple[list[str], list[str]]:
     """Line drivers on vdd for a schedule of (time, band, fine): each band bit its own
     driver, fine lines on one ring node with one history sharing one driver of their summed
@@ -248,7 +227,7 @@ def scheduled_drivers(sched: list[tuple[float, int, int]]) -> tuple[list[str], l
     # Drive a one as vdd at the input, so the line is low and the capacitor on
     def source(name: str, ones: list[bool]) -> str:
         pts = [(t, "{vsup}" if one else "0") for (t, _, _), one in zip(sched, ones)]
-        level = pts[0][1] if len(set(ones)) == 1 else pwl(pts, LOGIC_EDGE)
+        level = pts[0][1] if len(set(ones)) == 1 else dco.pwl(pts, LOGIC_EDGE)
         return f"V{name} {name} 0 {level}"
 
     for i in range(6):

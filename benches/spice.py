@@ -265,6 +265,26 @@ def emit(name: str, value: float, fmt: str = "{:.6g}") -> None:
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
+def load_table(path: Path, columns: tuple[str, ...], stop: float | None = None):
+    """A wrdata table of COLUMNS (time first) as a numpy array; BenchError if the file is
+    missing, garbled, not of that many finite columns, or ends before STOP (s)."""
+    import numpy as np
+    if not path.exists():
+        raise BenchError(f"no waveforms at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"{path}: unreadable: {exc}") from exc
+    if data.shape[1] != len(columns):
+        raise BenchError(f"{path.name}: {data.shape[1]} columns, {len(columns)} needed "
+                         f"({', '.join(columns)})")
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: fewer than two rows, or a value not finite")
+    if stop is not None and data[-1, 0] < stop * (1 - 1e-6):
+        raise BenchError(f"{path}: waveforms end at {data[-1, 0]:.4e} s, before {stop:.4e} s")
+    return data
+
+
 def core_seconds() -> float:
     """CPU seconds of this process and every child it has waited for (ngspice, Icarus,
     Verilator, make): what the bench cost the machine, whatever ran in parallel."""

@@ -139,15 +139,7 @@ def window() -> tuple[float, float]:
 
 def load(path: Path) -> np.ndarray:
     """Columns t, v(root), v(vreg), v(vdd_rip) of a run; BenchError if missing or garbled."""
-    if not path.exists():
-        raise spice.BenchError(f"no waveforms at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as exc:
-        raise spice.BenchError(f"{path}: unreadable: {exc}") from exc
-    if data.shape[1] != 4 or len(data) < 2 or not np.all(np.isfinite(data)):
-        raise spice.BenchError(f"{path}: not four finite columns")
-    return data
+    return spice.load_table(path, ("t", "v(root)", "v(vreg)", "v(vdd_rip)"))
 
 
 def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:

@@ -176,13 +176,7 @@ def power_up_points(c: dict, folder: Path) -> list[tuple]:
 
 def read_vreg(folder: Path) -> tuple[np.ndarray, np.ndarray]:
     """The closed loop's vreg (t s, V) from root.dat; BenchError without its column."""
-    path = folder / "root.dat"
-    if not path.exists():
-        raise spice.BenchError(f"no closed-loop waveforms at {path}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != len(ROOT_COLUMNS):
-        raise spice.BenchError(f"root.dat: {data.shape[1]} columns, {len(ROOT_COLUMNS)} needed "
-                               f"({', '.join(ROOT_COLUMNS)})")
+    data = read_waves(folder / "root.dat", ROOT_COLUMNS)
     t, v = data[:, 0], data[:, ROOT_COLUMNS.index("vreg")]
     if len(t) < 2 or not np.all(np.isfinite(v)) or np.any(v <= 0):
         raise spice.BenchError("root.dat: vreg is not a positive voltage throughout")
@@ -260,14 +254,8 @@ def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
 
 
 def read_waves(path: Path, columns: tuple[str, ...]) -> np.ndarray:
-    """A wrdata table of COLUMNS; BenchError if missing or of other columns."""
-    if not path.exists():
-        raise spice.BenchError(f"no waveforms at {path}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != len(columns):
-        raise spice.BenchError(f"{path.name}: {data.shape[1]} columns, {len(columns)} needed "
-                               f"({', '.join(columns)})")
-    return data
+    """A wrdata table of COLUMNS; BenchError if missing, garbled or of other columns."""
+    return spice.load_table(path, columns)
 
 
 def timed(rec: dict, t: np.ndarray, v_fb: np.ndarray, v_ref: np.ndarray, vdd: float) -> dict:

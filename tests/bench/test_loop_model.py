@@ -250,7 +250,7 @@ def test_read_vreg_known(tmp_path):
 
 
 def test_read_vreg_missing_column(tmp_path):
-    with pytest.raises(spice.BenchError, match="no closed-loop waveforms"):
+    with pytest.raises(spice.BenchError, match="no waveforms"):
         tl.read_vreg(tmp_path)
     write_root(tmp_path, 5)
     with pytest.raises(spice.BenchError, match="5 columns, 6 needed"):

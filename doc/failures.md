@@ -657,3 +657,21 @@ Cause: the fine-64 points were placed on bands predicted from the end points, up
 bands from the one that holds 6 GHz, so the figure fell back to the mean. Fix: fine 64 on
 the band that holds 6 GHz. Run: `python3 -m pytest -q tests/bench/test_dco.py` and the dco
 bench's runs a3.
+
+**F93. The model's fit and the drive bench met the same singular operating points as F89.**
+The fit's sweep at 0.665 V stopped at 1.9 fs, singular at a band device's drain, and the
+same deck passed at 0.66499999 V; the drive bench's hop-down runs at band 16, fine 79
+found no operating point at tt, and at ff every hop down stopped at 2.2 fs. Fix: the fit
+builds its decks with the dco bench's deck, which now shunts every node (F89); the drive
+bench shunts every node too, and starts each hop at the end code and hops there at 2 ns
+first. Runs: `python3 benches/model.py --corner tt_0p70_25c` (fit residual 0.027 % at
+N = 24 against 0.045 %), `make drive` (run final_hops).
+
+**F94. A supply step reaches vreg through the regulator's bias filters within 100 ns.**
+Symptom: with the drive bench's paths in its plant, the logic bench's supply cases lose
+lock for up to 2,168 cycles (vdd_ramp_tt at N = 12 -35 mV; 0 before) although every case
+still ends locked. Cause: the FVF's sink takes its bias through a 100 ns filter, the
+replica's sink takes it unfiltered, so a 35 mV step moves f by 0.56 % at tt with a 105 ns
+time constant (0.16 of its fraction per volt), eight times the early slope through the 8 us
+reference filter. Open (design review table, P19; R6, E2). Runs: `make drive`, `python3
+benches/logic.py`.
