@@ -60,9 +60,10 @@ test-cosim:
 lock:
 	$(SIGNOFF) lock
 
-## Sign-off over every corner; prints what is still pending, then the verdict
+## Sign-off over every corner: what is still pending, the verdict, then the CI cost by bench
 signoff: pending
 	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) benches/cost.py
 
 pending:
 	@echo "==== signoff/pending: figures not met yet and parts not built yet ===="
