@@ -675,3 +675,10 @@ replica's sink takes it unfiltered, so a 35 mV step moves f by 0.56 % at tt with
 time constant (0.16 of its fraction per volt), eight times the early slope through the 8 us
 reference filter. Open (design review table, P19; R6, E2). Runs: `make drive`, `python3
 benches/logic.py`.
+
+**F58, closed. The ring and the regulator's share of the jitter, 3.34 ps rms at tt
+against 2.5 ps.** With the nmos bank and its model fitted again, the ring and the regulator
+after the loop give 2.48 / 2.36 / 1.77 ps rms at tt / ss / ff (ring 1.27 / 1.48 / 0.96,
+regulator 2.13 / 1.84 / 1.49). The regulator is unchanged; which of the bank's moves (its
+gain from vreg, the loop's bandwidth, 16.6 MHz at tt against 19.3) took the share down was
+not run apart. Run: the model bench in the CI run of commit c9831a5.
