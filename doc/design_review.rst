@@ -4,7 +4,8 @@ Lartic design review table
 
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
-the first cut (D1 to D6) and the project's own findings (P1 to P17). Each row gives the
+the first cut (D1 to D6), the review of lock, logic and model (E1 to E9) and the
+project's own findings (P1 to P20). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -48,9 +49,10 @@ simulation. Each fix below is now part of the plan.
      - The dco bench's end points (band 0 fine 0, band 63 fine 128) at the six
        corner-temperature points, with the tap the sequencer chooses. Speed factors and
        the bank ratio are in the DCO's block note.
-     - Closed. The dco bench at the six points with the real regulator
-       (``signoff sim signoff/lartic.toml dco``): f(band 0, fine 0) >= 6.75 GHz and
-       f(band 63, fine 128) <= 2.64 GHz with the chosen tap, so 6.3 and 2.85 GHz are met.
+     - Closed. The dco bench at the six points with the real regulator, with the nmos bank
+       (CI run of commit c9831a5): f(band 0, fine 0) >= 7.02 GHz and f(band 63, fine 128)
+       <= 2.69 GHz with the chosen tap, so 6.3 and 2.85 GHz are met (6.75 and 2.64 GHz with
+       the earlier pmos bank).
        Speed factors at equal tap: ss/tt 0.84, ff/tt 1.19. Bank ratio f(0, 0)/f(63, 128):
        3.2 to 4.7.
    * - **R2** Fine reach too short at 3 GHz for the band search and the ±1 % monitor
@@ -66,10 +68,10 @@ simulation. Each fix below is now part of the plan.
      - The dco bench prints the fine span at 3 and 6 GHz and the unit at 6 GHz. The
        monitor bench prints its applied offsets as measured %. The logic bench puts band
        edges one count either side of a target.
-     - Partly closed (``signoff sim signoff/lartic.toml dco``): fine span at 3 GHz
-       >= 4.44 % (needs 3.7); band step over fine span 0.277 to 0.309 (needs <= 1/3);
-       fine unit at 6 GHz 0.081 to 0.0925 %, missing the 0.09 % budget at ss 125 C
-       (budget:dco_fine_unit). Open: the monitor and logic benches are not built.
+     - Partly closed (the dco bench with the nmos bank, CI run of commit c9831a5): fine
+       span at 3 GHz >= 4.74 % (needs 3.7); band step over fine span 0.25 to 0.32 over
+       every band (needs <= 1/3); fine unit at 6 GHz 0.075 to 0.087 % (budget 0.09, met;
+       0.0925 % with the pmos bank). Open: the monitor bench is not built.
    * - **R3** Loop-filter output wraps at the ends of the fine range.
      - N = 24, I = 52, acquisition Kp = 16 units, e = +1: 52 + 16 = 68 wraps to 4 in 6
        bits, and the DCO runs 3 % fast when asked to slow. The delta-sigma carry at 63
@@ -238,10 +240,11 @@ review.
        tap: F_thr = 7.6 GHz.
      - The dco bench chooses the tap at the power-up points (0.665 and 0.735 V, -40 and
        125 C) and checks both ends at the operating point.
-     - Closed. The worst later fall of f(band 0, fine 0) at a fixed tap is 0.814 to
-       0.841. The dco bench chooses the tap at the four power-up points and checks both
+     - Closed. The dco bench chooses the tap at the four power-up points and checks both
        ends at the operating point; all six points meet 6.0 and 3.0 GHz with margin
-       (f_high >= 6.75, f_low <= 2.64; ``signoff sim signoff/lartic.toml dco``).
+       (f_high >= 7.02, f_low <= 2.69; CI run of commit c9831a5). With the nmos bank the
+       worst later fall of f(band 0, fine 0) at a fixed tap is 0.805, so F_thr = 7.6 GHz is
+       under the 7.83 GHz the worst-case rule asks (budget:f_thr_rule).
    * - **S2** The slew gear raises Ki without Kp.
      - The loop swings wider in the slew gear until it loses lock.
      - high
@@ -368,8 +371,15 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        100 MHz. R1 and R2 are then rerun.
      - The supply bench drives every line through kit inverters on the rippled vdd, and
        once more on a quiet copy, and prints both TIE figures.
-     - Open: the supply bench is not built, and the first cut's CI run has no supply
-       figure.
+     - Closed. The capacitors are nmos switched on at vss, which is quiet (F87); R1 and R2
+       were rerun at the seven dco bench points with the resized bank (CI run of commit
+       c9831a5: f(0, 0) >= 7.02 GHz, f(63, 128) <= 2.69 GHz, span at 3 GHz >= 4.74 %,
+       band step 0.28 to 0.30 of the span at 6 GHz; F91). The supply bench, every line
+       through kit inverters, same run: 1.47 / 3.20 / 0.81 ps pp at tt / ss / ff, the
+       drivers alone 0.61 / 0.73 / 0.58 ps. With the drivers on a quiet copy, 2.03 ps at tt
+       against 1.50 ps on the rippled ones (run dev_tt of commit 5b38c12, before the bank's
+       last resize; the quiet copy is not run in CI, where the drivers' own run stands
+       for it). The duty at the root rose with the nmos bank (F90, budget:buf_duty).
    * - **D4** The transistor loop bench does not fit CI.
      - 240 cycles took 55 min a corner (11 ms a step, about 1,250 steps a cycle). A warm
        start in the settle gear plus the lock test and a figure window is about 101
@@ -419,6 +429,126 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        bench takes 2 ps steps at ff (1.65 times the steps): the whole ff loop locks at
        cycle 45, 109.4 ppm, 0.925 mW, spur -66.4 dBc (label h5_ff2, 2,129 s); in the CI run
        of commit 9cb5b10 at cycle 45, 109.4 ppm, spur -66.5 dBc, 2,499 s.
+
+The review of lock, logic and model
+==================================
+
+Three landings after the first cut were read with a clean-clone CI run of commit 08e579e
+(13 of 21 rows met), and three runs no bench makes were added: the supply path split by
+source at tt and ss, the transistor loop at N = 12 at ss, and the kit against its own
+publications.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 6 20 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - **E1** Model agreement cannot be measured at ff.
+     - At ff the two runs stand in for the whole loop, so no transistor response to a
+       phase step exists and step_gap_pct is not printed there.
+     - high
+     - The in-lock run at ff goes on with a 25 ps reference step; the model starts from the
+       same in-lock state with the same step.
+     - step_gap_pct printed at all three corners.
+     - Open (lartic:spec:model_agreement).
+   * - **E2** Lock is lost for microseconds after a supply move.
+     - A 35 mV vdd step at N = 12 at the tt and ff parameter sets loses lock and regains it
+       2,200 to 2,550 cycles later; the logic bench's cases judge only the end state.
+     - high
+     - The slew gear catches the slope before loss of lock fires, and an acquisition that
+       starts during a ramp still reaches lock.
+     - Every vdd step and ramp case of the logic bench holds lock or regains it within 250
+       cycles, with the cycles unlocked printed.
+     - Open (R6).
+   * - **E3** Nothing on transistors is seen in steady lock at tt and ss.
+     - The loop bench ends one or two cycles after lock asserts; the monitor row needs 32
+       cycles with lock asserted.
+     - high
+     - After lock the loop bench runs one 32-cycle window with lock asserted, in which the
+       monitor counts; the spur, swing and frequency error come from it.
+     - The loop bench at three corners.
+     - Open (lartic:spec:monitor_lock).
+   * - **E4** Loop timing read on the time-step grid.
+     - fb-to-ref came from the logic's sampled edges, on a grid of about 3.3 ps: the ss
+       start read -26.3 ps sampled against -23.6 ps interpolated, and lock_ppm took one of a
+       few values.
+     - medium
+     - Every time figure of the loop bench comes from the interpolated crossings of fb and
+       ref; the sampled start is printed once beside it.
+     - The loop bench's start phase, per-cycle record and lock_ppm; tests of the crossing
+       measure (a ring 120 ppm fast reads 120.0 ppm from the crossings and 125.8 ppm from
+       its sampled edges).
+     - Closed: tt loop with the new bank (``python3 benches/transistor_loop.py --corner
+       tt_0p70_25c --label e4``, measured again with the committed code): start -25.90 ps
+       from the crossings against -28.70 ps sampled, lock at cycle 49, lock_ppm 88.0
+       (93.4 sampled). At ff the lock figure is the model's, whose edges are not on a
+       step grid.
+   * - **E5** The monitor front end counts far above the 3 GHz it was sized and benched
+       for.
+     - Band 0 reaches 11.85 GHz at ff -40 C, so div2 toggles at up to 11.85 GHz and
+       ripple4's bit 0 at up to 5.9 GHz, while its bench bursts at 3 GHz alone.
+     - high
+     - The front end counts right up to the DCO's top frequency at every corner.
+     - The ripple bench's bursts at 5.9 and 3.8 GHz; the monitor bench's count at band 0,
+       fine 0 against the measured frequency.
+     - Open (bench_monitor).
+   * - **E6** The stopped counter's held count rests on a leakage contest that mismatch can
+       invert.
+     - ripple4's n1 holds low only because a 1-fin lvt device leaks more than the 2-fin
+       rvt above it, about 30 mV against a pair sigma of about 21 mV.
+     - high
+     - Hold n1 statically, as s3 and n2 are.
+     - The ripple bench's hold over fixed delvtrand seeds at 15 mV in every stopped state
+       at ff 0.735 V 125 C and ss 125 C.
+     - Open (bench_monitor, mismatch_seeds).
+   * - **E7** The quiet drive and the plant.
+     - Line drivers on vreg would charge up to about 0.2 pF of line from vreg's 3 pF at a
+       band hop: a dip of about 30 mV and a 10 % drop of f, which the logic bench's plant
+       does not have.
+     - high
+     - The capacitors switch on at vss (F87), so a band hop draws on no quiet rail: lines
+       going on discharge into vss, lines going off charge from the tile supply, where an
+       off capacitor does not feel it.
+     - Open loop on transistors: f(t) through a band hop 15 -> 16 and through a 35 mV vdd
+       step, against the plant.
+     - Closed for the drive, with its paths in the plant. The drive bench (``make drive``;
+       runs final and final_hops of 2026-12-21): a band hop 15 -> 16 or back, at four points
+       of the ring's cycle, runs the ring fast for about 1 ns and lands the clock 6.5 to
+       16.9 ps early (worst -14.8 / -13.5 / -16.9 ps up at tt / ss / ff); vreg dips 2.1 mV at
+       most. A 35 mV supply step moves f at once by 0.010 to 0.019 of its fraction per volt,
+       through the regulator's bias filters by 0.095 to 0.185 per volt (68 to 156 ns), and
+       the rest through the reference filter (P19). The logic bench's plant carries all
+       three and the hop's kick (``benches/logic/dco_sets.h``, member fast); the model has
+       no supply input and its relock runs hold the supply, so it is unchanged. With these
+       paths the logic bench still fails no case, but more supply cases lose lock for a
+       while (E2, R6).
+   * - **E8** CI time.
+     - The loop bench after E3 and E1, the supply and monitor benches, a circuit fault and
+       the flow add about 14,000 core-seconds to the 16,100 of the CI run of 08e579e; on a
+       2-core machine CI would pass 120 minutes.
+     - high
+     - A core-second budget a bench, printed by each bench and tabled in the README; the
+       dco bench at a corner's own point measures only duty.
+     - Each bench's core_s in the CI log against its budget.
+     - Closed for what is built. Every bench prints core_s last, and ``make check`` ends
+       with the cost table (``benches/cost.py``). CI run of commit c9831a5: dco 3,148 (own
+       points 162 to 206, duty alone), supply 5,409, loop 4,468, model 6,359, logic 38;
+       19,422 in all, 14,013 without the supply bench against 16,100 in that of 08e579e.
+       Open: make check took 3,444 s, over the architecture's 45 min (R11), and on a
+       2-core machine the work would take about 2.7 h.
+   * - **E9** The bare devices are faster than the kit's own extracted cells.
+     - The model card has no fringe capacitance: a bare rvt FO4 chain gives 8.45 ps a
+       stage, the kit's extracted INVx1 16.9 ps; range_high has 12.5 % of margin at ss.
+     - medium
+     - In the layout step, one sensitivity run with each device's missing fringe estimated
+       from the kit's extracted cells.
+     - Those figures in the wire-load file.
+     - Open (wireload).
 
 The project's own findings
 ==========================
@@ -600,3 +730,42 @@ The project's own findings
      - Closed at tt and ss: 8.0 % and 6.4 % in the CI run of commit 40690c1 (13.5 % and
        16.0 % on the earlier transistor runs, before the slew gear's two steps); ff has
        no transistor step response while the two runs stand in (lartic:spec:model_agreement).
+   * - **P18** The loop bench's reference has no source impedance.
+     - The reference reaches the detector's clock input straight from an ideal PWL source
+       (with 10 to 90 % edges), where benches are to feed clocks through a real source
+       impedance.
+     - medium
+     - Buffer the reference through kit inverters on the tile supply in the transistor
+       decks; the aim of the starting phase and the model's reference take the buffer's
+       delay.
+     - The loop bench at tt and ss, and its in-lock run at ff.
+     - Open (ref_source_impedance in signoff/pending).
+   * - **P19** The regulator's bias filters pass a supply step to vreg within 100 ns.
+     - A 35 mV step on the tile supply moves f through the regulator's bias filters by 0.16
+       of its fraction per volt at tt (0.56 % for 35 mV) with a 105 ns time constant (drive
+       bench), eight times the early slope of the reference filter's path; the FVF's sink takes its bias through a 100 ns filter while
+       the replica's sink takes it unfiltered. With it in the plant, the logic bench's
+       supply steps lose lock for up to 2,168 cycles (vdd_ramp_tt, N = 12), where they held
+       it before.
+     - medium
+     - Open: give the FVF's sink and the replica's sink the same bias path, so that a bias
+       move cancels in vreg, or slow the bias filters to the reference filter's time
+       constant; then rerun the drive bench and the logic bench.
+     - ``make drive``; ``python3 benches/logic.py`` with the cycles unlocked printed (E2).
+     - Open (R6, E2).
+   * - **P20** The ring runs off its trimmed frequency when the lines come from kit
+       inverters.
+     - The supply bench trims with the dco bench's decks, whose lines are ideal sources,
+       and then drives every line through the kit inverters: at the trimmed code the ring
+       ran at 6.025 / 6.069 / 5.984 GHz at tt / ss / ff (CI run of commit c9831a5), 0.4,
+       1.1 and -0.3 % from 6.0 GHz, about 5, 12 and 3 fine units, with vreg within 0.3 mV
+       of the trim's at ss. The likely cause, not yet run apart: a line carries its
+       capacitors' channel charge every ring cycle, so a driver's resistance lets the line
+       move with the ring.
+     - medium
+     - Open: measure f with the drivers in the trim, and size the band drivers (or
+       decouple the lines at the DCO) so that the drivers' impedance moves f by less than
+       a fine unit; the loop and the model then see the same DCO as the chip.
+     - The supply bench's f against 6.0 GHz; the dco bench once with the drivers.
+     - Open (line_drive_impedance in signoff/pending). The supply row's TIE is a fraction
+       of the period's change, so 1 % off 6.0 GHz moves it by about 1 %.

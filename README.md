@@ -11,10 +11,12 @@ runs on transistors at N = 24 and locks at the typical and slow corners; at the 
 corner, where the whole loop takes over 30 min, ten cycles in lock on transistors and the
 model's settling run stand in for it. The logic passes its self-checking bench around the
 model; the model, fitted at each corner from its own transistor runs, gives relock, the
-loop's bandwidth and jitter, and follows the transistor loop within 8 %. The supply and
-monitor benches, model agreement at the fast corner and the flow are still open, and
-`signoff/pending` lists every open row, part and case with its best figure. Only
-`SIGNOFF PASS` is a sign-off.
+loop's bandwidth and jitter, and follows the transistor loop within 7.2 %. The DCO's
+capacitors switch on with their line at ground, so a ripple on the tile supply reaches the
+ring only through the regulator, the buffer and the lines' off level: the supply bench
+holds supply-induced jitter to 3.2 ps pp against 10. The monitor's benches, model
+agreement at the fast corner and the flow are still open, and `signoff/pending` lists
+every open row, part and case with its best figure. Only `SIGNOFF PASS` is a sign-off.
 
 ## Block diagram
 
@@ -36,42 +38,45 @@ monitor benches, model agreement at the fast corner and the flow are still open,
 | `analog/` | one subcircuit a block: `lartic_reg`, `lartic_dco`, `lartic_buf`, `lartic_div2`, `lartic_divp`, `lartic_bbpd`, `lartic_ripple4`; `lartic_pll.sp` is the top the benches include |
 | `rtl/` | the logic: `lartic_ctrl` (top), `lartic_regs` (register map), `lartic_seq` (start-up), `lartic_bandsearch`, `lartic_mon` (frequency monitor), `lartic_lf` (gear-shifted PI filter, delta-sigma, thermometer, band hop), `lartic_fac` (gear ladder, slip detector, slew and forced gears), `lartic_lockdet`; `lartic_loop` and `lartic_cosim`, the loop alone for the transistor loop and the model |
 | `model/` | the behavioural loop in ngspice (a Verilog-A DCO, XSPICE dividers and detector, the RTL by d_cosim), its fit (`fit.py`), the ring's phase noise from the ISF (`ring_noise.py`), and the loop around the whole logic (`ctrl_loop.py`) |
-| `benches/` | the signoff benches (`dco.py`, `transistor_loop.py`, `model.py`, `logic.py` with the C++ bench in `logic/`), the phase-noise bench (`phase_noise.py`) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
+| `benches/` | the signoff benches (`dco.py`, `supply.py`, `transistor_loop.py`, `model.py`, `logic.py` with the C++ bench in `logic/`), the phase-noise bench (`phase_noise.py`), the drive bench (`drive.py`: a band hop and a supply step on transistors) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
 | `signoff/` | `lartic.toml` (cells and benches), `lartic.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built yet) |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `blocks/` (one note a block), `plots/` |
 
 ## Results
 
-The figures below are from the CI run of 2026-12-21 on a clean clone of commit 40690c1
-(`.ci/run`, that is `make check`: the tests, then `signoff run signoff/lartic.toml`;
-verdict SIGNOFF OPEN, every failing item on `signoff/pending`; `.ci/run` took 2,531 s on 8
-cores), unless a row names another run. Each limit is the specification's row; "arch."
-marks a block budget of the architecture. Each row says whether it comes from the
-schematic (transistors), the model or the RTL.
+The figures below are from the CI run of 2026-12-21 on a clean clone of commit c9831a5
+(`.ci/run` with an empty HOME, that is `make check`: the tests, then `signoff run
+signoff/lartic.toml`; exit 0, verdict SIGNOFF OPEN with 14 of 21 rows met and every
+failing item on `signoff/pending`; `make check` took 3,444 s on 8 cores shared with a
+helper's drive bench), unless a row names another run. Each limit is the specification's
+row; "arch." marks a block budget of the architecture. Each row says whether it comes from
+the schematic (transistors), the model or the RTL.
 
 | Figure | Value | Limit | Corner | Run |
 |---|---|---|---|---|
-| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 6.75 GHz worst | >= 6.0 | ss, 125 C | dco bench, schematic |
-| Lowest frequency, band 63 fine 128 (range_low) | 2.64 GHz worst | <= 3.0 | ss, -40 C | dco bench, schematic |
-| Least band overlap (band_overlap) | 0.69 | >= 0.25 | ff, 125 C | dco bench, schematic |
-| Fine unit at 6 GHz | 0.081..0.0925 % | <= 0.09 (arch.) | ss 125 C worst | dco bench; unmet at ss 125 C |
-| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 50 after the release, 21.2 ppm over the window that raised it; start -23.0 ps | <= 500 ppm with lock | tt | loop bench, schematic |
-| The same (lock) | cycle 48, 86.3 ppm; start -26.3 ps | <= 500 ppm with lock | ss | loop bench, schematic |
-| The same (lock): the two runs that stand in | 102.1 ppm over the model's lock window (model start -26.0 ps) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
-| Whole-loop power at 6 GHz (power) | 0.627 mW | <= 30 mW | tt | loop bench, lock window |
-| Reference spur at the root (ref_spur) | -75.2 / -71.3 / -56.3 dBc | <= -30 dBc | tt / ss / ff | loop bench, lock window (ff: the ten in-lock cycles) |
-| Model against transistors, 16-cycle mean of fb-to-ref from the starting phase error (model_agreement) | 8.0 / 6.4 % | <= 20 % | tt / ss | loop bench, model fed the transistor loop's vreg; ff has no transistor step response (signoff/pending) |
-| Loop bench cost, trim and model run included | 1,873 / 1,593 / 1,115 s | <= 25 min (arch.) | tt / ss / ff | loop bench; unmet (signoff/pending) |
-| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 584 / 576 / 604 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic |
-| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 19.25 / 17.63 / 21.69 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles |
-| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 3.51 / 3.25 / 3.72 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
-| Of which ring, regulator, limit cycle and delta-sigma | 1.20, 3.11, 1.07 ps rms | ring <= 2.5 (arch.) | tt | model bench; the regulator's share is over the ring's budget (signoff/pending) |
-| Model against itself from two delta-sigma start states | 6.13 / 5.81 / 6.57 % | <= 5 % (design review R7) | tt / ss / ff | model bench; unmet |
+| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 7.02 GHz worst | >= 6.0 | ss, 125 C | dco bench, schematic |
+| Lowest frequency, band 63 fine 128 (range_low) | 2.69 GHz worst | <= 3.0 | ff, -40 C | dco bench, schematic |
+| Least band overlap (band_overlap) | 0.685 | >= 0.25 | ff, 125 C | dco bench, schematic |
+| Fine span at 3 GHz; fine unit at 6 GHz | 4.74..5.70 %; 0.075..0.087 % | >= 3.7; <= 0.09 (arch.) | six points | dco bench, schematic |
+| Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.47 / 3.20 / 0.81 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters |
+| Of which regulator and ring, buffer, line drivers | 1.51, 1.10, 0.61 / 2.27, 1.82, 0.73 / 1.22, 0.64, 0.58 ps pp | 5, 3 (arch.) | tt / ss / ff | supply bench, one run each with the ripple on that path alone |
+| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 85.7 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
+| The same (lock) | cycle 47, 88.1 ppm; start -23.2 ps (-25.4 sampled) | <= 500 ppm with lock | ss | loop bench, schematic |
+| The same (lock): the two runs that stand in | 127.8 ppm over the model's lock window (cycle 50) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
+| Whole-loop power at 6 GHz (power) | 0.626 mW | <= 30 mW | tt | loop bench, lock window |
+| Reference spur at the root (ref_spur) | -70.5 / -70.0 / -57.2 dBc | <= -30 dBc | tt / ss / ff | loop bench, lock window (ff: the ten in-lock cycles) |
+| Model against transistors, 16-cycle mean of fb-to-ref from the starting phase error (model_agreement) | 2.2 / 7.2 % | <= 20 % | tt / ss | loop bench, model fed the transistor loop's vreg; ff has no transistor step response (signoff/pending) |
+| Loop bench wall time, trim and model run included | 2,542 / 2,373 / 1,282 s | <= 25 min (arch.) | tt / ss / ff | loop bench; unmet (signoff/pending) |
+| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 588 / 604 / 600 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic |
+| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 16.60 / 16.13 / 15.25 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles |
+| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 2.65 / 2.53 / 1.97 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
+| Of which ring, regulator, limit cycle and delta-sigma | 1.27, 2.13, 0.94 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (ring and regulator 2.48 ps) |
+| Model against itself from two delta-sigma start states | 4.94 / 6.01 / 2.66 % | <= 5 % (design review R7) | tt / ss / ff | model bench; unmet at ss |
 | Logic bench failures (logic) | 0 | 0 | parameter sets of tt, ss, ff | logic bench, RTL |
 | Ratio whose search must fail, flagged and refused (band_search_fail) | 1 | 1 | | logic bench, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | Icarus reset test of lartic_ctrl |
-| Duty error at the root (duty, stretch) | 1.38 % worst of the row's runs | <= 5 | ss | dco bench |
-| Regulator PSRR at 100 MHz | 33.7 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr` |
+| Duty error at the root (duty, stretch) | 4.92 / 2.78 / 6.81 % | <= 5 | tt / ss / ff, own points | dco bench; unmet at ff, where the nmos bank raised it (F90) |
+| Regulator PSRR at 100 MHz | 33.7 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr`, run with the earlier pmos bank as its load, not rerun |
 | Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
 | Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
 | Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
@@ -79,11 +84,32 @@ schematic (transistors), the model or the RTL.
 | Lock within 64 cycles of entering tracking (RTL) | 61 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` |
 | Recovery from a 25 ps reference step in tracking (RTL) | back in the swing after 34 cycles, overshoot 9.55 ps | 48 cycles, 7.5 ps | N = 24 | `make -f tests/rtl/rtl.mk test`; the overshoot is unmet (signoff/pending) |
 
-The rows not listed (supply jitter, the monitor rows and the flow) have no bench yet;
-`signoff/pending` says so row by row. `doc/plots/lock_transient_tt.png` shows a tt loop run
-(run tt5 of 2026-12-20, which aimed the start at 22 ps and locked at cycle 61),
-`doc/plots/dco_tuning.png` the DCO's tuning curves and `doc/plots/phase_noise_tt.png` the
-phase noise by source.
+The rows not listed (the monitor rows and the flow) have no bench yet; `signoff/pending`
+says so row by row. `doc/plots/supply_tie_tt.png` shows the supply bench's TIE at tt (a run
+of commit 5b38c12 with the bank before its last resize: 1.50 ps pp),
+`doc/plots/lock_transient_tt.png` a tt loop run (run tt5 of 2026-12-20, which aimed the
+start at 22 ps and locked at cycle 61), `doc/plots/dco_tuning.png` the DCO's tuning curves
+and `doc/plots/phase_noise_tt.png` the phase noise by source (an earlier run with the pmos
+bank).
+
+### What CI costs
+
+Each bench prints its core-seconds (`core_s`) as its last figure, and `make check` ends
+with `benches/cost.py`, which tables them by bench against a budget. The run above:
+
+| Bench | Runs | Core-seconds | Budget | Per run |
+|---|---|---|---|---|
+| dco | 9 | 3,148 | 4,000 | 341 to 600 at the range points, 162 to 206 at the corners' own points (duty alone) |
+| supply | 3 | 5,409 | 6,000 | 1,787 to 1,816 |
+| loop | 3 | 4,468 | 5,500 | 1,721 tt, 1,582 ss, 1,165 ff |
+| model | 3 | 6,359 | 6,600 | 2,101 to 2,152 |
+| logic | 1 | 38 | 120 | |
+| all | 19 | 19,422 | 22,220 | |
+
+Without the supply bench that is 14,013 core-seconds, against 16,100 in the CI run of
+commit 08e579e (dco 4,460, loop 5,900, model 5,300). On a 2-core machine the same work
+would take about 2.7 h against CI's 2 h, so the monitor bench and the flow will need
+savings elsewhere.
 
 ## Commands
 
@@ -97,6 +123,8 @@ While you design, these run one bench (CORNER=ss_0p665_125c and so on picks the 
 | Command | What it runs |
 |---|---|
 | `make dco CORNER=ss_0p665_125c TEMP=-40` | one dco bench point |
+| `make supply CORNER=ss_0p665_125c` | the supply bench at one corner: trim, then four 20 mV ripple runs (about 25 min on 4 cores) |
+| `make drive` | f(t) through a band hop and a 35 mV supply step on transistors, at tt and ss (not in CI) |
 | `make logic` | the logic bench and its reset test (about a minute) |
 | `make model` | the model bench: fit, jitter transfer, jitter estimate, relock over all 42 ratio steps (about 15 min) |
 | `make noise` | the ring's and regulator's phase noise from the ISF and .noise (about 8 min) |

@@ -51,16 +51,24 @@ At most four ngspice runs go at a time. You can skip the trim with `--tap`, `--b
 
 ## Results
 
-The figures below come from the bench's runs of 2026-12-21 on commit 5b38c12 (`python3
-benches/supply.py --corner C --label dev_C`; at tt also `--runs all,reg,buf,lines,lines_quiet`),
-on a machine running about ten ngspice processes on 8 cores. Every run reached its stop time,
-and each TIE is over 240 edges.
+The CI run of commit c9831a5 (`signoff run`, the bench as signoff runs it, with the DCO's
+resized bank) gave these figures. Every run reached its stop time, and each TIE is over
+about 240 edges.
 
-| Corner | Tap, band, fine | f (GHz) | Whole path (ps pp) | Regulator and ring | Buffer | Line drivers | Drivers quiet | vreg ripple (mV peak) |
+| Corner | Tap, band, fine | f (GHz) | Whole path (ps pp) | Regulator and ring | Buffer | Line drivers | vreg ripple (mV peak) | Core-seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.70 V, 25 C | 0, 9, 80 | 6.024 | 1.50 | 1.55 | 1.10 | 0.60 | 2.03 | 0.196 |
-| ss, 0.665 V, 125 C | 2, 5, 81 | 6.065 | 3.65 | 2.49 | 2.04 | 0.72 | not run | 0.354 |
-| ff, 0.735 V, -40 C | 0, 16, 59 | 5.982 | 0.83 | 1.25 | 0.64 | 0.60 | not run | 0.200 |
+| tt, 0.70 V, 25 C | 0, 11, 57 | 6.025 | 1.47 | 1.51 | 1.10 | 0.61 | 0.196 | 1,816 |
+| ss, 0.665 V, 125 C | 2, 7, 55 | 6.069 | 3.20 | 2.27 | 1.82 | 0.73 | 0.353 | 1,787 |
+| ff, 0.735 V, -40 C | 0, 17, 74 | 5.984 | 0.81 | 1.22 | 0.64 | 0.58 | 0.200 | 1,806 |
+
+The ring runs up to 1.1 % off 6.0 GHz at the trimmed code, because the trim's decks drive
+the lines from ideal sources and this bench from the kit's inverters (design review table,
+P20). The TIE is a fraction of the period's change, so this moves it by about 1 %.
+
+Before the bank's last resize (band LSB 23 fins a node, fine units at l = 80n), the bench's
+runs of commit 5b38c12 gave 1.50 / 3.65 / 0.83 ps pp at tt / ss / ff, and at tt 2.03 ps
+with the drivers on a quiet copy (`--runs all,reg,buf,lines,lines_quiet`, label dev_tt):
+the drivers' own ripple runs against the rest there.
 
 The row (10 ps) and its stretch (6 ps) are met at every corner, and so are the budgets of
 the regulator and ring (5 ps) and of the buffer (3 ps). The paths add as phasors, so the
@@ -69,13 +77,12 @@ regulator's.
 
 ![TIE at tt](../plots/supply_tie_tt.png)
 
-`doc/plots/supply_tie_tt.png` shows the four TIE waveforms of the tt run; `python3
-benches/supply_plot.py build/run/supply/dev/dev_tt` makes it.
+`doc/plots/supply_tie_tt.png` shows the four TIE waveforms of the tt run dev_tt of commit
+5b38c12; `python3 benches/supply_plot.py build/run/supply/dev/dev_tt` makes it.
 
 Before the bank's capacitors switched on at vss, the same ripple gave 21.5 ps pp at tt and
 12.4 ps at ss, 23.2 and 13.8 ps from the lines alone (the design review's measurement,
 lines as ideal sources at their supply, 2 ps steps; failure F87).
 
 A run costs about 59,000 steps (4 ns start, half a ripple cycle to settle, 4 ripple cycles
-at 0.83 ps). On the loaded machine each took 650 to 810 s, and the bench took 1,945 to
-2,210 core-seconds a corner with four runs (the trim included).
+at 0.83 ps). In the CI run each took about 1,300 s of wall time, four at a time.
