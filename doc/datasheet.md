@@ -6,7 +6,8 @@ root, and it carries an on-chip frequency monitor. The design is pre-layout, on 
 predictive BSIM-CMG models, with ideal passives of a 20 % spread and 0.15 fF of wiring on
 every local net.
 
-This sheet describes the second cut: the analog blocks of the first cut, the whole logic
+This sheet describes the second cut: the analog blocks of the first cut, with the DCO's
+capacitors now switched on with their line at ground (a quiet supply bank drive), the whole logic
 behind its register bus, and the model fitted at each corner. Every figure names the run
 that made it and says whether it comes from the schematic (transistors), the model or the
 RTL; what was not run says so. The specification's rows that are not met yet, and the parts that are not
@@ -24,17 +25,19 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Reference frequency | | 250 | | MHz | |
 | Ratio N | 12 | | 24 | | even only |
 | Output frequency | 3.0 | | 6.0 | GHz | N x 250 MHz |
-| DCO range, highest band, fine 0 (f_high) | 6.75 | 8.85 | 11.85 | GHz | worst over the six corner-temperature points and the taps chosen at the four power-up points; typ at tt 25 C; dco bench |
-| DCO range, lowest band, fine 128 (f_low) | 2.24 | 2.28 | 2.64 | GHz | same |
-| Band overlap, least over 63 pairs | 0.69 | 0.70 | | of the fine span | dco bench |
-| Fine span at 3 GHz | 4.44 | 5.64 | | % of f | dco bench |
-| Fine unit at 6 GHz | | 0.085 | 0.0925 | % of f | dco bench; budget 0.09, exceeded at ss 125 C (signoff/pending) |
-| DCO gain at 6 GHz | 4.86 | 5.10 | 5.55 | MHz per fine unit | dco bench |
-| Band step at 6 GHz | 3.36 | 3.40 | 3.84 | % of f | dco bench |
-| Duty error at the clock root (3 and 6 GHz) | | 1.10 | 1.82 | % | dco bench (stretch limit 5) |
+| DCO range, highest band, fine 0 (f_high) | 7.02 | 9.17 | 12.27 | GHz | worst over the six corner-temperature points and the taps chosen at the four power-up points; typ at tt 25 C (run a3 of 2026-12-21); dco bench, CI run of commit c9831a5 |
+| DCO range, lowest band, fine 128 (f_low) | 2.29 | 2.48 | 2.69 | GHz | same |
+| Band overlap, least over 63 pairs | 0.685 | 0.70 | | of the fine span | dco bench |
+| Fine span at 3 GHz | 4.74 | 5.19 | | % of f | dco bench |
+| Fine unit at 6 GHz | 0.075 | 0.079 | 0.087 | % of f | dco bench (budget 0.09) |
+| DCO gain at 6 GHz | 4.52 | 4.76 | 5.24 | MHz per fine unit | dco bench |
+| Band step at 6 GHz | 2.99 | 3.20 | 3.63 | % of f | dco bench |
+| Duty error at the clock root (3 and 6 GHz) | | 4.92 | 6.81 | % | dco bench at the corners' own points, ss 2.78 (stretch limit 5, missed at ff -40 C: the nmos bank, F90) |
 | Tap threshold of the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; DCO block note, section "Choosing the tap: the threshold F_thr" |
 | Regulator output, taps 0..3 | 0.474 | | 0.617 | V | `python3 benches/reg.py dc`; nominal vdd x (0.72 + 0.04 vtrim) |
-| Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load, transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
+| Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load (the earlier pmos bank, not rerun), transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
+| Supply-induced jitter at 6.0 GHz, 20 mV peak at 100 MHz on vdd | 0.81 | 1.47 | 3.20 | ps pp | ff / tt / ss, schematic, every band and fine line through kit inverters, TIE at the root over 4 ripple cycles; supply bench, CI run of commit c9831a5 (limit 10, stretch 6) |
+| Of which regulator and ring, buffer, line drivers | | 1.51, 1.10, 0.61 | 2.27, 1.82, 0.73 | ps pp | tt / ss, each path rippled alone; same run (budgets 5 and 3) |
 | Regulator headroom at the ss trough (0.645 V), top tap | | 0.097 | | V | same run; budget 0.1 (signoff/pending) |
 | Regulator settling after en | 4.41 | 4.58 | 4.64 | tau_ref | ss / tt / ff; `python3 benches/reg.py settle` |
 | Detector decision time | 23.6 | 31.3 | 42.1 | ps | ff / tt / ss; `python3 benches/bbpd.py --only timing,meta` |
@@ -43,27 +46,28 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
 | Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (a lower bound: the whole window) |
-| Power at 6.0 GHz, whole loop | | 0.627 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit 40690c1 (limit 30); 0.513 mW at ss, 0.925 mW at ff (the ten in-lock cycles) |
-| Reference spur at 6.0 GHz | | -75.2 | -71.3 | dBc | tt / ss, schematic, over the lock window, same run; ff -56.3 over the ten in-lock cycles (a short window, partly leakage) |
-| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 48 | 50 | cycles after the divider's release | ss / tt, schematic; frequency error over the window that raised lock 86.3 / 21.2 ppm (limit 500); ff: the model's settling run, cycle 50, 102.1 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit 40690c1 |
-| Tracking bandwidth (-3 dB of the jitter transfer) | 17.6 | 19.3 | 21.7 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ss / tt / ff; `python3 benches/model.py`, CI run of commit 40690c1 (limit 25) |
-| Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 3.25 | 3.51 | 3.72 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ss / tt / ff; model bench, same run (limit 5, stretch 4) |
-| Of which: ring, regulator, limit cycle | | 1.20, 3.11, 1.07 | | ps rms | tt, same run |
+| Power at 6.0 GHz, whole loop | | 0.626 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit c9831a5 (limit 30); 0.513 mW at ss, 0.927 mW at ff (the ten in-lock cycles) |
+| Reference spur at 6.0 GHz | | -70.5 | -70.0 | dBc | tt / ss, schematic, over the lock window, same run; ff -57.2 over the ten in-lock cycles (a short window, partly leakage) |
+| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 47 | 48 | cycles after the divider's release | ss / tt, schematic, times from the crossings of fb and ref; frequency error over the window that raised lock 88.1 / 85.7 ppm (limit 500); ff: the model's settling run, cycle 50, 127.8 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit c9831a5 |
+| Tracking bandwidth (-3 dB of the jitter transfer) | 15.3 | 16.6 | 16.1 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ff / tt / ss; `python3 benches/model.py`, CI run of commit c9831a5 (limit 25) |
+| Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 1.97 | 2.65 | 2.65 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ff / tt (ss 2.53); model bench, same run (limit 5, stretch 4) |
+| Of which: ring, regulator, limit cycle | | 1.27, 2.13, 0.94 | | ps rms | tt, same run |
 | Ring phase noise at 1 MHz (thermal, flicker) | | -85.8, -86.6 | | dBc/Hz | tt, ISF and .noise; `python3 benches/phase_noise.py` |
-| Relock from stored codes, worst of 42 ratio steps | 576 | 584 | 604 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, ss / tt / ff; model bench, same run (limit 1000) |
+| Relock from stored codes, worst of 42 ratio steps | 588 | 600 | 604 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, tt / ff / ss; model bench, same run (limit 1000) |
 | Relock, logic bench | | 153 | 170 | reference cycles | RTL around the model's equations: all 42 ratio steps (153), starts 26 units and 1000 ps off (170); `python3 benches/logic.py` |
 | Start-up, reset to search done | 53.1 | | 56.5 | us | RTL, four DCO models; `make -f tests/rtl/rtl.mk test` (limit 60) |
 
-The model follows the transistor loop within 8.0 % at tt and 6.4 % at ss (16-cycle mean of fb-to-ref from the
-starting phase error; limit 20 %; loop bench, same run). These are not measured yet
-(signoff/pending): supply-induced jitter, the monitor reading in lock, monitor flags,
-model agreement at ff and the flow.
+The model follows the transistor loop within 2.2 % at tt and 7.2 % at ss (16-cycle mean of
+fb-to-ref from the starting phase error; limit 20 %; loop bench, same run). These are not
+measured yet (signoff/pending): the monitor reading in lock, monitor flags, model agreement
+at ff and the flow.
 
 ## Plots
 
 | Plot | What it shows | Made by |
 |---|---|---|
-| `doc/plots/dco_tuning.png` | f against band code at fine 0 and 128, both temperatures | `python3 benches/dco_plot.py --ideal-reg`, from the dco bench's sweeps with an ideal regulator |
+| `doc/plots/dco_tuning.png` | f against band code at fine 0 and 128, both temperatures | `python3 benches/dco_plot.py`, from the dco bench's sweeps of the nmos bank (runs a3 of 2026-12-21) |
+| `doc/plots/supply_tie_tt.png` | TIE at the root for 20 mV at 100 MHz on vdd at tt: the whole path, the regulator, the buffer and the line drivers | `python3 benches/supply_plot.py build/run/supply/dev/dev_tt` (run dev_tt of commit 5b38c12, before the bank's last resize: 1.50 ps pp) |
 | `doc/plots/lock_transient_model.png` | the behavioural loop locking at N = 24 | `model/plot_lock.py`, from `python3 model/loop.py --ratio 24` |
 | `doc/plots/phase_noise_tt.png` | phase noise by source (ring thermal and flicker, regulator) at tt and ss | `python3 benches/phase_noise.py --plot tt_0p70_25c ss_0p665_125c` |
 | `doc/plots/lock_transient_tt.png` | the transistor loop at tt locking from a 19.7 ps start in forced tracking (run tt5 of 2026-12-20) | `python3 model/plot_lock.py tests/cases/loop_tt_cycles.csv doc/plots/lock_transient_tt.png --first 4` |
@@ -106,8 +110,8 @@ These are the pins of lartic_pll, the analog part. The logic is in `rtl/`.
 | en | in | 0 / vdd | regulator enable; low pulls vreg to vss |
 | byp | in | 0 / vdd | high bypasses the reference filter's resistor (start-up and tap changes) |
 | vtrim0, vtrim1 | in | 0 / vdd | regulator tap: vreg = vdd x (0.72 + 0.04 vtrim) |
-| band0..band5 | in | 0 / vdd | DCO band, binary; up = lower f |
-| fine0..fine127 | in | 0 / vdd | DCO fine code, thermometer; up = lower f |
+| band0..band5 | in | 0 / vdd | DCO band lines, binary, active low: a line at vss switches its capacitors on (lower f); the logic's inverting line drivers make a code bit of 1 a low line |
+| fine0..fine127 | in | 0 / vdd | DCO fine lines, thermometer, active low as the band lines |
 | m0..m3, div_rst | in | 0 / vdd | feedback ratio M = N/2 (6..12); divider reset (m changes only while high) |
 | mon_en, mon_clr | in | 0 / vdd | monitor count enable; clear (asynchronous) |
 | early | out | 0 / vdd | detector: 1 when fb rose before ref; held until the next decision |
@@ -120,7 +124,11 @@ These are the pins of lartic_pll, the analog part. The logic is in `rtl/`.
 
 You connect lartic_ctrl (`rtl/`) to lartic_pll pin for pin: its outputs drive en, byp,
 vtrim, band, fine, m, div_rst, mon_en and mon_clr, and it takes early, fb and q[3:0].
-Clock the logic from the reference.
+Clock the logic from the reference. Drive each band and fine line through an inverter on
+the tile supply (the supply bench uses the kit's INVx1 for each fine line and INVx1, x1,
+x2, x4, x8 and x13 for band bits 0 to 5), so that a code bit of 1 pulls its line to vss.
+Keep the lines' low level on the quiet vss: the supply reaches the ring only through the
+off lines, where it moves f little.
 
 After reset the sequencer starts on its own (CTRL.enable resets to 1): it raises en with
 byp high, waits 40 us, chooses the lowest tap at which band 0, fine 0 counts at least
