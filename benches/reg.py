@@ -305,9 +305,13 @@ def en() -> None:
 
 
 def main() -> None:
-    parts = sys.argv[1:] or ["dc", "psrr", "case3", "settle", "en"]
+    runs = {"dc": dc, "psrr": psrr, "case3": case3, "settle": settle, "en": en}
+    parts = sys.argv[1:] or list(runs)
+    unknown = [p for p in parts if p not in runs]
+    if unknown:
+        raise spice.BenchError(f"unknown part(s) {', '.join(unknown)}; known: {', '.join(runs)}")
     for p in parts:
-        {"dc": dc, "psrr": psrr, "case3": case3, "settle": settle, "en": en}[p]()
+        runs[p]()
 
 
 if __name__ == "__main__":

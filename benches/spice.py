@@ -295,9 +295,14 @@ def core_seconds() -> float:
     return total
 
 
+_core_emitted = False
+
+
 def emit_core_seconds() -> None:
     """Print the bench's core-seconds as its last figure: 'core_s = N'."""
+    global _core_emitted
     emit("core_s", core_seconds(), "{:.0f}")
+    _core_emitted = True
 
 
 def bus(prefix: str, width: int) -> str:
@@ -322,9 +327,12 @@ def line_level(on: bool, high: str = "vdd") -> str:
 
 
 def main_guard(fn):
-    """Run FN(); on BenchError print it and exit 1 (signoff: a failed simulation)."""
+    """Run FN(), then print its core-seconds unless it has; on BenchError print it and
+    exit 1 (signoff: a failed simulation)."""
     try:
         fn()
+        if not _core_emitted:
+            emit_core_seconds()
     except BenchError as exc:
         print(f"BENCH ERROR: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -182,3 +182,11 @@ def test_sign_agreement_follows_the_integrator():
     assert list(tl.sign_agreement(np.array([-1]), np.array([7, 7, 7]))) == [0]
     with pytest.raises(spice.BenchError):
         tl.sign_agreement(np.array([1, 1]), np.array([1, 2, 3]))
+
+
+def test_main_guard_prints_core_seconds_once(capsys, monkeypatch):
+    monkeypatch.setattr(spice, "_core_emitted", False)
+    spice.main_guard(lambda: None)
+    spice.main_guard(spice.emit_core_seconds)
+    out = capsys.readouterr().out
+    assert out.count("core_s = ") == 2

@@ -94,7 +94,7 @@ bank).
 
 ### What CI costs
 
-Each bench prints its core-seconds (`core_s`) as its last figure, and `make check` ends
+Each bench, the block benches too, prints its core-seconds (`core_s`) as its last figure, and `make check` ends
 with `benches/cost.py`, which tables them by bench against a budget. The run above:
 
 | Bench | Runs | Core-seconds | Budget | Per run |

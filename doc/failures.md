@@ -682,3 +682,8 @@ after the loop give 2.48 / 2.36 / 1.77 ps rms at tt / ss / ff (ring 1.27 / 1.48 
 regulator 2.13 / 1.84 / 1.49). The regulator is unchanged; which of the bank's moves (its
 gain from vreg, the loop's bandwidth, 16.6 MHz at tt against 19.3) took the share down was
 not run apart. Run: the model bench in the CI run of commit c9831a5.
+
+**F95. The dco bench made an empty default run folder when it was given `--folder`.**
+Cause: it made the default folder before it read the option. Fix: the default is made only
+where no folder is given. Run: `python3 benches/dco.py --corner tt_0p70_25c --temp 25
+--folder F` leaves no `build/run/dco/dev/tt_0p70_25c_25c`.
