@@ -685,5 +685,5 @@ not run apart. Run: the model bench in the CI run of commit c9831a5.
 
 **F95. The dco bench made an empty default run folder when it was given `--folder`.**
 Cause: it made the default folder before it read the option. Fix: the default is made only
-where no folder is given. Run: `python3 benches/dco.py --corner tt_0p70_25c --temp 25
---folder F` leaves no `build/run/dco/dev/tt_0p70_25c_25c`.
+where no folder is given. Shown by the dco bench's runs a3 of 2026-12-21, each given
+`--folder`.
