@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 
 F_THR_GHZ = 7.6          # sequencer threshold for band 0, fine 0 at power-up (doc/blocks/dco.md)
@@ -40,6 +41,14 @@ DUTY_BANDS = 1           # bands either side of the predicted 3 and 6 GHz bands
 WORKERS = 2              # ngspice runs at a time
 LEAD_IN = 0.4e-9         # band 0, fine 0 before a group's first code
 START = 0.8e-9           # start-up added to a group's first dwell
+CELLS = ("lartic_reg", "lartic_dco", "lartic_buf")
+
+# mismatch seeds, at the typical corner's own point
+SEEDS = 32               # fixed seeds 1..SEEDS: 656 core-seconds with the reference at tt
+# Take the least-overlap pair from the whole sweep at tt 25 C (bands 0 and 1, overlap 0.699):
+# the own point runs only the bands near 3 and 6 GHz
+SEED_PAIR = 0
+SEED_MARGIN = 1.3        # period guesses this slow: the regulator's offset moves f by 8 % sigma
 
 
 def own_point(env: dict) -> bool:
@@ -66,9 +75,11 @@ def own_point(env: dict) -> bool:
         return False
 
 
-def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:
-    """Regulator, DCO and buffer at supply VSUP with tap TAP; band and fine by sources
-    named Vb0..Vb5, VfA (fine0), VfB (fine1..63), VfC (fine64..127), set by the caller."""
+def netlist(vsup: float, tap: int, ideal_reg: bool, cells: tuple = CELLS) -> str:
+    """Regulator, DCO and buffer (subcircuits CELLS) at supply VSUP with tap TAP; band and
+    fine by sources named Vb0..Vb5, VfA (fine0), VfB (fine1..63), VfC (fine64..127), set by
+    the caller."""
+    reg, dco, buf = cells
     t0, t1 = tap & 1, tap >> 1
     fine = " ".join(["fA"] + ["fB"] * 63 + ["fC"] * 64)
     lines = [f".param vsup={vsup}",
@@ -80,7 +91,7 @@ def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:
     if ideal_reg:
         lines.append(f"Vreg vreg 0 {{vsup*{0.72 + 0.04 * tap:.2f}}}   $ ideal regulator")
     else:
-        lines.append("Xreg vdd 0 en byp vtrim0 vtrim1 vreg lartic_reg")
+        lines.append(f"Xreg vdd 0 en byp vtrim0 vtrim1 vreg {reg}")
 
     # Seed the operating point near the ring's metastable point: from 0 V, gmin and source
     # stepping failed at tt, 0.735 V, -40 C (tap 1, nmos bank all off)
@@ -91,8 +102,8 @@ def netlist(vsup: float, tap: int, ideal_reg: bool) -> str:
     lines += ["Vmd vreg vreg_dco 0            $ DCO current",
               "Vmb vreg vreg_buf 0            $ buffer first-stage current",
               "Vdb vdd vdd_buf 0              $ buffer current from vdd",
-              f"Xdco vreg_dco 0 b0 b1 b2 b3 b4 b5 {fine} ring lartic_dco",
-              "Xbuf vreg_buf vdd_buf 0 ring root tap lartic_buf",
+              f"Xdco vreg_dco 0 b0 b1 b2 b3 b4 b5 {fine} ring {dco}",
+              f"Xbuf vreg_buf vdd_buf 0 ring root tap {buf}",
               f"Croot root 0 {{{CROOT}*cap_scale}}   $ clock root",
               "Ctap tap 0 {2f*cap_scale}       $ divider clock inputs",
               "Cw1 ring 0 {cwire}",
@@ -149,9 +160,11 @@ RSHUNT = ".option rshunt=1e10                $ 70 pA a node: off bank devices ma
 
 
 def deck(title: str, c: dict, temp: float, vsup: float, tap: int, ideal: bool,
-         sched: list, runs: list, maxstep: str = MAXSTEP) -> str:
-    return (f"* {title}\n" + spice.KLU + RSHUNT + spice.header(c, temp) + spice.cells()
-            + netlist(vsup, tap, ideal) + code_sources(sched) + control(runs, maxstep) + ".end\n")
+         sched: list, runs: list, maxstep: str = MAXSTEP, cells: tuple = CELLS,
+         copies: str = "") -> str:
+    return (f"* {title}\n" + spice.KLU + RSHUNT + spice.header(c, temp) + spice.cells() + copies
+            + netlist(vsup, tap, ideal, cells) + code_sources(sched) + control(runs, maxstep)
+            + ".end\n")
 
 
 def load(path: Path):
@@ -314,6 +327,55 @@ def duty_figures(s: dict) -> dict:
     b3, b6 = holding_band(f0, f1, 3.0), holding_band(f0, f1, 6.0)
     duty = max(abs(s[(b, f)]["duty"] - 0.5) for b in (b3, b6) for f in (0, 128))
     return {"duty_err_pct": 100 * duty, "band_3g": float(b3), "band_6g": float(b6)}
+
+
+def seed_points(e: dict, pair: int = SEED_PAIR) -> list:
+    """A seed's points (band, fine, period guess): band 0 at fine 0 first, the band pair
+    PAIR, PAIR + 1 at fine 0 and 128, band 63 at fine 128; each guess SEED_MARGIN slow
+    over 1/f linear in band between the nominal end points E."""
+    def per(b, f):
+        p0, p63 = 1 / (e[(0, f)]["f"] * 1e9), 1 / (e[(63, f)]["f"] * 1e9)
+        return SEED_MARGIN * (p0 + (p63 - p0) * b / 63)
+    codes = [(0, 0), (pair, 128), (pair + 1, 128), (pair + 1, 0), (pair, 0), (63, 128)]
+    codes = list(dict.fromkeys(codes))
+    return [(b, f, per(b, f)) for b, f in codes]
+
+
+def seed_figures(low: dict, high: dict | None = None, pair: int = SEED_PAIR) -> dict:
+    """One seed's f_high (band 0, fine 0 at the lowest tap, points LOW), f_low (band 63,
+    fine 128 at the highest tap, points HIGH, default LOW) and the overlap of bands PAIR
+    and PAIR + 1 (the lesser over the taps), from points [(band, fine)] of f in GHz."""
+    sets = [low] if high is None else [low, high]
+    for s in sets:
+        for key in ((0, 0), (63, 128), (pair, 0), (pair, 128), (pair + 1, 0)):
+            m = s.get(key)
+            f = m.get("f") if isinstance(m, dict) else None
+            if not isinstance(f, (int, float)) or not math.isfinite(f) or f <= 0:
+                raise spice.BenchError(f"seed point (band {key[0]}, fine {key[1]}): no frequency read")
+
+    # Overlap as the sweep defines it: the part of band PAIR's fine range that band PAIR + 1 covers
+    def overlap(s):
+        span = s[(pair, 0)]["f"] - s[(pair, 128)]["f"]
+        if span <= 0:
+            raise spice.BenchError(f"band {pair}: fine 128 not below fine 0 ({s[(pair, 0)]['f']:.4f}"
+                                   f" .. {s[(pair, 128)]['f']:.4f} GHz)")
+        return (s[(pair + 1, 0)]["f"] - s[(pair, 128)]["f"]) / span
+    return {"f_high_ghz": low[(0, 0)]["f"], "f_low_ghz": sets[-1][(63, 128)]["f"],
+            "overlap": min(overlap(s) for s in sets)}
+
+
+def seed_worst(figs: dict) -> dict:
+    """The worst over seeds of FIGS {seed: seed_figures(...)}: (value, seed) for the least
+    f_high, the highest f_low and the least overlap."""
+    if not figs:
+        raise spice.BenchError("no mismatch seed was run")
+    pick = {"seed_f_high_min_ghz": ("f_high_ghz", min), "seed_f_low_max_ghz": ("f_low_ghz", max),
+            "seed_overlap_min": ("overlap", min)}
+    out = {}
+    for name, (key, fn) in pick.items():
+        seed = fn(sorted(figs), key=lambda k: figs[k][key])
+        out[name] = (figs[seed][key], seed)
+    return out
 
 
 def groups(points: list, count: int, edge: float = 0.0, duty: set = frozenset(),
@@ -501,6 +563,8 @@ class Bench:
                 for k, x in duty_figures(swp[tap]).items():
                     spice.emit(f"tap{tap}_{k}", x, "{:.4f}")
             spice.emit("duty_err_pct", max(duty_figures(swp[t])["duty_err_pct"] for t in swept), "{:.4f}")
+            if self.c["process"] == "tt":
+                self.seeds(swept, end)
             self.close(taps)
             return
 
@@ -520,6 +584,70 @@ class Bench:
         for k in order:
             spice.emit(k, worst[k], "{:.4f}")
         self.close(taps)
+
+    # ---- mismatch seeds: the typical corner's own point --------------------------------
+    def seed_run(self, tap: int, e: dict, seed: int | None, cells: str) -> dict:
+        """One transient at TAP of SEED's copies of the cells (None: the cells as drawn),
+        the codes of seed_points stepped by PWL; its points [(band, fine)]."""
+        name = f"seed{seed}_t{tap}" if seed is not None else f"reference_t{tap}"
+        names, copies, draws = list(CELLS), "", []
+        for i, cell in enumerate(CELLS):
+            if seed is None or (self.ideal and cell == "lartic_reg"):
+                continue
+            names[i], text, d = mismatch.copy(cell, seed, f"s{seed}", cells)
+            copies += text
+            draws += d
+        if seed is not None:
+            offsets = [v for _, v in draws]
+            sd = math.sqrt(sum(v * v for v in offsets) / len(offsets))
+            with self.lock:
+                print(f"dco: {name}: {len(offsets)} thresholds drawn, rms {1e3 * sd:.1f} mV", flush=True)
+
+        pts = seed_points(e)
+        sched, wins = schedule(pts, START, FAST_NPER + FAST_NSETTLE + 1)
+        maxstep = 1e-9 / e[(0, 0)]["f"] / STEPS_A_PERIOD
+        text = deck(f"dco bench, mismatch {'reference, no offsets' if seed is None else f'seed {seed}'}"
+                    f", tap {tap}", self.c, self.temp, self.vop, tap, self.ideal, sched,
+                    [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p", tuple(names), copies)
+        self.sim(name, text)
+        return read_points(self.dir / f"{name}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE, ring=True)
+
+    def seeds(self, swept: list, end: dict) -> None:
+        # Take f_high at the lowest chosen tap and f_low at the highest, as the range rows do
+        lo, hi = min(swept), max(swept)
+        taps = sorted({lo, hi})
+        print(f"dco: mismatch seeds 1..{SEEDS} and the reference at tap {', '.join(map(str, taps))}, "
+              f"{1e3 * mismatch.SIGMA_VT:g} mV sigma a device: bands {SEED_PAIR} and {SEED_PAIR + 1} "
+              "at fine 0 and 128, band 63 at fine 128, one transient a seed", flush=True)
+        cells, core = mismatch.cell_text(), spice.core_seconds()
+        jobs = [(tap, seed) for seed in [None] + list(range(1, SEEDS + 1)) for tap in taps]
+        with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+            pts = dict(zip(jobs, ex.map(lambda j: self.seed_run(j[0], end[j[0]], j[1], cells), jobs)))
+
+        # Write the seeds' table
+        with open(self.dir / "seeds.csv", "w") as fh:
+            fh.write("seed,tap,band,fine,f_ghz\n")
+            for (tap, seed), s in pts.items():
+                for (b, f), m in sorted(s.items()):
+                    fh.write(f"{'reference' if seed is None else seed},{tap},{b},{f},{m['f']:.6f}\n")
+
+        # Print a line a seed, then the worst over the seeds
+        figs = {}
+        for seed in [None] + list(range(1, SEEDS + 1)):
+            fr = seed_figures(pts[(lo, seed)], pts[(hi, seed)])
+            label = "reference" if seed is None else f"seed {seed}"
+            print(f"# {label}: f_high {fr['f_high_ghz']:.4f} GHz, f_low {fr['f_low_ghz']:.4f} GHz, "
+                  f"overlap of bands {SEED_PAIR} and {SEED_PAIR + 1} {fr['overlap']:.4f}, "
+                  f"vreg {pts[(lo, seed)][(0, 0)]['vreg']:.4f} V at band 0", flush=True)
+            if seed is not None:
+                figs[seed] = fr
+        worst = seed_worst(figs)
+        print(f"# worst: f_high at seed {worst['seed_f_high_min_ghz'][1]}, f_low at seed "
+              f"{worst['seed_f_low_max_ghz'][1]}, overlap at seed {worst['seed_overlap_min'][1]}", flush=True)
+        spice.emit("mismatch_seeds", SEEDS, "{:d}")
+        for k, (x, _) in worst.items():
+            spice.emit(k, x, "{:.4f}")
+        spice.emit("seed_core_s", spice.core_seconds() - core, "{:.0f}")
 
     def close(self, taps: dict) -> None:
         spice.emit("f_thr_ghz", F_THR_GHZ)
@@ -568,7 +696,7 @@ def main():
     ap.add_argument("--ideal-reg", action="store_true", help="vreg from an ideal source")
     ap.add_argument("--folder", help="run folder (default build/run/dco/dev/<corner>_<temp>c)")
     ap.add_argument("--duty-only", action="store_true",
-                    help="the duty alone, as at a corner's own point under signoff")
+                    help="the duty alone (at tt also the mismatch seeds), as at a corner's own point under signoff")
     a = ap.parse_args()
     temp = a.temp if a.temp is not None else (float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None)
     duty_only = a.duty_only or own_point(dict(os.environ))

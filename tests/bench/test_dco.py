@@ -238,3 +238,105 @@ def test_duty_bands_alone_run_at_the_finer_edge_step():
     parts = dco.groups(pts, 1, 8e-12, {40, 41, 42}, dco.DUTY_STEPS_AN_EDGE)
     assert [h for _, h in parts] == [pytest.approx(8e-12 / dco.DUTY_STEPS_AN_EDGE)]
     assert sorted(p for grp, _ in parts for p in grp) == sorted(pts)
+
+
+# ---- mismatch seeds at the typical corner's own point
+def _seed(f00, f0128, f10, f1128, f63128):
+    return {(0, 0): {"f": f00}, (0, 128): {"f": f0128}, (1, 0): {"f": f10}, (1, 128): {"f": f1128},
+            (63, 128): {"f": f63128}}
+
+
+def test_seed_figures_of_known_points():
+    # band 0 spans 9.0 .. 8.0 GHz; band 1 starts at 8.7 GHz: 0.7 of band 0's span
+    fr = dco.seed_figures(_seed(9.0, 8.0, 8.7, 7.75, 2.5))
+    assert fr["f_high_ghz"] == pytest.approx(9.0)
+    assert fr["f_low_ghz"] == pytest.approx(2.5)
+    assert fr["overlap"] == pytest.approx(0.7)
+    # a band 1 that starts below band 0's fine 128 end leaves a gap: a negative overlap
+    assert dco.seed_figures(_seed(9.0, 8.0, 7.9, 7.0, 2.5))["overlap"] == pytest.approx(-0.1)
+
+
+def test_seed_figures_agree_with_the_sweep_overlap():
+    s = _bank()
+    fr = dco.seed_figures(s)
+    ov = dco.Bench.figures(None, s)
+    f0, f1 = s[(0, 0)]["f"], s[(0, 128)]["f"]
+    assert fr["overlap"] == pytest.approx((s[(1, 0)]["f"] - f1) / (f0 - f1))
+    assert fr["overlap"] >= ov["overlap_min"] - 1e-12
+    assert fr["f_high_ghz"] == pytest.approx(ov["f_high_ghz"])
+    assert fr["f_low_ghz"] == pytest.approx(ov["f_low_ghz"])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_seed_figures_take_each_end_at_its_tap(swap):
+    low, high = _seed(9.0, 8.0, 8.7, 7.75, 2.5), _seed(9.6, 8.6, 9.4, 8.4, 2.6)
+    fr = dco.seed_figures(high, low) if swap else dco.seed_figures(low, high)
+    first, second = (high, low) if swap else (low, high)
+    assert fr["f_high_ghz"] == pytest.approx(first[(0, 0)]["f"])
+    assert fr["f_low_ghz"] == pytest.approx(second[(63, 128)]["f"])
+    # the lesser overlap of the two taps: 0.7 at LOW, 0.8 at HIGH
+    assert fr["overlap"] == pytest.approx(0.7)
+
+
+def test_seed_figures_of_another_pair():
+    s = _bank()
+    fr = dco.seed_figures(s, pair=5)
+    f0, f1 = s[(5, 0)]["f"], s[(5, 128)]["f"]
+    assert fr["overlap"] == pytest.approx((s[(6, 0)]["f"] - f1) / (f0 - f1))
+
+
+@pytest.mark.parametrize("key, value", [((1, 0), None), ((0, 128), float("nan")), ((63, 128), 0.0),
+                                        ((0, 0), "9.0"), ((1, 0), -8.7)])
+def test_seed_figures_refuse_a_missing_or_garbled_point(key, value):
+    s = _seed(9.0, 8.0, 8.7, 7.75, 2.5)
+    if value is None:
+        del s[key]
+    else:
+        s[key] = {"f": value}
+    with pytest.raises(spice.BenchError):
+        dco.seed_figures(s)
+    with pytest.raises(spice.BenchError):
+        dco.seed_figures(_seed(9.0, 8.0, 8.7, 7.75, 2.5), s)
+
+
+def test_seed_figures_refuse_a_reversed_fine_range():
+    with pytest.raises(spice.BenchError):
+        dco.seed_figures(_seed(8.0, 9.0, 8.7, 7.75, 2.5))
+    with pytest.raises(spice.BenchError):
+        dco.seed_figures(_seed(8.0, 8.0, 8.7, 7.75, 2.5))
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
+def test_seed_worst_picks_each_figure_in_any_order(order):
+    figs = {1: {"f_high_ghz": 8.2, "f_low_ghz": 2.40, "overlap": 0.71},
+            2: {"f_high_ghz": 9.1, "f_low_ghz": 2.68, "overlap": 0.69},
+            3: {"f_high_ghz": 10.5, "f_low_ghz": 2.33, "overlap": 0.70}}
+    w = dco.seed_worst({k: figs[k] for k in order})
+    assert w["seed_f_high_min_ghz"] == (pytest.approx(8.2), 1)
+    assert w["seed_f_low_max_ghz"] == (pytest.approx(2.68), 2)
+    assert w["seed_overlap_min"] == (pytest.approx(0.69), 2)
+
+
+def test_seed_worst_refuses_no_seeds():
+    with pytest.raises(spice.BenchError):
+        dco.seed_worst({})
+
+
+def test_seed_points_start_at_band_0_and_run_slow():
+    e = _ends(9.17, 7.90, 2.58, 2.48)
+    pts = dco.seed_points(e)
+    assert [(b, f) for b, f, _ in pts] == [(0, 0), (0, 128), (1, 128), (1, 0), (63, 128)]
+    per = {(b, f): p for b, f, p in pts}
+    assert per[(0, 0)] == pytest.approx(dco.SEED_MARGIN / 9.17e9)
+    assert per[(63, 128)] == pytest.approx(dco.SEED_MARGIN / 2.48e9)
+    assert per[(0, 0)] < per[(1, 0)] < per[(0, 128)] < per[(1, 128)]
+    assert [(b, f) for b, f, _ in dco.seed_points(e, pair=5)] == [
+        (0, 0), (5, 128), (6, 128), (6, 0), (5, 0), (63, 128)]
+
+
+def test_seed_copies_name_their_cells_in_the_deck():
+    text = dco.netlist(0.7, 0, False, ("lartic_reg_s1", "lartic_dco_s1", "lartic_buf_s1"))
+    assert " lartic_reg_s1\n" in text and " ring lartic_dco_s1\n" in text
+    assert "root tap lartic_buf_s1\n" in text
+    plain = dco.netlist(0.7, 0, False)
+    assert " lartic_reg\n" in plain and " ring lartic_dco\n" in plain and "root tap lartic_buf\n" in plain
