@@ -167,6 +167,7 @@ or F), and you can rerun any of them with `ngspice -b`.
 | End points | `ends_t<tap>.sp`, at every chosen tap | (0, 0), (63, 128), (63, 0), (0, 128) | 3 ps | root |
 | Sweep | `sweep_t<tap>_g<k>.sp`, at the lowest and the highest chosen tap | every band at fine 0 and 128; fine 64 at the band predicted to hold 6 GHz and either side | 45 steps a period at the group's fastest point; half the root's 20-80 % rise at the bands near 3 and 6 GHz | ring node |
 | Duty alone | `duty_t<tap>_g<k>.sp`, at the lowest and the highest chosen tap | the bands near 3 and 6 GHz, at fine 0 and 128 | a quarter of the root's 20-80 % rise | ring node; duty on the root |
+| Mismatch seeds (tt, duty alone) | `seed<k>_t<tap>.sp` for seeds 1..32 and `reference_t<tap>.sp`, at the lowest chosen tap (and the highest, where it differs) | (0, 0), (0, 128), (1, 128), (1, 0), (63, 128) | 45 steps a period of band 0, fine 0 | ring node |
 
 - **Power-up.** The tap is the lowest at which f(band 0, fine 0) >= F_thr, else the top
   tap. The power-up f of every tap is printed.
@@ -199,7 +200,8 @@ range_high and band_overlap. At ss (125 C) and ff (-40 C) the own point repeats 
 point. At the own point the bench therefore runs only the power-up, the end points at the
 lowest and the highest chosen tap, and the bands near 3 and 6 GHz at fine 0 and 128, one
 transient a frequency, and prints the duty figures, the taps, `steps`, `wall_s` and
-`core_s`. Its first line says which kind of run it is.
+`core_s`. At the typical corner it also runs the mismatch seeds (see "Mismatch seeds at
+the typical corner"). Its first line says which kind of run it is.
 
 signoff sets the same variables at both kinds of run (`SIGNOFF_CORNER`, `SIGNOFF_TEMP`,
 `SIGNOFF_VDD`, the parameters): at ss the own point and the 125 C point differ only in the
@@ -230,6 +232,7 @@ Each run of the final netlist and bench, one bench at a time on the shared machi
 | tt, 125 C (tt125) | whole sweep | 40,913 | 160 | 292 |
 | tt, 25 C (tt25) | whole sweep, outside signoff | 41,229 | 190 | 346 |
 | tt, own point (ttown) | the duty alone | 17,807 | 90 | 143 |
+| tt, own point (ttseeds) | the duty alone and the mismatch seeds | 95,434 | 443 | 833 |
 | ss, -40 C (ssm40) | whole sweep, taps 0 and 2 | 75,122 | 289 | 547 |
 | ss, 125 C (ss125) | whole sweep, taps 0 and 2 | 74,764 | 317 | 562 |
 | ss, own point (ssown) | the duty alone | 21,738 | 95 | 167 |
@@ -237,9 +240,11 @@ Each run of the final netlist and bench, one bench at a time on the shared machi
 | ff, 125 C (ff125) | whole sweep | 42,986 | 182 | 335 |
 | ff, own point (ffown) | the duty alone | 22,408 | 124 | 198 |
 
-Sign-off's nine runs so cost about 2,960 core-seconds, against 3,740 with the whole sweep
-at the own points too (the CI run of 08e579e, with the second pass's netlist: 4,460). The
-own point's run costs 0.4 to 0.5 of a whole sweep at tt and ff and 0.3 at ss.
+Without the mismatch seeds, sign-off's nine runs so cost about 2,960 core-seconds, against
+3,740 with the whole sweep at the own points too (the CI run of 08e579e, with the second
+pass's netlist: 4,460). The own point's run costs 0.4 to 0.5 of a whole sweep at tt and ff
+and 0.3 at ss. The mismatch seeds add 656 core-seconds at tt (run ttseeds, 833 against 143
+for ttown), which brings the nine runs to about 3,650.
 
 ## Results at the seven points
 
@@ -336,13 +341,99 @@ points and the other temperatures' runs. With them the logic bench (`python3
 benches/logic.py`) printed failures = 0 and band_fail_flagged = 1; its cold starts put the
 fine start 4.7 (tt), 3.4 (ss) and 4.9 (ff) units from the target (limit 6).
 
+## Mismatch seeds at the typical corner
+
+Mismatch is a threshold offset of 15 mV sigma on every device. The kit has no mismatch
+models, so the bench draws the offsets itself, at fixed seeds. At the typical corner's own
+point (tt, 0.70 V, 25 C), after the duty, the bench builds for each seed 1..32 a whole copy
+of the regulator, the DCO and the buffer in which each of the 200 devices (38, 152 and 10)
+carries its own BSIM-CMG `delvtrand`, fixed by the seed and the device's path in the cell
+(`benches/mismatch.py`). It then runs one transient a seed at the tap that the nominal
+power-up chose, with the codes stepped by PWL:
+
+| Code (band, fine) | Why |
+|---|---|
+| (0, 0) | f_high |
+| (0, 128), (1, 128), (1, 0) | overlap of bands 0 and 1 |
+| (63, 128) | f_low |
+
+Bands 0 and 1 are the least-overlap pair of the whole sweep at tt 25 C (run tt25, overlap
+0.699). The own point does not sweep the other bands, so the pair is fixed in the bench
+(`SEED_PAIR`). Each code is held for four period guesses, each 1.3 times the nominal end
+points' period (1/f linear in band), and the last two periods are timed on the ring node,
+at 45 steps a period of band 0, fine 0. A reference transient with no offsets runs the same
+deck, so that you can compare each seed with it. Where the power-up points choose two taps,
+f_high is taken at the lowest and f_low at the highest, one transient a seed at each; at
+tt all four points choose tap 0.
+
+The bench prints a line a seed (`# seed k: ...`, and `# reference: ...`), the seed of each
+worst figure, and these figures, none of which is a row:
+
+| Figure | Meaning |
+|---|---|
+| `mismatch_seeds` | number of seeds run |
+| `seed_f_high_min_ghz` | least f(band 0, fine 0) over the seeds |
+| `seed_f_low_max_ghz` | highest f(band 63, fine 128) over the seeds |
+| `seed_overlap_min` | least overlap of bands 0 and 1 over the seeds |
+| `seed_core_s` | core-seconds of the seeds and the reference |
+
+`seeds.csv` in the run folder holds every point of every seed.
+
+### Results
+
+Run ttseeds, on 2026-12-21, with the netlist and bench of this page: the dco bench under
+`signoff sim` at tt_0p70_25c, in a scratch configuration that held the bench alone under
+another name, so that the range points did not run (run folder
+`build/signoff/lartic-seeds.sim.dcoown/spec/dcoown/tt_0p70_25c`). The own point of
+`signoff sim signoff/lartic.toml dco --corner tt_0p70_25c` takes the same path, and so
+does `python3 benches/dco.py --corner tt_0p70_25c --duty-only` outside signoff; neither
+was run for this page.
+
+Mean, sigma and the fits below are taken from the run's 32 `# seed` lines.
+
+| Figure | Reference | Worst over 32 seeds (seed) | Mean | Sigma | Budget |
+|---|---|---|---|---|---|
+| f(band 0, fine 0), GHz | 9.178 | 8.058 (16) | 9.389 | 0.726 | >= 6.3 (R1) |
+| f(band 63, fine 128), GHz | 2.482 | 2.779 (26) | 2.516 | 0.126 | <= 2.85 (R1) |
+| overlap of bands 0 and 1 | 0.702 | 0.632 (30) | 0.700 | 0.018 | >= 0.25 |
+| vreg at band 0, V | 0.5033 | 0.4594 .. 0.5525 | 0.5107 | 0.0263 | |
+
+The run printed `mismatch_seeds = 32`, `seed_f_high_min_ghz = 8.0580`,
+`seed_f_low_max_ghz = 2.7788`, `seed_overlap_min = 0.6324` and `seed_core_s = 656`. Its
+duty, `duty_err_pct = 4.9249`, is the 4.92 % of ttown, which ran without the seeds.
+
+What the run shows:
+- **Every seed meets R1 and the overlap budget at tt 25 C.** The closest is f_low: 2.779 GHz
+  at seed 26, 0.07 GHz inside 2.85 GHz.
+- **The regulator's offset moves f most.** Its output at band 0 spreads by 26 mV sigma
+  (5.2 % of vreg). f_high (7.9 % sigma) follows it as vreg^1.42, with a correlation of
+  0.93 and 2.8 % sigma left over. f_low (5.1 % sigma) follows it less, with a correlation
+  of 0.60 and 4.0 % sigma left over; the run does not split that rest by block.
+- **The overlap barely moves.** Its sigma is 0.018, and the least overlap is 0.632.
+
+The seeds run at tt alone. If f_low moved by the same ratio at ff -40 C, where it is
+2.688 GHz without offsets (run ffm40), seed 26 (+12.0 %) would put it at 3.01 GHz, above the
+3.0 GHz row. That is an estimate, not a run. At ff every power-up point already chooses
+tap 0, so the tap cannot take a fast die's f_low back down. A slow die's f_high, by
+contrast, is partly restored at power-up, where a lower f picks a higher tap.
+
+### Cost of the seeds
+
+The 33 transients (32 seeds and the reference) took 2,352 steps and 19.9 s of wall time
+each on average, on the shared machine (load about 6 on 8 cores), two at a time. The seeds
+add 656 core-seconds to the own point's run at tt (833 core-seconds in all, against 143
+for ttown). CI's whole run, about 19,400 core-seconds, so grows by about 3 %.
+
 ## Open items
 
 - **Duty at ff -40 C**: 6.81 % at 3 GHz against the 5 % stretch row (and 4.92 % at
   tt 25 C, within it by 0.08 points). See "The duty error grows with the band".
 - **F_thr** is 3 % short of the worst-case fall with the nmos bank (7.83 GHz needed).
-- **Mismatch seeds** (seeds at tt on the least-overlap pair and the end bands; Lartic
-  architecture, "Benches", dco row): not done.
+- **Mismatch at the other corners.** The seeds run at tt 25 C alone (Lartic architecture,
+  "Benches", dco row). Scaled to ff -40 C, the worst seed's f_low would be 3.01 GHz, over
+  the 3.0 GHz row (see "Mismatch seeds at the typical corner"); no seed has been run there.
+- **The least-overlap pair under mismatch.** Each seed runs bands 0 and 1 only, the
+  nominal least-overlap pair at tt 25 C; another pair could overlap less on some seed.
 - **Single-unit fine steps** (the DNL of one unit) were not measured; the unit printed is
   the larger half-span slope of the band holding 6 GHz.
 - **f_high reads slightly low.** The trapezoidal rule reads f low by about 2.2 %/N^2 at
