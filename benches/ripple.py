@@ -1,140 +1,233 @@
-"""Ripple bench: lartic_ripple4's count after a burst, and how long a stopped count holds.
-
-One deck a run (written to the run folder, rerunnable with `ngspice -b ripple.sp`): a
-clear pulse, then a burst of n rising edges at f_in (3 GHz: the counter's top rate), then
-the clock held for HOLD_NS. Every count 0..15 is tried with the clock stopped low and
-stopped high (count 0 is reached by 16 edges, so it also shows the wrap): 32 transients.
-The stop comes mid-phase, where the ideal clock is flat, so the held level is continuous.
-
-Figures (`name = value`):
-  count_errors      cases whose q[3:0], 0.5 ns after the stop, differ from n mod 16
-  count_burst11     q[3:0] read after a burst of 11 edges (stopped low)
-  hold_ns           least, over the 32 cases, of the time from the stop to the first
-                    change of any q (a crossing of vdd/2); equals the window (HOLD_NS)
-                    when no q changed in any case: then it is a lower bound
-  hold_window_ns    the window simulated after each stop
-  hold_worst_case   the case that set hold_ns (16*high + count), -1 if none changed
-Usage: python3 benches/ripple.py [--corner NAME] [--temp C] [--cells DIR]
-  Design review: ss_0p665_125c, and ff_0p735_m40c with --temp 125 (leakage worst).
-"""
+"""Ripple counter bench"""
 from __future__ import annotations
 
 import argparse
+import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
+T_CLEAR = 0.3e-9        # clear released here
+T_FIRST = 0.5e-9        # first rising edge of the ideal clock
+EDGE = 10e-12           # ideal clock edge
+READ = 0.5e-9           # count read this long after the stop: the ripple has settled
+MAX_STEP = "5p"         # larger steps aborted BSIM-CMG in this bench's first cut
+LOAD_Q = "0.3f"         # the logic's input on each q
+HELD_NODES = ("n1", "n2")
 
-cells = spice.cells          # cells(DIR): candidate blocks in DIR stand in for analog/'s
 
-F_IN = 3.0e9        # counter input rate (DCO/2 at 6 GHz)
-HOLD_NS = 60.0      # window after the stop: 3x the 20 ns read window
-T_CLR = 0.3e-9      # clear pulse
-T0 = 0.5e-9         # first rising edge
-
-
-def deck(c: dict, temp: float | None, cell_dir: str | None = None) -> str:
-    per = 1.0 / F_IN
-    lines = ["* lartic_ripple4 hold and count bench (benches/ripple.py)", spice.header(c, temp),
-             cells(cell_dir),
-             f".param per={per:.6e} nedge=1 tstop=1n hold=0",
-             "Vdd vdd 0 {vdd}",
-             f"Vclr clr 0 pwl(0 {{vdd}} {T_CLR:.3e} {{vdd}} {T_CLR + 10e-12:.3e} 0)",
-             # ideal 3 GHz clock from T0 (10 ps edges), frozen at tstop
-             f"Vp pclk 0 pulse(0 {{vdd}} {T0 - 5e-12:.4e} 10p 10p {{per/2-10p}} {{per}})",
-             "Bclk clk 0 V = time < tstop ? v(pclk) : hold",
-             "X1 vdd 0 clk clr q0 q1 q2 q3 lartic_ripple4",
-             "Cq0 q0 0 0.3f", "Cq1 q1 0 0.3f", "Cq2 q2 0 0.3f", "Cq3 q3 0 0.3f",
-             ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
+def cases(rate: float, hold: float) -> dict:
+    """Case number -> (edges, stop time, end time). Cases 0..15 stop the clock low, 16..31
+    high; count 0 is reached by 16 edges (the wrap). The stop falls mid-phase, where the
+    ideal clock is flat, so the held level is continuous."""
+    period = 1.0 / rate
+    out = {}
     for high in (0, 1):
-        for cnt in range(16):
-            n = cnt if cnt else 16
-            # stop-low: mid low phase after the n-th pulse; stop-high: mid high phase of it
-            if high:
-                tstop = T0 + (n - 1) * per + per / 4
-            else:
-                tstop = T0 + (n - 1) * per + 3 * per / 4
-            tend = tstop + HOLD_NS * 1e-9
-            case = 16 * high + cnt
-            lines += [f"alterparam tstop={tstop:.6e}", f"alterparam hold={c['vdd'] if high else 0}",
-                      "reset",
-                      f"tran 1p {tend:.6e} 0 5p",  # max step 5 ps: larger ones abort in BSIM-CMG here
-                      f"let tran_stop_v = {tend:.6e}",
-                      "let tran_end_v = time[length(time)-1]",
-                      "let tran_steps_v = length(time)",
-                      'echo "tran_stop = $&tran_stop_v"',
-                      'echo "tran_end = $&tran_end_v"',
-                      'echo "tran_steps = $&tran_steps_v"',
-                      f'echo "case {case} n {n} tstop {tstop:.6e}"',
-                      f"wrdata case{case}.txt v(q0) v(q1) v(q2) v(q3)"]
-    lines += [".endc", ".end"]
+        for count in range(16):
+            edges = count if count else 16
+            stop = T_FIRST + (edges - 1) * period + (period / 4 if high else 3 * period / 4)
+            out[16 * high + count] = (edges, stop, stop + hold)
+    return out
+
+
+def copies(seeds: int, cell_dir: str | None) -> tuple[list[tuple[str, str]], str]:
+    """The counters in the deck as (subcircuit, tag), and the netlist they need: the cell as
+    it is for no seeds, else one mismatch copy a seed, seeds 1..SEEDS."""
+    if seeds == 0:
+        return [("lartic_ripple4", "nom")], spice.cells(cell_dir)
+    import mismatch
+    candidate = Path(cell_dir) / "lartic_ripple4.sp" if cell_dir else None
+    text = candidate.read_text() if candidate and candidate.exists() else mismatch.cell_text()
+    out, parts = [], []
+    for seed in range(1, seeds + 1):
+        name, net, _ = mismatch.copy("lartic_ripple4", seed, f"s{seed}", text)
+        out.append((name, f"s{seed}"))
+        parts.append(net)
+    return out, "\n".join(parts)
+
+
+def q_names(tag: str) -> list[str]:
+    return [f"q{bit}_{tag}" for bit in range(4)]
+
+
+def held_names(tag: str) -> list[str]:
+    """The nodes whose level at the window's end is reported: each bit's n1 and n2 and q."""
+    return [f"x{tag}.xb{bit}.{node}" for bit in range(4) for node in HELD_NODES] + q_names(tag)
+
+
+def deck(c: dict, temp: float | None, rate: float, case: int, edges: int, stop: float,
+         end: float, counters: list[tuple[str, str]], netlist: str) -> str:
+    high = case >= 16
+    lines = [f"* lartic_ripple4 case {case}: {edges} edges at {rate / 1e9:g} GHz, clock stopped "
+             f"{'high' if high else 'low'} (benches/ripple.py)",
+             spice.header(c, temp), netlist, spice.KLU,
+             f".param period={1.0 / rate:.6e} tstop={stop:.6e} vheld={c['vdd'] if high else 0}",
+             "Vdd vdd 0 {vdd}",
+             f"Vclear clear 0 pwl(0 {{vdd}} {T_CLEAR:.3e} {{vdd}} {T_CLEAR + EDGE:.3e} 0)",
+             f"Vpulse pulse 0 pulse(0 {{vdd}} {T_FIRST - EDGE / 2:.4e} {EDGE:.0e} {EDGE:.0e} "
+             f"{{period/2-{EDGE:.0e}}} {{period}})",
+             "* freeze the ideal clock at the stop, inverted for the drivers",
+             "Bclockb clockb 0 V = vdd - (time < tstop ? v(pulse) : vheld)"]
+    for name, tag in counters:
+        q = q_names(tag)
+        lines += [f"Ndp_{tag} clk_{tag} clockb vdd vdd pmos_lvt l=20n nfin=3   $ as div2's q stage",
+                  f"Ndn_{tag} clk_{tag} clockb 0 0 nmos_lvt l=20n nfin=3",
+                  f"Cw_{tag} clk_{tag} 0 {{cwire}}",
+                  f"X{tag} vdd 0 clk_{tag} clear {' '.join(q)} {name}"]
+        lines += [f"Cl_{n} {n} 0 {LOAD_Q}" for n in q]
+    vectors = " ".join(f"v({n})" for _, tag in counters for n in q_names(tag))
+    after = ["set wr_singlescale", f"wrdata case{case}.txt {vectors}"]
+    for _, tag in counters:
+        for node in held_names(tag):
+            after += [f"let held_v = v({node})[length(time)-1]", f'echo "held {node} $&held_v"']
+    lines.append(spice.tran_control("1p", f"{end:.6e}", maxstep=MAX_STEP, after="\n".join(after)))
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def analyse(folder: Path, vdd: float, tstops: dict) -> dict:
-    res = {}
-    for case, (n, tstop) in tstops.items():
-        rows = []
-        for ln in (folder / f"case{case}.txt").read_text().splitlines()[1:]:
-            p = ln.split()
-            if len(p) >= 5:
-                rows.append([float(x) for x in p[:5]])
-        t_read = tstop + 0.5e-9
-        ref = None
-        first_change = None
-        for r in rows:
-            if r[0] < t_read:
-                continue
-            bits = [1 if v > vdd / 2 else 0 for v in r[1:5]]
-            if ref is None:
-                ref = bits
-                continue
-            if bits != ref:
-                first_change = r[0] - tstop
-                break
-        if ref is None:
-            raise spice.BenchError(f"case {case}: no samples after the stop")
-        count = sum(b << i for i, b in enumerate(ref))
-        res[case] = (n % 16, count, first_change)
-    return res
+def crossing(t, v, level: float, start: int):
+    """Time at which V first crosses LEVEL after index START (linear between samples)."""
+    above = v[start] > level
+    for i in range(start + 1, len(t)):
+        if (v[i] > level) != above:
+            return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+    return None
+
+
+def read_case(path: Path, tags: list[str], vdd: float, stop: float, end: float) -> dict:
+    """Per counter: (count read READ after the stop, time from the stop to the first
+    vdd/2 crossing of any q after the read, or None)."""
+    import numpy as np
+    data = spice.load_table(path, ("time",) + tuple(n for t in tags for n in q_names(t)), stop=end)
+    t = data[:, 0]
+    after = np.nonzero(t >= stop + READ)[0]
+    if len(after) < 2:
+        raise spice.BenchError(f"{path.name}: no samples after the read at {stop + READ:.4e} s")
+    start = int(after[0])
+    out = {}
+    for k, tag in enumerate(tags):
+        count, first = 0, None
+        for bit in range(4):
+            v = data[:, 1 + 4 * k + bit]
+            count |= int(v[start] > vdd / 2) << bit
+            cross = crossing(t, v, vdd / 2, start)
+            if cross is not None and (first is None or cross - stop < first):
+                first = cross - stop
+        out[tag] = (count, first)
+    return out
+
+
+def held_levels(log: str, names: list[str]) -> dict:
+    """Each held node's voltage at the end of the window, echoed by the deck."""
+    found = {m.group(1): float(m.group(2))
+             for m in re.finditer(r"^held\s+(\S+)\s+(\S+)\s*$", log, re.M)}
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise spice.BenchError(f"held levels missing: {', '.join(missing[:4])}"
+                               + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return {n: found[n] for n in names}
+
+
+def worst(results: dict, window: float) -> tuple[int, float, int, str]:
+    """(count errors, least hold, its case, its counter) over RESULTS[case][tag] =
+    (expected, read, first change); the hold is WINDOW, case -1, when nothing changed."""
+    errors, least, where, who = 0, window, -1, ""
+    for case in sorted(results):
+        for tag, (expected, read, first) in results[case].items():
+            errors += expected != read
+            if first is not None and first < least:
+                least, where, who = first, case, tag
+    return errors, least, where, who
+
+
+def run_case(c, temp, rate, case, spec, counters, netlist, folder):
+    edges, stop, end = spec
+    d = deck(c, temp, rate, case, edges, stop, end, counters, netlist)
+    t0 = time.time()
+    log = spice.run(d, folder, f"case{case}")
+    tags = [tag for _, tag in counters]
+    read = read_case(folder / f"case{case}.txt", tags, c["vdd"], stop, end)
+    held = held_levels(log, [n for tag in tags for n in held_names(tag)])
+    steps = sum(int(float(s)) for s in re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M))
+    return case, read, held, steps, time.time() - t0
 
 
 def main() -> None:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="lartic_ripple4's count after a burst of edges and "
+                                 "how long a stopped count holds, in all 32 stopped states")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--temp", type=float, default=None, help="override the corner's temperature")
+    ap.add_argument("--rate", type=float, default=6.5, help="bit 0's clock in the burst, GHz")
+    ap.add_argument("--hold", type=float, default=25.0, help="window after the stop, ns")
+    ap.add_argument("--seeds", type=int, default=0,
+                    help="mismatch copies in one transient, seeds 1..K (0: the cell as drawn)")
     ap.add_argument("--cells", default=None, help="folder of candidate lartic_*.sp blocks")
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
     a = ap.parse_args()
+    if a.seeds < 0 or a.jobs < 1 or a.rate <= 0 or a.hold < 20:
+        raise spice.BenchError("need --seeds >= 0, --jobs >= 1, --rate > 0 and --hold >= 20")
     c = spice.corner(a.corner)
-    label = f"{c['name']}" + (f"_t{a.temp:g}" if a.temp is not None else "") + \
-        (f"_{Path(a.cells).name}" if a.cells else "")
+    temp = a.temp if a.temp is not None else c["temp"]
+    label = (f"{c['name']}" + (f"_t{a.temp:g}" if a.temp is not None else "")
+             + f"_r{a.rate:g}" + (f"_k{a.seeds}" if a.seeds else "")
+             + (f"_{Path(a.cells).name}" if a.cells else ""))
     folder = spice.run_dir("ripple", label)
-    d = deck(c, a.temp, a.cells)
-    log = spice.run(d, folder, "ripple")
-    per = 1.0 / F_IN
-    tstops = {}
-    for high in (0, 1):
-        for cnt in range(16):
-            n = cnt if cnt else 16
-            tstops[16 * high + cnt] = (n, T0 + (n - 1) * per + (per / 4 if high else 3 * per / 4))
-    res = analyse(folder, c["vdd"], tstops)
-    errors = sum(1 for exp, got, _ in res.values() if exp != got)
-    worst_case, hold = -1, HOLD_NS
-    for case, (_, _, ch) in sorted(res.items()):
-        if ch is not None and ch * 1e9 < hold:
-            worst_case, hold = case, ch * 1e9
-    for case, (exp, got, ch) in sorted(res.items()):
-        tag = "high" if case >= 16 else "low"
-        print(f"# case {case:2d} stop {tag:4s} expect {exp:2d} read {got:2d} "
-              f"first change {'none' if ch is None else f'{ch*1e9:.2f} ns'}")
+    counters, netlist = copies(a.seeds, a.cells)
+    table = cases(a.rate * 1e9, a.hold * 1e-9)
+    print(f"# ripple: {c['name']} vdd {c['vdd']} temp {temp:g} C, burst at {a.rate:g} GHz, "
+          f"{len(counters)} counter(s) ({'seeds 1..%d' % a.seeds if a.seeds else 'no mismatch'}), "
+          f"32 cases, {a.hold:g} ns held, {a.jobs} at a time; folder {folder}", flush=True)
+
+    results, held, steps = {}, {}, 0
+    pool = ThreadPoolExecutor(max_workers=a.jobs)
+    jobs = [pool.submit(run_case, c, a.temp, a.rate * 1e9, case, spec, counters, netlist, folder)
+            for case, spec in table.items()]
+    try:
+        for job in as_completed(jobs):
+            case, read, levels, n, wall = job.result()
+            expected = case % 16
+            results[case] = {tag: (expected, count, first) for tag, (count, first) in read.items()}
+            held[case] = levels
+            steps += n
+            wrong = [tag for tag, (count, _) in read.items() if count != expected]
+            changed = [(first, tag) for tag, (_, first) in read.items() if first is not None]
+            print(f"# case {case:2d} stopped {'high' if case >= 16 else 'low ':4s} expect {expected:2d}: "
+                  f"{len(read) - len(wrong)}/{len(read)} read right"
+                  + (f" (wrong: {', '.join(wrong)})" if wrong else "")
+                  + (f", first change {min(changed)[0] * 1e9:.2f} ns ({min(changed)[1]})"
+                     if changed else ", no change") + f"; {n} steps, {wall:.0f} s", flush=True)
+    finally:
+        # stop queued cases at the first failure; the ones running finish their deck
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    errors, least, where, who = worst(results, a.hold * 1e-9)
+    gap, gap_at = -1.0, ""
+    for case, levels in sorted(held.items()):
+        for node, v in levels.items():
+            g = min(abs(v), abs(c["vdd"] - v))
+            if g > gap:
+                gap, gap_at = g, f"case {case}, {node} at {v * 1e3:.1f} mV"
+    spice.emit("seeds", a.seeds)
+    spice.emit("rate_ghz", a.rate)
     spice.emit("count_errors", errors)
-    spice.emit("count_burst11", res[11][1])
-    spice.emit("hold_ns", hold)
-    spice.emit("hold_window_ns", HOLD_NS)
-    spice.emit("hold_worst_case", worst_case)
-    print(f"# corner {c['name']} vdd {c['vdd']} temp {a.temp if a.temp is not None else c['temp']}")
+    spice.emit("hold_ns", least * 1e9)
+    spice.emit("hold_lower_bound", int(where < 0))
+    spice.emit("hold_worst_case", where)
+    spice.emit("hold_worst_seed", int(who[1:]) if who.startswith("s") else 0)
+    spice.emit("hold_window_ns", a.hold)
+    if where >= 0:
+        print(f"# least hold {least * 1e9:.2f} ns: case {where}, counter {who}")
+    else:
+        print(f"# no q changed in any case or counter within {a.hold:g} ns: hold_ns is a lower bound")
+    spice.emit("rail_gap_mv", gap * 1e3)
+    print(f"# largest distance of a held node (n1, n2, q) from its nearest rail at the window's "
+          f"end: {gap_at}")
+    spice.emit("steps", steps)
+    spice.emit_core_seconds()
 
 
 if __name__ == "__main__":
