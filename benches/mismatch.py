@@ -55,14 +55,17 @@ def subckts(text: str) -> dict[str, tuple[str, list[str]]]:
 
 
 def draw(seed: int, path: str, sigma: float) -> float:
-    """One device's threshold offset (V): fixed by the seed and the device's path alone."""
+    """One device's threshold offset (V): fixed by the seed and the device's path alone.
+
+    Two copies of one cell at one seed are therefore equal: give each copy its own seed."""
     rng = np.random.default_rng([seed, zlib.crc32(path.encode())])
     return float(sigma * rng.standard_normal())
 
 
 def with_delvt(line: str, value: float) -> str:
     """A device line with delvtrand set to VALUE (any earlier value replaced)."""
-    code, sep, note = line.partition("$")
+    cut = min((i for i in (line.find("$"), line.find(";")) if i >= 0), default=len(line))
+    code, sep, note = line[:cut], line[cut:cut + 1], line[cut + 1:]
     code = _DELVT.sub("", code.rstrip())
     return f"{code} delvtrand={value:.5e}" + (f" {sep}{note}" if sep else "")
 
@@ -93,6 +96,7 @@ def copy(cell: str, seed: int, tag: str, text: str | None = None,
                 draws.append((dev, v))
                 out.append(with_delvt(line, v))
             elif first == "X":
+                # a child outside the cells (a kit cell) keeps its devices as they are
                 # the subcircuit's name is the last word before parameters and comments
                 code = line.partition("$")[0].split()
                 k = max(i for i, x in enumerate(code) if "=" not in x)

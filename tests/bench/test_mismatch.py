@@ -61,3 +61,10 @@ def test_project_cells_copy():
     name, text, draws = mismatch.copy("lartic_ripple4", 1, "s1")
     assert name == "lartic_ripple4_s1" and len(draws) == text.count("delvtrand=")
     assert len(draws) >= 60
+
+
+def test_either_inline_comment_kept_after_the_offset():
+    assert mismatch.with_delvt("N1 a b 0 0 nmos_lvt nfin=1 ; note", 0.01) == \
+        "N1 a b 0 0 nmos_lvt nfin=1 delvtrand=1.00000e-02 ; note"
+    assert mismatch.with_delvt("N1 a b 0 0 nmos_lvt nfin=1 delvtrand=0.3 $ x", -0.01) == \
+        "N1 a b 0 0 nmos_lvt nfin=1 delvtrand=-1.00000e-02 $ x"
