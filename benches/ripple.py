@@ -9,13 +9,14 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 
 T_CLEAR = 0.3e-9        # clear released here
 T_FIRST = 0.5e-9        # first rising edge of the ideal clock
 EDGE = 10e-12           # ideal clock edge
 READ = 0.5e-9           # count read this long after the stop: the ripple has settled
-MAX_STEP = "5p"         # larger steps aborted BSIM-CMG in this bench's first cut
+MAX_STEP = "5p"         # 8 ps and more stop at the first edge: "timestep too small"
 LOAD_Q = "0.3f"         # the logic's input on each q
 HELD_NODES = ("n1", "n2")
 
@@ -34,12 +35,22 @@ def cases(rate: float, hold: float) -> dict:
     return out
 
 
+def choose(table: dict, text: str) -> dict:
+    """The cases of TABLE named by TEXT, comma-separated numbers 0..31."""
+    try:
+        chosen = sorted({int(x) for x in text.split(",")})
+    except ValueError as exc:
+        raise spice.BenchError(f"--cases: not a list of numbers: {text}") from exc
+    if any(k not in table for k in chosen):
+        raise spice.BenchError(f"--cases: each case is 0 to 31, got {text}")
+    return {k: table[k] for k in chosen}
+
+
 def copies(seeds: int, cell_dir: str | None) -> tuple[list[tuple[str, str]], str]:
     """The counters in the deck as (subcircuit, tag), and the netlist they need: the cell as
     it is for no seeds, else one mismatch copy a seed, seeds 1..SEEDS."""
     if seeds == 0:
         return [("lartic_ripple4", "nom")], spice.cells(cell_dir)
-    import mismatch
     candidate = Path(cell_dir) / "lartic_ripple4.sp" if cell_dir else None
     text = candidate.read_text() if candidate and candidate.exists() else mismatch.cell_text()
     out, parts = [], []
@@ -167,6 +178,8 @@ def main() -> None:
                     help="mismatch copies in one transient, seeds 1..K (0: the cell as drawn)")
     ap.add_argument("--cells", default=None, help="folder of candidate lartic_*.sp blocks")
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
+    ap.add_argument("--cases", default=None,
+                    help="comma-separated case numbers to run (default all 32: 16 x stopped high + count)")
     a = ap.parse_args()
     if a.seeds < 0 or a.jobs < 1 or a.rate <= 0 or a.hold < 20:
         raise spice.BenchError("need --seeds >= 0, --jobs >= 1, --rate > 0 and --hold >= 20")
@@ -174,13 +187,17 @@ def main() -> None:
     temp = a.temp if a.temp is not None else c["temp"]
     label = (f"{c['name']}" + (f"_t{a.temp:g}" if a.temp is not None else "")
              + f"_r{a.rate:g}" + (f"_k{a.seeds}" if a.seeds else "")
+             + (f"_h{a.hold:g}" if a.hold != 25.0 else "")
+             + (f"_c{a.cases.replace(',', '-')}" if a.cases else "")
              + (f"_{Path(a.cells).name}" if a.cells else ""))
     folder = spice.run_dir("ripple", label)
     counters, netlist = copies(a.seeds, a.cells)
     table = cases(a.rate * 1e9, a.hold * 1e-9)
+    if a.cases:
+        table = choose(table, a.cases)
     print(f"# ripple: {c['name']} vdd {c['vdd']} temp {temp:g} C, burst at {a.rate:g} GHz, "
           f"{len(counters)} counter(s) ({'seeds 1..%d' % a.seeds if a.seeds else 'no mismatch'}), "
-          f"32 cases, {a.hold:g} ns held, {a.jobs} at a time; folder {folder}", flush=True)
+          f"{len(table)} cases, {a.hold:g} ns held, {a.jobs} at a time; folder {folder}", flush=True)
 
     results, held, steps = {}, {}, 0
     pool = ThreadPoolExecutor(max_workers=a.jobs)

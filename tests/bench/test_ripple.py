@@ -42,6 +42,14 @@ def test_cases_stop_mid_phase_low_then_high():
     assert table[0][0] == 16 and table[16][0] == 16
 
 
+def test_choose_picks_cases_and_refuses_bad_lists():
+    table = ripple.cases(5e9, 20e-9)
+    assert list(ripple.choose(table, "19,3")) == [3, 19]
+    for bad in ("19,x", "32", "", "-1"):
+        with pytest.raises(spice.BenchError):
+            ripple.choose(table, bad)
+
+
 def test_known_counts_read_and_held(tmp_path):
     write_case(tmp_path / "c.txt", [11, 4])
     out = ripple.read_case(tmp_path / "c.txt", ["s1", "s2"], VDD, STOP, END)
