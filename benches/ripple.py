@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
 import time
@@ -134,8 +135,14 @@ def read_case(path: Path, tags: list[str], vdd: float, stop: float, end: float) 
 
 def held_levels(log: str, names: list[str]) -> dict:
     """Each held node's voltage at the end of the window, echoed by the deck."""
-    found = {m.group(1): float(m.group(2))
-             for m in re.finditer(r"^held\s+(\S+)\s+(\S+)\s*$", log, re.M)}
+    found = {}
+    for m in re.finditer(r"^held\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        try:
+            found[m.group(1)] = float(m.group(2))
+        except ValueError as exc:
+            raise spice.BenchError(f"held level unreadable: {m.group(0)}") from exc
+        if not math.isfinite(found[m.group(1)]):
+            raise spice.BenchError(f"held level not finite: {m.group(0)}")
     missing = [n for n in names if n not in found]
     if missing:
         raise spice.BenchError(f"held levels missing: {', '.join(missing[:4])}"

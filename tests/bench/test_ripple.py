@@ -84,6 +84,10 @@ def test_held_levels_read_and_missing_fails():
     assert ripple.held_levels(log, ["xs1.xb0.n1", "q0_s1"]) == {"xs1.xb0.n1": 1.2e-3, "q0_s1": 0.699}
     with pytest.raises(spice.BenchError):
         ripple.held_levels(log, ["xs1.xb0.n1", "xs1.xb0.n2"])
+    with pytest.raises(spice.BenchError):
+        ripple.held_levels("held xs1.xb0.n1 nan-ish\n", ["xs1.xb0.n1"])
+    with pytest.raises(spice.BenchError):
+        ripple.held_levels("held xs1.xb0.n1 nan\n", ["xs1.xb0.n1"])
 
 
 def test_missing_file_fails(tmp_path):

@@ -217,21 +217,22 @@ rails:
 | Run | count_errors | hold_ns | rail_gap_mv | Where |
 |---|---|---|---|---|
 | ff 0.735 V 125 C, 10 seeds, 25 ns, all 32 cases (`ff_0p735_m40c_t125_r6.5_k10_old`) | 0 of 320 | >= 25 | 335.7 | seed 7, bit 0's n1, every odd count stopped high |
+| ss 0.665 V 125 C, 10 seeds, 25 ns, all 32 cases (`ss_0p665_125c_r4.5_k10_old`) | 0 of 320 | >= 25 | 282.4 | seed 7, bit 0's n1, case 19 |
 | ff 0.735 V 125 C, 10 seeds, 100 ns, case 19 (`ff_0p735_m40c_t125_r6.5_k10_h100_c19_old`) | 0 of 10 | >= 100 | 359.9 | seed 7, bit 0's n1 at 375 mV and its n2 at 525 mV |
 | ss 0.665 V 125 C, 10 seeds, 100 ns, case 19 (`ss_0p665_125c_r4.5_k10_h100_c19_old`) | 0 of 10 | >= 100 | 318.9 | seed 3, bit 0's n1 at 319 mV and its n2 at 551 mV |
 
-In the first run 200 of the 3 840 levels reported (32 cases, 10 seeds, 12 nodes) end more
-than 50 mV from their rail; in the same run on the new netlist none ends more than
-0.4 mV away. The new netlist's 100 ns run of case 19 at ff 125 C
+In the two 25 ns runs 200 (ff) and 232 (ss) of the 3 840 levels reported (32 cases, 10
+seeds, 12 nodes) end more than 50 mV from their rail; in the same runs on the new netlist
+none ends more than 0.4 mV away. The new netlist's 100 ns run of case 19 at ff 125 C
 (`ff_0p735_m40c_t125_r6.5_k10_h100_c19_cand`, 491 core-seconds) ends with rail_gap_mv =
 0.346 and seed 7's n1 at 0.1 mV. In seed 7 of the old netlist, n1, which should be at 0 V,
 has passed vdd/2 after 100 ns, and N2 holds n2 at 525 mV against the half keeper: the
 count survives only because the half keeper wins that contest. So without the new keepers the hold fails the
 test that no node rests on a leakage contest, although no count was lost within 100 ns
 in these seeds. Commands: the seed commands above with `--cells build/run/ripple4/old`,
-and for the 100 ns runs `--hold 100 --cases 19` added (ss at `--rate 4.5`, one deck
-each, 331 and 323 core-seconds). The ss 125 C run over all 32 cases was not made on the
-old netlist.
+and for the 100 ns runs `--hold 100 --cases 19` added (one deck each). The 25 ns runs
+took 232 976 steps and 3 125 core-seconds (ff) and 219 744 steps and 3 061 (ss); the
+100 ns runs 331 and 323 core-seconds.
 
 The second pass's keepers themselves remain needed: with the s3 keeper and the n2 half
 keeper removed as well, the count changed 0.63 ns (ff 0.735 V 125 C) and 1.02 ns (ss 125 C)
