@@ -152,11 +152,12 @@ monitor's div2 divides it, with 1.7 GHz or more to spare.
 ### ripple4 count and hold
 
 You run the ripple bench as
-`python3 benches/ripple.py --corner C [--temp T] --rate GHZ [--seeds K] [--cells DIR] [--jobs N]`.
+`python3 benches/ripple.py --corner C [--temp T] --rate GHZ [--seeds K] [--hold NS] [--cases LIST] [--cells DIR] [--jobs N]`.
 A run tries every count from 0 to 15 with the clock stopped low and stopped high: 32
 cases, one deck each, in the run folder. Count 0 is reached by 16 edges, so it also shows
 the wrap. Each case clears the counter, sends a burst of edges at the rate you give (bit
-0's clock), stops the clock mid-phase and holds it for 25 ns. The ideal clock reaches each
+0's clock), stops the clock mid-phase and holds it for 25 ns (`--hold`, at least 20). `--cases`
+runs only the cases you list, numbered 16 x stopped high + count. The ideal clock reaches each
 counter through its own 3-fin kit inverter, as div2's q stage drives it in the top, and
 each q carries 0.3 fF. With `--seeds K`, K copies of the counter run in one transient,
 seeds 1 to K, each with every device's threshold drawn at 15 mV sigma (`delvtrand`); the
@@ -188,8 +189,21 @@ chosen tap (dco bench, ff -40 C, tap 0), so bit 0 is clocked at up to 6.14 GHz; 
 | run folder | `ff_0p735_m40c_r6.5_cand` | `ss_0p665_125c_r4.5_cand` |
 
 Commands: `python3 benches/ripple.py --corner ff_0p735_m40c --rate 6.5 --cells build/run/ripple4/cand --jobs 1`
-and `python3 benches/ripple.py --corner ss_0p665_125c --rate 4.5 --cells build/run/ripple4/cand --jobs 2`. No higher rate was run, so the counter's top rate is
-not known beyond these two points.
+and `python3 benches/ripple.py --corner ss_0p665_125c --rate 4.5 --cells build/run/ripple4/cand --jobs 2`.
+
+Higher rates, on `analog/`'s netlist with a 20 ns window (`--hold 20`, no `--cells`):
+
+| Point, rate | count_errors (of 32) | core_s | Run folder |
+|---|---|---|---|
+| ff 0.735 V -40 C, 8 GHz | 0 | 377 | `ff_0p735_m40c_r8_h20` |
+| ff 0.735 V -40 C, 10 GHz | 0 | 409 | `ff_0p735_m40c_r10_h20` |
+| ss 0.665 V 125 C, 5.5 GHz | 0 | 336 | `ss_0p665_125c_r5.5_h20` |
+| ss 0.665 V 125 C, 6.5 GHz | 0 | 311 | `ss_0p665_125c_r6.5_h20` |
+
+Command: `python3 benches/ripple.py --corner C --rate R --hold 20 --jobs J` (J = 1 or 2).
+Bit 0 counts right at 10 GHz at ff -40 C and 6.5 GHz at ss 125 C, 1.63 and 1.55 times the
+highest rates it meets; no rate above these was tried, so they are lower bounds of the top
+rate.
 
 **Hold over mismatch.** Ten seeds at the two leakage-worst points:
 
@@ -252,10 +266,9 @@ this machine, and that run was not repeated).
   depends on div2's held state too.
 - No mismatch seeds (15 mV delvtrand) were run on the dividers, so skew and duty under
   mismatch are not known. The skew margin is about 1 ps at ss.
-- ripple4 was not run at tt. Its count was run at ff -40 C (6.5 GHz) and ss 125 C
-  (4.5 GHz) only, and its hold over seeds at ff 0.735 V 125 C and ss 125 C. No rate above
-  these was tried, so the margin over bit 0's 6.14 and 4.2 GHz is known only to be at
-  least 5.9 and 7.1 %.
+- ripple4 was not run at tt. Its count was run at ff -40 C (to 10 GHz) and ss 125 C (to
+  6.5 GHz) only, without mismatch, and its hold over seeds at ff 0.735 V 125 C and ss
+  125 C. The count over seeds was run at 6.5 GHz (ff 125 C) and 4.5 GHz (ss) alone.
 - The ripple bench drives ripple4 from an ideal clock through a 3-fin kit inverter, not
   through the monitor's own div2, so the pair at band 0's 12.27 GHz is not run together
   here; the monitor bench's count at band 0, fine 0 covers it.
