@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/lartic.toml
 CORNER   ?= tt_0p70_25c
 
-.PHONY: all loop dco supply drive logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
+.PHONY: all loop dco supply monitor drive logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
 
 all: check
 
@@ -20,6 +20,11 @@ dco:
 ## Supply-induced jitter at one corner: 20 mV at 100 MHz on the tile supply, TIE at the root
 supply:
 	$(PYTHON) benches/supply.py --corner $(CORNER)
+
+## The monitor's self-test at one corner and ratio: locked code and +-1 % fine offsets
+RATIO    ?= 24
+monitor:
+	$(PYTHON) benches/monitor.py --corner $(CORNER) --ratio $(RATIO)
 
 ## The logic's self-checking bench around the model's equations, and its reset test
 logic:

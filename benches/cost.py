@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/lartic/spec"
 
 # Core-seconds a bench may take over all its runs in CI (architecture, benches; E8)
-BUDGET = {"dco": 4000, "supply": 6000, "loop": 5500, "model": 6600, "logic": 120}
+BUDGET = {"dco": 4000, "supply": 6000, "loop": 5500, "model": 6600, "logic": 120, "monitor": 12000}
 
 
 def read_runs(folder: Path) -> dict[str, dict[str, dict[str, float]]]:

@@ -1,0 +1,98 @@
+# Monitor bench: the front end's count and the self-test
+
+The monitor bench shows that each tile can prove its own clock. It runs the regulator, the
+DCO and the buffer on transistors, the monitor's front end (its own `lartic_div2` gated by
+en, then `lartic_ripple4`) on transistors, and the monitor logic `lartic_mon` by d_cosim.
+The bench is `benches/monitor.py`; signoff runs it at every corner and at N = 12 and 24
+as bench `monitor` (rows `monitor_flag` and `monitor_quiet`, both 0). The monitor's window
+is W = 64 reference cycles and its threshold T = 2 counts.
+
+## What it runs
+
+1. **Trim.** The loop bench's open-loop trim finds the tap (as the sequencer chooses it at
+   power-up), the band and the fine code for N x 250 MHz. From the trim's points on that
+   band the bench takes the fine codes worth +1 % and -1 %.
+2. **The tap, twice.** A transient of the regulator, DCO and buffer holds each code 2 ns
+   and then 64 periods, with both dividers' div2 on the tap and running, as in a window in
+   lock: the feedback div2 into a divp-sized load (1.2 fF), the monitor's div2 and counter
+   counting. The bench measures the tap's period over those 64 periods (two whole patterns
+   of the counter), its high time, its 10-90 % edges and its levels. The first transient is
+   at the trim's three codes; from it the bench corrects the locked code to the one nearest
+   N fref and each offset to the code nearest the locked one that still moves f by 1 %, and
+   measures those in a second transient. The running dividers move f by a few fine units
+   from the trim's decks (failure F97).
+3. **The windows.** The front end and the logic count a copy of the tap: one pulse train a
+   code, with the shape measured at that code. Three monitor windows run back to back, at
+   the locked code, the +1 % code and the -1 % code. The codes change 1 ns after a window
+   stops counting, 12 ns before the next one clears.
+4. **Band 0 (N = 24).** One sequencer window of 16 cycles at band 0, fine 0 with the chosen
+   tap: the count against the tap's measured frequency (design review E5). The sequencer
+   counts over 64 cycles; a dropped edge shows in any window, and 16 cycles at up to
+   12.3 GHz cost a quarter of the steps.
+5. **Mismatch (tt, N = 24).** Four front ends with their own threshold draws (15 mV sigma,
+   seeds 1 to 4, `benches/mismatch.py`) count beside the nominal one in a window at the
+   locked code. The bench counts each copy from its waveforms (16 for each fall of q3, plus
+   q3..q0 at the read) and checks the nominal copy's count against the logic's.
+6. **The leakiest point (ff, N = 12).** The trim, the two tap transients and one window at
+   the locked code again at ff, 0.735 V, 125 C, where the stopped counter's hold is
+   shortest (second review, S4).
+
+The front end's largest step is 5 ps (3 ps at ff -40 C, failure F98); a run that stops with
+the time step too small is rerun at 0.77 and then 0.59 of its step.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `missed_flags` | of the +1 % and -1 % windows, those the monitor did not flag (row monitor_flag) |
+| `false_flags` | flags at the locked code: the main window, the seeds and the 125 C point (row monitor_quiet) |
+| `locked_offset_pct`, `plus_offset_pct`, `minus_offset_pct` | each window's f from N fref, measured on the tap (%) |
+| `locked_count`, `plus_count`, `minus_count` | the logic's reading (W N/2 is 384 at N = 12, 768 at N = 24) |
+| `count_err_max` | the largest gap between a reading and the count the measured f gives |
+| `band0_f_ghz`, `band0_count`, `band0_count_err` | band 0, fine 0: f, the reading over 16 cycles, its gap |
+| `mismatch_seeds`, `seed_false_flags`, `seed_count_err_max` | the seeds' count, flags and worst gap |
+| `s4_offset_pct`, `s4_count_err` | the 125 C point's offset and gap |
+| `steps`, `wall_s`, `core_s` | cost |
+
+## Running it
+
+```
+python3 benches/monitor.py --corner ff_0p735_m40c --ratio 12 [--only main,count,seeds,s4] [--label L]
+make monitor CORNER=ss_0p665_125c RATIO=24
+signoff sim signoff/lartic.toml monitor --corner tt_0p70_25c
+```
+
+`--reuse-trim` takes the trim saved in the run folder, while you design. The decks,
+waveforms and VCDs are in `build/run/monitor/<corner>/n<N>`.
+
+## What the bench leaves out
+
+- The copy of the tap has one period a code. On transistors the period moves by about
+  +-0.1 % over 2 ns spans with the counter's pattern; over a window the mean is what
+  counts, and the copy has it.
+- The feedback divider's divp is a 1.2 fF load on div2's q.
+- The lines come from ideal sources, as in the dco bench (P20 lists what kit inverters
+  move).
+
+## Results
+
+These runs of 2026-12-21 are `python3 benches/monitor.py --corner C --ratio N --label L`
+with the bench as committed. Runs t12, s12, s24 and f24 took the trim their signoff run
+had saved (`--reuse-trim`); f12 trimmed again. The CI run's figures are in the README and
+the datasheet.
+
+| Run | Corner, N | Tap, band | Locked, +1 %, -1 % fine | Offsets measured (%) | Readings (W N/2) | Flags | count_err_max | Core-seconds |
+|---|---|---|---|---|---|---|---|---|
+| t12 | tt, 12 | 0, 49 | 56, 30, 83 | +0.002, +1.019, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.09 | 1,068 |
+| s12 | ss, 12 | 2, 43 | 51, 26, 76 | +0.002, +1.036, -1.012 | 384, 388, 381 (384) | 0, 1, 1 | 0.89 | 949 |
+| s24 | ss, 24 | 2, 7 | 54, 42, 67 | +0.053, +1.066, -1.018 | 768, 776, 761 (768) | 0, 1, 1 | 0.82 | 1,385 |
+| f12 | ff, 12 | 0, 56 | 62, 35, 89 | -0.006, +1.037, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.06 | 2,058 |
+| f24 | ff, 24 | 0, 17 | 74, 60, 87 | -0.015, +1.076, -1.005 | 768, 776, 761 (768) | 0, 1, 1 | 0.72 | 1,899 |
+
+- Band 0, fine 0 over 16 cycles: 12.2727 GHz at ff reads 393 (0.27 from the measured f,
+  run f24), 7.9531 GHz at ss reads 255 (0.50, run s24).
+- The 125 C point at ff, N = 12 (run f12): trimmed again at 125 C to tap 0, band 48, fine
+  75, 2.99985 GHz (-0.005 %); it reads 384, no flag.
+- Against the coupled run (dev1: the DCO in the same transient as the front end and the
+  logic, 3,586 core-seconds): 768 / 776 / 759 at fine 57 / 44 / 71 at tt, N = 24, each
+  within 0.38 of its own measured f, as the bench's windows are.
