@@ -417,7 +417,9 @@ def trim(c: dict, folder: Path, ratio: int, reuse: bool) -> dict:
 def run_deck(text: str, folder: Path, name: str, t0: float, vcd: bool = True) -> tuple:
     """Run a deck; its waveforms (rows of t and the saved columns), its VCD and steps.
     A front-end deck (its largest step a token) stopped with the time step too small is
-    rerun at the next of RETRY_STEPS."""
+    rerun at the next of RETRY_STEPS; one whose operating point fails (seen with one
+    mismatch draw: the held TSPC nodes leave it singular) starts from zero node voltages
+    (uic), the counter and div2 held clear by the logic's undefined outputs."""
     steps = 0
     if MAXSTEP_TOKEN in text:
         m = re.search(r"^\* largest step ([0-9.]+) ps", text, re.M)
@@ -426,20 +428,28 @@ def run_deck(text: str, folder: Path, name: str, t0: float, vcd: bool = True) ->
         tries = [f"{float(m.group(1)) * k:.3f}p" for k in RETRY_STEPS]
     else:
         tries = [None]
-    for k, step in enumerate(tries):
-        deck = text if step is None else text.replace(MAXSTEP_TOKEN, step)
-        print(f"monitor: {name} running{'' if step is None else f', largest step {step}'} "
-              f"({time.time() - t0:.0f} s)", flush=True)
+    uic, k = False, 0
+    while True:
+        step = tries[k]
+        deck = text if step is None else text.replace(MAXSTEP_TOKEN, step + (" uic" if uic else ""))
+        print(f"monitor: {name} running{'' if step is None else f', largest step {step}'}"
+              f"{', from zero (uic)' if uic else ''} ({time.time() - t0:.0f} s)", flush=True)
         try:
             log = spice.run(deck, folder, name, progress=vcd)
             break
         except spice.BenchError as exc:
             last = folder / f"{name}.log"
-            if k + 1 == len(tries) or not (last.exists() and "Timestep too small" in last.read_text()):
+            said = last.read_text() if last.exists() else ""
+            if step is not None and not uic and "Transient op failed" in said:
+                uic = True
+                print(f"monitor: {name}: no operating point; starting from zero", flush=True)
+                continue
+            if k + 1 == len(tries) or "Timestep too small" not in said:
                 raise
-            done = re.findall(r"^tran_steps[ \t]*=[ \t]*([0-9.eE+]+)[ \t]*$", last.read_text(), re.M)
+            done = re.findall(r"^tran_steps[ \t]*=[ \t]*([0-9.eE+]+)[ \t]*$", said, re.M)
             steps += int(float(done[-1])) if done else 0
             print(f"monitor: {name} stopped with the time step too small: {exc}".splitlines()[0], flush=True)
+            k += 1
     steps += int(spice.figures(log).get("tran_steps", 0))
     print(f"monitor: {name} done, {steps} steps ({time.time() - t0:.0f} s)", flush=True)
     path = folder / f"{name}.dat"

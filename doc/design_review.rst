@@ -5,7 +5,7 @@ Lartic design review table
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
 the first cut (D1 to D6), the review of lock, logic and model (E1 to E9) and the
-project's own findings (P1 to P20). Each row gives the
+project's own findings (P1 to P22). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -71,7 +71,10 @@ simulation. Each fix below is now part of the plan.
      - Partly closed (the dco bench with the nmos bank, CI run of commit c9831a5): fine
        span at 3 GHz >= 4.74 % (needs 3.7); band step over fine span 0.25 to 0.32 over
        every band (needs <= 1/3); fine unit at 6 GHz 0.075 to 0.087 % (budget 0.09, met;
-       0.0925 % with the pmos bank). Open: the monitor bench is not built.
+       0.0925 % with the pmos bank). The monitor bench (runs t12, t24, s12, s24, f12,
+       f24 of 2026-12-21, ``python3 benches/monitor.py``) applies offsets measured on the
+       tap of +1.019..+1.076 % and -1.005..-1.027 % at every corner and ratio, each within
+       reach of the locked code (fine 54..75), and flags all twelve; closed.
    * - **R3** Loop-filter output wraps at the ends of the fine range.
      - N = 24, I = 52, acquisition Kp = 16 units, e = +1: 52 + 16 = 68 wraps to 4 in 6
        bits, and the DCO runs 3 % fast when asked to slow. The delta-sigma carry at 63
@@ -283,8 +286,10 @@ review.
        bench at that point.
      - Fixed in the counter. The stopped count holds for the whole 60 ns window at ss
        125 C and at ff 0.735 V 125 C, and is lost in 1.02 and 0.63 ns without the keepers
-       (``python3 benches/ripple.py``, with and without them). Open: the monitor bench's
-       point at ff 0.735 V 125 C is listed (bench_monitor) and not built.
+       (``python3 benches/ripple.py``, with and without them). The monitor bench's window
+       at ff 0.735 V 125 C, N = 12 (run f12 of 2026-12-21: trimmed again at 125 C, tap,
+       band 48, fine 75, 2.99985 GHz) counts 384 against 383.98 from the measured f, no
+       flag; closed.
 
 The review of the first cut
 ===========================
@@ -496,7 +501,13 @@ publications.
      - The front end counts right up to the DCO's top frequency at every corner.
      - The ripple bench's bursts at 5.9 and 3.8 GHz; the monitor bench's count at band 0,
        fine 0 against the measured frequency.
-     - Open (bench_monitor).
+     - Closed. With the chosen tap band 0 reaches 12.27 GHz at ff -40 C (bit 0 at 6.14
+       GHz). ripple4 counts every case right in bursts at 6.5 GHz (ff -40 C) and 4.5 GHz
+       (ss 125 C), and at 8 and 10 GHz, 5.5 and 6.5 GHz (``python3 benches/ripple.py
+       --rate``, runs of 2026-12-21 in doc/blocks/dividers.md); div2 divides to 14 GHz at ff
+       -40 C (``benches/divider.py --only fmax``). The monitor bench's 16-cycle sequencer
+       window at band 0, fine 0 reads within 0.5 of the tap's measured frequency: 12.27 GHz
+       at ff (err 0.27, run f24), 7.95 GHz at ss (0.50, run s24) and in the CI run.
    * - **E6** The stopped counter's held count rests on a leakage contest that mismatch can
        invert.
      - ripple4's n1 holds low only because a 1-fin lvt device leaks more than the 2-fin
@@ -505,7 +516,13 @@ publications.
      - Hold n1 statically, as s3 and n2 are.
      - The ripple bench's hold over fixed delvtrand seeds at 15 mV in every stopped state
        at ff 0.735 V 125 C and ss 125 C.
-     - Open (bench_monitor, mismatch_seeds).
+     - Closed. Each bit's n1 and n2 are held by weak keepers from their own inverters while
+       the clock is high (a keeper gated by s3 raced the first edge and bit 0 never
+       toggled; the dividers' block note). Over seeds 1 to 10 in all 32 stopped states for
+       25 ns, at ff 0.735 V 125 C and ss 125 C: 0 count errors of 320, every held node
+       within 0.39 mV of its rail (``python3 benches/ripple.py --seeds 10``). The netlist
+       before lost no count in those seeds, but its floating n1 rose to 375 mV in 100 ns
+       (seed 7, ff 125 C), held only by the contest.
    * - **E7** The quiet drive and the plant.
      - Line drivers on vreg would charge up to about 0.2 pF of line from vreg's 3 pF at a
        band hop: a dip of about 30 mV and a 10 % drop of f, which the logic bench's plant
@@ -769,3 +786,29 @@ The project's own findings
      - The supply bench's f against 6.0 GHz; the dco bench once with the drivers.
      - Open (line_drive_impedance in signoff/pending). The supply row's TIE is a fraction
        of the period's change, so 1 % off 6.0 GHz moves it by about 1 %.
+   * - **P21** Threshold mismatch moves the range by up to 12 %, mostly through the
+       regulator.
+     - The dco bench's seeds at tt 25 C (32 seeds, 15 mV sigma on every device, run
+       ttseeds of 2026-12-21): f_low up to 2.779 GHz (seed 26, +12.0 % on 2.482 GHz),
+       f_high down to 8.058 GHz, overlap down to 0.632. vreg spreads by 26 mV sigma
+       (5.2 %) and f_high follows it (correlation 0.93). At ff -40 C, where f_low is 2.688
+       GHz without offsets and every power-up point picks tap 0, the same ratio would put
+       f_low near 3.01 GHz, over the 3.0 GHz of range_low (an estimate, not run). The
+       specification gives every device the same 15 mV, the 1,024-fin pass device too.
+     - medium
+     - Open: run the seeds at ff -40 C; if f_low passes 2.85 GHz there, give the tap a
+       step below tap 0, or trim vreg's offset from the band search's count.
+     - The dco bench's seeds at the corner's own point.
+     - Open (mismatch_range in signoff/pending).
+   * - **P22** The monitor bench's coupled run would not fit CI.
+     - Regulator, DCO, buffer and front end in one transient, the logic by d_cosim: 3,586
+       core-seconds for the three windows at tt, N = 24 (F96).
+     - low
+     - The DCO runs on transistors long enough to measure the tap at each code with both
+       dividers running (F97); the front end and the logic count a pulse train of that
+       shape. The copy leaves out the period's +-0.1 % movement over 2 ns spans with the
+       counter's pattern; over a window the mean counts.
+     - The coupled run (dev1) against the bench's windows at tt, N = 24.
+     - Closed: coupled 768 / 776 / 759 at fine 57 / 44 / 71 (-0.044 / +0.992 / -1.135 %);
+       the bench counts the same codes within one count of the frequencies it measures
+       (count_err_max below 0.5 in every run of the bench).

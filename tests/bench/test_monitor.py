@@ -129,3 +129,40 @@ def test_guess_on_the_trims_band_and_band0():
     assert monitor.guess(pts, 0, 0) == monitor.BAND0_GUESS
     with pytest.raises(spice.BenchError):
         monitor.guess(pts, 9, 10)
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """spice.run stand-in: each call writes the next log and fails on it unless it is 'ok'."""
+    decks = []
+
+    def run(deck, folder, name, progress=False):
+        decks.append(deck)
+        said = logs[len(decks) - 1]
+        (folder / f"{name}.log").write_text(said)
+        if said != "ok":
+            raise spice.BenchError(f"{name}: ngspice said 'Error'")
+        (folder / f"{name}.dat").write_text("0 0.1\n1e-9 0.2\n")
+        return "tran_steps = 10\n"
+
+    monkeypatch.setattr(monitor.spice, "run", run)
+    return decks
+
+
+DECK = "* largest step 5.000 ps, smaller on a rerun\ntran 0.5p 1n 0 {MAXSTEP}\n"
+
+
+def test_rerun_at_a_smaller_step_then_from_zero(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["Timestep too small\ntran_steps = 7\n",
+                                              "Error: Transient op failed, timestep too small\n", "ok"])
+    data, _, steps = monitor.run_deck(DECK, tmp_path, "x", 0.0, vcd=False)
+    assert "0 5.000p\n" in decks[0] and "0 3.850p\n" in decks[1] and "0 3.850p uic\n" in decks[2]
+    assert steps == 17 and data.shape == (2, 2)
+
+
+def test_other_errors_and_the_last_step_fail(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["Error: no such vector\n"])
+    with pytest.raises(spice.BenchError):
+        monitor.run_deck(DECK, tmp_path, "x", 0.0, vcd=False)
+    fake_runs(monkeypatch, tmp_path, ["Timestep too small\n"] * 3)
+    with pytest.raises(spice.BenchError):
+        monitor.run_deck(DECK, tmp_path, "y", 0.0, vcd=False)

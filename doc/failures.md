@@ -687,3 +687,43 @@ not run apart. Run: the model bench in the CI run of commit c9831a5.
 Cause: it made the default folder before it read the option. Fix: the default is made only
 where no folder is given. Shown by the dco bench's runs a3 of 2026-12-21, each given
 `--folder`.
+
+**F96. The monitor bench's coupled run cost an hour a window set.** Symptom: regulator,
+DCO, buffer and the monitor front end in one transient with the logic took 226,167 steps
+and 3,586 core-seconds for three 64-cycle windows at tt, N = 24 (run dev1 of 2026-12-21),
+about 16 s a reference cycle. Cause: the DCO's devices at every step of 812 ns. Fix: the
+DCO runs on transistors only long enough to measure the tap at each code (both dividers
+running, as in a window), and the front end and the logic count a pulse train of that
+shape. A first copy as one long PWL cost 7.5 ms a step against 4.2 ms as pulses (ngspice
+searches a PWL's points at each step).
+
+**F97. The tap measured with the monitor stopped ran 0.14 % fast.** Symptom: at tt, N = 24,
+fine 57, the tap deck gave 6.00563 GHz over 2 ns with the front end stopped and the
+feedback div2 held, against 5.99733 GHz over the 256 ns window of the coupled run (run
+dev1), which also showed the period moving by +-0.1 % over 2 ns spans. Cause: the running
+dividers load the tap, and the counter's pattern repeats every 32 periods. Fix: the tap
+deck runs both div2s (the feedback one into a divp-sized load, the monitor counting) and
+measures over 64 periods; the trimmed codes are measured first and the locked and +-1 %
+codes corrected from them.
+
+**F98. At ff -40 C the front end's transient stopped with the time step too small.**
+Symptom: with a 5 ps largest step both ff runs stopped, at 36 ns (N = 24) and 368 ns
+(N = 12), singular at the counter's first clock node. A 3 ps step ran past the point (and
+2 ps), Gear integration stopped at the same place. Fix: 3 ps at ff, and a run stopped so
+is rerun at 0.77 and 0.59 of its step, as the detector's bench does.
+
+**F99. ripple4's first static keepers raced the first edge, and bit 0 never toggled.**
+Symptom: with n2's pull-down gated by s3 and n1's by n2, count_errors was 30 of 32 at ff
+-40 C, 6.5 GHz. Cause: at the first edge after the clear the pull-down drew n2 from 0.74 V
+to 0.50 V in 5 ps while the loaded s3 had only fallen to 0.55 V, so P4 turned back on.
+Fix: each keeper is driven by its own node's inverter (n1b, n2b), so it only holds the
+level the node already has. Runs: `python3 benches/ripple.py --corner ff_0p735_m40c --rate
+6.5` and `--corner ss_0p665_125c --rate 4.5`, 0 errors of 32 (dividers' block note).
+
+**F100. One mismatch draw left the monitor front end with no operating point.** Symptom:
+at tt with seed 4 the transient's operating point failed (singular at a held TSPC node of
+ripple4's bit 3; gmin and source stepping failed, and with rshunt 1e9 too), where the
+nominal front end and seeds 1 to 3 found one; four seeds in one deck failed the same way.
+Fix: one front end a deck, and a deck whose operating point fails starts from zero node
+voltages (uic) with the counter and div2 held clear until the first reference edge. Run:
+seed 4's window so reads 768, no flag (tt, N = 24, 2026-12-21).

@@ -38,7 +38,10 @@ is W = 64 reference cycles and its threshold T = 2 counts.
    shortest (second review, S4).
 
 The front end's largest step is 5 ps (3 ps at ff -40 C, failure F98); a run that stops with
-the time step too small is rerun at 0.77 and then 0.59 of its step.
+the time step too small is rerun at 0.77 and then 0.59 of its step. A front end whose
+operating point fails (seed 4 at tt, failure F100) starts from zero node voltages instead
+(uic), with the counter and div2 held clear by the logic's undefined outputs until the
+first reference edge; the log says so.
 
 ## Figures
 
