@@ -35,7 +35,7 @@ START_EDGE = 2            # the first window starts at this reference edge
 RST_AT = T_REF0 + 1.5 * T_REF   # rst_n rises between edges 1 and 2
 T_CLKQ = 20e-12           # the logic's clock-to-out
 T_LINE = 20e-12           # band and fine line edges
-STEPS_A_PERIOD = 40       # the tap deck's largest step: 40 a DCO period at its fastest code,
+STEPS_A_PERIOD = 40       # the tap deck's largest step: 40 a DCO period at its fastest code
 STEPS_FRONT_END = 20      # the front end's: 20 a period (the count at 9.2 GHz as with 40)
 # and at most 5 ps (3 ps at ff -40 C), both decks: larger steps stopped at a TSPC edge with
 # the time step too small (9 and 7.2 ps at tt; 5 ps at ff, at 36 ns)
@@ -46,12 +46,12 @@ RETRY_STEPS = (1.0, 0.77, 0.59)
 MAXSTEP_TOKEN = "{MAXSTEP}"
 TAP_START = 4e-9          # the tap deck: ring started and settled before the first code
 TAP_SETTLE = 2e-9         # each code settles this long before it is measured
-T_RELEASE = 1e-9          # the dividers leave reset once the ring runs
 TAP_PERIODS = 64          # and is measured over 64 periods: two whole counter patterns
 TRIM_PERIODS = 32         # one pattern, where the trim's codes are measured to correct them
 TAP_MARGIN = 1.15         # over the trim's guess of the period
 BAND0_GUESS = 7e9         # band 0, fine 0: 7.0 GHz at the slowest (ss 125 C), so 64 periods fit
-COUNT_WINDOW = 16         # the band 0 count: a sequencer window of 16 cycles (see E5 below)
+T_RELEASE = 1e-9          # the tap deck's dividers leave reset once the ring runs
+COUNT_WINDOW = 16         # the band 0 count: a 16-cycle sequencer window (a lost edge shows in any)
 SEEDS = range(1, 5)       # mismatch seeds at tt N = 24, the locked code (each adds a front end)
 SEED_CORNER = "tt"
 S4_TEMP = 125.0           # the stopped counter's shortest hold: ff, 0.735 V, 125 C

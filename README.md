@@ -38,7 +38,7 @@ every open row, part and case with its best figure. Only `SIGNOFF PASS` is a sig
 | `analog/` | one subcircuit a block: `lartic_reg`, `lartic_dco`, `lartic_buf`, `lartic_div2`, `lartic_divp`, `lartic_bbpd`, `lartic_ripple4`; `lartic_pll.sp` is the top the benches include |
 | `rtl/` | the logic: `lartic_ctrl` (top), `lartic_regs` (register map), `lartic_seq` (start-up), `lartic_bandsearch`, `lartic_mon` (frequency monitor), `lartic_lf` (gear-shifted PI filter, delta-sigma, thermometer, band hop), `lartic_fac` (gear ladder, slip detector, slew and forced gears), `lartic_lockdet`; `lartic_loop` and `lartic_cosim`, the loop alone for the transistor loop and the model |
 | `model/` | the behavioural loop in ngspice (a Verilog-A DCO, XSPICE dividers and detector, the RTL by d_cosim), its fit (`fit.py`), the ring's phase noise from the ISF (`ring_noise.py`), and the loop around the whole logic (`ctrl_loop.py`) |
-| `benches/` | the signoff benches (`dco.py`, `supply.py`, `transistor_loop.py`, `model.py`, `logic.py` with the C++ bench in `logic/`), the phase-noise bench (`phase_noise.py`), the drive bench (`drive.py`: a band hop and a supply step on transistors) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
+| `benches/` | the signoff benches (`dco.py`, `supply.py`, `monitor.py` with its d_cosim wrapper `monitor_cosim.sv`, `transistor_loop.py`, `model.py`, `logic.py` with the C++ bench in `logic/`), the mismatch copies of the cells (`mismatch.py`), the phase-noise bench (`phase_noise.py`), the drive bench (`drive.py`: a band hop and a supply step on transistors) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
 | `signoff/` | `lartic.toml` (cells and benches), `lartic.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built yet) |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `blocks/` (one note a block), `plots/` |
 
@@ -124,6 +124,7 @@ While you design, these run one bench (CORNER=ss_0p665_125c and so on picks the 
 |---|---|
 | `make dco CORNER=ss_0p665_125c TEMP=-40` | one dco bench point |
 | `make supply CORNER=ss_0p665_125c` | the supply bench at one corner: trim, then four 20 mV ripple runs (about 25 min on 4 cores) |
+| `make monitor CORNER=ff_0p735_m40c RATIO=12` | the monitor bench at one corner and ratio: trim, the tap at the locked and +-1 % codes, three 64-cycle windows (about 20 to 35 min on 2 cores) |
 | `make drive` | f(t) through a band hop and a 35 mV supply step on transistors, at tt and ss (not in CI) |
 | `make logic` | the logic bench and its reset test (about a minute) |
 | `make model` | the model bench: fit, jitter transfer, jitter estimate, relock over all 42 ratio steps (about 15 min) |

@@ -210,7 +210,8 @@ run folder's name, `ss_0p665_125c` against `ss_0p665_125c_temp_125` (seen with
 `--at cwire=3e-16` the names become `ss_0p665_125c_cwire_3e-16` and
 `..._cwire_3e-16_temp_125`). The bench reads the kind from `SIGNOFF_DIR`: a folder named
 for the corner with no `_temp_` part is the own point; one ending in `_temp_<T>` with T =
-`SIGNOFF_TEMP` is a range point; any other name stops the bench with an error. Outside
+`SIGNOFF_TEMP` is a range point; a folder of any other name runs the whole bench, which
+costs time but never leaves a range figure out. Outside
 signoff the bench runs the whole sweep unless you give `--duty-only`.
 
 - In the duty-alone run the holding band must have its lower neighbour run too, which
