@@ -55,8 +55,11 @@ def corner(name: str | None = None) -> dict:
 def header(c: dict, temp: float | None = None) -> str:
     """Model, temperature and parameter lines for corner C.
 
-    Under signoff this includes $SIGNOFF_HEADER and, when TEMP differs from the
-    corner's, a later .temp line overrides it (the dco bench runs both ends)."""
+    Under signoff this includes $SIGNOFF_HEADER, which sets the run's temperature, and
+    any TEMP given follows as a later .temp line: a caller that moved C's temperature
+    (the monitor bench's 125 C point at ff) must not be left at the header's. Outside
+    signoff a TEMP other than C's overrides it the same way (the dco bench runs both
+    ends)."""
     lines = []
     hdr = os.environ.get("SIGNOFF_HEADER")
     if hdr:
@@ -68,7 +71,7 @@ def header(c: dict, temp: float | None = None) -> str:
         lines.append(f".param vdd={c['vdd']}")
         for k, v in c["params"].items():
             lines.append(f".param {k}={v}")
-    if temp is not None and temp != c["temp"]:
+    if temp is not None and (hdr or temp != c["temp"]):
         lines.append(f".temp {temp}")
     return "\n".join(lines) + "\n"
 

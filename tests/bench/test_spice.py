@@ -190,3 +190,15 @@ def test_main_guard_prints_core_seconds_once(capsys, monkeypatch):
     spice.main_guard(spice.emit_core_seconds)
     out = capsys.readouterr().out
     assert out.count("core_s = ") == 2
+
+
+def test_header_under_signoff_keeps_a_moved_temperature(monkeypatch, tmp_path):
+    head = tmp_path / "header.spice"
+    head.write_text(".temp -40\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(head))
+    c = spice.corner("ff_0p735_m40c")
+    moved = dict(c, temp=125.0)
+    assert spice.header(moved, 125.0).splitlines()[-1] == ".temp 125.0"
+    assert spice.header(c).splitlines() == [f".include {head}"]
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert ".temp 125.0" in spice.header(moved, 125.0)
