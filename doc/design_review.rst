@@ -71,10 +71,10 @@ simulation. Each fix below is now part of the plan.
      - Partly closed (the dco bench with the nmos bank, CI run of commit c9831a5): fine
        span at 3 GHz >= 4.74 % (needs 3.7); band step over fine span 0.25 to 0.32 over
        every band (needs <= 1/3); fine unit at 6 GHz 0.075 to 0.087 % (budget 0.09, met;
-       0.0925 % with the pmos bank). The monitor bench (runs t12, t24, s12, s24, f12,
-       f24 of 2026-12-21, ``python3 benches/monitor.py``) applies offsets measured on the
-       tap of +1.019..+1.076 % and -1.005..-1.027 % at every corner and ratio, each within
-       reach of the locked code (fine 54..75), and flags all twelve; closed.
+       0.0925 % with the pmos bank). The monitor bench (CI run of commit bfd3568)
+       applies offsets measured on the tap of +1.019..+1.076 % and -1.005..-1.072 % at
+       every corner and ratio, each within reach of the locked code (fine 51..74), and
+       flags all twelve; closed.
    * - **R3** Loop-filter output wraps at the ends of the fine range.
      - N = 24, I = 52, acquisition Kp = 16 units, e = +1: 52 + 16 = 68 wraps to 4 in 6
        bits, and the DCO runs 3 % fast when asked to slow. The delta-sigma carry at 63
@@ -287,9 +287,10 @@ review.
      - Fixed in the counter. The stopped count holds for the whole 60 ns window at ss
        125 C and at ff 0.735 V 125 C, and is lost in 1.02 and 0.63 ns without the keepers
        (``python3 benches/ripple.py``, with and without them). The monitor bench's window
-       at ff 0.735 V 125 C, N = 12 (run f12 of 2026-12-21: trimmed again at 125 C, tap,
-       band 48, fine 75, 2.99985 GHz) counts 384 against 383.98 from the measured f, no
-       flag; closed.
+       at ff 0.735 V 125 C, N = 12 (run f12 of 2026-12-21, outside signoff: trimmed again
+       at 125 C to band 48, fine 75, 2.99985 GHz) reads 384, no flag; closed. Under
+       signoff that run stopped in its 125 C trim in the CI run of commit bfd3568 (F101,
+       fixed in 99f2e6e).
 
 The review of the first cut
 ===========================
@@ -507,7 +508,8 @@ publications.
        --rate``, runs of 2026-12-21 in doc/blocks/dividers.md); div2 divides to 14 GHz at ff
        -40 C (``benches/divider.py --only fmax``). The monitor bench's 16-cycle sequencer
        window at band 0, fine 0 reads within 0.5 of the tap's measured frequency: 12.27 GHz
-       at ff (err 0.27, run f24), 7.95 GHz at ss (0.50, run s24) and in the CI run.
+       at ff (0.27), 9.17 GHz at tt (-0.40) and 7.95 GHz at ss (0.50), CI run of commit
+       99f2e6e.
    * - **E6** The stopped counter's held count rests on a leakage contest that mismatch can
        invert.
      - ripple4's n1 holds low only because a 1-fin lvt device leaks more than the 2-fin
@@ -553,11 +555,11 @@ publications.
        dco bench at a corner's own point measures only duty.
      - Each bench's core_s in the CI log against its budget.
      - Closed for what is built. Every bench prints core_s last, and ``make check`` ends
-       with the cost table (``benches/cost.py``). CI run of commit c9831a5: dco 3,148 (own
-       points 162 to 206, duty alone), supply 5,409, loop 4,468, model 6,359, logic 38;
-       19,422 in all, 14,013 without the supply bench against 16,100 in that of 08e579e.
-       Open: make check took 3,444 s, over the architecture's 45 min (R11), and on a
-       2-core machine the work would take about 2.7 h.
+       with the cost table (``benches/cost.py``). CI run of commit bfd3568: dco 3,442 (the
+       tt own point 900 with 32 mismatch seeds), supply 4,917, loop 3,932, model 5,335,
+       monitor 7,354 in five runs (about 9,400 with ff N = 12, which stopped there, F101;
+       budget 12,000), logic 36; 25,016 in all. Open: the spec group took 4,090 s, over the
+       architecture's 45 min (R11), and on a 2-core machine the work would take about 3.8 h.
    * - **E9** The bare devices are faster than the kit's own extracted cells.
      - The model card has no fringe capacitance: a bare rvt FO4 chain gives 8.45 ps a
        stage, the kit's extracted INVx1 16.9 ps; range_high has 12.5 % of margin at ss.
@@ -811,4 +813,4 @@ The project's own findings
      - The coupled run (dev1) against the bench's windows at tt, N = 24.
      - Closed: coupled 768 / 776 / 759 at fine 57 / 44 / 71 (-0.044 / +0.992 / -1.135 %);
        the bench counts the same codes within one count of the frequencies it measures
-       (count_err_max below 0.5 in every run of the bench).
+       (count_err_max at most 0.89 in every run of the CI run of commit bfd3568).

@@ -44,13 +44,18 @@ every open row, part and case with its best figure. Only `SIGNOFF PASS` is a sig
 
 ## Results
 
-The figures below are from the CI run of 2026-12-21 on a clean clone of commit c9831a5
+The figures below are from the CI run of 2026-12-21 on a clean clone of commit bfd3568
 (`.ci/run` with an empty HOME, that is `make check`: the tests, then `signoff run
-signoff/lartic.toml`; exit 0, verdict SIGNOFF OPEN with 14 of 21 rows met and every
-failing item on `signoff/pending`; `make check` took 3,444 s on 8 cores shared with a
-helper's drive bench), unless a row names another run. Each limit is the specification's
-row; "arch." marks a block budget of the architecture. Each row says whether it comes from
-the schematic (transistors), the model or the RTL.
+signoff/lartic.toml`), unless a row names another run. That run ended SIGNOFF FAIL for one
+reason: the monitor bench's ff, N = 12 run stopped in its 125 C trim (no band held 3 GHz:
+under signoff the trim's deck was left at -40 C, failure F101), so monitor_flag and
+monitor_quiet had no value there; they were met in the five other runs, and 14 of 21 rows
+were met with every other failing item on `signoff/pending`. Commit 99f2e6e fixes it; its
+own CI run had not ended when these pages were written, and the ff, N = 12 figures below
+come from a run outside signoff (f12), whose windows the CI run's own ff, N = 12 windows
+match (read from its VCD after it stopped: 384, 388, 380, flags 0, 1, 1). Each limit is the specification's row; "arch." marks
+a block budget of the architecture. Each row says whether it comes from the schematic
+(transistors), the model or the RTL.
 
 | Figure | Value | Limit | Corner | Run |
 |---|---|---|---|---|
@@ -60,13 +65,13 @@ the schematic (transistors), the model or the RTL.
 | Fine span at 3 GHz; fine unit at 6 GHz | 4.74..5.70 %; 0.075..0.087 % | >= 3.7; <= 0.09 (arch.) | six points | dco bench, schematic |
 | Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.47 / 3.20 / 0.81 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters |
 | Of which regulator and ring, buffer, line drivers | 1.51, 1.10, 0.61 / 2.27, 1.82, 0.73 / 1.22, 0.64, 0.58 ps pp | 5, 3 (arch.) | tt / ss / ff | supply bench, one run each with the ripple on that path alone |
-| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 85.7 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
+| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 85.6 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
 | The same (lock) | cycle 47, 88.1 ppm; start -23.2 ps (-25.4 sampled) | <= 500 ppm with lock | ss | loop bench, schematic |
-| The same (lock): the two runs that stand in | 127.8 ppm over the model's lock window (cycle 50) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
+| The same (lock): the two runs that stand in | 110.0 ppm over the model's lock window (cycle 50) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
 | Whole-loop power at 6 GHz (power) | 0.626 mW | <= 30 mW | tt | loop bench, lock window |
-| Reference spur at the root (ref_spur) | -70.5 / -70.0 / -57.2 dBc | <= -30 dBc | tt / ss / ff | loop bench, lock window (ff: the ten in-lock cycles) |
+| Reference spur at the root (ref_spur) | -70.4 / -70.0 / -53.6 dBc | <= -30 dBc | tt / ss / ff | loop bench, lock window (ff: the ten in-lock cycles) |
 | Model against transistors, 16-cycle mean of fb-to-ref from the starting phase error (model_agreement) | 2.2 / 7.2 % | <= 20 % | tt / ss | loop bench, model fed the transistor loop's vreg; ff has no transistor step response (signoff/pending) |
-| Loop bench wall time, trim and model run included | 2,542 / 2,373 / 1,282 s | <= 25 min (arch.) | tt / ss / ff | loop bench; unmet (signoff/pending) |
+| Loop bench wall time, trim and model run included | 2,372 / 1,900 / 1,273 s | <= 25 min (arch.) | tt / ss / ff | loop bench; unmet (signoff/pending) |
 | Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 588 / 604 / 600 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic |
 | Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 16.60 / 16.13 / 15.25 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles |
 | Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 2.65 / 2.53 / 1.97 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
@@ -80,12 +85,17 @@ the schematic (transistors), the model or the RTL.
 | Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
 | Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
 | Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
-| Monitor counter hold, stopped | >= 60 ns | >= 20 (arch.) | ss 125 C, ff 0.735 V 125 C | `python3 benches/ripple.py` |
+| Monitor self-test, W = 64, T = 2: fine offsets worth +1 % and -1 % missed (monitor_flag) | 0 of 12; offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 % | 0 | tt, ss, ff at N = 12 and 24 (ff at N = 12: run f12 of 2026-12-21, outside signoff) | monitor bench: the tap on transistors at each code, then the front end on transistors and lartic_mon by d_cosim counting its copy |
+| Flags at the locked code (monitor_quiet) | 0 of 6 windows, 0 of 4 mismatch seeds (tt, N = 24), 0 at ff 0.735 V 125 C (N = 12) | 0 | every corner and ratio | monitor bench, same runs |
+| Monitor reading against the frequency measured on the tap | within 0.89 counts | | every monitor run | monitor bench |
+| Band 0, fine 0 counted through the front end (16 cycles, design review E5) | 12.27 GHz read within 0.27; 9.17 GHz within 0.40; 7.95 GHz within 0.50 | | ff / tt / ss, N = 24 runs | monitor bench |
+| Monitor counter: count at bit 0's top rate; stopped hold over mismatch | 0 errors of 32 at 6.5 GHz (ff -40 C) and 4.5 GHz (ss 125 C); 0 of 320 over seeds 1..10, every held node within 0.39 mV of its rail, for the whole 25 ns | >= 20 ns (arch.) | ff 0.735 V 125 C, ss 125 C | `python3 benches/ripple.py --rate ... --seeds 10` (dividers' block note) |
+| DCO range over mismatch, 32 seeds | f_high >= 8.058 GHz, f_low <= 2.779 GHz, overlap >= 0.632 | | tt 25 C | dco bench's seeds at the typical corner's own point |
 | Lock within 64 cycles of entering tracking (RTL) | 61 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` |
 | Recovery from a 25 ps reference step in tracking (RTL) | back in the swing after 34 cycles, overshoot 9.55 ps | 48 cycles, 7.5 ps | N = 24 | `make -f tests/rtl/rtl.mk test`; the overshoot is unmet (signoff/pending) |
 
-The rows not listed (the monitor rows and the flow) have no bench yet; `signoff/pending`
-says so row by row. `doc/plots/supply_tie_tt.png` shows the supply bench's TIE at tt (a run
+The rows not listed (the monitor reading in lock, model agreement at ff and the flow) have
+no bench or run yet; `signoff/pending` says so row by row. `doc/plots/supply_tie_tt.png` shows the supply bench's TIE at tt (a run
 of commit 5b38c12 with the bank before its last resize: 1.50 ps pp),
 `doc/plots/lock_transient_tt.png` a tt loop run (run tt5 of 2026-12-20, which aimed the
 start at 22 ps and locked at cycle 61), `doc/plots/dco_tuning.png` the DCO's tuning curves
@@ -95,21 +105,21 @@ bank).
 ### What CI costs
 
 Each bench, the block benches too, prints its core-seconds (`core_s`) as its last figure, and `make check` ends
-with `benches/cost.py`, which tables them by bench against a budget. The run above:
+with `benches/cost.py`, which tables them by bench against a budget. The CI run of commit
+bfd3568 (its spec group took 4,090 s on 8 cores):
 
 | Bench | Runs | Core-seconds | Budget | Per run |
 |---|---|---|---|---|
-| dco | 9 | 3,148 | 4,000 | 341 to 600 at the range points, 162 to 206 at the corners' own points (duty alone) |
-| supply | 3 | 5,409 | 6,000 | 1,787 to 1,816 |
-| loop | 3 | 4,468 | 5,500 | 1,721 tt, 1,582 ss, 1,165 ff |
-| model | 3 | 6,359 | 6,600 | 2,101 to 2,152 |
-| logic | 1 | 38 | 120 | |
-| all | 19 | 19,422 | 22,220 | |
+| dco | 9 | 3,442 | 4,000 | 302 to 504 at the range points, 154 to 168 at the ss and ff own points, 900 at tt's (741 of it the 32 mismatch seeds) |
+| supply | 3 | 4,917 | 6,000 | 1,626 to 1,647 |
+| loop | 3 | 3,932 | 5,500 | 1,549 tt, 1,384 ss, 999 ff |
+| model | 3 | 5,335 | 6,600 | 1,764 to 1,788 |
+| monitor | 5 of 6 | 7,354 | 12,000 | 1,025 to 1,508, 2,478 at tt N = 24 (with the seeds); ff N = 12 stopped in its 125 C trim (F101); outside signoff it took 2,058 (run f12) |
+| logic | 1 | 36 | 120 | |
+| all | 24 | 25,016 | 34,220 | about 27,100 with ff N = 12 |
 
-Without the supply bench that is 14,013 core-seconds, against 16,100 in the CI run of
-commit 08e579e (dco 4,460, loop 5,900, model 5,300). On a 2-core machine the same work
-would take about 2.7 h against CI's 2 h, so the monitor bench and the flow will need
-savings elsewhere.
+On a 2-core machine the same work would take about 3.8 h against CI's 2 h; the flow is
+still to come (R11, signoff/pending).
 
 ## Commands
 

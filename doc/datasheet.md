@@ -25,7 +25,7 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Reference frequency | | 250 | | MHz | |
 | Ratio N | 12 | | 24 | | even only |
 | Output frequency | 3.0 | | 6.0 | GHz | N x 250 MHz |
-| DCO range, highest band, fine 0 (f_high) | 7.02 | 9.17 | 12.27 | GHz | worst over the six corner-temperature points and the taps chosen at the four power-up points; typ at tt 25 C (run a3 of 2026-12-21); dco bench, CI run of commit c9831a5 |
+| DCO range, highest band, fine 0 (f_high) | 7.02 | 9.17 | 12.27 | GHz | worst over the six corner-temperature points and the taps chosen at the four power-up points; typ at tt 25 C (run a3 of 2026-12-21); dco bench, CI run of commit bfd3568 |
 | DCO range, lowest band, fine 128 (f_low) | 2.29 | 2.48 | 2.69 | GHz | same |
 | Band overlap, least over 63 pairs | 0.685 | 0.70 | | of the fine span | dco bench |
 | Fine span at 3 GHz | 4.74 | 5.19 | | % of f | dco bench |
@@ -36,7 +36,7 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Tap threshold of the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; DCO block note, section "Choosing the tap: the threshold F_thr" |
 | Regulator output, taps 0..3 | 0.474 | | 0.617 | V | `python3 benches/reg.py dc`; nominal vdd x (0.72 + 0.04 vtrim) |
 | Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load (the earlier pmos bank, not rerun), transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
-| Supply-induced jitter at 6.0 GHz, 20 mV peak at 100 MHz on vdd | 0.81 | 1.47 | 3.20 | ps pp | ff / tt / ss, schematic, every band and fine line through kit inverters, TIE at the root over 4 ripple cycles; supply bench, CI run of commit c9831a5 (limit 10, stretch 6) |
+| Supply-induced jitter at 6.0 GHz, 20 mV peak at 100 MHz on vdd | 0.81 | 1.47 | 3.20 | ps pp | ff / tt / ss, schematic, every band and fine line through kit inverters, TIE at the root over 4 ripple cycles; supply bench, CI run of commit bfd3568 (limit 10, stretch 6) |
 | Of which regulator and ring, buffer, line drivers | | 1.51, 1.10, 0.61 | 2.27, 1.82, 0.73 | ps pp | tt / ss, each path rippled alone; same run (budgets 5 and 3) |
 | Regulator headroom at the ss trough (0.645 V), top tap | | 0.097 | | V | same run; budget 0.1 (signoff/pending) |
 | Regulator settling after en | 4.41 | 4.58 | 4.64 | tau_ref | ss / tt / ff; `python3 benches/reg.py settle` |
@@ -45,11 +45,16 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Detector offset, 3 sigma (15 mV threshold mismatch) | | | 1.72 | ps | tt, 25 seeds; `python3 benches/bbpd.py --only seeds` |
 | Divider out/outb skew | | 1.75 | 2.04 | ps | `python3 benches/divider.py --only chain` at tt, ss, ff |
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
-| Monitor counter hold, stopped | 60 | | | ns | ss 125 C and ff 0.735 V 125 C; `python3 benches/ripple.py` (a lower bound: the whole window) |
-| Power at 6.0 GHz, whole loop | | 0.626 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit c9831a5 (limit 30); 0.513 mW at ss, 0.927 mW at ff (the ten in-lock cycles) |
-| Reference spur at 6.0 GHz | | -70.5 | -70.0 | dBc | tt / ss, schematic, over the lock window, same run; ff -57.2 over the ten in-lock cycles (a short window, partly leakage) |
-| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 47 | 48 | cycles after the divider's release | ss / tt, schematic, times from the crossings of fb and ref; frequency error over the window that raised lock 88.1 / 85.7 ppm (limit 500); ff: the model's settling run, cycle 50, 127.8 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit c9831a5 |
-| Tracking bandwidth (-3 dB of the jitter transfer) | 15.3 | 16.6 | 16.1 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ff / tt / ss; `python3 benches/model.py`, CI run of commit c9831a5 (limit 25) |
+| Monitor counter hold, stopped | 25 | | | ns | ss 125 C and ff 0.735 V 125 C, every stopped state, mismatch seeds 1..10 (15 mV): no count changed and every held node stayed within 0.39 mV of its rail for the whole window (a lower bound); `python3 benches/ripple.py --seeds 10`, runs of 2026-12-21 |
+| Monitor counter, bit 0's top rate counted right | 6.5 | | | GHz | ff -40 C (4.5 at ss 125 C), against 6.14 and 4.2 GHz needed; 8 and 10 GHz (ff), 5.5 and 6.5 GHz (ss) also counted right; `python3 benches/ripple.py --rate` |
+| Monitor offset flagged, W = 64, T = 2 | | +-1.0 | | % of f | every corner, N = 12 and 24: offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 %, 12 of 12 flagged, no flag at the locked code (6 windows, 4 mismatch seeds at tt, ff 0.735 V 125 C); monitor bench, schematic (the tap on transistors, the front end on transistors counting its copy, lartic_mon by d_cosim), CI run of commit bfd3568 |
+| Monitor reading, W = 64 | 384 / 768 | | | counts | N = 12 / 24 at the locked code at every corner; within 0.89 of the count the tap's measured f gives; same run |
+| Band 0, fine 0 counted by the monitor front end | 7.95 | 9.17 | 12.27 | GHz | ss / tt / ff with the chosen tap, read over 16 cycles within 0.50 / 0.40 / 0.27 counts of the measured f (design review E5); same run |
+| DCO range over mismatch (32 seeds, 15 mV) | | | | | tt 25 C: f_high >= 8.058 GHz, f_low <= 2.779 GHz (+12 % on 2.482), overlap >= 0.632; dco bench, same run; at ff -40 C not run (signoff/pending, mismatch_range) |
+| Power at 6.0 GHz, whole loop | | 0.626 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit bfd3568 (limit 30); 0.513 mW at ss, 0.927 mW at ff (the ten in-lock cycles) |
+| Reference spur at 6.0 GHz | | -70.4 | -70.0 | dBc | tt / ss, schematic, over the lock window, same run; ff -53.6 over the ten in-lock cycles (a short window, partly leakage) |
+| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 47 | 48 | cycles after the divider's release | ss / tt, schematic, times from the crossings of fb and ref; frequency error over the window that raised lock 88.1 / 85.6 ppm (limit 500); ff: the model's settling run, cycle 50, 110.0 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit bfd3568 |
+| Tracking bandwidth (-3 dB of the jitter transfer) | 15.3 | 16.6 | 16.1 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ff / tt / ss; `python3 benches/model.py`, CI run of commit bfd3568 (limit 25) |
 | Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 1.97 | 2.65 | 2.65 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ff / tt (ss 2.53); model bench, same run (limit 5, stretch 4) |
 | Of which: ring, regulator, limit cycle | | 1.27, 2.13, 0.94 | | ps rms | tt, same run |
 | Ring phase noise at 1 MHz (thermal, flicker) | | -85.8, -86.6 | | dBc/Hz | tt, ISF and .noise; `python3 benches/phase_noise.py` |
@@ -59,8 +64,8 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 
 The model follows the transistor loop within 2.2 % at tt and 7.2 % at ss (16-cycle mean of
 fb-to-ref from the starting phase error; limit 20 %; loop bench, same run). These are not
-measured yet (signoff/pending): the monitor reading in lock, monitor flags, model agreement
-at ff and the flow.
+measured yet (signoff/pending): the monitor reading in lock, model agreement at ff and the
+flow.
 
 ## Plots
 

@@ -727,3 +727,11 @@ nominal front end and seeds 1 to 3 found one; four seeds in one deck failed the 
 Fix: one front end a deck, and a deck whose operating point fails starts from zero node
 voltages (uic) with the counter and div2 held clear until the first reference edge. Run:
 seed 4's window so reads 768, no flag (tt, N = 24, 2026-12-21).
+
+**F101. Under signoff the monitor bench's 125 C trim at ff ran at -40 C.** Symptom: in the
+CI run of commit bfd3568 the ff, N = 12 run stopped: "trim: no band of [47, 48, 49] holds
+3.000 GHz at tap 0"; outside signoff the same run (f12) trimmed to band 48. Cause: the
+benches' header added a `.temp` line only when the temperature asked differed from the
+corner dict's, and the bench had moved that dict to 125 C, so the trim's band deck kept the
+included signoff header's -40 C while its end points ran at 125 C. Fix: under signoff any
+temperature given follows the header as a `.temp` line (commit 99f2e6e, a pytest case).

@@ -79,23 +79,30 @@ waveforms and VCDs are in `build/run/monitor/<corner>/n<N>`.
 
 ## Results
 
-These runs of 2026-12-21 are `python3 benches/monitor.py --corner C --ratio N --label L`
-with the bench as committed. Runs t12, s12, s24 and f24 took the trim their signoff run
-had saved (`--reuse-trim`); f12 trimmed again. The CI run's figures are in the README and
-the datasheet.
+The CI run of commit bfd3568 (`signoff run`, the bench as signoff runs it) gave these
+figures, but for ff at N = 12 (below). Every transient reached its stop time.
 
 | Run | Corner, N | Tap, band | Locked, +1 %, -1 % fine | Offsets measured (%) | Readings (W N/2) | Flags | count_err_max | Core-seconds |
 |---|---|---|---|---|---|---|---|---|
-| t12 | tt, 12 | 0, 49 | 56, 30, 83 | +0.002, +1.019, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.09 | 1,068 |
-| s12 | ss, 12 | 2, 43 | 51, 26, 76 | +0.002, +1.036, -1.012 | 384, 388, 381 (384) | 0, 1, 1 | 0.89 | 949 |
-| s24 | ss, 24 | 2, 7 | 54, 42, 67 | +0.053, +1.066, -1.018 | 768, 776, 761 (768) | 0, 1, 1 | 0.82 | 1,385 |
-| f12 | ff, 12 | 0, 56 | 62, 35, 89 | -0.006, +1.037, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.06 | 2,058 |
-| f24 | ff, 24 | 0, 17 | 74, 60, 87 | -0.015, +1.076, -1.005 | 768, 776, 761 (768) | 0, 1, 1 | 0.72 | 1,899 |
+| tt_0p70_25c_ratio_12 | tt, 12 | 0, 49 | 56, 30, 83 | +0.002, +1.019, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.09 | 1,064 |
+| tt_0p70_25c_ratio_24 | tt, 24 | 0, 11 | 57, 44, 71 | +0.022, +1.062, -1.072 | 768, 776, 760 (768) | 0, 1, 1 | 0.40 | 2,478 |
+| ss_0p665_125c_ratio_12 | ss, 12 | 2, 43 | 51, 26, 76 | +0.002, +1.036, -1.012 | 384, 388, 381 (384) | 0, 1, 1 | 0.89 | 1,025 |
+| ss_0p665_125c_ratio_24 | ss, 24 | 2, 7 | 55, 42, 67 | -0.030, +1.067, -1.020 | 768, 776, 760 (768) | 0, 1, 1 | 0.50 | 1,279 |
+| f12 (outside signoff) | ff, 12 | 0, 56 | 62, 35, 89 | -0.006, +1.037, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.06 | 2,058 |
+| ff_0p735_m40c_ratio_24 | ff, 24 | 0, 17 | 74, 60, 87 | -0.015, +1.076, -1.005 | 768, 776, 761 (768) | 0, 1, 1 | 0.72 | 1,508 |
 
-- Band 0, fine 0 over 16 cycles: 12.2727 GHz at ff reads 393 (0.27 from the measured f,
-  run f24), 7.9531 GHz at ss reads 255 (0.50, run s24).
+- Band 0, fine 0 over 16 cycles with the chosen tap: 12.2727 GHz at ff reads 393 (0.27
+  from the count its measured f gives), 9.1689 GHz at tt 293 (-0.40), 7.9532 GHz at ss 255
+  (0.50).
+- Mismatch at tt, N = 24: seeds 1 to 4 each read 768 at the locked code (768.17 from the
+  measured f), no flag.
 - The 125 C point at ff, N = 12 (run f12): trimmed again at 125 C to tap 0, band 48, fine
-  75, 2.99985 GHz (-0.005 %); it reads 384, no flag.
-- Against the coupled run (dev1: the DCO in the same transient as the front end and the
-  logic, 3,586 core-seconds): 768 / 776 / 759 at fine 57 / 44 / 71 at tt, N = 24, each
-  within 0.38 of its own measured f, as the bench's windows are.
+  75, 2.99985 GHz (-0.005 %); it reads 384 (0.02 from the measured f), no flag. In the CI
+  run this run stopped in the 125 C trim (failure F101, fixed in commit 99f2e6e), so the ff,
+  N = 12 row is from run f12 of 2026-12-21 (`python3 benches/monitor.py --corner
+  ff_0p735_m40c --ratio 12 --label f12`, outside signoff, the same code but for the fix). That CI run's own three windows at ff, N = 12 had
+  ended before the trim stopped it: read from its VCD with the bench's reader afterwards,
+  384, 388, 380 with flags 0, 1, 1 at fine 62, 35, 89 (2.99982, 3.03110, 2.96919 GHz).
+- Against the coupled run (dev1 of 2026-12-21: the DCO in the same transient as the front
+  end and the logic, the feedback div2 held, 3,586 core-seconds): 768 / 776 / 759 at fine
+  57 / 44 / 71 at tt, N = 24, each within 0.38 of the count its own measured f gives.
