@@ -242,6 +242,7 @@ module lartic_ctrl #(
   logic [16:0] set_val, integ;
   logic        level;
   logic [6:0]  run_length;
+  logic [1:0]  boost;
   logic [7:0]  loop_code;
   logic [127:0] loop_fine, search_thermometer;
   // Start at the RATIO write's own edge: lock and gear change at once (R5)
@@ -257,6 +258,7 @@ module lartic_ctrl #(
     .kp_trk_i    (kp_trk),
     .ki_trk_i    (ki_trk),
     .level_i     (level),
+    .boost_i     (boost),
     .e_i         (early_q),
     .kick_i      (slip && gear == 2'd0),
     .kick_up_i   (slip_up),
@@ -278,6 +280,8 @@ module lartic_ctrl #(
     .rst_ni       (rst_n),
     .start_i      (start),
     .hop_i        (hop_up || hop_down),
+    .hop_up_i     (hop_up),
+    .step_i       (step),
     .e_i          (early_q),
     .fb_i         (fb_i),
     .integ_i      (integ),
@@ -289,6 +293,7 @@ module lartic_ctrl #(
     .slip_o       (slip),
     .slip_up_o    (slip_up),
     .run_o        (run_length),
+    .boost_o      (boost),
     .level_o      (level),
     .set_o        (set),
     .set_val_o    (set_val)
@@ -302,6 +307,7 @@ module lartic_ctrl #(
     .e_i     (early_q),
     .slip_i  (slip),
     .run_i   (run_length),
+    .boost_i (boost[1]),
     .lock_o  (lock),
     .loss_o  (loss),
     .lol_o   (lol_reset)

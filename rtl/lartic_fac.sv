@@ -10,6 +10,10 @@ module lartic_fac #(
   parameter int unsigned SLEW_STEP  = 12,   // cycles after Ki rose in which a crossing ends a phase step
   parameter int unsigned SLEW_DRIFT = 128,  // slew exit: I drift over one limit cycle, LSB
   parameter int unsigned SLEW_SPAN  = 4,    // slew exit: cycles that limit cycle spans at least
+  parameter int unsigned BOOST_RUN  = 16,   // equal signs in the slew gear before Ki first doubles
+  parameter int unsigned BOOST_EVERY = 4,   // equal signs between doublings, a power of 2
+  parameter int unsigned SLEW_BOOST = 44,   // the same on the slew gear's first run
+  parameter int unsigned BOOST_MAX  = 3,    // doublings at most: Ki x8
   parameter int unsigned BLANK      = 4,    // cycles after the divider reset with no slip test
   parameter bit          AVG_LOAD   = 1'b1  // down-shift loads I with the measured mean code
 ) (
@@ -17,6 +21,8 @@ module lartic_fac #(
   input  logic        rst_ni,       // ref: reset, released synchronously to clk_i
   input  logic        start_i,      // ref: reset sequence running, dividers held
   input  logic        hop_i,        // ref: a band hop this cycle
+  input  logic        hop_up_i,     // ref: with hop_i, 1 = the band rose (the code falls by the step)
+  input  logic [6:0]  step_i,       // ref: measured band step, fine units
   input  logic        e_i,          // ref: early through the loop's one flop
   input  logic        fb_i,         // async: divider output, the feedback clock
   input  logic [16:0] integ_i,      // ref: loop-filter integrator, 7.10
@@ -30,6 +36,7 @@ module lartic_fac #(
   output logic        slip_o,       // ref: one-cycle pulse, a cycle slip seen
   output logic        slip_up_o,    // ref: with slip_o, 1 = fb fast, the code must rise
   output logic [6:0]  run_o,        // ref: present run of equal signs, saturating
+  output logic [1:0]  boost_o,      // ref: doublings of Ki on the present run (lartic_lf)
   output logic        set_o,        // ref: one-cycle pulse with a shift: load I
   output logic [16:0] set_val_o     // ref: with set_o, the value I restarts from
 );
@@ -79,13 +86,28 @@ module lartic_fac #(
     slip_up_d  = (count_step == 2'd2);
   end
 
-  // Count runs of equal signs
-  logic       e_last_q, sign_change;
-  logic [6:0] run_q, run_d;
+  // Count runs of equal signs, and sum the code over the run
+  // A run starts and ends at a zero crossing of the phase, so the code's mean over it is
+  // the frequency target, whatever shape I took meanwhile.
+  // A band hop moves every code of the run by the step, so the sum moves with it.
+  logic        e_last_q, sign_change;
+  logic [6:0]  run_q, run_d;
+  logic [14:0] run_sum_q, run_sum_d;
+  logic [15:0] run_sum;
+  logic [13:0] run_shift;
   always_comb begin
     sign_change = (e_i != e_last_q);
     run_d = sign_change ? 7'd1 : ((run_q == 7'd127) ? run_q : run_q + 7'd1);
-    if (start_i) run_d = 7'd0;
+    run_sum   = sign_change ? 16'(code_i)
+              : ((run_q == 7'd127) ? 16'(run_sum_q) : 16'(run_sum_q) + 16'(code_i));
+    run_shift = step_i * run_d;
+    if (hop_i && hop_up_i)  run_sum = (run_sum > 16'(run_shift)) ? run_sum - 16'(run_shift) : '0;
+    if (hop_i && !hop_up_i) run_sum = run_sum + 16'(run_shift);
+    run_sum_d = run_sum[15] ? 15'h7fff : run_sum[14:0];
+    if (start_i) begin
+      run_d     = 7'd0;
+      run_sum_d = '0;
+    end
   end
 
   gear_e       gear_q, gear_d;
@@ -111,7 +133,11 @@ module lartic_fac #(
   always_comb begin
     slip_age_d = slip_q ? 2'd0 : ((slip_age_q == 2'd3) ? slip_age_q : slip_age_q + 2'd1);
     closes = open_q && sign_change && (e_i == dir_q) && (span_q >= 7'(SPAN_MIN));
-    mean_sixtyfourths = {sum_q, 6'd0} / 21'(span_q);
+    // Share one divider: the slew gear takes the run's mean, the others the span's
+    if (gear_q == GearSlew)
+      mean_sixtyfourths = {run_sum_q, 6'd0} / 21'((run_q == 7'd0) ? 7'd1 : run_q);
+    else
+      mean_sixtyfourths = {sum_q, 6'd0} / 21'((span_q == 7'd0) ? 7'd1 : span_q);
     estimate = (mean_sixtyfourths >= 21'(128 * 64)) ? 17'h1ffff : 17'({mean_sixtyfourths[12:0], 4'd0});
     open_n = open_q;
     dir_d  = dir_q;
@@ -145,6 +171,8 @@ module lartic_fac #(
   logic        phase_reset_q, phase_reset_d;   // I taken back to its base, no quiet spell since
   logic [5:0]  quiet_q, quiet_d;               // cycles since the slew gear, saturating
   logic [17:0] centre_sum;
+  logic [1:0]  boost_q, boost_d;               // doublings of Ki on the present run
+  logic [6:0]  boost_from;                     // run at which Ki first doubles
   logic [16:0] drift;
   gear_e       forced;                   // the forced gear; 3 reads as tracking
   logic        forced_track;
@@ -228,16 +256,21 @@ module lartic_fac #(
           // I returns to its value before the run and Kp alone takes back the overshoot.
           // A frequency step taken for one comes back within 63 cycles: its next crossing
           // keeps the ramp-matched I.
-          // A band hop since moved I by the band step: I is left as it is.
-          set_d = !base_stale_q;
+          // A band hop since moved I by the band step: a phase step then leaves I as it is.
+          set_d = 1'b1;
           if (!phase_reset_q && ramp_age_q < 4'(SLEW_STEP)) begin
+            set_d         = !base_stale_q;
             set_value     = integ_base_q;
             level_d       = 1'b0;
             phase_reset_d = 1'b1;
           end else begin
-            // Match I to a frequency step: a linear I ramp crosses at twice the step
-            set_value = 17'((18'(integ_i) + 18'(integ_base_q)) >> 1);
+            // Match I to a frequency step: the code's mean over the run, in the present band
+            set_value = estimate;
           end
+        end else if (sign_change && boost_q != 2'd0) begin
+          // End a boosted run, I at the code's mean over it
+          set_d     = 1'b1;
+          set_value = estimate;
         end else if (sign_change && slew_changes_q == 2'd2 && drift <= 17'(SLEW_DRIFT)
                      && age_before_q >= 6'(SLEW_SPAN)) begin
           // Leave once the limit cycle stops drifting, I at its centre
@@ -266,8 +299,11 @@ module lartic_fac #(
                    : ((sign_change && slew_changes_q != 2'd2) ? slew_changes_q + 2'd1
                                                               : slew_changes_q);
 
-    // Restart acquisition on a loss of lock, or a slip in the lower acquisition step
-    if (!force_i && ((loss_i && gear_q != GearAcq) || (slip_q && gear_q == GearAcq && level_q))) begin
+    // Restart acquisition on a slip, or on a loss of lock outside tracking
+    // A long run in tracking leaves the slew gear matching f and taking the phase back, which
+    // acquisition would throw away: lock falls, the gear stays, and a slip still restarts.
+    if (!force_i && ((loss_i && (slip_q || !(gear_q == GearTrk || gear_q == GearSlew))
+                      && gear_q != GearAcq) || (slip_q && gear_q == GearAcq && level_q))) begin
       gear_d  = GearAcq;
       level_d = 1'b0;
       dwell_d = 7'd0;
@@ -303,6 +339,21 @@ module lartic_fac #(
       hold_d  = forced_track ? 6'(SLEW_HOLD) : 6'd0;
     end
 
+    // Keep a band hop's step in I: a load in the same cycle would overwrite it
+    if (hop_i) set_d = 1'b0;
+
+    // Double Ki every BOOST_EVERY equal signs of a long run in the slew gear's Ki step
+    // The first run waits past a phase step's crossing (SLEW_STEP after Ki rose). Sooner, a
+    // 1 ns reference step is taken back inside the loss-of-lock run and never reads as a loss.
+    boost_from = (slew_changes_q == 2'd0) ? 7'(SLEW_BOOST) : 7'(BOOST_RUN);
+    boost_d = boost_q;
+    if (run_d >= boost_from && ((run_d - boost_from) & 7'(BOOST_EVERY - 1)) == 7'd0
+        && boost_q != 2'(BOOST_MAX))
+      boost_d = boost_q + 2'd1;
+    if (start_i || sign_change || gear_d != gear_q || level_d != level_q
+        || !(gear_q == GearSlew && level_q))
+      boost_d = 2'd0;
+
     // Measure afresh in a new step, from its first sign change
     // A slip moves the phase a whole cycle: the span in progress is void
     open_d = (fresh || down || slip_q) ? 1'b0 : open_n;
@@ -335,6 +386,8 @@ module lartic_fac #(
       ramp_age_q     <= 4'd0;
       phase_reset_q  <= 1'b0;
       quiet_q        <= 6'd63;
+      run_sum_q      <= '0;
+      boost_q        <= 2'd0;
     end else begin
       count_q        <= count_now;
       blank_q        <= blank_d;
@@ -361,6 +414,8 @@ module lartic_fac #(
       ramp_age_q     <= ramp_age_d;
       phase_reset_q  <= phase_reset_d;
       quiet_q        <= quiet_d;
+      run_sum_q      <= run_sum_d;
+      boost_q        <= boost_d;
     end
   end
 
@@ -369,6 +424,7 @@ module lartic_fac #(
   assign slip_o    = slip_q;
   assign slip_up_o = slip_up_q;
   assign run_o     = run_q;
+  assign boost_o   = boost_q;
   assign set_o     = set_d;      // combinational: lartic_lf takes it in the same cycle
   assign set_val_o = set_value;
 endmodule

@@ -25,6 +25,7 @@ module lartic_lf #(
   input  logic [16:0]  ki_trk_i,    // ref: tracking Ki, integrator LSBs
   input  logic         level_i,     // ref: step within a gear: acquisition, settle 0 upper,
                                     //   1 lower; slew 0 Kp raised, 1 Kp and Ki raised
+  input  logic [1:0]   boost_i,     // ref: doublings of the slew gear's Ki on a long run
   input  logic         e_i,         // ref: early through the loop's one flop, 1 = DCO fast
   input  logic         kick_i,      // ref: a cycle slip seen in acquisition, one cycle
   input  logic         kick_up_i,   // ref: 1 = fb fast, the kick raises the code
@@ -66,6 +67,9 @@ module lartic_lf #(
         ki = level_i ? int'(ki_trk_i) << SLEW_KI_SH : int'(ki_trk_i);
       end
     endcase
+
+    // Raise the slew gear's Ki on a long run: a supply step moves f faster than it
+    if (gear_i == 2'd3 && level_i) ki = ki << boost_i;
   end
 
   // Hop a band when I stays near an end

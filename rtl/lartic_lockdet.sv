@@ -12,6 +12,7 @@ module lartic_lockdet #(
   input  logic       e_i,       // ref: early through the loop's one flop
   input  logic       slip_i,    // ref: cycle slip (pulse, lartic_fac)
   input  logic [6:0] run_i,     // ref: present run of equal signs (lartic_fac)
+  input  logic       boost_i,   // ref: the slew gear's Ki raised x4 or more on this run (lartic_fac)
   output logic       lock_o,    // ref: locked
   output logic       loss_o,    // ref: loss-of-lock event this cycle (to lartic_fac)
   output logic       lol_o      // ref: sticky: a held lock was lost since reset
@@ -34,7 +35,9 @@ module lartic_lockdet #(
     // Judge the window ending with this cycle
     // Decisions up to the release edge saw the held divider: in no window.
     signs   = {signs_q, e_i};
-    clean_d = (!tracking || slip_i || released_q != 2'b00) ? '0
+    // A boosted run swings f by thousands of ppm, beyond what the window's phase bound covers:
+    // lock rises only WINDOW cycles after one, and a held lock stays.
+    clean_d = (!tracking || slip_i || boost_i || released_q != 2'b00) ? '0
             : ((clean_q >= CW'(WINDOW)) ? clean_q : clean_q + 1'b1);
     // Both signs among the first and among the last EDGE samples: the phase crossed
     // zero twice, more than WINDOW - 2 EDGE cycles apart.

@@ -93,6 +93,7 @@ module lartic_loop #(
   logic        slip, slip_up, loss, set, level;
   logic [16:0] set_val;
   logic [6:0]  run;
+  logic [1:0]  boost;
   logic [16:0] integ;
   logic        hop_up, hop_down;   // never high: hops disabled
   assign start = div_rst_q;
@@ -112,6 +113,7 @@ module lartic_loop #(
     .kp_trk_i    (17'(KP_TRK)),
     .ki_trk_i    (17'(KI_TRK)),
     .level_i     (level),
+    .boost_i     (boost),
     .e_i         (early_q),
     .kick_i      (slip && gear == 2'd0),
     .kick_up_i   (slip_up),
@@ -133,6 +135,8 @@ module lartic_loop #(
     .rst_ni       (rst_n),
     .start_i      (start),
     .hop_i        (1'b0),          // band static here: no hop
+    .hop_up_i     (1'b0),
+    .step_i       (7'd0),
     .e_i          (early_q),
     .fb_i         (fb_i),
     .integ_i      (integ),
@@ -144,6 +148,7 @@ module lartic_loop #(
     .slip_o       (slip),
     .slip_up_o    (slip_up),
     .run_o        (run),
+    .boost_o      (boost),
     .level_o      (level),
     .set_o        (set),
     .set_val_o    (set_val)
@@ -157,6 +162,7 @@ module lartic_loop #(
     .e_i     (early_q),
     .slip_i  (slip),
     .run_i   (run),
+    .boost_i (boost[1]),
     .lock_o  (lock_o),
     .loss_o  (loss),
     .lol_o   (lol_o)

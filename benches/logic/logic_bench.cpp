@@ -610,44 +610,70 @@ static void case_monitor_count(const DcoSet& s) {
   tally(P);
 }
 
-// vdd stepped or ramped 35 mV after the search: lock held or regained, a band hop seen
+// vdd stepped or ramped 35 mV after the search: lock held or regained within the relock
+// limit, locked at the end, a band hop seen
 static void case_vdd(const DcoSet& s, bool ramp) {
   std::string name = std::string(ramp ? "vdd_ramp_" : "vdd_step_") + s.name;
   if (!wanted(name)) return;
   bool ok = true;
-  std::string list;
-  for (int n : {12, 24}) {
+  int subcases = 0, long_losses = 0;
+  long worst = 0;
+  std::string worst_at, list;
+  for (int n : RATIOS) {
+    if ((unreachable_mask(s) >> ratio_bit(n)) & 1) continue;
     for (double dv : {+0.035, -0.035}) {
       Plant P(s, 800 + n);
-      ok &= search_and_lock(P, n);
+      bool locked = search_and_lock(P, n) && P.m->lock_o;
       int band0 = P.m->band_o;
-      long lol = 0, unlocked = 0, k0 = (long)P.k;
+      long k0 = (long)P.k, rises0 = P.lock_rises, off0 = P.lock_off_500;
       const long ramp_cycles = 2500;       // 10 us
       P.vdd_of = [&](uint64_t k) {
         double x = (long)k < k0 ? 0.0 : ramp ? std::fmin(1.0, double((long)k - k0) / ramp_cycles) : 1.0;
         return s.vdd + dv * x;
       };
+
+      // Count the cycles unlocked: in all, and the longest stretch
       int hops = 0, last_band = band0;
+      long unlocked = 0, stretch = 0, longest = 0, losses = 0;
+      bool was_locked = true;
       for (long i = 0; i < 12000; ++i) {   // 48 us: 6 filter time constants
         P.cycle();
-        if (!P.m->lock_o) ++unlocked;
+        bool lk = P.m->lock_o;
+        if (!lk) {
+          ++unlocked;
+          longest = std::max(longest, ++stretch);
+          if (was_locked) ++losses;
+        } else {
+          stretch = 0;
+        }
+        was_locked = lk;
         if (P.m->band_o != last_band) { ++hops; last_band = P.m->band_o; }
       }
       int st = P.read(STATUS);
-      lol = status_lol(st);
       double ppm = P.window_ppm();
-      bool good = P.m->lock_o && std::fabs(ppm) < 500.0 && hops > 0;
+      long rises = P.lock_rises - rises0, rises_off = P.lock_off_500 - off0;
+      bool good = locked && P.m->lock_o && std::fabs(ppm) < 500.0 && hops > 0
+                  && longest <= RELOCK_LIMIT;
       ok &= good;
-      char b[160];
-      std::snprintf(b, sizeof b, " [N=%d %+.0f mV: band %d->%d, %d hops, %ld cycles unlocked, "
-                    "loss of lock %ld, end %.0f ppm, lock %d]", n, dv * 1e3, band0,
-                    P.m->band_o, hops, unlocked, lol, ppm, P.m->lock_o);
+      ++subcases;
+      if (longest > RELOCK_LIMIT) ++long_losses;
+      char at[32];
+      std::snprintf(at, sizeof at, "N=%d %+.0f mV", n, dv * 1e3);
+      if (longest > worst || worst_at.empty()) { worst = longest; worst_at = at; }
+      char b[260];
+      std::snprintf(b, sizeof b, " [%s: band %d->%d, %d hops, unlocked %ld longest, %ld in all, "
+                    "%ld losses, %ld lock rises (%ld on a window 500 ppm or more off), sticky %d, end "
+                    "%.0f ppm, lock %d%s]", at, band0, P.m->band_o, hops, longest, unlocked,
+                    losses, rises, rises_off, status_lol(st), ppm, P.m->lock_o,
+                    locked ? "" : ", not locked before the move");
       list += b;
       tally(P);
     }
   }
-  check(ok, name.c_str(), "%s, 48 us after the move: locked at the end under 500 ppm, band "
-        "hop seen;%s", ramp ? "ramp over 10 us" : "step through the reference filter",
+  check(ok && subcases > 0, name.c_str(), "%s, 48 us after the move, %d sub-cases: %d unlocked "
+        "over %ld cycles at a stretch, worst %ld at %s; each locked before the move and at the "
+        "end under 500 ppm, band hop seen;%s", ramp ? "ramp over 10 us" : "step through the "
+        "reference filter", subcases, long_losses, RELOCK_LIMIT, worst, worst_at.c_str(),
         list.c_str());
 }
 

@@ -26,7 +26,7 @@ struct Bench {
   }
   void reset() {
     m->rst_ni = 0; m->load_i = 0; m->e_i = 0; m->kick_i = 0; m->kick_up_i = 0;
-    m->gear_i = 0; m->init_i = 0; m->kp_trk_i = 128; m->ki_trk_i = 4;
+    m->gear_i = 0; m->init_i = 0; m->kp_trk_i = 128; m->ki_trk_i = 4; m->boost_i = 0;
     m->hop_en_i = 0; m->band_min_i = 0; m->band_max_i = 0; m->step_i = 40;
     m->clk_i = 0; m->eval();
     m->rst_ni = 1; m->eval();
@@ -180,6 +180,27 @@ int main(int argc, char** argv) {
     b.m->gear_i = 0; b.m->level_i = 0;
     check(bad == 0, "slew_gear_gains", "64 cycles each:%s expected I +-256 and +-8192, Kp +-512 "
           "(tracking 128 and 4 LSB)", got);
+  }
+  // E2: the slew gear's Ki doubled per boost step in its second step only, e = +1
+  {
+    struct Boost { int gear, level, boost, ki; };
+    const Boost cases[5] = {{3, 1, 1, 256}, {3, 1, 3, 1024}, {3, 0, 3, 4}, {2, 0, 3, 4},
+                            {1, 1, 3, 16}};
+    int bad = 0;
+    char got[240] = "";
+    for (const Boost& c : cases) {
+      b.load(64);
+      b.m->gear_i = c.gear; b.m->level_i = c.level; b.m->boost_i = c.boost; b.m->e_i = 1;
+      uint32_t i0 = b.m->integ_o;
+      for (int i = 0; i < 16; ++i) b.tick();
+      int32_t moved = (int32_t)b.m->integ_o - (int32_t)i0;
+      if (moved != 16 * c.ki) ++bad;
+      std::snprintf(got + std::strlen(got), sizeof got - std::strlen(got),
+                    " gear %d/%d boost %d: I %+d (want %+d);", c.gear, c.level, c.boost, moved,
+                    16 * c.ki);
+    }
+    b.m->gear_i = 0; b.m->level_i = 0; b.m->boost_i = 0;
+    check(bad == 0, "slew_boost_gains", "16 cycles each:%s", got);
   }
   // R6: band hop after 8 cycles beyond 7/8, I down by the step; and the mirror
   {

@@ -22,7 +22,7 @@ struct Detector {
 
   void reset() {
     m->rst_ni = 0; m->clk_i = 0; m->start_i = 0; m->gear_i = 2; m->e_i = 0;
-    m->slip_i = 0; m->run_i = 0;
+    m->slip_i = 0; m->run_i = 0; m->boost_i = 0;
     m->eval();
     m->rst_ni = 1; m->eval();
     run = 0; last_e = -1; k = 0;
@@ -110,6 +110,21 @@ static void run_rule() {
   check(!after_acq && !d.m->lol_o && relock == 32, "rule_gear_out_clears",
         "lock %d after leaving tracking, sticky flag %d, lock again after %d cycles "
         "(expected 32)", after_acq, d.m->lol_o, relock);
+
+  // A boosted run holds off a lock rise for a window, and keeps a held lock
+  d.reset();
+  lock_at = -1;
+  for (int i = 0; i < 200 && lock_at < 0; ++i) {
+    d.m->boost_i = (i == 20);
+    if (d.step(i & 1, 3)) lock_at = i + 1;
+  }
+  d.m->boost_i = 1;
+  int held = 0;
+  for (int i = 0; i < 100; ++i) held += d.step(i & 1, 3);
+  d.m->boost_i = 0;
+  check(lock_at == 53 && held == 100 && !d.m->lol_o, "rule_boost_holds_off_rise",
+        "boost at cycle 20: lock after %d cycles (expected 53); boost held 100 cycles in "
+        "lock: %d locked, sticky flag %d", lock_at, held, d.m->lol_o);
 
   // The reset sequence clears lock
   d.reset();
