@@ -7,7 +7,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -21,6 +20,8 @@ import spice  # noqa: E402
 import dco  # noqa: E402
 import mismatch  # noqa: E402
 import transistor_loop  # noqa: E402
+from monitor_logic import build_vvp, probes, windows  # noqa: E402
+import monitor_logic  # noqa: E402
 
 mloop = transistor_loop.mloop
 measure = transistor_loop.measure
@@ -57,47 +58,6 @@ SEED_CORNER = "tt"
 S4_TEMP = 125.0           # the stopped counter's shortest hold: ff, 0.735 V, 125 C
 S4_RATIO = 12
 WORKERS = 2               # ngspice runs at a time
-MON_SRC = (HERE / "monitor_cosim.sv", ROOT / "rtl/lartic_mon.sv")
-
-
-# ---------------------------------------------------------------- logic
-def build_vvp(folder: Path) -> Path:
-    """lartic_mon in its d_cosim wrapper, compiled by Icarus into the run folder."""
-    vvp = folder / "lartic_mon_cosim.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-s", "lartic_mon_cosim", "-o", str(vvp)]
-                       + [str(s) for s in MON_SRC], capture_output=True, text=True)
-    if r.returncode != 0:
-        raise spice.BenchError("iverilog: " + r.stderr)
-    return vvp
-
-
-def bits(value: int, width: int) -> list[int]:
-    if not 0 <= value < (1 << width):
-        raise ValueError(f"{value} does not fit {width} bits")
-    return [(value >> i) & 1 for i in range(width)]
-
-
-def logic_lines(vvp: Path, ratio: int, req_window: int) -> list[str]:
-    """lartic_mon by d_cosim and its bridges. In: ref, rst_n, q0..q3, run, req (analog,
-    threshold vdd/2). Out: mon_en and mon_clr at tile levels; d_o0..d_o20 for the VCD."""
-    consts = (bits(ratio, 5) + bits(WINDOW, 7) + bits(THRESH, 4) + bits(req_window, 7) + [0])
-    din = (["d_ref", "d_rst_n", "d_q0", "d_q1", "d_q2", "d_q3", "d_run", "d_req"]
-           + ["d_one" if b else "d_zero" for b in consts])
-    dout = [f"d_o{k}" for k in range(32)]
-    return [
-        "* ---- logic: lartic_mon by d_cosim (Icarus) ----",
-        "Alg_pu d_one lg_pu", ".model lg_pu d_pullup",
-        "Alg_pd d_zero lg_pd", ".model lg_pd d_pulldown",
-        "Alg_in [ref rst_n q0 q1 q2 q3 run req] [d_ref d_rst_n d_q0 d_q1 d_q2 d_q3 d_run d_req] lg_adc",
-        ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-        # d_cosim lists a vector MSB first
-        f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] lg_cosim",
-        f'.model lg_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={T_CLKQ:g}',
-        # en idles low and clear high while the logic's outputs are still unknown
-        "Alg_en [d_o0] [mon_en] lg_en",
-        ".model lg_en dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p)",
-        "Alg_clr [d_o1] [mon_clr] lg_clr",
-        ".model lg_clr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=20p t_fall=20p)"]
 
 
 # ---------------------------------------------------------------- codes on the lines
@@ -272,10 +232,10 @@ def count_deck(c: dict, temp: float | None, shapes: list[tuple[float, dict]], st
         L.append("Vreq req 0 0")
     else:
         L.append(f"Vreq req 0 PWL(0 0 {req_at:.4e} 0 {req_at + 10e-12:.4e} {{vdd}})")
-    L += logic_lines(vvp, ratio, req_window)
+    L += monitor_logic.logic_lines(vvp, ratio, WINDOW, THRESH, req_window)
     after = "\n".join(["set wr_singlescale",
                        f"wrdata {name}.dat v(tap) v(q0) v(q1) v(q2) v(q3)",
-                       "eprvcd " + " ".join(["d_ref"] + [f"d_o{k}" for k in range(21)])
+                       "eprvcd " + " ".join(probes())
                        + f" > {name}.vcd"])
     L.append(".save v(tap) v(q0) v(q1) v(q2) v(q3)")
     fmax = max(1 / s["period"] for _, s in shapes)
@@ -313,43 +273,6 @@ def schedule(codes: list[tuple[int, int]]) -> tuple[list, float]:
 
 
 # ---------------------------------------------------------------- reading a run
-def windows(vcd: dict, done_net: str = "d_o3") -> list[dict]:
-    """Each window the logic ended: en's rise and fall, clear's fall before it, the read
-    time (DONE_NET high), the count and the flag there."""
-    def highs(net):
-        if net not in vcd:
-            raise spice.BenchError(f"VCD: no net {net}")
-        t, v = vcd[net]
-        out, up = [], None
-        for ti, vi in zip(t, v):
-            if vi == 1 and up is None:
-                up = ti
-            elif vi != 1 and up is not None:
-                out.append((up, ti))
-                up = None
-        return out
-
-    def value(net, when):
-        t, v = vcd[net]
-        i = np.searchsorted(t, when, side="right") - 1
-        if i < 0 or v[i] not in (0, 1):
-            raise spice.BenchError(f"VCD: {net} unknown at {when:.4e} s")
-        return int(v[i])
-
-    ens, clrs = highs("d_o0"), highs("d_o1")
-    out = []
-    for a, b in highs(done_net):
-        read = 0.5 * (a + b)
-        en = [w for w in ens if w[1] <= a]
-        cl = [w for w in clrs if w[1] <= a]
-        if not en or not cl:
-            raise spice.BenchError(f"VCD: a window ends at {a:.4e} s with no count before it")
-        count = sum(value(f"d_o{5 + i}", read) << i for i in range(16))
-        out.append(dict(en=en[-1], clr_end=cl[-1][1], read=read, count=count,
-                        flag=value("d_o4", read)))
-    return out
-
-
 def judge(w: dict, f: float, ratio: int, window: int = WINDOW) -> dict:
     """A window's figures: its offset from N fref (%), the count the measured frequency
     gives, the count's error against it, and whether a right monitor should flag."""

@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import dco  # noqa: E402
+import monitor_logic  # noqa: E402
 import measure  # noqa: E402
 import fit  # noqa: E402
 
@@ -33,6 +34,7 @@ MAXSTEP = "3.3p"           # 50 points a DCO period at 6 GHz
 # collapse at a reference edge and the run never recovered (F41); 2 ps costs 1.65 times
 # the steps, a charge tolerance of 1e-18 C (the other cure) 2 to 2.5 times
 MAXSTEP_BY_PROCESS = {"tt": MAXSTEP, "ss": MAXSTEP, "ff": "2p"}
+maxstep_given: str | None = None     # --maxstep, while designing
 GEAR_TRACKING = 2
 LOCK_WINDOW = 32           # reference cycles the lock rule judges
 PHASE_MIN = 20e-12         # least starting phase error
@@ -51,9 +53,15 @@ RST_RISE = 0.5e-9          # rst_n rises before the first reference edge
 RELEASE_EDGE = 3           # the logic releases the divider after reference edge 3
 BYP_LOW = 12e-9            # the reference filter's bypass released, before the divider
 T_CLKQ = 20e-12            # the logic's clock-to-out (mloop.logic_lines)
-CYCLES = 120               # reference cycles after the release, at most
+CYCLES = 140               # reference cycles after the release, at most
 PROGRESS_CYCLES = 1        # a progress line every reference cycle
-HELD_PAUSES = 2            # the run ends once lock has stood at 2 progress lines in a row
+DONE_PAUSES = 1            # the run ends at the progress line where the monitor's window ended
+
+# The monitor in lock: lartic_mon by d_cosim on the front end's q lines, one window of W
+# cycles started once lock is asserted (dropped if lock falls), as lartic_ctrl runs it
+MON_PREFIX = "dm_"
+MON_WINDOW = 32            # W: W N / 2 = 16 N counts in lock
+MON_THRESH = 2
 ROOT_COLUMNS = ("t", "clk_root", "i(Vdd)", "vreg", "fb", "ref")   # root.dat, as wrdata writes it
 INLOCK_COLUMNS = ("t", "clk_root", "i(Vdd)", "fb", "ref")          # inlock.dat
 
@@ -72,6 +80,11 @@ LOOP_OPTIONS = [
     ".option rshunt=1e10                $ nodes between two off devices made the op singular at ff -40 C",
     ".option reltol=2e-3                $ as in the runs of 2026-12-20; F41's cure is the step",
 ]
+
+
+def maxstep(c: dict) -> str:
+    """The transient's largest step at corner C."""
+    return maxstep_given or MAXSTEP_BY_PROCESS[c["process"]]
 
 
 def f_target(ratio: int) -> float:
@@ -194,20 +207,46 @@ def init_code(code0: int, f: float, slope: float) -> tuple[float, tuple[int, int
 
 
 # ---------------------------------------------------------------- shared deck parts
-def pll_lines(c: dict, tap: int, title: str) -> list[str]:
+def pll_lines(c: dict, tap: int, title: str, monitor: bool = False) -> list[str]:
+    """The loop's netlist head; MONITOR leaves mon_en and mon_clr to the monitor's logic."""
     band = spice.bus("band", 6)
     fine = spice.bus("fine", 128)
     m = spice.bus("m", 4)
+    idle = [] if monitor else ["Vmen mon_en 0 0                    $ monitor idle",
+                               "Vmclr mon_clr 0 {vdd}              $ monitor held clear"]
     return [f"* {title}",
             spice.KLU + spice.header(c), spice.cells(), spice.top(), *LOOP_OPTIONS,
             "Vdd vdd 0 {vdd}                    $ tile supply; its current is the power",
             "Ven en 0 {vdd}",
             f"Vt0 vtrim0 0 {{{tap & 1}*vdd}}",
             f"Vt1 vtrim1 0 {{{tap >> 1}*vdd}}",
-            "Vmen mon_en 0 0                    $ monitor idle",
-            "Vmclr mon_clr 0 {vdd}              $ monitor held clear",
+            *idle,
             f"Xpll vdd 0 ref en byp vtrim0 vtrim1 {band} {fine} {m} div_rst mon_en mon_clr",
             "+ early fb fbb clk_root vreg q0 q1 q2 q3 lartic_pll"]
+
+
+def monitor_lines(force: str | None) -> tuple[list[str], tuple[str, ...], tuple[str, ...]]:
+    """The monitor's bridges for the loop's logic (benches/loop_cosim.sv: lartic_mon beside
+    lartic_cosim, one Icarus instance): q0..q3 in, FORCE (an analog net, None for never)
+    running windows without lock; mon_en, mon_clr and mon_done out. Returns the lines and
+    the wrapper's extra inputs and outputs, MSB first, for mloop.logic_lines."""
+    p = MON_PREFIX
+    ins = ["q0", "q1", "q2", "q3"] + ([force] if force else [])
+    nets = [f"{p}q{i}" for i in range(4)] + ([f"{p}force"] if force else [])
+    L = [f"A{p}in [{' '.join(ins)}] [{' '.join(nets)}] {p}adc",
+         f".model {p}adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)",
+         *monitor_logic.front_end_bridges(p, "o0", "o1"),
+         f"A{p}done [{p}o3] [mon_done] {p}done",
+         f".model {p}done dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise=20p t_fall=20p)"]
+    more_in = (f"{p}force" if force else "d_zero",) + tuple(f"{p}q{i}" for i in (3, 2, 1, 0))
+    more_out = tuple(f"{p}o{k}" for k in reversed(range(monitor_logic.DOUT_W)))
+    return L, more_in, more_out
+
+
+def build_logic(folder: Path) -> Path:
+    """The loop's logic and the monitor in one wrapper, compiled by Icarus (ngspice runs
+    one Icarus simulation a process)."""
+    return mloop.build_vvp(folder, mloop.RTL, top="lartic_loop_mon_cosim", more=(HERE / "loop_cosim.sv",))
 
 
 def release_time(edge: int) -> float:
@@ -240,7 +279,7 @@ def start_deck(c: dict, t: dict, code: int, name: str = "start", cycles: int = S
                        f"wrdata {name}.dat v(clk_root) v(vreg) v(fb)",
                        f"wrnodev {name}_ic.txt"])
     L.append(".save v(clk_root) v(vreg) v(fb)")
-    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after))
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", maxstep(c), after=after))
     L.append(".end")
     return "\n".join(L) + "\n"
 
@@ -328,14 +367,15 @@ def release_action(vdd: float) -> tuple[float, str]:
 # ---------------------------------------------------------------- closed loop
 def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
               cycles: int = CYCLES) -> tuple[str, float]:
-    """The closed loop from the running ring's voltages, the logic forced into tracking
-    from the code INIT (integer, 1/64 fraction); the reference is moved just after the
-    divider's release (release_action)."""
+    """The closed loop from the running ring's voltages, the logic (VVP: build_logic)
+    forced into tracking from the code INIT (integer, 1/64 fraction); the reference is
+    moved just after the divider's release (release_action). The monitor counts one
+    window once lock is asserted, and the run ends where that window ends."""
     n_edges = RELEASE_EDGE + 1 + cycles
     t_stop = T_REF0 + n_edges * T_REF
     fine_int, fine_frac = init
     L = pll_lines(c, t["tap"], f"lartic transistor loop: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
-                  f"band {t['band']}, fine {fine_int} + {fine_frac}/64, tracking")
+                  f"band {t['band']}, fine {fine_int} + {fine_frac}/64, tracking", monitor=True)
     # Keep byp high while the logic's reset holds band 0, as the sequencer leaves it
     L += [f"Vbyp byp 0 PWL(0 {{vdd}} {BYP_LOW:.4e} {{vdd}} {BYP_LOW + 100e-12:.4e} 0)",
           # Start from an operating point with every node held at the start run's last
@@ -351,24 +391,27 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
     undef.update({f"m{i}": ("vdd" if (mm >> i) & 1 else "0") for i in range(4)})
     undef.update({f"band{i}": spice.line_level((t["band"] >> i) & 1) for i in range(6)})
     undef.update({f"fine{i}": spice.line_level(i < fine_int) for i in range(128)})
+    mon, more_in, more_out = monitor_lines(None)
     L += mloop.logic_lines(vvp, RATIO, t["band"], fine_int, fine="thermo", vdd="vdd", undef=undef,
-                           fine_frac=fine_frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ)
+                           fine_frac=fine_frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ,
+                           more_in=more_in, more_out=more_out)
+    L += mon
 
     d = mloop.DOUT
     probes = ["d_ref", "d_fb", "d_early", "d_rst_n", f"d_o{d['lock'][0]}",
               f"d_o{d['div_rst'][0]}", f"d_o{d['lol'][0]}", f"d_o{d['slip'][0]}"] + \
         [f"d_o{d['gear'][0] + i}" for i in range(2)] + \
         [f"d_o{d['code'][0] + i}" for i in range(8)] + \
-        [f"d_o{d['band'][0] + i}" for i in range(6)]
+        [f"d_o{d['band'][0] + i}" for i in range(6)] + monitor_logic.probes(MON_PREFIX)[1:]
     after = "\n".join([f"eprvcd {' '.join(probes)} > loop.vcd",
                        "set wr_singlescale",
                        "wrdata root.dat v(clk_root) i(Vdd) v(vreg) v(fb) v(ref)"])
     t_release, action = release_action(float(c["vdd"]))
     stops = [T_REF0 + k * T_REF for k in range(PROGRESS_CYCLES, n_edges, PROGRESS_CYCLES)]
-    L.append(".save v(clk_root) i(Vdd) v(vreg) v(lock) v(fb) v(ref)")
-    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after,
+    L.append(".save v(clk_root) i(Vdd) v(vreg) v(lock) v(fb) v(ref) v(mon_done)")
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", maxstep(c), after=after,
                                 progress=stops, actions={t_release: action},
-                                end_when=("v(lock)", float(c["vdd"]) / 2, HELD_PAUSES)))
+                                end_when=("v(mon_done)", float(c["vdd"]) / 2, DONE_PAUSES)))
     L.append(".end")
     return "\n".join(L) + "\n", t_stop
 
@@ -379,11 +422,20 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
 # that no release falls inside the run
 LOCKSTART_RELEASE = 10e-9  # s: the divider released in the lock-start run
 LOCKSTART_CYCLES = 5       # reference cycles of the lock-start run: 3 with the divider running
-INLOCK_CYCLES = 10         # judged reference cycles
+INLOCK_CYCLES = 10         # judged reference cycles: count, correction sign, spur
 INLOCK_PHASE_MAX = 10e-12  # fb within this of the first judged edge: in lock
 # The logic loads the fine code at reference edge 2 and drives it from edge 3; fb's
 # period is measured over the next cycles, and the reference aligned from edge 6 on
 INLOCK_FIRST = 7           # first judged reference edge
+# The monitor's window runs from the judged edges on (the gear forced, as at bring-up: the
+# lock flag's 32-cycle rule cannot rise inside the run); a 25 ps reference phase step after
+# the judged cycles falls inside it and moves the count by under 0.1; the model starts
+# from the same state with the same step
+INLOCK_MON_RUN = T_REF0 + (INLOCK_FIRST - 2) * T_REF + 1e-9   # run seen at edge 6: clear
+STEP_EDGE = INLOCK_FIRST + INLOCK_CYCLES + 1   # the reference later from this edge on
+STEP = 25e-12
+STEP_CYCLES = 40           # timed cycles from the step on: the loop takes about 34 to recover
+INLOCK_EDGES = STEP_EDGE + STEP_CYCLES + 2
 
 
 def inlock_action(vdd: float) -> tuple[float, str]:
@@ -431,23 +483,28 @@ def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str
     ratio and the band held by sources (the logic's own outputs for them drive no net:
     its reset would clear them under the running divider), the logic forced into
     tracking at INIT (integer, 1/64 fraction) on the fine lines, the reference aligned to
-    fb (inlock_action)."""
+    fb (inlock_action) and stepped STEP later from STEP_EDGE on; the monitor counts one
+    window from the judged edges on (VVP: build_logic)."""
     code, frac = init
-    n_edges = INLOCK_FIRST + INLOCK_CYCLES + 1
+    n_edges = INLOCK_EDGES
     t_stop = T_REF0 + n_edges * T_REF + 3e-9
     mm = RATIO // 2
     L = pll_lines(c, t["tap"], f"lartic loop in lock: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
-                  f"band {t['band']}, fine {code} + {frac}/64, tracking")
+                  f"band {t['band']}, fine {code} + {frac}/64, tracking, {STEP * 1e12:.0f} ps "
+                  f"reference step at edge {STEP_EDGE}", monitor=True)
     L += ["Vbyp byp 0 0                       $ filter in, as after the start-up",
           ".include lockstart_ic.txt          $ the running ring and dividers, from the lock-start run",
-          mloop.ref_pwl(n_edges + 2, None, 0.0),
+          mloop.ref_pwl(n_edges + 2, STEP_EDGE, STEP),
+          f"Vmrun mon_run 0 PWL(0 0 {INLOCK_MON_RUN:.4e} 0 {INLOCK_MON_RUN + 10e-12:.4e} {{vdd}})",
           f"Vrst rst_n 0 PWL(0 0 {RST_RISE:.4e} 0 {RST_RISE + 10e-12:.4e} {{vdd}})",
           "Vdivrst div_rst 0 0                $ divider running"]
     L += [f"Vband{i} band{i} 0 {{{spice.line_level((t['band'] >> i) & 1)}}}" for i in range(6)]
     L += [f"Vm{i} m{i} 0 {{{(mm >> i) & 1}*vdd}}" for i in range(4)]
     undef = {f"fine{i}": spice.line_level(i < code) for i in range(128)}
+    mon, more_in, more_out = monitor_lines("mon_run")
     logic = mloop.logic_lines(vvp, RATIO, t["band"], code, fine="thermo", vdd="vdd", undef=undef,
-                              fine_frac=frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ)
+                              fine_frac=frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ,
+                              more_in=more_in, more_out=more_out)
 
     # Leave the logic's reset, ratio and band outputs open
     held = ["div_rst"] + [f"m{i}" for i in range(4)] + [f"band{i}" for i in range(6)]
@@ -460,19 +517,21 @@ def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str
         return f"{head}[{nets}]{tail}"
 
     L += [open_nets(x) for x in logic]
+    L += mon
 
     d = mloop.DOUT
     probes = ["d_ref", "d_fb", "d_early", "d_rst_n", f"d_o{d['lock'][0]}"] + \
         [f"d_o{d['gear'][0] + i}" for i in range(2)] + \
         [f"d_o{d['code'][0] + i}" for i in range(8)] + \
-        [f"d_o{d['integ'][0] + i}" for i in range(d['integ'][1])]
+        [f"d_o{d['integ'][0] + i}" for i in range(d['integ'][1])] + monitor_logic.probes(MON_PREFIX)[1:]
     after = "\n".join([f"eprvcd {' '.join(probes)} > inlock.vcd",
                        "set wr_singlescale",
                        "wrdata inlock.dat v(clk_root) i(Vdd) v(fb) v(ref)"])
     t_pause, action = inlock_action(float(c["vdd"]))
-    L.append(".save v(clk_root) v(ref) v(fb) i(Vdd)")
-    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", MAXSTEP_BY_PROCESS[c["process"]], after=after,
-                                actions={t_pause: action}))
+    stops = [T_REF0 + k * T_REF for k in range(INLOCK_FIRST + 8, n_edges, 8)]
+    L.append(".save v(clk_root) v(ref) v(fb) i(Vdd) v(mon_done)")
+    L.append(spice.tran_control("1p", f"{t_stop:.6e}", "0", maxstep(c), after=after,
+                                progress=stops, actions={t_pause: action}))
     L.append(".end")
     return "\n".join(L) + "\n", t_stop
 
@@ -497,9 +556,10 @@ def sign_agreement(e: np.ndarray, integ: np.ndarray, width: int = 17) -> np.ndar
     return np.sign(step) * e
 
 
-def report_inlock(c: dict, folder: Path) -> None:
+def report_inlock(c: dict, folder: Path) -> tuple[dict, np.ndarray]:
     """Phase, count and correction sign over the judged cycles of the in-lock run, every
-    time from the waveforms' crossings."""
+    time from the waveforms' crossings; the monitor's window. Returns the per-cycle
+    record and the integrator's value after each reference edge."""
     data = read_waves(folder / "inlock.dat", INLOCK_COLUMNS)
     col = {k: data[:, INLOCK_COLUMNS.index(k)] for k in INLOCK_COLUMNS}
     vdd = float(c["vdd"])
@@ -553,6 +613,20 @@ def report_inlock(c: dict, folder: Path) -> None:
     print(f"spur_dbc_run: transistor in-lock run, the {INLOCK_CYCLES} judged reference cycles", flush=True)
     power_and_spur(c, col["t"], col["clk_root"], col["i(Vdd)"], t_ref[0], t_ref[-1])
 
+    # Read the monitor's window, the step inside it
+    found = monitor_window(rec, ev)
+    if found is None:
+        raise spice.BenchError("in-lock run: the monitor's window did not end")
+    w, k0, k1 = found
+    if not k0 <= STEP_EDGE - 1 < k1:
+        raise spice.BenchError(f"in-lock run: the monitor's window (edges {k0}..{k1}) does not hold "
+                               f"the step at edge {STEP_EDGE}")
+    run = (f"transistor in-lock run (started in lock, the tracking gear forced), the monitor's "
+           f"{MON_WINDOW}-cycle window from edge {k0}, the {STEP * 1e12:.0f} ps reference step at "
+           f"edge {STEP_EDGE} inside it")
+    window_figures(c, rec, col, w, k0, k1, run, swing_to=STEP_EDGE - 1)
+    return rec, integ
+
 
 def read_lockstart(c: dict, folder: Path) -> float:
     """The ring's frequency at the trimmed code, from fb's period after the release in
@@ -566,9 +640,10 @@ def read_lockstart(c: dict, folder: Path) -> float:
 
 
 def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int,
-               measure_only: bool = False) -> tuple[float, tuple[int, int]]:
+               measure_only: bool = False) -> tuple[float, tuple[int, int], dict, np.ndarray]:
     """The lock-start run (divider released, no logic), then the in-lock run from its end.
-    Returns the ring's frequency at CODE and the start code (integer, 1/64 fraction)."""
+    Returns the ring's frequency at CODE, the start code (integer, 1/64 fraction), and
+    the in-lock run's record and integrator (report_inlock)."""
     if not measure_only:
         print(f"loop: lock-start run at fine {code}, divider released at "
               f"{LOCKSTART_RELEASE * 1e9:.0f} ns", flush=True)
@@ -589,14 +664,15 @@ def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int,
         log = (folder / "inlock.log").read_text()
         spice.check_log(log, "inlock")
     else:
-        print(f"loop: in-lock run, {INLOCK_CYCLES} judged reference cycles ({t_stop * 1e9:.0f} ns)", flush=True)
+        print(f"loop: in-lock run, {INLOCK_CYCLES} judged reference cycles, then the monitor's window "
+              f"with a {STEP * 1e12:.0f} ps reference step at edge {STEP_EDGE} ({t_stop * 1e9:.0f} ns)", flush=True)
         log = spice.run(text, folder, "inlock")
     fig = spice.figures(log)
     period, shift = spice.need(fig, "inlock_fb_period_ns", "inlock_reference_shift_ps")
     spice.emit("inlock_fb_period_ns", period, "{:.5f}")
     spice.emit("inlock_reference_shift_ps", shift, "{:.1f}")
-    report_inlock(c, folder)
-    return f, init
+    rec, integ = report_inlock(c, folder)
+    return f, init, rec, integ
 
 
 def spur_dbc(t: np.ndarray, v: np.ndarray, f0: float) -> float:
@@ -629,11 +705,12 @@ def power_and_spur(c: dict, t: np.ndarray, vroot: np.ndarray, idd: np.ndarray,
     spice.emit("spur_dbc", spur_dbc(t[m], vroot[m], f_target(RATIO)), "{:.1f}")
 
 
-def report(c: dict, folder: Path) -> tuple[dict, int, int]:
+def report(c: dict, folder: Path) -> tuple[dict, int, int, int]:
     """Figures of the finished closed loop, every time from the crossings of fb and ref,
-    the lock figures from its lock window: the 32 reference cycles that raised lock.
-    Returns the per-cycle record, the first judged cycle and the number of cycles with
-    a decision."""
+    the lock figures from its lock window: the 32 reference cycles that raised lock; the
+    monitor's, spur, power, swing and frequency error from the monitor's window after.
+    Returns the per-cycle record, the first judged cycle, the number of cycles with a
+    decision and the end of the settling response (the cycle after lock rose)."""
     data = read_waves(folder / "root.dat", ROOT_COLUMNS)
     col = {k: data[:, ROOT_COLUMNS.index(k)] for k in ROOT_COLUMNS}
     ev = measure.read_vcd(folder / "loop.vcd")
@@ -662,6 +739,7 @@ def report(c: dict, folder: Path) -> tuple[dict, int, int]:
     spice.emit("longest_run", measure.longest_run(rec["e"][first:n]))
     if lc is None:
         print("lock_note: lock never asserted; no figure from a lock window", flush=True)
+        return rec, first, n, n
     else:
         spice.emit("lock_cycle", lc - first)
         held = measure.lock_held(rec["lock"], lc, n)
@@ -676,12 +754,69 @@ def report(c: dict, folder: Path) -> tuple[dict, int, int]:
             print("lock_note: lock not held to the end of the run; lock_ppm not printed", flush=True)
         spice.emit("sign_changes_window", measure.sign_changes(rec["e"][lc - LOCK_WINDOW:lc]))
 
-        # Power and spur over the lock window
-        print("power_mw_run: transistor closed loop, the window that raised lock", flush=True)
-        print("spur_dbc_run: transistor closed loop, the window that raised lock", flush=True)
-        power_and_spur(c, col["t"], col["clk_root"], col["i(Vdd)"],
-                       rec["t_ref"][lc - LOCK_WINDOW], rec["t_ref"][lc])
-    return rec, first, n
+    # The monitor's window in lock: count, spur, power, swing and frequency error
+    settled = min(n, lc + 1)
+    found = monitor_window(rec, ev)
+    if found is None:
+        print("monitor_note: no monitor window ended with lock asserted; no figure from it", flush=True)
+        return rec, first, n, settled
+    w, k0, k1 = found
+    if not np.all(rec["lock"][k0 - 1:k1 + 1]):
+        raise spice.BenchError(f"lock fell inside the monitor's window (edges {k0}..{k1})")
+    spice.emit("monitor_window_start", k0 - first)
+    run = f"transistor closed loop, the monitor's {MON_WINDOW}-cycle window with lock asserted"
+    window_figures(c, rec, col, w, k0, k1, run)
+    print(f"power_mw_run: {run}", flush=True)
+    print(f"spur_dbc_run: {run}", flush=True)
+    power_and_spur(c, col["t"], col["clk_root"], col["i(Vdd)"], rec["t_ref"][k0], rec["t_ref"][k1])
+    return rec, first, n, settled
+
+
+def monitor_window(rec: dict, ev: dict) -> tuple[dict, int, int] | None:
+    """The first monitor window that ended in the run, and the record's reference edges
+    after which its en rose and fell; None when no window ended."""
+    ws = monitor_logic.windows(ev, done_net=f"{MON_PREFIX}o3", prefix=MON_PREFIX)
+    if not ws:
+        return None
+    w = ws[0]
+    k0 = int(np.searchsorted(rec["t_ref"], w["en"][0])) - 1
+    k1 = int(np.searchsorted(rec["t_ref"], w["en"][1])) - 1
+    if k0 < 0 or k1 - k0 != MON_WINDOW:
+        raise spice.BenchError(f"monitor window: en spans reference edges {k0}..{k1}, "
+                               f"not {MON_WINDOW} cycles")
+    return w, k0, k1
+
+
+def window_figures(c: dict, rec: dict, col: dict, w: dict, k0: int, k1: int, run: str,
+                   swing_to: int | None = None) -> None:
+    """The monitor's reading against 16 N and against the clock's own count over the
+    window (edges K0..K1), and the in-lock swing and frequency error over edges K0 to
+    SWING_TO (K1 when None)."""
+    ideal = MON_WINDOW * RATIO // 2
+    t_clock = rising(col["t"], col["clk_root"], float(c["vdd"]) / 2)
+    a, b = rec["t_ref"][k0], rec["t_ref"][k1]
+    inside = t_clock[(t_clock >= a) & (t_clock < b)]
+    if len(inside) < 2:
+        raise spice.BenchError("monitor window: no clock edges inside it")
+    f = (len(inside) - 1) / (inside[-1] - inside[0])
+    print(f"monitor_err_run: {run}", flush=True)
+    spice.emit("monitor_count", w["count"], "{:d}")
+    spice.emit("monitor_count_from_f", f * MON_WINDOW * T_REF / 2, "{:.2f}")
+    spice.emit("monitor_err_signed", w["count"] - ideal, "{:d}")
+    spice.emit("monitor_err", abs(w["count"] - ideal), "{:d}")
+    spice.emit("monitor_flag_seen", w["flag"], "{:d}")
+    end = k1 if swing_to is None else swing_to
+    phase = rec["fb_to_ref"][k0:end + 1]
+    if np.any(np.isnan(phase)):
+        raise spice.BenchError(f"monitor window: an fb edge is missing between edges {k0} and {end}")
+    span = "the monitor's window" if swing_to is None else f"edges {k0}..{end} of the monitor's window"
+    print(f"inlock_swing_ps_run: {run}, fb and ref timed on their waveforms over {span}", flush=True)
+    spice.emit("inlock_swing_ps", np.ptp(phase) * 1e12, "{:.2f}")
+    ppm = measure.lock_ppm(rec, end + 1, RATIO, T_REF, end - k0, need_lock=False)
+    if ppm is None:
+        raise spice.BenchError("monitor window: no frequency error over it")
+    spice.emit("inlock_ppm", abs(ppm), "{:.1f}")
+    spice.emit("inlock_ppm_signed", ppm, "{:.1f}")
 
 
 # ---------------------------------------------------------------- the model from the same start
@@ -720,10 +855,12 @@ def f_at(params: dict, band: int, code_from: float, f_from: float, code_to: floa
 
 def run_model(params: dict, folder: Path, t: dict, code0: int, f_code0: float,
               init: tuple[int, int], phase_start: float, vreg_wave: tuple | None = None,
-              vreg_start: float | None = None) -> dict:
+              vreg_start: float | None = None, name: str = "model",
+              cycles: int = MODEL_CYCLES, step: tuple[int, float] | None = None) -> dict:
     """The fitted model started as the transistor loop: band, tap and start code INIT,
     the ring's measured F_CODE0 (Hz) at CODE0, the tracking gear forced, PHASE_START (s)
-    at the first judged cycle, MODEL_CYCLES cycles, the same RTL. VREG_WAVE (t s, V),
+    at the first judged cycle, CYCLES cycles, the same RTL; figures and files under NAME.
+    STEP = (K, S): the reference S later from the Kth cycle after the first judged one. VREG_WAVE (t s, V),
     when given, is the transistor loop's vreg, driven into the model's DCO; VREG_START
     (V) the vreg at which F_CODE0 was measured."""
     code = init[0] + init[1] / 64
@@ -731,21 +868,21 @@ def run_model(params: dict, folder: Path, t: dict, code0: int, f_code0: float,
     if t.get("slope"):
         b = mloop.centred(mloop.fitted_blocks(params, RATIO), t["band"], code, f_init)
         slope = mloop.dco_frequency(b, t["band"], code + 0.5) - mloop.dco_frequency(b, t["band"], code - 0.5)
-        spice.emit("model_fine_gain_ratio", slope / t["slope"], "{:.4f}")
-    print(f"loop: model run from band {t['band']}, fine {init[0]} + {init[1]}/64 at "
-          f"{f_init / 1e9:.5f} GHz, {phase_start * 1e12:.1f} ps, {MODEL_CYCLES} cycles", flush=True)
-    m = mloop.run_fitted(params, folder / "model", t["band"], init[0], init[1], t["tap"], phase_start,
-                         MODEL_CYCLES, f_start=f_init, force_gear=GEAR_TRACKING, ratio=RATIO,
-                         name="model", vreg_wave=vreg_wave, vreg_start=vreg_start)
-    spice.emit("model_phase_start_ps", m["phase_start"] * 1e12, "{:.1f}")
+        spice.emit(f"{name}_fine_gain_ratio", slope / t["slope"], "{:.4f}")
+    print(f"loop: {name} run from band {t['band']}, fine {init[0]} + {init[1]}/64 at "
+          f"{f_init / 1e9:.5f} GHz, {phase_start * 1e12:.1f} ps, {cycles} cycles", flush=True)
+    m = mloop.run_fitted(params, folder / name, t["band"], init[0], init[1], t["tap"], phase_start,
+                         cycles, f_start=f_init, force_gear=GEAR_TRACKING, ratio=RATIO,
+                         name=name, vreg_wave=vreg_wave, vreg_start=vreg_start, step=step)
+    spice.emit(f"{name}_phase_start_ps", m["phase_start"] * 1e12, "{:.1f}")
     n = len(m["lock"]) - 1
     m["held"] = m["lock_cycle"] is not None and measure.lock_held(m["lock"], m["lock_cycle"], n)
     if m["lock_cycle"] is None:
-        print("model_note: lock never asserted in the model run", flush=True)
+        print(f"{name}_note: lock never asserted in the {name} run", flush=True)
     else:
-        spice.emit("model_lock_cycle", m["lock_cycle"])
-        spice.emit("model_lock_held_to_end", int(m["held"]))
-    spice.emit("model_longest_run", measure.longest_run(m["e"][:n]))
+        spice.emit(f"{name}_lock_cycle", m["lock_cycle"])
+        spice.emit(f"{name}_lock_held_to_end", int(m["held"]))
+    spice.emit(f"{name}_longest_run", measure.longest_run(m["e"][:n]))
     return m
 
 
@@ -847,6 +984,7 @@ def main() -> None:
                     help="measure the finished transistor runs again (the model's fit and runs are rerun)")
     ap.add_argument("--label", default="", help="a run folder of its own, while designing")
     ap.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the release, at most")
+    ap.add_argument("--maxstep", default=None, help="the transient's largest step (e.g. 5p), while designing")
     ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="the logic's SystemVerilog folder")
     runs = ap.add_mutually_exclusive_group()
     runs.add_argument("--inlock", action="store_true",
@@ -854,6 +992,8 @@ def main() -> None:
     runs.add_argument("--whole", action="store_true",
                       help="the whole closed loop on transistors at any corner (ff: outside CI)")
     args = ap.parse_args()
+    global maxstep_given
+    maxstep_given = args.maxstep
     c = spice.corner(args.corner)
     folder = spice.run_dir("loop", args.label)
     t0 = time.time()
@@ -875,7 +1015,7 @@ def main() -> None:
         t = trim(c, folder, RATIO)
     for k in ("tap", "band"):
         spice.emit(k, t[k])
-    vvp = mloop.build_vvp(folder, mloop.RTL)
+    vvp = build_logic(folder)
 
     code0 = int(min(128, max(0, round(t["code"]))))
 
@@ -883,14 +1023,31 @@ def main() -> None:
     if args.inlock or (two_runs(c["process"]) and not args.whole):
         print(f"loop: at {c['name']} the two runs stand in for the whole loop: the in-lock run on "
               f"transistors, the settling run with the fitted model", flush=True)
-        f_code0, init = inlock_run(c, folder, vvp, t, code0, args.measure_only)
+        f_code0, init, rec, _ = inlock_run(c, folder, vvp, t, code0, args.measure_only)
         params = fit_model(c, folder, t)
         m = run_model(params, folder, t, code0, f_code0, init, MODEL_PHASE)
         settling_figures(m)
-        print(f"step_gap_pct_run: none at {c['name']}: the whole loop does not run on transistors "
-              f"here, so there is no transistor response to the starting phase error; "
-              f"step_gap_pct not printed", flush=True)
-        stages(folder, {"fit": (params["steps"], params["wall_s"]), "model": (m["steps"], m["wall_s"])})
+
+        # The model started as the in-lock run, with the same step
+        # Both settle into their own limit cycle over the judged cycles first; a model
+        # started at the step from the integrator alone began a few ps off (F104)
+        response = rec["fb_to_ref"][STEP_EDGE:len(rec["lock"]) - 1]
+        if len(response) < STEP_CYCLES or np.any(np.isnan(response)):
+            raise spice.BenchError(f"in-lock run: {len(response)} timed cycles from the step, "
+                                   f"{STEP_CYCLES} needed")
+        after = STEP_EDGE - INLOCK_FIRST
+        ms = run_model(params, folder, t, code0, f_code0, init, float(rec["fb_to_ref"][INLOCK_FIRST]),
+                       name="model_step", cycles=after + len(response) + 2, step=(after, STEP))
+        print(f"step_gap_pct_run: transistor in-lock run against the model started as it was (the "
+              f"start code, the phase at the first judged edge) with the same {STEP * 1e12:.0f} ps "
+              f"reference step {after} cycles later, over the {len(response)} cycles from the step, "
+              f"on the {GAP_AVERAGE}-cycle moving average; the model's vreg held at the fit's", flush=True)
+        spice.emit("step_phase_ps", response[0] * 1e12, "{:.2f}")
+        spice.emit("model_step_phase_ps", ms["fb_to_ref"][after] * 1e12, "{:.2f}")
+        spice.emit("step_gap_pct", step_gap(response, ms["fb_to_ref"][after:], float(response[0]), folder),
+                   "{:.1f}")
+        stages(folder, {"fit": (params["steps"], params["wall_s"]),
+                        "model": (m["steps"] + ms["steps"], m["wall_s"] + ms["wall_s"])})
         spice.emit("wall_s", time.time() - t0, "{:.0f}")
         spice.emit_core_seconds()
         return
@@ -915,8 +1072,8 @@ def main() -> None:
     text, t_stop = loop_deck(c, vvp, t, init, args.cycles)
     if not args.measure_only:
         print(f"loop: closed loop, at most {args.cycles} reference cycles after the release "
-              f"({t_stop * 1e9:.0f} ns), ended {PROGRESS_CYCLES * (HELD_PAUSES - 1)} to "
-              f"{PROGRESS_CYCLES * HELD_PAUSES} cycles into lock ({time.time() - t0:.0f} s)", flush=True)
+              f"({t_stop * 1e9:.0f} ns), ended where the monitor's {MON_WINDOW}-cycle window in lock "
+              f"ends ({time.time() - t0:.0f} s)", flush=True)
         log = spice.run(text, folder, "loop", progress=True)
     else:
         log = (folder / "loop.log").read_text()
@@ -925,12 +1082,12 @@ def main() -> None:
     natural, shift = spice.need(fig, "phase_natural_ps", "reference_shift_ps")
     spice.emit("phase_natural_ps", natural, "{:.1f}")
     spice.emit("reference_shift_ps", shift, "{:.1f}")
-    rec, first, n = report(c, folder)
+    rec, first, n, settled = report(c, folder)
 
     # The model from the same start, compared on the response to the starting phase error
     print(f"loop: the model from the same start ({time.time() - t0:.0f} s)", flush=True)
     params = fit_model(c, folder, t)
-    response = rec["fb_to_ref"][first:n]
+    response = rec["fb_to_ref"][first:settled]
     phase = float(response[0])
     # Feed the model the transistor loop's vreg
     print("model_vreg_run: transistor closed loop's vreg (root.dat) from its time origin, "
@@ -943,8 +1100,8 @@ def main() -> None:
     if m["held"] and m["lock_ppm"] is not None:
         spice.emit("model_lock_ppm", m["lock_ppm"], "{:.1f}")
     print(f"step_gap_pct_run: transistor closed loop (fb and ref timed on their waveforms) against "
-          f"the model from its start, over the transistor's {n - first} cycles, on the "
-          f"{GAP_AVERAGE}-cycle moving average", flush=True)
+          f"the model from its start, over the transistor's {settled - first} cycles to the one "
+          f"after lock rose, on the {GAP_AVERAGE}-cycle moving average", flush=True)
     spice.emit("step_gap_pct", step_gap(response, m["fb_to_ref"], phase, folder), "{:.1f}")
     stages(folder, {"fit": (params["steps"], params["wall_s"]), "model": (m["steps"], m["wall_s"])})
     spice.emit("wall_s", time.time() - t0, "{:.0f}")

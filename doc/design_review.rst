@@ -5,7 +5,7 @@ Lartic design review table
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
 the first cut (D1 to D6), the review of lock, logic and model (E1 to E9) and the
-project's own findings (P1 to P22). Each row gives the
+project's own findings (P1 to P23). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -129,7 +129,10 @@ simulation. Each fix below is now part of the plan.
        other temperature end, and the vdd step and ramp cases end locked under 500 ppm
        with a band hop; but at N = 12 a 35 mV step loses lock about 70 cycles after it, at
        tt and ff, and regains it about 2,400 cycles later (the 64-equal-sign rule fires
-       before the slew gear has caught the slope). The model bench's supply steps are not
+       before the slew gear has caught the slope). With the slew gear's boost (E2, commit
+       10575fa) every ramp case at every even N and corner holds lock, and every step case
+       still loses it once, for 135 to 2,237 cycles; relock after vdd ±35 mV or the other
+       temperature end takes at most 135 cycles. The model bench's supply steps are not
        built.
    * - **R7** Model agreement cannot be measured truthfully.
      - The delta-sigma pattern and limit cycle differ between runs by up to about 5 ps, so
@@ -461,7 +464,14 @@ publications.
      - The in-lock run at ff goes on with a 25 ps reference step; the model starts from the
        same in-lock state with the same step.
      - step_gap_pct printed at all three corners.
-     - Open (lartic:spec:model_agreement).
+     - Closed by the loop bench: at ff the in-lock run goes on 42 cycles past its ten
+       judged ones, with the reference 25 ps later from edge 18, inside the monitor's
+       window; the model starts as the in-lock run did (its start code, the phase at the
+       first judged edge, its vreg held at the fit's) with the same step 11 cycles later,
+       and is compared over the 42 cycles from the step on the 16-cycle mean (a model
+       started at the step from the integrator alone began a few ps off: 27.7 %, F104).
+       Runs t33, s33 and f2b of 2026-12-21 (``python3 benches/transistor_loop.py``):
+       step_gap_pct 2.2 / 7.2 / 7.0 % at tt / ss / ff.
    * - **E2** Lock is lost for microseconds after a supply move.
      - A 35 mV vdd step at N = 12 at the tt and ff parameter sets loses lock and regains it
        2,200 to 2,550 cycles later; the logic bench's cases judge only the end state.
@@ -470,7 +480,21 @@ publications.
        starts during a ramp still reaches lock.
      - Every vdd step and ramp case of the logic bench holds lock or regains it within 250
        cycles, with the cycles unlocked printed.
-     - Open (R6).
+     - Open, attempt 1 of 3. The logic bench runs every even N at each corner's parameter
+       set, prints each sub-case's longest stretch unlocked, and fails one over 250
+       cycles. The slew gear now doubles Ki every 4 equal signs of a long run (up to x8),
+       loads I with the run's mean code at the crossing that ends it, and a long run in
+       tracking drops lock but keeps the slew gear; lock rises no sooner than 32 cycles
+       after a run boosted x4. All 42 ramp sub-cases hold lock (0 cycles unlocked, up to
+       2,379 before); 40 of the 42 step sub-cases lose lock once and regain it 135 to
+       2,237 cycles later (tt 581..2,077, ss 135..1,154, ff 1,076..2,237;
+       ``python3 benches/logic.py``, commit 10575fa), listed as logic:vdd_step_* in
+       signoff/pending. The step's fast part, about 0.6 % of f within 17 to 38 cycles
+       through the regulator's bias filters (P19), drops lock, and no 32-cycle window
+       passes the lock rule until the reference filter's slope decays. Without the
+       lock-rise hold-off every case regained lock within 183 cycles, but lock rose on
+       windows 500 ppm or more off. Next: a slope term that carries the ramp, or the
+       bias path of P19 taken out in the regulator.
    * - **E3** Nothing on transistors is seen in steady lock at tt and ss.
      - The loop bench ends one or two cycles after lock asserts; the monitor row needs 32
        cycles with lock asserted.
@@ -478,7 +502,13 @@ publications.
      - After lock the loop bench runs one 32-cycle window with lock asserted, in which the
        monitor counts; the spur, swing and frequency error come from it.
      - The loop bench at three corners.
-     - Open (lartic:spec:monitor_lock).
+     - Closed by the loop bench: lartic_mon runs beside the loop's logic (one Icarus
+       wrapper, F102) on the transistor front end; at tt and ss its window starts once
+       lock is asserted and the run ends where it ends; at ff it runs in the in-lock run
+       from the judged edges on, the gear forced. Runs t33, s33 and f2b of 2026-12-21: the
+       monitor reads 384 (16 N) at every corner; in the window at tt / ss the spur is
+       -80.0 / -80.8 dBc, the swing 4.21 / 3.59 ps pp, the frequency error -14.9 / +1.6
+       ppm; at ff 5.02 ps pp and +98.8 ppm over the ten judged cycles before the step.
    * - **E4** Loop timing read on the time-step grid.
      - fb-to-ref came from the logic's sampled edges, on a grid of about 3.3 ps: the ss
        start read -26.3 ps sampled against -23.6 ps interpolated, and lock_ppm took one of a
@@ -814,3 +844,14 @@ The project's own findings
      - Closed: coupled 768 / 776 / 759 at fine 57 / 44 / 71 (-0.044 / +0.992 / -1.135 %);
        the bench counts the same codes within one count of the frequencies it measures
        (count_err_max at most 0.89 in every run of the CI run of commit bfd3568).
+   * - **P23** The transistor loop's response moves with the largest time step.
+     - At ss the loop run at a 5 ps largest step locked at cycle 44 against 47 at 3.3 ps,
+       and its response to the starting phase error left the model's by 22.0 % against
+       7.2 % (runs s5 and s33 of 2026-12-21; F103). The detector resolves a few ps, so the
+       step may move its decisions near zero phase.
+     - medium
+     - Open: run the loop at tt once at 2.5 ps (outside CI) and take the step's share of
+       the gap from the two runs; if it moves the gap by more than a few %, the CI step
+       goes down with it.
+     - The loop bench at 3.3 and 2.5 ps at tt.
+     - Open (P23 in signoff/pending).

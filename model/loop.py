@@ -41,7 +41,8 @@ def _bits(value: int, width: int) -> list[int]:
 def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str = "code",
                 vdd: str = "vdd", t_rise: float = 10e-12, t_clkq: float = 20e-12,
                 undef: dict[str, str] | None = None, fine_frac: int = 0,
-                force_gear: int | None = None, digital: tuple[str, ...] = ()) -> list[str]:
+                force_gear: int | None = None, digital: tuple[str, ...] = (),
+                more_in: tuple[str, ...] = (), more_out: tuple[str, ...] = ()) -> list[str]:
     """The logic instance (lartic_cosim by d_cosim) and its bridges, as netlist lines.
 
     Analog nets read:  ref, early, fb (0..vdd, threshold vdd/2), rst_n.
@@ -52,7 +53,8 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     Digital nets, for eprvcd: d_ref d_early d_fb d_rst_n and d_o<k> for dout[k].
     band_init, fine_init and ratio are constant inputs (pull-ups and pull-downs).
     Inputs named in DIGITAL (of ref, early, fb, rst_n) come as the digital nets d_<name>,
-    driven elsewhere, with no bridge."""
+    driven elsewhere, with no bridge. MORE_IN and MORE_OUT, MSB first, are the digital
+    nets of a wrapper's ports declared after lartic_cosim's (benches/loop_cosim.sv)."""
     if not (12 <= ratio <= 24 and ratio % 2 == 0):
         raise ValueError(f"ratio {ratio}: an even N from 12 to 24")
     if not (0 <= band_init <= 63 and 0 <= fine_init <= 128 and 0 <= fine_frac <= 63):
@@ -77,7 +79,8 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     L += [
          # d_cosim lists a vector MSB first: din[31] .. din[0], dout[175] .. dout[0]
          # (rtl/lartic_cosim.sv cuts dout into ports of <= 32 bits, declared top down)
-         f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] lg_cosim",
+         f"Alogic [{' '.join(list(reversed(din)) + list(more_in))}] "
+         f"[{' '.join(list(reversed(dout)) + list(more_out))}] lg_cosim",
          # delay: the logic's clock-to-out (d_cosim's default is 1 ns)
         f'.model lg_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={t_clkq:g}']
     out_d, out_a, out_inv = [], [], []
@@ -311,14 +314,14 @@ def trimmed_start(p: dict, vreg: float, ratio: int, offset_units: float) -> tupl
     return band, fine, fine - k
 
 
-def build_vvp(folder: Path, rtl: Path) -> Path:
-    """Compile the logic (rtl/*.sv, top lartic_cosim) with Icarus into the run folder."""
+def build_vvp(folder: Path, rtl: Path, top: str = "lartic_cosim", more: tuple[Path, ...] = ()) -> Path:
+    """Compile the logic (rtl/*.sv and MORE, top TOP) with Icarus into the run folder."""
     srcs = sorted(rtl.glob("*.sv"))
     if not srcs:
         raise spice.BenchError(f"no SystemVerilog in {rtl}")
-    vvp = folder / "lartic_cosim.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-s", "lartic_cosim", "-o", str(vvp)] +
-                       [str(s) for s in srcs], capture_output=True, text=True)
+    vvp = folder / f"{top}.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(vvp)] +
+                       [str(s) for s in srcs + list(more)], capture_output=True, text=True)
     if r.returncode != 0:
         raise spice.BenchError("iverilog: " + r.stderr)
     return vvp
@@ -509,14 +512,16 @@ def first_judged(rec: dict, release_edge: int = RELEASE_EDGE) -> int:
 def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int, tap: int,
                phase_start: float, cycles: int, f_start: float | None = None,
                force_gear: int | None = 2, ratio: int = 24, name: str = "model",
-               jitter=None, vreg_wave: tuple | None = None, vreg_start: float | None = None) -> dict:
+               jitter=None, vreg_wave: tuple | None = None, vreg_start: float | None = None,
+               step: tuple[int, float] | None = None) -> dict:
     """The fitted model started as the transistor loop is: the logic forced into
     FORCE_GEAR from fine code FINE + FINE_FRAC/64 at BAND, vreg at the fit's tap (TAP
     must be it), the reference moved so that the first judged cycle's fb-to-ref time is
     PHASE_START (s), then CYCLES reference cycles. F_START (Hz), when given, is the
     transistor ring's measured frequency at that code: f00 is centred on it, the rest
     as fitted. Two dry runs to just past the release give the divider's natural phase.
-    JITTER (s, one value a reference edge from edge 0) moves the reference edges.
+    JITTER (s, one value a reference edge from edge 0) moves the reference edges. STEP =
+    (K, S) moves the reference S later from the Kth cycle after the first judged one on.
     VREG_WAVE (t s, V), when given, drives the DCO's vreg from the same time origin (the
     transistor loop's regulator output), with the fit's kv; VREG_START (V) is then the
     vreg at which F_START was measured, where f00 is centred.
@@ -553,6 +558,13 @@ def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int,
     natural = float(dry2["fb_to_ref"][k]) - s.shift
 
     # Move the reference from that edge on, then run
+    if step is not None:
+        moved = np.zeros(k + cycles + 4)
+        if jitter is not None:
+            m = min(len(moved), len(jitter))
+            moved[:m] = np.asarray(jitter, float)[:m]
+        moved[k + step[0]:] += step[1]
+        jitter = moved
     s = replace(s, shift=phase_start - natural, shift_edge=k, jitter=jitter)
     rec = simulate(b, s, folder, k + cycles, name=name, progress_every=max(50, cycles // 8))
     k = first_judged(rec)

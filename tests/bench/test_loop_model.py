@@ -295,3 +295,87 @@ def test_measure_again_counts_the_trim_once():
     assert kept == ["start steps=4330 wall_s=111.6", "loop steps=63895 wall_s=1659.0"]
     split = tl.stage_split(kept + lines[:3])
     assert split["trim"] == [9516, pytest.approx(110.1)] and split["loop"] == [63895, 1659.0]
+
+
+def _vcd_text(events: dict) -> str:
+    """A VCD in ps of scalar nets: {net: [(time ps, value)]}."""
+    ids = {n: chr(33 + k) for k, n in enumerate(events)}
+    head = ["$timescale 1ps $end"] + [f"$var wire 1 {ids[n]} {n} $end" for n in events]
+    head.append("$enddefinitions $end")
+    body = []
+    for t in sorted({t for ev in events.values() for t, _ in ev}):
+        body.append(f"#{t}")
+        body += [f"{v}{ids[n]}" for n, ev in events.items() for tt, v in ev if tt == t]
+    return "\n".join(head + body) + "\n"
+
+
+def _monitor_vcd(t_ref, k_en, cycles, count, flag=0, done=True):
+    """The loop's monitor nets: clear at edge K_EN - 1, en over CYCLES edges from K_EN,
+    done two edges after en falls, COUNT and FLAG there; 21 ps past each edge."""
+    ps = lambda k: int(round((t_ref[k] + 21e-12) * 1e12))  # noqa: E731
+    ev = {"dm_o0": [(0, 0), (ps(k_en), 1), (ps(k_en + cycles), 0)],
+          "dm_o1": [(0, 0), (ps(k_en - 1), 1), (ps(k_en), 0)],
+          "dm_o3": [(0, 0)] + ([(ps(k_en + cycles + 2), 1), (ps(k_en + cycles + 3), 0)] if done else []),
+          "dm_o4": [(0, flag)]}
+    for i in range(16):
+        ev[f"dm_o{5 + i}"] = [(0, (count >> i) & 1)]
+    return measure.read_vcd(_vcd_text(ev))
+
+
+def test_monitor_window_edges_known():
+    t_ref = 2e-9 + 4e-9 * np.arange(60)
+    rec = dict(t_ref=t_ref)
+    w, k0, k1 = tl.monitor_window(rec, _monitor_vcd(t_ref, 12, 32, 385))
+    assert (k0, k1) == (12, 44) and w["count"] == 385 and w["flag"] == 0
+    assert tl.monitor_window(rec, _monitor_vcd(t_ref, 12, 32, 385, done=False)) is None
+    with pytest.raises(spice.BenchError, match="not 32 cycles"):
+        tl.monitor_window(rec, _monitor_vcd(t_ref, 12, 31, 385))
+    v = _monitor_vcd(t_ref, 12, 32, 385)
+    del v["dm_o0"]
+    with pytest.raises(spice.BenchError, match="no net"):
+        tl.monitor_window(rec, v)
+
+
+def _window_run(ppm=100.0, count=384):
+    """A loop 100 ppm fast: fb-to-ref grows 0.4 ps a cycle; the clock at 24 (1 + ppm) fref."""
+    vdd = 0.7
+    k = np.arange(60)
+    t_ref = 2e-9 + 4e-9 * k
+    rec = dict(t_ref=t_ref, fb_to_ref=ppm * 4e-15 * k, lock=np.ones(60, bool))
+    f = 6e9 * (1 + ppm * 1e-6)
+    t = np.arange(0, 250e-9, 1e-12)
+    col = {"t": t, "clk_root": vdd * (np.sin(2 * np.pi * f * t) > 0)}
+    return dict(vdd=vdd), rec, col, dict(count=count, flag=0)
+
+
+def test_window_figures_known_both_signs(capsys):
+    print("loop bench: the monitor's window, a loop 100 ppm fast, reading 385 then 383")
+    c, rec, col, w = _window_run(count=385)
+    tl.window_figures(c, rec, col, w, 12, 44, "test run")
+    out = capsys.readouterr().out
+    fig = spice.figures(out)
+    assert fig["monitor_err"] == 1 and fig["monitor_err_signed"] == 1 and fig["monitor_count"] == 385
+    assert fig["monitor_count_from_f"] == pytest.approx(384.04, abs=0.02)
+    assert fig["inlock_ppm_signed"] == pytest.approx(100.0, abs=0.5)
+    assert fig["inlock_swing_ps"] == pytest.approx(12.8, abs=0.01)
+    assert "monitor_err_run: test run" in out
+    tl.window_figures(c, rec, col, dict(count=383, flag=0), 12, 44, "test run", swing_to=21)
+    fig = spice.figures(capsys.readouterr().out)
+    assert fig["monitor_err"] == 1 and fig["monitor_err_signed"] == -1
+    assert fig["inlock_swing_ps"] == pytest.approx(3.6, abs=0.01)
+    assert fig["inlock_ppm_signed"] == pytest.approx(100.0, abs=0.5)
+    # fb slow: the frequency error turns
+    c, rec, col, w = _window_run(ppm=-100.0)
+    tl.window_figures(c, rec, col, w, 12, 44, "test run")
+    assert spice.figures(capsys.readouterr().out)["inlock_ppm_signed"] == pytest.approx(-100.0, abs=0.5)
+
+
+def test_window_figures_missing_input():
+    c, rec, col, w = _window_run()
+    rec["fb_to_ref"][20] = np.nan
+    with pytest.raises(spice.BenchError, match="fb edge is missing"):
+        tl.window_figures(c, rec, col, w, 12, 44, "test run")
+    c, rec, col, w = _window_run()
+    col["clk_root"] = np.zeros_like(col["t"])
+    with pytest.raises(spice.BenchError, match="no clock edges"):
+        tl.window_figures(c, rec, col, w, 12, 44, "test run")

@@ -166,3 +166,12 @@ def test_other_errors_and_the_last_step_fail(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, ["Timestep too small\n"] * 3)
     with pytest.raises(spice.BenchError):
         monitor.run_deck(DECK, tmp_path, "y", 0.0, vcd=False)
+
+
+def test_window_read_when_the_run_ends_at_done():
+    ev = {"d_o0": [(0, 0), (10_000, 1), (266_000, 0)], "d_o1": [(0, 1), (6_000, 0)],
+          "d_o3": [(0, 0), (274_000, 1)], "d_o4": [(0, 0)]}
+    for i in range(16):
+        ev[f"d_o{5 + i}"] = [(0, (383 >> i) & 1)]
+    w = monitor.windows(monitor.measure.read_vcd(vcd_text(ev)))
+    assert len(w) == 1 and w[0]["count"] == 383 and w[0]["read"] == pytest.approx(274e-9)

@@ -735,3 +735,32 @@ benches' header added a `.temp` line only when the temperature asked differed fr
 corner dict's, and the bench had moved that dict to 125 C, so the trim's band deck kept the
 included signoff header's -40 C while its end points ran at 125 C. Fix: under signoff any
 temperature given follows the header as a `.temp` line (commit 99f2e6e, a pytest case).
+
+**F102. Two Icarus logics in one ngspice run crashed it.** Symptom: with lartic_mon added
+to the loop decks as a second d_cosim instance beside lartic_cosim, every loop run at
+every corner ended with ngspice exit -11 at the first time step, the log saying "This VVP
+simulation has already run and can not be reused". Cause: ngspice's Icarus shim runs one
+VVP simulation a process. Fix: one wrapper holds both (`benches/loop_cosim.sv`: lartic_mon
+beside lartic_cosim, its inputs and outputs in ports of their own after lartic_cosim's,
+which d_cosim lists in the order declared); a digital-only deck of 280 ns showed the
+window: clear, 32 cycles of en, the count of the held q lines read at done.
+
+**F103. A larger step to pay for the window in lock stopped the loop or moved its
+response.** Symptom: to offset the 36 cycles of the monitor's window, the loop bench ran
+with a 5 ps largest step (3 ps at ff). At tt the closed loop stopped at 18.5 ns, the time
+step too small at the monitor's div2 (its gated clock node singular); at ff the in-lock
+run stopped at 11.7 ns in the feedback divider (F41's place); at ss it ran through, locked
+at cycle 44 and read 384, but its response to the starting phase error moved: the model's
+gap rose to 22.0 % from 7.2 % at 3.3 ps (runs t5, f3, s5 of 2026-12-21). Fix: the steps
+stay 3.3 ps at tt and ss and 2 ps at ff; the window's cost is in the cost table. That the
+response moves with the step is a finding of its own (design review table, P23).
+
+**F104. The model started at the reference step disagreed with the transistors by
+27.7 %.** Symptom: at ff the model, started at the step's edge from the transistor
+integrator's value and the phase there, drifted up 2.4 ps in its first cycle while the
+transistors came down; its 16-cycle mean stayed 4 to 6 ps above theirs (run f2b of
+2026-12-21). Cause: the model's start protocol releases its logic a few cycles before the
+first judged edge at the divider's natural phase, so its integrator and delta-sigma had
+moved before the step, where the transistors had sat in lock. Fix: the model starts as
+the in-lock run did (its start code, the phase at the first judged edge) and takes the
+same step 11 cycles later: 7.0 % on the same transistor run.
