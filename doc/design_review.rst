@@ -440,7 +440,7 @@ where the first cut's CI run of 2026-12-20 measured the case, the status gives t
        of commit 9cb5b10 at cycle 45, 109.4 ppm, spur -66.5 dBc, 2,499 s.
 
 The review of lock, logic and model
-==================================
+===================================
 
 Three landings after the first cut were read with a clean-clone CI run of commit 08e579e
 (13 of 21 rows met), and three runs no bench makes were added: the supply path split by
@@ -464,7 +464,8 @@ publications.
      - The in-lock run at ff goes on with a 25 ps reference step; the model starts from the
        same in-lock state with the same step.
      - step_gap_pct printed at all three corners.
-     - Closed by the loop bench: at ff the in-lock run goes on 42 cycles past its ten
+     - Closed by the loop bench (CI run of commit 387644a, the same figures): at ff the
+       in-lock run goes on 42 cycles past its ten
        judged ones, with the reference 25 ps later from edge 18, inside the monitor's
        window; the model starts as the in-lock run did (its start code, the phase at the
        first judged edge, its vreg held at the fit's) with the same step 11 cycles later,
@@ -502,7 +503,8 @@ publications.
      - After lock the loop bench runs one 32-cycle window with lock asserted, in which the
        monitor counts; the spur, swing and frequency error come from it.
      - The loop bench at three corners.
-     - Closed by the loop bench: lartic_mon runs beside the loop's logic (one Icarus
+     - Closed by the loop bench (CI run of commit 387644a, the same figures): lartic_mon
+       runs beside the loop's logic (one Icarus
        wrapper, F102) on the transistor front end; at tt and ss its window starts once
        lock is asserted and the run ends where it ends; at ff it runs in the in-lock run
        from the judged edges on, the gear forced. Runs t33, s33 and f2b of 2026-12-21: the
@@ -585,11 +587,12 @@ publications.
        dco bench at a corner's own point measures only duty.
      - Each bench's core_s in the CI log against its budget.
      - Closed for what is built. Every bench prints core_s last, and ``make check`` ends
-       with the cost table (``benches/cost.py``). CI run of commit bfd3568: dco 3,442 (the
-       tt own point 900 with 32 mismatch seeds), supply 4,917, loop 3,932, model 5,335,
-       monitor 7,354 in five runs (about 9,400 with ff N = 12, which stopped there, F101;
-       budget 12,000), logic 36; 25,016 in all. Open: the spec group took 4,090 s, over the
-       architecture's 45 min (R11), and on a 2-core machine the work would take about 3.8 h.
+       with the cost table (``benches/cost.py``). CI run of commit 387644a, with E3's window
+       and E1's step: dco 3,486 (the tt own point 836 with 32 mismatch seeds), supply
+       4,733, loop 6,273 (over its 5,500), model 5,757, monitor 8,454 in six runs, logic 31;
+       28,734 in all. At ff the step falls inside the monitor's window. Open: the spec group
+       took 4,144 s, over the architecture's 45 min (R11), and on a 2-core machine the work
+       would take about 4 h.
    * - **E9** The bare devices are faster than the kit's own extracted cells.
      - The model card has no fringe capacitance: a bare rvt FO4 chain gives 8.45 ps a
        stage, the kit's extracted INVx1 16.9 ps; range_high has 12.5 % of margin at ss.

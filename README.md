@@ -7,16 +7,20 @@ own clock. It is a pre-layout design on the kit's predictive models.
 
 The analog blocks are hand-written SPICE on the kit's FinFETs; the logic is
 SystemVerilog behind a small register bus, run inside ngspice by d_cosim. The whole loop
-runs on transistors at N = 24 and locks at the typical and slow corners; at the fast
-corner, where the whole loop takes over 30 min, ten cycles in lock on transistors and the
-model's settling run stand in for it. The logic passes its self-checking bench around the
-model; the model, fitted at each corner from its own transistor runs, gives relock, the
-loop's bandwidth and jitter, and follows the transistor loop within 7.2 %. The DCO's
+runs on transistors at N = 24, locks at the typical and slow corners, and then counts a
+32-cycle monitor window in lock, which reads 16 N; at the fast corner, where the whole loop
+takes over 30 min, cycles in lock on transistors (with that window and a 25 ps reference
+step) and the model's settling run stand in for it. The logic passes its self-checking
+bench around the model; the model, fitted at each corner from its own transistor runs,
+gives relock, the loop's bandwidth and jitter, and follows the transistor loop within
+7.2 % at every corner. The DCO's
 capacitors switch on with their line at ground, so a ripple on the tile supply reaches the
 ring only through the regulator, the buffer and the lines' off level: the supply bench
-holds supply-induced jitter to 3.2 ps pp against 10. The monitor's benches, model
-agreement at the fast corner and the flow are still open, and `signoff/pending` lists
-every open row, part and case with its best figure. Only `SIGNOFF PASS` is a sign-off.
+holds supply-induced jitter to 3.2 ps pp against 10. The monitor flags a 1 % offset and
+stays quiet at the locked code at every corner. A 35 mV supply step still costs lock for
+up to 2,237 cycles in the logic bench (a supply ramp no longer does), the flow is still
+open, and `signoff/pending` lists every open row, part and case with its best figure.
+Only `SIGNOFF PASS` is a sign-off.
 
 ## Block diagram
 
@@ -38,7 +42,7 @@ every open row, part and case with its best figure. Only `SIGNOFF PASS` is a sig
 | `analog/` | one subcircuit a block: `lartic_reg`, `lartic_dco`, `lartic_buf`, `lartic_div2`, `lartic_divp`, `lartic_bbpd`, `lartic_ripple4`; `lartic_pll.sp` is the top the benches include |
 | `rtl/` | the logic: `lartic_ctrl` (top), `lartic_regs` (register map), `lartic_seq` (start-up), `lartic_bandsearch`, `lartic_mon` (frequency monitor), `lartic_lf` (gear-shifted PI filter, delta-sigma, thermometer, band hop), `lartic_fac` (gear ladder, slip detector, slew and forced gears), `lartic_lockdet`; `lartic_loop` and `lartic_cosim`, the loop alone for the transistor loop and the model |
 | `model/` | the behavioural loop in ngspice (a Verilog-A DCO, XSPICE dividers and detector, the RTL by d_cosim), its fit (`fit.py`), the ring's phase noise from the ISF (`ring_noise.py`), and the loop around the whole logic (`ctrl_loop.py`) |
-| `benches/` | the signoff benches (`dco.py`, `supply.py`, `monitor.py` with its d_cosim wrapper `monitor_cosim.sv`, `transistor_loop.py`, `model.py`, `logic.py` with the C++ bench in `logic/`), the mismatch copies of the cells (`mismatch.py`), the phase-noise bench (`phase_noise.py`), the drive bench (`drive.py`: a band hop and a supply step on transistors) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
+| `benches/` | the signoff benches (`dco.py`, `supply.py`, `monitor.py` with its d_cosim wrapper `monitor_cosim.sv` and the window reader `monitor_logic.py`, `transistor_loop.py` with `loop_cosim.sv`, the loop's logic and lartic_mon in one d_cosim wrapper, `model.py`, `logic.py` with the C++ bench in `logic/`), the mismatch copies of the cells (`mismatch.py`), the phase-noise bench (`phase_noise.py`), the drive bench (`drive.py`: a band hop and a supply step on transistors) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
 | `signoff/` | `lartic.toml` (cells and benches), `lartic.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built yet) |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `blocks/` (one note a block), `plots/` |
 
@@ -65,19 +69,22 @@ a block budget of the architecture. Each row says whether it comes from the sche
 | Fine span at 3 GHz; fine unit at 6 GHz | 4.74..5.70 %; 0.075..0.087 % | >= 3.7; <= 0.09 (arch.) | six points | dco bench, schematic |
 | Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.47 / 3.20 / 0.81 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters |
 | Of which regulator and ring, buffer, line drivers | 1.51, 1.10, 0.61 / 2.27, 1.82, 0.73 / 1.22, 0.64, 0.58 ps pp | 5, 3 (arch.) | tt / ss / ff | supply bench, one run each with the ripple on that path alone |
-| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 85.6 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
+| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 85.7 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
 | The same (lock) | cycle 47, 88.1 ppm; start -23.2 ps (-25.4 sampled) | <= 500 ppm with lock | ss | loop bench, schematic |
 | The same (lock): the two runs that stand in | 110.0 ppm over the model's lock window (cycle 50) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
-| Whole-loop power at 6 GHz (power) | 0.626 mW | <= 30 mW | tt | loop bench, lock window |
-| Reference spur at the root (ref_spur) | -70.4 / -70.0 / -53.6 dBc | <= -30 dBc | tt / ss / ff | loop bench, lock window (ff: the ten in-lock cycles) |
-| Model against transistors, 16-cycle mean of fb-to-ref from the starting phase error (model_agreement) | 2.2 / 7.2 % | <= 20 % | tt / ss | loop bench, model fed the transistor loop's vreg; ff has no transistor step response (signoff/pending) |
-| Loop bench wall time, trim and model run included | 2,372 / 1,900 / 1,273 s | <= 25 min (arch.) | tt / ss / ff | loop bench; unmet (signoff/pending) |
-| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 588 / 604 / 600 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic |
+| Monitor reading in lock, W = 32, minus 16 N (monitor_lock) | 384 - 384 = 0 at every corner | <= 1 count | tt / ss / ff | loop bench: the monitor's window once lock is asserted (ff: in the in-lock run, the gear forced, with the 25 ps step inside it) |
+| In-lock swing and frequency error, fb-to-ref over the monitor's window | 4.21 / 3.59 ps pp, -14.9 / +1.6 ppm; ff 5.02 ps pp, +98.8 ppm over the ten judged cycles | | tt / ss / ff | loop bench |
+| Whole-loop power at 6 GHz (power) | 0.622 mW | <= 30 mW | tt | loop bench, the monitor's window in lock (0.515 mW at ss, 0.912 mW at ff over the ten in-lock cycles) |
+| Reference spur at the root (ref_spur) | -80.0 / -80.8 / -53.6 dBc | <= -30 dBc | tt / ss / ff | loop bench, the monitor's window in lock (ff: the ten in-lock cycles, a short window) |
+| Model against transistors, 16-cycle mean of fb-to-ref (model_agreement) | 2.2 / 7.2 / 7.0 % | <= 20 % | tt / ss / ff | loop bench: from the starting phase error, the model fed the transistor loop's vreg (tt, ss); from a 25 ps reference step in lock, the model started as the in-lock run was (ff) |
+| Loop bench wall time, trim and model run included | 3,105 / 2,687 / 2,588 s | <= 25 min (arch.) | tt / ss / ff | loop bench, with the window in lock; unmet (signoff/pending) |
+| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 772 / 604 / 572 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic (tt: the warm step 16 -> 18, 588 ns before the slew boost) |
 | Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 16.60 / 16.13 / 15.25 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles |
 | Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 2.65 / 2.53 / 1.97 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
 | Of which ring, regulator, limit cycle and delta-sigma | 1.27, 2.13, 0.94 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (ring and regulator 2.48 ps) |
 | Model against itself from two delta-sigma start states | 4.94 / 6.01 / 2.66 % | <= 5 % (design review R7) | tt / ss / ff | model bench; unmet at ss |
-| Logic bench failures (logic) | 0 | 0 | parameter sets of tt, ss, ff | logic bench, RTL |
+| Logic bench failures (logic) | 0, with the 35 mV vdd step cases listed (signoff/pending) | 0 | parameter sets of tt, ss, ff | logic bench, RTL |
+| Cycles unlocked after 35 mV on vdd, every even N | ramps over 10 us: 0; steps: 581..2,077 / 135..1,154 / 1,076..2,237 | <= 250 (design review E2) | tt / ss / ff parameter sets | logic bench, RTL, with the drive bench's supply paths in the plant; the steps unmet (signoff/pending) |
 | Ratio whose search must fail, flagged and refused (band_search_fail) | 1 | 1 | | logic bench, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | Icarus reset test of lartic_ctrl |
 | Duty error at the root (duty, stretch) | 4.92 / 2.78 / 6.81 % | <= 5 | tt / ss / ff, own points | dco bench; unmet at ff, where the nmos bank raised it (F90) |
@@ -94,8 +101,7 @@ a block budget of the architecture. Each row says whether it comes from the sche
 | Lock within 64 cycles of entering tracking (RTL) | 61 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` |
 | Recovery from a 25 ps reference step in tracking (RTL) | back in the swing after 34 cycles, overshoot 9.55 ps | 48 cycles, 7.5 ps | N = 24 | `make -f tests/rtl/rtl.mk test`; the overshoot is unmet (signoff/pending) |
 
-The rows not listed (the monitor reading in lock, model agreement at ff and the flow) have
-no bench or run yet; `signoff/pending` says so row by row. `doc/plots/supply_tie_tt.png` shows the supply bench's TIE at tt (a run
+The rows not listed (the flow's) have no bench yet; `signoff/pending` says so row by row. `doc/plots/supply_tie_tt.png` shows the supply bench's TIE at tt (a run
 of commit 5b38c12 with the bank before its last resize: 1.50 ps pp),
 `doc/plots/lock_transient_tt.png` a tt loop run (run tt5 of 2026-12-20, which aimed the
 start at 22 ps and locked at cycle 61), `doc/plots/dco_tuning.png` the DCO's tuning curves
@@ -106,20 +112,22 @@ bank).
 
 Each bench, the block benches too, prints its core-seconds (`core_s`) as its last figure, and `make check` ends
 with `benches/cost.py`, which tables them by bench against a budget. The CI run of commit
-bfd3568 (its spec group took 4,090 s on 8 cores):
+387644a (its spec group took 4,144 s on 8 cores, the whole `.ci/run` 73 min):
 
 | Bench | Runs | Core-seconds | Budget | Per run |
 |---|---|---|---|---|
-| dco | 9 | 3,442 | 4,000 | 302 to 504 at the range points, 154 to 168 at the ss and ff own points, 900 at tt's (741 of it the 32 mismatch seeds) |
-| supply | 3 | 4,917 | 6,000 | 1,626 to 1,647 |
-| loop | 3 | 3,932 | 5,500 | 1,549 tt, 1,384 ss, 999 ff |
-| model | 3 | 5,335 | 6,600 | 1,764 to 1,788 |
-| monitor | 5 of 6 | 7,354 | 12,000 | 1,025 to 1,508, 2,478 at tt N = 24 (with the seeds); ff N = 12 stopped in its 125 C trim (F101); outside signoff it took 2,058 (run f12) |
-| logic | 1 | 36 | 120 | |
-| all | 24 | 25,016 | 34,220 | about 27,100 with ff N = 12 |
+| dco | 9 | 3,486 | 4,000 | 317 to 512 at the range points, 162 to 170 at the ss and ff own points, 836 at tt's (with the 32 mismatch seeds) |
+| supply | 3 | 4,733 | 6,000 | 1,534 to 1,652 |
+| loop | 3 | 6,273 | 5,500 (over) | 2,156 tt, 1,978 ss, 2,139 ff; the window in lock added about 36 cycles at tt and ss and 42 at ff |
+| model | 3 | 5,757 | 6,600 | 1,877 to 1,944 |
+| monitor | 6 | 8,454 | 12,000 | 936 to 1,706, 2,326 at tt N = 24 (with the seeds) |
+| logic | 1 | 31 | 120 | |
+| all | 25 | 28,734 | 34,220 | |
 
-On a 2-core machine the same work would take about 3.8 h against CI's 2 h; the flow is
-still to come (R11, signoff/pending).
+The core-seconds are each run's own CPU time; with the model and monitor benches running
+two decks at once, up to 11 ngspice runs shared the 8 cores, so the loop bench took
+3,105 s of wall time at tt. On a 2-core machine the same work would take about 4 h
+against CI's 2 h; the flow is still to come (R11, signoff/pending).
 
 ## Commands
 
@@ -140,7 +148,7 @@ While you design, these run one bench (CORNER=ss_0p665_125c and so on picks the 
 | `make model` | the model bench: fit, jitter transfer, jitter estimate, relock over all 42 ratio steps (about 15 min) |
 | `make noise` | the ring's and regulator's phase noise from the ISF and .noise (about 8 min) |
 | `make relock` | relock alone, from the fit that `make model` left (about 5 min) |
-| `python3 benches/transistor_loop.py --corner C --inlock` | the two runs that stand in for the whole loop (as at ff): ten cycles on transistors started in lock (count, correction sign, power, spur) and the model's settling run |
+| `python3 benches/transistor_loop.py --corner C --inlock` | the two runs that stand in for the whole loop (as at ff): ten cycles on transistors started in lock (count, correction sign, power, spur), then the monitor's 32-cycle window with a 25 ps reference step in it, and the model started as those cycles were, with the same step (step_gap_pct); and the model's settling run (lock_ppm) |
 | `python3 benches/reg.py`, `divider.py`, `ripple.py`, `bbpd.py` | the block benches |
 
 The loop bench prints its progress (simulated time, wall time and the lock level) every

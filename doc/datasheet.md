@@ -51,21 +51,25 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Monitor reading, W = 64 | 384 / 768 | | | counts | N = 12 / 24 at the locked code at every corner; within 0.89 of the count the tap's measured f gives; same run |
 | Band 0, fine 0 counted by the monitor front end | 7.95 | 9.17 | 12.27 | GHz | ss / tt / ff with the chosen tap, read over 16 cycles within 0.50 / 0.40 / 0.27 counts of the measured f (design review E5); same run |
 | DCO range over mismatch (32 seeds, 15 mV) | | | | | tt 25 C: f_high >= 8.058 GHz, f_low <= 2.779 GHz (+12 % on 2.482), overlap >= 0.632; dco bench, same run; at ff -40 C not run (signoff/pending, mismatch_range) |
-| Power at 6.0 GHz, whole loop | | 0.626 | | mW | tt, schematic, over the lock window; loop bench, CI run of commit bfd3568 (limit 30); 0.513 mW at ss, 0.927 mW at ff (the ten in-lock cycles) |
-| Reference spur at 6.0 GHz | | -70.4 | -70.0 | dBc | tt / ss, schematic, over the lock window, same run; ff -53.6 over the ten in-lock cycles (a short window, partly leakage) |
-| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 47 | 48 | cycles after the divider's release | ss / tt, schematic, times from the crossings of fb and ref; frequency error over the window that raised lock 88.1 / 85.6 ppm (limit 500); ff: the model's settling run, cycle 50, 110.0 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit bfd3568 |
+| Power at 6.0 GHz, whole loop | | 0.622 | | mW | tt, schematic, over the monitor's 32-cycle window in lock; loop bench, CI run of commit 387644a (limit 30); 0.515 mW at ss, 0.912 mW at ff (the ten in-lock cycles) |
+| Reference spur at 6.0 GHz | | -80.0 | -80.8 | dBc | tt / ss, schematic, over the monitor's window in lock, same run; ff -53.6 over the ten in-lock cycles (a short window, partly leakage) |
+| Monitor reading in lock, W = 32 | | 384 | | counts | 16 N at N = 24, 0 off at every corner: tt and ss over a window started once lock is asserted, ff in the in-lock run with the gear forced and a 25 ps reference step inside the window; loop bench, same run (limit 16 N +- 1) |
+| Phase swing in lock (fb-to-ref) | | 4.21 | 3.59 | ps pp | tt / ss over the monitor's window, frequency error -14.9 / +1.6 ppm there; ff 5.02 ps pp over the ten judged in-lock cycles; same run |
+| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 47 | 48 | cycles after the divider's release | ss / tt, schematic, times from the crossings of fb and ref; frequency error over the window that raised lock 88.1 / 85.7 ppm (limit 500); ff: the model's settling run, cycle 50, 110.0 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit 387644a |
 | Tracking bandwidth (-3 dB of the jitter transfer) | 15.3 | 16.6 | 16.1 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ff / tt / ss; `python3 benches/model.py`, CI run of commit bfd3568 (limit 25) |
 | Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 1.97 | 2.65 | 2.65 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ff / tt (ss 2.53); model bench, same run (limit 5, stretch 4) |
 | Of which: ring, regulator, limit cycle | | 1.27, 2.13, 0.94 | | ps rms | tt, same run |
 | Ring phase noise at 1 MHz (thermal, flicker) | | -85.8, -86.6 | | dBc/Hz | tt, ISF and .noise; `python3 benches/phase_noise.py` |
-| Relock from stored codes, worst of 42 ratio steps | 588 | 600 | 604 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, tt / ff / ss; model bench, same run (limit 1000) |
+| Relock from stored codes, worst of 42 ratio steps | 572 | 604 | 772 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, ff / ss / tt; model bench, CI run of commit 387644a (limit 1000) |
 | Relock, logic bench | | 153 | 170 | reference cycles | RTL around the model's equations: all 42 ratio steps (153), starts 26 units and 1000 ps off (170); `python3 benches/logic.py` |
 | Start-up, reset to search done | 53.1 | | 56.5 | us | RTL, four DCO models; `make -f tests/rtl/rtl.mk test` (limit 60) |
 
-The model follows the transistor loop within 2.2 % at tt and 7.2 % at ss (16-cycle mean of
-fb-to-ref from the starting phase error; limit 20 %; loop bench, same run). These are not
-measured yet (signoff/pending): the monitor reading in lock, model agreement at ff and the
-flow.
+The model follows the transistor loop within 2.2 % at tt, 7.2 % at ss and 7.0 % at ff
+(16-cycle mean of fb-to-ref: from the starting phase error at tt and ss, from a 25 ps
+reference step in lock at ff; limit 20 %; loop bench, CI run of commit 387644a). A 35 mV
+supply ramp over 10 us keeps lock at every ratio and corner in the logic bench; a 35 mV
+step loses it for 135 to 2,237 reference cycles (signoff/pending). The flow is not built
+yet.
 
 ## Plots
 

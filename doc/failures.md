@@ -764,3 +764,12 @@ first judged edge at the divider's natural phase, so its integrator and delta-si
 moved before the step, where the transistors had sat in lock. Fix: the model starts as
 the in-lock run did (its start code, the phase at the first judged edge) and takes the
 same step 11 cycles later: 7.0 % on the same transistor run.
+
+**F105. The planted slew fault no longer failed the check its entry named.** Symptom: in
+the CI run of commit 387644a the faults group failed: the copy without the slew gear's
+Kp multiplier still failed 12 checks of the loop logic's bench (forced starts, the r9
+sweeps, the forced 1 ns step; swing 55.10 ps pp at N = 12), but passed ramp_up_5us,
+whose line the entry asked for. Cause: the slew boost (commit 10575fa) raises Ki on a
+long run, which carries the 5 us ramps without Kp x4. Fix: the entry names
+r9_sweep_n12_swing, which the product passes (3.38 ps pp) and the copy fails; the fault
+and the patch are unchanged.

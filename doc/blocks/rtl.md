@@ -269,8 +269,17 @@ step's Kp is a quarter of the one above, so it exceeds the error the step above 
   it has seen two sign changes, the sign change before last is at least 4 cycles back,
   and I has drifted no more than 128 LSB since then. Tracking then restarts from the
   centre of the slew limit cycle.
-- **Loss of lock** (a cycle slip, or 64 equal signs in tracking) sends the controller
-  back to acquisition, from the present band.
+- **Slew boost**: in the slew gear's Ki step, a long run of equal signs doubles Ki every
+  4 signs, up to × 8 (Ki × 256, a unit a cycle): from 44 equal signs on the gear's first
+  run, so that a phase step is taken back first, and from 16 on later runs. At the sign
+  change that ends a boosted run, I is loaded with the code's mean over the run, which
+  starts and ends at a zero crossing of the phase, so the mean is the frequency the ramp
+  has reached. A band hop within the run shifts the run's sum by the measured step, and
+  no load falls in a hop's cycle, where it would overwrite the hop's step.
+- **Loss of lock**: a cycle slip sends the controller back to acquisition, from the
+  present band. 64 equal signs in tracking or slew clear lock and set the sticky flag,
+  but keep the slew gear, which is already matching f; outside tracking they restart
+  acquisition as a slip does.
 
 The measured mean replaces the architecture's settle test and gear timeouts. The settle
 test passed while I was still a unit or more off, since an integrator that rides a
@@ -301,13 +310,15 @@ Lock is judged on the detector's signs, not on the integrator (design review, D1
 rises at the end of a 32-cycle window that meets all of these:
 
 - every cycle of the window was in tracking (tracking or slew);
-- the window held no cycle slip;
+- the window held no cycle slip and no run on which the slew boost reached × 4;
 - e changed sign within its first 8 cycles, and again within its last 8 cycles.
 
 The phase then crossed zero twice, more than 16 cycles apart. So lock cannot rise while
 the window's mean frequency error is 500 ppm or more, yet it does rise while the loop
 follows a slow ramp with its phase held. Runs of up to 15 equal signs can lock, but a
-steady pattern of runs of 16 cannot.
+steady pattern of runs of 16 cannot. A boosted run swings f by thousands of ppm, beyond
+what the window's phase bound covers, so lock rises no sooner than 32 cycles after one;
+a lock already high stays.
 
 Once lock is high, it holds until one of these happens:
 
@@ -396,7 +407,7 @@ KI_TRK in `lartic_loop`; the other gears' gains are parameters of `lartic_lf`.
 | settle, upper step | 2048 (2 units) | 64 (1/16 unit) | a quarter again |
 | settle, lower step | 512 (1/2 unit) | 16 (1/64 unit) | a quarter again; four times tracking's Kp |
 | tracking | 128 (1/8 unit) | 4 | see below |
-| slew | 512 (× 4) | 128 (× 32) | Ki: 1.4 × the steepest supply slope; Kp/√Ki at 0.71 of tracking's |
+| slew | 512 (× 4) | 128 (× 32), boosted to 1024 (× 256) on a long run | Ki: 1.4 × the steepest supply slope; Kp/√Ki at 0.71 of tracking's |
 | slip kick (acquisition) | 4096 (4 units) | | one step of the frequency sign a cycle slip gives |
 
 ### Tracking gains against the delta-sigma's dither (Mahmoud, sections 3.3.1 and 4.5.2.1)
@@ -570,13 +581,16 @@ the 25 ps step (`--step-ps 25 --cycles 400`) has not been repeated since.
   then pulls up to 2 ns in, winding I up by up to 50 units at N = 12, and such starts take
   up to about 220 cycles (seen in a sweep outside the benches, fb 30 ps either side of
   half a period).
-- **Lock through a 35 mV vdd step at N = 12** (logic bench `vdd_step`, tt and ff): lock
-  is lost about 70 cycles after the step and regained about 2 400 cycles later, locked
-  at the end as the case asks. The fb phase runs 46 ps early over 64 equal signs while
-  the slew gear (Ki 128 LSB a cycle) catches the filtered step's first slope, about
-  80 LSB a cycle at N = 12, and the lock rule counts that as a loss. The relock then
-  waits for the slope to fall below the lower steps' Ki (64 and 16 LSB a cycle).
-  Neither the slew gear nor the lock rule was changed here.
+- **Lock through a 35 mV vdd move** (logic bench `vdd_step` and `vdd_ramp`, every even
+  N at each corner's parameter set, the drive bench's supply paths in the plant; commit
+  10575fa): with the slew boost every ramp over 10 us holds lock (0 cycles unlocked;
+  before the boost up to 2,379). Every step but two still loses lock once and regains
+  it 135 to 2,237 cycles later (tt 581..2,077, ss 135..1,154, ff 1,076..2,237) against
+  the design review's 250, listed in signoff/pending: the step's fast part, about 0.6 %
+  of f within 17 to 38 cycles through the regulator's bias filters, runs the phase off
+  before the boost has matched it, and while the reference filter's slope lasts no
+  32-cycle window passes the lock rule. Without the hold-off below, every case regained
+  lock within 183 cycles, but lock rose on windows 500 ppm or more off.
 - The fine start's residual at N = 12 is limited by the count: one count of 384 is 0.26 %,
   about 9 fine units at the least fine span. The models here give at most 3 units.
 
