@@ -168,11 +168,12 @@ transistor runs.
 ## The loop bench's model run
 
 The loop bench compares the model with the transistor loop on the response to the same
-starting phase error (R7, D4). It calls:
+starting phase error at tt and ss (R7, D4), and at ff, where the in-lock run stands in,
+on the response to a 25 ps reference step in lock (E1). It calls:
 
 ```
 loop.run_fitted(params, folder, band, fine, fine_frac, tap, phase_start, cycles,
-                f_start=None, force_gear=2, ratio=24)
+                f_start=None, force_gear=2, ratio=24, step=None)
 ```
 
 `params` is the fit (`fit.load(path)` or `fit.run(corner, folder)`). The run starts as
@@ -184,7 +185,11 @@ reference edge and moves fb's first judged edge by about 2 ps for 0.3 ns), and t
 reference is moved from the first judged edge on so that its fb-to-ref time is
 PHASE_START. Give `f_start`, the transistor ring's measured frequency at that code (the
 loop bench's `f_start_ghz`), to centre f00 on it; the other parameters stay as fitted.
-TAP must be the fit's.
+TAP must be the fit's. `step=(K, S)` moves the reference S later from the Kth cycle after
+the first judged one on: at ff the model starts as the in-lock run did (its start code
+and the phase at its first judged edge) and takes the step 11 cycles later, at the same
+cycle as the transistors, so both have settled into their own limit cycle first. A model
+started at the step from the transistor integrator alone began a few ps off (F104).
 
 It returns, from the first judged cycle on, `fb_to_ref`, `e`, `code`, `gear`, `lock`
 and `t_ref`, and `phase_start`, `lock_cycle` (None if lock never rose), `lock_ppm` (the

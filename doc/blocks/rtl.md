@@ -21,6 +21,14 @@ use the same loop blocks.
 | `lartic_loop` | reset synchroniser, divider reset sequence, early flop, the three loop blocks | loop bench, model |
 | `lartic_cosim` | d_cosim wrapper of `lartic_loop`: one 32-bit input vector, six output ports | loop bench, model |
 
+The loop bench wraps `lartic_cosim` and `lartic_mon` once more, in
+`benches/loop_cosim.sv`: ngspice runs one Icarus simulation a process (F102), so the
+monitor that counts in the closed loop shares the loop's d_cosim instance. Its own input
+port (the ripple counter's q lines and a force that runs windows without lock) and output
+port (en, clear, done, flag, count) follow `lartic_cosim`'s in the deck's lists, in the
+order they are declared. It runs windows of W = 32 while lock is asserted, or forced, and
+drops one when neither holds, as `lartic_ctrl` does.
+
 ## Ports of lartic_ctrl
 
 | Port | Dir | Width | Meaning |
