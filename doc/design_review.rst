@@ -857,4 +857,10 @@ The project's own findings
        the gap from the two runs; if it moves the gap by more than a few %, the CI step
        goes down with it.
      - The loop bench at 3.3 and 2.5 ps at tt.
-     - Open (P23 in signoff/pending).
+     - Open (P23 in signoff/pending). At tt, 2.5 ps against 3.3 ps (run t25 of 2026-12-21
+       against the CI run of commit 387644a): start -23.1 against -25.2 ps, lock at cycle
+       46 against 48, lock_ppm 53.1 against 85.7, the model's gap 8.7 against 2.2 %, the
+       monitor 384 in both, spur -73.2 against -80.0 dBc, in-lock swing 4.00 against 4.21
+       ps pp. Every row holds at both steps, but the lock and agreement figures move by
+       more than a few %, so they carry that much of the step; a 2.5 ps CI step would
+       cost about 1.3 times the loop bench's steps (140,353 against 109,825 at tt).
