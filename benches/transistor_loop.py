@@ -417,9 +417,9 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
 
 
 # ---------------------------------------------------------------- in-lock run
-# Where the closed loop takes over 30 min, ten reference cycles started in lock stand in
-# for it on transistors (specification, "Verification"), the divider already running so
-# that no release falls inside the run
+# Where the closed loop takes over 30 min, cycles started in lock stand in for it on
+# transistors (specification, "Verification"): ten judged ones, then the monitor's window
+# and the step's response; the divider already runs, so no release falls inside the run
 LOCKSTART_RELEASE = 10e-9  # s: the divider released in the lock-start run
 LOCKSTART_CYCLES = 5       # reference cycles of the lock-start run: 3 with the divider running
 INLOCK_CYCLES = 10         # judged reference cycles: count, correction sign, spur

@@ -48,16 +48,12 @@ Only `SIGNOFF PASS` is a sign-off.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-21 on a clean clone of commit bfd3568
+The figures below are from the CI run of 2026-12-21 on a clean clone of commit 387644a
 (`.ci/run` with an empty HOME, that is `make check`: the tests, then `signoff run
 signoff/lartic.toml`), unless a row names another run. That run ended SIGNOFF FAIL for one
-reason: the monitor bench's ff, N = 12 run stopped in its 125 C trim (no band held 3 GHz:
-under signoff the trim's deck was left at -40 C, failure F101), so monitor_flag and
-monitor_quiet had no value there; they were met in the five other runs, and 14 of 21 rows
-were met with every other failing item on `signoff/pending`. Commit 99f2e6e fixes it; its
-own CI run had not ended when these pages were written, and the ff, N = 12 figures below
-come from a run outside signoff (f12), whose windows the CI run's own ff, N = 12 windows
-match (read from its VCD after it stopped: 384, 388, 380, flags 0, 1, 1). Each limit is the specification's row; "arch." marks
+reason: the faults group's planted slew fault no longer failed the check its entry named
+(F105; the entry is mended in commit 985c14f, whose faults group then passed on its own).
+Its spec group was OPEN: 18 of 21 rows met, the three flow rows pending. Each limit is the specification's row; "arch." marks
 a block budget of the architecture. Each row says whether it comes from the schematic
 (transistors), the model or the RTL.
 
@@ -92,7 +88,7 @@ a block budget of the architecture. Each row says whether it comes from the sche
 | Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
 | Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
 | Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
-| Monitor self-test, W = 64, T = 2: fine offsets worth +1 % and -1 % missed (monitor_flag) | 0 of 12; offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 % | 0 | tt, ss, ff at N = 12 and 24 (ff at N = 12: run f12 of 2026-12-21, outside signoff) | monitor bench: the tap on transistors at each code, then the front end on transistors and lartic_mon by d_cosim counting its copy |
+| Monitor self-test, W = 64, T = 2: fine offsets worth +1 % and -1 % missed (monitor_flag) | 0 of 12; offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 % | 0 | tt, ss, ff at N = 12 and 24 | monitor bench: the tap on transistors at each code, then the front end on transistors and lartic_mon by d_cosim counting its copy |
 | Flags at the locked code (monitor_quiet) | 0 of 6 windows, 0 of 4 mismatch seeds (tt, N = 24), 0 at ff 0.735 V 125 C (N = 12) | 0 | every corner and ratio | monitor bench, same runs |
 | Monitor reading against the frequency measured on the tap | within 0.89 counts | | every monitor run | monitor bench |
 | Band 0, fine 0 counted through the front end (16 cycles, design review E5) | 12.27 GHz read within 0.27; 9.17 GHz within 0.40; 7.95 GHz within 0.50 | | ff / tt / ss, N = 24 runs | monitor bench |

@@ -47,7 +47,7 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
 | Monitor counter hold, stopped | 25 | | | ns | ss 125 C and ff 0.735 V 125 C, every stopped state, mismatch seeds 1..10 (15 mV): no count changed and every held node stayed within 0.39 mV of its rail for the whole window (a lower bound); `python3 benches/ripple.py --seeds 10`, runs of 2026-12-21 |
 | Monitor counter, bit 0's top rate counted right | 6.5 | | | GHz | ff -40 C (4.5 at ss 125 C), against 6.14 and 4.2 GHz needed; 8 and 10 GHz (ff), 5.5 and 6.5 GHz (ss) also counted right; `python3 benches/ripple.py --rate` |
-| Monitor offset flagged, W = 64, T = 2 | | +-1.0 | | % of f | every corner, N = 12 and 24: offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 %, 12 of 12 flagged, no flag at the locked code (6 windows, 4 mismatch seeds at tt, ff 0.735 V 125 C); monitor bench, schematic (the tap on transistors, the front end on transistors counting its copy, lartic_mon by d_cosim), CI run of commit bfd3568 |
+| Monitor offset flagged, W = 64, T = 2 | | +-1.0 | | % of f | every corner, N = 12 and 24: offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 %, 12 of 12 flagged, no flag at the locked code (6 windows, 4 mismatch seeds at tt, ff 0.735 V 125 C); monitor bench, schematic (the tap on transistors, the front end on transistors counting its copy, lartic_mon by d_cosim), CI run of commit 387644a |
 | Monitor reading, W = 64 | 384 / 768 | | | counts | N = 12 / 24 at the locked code at every corner; within 0.89 of the count the tap's measured f gives; same run |
 | Band 0, fine 0 counted by the monitor front end | 7.95 | 9.17 | 12.27 | GHz | ss / tt / ff with the chosen tap, read over 16 cycles within 0.50 / 0.40 / 0.27 counts of the measured f (design review E5); same run |
 | DCO range over mismatch (32 seeds, 15 mV) | | | | | tt 25 C: f_high >= 8.058 GHz, f_low <= 2.779 GHz (+12 % on 2.482), overlap >= 0.632; dco bench, same run; at ff -40 C not run (signoff/pending, mismatch_range) |

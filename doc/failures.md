@@ -773,3 +773,35 @@ whose line the entry asked for. Cause: the slew boost (commit 10575fa) raises Ki
 long run, which carries the 5 us ramps without Kp x4. Fix: the entry names
 r9_sweep_n12_swing, which the product passes (3.38 ps pp) and the copy fails; the fault
 and the patch are unchanged.
+
+**F106. A slew load in a band hop's cycle overwrote the hop's step.** Symptom: in a
+logic bench ramp (tt, N = 16, +35 mV) the code fell 8 units where the hop should have
+moved it about 35, f went 16,400 ppm off and lock was lost. Cause: the slew gear's I load
+at a crossing fell in the same cycle as a band hop and replaced the hop's shifted I.
+Fix: no load in a hop's cycle (lartic_fac); the ramp cases then held lock (commit
+10575fa).
+
+**F107. With the boost from 34 equal signs a 1 ns reference step no longer lost lock.**
+Symptom: the RTL bench's forced_tracking_holds failed, 0 cycles unlocked after a 1 ns
+reference step, which must read as a loss. Cause: a boosted slew gear took the step back
+inside the 64-sign loss run. Fix: on the slew gear's first run the boost waits for 44
+equal signs (38 and 40 already lose lock); the case passes with 130 cycles unlocked.
+
+**F108. A boost from 8 equal signs on later runs held one fraction in a boosted limit
+cycle.** Symptom: r9_sweep_n24_swing rose to 19.80 ps pp (6.75 listed). Cause: a slew
+limit cycle with runs of 8 or more boosted itself again each run. Fix: later runs boost
+from 16 equal signs; the swing is back at 6.75 ps pp.
+
+**F109. Fast relocks during boosted swings raised lock on windows 500 ppm or more off.**
+Symptom: in the logic bench's vdd cases lock rose 4, 5 and 2 times (tt, ss, ff) on a
+32-cycle window whose mean frequency was 500 ppm or more off, while every case regained
+lock within 183 cycles. Cause: a boosted run swings f by thousands of ppm, beyond what the
+lock window's phase bound covers. Fix: no lock rise within 32 cycles of a run boosted x4
+(a held lock stays); 0 such rises since, but this is what leaves the step cases unlocked
+for 135 to 2,237 cycles (E2, listed).
+
+**F110. A settle-gear boost for acquisition during a ramp slowed normal relocks.**
+Symptom: trimmed_start_lock_n12 went to 48 of 144 starts late (with boosts at 4 and 2
+signs) and 4 of 144 with the lower step alone. Cause: the boost raised the settle gear's
+Ki on ordinary pull-ins, not only on ramps. Fix: removed; acquisition during a ramp is not
+achieved yet (E2).
