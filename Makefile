@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/lartic.toml
 CORNER   ?= tt_0p70_25c
 
-.PHONY: all loop dco supply monitor drive logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
+.PHONY: all loop dco supply supply-split monitor drive logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
 
 all: check
 
@@ -20,6 +20,11 @@ dco:
 ## Supply-induced jitter at one corner: 20 mV at 100 MHz on the tile supply, TIE at the root
 supply:
 	$(PYTHON) benches/supply.py --corner $(CORNER)
+
+## The supply jitter's budget split at one corner: the ripple on the regulator alone, the
+## buffer alone and the line drivers alone (reg_pp_ps, buf_pp_ps, lines_pp_ps), not in CI
+supply-split:
+	$(PYTHON) benches/supply.py --corner $(CORNER) --split --label split/$(CORNER)
 
 ## The monitor's self-test at one corner and ratio: locked code and +-1 % fine offsets
 RATIO    ?= 24

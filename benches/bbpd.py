@@ -115,11 +115,11 @@ def cycles_deck(c: dict, t_ref: list, fb_rise: list, fb_fall: list, tstop: float
 MAXSTEPS = ("2p", "1.5p", "2.5p", "1.2p")
 
 
-def run_deck(deck: str, folder: Path, name: str) -> str:
+def run_deck(deck: str, folder: Path, name: str, kind: str | None = None) -> str:
     last = None
     for ms in MAXSTEPS:
         try:
-            return spice.run(deck.replace("{MAXSTEP}", ms), folder, name)
+            return spice.run(deck.replace("{MAXSTEP}", ms), folder, name, kind=kind)
         except spice.BenchError as exc:
             log = folder / f"{name}.log"
             if not (log.exists() and "Timestep too small" in log.read_text()):

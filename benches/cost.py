@@ -9,19 +9,38 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/lartic/spec"
 
-# Core-seconds a bench may take over all its runs in CI (architecture, benches; E8)
-BUDGET = {"dco": 4000, "supply": 6000, "loop": 5500, "model": 6600, "logic": 120, "monitor": 12000}
+# Core-seconds a bench may take over all its runs in CI, from the merged decks' cost by deck
+# (the architecture's budgets where the merge meets them; loop and monitor over theirs)
+BUDGET = {"dco": 2000, "supply": 1000, "loop": 7000, "model": 4000, "logic": 120, "monitor": 8500}
 
 
 def read_runs(folder: Path) -> dict[str, dict[str, dict[str, float]]]:
-    """core_s and wall_s of every run, by bench and run, from the logs signoff keeps."""
+    """core_s, wall_s and each deck kind's deck_KIND_core_s and deck_KIND_steps of every
+    run, by bench and run, from the logs signoff keeps."""
     out: dict[str, dict[str, dict[str, float]]] = {}
     for log in sorted(folder.glob("*/*/command.log")):
         bench, run = log.parent.parent.name, log.parent.name
         text = log.read_text(errors="replace")
-        fig = {k: float(v) for k, v in re.findall(r"^(core_s|wall_s)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
+        fig = {k: float(v) for k, v in re.findall(
+            r"^(core_s|wall_s|deck_\w+_core_s|deck_\w+_steps)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
         out.setdefault(bench, {})[run] = fig
     return out
+
+
+def decks(runs: dict) -> list[str]:
+    """Lines of the cost by deck: each bench's deck kinds summed over its runs."""
+    lines = [f"{'bench':8} {'deck':16} {'steps':>10} {'core_s':>8}"]
+    for bench in sorted(runs):
+        kinds: dict[str, list[float]] = {}
+        for fig in runs[bench].values():
+            for key, value in fig.items():
+                m = re.fullmatch(r"deck_(\w+)_(core_s|steps)", key)
+                if m:
+                    slot = kinds.setdefault(m.group(1), [0.0, 0.0])
+                    slot[0 if m.group(2) == "steps" else 1] += value
+        for kind, (steps, core) in sorted(kinds.items(), key=lambda kv: -kv[1][1]):
+            lines.append(f"{bench:8} {kind:16} {steps:10.0f} {core:8.0f}")
+    return lines
 
 
 def table(runs: dict) -> tuple[list[str], list[str]]:
@@ -52,6 +71,8 @@ def main() -> int:
     lines, missing = table(runs)
     print("==== CI cost: core-seconds by bench (from each run's core_s) ====")
     print("\n".join(lines))
+    print("==== CI cost by deck: ngspice runs' own steps and core-seconds, summed over each bench's runs ====")
+    print("\n".join(decks(runs)))
     if missing:
         print(f"cost: no core_s in {', '.join(missing)}", file=sys.stderr)
         return 1

@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import merge  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
 
@@ -42,6 +43,11 @@ WORKERS = 2              # ngspice runs at a time
 LEAD_IN = 0.4e-9         # band 0, fine 0 before a group's first code
 START = 0.8e-9           # start-up added to a group's first dwell
 CELLS = ("lartic_reg", "lartic_dco", "lartic_buf")
+FINE_NETS = ["fA"] + ["fB"] * 63 + ["fC"] * 64   # the fine lines' nets, fine0..fine127
+
+# Deck kinds by run name, for the cost by deck
+KINDS = (("pu_", "power-up"), ("ends_", "ends"), ("sweep_", "sweep"), ("duty_", "duty"),
+         ("reference_", "reference"), ("seed", "seeds"))
 
 # mismatch seeds, at the typical corner's own point
 SEEDS = 32               # fixed seeds 1..SEEDS: 656 core-seconds with the reference at tt
@@ -81,7 +87,7 @@ def netlist(vsup: float, tap: int, ideal_reg: bool, cells: tuple = CELLS) -> str
     the caller."""
     reg, dco, buf = cells
     t0, t1 = tap & 1, tap >> 1
-    fine = " ".join(["fA"] + ["fB"] * 63 + ["fC"] * 64)
+    fine = " ".join(FINE_NETS)
     lines = [f".param vsup={vsup}",
              "Vdd vdd 0 {vsup}",
              "Ven en 0 {vsup}",
@@ -161,10 +167,23 @@ RSHUNT = ".option rshunt=1e10                $ 70 pA a node: off bank devices ma
 
 def deck(title: str, c: dict, temp: float, vsup: float, tap: int, ideal: bool,
          sched: list, runs: list, maxstep: str = MAXSTEP, cells: tuple = CELLS,
-         copies: str = "") -> str:
-    return (f"* {title}\n" + spice.KLU + RSHUNT + spice.header(c, temp) + spice.cells() + copies
+         copies: str = "", folder: Path | None = None) -> str:
+    """The deck of netlist, code_sources and control. With FOLDER (the run folder) the
+    cells come with the DCO's identical fine units merged, written there; without it,
+    as drawn. Mismatch COPIES are never merged."""
+    if folder is not None and copies:
+        raise spice.BenchError("a deck with mismatch copies is never merged: give no folder")
+    include = (spice.cells(merge=merge.fine_nets(FINE_NETS), folder=folder) if folder is not None
+               else spice.cells())
+    return (f"* {title}\n" + spice.KLU + RSHUNT + spice.header(c, temp) + include + copies
             + netlist(vsup, tap, ideal, cells) + code_sources(sched) + control(runs, maxstep)
             + ".end\n")
+
+
+def deck_kind(name: str) -> str:
+    """The kind of deck a run NAME of this bench is (power-up, ends, sweep, duty,
+    reference, seeds), else NAME itself."""
+    return next((kind for prefix, kind in KINDS if name.startswith(prefix)), name)
 
 
 def load(path: Path):
@@ -419,7 +438,7 @@ class Bench:
         self.t0 = time.time()
 
     def sim(self, name: str, text: str) -> str:
-        log = spice.run(text, self.dir, name)
+        log = spice.run(text, self.dir, name, kind=deck_kind(name))
         n = sum(int(float(s)) for s in spice.re.findall(r"^tran_steps\s*=\s*(\S+)", log, spice.re.M))
         with self.lock:
             self.steps += n
@@ -435,7 +454,7 @@ class Bench:
                       if not self.ideal else f"alter Vreg dc={vsup * (0.72 + 0.04 * tap)}")
             runs.append((f"{name}_t{tap}", PU_STOP, alters))
         text = deck(f"dco bench, power-up point vdd {vsup} V, {temp} C: f(band 0, fine 0) a tap",
-                    self.c, temp, vsup, 0, self.ideal, [(0.0, 0, 0)], runs)
+                    self.c, temp, vsup, 0, self.ideal, [(0.0, 0, 0)], runs, folder=self.dir)
         self.sim(name, text)
         f = {}
         for tap in TAPS:
@@ -450,7 +469,8 @@ class Bench:
         sched, wins = schedule(END_POINTS, 1.0e-9, FAST_NPER + FAST_NSETTLE)
         stop = wins[-1][3]
         text = deck(f"dco bench, end points at the operating point, tap {tap}",
-                    self.c, self.temp, self.vop, tap, self.ideal, sched, [(f"ends_t{tap}", stop, "")])
+                    self.c, self.temp, self.vop, tap, self.ideal, sched, [(f"ends_t{tap}", stop, "")],
+                    folder=self.dir)
         self.sim(f"ends_t{tap}", text)
         e = read_points(self.dir / f"ends_t{tap}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE)
         e[(0, 0)]["rise"] = rise_time(load(self.dir / f"ends_t{tap}.dat"), *wins[0][2:], self.vop)
@@ -466,7 +486,7 @@ class Bench:
         sched = [(0.0, 0, 0), (LEAD_IN, *sched[0][1:])] + sched[1:]
         text = deck(f"dco bench, band sweep at the operating point, tap {tap}, bands "
                     f"{pts[0][0]}..{pts[-1][0]}", self.c, self.temp, self.vop, tap, self.ideal,
-                    sched, [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p")
+                    sched, [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p", folder=self.dir)
         with self.lock:
             print(f"dco: {name} bands {pts[0][0]}..{pts[-1][0]}, max step {maxstep * 1e12:.2f} ps",
                   flush=True)
@@ -608,7 +628,8 @@ class Bench:
         maxstep = 1e-9 / e[(0, 0)]["f"] / STEPS_A_PERIOD
         text = deck(f"dco bench, mismatch {'reference, no offsets' if seed is None else f'seed {seed}'}"
                     f", tap {tap}", self.c, self.temp, self.vop, tap, self.ideal, sched,
-                    [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p", tuple(names), copies)
+                    [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p", tuple(names), copies,
+                    folder=self.dir if seed is None else None)
         self.sim(name, text)
         return read_points(self.dir / f"{name}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE, ring=True)
 

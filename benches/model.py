@@ -55,10 +55,21 @@ def edges_fb(rec: dict) -> np.ndarray:
     return np.asarray(rec["t_ref"]) - np.asarray(rec["fb_to_ref"])
 
 
-def run_long(params: dict, folder: Path, code: tuple, excite: float) -> dict:
+def natural_start(params: dict, folder: Path, code: tuple) -> dict:
+    """The dry runs the transfer and limit runs share: both start from the trimmed code
+    in tracking with phase error 0 (loop.run_fitted's start)."""
+    band, whole, frac = code
+    b, s = loop.fitted_start(params, band, whole, frac, params["tap"], ratio=RATIO)
+    start = loop.natural_phase(b, s, folder / "start", 0.0, "start", kind="start")
+    print(f"model: natural phase {start['natural'] * 1e12:.2f} ps at edge {start['edge']}, "
+          f"{start['steps']} steps", flush=True)
+    return start
+
+
+def run_long(params: dict, folder: Path, code: tuple, excite: float, start: dict) -> dict:
     """The model from the trimmed code in tracking, phase error 0, SETTLE cycles and
     then the measured cycles; with EXCITE (s rms) of white jitter on the reference from
-    the end of the settling on."""
+    the end of the settling on. START: natural_start's."""
     band, whole, frac = code
     n = SETTLE + (TRANSFER_CYCLES if excite else LIMIT_CYCLES)
     jitter = None
@@ -70,7 +81,7 @@ def run_long(params: dict, folder: Path, code: tuple, excite: float) -> dict:
     name = "transfer" if excite else "limit"
     print(f"model: {name} run, {n} cycles", flush=True)
     rec = loop.run_fitted(params, folder / name, band, whole, frac, params["tap"], 0.0, n,
-                          name=name, jitter=jitter)
+                          name=name, jitter=jitter, kind=name, start=start)
     print(f"model: {name} run done, {rec['steps']} steps, wall {rec['wall_s']:.0f} s", flush=True)
     return rec
 
@@ -121,7 +132,7 @@ def self_agreement(params: dict, folder: Path, code: tuple) -> tuple[float, floa
     print(f"model: self agreement, fine {codes[0]} and {codes[1]} (1/64), both at "
           f"{f_start / 1e9:.6f} GHz, {SELF_PHASE * 1e12:.0f} ps start", flush=True)
     runs = [loop.run_fitted(params, folder / f"self{i}", band, whole_i, frac_i, params["tap"],
-                            SELF_PHASE, SELF_CYCLES, f_start=f_start, name=f"self{i}")
+                            SELF_PHASE, SELF_CYCLES, f_start=f_start, name=f"self{i}", kind="self")
             for i, (whole_i, frac_i) in enumerate(codes)]
     for i, r in enumerate(runs):
         spice.emit(f"self{i}_phase_start_ps", r["phase_start"] * 1e12, "{:.2f}")
@@ -207,15 +218,17 @@ def main() -> None:
     spice.emit("start_fine", code[1] + code[2] / 64, "{:.4f}")
 
     # Run the excited loop beside the noiseless one and the self-agreement runs
+    start = natural_start(params, folder, code)
+
     def noiseless():
-        return run_long(params, folder, code, 0.0), self_agreement(params, folder, code)
+        return run_long(params, folder, code, 0.0, start), self_agreement(params, folder, code)
 
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        job_t = ex.submit(run_long, params, folder, code, a.excite_ps * 1e-12)
+        job_t = ex.submit(run_long, params, folder, code, a.excite_ps * 1e-12, start)
         job_n = ex.submit(noiseless)
         transfer = job_t.result()
         limit, (gap, gap_recovery, n_self) = job_n.result()
-    steps += limit["steps"] + transfer["steps"] + n_self
+    steps += start["steps"] + limit["steps"] + transfer["steps"] + n_self
 
     # Bandwidth: jitter transfer from the reference's phase to the output's
     x, y = settled(transfer)

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -18,6 +19,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import spice  # noqa: E402
 import dco  # noqa: E402
+import merge  # noqa: E402
 import mismatch  # noqa: E402
 import transistor_loop  # noqa: E402
 from monitor_logic import build_vvp, probes, windows  # noqa: E402
@@ -48,7 +50,7 @@ MAXSTEP_TOKEN = "{MAXSTEP}"
 TAP_START = 4e-9          # the tap deck: ring started and settled before the first code
 TAP_SETTLE = 2e-9         # each code settles this long before it is measured
 TAP_PERIODS = 64          # and is measured over 64 periods: two whole counter patterns
-TRIM_PERIODS = 32         # one pattern, where the trim's codes are measured to correct them
+TRIM_PERIODS = 32         # one pattern, where the trimmed code is measured to correct it
 TAP_MARGIN = 1.15         # over the trim's guess of the period
 BAND0_GUESS = 7e9         # band 0, fine 0: 7.0 GHz at the slowest (ss 125 C), so 64 periods fit
 T_RELEASE = 1e-9          # the tap deck's dividers leave reset once the ring runs
@@ -91,10 +93,13 @@ def code_sources(sched: list[tuple[float, int, int]]) -> tuple[list[str], list[s
 
 # ---------------------------------------------------------------- the DCO's tap
 def tap_deck(c: dict, temp: float | None, tap: int, codes: list[tuple[int, int, float]],
-             name: str, periods: int = TAP_PERIODS, f_step: float | None = None) -> tuple[str, list]:
+             name: str, folder: Path, periods: int = TAP_PERIODS,
+             f_step: float | None = None, merged: bool = True) -> tuple[str, list]:
     """Regulator, DCO and buffer with both dividers on the tap, both running (the feedback
     div2 into a divp-sized load, the monitor counting), as in a monitor window in lock:
-    each code (band, fine, guessed f) held TAP_SETTLE and then PERIODS guessed periods. Returns the deck and each code's measuring window (band, fine, start, stop)."""
+    each code (band, fine, guessed f) held TAP_SETTLE and then PERIODS guessed periods.
+    With MERGED the DCO's fine units are merged by the nets that step them alike, written
+    in FOLDER. Returns the deck and each code's measuring window (band, fine, start, stop)."""
     sched, wins, t = [], [], 0.0
     for k, (b, f, guess) in enumerate(codes):
         settle = TAP_START + TAP_SETTLE if k == 0 else TAP_SETTLE
@@ -107,7 +112,8 @@ def tap_deck(c: dict, temp: float | None, tap: int, codes: list[tuple[int, int, 
     L = [f"* monitor bench {name}: the tap at {len(codes)} codes, corner {c['name']}"
          + (f" at {temp:g} C" if temp is not None else "") + f", tap {tap}",
          spice.KLU.rstrip(), dco.RSHUNT.rstrip(), ".option method=trap",
-         spice.header(c, temp).rstrip(), spice.cells().rstrip(),
+         spice.header(c, temp).rstrip(),
+         (spice.cells(merge=merge.fine_nets(fine), folder=folder) if merged else spice.cells()).rstrip(),
          "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
          "Vbyp byp 0 0                       $ reference filter in, settled at the op",
          f"Vt0 vtrim0 0 {{{tap & 1}*vdd}}", f"Vt1 vtrim1 0 {{{tap >> 1}*vdd}}",
@@ -285,24 +291,30 @@ def judge(w: dict, f: float, ratio: int, window: int = WINDOW) -> dict:
 
 
 # ---------------------------------------------------------------- codes
-def offset_codes(points: list[tuple], band: int, code: float, f0: float) -> tuple[int, int]:
-    """Fine codes worth +OFFSET and -OFFSET of F0 on BAND from the trim's points (band,
-    fine, vreg, f): the quadratic through fine 0, 64 and 128, rounded away from CODE so
-    that each offset is at least the aim."""
+def trim_curve(points: list[tuple], band: int) -> np.ndarray:
+    """f (Hz) against the fine code on BAND from the trim's points (band, fine, vreg, f):
+    the quadratic's coefficients through fine 0, 64 and 128."""
     pts = sorted((k, f) for b, k, _, f in points if b == band)
     if len(pts) < 3:
         raise spice.BenchError(f"trim: {len(pts)} points on band {band}, 3 needed")
-    poly = np.polyfit([p[0] for p in pts], [p[1] for p in pts], 2)
+    return np.polyfit([p[0] for p in pts], [p[1] for p in pts], 2)
 
-    def code_for(f):
-        roots = [r.real for r in np.roots(poly - np.array([0, 0, f]))
-                 if abs(r.imag) < 1e-9 and -0.5 <= r.real <= 128.5]
-        if not roots:
-            raise spice.BenchError(f"band {band}: no fine code gives {f / 1e9:.4f} GHz")
-        return min(roots, key=lambda r: abs(r - code))
 
-    up = int(math.floor(code_for(f0 * (1 + OFFSET))))     # fewer capacitors: faster
-    down = int(math.ceil(code_for(f0 * (1 - OFFSET))))
+def code_for(poly: np.ndarray, f: float, near: float, band: int) -> float:
+    """The fine code at which BAND's curve POLY gives F, the root nearest NEAR."""
+    roots = [r.real for r in np.roots(poly - np.array([0, 0, f]))
+             if abs(r.imag) < 1e-9 and -0.5 <= r.real <= 128.5]
+    if not roots:
+        raise spice.BenchError(f"band {band}: no fine code gives {f / 1e9:.4f} GHz")
+    return min(roots, key=lambda r: abs(r - near))
+
+
+def offset_codes(points: list[tuple], band: int, code: float, f0: float) -> tuple[int, int]:
+    """Fine codes worth +OFFSET and -OFFSET of F0 on BAND from the trim's curve, rounded
+    away from CODE so that each offset is at least the aim."""
+    poly = trim_curve(points, band)
+    up = int(math.floor(code_for(poly, f0 * (1 + OFFSET), code, band)))     # fewer capacitors: faster
+    down = int(math.ceil(code_for(poly, f0 * (1 - OFFSET), code, band)))
     return max(0, up), min(128, down)
 
 
@@ -337,40 +349,51 @@ def trim(c: dict, folder: Path, ratio: int, reuse: bool) -> dict:
     return tr
 
 
-def run_deck(text: str, folder: Path, name: str, t0: float, vcd: bool = True) -> tuple:
-    """Run a deck; its waveforms (rows of t and the saved columns), its VCD and steps.
-    A front-end deck (its largest step a token) stopped with the time step too small is
-    rerun at the next of RETRY_STEPS; one whose operating point fails (seen with one
-    mismatch draw: the held TSPC nodes leave it singular) starts from zero node voltages
-    (uic), the counter and div2 held clear by the logic's undefined outputs."""
+def run_deck(text: str, folder: Path, name: str, t0: float, vcd: bool = True, *,
+             kind: str, drawn: str | None = None) -> tuple:
+    """Run a deck, its cost counted under KIND; its waveforms (rows of t and the saved
+    columns), its VCD and steps. A deck (its largest step a token) stopped with the time
+    step too small is rerun at the next of RETRY_STEPS; one whose operating point fails
+    (seen with one mismatch draw: the held TSPC nodes leave it singular) starts from zero
+    node voltages (uic), the counter and div2 held clear by the logic's undefined outputs.
+    A deck of merged cells stopped so is first rerun as DRAWN (the same deck with the
+    cells as drawn) at its own step. Each rerun is counted in RERUNS."""
     steps = 0
     if MAXSTEP_TOKEN in text:
         m = re.search(r"^\* largest step ([0-9.]+) ps", text, re.M)
         if not m:
-            raise spice.BenchError(f"{name}: a front-end deck without its largest step")
-        tries = [f"{float(m.group(1)) * k:.3f}p" for k in RETRY_STEPS]
+            raise spice.BenchError(f"{name}: a deck without its largest step")
+        tries = [(text, f"{float(m.group(1)) * k:.3f}p") for k in RETRY_STEPS]
+        if drawn is not None:
+            # The tap at 3 GHz moves by about 360 ppm from a 5 ps to a 3.85 ps step (tt,
+            # N = 12), and a merged deck can stop where the drawn one runs through
+            tries.insert(1, (drawn, tries[0][1]))
     else:
-        tries = [None]
+        tries = [(text, None)]
     uic, k = False, 0
     while True:
-        step = tries[k]
-        deck = text if step is None else text.replace(MAXSTEP_TOKEN, step + (" uic" if uic else ""))
-        print(f"monitor: {name} running{'' if step is None else f', largest step {step}'}"
-              f"{', from zero (uic)' if uic else ''} ({time.time() - t0:.0f} s)", flush=True)
+        source, step = tries[k]
+        deck = source if step is None else source.replace(MAXSTEP_TOKEN, step + (" uic" if uic else ""))
+        print(f"monitor: {name} ({kind}) running{'' if step is None else f', largest step {step}'}"
+              f"{', as drawn' if source is drawn else ''}{', from zero (uic)' if uic else ''} "
+              f"({time.time() - t0:.0f} s)", flush=True)
         try:
-            log = spice.run(deck, folder, name, progress=vcd)
+            log = spice.run(deck, folder, name, progress=vcd, kind=kind)
             break
         except spice.BenchError as exc:
             last = folder / f"{name}.log"
             said = last.read_text() if last.exists() else ""
             if step is not None and not uic and "Transient op failed" in said:
                 uic = True
+                count_rerun(kind, 0)
                 print(f"monitor: {name}: no operating point; starting from zero", flush=True)
                 continue
             if k + 1 == len(tries) or "Timestep too small" not in said:
                 raise
             done = re.findall(r"^tran_steps[ \t]*=[ \t]*([0-9.eE+]+)[ \t]*$", said, re.M)
-            steps += int(float(done[-1])) if done else 0
+            lost = int(float(done[-1])) if done else 0
+            steps += lost
+            count_rerun(kind, lost)
             print(f"monitor: {name} stopped with the time step too small: {exc}".splitlines()[0], flush=True)
             k += 1
     steps += int(spice.figures(log).get("tran_steps", 0))
@@ -391,12 +414,35 @@ def run_deck(text: str, folder: Path, name: str, t0: float, vcd: bool = True) ->
     return data, events, steps
 
 
+# Reruns by deck kind: runs stopped (or with no operating point) and the steps they took
+RERUNS: dict[str, list[int]] = {}
+_reruns_lock = threading.Lock()
+
+
+def count_rerun(kind: str, steps: int) -> None:
+    with _reruns_lock:
+        entry = RERUNS.setdefault(kind, [0, 0])
+        entry[0] += 1
+        entry[1] += steps
+
+
+def emit_reruns() -> None:
+    """A line a kind that was rerun, then the figure 'reruns' (0 when none was)."""
+    with _reruns_lock:
+        for kind, (runs, steps) in sorted(RERUNS.items()):
+            print(f"cost: {kind}: {runs} run(s) stopped and rerun, {steps} steps lost", flush=True)
+        spice.emit("reruns", sum(r for r, _ in RERUNS.values()), "{:d}")
+
+
 def tap_shapes(c: dict, temp: float | None, tap: int, codes: list, folder: Path, name: str,
-               t0: float, periods: int = TAP_PERIODS, f_step: float | None = None) -> tuple[list[dict], int]:
+               t0: float, periods: int = TAP_PERIODS, f_step: float | None = None, *,
+               kind: str) -> tuple[list[dict], int]:
     """The tap's shape at each of CODES (band, fine, guessed f) over PERIODS periods, from
-    one transient of the DCO on transistors."""
-    text, wins = tap_deck(c, temp, tap, codes, name, periods, f_step)
-    data, _, steps = run_deck(text, folder, name, t0, vcd=False)
+    one transient of the DCO on transistors (its cost under KIND)."""
+    text, wins = tap_deck(c, temp, tap, codes, name, folder, periods, f_step)
+    drawn, _ = tap_deck(c, temp, tap, codes, name, folder, periods, f_step, merged=False)
+    data, _, steps = run_deck(text, folder, name, t0, vcd=False, kind=kind,
+                              drawn=None if drawn == text else drawn)
     t, v, vreg = data[:, 0], data[:, 1], data[:, 2]
     out = []
     for b, f, a, z in wins:
@@ -412,19 +458,23 @@ def tap_shapes(c: dict, temp: float | None, tap: int, codes: list, folder: Path,
     return out, steps
 
 
-def corrected(codes: tuple[int, int, int], f: tuple[float, float, float], ft: float) -> tuple[int, int, int]:
-    """The locked code and the codes worth +-OFFSET from measured F at CODES (trimmed, up,
-    down): the locked code nearest FT, each offset the code nearest the locked one that
-    still moves f by at least OFFSET, by the slope between up and down."""
-    k, up, down = codes
-    slope = (f[1] - f[2]) / (down - up)          # Hz a unit; f falls with the code
-    if slope <= 0:
-        raise spice.BenchError(f"tap: f does not fall with the fine code ({f[1]:.4e} at {up}, "
-                               f"{f[2]:.4e} at {down})")
-    locked = k + int(round((f[0] - ft) / slope))
-    up_new = up + int(math.floor((f[1] - ft * (1 + OFFSET)) / slope))
-    down_new = down - int(math.floor((ft * (1 - OFFSET) - f[2]) / slope))
-    return (min(128, max(0, locked)), min(128, max(0, up_new)), min(128, max(0, down_new)))
+def corrected(points: list[tuple], band: int, code: int, f: float, ft: float) -> tuple[int, int, int]:
+    """The locked code and the codes worth +-OFFSET from F, the tap measured at the
+    trimmed CODE on BAND: the trim's curve scaled to pass through F, the locked code the
+    one nearest FT on it, each offset the code nearest the locked one that still moves f
+    by at least OFFSET.
+
+    The running dividers move f by a fraction of a percent from the trim's decks, nearly
+    alike at every code of a band (within 0.05 units at tt), so one code measured
+    corrects all three."""
+    poly = trim_curve(points, band)
+    at = float(np.polyval(poly, code))
+    if not (f > 0 and at > 0 and abs(f / at - 1) < 0.05):
+        raise spice.BenchError(f"tap: {f / 1e9:.5f} GHz at band {band}, fine {code}, more than "
+                               f"5 % from the trim's {at / 1e9:.5f} GHz")
+    aim = ft * at / f                               # the target on the trim's curve
+    locked = min(128, max(0, int(round(code_for(poly, aim, code, band)))))
+    return (locked, *offset_codes(points, band, locked, aim))
 
 
 def seed_cells(seed: int) -> tuple[str, str, str]:
@@ -473,16 +523,15 @@ def main() -> None:
                  ("fine_minus_trimmed", down)):
         spice.emit(k, v, "{:d}")
 
-    # The tap on transistors, loaded as in a window: at the trim's codes, then at the
-    # codes corrected from them (the running dividers move f by a few units)
-    first = [(band, locked), (band, up), (band, down)]
+    # The tap on transistors, loaded as in a window: at the trimmed locked code, then at
+    # the codes corrected from it (the running dividers move f by a few units)
     f_step = max([guess(tr["points"], band, up)] + ([BAND0_GUESS] if "count" in parts else []))
-    pre, steps = tap_shapes(c, None, tap, [(b, k, guess(tr["points"], b, k)) for b, k in first],
-                            folder, "tap_trim", t0, TRIM_PERIODS, f_step)
-    locked, up, down = corrected((locked, up, down), tuple(1 / sh["period"] for sh in pre), ft)
+    pre, steps = tap_shapes(c, None, tap, [(band, locked, guess(tr["points"], band, locked))],
+                            folder, "tap_trim", t0, TRIM_PERIODS, f_step, kind="tap-trim")
+    locked, up, down = corrected(tr["points"], band, locked, 1 / pre[0]["period"], ft)
     codes = [(band, locked), (band, up), (band, down)] + ([(0, 0)] if "count" in parts else [])
     shapes, n = tap_shapes(c, None, tap, [(b, k, guess(tr["points"], b, k)) for b, k in codes],
-                           folder, "tap", t0, TAP_PERIODS, f_step)
+                           folder, "tap", t0, TAP_PERIODS, f_step, kind="tap")
     steps += n
     for k, v in (("fine_locked", locked), ("fine_plus", up), ("fine_minus", down)):
         spice.emit(k, v, "{:d}")
@@ -491,23 +540,24 @@ def main() -> None:
     jobs = {}
     sched, stop = schedule(codes[:3])
     if "main" in parts:
-        jobs["main"] = count_deck(c, None, [(t, sh) for (t, _, _), sh in zip(sched, shapes)],
-                                  stop, ratio, vvp, "main")
+        jobs["main"] = ("windows", count_deck(c, None, [(t, sh) for (t, _, _), sh in zip(sched, shapes)],
+                                              stop, ratio, vvp, "main"))
     if "count" in parts:
         # One sequencer window at band 0, fine 0 (the tap choice's code), shorter than
         # the sequencer's 64 cycles: a dropped edge shows in any window
         stop0 = edge(START_EDGE + COUNT_WINDOW + 3) + 0.3e-9
-        jobs["count"] = count_deck(c, None, [(0.0, shapes[3])], stop0, ratio, vvp, "count",
-                                   req_at=edge(START_EDGE) - T_REF / 2, req_window=COUNT_WINDOW,
-                                   run=False)
+        jobs["count"] = ("band0", count_deck(c, None, [(0.0, shapes[3])], stop0, ratio, vvp, "count",
+                                             req_at=edge(START_EDGE) - T_REF / 2,
+                                             req_window=COUNT_WINDOW, run=False))
     if "seeds" in parts:
         stop1 = schedule(codes[:1])[1]
         for sd in SEEDS:
-            jobs[f"seed{sd}"] = count_deck(c, None, [(0.0, shapes[0])], stop1, ratio, vvp,
-                                           f"seed{sd}", cells=seed_cells(sd))
+            jobs[f"seed{sd}"] = ("seeds", count_deck(c, None, [(0.0, shapes[0])], stop1, ratio, vvp,
+                                                     f"seed{sd}", cells=seed_cells(sd)))
 
     def one(name):
-        return name, run_deck(jobs[name], folder, name, t0)
+        kind, text = jobs[name]
+        return name, run_deck(text, folder, name, t0, kind=kind)
 
     def s4_run():
         # The leakiest point: trim again at 125 C, then one window at its locked code
@@ -519,16 +569,15 @@ def main() -> None:
         up4, down4 = offset_codes(tr4["points"], tr4["band"], tr4["code"], ft)
         b4 = tr4["band"]
         fs4 = guess(tr4["points"], b4, up4)
-        pre4, n4 = tap_shapes(c, S4_TEMP, tr4["tap"], [(b4, k, guess(tr4["points"], b4, k))
-                                                       for k in (k4, up4, down4)], sub, "tap_trim", t0,
-                              TRIM_PERIODS, fs4)
-        code4 = corrected((k4, up4, down4), tuple(1 / sh["period"] for sh in pre4), ft)[0]
+        pre4, n4 = tap_shapes(c, S4_TEMP, tr4["tap"], [(b4, k4, guess(tr4["points"], b4, k4))],
+                              sub, "tap_trim", t0, TRIM_PERIODS, fs4, kind="hot-tap-trim")
+        code4 = corrected(tr4["points"], b4, k4, 1 / pre4[0]["period"], ft)[0]
         sh4, m4 = tap_shapes(c, S4_TEMP, tr4["tap"], [(b4, code4, guess(tr4["points"], b4, code4))],
-                             sub, "tap", t0, TAP_PERIODS, fs4)
+                             sub, "tap", t0, TAP_PERIODS, fs4, kind="hot-tap")
         n4 += m4
-        stop4 = schedule([(tr4["band"], code4)])[1]
-        text = count_deck(c, S4_TEMP, [(0.0, sh4[0])], stop4, ratio, build_vvp(sub), "s4")
-        data, vcd, n = run_deck(text, sub, "s4", t0)
+        stop4 = schedule([(b4, code4)])[1]
+        text = count_deck(c, S4_TEMP, [(0.0, sh4[0])], stop4, ratio, vvp, "s4")
+        data, vcd, n = run_deck(text, sub, "s4", t0, kind="hot")
         return (tr4, code4, sh4[0]), (data, vcd, n + n4)
 
     results, s4 = {}, None
@@ -609,6 +658,7 @@ def main() -> None:
     spice.emit("count_err_max", worst_err, "{:.2f}")
     spice.emit("steps", steps, "{:d}")
     spice.emit("wall_s", time.time() - t0, "{:.0f}")
+    emit_reruns()
     spice.emit_core_seconds()
 
 

@@ -16,6 +16,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
+import merge  # noqa: E402
 import spice  # noqa: E402
 import ring_noise  # noqa: E402
 
@@ -57,9 +58,25 @@ BAND_HZ = (1e4, 125e6)
 GRID_HZ = np.logspace(3, 9, 121)
 
 
+# Cost by deck: the kind each run counts under
+KINDS = {"start": "noise-start", "quiet": "noise-isf", "kicked": "noise-isf", "kvreg": "noise-kvreg",
+         "bias": "noise-ac", "reg_noise": "noise-reg"}
+
+
+def fine_nets(fine: int) -> list[str]:
+    """The nets of fine0..fine127 at code FINE: the lines on tied to fine_on, the rest to
+    fine_off, so that the DCO's units merge into one device a node and level."""
+    if not 0 <= fine <= 128:
+        raise spice.BenchError(f"fine code {fine}: 0..128")
+    return ["fine_on"] * fine + ["fine_off"] * (128 - fine)
+
+
 def drive_codes(band: int, fine: int) -> str:
+    """The band lines' sources, and the fine lines' two levels: a line at 0 V switches
+    its capacitor on."""
     return (spice.drive_bits("band", 6, band, active_low=True)
-            + spice.drive_bits("fine", 128, fine, thermo=True, active_low=True))
+            + "Vfine_on fine_on 0 0\n"
+            + "Vfine_off fine_off 0 {vdd}\n")
 
 
 def ring_lines(tap: int, band: int, fine: int, vreg: str) -> list[str]:
@@ -71,7 +88,7 @@ def ring_lines(tap: int, band: int, fine: int, vreg: str) -> list[str]:
          f"Vt1 vtrim1 0 {{{tap >> 1}*vdd}}"]
     L.append("Xreg vdd 0 en byp vtrim0 vtrim1 vreg lartic_reg" if vreg == "reg" else vreg)
     L += ["Vmd vreg vreg_dco 0                $ the ring's current",
-          f"Xdco vreg_dco 0 {spice.bus('band', 6)} {spice.bus('fine', 128)} ring lartic_dco",
+          f"Xdco vreg_dco 0 {spice.bus('band', 6)} {' '.join(fine_nets(fine))} ring lartic_dco",
           "Xbuf vreg vdd 0 ring root tap lartic_buf",
           "Croot root 0 20f                   $ clock root",
           "Ctap tap 0 2f                      $ divider clock inputs",
@@ -120,15 +137,18 @@ class Bench:
             log = (self.dir / f"{name}.log").read_text()
             spice.check_log(log, name)
         else:
-            log = spice.run(text, self.dir, name, progress=bool(progress))
+            log = spice.run(text, self.dir, name, progress=bool(progress), kind=KINDS[name])
         n = sum(int(float(s)) for s in re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M))
         self.steps += n
         if n:
             self.say(f"{name}: {n} steps")
         return log
 
-    def head(self, title: str, klu: bool = True) -> list[str]:
-        return [f"* {title}", (spice.KLU if klu else "") + spice.header(self.c) + spice.cells()]
+    def head(self, title: str, klu: bool = True, dco: bool = True) -> list[str]:
+        """Title, solver, corner and cells; with DCO, the DCO's units merged at the code."""
+        units = merge.fine_nets(fine_nets(self.fine)) if dco else None
+        return [f"* {title}", (spice.KLU if klu else "") + spice.header(self.c)
+                + spice.cells(merge=units, folder=self.dir if dco else None)]
 
     # ---------------------------------------------------------------- start run
     def start(self) -> dict:
@@ -276,7 +296,7 @@ class Bench:
         # 9e6 A^2/Hz (tt, instant 4 of 36), and its noise does not reach the held nodes
         L += ["Vdd vdd 0 {vdd}",
               "Vreg vreg 0 0.5 ac 1                $ vreg held; the noise deck's input",
-              f"Xdco vreg 0 {spice.bus('band', 6)} {spice.bus('fine', 128)} ring lartic_dco",
+              f"Xdco vreg 0 {spice.bus('band', 6)} {' '.join(fine_nets(self.fine))} ring lartic_dco",
               drive_codes(self.band, self.fine)]
         for j, node in enumerate(NODES):
             L += [f"Vn{j} {node} 0 0.25              $ node held",
@@ -295,7 +315,7 @@ class Bench:
         """The regulator's output noise with the ring as a noiseless resistive load."""
         load_ohm = s["vreg"] / s["current"]
         L = self.head(f"phase noise regulator: {self.c['name']}, tap {self.tap}, "
-                      f"load {load_ohm:.0f} Ohm", klu=False)
+                      f"load {load_ohm:.0f} Ohm", klu=False, dco=False)
         L += ["Vdd vdd 0 {vdd} ac 1",
               "Ven en 0 {vdd}",
               "Vbyp byp 0 0",

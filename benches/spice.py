@@ -1,6 +1,7 @@
 """ngspice plumbing for the benches"""
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import resource
@@ -76,20 +77,47 @@ def header(c: dict, temp: float | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def cells(candidates: str | None = None) -> str:
-    """The leaf cells: signoff's netlist, else every analog/lartic_*.sp but the top.
+def cell_files(candidates: str | None = None) -> list[Path]:
+    """The leaf cells' files: signoff's netlist, else every analog/lartic_*.sp but the top.
 
     While designing, CANDIDATES names a folder whose lartic_*.sp (a block under design)
     stand in for analog/'s files of the same name."""
     net = os.environ.get("SIGNOFF_NETLIST")
     if net and not candidates:
-        return f".include {net}\n"
+        return [Path(net)]
     cand = {p.name: p for p in Path(candidates).resolve().glob("lartic_*.sp")} if candidates else {}
-    out = []
-    for p in sorted((ROOT / "analog").glob("lartic_*.sp")):
-        if p.name != TOP.name:
-            out.append(f".include {cand.get(p.name, p)}")
-    return "\n".join(out) + "\n"
+    return [cand.get(p.name, p) for p in sorted((ROOT / "analog").glob("lartic_*.sp"))
+            if p.name != TOP.name]
+
+
+def cells(candidates: str | None = None, merge: dict[str, str] | None = None,
+          folder: Path | None = None) -> str:
+    """Include lines for the leaf cells (cell_files).
+
+    With MERGE (the DCO's fine port -> the net its instance gives it, merge.fine_nets),
+    the cells are read now and written to FOLDER with the DCO's identical fine units
+    merged: units on one ring node whose lines one net drives become one device of
+    summed fins. LARTIC_MERGE=off in the environment keeps every unit (to compare)."""
+    files = cell_files(candidates)
+    if merge is None or os.environ.get("LARTIC_MERGE", "").lower() == "off":
+        return "".join(f".include {p}\n" for p in files)
+    import merge as merging
+    if folder is None:
+        raise BenchError("a merged netlist needs the run folder to write it in")
+    text = "".join(p.read_text() + "\n" for p in files)
+    try:
+        merged, before, after = merging.merge_units(text, "lartic_dco", merge)
+    except merging.MergeError as exc:
+        raise BenchError(f"merging the DCO's units: {exc}") from exc
+    key = hashlib.sha1(merged.encode()).hexdigest()[:10]
+    path = Path(folder) / f"cells_merged_{key}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.exists():
+        tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(f"* Leaf cells with the DCO's fine units merged ({before} units as {after} devices)\n"
+                       + merged)
+        os.replace(tmp, path)
+    return f".include {path}\n"
 
 
 def top() -> str:
@@ -118,12 +146,18 @@ osdi {OSDI}
 """
 
 
-def run(deck: str, folder: Path, name: str, progress: bool = False) -> str:
+# Cost by deck kind: runs, steps, core-seconds and wall seconds of every ngspice run
+_costs: dict[str, list[float]] = {}
+_costs_lock = threading.Lock()
+
+
+def run(deck: str, folder: Path, name: str, progress: bool = False, kind: str | None = None) -> str:
     """Write NAME.sp and .spiceinit in FOLDER, run ngspice in batch mode, return the log.
 
     Raises BenchError on an ngspice error, a non-zero exit or a 'tran_end' short of
     'tran_stop' (both echoed by tran_control below). A run is bounded by its deck's stop
-    time, not by a wall-clock limit; signoff's bench minutes bound the whole bench."""
+    time, not by a wall-clock limit; signoff's bench minutes bound the whole bench. Its
+    steps and core-seconds count under KIND (default NAME) in the bench's cost by deck."""
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists() or init.read_text() != SPICEINIT:
@@ -134,29 +168,38 @@ def run(deck: str, folder: Path, name: str, progress: bool = False) -> str:
     path = folder / f"{name}.sp"
     path.write_text(deck)
     t0 = time.time()
-    if progress:
-        returncode, log = _run_streaming(path, folder, name, t0)
-    else:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True)
-        returncode, log = proc.returncode, proc.stdout + proc.stderr
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+    log = _read_streaming(proc, name, t0) if progress else proc.stdout.read()
+    proc.stdout.close()
+    # Reap it here: wait4 gives this run's own CPU time, whatever else runs beside it
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = returncode = os.waitstatus_to_exitcode(status)
+    core = usage.ru_utime + usage.ru_stime
     (folder / f"{name}.log").write_text(log)
     wall = time.time() - t0
+
+    # Count the run, a failed one too: a rerun's cost is the bench's
+    steps = re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M)
+    n = sum(int(float(s)) for s in steps if re.fullmatch(r"[-+0-9.eE]+", s))
+    with _costs_lock:
+        cost = _costs.setdefault(kind or name, [0, 0, 0.0, 0.0])
+        cost[0] += 1
+        cost[1] += n
+        cost[2] += core
+        cost[3] += wall
+    with open(folder / "steps.txt", "a") as fh:
+        fh.write(f"{name} kind={kind or name} steps={n} core_s={core:.1f} wall_s={wall:.1f}"
+                 f"{'' if returncode == 0 else f' exit={returncode}'}\n")
     if returncode != 0:
         raise BenchError(f"{name}: ngspice exit {returncode}; see {folder / (name + '.log')}")
     check_log(log, name)
-    steps = re.findall(r"^tran_steps\s*=\s*(\S+)", log, re.M)
-    n = sum(int(float(s)) for s in steps)
-    with open(folder / "steps.txt", "a") as fh:
-        fh.write(f"{name} steps={n} wall_s={wall:.1f}\n")
     return log
 
 
-def _run_streaming(path: Path, folder: Path, name: str, t0: float):
-    """Run ngspice and echo each `progress: T` line of its log as it comes (a deck made
-    with tran_control(..., progress=...) prints one at every stop)."""
-    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+def _read_streaming(proc, name: str, t0: float) -> str:
+    """ngspice's log, echoing each `progress: T` line as it comes (a deck made with
+    tran_control(..., progress=...) prints one at every stop)."""
     lines = []
     for line in proc.stdout:
         lines.append(line)
@@ -166,8 +209,7 @@ def _run_streaming(path: Path, folder: Path, name: str, t0: float):
                   f"wall {time.time() - t0:.0f} s", flush=True)
         elif line.startswith("progress_level:"):
             print(f"{name}: {line.split(':', 1)[1].strip()} V", flush=True)
-    proc.wait()
-    return proc.returncode, "".join(lines)
+    return "".join(lines)
 
 
 def check_log(log: str, name: str) -> None:
@@ -301,9 +343,22 @@ def core_seconds() -> float:
 _core_emitted = False
 
 
+def deck_costs() -> dict[str, tuple[int, int, float, float]]:
+    """Runs, steps, core-seconds and wall seconds of this bench's ngspice runs, by kind."""
+    with _costs_lock:
+        return {k: (int(v[0]), int(v[1]), v[2], v[3]) for k, v in _costs.items()}
+
+
 def emit_core_seconds() -> None:
-    """Print the bench's core-seconds as its last figure: 'core_s = N'."""
+    """Print the cost by deck kind ('deck_KIND_steps', 'deck_KIND_core_s'), then the
+    bench's core-seconds as its last figure: 'core_s = N'."""
     global _core_emitted
+    for kind, (runs, steps, core, wall) in sorted(deck_costs().items()):
+        print(f"cost: {kind}: {runs} run(s), {steps} steps, {core:.0f} core-s, {wall:.0f} s wall",
+              flush=True)
+        label = re.sub(r"\W", "_", kind)
+        emit(f"deck_{label}_steps", steps, "{:.0f}")
+        emit(f"deck_{label}_core_s", core, "{:.0f}")
     emit("core_s", core_seconds(), "{:.0f}")
     _core_emitted = True
 

@@ -13,6 +13,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import merge  # noqa: E402
 import spice  # noqa: E402
 import transistor_loop  # noqa: E402
 
@@ -24,15 +25,16 @@ T_RIPPLE_ON = 4e-9          # ring started and the buffer's self-bias settled (t
 SETTLE_CYCLES = 0.5         # ripple cycles left out after the ripple starts
 TIE_CYCLES = 4              # ripple cycles the TIE is taken over
 CROOT = "20f"               # the clock root, as the specification models it
-WORKERS = 4                 # ngspice runs at a time
+WORKERS = 2                 # ngspice runs at a time
 
 # The logic's line drivers: the kit's INVxK (K fingers of 3 rvt fins a side), sized so
 # that each band line settles well inside a reference cycle
 BAND_DRIVE = (1, 1, 2, 4, 8, 13)
 FINE_DRIVE = 1
 
-# Runs: which supplies carry the ripple (regulator, buffer, line drivers); lines_quiet,
-# the whole path with the drivers on a quiet copy, runs only when asked
+# Runs: which supplies carry the ripple (regulator, buffer, line drivers). The bench runs
+# the whole path; the budget split (one path at a time) and lines_quiet (the whole path
+# with the drivers on a quiet copy) run only when asked
 RUNS = {
     "all": ("reg", "buf", "lines"),
     "reg": ("reg",),
@@ -40,7 +42,8 @@ RUNS = {
     "lines": ("lines",),
     "lines_quiet": ("reg", "buf"),
 }
-DEFAULT_RUNS = ("all", "reg", "buf", "lines")
+DEFAULT_RUNS = ("all",)
+SPLIT_RUNS = ("reg", "buf", "lines")
 PATHS = ("reg", "buf", "lines")
 
 
@@ -114,13 +117,18 @@ def netlist(c: dict, tap: int, band: int, fine: int, rippled: tuple[str, ...]) -
     return "\n".join(L) + "\n"
 
 
-def deck(c: dict, tap: int, band: int, fine: int, name: str, rippled: tuple[str, ...]) -> str:
+def deck(c: dict, tap: int, band: int, fine: int, name: str, rippled: tuple[str, ...],
+         folder: Path) -> str:
+    """The deck of run NAME, its cells written to FOLDER with the DCO's fine units merged
+    as far as the line drivers tie their lines."""
     stop = t_stop()
     step = 1 / (RATIO * 250e6) / STEPS_A_CYCLE
     after = "\n".join(["set wr_singlescale", f"wrdata {name}.dat v(root) v(vreg) v(vdd_rip)"])
+    _, nets = line_drivers(band, fine, "vdd_q")
+    cells = spice.cells(merge=merge.fine_nets(nets[6:]), folder=folder)
     return (f"* supply bench {name}: ripple on {', '.join(rippled)}; {c['name']}, tap {tap}, "
             f"band {band}, fine {fine}\n"
-            + spice.KLU + ".option method=trap\n" + spice.header(c) + spice.cells() + kit_inverter()
+            + spice.KLU + ".option method=trap\n" + spice.header(c) + cells + kit_inverter()
             + netlist(c, tap, band, fine, rippled)
             + ".save v(root) v(vreg) v(vdd_rip)\n"
             + spice.tran_control("0.5p", f"{stop:.6e}", "0", f"{step * 1e12:.4f}p", after=after)
@@ -192,16 +200,24 @@ def measure(path: Path, vsup: float) -> dict:
             "vdd_ripple_mv": 1e3 * sine_amplitude(t, d[:, 3], F_RIPPLE, a, b)}
 
 
+def kind(name: str) -> str:
+    """The deck kind of ripple run NAME: the whole path, a path of the split, or its own."""
+    return "ripple" if name == "all" else "split" if name in SPLIT_RUNS else name
+
+
 def main() -> None:
     ap = argparse.ArgumentParser(description="supply-induced jitter at 6.0 GHz")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--label", default="", help="a run folder of its own, while designing")
-    ap.add_argument("--runs", default=",".join(DEFAULT_RUNS), help=f"runs to make, of {', '.join(RUNS)}")
+    which = ap.add_mutually_exclusive_group()
+    which.add_argument("--runs", default=",".join(DEFAULT_RUNS), help=f"runs to make, of {', '.join(RUNS)}")
+    which.add_argument("--split", action="store_true",
+                       help=f"the budget split: the runs {', '.join(SPLIT_RUNS)}, one supply path each")
     ap.add_argument("--band", type=int, default=None, help="skip the trim: band")
     ap.add_argument("--fine", type=int, default=None, help="skip the trim: fine code")
     ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
     args = ap.parse_args()
-    runs = [r for r in args.runs.split(",") if r]
+    runs = list(SPLIT_RUNS) if args.split else [r for r in args.runs.split(",") if r]
     unknown = [r for r in runs if r not in RUNS]
     if unknown:
         raise spice.BenchError(f"unknown run(s) {unknown}; known: {', '.join(RUNS)}")
@@ -223,7 +239,8 @@ def main() -> None:
     # Ripple runs, one a supply path
     def one(name: str) -> tuple[str, dict]:
         print(f"supply: run {name}, ripple on {', '.join(RUNS[name])} ({time.time() - t0:.0f} s)", flush=True)
-        log = spice.run(deck(c, tap, band, fine, name, RUNS[name]), folder, name)
+        log = spice.run(deck(c, tap, band, fine, name, RUNS[name], folder), folder, name,
+                        kind=kind(name))
         steps = spice.figures(log).get("tran_steps", 0)
         m = measure(folder / f"{name}.dat", vsup)
         print(f"supply: run {name} done, {steps:.0f} steps, {m['edges']} edges, "
@@ -234,7 +251,7 @@ def main() -> None:
     with cf.ThreadPoolExecutor(max_workers=min(WORKERS, len(runs))) as ex:
         res = dict(ex.map(one, runs))
 
-    # Figures: the whole path, then the split
+    # Figures a run
     print(f"supply: TIE at the root over {TIE_CYCLES} ripple cycles from "
           f"{window()[0] * 1e9:.1f} ns, mean period removed; {A_RIPPLE * 1e3:.0f} mV peak at "
           f"{F_RIPPLE / 1e6:.0f} MHz", flush=True)

@@ -15,6 +15,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
+import merge  # noqa: E402
 import dco  # noqa: E402
 import monitor_logic  # noqa: E402
 import measure  # noqa: E402
@@ -43,6 +44,12 @@ PHASE_AIM = 26e-12         # aimed at: the first cycle runs a few ps off the tar
 # Trim: the estimate from the end points fell within 0.15 band of the best band at tt,
 # ss and ff, so one band either side of it holds the target
 TRIM_BANDS = 1             # bands measured either side of the estimate
+
+# Supply gain at the trimmed band and code: the power-up run's deck on each tap, the ring
+# measured once it runs as the power-up run measures it
+SUPPLY_SETTLE = 4          # periods at the target after dco.PU_FROM before the window
+SUPPLY_PERIODS = 4         # periods measured a tap
+SUPPLY_SLOW = 1.35         # the window long enough for a ring this much slower (tap 0 of 3)
 
 # Start run: the ring started from its operating point, the divider held
 START_CYCLES = 3           # reference cycles; vreg settles within 1 ns with byp high
@@ -76,6 +83,18 @@ MODEL_CYCLES = CYCLES      # reference cycles of each model run, from its first 
 MODEL_PHASE = -PHASE_AIM   # the settling run's start: fb late, as in every transistor loop so far
 GAP_AVERAGE = 16           # cycles of the moving average the step gap is taken on
 
+# The DCO's fine lines: a line that sits at one level all run shares one net with the
+# others at its level, so that the cells' identical units merge (spice.cells)
+FINE_ON = "fine_on"        # lines held on (0 V)
+FINE_OFF = "fine_off"      # lines held off (vdd)
+OPEN_LOOP_NETS = ["fA"] + ["fB"] * 63 + ["fC"] * 64   # dco.netlist's fine nets, fine0..127
+# Where the logic drives the fine code, lines within FINE_WINDOW of the start code keep
+# their own nets; the lines outside are tied and the logic's outputs for them only sensed
+# (a run whose logic drives one away from its group fails). The tt loop drove codes 56..58
+# from 57, the slew gear on for 16 cycles of its 25 ps start: 8 either way is four times that
+FINE_WINDOW = 8
+HELD_PER_VCD = 64          # held lines a record (eprvcd takes at most 93 nets)
+
 LOOP_OPTIONS = [
     ".option rshunt=1e10                $ nodes between two off devices made the op singular at ff -40 C",
     ".option reltol=2e-3                $ as in the runs of 2026-12-20; F41's cure is the step",
@@ -98,6 +117,8 @@ def trim(c: dict, folder: Path, ratio: int) -> dict:
     ft = f_target(ratio) / 1e9
     b = dco.Bench(c["name"], c["temp"], ideal=False)
     b.dir = folder
+    b.sim = lambda name, text, *_, **__: open_loop_run(
+        text, folder, name, "power-up" if name.startswith("pu_") else "ends")
     tap, f_pu = b.power_up(float(c["vdd"]), float(c["temp"]))
     e = b.ends(tap)
 
@@ -116,7 +137,7 @@ def trim(c: dict, folder: Path, ratio: int) -> dict:
     text = dco.deck(f"loop bench trim: bands {bands[0]}..{bands[-1]} at fine 0, 64, 128, tap {tap}",
                     c, float(c["temp"]), float(c["vdd"]), tap, False, sched,
                     [("trim_bands", stop, "")])
-    spice.run(text, folder, "trim_bands")
+    open_loop_run(text, folder, "trim_bands", "trim")
     s = dco.read_points(folder / "trim_bands.dat", wins, float(c["vdd"]))
     points = [(x, k, s[(x, k)]["vreg"], s[(x, k)]["f"] * 1e9) for x in bands for k in (0, 64, 128)]
     write_trim_points(folder, points)
@@ -144,6 +165,20 @@ def trim(c: dict, folder: Path, ratio: int) -> dict:
     slope = float(np.polyval(np.polyder(poly), code)) * 1e9     # Hz a fine unit
     spice.emit("trim_code_open_loop", code, "{:.2f}")
     return dict(tap=tap, band=band, code=float(code), slope=slope, points=points)
+
+
+def open_loop_run(text: str, folder: Path, name: str, kind: str) -> str:
+    """Run a deck of the dco bench's (dco.deck) as run KIND, its DCO's units merged by the
+    three nets that drive its fine lines (OPEN_LOOP_NETS); return the log."""
+    plain = spice.cells()
+    if plain in text:
+        text = text.replace(plain, spice.cells(merge=merge.fine_nets(OPEN_LOOP_NETS), folder=folder), 1)
+    elif "cells_merged_" not in text:
+        raise spice.BenchError(f"{name}: the dco bench's deck does not include the cells as expected")
+    log = spice.run(text, folder, name, kind=kind)
+    steps = sum(int(float(x)) for x in spice.re.findall(r"^tran_steps\s*=\s*(\S+)", log, spice.re.M))
+    print(f"loop: {name} done, {steps} steps", flush=True)
+    return log
 
 
 def write_trim_points(folder: Path, points: list[tuple]) -> None:
@@ -187,6 +222,58 @@ def power_up_points(c: dict, folder: Path) -> list[tuple]:
     return out
 
 
+def supply_gain_deck(c: dict, t: dict, code: int, folder: Path) -> tuple[str, float, float]:
+    """The power-up run's netlist (dco.netlist: regulator, DCO, buffer) at the trimmed
+    band and fine CODE, one transient a tap as there. Returns the deck and the window
+    (start, stop in s) each tap's frequency and vreg are measured over."""
+    vdd = float(c["vdd"])
+    period = 1 / f_target(RATIO)
+    t_from = dco.PU_FROM + SUPPLY_SETTLE * period
+    stop = t_from + (SUPPLY_PERIODS + 1) * period * SUPPLY_SLOW
+    body = dco.netlist(vdd, 0, False)
+    bank = " ".join(OPEN_LOOP_NETS)
+    if bank not in body:
+        raise spice.BenchError("the dco bench's netlist no longer drives its fine lines from fA, fB and fC")
+    nets = fine_nets(code)
+    body = body.replace(bank, " ".join(nets), 1)
+    lines = [f"Vb{i} b{i} 0 {spice.line_level((t['band'] >> i) & 1, '{vsup}')}" for i in range(6)]
+    lines += [x.replace("{vdd}", "{vsup}") for x in fine_sources(nets, logic=False)]
+    runs = [(f"kv_t{tap}", stop, f"alter Vt0 dc={(tap & 1) * vdd}\nalter Vt1 dc={(tap >> 1) * vdd}")
+            for tap in dco.TAPS]
+    text = (f"* loop bench supply gain: band {t['band']}, fine {code}, taps {dco.TAPS[0]}..{dco.TAPS[-1]}\n"
+            + spice.KLU + dco.RSHUNT + spice.header(c)
+            + spice.cells(merge=merge.fine_nets(nets), folder=folder) + body + "\n".join(lines) + "\n"
+            + dco.control(runs) + ".end\n")
+    return text, t_from, stop
+
+
+def supply_gain_points(c: dict, folder: Path, window: tuple[float, float]) -> list[tuple]:
+    """The supply-gain run's points (vreg, f in Hz), one a tap, over WINDOW (s) as the
+    dco bench measures them; BenchError if a tap's run is missing."""
+    vdd = float(c["vdd"])
+    out = []
+    for tap in dco.TAPS:
+        path = folder / f"kv_t{tap}.dat"
+        if not path.exists():
+            raise spice.BenchError(f"no supply-gain run at {path}")
+        m = dco.measure(dco.load(path), window[0], window[1], vdd, SUPPLY_PERIODS, 0)
+        out.append((m["vreg"], m["f"] * 1e9))
+    return out
+
+
+def supply_gain(c: dict, folder: Path, t: dict, code: int) -> list[tuple]:
+    """Run the supply-gain deck at the trimmed band and fine CODE; its points (vreg, f in
+    Hz), one a tap, printed as they come."""
+    text, t_from, t_stop = supply_gain_deck(c, t, code, folder)
+    print(f"loop: supply gain at band {t['band']}, fine {code} on taps "
+          f"{dco.TAPS[0]}..{dco.TAPS[-1]}", flush=True)
+    spice.run(text, folder, "supply_gain", kind="supply-gain")
+    points = supply_gain_points(c, folder, (t_from, t_stop))
+    for tap, (v, f) in zip(dco.TAPS, points):
+        print(f"supply_gain_point: tap {tap}, vreg {v:.6f} V, {f / 1e9:.6f} GHz", flush=True)
+    return points
+
+
 def read_vreg(folder: Path) -> tuple[np.ndarray, np.ndarray]:
     """The closed loop's vreg (t s, V) from root.dat; BenchError without its column."""
     data = read_waves(folder / "root.dat", ROOT_COLUMNS)
@@ -207,15 +294,18 @@ def init_code(code0: int, f: float, slope: float) -> tuple[float, tuple[int, int
 
 
 # ---------------------------------------------------------------- shared deck parts
-def pll_lines(c: dict, tap: int, title: str, monitor: bool = False) -> list[str]:
-    """The loop's netlist head; MONITOR leaves mon_en and mon_clr to the monitor's logic."""
+def pll_lines(c: dict, tap: int, title: str, nets: list[str], folder: Path,
+              monitor: bool = False) -> list[str]:
+    """The loop's netlist head, the DCO's fine lines on NETS (fine_nets) and its units
+    merged by them; MONITOR leaves mon_en and mon_clr to the monitor's logic."""
     band = spice.bus("band", 6)
-    fine = spice.bus("fine", 128)
     m = spice.bus("m", 4)
     idle = [] if monitor else ["Vmen mon_en 0 0                    $ monitor idle",
                                "Vmclr mon_clr 0 {vdd}              $ monitor held clear"]
+    cells = spice.cells(merge=merge.fine_nets(nets), folder=folder)
+    fine = " ".join(nets)
     return [f"* {title}",
-            spice.KLU + spice.header(c), spice.cells(), spice.top(), *LOOP_OPTIONS,
+            spice.KLU + spice.header(c), cells, spice.top(), *LOOP_OPTIONS,
             "Vdd vdd 0 {vdd}                    $ tile supply; its current is the power",
             "Ven en 0 {vdd}",
             f"Vt0 vtrim0 0 {{{tap & 1}*vdd}}",
@@ -223,6 +313,159 @@ def pll_lines(c: dict, tap: int, title: str, monitor: bool = False) -> list[str]
             *idle,
             f"Xpll vdd 0 ref en byp vtrim0 vtrim1 {band} {fine} {m} div_rst mon_en mon_clr",
             "+ early fb fbb clk_root vreg q0 q1 q2 q3 lartic_pll"]
+
+
+# ---------------------------------------------------------------- fine lines
+def fine_window(code: int) -> tuple[int, int]:
+    """The fine lines LOW..HIGH-1 kept on their own nets around the start CODE."""
+    return max(0, code - FINE_WINDOW), min(128, code + FINE_WINDOW)
+
+
+def fine_nets(code: int, window: tuple[int, int] | None = None) -> list[str]:
+    """The nets of fine0..fine127. With no WINDOW the lines below CODE are on FINE_ON and
+    the rest on FINE_OFF; with WINDOW = (LOW, HIGH) the lines LOW..HIGH-1 keep their own
+    nets fine<k>, those below are on FINE_ON and those above on FINE_OFF."""
+    low, high = window if window is not None else (code, code)
+    if not 0 <= low <= high <= 128:
+        raise spice.BenchError(f"fine window {low}..{high - 1} lies outside the bank")
+    return [FINE_ON if k < low else FINE_OFF if k >= high else f"fine{k}" for k in range(128)]
+
+
+def fine_sources(nets: list[str], logic: bool) -> list[str]:
+    """Sources for the held nets: both where no LOGIC drives the fine lines; with LOGIC
+    (whose outputs drive the groups, fine_routes) only a net that NETS leave unused, since
+    the next deck's initial conditions, written by the start run, name both."""
+    return [f"V{net} {net} 0 {level}" + " " * (14 - len(net) - len(level)) + f"$ fine lines held {state}"
+            for net, level, state in ((FINE_ON, "0", "on"), (FINE_OFF, "{vdd}", "off"))
+            if not logic or net not in nets]
+
+
+def route_outputs(lines: list[str], rename: dict[str, str]) -> list[str]:
+    """The logic's lines with its output bridges' analog nets renamed by RENAME."""
+    out = []
+    for line in lines:
+        if line.startswith("Alg_out"):
+            head, rest = line.split("[", 1)
+            ins, rest = rest.split("]", 1)
+            nets, tail = rest.split("[", 1)[1].split("]", 1)
+            line = f"{head}[{ins}] [{' '.join(rename.get(n, n) for n in nets.split())}]{tail}"
+        out.append(line)
+    return out
+
+
+def fine_groups(nets: list[str]) -> dict[str, tuple[int, list[int]]]:
+    """The held groups among NETS: FINE_ON and FINE_OFF, each to the line whose logic
+    output drives the group's net (the one nearest the window, the first to leave) and
+    the group's other lines."""
+    out = {}
+    for net, pick in ((FINE_ON, max), (FINE_OFF, min)):
+        lines = [k for k, n in enumerate(nets) if n == net]
+        if lines:
+            driver = pick(lines)
+            out[net] = (driver, [k for k in lines if k != driver])
+    return out
+
+
+def fine_routes(nets: list[str]) -> dict[str, str]:
+    """The logic's fine outputs renamed for NETS: each held group's net driven by its
+    driver line's output, the group's other lines' outputs sent to sense nets
+    fine<k>_sense that load nothing."""
+    rename = {}
+    for net, (driver, others) in fine_groups(nets).items():
+        rename[f"fine{driver}"] = net
+        rename.update({f"fine{k}": f"fine{k}_sense" for k in others})
+    return rename
+
+
+def held_records(nets: list[str], name: str) -> list[str]:
+    """Control lines writing the logic's digital outputs for the held lines among NETS
+    to NAME_held<k>.vcd (eprvcd takes at most 93 nets a call)."""
+    base = mloop.DOUT["fine"][0]
+    probes = [f"d_o{base + k}" for k, n in enumerate(nets) if n in (FINE_ON, FINE_OFF)]
+    return [f"eprvcd {' '.join(probes[i:i + HELD_PER_VCD])} > {name}_held{i // HELD_PER_VCD}.vcd"
+            for i in range(0, len(probes), HELD_PER_VCD)]
+
+
+def read_held(folder: Path, nets: list[str], name: str) -> dict:
+    """The records held_records wrote, as one measure.read_vcd dict."""
+    count = sum(n in (FINE_ON, FINE_OFF) for n in nets)
+    ev = {}
+    for i in range(-(-count // HELD_PER_VCD)):
+        path = folder / f"{name}_held{i}.vcd"
+        try:
+            ev.update(measure.read_vcd(path))
+        except (OSError, measure.VcdError) as exc:
+            raise spice.BenchError(f"{name}: {path.name}: {exc}") from exc
+    return ev
+
+
+def check_held(ev: dict, nets: list[str], run: str) -> None:
+    """BenchError if, in a run's VCD (EV), the logic drove a held line (NETS) to a level
+    other than its group's driver line at any time, or a held line is not recorded.
+    In reset the logic drives every line off; the groups follow it through their
+    drivers."""
+    base = mloop.DOUT["fine"][0]
+    strays = []
+    for net, (driver, others) in fine_groups(nets).items():
+        for k in [driver] + others:
+            if f"d_o{base + k}" not in ev:
+                raise spice.BenchError(f"{run}: the logic's output for fine line {k} is not in the VCD")
+        lead = ev[f"d_o{base + driver}"]
+        if not np.any(lead[1] >= 0):
+            raise spice.BenchError(f"{run}: the logic never drove fine line {driver}")
+        for k in others:
+            ts, vs = ev[f"d_o{base + k}"]
+            times = np.unique(np.concatenate([ts, lead[0]]))
+            mine, group = measure.level_at((ts, vs), times), measure.level_at(lead, times)
+            away = times[(mine != group) & ((mine >= 0) | (group >= 0))]
+            if len(away):
+                strays.append(f"{k} at {away[0] * 1e9:.3f} ns")
+    if strays:
+        raise spice.BenchError(f"{run}: the logic drove held fine line(s) {', '.join(strays[:8])} "
+                               f"away from their merged group's level; widen the window")
+
+
+def code_range(ev: dict, run: str) -> tuple[int, int]:
+    """The lowest and highest fine code (0..128) the logic drove once it loaded the start
+    code (its code output from the first change after reset), where every bit is known."""
+    bits = [f"d_o{mloop.DOUT['code'][0] + i}" for i in range(8)]
+    if any(b not in ev for b in bits) or "d_rst_n" not in ev:
+        raise spice.BenchError(f"{run}: the logic's code or reset is not in the VCD")
+    t_rst = measure.rising(ev["d_rst_n"])
+    if len(t_rst) == 0:
+        raise spice.BenchError(f"{run}: the logic's reset never released")
+    times = np.unique(np.concatenate([ev[b][0] for b in bits]))
+    after = times[times > t_rst[0]]
+    if len(after) == 0:
+        raise spice.BenchError(f"{run}: the logic never loaded a code after its reset")
+    levels = np.array([measure.level_at(ev[b], after) for b in bits])
+    known = np.all(levels >= 0, axis=0)
+    if not np.any(known):
+        raise spice.BenchError(f"{run}: the logic's code was never known")
+    code = sum(levels[i][known].astype(np.int64) << i for i in range(8))
+    return int(code.min()), int(code.max())
+
+
+def fine_check(folder: Path, nets: list[str], window: tuple[int, int], name: str) -> None:
+    """Check run NAME's held fine lines (check_held on read_held) and print its window
+    and the codes its logic drove (its NAME.vcd)."""
+    check_held(read_held(folder, nets, name), nets, name)
+    try:
+        ev = measure.read_vcd(folder / f"{name}.vcd")
+    except (OSError, measure.VcdError) as exc:
+        raise spice.BenchError(f"{name}: {name}.vcd: {exc}") from exc
+    fine_figures(name, window, code_range(ev, name))
+
+
+def fine_figures(name: str, window: tuple[int, int], codes: tuple[int, int]) -> None:
+    """Print the fine window run NAME used and the lowest and highest code its logic drove."""
+    low, high = window
+    print(f"{name}: fine lines {low}..{high - 1} on their own nets, 0..{low - 1} held on, "
+          f"{high}..127 held off; the logic drove codes {codes[0]}..{codes[1]}", flush=True)
+    spice.emit(f"{name}_fine_window_low", low)
+    spice.emit(f"{name}_fine_window_high", high - 1)
+    spice.emit(f"{name}_fine_code_min", codes[0])
+    spice.emit(f"{name}_fine_code_max", codes[1])
 
 
 def monitor_lines(force: str | None) -> tuple[list[str], tuple[str, ...], tuple[str, ...]]:
@@ -255,16 +498,17 @@ def release_time(edge: int) -> float:
 
 
 # ---------------------------------------------------------------- start run
-def start_deck(c: dict, t: dict, code: int, name: str = "start", cycles: int = START_CYCLES,
-               release: float | None = None) -> str:
+def start_deck(c: dict, t: dict, code: int, folder: Path, name: str = "start",
+               cycles: int = START_CYCLES, release: float | None = None) -> str:
     """The whole netlist with the logic's outputs as sources at the trimmed codes, the
     divider held (or released at RELEASE, s); the ring starts from its operating point
     with the reference filter bypassed, as the sequencer leaves it. Writes the last
     point's node voltages, the running ring's, to NAME_ic.txt for the next run."""
     t_stop = T_REF0 + cycles * T_REF
     mm = RATIO // 2
+    nets = fine_nets(code)
     L = pll_lines(c, t["tap"], f"lartic loop {name}: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
-                  f"band {t['band']}, fine {code}")
+                  f"band {t['band']}, fine {code}", nets, folder)
     L += ["Vbyp byp 0 {vdd}                   $ filter bypassed: the sequencer's start-up",
           mloop.ref_pwl(cycles + 1, None, 0.0)]
     if release is None:
@@ -272,7 +516,7 @@ def start_deck(c: dict, t: dict, code: int, name: str = "start", cycles: int = S
     else:
         L.append(f"Vdivrst div_rst 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 10e-12:.4e} 0)")
     L += [f"Vband{i} band{i} 0 {{{spice.line_level((t['band'] >> i) & 1)}}}" for i in range(6)]
-    L += [f"Vfine{i} fine{i} 0 {{{spice.line_level(i < code)}}}" for i in range(128)]
+    L += fine_sources(nets, logic=False)
     L += [f"Vm{i} m{i} 0 {{{(mm >> i) & 1}*vdd}}" for i in range(4)]
     L.append("Ikick 0 xpll.dco_out PULSE(0 100u 10p 5p 5p 20p 1)   $ start kick on the ring")
     after = "\n".join(["set wr_singlescale",
@@ -365,17 +609,19 @@ def release_action(vdd: float) -> tuple[float, str]:
 
 
 # ---------------------------------------------------------------- closed loop
-def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
+def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int], nets: list[str], folder: Path,
               cycles: int = CYCLES) -> tuple[str, float]:
     """The closed loop from the running ring's voltages, the logic (VVP: build_logic)
-    forced into tracking from the code INIT (integer, 1/64 fraction); the reference is
-    moved just after the divider's release (release_action). The monitor counts one
-    window once lock is asserted, and the run ends where that window ends."""
+    forced into tracking from the code INIT (integer, 1/64 fraction), the fine lines on
+    NETS (fine_nets, fine_routes); the reference is moved just after the divider's
+    release (release_action). The monitor counts one window once lock is asserted, and
+    the run ends where that window ends."""
     n_edges = RELEASE_EDGE + 1 + cycles
     t_stop = T_REF0 + n_edges * T_REF
     fine_int, fine_frac = init
     L = pll_lines(c, t["tap"], f"lartic transistor loop: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
-                  f"band {t['band']}, fine {fine_int} + {fine_frac}/64, tracking", monitor=True)
+                  f"band {t['band']}, fine {fine_int} + {fine_frac}/64, tracking", nets, folder,
+                  monitor=True)
     # Keep byp high while the logic's reset holds band 0, as the sequencer leaves it
     L += [f"Vbyp byp 0 PWL(0 {{vdd}} {BYP_LOW:.4e} {{vdd}} {BYP_LOW + 100e-12:.4e} 0)",
           # Start from an operating point with every node held at the start run's last
@@ -392,9 +638,10 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
     undef.update({f"band{i}": spice.line_level((t["band"] >> i) & 1) for i in range(6)})
     undef.update({f"fine{i}": spice.line_level(i < fine_int) for i in range(128)})
     mon, more_in, more_out = monitor_lines(None)
-    L += mloop.logic_lines(vvp, RATIO, t["band"], fine_int, fine="thermo", vdd="vdd", undef=undef,
-                           fine_frac=fine_frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ,
-                           more_in=more_in, more_out=more_out)
+    logic = mloop.logic_lines(vvp, RATIO, t["band"], fine_int, fine="thermo", vdd="vdd", undef=undef,
+                              fine_frac=fine_frac, force_gear=GEAR_TRACKING, t_clkq=T_CLKQ,
+                              more_in=more_in, more_out=more_out)
+    L += route_outputs(logic, fine_routes(nets)) + fine_sources(nets, logic=True)
     L += mon
 
     d = mloop.DOUT
@@ -403,7 +650,7 @@ def loop_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int],
         [f"d_o{d['gear'][0] + i}" for i in range(2)] + \
         [f"d_o{d['code'][0] + i}" for i in range(8)] + \
         [f"d_o{d['band'][0] + i}" for i in range(6)] + monitor_logic.probes(MON_PREFIX)[1:]
-    after = "\n".join([f"eprvcd {' '.join(probes)} > loop.vcd",
+    after = "\n".join([f"eprvcd {' '.join(probes)} > loop.vcd", *held_records(nets, "loop"),
                        "set wr_singlescale",
                        "wrdata root.dat v(clk_root) i(Vdd) v(vreg) v(fb) v(ref)"])
     t_release, action = release_action(float(c["vdd"]))
@@ -478,20 +725,22 @@ def inlock_action(vdd: float) -> tuple[float, str]:
     return t_pause, "\n".join(lines)
 
 
-def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str, float]:
+def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int], nets: list[str], folder: Path,
+                edges: int = INLOCK_EDGES) -> tuple[str, float]:
     """The in-lock run from the lock-start run's end: the divider running, its reset,
     ratio and the band held by sources (the logic's own outputs for them drive no net:
     its reset would clear them under the running divider), the logic forced into
-    tracking at INIT (integer, 1/64 fraction) on the fine lines, the reference aligned to
-    fb (inlock_action) and stepped STEP later from STEP_EDGE on; the monitor counts one
-    window from the judged edges on (VVP: build_logic)."""
+    tracking at INIT (integer, 1/64 fraction) on the fine lines (NETS: fine_nets,
+    fine_routes), the reference aligned to fb (inlock_action) and stepped STEP later from
+    STEP_EDGE on; the monitor counts one window from the judged edges on (VVP:
+    build_logic). EDGES reference edges (fewer only to compare decks)."""
     code, frac = init
-    n_edges = INLOCK_EDGES
+    n_edges = edges
     t_stop = T_REF0 + n_edges * T_REF + 3e-9
     mm = RATIO // 2
     L = pll_lines(c, t["tap"], f"lartic loop in lock: N = {RATIO}, corner {c['name']}, tap {t['tap']}, "
                   f"band {t['band']}, fine {code} + {frac}/64, tracking, {STEP * 1e12:.0f} ps "
-                  f"reference step at edge {STEP_EDGE}", monitor=True)
+                  f"reference step at edge {STEP_EDGE}", nets, folder, monitor=True)
     L += ["Vbyp byp 0 0                       $ filter in, as after the start-up",
           ".include lockstart_ic.txt          $ the running ring and dividers, from the lock-start run",
           mloop.ref_pwl(n_edges + 2, STEP_EDGE, STEP),
@@ -508,15 +757,9 @@ def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str
 
     # Leave the logic's reset, ratio and band outputs open
     held = ["div_rst"] + [f"m{i}" for i in range(4)] + [f"band{i}" for i in range(6)]
-
-    def open_nets(line: str) -> str:
-        if not line.startswith("Alg_out"):
-            return line
-        head, nets, tail = line.rsplit("[", 1)[0], line.rsplit("[", 1)[1].split("]")[0], line.rsplit("]", 1)[1]
-        nets = " ".join(f"{n}_logic" if n in held else n for n in nets.split())
-        return f"{head}[{nets}]{tail}"
-
-    L += [open_nets(x) for x in logic]
+    rename = {n: f"{n}_logic" for n in held}
+    rename.update(fine_routes(nets))
+    L += route_outputs(logic, rename) + fine_sources(nets, logic=True)
     L += mon
 
     d = mloop.DOUT
@@ -524,7 +767,7 @@ def inlock_deck(c: dict, vvp: Path, t: dict, init: tuple[int, int]) -> tuple[str
         [f"d_o{d['gear'][0] + i}" for i in range(2)] + \
         [f"d_o{d['code'][0] + i}" for i in range(8)] + \
         [f"d_o{d['integ'][0] + i}" for i in range(d['integ'][1])] + monitor_logic.probes(MON_PREFIX)[1:]
-    after = "\n".join([f"eprvcd {' '.join(probes)} > inlock.vcd",
+    after = "\n".join([f"eprvcd {' '.join(probes)} > inlock.vcd", *held_records(nets, "inlock"),
                        "set wr_singlescale",
                        "wrdata inlock.dat v(clk_root) i(Vdd) v(fb) v(ref)"])
     t_pause, action = inlock_action(float(c["vdd"]))
@@ -639,16 +882,17 @@ def read_lockstart(c: dict, folder: Path) -> float:
     return RATIO / float(np.mean(np.diff(fb_up)))
 
 
-def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int,
-               measure_only: bool = False) -> tuple[float, tuple[int, int], dict, np.ndarray]:
-    """The lock-start run (divider released, no logic), then the in-lock run from its end.
-    Returns the ring's frequency at CODE, the start code (integer, 1/64 fraction), and
-    the in-lock run's record and integrator (report_inlock)."""
+def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int, measure_only: bool = False,
+               edges: int = INLOCK_EDGES) -> tuple[float, tuple[int, int], dict | None, np.ndarray | None]:
+    """The lock-start run (divider released, no logic), then the in-lock run of EDGES
+    reference edges from its end. Returns the ring's frequency at CODE, the start code
+    (integer, 1/64 fraction), and the in-lock run's record and integrator
+    (report_inlock; None for a run cut short to compare decks)."""
     if not measure_only:
         print(f"loop: lock-start run at fine {code}, divider released at "
               f"{LOCKSTART_RELEASE * 1e9:.0f} ns", flush=True)
-        spice.run(start_deck(c, t, code, name="lockstart", cycles=LOCKSTART_CYCLES,
-                             release=LOCKSTART_RELEASE), folder, "lockstart")
+        spice.run(start_deck(c, t, code, folder, name="lockstart", cycles=LOCKSTART_CYCLES,
+                             release=LOCKSTART_RELEASE), folder, "lockstart", kind="lockstart")
 
     # Start the logic at the code for the target, from fb's period at the trimmed code
     f = read_lockstart(c, folder)
@@ -659,20 +903,49 @@ def inlock_run(c: dict, folder: Path, vvp: Path, t: dict, code: int,
         spice.emit("inlock_fine_exact", exact, "{:.3f}")
     else:
         print("inlock_note: no slope given; the logic starts at the trimmed integer code", flush=True)
-    text, t_stop = inlock_deck(c, vvp, t, init)
+    window = fine_window(init[0])
+    nets = fine_nets(init[0], window)
+    text, t_stop = inlock_deck(c, vvp, t, init, nets, folder, edges)
     if measure_only:
         log = (folder / "inlock.log").read_text()
         spice.check_log(log, "inlock")
     else:
-        print(f"loop: in-lock run, {INLOCK_CYCLES} judged reference cycles, then the monitor's window "
-              f"with a {STEP * 1e12:.0f} ps reference step at edge {STEP_EDGE} ({t_stop * 1e9:.0f} ns)", flush=True)
-        log = spice.run(text, folder, "inlock")
+        what = (f"{INLOCK_CYCLES} judged reference cycles, then the monitor's window with a "
+                f"{STEP * 1e12:.0f} ps reference step at edge {STEP_EDGE}" if edges == INLOCK_EDGES
+                else f"cut to {edges} reference edges to compare decks")
+        print(f"loop: in-lock run, {what} ({t_stop * 1e9:.0f} ns); fine lines {window[0]}..{window[1] - 1} "
+              f"on their own nets", flush=True)
+        log = spice.run(text, folder, "inlock", kind="inlock")
+    fine_check(folder, nets, window, "inlock")
+    if edges < INLOCK_EDGES:
+        return f, init, None, None
     fig = spice.figures(log)
     period, shift = spice.need(fig, "inlock_fb_period_ns", "inlock_reference_shift_ps")
     spice.emit("inlock_fb_period_ns", period, "{:.5f}")
     spice.emit("inlock_reference_shift_ps", shift, "{:.1f}")
     rec, integ = report_inlock(c, folder)
     return f, init, rec, integ
+
+
+def edge_table(c: dict, folder: Path, name: str, columns: tuple[str, ...]) -> None:
+    """Write NAME_edges.csv from the run's waveforms NAME.dat (COLUMNS): each reference
+    edge's time, fb-to-ref (> 0 when fb rose first) and the fb period ending there, all
+    from interpolated half-swing crossings, to compare one deck against another."""
+    data = read_waves(folder / f"{name}.dat", columns)
+    t, half = data[:, 0], float(c["vdd"]) / 2
+    t_ref = rising(t, data[:, columns.index("ref")], half)
+    t_fb = rising(t, data[:, columns.index("fb")], half)
+    if len(t_fb) < 2 or len(t_ref) < 2:
+        raise spice.BenchError(f"{name}.dat: under two fb or reference edges")
+    with open(folder / f"{name}_edges.csv", "w") as fh:
+        fh.write("edge,t_ref_ns,fb_to_ref_ps,fb_period_ps\n")
+        for k, tr in enumerate(t_ref):
+            j = int(np.argmin(np.abs(t_fb - tr)))
+            if abs(t_fb[j] - tr) > T_REF / 2:
+                continue
+            period = (t_fb[j] - t_fb[j - 1]) * 1e12 if j else float("nan")
+            fh.write(f"{k},{tr * 1e9:.6f},{(tr - t_fb[j]) * 1e12:.4f},{period:.4f}\n")
+    print(f"compare: {name}_edges.csv, {len(t_ref)} reference edges, {len(t_fb)} fb edges", flush=True)
 
 
 def spur_dbc(t: np.ndarray, v: np.ndarray, f0: float) -> float:
@@ -820,24 +1093,28 @@ def window_figures(c: dict, rec: dict, col: dict, w: dict, k0: int, k1: int, run
 
 
 # ---------------------------------------------------------------- the model from the same start
-def fit_model(c: dict, folder: Path, t: dict) -> dict:
-    """The model fitted at the corner for the start at N = 24: the DCO from the trim's
-    points, kv from the power-up run's taps at band 0, fine 0, the divider and detector
-    by the fit's own decks (model/fit.py)."""
+def fit_model(c: dict, folder: Path, t: dict, code: int) -> dict:
+    """The model fitted at the corner for the start at N: the DCO from the trim's points,
+    kv from the supply-gain run at the trimmed band and fine CODE (kv_band0 beside it from
+    the power-up run at band 0, fine 0), the divider and detector by the fit's own decks
+    (model/fit.py)."""
     points = t.get("points") or read_trim_points(folder)
-    supply = power_up_points(c, folder)
+    supply = supply_gain(c, folder, t, code)
+    band0 = power_up_points(c, folder)
     try:
-        params = fit.run_loop_subset(c, folder / "fit", t["tap"], points, supply)
+        params = fit.run_loop_subset(c, folder / "fit", t["tap"], points, supply, band0, ratio=RATIO)
     except fit.FitError as exc:
         raise spice.BenchError(f"model fit: {exc}") from exc
     (folder / "fit" / "fit.json").write_text(json.dumps(params, indent=1))
-    d = params["dco"]["n24"]
+    d = params["dco"][f"n{RATIO}"]
     spice.emit("model_fit_f00_ghz", d["f00"] / 1e9, "{:.5f}")
     spice.emit("model_fit_kb", d["kb"], "{:.5e}")
     spice.emit("model_fit_kf", d["kf"], "{:.5e}")
-    print("model_fit_kv_run: power-up run, band 0, fine 0 on taps 0..3, slope of ln f at the "
-          "trim's vreg", flush=True)
+    print(f"model_fit_kv_run: supply-gain run, band {t['band']}, fine {code} on taps "
+          f"{dco.TAPS[0]}..{dco.TAPS[-1]} (the model's); model_fit_kv_band0: power-up run, band 0, "
+          f"fine 0 on the same taps; each the slope of ln f at the trim's vreg", flush=True)
     spice.emit("model_fit_kv", d["kv"], "{:.4f}")
+    spice.emit("model_fit_kv_band0", d["kv_band0"], "{:.4f}")
     spice.emit("model_fit_max_pct", d["max_pct"], "{:.4f}")
     spice.emit("model_fit_div2_ps", params["divider"]["t_div2_ps"], "{:.2f}")
     spice.emit("model_fit_divp_ps", params["divider"]["t_divp_ps"], "{:.2f}")
@@ -924,47 +1201,6 @@ def settling_figures(m: dict) -> None:
               flush=True)
 
 
-STAGES = ("trim", "start", "loop", "lockstart", "inlock")
-
-
-def stage_split(lines: list[str]) -> dict:
-    """Steps and wall seconds a stage from steps.txt lines ('NAME steps=N wall_s=W'):
-    the runs named after a stage, and trim for every other run (the dco bench's decks)."""
-    out = {k: [0, 0.0] for k in STAGES}
-    for line in lines:
-        parts = dict(x.split("=", 1) for x in line.split()[1:] if "=" in x)
-        if "steps" not in parts or "wall_s" not in parts:
-            raise spice.BenchError(f"steps.txt: unreadable line '{line}'")
-        name = line.split()[0]
-        key = name if name in STAGES else "trim"
-        out[key][0] += int(parts["steps"])
-        out[key][1] += float(parts["wall_s"])
-    return out
-
-
-def not_rerun(lines: list[str]) -> list[str]:
-    """The steps.txt lines of the runs --measure-only reuses: it reruns the trim, whose
-    lines would otherwise count twice."""
-    return [x for x in lines if x.split() and x.split()[0] in STAGES]
-
-
-def stages(folder: Path, more: dict | None = None) -> None:
-    """Print the steps, wall time and cost a step of each stage, and the totals. MORE
-    adds stages run in folders of their own (the model's fit and runs): name to
-    (steps, wall seconds)."""
-    lines = [x for x in (folder / "steps.txt").read_text().splitlines() if x.strip()]
-    split = stage_split(lines)
-    split.update({k: list(v) for k, v in (more or {}).items()})
-    for k, (n, w) in split.items():
-        if k not in ("trim", "start", "loop") and not n:
-            continue
-        spice.emit(f"{k}_steps", n, "{:.0f}")
-        spice.emit(f"{k}_wall_s", w, "{:.0f}")
-        if n:
-            spice.emit(f"{k}_ms_per_step", 1e3 * w / n, "{:.3f}" if w / n < 1e-3 else "{:.1f}")
-    spice.emit("steps", sum(n for n, _ in split.values()), "{:.0f}")
-
-
 def two_runs(process: str) -> bool:
     """Whether the two runs stand in for the whole loop at a corner of PROCESS."""
     if process not in TWO_RUNS_BY_PROCESS:
@@ -973,8 +1209,10 @@ def two_runs(process: str) -> bool:
 
 
 def main() -> None:
-    ap = argparse.ArgumentParser(description="the whole Lartic loop on transistors at N = 24")
+    global maxstep_given, RATIO
+    ap = argparse.ArgumentParser(description="the whole Lartic loop on transistors at N (24 in CI)")
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--ratio", type=int, default=RATIO, help="N, outside CI (CI runs 24)")
     ap.add_argument("--band", type=int, default=None, help="skip the trim: band")
     ap.add_argument("--code", type=float, default=None, help="skip the trim: fine code")
     ap.add_argument("--slope", type=float, default=None, help="skip the trim: Hz a fine unit")
@@ -982,6 +1220,10 @@ def main() -> None:
     ap.add_argument("--start-only", action="store_true", help="stop after the start run")
     ap.add_argument("--measure-only", action="store_true",
                     help="measure the finished transistor runs again (the model's fit and runs are rerun)")
+    ap.add_argument("--compare", type=int, default=None, metavar="CYCLES",
+                    help="the transistor decks alone, the closed loop (or in-lock run) cut to CYCLES "
+                         "reference cycles, their edges written to NAME_edges.csv: run once merged "
+                         "and once with LARTIC_MERGE=off to compare the decks; no figure")
     ap.add_argument("--label", default="", help="a run folder of its own, while designing")
     ap.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the release, at most")
     ap.add_argument("--maxstep", default=None, help="the transient's largest step (e.g. 5p), while designing")
@@ -992,39 +1234,41 @@ def main() -> None:
     runs.add_argument("--whole", action="store_true",
                       help="the whole closed loop on transistors at any corner (ff: outside CI)")
     args = ap.parse_args()
-    global maxstep_given
     maxstep_given = args.maxstep
+    RATIO = args.ratio
     c = spice.corner(args.corner)
     folder = spice.run_dir("loop", args.label)
     t0 = time.time()
     vdd = float(c["vdd"])
     mloop.RTL = Path(args.rtl).resolve()
-
-    # Start a fresh stage record; measuring again, keep the runs that are not rerun
-    record = folder / "steps.txt"
     if not args.measure_only:
-        record.write_text("")
-    elif args.band is None and record.exists():
-        record.write_text("".join(x + "\n" for x in not_rerun(record.read_text().splitlines())))
+        (folder / "steps.txt").write_text("")
 
     # Trim
     if args.band is not None:
         t = dict(tap=args.tap or 0, band=args.band, code=args.code, slope=args.slope)
     else:
-        print("loop: trimming band and fine code by open-loop runs", flush=True)
+        print(f"loop: trimming band and fine code for N = {RATIO} by open-loop runs", flush=True)
         t = trim(c, folder, RATIO)
     for k in ("tap", "band"):
         spice.emit(k, t[k])
     vvp = build_logic(folder)
 
     code0 = int(min(128, max(0, round(t["code"]))))
+    if args.compare:
+        supply_gain(c, folder, t, code0)
 
     # Two runs in place of the whole loop: in-lock on transistors, settling on the model
     if args.inlock or (two_runs(c["process"]) and not args.whole):
         print(f"loop: at {c['name']} the two runs stand in for the whole loop: the in-lock run on "
               f"transistors, the settling run with the fitted model", flush=True)
-        f_code0, init, rec, _ = inlock_run(c, folder, vvp, t, code0, args.measure_only)
-        params = fit_model(c, folder, t)
+        edges = INLOCK_EDGES if not args.compare else INLOCK_FIRST + args.compare + 1
+        f_code0, init, rec, _ = inlock_run(c, folder, vvp, t, code0, args.measure_only, edges)
+        if args.compare:
+            edge_table(c, folder, "inlock", INLOCK_COLUMNS)
+            spice.emit_core_seconds()
+            return
+        params = fit_model(c, folder, t, code0)
         m = run_model(params, folder, t, code0, f_code0, init, MODEL_PHASE)
         settling_figures(m)
 
@@ -1046,8 +1290,6 @@ def main() -> None:
         spice.emit("model_step_phase_ps", ms["fb_to_ref"][after] * 1e12, "{:.2f}")
         spice.emit("step_gap_pct", step_gap(response, ms["fb_to_ref"][after:], float(response[0]), folder),
                    "{:.1f}")
-        stages(folder, {"fit": (params["steps"], params["wall_s"]),
-                        "model": (m["steps"] + ms["steps"], m["wall_s"] + ms["wall_s"])})
         spice.emit("wall_s", time.time() - t0, "{:.0f}")
         spice.emit_core_seconds()
         return
@@ -1055,7 +1297,7 @@ def main() -> None:
     # Start run: the running ring and its frequency at the trimmed code
     if not args.measure_only:
         print(f"loop: start run at fine {code0} ({time.time() - t0:.0f} s)", flush=True)
-        spice.run(start_deck(c, t, code0), folder, "start")
+        spice.run(start_deck(c, t, code0, folder), folder, "start", kind="start")
     s = read_start(folder, vdd)
     exact, init = init_code(code0, s["f"], t["slope"])
     spice.emit("f_start_ghz", s["f"] / 1e9, "{:.5f}")
@@ -1063,21 +1305,29 @@ def main() -> None:
     spice.emit("vreg_drift_mv", s["drift"] * 1e3, "{:.3f}")
     spice.emit("fine_init_exact", exact, "{:.3f}")
     if args.start_only:
-        stages(folder)
         spice.emit("wall_s", time.time() - t0, "{:.0f}")
         spice.emit_core_seconds()
         return
 
     # Closed loop, the reference aimed just after the divider's release
-    text, t_stop = loop_deck(c, vvp, t, init, args.cycles)
+    window = fine_window(init[0])
+    nets = fine_nets(init[0], window)
+    cycles = args.compare or args.cycles
+    text, t_stop = loop_deck(c, vvp, t, init, nets, folder, cycles)
     if not args.measure_only:
-        print(f"loop: closed loop, at most {args.cycles} reference cycles after the release "
+        print(f"loop: closed loop, at most {cycles} reference cycles after the release "
               f"({t_stop * 1e9:.0f} ns), ended where the monitor's {MON_WINDOW}-cycle window in lock "
-              f"ends ({time.time() - t0:.0f} s)", flush=True)
-        log = spice.run(text, folder, "loop", progress=True)
+              f"ends; fine lines {window[0]}..{window[1] - 1} on their own nets ({time.time() - t0:.0f} s)",
+              flush=True)
+        log = spice.run(text, folder, "loop", progress=True, kind="loop")
     else:
         log = (folder / "loop.log").read_text()
         spice.check_log(log, "loop")
+    fine_check(folder, nets, window, "loop")
+    if args.compare:
+        edge_table(c, folder, "root", ROOT_COLUMNS)
+        spice.emit_core_seconds()
+        return
     fig = spice.figures(log)
     natural, shift = spice.need(fig, "phase_natural_ps", "reference_shift_ps")
     spice.emit("phase_natural_ps", natural, "{:.1f}")
@@ -1086,7 +1336,7 @@ def main() -> None:
 
     # The model from the same start, compared on the response to the starting phase error
     print(f"loop: the model from the same start ({time.time() - t0:.0f} s)", flush=True)
-    params = fit_model(c, folder, t)
+    params = fit_model(c, folder, t, code0)
     response = rec["fb_to_ref"][first:settled]
     phase = float(response[0])
     # Feed the model the transistor loop's vreg
@@ -1103,7 +1353,6 @@ def main() -> None:
           f"the model from its start, over the transistor's {settled - first} cycles to the one "
           f"after lock rose, on the {GAP_AVERAGE}-cycle moving average", flush=True)
     spice.emit("step_gap_pct", step_gap(response, m["fb_to_ref"], phase, folder), "{:.1f}")
-    stages(folder, {"fit": (params["steps"], params["wall_s"]), "model": (m["steps"], m["wall_s"])})
     spice.emit("wall_s", time.time() - t0, "{:.0f}")
     spice.emit_core_seconds()
 

@@ -21,7 +21,7 @@ import spice  # noqa: E402
 import measure  # noqa: E402
 import fit  # noqa: E402
 from loop import (T_REF, T_REF0, T_RST, REF_CROSS, T_AFTER, build_osdi, detector_delays,  # noqa: E402
-                  detector_lines, ref_edges)
+                  detector_lines, dco_lines, ref_edges)
 
 RATIOS = (12, 14, 16, 18, 20, 22, 24)
 LOCK_WINDOW = 32          # ref cycles: the lock detector's window
@@ -211,46 +211,6 @@ def describe(d: dict) -> str:
             f"{d['flip'] * 1e12:.3f} ps, decision {d['t_dec'] * 1e12:.1f} ps")
 
 
-def divider_states() -> str:
-    """The ÷M state table for XSPICE d_state: inputs m[3:0], output fb. State 0 is the
-    reset state (fb low); state (M, s) counts s = 0..M-1 with fb high for s < floor(M/2).
-    The first clock after reset enters (m, 0), so fb rises on it."""
-    index = {}
-    for m in range(6, 13):
-        for s in range(m):
-            index[(m, s)] = len(index) + 1
-    lines = [f"* lartic divp: M = 6..12, fb high floor(M/2) of M"]
-
-    def inputs(code):
-        return " ".join(str((code >> i) & 1) for i in (3, 2, 1, 0))
-
-    for code in range(16):
-        lines.append(f"0 0s {inputs(code)} -> {index.get((code, 0), 0)}")
-    for (m, s), k in index.items():
-        out = "1s" if s < m // 2 else "0s"
-        for code in range(16):
-            lines.append(f"{k} {out} {inputs(code)} -> {index[(m, (s + 1) % m)]}")
-    return "\n".join(lines) + "\n"
-
-
-def divider_sequence(table: str, m: int, clocks: int) -> list[int]:
-    """fb after each clock from the reset state, stepping the d_state table above."""
-    nxt, out = {}, {}
-    for line in table.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        left, right = line.split("->")
-        f = left.split()
-        state, level, bits = int(f[0]), f[1], f[2:]
-        out[state] = 1 if level.startswith("1") else 0
-        nxt[(state, int("".join(bits), 2))] = int(right)
-    state, seq = 0, []
-    for _ in range(clocks):
-        state = nxt[(state, m)]
-        seq.append(out[state])
-    return seq
-
-
 def euler_tour(ratios=RATIOS, start: int = 24) -> list[tuple[int, int]]:
     """Every ordered step (N1, N2), N1 != N2, once, in one chain from start back to
     start (Hierholzer's walk on the complete directed graph)."""
@@ -317,7 +277,7 @@ def entries_hex(entries) -> str:
 
 def logic_lines(vvp: Path, t_clkq: float = 20e-12, t_rise: float = 10e-12) -> list[str]:
     """lartic_model_ctrl by d_cosim, its inputs digital, and the bridges to the analog
-    nets it drives: band0..5 and code0..7 (DCO), vtrim0..1 and reg_en (regulator)."""
+    nets it drives: band0..5, code0..7 and m0..3 (DCO), vtrim0..1 and reg_en (regulator)."""
     din = ["d_ref_pd", "d_early_pd", "d_fb", "d_rst_n", "d_q0", "d_q1", "d_q2", "d_q3"]
     dout = [f"d_o{k}" for k in range(DOUT_W)]
     L = ["* ---- logic: model/lartic_model_ctrl.sv around lartic_ctrl, by d_cosim (Icarus) ----",
@@ -325,7 +285,7 @@ def logic_lines(vvp: Path, t_clkq: float = 20e-12, t_rise: float = 10e-12) -> li
          f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] lg_cosim",
          f'.model lg_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={t_clkq:g}']
     analog = []
-    for name in ("band", "code", "vtrim", "reg_en"):
+    for name in ("band", "code", "m", "vtrim", "reg_en"):
         lo, w = DOUT[name]
         analog += [(f"d_o{lo + i}", f"{name}{i}" if w > 1 else name) for i in range(w)]
     L.append(f"Alg_out [{' '.join(d for d, _ in analog)}] [{' '.join(a for _, a in analog)}] lg_dac")
@@ -351,11 +311,10 @@ def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
     v = [f"{x:.5f}" for x in dco["vreg"]]
     tap = (f"(v(vtrim1) > {{vdd/2}} ? (v(vtrim0) > {{vdd/2}} ? {v[3]} : {v[2]}) : "
            f"(v(vtrim0) > {{vdd/2}} ? {v[1]} : {v[0]}))")
-    # the divider's delays: ÷2 after a 1 ps bridge and 1 ps clock, ÷M in its clock delay
-    half_out = max(1e-12, dco["t_div2"] - 2e-12)
-    divp_clk = max(1e-12, dco["t_divp"])
     # the logic's reference input: the detector's, its bridge delay after ref's crossing
     t_logic_ref = T_REF0 + REF_CROSS + detector_delays(dco["flip"])[0] + T_AFTER
+    divider = dco_lines(dco, net("div_rst"), "dco_m", "dco_mon", dco["t_div2"], dco["t_divp"], tres,
+                        fb="d_fb")
     L = [f"* Lartic model loop around lartic_ctrl, corner {corner['name']}",
          ".control", f"pre_osdi {osdi}", ".endc",
          f".param vdd={vdd}",
@@ -363,33 +322,29 @@ def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
          # The equation has no stopped ring: with en low the DCO runs at a tenth of f00.
          f"Bvreg vreg 0 V = v(reg_en) > {{vdd/2}} ? {tap} : {dco['v_off']:.4f}",
          "Vfm fm 0 0",
-         "* ---- DCO: band and delta-sigma code bits summed into code volts ----",
+         "* ---- DCO: band, delta-sigma code and m bits summed into code volts ----",
          "Bband band 0 V = (" + " + ".join(f"{1 << i}*v(band{i})" for i in range(6)) + ")/{vdd}",
          "Bfine fine 0 V = (" + " + ".join(f"{1 << i}*v(code{i})" for i in range(8)) + ")/{vdd}",
-         "Ndco vreg band fine fm dco_out lartic_dco_m",
-         f".model lartic_dco_m lartic_dco f00={dco['f00']:.9g} vnom={dco['vnom']:.6g} "
-         f"kv={dco['kv']:.6g} kv2={dco['kv2']:.6g} kb={dco['kb']:.6g} kf={dco['kf']:.6g} "
-         f"kbv={dco['kbv']:.6g} kfv={dco['kfv']:.6g} vhi={{vdd}} w=0.05 tres={tres:g}",
+         "Bm dco_m 0 V = (" + " + ".join(f"{1 << i}*v(m{i})" for i in range(4)) + ")/{vdd}",
+         *divider,
          "* ---- reference and reset: crossings from a file (model/loop.py, deck) ----",
          "Aref [d_ref_x d_rst_x] ref_src",
          f'.model ref_src d_source(input_file="{ref_file}")',
          "Arst d_rst_x d_rst_n rst_bridge", ".model rst_bridge d_buffer(rise_delay=1p fall_delay=1p)",
          # Put a time point just after each rise of the logic's reference (loop.py, deck)
          f"Vbreak break 0 PWL(0 0 {t_logic_ref:.7e} 0 {t_logic_ref + T_REF:.7e} 0) r={t_logic_ref:.7e}",
+         "Aone d_one one_pu", ".model one_pu d_pullup",
+         "* ---- monitor front end: ÷2 with enable, 4-bit ripple counter, both cleared ----",
+         # The DCO lands a step on each of its edges from the clear on, while they are counted
+         f"Amon_any [{net('mon_en')} {net('mon_clr')}] d_mon_any mon_or",
+         ".model mon_or d_or(rise_delay=1p fall_delay=1p)",
+         "Amon_a [d_mon_any] [dco_mon] mon_dac",
+         ".model mon_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1p t_fall=1p)",
          "Ain [dco_out] [d_dco] in_adc",
          ".model in_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-         "Aone d_one one_pu", ".model one_pu d_pullup",
-         f"* ---- feedback divider: ÷2 then ÷M from m[3:0], cleared by div_rst; fitted delays ----",
-         f"Ahalf d_one d_dco NULL {net('div_rst')} d_half d_half_b ff_half",
-         f".model ff_half d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={half_out:.4g} "
-         f"fall_delay={half_out:.4g})",
-         ".model ff_t d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
-         f"Adivp [{' '.join(net('m', i) for i in (3, 2, 1, 0))}] d_half {net('div_rst')} [d_fb] divp",
-         f".model divp d_state(clk_delay={divp_clk:.4g} reset_delay=1p state_file=\"divp_states.txt\" "
-         "reset_state=0)",
-         "* ---- monitor front end: ÷2 with enable, 4-bit ripple counter, both cleared ----",
          f"Amon {net('mon_en')} {net('mon_en')} d_dco NULL {net('mon_clr')} d_mon d_mon_b ff_jk",
          ".model ff_jk d_jkff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+         ".model ff_t d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
          f"Acount0 d_one d_mon NULL {net('mon_clr')} d_q0 d_q0_b ff_t",
          f"Acount1 d_one d_q0_b NULL {net('mon_clr')} d_q1 d_q1_b ff_t",
          f"Acount2 d_one d_q1_b NULL {net('mon_clr')} d_q2 d_q2_b ff_t",
@@ -407,7 +362,7 @@ def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
 
     # Keep one analog vector: all of them took 0.12 GB a simulated microsecond
     L.append(".save v(done)")
-    # The DCO bounds the step at its edges; 1 ns only keeps a stopped DCO sampled
+    # The DCO bounds the step at the edges a bridge reads; 1 ns only keeps a stopped DCO sampled
     L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "1n", after=after,
                                 progress=progress, end_when=("v(done)", 0.5, 1)))
     L.append(".end")
@@ -621,7 +576,6 @@ def run_one(name: str, plan: Plan, corner: dict, dco: dict, folder: Path, osdi: 
     folder.mkdir(parents=True, exist_ok=True)
     entries, steps = schedule(name, plan.slot, start=plan.start, settle=plan.settle)
     (folder / "bus_writes.hex").write_text(entries_hex(entries))
-    (folder / "divp_states.txt").write_text(divider_states())
     cycles = plan.search_bound + entries[-1][1] + 8
     t_stop = T_REF0 + cycles * T_REF
     progress = list(np.arange(1, int(t_stop / 1e-6) + 1) * 1e-6)
@@ -630,7 +584,7 @@ def run_one(name: str, plan: Plan, corner: dict, dco: dict, folder: Path, osdi: 
     print(f"{name}: {len(steps)} steps of {plan.slot} cycles, at most {cycles} ref cycles; "
           f"running in {folder}", flush=True)
     t0 = time.time()
-    log = spice.run(text, folder, name, progress=True)
+    log = spice.run(text, folder, name, progress=True, kind="relock")
     wall = time.time() - t0
     fig = spice.figures(log)
     if "tran_ended_early" not in fig:

@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import merge  # noqa: E402
 import spice  # noqa: E402
 
 # DCO fit points
@@ -212,6 +213,29 @@ def load(path: Path) -> dict:
 
 
 # ---------------------------------------------------------------- transistor runs
+def merged_dco(text: str, folder: Path) -> str:
+    """TEXT with its cells included with the DCO's identical fine units merged (written
+    to FOLDER), by the nets its Xdco line gives fine0..fine127; TEXT as it is when it
+    has no DCO or its cells are merged already. The dco bench's decks drive the lines by
+    three nets (fine 0, 1..63, 64..127), so each becomes at most three devices a node."""
+    rows = [ln.split() for ln in text.splitlines() if ln.split()[:1] and ln.split()[0].lower() == "xdco"]
+    if not rows:
+        return text
+    # Xdco vreg vss band0..5 fine0..127 out cell
+    if len(rows) != 1 or len(rows[0]) != 139:
+        raise FitError(f"{len(rows)} DCO instances, or one of {len(rows[0])} words: one of 139 needed")
+    plain = spice.cells()
+    if text.count(plain) == 0 and "cells_merged_" in text:
+        return text                                 # merged by the bench that made it
+    if text.count(plain) != 1:
+        raise FitError("the deck does not include the cells once as spice.cells() gives them")
+    try:
+        nets = merge.fine_nets(rows[0][9:137])
+    except merge.MergeError as exc:
+        raise FitError(str(exc)) from exc
+    return text.replace(plain, spice.cells(merge=nets, folder=folder))
+
+
 class Runs:
     """The fit's transistor runs at one corner, in one folder, at most two at a time."""
 
@@ -220,6 +244,7 @@ class Runs:
         self.dco = dco
         self.c = c
         self.dir = folder
+        folder.mkdir(parents=True, exist_ok=True)      # the merged cells are written here first
         self.vdd = float(c["vdd"])
         self.temp = float(c["temp"])
         self.steps = 0
@@ -231,12 +256,19 @@ class Runs:
         print(f"fit: {name} done, {n} steps (total {self.steps}), wall {time.time() - self.t0:.0f} s",
               flush=True)
 
+    def sim(self, name: str, text: str, kind: str, folder: Path | None = None) -> str:
+        """Run one deck in FOLDER (default the fit's) under KIND, the DCO's units merged."""
+        folder = folder or self.dir
+        log = spice.run(merged_dco(text, folder), folder, name, kind=kind)
+        self.note(name, log)
+        return log
+
     def tap_and_ends(self) -> tuple[int, dict]:
         """The tap the sequencer chooses at the corner, and the bank's end points there
         (the dco bench's own decks)."""
         b = self.dco.Bench.__new__(self.dco.Bench)
         b.c, b.temp, b.ideal, b.vop, b.dir = self.c, self.temp, False, self.vdd, self.dir
-        b.sim = lambda name, text: self.note(name, spice.run(text, self.dir, name))
+        b.sim = lambda name, text: self.sim(name, text, "fit-tap" if name.startswith("pu_") else "fit-ends")
         tap, _ = b.power_up(self.vdd, self.temp)
         return tap, b.ends(tap)
 
@@ -260,8 +292,7 @@ class Runs:
         text = self.dco.deck(f"model fit: N = {ratio}, bands {bands[0]}..{bands[-1]}, "
                              f"vdd {vsup:.3f} V, tap {tap}", self.c, self.temp, vsup, tap,
                              False, sched, [(name, wins[-1][3], "")])
-
-        self.note(name, spice.run(text, self.dir, name))
+        self.sim(name, text, "fit-dco")
         s = self.dco.read_points(self.dir / f"{name}.dat", wins, vsup)
         return [(b, k, vsup, m["vreg"], m["f"] * 1e9) for (b, k), m in sorted(s.items())]
 
@@ -270,7 +301,7 @@ class Runs:
         import divider
         text, t_rst, _ = divider.chain_deck(self.c, DIVIDER_M)
         name = f"chain_m{DIVIDER_M}"
-        self.note(name, spice.run(text, self.dir, name))
+        self.sim(name, text, "fit-divider")
         t, d2q, out, _, _ = (np.array(x) for x in divider.read_wr(self.dir / f"{name}.txt"))
         half = self.vdd / 2
         per2 = 1.0 / (2 * DIVIDER_M * divider.F_REF)
@@ -301,8 +332,8 @@ class Runs:
         rises = [tr - x for tr, x in zip(t_ref, seq)]
         falls = [r + T / 2 for r in rises]
         name = "detector_coarse"
-        self.note(name, bbpd.run_deck(bbpd.cycles_deck(self.c, t_ref, rises, falls, t_ref[-1] + T,
-                                                       [{}], name), folder, name))
+        self.detector_run(bbpd, bbpd.cycles_deck(self.c, t_ref, rises, falls, t_ref[-1] + T, [{}], name),
+                          folder, name)
         dec = bbpd.decisions(bbpd.load(folder, name), "v(early0)", t_ref, [T] * len(t_ref), self.vdd)
         lv = [d[0] for d, s in zip(dec, test) if s]
         td = [d[1] for d, s, x in zip(dec, test, seq) if s and abs(x) >= 5e-12]
@@ -314,11 +345,16 @@ class Runs:
         fine = [centre + k * FINE_STEP for k in range(-8, 9)]
         seq, test, t_ref, rises, falls = bbpd.sweep_cycles(fine, T, -T / 4)
         name = "detector_fine"
-        self.note(name, bbpd.run_deck(bbpd.cycles_deck(self.c, t_ref, rises, falls, t_ref[-1] + T,
-                                                       [{}], name), folder, name))
+        self.detector_run(bbpd, bbpd.cycles_deck(self.c, t_ref, rises, falls, t_ref[-1] + T, [{}], name),
+                          folder, name)
         dec = bbpd.decisions(bbpd.load(folder, name), "v(early0)", t_ref, [T] * len(t_ref), self.vdd)
         lv = [d[0] for d, s in zip(dec, test) if s]
         return dict(flip_ps=1e12 * flip_lead(fine, lv), decision_ps=1e12 * float(np.max(td)))
+
+    def detector_run(self, bbpd, deck: str, folder: Path, name: str) -> None:
+        """One detector deck as the bbpd bench runs it (its maximum steps in turn while a
+        run stops with 'Timestep too small'), counted under fit-detector."""
+        self.note(name, bbpd.run_deck(deck, folder, name, kind="fit-detector"))
 
 
 def run(c: dict, folder: Path) -> dict:
@@ -364,34 +400,57 @@ def run(c: dict, folder: Path) -> dict:
     return out
 
 
-def run_loop_subset(c: dict, folder: Path, tap: int, trim_points: list[tuple],
-                    supply_points: list[tuple] | None = None) -> dict:
-    """The part of the fit that the loop bench's model run at N = 24 needs: the DCO near
-    the trimmed code from the trim's own points (band, fine, vreg, f in Hz, at the
-    corner's supply; fit_dco_held), and the divider and detector by this module's decks,
-    two at a time. SUPPLY_POINTS (vreg, f in Hz, one band and fine code at several
-    vreg), when given, set kv at the trim's vreg (supply_slope). The parameters as run()
-    gives them, the DCO under n24 alone."""
-    # Fit the DCO first: a refusal spends no run
+def loop_subset_dco(trim_points: list[tuple], supply_points: list[tuple] | None,
+                    band0_points: list[tuple] | None = None) -> dict:
+    """The loop bench's DCO near the trimmed code: f00, kb and kf from the trim's own
+    points (band, fine, vreg, f in Hz, at the corner's supply; fit_dco_held); kv, the
+    supply gain the model runs with, at the trim's vreg from SUPPLY_POINTS (vreg, f in
+    Hz: the trimmed band and code at several vreg; supply_slope); kv_band0 the same from
+    BAND0_POINTS (band 0, fine 0), when given, to show beside it. FitError on a missing
+    or garbled input."""
     if not trim_points:
         raise FitError("no trim points")
+    if not supply_points:
+        raise FitError("no supply points at the trimmed band and code: kv there needs them")
     b, k, v, f = zip(*trim_points)
     p = fit_dco_held(b, k, v, f)
     p["bands"] = [int(min(b)), int(max(b))]
-    if supply_points:
-        sv, sf = zip(*supply_points)
-        p["kv"] = supply_slope(sv, sf, p["vnom"])
+    p["kv"] = supply_slope(*vreg_and_f(supply_points, "supply"), p["vnom"])
+    if band0_points:
+        p["kv_band0"] = supply_slope(*vreg_and_f(band0_points, "band 0"), p["vnom"])
+    return p
+
+
+def vreg_and_f(points: list[tuple], what: str) -> tuple[list, list]:
+    """Points (vreg, f) as two lists; FitError unless each is a pair."""
+    if any(len(x) != 2 for x in points):
+        raise FitError(f"{what} points: each is (vreg, f)")
+    v, f = zip(*points)
+    return list(v), list(f)
+
+
+def run_loop_subset(c: dict, folder: Path, tap: int, trim_points: list[tuple],
+                    supply_points: list[tuple] | None = None,
+                    band0_points: list[tuple] | None = None, ratio: int = 24) -> dict:
+    """The part of the fit that the loop bench's model run at RATIO needs: the DCO near
+    the trimmed code (loop_subset_dco: the trim's points, kv at the trimmed band and code
+    from SUPPLY_POINTS, kv_band0 from BAND0_POINTS), and the divider and detector by this
+    module's decks, two at a time. The parameters as run() gives them, the DCO under
+    n<RATIO> alone."""
+    # Fit the DCO first: a refusal spends no run
+    p = loop_subset_dco(trim_points, supply_points, band0_points)
 
     # Run the divider and the detector side by side
     r = Runs(c, folder)
+    band0 = f", kv_band0 {p['kv_band0']:.4f} /V" if "kv_band0" in p else ""
     print(f"fit: loop subset at {c['name']}, tap {tap}: DCO from {len(trim_points)} trim points "
-          f"(max residual {p['max_pct']:.4f} %), kv {p['kv']:.4f} /V from "
-          f"{len(supply_points or [])} supply points; divider and detector runs", flush=True)
+          f"(max residual {p['max_pct']:.4f} %), kv {p['kv']:.4f} /V from {len(supply_points)} "
+          f"supply points at the trimmed band{band0}; divider and detector runs", flush=True)
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
         fut_div = ex.submit(r.divider)
         fut_det = ex.submit(r.detector)
         div, det = fut_div.result(), fut_det.result()
-    return dict(corner=c["name"], vdd=r.vdd, temp=r.temp, tap=int(tap), dco={"n24": p},
+    return dict(corner=c["name"], vdd=r.vdd, temp=r.temp, tap=int(tap), dco={f"n{ratio}": p},
                 divider=div, detector=det, subset="loop", steps=r.steps, wall_s=time.time() - r.t0)
 
 

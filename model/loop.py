@@ -23,6 +23,7 @@ T_RST = 9e-9          # s: rst_n rises (between reference edges)
 T_EDGE = 10e-12       # s: reference rise and fall (PWL)
 REF_CROSS = 0.51 * T_EDGE   # s: ref_pwl's corner past mid-swing, where a bridge sees ref
 T_AFTER = 1e-15       # s: a time point this far after the event it is for (rounding)
+T_MARK = 5e-12        # s: a time point this far after each rise of the logic's reference
 RTL = ROOT / "rtl"    # the logic's sources, all compiled (top lartic_cosim)
 
 # PLACEHOLDER DCO figures, typical corner (model/README.md), until the transistor fit
@@ -124,39 +125,49 @@ def logic_lines(vvp: Path, ratio: int, band_init: int, fine_init: int, fine: str
     return L
 
 
-def divider_lines(ratio: int, t_div2: float = 2e-12, t_divp: float = 2e-12,
-                  reset: str = "d_div_rst") -> tuple[list[str], str]:
-    """Ideal feedback divider: ÷2 then ÷M (M = N/2), out high floor(M/2) of M periods of
-    DCO/2, all flops cleared by the digital net RESET (released by the logic on a ref
-    edge). t_div2 is the delay from the DCO's edge to DCO/2, t_divp from DCO/2 to fb (the
-    transistor divider's, from the fit; 2 ps each by default, XSPICE's least).
+RESET_EDGE = 1e-12     # s: the divider's reset into the DCO model, rise and fall (a bridge's least)
+RESET_NOTICE = 2e-12   # s: the DCO model's notice of a release
 
-    ÷M is a Johnson counter of k = ceil(M/2) flops: D0 = NOT Q(k-1) for even M; for odd M,
-    D0 = NOR(Q(k-1), Q(k-2)), which drops one state. fb = Q0, a digital net (returned):
-    fb's half-swing crossing is 0.5 ps after it. measure.johnson_sequence is the same
-    rule in Python, and tests/model checks its period and duty."""
-    m = ratio // 2
-    k = (m + 1) // 2
-    q = [f"dv_q{i}" for i in range(k)]
-    # bridge 1 ps and clock 1 ps, the rest in the flop's output
-    out2 = max(1e-12, t_div2 - 2e-12)
-    outp = max(1e-12, t_divp - 1e-12)
-    L = [f"* ---- ideal divider: {t_div2 * 1e12:.1f} ps to DCO/2, {t_divp * 1e12:.1f} ps to fb, 1 ps reset ----",
-         "Adv_in [dco_out] [d_dco] dv_adc",
-         ".model dv_adc adc_bridge(in_low={vhi/2} in_high={vhi/2} rise_delay=1p fall_delay=1p)",
-         f"Adv_t d_one d_dco NULL {reset} d_dco2 d_dco2b dv_tff",
-         f".model dv_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={out2:.4g} fall_delay={out2:.4g})",
-         f".model dv_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay={outp:.4g} fall_delay={outp:.4g})"]
-    if m % 2 == 0:
-        d0 = f"{q[-1]}_b"
-    else:
-        L.append(f"Adv_nor [{q[-1]} {q[-2]}] dv_d0 dv_nor")
-        L.append(".model dv_nor d_nor(rise_delay=1p fall_delay=1p)")
-        d0 = "dv_d0"
-    for i in range(k):
-        d = d0 if i == 0 else q[i - 1]
-        L.append(f"Adv_j{i} {d} d_dco2 NULL {reset} {q[i]} {q[i]}_b dv_dff")
-    return L, q[0]
+
+def dco_lines(p: dict, reset: str, m: str, mon: str, t_div2: float, t_divp: float,
+              tres: float = 0.1e-12, t_logic: float = 0.0, fb: str = "d_fb_div") -> list[str]:
+    """The DCO (model/lartic_dco.va, parameters P) and its feedback divider, as netlist
+    lines. Analog inputs vreg, band and fine (code volts) and fm; RESET, the digital net
+    that clears the divider; M, the analog net of M = N/2 (1 V a unit); MON, an analog
+    net that, high, has the model land a step on each edge of dco_out too (where a
+    monitor counts them; "0" where none does).
+
+    The model's fb output is the divided phase: ÷2 then ÷M, high for floor(M/2) of M
+    periods of DCO/2, low while RESET is high, and counting from the first DCO edge after
+    its release, as flops clocked by dco_out through a 1 ps bridge would. The digital net
+    FB rises t_div2 + t_divp after the counted DCO edge (at least 3 and 2 ps, the flops'
+    least) and falls 1 ps after RESET rises. T_LOGIC is the delay from FB to the logic's
+    fb input, where a step must land too."""
+    total = max(3e-12, t_div2) + max(2e-12, t_divp)
+    trel = 1e-12 + RESET_NOTICE + RESET_EDGE / 2
+    # The model's fb runs trel late; the bridge and the reset gate take 1 ps each
+    late = max(1e-12, total - trel - 2e-12)
+    L = [f"* ---- DCO and divider: {t_div2 * 1e12:.1f} ps to DCO/2, {t_divp * 1e12:.1f} ps to fb ----",
+         f"Ndco vreg band fine fm dco_rst {m} {mon} dco_out dco_fb lartic_dco_m",
+         f".model lartic_dco_m lartic_dco f00={p['f00']:.9g} vnom={p['vnom']:.6g} kv={p['kv']:.6g} "
+         f"kv2={p.get('kv2', 0.0):.6g} kb={p['kb']:.6g} kf={p['kf']:.6g} kbv={p.get('kbv', 0.0):.6g} "
+         f"kfv={p.get('kfv', 0.0):.6g} vhi={{vdd}} w=0.05 tres={tres:g} "
+         f"trel={trel:g} tlog={late + 2e-12 + t_logic + T_AFTER:g}",
+         # Reset at half level from RESET_NOTICE before it falls: the model then steps
+         # finely over the release. Held in reset until the logic's first event.
+         f"Adco_rst_late {reset} d_dco_rst_late dco_rst_late",
+         f".model dco_rst_late d_buffer(rise_delay={RESET_NOTICE:g} fall_delay={RESET_NOTICE:g})",
+         f"Adco_rst [{reset} d_dco_rst_late] [dco_rst_early dco_rst_held] dco_rst_dac",
+         f".model dco_rst_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd}} "
+         f"t_rise={RESET_EDGE:g} t_fall={RESET_EDGE:g})",
+         "Bdco_rst dco_rst 0 V = (v(dco_rst_early) + v(dco_rst_held)) / 2",
+         "Adco_fb [dco_fb] [d_fb_edge] dco_adc",
+         ".model dco_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+         "Adco_late d_fb_edge d_fb_late dco_late",
+         f".model dco_late d_buffer(rise_delay={late:.4g} fall_delay={late:.4g})",
+         f"Adco_clear [d_fb_late ~{reset}] {fb} dco_clear",
+         ".model dco_clear d_and(rise_delay=1p fall_delay=1p)"]
+    return L
 
 
 def detector_delays(flip: float) -> tuple[float, float]:
@@ -408,7 +419,7 @@ def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0
     REF_FILE, in the folder it runs in, holds ref_edges(n_ref + 1, ...) of this start."""
     t_stop = T_REF0 + n_ref * T_REF
     p = b.dco
-    marks = ref_times(n_ref + 1, s.shift_edge, s.shift, s.jitter) + REF_CROSS + 1e-12 + T_AFTER
+    marks = ref_times(n_ref + 1, s.shift_edge, s.shift, s.jitter) + REF_CROSS + 1e-12 + T_MARK
     if b.vreg_wave is None:
         vreg = f"Vvreg vreg 0 {b.vreg:.6f}          $ regulated supply, held"
     else:
@@ -417,16 +428,13 @@ def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0
         vreg = vreg_pwl(marks, b.vreg_wave)
     L = [f"* lartic loop model: N = {s.ratio}, {b.source}",
          ".control", f"pre_osdi {osdi}", ".endc",
-         f".param vdd={b.vdd}", f".param vhi={b.vdd}",
+         f".param vdd={b.vdd}",
          vreg,
          fm_pwl(s.fm_sigma, s.seed, t_stop),
          "* ---- DCO: band and code bits (0..vdd) summed into code volts ----",
          "Bband band 0 V = (" + " + ".join(f"{1 << i}*v(band{i})" for i in range(6)) + ")/{vdd}",
          "Bfine fine 0 V = (" + " + ".join(f"{1 << i}*v(code{i})" for i in range(8)) + ")/{vdd}",
-         "Ndco vreg band fine fm dco_out lartic_dco_m",
-         f".model lartic_dco_m lartic_dco f00={p['f00']:.9g} vnom={p['vnom']:.6g} kv={p['kv']:.6g} "
-         f"kv2={p.get('kv2', 0.0):.6g} kb={p['kb']:.6g} kf={p['kf']:.6g} kbv={p.get('kbv', 0.0):.6g} "
-         f"kfv={p.get('kfv', 0.0):.6g} vhi={{vhi}} w=0.05 tres={tres:g}",
+         f"Vm dco_m 0 {s.ratio // 2}                $ the divider's M",
          # The reference, rst_n, fb, early and div_rst stay digital, each delayed as its
          # bridge would: an analog edge is a breakpoint, after which ngspice restarts
          # from a tenth of the step and doubles back up (about 5 steps an edge).
@@ -438,10 +446,12 @@ def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0
          # Put a time point just after each d_ref rise
          # d_cosim dates the logic's outputs from the end of the step that holds the rise;
          # a step past it by more than the 20 ps delay makes d_cosim cut the step, and a
-         # rejection after that stops Icarus ("XSPICE time is behind vtime").
+         # rejection after that stops Icarus ("XSPICE time is behind vtime"). 5 ps after
+         # the rise it also follows fb's arrival in lock, whose own time point (the DCO's
+         # bound) would otherwise come just after it and reject the step that reached it.
          time_points(marks)]
-    div, fb_d = divider_lines(s.ratio, b.t_div2, b.t_divp, reset="d_div_rst")
-    L += div
+    fb_d = "d_fb_div"
+    L += dco_lines(p, "d_div_rst", "dco_m", "0", b.t_div2, b.t_divp, tres, t_logic=1.5e-12, fb=fb_d)
     # fb crosses half swing 0.5 ps after its digital edge, then the logic's bridge
     L += [f"Alg_fb {fb_d} d_fb lg_fb", ".model lg_fb d_buffer(rise_delay=1.5p fall_delay=1.5p)",
           # div_rst: half way up the logic's 10 ps ramp, then the divider's bridge
@@ -464,16 +474,16 @@ def deck(b: Blocks, s: Start, osdi: Path, vvp: Path, n_ref: int, tres: float = 0
     L.append(".save v(vreg)")
     stops = [T_REF0 + k * T_REF for k in range(progress_every, n_ref, progress_every)] \
         if progress_every else None
-    # The DCO bounds the step at its edges; 1 ns only keeps a stopped DCO sampled
+    # The DCO bounds the step at the edges a bridge reads; 1 ns only keeps a stopped DCO sampled
     L.append(spice.tran_control("50p", f"{t_stop:.6e}", "0", "1n", after=after, progress=stops))
     L.append(".end")
     return "\n".join(L) + "\n", fb_d
 
 
 def simulate(b: Blocks, s: Start, folder: Path, n_ref: int, name: str = "loop",
-             progress_every: int = 0) -> dict:
+             progress_every: int = 0, kind: str | None = None) -> dict:
     """Run the model and read its cycles: measure.cycles' record plus steps and wall_s.
-    The run's VCD is NAME.vcd in FOLDER."""
+    The run's VCD is NAME.vcd in FOLDER; its cost counts under KIND (default NAME)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = build_osdi(folder)
@@ -482,7 +492,7 @@ def simulate(b: Blocks, s: Start, folder: Path, n_ref: int, name: str = "loop",
     text, _ = deck(b, s, osdi, vvp, n_ref, progress_every=progress_every, ref_file=f"{name}_ref.txt")
     text = text.replace("> loop.vcd", f"> {name}.vcd")
     t0 = time.time()
-    log = spice.run(text, folder, name, progress=bool(progress_every))
+    log = spice.run(text, folder, name, progress=bool(progress_every), kind=kind)
     wall = time.time() - t0
     fig = spice.figures(log)
     ev = measure.read_vcd(folder / f"{name}.vcd")
@@ -509,26 +519,10 @@ def first_judged(rec: dict, release_edge: int = RELEASE_EDGE) -> int:
     return release_edge + 1 + int(seen[0])
 
 
-def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int, tap: int,
-               phase_start: float, cycles: int, f_start: float | None = None,
-               force_gear: int | None = 2, ratio: int = 24, name: str = "model",
-               jitter=None, vreg_wave: tuple | None = None, vreg_start: float | None = None,
-               step: tuple[int, float] | None = None) -> dict:
-    """The fitted model started as the transistor loop is: the logic forced into
-    FORCE_GEAR from fine code FINE + FINE_FRAC/64 at BAND, vreg at the fit's tap (TAP
-    must be it), the reference moved so that the first judged cycle's fb-to-ref time is
-    PHASE_START (s), then CYCLES reference cycles. F_START (Hz), when given, is the
-    transistor ring's measured frequency at that code: f00 is centred on it, the rest
-    as fitted. Two dry runs to just past the release give the divider's natural phase.
-    JITTER (s, one value a reference edge from edge 0) moves the reference edges. STEP =
-    (K, S) moves the reference S later from the Kth cycle after the first judged one on.
-    VREG_WAVE (t s, V), when given, drives the DCO's vreg from the same time origin (the
-    transistor loop's regulator output), with the fit's kv; VREG_START (V) is then the
-    vreg at which F_START was measured, where f00 is centred.
-
-    Returns per-cycle fb_to_ref, e, code, gear, lock from the first judged cycle on,
-    phase_start (s), lock_cycle (None if lock never rose), lock_ppm (the window that
-    raised lock, need_lock False, as on transistors), steps and wall_s."""
+def fitted_start(params: dict, band: int, fine: int, fine_frac: int, tap: int,
+                 f_start: float | None = None, force_gear: int | None = 2, ratio: int = 24,
+                 vreg_wave: tuple | None = None, vreg_start: float | None = None) -> tuple[Blocks, Start]:
+    """The blocks and start of run_fitted (its arguments of the same names)."""
     if tap != params["tap"]:
         raise spice.BenchError(f"the fit is at tap {params['tap']}, the start at tap {tap}")
     b = fitted_blocks(params, ratio)
@@ -545,17 +539,58 @@ def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int,
         b = centred(b, band, code, f_start)
     s = Start(ratio=ratio, band=band, fine=fine, fine_frac=fine_frac, force_gear=force_gear,
               t_rst=RST_RISE)
+    return b, s
 
-    # Find the divider's natural phase at the first judged edge
+
+def natural_phase(b: Blocks, s: Start, folder: Path, phase_start: float, name: str,
+                  kind: str | None = None) -> dict:
+    """The divider's natural phase at the first judged edge of start S: two dry runs to
+    just past the release, the second with the reference moved for PHASE_START. Returns
+    the first judged cycle (edge), the natural phase (s), steps and wall_s."""
     # A second dry run with the reference moved corrects the first: the logic's code
     # update moves with the reference edge, and with it fb's first judged edge (2 ps for
     # a 0.3 ns move at tt).
-    dry = simulate(b, s, folder, RELEASE_EDGE + 4, name=f"{name}_dry")
+    dry = simulate(b, s, folder, RELEASE_EDGE + 4, name=f"{name}_dry", kind=kind)
     k = first_judged(dry)
     natural = float(dry["fb_to_ref"][k])
     s = replace(s, shift=phase_start - natural, shift_edge=k)
-    dry2 = simulate(b, s, folder, RELEASE_EDGE + 4, name=f"{name}_dry2")
-    natural = float(dry2["fb_to_ref"][k]) - s.shift
+    dry2 = simulate(b, s, folder, RELEASE_EDGE + 4, name=f"{name}_dry2", kind=kind)
+    return dict(edge=k, natural=float(dry2["fb_to_ref"][k]) - s.shift,
+                steps=dry["steps"] + dry2["steps"], wall_s=dry["wall_s"] + dry2["wall_s"])
+
+
+def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int, tap: int,
+               phase_start: float, cycles: int, f_start: float | None = None,
+               force_gear: int | None = 2, ratio: int = 24, name: str = "model",
+               jitter=None, vreg_wave: tuple | None = None, vreg_start: float | None = None,
+               step: tuple[int, float] | None = None, kind: str | None = None,
+               start: dict | None = None) -> dict:
+    """The fitted model started as the transistor loop is: the logic forced into
+    FORCE_GEAR from fine code FINE + FINE_FRAC/64 at BAND, vreg at the fit's tap (TAP
+    must be it), the reference moved so that the first judged cycle's fb-to-ref time is
+    PHASE_START (s), then CYCLES reference cycles. F_START (Hz), when given, is the
+    transistor ring's measured frequency at that code: f00 is centred on it, the rest
+    as fitted. Two dry runs to just past the release give the divider's natural phase.
+    JITTER (s, one value a reference edge from edge 0) moves the reference edges. STEP =
+    (K, S) moves the reference S later from the Kth cycle after the first judged one on.
+    VREG_WAVE (t s, V), when given, drives the DCO's vreg from the same time origin (the
+    transistor loop's regulator output), with the fit's kv; VREG_START (V) is then the
+    vreg at which F_START was measured, where f00 is centred. KIND names the runs' cost
+    (the dry runs' is "start"). START, another run's "start" from the same arguments but
+    CYCLES, JITTER, STEP and NAME, stands in for the dry runs.
+
+    Returns per-cycle fb_to_ref, e, code, gear, lock from the first judged cycle on,
+    phase_start (s), lock_cycle (None if lock never rose), lock_ppm (the window that
+    raised lock, need_lock False, as on transistors), start (the dry runs' natural_phase),
+    steps and wall_s."""
+    b, s = fitted_start(params, band, fine, fine_frac, tap, f_start, force_gear, ratio, vreg_wave,
+                        vreg_start)
+
+    # Find the divider's natural phase at the first judged edge
+    own = start is None
+    if own:
+        start = natural_phase(b, s, folder, phase_start, name, kind and "start")
+    k, natural = start["edge"], start["natural"]
 
     # Move the reference from that edge on, then run
     if step is not None:
@@ -566,7 +601,7 @@ def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int,
         moved[k + step[0]:] += step[1]
         jitter = moved
     s = replace(s, shift=phase_start - natural, shift_edge=k, jitter=jitter)
-    rec = simulate(b, s, folder, k + cycles, name=name, progress_every=max(50, cycles // 8))
+    rec = simulate(b, s, folder, k + cycles, name=name, progress_every=max(50, cycles // 8), kind=kind)
     k = first_judged(rec)
     out = {key: np.asarray(rec[key])[k:] for key in ("t_ref", "fb_to_ref", "e", "code", "gear", "lock")}
     out["phase_start"] = float(rec["fb_to_ref"][k])
@@ -577,8 +612,9 @@ def run_fitted(params: dict, folder: Path, band: int, fine: int, fine_frac: int,
                                                                need_lock=False)
     out["natural"] = natural
     out["shift"] = s.shift
-    out["steps"] = dry["steps"] + dry2["steps"] + rec["steps"]
-    out["wall_s"] = dry["wall_s"] + dry2["wall_s"] + rec["wall_s"]
+    out["start"] = start
+    out["steps"] = rec["steps"] + (start["steps"] if own else 0)
+    out["wall_s"] = rec["wall_s"] + (start["wall_s"] if own else 0)
     return out
 
 

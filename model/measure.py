@@ -224,9 +224,9 @@ def write_csv(path: Path, rec: dict, ma: np.ndarray) -> None:
 
 
 def johnson_sequence(m: int, clocks: int) -> list[int]:
-    """fb after each DCO/2 rising edge from reset, for the ideal ÷M Johnson counter of
-    model/loop.py (divider_lines): k = ceil(M/2) flops, D0 = NOT Q(k-1) for even M,
-    NOR(Q(k-1), Q(k-2)) for odd M; fb = Q0."""
+    """fb after each DCO/2 rising edge from reset, for the ideal ÷M Johnson counter that
+    the DCO model's divided output follows (model/lartic_dco.va): k = ceil(M/2) flops,
+    D0 = NOT Q(k-1) for even M, NOR(Q(k-1), Q(k-2)) for odd M; fb = Q0."""
     if not 3 <= m <= 16:
         raise ValueError("M from 3 to 16")
     k = (m + 1) // 2

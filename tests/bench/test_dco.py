@@ -340,3 +340,54 @@ def test_seed_copies_name_their_cells_in_the_deck():
     assert "root tap lartic_buf_s1\n" in text
     plain = dco.netlist(0.7, 0, False)
     assert " lartic_reg\n" in plain and " ring lartic_dco\n" in plain and "root tap lartic_buf\n" in plain
+
+
+def _merged_fine_devices(text: str, folder: Path) -> list[str]:
+    """The fine-bank device lines of the cells file a deck's TEXT includes from FOLDER."""
+    paths = [Path(ln.split()[1]) for ln in text.splitlines() if ln.startswith(".include")
+             and Path(ln.split()[1]).parent == folder]
+    assert len(paths) == 1
+    return [ln for ln in paths[0].read_text().splitlines() if ln.startswith("Nf") and " fine" in ln
+            and ln.split()[1] == ln.split()[3]]
+
+
+def _short_deck(**kw) -> str:
+    return dco.deck("test", spice.corner("tt_0p70_25c"), 25.0, 0.7, 0, False, [(0.0, 0, 0)],
+                    [("t", 1e-9, "")], **kw)
+
+
+def test_deck_merges_the_three_fine_sources_into_seven_devices(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("LARTIC_MERGE", raising=False)
+    devices = _merged_fine_devices(_short_deck(folder=tmp_path), tmp_path)
+    # fA: unit 0 alone; fB: units 1..63 on three nodes; fC: units 64..127 on three nodes
+    # (a merged device sits on its first unit's port)
+    fins = {"fA": 0, "fB": 0, "fC": 0}
+    for ln in devices:
+        k = int(ln.split()[1][len("fine"):])
+        fins[dco.FINE_NETS[k]] += int(ln.split("nfin=")[1].split()[0])
+    assert len(devices) == 7
+    assert fins == {"fA": 2, "fB": 126, "fC": 128}
+
+
+def test_deck_without_a_folder_or_with_merge_off_keeps_every_unit(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    plain = _short_deck()
+    assert "cells_merged" not in plain and "lartic_dco.sp" in plain
+    monkeypatch.setenv("LARTIC_MERGE", "off")
+    off = _short_deck(folder=tmp_path)
+    assert "cells_merged" not in off and "lartic_dco.sp" in off
+    assert not list(tmp_path.glob("cells_merged*"))
+
+
+def test_deck_refuses_to_merge_mismatch_copies(tmp_path):
+    with pytest.raises(spice.BenchError):
+        _short_deck(folder=tmp_path, cells=("lartic_reg_s1", "lartic_dco_s1", "lartic_buf_s1"),
+                    copies=".subckt lartic_dco_s1 a\n.ends lartic_dco_s1\n")
+
+
+def test_deck_kind_by_run_name():
+    names = {"pu_0.665_m40": "power-up", "ends_t1": "ends", "sweep_t0_g3": "sweep",
+             "duty_t1_g0": "duty", "reference_t1": "reference", "seed12_t0": "seeds",
+             "trim_bands": "trim_bands"}
+    assert {n: dco.deck_kind(n) for n in names} == names

@@ -286,17 +286,6 @@ def test_power_up_points_missing(tmp_path):
         tl.power_up_points(dict(name="tt_0p70_25c", vdd=0.7, temp=25), tmp_path)
 
 
-def test_measure_again_counts_the_trim_once():
-    print("loop model: --measure-only drops the trim's old records, keeps the closed loop's")
-    lines = ["pu_0.700_25 steps=1692 wall_s=26.0", "ends_t0 steps=2542 wall_s=26.7",
-             "trim_bands steps=5282 wall_s=57.4", "start steps=4330 wall_s=111.6",
-             "loop steps=63895 wall_s=1659.0", "", "pu_0.700_25 steps=1692 wall_s=22.0"]
-    kept = tl.not_rerun(lines)
-    assert kept == ["start steps=4330 wall_s=111.6", "loop steps=63895 wall_s=1659.0"]
-    split = tl.stage_split(kept + lines[:3])
-    assert split["trim"] == [9516, pytest.approx(110.1)] and split["loop"] == [63895, 1659.0]
-
-
 def _vcd_text(events: dict) -> str:
     """A VCD in ps of scalar nets: {net: [(time ps, value)]}."""
     ids = {n: chr(33 + k) for k, n in enumerate(events)}

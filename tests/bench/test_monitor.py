@@ -1,4 +1,5 @@
 """Monitor bench"""
+import re
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import merge  # noqa: E402
 import monitor  # noqa: E402
 import spice  # noqa: E402
 
@@ -112,15 +114,25 @@ def test_ratio_from_signoff(monkeypatch):
         monitor.ratio_from(None)
 
 
-def test_corrected_codes_from_measured_f():
-    # 5 MHz a unit, falling; the trimmed code 57 runs 8 MHz slow
-    f = lambda k: 6.0e9 - 8e6 - 5e6 * (k - 57)
-    locked, up, down = monitor.corrected((57, 44, 71), (f(57), f(44), f(71)), 6.0e9)
-    assert locked == 55 and abs(f(locked) - 6e9) <= 2.5e6
-    assert f(up) >= 1.01 * 6e9 > f(up + 1)
-    assert f(down) <= 0.99 * 6e9 < f(down - 1)
+def test_corrected_codes_from_the_tap_at_the_trimmed_code():
+    # the trim: 6.3 GHz at fine 0, 4.6875 MHz less a unit; the tap runs 0.15 % slow
+    trim = lambda k: 6.3e9 - 4.6875e6 * k  # noqa: E731
+    pts = [(7, k, 0.5, trim(k)) for k in (0, 64, 128)]
+    tap = lambda k: 0.9985 * trim(k)  # noqa: E731
+    locked, up, down = monitor.corrected(pts, 7, 64, tap(64), 6.0e9)
+    assert (locked, up, down) == (62, 49, 75)
+    assert abs(tap(locked) - 6e9) <= 0.5 * 4.6875e6 * 0.9985
+    assert tap(up) >= 1.01 * 6e9 > tap(up + 1)
+    assert tap(down) <= 0.99 * 6e9 < tap(down - 1)
+    # a tap running fast moves the codes the other way
+    assert monitor.corrected(pts, 7, 64, 1.0015 * trim(64), 6.0e9)[0] == 66
+
+
+@pytest.mark.parametrize("band, f", [(8, 6.0e9), (7, 0.0), (7, 12.0e9)])
+def test_corrected_without_the_trims_band_or_a_sane_tap_fails(band, f):
+    pts = [(7, k, 0.5, 6.3e9 - 4.6875e6 * k) for k in (0, 64, 128)]
     with pytest.raises(spice.BenchError):
-        monitor.corrected((57, 71, 44), (f(57), f(44), f(71)), 6.0e9)
+        monitor.corrected(pts, band, 64, f, 6.0e9)
 
 
 def test_guess_on_the_trims_band_and_band0():
@@ -135,8 +147,8 @@ def fake_runs(monkeypatch, tmp_path, logs):
     """spice.run stand-in: each call writes the next log and fails on it unless it is 'ok'."""
     decks = []
 
-    def run(deck, folder, name, progress=False):
-        decks.append(deck)
+    def run(deck, folder, name, progress=False, kind=None):
+        decks.append((deck, kind))
         said = logs[len(decks) - 1]
         (folder / f"{name}.log").write_text(said)
         if said != "ok":
@@ -154,18 +166,42 @@ DECK = "* largest step 5.000 ps, smaller on a rerun\ntran 0.5p 1n 0 {MAXSTEP}\n"
 def test_rerun_at_a_smaller_step_then_from_zero(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, ["Timestep too small\ntran_steps = 7\n",
                                               "Error: Transient op failed, timestep too small\n", "ok"])
-    data, _, steps = monitor.run_deck(DECK, tmp_path, "x", 0.0, vcd=False)
-    assert "0 5.000p\n" in decks[0] and "0 3.850p\n" in decks[1] and "0 3.850p uic\n" in decks[2]
+    monkeypatch.setattr(monitor, "RERUNS", {})
+    data, _, steps = monitor.run_deck(DECK, tmp_path, "x", 0.0, vcd=False, kind="windows")
+    texts = [d for d, _ in decks]
+    assert "0 5.000p\n" in texts[0] and "0 3.850p\n" in texts[1] and "0 3.850p uic\n" in texts[2]
     assert steps == 17 and data.shape == (2, 2)
+    # every run under the caller's kind; the stopped run and the one with no op counted
+    assert [k for _, k in decks] == ["windows"] * 3
+    assert monitor.RERUNS == {"windows": [2, 7]}
+
+
+DRAWN = "* the cells as drawn\n" + DECK
+
+
+def test_a_merged_deck_stopped_reruns_as_drawn_at_its_own_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(monitor, "RERUNS", {})
+    decks = fake_runs(monkeypatch, tmp_path, ["Timestep too small\ntran_steps = 4\n", "ok"])
+    monitor.run_deck(DECK, tmp_path, "x", 0.0, vcd=False, kind="tap", drawn=DRAWN)
+    assert decks[1][0] == DRAWN.replace("{MAXSTEP}", "5.000p")
+    assert monitor.RERUNS == {"tap": [1, 4]}
+    # the drawn deck stopped too: the merged one at the next smaller step
+    decks = fake_runs(monkeypatch, tmp_path, ["Timestep too small\n"] * 2 + ["ok"])
+    monitor.run_deck(DECK, tmp_path, "y", 0.0, vcd=False, kind="tap", drawn=DRAWN)
+    assert [d.startswith("* the cells") for d, _ in decks] == [False, True, False]
+    assert "0 3.850p\n" in decks[2][0]
 
 
 def test_other_errors_and_the_last_step_fail(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, ["Error: no such vector\n"])
     with pytest.raises(spice.BenchError):
-        monitor.run_deck(DECK, tmp_path, "x", 0.0, vcd=False)
+        monitor.run_deck(DECK, tmp_path, "x", 0.0, vcd=False, kind="tap")
     fake_runs(monkeypatch, tmp_path, ["Timestep too small\n"] * 3)
     with pytest.raises(spice.BenchError):
-        monitor.run_deck(DECK, tmp_path, "y", 0.0, vcd=False)
+        monitor.run_deck(DECK, tmp_path, "y", 0.0, vcd=False, kind="tap")
+    fake_runs(monkeypatch, tmp_path, ["Timestep too small\n"] * 4)
+    with pytest.raises(spice.BenchError):
+        monitor.run_deck(DECK, tmp_path, "z", 0.0, vcd=False, kind="tap", drawn=DRAWN)
 
 
 def test_window_read_when_the_run_ends_at_done():
@@ -175,3 +211,66 @@ def test_window_read_when_the_run_ends_at_done():
         ev[f"d_o{5 + i}"] = [(0, (383 >> i) & 1)]
     w = monitor.windows(monitor.measure.read_vcd(vcd_text(ev)))
     assert len(w) == 1 and w[0]["count"] == 383 and w[0]["read"] == pytest.approx(274e-9)
+
+
+CORNER = {"name": "tt_0p70_25c", "process": "tt", "vdd": 0.7, "temp": 25.0,
+          "params": {"res_scale": 1.0, "cap_scale": 1.0, "cwire": 3e-16}}
+TAP_CODES = [(20, 60, 6.0e9), (20, 40, 6.06e9), (20, 80, 5.94e9)]
+
+
+def fine_devices(path: Path) -> list[tuple[str, str, int]]:
+    """(line port, gate, fins) of each fine device of lartic_dco in the netlist at PATH."""
+    _, _, body, _ = merge.subckt(path.read_text(), "lartic_dco")
+    out = []
+    for line in body:
+        m = re.match(r"^(Nf\S*)\s+(fine\d+)\s+(\S+)\s.*nfin=(\d+)", line)
+        if m:
+            out.append((m.group(2), m.group(3), int(m.group(4))))
+    return out
+
+
+def included(deck: str) -> list[Path]:
+    return [Path(p) for p in re.findall(r"^\.include (\S+)$", deck, re.M)]
+
+
+def test_tap_deck_merges_the_units_its_lines_step_alike(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("LARTIC_MERGE", raising=False)
+    deck, wins = monitor.tap_deck(CORNER, None, 1, TAP_CODES, "tap", tmp_path)
+    merged = [p for p in included(deck) if p.parent == tmp_path]
+    assert len(merged) == 1 and len(wins) == 3
+    devs = fine_devices(merged[0])
+    # codes 40, 60 and 80 leave four groups of lines, each on all three ring nodes
+    assert len(devs) == 12 and len({g for _, g, _ in devs}) == 3
+    drawn = [p for p in monitor.spice.cell_files() if p.name == "lartic_dco.sp"][0]
+    units = fine_devices(drawn)
+    assert len(units) == 128 and sum(f for *_, f in devs) == sum(f for *_, f in units)
+    # lines 40..59 are on one net: their units are one device on each node
+    nets = re.search(r"^Xdco (.*) lartic_dco$", deck, re.M).group(1).split()[8:136]
+    assert len(set(nets[40:60])) == 1 and nets[39] != nets[40] and nets[59] != nets[60]
+    on_n1 = [f for p, g, f in devs if g == "n1" and int(p[4:]) in range(40, 60)]
+    assert on_n1 == [sum(f for p, g, f in units if g == "n1" and int(p[4:]) in range(40, 60))]
+
+
+def test_tap_deck_unmerged_when_asked(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    drawn, _ = monitor.tap_deck(CORNER, None, 1, TAP_CODES, "tap", tmp_path, merged=False)
+    monkeypatch.setenv("LARTIC_MERGE", "off")
+    deck, _ = monitor.tap_deck(CORNER, None, 1, TAP_CODES, "tap", tmp_path)
+    assert deck == drawn
+    assert not any(p.parent == tmp_path for p in included(deck))
+    assert any(p.name == "lartic_dco.sp" for p in included(deck))
+
+
+def test_tap_deck_with_a_code_off_the_range_fails(tmp_path):
+    with pytest.raises(ValueError):
+        monitor.tap_deck(CORNER, None, 1, [(20, 130, 6e9)], "tap", tmp_path)
+
+
+def test_front_end_deck_holds_no_dco(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    shape = dict(period=1 / 6e9, high=0.5 / 6e9, rise=10e-12, fall=10e-12, lo=0.0, hi=0.7)
+    deck = monitor.count_deck(CORNER, None, [(0.0, shape)], 30e-9, 24, tmp_path / "x.vvp", "main")
+    assert "lartic_dco" not in "".join(ln for ln in deck.splitlines(True) if ln.startswith("X"))
+    assert not any(p.parent == tmp_path for p in included(deck))
+

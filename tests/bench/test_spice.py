@@ -80,17 +80,6 @@ def test_tran_control_runs_actions_at_their_pause():
     assert lines[k - 1] == "delete all" and lines.index("stop when time > 6.000000e-09") > k
 
 
-def test_stage_split_sums_each_stage():
-    tl = _load("transistor_loop", ROOT / "benches/transistor_loop.py")
-    split = tl.stage_split(["pu_0.700_25 steps=2756 wall_s=24.0", "ends_t0 steps=5070 wall_s=36.0",
-                            "trim_bands steps=5000 wall_s=40.0", "start steps=4330 wall_s=90.5",
-                            "loop steps=60000 wall_s=1400.0"])
-    assert split == {"trim": [12826, 100.0], "start": [4330, 90.5], "loop": [60000, 1400.0],
-                     "lockstart": [0, 0.0], "inlock": [0, 0.0]}
-    with pytest.raises(spice.BenchError):
-        tl.stage_split(["loop steps=60000"])
-
-
 def _release_run(tmp_path, t_fb):
     """The release action on a reference and an fb edge at T_FB: its log."""
     tl = _load("transistor_loop", ROOT / "benches/transistor_loop.py")
@@ -186,6 +175,7 @@ def test_sign_agreement_follows_the_integrator():
 
 def test_main_guard_prints_core_seconds_once(capsys, monkeypatch):
     monkeypatch.setattr(spice, "_core_emitted", False)
+    monkeypatch.setattr(spice, "_costs", {})
     spice.main_guard(lambda: None)
     spice.main_guard(spice.emit_core_seconds)
     out = capsys.readouterr().out

@@ -104,3 +104,39 @@ def test_netlist_puts_the_ripple_on_the_named_paths_alone():
         supply.netlist(c, 1, 9, 64, ("dco",))
     with pytest.raises(ValueError):
         supply.line_drivers(band=64, fine=0, rail="vr")
+
+
+def test_deck_merges_the_fine_units_by_node_and_state(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("LARTIC_MERGE", raising=False)
+    text = supply.deck(spice.corner("tt_0p70_25c"), 1, 9, 100, "all", supply.RUNS["all"], tmp_path)
+    paths = [Path(ln.split()[1]) for ln in text.splitlines()
+             if ln.startswith(".include") and "cells_merged" in ln]
+    assert len(paths) == 1 and paths[0].parent == tmp_path
+    fine = [ln for ln in paths[0].read_text().splitlines()
+            if ln.startswith("Nf") and ln.split()[1].startswith("fine") and ln.split()[1] == ln.split()[3]]
+    # Three ring nodes, on and off: six devices of 2 fins a unit
+    assert len(fine) == 6
+    assert sum(int(ln.split("nfin=")[1].split()[0]) for ln in fine) == 2 * 128
+
+
+def test_ripple_runs_kinds_and_the_bench_runs_the_whole_path_alone():
+    assert supply.DEFAULT_RUNS == ("all",)
+    assert {supply.kind(n) for n in supply.SPLIT_RUNS} == {"split"}
+    assert supply.kind("all") == "ripple" and supply.kind("lines_quiet") == "lines_quiet"
+    assert set(supply.SPLIT_RUNS) == set(supply.PATHS)
+
+
+def test_plot_takes_each_run_from_the_first_folder_holding_it(tmp_path):
+    import supply_plot
+    whole, split = tmp_path / "whole", tmp_path / "split"
+    for folder, names in ((whole, ("all", "reg")), (split, ("reg", "buf", "lines"))):
+        folder.mkdir()
+        for n in names:
+            (folder / f"{n}.dat").write_text("0 0 0 0\n")
+    runs = supply_plot.found([whole, split])
+    assert [(r[0], r[3].parent.name) for r in runs] == [
+        ("all", "whole"), ("reg", "whole"), ("buf", "split"), ("lines", "split")]
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(spice.BenchError):
+        supply_plot.found([whole, tmp_path / "empty"])

@@ -238,20 +238,6 @@ def test_entries_hex_known_and_out_of_range():
         ctrl_loop.entries_hex([(1, 0, 0, 1 << 16)])
 
 
-@pytest.mark.parametrize("m", range(6, 13))
-def test_divider_period_and_duty(m):
-    seq = ctrl_loop.divider_sequence(ctrl_loop.divider_states(), m, 3 * m)
-    assert seq[0] == 1
-    assert seq[:m] == seq[m:2 * m] == seq[2 * m:]
-    assert sum(seq[:m]) == m // 2
-    rises = [i for i in range(1, len(seq)) if seq[i] and not seq[i - 1]]
-    assert rises == [m, 2 * m]
-
-
-def test_divider_illegal_m_stays_in_reset():
-    assert ctrl_loop.divider_sequence(ctrl_loop.divider_states(), 3, 10) == [0] * 10
-
-
 # ---- one DCO set from the fit ----
 
 TRUE = dict(f00=8.0e9, vnom=0.50, kv=2.9, kv2=-2.0, kb=0.043, kf=1.25e-3, kbv=0.0, kfv=0.0)
@@ -425,9 +411,12 @@ def test_deck_carries_the_fitted_delays_and_taps(tmp_path):
     corner = spice.corner("tt_0p70_25c")
     dco = ctrl_loop.dco_from_fit(params(), taps())
     text = ctrl_loop.deck(corner, dco, tmp_path / "x.osdi", tmp_path / "x.vvp", 1e-6, [])
-    half = next(x for x in text.splitlines() if x.startswith(".model ff_half"))
-    assert "rise_delay=4.16e-11" in half and "fall_delay=4.16e-11" in half
-    assert "clk_delay=1.833e-10" in next(x for x in text.splitlines() if x.startswith(".model divp"))
+    # the divider's 43.6 + 183.3 ps: the bridge's 1 ps, the buffer and the reset gate's 1 ps
+    late = next(x for x in text.splitlines() if x.startswith(".model dco_late"))
+    assert "rise_delay=2.214e-10" in late and "fall_delay=2.214e-10" in late
+    assert "Adco_clear [d_fb_late ~d_o18] d_fb dco_clear" in text
+    assert "Ndco vreg band fine fm dco_rst dco_m dco_mon dco_out dco_fb lartic_dco_m" in text
+    assert "Amon_any [d_o26 d_o27] d_mon_any mon_or" in text
     assert "rise_delay=3.02e-11" in next(x for x in text.splitlines() if x.startswith(".model pd_dff"))
     assert "flip at -1.625 ps" in text
     vreg = next(x for x in text.splitlines() if x.startswith("Bvreg"))

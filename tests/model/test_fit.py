@@ -141,13 +141,6 @@ def test_ref_pwl_moves_edges():
     assert np.allclose(np.array(rises) - 0.51 * loop.T_EDGE, want, atol=1e-16)
 
 
-def test_divider_lines_delays():
-    lines, fb = loop.divider_lines(24, t_div2=43.6e-12, t_divp=183.3e-12)
-    text = "\n".join(lines)
-    assert "d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=4.16e-11" in text
-    assert "rise_delay=1.823e-10" in text and fb == "dv_q0"
-
-
 def test_bench_start_code_known():
     import importlib.util
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
@@ -205,3 +198,38 @@ def test_loop_subset_refuses_no_points_before_any_run(tmp_path):
     with pytest.raises(fit.FitError, match="no trim points"):
         fit.run_loop_subset({"name": "tt_0p70_25c", "vdd": 0.7, "temp": 25}, tmp_path, 0, [])
     assert not any(tmp_path.iterdir())
+
+
+def dco_deck(fine_nets):
+    import spice
+    return ("* deck\n" + spice.cells() + "Xdco vreg_dco 0 b0 b1 b2 b3 b4 b5 " + " ".join(fine_nets)
+            + " ring lartic_dco\n.end\n")
+
+
+def test_merged_dco_takes_the_instance_nets(tmp_path, monkeypatch):
+    print("merged_dco: the dco bench's three fine nets give 7 devices of the 128 units")
+    monkeypatch.delenv("LARTIC_MERGE", raising=False)
+    out = fit.merged_dco(dco_deck(["fA"] + ["fB"] * 63 + ["fC"] * 64), tmp_path)
+    include = next(x for x in out.splitlines() if "cells_merged_" in x).split()[1]
+    assert "(128 units as 7 devices)" in Path(include).read_text().splitlines()[0]
+    # one net for the 64 on and one for the 64 off: two groups a node
+    out = fit.merged_dco(dco_deck(["f_on"] * 64 + ["f_off"] * 64), tmp_path)
+    include = next(x for x in out.splitlines() if "cells_merged_" in x).split()[1]
+    assert "(128 units as 6 devices)" in Path(include).read_text().splitlines()[0]
+
+
+def test_merged_dco_leaves_other_decks(tmp_path, monkeypatch):
+    import spice
+    monkeypatch.delenv("LARTIC_MERGE", raising=False)
+    plain = "* divider\n" + spice.cells() + "Xd2 vdd 0 clk en rst q qb lartic_div2\n"
+    assert fit.merged_dco(plain, tmp_path) == plain
+    monkeypatch.setenv("LARTIC_MERGE", "off")
+    deck = dco_deck(["fA"] + ["fB"] * 127)
+    assert fit.merged_dco(deck, tmp_path) == deck
+
+
+def test_merged_dco_garbled_instance_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.merged_dco(dco_deck(["fA"] * 127), tmp_path)
+    with pytest.raises(fit.FitError):
+        fit.merged_dco(dco_deck(["fA"] * 128).replace(".include", "* no include"), tmp_path)

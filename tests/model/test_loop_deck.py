@@ -75,11 +75,17 @@ def test_detector_digital_reference():
     assert "pd_adc adc_bridge" in "\n".join(loop.detector_lines("dv_q0", 31e-12))
 
 
-def test_divider_digital_reset_and_fb():
-    lines, fb = loop.divider_lines(22, t_div2=43.6e-12, t_divp=183.3e-12, reset="d_rs")
-    flops = [x for x in lines if x.startswith(("Adv_t", "Adv_j"))]
-    assert len(flops) == 1 + 6 and all(" NULL d_rs " in x for x in flops)
-    assert fb == "dv_q0" and not any("dac_bridge" in x for x in lines)
+def test_dco_lines_delays_and_reset():
+    p = dict(loop.PLACEHOLDER_TT)
+    lines = loop.dco_lines(p, "d_rs", "dco_m", "0", 43.6e-12, 183.3e-12, t_logic=1.5e-12, fb="d_fbx")
+    text = "\n".join(lines)
+    # 1 ps bridge, the rest but 1 ps in the buffer, 1 ps in the reset gate
+    assert "d_buffer(rise_delay=2.214e-10 fall_delay=2.214e-10)" in text    # less trel
+    assert "Adco_clear [d_fb_late ~d_rs] d_fbx dco_clear" in text
+    assert "Adco_rst [d_rs d_dco_rst_late]" in text and "out_undef={vdd}" in text
+    assert "d_buffer(rise_delay=2e-12 fall_delay=2e-12)" in text
+    assert "Ndco vreg band fine fm dco_rst dco_m 0 dco_out dco_fb lartic_dco_m" in text
+    assert "trel=3.5e-12" in text and "tlog=2.24901e-10" in text
 
 
 def blocks():
@@ -91,26 +97,98 @@ def test_deck_time_point_on_each_logic_reference_edge():
     text, fb = loop.deck(blocks(), s, Path("x.osdi"), Path("x.vvp"), 10, ref_file="r.txt")
     corners = [float(x) for x in text.split("Vbreak break 0 PWL(")[1].split(")")[0].split()[2::2]]
     rises = loop.ref_times(11, 5, 30e-12, np.full(12, 0.4e-12)) + loop.REF_CROSS
-    assert np.allclose(corners, rises + 1e-12 + loop.T_AFTER, rtol=0, atol=1e-19)
+    assert np.allclose(corners, rises + 1e-12 + loop.T_MARK, rtol=0, atol=1e-19)
     assert "Alg_ref d_ref_x d_ref lg_bridge" in text and 'input_file="r.txt"' in text
     assert "Vref" not in text and "tres=1e-13" in text
-    assert re.search(r"^tran 50p \S+ 0 1n$", text, re.M) and fb == "dv_q0"
+    assert re.search(r"^tran 50p \S+ 0 1n$", text, re.M) and fb == "d_fb_div"
+
+
+def dco_alone(osdi, f, m, mon, stop, release=True):
+    """The DCO model alone at F, its divider at M (0: off) released at 3.0123 ns, or held
+    in reset; MON high lands a step on each edge of out."""
+    rst = "PWL(0 0.7 3.0123n 0.7 3.0124n 0)" if release else "0.7"
+    return "\n".join([
+        "* DCO alone", ".control", f"pre_osdi {osdi}", ".endc", ".param vdd=0.7",
+        "Vv vreg 0 0.56", "Vb band 0 0", "Vf fine 0 0", "Vm fm 0 0", f"Vdiv m 0 {m}",
+        f"Vmon mon 0 {0.7 * mon}", f"Vrst rst 0 {rst}",
+        "Ndco vreg band fine fm rst m mon out fb dco",
+        f".model dco lartic_dco f00={f:g} tres=0.02p trel=1.05p",
+        "Ain [out fb] [d_out d_fb] adc",
+        ".model adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)",
+        spice.tran_control("50p", f"{stop:g}", "0", "1n", after="eprvcd d_out d_fb > dco.vcd"), ".end"])
 
 
 def test_dco_lands_just_past_each_edge(tmp_path):
-    print("DCO alone: 5 GHz for 40 cycles, edges and steps")
+    print("DCO alone: 5 GHz for 40 cycles, its edges counted (mon high)")
     osdi = loop.build_osdi(tmp_path)
     f = 5e9
-    deck = "\n".join([
-        "* DCO step rule", ".control", f"pre_osdi {osdi}", ".endc",
-        "Vv vreg 0 0.56", "Vb band 0 0", "Vf fine 0 0", "Vm fm 0 0",
-        "Ndco vreg band fine fm out dco", f".model dco lartic_dco f00={f:g} tres=0.02p",
-        "Ain [out] [d_out] adc", ".model adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)",
-        spice.tran_control("50p", "8e-9", "0", "1n", after="eprvcd d_out > dco.vcd"), ".end"])
-    log = spice.run(deck, tmp_path, "dco")
+    log = spice.run(dco_alone(osdi, f, 0, 1, 8e-9, release=False), tmp_path, "dco")
     steps = spice.figures(log)["tran_steps"]
-    rise = measure.rising(measure.read_vcd(tmp_path / "dco.vcd")["d_out"])[1:]   # not the start
+    ev = measure.read_vcd(tmp_path / "dco.vcd")
+    rise = measure.rising(ev["d_out"])[1:]   # not the start
     late = rise - 1e-12 - np.arange(1, len(rise) + 1) / f
     assert len(rise) == 39
     assert np.all(late >= 0) and np.all(late <= 0.021e-12)
-    assert steps < 2.5 * 40
+    assert not np.any(ev["d_fb"][1] == 1)     # held in reset: fb stays low
+
+    # Forty cycles more take under 2.5 steps each
+    log = spice.run(dco_alone(osdi, f, 0, 1, 16e-9, release=False), tmp_path, "dco80")
+    assert spice.figures(log)["tran_steps"] - steps < 2.5 * 40
+
+
+def test_dco_unread_edges_take_no_steps(tmp_path):
+    print("DCO alone: 5 GHz for 40 cycles, mon low and the divider held in reset")
+    osdi = loop.build_osdi(tmp_path)
+    log = spice.run(dco_alone(osdi, 5e9, 12, 0, 8e-9, release=False), tmp_path, "dco")
+    assert spice.figures(log)["tran_steps"] < 40     # the start, then the 1 ns largest step
+
+
+@pytest.mark.parametrize("m,f", [(6, 3.0e9), (7, 3.5e9), (12, 6.0e9)])
+def test_dco_divides_as_the_johnson_counter(tmp_path, m, f):
+    print(f"DCO alone: {f / 1e9:g} GHz, divider at M = {m} released at 3.0123 ns")
+    osdi = loop.build_osdi(tmp_path)
+    stop = 3.05e-9 + 3 * 2 * m / f                       # three periods of fb
+    log = spice.run(dco_alone(osdi, f, m, 0, stop), tmp_path, "div")
+    steps = spice.figures(log)["tran_steps"]
+    ev = measure.read_vcd(tmp_path / "dco.vcd")
+    t, v = ev["d_fb"]
+    got_rise, got_fall = t[1:][(v[1:] == 1) & (v[:-1] == 0)], t[1:][(v[1:] == 0) & (v[:-1] == 1)]
+
+    # The first DCO rising edge the divider counts comes after the release less trel
+    release = 3.01235e-9 - 1e-12
+    k0 = int(np.floor(release * f)) + 1
+    n = 3 * m
+    seq = [0] + measure.johnson_sequence(m, n)
+    t_half = (k0 + 2 * np.arange(n)) / f + 1.05e-12 + 1e-12   # DCO/2 rises, trel late, bridged
+    want_rise = [t_half[i] for i in range(n) if seq[i + 1] and not seq[i] and t_half[i] < stop]
+    want_fall = [t_half[i] for i in range(n) if seq[i] and not seq[i + 1] and t_half[i] < stop]
+    assert len(got_rise) == len(want_rise) >= 2 and len(got_fall) == len(want_fall) >= 2
+    assert np.allclose(got_rise, want_rise, rtol=0, atol=0.03e-12)
+    assert np.allclose(got_fall, want_fall, rtol=0, atol=0.03e-12)
+
+    # Ten periods more take a few steps each, not one a DCO cycle
+    log = spice.run(dco_alone(osdi, f, m, 0, stop + 10 * 2 * m / f), tmp_path, "div10")
+    assert (spice.figures(log)["tran_steps"] - steps) / 10 < 8
+
+
+@pytest.mark.parametrize("before_edge", [True, False])
+def test_dco_lines_count_from_the_release(tmp_path, before_edge):
+    # The divider counts from the first DCO edge after the digital reset falls, less 1 ps
+    f = 5e9
+    t_fall = 3.0e-9 + 1e-12 + (-0.2e-12 if before_edge else 0.2e-12)
+    print(f"dco_lines: 5 GHz, reset falls {'0.2 ps before' if before_edge else '0.2 ps after'} "
+          "an edge's 1 ps bridge")
+    osdi = loop.build_osdi(tmp_path)
+    (tmp_path / "rst.txt").write_text(f"0 1s\n{t_fall:.15e} 0s\n")
+    p = dict(loop.PLACEHOLDER_TT, f00=f, kb=0.0, kf=0.0, kv=0.0)
+    text = "\n".join(["* release", ".control", f"pre_osdi {osdi}", ".endc", ".param vdd=0.7",
+                      "Vv vreg 0 0.56", "Vb band 0 0", "Vf fine 0 0", "Vfm fm 0 0", "Vm dco_m 0 12",
+                      "Arst [d_rst] rsrc", '.model rsrc d_source(input_file="rst.txt")',
+                      *loop.dco_lines(p, "d_rst", "dco_m", "0", 43.6e-12, 183.3e-12),
+                      spice.tran_control("50p", "12e-9", "0", "1n", after="eprvcd d_fb_div > fb.vcd"),
+                      ".end"])
+    spice.run(text, tmp_path, "release")
+    rise = measure.rising(measure.read_vcd(tmp_path / "fb.vcd")["d_fb_div"])
+    first = 3.0e-9 if before_edge else 3.2e-9
+    assert len(rise) == 2
+    assert np.allclose(rise, first + np.arange(2) * 24 / f + 226.9e-12, rtol=0, atol=0.2e-12)

@@ -246,3 +246,19 @@ def test_read_raw_known_and_garbled(tmp_path):
     bare.write_text(RAW.replace("_1overf", "_flick"))
     with pytest.raises(phase_noise.spice.BenchError):
         phase_noise.read_raw(bare)
+
+
+def test_phase_noise_deck_ties_the_fine_lines():
+    print("phase noise decks: fine 68 as 68 lines on one net, 60 on the other")
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("phase_noise", ROOT / "benches/phase_noise.py")
+    pn = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(pn)
+    nets = pn.fine_nets(68)
+    assert nets[:68] == ["fine_on"] * 68 and nets[68:] == ["fine_off"] * 60
+    assert pn.fine_nets(0) == ["fine_off"] * 128 and pn.fine_nets(128) == ["fine_on"] * 128
+    text = pn.drive_codes(9, 68)
+    assert "Vfine_on fine_on 0 0" in text and "Vfine_off fine_off 0 {vdd}" in text
+    assert "Vband0 band0 0 {0}" in text and "Vband3 band3 0 {0}" in text   # 9: bits 0 and 3 on
+    with pytest.raises(Exception):
+        pn.fine_nets(129)

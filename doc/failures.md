@@ -805,3 +805,61 @@ Symptom: trimmed_start_lock_n12 went to 48 of 144 starts late (with boosts at 4 
 signs) and 4 of 144 with the lower step alone. Cause: the boost raised the settle gear's
 Ki on ordinary pull-ins, not only on ramps. Fix: removed; acquisition during a ramp is not
 achieved yet (E2).
+
+**F111. The reference runs for the cost comparison stopped at signoff's time-outs.**
+Symptom: the noise run's dco own point and supply bench stopped at 45 minutes, and both
+monitor runs at 60 minutes, with "had not finished". Cause: ten benches ran at once, so
+about 30 ngspice runs shared 8 cores. Fix: the reference runs were made again with
+`patience = 3` in their own trees, a few at a time; cost is compared only between runs
+made at the same load (F112). Runs: /work/runs base and noise trees of 2026-12-22.
+
+**F112. Core-seconds read at different loads differ by a quarter for the same deck.**
+Symptom: the dco bench's 32 mismatch seeds, decks equal to the byte, took 672
+core-seconds at a load of about 30 and 542 at about 20. Cause: a loaded machine shares
+its caches and cores' pipelines, so one run's CPU time grows with the others. Fix: each
+merged deck kind is compared with the unmerged deck at the same time and load
+(`LARTIC_MERGE=off`); totals from runs at other loads are given as measured, with the
+load beside them.
+
+**F113. A merged tap deck stopped where the drawn deck runs through.** Symptom: at tt,
+N = 12, the monitor's merged tap deck (fine 56, 30, 83) stopped at 1.2225 ns with the
+time step too small at its 5 ps step; the old rerun at 3.85 ps read the tap 331 to 362 ppm
+fast (`locked_offset_pct` +0.038 against +0.002, its noise 0.021). Cause: the 3 GHz tap's
+frequency moves with the largest step, and a merged deck can meet a Newton failure the
+drawn deck does not; merged and drawn agree within 5.4 ppm at one step. Fix: a merged tap
+deck that stops is rerun as drawn at its own step before any smaller step. Run: the
+monitor bench at tt (after-run of 2026-12-22): `reruns = 1`, figures equal to the
+reference run's.
+
+**F114. The behavioural loop took about 74 steps a reference cycle in lock.** Symptom:
+the model bench's limit run took 94,240 steps for 1,280 cycles. Cause: the Verilog-A DCO
+took a step at every half cycle so that the XSPICE divider could count it. Fix: the DCO
+model outputs the divided edge itself, counting from the divider's release by the
+divider's rule (m bits and reset bridged in). Run: the model bench at tt (after-run of
+2026-12-22): limit 29,786 steps, transfer 380,414 against 1,209,080.
+
+**F115. With the divided output, the logic flagged a slip every other cycle.** Cause:
+d_cosim takes an input edge only at the end of the step that holds it, and steps were now
+up to 1 ns. Fix: a step lands just past fb's arrival at the logic, approached in halves so
+that no step is rejected.
+
+**F116. The divided model's steps doubled at the reference's time point.** Symptom:
+62,792 steps in the limit run. Cause: fb arrives just after the time point placed 1 fs
+after each reference rise (F72), and each step cut there was rejected and restarted from
+about 1 ps. Fix: the time point moves to 5 ps after the reference edge: 30,891 steps.
+
+**F117. A long step across a band ramp misplaced the model's phase by up to 0.13
+cycles.** Cause: the bridge's 32-LSB band ramp ends on no time point. Fix: steps are capped
+at 1 ps while the band is between whole codes; during the band search the new model is
+0.5 to 0.8 ps from a fine-step reference, the old one 2 to 5 ps.
+
+**F118. An edge counted just before the model saw the divider's release rose up to
+3.5 ps late.** Cause: the release could land anywhere in the step across the reset's fall.
+Fix: the reset reaches half level 2 ps before it falls, so the model steps finely through
+the release, and the divided phase runs 3.5 ps late with that much taken off fb's digital
+delay. Test: `test_dco_lines_count_from_the_release`.
+
+**F119. The fit's merged cells could not be written.** Symptom: FileNotFoundError in the
+model bench's first merged run. Cause: the cells were written before the fit's folder
+existed. Fix: the fit's runs make their folder first, and `spice.cells` makes the folder
+it writes the merged cells in.

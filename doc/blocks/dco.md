@@ -128,6 +128,31 @@ The shunts move a node's current by at most 70 pA, and the seed only sets where 
 search starts. With them, all seven points
 and the three own points ran to their stop times.
 
+### How the benches simulate the fine bank
+
+Device evaluation is about 93 % of a transistor deck's CPU, and the 128 fine units are
+identical, so every transistor deck except the mismatch seeds' simulates them merged. The
+bench reads the cells signoff hands it (`$SIGNOFF_NETLIST`) at run time and writes a copy
+into its run folder in which the fine units on one ring node whose lines one net drives
+become one device of summed fins, on the port of the group's first unit
+(`benches/merge.py`). Units in such a group are in parallel, with the same gate, model and
+parameters, so the merge is exact. A unit that differs in any parameter, or whose line has
+its own net, stays apart; the committed DCO is the only one.
+
+A deck therefore merges as far as it ties lines that sit at one level:
+
+| Bench | Fine lines | Fine devices |
+|---|---|---|
+| dco, supply, model's fit and phase noise | fine0, fine1..63, fine64..127 (dco); by ring node and state (supply, phase noise) | 6 or 7 |
+| monitor's tap deck | lines with one waveform share a net | 12 |
+| loop | 16 lines around the trimmed code on the logic's own outputs; below them one net held on, above them one held off | 22 |
+
+In the loop the logic drives the lines, so its outputs for the tied lines go to sense nets
+that load nothing, and the bench fails a run in which any of them left its group's level.
+The mismatch seeds' decks draw a threshold for every device and are never merged. Set
+`LARTIC_MERGE=off` to run any deck with every unit apart; the benches' difference against
+the unmerged decks is in the README's cost section.
+
 ## Choosing the tap: the threshold F_thr
 
 The sequencer keeps the tap it chose at power-up: the lowest tap at which f(band 0,
