@@ -4,8 +4,8 @@ Lartic design review table
 
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
-the first cut (D1 to D6), the review of lock, logic and model (E1 to E9) and the
-project's own findings (P1 to P23). Each row gives the
+the first cut (D1 to D6), the review of lock, logic and model (E1 to E9), the review of
+supply, monitor and loop in lock (G1 to G12) and the project's own findings (P1 to P25). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -221,7 +221,9 @@ simulation. Each fix below is now part of the plan.
        Since then: the dco bench takes 0.38 of its steps (F75), the model loop about a
        twentieth (P16), and at ff the specification's two runs stand in for the whole
        loop (D4). The loop bench at tt is still over 25 min (1,873 s); ``.ci/run`` took
-       2,531 s in the CI run of commit 40690c1, within 45 min.
+       2,531 s in the CI run of commit 40690c1, within 45 min. With the merged decks
+       (G3), the CI run of commit cbcbdc9 took 63 min and 19,940 core-seconds, the loop
+       bench 2,519 s at tt: still open.
 
 The second review of the plan
 =============================
@@ -602,6 +604,153 @@ publications.
      - Those figures in the wire-load file.
      - Open (wireload).
 
+The review of supply, monitor and loop in lock
+==============================================
+
+Three landings (the quiet bank drive and supply bench, the monitor's front end and bench,
+the closed loop in lock) were read with a clean-clone CI run of commit 3c4b4aa (SIGNOFF
+OPEN, 18 of 21 rows met, 16,011 core-seconds), and three runs no bench makes were added:
+the dco bench's seeds at ff -40 C and ss 125 C, the whole transistor loop at N = 12 at tt,
+and the loop's deck under simulator options and a merged fine bank. A fresh reviewer then
+read the revised plan (G5 to G9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 6 20 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - **G1** Range over mismatch is thin at both ends.
+     - 32 seeds at 15 mV a device, the tap by the bench's rule from the nominal die: at ff
+       -40 C f_low reaches 2.998 GHz in the worst seed (mean + 3 sigma 3.10 GHz); at ss
+       125 C f_high falls to 6.19 GHz (mean - 3 sigma 5.70 GHz); at tt -40 C mean + 3
+       sigma 3.08 GHz. Every power-up point at ff takes tap 0.
+     - high
+     - A tap below 0.72 with the present rule kept; each seed at the tap its own rule
+       picks.
+     - A make target running 32 seeds at tt -40 C, ff -40 C and ss 125 C; a short fixed
+       set in CI (G6).
+     - Open (G1 in signoff/pending; the regulator's issue).
+   * - **G2** The model's supply gain is taken at band 0 and used at every band.
+     - The whole transistor loop at N = 12 at tt gapped 24.4 % from its model (kv 2.94 /V
+       from band 0, fine 0); with vreg held, 11.0 %.
+     - high
+     - The loop bench's subset fit measures kv at the trimmed band and code, from a
+       supply-gain run there on taps 0..3, and prints it beside band 0's; the model uses
+       it.
+     - The loop bench (model_fit_kv, model_fit_kv_band0); the N = 12 tt loop run once
+       outside CI.
+     - Closed. At N = 24, tt: kv 2.15 /V at band 11, fine 57 against 2.94 at band 0,
+       step_gap_pct 5.8 % (the loop bench at tt of 2026-12-22, build/signoff in the
+       developers' tree). At N = 12, tt (`transistor_loop.py --ratio 12`, run n12 of
+       2026-12-22, outside CI): kv 1.40 /V at band 49 against 2.94, step_gap_pct 7.8 %
+       against 24.4 %, lock at cycle 55 with 92.3 ppm, monitor 192.
+   * - **G3** CI's cost leaves no room for what is still to come.
+     - The CI run of commit 387644a used 28,734 core-seconds and 73 min; device evaluation
+       is 93 % of a transistor deck's CPU; the 128 fine units are identical.
+     - high
+     - Every transistor deck but the mismatch seeds' simulates the fine units merged,
+       derived at run time from the netlist signoff hands the bench (DCO block note, "How
+       the benches simulate the fine bank"); the supply bench's one-path runs leave CI
+       (`make supply-split`); the monitor's tap trim no longer measures the offset codes
+       twice; the behavioural DCO outputs the divided edge (F114). Each bench prints its
+       cost by deck.
+     - One corner's run of each bench before and after on one machine; `.ci/run` on a
+       clean clone within 45 min on 8 cores.
+     - Open, attempt 1 (budget:ci_cost, R11 in signoff/pending). The CI run of commit
+       cbcbdc9 passed in 63 min against 45, 19,940 core-seconds (dco 1,732, supply 529,
+       model 2,290, loop 6,097, monitor 9,246). One corner (tt) of each bench before and
+       after on this machine (runs of 2026-12-22): 7,930 against 11,890 core-seconds, 0.67,
+       the before runs at a higher load. Merged against drawn at the same load: dco decks
+       0.27 to 0.32, supply ripple 0.44, monitor tap 0.62, loop deck 0.83, in-lock 0.81;
+       periods within 56 ppm (dco ends, the size of the noise), within 5.4 ppm elsewhere,
+       the supply TIE equal to 1e-7 ps, the phase-noise figures equal to the printed digit.
+       Every row, corner, ratio and seed kept. The monitor's front-end windows and seeds
+       (87 % of that bench) hold no DCO and are left.
+   * - **G4** Lock is still lost after a supply step (E2, attempt 1 of 3).
+     - 40 of 42 step sub-cases of the logic bench lose lock for 135 to 2,237 cycles; the
+       step's fast part comes through the regulator's bias filters in about 100 ns (P19).
+     - high
+     - A bias that does not follow vdd, or one path for both sinks.
+     - The drive bench's step with no fast part; the logic bench's step sub-cases.
+     - Open (G4, E2, P19 in signoff/pending; the regulator's issue).
+   * - **G5** The merge alone cannot meet a 12,000 core-second split, and the split invites
+       shortening.
+     - The loop took 6,273 core-seconds in the CI run of 387644a against 3,300 planned;
+       the model's behavioural runs and the monitor's counting windows hold no fine bank.
+     - medium
+     - Budgets set from the merged cost by deck; no figure's own run shortened; the bar
+       relative (60 % of before on one machine); the behavioural DCO's steps its own
+       lever.
+     - benches/cost.py's budgets; the cost by deck in the README.
+     - Open with G3. benches/cost.py's budgets come from the merged cost by deck; the
+       loop's and the monitor's exceed the architecture's 4,400 and 5,000. No figure's
+       own run was shortened. The behavioural DCO now outputs the divided edge (F114):
+       transfer 0.41 and limit 0.45 of the old model's core-seconds on one fit at one load,
+       relock unchanged.
+   * - **G6** The budget leaves out what comes next.
+     - G1's seeds at three more points, the faults group and the flow are outside the
+       budget; on 2 cores CI is already near its 120 min.
+     - medium
+     - A short fixed set of seeds in CI, the 32-seed runs a make target; the layout fault
+       aimed at the first flow stage that catches it; the 2-core risk stated.
+     - The dco bench within its budget with the seeds (the regulator's issue).
+     - Open (G6 in signoff/pending).
+   * - **G7** A tap rule judging both ends can only reject taps.
+     - f_low rises with the tap; with F_thr at its worst-case rule a nominal ss die at
+       0.665 V -40 C has no valid tap if the low end is also judged.
+     - high
+     - A fifth tap below 0.72, the rule kept, the low end's count a status bit.
+     - The logic bench's die with no valid tap; the seeds' make target.
+     - Open (G7 in signoff/pending; the regulator's issue).
+   * - **G8** The filtered supply step alone is steeper than any move shown to hold lock.
+     - With the plant's bias path zeroed, 4 of 14 step sub-cases stay unlocked over 250
+       cycles at tt, 1 of 14 at ss, 13 of 14 at ff (logic bench of commit 3c4b4aa).
+     - high
+     - Extend the slew gear's reach against the filtered step, or raise tau_ref's
+       minimum, or both.
+     - The logic bench's step sub-cases with the new plant.
+     - Open (G8 in signoff/pending).
+   * - **G9** G2 would close unmeasured, and "within noise" is undefined.
+     - CI runs N = 24 only; a time step alone moved the ss gap from 7.2 to 22.0 % (P23).
+     - medium
+     - Each figure's noise set first from two runs that differ only numerically; the
+       N = 12 tt loop run once outside CI.
+     - The reference pair (base and noise) at tt for every bench, and the after-run.
+     - Closed for tt; open at ff (P25). Noise at tt, from the reference pair (runs of
+       2026-12-22): step_gap_pct 3.4 points, lock_ppm 4.1 ppm, lock cycle 1, swing 0.05 ps,
+       spur 0.9 dB; the model's bandwidth 6.0 MHz, relock up to 228 ns, limit swing about
+       1 ps with sub-0.01 % moves of f00; dco figures 0.01 %. After the change no dco,
+       supply or monitor figure moved from before; the loop's step_gap_pct moved 3.7 points
+       with kv now taken at the band (5.9 % in CI). N = 12 at tt: 7.8 % (run n12).
+   * - **G10** A band hop leaves the loop cycling between its gears.
+     - The loop bench at tt started past the hop threshold with the hop wired: 126 ppm
+       left, the gears cycling every 33 cycles, 21.0 ps pp in lock.
+     - high
+     - The band step carried to a fraction of a unit; the hop's residual kept out of the
+       slew boost; the hop cases judging the swing; one transistor run that hops.
+     - The logic bench's hop cases at every corner; one transistor loop run.
+     - Open (G10 in signoff/pending; the loop-after-a-disturbance issue).
+   * - **G11** The logic does not close timing at 250 MHz on the kit's slow corner.
+     - The stock ORFS flow on lartic_ctrl: -6,072 ps setup at slow, -655 ps at fast; a
+       274-cell path through 32-bit int arithmetic into the thermometer.
+     - high
+     - Widths sized to their ranges, the thermometer decoded a cycle later; mon_q_i[3]
+       through a flop.
+     - The flow bench at slow and fast with the 5 % derate.
+     - Open (G11, bench_flow in signoff/pending).
+   * - **G12** The flow would cost CI more than all the savings.
+     - 8,951 core-seconds, 79 % in detailed routing.
+     - medium
+     - A smaller logic, a floorplan that routes in few iterations, the flow within 3,000
+       core-seconds.
+     - The flow bench's core-seconds in the cost table.
+     - Open (G12, bench_flow in signoff/pending).
+
 The project's own findings
 ==========================
 
@@ -864,3 +1013,20 @@ The project's own findings
        ps pp. Every row holds at both steps, but the lock and agreement figures move by
        more than a few %, so they carry that much of the step; a 2.5 ps CI step would
        cost about 1.3 times the loop bench's steps (140,353 against 109,825 at tt).
+   * - **P24** The monitor's +1 % offset reads +0.998 % at ff.
+     - At ff, N = 12 and 24, the +1 % code read off the trim's curve, corrected through a
+       measurement at the locked code, measures +0.998 % on the tap (CI run of commit
+       cbcbdc9).
+     - low
+     - Step the offset code until the tap measures at least 1 %, or correct the curve at
+       both ends.
+     - The monitor bench at ff.
+     - Open (P24 in signoff/pending); every offset is flagged.
+   * - **P25** The ff model gap doubled with the model's changes.
+     - step_gap_pct at ff 14.1 % (CI run of commit cbcbdc9) against 7.0 % (CI run of
+       commit 387644a), beyond the tt noise of 3.4 points.
+     - medium
+     - Run the ff in-lock comparison with the old and the new DCO model on one fit, and
+       with kv at band 0 and at the band, to find which change moved it.
+     - The loop bench at ff.
+     - Open (P25 in signoff/pending); the row holds (20 %).

@@ -13,7 +13,7 @@ takes over 30 min, cycles in lock on transistors (with that window and a 25 ps r
 step) and the model's settling run stand in for it. The logic passes its self-checking
 bench around the model; the model, fitted at each corner from its own transistor runs,
 gives relock, the loop's bandwidth and jitter, and follows the transistor loop within
-7.2 % at every corner. The DCO's
+14.1 % at every corner. The DCO's
 capacitors switch on with their line at ground, so a ripple on the tile supply reaches the
 ring only through the regulator, the buffer and the lines' off level: the supply bench
 holds supply-induced jitter to 3.2 ps pp against 10. The monitor flags a 1 % offset and
@@ -48,12 +48,10 @@ Only `SIGNOFF PASS` is a sign-off.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-21 on a clean clone of commit 387644a
+The figures below are from the CI run of 2026-12-22 on a clean clone of commit cbcbdc9
 (`.ci/run` with an empty HOME, that is `make check`: the tests, then `signoff run
-signoff/lartic.toml`), unless a row names another run. That run ended SIGNOFF FAIL for one
-reason: the faults group's planted slew fault no longer failed the check its entry named
-(F105; the entry is mended in commit 985c14f, whose faults group then passed on its own).
-Its spec group was OPEN: 18 of 21 rows met, the three flow rows pending. Each limit is the specification's row; "arch." marks
+signoff/lartic.toml`), unless a row names another run. That run passed (exit 0, SIGNOFF
+OPEN). Its spec group was OPEN: 18 of 21 rows met, the three flow rows pending. Each limit is the specification's row; "arch." marks
 a block budget of the architecture. Each row says whether it comes from the schematic
 (transistors), the model or the RTL.
 
@@ -64,21 +62,21 @@ a block budget of the architecture. Each row says whether it comes from the sche
 | Least band overlap (band_overlap) | 0.685 | >= 0.25 | ff, 125 C | dco bench, schematic |
 | Fine span at 3 GHz; fine unit at 6 GHz | 4.74..5.70 %; 0.075..0.087 % | >= 3.7; <= 0.09 (arch.) | six points | dco bench, schematic |
 | Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.47 / 3.20 / 0.81 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters |
-| Of which regulator and ring, buffer, line drivers | 1.51, 1.10, 0.61 / 2.27, 1.82, 0.73 / 1.22, 0.64, 0.58 ps pp | 5, 3 (arch.) | tt / ss / ff | supply bench, one run each with the ripple on that path alone |
-| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 85.7 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
-| The same (lock) | cycle 47, 88.1 ppm; start -23.2 ps (-25.4 sampled) | <= 500 ppm with lock | ss | loop bench, schematic |
-| The same (lock): the two runs that stand in | 110.0 ppm over the model's lock window (cycle 50) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
+| Of which regulator and ring, buffer, line drivers | 1.51, 1.10, 0.61 / 2.27, 1.82, 0.73 / 1.22, 0.64, 0.58 ps pp | 5, 3 (arch.) | tt / ss / ff | `make supply-split`, one run each with the ripple on that path alone (tt: run of 2026-12-22; ss, ff: the CI run of commit 387644a) |
+| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 86.1 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
+| The same (lock) | cycle 47, 89.1 ppm; start -23.3 ps | <= 500 ppm with lock | ss | loop bench, schematic |
+| The same (lock): the two runs that stand in | 95.6 ppm over the model's lock window (cycle 51) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
 | Monitor reading in lock, W = 32, minus 16 N (monitor_lock) | 384 - 384 = 0 at every corner | <= 1 count | tt / ss / ff | loop bench: the monitor's window once lock is asserted (ff: in the in-lock run, the gear forced, with the 25 ps step inside it) |
-| In-lock swing and frequency error, fb-to-ref over the monitor's window | 4.21 / 3.59 ps pp, -14.9 / +1.6 ppm; ff 5.02 ps pp, +98.8 ppm over the ten judged cycles | | tt / ss / ff | loop bench |
+| In-lock swing and frequency error, fb-to-ref over the monitor's window | 4.20 / 4.16 ps pp, -15.3 / +1.3 ppm; ff 4.67 ps pp, +87.3 ppm over the ten judged cycles | | tt / ss / ff | loop bench |
 | Whole-loop power at 6 GHz (power) | 0.622 mW | <= 30 mW | tt | loop bench, the monitor's window in lock (0.515 mW at ss, 0.912 mW at ff over the ten in-lock cycles) |
-| Reference spur at the root (ref_spur) | -80.0 / -80.8 / -53.6 dBc | <= -30 dBc | tt / ss / ff | loop bench, the monitor's window in lock (ff: the ten in-lock cycles, a short window) |
-| Model against transistors, 16-cycle mean of fb-to-ref (model_agreement) | 2.2 / 7.2 / 7.0 % | <= 20 % | tt / ss / ff | loop bench: from the starting phase error, the model fed the transistor loop's vreg (tt, ss); from a 25 ps reference step in lock, the model started as the in-lock run was (ff) |
-| Loop bench wall time, trim and model run included | 3,105 / 2,687 / 2,588 s | <= 25 min (arch.) | tt / ss / ff | loop bench, with the window in lock; unmet (signoff/pending) |
-| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 772 / 604 / 572 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic (tt: the warm step 16 -> 18, 588 ns before the slew boost) |
-| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 16.60 / 16.13 / 15.25 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles |
-| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 2.65 / 2.53 / 1.97 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
-| Of which ring, regulator, limit cycle and delta-sigma | 1.27, 2.13, 0.94 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (ring and regulator 2.48 ps) |
-| Model against itself from two delta-sigma start states | 4.94 / 6.01 / 2.66 % | <= 5 % (design review R7) | tt / ss / ff | model bench; unmet at ss |
+| Reference spur at the root (ref_spur) | -79.8 / -81.8 / -54.3 dBc | <= -30 dBc | tt / ss / ff | loop bench, the monitor's window in lock (ff: the ten in-lock cycles, a short window) |
+| Model against transistors, 16-cycle mean of fb-to-ref (model_agreement) | 5.9 / 4.3 / 14.1 % | <= 20 % | tt / ss / ff | loop bench: from the starting phase error, the model fed the transistor loop's vreg (tt, ss); from a 25 ps reference step in lock, the model started as the in-lock run was (ff); kv at the trimmed band and code, 2.15 / 1.89 / 1.60 /V against 2.94 / 2.30 / 2.69 at band 0. At N = 12, tt, outside CI (run n12 of 2026-12-22): 7.8 %, kv 1.40 /V at band 49 |
+| Loop bench wall time, trim and model run included | 2,519 / 2,315 / 2,632 s | <= 25 min (arch.) | tt / ss / ff | loop bench, with the window in lock, eight benches' runs at once; unmet (signoff/pending) |
+| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 588 / 616 / 588 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic, the DCO model's divided output (F114) |
+| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 18.80 / 14.65 / 15.83 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles |
+| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 2.59 / 2.64 / 1.98 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
+| Of which ring, regulator, limit cycle and delta-sigma | 1.26, 2.08, 0.89 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (ring and regulator 2.43 ps) |
+| Model against itself from two delta-sigma start states | 6.45 / 2.81 / 2.58 % | <= 5 % (design review R7) | tt / ss / ff | model bench; unmet at tt |
 | Logic bench failures (logic) | 0, with the 35 mV vdd step cases listed (signoff/pending) | 0 | parameter sets of tt, ss, ff | logic bench, RTL |
 | Cycles unlocked after 35 mV on vdd, every even N | ramps over 10 us: 0; steps: 581..2,077 / 135..1,154 / 1,076..2,237 | <= 250 (design review E2) | tt / ss / ff parameter sets | logic bench, RTL, with the drive bench's supply paths in the plant; the steps unmet (signoff/pending) |
 | Ratio whose search must fail, flagged and refused (band_search_fail) | 1 | 1 | | logic bench, RTL |
@@ -88,9 +86,9 @@ a block budget of the architecture. Each row says whether it comes from the sche
 | Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
 | Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
 | Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
-| Monitor self-test, W = 64, T = 2: fine offsets worth +1 % and -1 % missed (monitor_flag) | 0 of 12; offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 % | 0 | tt, ss, ff at N = 12 and 24 | monitor bench: the tap on transistors at each code, then the front end on transistors and lartic_mon by d_cosim counting its copy |
+| Monitor self-test, W = 64, T = 2: fine offsets worth +1 % and -1 % missed (monitor_flag) | 0 of 12; offsets measured on the tap +0.998..+1.066 % and -1.005..-1.072 % (+0.998 % at ff, both ratios: the trim's corrected curve, signoff/pending P24) | 0 | tt, ss, ff at N = 12 and 24 | monitor bench: the tap on transistors at each code, then the front end on transistors and lartic_mon by d_cosim counting its copy |
 | Flags at the locked code (monitor_quiet) | 0 of 6 windows, 0 of 4 mismatch seeds (tt, N = 24), 0 at ff 0.735 V 125 C (N = 12) | 0 | every corner and ratio | monitor bench, same runs |
-| Monitor reading against the frequency measured on the tap | within 0.89 counts | | every monitor run | monitor bench |
+| Monitor reading against the frequency measured on the tap | within 0.88 counts | | every monitor run | monitor bench |
 | Band 0, fine 0 counted through the front end (16 cycles, design review E5) | 12.27 GHz read within 0.27; 9.17 GHz within 0.40; 7.95 GHz within 0.50 | | ff / tt / ss, N = 24 runs | monitor bench |
 | Monitor counter: count at bit 0's top rate; stopped hold over mismatch | 0 errors of 32 at 6.5 GHz (ff -40 C) and 4.5 GHz (ss 125 C); 0 of 320 over seeds 1..10, every held node within 0.39 mV of its rail, for the whole 25 ns | >= 20 ns (arch.) | ff 0.735 V 125 C, ss 125 C | `python3 benches/ripple.py --rate ... --seeds 10` (dividers' block note) |
 | DCO range over mismatch, 32 seeds | f_high >= 8.058 GHz, f_low <= 2.779 GHz, overlap >= 0.632 | | tt 25 C | dco bench's seeds at the typical corner's own point |
@@ -106,24 +104,49 @@ bank).
 
 ### What CI costs
 
-Each bench, the block benches too, prints its core-seconds (`core_s`) as its last figure, and `make check` ends
-with `benches/cost.py`, which tables them by bench against a budget. The CI run of commit
-387644a (its spec group took 4,144 s on 8 cores, the whole `.ci/run` 73 min):
+Each bench, the block benches too, prints its core-seconds (`core_s`) as its last figure,
+and its ngspice runs' steps and core-seconds by deck kind (`cost:` lines and
+`deck_KIND_core_s`); `make check` ends with `benches/cost.py`, which tables them by bench
+against a budget and by deck. Every transistor deck but the mismatch seeds' simulates the
+DCO's 128 fine units merged (the DCO's block note says how). The CI run of commit cbcbdc9
+(its spec group took 3,476 s on 8 cores, `make check` 3,742 s, the whole `.ci/run` 63 min,
+against 45 min asked; budget:ci_cost in `signoff/pending`):
 
-| Bench | Runs | Core-seconds | Budget | Per run |
-|---|---|---|---|---|
-| dco | 9 | 3,486 | 4,000 | 317 to 512 at the range points, 162 to 170 at the ss and ff own points, 836 at tt's (with the 32 mismatch seeds) |
-| supply | 3 | 4,733 | 6,000 | 1,534 to 1,652 |
-| loop | 3 | 6,273 | 5,500 (over) | 2,156 tt, 1,978 ss, 2,139 ff; the window in lock added about 36 cycles at tt and ss and 42 at ff |
-| model | 3 | 5,757 | 6,600 | 1,877 to 1,944 |
-| monitor | 6 | 8,454 | 12,000 | 936 to 1,706, 2,326 at tt N = 24 (with the seeds) |
-| logic | 1 | 31 | 120 | |
-| all | 25 | 28,734 | 34,220 | |
+| Bench | Runs | Core-seconds | Budget | CI run of 387644a | Largest decks |
+|---|---|---|---|---|---|
+| dco | 9 | 1,732 | 2,000 | 3,486 | sweep 689, seeds 662 (never merged), power-up 204 |
+| supply | 3 | 529 | 1,000 | 4,733 | ripple 451; the one-path runs are `make supply-split` |
+| loop | 3 | 6,097 | 7,000 | 6,273 | loop 3,563 (tt, ss), inlock 1,945 (ff) |
+| model | 3 | 2,290 | 4,000 | 5,757 | relock 449, transfer 169, fit and noise decks |
+| monitor | 6 | 9,246 | 8,500 (over) | 8,454 | windows 5,435, seeds 1,362, tap 1,162 |
+| logic | 1 | 46 | 120 | 31 | |
+| all | 25 | 19,940 | 22,620 | 28,734 | |
 
-The core-seconds are each run's own CPU time; with the model and monitor benches running
-two decks at once, up to 11 ngspice runs shared the 8 cores, so the loop bench took
-3,105 s of wall time at tt. On a 2-core machine the same work would take about 4 h
-against CI's 2 h; the flow is still to come (R11, signoff/pending).
+The two CI runs ran on different machines of the same kind, and the same benches have
+measured 16,011 and 28,734 core-seconds on two such machines, so compare a bench's cost on
+one machine only. On one machine, one corner (tt) of each bench before the merge and after
+it (runs of 2026-12-22; "before" is commit 3c4b4aa, its noise run the same code with the
+largest step about 10 % smaller):
+
+| Bench at tt | Before: steps, core-s | After: steps, core-s | Merged deck against drawn, same time and load |
+|---|---|---|---|
+| loop | 184,286, 2,349 | about the same steps, 2,242 | loop deck 0.83, in-lock deck 0.81 |
+| model | 3,530,102, 1,806 | 1,814,739, 740 | fit's DCO decks are the dco bench's kinds; transfer 0.41 and limit 0.45 of the old model's |
+| dco (three runs) | 177,757, 1,516 | 176,840, 806 | power-up 0.29, ends 0.31, sweep 0.32, duty 0.27; seeds unmerged |
+| supply | 235,292, 1,492 | 58,823, 186 | ripple 0.44; three of four runs left CI |
+| monitor (N = 12, 24) | 816,527, 4,687 | 805,569, 3,916 | tap 0.62; front end (87 %) holds no DCO |
+| logic | 3,625,900, 40 | the same, 40 | |
+| all | 11,890 | 7,930 (0.67) | |
+
+The before runs shared the machine at a load of 20 to 34 and the after runs mostly at 10
+to 20; the dco bench's 32 seed decks, equal to the byte, took 672 core-seconds in the
+first and 542 in the second (F112), so 0.67 is a lower bound of the true share, not a
+pass of the 60 % asked. The noise runs moved `step_gap_pct` by 3.4 points, `lock_ppm` by
+4.1 ppm and the lock cycle by one at tt; the model's bandwidth by 6.0 MHz and relock by up
+to 228 ns (a worst of 90 steps); no dco, supply or monitor figure moved beyond them. On a
+2-core machine the 19,940 core-seconds would take about 170 min against CI's 120 (the
+flow and the faults still to come); the monitor's front-end windows and seeds and the
+loop's deck, none of which the merge reaches, are the next levers (R11, G3).
 
 ## Commands
 
@@ -137,7 +160,8 @@ While you design, these run one bench (CORNER=ss_0p665_125c and so on picks the 
 | Command | What it runs |
 |---|---|
 | `make dco CORNER=ss_0p665_125c TEMP=-40` | one dco bench point |
-| `make supply CORNER=ss_0p665_125c` | the supply bench at one corner: trim, then four 20 mV ripple runs (about 25 min on 4 cores) |
+| `make supply CORNER=ss_0p665_125c` | the supply bench at one corner: trim, then the 20 mV ripple run on the whole path (about 4 min) |
+| `make supply-split CORNER=ss_0p665_125c` | the supply jitter's budget split: the ripple on the regulator, the buffer and the line drivers alone (not in CI) |
 | `make monitor CORNER=ff_0p735_m40c RATIO=12` | the monitor bench at one corner and ratio: trim, the tap at the locked and +-1 % codes, three 64-cycle windows (about 20 to 35 min on 2 cores) |
 | `make drive` | f(t) through a band hop and a 35 mV supply step on transistors, at tt and ss (not in CI) |
 | `make logic` | the logic bench and its reset test (about a minute) |

@@ -7,9 +7,9 @@ with the equations, the runs the fit takes and the figures, is *Behavioural loop
 
 | File | What it is |
 |---|---|
-| `lartic_dco.va` | The DCO as its equation, f(band, fine, vreg); phase = ∫f dt; out a smooth square of the phase |
+| `lartic_dco.va` | The DCO as its equation, f(band, fine, vreg); phase = ∫f dt; out a smooth square of the phase; fb the divided phase, ÷2 then ÷M, counted from the divider's release |
 | `fit.py` | The fit's transistor runs at a corner and the least-squares fit: DCO, divider delays, detector flip and decision time, written as `fit.json` |
-| `loop.py` | Writes and runs the model deck (`simulate`); `run_fitted` starts it as the transistor loop starts; `logic_lines()` gives the logic instance and its bridges alone, which the transistor loop reuses |
+| `loop.py` | Writes and runs the model deck (`simulate`); `run_fitted` starts it as the transistor loop starts; `dco_lines()` gives the DCO with its divider's reset, bridge and delays, which `ctrl_loop.py` reuses; `logic_lines()` gives the logic instance and its bridges alone, which the transistor loop reuses |
 | `measure.py` | VCD reader, lock figures, step gap (R7), jitter transfer, bandwidth, integrated jitter |
 | `plot_lock.py` | Plots a run's per-cycle CSV |
 
@@ -36,11 +36,12 @@ with vreg from an ideal tap, vdd·(0.72 + 0.04·vtrim).
 After its transistor loop, the loop bench (`benches/transistor_loop.py`) fits the model at
 the corner and runs it from the same start. The fit takes only what that start needs
 (`fit.run_loop_subset`): the DCO from the trim's nine points (three bands at fine 0, 64
-and 128, one supply), kv from the power-up run, and the divider and detector from this
-folder's own decks, two at a time. `run_fitted` then starts the model at the transistor
-loop's band, tap, fine code and fraction, in the forced tracking gear, with the starting
-phase error of the transistor loop's first judged cycle, timed on the fb and ref
-waveforms.
+and 128, one supply), kv from the supply-gain run at the trimmed band and code, and the
+divider and detector from this folder's own decks, two at a time. The fit holds one DCO
+set, `n24` or `n12` by the bench's ratio (`--ratio`). `run_fitted` then starts the model
+at the transistor loop's band, tap, fine code and fraction, in the forced tracking gear,
+with the starting phase error of the transistor loop's first judged cycle, timed on the
+fb and ref waveforms.
 
 The regulator is not part of the model, so its output is the model's boundary
 condition:
@@ -52,11 +53,19 @@ condition:
   start with a flat waveform follow the held run to 0.01 ps, in 5,346 steps against
   5,348 (a script outside the bench). Past the transistor run's end the
   PWL holds its last value.
-- kv is the slope of ln f against vreg at the trim's vreg, from the power-up run's four
-  taps at band 0, fine 0 (`fit.supply_slope`, a quadratic through the four points). The
-  trim's points do not serve: they lie at one vreg. At band 0 the slope is 2.87 /V at tt
-  and 2.30 /V at ss; the model bench's whole fit puts it 6 to 8 % lower at the loop's
-  band and fine code (2.71 /V at tt, band 9, fine 64), which the bench does not correct.
+- kv is the slope of ln f against vreg at the trim's vreg (`fit.supply_slope`, a
+  quadratic through the four points), from the supply-gain run: the power-up run's deck
+  (regulator, DCO and buffer, the DCO's fine units merged) at the trimmed band and fine
+  code, one transient on each of the four taps (`supply_gain`, cost kind supply-gain).
+  The trim's points do not serve: they lie at one vreg. The same slope from the power-up
+  run at band 0, fine 0 is printed beside it as `model_fit_kv_band0`; the model ran with
+  that one before, and the ring's supply gain falls with the band (the review of supply,
+  monitor and loop in lock, G2):
+
+  | Ratio, corner | Trimmed band | `model_fit_kv` | `model_fit_kv_band0` | Run |
+  |---|---|---|---|---|
+  | N = 24, tt | 11 | 2.15 /V | 2.94 /V | the loop bench at tt, 2026-12-22 (`signoff sim signoff/lartic.toml loop --corner tt_0p70_25c`) |
+  | N = 12, tt | 49 | 1.40 /V | 2.94 /V | `python3 benches/transistor_loop.py --corner tt_0p70_25c --ratio 12`, run n12 of 2026-12-22, outside CI |
 - f00 is centred on the ring's frequency from the start run at that run's own vreg
   (`vreg_start_v`), where it was measured.
 
@@ -68,9 +77,10 @@ unchanged.
 | `step_gap_pct` | transistor closed loop and model | largest gap of the 16-cycle moving averages of fb-to-ref, % of the start, over the transistor's cycles |
 | `model_lock_cycle`, `model_lock_ppm` | model | the model's lock, as the transistor loop's is taken |
 | `model_fine_gain_ratio` | model and trim | the model's fine gain at the start code over the trim's |
-| `model_fit_kv` | power-up run | the model DCO's supply slope, /V |
+| `model_fit_kv` | supply-gain run | the model DCO's supply slope at the trimmed band and code, /V |
+| `model_fit_kv_band0` | power-up run | the same at band 0, fine 0, for comparison |
 | `loop_vreg_rise_uv` | transistor closed loop | its mean vreg over the judged cycles less the start run's |
-| `fit_steps`, `fit_wall_s`, `model_steps`, `model_wall_s` | fit and model | the added cost |
+| `fit_steps`, `fit_wall_s`, `model_steps`, `model_wall_s` | fit and model | the added cost; the `cost:` lines and `deck_KIND_core_s` give it by deck kind |
 
 At ff the whole transistor loop takes over 30 min, so the bench runs the two runs that
 stand in for it: ten cycles started in lock on transistors (count, correction sign,
@@ -89,7 +99,7 @@ are from `--measure-only` on the same saved transistor runs, with vreg held and 
 | run | whole loop, then the model | whole loop, then the model | two runs |
 | `step_gap_pct` (limit 20), vreg held | 24.5 | 24.5 | not printed |
 | `step_gap_pct`, vreg fed | 13.5 | 16.0 | not printed |
-| `model_fit_kv`, `loop_vreg_rise_uv` | 2.867 /V, 16.5 µV | 2.303 /V, 16.6 µV | |
+| `model_fit_kv` (then at band 0), `loop_vreg_rise_uv` | 2.867 /V, 16.5 µV | 2.303 /V, 16.6 µV | |
 | start: transistor, model | −22.92 ps, −22.9 ps | −23.64 ps, −23.6 ps | model −26.0 ps |
 | `lock_cycle` | 45 | 46 | |
 | `model_lock_cycle`: vreg held, fed | 47, 46 | 50, 47 | 48 (held) |
@@ -116,28 +126,63 @@ transistor run. These figures came from scripts outside the bench, on the saved 
 
 ## Time steps
 
-The model deck takes about three time points a DCO cycle. Three rules hold it there; keep
-them when you change the deck.
+The model deck lands a step only where a bridge reads an edge: at fb's edges and at fb's
+arrival at the logic, and at the DCO's own edges only while a monitor counts them.
+Between them a step runs up to the deck's 1 ns. These rules hold it there; keep them when
+you change the deck.
 
-- The DCO bounds each step at the time to its next half-cycle edge plus `tres` (0.1 ps):
-  a half cycle is one step, and the bridge into the divider sees each edge 0.1 ps after
-  it crosses, as the earlier rule did on average.
+- The DCO model outputs the divided edge itself (fb, counted from the divider's release;
+  *Behavioural loop model*, "The divided output") and bounds each step at the time to
+  fb's next edge plus `tres` (0.1 ps), so the bridge from fb sees each edge within
+  0.1 ps. Where fb's arrival at the logic (`tlog` after its rise) needs a step too, it
+  approaches fb's rise in halves: ngspice rejects a step whose bound at its end is under
+  0.9 of it, and `d_cosim` takes an input edge only at the end of the step that holds it
+  (F115). The DCO's own output is bounded at its half-cycle edges only while its `mon`
+  input is high: in `ctrl_loop.py` while the monitor counts (`mon_en` or `mon_clr`); the
+  loop deck ties `mon` to 0.
+- While band lies between whole codes (a bridge's 32-LSB ramp), steps are at most 1 ps
+  (`tband`, F117).
+- div_rst reaches the DCO model at half level 2 ps before it falls, and the model steps
+  0.1 ps (`tpend`) through the release; the divided phase runs 3.5 ps late (`trel`), and
+  `dco_lines` takes that off fb's digital delay (F118).
 - The reference, `rst_n`, fb, early and div_rst reach the logic as digital nets, each
   behind its bridge's delay: ref and `rst_n` 1 ps (their crossings come from a `d_source`
   file, `ref_edges`), fb and early 1.5 ps (half their 1 ps ramp, then the bridge), div_rst
   6 ps (half the logic's 10 ps ramp, then the bridge). An analog edge is a breakpoint,
   after which ngspice restarts from a tenth of the step and doubles back up.
-- A dummy PWL (`time_points`) puts a time point 1 fs after each rise of the logic's
-  reference. `d_cosim` dates the logic's outputs from the end of the step that holds
-  its input edge; when that step runs past the edge by more than the 20 ps delay,
+- A dummy PWL (`time_points`) puts a time point 5 ps (`T_MARK`) after each rise of the
+  logic's reference. `d_cosim` dates the logic's outputs from the end of the step that
+  holds its input edge; when that step runs past the edge by more than the 20 ps delay,
   `d_cosim` cuts it, and a rejected step after the cut stops the run with "XSPICE time
-  is behind vtime" and an Icarus time reversal.
+  is behind vtime" and an Icarus time reversal (F72). At 1 fs after the rise, where the
+  point first sat, fb's arrival in lock came just after it and each step cut there was
+  rejected (F116); at 5 ps the point follows that arrival. The relock deck keeps its
+  point 1 fs after the rise.
 
 `fb_to_ref` is timed on `d_fb`, 1.5 ps after the divider's edge, so it is ref's crossing
 less fb's crossing, as on transistors. Before, fb went through a 1 ps dac ramp into an
 adc, and `d_fb` lagged the divider by 1.9 to 6.0 ps, by the step.
 
-| Run (tt, the CI run's fit) | Steps before | Steps now | Wall now |
+The model bench at tt before and after the divided output (`signoff sim
+signoff/lartic.toml model --corner tt_0p70_25c`, runs of 2026-12-22), with the
+core-seconds of the old and the new model on the same fit at the same machine load:
+
+| Run | Steps before | Steps after | Core-seconds, old model | Core-seconds, new model |
+|---|---|---|---|---|
+| transfer (16,640 cycles) | 1,209,080 | 380,414 | 200 | 81 |
+| limit (1,280 cycles) | 94,240 | 29,786 | 12 | 5.4 |
+| relock, cold and warm | 1,934,606 | 1,128,241 | 200 | 215 |
+
+The transfer and limit runs now share one pair of dry start runs. The whole bench took
+1,814,739 steps and 740 core-seconds after the change, 3,530,102 steps and 1,806
+core-seconds before (that run at a heavier machine load). Relock's steps fell, its
+core-seconds a reference cycle did not.
+
+Before that, the step rules of F71 (a step at each half cycle of the DCO, about three
+time points a DCO cycle, in place of the edges approached in shrinking steps) had cut
+the steps so:
+
+| Run (tt, the CI run's fit) | Steps before F71 | Steps after F71 | Wall after F71 |
 |---|---|---|---|
 | `loop.py --ratio 24 --cycles 200 --fit FIT` | 257,718 | 13,950 | 3.8 s |
 | `loop.py --ratio 12 --cycles 200 --fit FIT` | 148,414 | 7,322 | 2.1 s |
@@ -165,7 +210,7 @@ python3 model/ctrl_loop.py --corner tt_0p70_25c --fit FIT --jobs 2
 FIT is a `fit.json` of `fit.py` or of the model bench; the fit's transistor runs must sit
 beside it (`fit/`) or with it, since the power-up run is read from there. Without `--fit`
 the script stops and says how to get a fit: there are no typed-in figures. A fit without
-both DCO sets (the loop bench's subset has `n24` alone) is refused.
+both DCO sets (the loop bench's subset has one, `n24` or `n12`) is refused.
 
 | Block | Taken from the fit |
 |---|---|
@@ -174,7 +219,7 @@ both DCO sets (the loop bench's subset has `n24` alone) is refused.
 | DCO kv, kv2 | band 0, fine 0 at the four taps of the power-up run (least squares, exact at the fit's tap) |
 | DCO kbv, kfv | 0: vreg leaves the fit's tap only for the tap choice, which counts at band 0, fine 0 |
 | vreg per tap | the power-up run's, measured as the dco bench measures it; with the regulator off, the level where f00 falls to a tenth |
-| ÷2 and ÷M | `t_div2_ps` in the ÷2 flop's output, `t_divp_ps` in the ÷M state machine's clock delay |
+| divider | `t_div2_ps` + `t_divp_ps` from the counted DCO edge to fb: the model's 3.5 ps, 1 ps each in the bridge and the clearing gate, the rest in a buffer (`loop.dco_lines`) |
 | detector | `flip_ps` and `decision_ps` |
 
 The script stops if the power-up's vreg at the fit's tap is more than 1 mV from the sets'
@@ -214,6 +259,7 @@ average and the cold ones 130.2 to 131.0, so the kept codes do not shorten reloc
   hung ngspice; `rtl/lartic_cosim.sv` cuts `dout` into ports of at most 32 bits.
 - Only one `ivlng` instance can run in a deck ("This VVP simulation has already run and
   can not be reused"), and a Verilator (`vlnggen`) instance beside it crashed ngspice
-  (exit 139): so the divider and detector are XSPICE primitives, not Verilog.
+  (exit 139): so the detector is an XSPICE primitive and the divider part of the DCO
+  model, not Verilog.
 - The whole of `rtl/` is compiled with `-s lartic_cosim`, so any file there that Icarus
   refuses stops the model: `--rtl DIR` on the bench takes the sources from DIR.

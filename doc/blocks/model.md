@@ -14,14 +14,14 @@ model.
                      │   (fitted flip and decision time)                 ▼
                      └──────────────────────────────────────► logic: rtl/lartic_cosim.sv
                                                               (d_cosim, Icarus)
- fb ◄─ ÷M Johnson ◄─ ÷2 ◄─ adc_bridge ◄─ lartic_dco.va ◄─ band[5:0], code[7:0]
-      (fitted delays)                   (OpenVAF)           (dac_bridges, summed to volts)
+ fb ◄─ adc_bridge ◄─ lartic_dco.va: f, then ÷2 ÷M ◄─ band[5:0], code[7:0], div_rst
+      (fitted delays)  (OpenVAF)                      (dac_bridges, summed to volts)
 ```
 
 | Part | File | What it is |
 |---|---|---|
-| DCO | `model/lartic_dco.va` | the equation below; phase = ∫f dt, an unwrapped `idt`; out = vhi/2·(1 + tanh(sin(2π·phase)/w)); the step across each edge is at most 0.1 ps |
-| Divider | `model/loop.py`, `divider_lines` | XSPICE `d_tff` ÷2, then a Johnson ÷M (out high floor(M/2) of M), cleared by div_rst; the transistor divider's two delays |
+| DCO | `model/lartic_dco.va` | the equation below; phase = ∫f dt, an unwrapped `idt`; out = vhi/2·(1 + tanh(sin(2π·phase)/w)); fb, the divided phase (below); the step across each edge a bridge reads is at most 0.1 ps |
+| Divider | `model/lartic_dco.va`, and `model/loop.py`, `dco_lines` | the DCO's fb output: ÷2, then ÷M (high floor(M/2) of M periods of DCO/2), counting from the divider's release, M from a source at N/2; `dco_lines` gives the DCO with its reset, the bridge from fb, the transistor divider's two delays and the gate that clears fb with div_rst |
 | Detector | `model/loop.py`, `detector_lines` | `d_dff` sampling fb at ref's rise; a ref delay and an fb delay put its flip at the StrongARM's; its output delay is the decision time |
 | Logic | `rtl/lartic_cosim.sv` | the RTL by d_cosim, 20 ps clock-to-out, output bridges 10 ps |
 | Fit | `model/fit.py` | the transistor runs and the least-squares fit |
@@ -49,6 +49,34 @@ with the ring's swing. `fm` is a fractional-frequency input for noise, off by de
 | kb | 1/LSB | band bank's share | 0.04321 |
 | kf | 1/unit | fine bank's share | 1.2532e-3 |
 | kbv, kfv | 1/(LSB·V), 1/(unit·V) | the shares' move with vreg | 0.0310, 8.92e-4 |
+
+### The divided output
+
+The DCO model outputs the divided edge itself, so that a step lands only where a bridge
+reads an edge (below), not at every half cycle of the DCO. Its ports are `vreg`, `band`,
+`fine`, `fm`, `rst` (the divider's reset), `m` (M = N/2, 1 V a unit), `mon`, `out` (the
+DCO's own output) and `fb`.
+
+- **Count.** In reset (rst above a quarter of vhi) fb is low and the count is held. From
+  the release on, the model counts DCO cycles from the first whole cycle after the time
+  trel (3.5 ps) before it saw rst fall, which is the first DCO edge a flop clocked by
+  `out` through a 1 ps bridge would take after the digital reset falls.
+- **Divide.** fb is high for floor(M/2) of M periods of DCO/2, its first rise on the first
+  counted edge, as the transistor divider's ÷2 and Johnson ÷M (`measure.johnson_sequence`
+  is the same rule, and the tests check fb against it at M = 6, 7 and 12). Outside M = 6
+  to 12, fb stays low.
+- **Late by trel.** The divided phase runs trel late, so that an edge counted just before
+  the model saw the release still gives fb its own rise (F118); `dco_lines` takes trel off
+  fb's digital delay.
+- **mon.** With mon high the model also lands a step on each edge of `out`, for a
+  monitor that counts them; where none does, mon is tied to 0 and `out` takes no steps.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| trel | 3.5 ps | the count starts this long before the model sees rst fall: the 1 ps bridge, the reset's 2 ps notice and half its 1 ps edge |
+| tpend | 0.1 ps | the step while rst sits at half level, just before the release |
+| tband | 1 ps | the step while band lies between whole codes |
+| tlog | from `dco_lines` | fb's rise to the logic's fb input, where a step must land too |
 
 ### What is fitted, and from which runs
 
@@ -79,16 +107,38 @@ The supply is moved by vdd rather than by the tap. The R6 runs move vdd, and a v
 moves vreg through the regulator (0.716 V/V at tt, `vreg_per_vdd`) and the bank lines
 together, so the fit holds along that line. The model itself holds vreg at vnom.
 
-The fit costs 132 561 transient steps at tt: 84 k of regulator, DCO and buffer (about
-3.5 ms a step), 8 k of the divider and 41 k of the detector (both much cheaper a step),
-281 s of wall on two processes.
+The fit's DCO decks simulate the DCO's 128 fine units merged: the units on one ring node
+whose lines one net drives run as one device (*lartic_dco and lartic_buf*, "How the
+benches simulate the fine bank"). The merged cells are written into the fit's folder
+beside the decks, so each deck still reruns alone.
+
+In the run of 2026-12-22 at tt (`signoff sim signoff/lartic.toml model --corner
+tt_0p70_25c`) the fit took 128,963 transient steps and 294 core-seconds, 192 s of wall on
+two processes:
+
+| Deck kind | Decks | Steps | Core-seconds |
+|---|---|---|---|
+| fit-tap (power-up) | 1 | 1,692 | 7 |
+| fit-ends | 1 | 2,542 | 8 |
+| fit-dco | 6 | 75,807 | 207 |
+| fit-divider | 1 | 7,989 | 43 |
+| fit-detector | 2 | 40,933 | 29 |
+
+Before the merge, the tt fit of the Results below took 132 561 steps and 281 s of wall:
+84 k of regulator, DCO and buffer (about 3.5 ms a step), 8 k of the divider and 41 k of
+the detector.
 
 ### Delays and offsets in the deck
 
-- Divider: the adc bridge from the DCO takes 1 ps and each flop's clock 1 ps; the ÷2
-  flop's output delay is t_div2 − 2 ps and each Johnson flop's t_divp − 1 ps. At tt,
-  t_divp is 183 ps because divp's output latch moves on its clock's fall; it stays
-  under the 333 ps period of DCO/2.
+- Divider: fb's digital edge comes t_div2 + t_divp after the counted DCO edge: the
+  model's fb crosses half level trel (3.5 ps) late, the adc bridge from it takes 1 ps, a
+  buffer t_div2 + t_divp − trel − 2 ps, and the gate that clears it with div_rst 1 ps
+  (digital fb falls 1 ps after div_rst rises). At tt, t_divp is 183 ps because divp's
+  output latch moves on its clock's fall.
+- Divider reset: div_rst reaches the model through two dac bridges (1 ps edges), one of
+  them 2 ps late, averaged, so the model's rst sits at half level for the 2 ps before it
+  falls and the model steps finely (tpend) through the release (F118). Before the logic's
+  first event the bridges hold the divider in reset.
 - Detector: it says early when fb's digital edge, delayed by d_fb, comes before ref's
   crossing delayed by d_ref. With d_ref = 1 ps + max(0, −flip − 0.5 ps) and d_fb =
   1 ps + max(0, flip + 0.5 ps), the flip falls where the transistor detector's does
@@ -97,7 +147,28 @@ The fit costs 132 561 transient steps at tt: 84 k of regulator, DCO and buffer (
 - Reference: a PWL whose ramps carry a corner just past mid-swing, so the bridge sees each
   edge within 0.09 ps. Edge times are written with 10 significant digits: with 7, a run
   past 10 µs put the edges on a 1 ps grid.
-- Only `v(vreg)` is saved as an analog vector: a 3000-cycle run is 4 M steps.
+- Only `v(vreg)` is saved as an analog vector: the transfer run's 16,640 cycles take
+  380,414 steps (run of 2026-12-22 at tt).
+
+### Time steps
+
+The model deck lands a step only where a bridge reads an edge; between them a step runs
+up to the deck's 1 ns. These rules hold it there; keep them when you change the deck.
+
+- The DCO bounds each step at the time to fb's next edge plus `tres` (0.1 ps), and at
+  fb's arrival at the logic (tlog after its rise), which it approaches in halves so that
+  no step is rejected: `d_cosim` takes an input edge only at the end of the step that
+  holds it (F115). `out` is bounded at its half-cycle edges only while mon is high, that
+  is while a monitor counts it (`model/ctrl_loop.py`); the model bench's and the loop
+  bench's decks tie mon to 0.
+- While band lies between whole codes (a bridge's 32-LSB ramp), steps are capped at 1 ps
+  (F117).
+- While rst sits at half level, just before the release, steps are 0.1 ps (F118).
+- A dummy PWL (`time_points`) puts a time point 5 ps after each rise of the logic's
+  reference (`T_MARK`), which also follows fb's arrival in lock; at 1 fs after the rise
+  (F72) fb's own time point came just after it, and the step that reached it was
+  rejected (F116). The relock deck (`model/ctrl_loop.py`) keeps its point 1 fs after
+  the rise.
 
 ## Running the model
 
@@ -119,17 +190,22 @@ Under signoff the corner comes from `SIGNOFF_CORNER` and the cells from
 1. The fit above, written to `fit.json` in the run folder, and printed as `fit_*`.
 2. The model at N = 24 from the code at which it runs at 6.0 GHz (band, fine and 1/64
    fraction), in the tracking gear (forced, as the loop bench starts), phase error 0.
-   Two runs side by side, one process each:
+   One pair of dry runs to just past the divider's release (`start`) gives the divider's
+   natural phase for the transfer and limit runs; then those two side by side, one
+   process each:
    - `transfer`: 256 cycles to settle, then 16,384 cycles with white jitter on the
      reference, 1.0 ps rms an edge (Gaussian, seed 11). This amplitude is about the
      noiseless loop's own jitter (1.30 ps rms at tt), so the jitter at the detector is
      about a quarter above the loop's own; a bang-bang loop's gain falls as that jitter
      rises, and its bandwidth with it.
    - `limit`, with no excitation: 256 cycles to settle, then 1024 cycles. Then the two
-     self-agreement runs, one after the other.
+     self-agreement runs, one after the other, each with its own dry runs.
 3. The ring's phase noise at the same tap, band and fine code, from the phase noise
    bench's runs (*Ring phase noise*, Method), its own output kept in
-   `ring/phase_noise.out`.
+   `ring/phase_noise.out`. Its transistor decks simulate the DCO's fine units merged, by
+   ring node and line level, as the fit's do.
+4. The relock runs around the whole logic (*Relock around the whole logic*, below),
+   unless `--no-relock`.
 
 ### What the bench prints
 
@@ -146,6 +222,7 @@ Under signoff the corner comes from `SIGNOFF_CORNER` and the cells from
 | `jitter_rms_ps` | the root sum of squares of the three; printed only when the ring's part exists |
 | `self_gap_pct`, `self_gap_recovery_pct` | R7: the model against itself from two delta-sigma start states (below), over the whole 120 cycles and up to the first zero crossing of either average |
 | `steps`, `wall_s` | all transient steps of the bench, and its wall time |
+| `cost:` lines, `deck_KIND_steps`, `deck_KIND_core_s`, `core_s` | the cost by deck kind: each kind's runs, steps, core-seconds and wall time, then the bench's core-seconds. The kinds are fit-tap, fit-ends, fit-dco, fit-divider, fit-detector; noise-start, noise-isf, noise-kvreg, noise-ac, noise-reg (the ring's phase noise); start (the dry runs), transfer, limit, self; relock |
 
 The noise passes through 1 − H, which the measured H cannot give where H is near 1: its
 estimate scatters by about 0.15 there, and a scatter of 0.15 on 1 − H at a few MHz
@@ -160,7 +237,8 @@ to the complex H up to 62.5 MHz, by a grid over gain (1 to 200 MHz), zero (0.3 t
 of gain) and delay (0 to 16 ns), then a finer grid about the best. A misfit over 0.35 rms
 is refused. The fitted loop's 1 − H is used for the noise at every frequency.
 
-`relock_ns` is not printed: the relock runs around `lartic_ctrl` are a separate part.
+`relock_ns` and the relock figures come from the relock runs (*Relock around the whole
+logic*, below).
 
 Every figure comes from the model, except the `fit_*` figures, which come from the
 transistor runs.
@@ -173,7 +251,7 @@ on the response to a 25 ps reference step in lock (E1). It calls:
 
 ```
 loop.run_fitted(params, folder, band, fine, fine_frac, tap, phase_start, cycles,
-                f_start=None, force_gear=2, ratio=24, step=None)
+                f_start=None, force_gear=2, ratio=24, step=None, kind=None, start=None)
 ```
 
 `params` is the fit (`fit.load(path)` or `fit.run(corner, folder)`). The run starts as
@@ -190,10 +268,16 @@ the first judged one on: at ff the model starts as the in-lock run did (its star
 and the phase at its first judged edge) and takes the step 11 cycles later, at the same
 cycle as the transistors, so both have settled into their own limit cycle first. A model
 started at the step from the transistor integrator alone began a few ps off (F104).
+`kind` names the run's cost by deck (its dry runs count as `start`). `start`, the
+`start` another run returned from the same arguments but `cycles`, `jitter`, `step` and
+the name, stands in for the dry runs: the model bench's transfer and limit runs share
+one pair (`loop.natural_phase`).
 
 It returns, from the first judged cycle on, `fb_to_ref`, `e`, `code`, `gear`, `lock`
 and `t_ref`, and `phase_start`, `lock_cycle` (None if lock never rose), `lock_ppm` (the
-32 cycles that raised lock, as the transistor bench takes it), `steps` and `wall_s`.
+32 cycles that raised lock, as the transistor bench takes it), `start` (the dry runs'
+edge, natural phase, steps and wall time), `steps` and `wall_s` (the dry runs' only when
+the run made them).
 
 `measure.step_gap_pct(a, b, phase_start)` is the figure: the largest gap between the two
 runs' 16-cycle moving averages of fb-to-ref, in % of the starting phase error. Windows
@@ -272,6 +356,34 @@ noise, where its 1 − H matters most well below the crossing.
 Not run: the other temperature ends, N = 12 in the model, a second excitation
 amplitude.
 
+### The bench's cost
+
+The Results above predate the divided output (and F71). The model bench at tt before and
+after the divided output (`signoff sim signoff/lartic.toml model --corner tt_0p70_25c`,
+runs of 2026-12-22; the run before at a heavier machine load):
+
+| Run | Steps before | Steps after | Core-seconds after |
+|---|---|---|---|
+| transfer (16,640 cycles) | 1,209,080 | 380,414 | 58 |
+| limit (1,280 cycles) | 94,240 | 29,786 | 4 |
+| relock, cold and warm | 1,934,606 | 1,128,241 | 141 |
+| the whole bench | 3,530,102 | 1,814,739 | 740 (1,806 before) |
+
+In the run after, the fit took 294 core-seconds (above), the ring's phase noise 234
+(noise-isf 224), the dry runs and the self-agreement runs 1. The transfer and limit runs
+share one pair of dry runs (436 steps).
+
+The old and the new model on the same fit at the same machine load:
+
+| Run | Old model (core-s) | New model (core-s) |
+|---|---|---|
+| transfer | 200 | 81 |
+| limit | 12 | 5.4 |
+| relock | 200 | 215 |
+
+The transfer and limit runs now take about 23 steps a reference cycle (about 74 before,
+F114). Relock's steps fell by two fifths, but its core-seconds a reference cycle did not.
+
 ## Open items
 
 - **R7's self-agreement fails at tt and ff.** From a 26 ps start the two delta-sigma start states
@@ -283,13 +395,13 @@ amplitude.
   stays within 3.14 %. The gap comes from the loop logic's
   slew gear, which the model runs unchanged; the measure and the model were not changed
   for it.
-- **The bench takes longer than its 15 minutes.** It took 1486 s at ss and 1544 s at ff
-  with the fit, on a shared machine: the ring's phase noise runs (518 to 556 s) and the
-  3328-cycle transfer run (666 to 854 s) are most of it.
+- **The bench's time at ss and ff.** Before the step rules of F71 and the divided
+  output it took 1486 s at ss and 1544 s at ff with the fit, on a shared machine. At tt
+  it now takes 467 s of wall and 740 core-seconds (*The bench's cost*, above); ss and ff
+  have not been run since.
 - **The bandwidth is close to its limit at tt.** 23.84 MHz against 25 MHz with 1.0 ps
   rms of excitation; a bang-bang loop's bandwidth rises as the jitter it sees falls, so
   a quieter ring would raise it.
-- `relock_ns` is not printed by this bench.
 - The fit covers the codes near N = 12 and N = 24 only; ratios between take the nearer
   fit.
 
@@ -300,12 +412,17 @@ amplitude.
 | The logic's outputs never moved (*Lartic design failures*, F16, F18) | `ivlng` maps a vector MSB first and passes nothing through a port wider than 32 bits | the instance lists `[din31 .. din0] [dout175 .. dout0]`; `rtl/lartic_cosim.sv` cuts dout into ports of ≤ 32 bits |
 | div_rst released 1 ns after the ref edge (F17) | d_cosim's default output delay is 1 ns | `delay=20p` on the d_cosim model |
 | Reference edges seen 5 ps late (F24) | the adc bridge sees a crossing only at a time point | a PWL corner just past mid-swing on each ramp |
-| A second d_cosim instance failed (F25) | one `ivlng` a deck; Verilator beside it crashed ngspice | divider and detector as XSPICE primitives |
+| A second d_cosim instance failed (F25) | one `ivlng` a deck; Verilator beside it crashed ngspice | divider and detector as XSPICE primitives; the divider later moved into the DCO model (F114) |
 | The first tt fit was refused: 0.20 % residual against 0.045 % | f is not linear in vreg, and the banks' shares move with the supply (the lines sit at vdd) | kv2, kbv and kfv in the equation: 0.012 % (`python3 benches/model.py --corner tt_0p70_25c`) |
 | The model started 1.85 ps off the asked phase error (−17.90 for −19.75 ps) | the logic's code update moves with the shifted reference edge, and moves fb's first judged edge with it | a second dry run with the reference moved: −19.750 ps |
 | The first bandwidth estimate was 19.4 MHz, with \|H\| back above −3 dB at 20.5 and 22.5 MHz | 1 MHz bins of a 4352-cycle run scatter by ±3 dB, since the loop's own jitter (1.27 ps) is as large as the excitation | 128-cycle segments, a 3-bin mean and the last fall: 23.65 MHz, and 24.1 to 24.9 MHz on either three quarters of the same run |
 | The regulator's share came out 5.84 ps at tt | 1 − H from the measured H scatters by about 0.15 where H is near 1 | 1 − H of the loop fitted to H: 2.59 ps from the same run |
 | Reference edges past 10 µs would sit on a 1 ps grid | the PWL's times were written with 7 significant digits | 10 digits |
+| About 74 steps a reference cycle in lock (F114) | the DCO took a step at every half cycle so that the XSPICE divider could count it | the DCO model outputs the divided edge, counting from the divider's release by the divider's rule: limit run 29,786 steps against 94,240 (run of 2026-12-22 at tt) |
+| With the divided output, the logic flagged a slip every other cycle (F115) | d_cosim takes an input edge only at the end of the step that holds it, and steps now ran up to 1 ns | a step lands just past fb's arrival at the logic, approached in halves so that no step is rejected |
+| The steps doubled at the reference's time point (F116) | fb arrives just after the point 1 fs past each reference rise (F72), and each step cut there was rejected | the point moves to 5 ps after the rise |
+| The phase misplaced by up to 0.13 cycles across a band ramp (F117) | the bridge's 32-LSB band ramp ends on no time point | steps capped at 1 ps while band is between whole codes |
+| An edge counted just before the release rose up to 3.5 ps late (F118) | the release could land anywhere in the step across the reset's fall | the reset reaches half level 2 ps before it falls; the divided phase runs 3.5 ps late, taken off fb's digital delay (`test_dco_lines_count_from_the_release`) |
 
 ## Relock around the whole logic (model/ctrl_loop.py)
 
@@ -319,13 +436,13 @@ ratio steps. You get `relock_ns`, the worst relock over every step and both path
 | Part | What it is |
 |---|---|
 | `model/lartic_model_ctrl.sv` | the d_cosim top: `lartic_ctrl` and a bus master that plays a list of register writes (`bus_writes.hex`, read by `$readmemh`) at given reference cycles, and reads STATUS on every idle cycle. Ports: `din[7:0]` = {q[3:0], rst_n, fb, early, ref}; `dout1[63:32]`, `dout0[31:0]` (at most 32 bits a port, for Icarus's shim) |
-| DCO | `model/lartic_dco.va`, band and the binary delta-sigma code (`code_o`) summed into volts from dac_bridges |
+| DCO | `model/lartic_dco.va` by `loop.dco_lines`, band, the binary delta-sigma code (`code_o`) and M (`m_o`) summed into volts from dac_bridges |
 | Regulator | ideal: vreg of the tap that `vtrim_o` selects, from the regulator's DC run at the corner; with `reg_en_o` low, the DCO runs at a tenth of f00, since its equation has no stopped ring |
-| Feedback divider | XSPICE `d_tff` ÷2, then ÷M as a `d_state` table driven by `m_o` (M = 6..12, out high floor(M/2) of M, the first DCO/2 edge after reset raises fb), both cleared by `div_rst_o` |
+| Feedback divider | the DCO model's fb output (*The divided output*, above): ÷2, then ÷M from `m_o` (M = 6..12, high floor(M/2) of M, the first counted DCO edge after the release raises fb), cleared by `div_rst_o` |
 | Detector | `model/loop.py`'s ideal detector, 100 ps decision delay |
-| Monitor front end | XSPICE `d_jkff` ÷2 with J = K = `mon_en_o`, then a 4-bit ripple counter of `d_tff`s, each bit clocked by the one before falling; both cleared by `mon_clr_o`; q[3:0] go into the logic |
-| `model/ctrl_loop.py` | writes the write list, the ÷M table and the deck, runs ngspice, reads the VCD and measures each step |
-| `tests/model/test_ctrl_loop.py` | known and wrong data for the relock measure, the schedule, the ÷M table, the DCO figures and the wrapper's ports |
+| Monitor front end | XSPICE `d_jkff` ÷2 with J = K = `mon_en_o`, then a 4-bit ripple counter of `d_tff`s, each bit clocked by the one before falling; both cleared by `mon_clr_o`; q[3:0] go into the logic. The DCO's own output takes a step at each edge only while `mon_en_o` or `mon_clr_o` is high (its `mon` input) |
+| `model/ctrl_loop.py` | writes the write list and the deck, runs ngspice, reads the VCD and measures each step |
+| `tests/model/test_ctrl_loop.py` | known and wrong data for the relock measure, the schedule, the DCO figures and the wrapper's ports; the deck's fitted delays and its DCO and monitor lines |
 
 The bus master reads one 48-bit entry at a time, {op[3:0], cycle[23:0], addr[3:0],
 data[15:0]}. Op 1 writes data to addr when the cycle count reaches cycle. Op 2 waits
@@ -344,10 +461,10 @@ relock run needs one set for every ratio, so `ctrl_loop.dco_from_fit` builds it:
 kb so that 1/f, linear in band, passes through both sets' f at their middle band and fine
 64; kf the mean of the two sets' period per fine unit; kv and kv2 from band 0, fine 0 at
 the four taps of the fit's power-up run; vreg per tap from that run. The fit's divider
-delays go into the ÷2 and ÷M, its flip and decision time into the detector. The one set
-stays within 0.008 % (tt), 0.009 % (ss) and 0.022 % (ff) of both fit sets at their codes
-(`relock_dco_dev_pct`). A fit that lacks a set, or whose power-up run would make the model
-choose another tap, is refused.
+delays go into fb's delay after the DCO model, its flip and decision time into the
+detector. The one set stays within 0.008 % (tt), 0.009 % (ss) and 0.022 % (ff) of both
+fit sets at their codes (`relock_dco_dev_pct`). A fit that lacks a set, or whose power-up
+run would make the model choose another tap, is refused.
 
 ### How relock is measured
 
@@ -403,9 +520,15 @@ predated the ladder (F80).
 
 ### Cost
 
-A cold run is about 17,300 reference cycles (69 us) and a warm run about 19,000 (76 us),
-at about three steps a DCO cycle (F71): 0.9 to 1.1 M steps a run, 3 to 7 min a corner with
-both runs side by side. The worst step moves with sub-picosecond numerical detail (F74):
+A cold run is about 17,300 reference cycles (69 us) and a warm run about 19,000 (76 us).
+The DCO model steps on fb's edges and, while the monitor counts, on its own output's
+(*Time steps*, above). At tt the cold run took 541,907 steps and the warm run 586,334,
+about 31 a reference cycle, and both side by side 141 core-seconds (run of 2026-12-22,
+`signoff sim signoff/lartic.toml model --corner tt_0p70_25c`). Before the DCO output the
+divided edge, at about three steps a DCO cycle (F71), they took 925,336 and 1,009,270
+(the run before the change, the same day). On the same fit at the same machine load the
+old model took 200 core-seconds for the two runs and the new one 215: the steps fell,
+the core-seconds did not. The worst step moves with sub-picosecond numerical detail (F74):
 with the typed-in DCO figures of the dco bench, a 0.22 ps shift of the logic's
 clock-to-out moved it from 217 to 258 cycles.
 

@@ -13,14 +13,24 @@ is W = 64 reference cycles and its threshold T = 2 counts.
    power-up), the band and the fine code for N x 250 MHz. From the trim's points on that
    band the bench takes the fine codes worth +1 % and -1 %.
 2. **The tap, twice.** A transient of the regulator, DCO and buffer holds each code 2 ns
-   and then 64 periods, with both dividers' div2 on the tap and running, as in a window in
-   lock: the feedback div2 into a divp-sized load (1.2 fF), the monitor's div2 and counter
-   counting. The bench measures the tap's period over those 64 periods (two whole patterns
-   of the counter), its high time, its 10-90 % edges and its levels. The first transient is
-   at the trim's three codes; from it the bench corrects the locked code to the one nearest
-   N fref and each offset to the code nearest the locked one that still moves f by 1 %, and
-   measures those in a second transient. The running dividers move f by a few fine units
-   from the trim's decks (failure F97).
+   and then measures it over whole patterns of the counter, with both dividers' div2 on
+   the tap and running, as in a window in lock: the feedback div2 into a divp-sized load
+   (1.2 fF), the monitor's div2 and counter counting. The bench measures the tap's
+   period, its high time, its 10-90 % edges and its levels. The running dividers move f
+   by a few fine units from the trim's decks (failure F97), nearly alike at every code of
+   a band, so one code measured corrects all three:
+   - **Tap trim** (`tap_trim`): the trimmed locked code alone, over 32 periods (one
+     pattern of the counter). The trim's curve on that band (the quadratic through fine
+     0, 64 and 128), scaled to pass through that measurement, gives the locked code (the
+     one nearest N fref) and the +1 % and -1 % codes (each the code nearest the locked one
+     that still moves f by 1 %) (`corrected`). Before, the tap trim measured all three
+     codes, and the tap deck measured them again.
+   - **Tap** (`tap`): one transient measures those three codes over 64 periods each (two
+     whole patterns of the counter), and band 0 at N = 24.
+
+   These decks simulate the DCO's fine units merged (*lartic_dco and lartic_buf*, "How
+   the benches simulate the fine bank"): the lines that share one waveform share one
+   net, 12 fine devices in the tap deck.
 3. **The windows.** The front end and the logic count a copy of the tap: one pulse train a
    code, with the shape measured at that code. Three monitor windows run back to back, at
    the locked code, the +1 % code and the -1 % code. The codes change 1 ns after a window
@@ -38,7 +48,11 @@ is W = 64 reference cycles and its threshold T = 2 counts.
    shortest (second review, S4).
 
 The front end's largest step is 5 ps (3 ps at ff -40 C, failure F98); a run that stops with
-the time step too small is rerun at 0.77 and then 0.59 of its step. A front end whose
+the time step too small is rerun at 0.77 and then 0.59 of its step. A merged tap deck that
+stops so is first rerun as drawn (every unit apart) at its own step, before any smaller
+step: the 3 GHz tap's frequency moves with the largest step, and a merged deck can stop
+where the drawn one runs through (failure F113). The bench prints each kind that was
+rerun (`cost: KIND: ... stopped and rerun`) and the figure `reruns`. A front end whose
 operating point fails (seed 4 at tt, failure F100) starts from zero node voltages instead
 (uic), with the counter and div2 held clear by the logic's undefined outputs until the
 first reference edge; the log says so.
@@ -56,6 +70,8 @@ first reference edge; the log says so.
 | `mismatch_seeds`, `seed_false_flags`, `seed_count_err_max` | the seeds' count, flags and worst gap |
 | `s4_offset_pct`, `s4_count_err` | the 125 C point's offset and gap |
 | `steps`, `wall_s`, `core_s` | cost |
+| `cost:` lines, `deck_KIND_steps`, `deck_KIND_core_s` | the cost by deck kind: tap-trim, tap, windows, band0, seeds; hot-tap-trim, hot-tap, hot (the 125 C point); power-up, ends, trim (the trim's runs) |
+| `reruns` | the runs that stopped (or found no operating point) and were rerun |
 
 ## Running it
 
@@ -106,3 +122,26 @@ figures, but for ff at N = 12 (below). Every transient reached its stop time.
 - Against the coupled run (dev1 of 2026-12-21: the DCO in the same transient as the front
   end and the logic, the feedback div2 held, 3,586 core-seconds): 768 / 776 / 759 at fine
   57 / 44 / 71 at tt, N = 24, each within 0.38 of the count its own measured f gives.
+
+### Cost by deck
+
+The bench at tt with the tap decks merged and the tap trim at the locked code alone
+(`signoff sim signoff/lartic.toml monitor --corner tt_0p70_25c -j 1`, run of 2026-12-22)
+gave the same figures as the run before that change at both ratios: fine 56, 30, 83 and
+readings 384, 388, 380 at N = 12; fine 57, 44, 71 and readings 768, 776, 760 at N = 24.
+Its cost:
+
+| Deck kind | N = 12: steps | N = 12: core-s | N = 24: steps | N = 24: core-s |
+|---|---|---|---|---|
+| power-up, ends, trim (the trim) | 14,393 | 44 | 9,516 | 15 |
+| tap-trim (the locked code, 32 periods) | 3,758 | 43 | 3,996 | 20 |
+| tap (three codes, 64 periods each; band 0 at N = 24) | 16,987 | 260 | 19,376 | 119 |
+| windows | 195,594 | 562 | 230,844 | 1,157 |
+| band0 | | | 27,413 | 142 |
+| seeds (four front ends with their own threshold draws) | | | 307,328 | 1,542 |
+| the bench (`core_s`) | | 919 | | 2,997 |
+
+At N = 12 the merged tap deck stopped at its 5 ps step and ran through as drawn at the
+same step (`reruns` 1, 273 steps lost; failure F113). The front-end decks (windows,
+band0, seeds; about 122 devices) hold no DCO, so the merge does not touch them: they
+are 87 % of the two runs' core-seconds (95 % at N = 24, 61 % at N = 12).

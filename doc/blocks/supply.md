@@ -4,7 +4,9 @@ The supply bench measures how much a ripple on the tile supply moves the clock's
 6.0 GHz. It runs the regulator, the DCO and the buffer on transistors into the 20 fF clock
 root, with every band and fine line driven through the kit's inverters as the logic drives
 them. The bench is `benches/supply.py`; signoff runs it at every corner as bench `supply`
-(row `supply_jitter`, limit 10 ps pp, stretch 6 ps pp).
+(row `supply_jitter`, limit 10 ps pp, stretch 6 ps pp). Under signoff it runs the whole
+path alone; the budget split, one supply path at a time, is `make supply-split`, outside
+CI.
 
 ## What it runs
 
@@ -18,13 +20,13 @@ them. The bench is `benches/supply.py`; signoff runs it at every corner as bench
    49 ns, removes the mean period (first edge to last), and gives the time interval
    error's peak-to-peak.
 
-| Run | Ripple on | Figure |
-|---|---|---|
-| all | regulator, buffer and line drivers | `jitter_pp_ps` (the row) |
-| reg | regulator alone (regulator and ring) | `reg_pp_ps` (budget 5 ps) |
-| buf | buffer alone | `buf_pp_ps` (budget 3 ps) |
-| lines | line drivers alone | `lines_pp_ps` |
-| lines_quiet | regulator and buffer, the drivers on a quiet copy | `lines_quiet_pp_ps` (on request: `--runs`) |
+| Run | Ripple on | Figure | Run by |
+|---|---|---|---|
+| all | regulator, buffer and line drivers | `jitter_pp_ps` (the row) | the bench, under signoff |
+| reg | regulator alone (regulator and ring) | `reg_pp_ps` (budget 5 ps) | `make supply-split` (`--split`) |
+| buf | buffer alone | `buf_pp_ps` (budget 3 ps) | `make supply-split` (`--split`) |
+| lines | line drivers alone | `lines_pp_ps` | `make supply-split` (`--split`) |
+| lines_quiet | regulator and buffer, the drivers on a quiet copy | `lines_quiet_pp_ps` | on request: `--runs` |
 
 Each run also prints vreg's ripple at 100 MHz (mV peak) and the mean frequency. The paths
 not rippled sit on a quiet copy of the supply at the corner's voltage.
@@ -36,18 +38,27 @@ note says why). The band bits have their own drivers, INVx1, x1, x2, x4, x8 and 
 bit 0 to bit 5, so that each line settles well inside a reference cycle. Each fine line has
 an INVx1. The bench models the fine lines on one ring node in one state as one line driven
 by one inverter of their summed size: identical drivers into identical lines give the same
-waveform, and the run saves 244 devices. The inverters are the kit cells' devices (3 rvt
-fins a finger, l = 20n) without their layout's RC, like every schematic here.
+waveform, and the run saves 244 devices. The DCO's fine units are merged the same way:
+the units on one ring node whose lines one such driver drives run as one device
+(*lartic_dco and lartic_buf*, "How the benches simulate the fine bank"). The inverters
+are the kit cells' devices (3 rvt fins a finger, l = 20n) without their layout's RC,
+like every schematic here.
 
 ## Running it
 
 ```
 python3 benches/supply.py --corner ss_0p665_125c [--runs all,reg,buf,lines,lines_quiet] [--label L]
+python3 benches/supply.py --corner ss_0p665_125c --split     # reg, buf and lines
+make supply-split CORNER=ss_0p665_125c
 signoff sim signoff/lartic.toml supply --corner ss_0p665_125c
 ```
 
-At most four ngspice runs go at a time. You can skip the trim with `--tap`, `--band` and
-`--fine`. The decks and waveforms are in `build/run/supply/<corner>/<label>`.
+Without `--runs` or `--split` the bench runs `all` alone, as signoff does. `make
+supply-split` runs the split under the label `split/<corner>`. At most two ngspice runs go
+at a time. You can skip the trim with `--tap`, `--band` and `--fine`. The decks and
+waveforms are in `build/run/supply/<corner>/<label>`. The bench prints its cost by deck
+kind (`cost:` lines, `deck_KIND_core_s`): ripple (the whole path), split (the split's
+runs), lines_quiet, and the trim's power-up, ends and trim.
 
 ## Results
 
@@ -78,7 +89,9 @@ regulator's.
 ![TIE at tt](../plots/supply_tie_tt.png)
 
 `doc/plots/supply_tie_tt.png` shows the four TIE waveforms of the tt run dev_tt of commit
-5b38c12; `python3 benches/supply_plot.py build/run/supply/dev/dev_tt` makes it.
+5b38c12; `python3 benches/supply_plot.py build/run/supply/dev/dev_tt` makes it. The plot
+takes each run from the first folder given that holds it, so for a new plot give it the
+bench's folder (the whole path) and then the split's.
 
 Before the bank's capacitors switched on at vss, the same ripple gave 21.5 ps pp at tt and
 12.4 ps at ss, 23.2 and 13.8 ps from the lines alone (the design review's measurement,
@@ -86,3 +99,18 @@ lines as ideal sources at their supply, 2 ps steps; failure F87).
 
 A run costs about 59,000 steps (4 ns start, half a ripple cycle to settle, 4 ripple cycles
 at 0.83 ps). In the CI run each took about 1,300 s of wall time, four at a time.
+
+### The whole path alone, and the split outside CI
+
+With the split out of CI and the DCO's units merged by ring node and state, the bench at
+tt (`signoff sim signoff/lartic.toml supply --corner tt_0p70_25c`, run of 2026-12-22)
+gave the whole path of the CI run of c9831a5 (above), and the split (`make supply-split
+CORNER=tt_0p70_25c`, the same day) the three paths of the CI run of 387644a:
+
+| Run | Tap, band, fine | Figures (ps pp) | Steps | Core-seconds |
+|---|---|---|---|---|
+| the bench (whole path) | 0, 11, 57 | 1.47 | 58,823 (the whole path) | 186: the whole path 158, the trim 28 |
+| `make supply-split` | 0, 11, 57 | reg 1.51, buf 1.10, lines 0.61 | 176,469 (three runs) | 348: the split's runs 332, the trim 15 |
+
+Before the change, with the split in the bench and every DCO unit apart, the bench took
+1,492 core-seconds at tt (its run of the same day).
