@@ -661,7 +661,7 @@ read the revised plan (G5 to G9).
        cost by deck.
      - One corner's run of each bench before and after on one machine; `.ci/run` on a
        clean clone within 45 min on 8 cores.
-     - Open, attempt 1 (budget:ci_cost, R11 in signoff/pending). The CI run of commit
+     - Open, attempt 2 (budget:ci_cost, R11 in signoff/pending). The CI run of commit
        cbcbdc9 passed in 63 min against 45, 19,940 core-seconds (dco 1,732, supply 529,
        model 2,290, loop 6,097, monitor 9,246). One corner (tt) of each bench before and
        after on this machine (runs of 2026-12-22): 7,930 against 11,890 core-seconds, 0.67,
@@ -670,7 +670,10 @@ read the revised plan (G5 to G9).
        periods within 56 ppm (dco ends, the size of the noise), within 5.4 ppm elsewhere,
        the supply TIE equal to 1e-7 ps, the phase-noise figures equal to the printed digit.
        Every row, corner, ratio and seed kept. The monitor's front-end windows and seeds
-       (87 % of that bench) hold no DCO and are left.
+       (87 % of that bench) hold no DCO and are left. Attempt 2: the front-end window deck
+       at a 10 or 16 ps largest step (156 and 117 time points a nanosecond against 239) stopped at
+       the first counted edge (F120); the cap stays. The landing's CI of commit cc3ce87
+       passed in 2,694 s.
    * - **G4** Lock is still lost after a supply step (E2, attempt 1 of 3).
      - 40 of 42 step sub-cases of the logic bench lose lock for 135 to 2,237 cycles; the
        step's fast part comes through the regulator's bias filters in about 100 ns (P19).

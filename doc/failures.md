@@ -863,3 +863,12 @@ delay. Test: `test_dco_lines_count_from_the_release`.
 model bench's first merged run. Cause: the cells were written before the fit's folder
 existed. Fix: the fit's runs make their folder first, and `spice.cells` makes the folder
 it writes the merged cells in.
+
+**F120. The monitor's front-end deck stopped at a larger time step.** Symptom: with the
+largest step at 10 or 16 ps in place of 5 ps (tt, N = 12, 100 ns of the window deck), the
+run stopped at 14.23 ns, the first tap edge after the window's enable, with "time step
+too small" at the div2's node x; the same under gear, itl4 = 100 and minbreak = 10 fs.
+Cause: not found; the step cut to 1e-23 s is not a Newton limit (itl4 moved nothing).
+Fix: none yet: the front end keeps its 5 ps cap (3 ps at ff), and the window decks keep
+their cost (59 % of the monitor bench in the CI run of commit cbcbdc9).
+
