@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/lartic.toml
 CORNER   ?= tt_0p70_25c
 
-.PHONY: all loop dco supply supply-split monitor drive logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
+.PHONY: all loop dco seeds supply supply-split monitor drive logic model relock noise check test test-py test-rtl test-cosim signoff pending lock clean
 
 all: check
 
@@ -16,6 +16,17 @@ loop:
 ## The dco bench at one corner and temperature (TEMP), while designing
 dco:
 	$(PYTHON) benches/dco.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+## The range seeds, not CI (G1, G6): mismatch seeds 1..SEEDS at tt -40 C and ff -40 C
+## (f_low) and ss 125 C (f_high), each at the tap its own power-up picks, unmerged, two
+## ngspice at a time; prints each seed, mean, sigma, mean +- 3 sigma and the worst seed,
+## and writes doc/dco_range_seeds.md. SEED_AT picks points, SEED_LIST seeds (a,b,...)
+SEEDS     ?= 32
+SEED_AT   ?= tt_m40c,ff_m40c,ss_125c
+SEED_DIR  ?= build/run/dco/seeds
+SEED_DOC  ?= doc/dco_range_seeds.md
+seeds:
+	$(PYTHON) benches/dco.py --seeds-at $(SEED_AT) --seeds $(SEEDS) $(if $(SEED_LIST),--seed-list $(SEED_LIST)) --folder $(SEED_DIR) --doc $(SEED_DOC)
 
 ## Supply-induced jitter at one corner: 20 mV at 100 MHz on the tile supply, TIE at the root
 supply:

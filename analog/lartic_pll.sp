@@ -7,7 +7,8 @@
 * Ports, in order:
 *   vdd vss            tile supply (0.7 V +-5 %) and ground
 *   ref                250 MHz reference, full swing
-*   en byp vtrim0 vtrim1   regulator enable, reference-filter bypass (start-up), tap
+*   en byp vtrim0 vtrim1 vtrim2   regulator enable, reference-filter bypass (start-up),
+*                      tap 0..4, LSB first (vreg = vdd x (0.68 + 0.04 x vtrim))
 *   band0..band5       DCO band code, binary, LSB first
 *   fine0..fine127     DCO fine code, thermometer
 *   m0..m3 div_rst     divide ratio M = N/2 (6..12) and the feedback divider's reset
@@ -17,7 +18,7 @@
 *   clk_root           the tile's clock root (20 fF load inside)
 *   vreg               regulated DCO supply (observed by benches)
 *   q0..q3             monitor ripple counter
-.subckt lartic_pll vdd vss ref en byp vtrim0 vtrim1 band0 band1 band2 band3 band4 band5
+.subckt lartic_pll vdd vss ref en byp vtrim0 vtrim1 vtrim2 band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
 + fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
@@ -27,7 +28,7 @@
 + fine96 fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106 fine107 fine108 fine109 fine110 fine111
 + fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126 fine127
 + m0 m1 m2 m3 div_rst mon_en mon_clr early fb fbb clk_root vreg q0 q1 q2 q3
-Xreg  vdd vss en byp vtrim0 vtrim1 vreg lartic_reg
+Xreg  vdd vss en byp vtrim0 vtrim1 vtrim2 vreg lartic_reg
 Xdco  vreg vss band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31

@@ -7,9 +7,11 @@ import concurrent.futures as cf
 import math
 import os
 import re
+import subprocess
 import sys
 import threading
 import time
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -17,10 +19,11 @@ import merge  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
 
+ROOT = spice.ROOT
 F_THR_GHZ = 7.6          # sequencer threshold for band 0, fine 0 at power-up (doc/blocks/dco.md)
 PU_VDD = (0.665, 0.735)  # power-up supply ends
 PU_TEMP = (-40, 125)     # power-up temperature ends
-TAPS = (0, 1, 2, 3)
+TAPS = spice.TAPS          # vtrim 0..4: vreg = vdd x (0.68 + 0.04 x tap)
 TSTEP = "1p"
 MAXSTEP = "3p"           # power-up and end points: 24 steps a cycle at 14 GHz, more below
 CROOT = "20f"            # the clock root, as the specification models it
@@ -47,7 +50,8 @@ FINE_NETS = ["fA"] + ["fB"] * 63 + ["fC"] * 64   # the fine lines' nets, fine0..
 
 # Deck kinds by run name, for the cost by deck
 KINDS = (("pu_", "power-up"), ("ends_", "ends"), ("sweep_", "sweep"), ("duty_", "duty"),
-         ("reference_", "reference"), ("seed", "seeds"))
+         ("reference_", "reference"), ("seed", "seeds"), ("spu_", "range-seed-power-up"),
+         ("send_ref", "range-reference"), ("send_", "range-seed-end"))
 
 # mismatch seeds, at the typical corner's own point
 SEEDS = 32               # fixed seeds 1..SEEDS: 656 core-seconds with the reference at tt
@@ -55,6 +59,33 @@ SEEDS = 32               # fixed seeds 1..SEEDS: 656 core-seconds with the refer
 # the own point runs only the bands near 3 and 6 GHz
 SEED_PAIR = 0
 SEED_MARGIN = 1.3        # period guesses this slow: the regulator's offset moves f by 8 % sigma
+
+# Range seeds (G1, G6): the seeds at the range's thin ends, each at the tap its own power-up
+# picks. f(band 0) is highest at the power-up point 0.735 V, -40 C, which so picks the
+# lowest tap, and lowest at 0.665 V, 125 C, which picks the highest (the nominal runs' taps)
+PU_FAST = (0.735, -40.0)
+PU_SLOW = (0.665, 125.0)
+RANGE_POINTS = {          # point: corner, temperature, the end judged there
+    "tt_m40c": ("tt_0p70_25c", -40.0, "f_low"),
+    "ff_m40c": ("ff_0p735_m40c", -40.0, "f_low"),
+    "ss_125c": ("ss_0p665_125c", 125.0, "f_high"),
+}
+# Two taps a seed: "own", from the power-up at the judged point's temperature; "worst", the
+# one of the two power-up points' taps that is worse for the end, as the range rows take
+# the worst over the power-up points (f_low at the highest tap, f_high at the lowest)
+OWN_PU = {"f_low": PU_FAST, "f_high": PU_SLOW}
+END_CODE = {"f_low": (63, 128), "f_high": (0, 0)}
+RANGE_SEED_MARGIN = 1.5   # period guesses this slow over the nominal die at the nearest tap
+F_LOW_BUDGET = 2.85       # GHz: the architecture's f(band 63, fine 128) budget (R1)
+F_HIGH_BUDGET = 6.3       # GHz: f(band 0, fine 0) (R1)
+
+# CI's short set: the worst seeds by number at each point, run where signoff runs the bench
+# at that point. Until `make seeds` has run with the five-tap regulator they are the worst
+# of run ttseeds (tt 25 C, the four-tap regulator; doc/blocks/dco.md): f_low at seed 26,
+# f_high at seed 16
+SHORT_SEEDS = {"tt_m40c": (26,), "ff_m40c": (26,), "ss_125c": (16,)}
+SHORT_SEEDS_FROM = "run ttseeds (tt 25 C, four-tap regulator): worst f_low seed 26, worst f_high seed 16"
+SHORT_COUNT = 2           # the worst seeds a point that `make seeds` names for the short set
 
 
 def own_point(env: dict) -> bool:
@@ -86,22 +117,20 @@ def netlist(vsup: float, tap: int, ideal_reg: bool, cells: tuple = CELLS) -> str
     fine by sources named Vb0..Vb5, VfA (fine0), VfB (fine1..63), VfC (fine64..127), set by
     the caller."""
     reg, dco, buf = cells
-    t0, t1 = tap & 1, tap >> 1
     fine = " ".join(FINE_NETS)
     lines = [f".param vsup={vsup}",
              "Vdd vdd 0 {vsup}",
              "Ven en 0 {vsup}",
              "Vbyp byp 0 0",
-             f"Vt0 vtrim0 0 {{{t0}*vsup}}",
-             f"Vt1 vtrim1 0 {{{t1}*vsup}}"]
+             *spice.tap_lines(tap, "vsup")]
     if ideal_reg:
-        lines.append(f"Vreg vreg 0 {{vsup*{0.72 + 0.04 * tap:.2f}}}   $ ideal regulator")
+        lines.append(f"Vreg vreg 0 {{vsup*{spice.tap_ratio(tap):.2f}}}   $ ideal regulator")
     else:
-        lines.append(f"Xreg vdd 0 en byp vtrim0 vtrim1 vreg {reg}")
+        lines.append(f"Xreg vdd 0 en byp {spice.tap_nets()} vreg {reg}")
 
     # Seed the operating point near the ring's metastable point: from 0 V, gmin and source
-    # stepping failed at tt, 0.735 V, -40 C (tap 1, nmos bank all off)
-    vreg = vsup * (0.72 + 0.04 * tap)
+    # stepping failed at tt, 0.735 V, -40 C (tap 2, nmos bank all off)
+    vreg = vsup * spice.tap_ratio(tap)
     seeds = ([] if ideal_reg else [f"v(vreg)={vreg:.3f}"]) + [f"v({n})={vreg / 2:.3f}" for n in
                                                               ("ring", "xdco.n1", "xdco.n2")]
     lines.append(".nodeset " + " ".join(seeds))
@@ -397,6 +426,97 @@ def seed_worst(figs: dict) -> dict:
     return out
 
 
+def tap_search(f_of, start: int, thr: float = F_THR_GHZ) -> tuple[int, dict]:
+    """The sequencer's tap, the lowest whose f(band 0, fine 0) = F_OF(tap) reaches THR (none:
+    the highest), found from START: down while a tap reaches THR, up while it does not. With
+    f rising with the tap it equals the scan over every tap, at fewer runs. Returns the tap
+    and the f of each tap run; BenchError if those f do not rise with the tap."""
+    spice.tap_code(start)
+    f: dict[int, float] = {}
+    tap = start
+    while True:
+        if tap not in f:
+            f[tap] = f_of(tap)
+        if f[tap] >= thr:
+            if tap == TAPS[0] or tap - 1 in f:
+                break
+            tap -= 1
+        else:
+            if tap == TAPS[-1]:
+                break
+            tap += 1
+            if tap in f:
+                break
+    taps = sorted(f)
+    for a, b in zip(taps, taps[1:]):
+        if not f[b] > f[a]:
+            raise spice.BenchError(f"f(band 0, fine 0) does not rise with the tap: "
+                                   f"{f[a]:.4f} GHz at tap {a}, {f[b]:.4f} GHz at tap {b}")
+    return tap, f
+
+
+def range_limits() -> dict:
+    """The range rows of the locked limits: {end: (row, limit in GHz, 'max' or 'min')}."""
+    with open(spice.LIMITS, "rb") as fh:
+        rows = {r["name"]: r for r in tomllib.load(fh).get("spec", [])}
+    out = {}
+    for end, (row, key) in {"f_low": ("range_low", "max"), "f_high": ("range_high", "min")}.items():
+        r = rows.get(row)
+        if r is None or key not in r or r.get("figure") != f"dco.{end}_ghz":
+            raise spice.BenchError(f"the limits hold no row {row} ({key} of dco.{end}_ghz)")
+        out[end] = (row, float(r[key]), key)
+    return out
+
+
+def seed_stats(values: dict, end: str) -> dict:
+    """Mean, sigma (n - 1), mean -+ 3 sigma and the worst seed of VALUES {seed: f in GHz}:
+    the highest for f_low, the lowest for f_high."""
+    if end not in END_CODE:
+        raise ValueError(f"end {end!r}: f_low or f_high")
+    if not values:
+        raise spice.BenchError("no range seed was run")
+    x = [float(v) for v in values.values()]
+    if not all(math.isfinite(v) and v > 0 for v in x):
+        raise spice.BenchError("a range seed's f is not a finite positive number")
+    n = len(x)
+    mu = sum(x) / n
+    sd = math.sqrt(sum((v - mu) ** 2 for v in x) / (n - 1)) if n > 1 else float("nan")
+    pick = max if end == "f_low" else min
+    seed = pick(sorted(values), key=lambda k: values[k])
+    return dict(n=n, mean=mu, sigma=sd, lo3=mu - 3 * sd, hi3=mu + 3 * sd,
+                worst=float(values[seed]), seed=seed,
+                tail=mu + 3 * sd if end == "f_low" else mu - 3 * sd)
+
+
+def worst_seeds(values: dict, end: str, count: int) -> list:
+    """The COUNT worst seeds of VALUES {seed: f}, worst first (ties by seed number)."""
+    order = sorted(values, key=lambda k: (-values[k] if end == "f_low" else values[k], k))
+    return order[:count]
+
+
+def holds(x: float, limit: float, key: str) -> bool:
+    """X within LIMIT, a 'max' or a 'min'; a nan (one seed: no sigma) never holds."""
+    return math.isfinite(x) and (x <= limit if key == "max" else x >= limit)
+
+
+def seed_period(ref: dict, tap: int) -> tuple[float, float]:
+    """A seed's period estimate at TAP and its guess RANGE_SEED_MARGIN slow (s), from the
+    nominal die's f in GHz at the nearest tap of REF {tap: f}: f taken as vreg^1.4 for the
+    estimate (G1's seeds: vreg^1.42 at band 0), and the guess never shorter than the
+    nearest tap's period, lengthened as the square where TAP lies below it."""
+    if not ref:
+        raise spice.BenchError("no nominal f to guess a seed's period from")
+    near = min(ref, key=lambda t: (abs(t - tap), t))
+    per = 1e-9 / float(ref[near])
+    scale = spice.tap_ratio(near) / spice.tap_ratio(tap)
+    return per * scale ** 1.4, RANGE_SEED_MARGIN * per * max(1.0, scale) ** 2
+
+
+def range_point(corner: str, temp: float) -> str | None:
+    """The range seeds' point a run at CORNER and TEMP is, else None."""
+    return next((k for k, (c, t, _) in RANGE_POINTS.items() if c == corner and t == float(temp)), None)
+
+
 def groups(points: list, count: int, edge: float = 0.0, duty: set = frozenset(),
            per_edge: int = STEPS_AN_EDGE) -> list[tuple[list, float]]:
     """POINTS split by band into runs of equal period ratio (COUNT in all), each with the
@@ -419,6 +539,35 @@ def groups(points: list, count: int, edge: float = 0.0, duty: set = frozenset(),
         else:
             runs.append([b])
     return [([p for p in points if p[0] in run], h(run[0])) for run in runs]
+
+
+def seed_line(point: str, r: dict) -> str:
+    """One range seed's line: its taps at both power-up points, its end at each tap."""
+    end = RANGE_POINTS[point][2]
+    who = "reference" if r["seed"] is None else f"seed {r['seed']}"
+    pus = "; ".join(f"tap {r['taps'][pu]} at {pu[0]} V, {pu[1]:g} C ("
+                    + ", ".join(f"{t}: {f:.4f}" for t, f in sorted(r["pu_f"][pu].items())) + " GHz)"
+                    for pu in (PU_FAST, PU_SLOW))
+    at = ", ".join(f"{r['f'][t]:.4f} GHz at tap {t} (vreg {r['vreg'][t]:.4f} V)" for t in sorted(r["f"]))
+    return f"# range {who} at {point}: {pus}; {end} {at}; own tap {r['own']}, worst tap {r['worst']}"
+
+
+def rule_values(res: dict, rule: str) -> dict:
+    """{seed: f} at each seed's RULE tap ('own' or 'worst'), the reference left out."""
+    return {k: r["f"][r[rule]] for k, r in res.items() if k is not None}
+
+
+def emit_range_figures(prefix: str, end: str, res: dict) -> dict:
+    """The worst seed's f and its number at both taps: PREFIX_END_max_ghz (f_low) or
+    _min_ghz (f_high) at the worst tap, PREFIX_own_... at the own tap; returns the stats."""
+    word = "max" if end == "f_low" else "min"
+    stats = {}
+    spice.emit(f"{prefix}s", len([k for k in res if k is not None]), "{:d}")
+    for rule, tag in (("worst", ""), ("own", "own_")):
+        st = stats[rule] = seed_stats(rule_values(res, rule), end)
+        spice.emit(f"{prefix}_{tag}{end}_{word}_ghz", st["worst"], "{:.4f}")
+        spice.emit(f"{prefix}_{tag}{end}_{word}_seed", st["seed"], "{:d}")
+    return stats
 
 
 class Bench:
@@ -450,8 +599,8 @@ class Bench:
         name = f"pu_{vsup:.3f}_{temp:g}".replace("-", "m")
         runs = []
         for tap in TAPS:
-            alters = (f"alter Vt0 dc={(tap & 1) * vsup}\nalter Vt1 dc={(tap >> 1) * vsup}"
-                      if not self.ideal else f"alter Vreg dc={vsup * (0.72 + 0.04 * tap)}")
+            alters = (spice.tap_alters(tap, vsup) if not self.ideal
+                      else f"alter Vreg dc={vsup * spice.tap_ratio(tap)}")
             runs.append((f"{name}_t{tap}", PU_STOP, alters))
         text = deck(f"dco bench, power-up point vdd {vsup} V, {temp} C: f(band 0, fine 0) a tap",
                     self.c, temp, vsup, 0, self.ideal, [(0.0, 0, 0)], runs, folder=self.dir)
@@ -603,13 +752,17 @@ class Bench:
                  "band_step_6g_pct", "band_to_span_6g", "kdco_6g_mhz"]
         for k in order:
             spice.emit(k, worst[k], "{:.4f}")
+
+        # CI's short set of range seeds, where this run is one of their points
+        point = range_point(self.c["name"], self.temp)
+        if point is not None and not self.ideal:
+            self.short_seeds(point, {p: r[0] for p, r in zip(pu, res) if p in (PU_FAST, PU_SLOW)}, end)
         self.close(taps)
 
     # ---- mismatch seeds: the typical corner's own point --------------------------------
-    def seed_run(self, tap: int, e: dict, seed: int | None, cells: str) -> dict:
-        """One transient at TAP of SEED's copies of the cells (None: the cells as drawn),
-        the codes of seed_points stepped by PWL; its points [(band, fine)]."""
-        name = f"seed{seed}_t{tap}" if seed is not None else f"reference_t{tap}"
+    def seed_cells(self, seed: int | None, cells: str, name: str) -> tuple[tuple, str]:
+        """SEED's copies of CELLS (None: the cells as drawn): their names and netlist; the
+        draws' count and rms printed under NAME."""
         names, copies, draws = list(CELLS), "", []
         for i, cell in enumerate(CELLS):
             if seed is None or (self.ideal and cell == "lartic_reg"):
@@ -622,13 +775,20 @@ class Bench:
             sd = math.sqrt(sum(v * v for v in offsets) / len(offsets))
             with self.lock:
                 print(f"dco: {name}: {len(offsets)} thresholds drawn, rms {1e3 * sd:.1f} mV", flush=True)
+        return tuple(names), copies
+
+    def seed_run(self, tap: int, e: dict, seed: int | None, cells: str) -> dict:
+        """One transient at TAP of SEED's copies of the cells (None: the cells as drawn),
+        the codes of seed_points stepped by PWL; its points [(band, fine)]."""
+        name = f"seed{seed}_t{tap}" if seed is not None else f"reference_t{tap}"
+        names, copies = self.seed_cells(seed, cells, name)
 
         pts = seed_points(e)
         sched, wins = schedule(pts, START, FAST_NPER + FAST_NSETTLE + 1)
         maxstep = 1e-9 / e[(0, 0)]["f"] / STEPS_A_PERIOD
         text = deck(f"dco bench, mismatch {'reference, no offsets' if seed is None else f'seed {seed}'}"
                     f", tap {tap}", self.c, self.temp, self.vop, tap, self.ideal, sched,
-                    [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p", tuple(names), copies,
+                    [(name, wins[-1][3], "")], f"{maxstep * 1e12:.2f}p", names, copies,
                     folder=self.dir if seed is None else None)
         self.sim(name, text)
         return read_points(self.dir / f"{name}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE, ring=True)
@@ -670,6 +830,97 @@ class Bench:
             spice.emit(k, x, "{:.4f}")
         spice.emit("seed_core_s", spice.core_seconds() - core, "{:.0f}")
 
+    # ---- range seeds: each seed at the tap its own power-up picks (G1, G6) ---------------
+    def seed_power_up(self, seed: int | None, names: tuple, copies: str, pu: tuple, tap: int) -> float:
+        """f(band 0, fine 0) in GHz of SEED's die (None: as drawn, merged) at the power-up
+        point PU = (vdd, temp) and TAP: one transient, measured as power_up measures."""
+        vsup, temp = pu
+        who = "ref" if seed is None else f"s{seed}"
+        name = f"spu_{who}_{vsup:.3f}_{temp:g}_t{tap}".replace("-", "m")
+        text = deck(f"dco bench, range seed {who}: power-up point vdd {vsup} V, {temp:g} C, tap {tap}",
+                    self.c, temp, vsup, tap, False, [(0.0, 0, 0)], [(name, PU_STOP, "")],
+                    cells=names, copies=copies, folder=self.dir if seed is None else None)
+        self.sim(name, text)
+        return measure(load(self.dir / f"{name}.dat"), PU_FROM, PU_STOP, vsup, FAST_NPER, 0)["f"]
+
+    def seed_end(self, seed: int | None, names: tuple, copies: str, end: str, tap: int,
+                 ref: dict) -> dict:
+        """SEED's END (f_low: band 63, fine 128; f_high: band 0, fine 0) at the operating
+        point and TAP: one transient from band 0, fine 0, timed on the ring node, the step
+        and dwell from the nominal die's f at the nearest tap of REF {tap: GHz}."""
+        band, fine = END_CODE[end]
+        est, guess = seed_period(ref, tap)
+        sched, wins = schedule([(band, fine, guess)], START, FAST_NPER + FAST_NSETTLE + 1)
+        if (band, fine) != (0, 0):
+            sched = [(0.0, 0, 0), (LEAD_IN, band, fine)]
+        who = "ref" if seed is None else f"s{seed}"
+        name = f"send_{who}_t{tap}"
+        text = deck(f"dco bench, range seed {who}: band {band}, fine {fine} at tap {tap}",
+                    self.c, self.temp, self.vop, tap, False, sched, [(name, wins[-1][3], "")],
+                    f"{est / STEPS_A_PERIOD * 1e12:.2f}p", names, copies,
+                    folder=self.dir if seed is None else None)
+        self.sim(name, text)
+        return read_points(self.dir / f"{name}.dat", wins, self.vop, FAST_NPER, FAST_NSETTLE,
+                           ring=True)[(band, fine)]
+
+    def range_seed(self, point: str, seed: int | None, cells: str, start: dict, ref: dict) -> dict:
+        """One seed at POINT: its tap at both power-up points, searched from START {pu: tap},
+        then its end at the own and the worst tap (REF: the nominal f a tap)."""
+        end = RANGE_POINTS[point][2]
+        names, copies = self.seed_cells(seed, cells, f"range seed {seed}") if seed is not None \
+            else (CELLS, "")
+        taps, pu_f = {}, {}
+        for pu in (PU_FAST, PU_SLOW):
+            taps[pu], pu_f[pu] = tap_search(
+                lambda t, pu=pu: self.seed_power_up(seed, names, copies, pu, t), start[pu])
+        own = taps[OWN_PU[end]]
+        worst = (max if end == "f_low" else min)(taps.values())
+        m = {tap: self.seed_end(seed, names, copies, end, tap, ref) for tap in sorted({own, worst})}
+        r = dict(seed=seed, taps=taps, pu_f=pu_f, own=own, worst=worst,
+                 f={t: x["f"] for t, x in m.items()}, vreg={t: x["vreg"] for t, x in m.items()})
+        with self.lock:
+            print(seed_line(point, r), flush=True)
+        return r
+
+    def range_seeds(self, point: str, seeds: list, start: dict, ref: dict) -> dict:
+        """SEEDS at POINT, WORKERS at a time (a seed's runs one after another): {seed: result}."""
+        if self.ideal:
+            raise spice.BenchError("the range seeds need the regulator: its offset sets the tap")
+        corner, temp, end = RANGE_POINTS[point]
+        if (self.c["name"], self.temp) != (corner, temp):
+            raise spice.BenchError(f"point {point} is {corner} at {temp:g} C, not {self.c['name']} "
+                                   f"at {self.temp:g} C")
+        print(f"dco: range seeds {', '.join(map(str, seeds))} at {point}: {end} at band "
+              f"{END_CODE[end][0]}, fine {END_CODE[end][1]}, {1e3 * mismatch.SIGMA_VT:g} mV sigma a "
+              f"device, unmerged; each seed's tap from its own power-up at {PU_FAST[0]} V, "
+              f"{PU_FAST[1]:g} C and {PU_SLOW[0]} V, {PU_SLOW[1]:g} C", flush=True)
+        cells = mismatch.cell_text()
+        with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+            out = dict(zip(seeds, ex.map(lambda k: self.range_seed(point, k, cells, start, ref), seeds)))
+        path = self.dir / "range_seeds.csv"
+        new = not path.exists()
+        with open(path, "a") as fh:
+            if new:
+                fh.write("point,seed,tap_fast,tap_slow,tap_own,tap_worst,f_own_ghz,f_worst_ghz,vreg_own_v\n")
+            for k, r in out.items():
+                fh.write(f"{point},{k},{r['taps'][PU_FAST]},{r['taps'][PU_SLOW]},{r['own']},{r['worst']},"
+                         f"{r['f'][r['own']]:.6f},{r['f'][r['worst']]:.6f},{r['vreg'][r['own']]:.6f}\n")
+        return out
+
+    def short_seeds(self, point: str, pu_taps: dict, end: dict) -> None:
+        """CI's short set at POINT: SHORT_SEEDS from the nominal power-up taps PU_TAPS
+        {pu: tap} and end points END {tap: points}; its worst figures, each with its seed."""
+        seeds = list(SHORT_SEEDS.get(point, ()))
+        if not seeds:
+            return
+        kind = RANGE_POINTS[point][2]
+        core = spice.core_seconds()
+        print(f"dco: CI's short set of range seeds at {point}: {SHORT_SEEDS_FROM}", flush=True)
+        ref = {t: e[END_CODE[kind]]["f"] for t, e in end.items()}
+        res = self.range_seeds(point, seeds, pu_taps, ref)
+        emit_range_figures("range_seed", kind, res)
+        spice.emit("range_seed_core_s", spice.core_seconds() - core, "{:.0f}")
+
     def close(self, taps: dict) -> None:
         spice.emit("f_thr_ghz", F_THR_GHZ)
         spice.emit("tap", max(taps), "{:d}")
@@ -710,6 +961,139 @@ class Bench:
         }
 
 
+# ---- the range seeds as a make target: every seed at the three points, then the doc -------
+def run_range_point(point: str, seeds: list, folder: Path) -> dict:
+    """The nominal die's taps and end, then SEEDS, at POINT in FOLDER."""
+    corner, temp, end = RANGE_POINTS[point]
+    b = Bench(corner, temp, False, str(folder))
+    t0, core = time.time(), spice.core_seconds()
+    print(f"dco: range point {point} ({corner} at {temp:g} C, {end}) in {b.dir}", flush=True)
+
+    # The nominal die: its taps at both power-up points, its end at each tap taken
+    with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        pu = dict(zip((PU_FAST, PU_SLOW), ex.map(lambda p: b.power_up(*p), (PU_FAST, PU_SLOW))))
+    start = {p: r[0] for p, r in pu.items()}
+    taps = sorted(set(start.values()))
+    with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        ends = dict(zip(taps, ex.map(b.ends, taps)))
+    guess = {t: e[END_CODE[end]]["f"] for t, e in ends.items()}
+    with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        m = dict(zip(taps, ex.map(lambda t: b.seed_end(None, CELLS, "", end, t, guess), taps)))
+    nominal = dict(seed=None, taps=start, pu_f={p: r[1] for p, r in pu.items()}, own=start[OWN_PU[end]],
+                   worst=(max if end == "f_low" else min)(start.values()),
+                   f={t: x["f"] for t, x in m.items()}, vreg={t: x["vreg"] for t, x in m.items()})
+    print(seed_line(point, nominal), flush=True)
+
+    res = b.range_seeds(point, seeds, start, nominal["f"])
+    stats = emit_range_figures(f"{point}_seed", end, res)
+    row, lim, key = range_limits()[end]
+    budget = F_LOW_BUDGET if end == "f_low" else F_HIGH_BUDGET
+    sign = "<=" if key == "max" else ">="
+    word = lambda x, limit: "holds" if holds(x, limit, key) else "misses"  # noqa: E731
+    for rule, st in stats.items():
+        print(f"# {point}, {rule} tap: {end} mean {st['mean']:.4f} GHz, sigma {st['sigma']:.4f} GHz "
+              f"({100 * st['sigma'] / st['mean']:.2f} %), mean - 3 sigma {st['lo3']:.4f}, mean + 3 sigma "
+              f"{st['hi3']:.4f}, worst {st['worst']:.4f} GHz at seed {st['seed']}; {row} {sign} {lim:g}: "
+              f"worst {word(st['worst'], lim)}, 3 sigma {word(st['tail'], lim)}; budget {budget:g}: "
+              f"worst {word(st['worst'], budget)}, 3 sigma {word(st['tail'], budget)}", flush=True)
+    return dict(point=point, nominal=nominal, seeds=res, stats=stats, steps=b.steps, folder=b.dir,
+                wall_s=time.time() - t0, core_s=spice.core_seconds() - core)
+
+
+def _cell(x: float, fmt: str = "{:.4f}") -> str:
+    return fmt.format(x) if math.isfinite(x) else "n/a"
+
+
+def seeds_doc(runs: list, command: str, seeds: list, commit: str, costs: dict) -> str:
+    """The generated page of the range seeds' results: RUNS of run_range_point."""
+    limits = range_limits()
+    budget = {"f_low": F_LOW_BUDGET, "f_high": F_HIGH_BUDGET}
+    done = [r["point"] for r in runs]
+    part = (f"{len(seeds)} of the 32 seeds ({', '.join(map(str, seeds))})" if len(seeds) < 32 or
+            seeds != list(range(1, 33)) else "the 32 seeds")
+    L = ["# DCO range over mismatch: the range seeds", "",
+         f"Generated by `{command}` (`make seeds`) from commit {commit} and the work tree as it then "
+         f"stood, on {time.strftime('%Y-%m-%d')}. Do not edit: run the command again.", "",
+         f"These are {part} at {', '.join(done)}"
+         + ("" if len(done) == len(RANGE_POINTS) and len(seeds) == 32 else
+            f", not the 32 seeds at all three points ({', '.join(RANGE_POINTS)}): a partial run, whose "
+            "mean and sigma are not the three-sigma result")
+         + f". Each seed draws a threshold offset of {1e3 * mismatch.SIGMA_VT:g} mV sigma for every "
+         "device of the regulator, the DCO and the buffer (`benches/mismatch.py`), and runs unmerged. "
+         f"Its tap is the one its own power-up picks (the lowest whose f(band 0, fine 0) reaches "
+         f"{F_THR_GHZ} GHz, else the highest), at both power-up points that bound the tap: "
+         f"{PU_FAST[0]} V, {PU_FAST[1]:g} C (the lowest tap) and {PU_SLOW[0]} V, {PU_SLOW[1]:g} C (the "
+         "highest). The end is then measured at the operating point (the corner's vdd, the point's "
+         "temperature) at two taps:", "",
+         f"- **own**: the tap of the power-up at the point's own temperature ({PU_FAST[0]} V, "
+         f"{PU_FAST[1]:g} C for f_low at -40 C; {PU_SLOW[0]} V, {PU_SLOW[1]:g} C for f_high at 125 C);",
+         "- **worst**: the worse of the two taps for the end (f_low at the higher, f_high at the lower), "
+         "as the range rows take the worst over the power-up points.", "",
+         f"Limits: {limits['f_low'][0]} f_low <= {limits['f_low'][1]:g} GHz and {limits['f_high'][0]} "
+         f"f_high >= {limits['f_high'][1]:g} GHz (the locked limits); the architecture's budgets "
+         f"f(band 63, fine 128) <= {F_LOW_BUDGET} GHz and f(band 0, fine 0) >= {F_HIGH_BUDGET} GHz (R1). "
+         "Sigma is the sample's (n - 1).", ""]
+    short = {}
+    for r in runs:
+        point, nom, res = r["point"], r["nominal"], r["seeds"]
+        corner, temp, end = RANGE_POINTS[point]
+        row, lim, key = limits[end]
+        word = "max" if end == "f_low" else "min"
+        L += [f"## {point}: {end} at {corner}, {temp:g} C", "",
+              f"Run folder `{r['folder'].relative_to(ROOT) if r['folder'].is_relative_to(ROOT) else r['folder']}`; "
+              f"{r['steps']:,} steps, {r['core_s']:,.0f} core-seconds, {r['wall_s']:,.0f} s wall.", "",
+              f"| Seed | Tap at {PU_FAST[0]} V, {PU_FAST[1]:g} C | Tap at {PU_SLOW[0]} V, {PU_SLOW[1]:g} C | "
+              f"{end} at own tap (GHz) | {end} at worst tap (GHz) | vreg at own tap (V) |",
+              "|---|---|---|---|---|---|"]
+        for k, x in [(None, nom)] + sorted(res.items()):
+            L.append(f"| {'nominal' if k is None else k} | {x['taps'][PU_FAST]} | {x['taps'][PU_SLOW]} | "
+                     f"{x['f'][x['own']]:.4f} | {x['f'][x['worst']]:.4f} | {x['vreg'][x['own']]:.4f} |")
+        L += ["", f"| Tap | Mean (GHz) | Sigma (GHz, % of mean) | Mean - 3 sigma | Mean + 3 sigma | "
+                  f"Worst (seed) | {row} {'<=' if key == 'max' else '>='} {lim:g}: worst, 3 sigma | "
+                  f"budget {budget[end]:g}: worst, 3 sigma |", "|---|---|---|---|---|---|---|---|"]
+        for rule in ("own", "worst"):
+            st = r["stats"][rule]
+            pct = 100 * st["sigma"] / st["mean"] if math.isfinite(st["sigma"]) else float("nan")
+            verdict = lambda x, limit: "holds" if holds(x, limit, key) else "misses"  # noqa: E731
+            L.append(f"| {rule} | {st['mean']:.4f} | {_cell(st['sigma'])} ({_cell(pct, '{:.2f}')} %) | "
+                     f"{_cell(st['lo3'])} | {_cell(st['hi3'])} | {st['worst']:.4f} ({st['seed']}) | "
+                     f"{verdict(st['worst'], lim)}, {verdict(st['tail'], lim)} | "
+                     f"{verdict(st['worst'], budget[end])}, {verdict(st['tail'], budget[end])} |")
+        short[point] = worst_seeds(rule_values(res, "worst"), end, SHORT_COUNT)
+        L += ["", f"The {SHORT_COUNT} worst seeds by {end} at the worst tap: "
+                  f"{', '.join(map(str, short[point]))}. Figures printed: `{point}_seed_{end}_{word}_ghz`, "
+                  f"`{point}_seed_own_{end}_{word}_ghz` and their `_seed`.", ""]
+    L += ["## CI's short set", "",
+          "The dco bench runs a short fixed set of these seeds where signoff runs it at each point "
+          "(`SHORT_SEEDS` in `benches/dco.py`, with the run they came from in `SHORT_SEEDS_FROM`). "
+          "From this run, the worst seeds by number at the worst tap would be:", "", "```",
+          "SHORT_SEEDS = {" + ", ".join(f'"{p}": {tuple(v)!r}' for p, v in short.items()) + "}",
+          "```", "",
+          f"and the bench holds `SHORT_SEEDS = {SHORT_SEEDS}` ({SHORT_SEEDS_FROM}).", "",
+          "## Cost by deck", "", "| Deck | Runs | Steps | Core-seconds |", "|---|---|---|---|"]
+    for kind, (n, steps, core, _) in sorted(costs.items()):
+        L.append(f"| {kind} | {n} | {steps:,} | {core:,.0f} |")
+    return "\n".join(L) + "\n"
+
+
+def range_seeds_main(points: list, seeds: list, base: Path, doc: str | None) -> None:
+    """The make target: SEEDS at each of POINTS, each point in its own folder under BASE;
+    the page at DOC."""
+    bad = [p for p in points if p not in RANGE_POINTS]
+    if bad or not points:
+        raise spice.BenchError(f"range points {bad or points}: of {', '.join(RANGE_POINTS)}")
+    if not seeds or any(k < 1 for k in seeds):
+        raise spice.BenchError(f"seeds {seeds}: fixed seeds from 1")
+    runs = [run_range_point(p, seeds, base / p) for p in points]
+    if doc:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        command = "python3 benches/dco.py " + " ".join(sys.argv[1:])
+        text = seeds_doc(runs, command, seeds, rev.stdout.strip() or "unknown", spice.deck_costs())
+        path = Path(doc) if Path(doc).is_absolute() else ROOT / doc
+        path.write_text(text)
+        print(f"dco: range seeds written to {path}", flush=True)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner")
@@ -718,7 +1102,24 @@ def main():
     ap.add_argument("--folder", help="run folder (default build/run/dco/dev/<corner>_<temp>c)")
     ap.add_argument("--duty-only", action="store_true",
                     help="the duty alone (at tt also the mismatch seeds), as at a corner's own point under signoff")
+    ap.add_argument("--seeds-at", metavar="POINTS",
+                    help=f"the range seeds alone (make seeds) at points of {', '.join(RANGE_POINTS)}; "
+                         "--folder is then the folder holding a folder a point (default build/run/dco/seeds)")
+    ap.add_argument("--seeds", type=int, default=SEEDS, help="with --seeds-at: seeds 1..N")
+    ap.add_argument("--seed-list", help="with --seeds-at: these seeds (a,b,...) in place of 1..N")
+    ap.add_argument("--doc", help="with --seeds-at: the page to write the results to")
     a = ap.parse_args()
+    if a.seeds_at:
+        if a.corner or a.temp is not None or a.ideal_reg or a.duty_only:
+            raise spice.BenchError("--seeds-at sets corner and temperature by its points; it runs "
+                                   "the regulator and no duty")
+        seeds = ([int(x) for x in a.seed_list.split(",") if x.strip()] if a.seed_list
+                 else list(range(1, a.seeds + 1)))
+        base = Path(a.folder).resolve() if a.folder else ROOT / "build/run/dco/seeds"
+        range_seeds_main([p.strip() for p in a.seeds_at.split(",") if p.strip()], seeds, base, a.doc)
+        return
+    if a.seed_list or a.doc or a.seeds != SEEDS:
+        raise spice.BenchError("--seeds, --seed-list and --doc go with --seeds-at")
     temp = a.temp if a.temp is not None else (float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None)
     duty_only = a.duty_only or own_point(dict(os.environ))
     Bench(a.corner, temp, a.ideal_reg, a.folder).run(duty_only)

@@ -1,4 +1,9 @@
-"""Drive bench"""
+"""Drive bench: the quiet drive's fast paths, open loop on transistors
+
+A band hop and a +-35 mV supply step at the trimmed code (tt and ss), f(t) read from the
+root's edges and split into its paths: at once, through a path of its own time constant
+(the regulator's bias filters in the first cut, about 100 ns), and through the reference
+filter (tau_ref). Usage: python3 benches/drive.py --help."""
 from __future__ import annotations
 
 import argparse
@@ -36,7 +41,7 @@ SUPPLY_EDGE = 50e-12        # a hard step: the fast paths at their largest
 T_EVENT = 8e-9              # ring started and the buffer's self-bias settled (tau 1 ns)
 HOP_AFTER = 12e-9           # three reference cycles after the hop
 HOP_LEAD = 2e-9             # a hop down's first hop up, well before its baseline
-STEP_AFTER = 200e-9         # two of the bias filters' 100 ns time constants after the step
+STEP_AFTER = 200e-9         # two of the first cut's 100 ns bias filters after the step (--step-after)
 STEP_FIT_FROM = 2e-9        # after the step, the paths are fitted from here on
 STATIC_STOP = 11e-9         # settled runs at the supply's other levels
 BEFORE = 4e-9               # baseline before the event: one reference cycle
@@ -101,15 +106,24 @@ def line_trend(x, f, f_before: float):
                                                             slope=float(slope / offset))
 
 
+BIAS_GAIN = 1.1             # a bias term that cuts the fit's rms less than this is no path
+
+
 def supply_trend(total: float, tau_ref: float, taus=None):
     """A trend fitter for a supply step: f / f_before - 1 as three paths,
 
         a + b (1 - exp(-x / tau_bias)) + (total - a - b) (1 - exp(-x / tau_ref))
 
-    a at once, b through the regulator's bias filters, the rest through the reference
-    filter, which brings the sum to TOTAL (the settled runs). For each tau_bias of TAUS
-    the form is linear in a and b; the best fit is kept. The fitter gives the trend and
-    step (a), bias (b), tau_bias, slow (total - a - b) and fit_rms (a fraction of f)."""
+    a at once, b through a path of its own time constant (the first cut's bias filters),
+    the rest through the reference filter, which brings the sum to TOTAL (the settled
+    runs). For each tau_bias of TAUS the form is linear in a and b; the best fit is kept.
+    The fitter gives the trend and step (a), bias (b), tau_bias, slow (total - a - b),
+    fit_rms (a fraction of f), and fit_rms_nobias, the rms of the form without b.
+
+    Where no such path is left the rms hardly moves with tau_bias and the best one may
+    sit at the search's end: that is reported (tau_at_end) when b improves the fit by
+    less than BIAS_GAIN, and is a BenchError when b improves it more (a real path whose
+    time constant lies outside the search)."""
     taus = np.geomspace(10e-9, 2e-6, 400) if taus is None else np.asarray(taus)
 
     def fit(x, f, f_before):
@@ -124,15 +138,20 @@ def supply_trend(total: float, tau_ref: float, taus=None):
             if best is None or rms < best[0]:
                 best = (rms, float(tau), float(coef[0]), float(coef[1]))
         rms, tau, a, b = best
-        if tau in (taus[0], taus[-1]):
+        a0 = float(np.dot(er, r) / np.dot(er, er))
+        rms0 = float(np.sqrt(np.mean((a0 * er - r) ** 2)))
+        at_end = tau in (taus[0], taus[-1])
+        if at_end and rms0 > BIAS_GAIN * rms:
             raise spice.BenchError(f"supply step: the bias path's time constant sits at the "
-                                   f"search's end ({tau * 1e9:.0f} ns)")
+                                   f"search's end ({tau * 1e9:.0f} ns) and it improves the fit "
+                                   f"{rms0 / rms:.2f} times")
 
         def trend(u):
             u = np.asarray(u, dtype=float)
             return f_before * (1 + a + b * (1 - np.exp(-u / tau))
                                + (total - a - b) * (1 - np.exp(-u / tau_ref)))
-        return trend, dict(step=a, bias=b, tau_bias=tau, slow=total - a - b, fit_rms=rms)
+        return trend, dict(step=a, bias=b, tau_bias=tau, slow=total - a - b, fit_rms=rms,
+                           fit_rms_nobias=rms0, tau_at_end=int(at_end))
     return fit
 
 
@@ -248,13 +267,19 @@ def scheduled_drivers(sched: list[tuple[float, int, int]]) -> tuple[list[str], l
     return lines, nets
 
 
+def tap_bits(tap: int) -> str:
+    """The regulator's tap lines at TAP, LSB first: a one on the tile supply."""
+    code = spice.tap_code(tap)
+    return " ".join("vdd" if (code >> i) & 1 else "0" for i in range(spice.TAP_BITS))
+
+
 def netlist(c: dict, tap: int, vdd_source: str, drivers: list[str], nets: list[str]) -> str:
     """Regulator, DCO and buffer, the line drivers and the root, all on one tile supply
     vdd from VDD_SOURCE; the reference filter settled at the operating point."""
     vsup = float(c["vdd"])
     L = [f".param vsup={vsup}",
          f"Vdd vdd 0 {vdd_source}   $ tile supply",
-         f"Xreg vdd 0 vdd 0 {'vdd' if tap & 1 else 0} {'vdd' if tap >> 1 else 0} vreg lartic_reg",
+         f"Xreg vdd 0 vdd 0 {tap_bits(tap)} vreg lartic_reg",
          f"Xdco vreg 0 {' '.join(nets)} ring lartic_dco",
          "Xbuf vreg vdd 0 ring root tap lartic_buf",
          f"Croot root 0 {{{supply.CROOT}*cap_scale}}   $ clock root",
@@ -292,6 +317,7 @@ class Corner:
     def __init__(self, c: dict, folder: Path, t0: float):
         self.c, self.dir, self.t0 = c, folder, t0
         self.steps = 0
+        self.step_after = STEP_AFTER
         self.lock = threading.Lock()
         self.tag = c["process"]
 
@@ -314,7 +340,7 @@ class Corner:
             self.tap, self.band = tr["tap"], tr["band"]
             self.fine = int(min(128, max(0, round(tr["code"]))))
         else:
-            self.tap, self.band = tap or 0, band
+            self.tap, self.band = spice.tap_code(tap or 0), band
             self.fine = fine if fine is not None else 64
 
     def band_step(self) -> None:
@@ -370,7 +396,7 @@ class Corner:
         name = "vdd_up" if dv > 0 else "vdd_down"
         data = self.sim(name, f"tap {self.tap}, band {self.band}, fine {self.fine}: vdd {dv * 1e3:+.0f} mV "
                         f"at {T_EVENT * 1e9:g} ns", static_body(self.c, self.tap, self.band, self.fine,
-                                                               step_source(dv)), T_EVENT + STEP_AFTER)
+                                                               step_source(dv)), T_EVENT + self.step_after)
         root, ring = edges_of(data)
         t, vreg = data[:, 0], data[:, COLUMNS.index("v(vreg)")]
         pre = float(vreg[(t > T_EVENT - BEFORE) & (t <= T_EVENT)].mean())
@@ -434,6 +460,8 @@ def report_step(k: str, name: str, dv: float, s: dict, tau_ref: float) -> None:
     spice.emit(f"{d}_slow_per_v", r["slow"] / dv, "{:.4f}")
     spice.emit(f"{d}_total_per_v", s["total"] / dv, "{:.4f}")
     spice.emit(f"{d}_fit_rms_pct", 100 * r["fit_rms"], "{:.4f}")
+    spice.emit(f"{d}_fit_rms_nobias_pct", 100 * r["fit_rms_nobias"], "{:.4f}")
+    spice.emit(f"{d}_tau_bias_at_end", r["tau_at_end"], "{:d}")
     spice.emit(f"{d}_transient_pct", 100 * r["size"], "{:.4f}")
     spice.emit(f"{d}_transient_at_ns", r["size_at"] * 1e9, "{:.3f}")
     spice.emit(f"{d}_duration_ns", r["duration"] * 1e9, "{:.3f}")
@@ -441,7 +469,7 @@ def report_step(k: str, name: str, dv: float, s: dict, tau_ref: float) -> None:
     spice.emit(f"{d}_ring_phase_ps", g["phase"] * 1e12, "{:.3f}")
     spice.emit(f"{d}_vreg_fast_mv", 1e3 * s["vreg_fast"], "{:.3f}")
     spice.emit(f"{d}_vreg_end_mv", 1e3 * s["vreg_end"], "{:.3f}")
-    for t in (T_REF, 100e-9, 1e-6, 5 * tau_ref):
+    for t in (T_REF, 100e-9, 1e-6, 10e-6, 5 * tau_ref):
         x = (r["step"] + r["bias"] * (1 - math.exp(-t / r["tau_bias"]))
              + r["slow"] * (1 - math.exp(-t / tau_ref)))
         spice.emit(f"{d}_at_{t * 1e9:.0f}ns_pct", 100 * x, "{:.4f}")
@@ -461,7 +489,9 @@ def main() -> None:
     ap.add_argument("--runs", default="hop,up,down", help="runs to make, of hop, up, down")
     ap.add_argument("--band", type=int, default=None, help="skip the trim: band")
     ap.add_argument("--fine", type=int, default=None, help="skip the trim: fine code")
-    ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
+    ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim (0..4)")
+    ap.add_argument("--step-after", type=float, default=STEP_AFTER * 1e9,
+                    help=f"ns run after the supply step (default {STEP_AFTER * 1e9:.0f})")
     args = ap.parse_args()
     runs = [r for r in args.runs.split(",") if r]
     unknown = [r for r in runs if r not in ("hop", "up", "down")]
@@ -473,6 +503,7 @@ def main() -> None:
         c = spice.corner(name)
         folder = spice.run_dir("drive", "/".join(x for x in (args.label, c["name"]) if x))
         corners.append(Corner(c, folder, t0))
+        corners[-1].step_after = args.step_after * 1e-9
 
     # Trim each corner, then run its events, two runs at a time
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:

@@ -108,7 +108,7 @@ def tap_deck(c: dict, temp: float | None, tap: int, codes: list[tuple[int, int, 
         wins.append((b, f, t + settle, t + settle + span))
         t += settle + span
     src, fine = code_sources(sched)
-    vreg = float(c["vdd"]) * (0.72 + 0.04 * tap)
+    vreg = float(c["vdd"]) * spice.tap_ratio(tap)
     L = [f"* monitor bench {name}: the tap at {len(codes)} codes, corner {c['name']}"
          + (f" at {temp:g} C" if temp is not None else "") + f", tap {tap}",
          spice.KLU.rstrip(), dco.RSHUNT.rstrip(), ".option method=trap",
@@ -116,8 +116,8 @@ def tap_deck(c: dict, temp: float | None, tap: int, codes: list[tuple[int, int, 
          (spice.cells(merge=merge.fine_nets(fine), folder=folder) if merged else spice.cells()).rstrip(),
          "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
          "Vbyp byp 0 0                       $ reference filter in, settled at the op",
-         f"Vt0 vtrim0 0 {{{tap & 1}*vdd}}", f"Vt1 vtrim1 0 {{{tap >> 1}*vdd}}",
-         "Xreg vdd 0 en byp vtrim0 vtrim1 vreg lartic_reg",
+         *spice.tap_lines(tap),
+         f"Xreg vdd 0 en byp {spice.tap_nets()} vreg lartic_reg",
          f"Xdco vreg 0 b0 b1 b2 b3 b4 b5 {' '.join(fine)} ring lartic_dco",
          "Xbuf vreg vdd 0 ring root tap lartic_buf",
          "Croot root 0 {20f*cap_scale}       $ clock root",

@@ -20,8 +20,9 @@ import merge  # noqa: E402
 import spice  # noqa: E402
 import ring_noise  # noqa: E402
 
-# Trimmed codes at N = 24 (tap, band, fine): the loop bench's trim in the CI run of 2026-12-20
-TRIM = {"tt_0p70_25c": (0, 9, 68), "ss_0p665_125c": (2, 6, 66), "ff_0p735_m40c": (0, 16, 57)}
+# Trimmed codes at N = 24 (tap, band, fine): the loop bench's trim in the CI run of 2026-12-20,
+# its taps in the five-tap numbering (tap 1 = 0.72 of vdd, the four-tap regulator's tap 0)
+TRIM = {"tt_0p70_25c": (1, 9, 68), "ss_0p665_125c": (3, 6, 66), "ff_0p735_m40c": (1, 16, 57)}
 NODES = ("xdco.n1", "xdco.n2", "ring")   # the ring's three nodes; ring = the DCO's out
 TSTEP = "0.5p"
 MAXSTEP = "0.8p"          # 200 points a cycle at 6 GHz (known-here: jitter)
@@ -84,9 +85,8 @@ def ring_lines(tap: int, band: int, fine: int, vreg: str) -> list[str]:
     L = ["Vdd vdd 0 {vdd}",
          "Ven en 0 {vdd}",
          "Vbyp byp 0 0",
-         f"Vt0 vtrim0 0 {{{tap & 1}*vdd}}",
-         f"Vt1 vtrim1 0 {{{tap >> 1}*vdd}}"]
-    L.append("Xreg vdd 0 en byp vtrim0 vtrim1 vreg lartic_reg" if vreg == "reg" else vreg)
+         *spice.tap_lines(tap)]
+    L.append(f"Xreg vdd 0 en byp {spice.tap_nets()} vreg lartic_reg" if vreg == "reg" else vreg)
     L += ["Vmd vreg vreg_dco 0                $ the ring's current",
           f"Xdco vreg_dco 0 {spice.bus('band', 6)} {' '.join(fine_nets(fine))} ring lartic_dco",
           "Xbuf vreg vdd 0 ring root tap lartic_buf",
@@ -319,9 +319,8 @@ class Bench:
         L += ["Vdd vdd 0 {vdd} ac 1",
               "Ven en 0 {vdd}",
               "Vbyp byp 0 0",
-              f"Vt0 vtrim0 0 {{{self.tap & 1}*vdd}}",
-              f"Vt1 vtrim1 0 {{{self.tap >> 1}*vdd}}",
-              "Xreg vdd 0 en byp vtrim0 vtrim1 vreg lartic_reg",
+              *spice.tap_lines(self.tap),
+              f"Xreg vdd 0 en byp {spice.tap_nets()} vreg lartic_reg",
               f"Rload vreg 0 {load_ohm:.3f} noisy=0   $ the ring's mean current",
               ".control", "set noaskquit", "set sqrnoise", "set filetype=ascii",
               f"noise v(vreg) Vdd {REG_NOISE} 1", "setplot noise1", "write reg_noise.raw",
@@ -523,7 +522,7 @@ def plot(out: Path, corners: list[str]) -> None:
 def main() -> None:
     ap = argparse.ArgumentParser(description="the ring's phase noise from the ISF and .noise at one corner")
     ap.add_argument("--corner")
-    ap.add_argument("--tap", type=int)
+    ap.add_argument("--tap", type=int, help="vtrim 0..4, with --band and --fine")
     ap.add_argument("--band", type=int)
     ap.add_argument("--fine", type=int)
     ap.add_argument("--kicks", type=int, help="kicks a node, while designing")

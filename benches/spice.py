@@ -379,6 +379,42 @@ def drive_bits(prefix: str, width: int, value: int, level: str = "vdd", thermo: 
     return "\n".join(lines) + "\n"
 
 
+# The regulator's taps: vreg = vdd x (TAP_BASE + TAP_STEP x vtrim), vtrim = 0..4 on three
+# lines, LSB first (G7: a fifth tap below 0.72). Codes 5..7 are never driven.
+TAP_BITS = 3
+TAPS = (0, 1, 2, 3, 4)
+TAP_BASE, TAP_STEP = 0.68, 0.04
+
+
+def tap_code(tap: int) -> int:
+    """TAP as a driven code; BenchError for any other than TAPS."""
+    if isinstance(tap, bool) or not isinstance(tap, int) or tap not in TAPS:
+        raise BenchError(f"tap {tap!r}: the regulator takes taps {TAPS[0]}..{TAPS[-1]} alone")
+    return tap
+
+
+def tap_ratio(tap: int) -> float:
+    """vreg over vdd that the regulator's divider sets at TAP."""
+    return TAP_BASE + TAP_STEP * tap_code(tap)
+
+
+def tap_nets() -> str:
+    """The regulator's tap lines, LSB first, as lartic_reg and lartic_pll list them."""
+    return bus("vtrim", TAP_BITS)
+
+
+def tap_lines(tap: int, level: str = "vdd", name: str = "Vt") -> list[str]:
+    """DC sources NAME0..NAME2 for the tap lines at TAP: a one at LEVEL (a parameter)."""
+    code = tap_code(tap)
+    return [f"{name}{i} vtrim{i} 0 {{{(code >> i) & 1}*{level}}}" for i in range(TAP_BITS)]
+
+
+def tap_alters(tap: int, level: float, name: str = "Vt") -> str:
+    """Control lines that move tap_lines' sources to TAP, a one at LEVEL volts."""
+    code = tap_code(tap)
+    return "\n".join(f"alter {name}{i} dc={((code >> i) & 1) * level}" for i in range(TAP_BITS))
+
+
 def line_level(on: bool, high: str = "vdd") -> str:
     """The level of a DCO band or fine line: 0 V switches its capacitor on."""
     return "0" if on else high

@@ -104,9 +104,8 @@ def netlist(c: dict, tap: int, band: int, fine: int, rippled: tuple[str, ...]) -
          "Vq vdd_q 0 {vsup}                  $ quiet copy",
          f"Ven en 0 {{vsup}}",
          "Vbyp byp 0 0                       $ reference filter in, settled at the operating point",
-         f"Vt0 vtrim0 0 {{{tap & 1}*vsup}}",
-         f"Vt1 vtrim1 0 {{{tap >> 1}*vsup}}",
-         f"Xreg {rail['reg']} 0 en byp vtrim0 vtrim1 vreg lartic_reg",
+         *spice.tap_lines(tap, "vsup"),
+         f"Xreg {rail['reg']} 0 en byp {spice.tap_nets()} vreg lartic_reg",
          f"Xdco vreg 0 {' '.join(nets)} ring lartic_dco",
          f"Xbuf vreg {rail['buf']} 0 ring root tap lartic_buf",
          f"Croot root 0 {{{CROOT}*cap_scale}}   $ clock root",
@@ -215,7 +214,7 @@ def main() -> None:
                        help=f"the budget split: the runs {', '.join(SPLIT_RUNS)}, one supply path each")
     ap.add_argument("--band", type=int, default=None, help="skip the trim: band")
     ap.add_argument("--fine", type=int, default=None, help="skip the trim: fine code")
-    ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
+    ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim 0..4 (default 1, 0.72 of vdd)")
     args = ap.parse_args()
     runs = list(SPLIT_RUNS) if args.split else [r for r in args.runs.split(",") if r]
     unknown = [r for r in runs if r not in RUNS]
@@ -232,7 +231,8 @@ def main() -> None:
         tr = transistor_loop.trim(c, folder, RATIO)
         tap, band, fine = tr["tap"], tr["band"], int(min(128, max(0, round(tr["code"]))))
     else:
-        tap, band, fine = args.tap or 0, args.band, args.fine if args.fine is not None else 64
+        tap = args.tap if args.tap is not None else 1
+        band, fine = args.band, args.fine if args.fine is not None else 64
     for k, v in (("tap", tap), ("band", band), ("fine", fine)):
         spice.emit(k, v, "{:d}")
 

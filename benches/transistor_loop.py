@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import concurrent.futures as cf
 import importlib.util
 import json
 import sys
@@ -49,7 +50,8 @@ TRIM_BANDS = 1             # bands measured either side of the estimate
 # measured once it runs as the power-up run measures it
 SUPPLY_SETTLE = 4          # periods at the target after dco.PU_FROM before the window
 SUPPLY_PERIODS = 4         # periods measured a tap
-SUPPLY_SLOW = 1.35         # the window long enough for a ring this much slower (tap 0 of 3)
+SUPPLY_SLOW = 1.35         # the window long enough for a ring this much slower (tap 0 against
+                           # tap 3, the trimmed tap at ss: about 1.2)
 
 # Start run: the ring started from its operating point, the divider held
 START_CYCLES = 3           # reference cycles; vreg settles within 1 ns with byp high
@@ -238,8 +240,7 @@ def supply_gain_deck(c: dict, t: dict, code: int, folder: Path) -> tuple[str, fl
     body = body.replace(bank, " ".join(nets), 1)
     lines = [f"Vb{i} b{i} 0 {spice.line_level((t['band'] >> i) & 1, '{vsup}')}" for i in range(6)]
     lines += [x.replace("{vdd}", "{vsup}") for x in fine_sources(nets, logic=False)]
-    runs = [(f"kv_t{tap}", stop, f"alter Vt0 dc={(tap & 1) * vdd}\nalter Vt1 dc={(tap >> 1) * vdd}")
-            for tap in dco.TAPS]
+    runs = [(f"kv_t{tap}", stop, spice.tap_alters(tap, vdd)) for tap in dco.TAPS]
     text = (f"* loop bench supply gain: band {t['band']}, fine {code}, taps {dco.TAPS[0]}..{dco.TAPS[-1]}\n"
             + spice.KLU + dco.RSHUNT + spice.header(c)
             + spice.cells(merge=merge.fine_nets(nets), folder=folder) + body + "\n".join(lines) + "\n"
@@ -308,10 +309,9 @@ def pll_lines(c: dict, tap: int, title: str, nets: list[str], folder: Path,
             spice.KLU + spice.header(c), cells, spice.top(), *LOOP_OPTIONS,
             "Vdd vdd 0 {vdd}                    $ tile supply; its current is the power",
             "Ven en 0 {vdd}",
-            f"Vt0 vtrim0 0 {{{tap & 1}*vdd}}",
-            f"Vt1 vtrim1 0 {{{tap >> 1}*vdd}}",
+            *spice.tap_lines(tap),
             *idle,
-            f"Xpll vdd 0 ref en byp vtrim0 vtrim1 {band} {fine} {m} div_rst mon_en mon_clr",
+            f"Xpll vdd 0 ref en byp {spice.tap_nets()} {band} {fine} {m} div_rst mon_en mon_clr",
             "+ early fb fbb clk_root vreg q0 q1 q2 q3 lartic_pll"]
 
 
@@ -1216,7 +1216,7 @@ def main() -> None:
     ap.add_argument("--band", type=int, default=None, help="skip the trim: band")
     ap.add_argument("--code", type=float, default=None, help="skip the trim: fine code")
     ap.add_argument("--slope", type=float, default=None, help="skip the trim: Hz a fine unit")
-    ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim")
+    ap.add_argument("--tap", type=int, default=None, help="skip the trim: vtrim 0..4 (default 1, 0.72 of vdd)")
     ap.add_argument("--start-only", action="store_true", help="stop after the start run")
     ap.add_argument("--measure-only", action="store_true",
                     help="measure the finished transistor runs again (the model's fit and runs are rerun)")
@@ -1246,7 +1246,7 @@ def main() -> None:
 
     # Trim
     if args.band is not None:
-        t = dict(tap=args.tap or 0, band=args.band, code=args.code, slope=args.slope)
+        t = dict(tap=args.tap if args.tap is not None else 1, band=args.band, code=args.code, slope=args.slope)
     else:
         print(f"loop: trimming band and fine code for N = {RATIO} by open-loop runs", flush=True)
         t = trim(c, folder, RATIO)
@@ -1263,12 +1263,16 @@ def main() -> None:
         print(f"loop: at {c['name']} the two runs stand in for the whole loop: the in-lock run on "
               f"transistors, the settling run with the fitted model", flush=True)
         edges = INLOCK_EDGES if not args.compare else INLOCK_FIRST + args.compare + 1
-        f_code0, init, rec, _ = inlock_run(c, folder, vvp, t, code0, args.measure_only, edges)
         if args.compare:
+            inlock_run(c, folder, vvp, t, code0, args.measure_only, edges)
             edge_table(c, folder, "inlock", INLOCK_COLUMNS)
             spice.emit_core_seconds()
             return
-        params = fit_model(c, folder, t, code0)
+        # The fit needs only the trim's runs: it runs beside the in-lock deck
+        with cf.ThreadPoolExecutor(max_workers=1) as ex:
+            fitting = ex.submit(fit_model, c, folder, t, code0)
+            f_code0, init, rec, _ = inlock_run(c, folder, vvp, t, code0, args.measure_only, edges)
+            params = fitting.result()
         m = run_model(params, folder, t, code0, f_code0, init, MODEL_PHASE)
         settling_figures(m)
 
@@ -1293,6 +1297,10 @@ def main() -> None:
         spice.emit("wall_s", time.time() - t0, "{:.0f}")
         spice.emit_core_seconds()
         return
+
+    # The fit needs only the trim's runs: it runs beside the start and closed-loop decks
+    fitter = None if args.start_only or args.compare else cf.ThreadPoolExecutor(max_workers=1)
+    fitting = fitter.submit(fit_model, c, folder, t, code0) if fitter else None
 
     # Start run: the running ring and its frequency at the trimmed code
     if not args.measure_only:
@@ -1336,7 +1344,8 @@ def main() -> None:
 
     # The model from the same start, compared on the response to the starting phase error
     print(f"loop: the model from the same start ({time.time() - t0:.0f} s)", flush=True)
-    params = fit_model(c, folder, t, code0)
+    params = fitting.result()
+    fitter.shutdown()
     response = rec["fb_to_ref"][first:settled]
     phase = float(response[0])
     # Feed the model the transistor loop's vreg

@@ -673,7 +673,11 @@ read the revised plan (G5 to G9).
        (87 % of that bench) hold no DCO and are left. Attempt 2: the front-end window deck
        at a 10 or 16 ps largest step (156 and 117 time points a nanosecond against 239) stopped at
        the first counted edge (F120); the cap stays. The landing's CI of commit cc3ce87
-       passed in 2,694 s.
+       passed in 2,694 s. Attempt 3 (runs of 2026-12-22, README): one corner (tt) of each
+       bench as CI runs it there, before and after run in pairs at once on one machine:
+       5,133 against 8,004 core-seconds, 0.64 against 0.60: missed after three attempts,
+       open until the whole specification stands; the loop bench's fit now runs beside
+       its transistor decks (about 40 s of wall time at tt).
    * - **G4** Lock is still lost after a supply step (E2, attempt 1 of 3).
      - 40 of 42 step sub-cases of the logic bench lose lock for 135 to 2,237 cycles; the
        step's fast part comes through the regulator's bias filters in about 100 ns (P19).

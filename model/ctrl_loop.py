@@ -38,7 +38,7 @@ OP_END, OP_WRITE, OP_SEARCH = 0, 1, 2
 # Outputs of model/lartic_model_ctrl.sv, dout[63:0]; (first bit, width)
 DOUT_W = 64
 DOUT = dict(band=(0, 6), code=(6, 8), m=(14, 4), div_rst=(18, 1), lock=(19, 1), gear=(20, 2),
-            vtrim=(22, 2), reg_en=(24, 1), bypass=(25, 1), mon_en=(26, 1), mon_clr=(27, 1),
+            vtrim=(22, 3), reg_en=(25, 1), bypass=(26, 1), mon_en=(27, 1), mon_clr=(28, 1),
             status=(32, 16), index=(48, 8), ratio_write=(56, 1), ctrl_write=(57, 1),
             done=(58, 1))
 STATUS_SEARCH_DONE, STATUS_BAND_FAIL, STATUS_BAD_WRITE, STATUS_TAP_FLAG = 2, 3, 11, 12
@@ -55,7 +55,7 @@ def dco_from_fit(params: dict, taps: dict) -> dict:
 
     f00, kb: 1/f linear in band through both sets' f at their middle band and fine 64,
     at the fit's tap; kf: the mean of the sets' period per fine unit there; kv, kv2: f at
-    band 0, fine 0 over the four taps of the power-up run (TAPS as {tap: (f_hz, vreg)}),
+    band 0, fine 0 over the five taps of the power-up run (TAPS as {tap: (f_hz, vreg)}),
     exact at the fit's tap; kbv, kfv: 0, as vreg leaves the tap only for the tap choice,
     which counts at band 0, fine 0. vreg per tap is the power-up's."""
     dco = params.get("dco") or {}
@@ -64,8 +64,9 @@ def dco_from_fit(params: dict, taps: dict) -> dict:
         raise spice.BenchError(f"the fit has no DCO set {', '.join(missing)} (it needs "
                                f"{' and '.join(FIT_SETS)}; a loop-subset fit has n24 alone)")
     tap = int(params["tap"])
-    if sorted(taps) != [0, 1, 2, 3]:
-        raise spice.BenchError(f"the power-up run has taps {sorted(taps)}, not 0..3")
+    if sorted(taps) != list(spice.TAPS):
+        raise spice.BenchError(f"the power-up run has taps {sorted(taps)}, not "
+                               f"{spice.TAPS[0]}..{spice.TAPS[-1]}")
     f_tap = {t: float(taps[t][0]) for t in taps}
     v_tap = {t: float(taps[t][1]) for t in taps}
     if not all(np.isfinite(list(f_tap.values()) + list(v_tap.values()))):
@@ -79,7 +80,7 @@ def dco_from_fit(params: dict, taps: dict) -> dict:
     # Match both sets at their middle band, fine 64, the tap's vreg
     mid = {k: 0.5 * (dco[k]["bands"][0] + dco[k]["bands"][1]) for k in FIT_SETS}
     period = {k: 1.0 / float(fit.dco_frequency(dco[k], mid[k], MID_FINE, vnom)) for k in FIT_SETS}
-    per_fine = {k: fine_period(dco[k], vnom) for k in FIT_SETS}
+    per_fine = {k: fine_period(dco[k], vnom, mid[k]) for k in FIT_SETS}
     c = float(np.mean(list(per_fine.values())))
     (b1, b2), (t1, t2) = (mid[k] for k in FIT_SETS), (period[k] - MID_FINE * c for k in FIT_SETS)
     if b1 == b2:
@@ -105,7 +106,7 @@ def dco_from_fit(params: dict, taps: dict) -> dict:
 
     # Check that the model picks the fit's tap
     model_f = [f00_at(out, v) for v in out["vreg"]]
-    chosen = next((t for t in range(4) if model_f[t] >= F_THRESHOLD), 3)
+    chosen = next((t for t in spice.TAPS if model_f[t] >= F_THRESHOLD), spice.TAPS[-1])
     if chosen != tap:
         raise spice.BenchError(f"the model's band 0, fine 0 ({', '.join(f'{f / 1e9:.4f}' for f in model_f)} "
                                f"GHz a tap) picks tap {chosen}, the fit's power-up tap {tap}")
@@ -122,11 +123,11 @@ def set_deviation(p: dict, fit_set: dict, vreg: float) -> float:
                                      / fit.dco_frequency(fit_set, band, fine, vreg) - 1.0)))
 
 
-def fine_period(p: dict, vreg: float) -> float:
-    """A fit set's period per fine unit, d(1/f)/d(fine), at vreg (s)."""
+def fine_period(p: dict, vreg: float, band: float = 0.0) -> float:
+    """A fit set's period per fine unit, d(1/f)/d(fine), at vreg and BAND (s)."""
     dv = vreg - p["vnom"]
     f0 = p["f00"] * (1.0 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
-    return (p["kf"] + p.get("kfv", 0.0) * dv) / f0
+    return (p["kf"] + p.get("kfv", 0.0) * dv + p.get("kbf", 0.0) * band) / f0
 
 
 def f00_at(p: dict, vreg: float) -> float:
@@ -277,7 +278,7 @@ def entries_hex(entries) -> str:
 
 def logic_lines(vvp: Path, t_clkq: float = 20e-12, t_rise: float = 10e-12) -> list[str]:
     """lartic_model_ctrl by d_cosim, its inputs digital, and the bridges to the analog
-    nets it drives: band0..5, code0..7 and m0..3 (DCO), vtrim0..1 and reg_en (regulator)."""
+    nets it drives: band0..5, code0..7 and m0..3 (DCO), vtrim0..2 and reg_en (regulator)."""
     din = ["d_ref_pd", "d_early_pd", "d_fb", "d_rst_n", "d_q0", "d_q1", "d_q2", "d_q3"]
     dout = [f"d_o{k}" for k in range(DOUT_W)]
     L = ["* ---- logic: model/lartic_model_ctrl.sv around lartic_ctrl, by d_cosim (Icarus) ----",
@@ -302,15 +303,24 @@ def net(name: str, bit: int = 0) -> str:
     return f"d_o{lo + bit}"
 
 
+def tap_equation(vreg: tuple, v_bad: str) -> str:
+    """The behavioural regulator's vreg from its tap lines vtrim0..2 (LSB first): VREG[k]
+    at tap k = 0..4, V_BAD at the codes 5..7 that it never takes."""
+    if len(vreg) != len(spice.TAPS):
+        raise spice.BenchError(f"{len(vreg)} tap levels, {len(spice.TAPS)} needed")
+    v = [f"{x:.5f}" for x in vreg]
+    hi = [f"v(vtrim{i}) > {{vdd/2}}" for i in range(spice.TAP_BITS)]
+    low = f"({hi[1]} ? ({hi[0]} ? {v[3]} : {v[2]}) : ({hi[0]} ? {v[1]} : {v[0]}))"
+    return f"({hi[2]} ? ({hi[1]} || {hi[0]} ? {v_bad} : {v[4]}) : {low})"
+
+
 def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
          progress: list[float], tres: float = 0.1e-12, ref_file: str = "ref.txt") -> str:
     """The model loop around lartic_ctrl as a deck, ending when the write list is done.
     DCO is dco_from_fit's set; REF_FILE, in the folder it runs in, holds loop.ref_edges
     of every cycle to t_stop."""
     vdd = corner["vdd"]
-    v = [f"{x:.5f}" for x in dco["vreg"]]
-    tap = (f"(v(vtrim1) > {{vdd/2}} ? (v(vtrim0) > {{vdd/2}} ? {v[3]} : {v[2]}) : "
-           f"(v(vtrim0) > {{vdd/2}} ? {v[1]} : {v[0]}))")
+    tap = tap_equation(dco["vreg"], f"{dco['v_off']:.4f}")
     # the logic's reference input: the detector's, its bridge delay after ref's crossing
     t_logic_ref = T_REF0 + REF_CROSS + detector_delays(dco["flip"])[0] + T_AFTER
     divider = dco_lines(dco, net("div_rst"), "dco_m", "dco_mon", dco["t_div2"], dco["t_divp"], tres,
@@ -319,7 +329,8 @@ def deck(corner: dict, dco: dict, osdi: Path, vvp: Path, t_stop: float,
          ".control", f"pre_osdi {osdi}", ".endc",
          f".param vdd={vdd}",
          "* ---- regulator: ideal, each tap's vreg from the fit's power-up run ----",
-         # The equation has no stopped ring: with en low the DCO runs at a tenth of f00.
+         # The equation has no stopped ring: with en low the DCO runs at a tenth of f00,
+         # and so it does at a tap code the regulator never takes (5..7)
          f"Bvreg vreg 0 V = v(reg_en) > {{vdd/2}} ? {tap} : {dco['v_off']:.4f}",
          "Vfm fm 0 0",
          "* ---- DCO: band, delta-sigma code and m bits summed into code volts ----",
@@ -493,6 +504,15 @@ def bits_at(ev: dict, name: str, t: np.ndarray) -> np.ndarray:
     return sum((measure.level_at(ev[f"d_o{lo + i}"], t) == 1).astype(int) << i for i in range(w))
 
 
+def bad_taps(ev: dict) -> list[tuple[float, int]]:
+    """(time, code) wherever the wrapper's vtrim lines settle on a code outside the
+    regulator's taps (5..7), judged after each change of any of its bits."""
+    lo, w = DOUT["vtrim"]
+    times = np.unique(np.concatenate([np.asarray(ev[f"d_o{lo + i}"][0], float) for i in range(w)]))
+    codes = bits_at(ev, "vtrim", times)
+    return [(float(t), int(k)) for t, k in zip(times, codes) if int(k) not in spice.TAPS]
+
+
 def analyse(folder: Path, steps: list, run_name: str) -> tuple[list[dict], dict]:
     """The step records of one run from its VCD, and the run's own figures."""
     ev = measure.read_vcd(folder / "ctrl_loop.vcd")
@@ -517,6 +537,10 @@ def analyse(folder: Path, steps: list, run_name: str) -> tuple[list[dict], dict]
             raise spice.BenchError(f"{run_name}: step {r['step']} ({r['n_from']} -> {r['n_to']}) "
                                    f"ended with M = {r['m_end']}: the write was refused")
     t_last = np.array([t_ref[-1] + T_REF / 2])
+    bad = bad_taps(ev)
+    if bad:
+        raise spice.BenchError(f"{run_name}: the logic drove vtrim = {bad[0][1]} at "
+                               f"{bad[0][0] * 1e9:.3f} ns, a tap the regulator never takes")
     status = int(bits_at(ev, "status", t_last)[0])
     search = measure.rising(ev[net("status", STATUS_SEARCH_DONE)])
     run = dict(cycles=n, status=status,

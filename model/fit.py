@@ -45,10 +45,13 @@ class FitError(ValueError):
 def fit_dco(band, fine, vreg, f, vnom: float | None = None) -> dict:
     """The DCO's f(band, fine, vreg) as lartic_dco.va states it, with dv = vreg - vnom:
 
-        f = f00 (1 + kv dv + kv2 dv^2) / (1 + (kb + kbv dv) band + (kf + kfv dv) fine)
+        f = f00 (1 + kv dv + kv2 dv^2) / (1 + (kb + kbv dv) band + (kf + kfv dv) fine
+                                          + kbf band fine)
 
-    Multiplying out gives a form linear in a = 1/f00, a kb, a kf, a kbv, a kfv, kv, kv2:
-        T = a + a kb band + a kf fine + a kbv band dv + a kfv fine dv - kv T dv - kv2 T dv^2
+    Multiplying out gives a form linear in a = 1/f00, a kb, a kf, a kbv, a kfv, a kbf, kv, kv2:
+        T = a + a kb band + a kf fine + a kbv band dv + a kfv fine dv + a kbf band fine
+            - kv T dv - kv2 T dv^2
+    kbf, the fine bank's share moving with the band, is 0 where the points hold one band.
     solved by least squares. Residuals are f's, in % of f; the fit is refused above
     MAX_RESIDUAL_PCT anywhere."""
     b, k, v, fx = points(band, fine, vreg, f)
@@ -60,13 +63,14 @@ def fit_dco(band, fine, vreg, f, vnom: float | None = None) -> dict:
     # Solve the linear form
     T = 1.0 / fx
     dv = v - vnom
-    A = np.stack([np.ones_like(T), b, k, b * dv, k * dv, -T * dv, -T * dv ** 2], axis=1)
+    A = np.stack([np.ones_like(T), b, k, b * dv, k * dv, b * k, -T * dv, -T * dv ** 2], axis=1)
     scale = np.abs(A).max(axis=0)
     x, *_ = np.linalg.lstsq(A / scale, T, rcond=None)
-    a, ab, af, abv, afv, kv, kv2 = x / scale
+    a, ab, af, abv, afv, abf, kv, kv2 = x / scale
     if a <= 0:
         raise FitError("f00 came out negative")
-    p = dict(f00=1.0 / a, vnom=vnom, kv=kv, kv2=kv2, kb=ab / a, kf=af / a, kbv=abv / a, kfv=afv / a)
+    p = dict(f00=1.0 / a, vnom=vnom, kv=kv, kv2=kv2, kb=ab / a, kf=af / a, kbv=abv / a, kfv=afv / a,
+             kbf=abf / a)
 
     return checked(p, b, k, v, fx)
 
@@ -153,12 +157,13 @@ def checked(p: dict, b, k, v, fx) -> dict:
 
 
 def dco_frequency(p: dict, band, fine, vreg):
-    """f of lartic_dco.va with parameters p (fm = 0); kv2, kbv and kfv default to 0."""
+    """f of lartic_dco.va with parameters p (fm = 0); kv2, kbv, kfv and kbf default to 0."""
     dv = np.asarray(vreg) - p["vnom"]
     f0 = p["f00"] * (1.0 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
     kb = p["kb"] + p.get("kbv", 0.0) * dv
     kf = p["kf"] + p.get("kfv", 0.0) * dv
-    return f0 / (1.0 + kb * np.asarray(band) + kf * np.asarray(fine))
+    b, k = np.asarray(band), np.asarray(fine)
+    return f0 / (1.0 + kb * b + kf * k + p.get("kbf", 0.0) * b * k)
 
 
 def edge_delay(t_in, t_out, period: float) -> float:

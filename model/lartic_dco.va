@@ -20,6 +20,7 @@ module lartic_dco(vreg, band, fine, fm, rst, m, mon, out, fb);
   parameter real kf   = 1.05e-3  from [0:inf);     // 1/unit: fine bank, share of the fixed load
   parameter real kbv  = 0.0;                       // 1/(LSB V): band share per volt of vreg
   parameter real kfv  = 0.0;                       // 1/(unit V): fine share per volt of vreg
+  parameter real kbf  = 0.0;                       // 1/(LSB unit): fine share per band step
   parameter real vhi  = 0.7      from (0:inf);     // V: output high level
   parameter real w    = 0.05     from (0:1);       // edge sharpness, of sin near 0
   parameter real tres = 0.1e-12  from (0:inf);     // s: step past an edge
@@ -35,7 +36,8 @@ module lartic_dco(vreg, band, fine, fm, rst, m, mon, out, fb);
     // Frequency: the ring's drive over its load
     dv = V(vreg) - vnom;
     f0 = f00 * (1.0 + kv * dv + kv2 * dv * dv);
-    f  = f0 * (1.0 + V(fm)) / (1.0 + (kb + kbv * dv) * V(band) + (kf + kfv * dv) * V(fine));
+    f  = f0 * (1.0 + V(fm)) / (1.0 + (kb + kbv * dv) * V(band) + (kf + kfv * dv) * V(fine)
+             + kbf * V(band) * V(fine));
 
     // Phase, held unwrapped
     V(ph) <+ idt(f, 0.0);

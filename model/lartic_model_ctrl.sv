@@ -24,7 +24,8 @@ module lartic_model_ctrl #(
   logic [3:0]   mon_q;
   logic [15:0]  rdata;
   logic         mon_en, mon_clr, reg_en, bypass, div_rst, lock;
-  logic [1:0]   vtrim, gear;
+  logic [2:0]   vtrim;
+  logic [1:0]   gear;
   logic [5:0]   band;
   logic [127:0] fine;
   logic [3:0]   m;
@@ -117,7 +118,7 @@ module lartic_model_ctrl #(
 
   // Map dout
   // Icarus's shim moves at most 32 bits a port; the deck lists dout1 then dout0.
-  assign dout0 = {4'd0, mon_clr, mon_en, bypass, reg_en, vtrim, gear, lock, div_rst, m,
+  assign dout0 = {3'd0, mon_clr, mon_en, bypass, reg_en, vtrim, gear, lock, div_rst, m,
                   code, band};
   assign dout1 = {5'd0, done_q, we_q && addr_q == CTRL, we_q && addr_q == RATIO, index_q,
                   status_q};

@@ -151,7 +151,7 @@ def dco_lines(p: dict, reset: str, m: str, mon: str, t_div2: float, t_divp: floa
          f"Ndco vreg band fine fm dco_rst {m} {mon} dco_out dco_fb lartic_dco_m",
          f".model lartic_dco_m lartic_dco f00={p['f00']:.9g} vnom={p['vnom']:.6g} kv={p['kv']:.6g} "
          f"kv2={p.get('kv2', 0.0):.6g} kb={p['kb']:.6g} kf={p['kf']:.6g} kbv={p.get('kbv', 0.0):.6g} "
-         f"kfv={p.get('kfv', 0.0):.6g} vhi={{vdd}} w=0.05 tres={tres:g} "
+         f"kfv={p.get('kfv', 0.0):.6g} kbf={p.get('kbf', 0.0):.6g} vhi={{vdd}} w=0.05 tres={tres:g} "
          f"trel={trel:g} tlog={late + 2e-12 + t_logic + T_AFTER:g}",
          # Reset at half level from RESET_NOTICE before it falls: the model then steps
          # finely over the release. Held in reset until the logic's first event.
@@ -312,10 +312,10 @@ def trimmed_start(p: dict, vreg: float, ratio: int, offset_units: float) -> tupl
     f0 = p["f00"] * (1 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
     kb = p["kb"] + p.get("kbv", 0.0) * dv
     kf = p["kf"] + p.get("kfv", 0.0) * dv
-    need = f0 / f_target - 1.0                      # kb*band + kf*fine
+    need = f0 / f_target - 1.0                      # kb*band + (kf + kbf*band)*fine
     best = None
     for band in range(64):
-        k = (need - kb * band) / kf
+        k = (need - kb * band) / (kf + p.get("kbf", 0.0) * band)
         if 0 <= k <= 128 and (best is None or abs(k - 64) < abs(best[1] - 64)):
             best = (band, k)
     if best is None:
@@ -354,7 +354,7 @@ class Blocks:
     delays and offset (model/fit.py), or the placeholders."""
     vdd: float
     vreg: float
-    dco: dict                      # f00, vnom, kv, kv2, kb, kf, kbv, kfv
+    dco: dict                      # f00, vnom, kv, kv2, kb, kf, kbv, kfv, kbf
     t_div2: float = 2e-12          # s: DCO edge to DCO/2
     t_divp: float = 2e-12          # s: DCO/2 to fb
     t_dec: float = 100e-12         # s: ref to early
@@ -379,10 +379,11 @@ class Start:
     seed: int = 1
 
 
-def placeholder_blocks(corner: str | None, vtrim: int = 2) -> Blocks:
-    """The typical-corner placeholders, vreg from the ideal tap at the corner's vdd."""
+def placeholder_blocks(corner: str | None, vtrim: int = 3) -> Blocks:
+    """The typical-corner placeholders, vreg from the ideal tap at the corner's vdd (tap 3:
+    0.80 of vdd)."""
     vdd = float(spice.corner(corner)["vdd"])
-    return Blocks(vdd=vdd, vreg=vdd * (0.72 + 0.04 * vtrim), dco=dict(PLACEHOLDER_TT))
+    return Blocks(vdd=vdd, vreg=vdd * spice.tap_ratio(vtrim), dco=dict(PLACEHOLDER_TT))
 
 
 def fitted_blocks(params: dict, ratio: int) -> Blocks:
@@ -391,7 +392,8 @@ def fitted_blocks(params: dict, ratio: int) -> Blocks:
     import fit
     d = fit.pick(params, ratio)
     return Blocks(vdd=float(params["vdd"]), vreg=float(d["vnom"]),
-                  dco={k: float(d[k]) for k in ("f00", "vnom", "kv", "kv2", "kb", "kf", "kbv", "kfv")},
+                  dco={**{k: float(d[k]) for k in ("f00", "vnom", "kv", "kv2", "kb", "kf", "kbv", "kfv")},
+                       "kbf": float(d.get("kbf", 0.0))},
                   t_div2=params["divider"]["t_div2_ps"] * 1e-12,
                   t_divp=params["divider"]["t_divp_ps"] * 1e-12,
                   t_dec=params["detector"]["decision_ps"] * 1e-12,
@@ -404,7 +406,8 @@ def dco_frequency(b: Blocks, band: int, code: float) -> float:
     p = b.dco
     dv = b.vreg - p["vnom"]
     f0 = p["f00"] * (1 + p["kv"] * dv + p.get("kv2", 0.0) * dv ** 2)
-    return f0 / (1 + (p["kb"] + p.get("kbv", 0.0) * dv) * band + (p["kf"] + p.get("kfv", 0.0) * dv) * code)
+    return f0 / (1 + (p["kb"] + p.get("kbv", 0.0) * dv) * band + (p["kf"] + p.get("kfv", 0.0) * dv) * code
+                 + p.get("kbf", 0.0) * band * code)
 
 
 def centred(b: Blocks, band: int, code: float, f: float) -> Blocks:
@@ -626,7 +629,7 @@ def main() -> None:
     ap.add_argument("--hold", type=int, default=500, help="ref cycles run after the step")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--fit", default=None, help="fit.json of model/fit.py (default: placeholders)")
-    ap.add_argument("--vtrim", type=int, default=2, help="placeholders only: the ideal tap")
+    ap.add_argument("--vtrim", type=int, default=3, help="placeholders only: the ideal tap, 0..4")
     ap.add_argument("--offset-units", type=float, default=0.0,
                     help="added to the trimmed fine code before rounding")
     ap.add_argument("--fm-sigma", type=float, default=0.0, help="white FM rms (off: 0)")

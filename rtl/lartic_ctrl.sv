@@ -17,7 +17,7 @@ module lartic_ctrl #(
   output logic         mon_clr_o,  // ref: monitor counter clear, pulse
   output logic         reg_en_o,   // ref: regulator enable
   output logic         byp_o,      // ref: reference filter bypass
-  output logic [1:0]   vtrim_o,    // ref: regulator tap
+  output logic [2:0]   vtrim_o,    // ref: regulator tap 0..4, never 5..7
   output logic [5:0]   band_o,     // ref: DCO band code
   output logic [127:0] fine_o,     // ref: fine thermometer, fine[k] = 1 for k < code
   output logic [3:0]   m_o,        // ref: divp modulus M = N/2, moves only in div_rst
@@ -58,7 +58,7 @@ module lartic_ctrl #(
   logic [7:0]  table_fine, kept;
   logic [6:0]  step;
   logic        kept_valid;
-  logic        lol_set, search_done, tap_flag, mon_done, mon_flag;
+  logic        lol_set, search_done, tap_flag, low_flag, mon_done, mon_flag;
   logic [2:0]  seq_state;
   logic [15:0] count;
   logic        search_start, search_write, search_found, search_finish, search_busy;
@@ -108,6 +108,7 @@ module lartic_ctrl #(
     .seq_state_i    (seq_state),
     .vtrim_i        (vtrim_o),
     .tap_flag_i     (tap_flag),
+    .low_flag_i     (low_flag),
     .mon_done_i     (mon_done),
     .mon_count_i    (count),
     .mon_flag_i     (mon_flag),
@@ -131,7 +132,7 @@ module lartic_ctrl #(
   );
 
   // Sequencer
-  logic tap_active, tap_req, run, restart, seq_req, search_req, window_done;
+  logic tap_active, low_active, tap_req, run, restart, seq_req, search_req, window_done;
   logic [6:0] search_window;
   lartic_seq #(.REG_WAIT(REG_WAIT)) u_seq (
     .clk_i           (ref_i),
@@ -144,7 +145,9 @@ module lartic_ctrl #(
     .byp_o           (byp_o),
     .vtrim_o         (vtrim_o),
     .tap_flag_o      (tap_flag),
+    .low_flag_o      (low_flag),
     .tap_active_o    (tap_active),
+    .low_active_o    (low_active),
     .req_o           (tap_req),
     .done_i          (window_done),
     .count_i         (count),
@@ -178,8 +181,9 @@ module lartic_ctrl #(
   );
 
   // Share the monitor front end
-  // The sequencer's windows (tap, search) and the monitor's never overlap. Monitor windows
-  // run in lock, or with a forced gear for bring-up; acquisition would flag every window.
+  // The sequencer's windows (tap, low end, search) and the monitor's never overlap. Monitor
+  // windows run in lock, or with a forced gear for bring-up; acquisition would flag every
+  // window.
   assign seq_req = tap_req || search_req;
   lartic_mon u_mon (
     .clk_i        (ref_i),
@@ -188,7 +192,7 @@ module lartic_ctrl #(
     .mon_en_o     (mon_en_o),
     .mon_clr_o    (mon_clr_o),
     .req_i        (seq_req),
-    .req_window_i (tap_active ? 7'd64 : search_window),
+    .req_window_i ((tap_active || low_active) ? 7'd64 : search_window),
     .done_o       (window_done),
     .count_o      (count),
     .run_i        (mon_run && run && (lock || force_on)),
@@ -363,13 +367,16 @@ module lartic_ctrl #(
     end
   end
 
-  // Drive the DCO: the tap's and search's codes, then the loop's
+  // Drive the DCO: the tap's, the low end's and the search's codes, then the loop's
   always_comb begin
     for (int j = 0; j < 128; j++) search_thermometer[j] = (search_fine > 8'(j));
   end
-  assign band_o    = tap_active ? 6'd0 : (search_busy ? search_band : band_q);
-  assign fine_o    = tap_active ? '0 : (search_busy ? search_thermometer : loop_fine);
-  assign code      = tap_active ? 8'd0 : (search_busy ? search_fine : loop_code);
+  assign band_o    = tap_active ? 6'd0 : low_active ? 6'd63
+                   : (search_busy ? search_band : band_q);
+  assign fine_o    = tap_active ? '0 : low_active ? '1
+                   : (search_busy ? search_thermometer : loop_fine);
+  assign code      = tap_active ? 8'd0 : low_active ? 8'd128
+                   : (search_busy ? search_fine : loop_code);
   assign code_o    = code;
   assign m_o       = m_q;
   assign div_rst_o = div_rst_q;

@@ -37,8 +37,9 @@ module lartic_regs #(
   input  logic [7:0]  code_i,          // ref: delta-sigma output
   input  logic        search_done_i,   // ref: band search done
   input  logic [2:0]  seq_state_i,     // ref: sequencer state
-  input  logic [1:0]  vtrim_i,         // ref: tap chosen
+  input  logic [2:0]  vtrim_i,         // ref: tap chosen, 0..4
   input  logic        tap_flag_i,      // ref: no tap reached the threshold
+  input  logic        low_flag_i,      // ref: the low end is out of reach at the tap
   input  logic        mon_done_i,      // ref: pulse: a monitor window ended
   input  logic [15:0] mon_count_i,     // ref: with mon_done_i, its count
   input  logic        mon_flag_i,      // ref: with mon_done_i, the count was off by more than T
@@ -217,7 +218,7 @@ module lartic_regs #(
       AddrTable:  read_value = {found_q[sel_index], 1'b0, fine_q[sel_index], band_q[sel_index]};
       AddrStatus: read_value = {seq_state_i, tap_flag_i, bad_q, mon_flag_q, band_fail,
                                 search_done_i, lol_q, lock_i};
-      AddrVtrim:  read_value = {14'd0, vtrim_i};
+      AddrVtrim:  read_value = {12'd0, low_flag_i, vtrim_i};
       AddrKept:   read_value = {valid_q[sel_index], step_q[sel_index], kept_q[sel_index]};
       default:    read_value = 16'd0;
     endcase

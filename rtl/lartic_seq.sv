@@ -6,7 +6,11 @@ module lartic_seq #(
   // 0.6 us with byp high after a tap change (design review S3)
   parameter int unsigned TAP_WAIT  = 150,
   // F_thr = 7.6 GHz (S1): 7.6 GHz / 2 x 64 ref cycles = 972.8 counts
-  parameter int unsigned TAP_COUNT = 973
+  parameter int unsigned TAP_COUNT = 973,
+  // 3.0 GHz / 2 x 64 ref cycles = 384 counts; the window reads +-1 count, so a die whose
+  // band 63, fine 128 runs at 3.0 GHz reads at most 385, and only a count above that shows
+  // the low end out of reach (one count is 0.26 % at 3.0 GHz)
+  parameter int unsigned LOW_COUNT = 385
 ) (
   input  logic        clk_i,            // ref: the 250 MHz reference
   input  logic        rst_ni,           // ref: reset, released synchronously to clk_i
@@ -16,10 +20,12 @@ module lartic_seq #(
   input  logic        ratio_found_i,    // ref: the present ratio has a band
   output logic        reg_en_o,         // ref: regulator enable
   output logic        byp_o,            // ref: reference filter bypass
-  output logic [1:0]  vtrim_o,          // ref: regulator tap
+  output logic [2:0]  vtrim_o,          // ref: regulator tap 0..4, never 5..7
   output logic        tap_flag_o,       // ref: no tap reached F_thr
+  output logic        low_flag_o,       // ref: band 63, fine 128 above 3.0 GHz at the tap
   output logic        tap_active_o,     // ref: judging a tap: band 0, fine 0
-  output logic        req_o,            // ref: level: a tap window wanted (lartic_mon)
+  output logic        low_active_o,     // ref: judging the low end: band 63, fine 128
+  output logic        req_o,            // ref: level: a tap or low-end window wanted (lartic_mon)
   input  logic        done_i,           // ref: pulse: the window ends at this edge
   input  logic [15:0] count_i,          // ref: with done_i, the DCO/2 count
   output logic        search_start_o,   // ref: pulse: start the band search
@@ -35,12 +41,16 @@ module lartic_seq #(
     Tap    = 3'd2,   // choosing the tap
     Search = 3'd3,   // band search
     Ready  = 3'd4,   // waiting for RATIO
-    Run    = 3'd5    // loop running
+    Run    = 3'd5,   // loop running
+    Low    = 3'd6    // counting the low end at the chosen tap
   } state_e;
+
+  localparam logic [2:0] TopTap = 3'd4;
 
   state_e      state_q, state_d;
   logic [13:0] wait_q, wait_d;
-  logic [1:0]  tap_q, tap_d;
+  logic [2:0]  tap_q, tap_d;
+  logic        low_q, low_d;
   logic        flag_q, flag_d, done_q, done_d, counting_q, counting_d, restart_d;
   logic        search_start_d;
 
@@ -48,6 +58,7 @@ module lartic_seq #(
     state_d        = state_q;
     wait_d         = (wait_q != 14'd0) ? wait_q - 14'd1 : 14'd0;
     tap_d          = tap_q;
+    low_d          = low_q;
     flag_d         = flag_q;
     done_d         = done_q;
     counting_d     = counting_q;
@@ -57,8 +68,9 @@ module lartic_seq #(
       Off: if (enable_i) begin
         state_d = Settle;
         wait_d  = 14'(REG_WAIT);
-        tap_d   = 2'd0;
+        tap_d   = 3'd0;
         flag_d  = 1'b0;
+        low_d   = 1'b0;
         done_d  = 1'b0;
       end
       Settle: if (wait_q == 14'd0) begin
@@ -69,15 +81,24 @@ module lartic_seq #(
         // Judge a tap: the lowest that reaches F_thr is kept
         if (!counting_q && wait_q == 14'd0) counting_d = 1'b1;
         if (done_i) begin
-          if (count_i >= 16'(TAP_COUNT) || tap_q == 2'd3) begin
-            flag_d         = count_i < 16'(TAP_COUNT);
-            state_d        = Search;
-            search_start_d = 1'b1;
+          if (count_i >= 16'(TAP_COUNT) || tap_q == TopTap) begin
+            flag_d  = count_i < 16'(TAP_COUNT);
+            state_d = Low;
           end else begin
-            tap_d = tap_q + 2'd1;
+            tap_d  = tap_q + 3'd1;
             wait_d = 14'(TAP_WAIT);
           end
           counting_d = 1'b0;
+        end
+      end
+      Low: begin
+        // Count the low end at the kept tap: a status bit, never a tap change
+        if (!counting_q) counting_d = 1'b1;
+        if (done_i) begin
+          low_d          = count_i > 16'(LOW_COUNT);
+          state_d        = Search;
+          search_start_d = 1'b1;
+          counting_d     = 1'b0;
         end
       end
       Search: if (search_finish_i) begin
@@ -116,7 +137,8 @@ module lartic_seq #(
     if (!rst_ni) begin
       state_q    <= Off;
       wait_q     <= 14'd0;
-      tap_q      <= 2'd0;
+      tap_q      <= 3'd0;
+      low_q      <= 1'b0;
       flag_q     <= 1'b0;
       done_q     <= 1'b0;
       counting_q <= 1'b0;
@@ -124,6 +146,7 @@ module lartic_seq #(
       state_q    <= state_d;
       wait_q     <= wait_d;
       tap_q      <= tap_d;
+      low_q      <= low_d;
       flag_q     <= flag_d;
       done_q     <= done_d;
       counting_q <= counting_d;
@@ -131,11 +154,13 @@ module lartic_seq #(
   end
 
   assign reg_en_o       = state_q != Off;
-  assign byp_o          = state_q == Off || state_q == Settle || state_q == Tap;
+  assign byp_o          = state_q == Off || state_q == Settle || state_q == Tap || state_q == Low;
   assign vtrim_o        = tap_q;
   assign tap_flag_o     = flag_q;
+  assign low_flag_o     = low_q;
   assign tap_active_o   = state_q == Tap;
-  assign req_o          = state_q == Tap && counting_q && !done_i;
+  assign low_active_o   = state_q == Low;
+  assign req_o          = (state_q == Tap || state_q == Low) && counting_q && !done_i;
   assign search_start_o = search_start_d;
   assign search_done_o  = done_q;
   assign run_o          = state_q == Run;

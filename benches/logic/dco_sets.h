@@ -9,10 +9,10 @@ struct DcoSet {
   double vdd;                  // V, the corner's supply
   double temp;                 // C, the corner's temperature
   int table_tap;               // tap of the tables below
-  double tap_gain[4];          // f at each tap over f at table_tap, band 0, fine 0
+  double tap_gain[5];          // f at each tap over f at table_tap, band 0, fine 0
   double kv;                   // fractional f per volt of the reference's vdd
   double kt;                   // fractional f per C
-  double extra_ps;             // period added at tap 0 (a fixed load), divided by the tap's gain
+  double extra_ps;             // period added at table_tap (a fixed load), divided by the tap's gain
   double tau_ref_us;           // regulator reference filter, R_f C_f at the corner
   double f0[64];               // GHz at fine 0, band 0..63
   double f128[64];             // GHz at fine 128
@@ -25,12 +25,14 @@ struct DcoSet {
                                // of four ring phases
 };
 
-// dco bench, run tt25 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 0
-// tap gains: geometric mean of the four power-up crossings (0.665 and 0.735 V, -40 and 125 C), run tt25
-// kv: power-up runs at tap 0, 0.665 to 0.735 V, over their mean f, mean of -40 C (8.8107 to 10.3608 GHz) and 125 C (8.4077 to 9.5024 GHz), run tt25
-// kt: band 0, fine 0 at tap 0, -40 C (9.6057 GHz) against 125 C (8.9647 GHz), runs ttm40 and tt125, over tt25's 9.1687 GHz
+// dco bench, run tt25 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 1 (0.72, the four-tap regulator's tap 0)
+// tap gains: geometric mean of the four power-up crossings (0.665 and 0.735 V, -40 and 125 C), run tt25;
+// the 0.68 tap's gain is an estimate, until the dco bench's run with the five-tap regulator: the
+// ratio of the taps above extrapolated one step down, r(0.68, 0.72) = r(0.72, 0.76)^2 / r(0.76, 0.80)
+// kv: power-up runs at the 0.72 tap, 0.665 to 0.735 V, over their mean f, mean of -40 C (8.8107 to 10.3608 GHz) and 125 C (8.4077 to 9.5024 GHz), run tt25
+// kt: band 0, fine 0 at the 0.72 tap, -40 C (9.6057 GHz) against 125 C (8.9647 GHz), runs ttm40 and tt125, over tt25's 9.1687 GHz
 static const DcoSet dco_tt = {
-  "tt", 0.7, 25, 0, {1.0, 1.0730, 1.1427, 1.2087}, 2.03, -0.000424, 0.0, 8.17,
+  "tt", 0.7, 25, 1, {0.9250, 1.0, 1.0730, 1.1427, 1.2087}, 2.03, -0.000424, 0.0, 8.17,
   {  // GHz at fine 0
      9.177561, 8.797028, 8.458295, 8.134116, 7.847623, 7.569667, 7.324160, 7.087229,
      6.865182, 6.658238, 6.466152, 6.284338, 6.113229, 5.948606, 5.797553, 5.651770,
@@ -54,12 +56,14 @@ static const DcoSet dco_tt = {
   {0.0154, 0.160, 0.106, {-14.8, -12.0}},   // drive bench, runs final and final_hops
 };
 
-// dco bench, run ss125 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 2, the tap chosen at 0.665 V, 125 C
-// tap gains: power-up run at 0.665 V, 125 C (7.0230, 7.4945, 7.9563, 8.3991 GHz), run ss125
-// kv: power-up runs at tap 2, 125 C, 0.665 to 0.735 V (7.9563 to 8.9185 GHz), run ss125
-// kt: band 0, fine 0 at tap 2, 125 C (7.9535 GHz) against -40 C (8.7460 GHz), runs ss125 and ssm40
+// dco bench, run ss125 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 3 (0.80, the four-tap regulator's tap 2), the tap chosen at 0.665 V, 125 C
+// tap gains: power-up run at 0.665 V, 125 C (7.0230, 7.4945, 7.9563, 8.3991 GHz), run ss125;
+// the 0.68 tap's gain is an estimate, until the dco bench's run with the five-tap regulator,
+// extrapolated as at tt
+// kv: power-up runs at the 0.80 tap, 125 C, 0.665 to 0.735 V (7.9563 to 8.9185 GHz), run ss125
+// kt: band 0, fine 0 at the 0.80 tap, 125 C (7.9535 GHz) against -40 C (8.7460 GHz), runs ss125 and ssm40
 static const DcoSet dco_ss = {
-  "ss", 0.665, 125, 2, {0.8827, 0.9420, 1.0, 1.0557}, 1.73, -0.000604, 0.0, 11.76,
+  "ss", 0.665, 125, 3, {0.8228, 0.8827, 0.9420, 1.0, 1.0557}, 1.73, -0.000604, 0.0, 11.76,
   {  // GHz at fine 0
      7.957054, 7.658961, 7.391199, 7.136935, 6.904729, 6.684520, 6.481835, 6.285786,
      6.104952, 5.930592, 5.773563, 5.617893, 5.477320, 5.337963, 5.210977, 5.084315,
@@ -83,12 +87,14 @@ static const DcoSet dco_ss = {
   {0.0168, 0.179, 0.154, {-13.5, -10.2}},   // drive bench, runs final and final_hops
 };
 
-// dco bench, run ffm40 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 0, the tap chosen at 0.735 V, -40 C
-// tap gains: power-up run at 0.735 V, -40 C (12.2787, 13.2019, 14.0726, 14.8985 GHz), run ffm40
-// kv: power-up runs at tap 0, -40 C, 0.665 to 0.735 V (10.4804 to 12.2787 GHz), run ffm40
-// kt: band 0, fine 0 at tap 0, -40 C (12.2713 GHz) against 125 C (11.2541 GHz), runs ffm40 and ff125
+// dco bench, run ffm40 of 2026-12-21 (*lartic_dco and lartic_buf*, "Results at the seven points"): sweep at tap 1 (0.72, the four-tap regulator's tap 0), the tap chosen there at 0.735 V, -40 C
+// tap gains: power-up run at 0.735 V, -40 C (12.2787, 13.2019, 14.0726, 14.8985 GHz), run ffm40;
+// the 0.68 tap's gain is an estimate, until the dco bench's run with the five-tap regulator,
+// extrapolated as at tt
+// kv: power-up runs at the 0.72 tap, -40 C, 0.665 to 0.735 V (10.4804 to 12.2787 GHz), run ffm40
+// kt: band 0, fine 0 at the 0.72 tap, -40 C (12.2713 GHz) against 125 C (11.2541 GHz), runs ffm40 and ff125
 static const DcoSet dco_ff = {
-  "ff", 0.735, -40, 0, {1.0, 1.0752, 1.1461, 1.2134}, 2.09, -0.000502, 0.0, 5.23,
+  "ff", 0.735, -40, 1, {0.9221, 1.0, 1.0752, 1.1461, 1.2134}, 2.09, -0.000502, 0.0, 5.23,
   {  // GHz at fine 0
      12.304957, 11.639222, 11.048898, 10.517426, 10.038886, 9.605493, 9.207902, 8.837742,
      8.503604, 8.195424, 7.909711, 7.640984, 7.394760, 7.161874, 6.943922, 6.738526,
@@ -111,7 +117,7 @@ static const DcoSet dco_ff = {
   },
   {0.0142, 0.096, 0.068, {-16.9, -13.7}},   // drive bench, runs final and final_hops
 };
-// The typical set with the band bank's fixed load raised by 93.9 ps of period at tap 0:
+// The typical set with the band bank's fixed load raised by 93.9 ps of period at the 0.72 tap:
 // band 0, fine 0 at the top tap falls to 5.96 GHz, so no tap reaches the tap threshold and
 // N = 24 (6.0 GHz) is out of reach, while N = 22 lies within band 0's fine reach (fine 125).
 static const DcoSet dco_tt_cut = [] {
@@ -121,4 +127,35 @@ static const DcoSet dco_tt_cut = [] {
   return s;
 }();
 
-static const DcoSet* const dco_sets[] = {&dco_tt, &dco_ss, &dco_ff, &dco_tt_cut};
+// Every f of a set times k: a die whose regulator sits high (vreg's offset over mismatch)
+static DcoSet scaled(const DcoSet& base, const char* name, double k) {
+  DcoSet s = base;
+  s.name = name;
+  for (int b = 0; b < 64; ++b) { s.f0[b] *= k; s.f128[b] *= k; }
+  return s;
+}
+
+// The ff set at mean + 3 sigma of the dco bench's 32 seeds at ff -40 C (sigma 4.6 % of f,
+// design review G1): band 63, fine 128 at the 0.72 tap runs at 3.06 GHz, so the die needs
+// the 0.68 tap to reach N = 12
+static const DcoSet dco_ff_fast = scaled(dco_ff, "ff_fast", 1.14);
+
+// The ff set 25 % fast, beyond the 0.68 tap's reach: band 63, fine 128 at 3.10 GHz there
+static const DcoSet dco_ff_fastest = scaled(dco_ff, "ff_fastest", 1.25);
+
+// The ss set with half the band bank's capacitance: every period's distance from band 0,
+// fine 0 halved. Band 0 is unchanged, so the tap stays 0.80, where band 63, fine 128 runs at
+// 3.56 GHz; the 0.68 tap would reach 2.93 GHz, but the tap rule judges band 0 alone
+static const DcoSet dco_ss_short_bank = [] {
+  DcoSet s = dco_ss;
+  s.name = "ss_short_bank";
+  double p00 = 1000.0 / dco_ss.f0[0];
+  for (int b = 0; b < 64; ++b) {
+    s.f0[b] = 1000.0 / (p00 + 0.5 * (1000.0 / dco_ss.f0[b] - p00));
+    s.f128[b] = 1000.0 / (p00 + 0.5 * (1000.0 / dco_ss.f128[b] - p00));
+  }
+  return s;
+}();
+
+static const DcoSet* const dco_sets[] = {&dco_tt, &dco_ss, &dco_ff, &dco_tt_cut, &dco_ff_fast,
+                                         &dco_ff_fastest, &dco_ss_short_bank};

@@ -13,6 +13,9 @@
 static const int RATIOS[7] = {12, 14, 16, 18, 20, 22, 24};
 static const double F_REF_GHZ = 0.25;
 static const double F_THR_GHZ = 7.6;       // tap threshold at band 0, fine 0
+static const int TOP_TAP = 4;              // taps 0..4: vdd x (0.68 + 0.04 tap)
+static const double F_LOW_GHZ = 3.0;       // range's low end, N = 12
+static const int LOW_COUNT = 385;          // lartic_seq's: 3.0 GHz reads 384 +- 1 over 64 cycles
 static const long START_LIMIT = 15000;     // 60 us of start-up
 static const long RELOCK_LIMIT = 250;      // cycles a relock may take
 static const long RELOCK_BUDGET = 180;     // cycles a relock is budgeted, reported
@@ -31,7 +34,7 @@ static const char* only = nullptr;         // run only the case of this name
 static bool wanted(const std::string& name) { return !only || name == only; }
 
 // Checks of every run, summed over a corner
-struct Invariants { long m_out = 0, fine_bad = 0, off500 = 0, rises = 0; };
+struct Invariants { long m_out = 0, fine_bad = 0, off500 = 0, rises = 0, tap_over = 0; };
 static Invariants inv;
 
 // Count a finished plant's cycles and its standing checks
@@ -41,6 +44,7 @@ static void tally(const Plant& P) {
   inv.fine_bad += P.fine_mismatch;
   inv.off500 += P.lock_off_500;
   inv.rises += P.lock_rises;
+  inv.tap_over += P.tap_over;
 }
 
 // Fine unit at band, code: fractional f of one unit
@@ -59,10 +63,16 @@ static double f_at(const DcoSet& s, int band, double code, int tap) {
 
 // Lowest tap whose band 0, fine 0 reaches the threshold; the top tap if none does
 static int expected_tap(const DcoSet& s) {
-  for (int tap = 0; tap < 4; ++tap)
+  for (int tap = 0; tap <= TOP_TAP; ++tap)
     if (f_at(s, 0, 0, tap) >= F_THR_GHZ) return tap;
-  return 3;
+  return TOP_TAP;
 }
+
+// DCO/2 counts of band 63, fine 128 over the sequencer's 64 cycles at the set's own tap
+static double low_counts(const DcoSet& s) {
+  return f_at(s, 63, 128, expected_tap(s)) / 2.0 * 64 * 4.0;
+}
+static bool expected_low_flag(const DcoSet& s) { return low_counts(s) > LOW_COUNT; }
 
 // Ratios whose target lies outside the set's range at its tap (fine 0..128, band 0..63)
 static int unreachable_mask(const DcoSet& s) {
@@ -85,8 +95,9 @@ struct Start {
 };
 
 // Reset, enable the sequencer, read STATUS each cycle until the search is done
-// With probe, write RATIO once in each new sequencer state; each must be refused.
-static Start cold_start(Plant& P, bool probe = false) {
+// With probe, write RATIO once in each new sequencer state; each must be refused. With taps,
+// record each tap the logic drives, in order.
+static Start cold_start(Plant& P, bool probe = false, std::vector<int>* taps = nullptr) {
   Start r;
   P.reset();
   P.write(CTRL, CTRL_ENABLE);
@@ -94,6 +105,7 @@ static Start cold_start(Plant& P, bool probe = false) {
   int last_state = -1;
   while ((long)P.k - k0 < 2 * START_LIMIT) {
     int s = P.read(STATUS);
+    if (taps && (taps->empty() || taps->back() != (int)P.m->vtrim_o)) taps->push_back(P.m->vtrim_o);
     r.status = s;
     r.states_seen |= 1 << status_state(s);
     if (status_done(s)) { r.cycles = (long)P.k - k0; break; }
@@ -196,7 +208,8 @@ static void case_cold_start(const DcoSet& s) {
   if (!wanted(name) && !wanted(name_w)) return;
   Plant P(s);
   Start r = cold_start(P, true);
-  int tap = P.read(VTRIM) & 3, want_tap = expected_tap(s);
+  int vtrim = P.read(VTRIM), tap = vtrim_tap(vtrim), want_tap = expected_tap(s);
+  int low = vtrim_low_flag(vtrim), want_low = expected_low_flag(s);
   int fail = status_band_fail(r.status), want_fail = unreachable_mask(s);
 
   // Read the band table and judge each entry's fine start against the target
@@ -217,13 +230,15 @@ static void case_cold_start(const DcoSet& s) {
                   " %d:%d/%d", RATIOS[i], band, fine);
   }
   bool ok = r.cycles >= 0 && r.cycles <= START_LIMIT && tap == want_tap && fail == want_fail
-            && status_tap_flag(r.status) == (f_at(s, 0, 0, 3) < F_THR_GHZ) && not_found == 0
-            && std::fabs(worst_units) <= 6.0;
+            && status_tap_flag(r.status) == (f_at(s, 0, 0, TOP_TAP) < F_THR_GHZ)
+            && low == want_low && not_found == 0 && std::fabs(worst_units) <= 6.0;
   if (wanted(name))
     check(ok, name.c_str(), "search done %ld cycles after enable (budget %ld), tap %d (want %d), "
-          "band_fail 0x%02x (want 0x%02x), tap_flag %d; fine start off by %+.1f units worst (N = %d; "
-          "limit 6); N:band/fine%s", r.cycles, START_LIMIT, tap, want_tap, fail, want_fail,
-          status_tap_flag(r.status), worst_units, worst_i < 0 ? 0 : RATIOS[worst_i], entries);
+          "band_fail 0x%02x (want 0x%02x), tap_flag %d, low_flag %d (want %d: %.1f counts at band "
+          "63, fine 128 against %d); fine start off by %+.1f units worst (N = %d; limit 6); "
+          "N:band/fine%s", r.cycles, START_LIMIT, tap, want_tap, fail, want_fail,
+          status_tap_flag(r.status), low, want_low, low_counts(s), LOW_COUNT, worst_units,
+          worst_i < 0 ? 0 : RATIOS[worst_i], entries);
 
   // Write RATIO again in acquisition, settle and tracking: each write is taken cleanly
   Tally T;
@@ -253,9 +268,9 @@ static void case_cold_start(const DcoSet& s) {
 // The DCO is moved before the search, so that the band nearest the target at fine 64 counts
 // 1.5 above or below it over the search's 64-cycle window (128 counts a GHz).
 static int tap_with_drift(const DcoSet& s, double drift) {
-  for (int tap = 0; tap < 4; ++tap)
+  for (int tap = 0; tap <= TOP_TAP; ++tap)
     if (f_at(s, 0, 0, tap) * (1.0 + drift) >= F_THR_GHZ) return tap;
-  return 3;
+  return TOP_TAP;
 }
 
 static void case_band_edge(const DcoSet& s) {
@@ -279,7 +294,7 @@ static void case_band_edge(const DcoSet& s) {
       Plant P(s, 1100 + n);
       P.drift = drift;
       Start r = cold_start(P);
-      int vtrim = P.read(VTRIM) & 3;
+      int vtrim = vtrim_tap(P.read(VTRIM));
       P.write(TABLE_SEL, n);
       int e = P.read(BAND_TABLE);
       int band = e & 63, fine = (e >> 6) & 255, found = (e >> 15) & 1;
@@ -750,14 +765,131 @@ static void case_band_fail(const DcoSet& s) {
   tally(P);
 }
 
+// ---- Taps ------------------------------------------------------------------------------
+
+static std::string list_of(const std::vector<int>& v) {
+  std::string out;
+  for (int x : v) out += (out.empty() ? "" : " ") + std::to_string(x);
+  return out;
+}
+
+// Lock at every ratio in reach and try every ratio out of reach
+struct Next { int locked = 0, reachable = 0, refused = 0, failed = 0; long worst = 0; };
+static Next lock_each_ratio(Plant& P, int fail_mask) {
+  Next x;
+  for (int n : RATIOS) {
+    if ((fail_mask >> ratio_bit(n)) & 1) {
+      ++x.failed;
+      P.write(STATUS, 1 << 11);
+      int m_before = P.m->m_o, band_before = P.m->band_o;
+      P.write(RATIO, n);
+      int st = P.read(STATUS);
+      x.refused += status_bad_write(st) && P.m->m_o == m_before && P.m->band_o == band_before;
+      continue;
+    }
+    ++x.reachable;
+    Relock q = write_ratio(P, n);
+    x.locked += relock_ok(q);
+    x.worst = std::max(x.worst, q.cycles < 0 ? 99999L : q.cycles);
+    P.run(KEPT_HOLD);
+  }
+  return x;
+}
+
+// A die with no valid tap: band 0, fine 0 under F_thr at every tap
+// The sequencer keeps the top tap and sets tap_flag; the logic then goes on at that tap.
+static void case_no_tap(const DcoSet& s) {
+  std::string name = std::string("no_tap_") + s.name;
+  if (!wanted(name)) return;
+  Plant P(s, 1200);
+  std::vector<int> taps;
+  Start r = cold_start(P, false, &taps);
+  int vtrim = P.read(VTRIM);
+  bool every_under = true;
+  std::string f_top;
+  for (int t = 0; t <= TOP_TAP; ++t) {
+    every_under = every_under && f_at(s, 0, 0, t) < F_THR_GHZ;
+    char b[16];
+    std::snprintf(b, sizeof b, " %.2f", f_at(s, 0, 0, t));
+    f_top += b;
+  }
+  int want = unreachable_mask(s), fail = status_band_fail(r.status);
+  Next x = lock_each_ratio(P, fail);
+  bool kept = P.m->vtrim_o == TOP_TAP;
+  check(every_under && r.cycles >= 0 && r.cycles <= START_LIMIT && list_of(taps) == "0 1 2 3 4"
+        && vtrim_tap(vtrim) == TOP_TAP && status_tap_flag(r.status)
+        && vtrim_low_flag(vtrim) == expected_low_flag(s) && fail == want && want != 0
+        && x.refused == x.failed && x.locked == x.reachable && kept && P.tap_over == 0,
+        name.c_str(), "band 0, fine 0 at taps 0..4:%s GHz, none at %.1f: taps driven %s, kept "
+        "%d, tap_flag %d, low_flag %d; search done %ld cycles after enable (budget %ld). Next, "
+        "at that tap: band_fail 0x%02x (want 0x%02x), %d of %d ratios out of reach refused, %d of "
+        "%d in reach locked (worst %ld cycles); tap %d at the end", f_top.c_str(), F_THR_GHZ,
+        list_of(taps).c_str(), vtrim_tap(vtrim), status_tap_flag(r.status),
+        vtrim_low_flag(vtrim), r.cycles, START_LIMIT, fail, want, x.refused, x.failed, x.locked,
+        x.reachable, x.worst, (int)P.m->vtrim_o);
+  tally(P);
+}
+
+// A fast die that needs the 0.68 tap: its low end is above 3.0 GHz at the 0.72 tap
+static void case_fast_die(const DcoSet& s) {
+  std::string name = std::string("fast_die_") + s.name;
+  if (!wanted(name)) return;
+  Plant P(s, 1300);
+  std::vector<int> taps;
+  Start r = cold_start(P, false, &taps);
+  int vtrim = P.read(VTRIM), fail = status_band_fail(r.status);
+  double low0 = f_at(s, 63, 128, 0), low1 = f_at(s, 63, 128, 1);
+  Next x = lock_each_ratio(P, fail);
+  check(low1 > F_LOW_GHZ && low0 < F_LOW_GHZ && r.cycles >= 0 && r.cycles <= START_LIMIT
+        && list_of(taps) == "0" && vtrim_tap(vtrim) == 0 && !status_tap_flag(r.status)
+        && !vtrim_low_flag(vtrim) && fail == 0 && x.locked == 7 && P.m->vtrim_o == 0
+        && P.tap_over == 0, name.c_str(), "band 63, fine 128 at the 0.72 tap %.3f GHz (above "
+        "%.1f: N = 12 out of reach there), at the 0.68 tap %.3f GHz; band 0, fine 0 at the 0.68 "
+        "tap %.2f GHz: taps driven %s, kept %d, tap_flag %d, low_flag %d (%.1f counts against "
+        "%d); search done %ld cycles after enable; band_fail 0x%02x; %d of 7 ratios locked "
+        "(worst %ld cycles)", low1, F_LOW_GHZ, low0, f_at(s, 0, 0, 0), list_of(taps).c_str(),
+        vtrim_tap(vtrim), status_tap_flag(r.status), vtrim_low_flag(vtrim), low_counts(s),
+        LOW_COUNT, r.cycles, fail, x.locked, x.worst);
+  tally(P);
+}
+
+// A die whose low end is out of reach at its tap: low_flag set, the tap the rule chose kept
+static void case_low_end(const DcoSet& s) {
+  std::string name = std::string("low_end_") + s.name;
+  if (!wanted(name)) return;
+  Plant P(s, 1400);
+  std::vector<int> taps;
+  Start r = cold_start(P, false, &taps);
+  int vtrim = P.read(VTRIM), tap = vtrim_tap(vtrim), want_tap = expected_tap(s);
+  int fail = status_band_fail(r.status), want = unreachable_mask(s);
+  Next x = lock_each_ratio(P, fail);
+  double low = f_at(s, 63, 128, want_tap);
+  check(expected_low_flag(s) && r.cycles >= 0 && r.cycles <= START_LIMIT
+        && tap == want_tap && taps.back() == want_tap && (int)taps.size() == want_tap + 1
+        && vtrim_low_flag(vtrim) && !status_tap_flag(r.status) && fail == want && (fail & 1)
+        && x.refused == x.failed && x.locked == x.reachable && P.m->vtrim_o == want_tap
+        && P.tap_over == 0, name.c_str(), "band 63, fine 128 at tap %d %.3f GHz (%.1f counts "
+        "against %d), at the 0.68 tap %.3f GHz: taps driven %s, kept %d (want %d, the lowest "
+        "whose band 0, fine 0 reaches %.1f GHz), tap_flag %d, low_flag %d; search done %ld "
+        "cycles after enable. Next, at that tap: band_fail 0x%02x (want 0x%02x), %d of %d "
+        "ratios out of reach refused, %d of %d in reach locked (worst %ld cycles); tap %d at "
+        "the end", want_tap, low, low_counts(s), LOW_COUNT, f_at(s, 63, 128, 0),
+        list_of(taps).c_str(), tap, want_tap, F_THR_GHZ, status_tap_flag(r.status),
+        vtrim_low_flag(vtrim), r.cycles, fail, want, x.refused, x.failed, x.locked,
+        x.reachable, x.worst, (int)P.m->vtrim_o);
+  tally(P);
+}
+
 // Checks that held in every run of a corner
 static void case_invariants(const DcoSet& s) {
   std::string name = std::string("invariants_") + s.name;
   if (only) return;
-  check(inv.m_out == 0 && inv.fine_bad == 0 && inv.off500 == 0 && inv.rises > 0, name.c_str(),
+  check(inv.m_out == 0 && inv.fine_bad == 0 && inv.off500 == 0 && inv.rises > 0
+        && inv.tap_over == 0, name.c_str(),
         "over every run: m changed outside the divider's reset %ld times; fine thermometer "
-        "unlike the code in %ld cycles; %ld of %ld lock rises on a window 500 ppm or more off",
-        inv.m_out, inv.fine_bad, inv.off500, inv.rises);
+        "unlike the code in %ld cycles; %ld of %ld lock rises on a window 500 ppm or more off; "
+        "vtrim 5..7 driven in %ld half cycles", inv.m_out, inv.fine_bad, inv.off500, inv.rises,
+        inv.tap_over);
 }
 
 int main(int argc, char** argv) {
@@ -796,6 +928,13 @@ int main(int argc, char** argv) {
   }
   std::printf("corner %s\n", dco_tt_cut.name);
   case_band_fail(dco_tt_cut);
+  case_no_tap(dco_tt_cut);
+  std::printf("corner %s\n", dco_ff_fast.name);
+  case_fast_die(dco_ff_fast);
+  for (const DcoSet* s : {&dco_ss_short_bank, &dco_ff_fastest}) {
+    std::printf("corner %s\n", s->name);
+    case_low_end(*s);
+  }
   std::printf("figure band_fail_flagged %d\n", band_fail_flagged);
   std::printf("figure steps %ld\n", total_steps);
   if (csv) std::fclose(csv);

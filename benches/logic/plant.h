@@ -30,6 +30,10 @@ inline int status_bad_write(int s) { return (s >> 11) & 1; }
 inline int status_tap_flag(int s) { return (s >> 12) & 1; }
 inline int status_state(int s) { return (s >> 13) & 7; }
 
+// VTRIM fields
+inline int vtrim_tap(int v) { return v & 7; }
+inline int vtrim_low_flag(int v) { return (v >> 3) & 1; }
+
 // Loop around the logic, one reference cycle a step
 struct Plant {
   std::unique_ptr<Vlartic_ctrl> m{new Vlartic_ctrl};
@@ -76,6 +80,7 @@ struct Plant {
 
   // Checks that hold in every case, counted over the plant's life
   long m_outside_reset = 0;         // m changed while the divider ran
+  long tap_over = 0;                // half cycles with vtrim 5..7 driven
   long fine_mismatch = 0;           // fine thermometer against code
   long lock_off_500 = 0;            // lock rose on a window 500 ppm or more off
   long lock_rises = 0;
@@ -93,7 +98,8 @@ struct Plant {
     double code = std::fmin(128.0, (double)m->code_o);
     double p0 = 1000.0 / set.f0[band], p1 = 1000.0 / set.f128[band];
     double period = p0 + code / 128.0 * (p1 - p0) + set.extra_ps;
-    double gain = set.tap_gain[m->vtrim_o & 3] / set.tap_gain[set.table_tap];
+    int tap = m->vtrim_o > 4 ? 4 : m->vtrim_o;
+    double gain = set.tap_gain[tap] / set.tap_gain[set.table_tap];
     // Supply: all of it through the reference, less what acts at once or through the bias
     double supply = 1.0 + set.kv * (ref_v - set.vdd) + set.fast.kv * (vdd - ref_v)
                     + set.fast.kv_bias * (bias_v - ref_v);
@@ -173,6 +179,7 @@ struct Plant {
       release_at = t_edge + d_release;
       ratio = 2 * (m->m_o & 15);
     }
+    if (m->vtrim_o > 4) ++tap_over;
     int mm = m->m_o & 15;
     if (last_m >= 0 && mm != last_m && !(m->div_rst_o && last_div_rst)) ++m_outside_reset;
     last_m = mm;

@@ -391,3 +391,290 @@ def test_deck_kind_by_run_name():
              "duty_t1_g0": "duty", "reference_t1": "reference", "seed12_t0": "seeds",
              "trim_bands": "trim_bands"}
     assert {n: dco.deck_kind(n) for n in names} == names
+
+
+# ---- five taps on three lines
+def test_netlist_drives_three_tap_lines():
+    text = dco.netlist(0.7, 3, False)
+    assert "Vt0 vtrim0 0 {1*vsup}\nVt1 vtrim1 0 {1*vsup}\nVt2 vtrim2 0 {0*vsup}\n" in text
+    assert "Xreg vdd 0 en byp vtrim0 vtrim1 vtrim2 vreg lartic_reg\n" in text
+    # the operating point's seed: vreg at 0.80 of vdd, the ring at half of it
+    assert "v(vreg)=0.560" in text and "v(ring)=0.280" in text
+    ideal = dco.netlist(0.7, 0, True)
+    assert "Vreg vreg 0 {vsup*0.68}" in ideal and "Xreg" not in ideal
+    with pytest.raises(spice.BenchError):
+        dco.netlist(0.7, 5, False)
+
+
+def test_power_up_runs_every_tap_on_three_lines(tmp_path):
+    b = dco.Bench("tt_0p70_25c", 25.0, False, str(tmp_path))
+    seen = {}
+
+    def sim(name, text):
+        seen[name] = text
+        raise spice.BenchError("stop")
+    b.sim = sim
+    with pytest.raises(spice.BenchError, match="stop"):
+        b.power_up(0.735, -40.0)
+    text = seen["pu_0.735_m40"]
+    assert dco.TAPS == (0, 1, 2, 3, 4)
+    for tap in dco.TAPS:
+        assert f"pu_0.735_m40_t{tap}.dat" in text
+    assert "alter Vt0 dc=0.0\nalter Vt1 dc=0.0\nalter Vt2 dc=0.735\ntran" in text
+
+
+# ---- range seeds: the tap a seed's own power-up picks
+@pytest.mark.parametrize("thr", [5.0, 7.6, 8.05, 8.5, 9.0, 20.0])
+@pytest.mark.parametrize("start", [0, 1, 2, 3, 4])
+def test_tap_search_equals_the_scan_from_any_start(thr, start):
+    f = {0: 7.4, 1: 7.8, 2: 8.1, 3: 8.5, 4: 8.9}
+    runs = []
+
+    def f_of(t):
+        runs.append(t)
+        return f[t]
+    tap, seen = dco.tap_search(f_of, start, thr)
+    assert tap == next((t for t in dco.TAPS if f[t] >= thr), 4)
+    assert len(runs) == len(set(runs)) and seen == {t: f[t] for t in runs}
+    # never more runs than the distance walked, and one more
+    assert len(runs) <= abs(tap - start) + 2
+
+
+def test_tap_search_refuses_an_f_that_falls_with_the_tap():
+    f = {0: 7.4, 1: 7.3, 2: 8.1, 3: 8.5, 4: 8.9}
+    with pytest.raises(spice.BenchError, match="rise with the tap"):
+        dco.tap_search(lambda t: f[t], 0, 7.6)
+    with pytest.raises(spice.BenchError):
+        dco.tap_search(lambda t: f[t], 5, 7.6)
+
+
+def test_range_limits_read_the_locked_rows():
+    lim = dco.range_limits()
+    assert lim["f_low"] == ("range_low", 3.0, "max") and lim["f_high"] == ("range_high", 6.0, "min")
+
+
+def test_range_limits_missing_row_fails(tmp_path, monkeypatch):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "range_low"\nfigure = "dco.f_low_ghz"\nmax = 3.0\n')
+    monkeypatch.setattr(spice, "LIMITS", path)
+    with pytest.raises(spice.BenchError, match="range_high"):
+        dco.range_limits()
+
+
+def test_seed_stats_known():
+    v = {1: 2.6, 2: 2.8, 3: 2.7, 4: 2.9}
+    st = dco.seed_stats(v, "f_low")
+    sd = float(np.std(list(v.values()), ddof=1))
+    assert st["mean"] == pytest.approx(2.75) and st["sigma"] == pytest.approx(sd)
+    assert st["hi3"] == pytest.approx(2.75 + 3 * sd) and st["tail"] == st["hi3"]
+    assert (st["worst"], st["seed"]) == (2.9, 4)
+    hi = dco.seed_stats({1: 6.6, 2: 6.2, 3: 7.0}, "f_high")
+    assert (hi["worst"], hi["seed"]) == (6.2, 2) and hi["tail"] == pytest.approx(hi["lo3"])
+    one = dco.seed_stats({7: 2.5}, "f_low")
+    assert math.isnan(one["sigma"]) and not dco.holds(one["tail"], 3.0, "max")
+    assert dco.holds(2.99, 3.0, "max") and not dco.holds(3.01, 3.0, "max")
+    assert dco.holds(6.01, 6.0, "min") and not dco.holds(5.99, 6.0, "min")
+
+
+@pytest.mark.parametrize("values", [{}, {1: float("nan"), 2: 2.5}, {1: 0.0, 2: 2.5}])
+def test_seed_stats_refuse_no_or_garbled_seeds(values):
+    with pytest.raises(spice.BenchError):
+        dco.seed_stats(values, "f_low")
+
+
+def test_worst_seeds_by_end():
+    v = {1: 2.6, 2: 2.8, 3: 2.8, 4: 2.9, 5: 2.5}
+    assert dco.worst_seeds(v, "f_low", 3) == [4, 2, 3]
+    assert dco.worst_seeds(v, "f_high", 2) == [5, 1]
+
+
+def test_seed_period_from_the_nearest_tap():
+    ref = {0: 2.5, 3: 3.0}
+    est, guess = dco.seed_period(ref, 0)
+    assert est == pytest.approx(0.4e-9) and guess == pytest.approx(dco.RANGE_SEED_MARGIN * 0.4e-9)
+    # tap 1 is nearest tap 0: faster there, the guess kept at tap 0's period
+    est, guess = dco.seed_period(ref, 1)
+    assert est == pytest.approx(0.4e-9 * (0.68 / 0.72) ** 1.4)
+    assert guess == pytest.approx(dco.RANGE_SEED_MARGIN * 0.4e-9)
+    # tap 2 is nearest tap 3: slower there, the guess lengthened as the square
+    est, guess = dco.seed_period(ref, 2)
+    assert guess == pytest.approx(dco.RANGE_SEED_MARGIN / 3.0e9 * (0.80 / 0.76) ** 2)
+    with pytest.raises(spice.BenchError):
+        dco.seed_period({}, 1)
+
+
+def test_range_points_and_their_runs():
+    assert dco.range_point("ff_0p735_m40c", -40) == "ff_m40c"
+    assert dco.range_point("ss_0p665_125c", 125.0) == "ss_125c"
+    assert dco.range_point("tt_0p70_25c", -40.0) == "tt_m40c"
+    assert dco.range_point("tt_0p70_25c", 25.0) is None and dco.range_point("ss_0p665_125c", -40) is None
+    corners = spice.corners()
+    for point, (corner, temp, end) in dco.RANGE_POINTS.items():
+        assert corner in corners and end in dco.END_CODE
+        assert all(k in dco.RANGE_POINTS for k in dco.SHORT_SEEDS)
+        assert all(1 <= k <= dco.SEEDS for k in dco.SHORT_SEEDS[point])
+    # the own tap's power-up sits at the judged temperature
+    assert dco.OWN_PU["f_low"][1] == -40 and dco.OWN_PU["f_high"][1] == 125
+
+
+def test_deck_kind_of_the_range_seeds():
+    names = {"spu_s3_0.735_m40_t0": "range-seed-power-up", "send_s3_t1": "range-seed-end",
+             "send_ref_t0": "range-reference", "seed3_t0": "seeds", "reference_t0": "reference"}
+    assert {n: dco.deck_kind(n) for n in names} == names
+
+
+def _fake_bench(tmp_path, corner, temp, pu_f, end_f):
+    """A Bench whose seed runs are stubs: PU_F(seed, pu, tap) and END_F(seed, tap) in GHz."""
+    b = dco.Bench(corner, temp, False, str(tmp_path))
+    calls = []
+    b.seed_cells = lambda seed, cells, name: ((f"r{seed}", f"d{seed}", f"b{seed}"), "")
+
+    def pu(seed, names, copies, p, tap):
+        calls.append(("pu", seed, p, tap))
+        return pu_f(seed, p, tap)
+
+    def end(seed, names, copies, kind, tap, ref):
+        calls.append(("end", seed, kind, tap))
+        return {"f": end_f(seed, tap), "vreg": 0.5}
+    b.seed_power_up, b.seed_end = pu, end
+    return b, calls
+
+
+def test_range_seed_takes_the_own_and_the_worst_tap(tmp_path, capsys, monkeypatch):
+    # f_low at ff -40 C: the fast power-up picks tap 0, the slow one tap 2 (seed 2: tap 1)
+    monkeypatch.setattr(dco.mismatch, "cell_text", lambda: "")
+
+    def pu_f(seed, p, tap):
+        return (11.0 if p == dco.PU_FAST else 6.8 + (0.4 if seed == 2 else 0.0)) + 0.45 * tap
+    b, calls = _fake_bench(tmp_path, "ff_0p735_m40c", -40.0, pu_f,
+                           lambda seed, tap: 2.6 + 0.05 * tap + 0.01 * seed)
+    start = {dco.PU_FAST: 0, dco.PU_SLOW: 2}
+    res = b.range_seeds("ff_m40c", [1, 2], start, {0: 2.6, 2: 2.7})
+    assert (res[1]["own"], res[1]["worst"]) == (0, 2) and (res[2]["own"], res[2]["worst"]) == (0, 1)
+    assert res[1]["f"] == {0: pytest.approx(2.61), 2: pytest.approx(2.71)}
+    assert res[1]["taps"] == {dco.PU_FAST: 0, dco.PU_SLOW: 2}
+    ends = sorted((c[1], c[3]) for c in calls if c[0] == "end")
+    assert ends == [(1, 0), (1, 2), (2, 0), (2, 1)]
+    out = capsys.readouterr().out
+    assert "# range seed 1 at ff_m40c:" in out and "own tap 0, worst tap 2" in out
+    csv = (tmp_path / "range_seeds.csv").read_text().splitlines()
+    assert csv[0].startswith("point,seed,tap_fast,tap_slow") and csv[2].startswith("ff_m40c,2,0,1,0,1,")
+    st = dco.emit_range_figures("range_seed", "f_low", res)
+    out = capsys.readouterr().out
+    # worst tap: 2.71 (seed 1, tap 2) against 2.67 (seed 2, tap 1); own tap 0: 2.61, 2.62
+    assert "range_seeds = 2" in out and "range_seed_f_low_max_ghz = 2.7100" in out
+    assert "range_seed_f_low_max_seed = 1" in out and "range_seed_own_f_low_max_ghz = 2.6200" in out
+    assert "range_seed_own_f_low_max_seed = 2" in out
+    assert st["worst"]["seed"] == 1 and st["own"]["seed"] == 2
+
+
+def test_range_seed_f_high_at_the_lower_tap(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco.mismatch, "cell_text", lambda: "")
+
+    def pu_f(seed, p, tap):
+        return (8.0 if p == dco.PU_FAST else 6.5) + 0.4 * tap
+    b, _ = _fake_bench(tmp_path, "ss_0p665_125c", 125.0, pu_f, lambda seed, tap: 6.4 + 0.3 * tap)
+    res = b.range_seeds("ss_125c", [5], {dco.PU_FAST: 1, dco.PU_SLOW: 1}, {0: 6.4})
+    # own: the slow power-up's tap 3 (6.5 + 1.2 = 7.7); worst: the fast one's tap 0
+    assert (res[5]["own"], res[5]["worst"]) == (3, 0)
+    assert dco.seed_stats(dco.rule_values(res, "worst"), "f_high")["worst"] == pytest.approx(6.4)
+
+
+def test_range_seeds_refuse_another_point_or_an_ideal_regulator(tmp_path):
+    b = dco.Bench("ff_0p735_m40c", 125.0, False, str(tmp_path))
+    with pytest.raises(spice.BenchError, match="not ff_0p735_m40c at 125"):
+        b.range_seeds("ff_m40c", [1], {}, {})
+    b = dco.Bench("ff_0p735_m40c", -40.0, True, str(tmp_path))
+    with pytest.raises(spice.BenchError, match="regulator"):
+        b.range_seeds("ff_m40c", [1], {}, {})
+
+
+def _result(seed, fast, slow, f, end="f_low"):
+    own = fast if end == "f_low" else slow
+    worst = (max if end == "f_low" else min)(fast, slow)
+    return dict(seed=seed, taps={dco.PU_FAST: fast, dco.PU_SLOW: slow}, pu_f={dco.PU_FAST: {fast: 9.0},
+                dco.PU_SLOW: {slow: 8.0}}, own=own, worst=worst, f=f, vreg={t: 0.5 for t in f})
+
+
+def test_seeds_doc_says_what_ran_and_how_it_was_made(tmp_path):
+    res = {1: _result(1, 0, 1, {0: 2.70, 1: 2.86}), 2: _result(2, 0, 0, {0: 2.95})}
+    stats = {r: dco.seed_stats(dco.rule_values(res, r), "f_low") for r in ("own", "worst")}
+    run = dict(point="ff_m40c", nominal=_result(None, 0, 0, {0: 2.69}), seeds=res, stats=stats,
+               steps=12345, folder=tmp_path, wall_s=10.0, core_s=20.0)
+    text = dco.seeds_doc([run], "python3 benches/dco.py --seeds-at ff_m40c --seeds 2", [1, 2], "abc1234",
+                         {"range-seed-end": (3, 1000, 12.0, 8.0)})
+    assert text.startswith("# DCO range over mismatch")
+    assert "Generated by `python3 benches/dco.py --seeds-at ff_m40c --seeds 2` (`make seeds`)" in text
+    assert "abc1234" in text and "2 of the 32 seeds (1, 2)" in text and "a partial run" in text
+    assert "| nominal | 0 | 0 | 2.6900 | 2.6900 | 0.5000 |" in text
+    assert "| 1 | 0 | 1 | 2.7000 | 2.8600 | 0.5000 |" in text
+    assert "range_low <= 3: worst, 3 sigma" in text
+    # worst tap: 2.86 and 2.95, mean 2.905; the budget 2.85 is missed by both seeds
+    assert "| worst | 2.9050 |" in text and "| 2.9500 (2) | holds, misses | misses, misses |" in text
+    assert 'SHORT_SEEDS = {"ff_m40c": (2, 1)}' in text and "| range-seed-end | 3 | 1,000 | 12 |" in text
+
+
+def test_range_seeds_main_writes_the_page(tmp_path, monkeypatch):
+    res = {1: _result(1, 0, 1, {0: 2.70, 1: 2.86}), 2: _result(2, 0, 0, {0: 2.95})}
+    ran = []
+
+    def fake(point, seeds, folder):
+        ran.append((point, seeds, folder))
+        stats = {r: dco.seed_stats(dco.rule_values(res, r), "f_low") for r in ("own", "worst")}
+        return dict(point=point, nominal=_result(None, 0, 0, {0: 2.69}), seeds=res, stats=stats,
+                    steps=1, folder=folder, wall_s=1.0, core_s=1.0)
+    monkeypatch.setattr(dco, "run_range_point", fake)
+    doc = tmp_path / "seeds.md"
+    dco.range_seeds_main(["tt_m40c", "ff_m40c"], [1, 2], tmp_path / "runs", str(doc))
+    assert [r[0] for r in ran] == ["tt_m40c", "ff_m40c"] and ran[1][2] == tmp_path / "runs" / "ff_m40c"
+    text = doc.read_text()
+    assert "## tt_m40c: f_low at tt_0p70_25c, -40 C" in text and "## ff_m40c" in text
+    for bad in (["nokit_m40c"], []):
+        with pytest.raises(spice.BenchError):
+            dco.range_seeds_main(bad, [1], tmp_path, None)
+    with pytest.raises(spice.BenchError):
+        dco.range_seeds_main(["ff_m40c"], [0, 1], tmp_path, None)
+
+
+def test_short_seeds_print_their_figures_and_cost(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(dco.mismatch, "cell_text", lambda: "")
+    monkeypatch.setitem(dco.SHORT_SEEDS, "ss_125c", (16, 4))
+
+    def pu_f(seed, p, tap):
+        return (8.0 if p == dco.PU_FAST else 6.5) + 0.4 * tap - (0.45 if seed == 4 else 0.0)
+    b, calls = _fake_bench(tmp_path, "ss_0p665_125c", 125.0, pu_f,
+                           lambda seed, tap: 6.4 + 0.3 * tap - 0.01 * seed)
+    # the nominal taps as the range run's power-up gave them (temperatures as ints there)
+    b.short_seeds("ss_125c", {(0.735, -40): 0, (0.665, 125): 3},
+                  {0: {(0, 0): {"f": 6.5}}, 3: {(0, 0): {"f": 7.4}}})
+    out = capsys.readouterr().out
+    # seed 16: taps 0 (fast) and 3; seed 4: taps 1 and 4 -> worst f_high 6.24 at seed 16
+    assert "range_seeds = 2" in out and "range_seed_f_high_min_ghz = 6.2400" in out
+    assert "range_seed_f_high_min_seed = 16" in out and "range_seed_core_s = " in out
+    assert sorted((c[1], c[3]) for c in calls if c[0] == "end") == [(4, 1), (4, 4), (16, 0), (16, 3)]
+    monkeypatch.setitem(dco.SHORT_SEEDS, "ss_125c", ())
+    b.short_seeds("ss_125c", {}, {})
+    assert "range_seed" not in capsys.readouterr().out
+
+
+def test_run_range_point_nominal_then_seeds(tmp_path, capsys, monkeypatch):
+    pu = {dco.PU_FAST: (0, {0: 7.97}), dco.PU_SLOW: (3, {2: 7.48, 3: 7.95})}
+    monkeypatch.setattr(dco.Bench, "power_up", lambda self, v, t: pu[(v, t)])
+    monkeypatch.setattr(dco.Bench, "ends",
+                        lambda self, tap: {(0, 0): {"f": 6.5 + 0.5 * tap, "vreg": 0.45}})
+    monkeypatch.setattr(dco.Bench, "seed_end",
+                        lambda self, seed, names, copies, end, tap, ref: {"f": ref[tap], "vreg": 0.45})
+    seen = {}
+
+    def seeds(self, point, ks, start, ref):
+        seen.update(point=point, ks=ks, start=start, ref=ref)
+        return {k: _result(k, 0, 3, {0: 6.3 + 0.1 * k, 3: 7.9}, "f_high") for k in ks}
+    monkeypatch.setattr(dco.Bench, "range_seeds", seeds)
+    r = dco.run_range_point("ss_125c", [1, 2], tmp_path)
+    assert seen["start"] == {dco.PU_FAST: 0, dco.PU_SLOW: 3} and seen["ref"] == {0: 6.5, 3: 8.0}
+    assert (r["nominal"]["own"], r["nominal"]["worst"]) == (3, 0)
+    out = capsys.readouterr().out
+    assert "# range reference at ss_125c:" in out and "ss_125c_seed_f_high_min_ghz = 6.4000" in out
+    # worst tap: 6.4 and 6.5 GHz, mean - 3 sigma 6.238
+    assert "worst 6.4000 GHz at seed 1; range_high >= 6: worst holds, 3 sigma holds; budget 6.3: " \
+           "worst holds, 3 sigma misses" in out

@@ -178,12 +178,14 @@ def test_loop_deck_holds_lines_outside_the_window(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.delenv("LARTIC_MERGE", raising=False)
     c = spice.corner("tt_0p70_25c")
-    t = dict(tap=0, band=11)
+    t = dict(tap=1, band=11)
     nets = tl.fine_nets(57, (33, 81))
     text, _ = tl.loop_deck(c, tmp_path / "logic.vvp", t, (57, 16), nets, tmp_path, 10)
     xpll = [ln for ln in text.splitlines() if ln.startswith("Xpll")][0]
     words = xpll.split()
-    assert words[14 + 32] == tl.FINE_ON and words[14 + 33] == "fine33" and words[14 + 81] == tl.FINE_OFF
+    # vdd 0 ref en byp, three tap lines, six band lines, then fine0
+    assert words[6:9] == ["vtrim0", "vtrim1", "vtrim2"]
+    assert words[15 + 32] == tl.FINE_ON and words[15 + 33] == "fine33" and words[15 + 81] == tl.FINE_OFF
     assert f"\nV{tl.FINE_ON} " not in text and f"\nV{tl.FINE_OFF} " not in text
     outs = " ".join(ln for ln in text.splitlines() if ln.startswith("Alg_out")).replace("[", " ").replace("]", " ")
     assert {tl.FINE_ON, tl.FINE_OFF, "fine0_sense", "fine33", "fine127_sense"} <= set(outs.split())
@@ -204,7 +206,7 @@ def test_start_deck_holds_every_line(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.delenv("LARTIC_MERGE", raising=False)
     c = spice.corner("tt_0p70_25c")
-    text = tl.start_deck(c, dict(tap=0, band=11), 57, tmp_path)
+    text = tl.start_deck(c, dict(tap=1, band=11), 57, tmp_path)
     assert f"\nV{tl.FINE_ON} {tl.FINE_ON} 0 0" in text and f"\nV{tl.FINE_OFF} {tl.FINE_OFF} 0 {{vdd}}" in text
     assert "Vfine0 " not in text
     cells = Path([ln for ln in text.splitlines() if "cells_merged_" in ln][0].split()[1]).read_text()
@@ -212,18 +214,21 @@ def test_start_deck_holds_every_line(tmp_path, monkeypatch):
 
 
 def test_supply_gain_deck_at_the_trimmed_code(tmp_path, monkeypatch):
-    print("loop supply gain: band 11, fine 57 on four taps, merged")
+    print("loop supply gain: band 11, fine 57 on five taps, merged")
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.delenv("LARTIC_MERGE", raising=False)
     c = spice.corner("tt_0p70_25c")
-    text, t_from, t_stop = tl.supply_gain_deck(c, dict(tap=0, band=11), 57, tmp_path)
+    text, t_from, t_stop = tl.supply_gain_deck(c, dict(tap=1, band=11), 57, tmp_path)
     xdco = [ln for ln in text.splitlines() if ln.startswith("Xdco")][0].split()
     assert xdco[3:9] == [f"b{i}" for i in range(6)]
     assert xdco[9:9 + 57] == [tl.FINE_ON] * 57 and xdco[9 + 57:9 + 128] == [tl.FINE_OFF] * 71
     # band 11 = 001011: lines 0, 1 and 3 at 0 V (on)
     for i, level in enumerate(["0", "0", "{vsup}", "0", "{vsup}", "{vsup}"]):
         assert f"\nVb{i} b{i} 0 {level}\n" in text
-    assert [f"kv_t{tap}.dat" in text for tap in range(4)] == [True] * 4
+    assert [f"kv_t{tap}.dat" in text for tap in range(5)] == [True] * 5
+    # each transient sets all three tap lines: tap 4 is 100
+    assert "alter Vt0 dc=0.0\nalter Vt1 dc=0.0\nalter Vt2 dc=0.7\n" in text
+    assert "Xreg vdd 0 en byp vtrim0 vtrim1 vtrim2 vreg lartic_reg" in text
     assert 0.7e-9 < t_from < t_stop and "cells_merged_" in text
 
 
@@ -239,18 +244,20 @@ def write_taps(folder, f_by_tap, vreg_by_tap, stop=2.6e-9, vdd=0.7):
 
 VREG = [0.503278, 0.529968, 0.556687, 0.583354]
 F_BAND = [6.001632e9, 6.337802e9, 6.647712e9, 6.932271e9]
+# the five taps' run: the fifth tap (0.68 of vdd) below the four above
+VREG5, F_BAND5 = [0.476570] + VREG, [5.660e9] + F_BAND
 
 
 def test_supply_gain_points_known(tmp_path):
-    print("loop supply gain: four taps read back as the dco bench measures them")
-    write_taps(tmp_path, F_BAND, VREG)
+    print("loop supply gain: five taps read back as the dco bench measures them")
+    write_taps(tmp_path, F_BAND5, VREG5)
     pts = tl.supply_gain_points(dict(vdd=0.7), tmp_path, (1.37e-9, 2.6e-9))
-    assert np.allclose([p[0] for p in pts], VREG, rtol=0, atol=1e-9)
-    assert np.allclose([p[1] for p in pts], F_BAND, rtol=2e-4)
+    assert np.allclose([p[0] for p in pts], VREG5, rtol=0, atol=1e-9)
+    assert np.allclose([p[1] for p in pts], F_BAND5, rtol=2e-4)
 
 
 def test_supply_gain_points_missing(tmp_path):
-    write_taps(tmp_path, F_BAND[:3], VREG[:3])
+    write_taps(tmp_path, F_BAND5[:4], VREG5[:4])
     with pytest.raises(spice.BenchError, match="no supply-gain run"):
         tl.supply_gain_points(dict(vdd=0.7), tmp_path, (1.37e-9, 2.6e-9))
 

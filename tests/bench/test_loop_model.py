@@ -24,7 +24,8 @@ def _bench():
 
 tl = _bench()
 
-# Typical-corner figures of the loop bench's subset fit (N = 24, tap 0), vreg held
+# Typical-corner figures of the loop bench's subset fit (N = 24, vreg 0.72 of vdd: tap 0 of the
+# four-tap regulator, whose fit the case file keeps; tap 1 now), vreg held
 PARAMS = json.loads((Path(__file__).resolve().parents[1] / "cases/loop_fit_tt.json").read_text())
 
 
@@ -267,9 +268,9 @@ def write_power_up(folder, name, f_by_tap, vreg_by_tap, vdd=0.7):
 
 
 def test_power_up_points_known(tmp_path):
-    print("loop model: kv from the power-up run's four taps")
-    vreg = [0.50345, 0.53017, 0.55691, 0.58359]
-    f = [8.8585e9, 9.5334e9, 10.1784e9, 10.7992e9]
+    print("loop model: kv from the power-up run's five taps")
+    vreg = [0.47666, 0.50345, 0.53017, 0.55691, 0.58359]
+    f = [8.1585e9, 8.8585e9, 9.5334e9, 10.1784e9, 10.7992e9]
     write_power_up(tmp_path, "pu_0.700_25", f, vreg)
     c = dict(name="tt_0p70_25c", vdd=0.7, temp=25)
     pts = tl.power_up_points(c, tmp_path)
@@ -281,7 +282,7 @@ def test_power_up_points_known(tmp_path):
 
 
 def test_power_up_points_missing(tmp_path):
-    write_power_up(tmp_path, "pu_0.700_25", [8.8e9] * 3, [0.5] * 3)
+    write_power_up(tmp_path, "pu_0.700_25", [8.8e9] * 4, [0.5] * 4)
     with pytest.raises(spice.BenchError, match="no power-up run"):
         tl.power_up_points(dict(name="tt_0p70_25c", vdd=0.7, temp=25), tmp_path)
 

@@ -52,6 +52,29 @@ def test_drive_bits_binary_and_thermometer():
     assert sum(line.endswith("{vdd}") for line in t) == 3 and t[2].endswith("{vdd}")
 
 
+def test_tap_lines_drive_three_lines_lsb_first():
+    assert spice.tap_nets() == "vtrim0 vtrim1 vtrim2"
+    assert spice.tap_lines(0) == ["Vt0 vtrim0 0 {0*vdd}", "Vt1 vtrim1 0 {0*vdd}", "Vt2 vtrim2 0 {0*vdd}"]
+    assert spice.tap_lines(3, "vsup") == ["Vt0 vtrim0 0 {1*vsup}", "Vt1 vtrim1 0 {1*vsup}",
+                                          "Vt2 vtrim2 0 {0*vsup}"]
+    assert spice.tap_lines(4)[2] == "Vt2 vtrim2 0 {1*vdd}" and spice.tap_lines(4)[0] == "Vt0 vtrim0 0 {0*vdd}"
+    assert spice.tap_alters(1, 0.7).splitlines() == ["alter Vt0 dc=0.7", "alter Vt1 dc=0.0",
+                                                     "alter Vt2 dc=0.0"]
+    assert spice.tap_alters(4, 0.665).splitlines()[2] == "alter Vt2 dc=0.665"
+
+
+def test_tap_ratio_of_the_five_taps():
+    # the old tap 0 (0.72) is the new tap 1; tap 0 is the fifth tap, below it
+    assert [round(spice.tap_ratio(t), 6) for t in spice.TAPS] == [0.68, 0.72, 0.76, 0.80, 0.84]
+
+
+@pytest.mark.parametrize("tap", [-1, 5, 7, 1.0, True, "2"])
+def test_taps_never_driven_are_refused(tap):
+    for fn in (spice.tap_ratio, spice.tap_lines, lambda t: spice.tap_alters(t, 0.7)):
+        with pytest.raises(spice.BenchError):
+            fn(tap)
+
+
 def test_corner_refuses_an_unknown_name():
     with pytest.raises(spice.BenchError):
         spice.corner("nokit_corner")

@@ -7,8 +7,9 @@
 // Stand-in addresses
 enum { BAND = 0, CODE = 1, MOD = 2, DIV_RST = 3, MON_EN = 4, MON_CLR = 5, TAP = 6, BYPASS = 7 };
 
-// Set band, code and M with the divider held, then release it
+// Set the table's tap, band, code and M with the divider held, then release it
 static void start(Plant& P, int band, int code, int m) {
+  P.write(TAP, P.set.table_tap);
   P.write(DIV_RST, 1);
   P.write(BAND, band);
   P.write(CODE, code);
@@ -41,11 +42,22 @@ int main(int argc, char** argv) {
     double want_ppm = (want / 6.0 - 1.0) * 1e6;
     check(std::fabs(ppm - want_ppm) < 0.01, "window_ppm_fast", "%+.3f ppm, want %+.3f",
           ppm, want_ppm);
-    P.write(TAP, 1);
+    P.write(TAP, 2);
     P.run(2);
     f = f_measured(P, 1000);
     check(std::fabs(f / (want * 1.0730) - 1.0) < 1e-9, "dco_tap_gain",
-          "tap 1: %.6f GHz, want %.6f", f, want * 1.0730);
+          "tap 2: %.6f GHz, want %.6f", f, want * 1.0730);
+    P.write(TAP, 0);
+    P.run(2);
+    f = f_measured(P, 1000);
+    check(std::fabs(f / (want * 0.9250) - 1.0) < 1e-9, "dco_tap_low",
+          "tap 0 (0.68): %.6f GHz, want %.6f", f, want * 0.9250);
+    P.write(TAP, 7);
+    P.run(2);
+    f = f_measured(P, 1000);
+    check(P.tap_over > 0 && std::fabs(f / (want * 1.2087) - 1.0) < 1e-9, "dco_tap_over",
+          "tap 7 driven: counted in %ld half cycles; f %.6f GHz, the top tap's %.6f", P.tap_over,
+          f, want * 1.2087);
   }
 
   // A slow DCO reads a negative ppm
@@ -65,7 +77,6 @@ int main(int argc, char** argv) {
     Plant P(dco_ss);
     P.noise_ps = 0;
     P.reset();
-    P.write(TAP, 2);
     start(P, 9, 64, 12);
     P.write(MON_CLR, 1);
     P.write(MON_EN, 1);
@@ -96,6 +107,7 @@ int main(int argc, char** argv) {
     P.reset();
     double f = 1000.0 / (1000.0 / 6.658238 + 0.5 * (1000.0 / 5.985809 - 1000.0 / 6.658238));
     P.drift = 6.0 / f - 1.0;                // on target at N = 24
+    P.write(TAP, P.set.table_tap);
     P.write(DIV_RST, 1);
     P.write(BAND, 9);
     P.write(CODE, 64);

@@ -14,7 +14,7 @@ module lartic_ctrl (
   output logic         mon_clr_o,
   output logic         reg_en_o,
   output logic         byp_o,
-  output logic [1:0]   vtrim_o,
+  output logic [2:0]   vtrim_o,
   output logic [5:0]   band_o,
   output logic [127:0] fine_o,
   output logic [3:0]   m_o,
@@ -44,7 +44,7 @@ module lartic_ctrl (
           4'd3: div_rst_o <= wdata_i[0];
           4'd4: mon_en_o  <= wdata_i[0];
           4'd5: mon_clr_o <= 1'b1;
-          4'd6: vtrim_o   <= wdata_i[1:0];
+          4'd6: vtrim_o   <= wdata_i[2:0];
           4'd7: byp_o     <= wdata_i[0];
           default: ;
         endcase

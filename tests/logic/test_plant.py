@@ -4,9 +4,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-CHECKS = ["dco_table_tt", "window_ppm_fast", "dco_tap_gain", "window_ppm_slow", "monitor_count",
-          "divider_odd_m", "detector_early", "detector_late", "supply_kv", "reference_filter",
-          "supply_fast", "supply_bias", "hop_up_kick", "hop_down_kick"]
+CHECKS = ["dco_table_tt", "window_ppm_fast", "dco_tap_gain", "dco_tap_low", "dco_tap_over",
+          "window_ppm_slow", "monitor_count", "divider_odd_m", "detector_early", "detector_late",
+          "supply_kv", "reference_filter", "supply_fast", "supply_bias", "hop_up_kick",
+          "hop_down_kick"]
 
 
 # Build the plant around a stand-in whose outputs the bus sets, and run its checks

@@ -1,4 +1,5 @@
 """Model loop around lartic_ctrl"""
+import shutil
 import sys
 from pathlib import Path
 
@@ -241,7 +242,7 @@ def test_entries_hex_known_and_out_of_range():
 # ---- one DCO set from the fit ----
 
 TRUE = dict(f00=8.0e9, vnom=0.50, kv=2.9, kv2=-2.0, kb=0.043, kf=1.25e-3, kbv=0.0, kfv=0.0)
-TAP_V = (0.50, 0.527, 0.554, 0.581)
+TAP_V = (0.50, 0.527, 0.554, 0.581, 0.608)
 
 
 def fit_set(bands, **moved):
@@ -326,10 +327,14 @@ def test_dco_from_fit_refuses_a_tap_the_model_would_not_pick():
 
 
 def test_dco_from_fit_refuses_missing_tap_and_vreg_gap():
-    t = taps()
-    del t[3]
-    with pytest.raises(spice.BenchError, match="taps"):
-        ctrl_loop.dco_from_fit(params(), t)
+    for gone in (3, 4):
+        t = taps()
+        del t[gone]
+        with pytest.raises(spice.BenchError, match="taps"):
+            ctrl_loop.dco_from_fit(params(), t)
+    # the four-tap regulator's run is refused too
+    with pytest.raises(spice.BenchError, match="not 0..4"):
+        ctrl_loop.dco_from_fit(params(), {k: v for k, v in taps().items() if k < 4})
     far = {k: (f, v + 5e-3) for k, (f, v) in taps().items()}
     with pytest.raises(spice.BenchError, match="vnom"):
         ctrl_loop.dco_from_fit(params(), far)
@@ -343,7 +348,8 @@ def test_off_level_gives_a_tenth_of_f00():
     assert ctrl_loop.off_level(linear) == pytest.approx(d["vnom"] - 0.9 / d["kv"])
 
 
-def write_power_up(folder, vdd=0.7, temp=25.0, f=(8.0e9, 8.6e9, 9.2e9, 9.8e9), columns=6, skip=()):
+def write_power_up(folder, vdd=0.7, temp=25.0, f=(8.0e9, 8.6e9, 9.2e9, 9.8e9, 10.4e9), columns=6,
+                   skip=()):
     """Power-up files as the dco bench writes them: a sine root at F, vreg a tap."""
     name = ctrl_loop.power_up_name(vdd, temp)
     t = np.arange(0, 1.2e-9, 0.5e-12)
@@ -357,10 +363,11 @@ def write_power_up(folder, vdd=0.7, temp=25.0, f=(8.0e9, 8.6e9, 9.2e9, 9.8e9), c
 
 @pytest.mark.parametrize("columns", [6, 7])
 def test_power_up_taps_known(tmp_path, columns):
-    f = (8.0e9, 8.6e9, 9.2e9, 9.8e9)
+    f = (8.0e9, 8.6e9, 9.2e9, 9.8e9, 10.4e9)
     write_power_up(tmp_path, columns=columns, f=f)
     got = ctrl_loop.power_up_taps(tmp_path, 0.7, 25.0)
-    for tap in range(4):
+    assert sorted(got) == [0, 1, 2, 3, 4]
+    for tap in range(5):
         assert got[tap][0] == pytest.approx(f[tap], rel=2e-3)
         assert got[tap][1] == pytest.approx(TAP_V[tap], abs=1e-9)
 
@@ -416,12 +423,62 @@ def test_deck_carries_the_fitted_delays_and_taps(tmp_path):
     assert "rise_delay=2.214e-10" in late and "fall_delay=2.214e-10" in late
     assert "Adco_clear [d_fb_late ~d_o18] d_fb dco_clear" in text
     assert "Ndco vreg band fine fm dco_rst dco_m dco_mon dco_out dco_fb lartic_dco_m" in text
-    assert "Amon_any [d_o26 d_o27] d_mon_any mon_or" in text
+    assert "Amon_any [d_o27 d_o28] d_mon_any mon_or" in text
     assert "rise_delay=3.02e-11" in next(x for x in text.splitlines() if x.startswith(".model pd_dff"))
     assert "flip at -1.625 ps" in text
     vreg = next(x for x in text.splitlines() if x.startswith("Bvreg"))
     assert all(f"{v:.5f}" in vreg for v in TAP_V) and f"{dco['v_off']:.4f}" in vreg
     assert "kv2=-2 " in text and "kbv=0 " in text
+
+
+def test_output_layout_of_the_three_bit_tap():
+    # model/lartic_model_ctrl.sv: {3'd0, mon_clr, mon_en, bypass, reg_en, vtrim[2:0], gear, ...}
+    want = dict(gear=(20, 2), vtrim=(22, 3), reg_en=(25, 1), bypass=(26, 1), mon_en=(27, 1),
+                mon_clr=(28, 1))
+    assert {k: ctrl_loop.DOUT[k] for k in want} == want
+    low = sorted((lo, lo + w) for k, (lo, w) in ctrl_loop.DOUT.items() if lo < 32)
+    assert all(a[1] <= b[0] for a, b in zip(low, low[1:])) and low[-1][1] == 29
+
+
+def test_logic_drives_three_tap_lines(tmp_path):
+    lines = ctrl_loop.logic_lines(tmp_path / "x.vvp")
+    out = next(x for x in lines if x.startswith("Alg_out"))
+    digital, analog = [part.split("]")[0].split() for part in out.split("[")[1:3]]
+    pairs = dict(zip(analog, digital))
+    assert [pairs[f"vtrim{i}"] for i in range(3)] == ["d_o22", "d_o23", "d_o24"]
+    assert pairs["reg_en"] == "d_o25" and "vtrim3" not in pairs
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_tap_equation_picks_five_taps_and_flags_the_rest(tmp_path):
+    v = (0.476, 0.504, 0.532, 0.560, 0.588)
+    expr = ctrl_loop.tap_equation(v, "0.0500")
+    # ngspice evaluates the equation at each code on the three lines
+    lines = ["* tap equation", ".param vdd=0.7", *spice.tap_lines(0), f"Bvreg vreg 0 V = {expr}",
+             "Rl vreg 0 1k", ".control"]
+    for code in range(8):
+        lines += [f"alter Vt{i} dc={((code >> i) & 1) * 0.7}" for i in range(3)]
+        lines += ["op", f"let vreg_{code} = v(vreg)", f'echo "vreg_{code} = $&vreg_{code}"']
+    lines += [".endc", ".end"]
+    fig = spice.figures(spice.run("\n".join(lines) + "\n", tmp_path, "taps", kind="taps"))
+    for code in range(8):
+        want = v[code] if code < 5 else 0.05
+        assert fig[f"vreg_{code}"] == pytest.approx(want, abs=1e-6), code
+    with pytest.raises(spice.BenchError):
+        ctrl_loop.tap_equation(v[:4], "0.0500")
+
+
+def test_bad_taps_found_after_any_change_of_a_bit():
+    lo = ctrl_loop.DOUT["vtrim"][0]
+    ev = {f"d_o{lo}": (np.array([0.0, 2e-9]), np.array([0, 1])),
+          f"d_o{lo + 1}": (np.array([0.0, 1e-9, 2e-9]), np.array([0, 1, 1])),
+          f"d_o{lo + 2}": (np.array([0.0]), np.array([0]))}
+    assert ctrl_loop.bad_taps(ev) == []          # 0, 2, 3
+    ev[f"d_o{lo + 2}"] = (np.array([0.0, 3e-9]), np.array([0, 1]))
+    assert ctrl_loop.bad_taps(ev) == [(3e-9, 7)]
+    ev[f"d_o{lo}"] = (np.array([0.0, 2e-9, 3e-9]), np.array([0, 1, 0]))
+    ev[f"d_o{lo + 1}"] = (np.array([0.0, 1e-9, 3e-9]), np.array([0, 1, 0]))
+    assert ctrl_loop.bad_taps(ev) == []          # 0, 2, 3, then 4 at once
 
 
 def test_logic_instance_lists_ports_msb_first(tmp_path):

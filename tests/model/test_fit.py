@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fit  # noqa: E402
 import loop  # noqa: E402
 
-# Typical-corner figures of the shape the transistor runs give (N = 24, tap 0)
+# Typical-corner figures of the shape the transistor runs give (N = 24, vreg 0.72 of vdd: tap 1)
 TRUE = dict(f00=8.852e9, vnom=0.5035, kv=2.6, kv2=-15.0, kb=0.0433, kf=1.255e-3, kbv=1.34e-3,
             kfv=3.9e-5)
 

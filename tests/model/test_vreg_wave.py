@@ -15,7 +15,8 @@ import fit  # noqa: E402
 import loop  # noqa: E402
 import spice  # noqa: E402
 
-# Typical-corner figures of the loop bench's subset fit (N = 24, tap 0), vreg held
+# Typical-corner figures of the loop bench's subset fit (N = 24, vreg 0.72 of vdd: tap 0 of the
+# four-tap regulator, whose fit the case file keeps; tap 1 now), vreg held
 PARAMS = json.loads((Path(__file__).resolve().parents[1] / "cases/loop_fit_tt.json").read_text())
 
 
@@ -84,11 +85,11 @@ def test_vreg_pwl_refuses_a_garbled_wave():
 def test_vreg_wave_needs_kv(tmp_path):
     print("vreg waveform: refused with a held-vreg fit, before any run")
     with pytest.raises(spice.BenchError, match="kv"):
-        loop.run_fitted(PARAMS, tmp_path, 9, 67, 51, 0, -23e-12, 10, f_start=6.0e9,
+        loop.run_fitted(PARAMS, tmp_path, 9, 67, 51, 1, -23e-12, 10, f_start=6.0e9,
                         vreg_wave=ramp_wave(), vreg_start=0.50333)
     params = dict(PARAMS, dco={"n24": dict(PARAMS["dco"]["n24"], kv=2.87)})
     with pytest.raises(spice.BenchError, match="measured at"):
-        loop.run_fitted(params, tmp_path, 9, 67, 51, 0, -23e-12, 10, f_start=6.0e9,
+        loop.run_fitted(params, tmp_path, 9, 67, 51, 1, -23e-12, 10, f_start=6.0e9,
                         vreg_wave=ramp_wave())
     assert not list(tmp_path.iterdir())
 

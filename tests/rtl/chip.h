@@ -16,7 +16,7 @@
 struct Chip {
   std::unique_ptr<Vlartic_ctrl> m{new Vlartic_ctrl};
   double f0 = 7.2;                             // GHz, tap scale 1, band 0, fine 0
-  double tap_scale[4] = {0.9, 1.0, 1.1, 1.2};  // vtrim 0..3
+  double tap_scale[5] = {0.8, 0.9, 1.0, 1.1, 1.2};  // vtrim 0..4: 0.68 .. 0.84 of vdd
   double kb = 0.0275;                          // band capacitance, share of the ring's
   double kf = 0.0009;                          // one fine unit, share of the ring's
   double drift = 0.0;                          // supply or temperature move of f
@@ -27,14 +27,16 @@ struct Chip {
   uint64_t k = 0;                              // reference cycles
   int m_moves_outside_reset = 0;
   int last_m = -1;
+  int tap_codes_over = 0;                      // cycles with vtrim 5..7 driven
 
+  int tap() const { return m->vtrim_o > 4 ? 4 : m->vtrim_o; }
   double f_ghz() const {
     int code = m->code_o;
-    return f0 * tap_scale[m->vtrim_o & 3] * (1.0 + drift) / (1.0 + kb * m->band_o + kf * code);
+    return f0 * tap_scale[tap()] * (1.0 + drift) / (1.0 + kb * m->band_o + kf * code);
   }
   // Fine code that puts band b on f_target, at the present tap
   double fine_for(int band, double f_target) const {
-    return (f0 * tap_scale[m->vtrim_o & 3] * (1.0 + drift) / f_target - 1.0 - kb * band) / kf;
+    return (f0 * tap_scale[tap()] * (1.0 + drift) / f_target - 1.0 - kb * band) / kf;
   }
   bool fb_level() const { return !fb_held && (ph - std::floor(ph)) < 0.5; }
 
@@ -72,6 +74,7 @@ struct Chip {
     if (fb_held && !m->div_rst_o) { fb_held = false; ph = ph0; m->fb_i = fb_level(); m->eval(); }
     if (m->div_rst_o) { fb_held = true; m->fb_i = 0; m->eval(); }
     if (last_m >= 0 && (int)m->m_o != last_m && !m->div_rst_o) ++m_moves_outside_reset;
+    if (m->vtrim_o > 4) ++tap_codes_over;
     last_m = m->m_o;
     advance(ref_ps / 2);
     m->ref_i = 0; m->eval();
@@ -106,13 +109,13 @@ enum {
   KEPT_FINE = 0xB
 };
 
-// DCO models: typical, a slow ring (tap 3), a fast ring (tap 0), the least fine span (R2)
+// DCO models: typical, a slow ring (tap 4), a fast ring (tap 1), the least fine span (R2)
 struct Dco { const char* name; double f0, kb, kf; int tap; };
 static const Dco kDcos[] = {
-  {"typical", 7.2, 0.0275, 0.0009, 2},
-  {"slow", 6.5, 0.0250, 0.00085, 3},
-  {"fast", 8.6, 0.0330, 0.0011, 0},
-  {"least span", 7.2, 0.0300, 0.000763, 2},
+  {"typical", 7.2, 0.0275, 0.0009, 3},
+  {"slow", 6.5, 0.0250, 0.00085, 4},
+  {"fast", 8.6, 0.0330, 0.0011, 1},
+  {"least span", 7.2, 0.0300, 0.000763, 3},
 };
 
 static void use(Chip& c, const Dco& d) { c.f0 = d.f0; c.kb = d.kb; c.kf = d.kf; }

@@ -68,7 +68,7 @@ int main(int argc, char** argv) {
   // No band within reach: the ratio's band_fail bit
   {
     Chip c;
-    c.f0 = 4.5;                     // 5.40 GHz at tap 3, band 0, fine 0: N = 22, 24 too fast
+    c.f0 = 4.5;                     // 5.40 GHz at tap 4, band 0, fine 0: N = 22, 24 too fast
     c.reset();
     start_up(c, 20000);
     int fail = (status_of(c) >> 3) & 127;

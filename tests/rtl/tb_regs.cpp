@@ -15,10 +15,12 @@ int main(int argc, char** argv) {
     for (int i = 0; i < 4; ++i) c.cycle();
     int ctrl = c.read(CTRL), gains = c.read(GAINS), window = c.read(MON_WINDOW);
     int thresh = c.read(MON_THRESH), sel = c.read(TABLE_SEL), ratio = c.read(RATIO);
+    int vtrim = c.read(VTRIM);
     check(ctrl == 0x0001 && gains == 0x0027 && window == 64 && thresh == 2 && sel == 12 &&
-          ratio == 0, "regs_reset_values",
+          ratio == 0 && vtrim == 0, "regs_reset_values",
           "CTRL 0x%04x (0x0001), GAINS 0x%04x (0x0027), MON_WINDOW %d (64), MON_THRESH %d (2), "
-          "TABLE_SEL %d (12), RATIO %d (0)", ctrl, gains, window, thresh, sel, ratio);
+          "TABLE_SEL %d (12), RATIO %d (0), VTRIM 0x%04x (0)", ctrl, gains, window, thresh, sel,
+          ratio, vtrim);
 
     // Any RATIO before the search is done
     c.write(RATIO, 24);
@@ -120,6 +122,25 @@ int main(int argc, char** argv) {
     check(out[0] + out[1] + out[2] == 0, "regs_forced_gear",
           "cycles out of the forced gear: acquisition %d, settle %d, tracking %d (of 400)",
           out[0], out[1], out[2]);
+  }
+
+  // VTRIM is read-only: no write sets the tap, so no write can drive 5..7
+  {
+    Chip v;
+    v.reset();
+    start_up(v, 20000);
+    clear_flags(v);
+    int before = v.read(VTRIM), moved = 0, bad = 0;
+    for (int data : {5, 6, 7, 0xffff}) {
+      v.write(VTRIM, data);
+      for (int i = 0; i < 4; ++i) { v.cycle(); moved += (int)v.m->vtrim_o != (before & 7); }
+      bad += (status_of(v) >> 11) & 1;
+    }
+    int after = v.read(VTRIM);
+    check(after == before && moved == 0 && bad == 0 && v.tap_codes_over == 0,
+          "regs_vtrim_read_only", "VTRIM 0x%04x before and 0x%04x after writing 5, 6, 7 and "
+          "0xffff; %d cycles with the tap moved; %d of those writes bad (read-only: ignored, not "
+          "bad); %d cycles with vtrim 5..7", before, after, moved, bad, v.tap_codes_over);
   }
 
   std::printf("BENCH %s tb_regs\n", n_fail ? "FAIL" : "PASS");

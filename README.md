@@ -28,7 +28,7 @@ Only `SIGNOFF PASS` is a sign-off.
  ref 250M ───────────────┬──────────────────────────────────────────────────┐
              ┌─────────┐ │ early  ┌──────────── logic (ref domain, rtl/) ───┴─────────┐
  fb, fbb ───►│ bbpd    ├─┼───────►│ seq · bandsearch · fac · lf+ΔΣ · lockdet · mon · regs│
-             │StrongARM│ │  fb ──►└─┬vtrim[1:0]─┬band[5:0]─┬fine[127:0]─┬m[3:0],div_rst┘
+             │StrongARM│ │  fb ──►└─┬vtrim[2:0]─┬band[5:0]─┬fine[127:0]─┬m[3:0],div_rst┘
              └─────────┘ │          │            │          │            │
  vdd 0.7 ─► reg (FVF, tapped RC ref)─vreg─► dco (3-stage ring) ──► buf ──► clk_root (20 fF)
                          │                    band + fine banks     │ tap (full swing, vdd)
@@ -124,29 +124,34 @@ against 45 min asked; budget:ci_cost in `signoff/pending`):
 
 The two CI runs ran on different machines of the same kind, and the same benches have
 measured 16,011 and 28,734 core-seconds on two such machines, so compare a bench's cost on
-one machine only. On one machine, one corner (tt) of each bench before the merge and after
-it (runs of 2026-12-22; "before" is commit 3c4b4aa, its noise run the same code with the
-largest step about 10 % smaller):
+one machine only. One corner (tt) of each bench, run as CI runs it there, before the merge
+(commit 3c4b4aa) and after it (commit 877f967), each pair at once on one machine with at
+most eight ngspice runs in all (runs of 2026-12-22, `/usr/bin/time` over the bench and its
+ngspice runs):
 
-| Bench at tt | Before: steps, core-s | After: steps, core-s | Merged deck against drawn, same time and load |
+| Bench at tt | Before: steps, core-s | After: steps, core-s | Largest decks after |
 |---|---|---|---|
-| loop | 184,286, 2,349 | about the same steps, 2,242 | loop deck 0.83, in-lock deck 0.81 |
-| model | 3,530,102, 1,806 | 1,814,739, 740 | fit's DCO decks are the dco bench's kinds; transfer 0.41 and limit 0.45 of the old model's |
-| dco (three runs) | 177,757, 1,516 | 176,840, 806 | power-up 0.29, ends 0.31, sweep 0.32, duty 0.27; seeds unmerged |
-| supply | 235,292, 1,492 | 58,823, 186 | ripple 0.44; three of four runs left CI |
-| monitor (N = 12, 24) | 816,527, 4,687 | 805,569, 3,916 | tap 0.62; front end (87 %) holds no DCO |
-| logic | 3,625,900, 40 | the same, 40 | |
-| all | 11,890 | 7,930 (0.67) | |
+| dco, own point (duty, 32 seeds) | 95,434, 576 | 95,123, 516 | seeds 464 (never merged) |
+| dco, -40 C and 125 C range points | 82,323, 414 | 81,717, 159 | |
+| supply | 235,292, 1,318 | 58,823, 152 | three of four runs left CI |
+| loop (whole loop, N = 24) | 184,286, 1,687 | 179,808, 1,313 | loop deck 1,203 |
+| model | 3,530,102, 1,332 | 1,814,739, 605 | noise ISF 218, relock 135, fit's DCO 129 |
+| monitor, N = 24 | 594,341, 1,848 | 588,957, 1,682 | seeds 826, windows 625 (no DCO in either) |
+| monitor, N = 12 | 222,186, 796 | 216,612, 673 | windows 469 |
+| logic | 3,625,861, 33 | 3,625,861, 33 | |
+| all | 8,004 | 5,133 (0.64) | |
 
-The before runs shared the machine at a load of 20 to 34 and the after runs mostly at 10
-to 20; the dco bench's 32 seed decks, equal to the byte, took 672 core-seconds in the
-first and 542 in the second (F112), so 0.67 is a lower bound of the true share, not a
-pass of the 60 % asked. The noise runs moved `step_gap_pct` by 3.4 points, `lock_ppm` by
-4.1 ppm and the lock cycle by one at tt; the model's bandwidth by 6.0 MHz and relock by up
-to 228 ns (a worst of 90 steps); no dco, supply or monitor figure moved beyond them. On a
-2-core machine the 19,940 core-seconds would take about 170 min against CI's 120 (the
-flow and the faults still to come); the monitor's front-end windows and seeds and the
-loop's deck, none of which the merge reaches, are the next levers (R11, G3).
+0.64 misses the 60 % asked (budget:ci_cost, attempt 3 of 3, in `signoff/pending`). The
+monitor's front-end decks (windows and seeds, 1,920 core-seconds of the 5,133) hold no DCO
+and sit at their 5 ps largest step, which no figure's run may coarsen (F120), and the dco
+bench's 32 seeds stay unmerged. An earlier pair of runs at a higher load gave 0.67. Runs
+with only a numerical difference (the largest step about 10 % smaller) moved
+`step_gap_pct` by 3.4 points, `lock_ppm` by 4.1 ppm and the lock cycle by one at tt; the
+model's bandwidth by 6.0 MHz and relock by up to 228 ns (a worst of 90 steps); no dco,
+supply or monitor figure moved beyond them. The loop bench's fit took about 40 s of its
+1,315 s after the transistor decks (the tt run above); it now runs beside them. On a 2-core machine the CI
+run's core-seconds would take about 170 min against CI's 120 (the flow and the faults still
+to come).
 
 ## Commands
 

@@ -34,7 +34,7 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Band step at 6 GHz | 2.99 | 3.20 | 3.63 | % of f | dco bench |
 | Duty error at the clock root (3 and 6 GHz) | | 4.92 | 6.81 | % | dco bench at the corners' own points, ss 2.78 (stretch limit 5, missed at ff -40 C: the nmos bank, F90) |
 | Tap threshold of the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; DCO block note, section "Choosing the tap: the threshold F_thr" |
-| Regulator output, taps 0..3 | 0.474 | | 0.617 | V | `python3 benches/reg.py dc`; nominal vdd x (0.72 + 0.04 vtrim) |
+| Regulator output, taps 0..4 | | | | V | `python3 benches/reg.py dc`; nominal vdd x (0.68 + 0.04 vtrim); figures of the five-tap regulator in its block note |
 | Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load (the earlier pmos bank, not rerun), transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
 | Supply-induced jitter at 6.0 GHz, 20 mV peak at 100 MHz on vdd | 0.81 | 1.47 | 3.20 | ps pp | ff / tt / ss, schematic, every band and fine line through kit inverters, TIE at the root over 4 ripple cycles; supply bench, CI run of commit bfd3568 (limit 10, stretch 6) |
 | Of which regulator and ring, buffer, line drivers | | 1.51, 1.10, 0.61 | 2.27, 1.82, 0.73 | ps pp | tt / ss, each path rippled alone; same run (budgets 5 and 3) |
@@ -100,7 +100,7 @@ write is refused: nothing changes and STATUS.bad_write sets. The loop logic bloc
 | 0x7 | TABLE_SEL | rw | 12 | [4:0] N whose entries BAND_TABLE and KEPT_FINE address |
 | 0x8 | BAND_TABLE | rw | 0x1000 | [5:0] band, [13:6] fine start, [15] found |
 | 0x9 | STATUS | r, w1c | - | [0] lock, [1] loss of lock, [2] search done, [9:3] band_fail, [10] mon_flag, [11] bad_write, [12] tap_flag, [15:13] sequencer state |
-| 0xA | VTRIM | r | 0 | [1:0] the tap chosen |
+| 0xA | VTRIM | r | 0 | [2:0] the tap chosen (0..4), [3] low_flag: at that tap band 63, fine 128 counts above 3.0 GHz, so the die cannot reach N = 12 (a status bit; the tap is kept) |
 | 0xB | KEPT_FINE | rw | 0 | [7:0] kept fine code, [14:8] band step, [15] kept valid |
 
 A write is refused when: RATIO is odd, out of 12..24, written before the search is done,
@@ -118,7 +118,7 @@ These are the pins of lartic_pll, the analog part. The logic is in `rtl/`.
 | ref | in | 0 / vdd | 250 MHz reference |
 | en | in | 0 / vdd | regulator enable; low pulls vreg to vss |
 | byp | in | 0 / vdd | high bypasses the reference filter's resistor (start-up and tap changes) |
-| vtrim0, vtrim1 | in | 0 / vdd | regulator tap: vreg = vdd x (0.72 + 0.04 vtrim) |
+| vtrim0, vtrim1, vtrim2 | in | 0 / vdd | regulator tap, LSB first: vreg = vdd x (0.68 + 0.04 vtrim), vtrim 0..4 (the logic never drives 5..7, which take the top tap) |
 | band0..band5 | in | 0 / vdd | DCO band lines, binary, active low: a line at vss switches its capacitors on (lower f); the logic's inverting line drivers make a code bit of 1 a low line |
 | fine0..fine127 | in | 0 / vdd | DCO fine lines, thermometer, active low as the band lines |
 | m0..m3, div_rst | in | 0 / vdd | feedback ratio M = N/2 (6..12); divider reset (m changes only while high) |

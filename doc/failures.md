@@ -872,3 +872,29 @@ Cause: not found; the step cut to 1e-23 s is not a Newton limit (itl4 moved noth
 Fix: none yet: the front end keeps its 5 ps cap (3 ps at ff), and the window decks keep
 their cost (59 % of the monitor bench in the CI run of commit cbcbdc9).
 
+
+**F121. The model's DCO fit was refused at the 0.68 tap.** Symptom: the model bench at tt
+stopped with "fit: residual 0.0457 % of f, over 0.045 %" once the tt die took the new
+tap (vreg 0.476 V). Cause: the fine bank's share moves with the band: over bands 7 to 11
+the residual at fine 0 ran from -0.046 % to +0.018 % and at fine 128 the other way, which a
+fit with no band-times-fine term cannot follow. Fix: the DCO model and its fit gain kbf,
+the fine share a band step (lartic_dco.va, model/fit.py); the same points fit within
+0.0209 % (N = 24) and 0.0056 % (N = 12), and the model bench at tt runs through (runs
+smoke and model2 of 2026-12-22).
+
+**F122. The band search's step and the table's drift move flip with the monitor's phase.**
+Symptom: after the five-tap start-up, `search_band_step` read 36 % (limit 25 %) and
+`drift_moves_table` +43.7 units (limit 20) in the RTL bench, which both passed before.
+Cause: at N = 12 the band step is 64 x a count difference of about 4 over a gain of about
+8.5 counts, so the window's +-1 count alone moves it about 25 %, and the DCO/2 phase at
+each window's start decides which way; the extra tap and low-end windows moved the chip
+model's phases. Started at four phases, 2 of 4 fail with four taps and 2 or 3 of 4 with
+five. Fix: none yet (listed as rtl:search_band_step and rtl:drift_moves_table); the step
+needs more counts at the low ratios.
+
+**F123. f_high at ss 125 C fell with the fifth tap.** Symptom: the nominal ss die's
+f(band 0, fine 0) at 0.665 V 125 C fell from 7.025 to 6.536 GHz, seed 1 to 6.422 GHz
+(`make seeds SEEDS=2 SEED_AT=ss_125c`, run seeds_smoke of 2026-12-22). Cause: a die that
+powers up at 0.735 V -40 C still counts 7.97 GHz at the 0.68 tap, above F_thr = 7.6 GHz,
+which is 3 % under its worst-case rule (7.83 GHz). Fix: open (budget:f_thr_rule); the row's
+6.0 GHz and the architecture's 6.3 GHz still hold in these runs.

@@ -29,7 +29,7 @@ run folder on each run, never kept in the repository.
 
 Without `--fit`, `loop.py` uses placeholders at the typical corner (`PLACEHOLDER_TT`,
 also the `.va` defaults: f00 7.0 GHz, vnom 0.56 V, kv 1.75 /V, kb 0.0448, kf 1.05e-3),
-with vreg from an ideal tap, vdd·(0.72 + 0.04·vtrim).
+with vreg from an ideal tap, vdd·(0.68 + 0.04·vtrim), vtrim 0..4.
 
 ## The loop bench's model run
 
@@ -56,7 +56,7 @@ condition:
 - kv is the slope of ln f against vreg at the trim's vreg (`fit.supply_slope`, a
   quadratic through the four points), from the supply-gain run: the power-up run's deck
   (regulator, DCO and buffer, the DCO's fine units merged) at the trimmed band and fine
-  code, one transient on each of the four taps (`supply_gain`, cost kind supply-gain).
+  code, one transient on each of the five taps (`supply_gain`, cost kind supply-gain).
   The trim's points do not serve: they lie at one vreg. The same slope from the power-up
   run at band 0, fine 0 is printed beside it as `model_fit_kv_band0`; the model ran with
   that one before, and the ring's supply gain falls with the band (the review of supply,
@@ -216,7 +216,7 @@ both DCO sets (the loop bench's subset has one, `n24` or `n12`) is refused.
 |---|---|
 | DCO f00, kb | 1/f linear in band through the `n24` and `n12` sets' f at their middle band and fine 64, at the fit's tap |
 | DCO kf | the mean of the two sets' period per fine unit there |
-| DCO kv, kv2 | band 0, fine 0 at the four taps of the power-up run (least squares, exact at the fit's tap) |
+| DCO kv, kv2 | band 0, fine 0 at the five taps of the power-up run (least squares, exact at the fit's tap) |
 | DCO kbv, kfv | 0: vreg leaves the fit's tap only for the tap choice, which counts at band 0, fine 0 |
 | vreg per tap | the power-up run's, measured as the dco bench measures it; with the regulator off, the level where f00 falls to a tenth |
 | divider | `t_div2_ps` + `t_divp_ps` from the counted DCO edge to fb: the model's 3.5 ps, 1 ps each in the bridge and the clearing gate, the rest in a buffer (`loop.dco_lines`) |

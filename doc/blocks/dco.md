@@ -54,9 +54,9 @@ copy for the dividers.
   its threshold. A pmos on at vdd was inverted over nearly all of it. At the same fin
   count, twice the pmos's channel gives about the same on step. The off load is overlap
   and fringe, which do not grow with l, so f(band 0, fine 0) stays where it was (6.78
-  GHz at ss 125 C, tap 0, with 23 fins a node, against 6.75 in the second pass's CI run).
+  GHz at ss 125 C, tap 1, with 23 fins a node, against 6.75 in the second pass's CI run).
 - **Fine unit at l = 78n.** With the units at l = 80n, the unit at 6 GHz was 0.0903 % at
-  ss 125 C, tap 0 (the first nmos netlist, below), over the 0.09 % budget. The unit's on
+  ss 125 C, tap 1 (the first nmos netlist, below), over the 0.09 % budget. The unit's on
   step is its channel, so it scales with l: at l = 78n it is 0.0874 % at ss 125 C (run
   ss125). A shorter channel does not serve. At l = 76n the unit was 0.0852 % (run a2), but
   the span at 3 GHz at ff -40 C fell to 4.90 %, and the logic bench's cold start at ff,
@@ -87,7 +87,7 @@ copy for the dividers.
   not. The band step over the fine span stays at 0.25 to 0.32 over every band at all seven
   points.
 - **No floor.** The banks' off capacitance sets f(band 0). At the slowest power-up point
-  (ss, 0.665 V, 125 C) tap 2 gives 7.96 GHz and tap 3 8.40 GHz against F_thr = 7.6 GHz
+  (ss, 0.665 V, 125 C) tap 3 gives 7.96 GHz and tap 4 8.40 GHz against F_thr = 7.6 GHz
   (run ss125), so the sequencer does not flag there.
 - **Ring nfin = 40, l = 20n, slvt**, unchanged: supply sensitivity, and power inside the
   regulator's design load.
@@ -120,10 +120,10 @@ belongs to the buffer's duty correction or to the bank's on level.
 
 At -40 C the bank's off devices, with source, drain and body on one line, leave the
 operating point singular. At tt, 0.665 V, -40 C the transient then stopped at 16 fs
-("Timestep too small"), and at tt, 0.735 V, -40 C, tap 1, gmin and source stepping
+("Timestep too small"), and at tt, 0.735 V, -40 C, tap 2, gmin and source stepping
 failed. Every dco-bench deck therefore carries `.option rshunt=1e10` (70 pA a node, as the
 loop's decks do) and a `.nodeset` of vreg and the three ring nodes near the ring's
-metastable point (vreg estimated as vdd x (0.72 + 0.04 x tap), the ring at half of it).
+metastable point (vreg estimated as vdd x (0.68 + 0.04 x tap), the ring at half of it).
 The shunts move a node's current by at most 70 pA, and the seed only sets where the
 search starts. With them, all seven points
 and the three own points ran to their stop times.
@@ -153,13 +153,42 @@ The mismatch seeds' decks draw a threshold for every device and are never merged
 `LARTIC_MERGE=off` to run any deck with every unit apart; the benches' difference against
 the unmerged decks is in the README's cost section.
 
+## The regulator's five taps
+
+The regulator's reference divider has five taps, vreg = vdd x (0.68 + 0.04 x vtrim) for
+vtrim = 0..4, picked by three lines `vtrim0 vtrim1 vtrim2` (LSB first) on `lartic_reg`
+and `lartic_pll`. The fifth tap, 0.68, lies below the four of the first regulator (0.72 to
+0.84), so every earlier tap index moved up by one: the old tap 0 (0.72) is tap 1, and a
+tap that meant 0.80 is tap 3 (design review G1, G7). Codes 5..7 are never driven.
+
+| Tap | 0 | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|
+| vreg / vdd | 0.68 | 0.72 | 0.76 | 0.80 | 0.84 |
+| vtrim2 vtrim1 vtrim0 | 000 | 001 | 010 | 011 | 100 |
+
+Every bench deck that instantiates the regulator or the top drives the three lines from one
+function, `spice.tap_lines(tap)` (and `spice.tap_alters(tap, vdd)` where a deck changes
+the tap between transients), which refuses a tap outside 0..4. The tap rule is unchanged:
+the lowest tap at which f(band 0, fine 0) reaches `F_THR_GHZ`, else the highest. The power-up
+deck therefore runs five transients, one a tap. The behavioural regulator of the model
+loop around the whole logic (`model/ctrl_loop.py`) maps the three lines to the five taps'
+vreg and a code of 5..7 to the regulator-off level, and fails a run in which the logic
+drives such a code.
+
+With the fifth tap a fast die can now take a lower vreg, which lowers f_low (G1). A die
+that powers up at 0.735 V, -40 C and then runs at 0.665 V, 125 C also takes the lower tap
+more often, which lowers its f_high: the nominal ss die counts 7.97 GHz at tap 0 at that
+power-up point, above F_thr, so it takes tap 0 and reads 6.54 GHz at ss 125 C against the
+6.3 GHz budget (7.025 GHz at the four-tap regulator's lowest tap; run seeds_smoke in "The
+range seeds").
+
 ## Choosing the tap: the threshold F_thr
 
 The sequencer keeps the tap it chose at power-up: the lowest tap at which f(band 0,
 fine 0) >= F_thr, else the top tap and a flag. The tap then stays while vdd and
 temperature move. F_thr must therefore be at least 6.3 GHz divided by the worst later fall
 of f(band 0) at a fixed tap, from power-up at 0.735 V, -40 C to operation at 0.665 V,
-125 C (R1; second review, S1). From the power-up runs at tap 0 (real regulator):
+125 C (R1; second review, S1). From the power-up runs at tap 1 (real regulator):
 
 | Corner | Run | f(band 0) at 0.735 V, -40 C -> 0.665 V, 125 C | Fall | F_thr needed |
 |---|---|---|---|---|
@@ -170,9 +199,12 @@ of f(band 0) at a fixed tap, from power-up at 0.735 V, -40 C to operation at 0.6
 With the nmos bank the fall is larger than with the pmos bank (0.841 with the real
 regulator), so `F_THR_GHZ` = 7.6 GHz (the sequencer's and the loop bench's threshold) is
 now 3 % short of the worst case: a die that reached just 7.6 GHz at power-up at 0.735 V,
--40 C could fall to 6.12 GHz at 0.665 V, 125 C. At the three process corners the taps
-chosen still give f_high >= 7.02 GHz at every point (results below); the threshold is
-unchanged here, since the sequencer's count, the logic bench and the model carry it too.
+-40 C could fall to 6.12 GHz at 0.665 V, 125 C. With the four-tap regulator the taps
+chosen at the three process corners still gave f_high >= 7.02 GHz at every point (results
+below). With the fifth tap the nominal ss die takes tap 0 at 0.735 V, -40 C (7.97 GHz there)
+and reads 6.54 GHz at 125 C (run seeds_smoke, "The range seeds"), 0.24 GHz above the
+budget. The threshold is unchanged here, since the sequencer's count, the logic bench and
+the model carry it too.
 
 ## Running the bench
 
@@ -188,11 +220,12 @@ or F), and you can rerun any of them with `ngspice -b`.
 
 | Run | Deck | Points | Max step | Period timed on |
 |---|---|---|---|---|
-| Power-up | `pu_<vdd>_<temp>.sp`, four 1.2 ns transients, one a tap | band 0, fine 0 | 3 ps | root, last 2 periods after 0.7 ns |
+| Power-up | `pu_<vdd>_<temp>.sp`, five 1.2 ns transients, one a tap | band 0, fine 0 | 3 ps | root, last 2 periods after 0.7 ns |
 | End points | `ends_t<tap>.sp`, at every chosen tap | (0, 0), (63, 128), (63, 0), (0, 128) | 3 ps | root |
 | Sweep | `sweep_t<tap>_g<k>.sp`, at the lowest and the highest chosen tap | every band at fine 0 and 128; fine 64 at the band predicted to hold 6 GHz and either side | 45 steps a period at the group's fastest point; half the root's 20-80 % rise at the bands near 3 and 6 GHz | ring node |
 | Duty alone | `duty_t<tap>_g<k>.sp`, at the lowest and the highest chosen tap | the bands near 3 and 6 GHz, at fine 0 and 128 | a quarter of the root's 20-80 % rise | ring node; duty on the root |
 | Mismatch seeds (tt, duty alone) | `seed<k>_t<tap>.sp` for seeds 1..32 and `reference_t<tap>.sp`, at the lowest chosen tap (and the highest, where it differs) | (0, 0), (0, 128), (1, 128), (1, 0), (63, 128) | 45 steps a period of band 0, fine 0 | ring node |
+| Range seeds, CI's short set (tt -40 C, ff -40 C, ss 125 C, whole sweep) | `spu_s<k>_<vdd>_<temp>_t<tap>.sp`, one 1.2 ns power-up transient a tap tried, then `send_s<k>_t<tap>.sp` at the seed's own and worst tap, for each seed of `SHORT_SEEDS` | power-up: band 0, fine 0; end: (63, 128) for f_low after 0.4 ns at (0, 0), or (0, 0) for f_high | power-up 3 ps; end 45 steps a period of the nominal die's end | root (power-up); ring node (end) |
 
 - **Power-up.** The tap is the lowest at which f(band 0, fine 0) >= F_thr, else the top
   tap. The power-up f of every tap is printed.
@@ -259,8 +292,8 @@ Each run of the final netlist and bench, one bench at a time on the shared machi
 | tt, 25 C (tt25) | whole sweep, outside signoff | 41,229 | 190 | 346 |
 | tt, own point (ttown) | the duty alone | 17,807 | 90 | 143 |
 | tt, own point (ttseeds) | the duty alone and the mismatch seeds | 95,434 | 443 | 833 |
-| ss, -40 C (ssm40) | whole sweep, taps 0 and 2 | 75,122 | 289 | 547 |
-| ss, 125 C (ss125) | whole sweep, taps 0 and 2 | 74,764 | 317 | 562 |
+| ss, -40 C (ssm40) | whole sweep, taps 1 and 3 | 75,122 | 289 | 547 |
+| ss, 125 C (ss125) | whole sweep, taps 1 and 3 | 74,764 | 317 | 562 |
 | ss, own point (ssown) | the duty alone | 21,738 | 95 | 167 |
 | ff, -40 C (ffm40) | whole sweep | 43,987 | 208 | 385 |
 | ff, 125 C (ff125) | whole sweep | 42,986 | 182 | 335 |
@@ -288,20 +321,23 @@ python3 benches/dco.py --corner ff_0p735_m40c --temp 125     # ff125
 python3 benches/dco.py --corner C --temp T --duty-only       # ttown, ssown, ffown at each corner's own point
 ```
 
-Each figure is the worst over the taps chosen at the four power-up points. Budgets:
+These runs had the four-tap regulator (0.72 to 0.84 of vdd); their taps are given in the
+five-tap numbering, in which its tap k is tap k + 1 (see "The regulator's five taps"). No
+run of this page has the fifth tap yet. Each figure is the worst over the taps chosen at
+the four power-up points. Budgets:
 f_high >= 6.3 GHz (R1; row 6.0), f_low <= 2.85 GHz (R1; row 3.0), overlap >= 0.25, span at
 3 GHz >= 3.7 %, unit at 6 GHz <= 0.09 %, band step <= 1/3 of the span, duty error <= 5 %
 (stretch), DCO <= 3 mW, buffer <= 1.5 mW.
 
 | point | taps chosen (pu 0.665/-40, 0.665/125, 0.735/-40, 0.735/125) | f_high_ghz | f_low_ghz | overlap_min | fine_span_3g_pct | fine_span_6g_pct | fine_unit_6g_pct | band_step_6g_pct | band_to_span_6g | duty_err_pct | dco_power_mw | buf_power_mw | kdco_6g_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt25 | 0,0,0,0 | 9.169 | 2.481 | 0.699 | 5.19 | 11.21 | 0.0793 | 3.20 | 0.286 | 5.25 | 0.271 | 0.114 | 4.76 |
-| ttm40 | 0,0,0,0 | 9.606 | 2.607 | 0.702 | 4.89 | 10.47 | 0.0754 | 2.99 | 0.286 | 6.00 | 0.286 | 0.110 | 4.52 |
-| tt125 | 0,0,0,0 | 8.965 | 2.345 | 0.696 | 5.46 | 11.85 | 0.0843 | 3.46 | 0.292 | 3.39 | 0.270 | 0.123 | 5.06 |
-| ss125 | 1,2,0,0 | 7.025 | 2.292 | 0.702 | 5.47 | 11.85 | 0.0874 | 3.52 | 0.295 | 2.75 | 0.245 | 0.116 | 5.25 |
-| ssm40 | 1,2,0,0 | 7.383 | 2.592 | 0.704 | 4.74 | 10.17 | 0.0783 | 3.09 | 0.290 | 5.56 | 0.267 | 0.107 | 4.70 |
-| ffm40 | 0,0,0,0 | 12.271 | 2.688 | 0.693 | 5.02 | 10.60 | 0.0771 | 3.01 | 0.284 | 6.76 | 0.433 | 0.115 | 4.63 |
-| ff125 | 0,0,0,0 | 11.254 | 2.419 | 0.685 | 5.71 | 12.46 | 0.0870 | 3.63 | 0.291 | 3.99 | 0.404 | 0.135 | 5.22 |
+| tt25 | 1,1,1,1 | 9.169 | 2.481 | 0.699 | 5.19 | 11.21 | 0.0793 | 3.20 | 0.286 | 5.25 | 0.271 | 0.114 | 4.76 |
+| ttm40 | 1,1,1,1 | 9.606 | 2.607 | 0.702 | 4.89 | 10.47 | 0.0754 | 2.99 | 0.286 | 6.00 | 0.286 | 0.110 | 4.52 |
+| tt125 | 1,1,1,1 | 8.965 | 2.345 | 0.696 | 5.46 | 11.85 | 0.0843 | 3.46 | 0.292 | 3.39 | 0.270 | 0.123 | 5.06 |
+| ss125 | 2,3,1,1 | 7.025 | 2.292 | 0.702 | 5.47 | 11.85 | 0.0874 | 3.52 | 0.295 | 2.75 | 0.245 | 0.116 | 5.25 |
+| ssm40 | 2,3,1,1 | 7.383 | 2.592 | 0.704 | 4.74 | 10.17 | 0.0783 | 3.09 | 0.290 | 5.56 | 0.267 | 0.107 | 4.70 |
+| ffm40 | 1,1,1,1 | 12.271 | 2.688 | 0.693 | 5.02 | 10.60 | 0.0771 | 3.01 | 0.284 | 6.76 | 0.433 | 0.115 | 4.63 |
+| ff125 | 1,1,1,1 | 11.254 | 2.419 | 0.685 | 5.71 | 12.46 | 0.0870 | 3.63 | 0.291 | 3.99 | 0.404 | 0.135 | 5.22 |
 
 The duty judged at each corner's own point (duty alone, a quarter of the root's rise):
 4.92 % at tt 25 C (ttown), 2.78 % at ss 125 C (ssown) and 6.81 % at ff -40 C (ffown).
@@ -311,22 +347,22 @@ Band step over fine span at every band, and the least overlap, from the sweep ta
 
 | point | tap | band step / fine span, min .. max over bands 0..62 | overlap min |
 |---|---|---|---|
-| tt25 | 0 | 0.255 .. 0.301 (band 0) | 0.699 |
-| ttm40 | 0 | 0.252 .. 0.298 (band 0) | 0.702 |
-| tt125 | 0 | 0.268 .. 0.304 (band 2) | 0.696 |
-| ss125 | 0 | 0.265 .. 0.297 (band 18) | 0.703 |
-| ss125 | 2 | 0.267 .. 0.298 (band 0) | 0.702 |
-| ssm40 | 0 | 0.264 .. 0.294 (band 0) | 0.706 |
-| ssm40 | 2 | 0.267 .. 0.296 (band 0) | 0.704 |
-| ffm40 | 0 | 0.254 .. 0.307 (band 0) | 0.693 |
-| ff125 | 0 | 0.258 .. 0.315 (band 0) | 0.685 |
+| tt25 | 1 | 0.255 .. 0.301 (band 0) | 0.699 |
+| ttm40 | 1 | 0.252 .. 0.298 (band 0) | 0.702 |
+| tt125 | 1 | 0.268 .. 0.304 (band 2) | 0.696 |
+| ss125 | 1 | 0.265 .. 0.297 (band 18) | 0.703 |
+| ss125 | 3 | 0.267 .. 0.298 (band 0) | 0.702 |
+| ssm40 | 1 | 0.264 .. 0.294 (band 0) | 0.706 |
+| ssm40 | 3 | 0.267 .. 0.296 (band 0) | 0.704 |
+| ffm40 | 1 | 0.254 .. 0.307 (band 0) | 0.693 |
+| ff125 | 1 | 0.258 .. 0.315 (band 0) | 0.685 |
 
 The period at fine 64 lies within 0.05 % of the midpoint of fine 0 and 128 at the three
 bands run at every point, so the period is linear in the fine code.
 
 What the tables show:
 - **R1 is met with the real regulator.** f_high >= 6.3 GHz at every point with the taps
-  chosen (least 7.025 GHz: ss 125 C, tap 0, chosen at 0.735 V). f_low <= 2.85 GHz at
+  chosen (least 7.025 GHz: ss 125 C, tap 1, chosen at 0.735 V). f_low <= 2.85 GHz at
   every point (highest 2.688 GHz: ff -40 C).
 - **R2 is met.** The fine span at 3 GHz is 4.74 to 5.71 % (>= 3.7). The fine unit at
   6 GHz is 0.075 to 0.087 % (<= 0.09; the second pass missed it at ss 125 C with 0.0925 %).
@@ -362,7 +398,7 @@ runs above (ttm40, tt125, ssm40, ss125, ffm40, ff125), linked as the script's ru
 ![dco tuning](../plots/dco_tuning.png)
 
 The logic bench's DCO parameter sets (`benches/logic/dco_sets.h`) are typed in from
-tt25 (tap 0), ss125 (tap 2) and ffm40 (tap 0), with kv and kt from their power-up and end
+tt25 (tap 1), ss125 (tap 3) and ffm40 (tap 1), with kv and kt from their power-up and end
 points and the other temperatures' runs. With them the logic bench (`python3
 benches/logic.py`) printed failures = 0 and band_fail_flagged = 1; its cold starts put the
 fine start 4.7 (tt), 3.4 (ss) and 4.9 (ff) units from the target (limit 6).
@@ -390,7 +426,7 @@ points' period (1/f linear in band), and the last two periods are timed on the r
 at 45 steps a period of band 0, fine 0. A reference transient with no offsets runs the same
 deck, so that you can compare each seed with it. Where the power-up points choose two taps,
 f_high is taken at the lowest and f_low at the highest, one transient a seed at each; at
-tt all four points choose tap 0.
+tt all four points chose tap 1 with the four-tap regulator.
 
 The bench prints a line a seed (`# seed k: ...`, and `# reference: ...`), the seed of each
 worst figure, and these figures, none of which is a row:
@@ -439,9 +475,11 @@ What the run shows:
 
 The seeds run at tt alone. If f_low moved by the same ratio at ff -40 C, where it is
 2.688 GHz without offsets (run ffm40), seed 26 (+12.0 %) would put it at 3.01 GHz, above the
-3.0 GHz row. That is an estimate, not a run. At ff every power-up point already chooses
-tap 0, so the tap cannot take a fast die's f_low back down. A slow die's f_high, by
-contrast, is partly restored at power-up, where a lower f picks a higher tap.
+3.0 GHz row. That is an estimate, not a run. With the four-tap regulator every power-up
+point at ff chose its lowest tap (0.72 of vdd), so the tap could not take a fast die's
+f_low back down; the fifth tap, 0.68 of vdd, is there for it (design review G1, G7; see
+"The range seeds"). A slow die's f_high, by contrast, is partly restored at power-up,
+where a lower f picks a higher tap.
 
 ### Cost of the seeds
 
@@ -450,14 +488,197 @@ each on average, on the shared machine (load about 6 on 8 cores), two at a time.
 add 656 core-seconds to the own point's run at tt (833 core-seconds in all, against 143
 for ttown). CI's whole run, about 19,400 core-seconds, so grows by about 3 %.
 
+## The range seeds
+
+The range is thin at both ends over mismatch (design review G1): with the four-tap
+regulator the worst of 32 seeds reached f_low 2.998 GHz at ff -40 C and fell to f_high
+6.19 GHz at ss 125 C. The range seeds check the range rows over mismatch with the five-tap
+regulator, each seed at the tap that its own power-up picks. They are a make target whose
+results are recorded; CI runs a short fixed set of them (G6).
+
+### What a seed runs
+
+Each point runs on the corner's models and passives at one temperature:
+
+| Point | Corner, temperature | End judged | Code |
+|---|---|---|---|
+| `tt_m40c` | tt_0p70_25c, -40 C | f_low, against range_low (<= 3.0 GHz) and the budget 2.85 GHz | band 63, fine 128 |
+| `ff_m40c` | ff_0p735_m40c, -40 C | f_low | band 63, fine 128 |
+| `ss_125c` | ss_0p665_125c, 125 C | f_high, against range_high (>= 6.0 GHz) and the budget 6.3 GHz | band 0, fine 0 |
+
+A seed is the bench's fixed mismatch seed (1..32, 15 mV sigma of `delvtrand` on each of
+the regulator's, the DCO's and the buffer's devices, `benches/mismatch.py`), the same die
+at every point and run, simulated unmerged. For each seed the bench:
+
+1. **Finds its tap at both power-up points** that bound the tap, 0.735 V, -40 C (the
+   fastest ring: the lowest tap) and 0.665 V, 125 C (the slowest: the highest). The tap is
+   the sequencer's, the lowest at which f(band 0, fine 0) reaches F_thr, else the highest.
+   The search (`tap_search`) starts at the nominal die's tap and runs one 1.2 ns power-up
+   transient a tap tried: down while the tap reaches F_thr, up while it does not. Since f
+   rises with the tap this equals running all five, in fewer transients unless the search
+   walks the whole way (seed 2 below took four); a seed whose f does not rise with the tap
+   stops the run.
+2. **Measures its end at the operating point** (the corner's vdd, the point's temperature)
+   at two taps, one transient each (one where they are equal):
+   - **own**: the tap of the power-up at the point's own temperature, 0.735 V, -40 C for
+     f_low, 0.665 V, 125 C for f_high;
+   - **worst**: of the two power-up points' taps, the worse for the end: the higher for
+     f_low, the lower for f_high.
+
+The two taps answer two questions. The own tap is a tile that powered up where it runs.
+The worst tap is the rule the range rows apply to the nominal die, which the bench judges
+at the worst tap over the four power-up points (f_high at the lowest chosen tap, f_low at
+the highest), since the tap chosen at power-up stays while vdd and temperature move
+("Choosing the tap"). G1's failing cases were taken that way (f_high at ss 125 C at the
+lowest tap). The own tap is the kinder of the two at both ends: a die powered up cold
+takes the lowest tap, which is the best for f_low, and one powered up hot takes the
+highest, the best for f_high. So judge the range by the worst tap; the own tap shows how
+much of the margin depends on where the tile powers up.
+
+### Running the seeds
+
+```
+make seeds                                      # the 32 seeds at the three points
+make seeds SEEDS=2 SEED_AT=ss_125c               # a smoke run: seeds 1 and 2 at one point
+make seeds SEED_LIST=16,26 SEED_AT=ff_m40c        # chosen seeds
+```
+
+`make seeds` runs `python3 benches/dco.py --seeds-at tt_m40c,ff_m40c,ss_125c --seeds 32
+--folder build/run/dco/seeds --doc doc/dco_range_seeds.md`. Each point has its own run
+folder, `build/run/dco/seeds/<point>`, and two ngspice runs go at a time (a seed's runs
+one after another). At each point it first runs the nominal die (merged): the power-up
+deck at both power-up points (`pu_*`), the end points at the taps they chose (`ends_t*`)
+and the end at each of them (`send_ref_t*`), which set each seed's search start and its
+period guess (1.5 times the nominal period at the nearest tap). Then it runs the seeds.
+
+It prints a line a seed (`# range seed k at <point>: ...`: the tap and the f of every
+tap tried at each power-up point, the end at each tap and vreg there), a line for the
+nominal die (`# range reference ...`), then for each tap rule the mean, sigma (n - 1),
+mean - 3 sigma, mean + 3 sigma and the worst seed, and whether the worst seed and the
+three-sigma tail hold the row and the budget, and these figures:
+
+| Figure | Meaning |
+|---|---|
+| `<point>_seeds` | seeds run |
+| `<point>_seed_f_low_max_ghz`, `_seed` | highest f_low at the worst tap, and its seed (`f_high_min` at ss 125 C) |
+| `<point>_seed_own_f_low_max_ghz`, `_seed` | the same at the own tap |
+
+It writes `range_seeds.csv` in each point's folder and the page `doc/dco_range_seeds.md`,
+which says that it is generated and by which command: each seed's taps and ends, the
+statistics against the limits' exact rows (read from the locked limits file: range_low
+f_low <= 3.0 GHz, range_high f_high >= 6.0 GHz) and the architecture's budgets (2.85 and
+6.3 GHz), the worst seeds by number, and the cost by deck. A run of fewer seeds or points
+says so at its top; its mean and sigma are not the three-sigma result.
+
+### CI's short set
+
+Where signoff runs the bench at a point's corner and temperature (its whole sweep, not the
+own point; `own_point` tells them apart), the bench runs the seeds of `SHORT_SEEDS` there
+after the sweep, from the nominal die's power-up taps and end points of that same run,
+and prints, beside every figure it printed before:
+
+| Figure | Meaning |
+|---|---|
+| `range_seeds` | seeds of the short set run at this point |
+| `range_seed_f_low_max_ghz`, `range_seed_f_low_max_seed` | highest f_low at the worst tap, and its seed (tt -40 C, ff -40 C) |
+| `range_seed_f_high_min_ghz`, `range_seed_f_high_min_seed` | least f_high at the worst tap, and its seed (ss 125 C) |
+| `range_seed_own_...` | the same at the own tap |
+| `range_seed_core_s` | core-seconds of the short set |
+
+Its decks count under the kinds `range-seed-power-up` and `range-seed-end` in the cost by
+deck. None of these figures is a row.
+
+How the set is chosen: the short set is the few worst seeds by number at each point, from
+`make seeds`'s results at the worst tap (the page lists the `SHORT_COUNT` = 2 worst of
+each point as a ready `SHORT_SEEDS` line). `SHORT_SEEDS_FROM` names the run they came
+from. Until `make seeds` has run with the five-tap regulator, the set is the worst of run
+ttseeds (tt 25 C, four-tap regulator): seed 26 (f_low) at tt -40 C and ff -40 C, seed 16
+(f_high) at ss 125 C, one seed a point. Seed 26 reads 2.991 GHz at ff -40 C on the
+four-tap regulator, near G1's worst of 2.998 GHz (below), but seed 16 was the slowest die
+at a fixed tap, which the worst tap at ss 125 C need not favour. After `make seeds`, copy
+its line into `SHORT_SEEDS` and `SHORT_SEEDS_FROM`, and check the cost below against the
+budget.
+
+### Results and cost
+
+Two runs with the five-tap regulator (its netlist as of 2026-12-22, 18:13; the other
+blocks as on this page), on an otherwise idle machine, two ngspice runs at a time:
+
+```
+python3 benches/dco.py --corner tt_0p70_25c --temp -40 --folder build/run/dco/d_ttm40    # d_ttm40
+make seeds SEEDS=2 SEED_AT=ss_125c SEED_DIR=build/run/dco/seeds_smoke \
+    SEED_DOC=build/run/dco/seeds_smoke/dco_range_seeds.md                                # seeds_smoke
+```
+
+**d_ttm40**, the bench at tt -40 C with CI's short set (seed 26): all four power-up points
+chose tap 0 (0.68 of vdd; f(band 0, fine 0) 7.85 GHz at 0.665 V, 125 C, the closest to
+F_thr). Against run ttm40 (four-tap regulator, tap 1):
+
+| Figure | ttm40 (tap 1) | d_ttm40 (tap 0) |
+|---|---|---|
+| f_high_ghz | 9.606 | 8.744 |
+| f_low_ghz | 2.607 | 2.499 |
+| overlap_min | 0.702 | 0.701 |
+| fine_span_3g_pct, fine_span_6g_pct | 4.89, 10.47 | 4.90, 10.99 |
+| fine_unit_6g_pct | 0.0754 | 0.0777 |
+| band_to_span_6g | 0.286 | 0.286 |
+| duty_err_pct | 6.00 | 5.86 |
+| dco_power_mw, buf_power_mw | 0.286, 0.110 | 0.233, 0.112 |
+| steps | 41,410 | 43,839 |
+
+Seed 26 took tap 0 at both power-up points and read f_low 2.860 GHz
+(`range_seed_f_low_max_ghz = 2.8603`, vreg 0.501 V against the nominal 0.479 V); on the
+four-tap regulator at 0.72 of vdd it read 2.939 GHz at tt -40 C and 2.991 GHz at ff -40 C
+(plumbing runs on a scratch copy of that regulator with an unconnected third tap line,
+outside the project). The short set cost 9 core-seconds (3 transients, 1,247 steps) of
+the run's 113.
+
+**seeds_smoke**, seeds 1 and 2 at ss 125 C (a smoke run, not the three-sigma result):
+
+| Die | Tap at 0.735 V, -40 C | Tap at 0.665 V, 125 C | f_high at own tap (GHz) | f_high at worst tap (GHz) |
+|---|---|---|---|---|
+| nominal | 0 | 3 | 7.949 | 6.536 |
+| seed 1 | 1 | 4 | 7.802 | 6.422 |
+| seed 2 | 0 | 1 | 7.975 | 7.514 |
+
+At the worst tap the nominal ss die falls to 6.54 GHz at 125 C, against 7.025 GHz with
+the four-tap regulator (run ss125): a die that powers up at 0.735 V, -40 C now takes tap
+0, where it still counts 7.97 GHz, over F_thr = 7.6 GHz. Seed 1 reads 6.42 GHz, 0.12 GHz
+above the 6.3 GHz budget. So the fifth tap, which G1 needs at the low end, takes margin
+from the high end while F_thr stays 3 % short of the worst-case fall ("Choosing the tap").
+The run took 66 core-seconds: 34 for the nominal die, 31 for the two seeds (9 power-up
+transients, seed 2's search walking from tap 3 down to tap 0 at 0.665 V, 125 C, and 4 end
+transients).
+
+**Cost of `make seeds`.** A seed cost 9 core-seconds at tt -40 C (two power-up transients
+and one end; a seed whose power-up at 0.665 V, 125 C misses F_thr at tap 0, 3 % above it
+at tt, tries tap 1 too and may need a second end, up to about 15) and 15 on average at ss
+125 C, and a point's nominal die 34. Taking ff -40 C as tt's cheaper case (its power-up
+stays well above F_thr at tap 0: an estimate, not run), the 32 seeds at the three points
+should take about 1,300 core-seconds and 11 minutes of wall time on an idle machine, and
+up to about 1.8 times the core-seconds on a loaded one.
+
+**CI.** The short set adds about 9 core-seconds a seed at tt and ff and 15 at ss on this
+machine, so about 35 for today's one seed a point and about 70 for two; the fifth tap adds
+a transient to each of the power-up decks (a quarter more of their 204 core-seconds in the
+CI run of cbcbdc9). On that run's machine (1,732 core-seconds for the nine runs, about 1.8
+times this machine's idle cost) two seeds a point would bring the bench to about 1,910
+core-seconds against its 2,000: they fit, with little room. Three a point would leave
+about 30.
+
 ## Open items
 
 - **Duty at ff -40 C**: 6.81 % at 3 GHz against the 5 % stretch row (and 4.92 % at
   tt 25 C, within it by 0.08 points). See "The duty error grows with the band".
 - **F_thr** is 3 % short of the worst-case fall with the nmos bank (7.83 GHz needed).
-- **Mismatch at the other corners.** The seeds run at tt 25 C alone (Lartic architecture,
-  "Benches", dco row). Scaled to ff -40 C, the worst seed's f_low would be 3.01 GHz, over
-  the 3.0 GHz row (see "Mismatch seeds at the typical corner"); no seed has been run there.
+- **The range at three sigma of mismatch (G1).** `make seeds` (see "The range seeds") has
+  not run its 32 seeds at the three points with the five-tap regulator. CI's short set is
+  the worst of the four-tap run ttseeds until it has.
+- **f_high at the lowest tap.** With tap 0 the nominal ss die powered up at 0.735 V,
+  -40 C reads 6.54 GHz at 125 C, and seed 1 6.42 GHz (run seeds_smoke), against the
+  6.3 GHz budget: F_thr is short of the worst-case fall (above), and the fifth tap lets
+  more dies take the lowest tap. With G1's 6.9 % sigma, mean - 3 sigma at the worst tap
+  would fall near 5.2 GHz, under the 6.0 GHz row (an estimate until `make seeds` runs).
 - **The least-overlap pair under mismatch.** Each seed runs bands 0 and 1 only, the
   nominal least-overlap pair at tt 25 C; another pair could overlap less on some seed.
 - **Single-unit fine steps** (the DNL of one unit) were not measured; the unit printed is
@@ -466,7 +687,8 @@ for ttown). CI's whole run, about 19,400 core-seconds, so grows by about 3 %.
   N steps a period. The end points run at 3 ps, so f(band 0, fine 0) is read about
   0.15 % low at tt and 0.3 % low at ff. The figure is conservative.
 - **The power-up decks repeat.** The four power-up decks do not depend on the run's
-  temperature, so sign-off runs the same sixteen transients in all three runs of a corner.
+  temperature, so sign-off runs the same twenty transients (four points, five taps) in all
+  three runs of a corner.
 
 ## Design failures
 

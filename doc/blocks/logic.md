@@ -5,13 +5,15 @@ analog blocks and checks, case by case, what the logic must do: start up, search
 take and refuse register writes, relock after every ratio step, hold lock through a supply
 move and count the monitor's window. It runs the DCO with the dco bench's figures at tt,
 ss and ff, and once with a DCO whose range misses N = 24, so that one band search must fail
-and be flagged. It also runs the Icarus reset test of `lartic_ctrl`. You run it with
+and be flagged. Three more dies check the regulator's tap: one that no tap serves, a fast
+one that needs the 0.68 tap, and two whose low end is out of reach at their tap. It also
+runs the Icarus reset test of `lartic_ctrl`. You run it with
 
     python3 benches/logic.py
 
 It builds `lartic_ctrl` with Verilator (the modules under `rtl/` are found by name), runs
 every case on one core, and prints one line a case as it ends, then its figures. A full
-run takes about 40 s with the build.
+run takes about 40 s with the build (39 s, 3 707 342 reference cycles).
 
 | File | What it is |
 |---|---|
@@ -20,7 +22,7 @@ run takes about 40 s with the build.
 | `benches/logic/dco_sets.h` | the DCO parameter sets, with their sources |
 | `benches/logic/logic_bench.cpp` | the cases |
 | `tests/logic/test_logic.py` | tests of the tally, the listed misses and the reset test's reading |
-| `tests/logic/test_plant.py` | builds the plant around `stand_ctrl.sv`, a stand-in whose outputs the bus sets, and runs `plant_check.cpp`: known answers for the DCO tables and tap gain, the ppm measure (both signs), the monitor count, the divider's duty at M = 7, the detector's sign, kv and tau_ref |
+| `tests/logic/test_plant.py` | builds the plant around `stand_ctrl.sv`, a stand-in whose outputs the bus sets, and runs `plant_check.cpp`: known answers for the DCO tables and tap gains (the 0.68 tap too, and a tap code of 5..7 counted), the ppm measure (both signs), the monitor count, the divider's duty at M = 7, the detector's sign, kv and tau_ref |
 
 You run the tests with `python3 -m pytest -q tests/logic` (about 10 s; it needs Verilator).
 
@@ -33,8 +35,8 @@ edges between reference edges and the overflow counter sees each falling q[3].
 
 | Block | Model |
 |---|---|
-| DCO | period linear in the fine code between the set's band tables at fine 0 and fine 128 (band code from `band_o`, fine code from `code_o`), times the tap's gain, (1 + kv (v_ref − vdd_corner)) and (1 + kt (T − T_corner)); stopped while `reg_en_o` is low |
-| Regulator | its reference v_ref follows vdd through tau_ref, or at once while `byp_o` is high; 0 while `reg_en_o` is low |
+| DCO | period linear in the fine code between the set's band tables at fine 0 and fine 128 (band code from `band_o`, fine code from `code_o`), times the tap's gain over the table tap's, (1 + kv (v_ref − vdd_corner)) and (1 + kt (T − T_corner)); stopped while `reg_en_o` is low |
+| Regulator | five taps, vdd × (0.68 + 0.04 vtrim), from `vtrim_o`; a code of 5..7 is never driven, and the bench counts any such cycle against the invariants; its reference v_ref follows vdd through tau_ref, or at once while `byp_o` is high; 0 while `reg_en_o` is low |
 | Dividers | ideal phase accumulator: ÷2 then ÷M (M = `m_o` at the release), out high floor(M/2) of M; held at zero while `div_rst_o` is high, started 30 ps after the reference edge that drops it |
 | Detector | fb's level 1.5 ps after the reference's rising edge (1 = fb rose first, early), to the logic's `early_i` at that edge; 0.2 ps rms of white fb phase noise a cycle |
 | Monitor front end | DCO/2 edges counted while `mon_en_o` is high, cleared by `mon_clr_o`; `mon_q_i` is the count mod 16 |
@@ -46,19 +48,28 @@ that it matches `code_o`.
 ## DCO parameter sets
 
 Each set holds f at fine 0 and fine 128 for all 64 bands, from the dco bench's sweep at the
-tap the sequencer chooses, typed in from the CI run of 2026-12-20. Between fine 0 and 128
-the period is linear in the code: at the sweep's fine-64 points this is within 0.02 %.
+tap the four-tap sequencer chose, typed in from the dco bench's runs tt25, ss125 and ffm40
+of 2026-12-21. Between fine 0 and 128 the period is linear in the code: at the sweep's
+fine-64 points this is within 0.02 %. Taps are numbered as the five-tap regulator numbers
+them: tap 0 is 0.68 of vdd, tap 1 is 0.72 (the four-tap regulator's tap 0), up to tap 4,
+0.84.
 
-| Set | Source (dco bench, CI run of 2026-12-20) | Table tap | Tap gains (taps 0..3) | kv (/V of vdd) | kt (/C) | tau_ref |
+| Set | Source (dco bench, 2026-12-21) | Table tap | Tap gains (taps 0..4) | kv (/V of vdd) | kt (/C) | tau_ref |
 |---|---|---|---|---|---|---|
-| tt | tt_0p70_25c, sweep at tap 0 | 0 | 1, 1.073, 1.144, 1.210 | 2.04 | −4.48e-4 | 8.17 µs |
-| ss | ss_0p665_125c, sweep at tap 2 | 2 | 0.882, 0.942, 1, 1.056 | 1.75 | −6.28e-4 | 11.76 µs |
-| ff | ff_0p735_m40c, sweep at tap 0 | 0 | 1, 1.076, 1.147, 1.214 | 2.10 | −5.23e-4 | 5.23 µs |
-| tt_cut | tt, with 93.9 ps of period added at tap 0 | 0 | as tt | as tt | as tt | as tt |
+| tt | run tt25, sweep at 0.72 | 1 | 0.925 (estimate), 1, 1.073, 1.143, 1.209 | 2.03 | −4.24e-4 | 8.17 µs |
+| ss | run ss125, sweep at 0.80 | 3 | 0.823 (estimate), 0.883, 0.942, 1, 1.056 | 1.73 | −6.04e-4 | 11.76 µs |
+| ff | run ffm40, sweep at 0.72 | 1 | 0.922 (estimate), 1, 1.075, 1.146, 1.213 | 2.09 | −5.02e-4 | 5.23 µs |
+| tt_cut | tt, with 93.9 ps of period added at the table tap | 1 | as tt | as tt | as tt | as tt |
+| ff_fast | ff, every f × 1.14 | 1 | as ff | as ff | as ff | as ff |
+| ff_fastest | ff, every f × 1.25 | 1 | as ff | as ff | as ff | as ff |
+| ss_short_bank | ss, every period's distance from band 0, fine 0 halved | 3 | as ss | as ss | as ss | as ss |
 
 - Tap gains come from the power-up runs at band 0, fine 0: at ss 0.665 V 125 C, at ff
   0.735 V −40 C, and at tt the geometric mean of the four crossings (0.665 and 0.735 V,
-  −40 and 125 C).
+  −40 and 125 C). The 0.68 tap's gain is an estimate, until the dco bench's run with the
+  five-tap regulator: the step from 0.72 to 0.76 extrapolated one tap down,
+  r(0.68, 0.72) = r(0.72, 0.76)² / r(0.76, 0.80). With it the tt and ff sets start at the
+  0.68 tap (band 0, fine 0 at 8.49 and 11.35 GHz, above 7.6), ss stays at 0.80.
 - kv comes from the same runs at 0.665 and 0.735 V: about 1.8 to 2.3 % of f for 10 mV of
   vdd, more than the 1.4 % the design review's R6 assumed.
 - kt comes from band 0, fine 0 at the corner's two temperature ends (runs `..._temp_-40`
@@ -66,9 +77,16 @@ the period is linear in the code: at the sweep's fine-64 points this is within 0
 - tau_ref is the regulator's R_f = 3.8 MΩ times C_f = 2.15 pF, with the corner's passive
   spread.
 - tt_cut stands for a band bank whose fixed load is too large: band 0, fine 0 at the top
-  tap falls to 5.85 GHz. No tap reaches the 7.6 GHz tap threshold, so the sequencer takes
-  the top tap and sets tap_flag, N = 24 (6.0 GHz) is out of reach, and N = 22 lies within
-  band 0's fine reach (fine 93).
+  tap falls to 5.96 GHz. No tap reaches the 7.6 GHz tap threshold, so the sequencer takes
+  the top tap (4) and sets tap_flag, N = 24 (6.0 GHz) is out of reach, and N = 22 lies
+  within band 0's fine reach.
+- ff_fast is a fast die at ff −40 C: the mean + 3 sigma of the dco bench's 32 mismatch
+  seeds there (sigma 4.6 % of f, design review G1). Band 63, fine 128 runs at 3.06 GHz at
+  the 0.72 tap, so N = 12 needs the 0.68 tap, where it runs at 2.82 GHz.
+- ff_fastest is 25 % fast: even at the 0.68 tap band 63, fine 128 runs at 3.10 GHz.
+- ss_short_bank has half the band bank's capacitance: band 0 is as ss, so the tap stays
+  0.80, where band 63, fine 128 runs at 3.56 GHz; the 0.68 tap would give 2.93 GHz, but the
+  tap rule judges band 0 alone (design review G7).
 
 ## Cases
 
@@ -81,7 +99,7 @@ cycles for lock; a relock that never came prints as 99999 cycles.
 
 | Case | What it does | Passes when |
 |---|---|---|
-| `cold_start` | reset; the sequencer runs from reset (CTRL.enable resets to 1); STATUS read each cycle until the search is done; the band table read back | done within 15 000 cycles (60 µs); the tap is the lowest whose band 0, fine 0 reaches 7.6 GHz; no band_fail; every table entry's band and fine start lies within 6 units of its target in the set |
+| `cold_start` | reset; the sequencer runs from reset (CTRL.enable resets to 1); STATUS read each cycle until the search is done; the band table and VTRIM read back | done within 15 000 cycles (60 µs); the tap is the lowest whose band 0, fine 0 reaches 7.6 GHz; low_flag as the set's band 63, fine 128 counts against 385; no band_fail; every table entry's band and fine start lies within 6 units of its target in the set |
 | `ratio_write_each_state` | in the same run, RATIO written once in each sequencer state before the search is done, then once in acquisition, settle and tracking | every early write refused with bad_write set and nothing changed; every later write relocks cleanly |
 | `band_edge` | the DCO moved before the search, so that the band nearest the target at fine 64 counts 1.5 above or below it (N = 12, 24; R2) | band found, fine start within 6 units, relock passes |
 | `ratio_steps_cold`, `ratio_steps_warm` | all 42 ordered ratio steps in one Euler circuit of the 7 ratios; warm has CTRL.warm set and every ratio visited once first, so that each has a kept code | all 42 relocks pass |
@@ -95,8 +113,11 @@ cycles for lock; a relock that never came prints as 99999 cycles.
 | `monitor_count` | in lock at every ratio, W = 32 then 64 | every count within 1 of W·N/2 (16 N over 32 cycles); no flag at T = 2 |
 | `vdd_step`, `vdd_ramp` | in lock at N = 12 and 24, vdd stepped, or ramped over 10 µs, by ±35 mV after the search; 48 µs run | locked at the end, the last 32 cycles under 500 ppm, a band hop seen |
 | `drift_relock` | vdd 35 mV above or below the search's, or temperature at the other end (ramped over 40 µs), then steps from N = 18 to every other ratio | all relocks pass |
-| `invariants` | counted over every run of the corner | m never moves while the divider runs; fine_o always the thermometer of code_o; no lock rises on a window 500 ppm or more off |
+| `invariants` | counted over every run of the corner | m never moves while the divider runs; fine_o always the thermometer of code_o; no lock rises on a window 500 ppm or more off; no tap code of 5..7 |
 | `band_fail_tt_cut` | the tt_cut set: cold start, every other ratio locked, then RATIO = 24 | band_fail is exactly N = 24's bit and the write is refused with bad_write set and nothing changed |
+| `no_tap_tt_cut` | the tt_cut set, whose band 0, fine 0 is under 7.6 GHz at every tap: cold start, then RATIO written for every ratio | taps 0, 1, 2, 3, 4 driven in turn, tap 4 kept, tap_flag set; then, at tap 4, the search flags exactly the ratios out of reach, each of them is refused, every other one locks, and the tap never moves |
+| `fast_die_ff_fast` | the ff_fast set, whose low end is above 3.0 GHz at 0.72: cold start, then every ratio | tap 0 (0.68) kept at the first window, no tap_flag, no low_flag, no band_fail, all 7 ratios lock |
+| `low_end_ss_short_bank`, `low_end_ff_fastest` | a set whose band 63, fine 128 is above 3.0 GHz at the tap the rule picks: cold start, then every ratio | the tap the rule picks from band 0 alone is kept (3 and 0) and never moves; low_flag set, tap_flag clear; the search flags exactly the ratios out of reach (N = 12, 14 and N = 12), each refused, the rest lock |
 
 ## Figures
 
@@ -132,47 +153,51 @@ lock, divider reset, tap, bypass, monitor enable, DCO GHz):
 
 ## Results
 
-These figures come from `python3 benches/logic.py` on the first complete `lartic_ctrl`
-(2026-12-20, before its first commit): 52 cases, 37 pass; 2 370 107 reference cycles;
-39.4 s with a clean build. `failures = 15` (none listed yet), `band_fail_flagged = 1`,
-`reset_unknown = 0`.
+These figures come from `python3 benches/logic.py` with the five-tap sequencer and the
+sets above (run folder `build/L/logic_after`): 56 cases, 53 pass and 3 are listed misses;
+3 707 342 reference cycles; 39 s with a clean build. `failures = 0`,
+`band_fail_flagged = 1`, `reset_unknown = 0`.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| cold_start: search done after enable; tap; worst fine start | 13 272 cycles; tap 0; +5.7 units | 13 710; tap 2; +2.7 | 13 272; tap 0; +3.1 |
-| ratio_write_each_state | pass | pass | pass |
-| band_edge: worst fine start; worst relock | +4.2 units; 229 cycles | +2.9; 164 | +4.7; 218 |
-| ratio_steps_cold: worst relock; steps over 180 | 238 cycles (24 → 14); 24 | 195 (18 → 16); 15 | 214 (18 → 14); 2 |
-| ratio_steps_warm: worst relock; steps over 180 | 183 (14 → 20); 1 | 157; 0 | 155; 0 |
-| research | pass | pass | pass |
-| bad_writes (16 kinds) | pass | pass | pass |
-| ratio_write_monitor: flags; worst relock | 0; 193 | 0; 203 | 0; 200 |
-| monitor_count, W = 32: N = 12 .. 24 | 191 .. 384 | 191 .. 384 | 191 .. 383 |
-| vdd_step, vdd_ramp | pass; N = 12 step loses lock for about 2 800 cycles and regains it | pass, lock held | pass; N = 12 step and ramp lose lock for about 2 600 to 3 100 cycles and regain it |
-| residual: relocks over 250 of 108; worst | **48; 1 787 cycles** | **49; 1 730** | **48; 1 648** |
-| residual_far_phase: over 250 of 108 | **59** | **61** | **52** |
-| kept_stale: over 250 of 36 | **4, all at N = 12, ±16 units** | **4, same** | **4, same** |
-| kept_stale_far_phase: over 250 of 36 | **21** | **21** | **21** |
-| drift_relock: over 250 of 18; worst | **18; 1 381** | **18; 3 never locked in 2 000** | **18; 1 never locked** |
+| cold_start: search done after enable; tap; low end's count; worst fine start | 13 341 cycles; tap 0; 293 counts; +2.8 units | 13 998; tap 3; 293; +3.4 | 13 341; tap 0; 317; +2.7 |
+| ratio_write_each_state: early writes refused | 5 of 5 states | 5 of 5 | 5 of 5 |
+| band_edge: worst fine start; worst relock | +4.4 units; 134 cycles | +4.6; 129 | +4.5; 127 |
+| ratio_steps_cold, ratio_steps_warm: worst relock | 140, 141 cycles | 144, 147 | 147, 137 |
+| residual, residual_far_phase: worst relock | 144, 165 | 148, 171 | 150, 172 |
+| kept_stale, kept_stale_far_phase: worst relock | 142, 154 | 147, 172 | 145, 154 |
+| research, bad_writes (16 kinds) | pass | pass | pass |
+| ratio_write_monitor: flags; worst relock | 0; 147 | 0; 143 | 0; 138 |
+| monitor_count, W = 32: N = 12 .. 24 | 191 .. 384 | 192 .. 384 | 191 .. 383 |
+| vdd_step: sub-cases unlocked over 250 cycles; longest | **14 of 14; 381 .. 2 107** (listed) | **12 of 14; 135 .. 1 154** (listed) | **14 of 14; 1 033 .. 1 998** (listed) |
+| vdd_ramp: longest unlocked | 115 cycles (N = 12, +35 mV) | 0 | 0 |
+| drift_relock: worst relock; over 180 | 204 cycles (18 → 12, +35 mV); 2 | 133; 0 | 139; 0 |
 | invariants | pass | pass | pass |
-| band_fail_tt_cut | pass: band_fail 0x40, tap_flag 1, RATIO 24 refused | | |
 
-What fails, from `relock.csv`:
+| Die | Case | Result |
+|---|---|---|
+| tt_cut | `band_fail_tt_cut` | band_fail 0x40 (N = 24), tap_flag 1; RATIO 24 refused, nothing changed |
+| tt_cut | `no_tap_tt_cut` | band 0, fine 0 at 4.56 .. 5.96 GHz over taps 0..4; taps 0, 1, 2, 3, 4 driven, 4 kept, tap_flag 1, low_flag 0; search done after 14 284 cycles; then N = 24 refused, the 6 others lock (worst 142 cycles), tap 4 throughout |
+| ff_fast | `fast_die_ff_fast` | low end 3.063 GHz at 0.72, 2.824 at 0.68; tap 0 kept at the first window, low_flag 0 (362 counts); all 7 ratios lock (worst 138 cycles) |
+| ss_short_bank | `low_end_ss_short_bank` | low end 3.559 GHz at tap 3 (456 counts), 2.928 at 0.68; taps 0..3 driven, 3 kept, low_flag 1; band_fail 0x03, N = 12 and 14 refused, the 5 others lock (worst 138) |
+| ff_fastest | `low_end_ff_fastest` | low end 3.096 GHz at tap 0 (396 counts); tap 0 kept, low_flag 1; band_fail 0x01, N = 12 refused, the 6 others lock (worst 133) |
 
-- **residual**: a cold relock takes 148 to 230 cycles at N = 24 from a start within
-  ±10 units, and over 250 beyond about ±12 units at both ratios; a few starts take over
-  1 000 cycles (N = 12, +22 units). With 20 units or more the acquisition gear slips
-  cycles for hundreds of cycles before the settle gear.
-- **kept_stale**: a warm start at N = 24 relocks within 250 cycles for every staleness;
-  at N = 12 a kept code 16 units stale takes 328 to 1 654 cycles.
-- **far phase**: with fb 1000 ps off at the first edge, a warm start takes over 250
-  cycles even from a fresh kept code: the warm path has no phase pull-in. The divider is
-  released on a reference edge, so its first edge sits near its natural release phase;
-  these cases stand for a divider whose first edge comes late.
-- **drift_relock**: after vdd moves 35 mV, or the temperature goes to the other end, a
-  step to another ratio starts from that ratio's band as the search left it, 2 to 4 bands
-  off. The loop then needs band hops in acquisition and takes 445 to 1 937 cycles, or does
-  not lock within 2 000.
+The ss set keeps its tap (0.80), and every ss figure equals the four-tap logic's to the
+cycle but the start-up, which is 288 cycles longer: one more tap window (217 cycles) and
+the low end's (71). The tt and ff sets now start at the 0.68 tap with its estimated gain,
+so each ratio sits in another band (tt N = 12: band 43 against 49) and their figures
+moved. A copy of the sets whose 0.68 tap reaches no DCO (its gain set to 0.6, run
+`build/L/oldtap`) keeps tt and ff at 0.72 and gives every tt and ff figure of the
+four-tap logic again, with 5 states seen instead of 4.
+
+Before the fifth tap (run `build/L/logic_before`), the step cases read tt 581 .. 2 077
+and ff 1 076 .. 2 237 cycles, every ramp held lock, and drift_relock's worst was
+135 / 133 / 133 cycles. The step cases stay listed in `signoff/pending` (design review
+E2, G4, G8). With the regulator's bias path zeroed in a copy of the sets (G8's ideal
+outcome, run `build/L/zero_after`), 3 / 1 / 10 of 14 step sub-cases stay unlocked over
+250 cycles at tt / ss / ff, worst 1 923 (N = 12, −35 mV) / 1 621 (N = 12, +35 mV) /
+2 073 (N = 14, +35 mV); at four taps (run `build/L/zero_before`) 4 / 1 / 13 of 14, worst
+2 372 / 1 621 / 2 170.
 
 ## What the bench does not model
 
@@ -181,3 +206,5 @@ What fails, from `relock.csv`:
 - The ripple counter has no delay between its bits, and the detector has no metastable
   zone; the dividers and the detector have no jitter beyond the white fb phase noise.
 - The regulator's reference is one RC; its PSRR at the reference rate is taken as ideal.
+- A tap scales every band and fine code alike, and the 0.68 tap's gain is an estimate
+  until the dco bench's run with the five-tap regulator.

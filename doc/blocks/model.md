@@ -86,7 +86,7 @@ can rerun with `ngspice -b`.
 
 | Quantity | Run (deck) | Points |
 |---|---|---|
-| tap | `pu_<vdd>_<temp>.sp`, the dco bench's power-up deck: f(band 0, fine 0) at each tap, the lowest tap at 7.6 GHz or faster | 4 |
+| tap | `pu_<vdd>_<temp>.sp`, the dco bench's power-up deck: f(band 0, fine 0) at each of the five taps (vreg = vdd x (0.68 + 0.04 x tap), lines vtrim0..2), the lowest tap at 7.6 GHz or faster | 5 |
 | bands near 6.0 and 3.0 GHz | `ends_t<tap>.sp`, the dco bench's end points, 1/f taken linear in band | 4 |
 | DCO at N = 24 and N = 12 | `fit_n<N>_<vdd>mv.sp`: five bands around the target's, fine 0, 64 and 128, one PWL transient each at vdd − 35 mV, vdd and vdd + 35 mV (tap held); f and mean vreg from 4 periods after 2 of settling | 45 a target |
 | divider delays | `chain_m12.sp`, the divider bench's chain at M = 12: tap at 6.0 GHz from a 10 ps source, div2 then divp, 0.5 fF on out and outb | t_div2 (tap to DCO/2), t_divp (DCO/2 to fb) |
@@ -309,7 +309,7 @@ Commands (run one after another, at most two ngspice processes each):
 
 | Figure | tt_0p70_25c | ss_0p665_125c | ff_0p735_m40c |
 |---|---|---|---|
-| tap | 0 | 2 | 0 |
+| tap (five-tap numbering; the run had the four-tap regulator, whose tap k is tap k + 1) | 1 | 3 | 1 |
 | N = 24: f00, vnom | 8.849 GHz, 0.50346 V | 7.650 GHz, 0.52350 V | 11.835 GHz, 0.53195 V |
 | N = 24: kv, kv2 | 2.939 /V, −1.75 /V² | 2.304 /V, −1.56 /V² | 2.853 /V, −1.28 /V² |
 | N = 24: kb, kf | 0.04321, 1.2532e-3 | 0.03469, 1.0055e-3 | 0.05506, 1.5952e-3 |
@@ -437,7 +437,7 @@ ratio steps. You get `relock_ns`, the worst relock over every step and both path
 |---|---|
 | `model/lartic_model_ctrl.sv` | the d_cosim top: `lartic_ctrl` and a bus master that plays a list of register writes (`bus_writes.hex`, read by `$readmemh`) at given reference cycles, and reads STATUS on every idle cycle. Ports: `din[7:0]` = {q[3:0], rst_n, fb, early, ref}; `dout1[63:32]`, `dout0[31:0]` (at most 32 bits a port, for Icarus's shim) |
 | DCO | `model/lartic_dco.va` by `loop.dco_lines`, band, the binary delta-sigma code (`code_o`) and M (`m_o`) summed into volts from dac_bridges |
-| Regulator | ideal: vreg of the tap that `vtrim_o` selects, from the regulator's DC run at the corner; with `reg_en_o` low, the DCO runs at a tenth of f00, since its equation has no stopped ring |
+| Regulator | ideal: vreg of the tap that `vtrim_o[2:0]` selects (0..4), from the fit's power-up run at the corner; with `reg_en_o` low, or at a code the regulator never takes (5..7), the DCO runs at a tenth of f00, since its equation has no stopped ring. A run in which the logic drives 5..7 fails. `vtrim_o` is `dout0[24:22]`, then `reg_en_o`, `bypass_o`, `mon_en_o`, `mon_clr_o` at bits 25 to 28 |
 | Feedback divider | the DCO model's fb output (*The divided output*, above): ÷2, then ÷M from `m_o` (M = 6..12, high floor(M/2) of M, the first counted DCO edge after the release raises fb), cleared by `div_rst_o` |
 | Detector | `model/loop.py`'s ideal detector, 100 ps decision delay |
 | Monitor front end | XSPICE `d_jkff` ÷2 with J = K = `mon_en_o`, then a 4-bit ripple counter of `d_tff`s, each bit clocked by the one before falling; both cleared by `mon_clr_o`; q[3:0] go into the logic. The DCO's own output takes a step at each edge only while `mon_en_o` or `mon_clr_o` is high (its `mon` input) |
@@ -460,7 +460,7 @@ The model bench's fit at the corner holds two DCO sets, near N = 24 and near N =
 relock run needs one set for every ratio, so `ctrl_loop.dco_from_fit` builds it: f00 and
 kb so that 1/f, linear in band, passes through both sets' f at their middle band and fine
 64; kf the mean of the two sets' period per fine unit; kv and kv2 from band 0, fine 0 at
-the four taps of the fit's power-up run; vreg per tap from that run. The fit's divider
+the five taps of the fit's power-up run; vreg per tap from that run. The fit's divider
 delays go into fb's delay after the DCO model, its flip and decision time into the
 detector. The one set stays within 0.008 % (tt), 0.009 % (ss) and 0.022 % (ff) of both
 fit sets at their codes (`relock_dco_dev_pct`). A fit that lacks a set, or whose power-up

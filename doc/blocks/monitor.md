@@ -96,23 +96,25 @@ waveforms and VCDs are in `build/run/monitor/<corner>/n<N>`.
 ## Results
 
 The CI run of commit bfd3568 (`signoff run`, the bench as signoff runs it) gave these
-figures, but for ff at N = 12 (below). Every transient reached its stop time.
+figures, but for ff at N = 12 (below). Every transient reached its stop time. That run had
+the four-tap regulator (0.72 to 0.84 of vdd); the taps below are in the five-tap numbering
+(vreg = vdd x (0.68 + 0.04 x tap) on the lines vtrim0..2), in which its tap k is tap k + 1.
 
 | Run | Corner, N | Tap, band | Locked, +1 %, -1 % fine | Offsets measured (%) | Readings (W N/2) | Flags | count_err_max | Core-seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70_25c_ratio_12 | tt, 12 | 0, 49 | 56, 30, 83 | +0.002, +1.019, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.09 | 1,064 |
-| tt_0p70_25c_ratio_24 | tt, 24 | 0, 11 | 57, 44, 71 | +0.022, +1.062, -1.072 | 768, 776, 760 (768) | 0, 1, 1 | 0.40 | 2,478 |
-| ss_0p665_125c_ratio_12 | ss, 12 | 2, 43 | 51, 26, 76 | +0.002, +1.036, -1.012 | 384, 388, 381 (384) | 0, 1, 1 | 0.89 | 1,025 |
-| ss_0p665_125c_ratio_24 | ss, 24 | 2, 7 | 55, 42, 67 | -0.030, +1.067, -1.020 | 768, 776, 760 (768) | 0, 1, 1 | 0.50 | 1,279 |
-| f12 (outside signoff) | ff, 12 | 0, 56 | 62, 35, 89 | -0.006, +1.037, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.06 | 2,058 |
-| ff_0p735_m40c_ratio_24 | ff, 24 | 0, 17 | 74, 60, 87 | -0.015, +1.076, -1.005 | 768, 776, 761 (768) | 0, 1, 1 | 0.72 | 1,508 |
+| tt_0p70_25c_ratio_12 | tt, 12 | 1, 49 | 56, 30, 83 | +0.002, +1.019, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.09 | 1,064 |
+| tt_0p70_25c_ratio_24 | tt, 24 | 1, 11 | 57, 44, 71 | +0.022, +1.062, -1.072 | 768, 776, 760 (768) | 0, 1, 1 | 0.40 | 2,478 |
+| ss_0p665_125c_ratio_12 | ss, 12 | 3, 43 | 51, 26, 76 | +0.002, +1.036, -1.012 | 384, 388, 381 (384) | 0, 1, 1 | 0.89 | 1,025 |
+| ss_0p665_125c_ratio_24 | ss, 24 | 3, 7 | 55, 42, 67 | -0.030, +1.067, -1.020 | 768, 776, 760 (768) | 0, 1, 1 | 0.50 | 1,279 |
+| f12 (outside signoff) | ff, 12 | 1, 56 | 62, 35, 89 | -0.006, +1.037, -1.027 | 384, 388, 380 (384) | 0, 1, 1 | 0.06 | 2,058 |
+| ff_0p735_m40c_ratio_24 | ff, 24 | 1, 17 | 74, 60, 87 | -0.015, +1.076, -1.005 | 768, 776, 761 (768) | 0, 1, 1 | 0.72 | 1,508 |
 
 - Band 0, fine 0 over 16 cycles with the chosen tap: 12.2727 GHz at ff reads 393 (0.27
   from the count its measured f gives), 9.1689 GHz at tt 293 (-0.40), 7.9532 GHz at ss 255
   (0.50).
 - Mismatch at tt, N = 24: seeds 1 to 4 each read 768 at the locked code (768.17 from the
   measured f), no flag.
-- The 125 C point at ff, N = 12 (run f12): trimmed again at 125 C to tap 0, band 48, fine
+- The 125 C point at ff, N = 12 (run f12): trimmed again at 125 C to tap 1, band 48, fine
   75, 2.99985 GHz (-0.005 %); it reads 384 (0.02 from the measured f), no flag. In the CI
   run this run stopped in the 125 C trim (failure F101, fixed in commit 99f2e6e), so the ff,
   N = 12 row is from run f12 of 2026-12-21 (`python3 benches/monitor.py --corner

@@ -12,7 +12,7 @@ use the same loop blocks.
 |---|---|---|
 | `lartic_ctrl` | top: reset synchroniser, early flop, divider restart, band register, drift reference, DCO drive | product, logic bench |
 | `lartic_regs` | register map, refusal of bad writes, band table and its drift moves | `lartic_ctrl` |
-| `lartic_seq` | start-up: regulator, settling wait, tap choice, search, RATIO, run | `lartic_ctrl` |
+| `lartic_seq` | start-up: regulator, settling wait, tap choice, low-end count, search, RATIO, run | `lartic_ctrl` |
 | `lartic_bandsearch` | band and fine start for the seven ratios | `lartic_ctrl` |
 | `lartic_mon` | monitor front end and its windows, frequency check | `lartic_ctrl` |
 | `lartic_lf` | integrator 7.10, proportional path, delta-sigma, thermometer, band hop | both tops |
@@ -43,7 +43,7 @@ drops one when neither holds, as `lartic_ctrl` does.
 | fb_i | in | 1 | divider output, for the slip detector |
 | mon_q_i | in | 4 | ripple4 q[3:0]; q[3]'s falling edge clocks the overflow counter |
 | mon_en_o, mon_clr_o | out | 1, 1 | monitor div2 enable; counter clear (one-cycle pulse) |
-| reg_en_o, byp_o, vtrim_o | out | 1, 1, 2 | regulator enable, reference filter bypass, tap |
+| reg_en_o, byp_o, vtrim_o | out | 1, 1, 3 | regulator enable, reference filter bypass, tap 0..4 (vreg = vdd × (0.68 + 0.04 vtrim)); 5..7 are never driven |
 | band_o, fine_o | out | 6, 128 | DCO band; fine thermometer, fine[k] = 1 for k < code |
 | m_o, div_rst_o | out | 4, 1 | divp modulus M = N/2 (moves only while div_rst_o is high); divider reset |
 | lock_o, gear_o, code_o | out | 1, 2, 8 | lock; gear (0 acquisition, 1 settle, 2 tracking, 3 slew); code 0..128 |
@@ -56,6 +56,7 @@ keep it unless a bench must shorten the start-up.
 
 Every register is 16 bits. A bad write is refused: nothing changes and STATUS.bad_write
 sets. Writes to read-only registers and to addresses 0xC..0xF are ignored and are not bad.
+No register sets the tap: VTRIM is read-only, so no write can drive a tap code of 5..7.
 
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
@@ -69,7 +70,7 @@ sets. Writes to read-only registers and to addresses 0xC..0xF are ignored and ar
 | 0x7 | TABLE_SEL | rw | 12 | [4:0] N whose entries BAND_TABLE and KEPT_FINE address |
 | 0x8 | BAND_TABLE | rw | 0x1000 | [5:0] band, [13:6] fine start, [15] found |
 | 0x9 | STATUS | r, w1c | - | [0] lock, [1] loss of lock, [2] search done, [9:3] band_fail, [10] mon_flag, [11] bad_write, [12] tap_flag, [15:13] sequencer state |
-| 0xA | VTRIM | r | 0 | [1:0] the tap chosen |
+| 0xA | VTRIM | r | 0 | [2:0] the tap chosen, 0..4; [3] low_flag |
 | 0xB | KEPT_FINE | rw | 0 | [7:0] kept fine code, [14:8] band step (fine units), [15] kept valid |
 
 The fields in more detail:
@@ -92,9 +93,17 @@ The fields in more detail:
 - **STATUS.band_fail** bit i is N = 12 + 2i: after the search, the ratio's entry is not
   found. Writing a found entry to BAND_TABLE clears the bit and makes the ratio
   acceptable. **mon_flag** is sticky until you write 1 to STATUS[10]; **bad_write** until
-  you write 1 to STATUS[11]. **tap_flag**: no tap reached F_thr.
-- **STATUS state**: 0 off, 1 settling wait, 2 tap choice, 3 band search, 4 waiting for
-  RATIO, 5 running.
+  you write 1 to STATUS[11]. **tap_flag**: no tap reached F_thr; the sequencer kept the
+  top tap, 4.
+- **VTRIM** reads the tap the sequencer chose: vreg = vdd × (0.68 + 0.04 vtrim), so tap 0
+  is 0.68 and tap 4 is 0.84 of vdd. **VTRIM.low_flag** (bit 3) says that at this tap band
+  63, fine 128 counted above 3.0 GHz: the die cannot reach the range's low end, and
+  N = 12 (or more ratios) will show in band_fail. It is a status bit only: the tap stays
+  the one the tap rule chose. It sits in VTRIM because STATUS has no free bit; STATUS
+  keeps every bit where it was. Both flags hold until CTRL.enable next starts the
+  sequencer; a re-search keeps them, since it keeps the tap.
+- **STATUS state**: 0 off, 1 settling wait, 2 tap choice, 6 low-end count, 3 band search,
+  4 waiting for RATIO, 5 running.
 - **BAND_TABLE** holds the search's band and fine start for TABLE_SEL's ratio. A band hop
   moves the band by one and the fine start by the band step, and a drift of the locked
   code moves every ratio's entry (see "Band hop and drift"). **KEPT_FINE** holds the
@@ -120,7 +129,8 @@ From reset, with CTRL.enable set, the sequencer runs these steps. Times are at 2
 |---|---|---|---|
 | Reset release | 0 | rst_ni's release passes two ref flops | 2 cycles |
 | Settling wait | 1 | reg_en high, byp high, tap 0: 5 tau_ref counted | 10000 cycles, 40 us |
-| Tap choice | 2 | band 0, fine 0: a 64-cycle window at each tap from 0 up; the lowest tap counting at least 973 (F_thr = 7.6 GHz, design review S1) is kept; none: tap 3 and tap_flag | 67 cycles a tap, + 150 after each change |
+| Tap choice | 2 | band 0, fine 0: a 64-cycle window at each tap from 0 up; the lowest tap counting at least 973 (F_thr = 7.6 GHz, design review S1) is kept; none: tap 4 and tap_flag | 67 cycles a tap, + 150 after each change |
+| Low-end count | 6 | band 63, fine 128 at the kept tap, byp still high: one 64-cycle window; low_flag when it counts more than 385 | 69 cycles |
 | Band search | 3 | byp low; seven ratios | 3200 cycles, 12.8 us |
 | Waiting for RATIO | 4 | dividers held | until a RATIO write |
 | Running | 5 | the loop acquires and tracks | |
@@ -130,9 +140,29 @@ The settling wait is 5 tau_ref with tau_ref = 8 us, its value at ss with the pas
 tap change (S3), since the reference filter needs 0.53 us to settle at ss with byp high.
 The tap threshold is 7.6 GHz / 2 × 64 cycles × 4 ns = 972.8 counts of DCO/2.
 
-Start-up from the reset's release to STATUS.search_done took 53.1 to 56.5 us on four
-DCO models, the slowest with all three tap changes (`make -f tests/rtl/rtl.mk tb_seq`),
-against 60 us.
+### The tap rule and the low end
+
+The sequencer judges band 0, fine 0 alone: it keeps the lowest of the five taps at which
+the DCO counts at least F_thr. Since every frequency rises with the tap, that tap also
+leaves the low end as low as any valid tap can (design review G7): a rule that also
+judged band 63 could only reject taps, never find a better one. The fifth tap, 0.68 of
+vdd, is there for a fast die, whose low end is out of reach at 0.72 (G1).
+
+After the tap is kept, one more window counts band 63, fine 128 at that tap. 3.0 GHz
+gives 3.0 GHz / 2 × 64 cycles × 4 ns = 384 counts, and the window reads ±1 count, so a
+die whose low end runs at 3.0 GHz reads at most 385: low_flag sets only on a count
+above 385 (parameter LOW_COUNT), when the low end is surely above 3.0 GHz. One count is
+0.26 % at 3.0 GHz. The flag does not move the tap: the search then runs at the kept tap,
+and the ratios the die cannot reach fail there as usual (band_fail, RATIO refused).
+
+If no tap reaches F_thr, the sequencer keeps tap 4 and sets tap_flag, counts the low end
+there, and goes on to the search. The ratios above the die's top fail the search and are
+refused; the rest lock as usual.
+
+Start-up from the reset's release to STATUS.search_done took 53.4 to 57.7 us on eight
+DCO models, the slowest with all four tap changes (`make -f tests/rtl/rtl.mk test
+B=build/L/rtl_after`, bench `tb_seq`), against 60 us: the fifth tap and the low-end window add
+about 1.2 us to the slowest start.
 
 ## Band search
 
@@ -218,9 +248,9 @@ steady when sampled. A window runs in W + 3 cycles.
 
 Windows run back to back while CTRL.mon_run is set and the loop is locked, or forced for
 bring-up: acquisition would flag every window. A RATIO write, a re-search, a loss of lock
-or a stop drops the window in progress with no result and no flag. The tap choice and
-the band search use the same front end; the sequencer's windows come first and never
-overlap a monitor window.
+or a stop drops the window in progress with no result and no flag. The tap choice, the
+low end's count and the band search use the same front end; the sequencer's windows come
+first and never overlap a monitor window.
 
 ## Starting lartic_loop
 
@@ -503,10 +533,16 @@ test), the trimmed starts late went from 42 to 0 (N = 24) and from 85 to 1 (N = 
 
 The benches `tb_regs`, `tb_seq`, `tb_bandsearch` and `tb_ctrl` run `lartic_ctrl` in a
 phase-domain chip model (`tests/rtl/chip.h`): f = f0 s(tap) / (1 + kb band + kf code),
-with taps s = 0.9, 1.0, 1.1, 1.2, and a monitor front end that counts DCO/2 while mon_en
-is high. Four DCO models are used: typical (f0 = 7.2 GHz, kb = 0.0275, kf = 0.0009), slow
-(6.5 GHz, tap 3), fast (8.6 GHz, tap 0) and least span (fine span 3.7 % at 3 GHz).
-`tb_mon` runs `lartic_mon` alone.
+with taps s = 0.8, 0.9, 1.0, 1.1, 1.2 (0.68 to 0.84 of vdd), and a monitor front end that
+counts DCO/2 while mon_en is high. Four DCO models are used throughout: typical
+(f0 = 7.2 GHz, kb = 0.0275, kf = 0.0009, tap 3), slow (6.5 GHz, tap 4), fast (8.6 GHz,
+tap 1) and least span (fine span 3.7 % at 3 GHz). `tb_seq` adds a fastest die (9.8 GHz,
+tap 0), one no tap serves, and three whose band bank is short, with band 63, fine 128 at
+3.52, 2.99 and 3.03 GHz. `tb_mon` runs `lartic_mon` alone.
+
+These figures come from `make -f tests/rtl/rtl.mk test B=build/L/rtl_after` with the
+five-tap sequencer: 106 passed, 8 failed (the six listed misses and the two checks marked
+FAIL below).
 
 | check | result |
 |---|---|
@@ -515,27 +551,29 @@ is high. Four DCO models are used: typical (f0 = 7.2 GHz, kb = 0.0275, kf = 0.00
 | largest held values (kp_shift 14, ki_shift 11, W = 2048, fine 128) | taken |
 | written table entry for a failed ratio | RATIO accepted |
 | forced acquisition, settle, tracking from CTRL | 0 cycles out of the gear in 400 |
-| tap choice, four models | taps 2, 3, 0, and 3 with tap_flag; byp high to the tap's end and 150 cycles after each change |
-| start-up to search done | 53.1 .. 56.5 us (limit 60) |
+| tap choice, eight models | taps 3, 4, 1, 0, 4 with tap_flag, and 3 for the three short banks; byp high to the low end's window's end and 150 cycles after each change; no tap code above 4 |
+| low-end count: 64 cycles at band 63, fine 128 | low_flag at 3.52 and 3.03 GHz (450.7, 387.8 counts), not at 2.99 GHz (382.7) or on the other models; the tap unchanged |
+| VTRIM written 5, 6, 7, 0xffff | ignored, not bad; the tap unmoved |
+| start-up to search done | 53.4 .. 57.7 us (limit 60); 53.1 .. 56.5 us with four taps |
 | enable low, then high | regulator off, dividers held; a full start-up again |
 | enable low during the search | search and its monitor windows stop |
 | band search time | 12.8 us for seven ratios (limit 13) |
-| fine start residual against the model, N = 20..24 / 12..18 | worst +2.20 / −3.03 units (D2: about 6) |
+| fine start residual against the model, N = 20..24 / 12..18 | worst +2.41 / +5.18 units (D2: about 6) |
 | band chosen | within 4 units of the nearest band's distance from fine 64 |
-| band step against the model | worst 16 % off |
+| band step against the model | **worst 36 % off (limit 25 %): FAIL** (16 % with four taps; see "Unmet") |
 | band_fail, DCO too fast for N = 22, 24 / too slow for N = 12..18 | 0x60 / 0x0f, as the model |
-| cold lock after a RATIO write, N = 24 / 24 → 12 | 124 / 148 cycles |
+| cold lock after a RATIO write, N = 24 / 24 → 12 | 131 / 148 cycles |
 | RATIO write in lock | lock and gear 0 at its edge; dividers in reset 2 cycles; lock low 147 cycles |
 | MON_COUNT in lock, W = 64, N = 24 / 12 | 768 / 384; no flag, none across the RATIO write |
 | m moves outside div_rst | none |
-| re-search | RATIO refused meanwhile; kept codes dropped; relock 133 cycles after |
-| warm start, kept code 50 (N = 24) | loads 50; swings 50 units in 10 cycles, as the cold pull-in (51) |
-| loss of lock on a 2 % jump of the DCO, table band moved by 3 | lock lost, acquisition, relock after 181 cycles on the present band; sticky flag set |
-| D2, cold: fine start −26..+26 units off, fb 400 ps early or late, N = 24 / 12: lock ≤ 250 (budget 180) | worst 150 / 156; none over 180 |
-| D2, warm: kept code 0, ±2, ±4, ±8, ±16 off, same phases: lock ≤ 250 (budget 100) | worst 143 / 147; **all 18 over the 100 budget: FAIL** |
+| re-search | RATIO refused meanwhile; kept codes dropped; relock 144 cycles after |
+| warm start, kept code 50 (N = 24) | loads 50; swings 50 units in 10 cycles, as the cold pull-in (50) |
+| loss of lock on a 2 % jump of the DCO, table band moved by 3 | lock lost, acquisition, relock after 173 cycles on the present band; sticky flag set |
+| D2, cold: fine start −26..+26 units off, fb 400 ps early or late, N = 24 / 12: lock ≤ 250 (budget 180) | worst 149 / 150; none over 180 |
+| D2, warm: kept code 0, ±2, ±4, ±8, ±16 off, same phases: lock ≤ 250 (budget 100) | worst 142 / 155; **all 18 over the 100 budget: FAIL** |
 | band hop under a 6 % drift over 25 us (N = 24) | band 10 → 11, table band 11, lock held |
-| other ratios' entries after that drift, against the model | within 11.6 units (limit 20); unmoved, N = 12 would be about 130 off |
-| the drift undone at once: lock lost, relock in the band before | relock after 251 cycles; entries back within 5.3 units (limit 20); unmoved, 167 off |
+| other ratios' entries after that drift, against the model | **+43.7 units at N = 14 (limit 20): FAIL** (11.6 with four taps; see "Unmet"); unmoved, N = 12 would be about 130 off |
+| the drift undone at once: lock lost, relock in the band before | relock after 247 cycles; entries back within 4.7 units (limit 20); unmoved, 167 off |
 | monitor window timing (tb_mon) | en high W cycles, clr the cycle before, read 2 cycles after en falls |
 | monitor flag rule: ±3 / ±2 counts at T = 2, ±1 % at N = 12 and W = 32 | flagged / not flagged / flagged |
 | N and W changed inside a window; abort | latched; no result |
@@ -545,18 +583,20 @@ is high. Four DCO models are used: typical (f0 = 7.2 GHz, kb = 0.0275, kf = 0.00
 
 ### Relocks in the logic bench
 
-`python3 benches/logic.py` (the DCO sets of the dco bench at tt, ss and ff; see the logic
-bench's document) prints `failures = 0`, `band_fail_flagged = 1`, `reset_unknown = 0`,
-2 089 722 reference cycles, 37 s. Every relock it counts, from `relock.csv`:
+`python3 benches/logic.py` (the DCO sets of the dco bench at tt, ss and ff, with the
+0.68 tap's estimated gain; see the logic bench's document) prints `failures = 0`,
+`band_fail_flagged = 1`, `reset_unknown = 0`, 3 707 342 reference cycles, 39 s (run
+folder `build/L/logic_after`). The tt and ff sets now start at the 0.68 tap, ss at 0.80. Every
+relock it counts, from `relock.csv`:
 
 | case (tt / ss / ff) | relocks | worst, cycles | median | over 180 |
 |---|---|---|---|---|
-| residual: −26..+26 units, fb 30 ps early or late | 108 each | 150 / 147 / 148 | 126 / 127 / 126 | 0 |
-| residual_far_phase: fb 1000 ps early or late | 108 each | 169 / 170 / 166 | 141 / 142 / 140 | 0 |
-| kept_stale: warm, kept code 0..±16 units stale | 36 each | 138 / 132 / 139 | 126 / 125 / 127 | 0 |
-| kept_stale_far_phase | 36 each | 170 / 162 / 165 | 139 / 139 / 141 | 0 |
-| drift_relock: vdd ±35 mV or the other temperature end | 18 each | 139 / 144 / 142 | 121 / 125 / 124 | 0 |
-| ratio_steps_cold, ratio_steps_warm: all 42 steps | 42 each | 136, 141 / 153, 138 / 141, 152 | 123 .. 127 | 0 |
+| residual: −26..+26 units, fb 30 ps early or late | 108 each | 144 / 148 / 150 | 126 / 126 / 129 | 0 |
+| residual_far_phase: fb 1000 ps early or late | 108 each | 165 / 171 / 172 | 138 / 141 / 141 | 0 |
+| kept_stale: warm, kept code 0..±16 units stale | 36 each | 142 / 147 / 145 | 126 / 124 / 126 | 0 |
+| kept_stale_far_phase | 36 each | 154 / 172 / 154 | 138 / 137 / 138 | 0 |
+| drift_relock: vdd ±35 mV or the other temperature end | 18 each | 204 / 133 / 139 | 128 / 128 / 124 | 2 / 0 / 0 |
+| ratio_steps_cold, ratio_steps_warm: all 42 steps | 42 each | 140, 141 / 144, 147 / 147, 137 | 123 .. 128 | 0 |
 
 ### The ngspice model around this RTL (placeholder DCO, typical-corner supply)
 
@@ -590,15 +630,32 @@ the 25 ps step (`--step-ps 25 --cycles 400`) has not been repeated since.
   up to about 220 cycles (seen in a sweep outside the benches, fb 30 ps either side of
   half a period).
 - **Lock through a 35 mV vdd move** (logic bench `vdd_step` and `vdd_ramp`, every even
-  N at each corner's parameter set, the drive bench's supply paths in the plant; commit
-  10575fa): with the slew boost every ramp over 10 us holds lock (0 cycles unlocked;
-  before the boost up to 2,379). Every step but two still loses lock once and regains
-  it 135 to 2,237 cycles later (tt 581..2,077, ss 135..1,154, ff 1,076..2,237) against
-  the design review's 250, listed in signoff/pending: the step's fast part, about 0.6 %
-  of f within 17 to 38 cycles through the regulator's bias filters, runs the phase off
-  before the boost has matched it, and while the reference filter's slope lasts no
-  32-cycle window passes the lock rule. Without the hold-off below, every case regained
-  lock within 183 cycles, but lock rose on windows 500 ppm or more off.
+  N at each corner's parameter set, the drive bench's supply paths in the plant): with
+  the slew boost every ramp over 10 us holds lock or regains it within 115 cycles (tt,
+  N = 12, +35 mV, since the tt set starts at the 0.68 tap; 0 cycles unlocked at four
+  taps). Every step but two still loses lock once and regains it 135 to 2,107 cycles
+  later (tt 381..2,107, ss 135..1,154, ff 1,033..1,998; with four taps tt 581..2,077 and
+  ff 1,076..2,237) against the design review's 250, listed in signoff/pending: the
+  step's fast part, about 0.6 % of f within 17 to 38 cycles through the regulator's bias
+  filters, runs the phase off before the boost has matched it, and while the reference
+  filter's slope lasts no 32-cycle window passes the lock rule. Without the hold-off
+  below, every case regained lock within 183 cycles, but lock rose on windows 500 ppm or
+  more off. With the bias path zeroed in a copy of the sets (G8), 3 / 1 / 10 of 14 step
+  sub-cases stay unlocked over 250 cycles at tt / ss / ff, worst 1,923 / 1,621 / 2,073
+  (4 / 1 / 13 and 2,372 / 1,621 / 2,170 with four taps).
+- **Band step at N = 12 and the table's drift move** (`search_band_step`,
+  `drift_moves_table`): the step is 64 × (count difference of two bands) / gain, and at
+  N = 12 the two bands differ by about 4 counts, so the window's ±1 count alone moves it
+  by about 25 %. Which way depends on the DCO/2 phase at each window's start. The five-tap
+  start-up adds windows before the search, so the chip model's phases moved: the worst
+  step error went from 16 to 36 %, and an entry moved by a 6 % drift walks six bands by
+  that step, 43.7 units off at N = 14. The four-tap logic misses both checks too at half of
+  the chip model's starting phases (DCO/2 phase 0, 0.25, 0.5, 0.75: step 16, 23, 36,
+  31 %; drift 11.6, 43.7, −17.4, −39.8 units), and the five-tap logic at half for the step
+  and three of four for the drift (36, 25, 14, 36 %; 43.7, −20.3, 22.8, 11.6). The
+  measurement needs more counts at the low ratios
+  (for example the step taken from all seven ratios, or from N = 24's search), which the
+  search's 13 us leave no room to count longer.
 - The fine start's residual at N = 12 is limited by the count: one count of 384 is 0.26 %,
   about 9 fine units at the least fine span. The models here give at most 3 units.
 

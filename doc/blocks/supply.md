@@ -55,7 +55,9 @@ signoff sim signoff/lartic.toml supply --corner ss_0p665_125c
 
 Without `--runs` or `--split` the bench runs `all` alone, as signoff does. `make
 supply-split` runs the split under the label `split/<corner>`. At most two ngspice runs go
-at a time. You can skip the trim with `--tap`, `--band` and `--fine`. The decks and
+at a time. You can skip the trim with `--tap` (0..4, default 1), `--band` and `--fine`.
+The decks drive the regulator's three tap lines, vtrim0..2, LSB first: vreg = vdd x
+(0.68 + 0.04 x tap). The decks and
 waveforms are in `build/run/supply/<corner>/<label>`. The bench prints its cost by deck
 kind (`cost:` lines, `deck_KIND_core_s`): ripple (the whole path), split (the split's
 runs), lines_quiet, and the trim's power-up, ends and trim.
@@ -64,13 +66,15 @@ runs), lines_quiet, and the trim's power-up, ends and trim.
 
 The CI run of commit c9831a5 (`signoff run`, the bench as signoff runs it, with the DCO's
 resized bank) gave these figures. Every run reached its stop time, and each TIE is over
-about 240 edges.
+about 240 edges. That run had the four-tap regulator (0.72 to 0.84 of vdd); the taps below
+are in the five-tap numbering, in which its tap k is tap k + 1. No run of this page has
+the fifth tap (0.68 of vdd) yet, which the trim at tt and ff may now choose.
 
 | Corner | Tap, band, fine | f (GHz) | Whole path (ps pp) | Regulator and ring | Buffer | Line drivers | vreg ripple (mV peak) | Core-seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.70 V, 25 C | 0, 11, 57 | 6.025 | 1.47 | 1.51 | 1.10 | 0.61 | 0.196 | 1,816 |
-| ss, 0.665 V, 125 C | 2, 7, 55 | 6.069 | 3.20 | 2.27 | 1.82 | 0.73 | 0.353 | 1,787 |
-| ff, 0.735 V, -40 C | 0, 17, 74 | 5.984 | 0.81 | 1.22 | 0.64 | 0.58 | 0.200 | 1,806 |
+| tt, 0.70 V, 25 C | 1, 11, 57 | 6.025 | 1.47 | 1.51 | 1.10 | 0.61 | 0.196 | 1,816 |
+| ss, 0.665 V, 125 C | 3, 7, 55 | 6.069 | 3.20 | 2.27 | 1.82 | 0.73 | 0.353 | 1,787 |
+| ff, 0.735 V, -40 C | 1, 17, 74 | 5.984 | 0.81 | 1.22 | 0.64 | 0.58 | 0.200 | 1,806 |
 
 The ring runs up to 1.1 % off 6.0 GHz at the trimmed code, because the trim's decks drive
 the lines from ideal sources and this bench from the kit's inverters (design review table,
@@ -109,8 +113,8 @@ CORNER=tt_0p70_25c`, the same day) the three paths of the CI run of 387644a:
 
 | Run | Tap, band, fine | Figures (ps pp) | Steps | Core-seconds |
 |---|---|---|---|---|
-| the bench (whole path) | 0, 11, 57 | 1.47 | 58,823 (the whole path) | 186: the whole path 158, the trim 28 |
-| `make supply-split` | 0, 11, 57 | reg 1.51, buf 1.10, lines 0.61 | 176,469 (three runs) | 348: the split's runs 332, the trim 15 |
+| the bench (whole path) | 1, 11, 57 | 1.47 | 58,823 (the whole path) | 186: the whole path 158, the trim 28 |
+| `make supply-split` | 1, 11, 57 | reg 1.51, buf 1.10, lines 0.61 | 176,469 (three runs) | 348: the split's runs 332, the trim 15 |
 
 Before the change, with the split in the bench and every DCO unit apart, the bench took
 1,492 core-seconds at tt (its run of the same day).
