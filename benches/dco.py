@@ -840,7 +840,15 @@ class Bench:
         text = deck(f"dco bench, range seed {who}: power-up point vdd {vsup} V, {temp:g} C, tap {tap}",
                     self.c, temp, vsup, tap, False, [(0.0, 0, 0)], [(name, PU_STOP, "")],
                     cells=names, copies=copies, folder=self.dir if seed is None else None)
-        self.sim(name, text)
+        try:
+            self.sim(name, text)
+        except spice.BenchError as exc:
+            # A seed's operating point can fail from the ring's nodeset (seed 16, ss
+            # models at 0.735 V -40 C, tap 0: singular at the bank devices); the same
+            # deck without it runs
+            with self.lock:
+                print(f"dco: {name} failed ({exc}); run again without its .nodeset", flush=True)
+            self.sim(name, "\n".join(x for x in text.split("\n") if not x.startswith(".nodeset")))
         return measure(load(self.dir / f"{name}.dat"), PU_FROM, PU_STOP, vsup, FAST_NPER, 0)["f"]
 
     def seed_end(self, seed: int | None, names: tuple, copies: str, end: str, tap: int,
