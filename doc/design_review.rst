@@ -634,7 +634,11 @@ read the revised plan (G5 to G9).
        picks.
      - A make target running 32 seeds at tt -40 C, ff -40 C and ss 125 C; a short fixed
        set in CI (G6).
-     - Open (G1 in signoff/pending; the regulator's issue).
+     - Open (G1 in signoff/pending). Built in commit 2e015b0: the fifth tap (G7) and
+       ``make seeds`` (each seed's tap from its own power-up at both points, judged at
+       its own and at its worst tap). Not yet run on 32 seeds. Smoke run of 2 seeds at ss
+       125 C (seeds_smoke, 2026-12-22): f_high 6.536 GHz for the nominal die at its worst
+       tap and 6.422 GHz for seed 1, against 7.025 GHz with four taps (F123).
    * - **G2** The model's supply gain is taken at band 0 and used at every band.
      - The whole transistor loop at N = 12 at tt gapped 24.4 % from its model (kv 2.94 /V
        from band 0, fine 0); with vreg held, 11.0 %.
@@ -706,14 +710,24 @@ read the revised plan (G5 to G9).
      - A short fixed set of seeds in CI, the 32-seed runs a make target; the layout fault
        aimed at the first flow stage that catches it; the 2-core risk stated.
      - The dco bench within its budget with the seeds (the regulator's issue).
-     - Open (G6 in signoff/pending).
+     - Open (G6 in signoff/pending). The seeds' make target and CI's short fixed set
+       (seeds 26, 26 and 16 at tt -40 C, ff -40 C and ss 125 C, provisional: from the
+       four-tap run ttseeds) are built; the CI run of commit 2e015b0 stopped at seed 16's
+       power-up deck at ss (an operating point that a nodeset made singular; the deck
+       runs again without it, commit 0dfcc16).
    * - **G7** A tap rule judging both ends can only reject taps.
      - f_low rises with the tap; with F_thr at its worst-case rule a nominal ss die at
        0.665 V -40 C has no valid tap if the low end is also judged.
      - high
      - A fifth tap below 0.72, the rule kept, the low end's count a status bit.
      - The logic bench's die with no valid tap; the seeds' make target.
-     - Open (G7 in signoff/pending; the regulator's issue).
+     - Open (G7 in signoff/pending). Built in commit 2e015b0: a tap at 0.68 of vdd, vtrim
+       three bits through the regulator, register map, sequencer, plant, model and
+       benches; low_flag (VTRIM[3]) a status bit only. The logic bench's new cases pass
+       (a die with no valid tap, a fast die at the new tap, two dies whose low end is out
+       of reach; ``python3 benches/logic.py``); start-up 57.67 us worst against 60
+       (tb_seq). The tt and ff dies now take the 0.68 tap; the 0.68 tap's gain in the
+       plant is an estimate (plant_tap_estimates).
    * - **G8** The filtered supply step alone is steeper than any move shown to hold lock.
      - With the plant's bias path zeroed, 4 of 14 step sub-cases stay unlocked over 250
        cycles at tt, 1 of 14 at ss, 13 of 14 at ff (logic bench of commit 3c4b4aa).
