@@ -688,7 +688,12 @@ read the revised plan (G5 to G9).
      - high
      - A bias that does not follow vdd, or one path for both sinks.
      - The drive bench's step with no fast part; the logic bench's step sub-cases.
-     - Open (G4, E2, P19 in signoff/pending; the regulator's issue).
+     - Open (G4, E2, P19 in signoff/pending). Commit 2e015b0 filters M1's sink bias
+       through R_bf C_bf = R_f C_f. The drive bench on the regulator's working version
+       (that netlist less the follower's filter, not yet committed; runs final3 of
+       2026-12-22): kv_bias -0.0004 /V at tt and -0.0002 /V at ss against 0.160 and 0.179,
+       f 100 ns after +35 mV 0.139 % at tt against 0.443 %; ff not run. The logic bench's
+       plant still carries the old fast path.
    * - **G5** The merge alone cannot meet a 12,000 core-second split, and the split invites
        shortening.
      - The loop took 6,273 core-seconds in the CI run of 387644a against 3,300 planned;

@@ -48,41 +48,41 @@ Only `SIGNOFF PASS` is a sign-off.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-22 on a clean clone of commit cbcbdc9
-(`.ci/run` with an empty HOME, that is `make check`: the tests, then `signoff run
-signoff/lartic.toml`), unless a row names another run. That run passed (exit 0, SIGNOFF
-OPEN). Its spec group was OPEN: 18 of 21 rows met, the three flow rows pending. Each limit is the specification's row; "arch." marks
+The rows that name the CI run of commit 0dfcc16 (2026-12-22, a clean clone, `.ci/run` with
+an empty HOME, that is `make check`: the tests, then `signoff run signoff/lartic.toml`;
+exit 0, SIGNOFF OPEN) come from it, with the five-tap regulator; the other rows are from
+the CI run of commit cbcbdc9 (four taps), unless a row names another run. Both passed. Its spec group was OPEN: 18 of 21 rows met, the three flow rows pending. Each limit is the specification's row; "arch." marks
 a block budget of the architecture. Each row says whether it comes from the schematic
 (transistors), the model or the RTL.
 
 | Figure | Value | Limit | Corner | Run |
 |---|---|---|---|---|
-| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 7.02 GHz worst | >= 6.0 | ss, 125 C | dco bench, schematic |
-| Lowest frequency, band 63 fine 128 (range_low) | 2.69 GHz worst | <= 3.0 | ff, -40 C | dco bench, schematic |
-| Least band overlap (band_overlap) | 0.685 | >= 0.25 | ff, 125 C | dco bench, schematic |
+| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 6.53 GHz worst | >= 6.0 | ss, 125 C | dco bench, schematic, five taps (CI run of commit 0dfcc16) |
+| Lowest frequency, band 63 fine 128 (range_low) | 2.61 GHz worst | <= 3.0 | ff, -40 C | dco bench, schematic (CI run of commit 0dfcc16) |
+| Least band overlap (band_overlap) | 0.687 | >= 0.25 | ff, 125 C | dco bench, schematic (CI run of commit 0dfcc16) |
 | Fine span at 3 GHz; fine unit at 6 GHz | 4.74..5.70 %; 0.075..0.087 % | >= 3.7; <= 0.09 (arch.) | six points | dco bench, schematic |
-| Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.47 / 3.20 / 0.81 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters |
+| Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.94 / 3.36 / 1.11 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters (CI run of commit 0dfcc16) |
 | Of which regulator and ring, buffer, line drivers | 1.51, 1.10, 0.61 / 2.27, 1.82, 0.73 / 1.22, 0.64, 0.58 ps pp | 5, 3 (arch.) | tt / ss / ff | `make supply-split`, one run each with the ripple on that path alone (tt: run of 2026-12-22; ss, ff: the CI run of commit 387644a) |
-| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 48 after the release, 86.1 ppm over the window that raised it; start -25.2 ps (-26.4 ps on the sampled edges) | <= 500 ppm with lock | tt | loop bench, schematic, times from the crossings of fb and ref |
-| The same (lock) | cycle 47, 89.1 ppm; start -23.3 ps | <= 500 ppm with lock | ss | loop bench, schematic |
-| The same (lock): the two runs that stand in | 95.6 ppm over the model's lock window (cycle 51) | <= 500 ppm with lock | ff | loop bench: the model's settling run (lock_ppm) and ten cycles on transistors started in lock (24 counts in 10 of 10, correction sign right in 10 of 10) |
+| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 49 after the release, 74.8 ppm over the window that raised it; start -23.8 ps | <= 500 ppm with lock | tt | loop bench, schematic, tap 0 (0.68), band 8 (CI run of commit 0dfcc16) |
+| The same (lock) | cycle 49, 89.8 ppm; start -24.0 ps | <= 500 ppm with lock | ss | loop bench, schematic (CI run of commit 0dfcc16) |
+| The same (lock): the two runs that stand in | 91.3 ppm over the model's lock window | <= 500 ppm with lock | ff | loop bench: the model's settling run and ten cycles on transistors started in lock (CI run of commit 0dfcc16) |
 | Monitor reading in lock, W = 32, minus 16 N (monitor_lock) | 384 - 384 = 0 at every corner | <= 1 count | tt / ss / ff | loop bench: the monitor's window once lock is asserted (ff: in the in-lock run, the gear forced, with the 25 ps step inside it) |
-| In-lock swing and frequency error, fb-to-ref over the monitor's window | 4.20 / 4.16 ps pp, -15.3 / +1.3 ppm; ff 4.67 ps pp, +87.3 ppm over the ten judged cycles | | tt / ss / ff | loop bench |
-| Whole-loop power at 6 GHz (power) | 0.622 mW | <= 30 mW | tt | loop bench, the monitor's window in lock (0.515 mW at ss, 0.912 mW at ff over the ten in-lock cycles) |
-| Reference spur at the root (ref_spur) | -79.8 / -81.8 / -54.3 dBc | <= -30 dBc | tt / ss / ff | loop bench, the monitor's window in lock (ff: the ten in-lock cycles, a short window) |
-| Model against transistors, 16-cycle mean of fb-to-ref (model_agreement) | 5.9 / 4.3 / 14.1 % | <= 20 % | tt / ss / ff | loop bench: from the starting phase error, the model fed the transistor loop's vreg (tt, ss); from a 25 ps reference step in lock, the model started as the in-lock run was (ff); kv at the trimmed band and code, 2.15 / 1.89 / 1.60 /V against 2.94 / 2.30 / 2.69 at band 0. At N = 12, tt, outside CI (run n12 of 2026-12-22): 7.8 %, kv 1.40 /V at band 49 |
-| Loop bench wall time, trim and model run included | 2,519 / 2,315 / 2,632 s | <= 25 min (arch.) | tt / ss / ff | loop bench, with the window in lock, eight benches' runs at once; unmet (signoff/pending) |
-| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 588 / 616 / 588 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic, the DCO model's divided output (F114) |
-| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 18.80 / 14.65 / 15.83 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles |
-| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 2.59 / 2.64 / 1.98 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop |
-| Of which ring, regulator, limit cycle and delta-sigma | 1.26, 2.08, 0.89 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (ring and regulator 2.43 ps) |
-| Model against itself from two delta-sigma start states | 6.45 / 2.81 / 2.58 % | <= 5 % (design review R7) | tt / ss / ff | model bench; unmet at tt |
+| In-lock swing and frequency error, fb-to-ref over the monitor's window | 4.10 / 4.27 ps pp, 6.9 / 10.0 ppm; ff 2.71 ps pp, 10.6 ppm over the ten judged cycles | | tt / ss / ff | loop bench (CI run of commit 0dfcc16) |
+| Whole-loop power at 6 GHz (power) | 0.573 mW | <= 30 mW | tt | loop bench, the monitor's window in lock (0.515 mW at ss, 0.834 mW at ff over the ten in-lock cycles; CI run of commit 0dfcc16) |
+| Reference spur at the root (ref_spur) | -78.7 / -75.2 / -58.4 dBc | <= -30 dBc | tt / ss / ff | loop bench (CI run of commit 0dfcc16) |
+| Model against transistors, 16-cycle mean of fb-to-ref (model_agreement) | 6.6 / 8.2 / 5.7 % | <= 20 % | tt / ss / ff | loop bench (CI run of commit 0dfcc16); kv at the trimmed band and code 2.58 / 1.90 / 1.95 /V against 3.26 / 2.30 / 3.11 at band 0. At N = 12, tt, outside CI (run n12 of 2026-12-22, four taps): 7.8 % |
+| Loop bench wall time, trim and model run included | 2,425 / 2,192 / 2,452 s | <= 25 min (arch.) | tt / ss / ff | loop bench, eight benches' runs at once (CI run of commit 0dfcc16); unmet (signoff/pending) |
+| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 596 / 588 / 600 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic (CI run of commit 0dfcc16) |
+| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 20.11 / 19.90 / 19.42 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles (CI run of commit 0dfcc16) |
+| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 1.97 / 1.99 / 2.47 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop (CI run of commit 0dfcc16) |
+| Of which ring, regulator, limit cycle and delta-sigma | 1.36, 0.96, 1.05 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (CI run of commit 0dfcc16) |
+| Model against itself from two delta-sigma start states | 5.08 / 4.40 / 3.27 % | <= 5 % (design review R7) | tt / ss / ff | model bench (CI run of commit 0dfcc16); unmet at tt |
 | Logic bench failures (logic) | 0, with the 35 mV vdd step cases listed (signoff/pending) | 0 | parameter sets of tt, ss, ff | logic bench, RTL |
 | Cycles unlocked after 35 mV on vdd, every even N | ramps over 10 us: 0; steps: 581..2,077 / 135..1,154 / 1,076..2,237 | <= 250 (design review E2) | tt / ss / ff parameter sets | logic bench, RTL, with the drive bench's supply paths in the plant; the steps unmet (signoff/pending) |
 | Ratio whose search must fail, flagged and refused (band_search_fail) | 1 | 1 | | logic bench, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | Icarus reset test of lartic_ctrl |
-| Duty error at the root (duty, stretch) | 4.92 / 2.78 / 6.81 % | <= 5 | tt / ss / ff, own points | dco bench; unmet at ff, where the nmos bank raised it (F90) |
-| Regulator PSRR at 100 MHz | 33.7 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr`, run with the earlier pmos bank as its load, not rerun |
+| Duty error at the root (duty, stretch) | 4.83 / 2.78 / 6.84 % | <= 5 | tt / ss / ff, own points | dco bench (CI run of commit 0dfcc16); unmet at ff (F90) |
+| Regulator PSRR at 100 MHz | 33.48 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr`, the regulator of commit 2e015b0 (regulator's run of 2026-12-22) |
 | Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
 | Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
 | Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
@@ -91,7 +91,7 @@ a block budget of the architecture. Each row says whether it comes from the sche
 | Monitor reading against the frequency measured on the tap | within 0.88 counts | | every monitor run | monitor bench |
 | Band 0, fine 0 counted through the front end (16 cycles, design review E5) | 12.27 GHz read within 0.27; 9.17 GHz within 0.40; 7.95 GHz within 0.50 | | ff / tt / ss, N = 24 runs | monitor bench |
 | Monitor counter: count at bit 0's top rate; stopped hold over mismatch | 0 errors of 32 at 6.5 GHz (ff -40 C) and 4.5 GHz (ss 125 C); 0 of 320 over seeds 1..10, every held node within 0.39 mV of its rail, for the whole 25 ns | >= 20 ns (arch.) | ff 0.735 V 125 C, ss 125 C | `python3 benches/ripple.py --rate ... --seeds 10` (dividers' block note) |
-| DCO range over mismatch, 32 seeds | f_high >= 8.058 GHz, f_low <= 2.779 GHz, overlap >= 0.632 | | tt 25 C | dco bench's seeds at the typical corner's own point |
+| DCO range over mismatch, 32 seeds | f_high >= 7.266 GHz, f_low <= 2.708 GHz, overlap >= 0.622 | | tt 25 C | dco bench's seeds at the typical corner's own point (CI run of commit 0dfcc16); the range seeds' short set at their own taps: f_high 6.161 GHz (ss 125 C, seed 16), f_low 2.940 GHz (ff -40 C) and 2.860 GHz (tt -40 C) |
 | Lock within 64 cycles of entering tracking (RTL) | 61 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` |
 | Recovery from a 25 ps reference step in tracking (RTL) | back in the swing after 34 cycles, overshoot 9.55 ps | 48 cycles, 7.5 ps | N = 24 | `make -f tests/rtl/rtl.mk test`; the overshoot is unmet (signoff/pending) |
 
@@ -108,19 +108,19 @@ Each bench, the block benches too, prints its core-seconds (`core_s`) as its las
 and its ngspice runs' steps and core-seconds by deck kind (`cost:` lines and
 `deck_KIND_core_s`); `make check` ends with `benches/cost.py`, which tables them by bench
 against a budget and by deck. Every transistor deck but the mismatch seeds' simulates the
-DCO's 128 fine units merged (the DCO's block note says how). The CI run of commit cbcbdc9
-(its spec group took 3,476 s on 8 cores, `make check` 3,742 s, the whole `.ci/run` 63 min,
-against 45 min asked; budget:ci_cost in `signoff/pending`):
+DCO's 128 fine units merged (the DCO's block note says how). The CI run of commit 0dfcc16
+(its spec group took 3,131 s on 8 cores, `make check` 3,338 s, the whole `.ci/run` 3,366 s,
+56 min, against 45 min asked; budget:ci_cost in `signoff/pending`):
 
-| Bench | Runs | Core-seconds | Budget | CI run of 387644a | Largest decks |
+| Bench | Runs | Core-seconds | Budget | CI run of cbcbdc9 | Largest decks |
 |---|---|---|---|---|---|
-| dco | 9 | 1,732 | 2,000 | 3,486 | sweep 689, seeds 662 (never merged), power-up 204 |
-| supply | 3 | 529 | 1,000 | 4,733 | ripple 451; the one-path runs are `make supply-split` |
-| loop | 3 | 6,097 | 7,000 | 6,273 | loop 3,563 (tt, ss), inlock 1,945 (ff) |
-| model | 3 | 2,290 | 4,000 | 5,757 | relock 449, transfer 169, fit and noise decks |
-| monitor | 6 | 9,246 | 8,500 (over) | 8,454 | windows 5,435, seeds 1,362, tap 1,162 |
-| logic | 1 | 46 | 120 | 31 | |
-| all | 25 | 19,940 | 22,620 | 28,734 | |
+| dco | 9 | 1,720 | 2,000 | 1,732 | sweep 711, seeds 497 (never merged), power-up 261 |
+| supply | 3 | 578 | 1,000 | 529 | ripple |
+| loop | 3 | 5,168 | 7,000 | 6,097 | loop (tt, ss), inlock (ff) |
+| model | 3 | 2,424 | 4,000 | 2,290 | fit and noise decks, relock, transfer |
+| monitor | 6 | 7,715 | 8,500 | 9,246 | windows, seeds, tap |
+| logic | 1 | 38 | 120 | 46 | |
+| all | 25 | 17,643 | 22,620 | 19,940 | |
 
 The two CI runs ran on different machines of the same kind, and the same benches have
 measured 16,011 and 28,734 core-seconds on two such machines, so compare a bench's cost on

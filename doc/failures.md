@@ -898,3 +898,32 @@ f(band 0, fine 0) at 0.665 V 125 C fell from 7.025 to 6.536 GHz, seed 1 to 6.422
 powers up at 0.735 V -40 C still counts 7.97 GHz at the 0.68 tap, above F_thr = 7.6 GHz,
 which is 3 % under its worst-case rule (7.83 GHz). Fix: open (budget:f_thr_rule); the row's
 6.0 GHz and the architecture's 6.3 GHz still hold in these runs.
+
+**F124. A range seed's power-up deck failed its operating point.** Symptom: the CI run of
+commit 2e015b0 stopped the dco bench at ss 125 C: seed 16's deck at 0.735 V -40 C, tap 0,
+"timestep too small" after a singular matrix at the DCO's bank devices. Cause: the ring's
+nodeset; the same deck without it runs (and with rshunt 1 GOhm). Fix: a seed's power-up
+deck that fails runs once more without its nodeset (commit 0dfcc16; it fired for that
+seed in the CI run of commit 0dfcc16, which passed).
+
+**F125. A self-biased bias for the regulator would not start reliably.** Symptom: a
+constant-gm (beta-multiplier) bias in weak inversion failed gmin stepping at 19 of 54
+operating points, started 50 to 100 ns late, ranged 2.2 to 5.6 uA over the corners and
+still moved 0.1 % for 35 mV. Cause: its positive-feedback loop with cascodes, loaded by
+the filter capacitors at start-up. Fix: dropped; M1's sink takes the divider-derived bias
+through R_bf C_bf = R_f C_f instead, so its move and the replica's cancel (regulator
+helper's runs in build/R/p1 of 2026-12-22).
+
+**F126. The matched sink filter at 2.15 pF slowed the regulator's start.** Symptom: en to
+within 1 mV with byp took over 595 ns at ss (case3). Cause: the 4 uA bias slews 2.6 pF
+for about 250 ns. Fix: 0.5 pF with 16.34 MOhm (the same product) and a 200 kOhm path that
+byp closes: 525 ns (`python3 benches/reg.py case3`).
+
+**F127. The PMOS-only byp switch was weak at the new low tap.** Symptom: en to 1 mV in 550
+ns. Cause: vset sits near 0.25 V at ss on the 0.68 tap. Fix: an NMOS beside it: 525 ns.
+
+**F128. The regulator bench's PSRR deck ran the wrong DCO codes.** Symptom: the DCO ran at
+2.35 and 3.58 GHz where band 0 and 32 were meant. Cause: it tied the band and fine lines to
+0 V, which since the lines' polarity changed switches the banks on. Fix: lines at vdd
+(off): 33.75 dB at 8.11 GHz for the four-tap regulator, 33.48 dB for that of commit
+2e015b0.
