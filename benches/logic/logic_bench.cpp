@@ -319,10 +319,10 @@ static void case_band_edge(const DcoSet& s) {
 }
 
 // All 42 ratio steps, cold or warm: an Euler circuit of the complete directed graph
-static std::vector<int> euler_walk() {
+static std::vector<int> euler_walk(int start = 0) {
   std::vector<int> walk;
   bool used[7][7] = {};
-  std::vector<int> stack{0};
+  std::vector<int> stack{start};
   while (!stack.empty()) {
     int v = stack.back(), w = -1;
     for (int j = 0; j < 7; ++j) if (j != v && !used[v][j]) { w = j; break; }
@@ -729,6 +729,135 @@ static void case_drift_relock(const DcoSet& s) {
         RELOCK_BUDGET);
 }
 
+// ---- Relock after a supply and temperature move ---------------------------------------
+struct Judged {
+  long cycles = -1;                 // write to the lock that holds through 1 us, or -1
+  double ppm_rise = NAN;            // the window that raised that lock
+  double ppm_1us = NAN;             // the 32 cycles ending 1 us after the write
+  bool lock_1us = false;            // lock high 1 us after the write
+  bool dropped = false;             // lock low in the cycle after the write
+  long low = 0;                     // cycles lock stayed low after the write
+  int band = 0, code = 0;
+};
+
+// Write RATIO and judge it as the relock row: lock asserted 1 us after the write and held
+// since it rose, the frequency within 500 ppm over the lock window and over the 32 cycles
+// ending at 1 us
+static Judged judged_relock(Plant& P, int n) {
+  Judged r;
+  P.write(RATIO, n);
+  long k_w = (long)P.k - 1;
+  r.dropped = !P.m->lock_o;
+  bool seen_high = false;
+  long rise = -1;
+  double rise_ppm = NAN;
+  while ((long)P.k - k_w <= RELOCK_LIMIT) {
+    long rises = P.lock_rises;
+    bool was = P.m->lock_o;
+    P.cycle();
+    if (P.lock_rises > rises) { rise = (long)P.k - 1 - k_w; rise_ppm = P.last_lock_ppm; }
+    if (!P.m->lock_o && was) rise = -1;
+    if (P.m->lock_o) seen_high = true;
+    if (!seen_high) ++r.low;
+  }
+  r.lock_1us = P.m->lock_o;
+  r.ppm_1us = P.window_ppm(32);
+  if (r.lock_1us && rise >= 0) { r.cycles = rise; r.ppm_rise = rise_ppm; }
+  r.band = P.m->band_o;
+  r.code = P.m->code_o;
+  return r;
+}
+
+static bool judged_ok(const Judged& r) {
+  return r.lock_1us && r.cycles >= 0 && r.cycles <= RELOCK_LIMIT && std::fabs(r.ppm_rise) < 500.0
+         && std::fabs(r.ppm_1us) < 500.0 && r.dropped && r.low >= 32;
+}
+
+// Search at a power-up point at the far ends of the supply and temperature ranges, lock at
+// N = 24, move slowly to the corner's own point while locked, then all 42 ratio steps twice
+// Each pass opens with a restart of the running ratio: 86 writes a run. The DCO/2 runs from
+// each of four phases at reset, so the search's windows see four quantisations.
+static void case_relock_after_move(const DcoSet& s) {
+  std::string name = std::string("relock_after_move_") + s.name;
+  if (!wanted(name)) return;
+  struct Point { double vdd, temp; };
+  std::vector<Point> points;
+  if (s.vdd > 0.7)      points = {{0.665, s.temp}, {0.665, 125.0}};
+  else if (s.vdd < 0.7) points = {{0.735, s.temp}, {0.735, -40.0}};
+  else                  points = {{0.735, -40.0}, {0.665, 125.0}};
+  const double phases[4] = {0.0, 0.5, 1.0, 1.5};   // DCO cycles of the DCO/2 phase
+  const long ramp_cycles = 10000;                  // 40 us
+  const long hold_cycles = 10000;                  // 40 us at the corner's point before the steps
+  std::vector<int> walk = euler_walk(6);           // from N = 24 back to N = 24
+  int writes = 0, misses = 0;
+  long worst = -2;
+  std::string worst_at, list;
+  bool ok = true;
+  for (const Point& pu : points) {
+    int point_misses = 0, point_writes = 0, taps = 0;
+    long point_worst = -2;
+    std::string point_at, trouble;
+    for (double phase : phases) {
+      Plant P(s, 1500 + (int)pu.temp);
+      P.temp = pu.temp;
+      P.dco_ph = phase;
+      long k_end = -1;
+      P.vdd_of = [&](uint64_t k) {
+        if (k_end < 0) return pu.vdd;
+        double x = std::fmin(1.0, double((long)k - k_end) / ramp_cycles);
+        return pu.vdd + (s.vdd - pu.vdd) * x;
+      };
+      bool locked = search_and_lock(P, 24) && P.m->lock_o;
+      taps |= 1 << vtrim_tap(P.read(VTRIM));
+      k_end = (long)P.k;
+      for (long i = 0; i < ramp_cycles + hold_cycles; ++i) {
+        P.temp = pu.temp + (s.temp - pu.temp) * std::fmin(1.0, double((long)P.k - k_end) / ramp_cycles);
+        P.cycle();
+      }
+      bool held = P.m->lock_o;
+      if (!locked) trouble += " not locked at the search's point (phase " + std::to_string(phase) + ");";
+      else if (!held) trouble += " lock lost in the move (phase " + std::to_string(phase) + ");";
+      ok &= locked && held;
+      for (int pass = 1; pass <= 2; ++pass) {
+        int from = RATIOS[walk[0]];
+        for (size_t i = 0; i < walk.size(); ++i) {
+          int to = RATIOS[walk[i]];
+          Judged r = judged_relock(P, to);
+          ++writes;
+          ++point_writes;
+          long c = r.cycles < 0 ? 99999 : r.cycles;
+          char at[200];
+          std::snprintf(at, sizeof at, "search at %.3f V %.0f C, DCO/2 phase %.1f, pass %d, "
+                        "%d->%d: %ld cycles, %.0f ppm at 1 us, lock %d at 1 us", pu.vdd, pu.temp,
+                        phase, pass, from, to, c, r.ppm_1us, (int)r.lock_1us);
+          if (!judged_ok(r)) { ++misses; ++point_misses; }
+          if (c > point_worst) { point_worst = c; point_at = at; }
+          if (c > worst) { worst = c; worst_at = at; }
+          Relock q;
+          q.cycles = r.cycles; q.ppm = r.ppm_1us; q.low = r.low; q.band = r.band; q.code = r.code;
+          csv_row(s.name, name.c_str(), from, to, "cold", pu.vdd * 1e3, "mV of vdd at the search",
+                  phase, q);
+          P.run(KEPT_HOLD);
+          from = to;
+        }
+      }
+      tally(P);
+    }
+    std::string tap_list;
+    for (int t = 0; t <= TOP_TAP; ++t) if ((taps >> t) & 1) tap_list += (tap_list.empty() ? "" : " ") + std::to_string(t);
+    char b[400];
+    std::snprintf(b, sizeof b, " [search at %.3f V %.0f C, tap %s:%s %d of %d miss, worst %ld "
+                  "cycles (%s)]", pu.vdd, pu.temp, tap_list.c_str(),
+                  trouble.empty() ? " locked through each move;" : trouble.c_str(), point_misses,
+                  point_writes, point_worst, point_at.c_str());
+    list += b;
+  }
+  check(ok && misses == 0 && writes == 688, name.c_str(), "%d writes after a 40 us move to "
+        "%.3f V %.0f C while locked at N = 24: %d miss (lock held from its rise through 1 us, "
+        "<= %ld cycles, < 500 ppm at its rise and at 1 us); worst %ld cycles at %s;%s", writes,
+        s.vdd, s.temp, misses, RELOCK_LIMIT, worst, worst_at.c_str(), list.c_str());
+}
+
 // The ratio whose band search fails: flagged, refused, nothing changed
 static int band_fail_flagged = 0;
 static void case_band_fail(const DcoSet& s) {
@@ -924,6 +1053,7 @@ int main(int argc, char** argv) {
     case_vdd(*s, false);
     case_vdd(*s, true);
     case_drift_relock(*s);
+    case_relock_after_move(*s);
     case_invariants(*s);
   }
   std::printf("corner %s\n", dco_tt_cut.name);

@@ -65,7 +65,9 @@ struct Plant {
   std::normal_distribution<double> gauss{0.0, 1.0};
 
   // Monitor front end
-  double mon_ph = 0;                // DCO cycles counted since clear
+  // The DCO runs freely, so a window's first count falls wherever its phase then is.
+  double mon_ph = 0;                // DCO cycles counted since clear, from the DCO/2 phase then
+  double dco_ph = 0;                // DCO/2 phase, DCO cycles mod 2
 
   // Records
   double theta = 0;                 // fb-to-ref time at the last edge, ps, + = fb early
@@ -151,6 +153,7 @@ struct Plant {
       double dt = tn - t;
       if (!div_held) fb_ph += rf * dt;
       if (counting) mon_ph += f_dco * dt;
+      dco_ph = std::fmod(dco_ph + f_dco * dt, 2.0);
       t = tn;
       if (what == 1) fb_ph = fb_next;
       if (what == 2) mon_ph = mon_next;
@@ -165,13 +168,14 @@ struct Plant {
     double dt = T - t;
     if (!div_held) fb_ph += fb_rate() * dt;
     if (m->mon_en_o && !m->mon_clr_o) mon_ph += f_dco * dt;
+    dco_ph = std::fmod(dco_ph + f_dco * dt, 2.0);
     t = T;
   }
 
   // Take the logic's outputs after an edge
   // The divider starts d_release after the edge that drops div_rst, with the M of that edge.
   void take_outputs(double t_edge) {
-    if (m->mon_clr_o) mon_ph = 0;
+    if (m->mon_clr_o) mon_ph = dco_ph;
     if (m->div_rst_o) {
       if (!div_held) { div_held = true; fb_ph = 0; eval(); }
       release_at = -1;

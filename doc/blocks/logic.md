@@ -39,7 +39,7 @@ edges between reference edges and the overflow counter sees each falling q[3].
 | Regulator | five taps, vdd × (0.68 + 0.04 vtrim), from `vtrim_o`; a code of 5..7 is never driven, and the bench counts any such cycle against the invariants; its reference v_ref follows vdd through tau_ref, or at once while `byp_o` is high; 0 while `reg_en_o` is low |
 | Dividers | ideal phase accumulator: ÷2 then ÷M (M = `m_o` at the release), out high floor(M/2) of M; held at zero while `div_rst_o` is high, started 30 ps after the reference edge that drops it |
 | Detector | fb's level 1.5 ps after the reference's rising edge (1 = fb rose first, early), to the logic's `early_i` at that edge; 0.2 ps rms of white fb phase noise a cycle |
-| Monitor front end | DCO/2 edges counted while `mon_en_o` is high, cleared by `mon_clr_o`; `mon_q_i` is the count mod 16 |
+| Monitor front end | DCO/2 edges counted while `mon_en_o` is high, cleared by `mon_clr_o`; `mon_q_i` is the count mod 16. The DCO runs freely, so each window starts at whatever DCO/2 phase the DCO has then, and its count carries that window's own ±1 |
 | Bus | one write or read a cycle, sampled at the rising edge; a read's data is taken after that edge |
 
 The fine thermometer `fine_o` is not the DCO's input here; the bench checks in every cycle
@@ -113,6 +113,7 @@ cycles for lock; a relock that never came prints as 99999 cycles.
 | `monitor_count` | in lock at every ratio, W = 32 then 64 | every count within 1 of W·N/2 (16 N over 32 cycles); no flag at T = 2 |
 | `vdd_step`, `vdd_ramp` | in lock at N = 12 and 24, vdd stepped, or ramped over 10 µs, by ±35 mV after the search; 48 µs run | locked at the end, the last 32 cycles under 500 ppm, a band hop seen |
 | `drift_relock` | vdd 35 mV above or below the search's, or temperature at the other end (ramped over 40 µs), then steps from N = 18 to every other ratio | all relocks pass |
+| `relock_after_move` | start-up and search at two power-up points at the far ends of the supply and temperature ranges (tt: 0.735 V −40 C and 0.665 V 125 C; ss: 0.735 V at 125 C and −40 C; ff: 0.665 V at −40 C and 125 C), lock at N = 24, vdd and temperature moved linearly to the corner's own point over 40 µs and held there 40 µs while locked, then all 42 ratio steps twice, each pass opened by a restart of the running ratio (86 writes); each point from four DCO/2 phases at reset (688 writes a corner) | every write: lock asserted 1 µs after it and held since it rose, within 250 cycles, under 500 ppm over the window that raised lock and over the 32 cycles ending 1 µs after the write; the worst write is printed with its power-up point, phase, pass and step |
 | `invariants` | counted over every run of the corner | m never moves while the divider runs; fine_o always the thermometer of code_o; no lock rises on a window 500 ppm or more off; no tap code of 5..7 |
 | `band_fail_tt_cut` | the tt_cut set: cold start, every other ratio locked, then RATIO = 24 | band_fail is exactly N = 24's bit and the write is refused with bad_write set and nothing changed |
 | `no_tap_tt_cut` | the tt_cut set, whose band 0, fine 0 is under 7.6 GHz at every tap: cold start, then RATIO written for every ratio | taps 0, 1, 2, 3, 4 driven in turn, tap 4 kept, tap_flag set; then, at tap 4, the search flags exactly the ratios out of reach, each of them is refused, every other one locks, and the tap never moves |
