@@ -36,7 +36,7 @@ module lartic_loop_mon_cosim (
     .mon_en_o     (en),
     .mon_clr_o    (clr),
     .req_i        (1'b0),
-    .req_window_i (7'd0),
+    .req_window_i (9'd0),
     .done_o       (done),
     .count_o      (count),
     .run_i        (on),

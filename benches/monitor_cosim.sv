@@ -15,7 +15,7 @@ module lartic_mon_cosim (
     .mon_en_o     (en),
     .mon_clr_o    (clr),
     .req_i        (din[7]),
-    .req_window_i (din[30:24]),
+    .req_window_i ({2'b00, din[30:24]}),
     .done_o       (done),
     .count_o      (count),
     .run_i        (din[6]),

@@ -5,7 +5,7 @@ Lartic design review table
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
 the first cut (D1 to D6), the review of lock, logic and model (E1 to E9), the review of
-supply, monitor and loop in lock (G1 to G12) and the project's own findings (P1 to P25). Each row gives the
+supply, monitor and loop in lock (G1 to G12) and the project's own findings (P1 to P26). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -1056,3 +1056,9 @@ The project's own findings
        with kv at band 0 and at the band, to find which change moved it.
      - The loop bench at ff.
      - Open (P25 in signoff/pending); the row holds (20 %).
+   * - **P26** Relock misses 1 us after a supply and temperature move.
+     - relock_after_move: 9 / 2 of 688 writes miss at ss / ff.
+     - high
+     - Step measured at power-up; drift reference at the first lock.
+     - relock_after_move at every corner.
+     - Closed: 0 of 2,064 miss (2026-12-23).

@@ -4,7 +4,7 @@ module lartic_model_ctrl #(
   parameter string WRITES_FILE = "bus_writes.hex",
   parameter int    ENTRIES     = 256,
   // The model's regulator is ideal, with no reference filter to wait for: 16 cycles
-  // stand for the sequencer's 10,000 and spare about a fifth of a run.
+  // stand for the sequencer's 10,000. The wait then lasts the band step's windows.
   parameter int    REG_WAIT    = 16
 ) (
   input  logic [7:0]   din,

@@ -1,8 +1,6 @@
 // Lartic band search
 `timescale 1ps/1ps
-module lartic_bandsearch #(
-  parameter int unsigned STEP_DEFAULT = 43  // band step with one band measured: the 1/3-span bound (R2)
-) (
+module lartic_bandsearch (
   input  logic        clk_i,          // ref: the 250 MHz reference
   input  logic        rst_ni,         // ref: reset, released synchronously to clk_i
   input  logic        start_i,        // ref: pulse: search all seven ratios
@@ -15,12 +13,13 @@ module lartic_bandsearch #(
   output logic [6:0]  req_window_o,   // ref: its length
   input  logic        done_i,         // ref: pulse: the window ends at this edge
   input  logic [15:0] count_i,        // ref: with done_i, the DCO/2 count
+  input  logic [10:0] step_i,         // ref: band step measured at power-up, 7.4 fixed point
   output logic        write_o,        // ref: pulse: one ratio's result
   output logic [2:0]  index_o,        // ref: its ratio, (N - 12)/2
   output logic [5:0]  result_band_o,  // ref: band nearest the target at fine 64
   output logic [7:0]  result_fine_o,  // ref: fine start interpolated from its count
   output logic        result_found_o, // ref: the target is within the band's fine span
-  output logic [6:0]  result_step_o   // ref: band step, fine units
+  output logic [6:0]  result_step_o   // ref: band step, whole fine units
 );
   typedef enum logic [2:0] {
     Idle     = 3'd0,
@@ -28,8 +27,7 @@ module lartic_bandsearch #(
     Extra    = 3'd2,   // band 0 at fine 64 when no trial reached the target
     Gain     = 3'd3,   // fine gain: the chosen band at an end of the fine span, 32 cycles
     DivFine  = 3'd4,
-    DivStep  = 3'd5,
-    Write    = 3'd6
+    Write    = 3'd5
   } state_e;
 
   localparam logic [6:0] Long = 7'd64, Short = 7'd32;
@@ -50,7 +48,6 @@ module lartic_bandsearch #(
   logic [3:0]  div_bit_q, div_bit_d;
   logic [7:0]  result_fine_q, result_fine_d;
   logic        result_found_q, result_found_d;
-  logic [6:0]  result_step_q, result_step_d;
   logic        write_d, finish_d, finish_q;
 
   logic [15:0] target;                  // 64 N/2 counts at the present ratio
@@ -74,7 +71,7 @@ module lartic_bandsearch #(
     has_a_d = has_a_q;  has_b_d = has_b_q;  chosen_d = chosen_q;  count_c_d = count_c_q;
     gain_d = gain_q;  rem_d = rem_q;  quot_d = quot_q;  div_bit_d = div_bit_q;
     result_fine_d = result_fine_q;  result_found_d = result_found_q;
-    result_step_d = result_step_q;  write_d = 1'b0;  finish_d = 1'b0;
+    write_d = 1'b0;  finish_d = 1'b0;
 
     // Take a trial's count
     if (done_i && state_q == Trial) begin
@@ -143,7 +140,7 @@ module lartic_bandsearch #(
         div_bit_d = 4'd8;
         state_d   = DivFine;
       end
-      DivFine, DivStep: begin
+      DivFine: begin
         // Divide 64 x (count difference) by the gain, one quotient bit a cycle
         if (gain_q[16] || gain_q == 17'd0) begin
           quot_d    = 8'd255;
@@ -163,28 +160,16 @@ module lartic_bandsearch #(
           div_bit_d = div_bit_q - 4'd1;
         end
         if (div_bit_q == 4'd0) begin
-          if (state_q == DivFine) begin
-            // Offset the fine start from 64 by the quotient
-            if (count_c_q >= target) begin
-              result_fine_d  = (quot_q > 8'd64) ? 8'd128 : 8'd64 + quot_q;
-              result_found_d = quot_q <= 8'd64;
-            end else begin
-              result_fine_d  = (quot_q > 8'd64) ? 8'd0 : 8'd64 - quot_q;
-              result_found_d = quot_q <= 8'd64;
-            end
-            if (gain_q[16] || gain_q == 17'd0) result_found_d = 1'b0;
-            state_d   = DivStep;
-            rem_d     = 22'(count_a_q - count_b_q) << 6;
-            quot_d    = 8'd0;
-            div_bit_d = 4'd8;
-            if (!has_b_q || found_band_q == 6'd63 || count_b_q > count_a_q) begin
-              state_d = Write;
-              result_step_d = 7'(STEP_DEFAULT);
-            end
+          // Offset the fine start from 64 by the quotient
+          if (count_c_q >= target) begin
+            result_fine_d  = (quot_q > 8'd64) ? 8'd128 : 8'd64 + quot_q;
+            result_found_d = quot_q <= 8'd64;
           end else begin
-            result_step_d = (quot_q > 8'd127) ? 7'd127 : quot_q[6:0];
-            state_d       = Write;
+            result_fine_d  = (quot_q > 8'd64) ? 8'd0 : 8'd64 - quot_q;
+            result_found_d = quot_q <= 8'd64;
           end
+          if (gain_q[16] || gain_q == 17'd0) result_found_d = 1'b0;
+          state_d = Write;
         end
       end
       default: begin
@@ -220,8 +205,7 @@ module lartic_bandsearch #(
       fine_q <= 8'd0;  bit_q <= 6'd32;  count_a_q <= 16'd0;  count_b_q <= 16'd0;
       has_a_q <= 1'b0;  has_b_q <= 1'b0;  chosen_q <= 6'd0;  count_c_q <= 16'd0;
       gain_q <= 17'd0;  rem_q <= 22'd0;  quot_q <= 8'd0;  div_bit_q <= 4'd0;
-      result_fine_q <= 8'd64;  result_found_q <= 1'b0;  result_step_q <= 7'd0;
-      finish_q <= 1'b0;
+      result_fine_q <= 8'd64;  result_found_q <= 1'b0;  finish_q <= 1'b0;
     end else begin
       state_q <= state_d;  index_q <= index_d;  band_q <= band_d;
       found_band_q <= found_band_d;  fine_q <= fine_d;  bit_q <= bit_d;
@@ -229,7 +213,7 @@ module lartic_bandsearch #(
       has_b_q <= has_b_d;  chosen_q <= chosen_d;  count_c_q <= count_c_d;
       gain_q <= gain_d;  rem_q <= rem_d;  quot_q <= quot_d;  div_bit_q <= div_bit_d;
       result_fine_q <= result_fine_d;  result_found_q <= result_found_d;
-      result_step_q <= result_step_d;  finish_q <= finish_d;
+      finish_q <= finish_d;
     end
   end
 
@@ -244,5 +228,6 @@ module lartic_bandsearch #(
   assign result_band_o  = chosen_q;
   assign result_fine_o  = result_fine_q;
   assign result_found_o = result_found_q;
-  assign result_step_o  = result_step_q;
+  // Round the step to a whole unit: every ratio takes the one measured step
+  assign result_step_o  = (step_i >= 11'd2040) ? 7'd127 : 7'((step_i + 11'd8) >> 4);
 endmodule

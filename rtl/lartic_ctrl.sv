@@ -133,7 +133,12 @@ module lartic_ctrl #(
 
   // Sequencer
   logic tap_active, low_active, tap_req, run, restart, seq_req, search_req, window_done;
+  logic step_start, step_busy, step_req;
   logic [6:0] search_window;
+  logic [8:0] step_window;
+  logic [5:0] step_band;
+  logic [7:0] step_fine;
+  logic [10:0] measured_step;
   lartic_seq #(.REG_WAIT(REG_WAIT)) u_seq (
     .clk_i           (ref_i),
     .rst_ni          (rst_n),
@@ -149,6 +154,8 @@ module lartic_ctrl #(
     .tap_active_o    (tap_active),
     .low_active_o    (low_active),
     .req_o           (tap_req),
+    .step_start_o    (step_start),
+    .step_busy_i     (step_busy),
     .done_i          (window_done),
     .count_i         (count),
     .search_start_o  (search_start),
@@ -157,6 +164,21 @@ module lartic_ctrl #(
     .run_o           (run),
     .restart_o       (restart),
     .state_o         (seq_state)
+  );
+
+  lartic_bandstep u_step (
+    .clk_i    (ref_i),
+    .rst_ni   (rst_n),
+    .start_i  (step_start),
+    .stop_i   (!enable),
+    .busy_o   (step_busy),
+    .band_o   (step_band),
+    .fine_o   (step_fine),
+    .req_o    (step_req),
+    .window_o (step_window),
+    .done_i   (window_done),
+    .count_i  (count),
+    .step_o   (measured_step)
   );
 
   lartic_bandsearch u_search (
@@ -172,6 +194,7 @@ module lartic_ctrl #(
     .req_window_o   (search_window),
     .done_i         (window_done),
     .count_i        (count),
+    .step_i         (measured_step),
     .write_o        (search_write),
     .index_o        (search_index),
     .result_band_o  (search_result_band),
@@ -181,10 +204,10 @@ module lartic_ctrl #(
   );
 
   // Share the monitor front end
-  // The sequencer's windows (tap, low end, search) and the monitor's never overlap. Monitor
-  // windows run in lock, or with a forced gear for bring-up; acquisition would flag every
-  // window.
-  assign seq_req = tap_req || search_req;
+  // The sequencer's windows (band step, tap, low end, search) and the monitor's never
+  // overlap. Monitor windows run in lock, or with a forced gear for bring-up; acquisition
+  // would flag every window.
+  assign seq_req = step_req || tap_req || search_req;
   lartic_mon u_mon (
     .clk_i        (ref_i),
     .rst_ni       (rst_n),
@@ -192,7 +215,8 @@ module lartic_ctrl #(
     .mon_en_o     (mon_en_o),
     .mon_clr_o    (mon_clr_o),
     .req_i        (seq_req),
-    .req_window_i ((tap_active || low_active) ? 7'd64 : search_window),
+    .req_window_i (step_busy ? step_window : (tap_active || low_active) ? 9'd64
+                                           : 9'(search_window)),
     .done_o       (window_done),
     .count_o      (count),
     .run_i        (mon_run && run && (lock || force_on)),
@@ -327,12 +351,13 @@ module lartic_ctrl #(
   end
 
   // Follow a drift of the locked code
-  // Reference: the code at which lock rose, or the entry the loop started from when lock
-  // rose in another band. A drift of 8 units from it moves the table (R6), and the entry
-  // moves with it, so a relock after a loss of lock counts no drift twice.
-  logic [5:0]  start_band_q, reference_band_q;
-  logic [7:0]  start_fine_q, reference_fine_q;
-  logic        lock_last_q;
+  // Reference: the code at the first lock after a restart, then at each move. A drift of 8
+  // units from it moves the table (R6), the present entry to the present code. A hop before
+  // that first lock moved the present entry alone. A relock after a loss of lock keeps the
+  // reference, so a drift over the loss counts once.
+  logic [5:0]  reference_band_q;
+  logic [7:0]  reference_fine_q;
+  logic        fresh_q, lock_last_q;
   logic signed [15:0] drift;
   always_comb begin
     drift = (16'(band_q) - 16'(reference_band_q)) * 16'(step) + 16'(keep_code) - 16'(reference_fine_q);
@@ -344,38 +369,30 @@ module lartic_ctrl #(
   end
   always_ff @(posedge ref_i or negedge rst_n) begin
     if (!rst_n) begin
-      start_band_q     <= 6'd0;
-      start_fine_q     <= 8'd0;
       reference_band_q <= 6'd0;
       reference_fine_q <= 8'd0;
+      fresh_q          <= 1'b1;
       lock_last_q      <= 1'b0;
     end else begin
       lock_last_q <= lock;
-      if (div_rst_q) begin
-        start_band_q <= table_band;
-        start_fine_q <= warm_d ? kept : table_fine;
-      end
-      if (lock && !lock_last_q) begin
-        reference_band_q <= (band_q == start_band_q) ? band_q : start_band_q;
-        reference_fine_q <= (band_q == start_band_q) ? keep_code : start_fine_q;
-      end else if (move) begin
+      if (div_rst_q) fresh_q <= 1'b1;
+      if ((lock && !lock_last_q && fresh_q) || move) begin
         reference_band_q <= band_q;
         reference_fine_q <= keep_code;
-        start_band_q     <= band_q;
-        start_fine_q     <= keep_code;
       end
+      if (lock && !lock_last_q) fresh_q <= 1'b0;
     end
   end
 
-  // Drive the DCO: the tap's, the low end's and the search's codes, then the loop's
+  // Drive the DCO: the step's, the tap's, the low end's and the search's codes, then the loop's
   always_comb begin
     for (int j = 0; j < 128; j++) search_thermometer[j] = (search_fine > 8'(j));
   end
-  assign band_o    = tap_active ? 6'd0 : low_active ? 6'd63
+  assign band_o    = step_busy ? step_band : tap_active ? 6'd0 : low_active ? 6'd63
                    : (search_busy ? search_band : band_q);
-  assign fine_o    = tap_active ? '0 : low_active ? '1
+  assign fine_o    = step_busy ? {128{step_fine[7]}} : tap_active ? '0 : low_active ? '1
                    : (search_busy ? search_thermometer : loop_fine);
-  assign code      = tap_active ? 8'd0 : low_active ? 8'd128
+  assign code      = step_busy ? step_fine : tap_active ? 8'd0 : low_active ? 8'd128
                    : (search_busy ? search_fine : loop_code);
   assign code_o    = code;
   assign m_o       = m_q;

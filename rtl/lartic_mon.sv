@@ -8,7 +8,7 @@ module lartic_mon (
   output logic        mon_clr_o,      // ref: counter clear, one-cycle pulse
   // Sequencer's windows (tap choice, band search)
   input  logic        req_i,          // ref: level: start a window when the front end is free
-  input  logic [6:0]  req_window_i,   // ref: its length, ref cycles
+  input  logic [8:0]  req_window_i,   // ref: its length, ref cycles
   output logic        done_o,         // ref: pulse: the sequencer's window ends at this edge
   output logic [15:0] count_o,        // ref: with done_o: the DCO/2 count
   // Monitor windows

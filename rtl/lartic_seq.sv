@@ -10,7 +10,10 @@ module lartic_seq #(
   // 3.0 GHz / 2 x 64 ref cycles = 384 counts; the window reads +-1 count, so a die whose
   // band 63, fine 128 runs at 3.0 GHz reads at most 385, and only a count above that shows
   // the low end out of reach (one count is 0.26 % at 3.0 GHz)
-  parameter int unsigned LOW_COUNT = 385
+  parameter int unsigned LOW_COUNT = 385,
+  // the band step's three 256-cycle windows and its arithmetic, about 830 cycles, run at
+  // the end of the regulator's wait
+  parameter int unsigned STEP_LEAD = 1000
 ) (
   input  logic        clk_i,            // ref: the 250 MHz reference
   input  logic        rst_ni,           // ref: reset, released synchronously to clk_i
@@ -26,6 +29,8 @@ module lartic_seq #(
   output logic        tap_active_o,     // ref: judging a tap: band 0, fine 0
   output logic        low_active_o,     // ref: judging the low end: band 63, fine 128
   output logic        req_o,            // ref: level: a tap or low-end window wanted (lartic_mon)
+  output logic        step_start_o,     // ref: pulse: measure the band step
+  input  logic        step_busy_i,      // ref: the band step is being measured
   input  logic        done_i,           // ref: pulse: the window ends at this edge
   input  logic [15:0] count_i,          // ref: with done_i, the DCO/2 count
   output logic        search_start_o,   // ref: pulse: start the band search
@@ -52,7 +57,7 @@ module lartic_seq #(
   logic [2:0]  tap_q, tap_d;
   logic        low_q, low_d;
   logic        flag_q, flag_d, done_q, done_d, counting_q, counting_d, restart_d;
-  logic        search_start_d;
+  logic        search_start_d, step_start_d, stepped_q, stepped_d;
 
   always_comb begin
     state_d        = state_q;
@@ -62,20 +67,30 @@ module lartic_seq #(
     flag_d         = flag_q;
     done_d         = done_q;
     counting_d     = counting_q;
+    stepped_d      = stepped_q;
     search_start_d = 1'b0;
+    step_start_d   = 1'b0;
     restart_d      = 1'b0;
     unique case (state_q)
       Off: if (enable_i) begin
-        state_d = Settle;
-        wait_d  = 14'(REG_WAIT);
-        tap_d   = 3'd0;
-        flag_d  = 1'b0;
-        low_d   = 1'b0;
-        done_d  = 1'b0;
+        state_d   = Settle;
+        wait_d    = 14'(REG_WAIT);
+        tap_d     = 3'd0;
+        flag_d    = 1'b0;
+        low_d     = 1'b0;
+        done_d    = 1'b0;
+        stepped_d = 1'b0;
       end
-      Settle: if (wait_q == 14'd0) begin
-        state_d    = Tap;
-        counting_d = 1'b1;
+      Settle: begin
+        // Measure the band step near the wait's end; leave once both are done
+        if (!stepped_q && wait_q <= 14'(STEP_LEAD)) begin
+          step_start_d = 1'b1;
+          stepped_d    = 1'b1;
+        end
+        if (wait_q == 14'd0 && stepped_q && !step_busy_i) begin
+          state_d    = Tap;
+          counting_d = 1'b1;
+        end
       end
       Tap: begin
         // Judge a tap: the lowest that reaches F_thr is kept
@@ -142,6 +157,7 @@ module lartic_seq #(
       flag_q     <= 1'b0;
       done_q     <= 1'b0;
       counting_q <= 1'b0;
+      stepped_q  <= 1'b0;
     end else begin
       state_q    <= state_d;
       wait_q     <= wait_d;
@@ -150,6 +166,7 @@ module lartic_seq #(
       flag_q     <= flag_d;
       done_q     <= done_d;
       counting_q <= counting_d;
+      stepped_q  <= stepped_d;
     end
   end
 
@@ -162,6 +179,7 @@ module lartic_seq #(
   assign low_active_o   = state_q == Low;
   assign req_o          = (state_q == Tap || state_q == Low) && counting_q && !done_i;
   assign search_start_o = search_start_d;
+  assign step_start_o   = step_start_d;
   assign search_done_o  = done_q;
   assign run_o          = state_q == Run;
   assign restart_o      = restart_d;

@@ -5,7 +5,8 @@ TB      := $(ROOT)/tests/rtl
 LOOP_RTL = $(1)/lartic_lf.sv $(1)/lartic_fac.sv $(1)/lartic_lockdet.sv $(1)/lartic_loop.sv
 RTL_ALL := $(call LOOP_RTL,$(ROOT)/rtl)
 CTRL_RTL = $(1)/lartic_lf.sv $(1)/lartic_fac.sv $(1)/lartic_lockdet.sv $(1)/lartic_regs.sv \
-  $(1)/lartic_seq.sv $(1)/lartic_bandsearch.sv $(1)/lartic_mon.sv $(1)/lartic_ctrl.sv
+  $(1)/lartic_seq.sv $(1)/lartic_bandstep.sv $(1)/lartic_bandsearch.sv $(1)/lartic_mon.sv \
+  $(1)/lartic_ctrl.sv
 CTRL_ALL := $(call CTRL_RTL,$(ROOT)/rtl)
 FAULTS  := $(wildcard $(TB)/faults/*.patch)
 CASES   := $(ROOT)/tests/cases/loop_tt_cycles.csv

@@ -62,7 +62,8 @@ int main(int argc, char** argv) {
   check(std::fabs(worst_res[0]) <= 6.0, "search_fine_start_n12_18",
         "worst residual %+.2f units at N = %d, %s DCO (D2: within about 6; one count is "
         "0.26 %% at N = 12)", worst_res[0], worst_n[0], worst_at[0]);
-  check(worst_step <= 0.25, "search_band_step", "worst band step error %.0f %% (limit 25 %%)",
+  // 12 bands of a drift move then leave at most 20 units: the table's limit in tb_ctrl
+  check(worst_step <= 0.05, "search_band_step", "worst band step error %.1f %% (limit 5 %%)",
         worst_step * 100);
 
   // No band within reach: the ratio's band_fail bit
@@ -84,6 +85,19 @@ int main(int argc, char** argv) {
       if (s.fine_for(63, (12 + 2 * i) * 0.25) > 128) expected |= 1 << i;
     check(fail == expected && expected == 0x0f, "search_band_fail_slow_end",
           "band_fail 0x%02x (expected 0x%02x: N = 12..18 below 4.54 GHz)", fail, expected);
+
+    // A fine bank that moves nothing gives no step: every entry takes the default
+    Chip z;
+    z.kf = 0.0;
+    z.reset();
+    start_up(z, 20000);
+    int steps_default = 0;
+    for (int n = 12; n <= 24; n += 2) {
+      z.write(TABLE_SEL, n);
+      steps_default += ((z.read(KEPT_FINE) >> 8) & 127) == 43;
+    }
+    check(steps_default == 7, "search_step_default", "fine bank with no gain: %d of 7 entries "
+          "take the default step of 43 units", steps_default);
   }
 
   std::printf("BENCH %s tb_bandsearch\n", n_fail ? "FAIL" : "PASS");

@@ -144,6 +144,45 @@ static void run_warm_and_loss() {
         band, band + 3, (st >> 1) & 1);
 }
 
+// ---- A relock that hops corrects its own entry alone --------------------------------------
+// N = 12's entry written three bands fast: its relock hops to the band it locks in, and no
+// other entry moves (a hop before the first lock is the entry's error, not a drift).
+static void run_hop_own_entry() {
+  Chip c;
+  c.reset();
+  start_up(c, 20000);
+  c.write(RATIO, 24);
+  until_lock(c, 2000);
+  for (int i = 0; i < 200; ++i) c.cycle();
+  int before[7];
+  for (int i = 0; i < 7; ++i) { c.write(TABLE_SEL, 12 + 2 * i); before[i] = c.read(BAND_TABLE); }
+  int band12 = before[0] & 63;
+  c.write(TABLE_SEL, 12);
+  c.write(BAND_TABLE, (before[0] & ~63) | (band12 - 3));
+  c.write(RATIO, 12);
+  long relock = until_lock(c, 2000);
+  for (int i = 0; i < 300; ++i) c.cycle();
+  int moved = 0;
+  std::string list;
+  for (int i = 1; i < 7; ++i) {
+    c.write(TABLE_SEL, 12 + 2 * i);
+    int e = c.read(BAND_TABLE);
+    if (e != before[i]) {
+      ++moved;
+      char b[48];
+      std::snprintf(b, sizeof b, " %d:%d/%d->%d/%d", 12 + 2 * i, before[i] & 63,
+                    (before[i] >> 6) & 255, e & 63, (e >> 6) & 255);
+      list += b;
+    }
+  }
+  c.write(TABLE_SEL, 12);
+  int own = c.read(BAND_TABLE);
+  check(relock > 0 && c.m->band_o != band12 - 3 && (own & 63) == c.m->band_o && moved == 0,
+        "hop_corrects_own_entry", "N = 12 written at band %d (searched %d): lock after %ld "
+        "cycles in band %d, its entry now band %d; %d other entries moved%s", band12 - 3,
+        band12, relock, (int)c.m->band_o, own & 63, moved, list.c_str());
+}
+
 // ---- Relock from a written table (D2) -----------------------------------------------------
 // Cold: the fine start off by -26..+26 units; warm: the kept code off by 0..+-16 units.
 // Both phase signs at the divider's release: fb 400 ps early (phase 0.1) or late (0.9).
@@ -274,6 +313,7 @@ int main(int argc, char** argv) {
   Verilated::commandArgs(argc, argv);
   run_ratio_writes();
   run_warm_and_loss();
+  run_hop_own_entry();
   run_cold_relock();
   run_warm_relock();
   run_hop();

@@ -40,7 +40,7 @@ Only `SIGNOFF PASS` is a sign-off.
 | Path | Contents |
 |---|---|
 | `analog/` | one subcircuit a block: `lartic_reg`, `lartic_dco`, `lartic_buf`, `lartic_div2`, `lartic_divp`, `lartic_bbpd`, `lartic_ripple4`; `lartic_pll.sp` is the top the benches include |
-| `rtl/` | the logic: `lartic_ctrl` (top), `lartic_regs` (register map), `lartic_seq` (start-up), `lartic_bandsearch`, `lartic_mon` (frequency monitor), `lartic_lf` (gear-shifted PI filter, delta-sigma, thermometer, band hop), `lartic_fac` (gear ladder, slip detector, slew and forced gears), `lartic_lockdet`; `lartic_loop` and `lartic_cosim`, the loop alone for the transistor loop and the model |
+| `rtl/` | the logic: `lartic_ctrl` (top), `lartic_regs` (register map), `lartic_seq` (start-up), `lartic_bandstep` (the band step, measured once at power-up), `lartic_bandsearch`, `lartic_mon` (frequency monitor), `lartic_lf` (gear-shifted PI filter, delta-sigma, thermometer, band hop), `lartic_fac` (gear ladder, slip detector, slew and forced gears), `lartic_lockdet`; `lartic_loop` and `lartic_cosim`, the loop alone for the transistor loop and the model |
 | `model/` | the behavioural loop in ngspice (a Verilog-A DCO, XSPICE dividers and detector, the RTL by d_cosim), its fit (`fit.py`), the ring's phase noise from the ISF (`ring_noise.py`), and the loop around the whole logic (`ctrl_loop.py`) |
 | `benches/` | the signoff benches (`dco.py`, `supply.py`, `monitor.py` with its d_cosim wrapper `monitor_cosim.sv` and the window reader `monitor_logic.py`, `transistor_loop.py` with `loop_cosim.sv`, the loop's logic and lartic_mon in one d_cosim wrapper, `model.py`, `logic.py` with the C++ bench in `logic/`), the mismatch copies of the cells (`mismatch.py`), the phase-noise bench (`phase_noise.py`), the drive bench (`drive.py`: a band hop and a supply step on transistors) and block benches (`reg.py`, `divider.py`, `ripple.py`, `bbpd.py`), each writing plain ngspice decks into its run folder |
 | `signoff/` | `lartic.toml` (cells and benches), `lartic.limits.toml` (the locked limits, an equal copy), `pending` (what is not met or not built yet) |

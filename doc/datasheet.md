@@ -61,8 +61,8 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Of which: ring, regulator, limit cycle | | 1.27, 2.13, 0.94 | | ps rms | tt, same run |
 | Ring phase noise at 1 MHz (thermal, flicker) | | -85.8, -86.6 | | dBc/Hz | tt, ISF and .noise; `python3 benches/phase_noise.py` |
 | Relock from stored codes, worst of 42 ratio steps | 572 | 604 | 772 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, ff / ss / tt; model bench, CI run of commit 387644a (limit 1000) |
-| Relock, logic bench | | 153 | 170 | reference cycles | RTL around the model's equations: all 42 ratio steps (153), starts 26 units and 1000 ps off (170); `python3 benches/logic.py` |
-| Start-up, reset to search done | 53.1 | | 56.5 | us | RTL, four DCO models; `make -f tests/rtl/rtl.mk test` (limit 60) |
+| Relock, logic bench | | 152 | 181 | reference cycles | RTL around the model's equations: all 42 ratio steps (152), starts 26 units and 1000 ps off (181), every step after a search at the far ends of the supply and temperature ranges and a move to the corner's point (181); `python3 benches/logic.py`, run of 2026-12-23 |
+| Start-up, reset to search done | 53.1 | | 57.4 | us | RTL, eight DCO models; `make -f tests/rtl/rtl.mk test`, run of 2026-12-23 (limit 60) |
 
 The model follows the transistor loop within 2.2 % at tt, 7.2 % at ss and 7.0 % at ff
 (16-cycle mean of fb-to-ref: from the starting phase error at tt and ss, from a 25 ps
@@ -140,16 +140,21 @@ Keep the lines' low level on the quiet vss: the supply reaches the ring only thr
 off lines, where it moves f little.
 
 After reset the sequencer starts on its own (CTRL.enable resets to 1): it raises en with
-byp high, waits 40 us, chooses the lowest tap at which band 0, fine 0 counts at least
+byp high and waits 40 us, measuring the DCO's band step in fine units over the last 4 us
+of the wait. It then chooses the lowest tap at which band 0, fine 0 counts at least
 7.6 GHz, keeps byp high for 0.6 us after each tap change, drops byp, and searches a band
-and a fine start for each of the seven ratios (12.8 us). STATUS.search_done then sets,
+and a fine start for each of the seven ratios (12.55 us). STATUS.search_done then sets,
 within 60 us of reset. You then write RATIO; the loop locks, and LOCK[0] rises.
 
 To change frequency you write RATIO again. Lock drops at once, the dividers restart on a
 reference edge, and the loop relocks from the stored band and fine start (cold) or, with
 CTRL.warm set, from the code at which that ratio last held lock. The table follows a
-supply or temperature drift while the loop is locked. STATUS.band_fail shows a ratio with
-no band in reach; its RATIO write is refused.
+supply or temperature drift while the loop is locked: with the search made at either end
+of the supply and temperature ranges and the supply and temperature then moved to any
+corner's point while locked, every ratio step still relocks within 181 reference cycles
+(724 ns) with lock held through 1 us (logic bench, RTL around the model's equations with
+the supply and temperature gains of the dco bench, run of 2026-12-23). STATUS.band_fail
+shows a ratio with no band in reach; its RATIO write is refused.
 
 To check the clock, you set MON_WINDOW and MON_THRESH and CTRL.mon_run: each window
 counts DCO/2 against W N/2 and sets STATUS.mon_flag when the count is off by more than T.

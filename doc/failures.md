@@ -927,3 +927,24 @@ ns. Cause: vset sits near 0.25 V at ss on the 0.68 tap. Fix: an NMOS beside it: 
 0 V, which since the lines' polarity changed switches the banks on. Fix: lines at vdd
 (off): 33.75 dB at 8.11 GHz for the four-tap regulator, 33.48 dB for that of commit
 2e015b0.
+
+## Relock after a supply and temperature move
+
+**F122 (closed). The band search's step and the table's drift move flip with the
+monitor's phase.** Fix: the band step is measured once, in the settling wait, from three
+256-cycle windows at bands 16 and 48 (`lartic_bandstep`), and every entry takes it. Run:
+`make -f tests/rtl/rtl.mk test` (2026-12-23): `search_band_step` 2.0 % (limit now 5 %),
+`drift_moves_table` -4.2 units, each passing from all four DCO/2 phases at reset.
+
+**F129. Relock from stored codes missed 1 us after a move across the supply and
+temperature ranges.** Symptom: the logic bench's `relock_after_move` (search at 0.735 V
+125 C, the move to the ss corner's point while locked) missed 9 of 688 writes at ss and
+2 of 688 at ff, worst with no lock held 1 us after 12 -> 14; the same bench with the
+plant's free DCO/2 phase raised lock once on a 699 ppm window in `vdd_step_tt`. Cause: the
+band step from two adjacent bands at N = 12 (about 4 counts) was up to 25 % off, so a
+drift move walked that entry bands off; a relock that then hopped took the entry's own
+error as a drift and moved every other entry by it; a hop with that step left 3,500 ppm
+inside a lock window. Fix: the step measured at power-up (F122), and the drift reference
+taken at the first lock after a restart, so a hopped relock corrects its own entry alone.
+Run: `python3 benches/logic.py` (2026-12-23): 0 of 2,064 writes miss, worst 181 cycles;
+no lock rise on a window 500 ppm off.

@@ -13,7 +13,7 @@ runs the Icarus reset test of `lartic_ctrl`. You run it with
 
 It builds `lartic_ctrl` with Verilator (the modules under `rtl/` are found by name), runs
 every case on one core, and prints one line a case as it ends, then its figures. A full
-run takes about 40 s with the build (39 s, 3 707 342 reference cycles).
+run takes about 30 s with the build (27 s, 5 150 644 reference cycles).
 
 | File | What it is |
 |---|---|
@@ -154,56 +154,53 @@ lock, divider reset, tap, bypass, monitor enable, DCO GHz):
 
 ## Results
 
-These figures come from `python3 benches/logic.py` with the five-tap sequencer and the
-sets above (run folder `build/L/logic_after`): 56 cases, 53 pass and 3 are listed misses;
-3 707 342 reference cycles; 39 s with a clean build. `failures = 0`,
-`band_fail_flagged = 1`, `reset_unknown = 0`.
+These figures come from `python3 benches/logic.py` (run of 2026-12-23): 59 cases, 56
+pass and 3 are listed misses; 5 150 644 reference cycles; 27 s with a clean build.
+`failures = 0`, `band_fail_flagged = 1`, `reset_unknown = 0`.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| cold_start: search done after enable; tap; low end's count; worst fine start | 13 341 cycles; tap 0; 293 counts; +2.8 units | 13 998; tap 3; 293; +3.4 | 13 341; tap 0; 317; +2.7 |
+| cold_start: search done after enable; tap; low end's count; worst fine start | 13 278 cycles; tap 0; 293 counts; −2.4 units | 13 935; tap 3; 293; −2.2 | 13 278; tap 0; 317; −2.3 |
 | ratio_write_each_state: early writes refused | 5 of 5 states | 5 of 5 | 5 of 5 |
-| band_edge: worst fine start; worst relock | +4.4 units; 134 cycles | +4.6; 129 | +4.5; 127 |
-| ratio_steps_cold, ratio_steps_warm: worst relock | 140, 141 cycles | 144, 147 | 147, 137 |
-| residual, residual_far_phase: worst relock | 144, 165 | 148, 171 | 150, 172 |
-| kept_stale, kept_stale_far_phase: worst relock | 142, 154 | 147, 172 | 145, 154 |
+| band_edge: worst fine start; worst relock | −2.6 units; 132 cycles | +2.6; 129 | +2.5; 141 |
+| ratio_steps_cold, ratio_steps_warm: worst relock | 143, 147 cycles | 142, 152 | 144, 141 |
+| residual, residual_far_phase: worst relock | 145, 181 | 159, 165 | 151, 168 |
+| kept_stale, kept_stale_far_phase: worst relock | 142, 154 | 147, 157 | 145, 161 |
 | research, bad_writes (16 kinds) | pass | pass | pass |
-| ratio_write_monitor: flags; worst relock | 0; 147 | 0; 143 | 0; 138 |
-| monitor_count, W = 32: N = 12 .. 24 | 191 .. 384 | 192 .. 384 | 191 .. 383 |
-| vdd_step: sub-cases unlocked over 250 cycles; longest | **14 of 14; 381 .. 2 107** (listed) | **12 of 14; 135 .. 1 154** (listed) | **14 of 14; 1 033 .. 1 998** (listed) |
-| vdd_ramp: longest unlocked | 115 cycles (N = 12, +35 mV) | 0 | 0 |
-| drift_relock: worst relock; over 180 | 204 cycles (18 → 12, +35 mV); 2 | 133; 0 | 139; 0 |
+| ratio_write_monitor: flags; worst relock | 0; 146 | 0; 138 | 0; 139 |
+| monitor_count, W = 32: N = 12 .. 24 | 192 .. 384 | 192 .. 383 | 192 .. 384 |
+| vdd_step: sub-cases unlocked over 250 cycles; longest | **14 of 14; 381 .. 2 158** (listed) | **10 of 14; 173 .. 1 298** (listed) | **14 of 14; 1 064 .. 2 250** (listed) |
+| vdd_ramp: longest unlocked | 0 | 0 | 0 |
+| drift_relock: worst relock; over 180 | 148 cycles; 0 | 138; 0 | 133; 0 |
+| relock_after_move: misses of 688; worst relock; median | 0; 154 cycles; 125 | 0; 177; 125 | 0; 181; 125 |
 | invariants | pass | pass | pass |
 
 | Die | Case | Result |
 |---|---|---|
 | tt_cut | `band_fail_tt_cut` | band_fail 0x40 (N = 24), tap_flag 1; RATIO 24 refused, nothing changed |
-| tt_cut | `no_tap_tt_cut` | band 0, fine 0 at 4.56 .. 5.96 GHz over taps 0..4; taps 0, 1, 2, 3, 4 driven, 4 kept, tap_flag 1, low_flag 0; search done after 14 284 cycles; then N = 24 refused, the 6 others lock (worst 142 cycles), tap 4 throughout |
-| ff_fast | `fast_die_ff_fast` | low end 3.063 GHz at 0.72, 2.824 at 0.68; tap 0 kept at the first window, low_flag 0 (362 counts); all 7 ratios lock (worst 138 cycles) |
-| ss_short_bank | `low_end_ss_short_bank` | low end 3.559 GHz at tap 3 (456 counts), 2.928 at 0.68; taps 0..3 driven, 3 kept, low_flag 1; band_fail 0x03, N = 12 and 14 refused, the 5 others lock (worst 138) |
-| ff_fastest | `low_end_ff_fastest` | low end 3.096 GHz at tap 0 (396 counts); tap 0 kept, low_flag 1; band_fail 0x01, N = 12 refused, the 6 others lock (worst 133) |
+| tt_cut | `no_tap_tt_cut` | band 0, fine 0 at 4.56 .. 5.96 GHz over taps 0..4; taps 0, 1, 2, 3, 4 driven, 4 kept, tap_flag 1, low_flag 0; search done after 14 221 cycles; then N = 24 refused, the 6 others lock, tap 4 throughout |
+| ff_fast | `fast_die_ff_fast` | low end 3.063 GHz at 0.72, 2.824 at 0.68; tap 0 kept at the first window, low_flag 0 (362 counts); all 7 ratios lock |
+| ss_short_bank | `low_end_ss_short_bank` | low end 3.559 GHz at tap 3 (456 counts), 2.928 at 0.68; taps 0..3 driven, 3 kept, low_flag 1; band_fail 0x03, N = 12 and 14 refused, the 5 others lock |
+| ff_fastest | `low_end_ff_fastest` | low end 3.096 GHz at tap 0 (396 counts); tap 0 kept, low_flag 1; band_fail 0x01, N = 12 refused, the 6 others lock |
 
-The ss set keeps its tap (0.80), and every ss figure equals the four-tap logic's to the
-cycle but the start-up, which is 288 cycles longer: one more tap window (217 cycles) and
-the low end's (71). The tt and ff sets now start at the 0.68 tap with its estimated gain,
-so each ratio sits in another band (tt N = 12: band 43 against 49) and their figures
-moved. A copy of the sets whose 0.68 tap reaches no DCO (its gain set to 0.6, run
-`build/L/oldtap`) keeps tt and ff at 0.72 and gives every tt and ff figure of the
-four-tap logic again, with 5 states seen instead of 4.
+In `relock_after_move` the search runs at a power-up point at the far ends of the ranges,
+so the table is made at one supply and temperature and used at another: with the plant's
+linear kv and kt the move to the corner's point scales f by ×0.91 and ×1.12 at tt, ×0.89
+and ×0.81 at ss, and ×1.17 and ×1.28 at ff. The table's drift moves carry every entry
+along, and every one of the 2,064 writes relocks within 181 cycles (724 ns) with lock
+held through 1 µs. In 4 of them (all at ss) the loop locked one band from the entry it
+loaded: that relock hopped and corrected its own entry, and moved no other (a copy of
+the bench that reads each entry before its write, run of 2026-12-23).
 
-Before the fifth tap (run `build/L/logic_before`), the step cases read tt 581 .. 2 077
-and ff 1 076 .. 2 237 cycles, every ramp held lock, and drift_relock's worst was
-135 / 133 / 133 cycles. The step cases stay listed in `signoff/pending` (design review
-E2, G4, G8). With the regulator's bias path zeroed in a copy of the sets (G8's ideal
-outcome, run `build/L/zero_after`), 3 / 1 / 10 of 14 step sub-cases stay unlocked over
-250 cycles at tt / ss / ff, worst 1 923 (N = 12, −35 mV) / 1 621 (N = 12, +35 mV) /
-2 073 (N = 14, +35 mV); at four taps (run `build/L/zero_before`) 4 / 1 / 13 of 14, worst
-2 372 / 1 621 / 2 170.
+The step cases stay listed in `signoff/pending` (design review E2, G4, G8).
 
 ## What the bench does not model
 
-- The DCO's f is linear in vdd and temperature about the corner; the band tables are those
-  at the corner's supply and temperature.
+- The DCO's f is linear in vdd and temperature about the corner, and a move scales every
+  band and fine code alike; the band tables are those at the corner's supply and
+  temperature. A ring whose supply gain differs by band (design review G2) would leave
+  the drift moves' entries off by the difference; a relock there hops and corrects that
+  entry alone.
 - The ripple counter has no delay between its bits, and the detector has no metastable
   zone; the dividers and the detector have no jitter beyond the white fb phase noise.
 - The regulator's reference is one RC; its PSRR at the reference rate is taken as ideal.

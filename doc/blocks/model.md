@@ -451,7 +451,9 @@ cycle, and the run ends there.
 
 The two model choices that differ from the chip are these. The wrapper sets
 `REG_WAIT` = 16 cycles in place of 10,000, because the ideal regulator has no reference
-filter to settle; that spares 40 us of simulated time a run. The DCO's `tres` is 0.1 ps, as
+filter to settle; the settling state then lasts as long as the band step's three windows
+(about 830 cycles), which the chip counts inside its wait. That spares about 37 us of
+simulated time a run. The DCO's `tres` is 0.1 ps, as
 in the rest of the model.
 
 ### DCO figures from the fit
@@ -522,9 +524,11 @@ predated the ladder (F80).
 
 A cold run is about 17,300 reference cycles (69 us) and a warm run about 19,000 (76 us).
 The DCO model steps on fb's edges and, while the monitor counts, on its own output's
-(*Time steps*, above). At tt the cold run took 541,907 steps and the warm run 586,334,
-about 31 a reference cycle, and both side by side 141 core-seconds (run of 2026-12-22,
-`signoff sim signoff/lartic.toml model --corner tt_0p70_25c`). Before the DCO output the
+(*Time steps*, above). At tt the cold run took 574,078 steps and the warm run 624,526,
+about 31 a reference cycle, and both side by side 127 core-seconds (run of 2026-12-23,
+`signoff sim signoff/lartic.toml model --corner tt_0p70_25c`; the search ends 4,105
+cycles after reset). The band step's windows before the tap add about 830 cycles and
+32,000 steps a run, 3 % of the bench's steps. Before the DCO output the
 divided edge, at about three steps a DCO cycle (F71), they took 925,336 and 1,009,270
 (the run before the change, the same day). On the same fit at the same machine load the
 old model took 200 core-seconds for the two runs and the new one 215: the steps fell,
@@ -532,4 +536,6 @@ the core-seconds did not. The worst step moves with sub-picosecond numerical det
 with the typed-in DCO figures of the dco bench, a 0.22 ps shift of the logic's
 clock-to-out moved it from 217 to 258 cycles.
 
-Not run: vdd moved by 35 mV, or the other temperature end, since the search (R6).
+Not run in the model: vdd or temperature moved since the search (R6). The logic bench's
+`relock_after_move` case runs such moves, across the whole supply and temperature range,
+around the model's equations.

@@ -13,6 +13,7 @@ use the same loop blocks.
 | `lartic_ctrl` | top: reset synchroniser, early flop, divider restart, band register, drift reference, DCO drive | product, logic bench |
 | `lartic_regs` | register map, refusal of bad writes, band table and its drift moves | `lartic_ctrl` |
 | `lartic_seq` | start-up: regulator, settling wait, tap choice, low-end count, search, RATIO, run | `lartic_ctrl` |
+| `lartic_bandstep` | the band step in fine units, counted at the end of the settling wait | `lartic_ctrl` |
 | `lartic_bandsearch` | band and fine start for the seven ratios | `lartic_ctrl` |
 | `lartic_mon` | monitor front end and its windows, frequency check | `lartic_ctrl` |
 | `lartic_lf` | integrator 7.10, proportional path, delta-sigma, thermometer, band hop | both tops |
@@ -108,7 +109,7 @@ The fields in more detail:
   moves the band by one and the fine start by the band step, and a drift of the locked
   code moves every ratio's entry (see "Band hop and drift"). **KEPT_FINE** holds the
   fine code (the integrator rounded) at which the ratio last held lock, updated every
-  locked cycle, and the band step the search measured.
+  locked cycle, and the band step measured at power-up, the same for every ratio.
 
 A write is refused in these cases:
 
@@ -128,10 +129,10 @@ From reset, with CTRL.enable set, the sequencer runs these steps. Times are at 2
 | Step | STATUS state | What happens | Time |
 |---|---|---|---|
 | Reset release | 0 | rst_ni's release passes two ref flops | 2 cycles |
-| Settling wait | 1 | reg_en high, byp high, tap 0: 5 tau_ref counted | 10000 cycles, 40 us |
+| Settling wait | 1 | reg_en high, byp high, tap 0: 5 tau_ref counted; the band step measured in its last 1000 cycles | 10000 cycles, 40 us |
 | Tap choice | 2 | band 0, fine 0: a 64-cycle window at each tap from 0 up; the lowest tap counting at least 973 (F_thr = 7.6 GHz, design review S1) is kept; none: tap 4 and tap_flag | 67 cycles a tap, + 150 after each change |
 | Low-end count | 6 | band 63, fine 128 at the kept tap, byp still high: one 64-cycle window; low_flag when it counts more than 385 | 69 cycles |
-| Band search | 3 | byp low; seven ratios | 3200 cycles, 12.8 us |
+| Band search | 3 | byp low; seven ratios | 3137 cycles, 12.55 us |
 | Waiting for RATIO | 4 | dividers held | until a RATIO write |
 | Running | 5 | the loop acquires and tracks | |
 
@@ -159,10 +160,33 @@ If no tap reaches F_thr, the sequencer keeps tap 4 and sets tap_flag, counts the
 there, and goes on to the search. The ratios above the die's top fail the search and are
 refused; the rest lock as usual.
 
-Start-up from the reset's release to STATUS.search_done took 53.4 to 57.7 us on eight
-DCO models, the slowest with all four tap changes (`make -f tests/rtl/rtl.mk test
-B=build/L/rtl_after`, bench `tb_seq`), against 60 us: the fifth tap and the low-end window add
-about 1.2 us to the slowest start.
+Start-up from the reset's release to STATUS.search_done took 53.1 to 57.4 us on eight
+DCO models, the slowest with all four tap changes (`make -f tests/rtl/rtl.mk test`, bench
+`tb_seq`, run of 2026-12-23), against 60 us. The band step's windows fall inside the
+settling wait and add nothing.
+
+## Band step
+
+Every ratio's table entry takes one band step, in fine units, measured once at power-up
+in the last 1000 cycles of the settling wait, while byp is high and the tap is 0. Three
+256-cycle windows count DCO/2 at band 16, fine 0 (c_a), band 16, fine 128 (c_b) and band
+48, fine 0 (c_c). A count is W T_ref / (2 p), and the band and fine codes add period, so
+
+S = (128 / 32) × ((c_a − c_c) / c_c) / ((c_a − c_b) / c_b)
+
+in fine units a band: the period step of 32 bands over that of 128 units. Two multiplies
+and a division, a bit a cycle, give S to 1/16 of a unit in 43 cycles; the table holds it
+rounded to a whole unit. With counts out of order (a fine bank or band bank that slows
+nothing) the step is 43 units, the bound of R2.
+
+The step is a ratio of capacitances, so the tap, the supply and the temperature leave it
+nearly unchanged: the dco bench's tables at tt, ss (tap 0.80) and ff (runs tt25, ss125 and
+ffm40 of 2026-12-21, as the logic bench types them in) give 33.6 to 33.8 units from bands
+16 and 48, against a mean of 33.9 to 34.1 over the bands from N = 24's to N = 12's, and
+31.2 to 36.5 between single adjacent bands. At tt band 16 counts about 2,600, and the fine
+span's 220 of them read ±1, 0.5 %. Two adjacent bands at N = 12 differ by about 4 counts
+in a 64-cycle window, so a step taken there moves 25 % with the window's ±1 count, and a
+drift move that walks an entry 10 bands by it leaves the entry bands off.
 
 ## Band search
 
@@ -177,14 +201,12 @@ is 64 × N/2 = 32N counts (one count is 0.26 % at N = 12):
 2. Of those two bands, the one whose count is nearer the target is chosen.
 3. One 32-cycle window at the chosen band's far fine end (fine 128 if the band is fast,
    fine 0 if slow) gives the fine gain, counts per 64 units.
-4. The fine start is 64 ± 64 × (count − target) / gain, and the band step is
-   64 × (the two bands' count difference) / gain, both by a divider that takes one
-   quotient bit a cycle. With only one band measured (band 63 reached), the step is
-   43 units, the bound of R2.
+4. The fine start is 64 ± 64 × (count − target) / gain, by a divider that takes one
+   quotient bit a cycle. The entry's band step is the one measured at power-up.
 5. The entry is found when the fine start lies in 0..128 and the gain is positive.
    Otherwise the ratio's band_fail bit is set.
 
-The search takes 457 cycles a ratio, 3200 cycles (12.8 us) for the seven, against the
+The search takes 448 cycles a ratio, 3137 cycles (12.55 us) for the seven, against the
 13 us of R2; a ratio that needs the extra window takes 67 cycles more. During the search band_o and fine_o come from the search, and code_o shows
 its fine code.
 
@@ -218,9 +240,11 @@ reach or the band reaches 0 or 63. `lartic_loop` has a static band and never hop
 
 A supply or temperature move shifts every ratio alike, so the table follows the drift of
 the locked code. The drift is d = (band − band_ref) × step + code − code_ref, in fine
-units of the running ratio N0, where the reference is the code at which lock rose, or the
-restart's table entry when lock rose in another band than the one loaded. When |d|
-reaches 8 units while locked:
+units of the running ratio N0. The reference is the band and code at the first lock after
+a restart, and it moves with each move below. A relock that hopped before that first lock
+has corrected its own entry by the hops and moves no other. A relock after a loss of lock
+keeps the reference, so a drift over the loss counts once. When |d| reaches 8 units
+while locked:
 
 1. The running ratio's entry takes the present band and code, and the reference moves
    there.
@@ -228,7 +252,7 @@ reaches 8 units while locked:
    every period alike, and a fine unit is the same period at every band (0.1415 to
    0.1418 ps over bands 5 to 60 in the dco bench's tt table), so the code moves with the
    ratio's period, 1/N.
-3. The entry then steps whole bands, by its own band step, until its fine start lies
+3. The entry then steps whole bands, by the band step, until its fine start lies
    within half a step of 64, the middle of the fine reach. Its kept code moves with it,
    and is dropped if it leaves 0..128.
 
@@ -540,9 +564,8 @@ tap 1) and least span (fine span 3.7 % at 3 GHz). `tb_seq` adds a fastest die (9
 tap 0), one no tap serves, and three whose band bank is short, with band 63, fine 128 at
 3.52, 2.99 and 3.03 GHz. `tb_mon` runs `lartic_mon` alone.
 
-These figures come from `make -f tests/rtl/rtl.mk test B=build/L/rtl_after` with the
-five-tap sequencer: 106 passed, 8 failed (the six listed misses and the two checks marked
-FAIL below).
+These figures come from `make -f tests/rtl/rtl.mk test` (run of 2026-12-23): 110
+passed, 6 failed (the six listed misses).
 
 | check | result |
 |---|---|
@@ -554,26 +577,28 @@ FAIL below).
 | tap choice, eight models | taps 3, 4, 1, 0, 4 with tap_flag, and 3 for the three short banks; byp high to the low end's window's end and 150 cycles after each change; no tap code above 4 |
 | low-end count: 64 cycles at band 63, fine 128 | low_flag at 3.52 and 3.03 GHz (450.7, 387.8 counts), not at 2.99 GHz (382.7) or on the other models; the tap unchanged |
 | VTRIM written 5, 6, 7, 0xffff | ignored, not bad; the tap unmoved |
-| start-up to search done | 53.4 .. 57.7 us (limit 60); 53.1 .. 56.5 us with four taps |
+| start-up to search done | 53.1 .. 57.4 us (limit 60) |
 | enable low, then high | regulator off, dividers held; a full start-up again |
 | enable low during the search | search and its monitor windows stop |
-| band search time | 12.8 us for seven ratios (limit 13) |
-| fine start residual against the model, N = 20..24 / 12..18 | worst +2.41 / +5.18 units (D2: about 6) |
+| band search time | 12.55 us for seven ratios (limit 13) |
+| fine start residual against the model, N = 20..24 / 12..18 | worst +2.20 / +5.47 units (D2: about 6) |
 | band chosen | within 4 units of the nearest band's distance from fine 64 |
-| band step against the model | **worst 36 % off (limit 25 %): FAIL** (16 % with four taps; see "Unmet") |
+| band step against the model | worst 2.0 % off (limit 5 %); 1.5 to 2.0 % from each of four DCO/2 phases at reset |
+| fine bank with no gain | every entry takes the default step, 43 units |
 | band_fail, DCO too fast for N = 22, 24 / too slow for N = 12..18 | 0x60 / 0x0f, as the model |
 | cold lock after a RATIO write, N = 24 / 24 → 12 | 131 / 148 cycles |
 | RATIO write in lock | lock and gear 0 at its edge; dividers in reset 2 cycles; lock low 147 cycles |
 | MON_COUNT in lock, W = 64, N = 24 / 12 | 768 / 384; no flag, none across the RATIO write |
 | m moves outside div_rst | none |
-| re-search | RATIO refused meanwhile; kept codes dropped; relock 144 cycles after |
+| re-search | RATIO refused meanwhile; search done after 3135 cycles; kept codes dropped; relock 144 cycles after |
 | warm start, kept code 50 (N = 24) | loads 50; swings 50 units in 10 cycles, as the cold pull-in (50) |
 | loss of lock on a 2 % jump of the DCO, table band moved by 3 | lock lost, acquisition, relock after 173 cycles on the present band; sticky flag set |
-| D2, cold: fine start −26..+26 units off, fb 400 ps early or late, N = 24 / 12: lock ≤ 250 (budget 180) | worst 149 / 150; none over 180 |
-| D2, warm: kept code 0, ±2, ±4, ±8, ±16 off, same phases: lock ≤ 250 (budget 100) | worst 142 / 155; **all 18 over the 100 budget: FAIL** |
+| D2, cold: fine start −26..+26 units off, fb 400 ps early or late, N = 24 / 12: lock ≤ 250 (budget 180) | worst 149 / 152; none over 180 |
+| D2, warm: kept code 0, ±2, ±4, ±8, ±16 off, same phases: lock ≤ 250 (budget 100) | worst 142 / 144; **all 18 over the 100 budget: FAIL** |
 | band hop under a 6 % drift over 25 us (N = 24) | band 10 → 11, table band 11, lock held |
-| other ratios' entries after that drift, against the model | **+43.7 units at N = 14 (limit 20): FAIL** (11.6 with four taps; see "Unmet"); unmoved, N = 12 would be about 130 off |
-| the drift undone at once: lock lost, relock in the band before | relock after 247 cycles; entries back within 4.7 units (limit 20); unmoved, 167 off |
+| other ratios' entries after that drift, against the model | worst −4.2 units at N = 12 (limit 20); −4.2 to +3.3 from each of four DCO/2 phases at reset; unmoved, N = 12 would be about 130 off |
+| the drift undone at once: lock lost, relock in the band before | relock after 262 cycles; entries back within 4.7 units (limit 20); unmoved, 167 off |
+| N = 12's entry written 3 bands fast, then RATIO 12 | hops to band 58 and locks after 271 cycles; its entry now band 58; no other entry moved |
 | monitor window timing (tb_mon) | en high W cycles, clr the cycle before, read 2 cycles after en falls |
 | monitor flag rule: ±3 / ±2 counts at T = 2, ±1 % at N = 12 and W = 32 | flagged / not flagged / flagged |
 | N and W changed inside a window; abort | latched; no result |
@@ -585,18 +610,19 @@ FAIL below).
 
 `python3 benches/logic.py` (the DCO sets of the dco bench at tt, ss and ff, with the
 0.68 tap's estimated gain; see the logic bench's document) prints `failures = 0`,
-`band_fail_flagged = 1`, `reset_unknown = 0`, 3 707 342 reference cycles, 39 s (run
-folder `build/L/logic_after`). The tt and ff sets now start at the 0.68 tap, ss at 0.80. Every
-relock it counts, from `relock.csv`:
+`band_fail_flagged = 1`, `reset_unknown = 0`, 5 150 644 reference cycles, 27 s (run of
+2026-12-23). The tt and ff sets start at the 0.68 tap, ss at 0.80. Every relock it
+counts, from `relock.csv`:
 
 | case (tt / ss / ff) | relocks | worst, cycles | median | over 180 |
 |---|---|---|---|---|
-| residual: −26..+26 units, fb 30 ps early or late | 108 each | 144 / 148 / 150 | 126 / 126 / 129 | 0 |
-| residual_far_phase: fb 1000 ps early or late | 108 each | 165 / 171 / 172 | 138 / 141 / 141 | 0 |
-| kept_stale: warm, kept code 0..±16 units stale | 36 each | 142 / 147 / 145 | 126 / 124 / 126 | 0 |
-| kept_stale_far_phase | 36 each | 154 / 172 / 154 | 138 / 137 / 138 | 0 |
-| drift_relock: vdd ±35 mV or the other temperature end | 18 each | 204 / 133 / 139 | 128 / 128 / 124 | 2 / 0 / 0 |
-| ratio_steps_cold, ratio_steps_warm: all 42 steps | 42 each | 140, 141 / 144, 147 / 147, 137 | 123 .. 128 | 0 |
+| residual: −26..+26 units, fb 30 ps early or late | 108 each | 145 / 159 / 151 | 126 / 126 / 128 | 0 |
+| residual_far_phase: fb 1000 ps early or late | 108 each | 181 / 165 / 168 | 140 / 140 / 143 | 1 / 0 / 0 |
+| kept_stale: warm, kept code 0..±16 units stale | 36 each | 142 / 147 / 145 | 126 / 126 / 128 | 0 |
+| kept_stale_far_phase | 36 each | 154 / 157 / 161 | 137 / 136 / 138 | 0 |
+| drift_relock: vdd ±35 mV or the other temperature end | 18 each | 148 / 138 / 133 | 124 / 122 / 125 | 0 |
+| ratio_steps_cold, ratio_steps_warm: all 42 steps | 42 each | 143, 147 / 142, 152 / 144, 141 | 122 .. 126 | 0 |
+| relock_after_move: search at the far ends of the supply and temperature ranges, 40 us move while locked, 42 steps twice, four DCO/2 phases | 688 each | 154 / 177 / 181 | 125 / 125 / 125 | 0 / 0 / 2 |
 
 ### The ngspice model around this RTL (placeholder DCO, typical-corner supply)
 
@@ -631,31 +657,16 @@ the 25 ps step (`--step-ps 25 --cycles 400`) has not been repeated since.
   half a period).
 - **Lock through a 35 mV vdd move** (logic bench `vdd_step` and `vdd_ramp`, every even
   N at each corner's parameter set, the drive bench's supply paths in the plant): with
-  the slew boost every ramp over 10 us holds lock or regains it within 115 cycles (tt,
-  N = 12, +35 mV, since the tt set starts at the 0.68 tap; 0 cycles unlocked at four
-  taps). Every step but two still loses lock once and regains it 135 to 2,107 cycles
-  later (tt 381..2,107, ss 135..1,154, ff 1,033..1,998; with four taps tt 581..2,077 and
-  ff 1,076..2,237) against the design review's 250, listed in signoff/pending: the
-  step's fast part, about 0.6 % of f within 17 to 38 cycles through the regulator's bias
-  filters, runs the phase off before the boost has matched it, and while the reference
-  filter's slope lasts no 32-cycle window passes the lock rule. Without the hold-off
-  below, every case regained lock within 183 cycles, but lock rose on windows 500 ppm or
-  more off. With the bias path zeroed in a copy of the sets (G8), 3 / 1 / 10 of 14 step
-  sub-cases stay unlocked over 250 cycles at tt / ss / ff, worst 1,923 / 1,621 / 2,073
-  (4 / 1 / 13 and 2,372 / 1,621 / 2,170 with four taps).
-- **Band step at N = 12 and the table's drift move** (`search_band_step`,
-  `drift_moves_table`): the step is 64 × (count difference of two bands) / gain, and at
-  N = 12 the two bands differ by about 4 counts, so the window's ±1 count alone moves it
-  by about 25 %. Which way depends on the DCO/2 phase at each window's start. The five-tap
-  start-up adds windows before the search, so the chip model's phases moved: the worst
-  step error went from 16 to 36 %, and an entry moved by a 6 % drift walks six bands by
-  that step, 43.7 units off at N = 14. The four-tap logic misses both checks too at half of
-  the chip model's starting phases (DCO/2 phase 0, 0.25, 0.5, 0.75: step 16, 23, 36,
-  31 %; drift 11.6, 43.7, −17.4, −39.8 units), and the five-tap logic at half for the step
-  and three of four for the drift (36, 25, 14, 36 %; 43.7, −20.3, 22.8, 11.6). The
-  measurement needs more counts at the low ratios
-  (for example the step taken from all seven ratios, or from N = 24's search), which the
-  search's 13 us leave no room to count longer.
+  the slew boost every ramp over 10 us holds lock (run of 2026-12-23). Every step sub-case
+  but four still loses lock once and regains it 173 to 2,250 cycles later (tt
+  381..2,158, ss 173..1,298, ff 1,064..2,250) against the design review's 250, listed in
+  signoff/pending: the step's fast part, about 0.6 % of f within 17 to 38 cycles through
+  the regulator's bias filters, runs the phase off before the boost has matched it, and
+  while the reference filter's slope lasts no 32-cycle window passes the lock rule.
+  Without the hold-off below, every case regained lock within 183 cycles, but lock rose
+  on windows 500 ppm or more off. With the bias path zeroed in a copy of the sets (G8),
+  3 / 1 / 10 of 14 step sub-cases stayed unlocked over 250 cycles at tt / ss / ff, worst
+  1,923 / 1,621 / 2,073 (a run before the plant's DCO ran freely; not repeated).
 - The fine start's residual at N = 12 is limited by the count: one count of 384 is 0.26 %,
   about 9 fine units at the least fine span. The models here give at most 3 units.
 
