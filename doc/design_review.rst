@@ -5,7 +5,7 @@ Lartic design review table
 This table lists every fault found in Lartic's design. It covers the design review of
 the architecture (R1 to R11), the second review of the plan (S1 to S4), the review of
 the first cut (D1 to D6), the review of lock, logic and model (E1 to E9), the review of
-supply, monitor and loop in lock (G1 to G12) and the project's own findings (P1 to P26). Each row gives the
+supply, monitor and loop in lock (G1 to G12) and the project's own findings (P1 to P29). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its status now. Use it to see what a run has shown and what is still open.
 
@@ -1062,3 +1062,21 @@ The project's own findings
      - Step measured at power-up; drift reference at the first lock.
      - relock_after_move at every corner.
      - Closed: 0 of 2,064 miss (2026-12-23).
+   * - **P27** Supply-induced jitter at fast silicon, 0.735 V, 125 C.
+     - 6.86 ps pp against the corners' worst 3.4.
+     - low
+     - None yet; documents state it.
+     - Supply bench at that point.
+     - Open: over the 6 ps stretch target.
+   * - **P28** Fine unit over budget with five taps.
+     - 0.0906 % of f at 6 GHz, ss 125 C, tap 3, against 0.09 %.
+     - medium
+     - None yet.
+     - dco bench at ss 125 C.
+     - Open (budget:fine_unit).
+   * - **P29** Ideal resistance over the area proxy.
+     - 20.77 MOhm against 5; R_bf is 16.34 MOhm.
+     - medium
+     - None yet.
+     - The netlists' passives summed.
+     - Open (budget:passives).

@@ -835,8 +835,10 @@ static void case_relock_after_move(const DcoSet& s) {
           if (c > worst) { worst = c; worst_at = at; }
           Relock q;
           q.cycles = r.cycles; q.ppm = r.ppm_1us; q.low = r.low; q.band = r.band; q.code = r.code;
-          csv_row(s.name, name.c_str(), from, to, "cold", pu.vdd * 1e3, "mV of vdd at the search",
-                  phase, q);
+          char unit[64];
+          std::snprintf(unit, sizeof unit, "mV of vdd at the search at %.0f C from DCO/2 phase %.1f",
+                        pu.temp, phase);
+          csv_row(s.name, name.c_str(), from, to, "cold", pu.vdd * 1e3, unit, NAN, q);
           P.run(KEPT_HOLD);
           from = to;
         }

@@ -15,11 +15,15 @@ bench around the model; the model, fitted at each corner from its own transistor
 gives relock, the loop's bandwidth and jitter, and follows the transistor loop within
 14.1 % at every corner. The DCO's
 capacitors switch on with their line at ground, so a ripple on the tile supply reaches the
-ring only through the regulator, the buffer and the lines' off level: the supply bench
-holds supply-induced jitter to 3.2 ps pp against 10. The monitor flags a 1 % offset and
-stays quiet at the locked code at every corner. A 35 mV supply step still costs lock for
-up to 2,237 cycles in the logic bench (a supply ramp no longer does), the flow is still
-open, and `signoff/pending` lists every open row, part and case with its best figure.
+ring only through the regulator, the buffer and the lines' off level: at the three
+corners' own points the supply bench holds supply-induced jitter to 3.36 ps pp against 10.
+At fast silicon, 0.735 V and 125 C (a crossing the ranges allow) it is higher, 6.86 ps pp:
+within the limit, over the 6 ps pp stretch target. The monitor flags a 1 % offset and
+stays quiet at the locked code at every corner. The band table follows a supply and
+temperature move across the whole ranges, and every ratio step then relocks within 1 us
+in the logic bench. A 35 mV supply step still costs lock for up to 2,250 cycles there (a
+supply ramp no longer does), the flow is still open, and `signoff/pending` lists every
+open row, part and case with its best figure.
 Only `SIGNOFF PASS` is a sign-off.
 
 ## Block diagram
@@ -48,52 +52,56 @@ Only `SIGNOFF PASS` is a sign-off.
 
 ## Results
 
-The rows that name the CI run of commit 0dfcc16 (2026-12-22, a clean clone, `.ci/run` with
+The rows that name the CI run of commit 4307d83 (2026-12-23, a clean clone, `.ci/run` with
 an empty HOME, that is `make check`: the tests, then `signoff run signoff/lartic.toml`;
-exit 0, SIGNOFF OPEN) come from it, with the five-tap regulator; the other rows are from
-the CI run of commit cbcbdc9 (four taps), unless a row names another run. Both passed. Its spec group was OPEN: 18 of 21 rows met, the three flow rows pending. Each limit is the specification's row; "arch." marks
-a block budget of the architecture. Each row says whether it comes from the schematic
-(transistors), the model or the RTL.
+exit 0, SIGNOFF OPEN: 18 of 21 rows met, the three flow rows pending) come from it. Its
+transistor figures equal those of the CI run of commit 0dfcc16 to the digit; the model's
+relock moved by up to 16 ns, within its noise. Other rows name their runs. Each limit is
+the specification's row; "arch." marks a block budget of the architecture. Each row says
+whether it comes from the schematic (transistors), the model or the RTL.
 
 | Figure | Value | Limit | Corner | Run |
 |---|---|---|---|---|
-| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 6.53 GHz worst | >= 6.0 | ss, 125 C | dco bench, schematic, five taps (CI run of commit 0dfcc16) |
-| Lowest frequency, band 63 fine 128 (range_low) | 2.61 GHz worst | <= 3.0 | ff, -40 C | dco bench, schematic (CI run of commit 0dfcc16) |
-| Least band overlap (band_overlap) | 0.687 | >= 0.25 | ff, 125 C | dco bench, schematic (CI run of commit 0dfcc16) |
-| Fine span at 3 GHz; fine unit at 6 GHz | 4.74..5.70 %; 0.075..0.087 % | >= 3.7; <= 0.09 (arch.) | six points | dco bench, schematic |
-| Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.94 / 3.36 / 1.11 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters (CI run of commit 0dfcc16) |
+| Highest frequency, band 0 fine 0, with the tap the sequencer chooses (range_high) | 6.53 GHz worst | >= 6.0 | ss, 125 C | dco bench, schematic, five taps (CI run of commit 4307d83) |
+| Lowest frequency, band 63 fine 128 (range_low) | 2.61 GHz worst | <= 3.0 | ff, -40 C | dco bench, schematic (CI run of commit 4307d83) |
+| Least band overlap (band_overlap) | 0.687 | >= 0.25 | ff, 125 C | dco bench, schematic (CI run of commit 4307d83) |
+| Supply-induced jitter at fast silicon, 0.735 V, 125 C | 6.86 ps pp | <= 10 (stretch 6) | ff process, 0.735 V, 125 C | supply bench at that point, the tap chosen there at power-up (tap 0, band 13, fine 48), schematic; `SIGNOFF_TEMP=125 python3 benches/supply.py --corner ff_0p735_m40c`, run of 2026-12-23, outside CI; over the stretch target (signoff/pending) |
+| Fine span at 3 GHz; fine unit at 6 GHz | 4.76..5.82 %; 0.0778..0.0906 % | >= 3.7; <= 0.09 (arch.) | six points | dco bench, schematic (CI run of commit 4307d83); the unit is over its budget at ss 125 C (signoff/pending) |
+| Supply-induced jitter, 20 mV peak at 100 MHz on the tile supply (supply_jitter) | 1.94 / 3.36 / 1.11 ps pp | <= 10 (stretch 6) | tt / ss / ff | supply bench, schematic, every line through kit inverters (CI run of commit 4307d83) |
 | Of which regulator and ring, buffer, line drivers | 1.51, 1.10, 0.61 / 2.27, 1.82, 0.73 / 1.22, 0.64, 0.58 ps pp | 5, 3 (arch.) | tt / ss / ff | `make supply-split`, one run each with the ripple on that path alone (tt: run of 2026-12-22; ss, ff: the CI run of commit 387644a) |
-| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 49 after the release, 74.8 ppm over the window that raised it; start -23.8 ps | <= 500 ppm with lock | tt | loop bench, schematic, tap 0 (0.68), band 8 (CI run of commit 0dfcc16) |
-| The same (lock) | cycle 49, 89.8 ppm; start -24.0 ps | <= 500 ppm with lock | ss | loop bench, schematic (CI run of commit 0dfcc16) |
-| The same (lock): the two runs that stand in | 91.3 ppm over the model's lock window | <= 500 ppm with lock | ff | loop bench: the model's settling run and ten cycles on transistors started in lock (CI run of commit 0dfcc16) |
-| Monitor reading in lock, W = 32, minus 16 N (monitor_lock) | 384 - 384 = 0 at every corner | <= 1 count | tt / ss / ff | loop bench: the monitor's window once lock is asserted (ff: in the in-lock run, the gear forced, with the 25 ps step inside it) |
-| In-lock swing and frequency error, fb-to-ref over the monitor's window | 4.10 / 4.27 ps pp, 6.9 / 10.0 ppm; ff 2.71 ps pp, 10.6 ppm over the ten judged cycles | | tt / ss / ff | loop bench (CI run of commit 0dfcc16) |
-| Whole-loop power at 6 GHz (power) | 0.573 mW | <= 30 mW | tt | loop bench, the monitor's window in lock (0.515 mW at ss, 0.834 mW at ff over the ten in-lock cycles; CI run of commit 0dfcc16) |
-| Reference spur at the root (ref_spur) | -78.7 / -75.2 / -58.4 dBc | <= -30 dBc | tt / ss / ff | loop bench (CI run of commit 0dfcc16) |
-| Model against transistors, 16-cycle mean of fb-to-ref (model_agreement) | 6.6 / 8.2 / 5.7 % | <= 20 % | tt / ss / ff | loop bench (CI run of commit 0dfcc16); kv at the trimmed band and code 2.58 / 1.90 / 1.95 /V against 3.26 / 2.30 / 3.11 at band 0. At N = 12, tt, outside CI (run n12 of 2026-12-22, four taps): 7.8 % |
-| Loop bench wall time, trim and model run included | 2,425 / 2,192 / 2,452 s | <= 25 min (arch.) | tt / ss / ff | loop bench, eight benches' runs at once (CI run of commit 0dfcc16); unmet (signoff/pending) |
-| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 596 / 588 / 600 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic (CI run of commit 0dfcc16) |
-| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 20.11 / 19.90 / 19.42 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles (CI run of commit 0dfcc16) |
-| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 1.97 / 1.99 / 2.47 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop (CI run of commit 0dfcc16) |
-| Of which ring, regulator, limit cycle and delta-sigma | 1.36, 0.96, 1.05 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (CI run of commit 0dfcc16) |
-| Model against itself from two delta-sigma start states | 5.08 / 4.40 / 3.27 % | <= 5 % (design review R7) | tt / ss / ff | model bench (CI run of commit 0dfcc16); unmet at tt |
-| Logic bench failures (logic) | 0, with the 35 mV vdd step cases listed (signoff/pending) | 0 | parameter sets of tt, ss, ff | logic bench, RTL |
-| Cycles unlocked after 35 mV on vdd, every even N | ramps over 10 us: 0; steps: 581..2,077 / 135..1,154 / 1,076..2,237 | <= 250 (design review E2) | tt / ss / ff parameter sets | logic bench, RTL, with the drive bench's supply paths in the plant; the steps unmet (signoff/pending) |
-| Ratio whose search must fail, flagged and refused (band_search_fail) | 1 | 1 | | logic bench, RTL |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | | Icarus reset test of lartic_ctrl |
-| Duty error at the root (duty, stretch) | 4.83 / 2.78 / 6.84 % | <= 5 | tt / ss / ff, own points | dco bench (CI run of commit 0dfcc16); unmet at ff (F90) |
-| Regulator PSRR at 100 MHz | 33.48 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr`, the regulator of commit 2e015b0 (regulator's run of 2026-12-22) |
+| Closed loop at N = 24, forced tracking from the trimmed code (lock_typical, lock) | lock at cycle 49 after the release, 74.8 ppm over the window that raised it; start -23.8 ps | <= 500 ppm with lock | tt | loop bench, schematic, tap 0 (0.68), band 8 (CI run of commit 4307d83) |
+| The same (lock) | cycle 49, 89.8 ppm; start -24.0 ps | <= 500 ppm with lock | ss | loop bench, schematic (CI run of commit 4307d83) |
+| The same (lock): the two runs that stand in | 91.3 ppm over the model's lock window | <= 500 ppm with lock | ff | loop bench: the model's settling run and ten cycles on transistors started in lock (CI run of commit 4307d83) |
+| Monitor reading in lock, W = 32, minus 16 N (monitor_lock) | 384 - 384 = 0 at every corner | <= 1 count | tt / ss / ff | loop bench: the monitor's window once lock is asserted (ff: in the in-lock run, the gear forced, with the 25 ps step inside it; CI run of commit 4307d83) |
+| In-lock swing and frequency error, fb-to-ref over the monitor's window | 4.10 / 4.27 ps pp, 6.9 / 10.0 ppm; ff 2.71 ps pp, 10.6 ppm over the ten judged cycles | | tt / ss / ff | loop bench (CI run of commit 4307d83) |
+| Whole-loop power at 6 GHz (power) | 0.573 mW | <= 30 mW | tt | loop bench, the monitor's window in lock (0.515 mW at ss, 0.834 mW at ff over the ten in-lock cycles; CI run of commit 4307d83) |
+| Reference spur at the root (ref_spur) | -78.7 / -75.2 / -58.4 dBc | <= -30 dBc | tt / ss / ff | loop bench (CI run of commit 4307d83) |
+| Model against transistors, 16-cycle mean of fb-to-ref (model_agreement) | 6.6 / 8.2 / 5.7 % | <= 20 % | tt / ss / ff | loop bench (CI run of commit 4307d83); kv at the trimmed band and code 2.58 / 1.90 / 1.95 /V against 3.26 / 2.30 / 3.11 at band 0. At N = 12, tt, outside CI (run n12 of 2026-12-22, four taps): 7.8 % |
+| Loop bench wall time, trim and model run included | 1,027 / 942 / 1,041 s | <= 25 min (arch.) | tt / ss / ff | loop bench, eight benches' runs at once (CI run of commit 4307d83); 2,425 / 2,192 / 2,452 s in that of 0dfcc16 on another machine (signoff/pending) |
+| Relock from stored codes, worst of 42 ratio steps, cold and warm (relock) | 596 / 604 / 604 ns | <= 1,000 ns | tt / ss / ff | model bench, model around the whole logic (CI run of commit 4307d83) |
+| Relock after the supply and temperature moved across their ranges since the search, all 42 steps twice from four DCO/2 phases | 0 of 688 writes miss; worst 154 / 177 / 181 cycles | lock held at 1 us (250 cycles), < 500 ppm | tt / ss / ff parameter sets | logic bench `relock_after_move`, RTL, run of 2026-12-23 |
+| Tracking bandwidth, -3 dB of the jitter transfer (bandwidth) | 20.11 / 19.90 / 19.42 MHz | <= 25 MHz | tt / ss / ff | model bench, 1 ps rms white reference jitter, 16,384 cycles (CI run of commit 4307d83) |
+| Integrated random jitter at 6 GHz, 10 kHz..125 MHz (jitter) | 1.97 / 1.99 / 2.47 ps rms | <= 5 (stretch 4) | tt / ss / ff | model bench: estimate from the ISF and .noise through the fitted loop (CI run of commit 4307d83) |
+| Of which ring, regulator, limit cycle and delta-sigma | 1.36, 0.96, 1.05 ps rms | ring and regulator <= 2.5 (arch.) | tt | model bench (CI run of commit 4307d83) |
+| Model against itself from two delta-sigma start states | 5.08 / 4.40 / 3.27 % | <= 5 % (design review R7) | tt / ss / ff | model bench (CI run of commit 4307d83); unmet at tt |
+| Logic bench failures (logic) | 0, with the 35 mV vdd step cases listed (signoff/pending) | 0 | parameter sets of tt, ss, ff | logic bench, RTL (CI run of commit 4307d83) |
+| Cycles unlocked after 35 mV on vdd, every even N | ramps over 10 us: 0; steps: 381..2,158 / 173..1,298 / 1,064..2,250 | <= 250 (design review E2) | tt / ss / ff parameter sets | logic bench, RTL, with the drive bench's supply paths in the plant, run of 2026-12-23; the steps unmet (signoff/pending) |
+| Ratio whose search must fail, flagged and refused (band_search_fail) | 1 | 1 | | logic bench, RTL (CI run of commit 4307d83) |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | Icarus reset test of lartic_ctrl (CI run of commit 4307d83) |
+| Duty error at the root (duty, stretch) | 4.83 / 2.78 / 6.84 % | <= 5 | tt / ss / ff, own points | dco bench (CI run of commit 4307d83); unmet at ff (F90) |
+| Regulator PSRR at 100 MHz | 33.48 dB | >= 33 (arch.) | ss, trough | `python3 benches/reg.py psrr`, run of 2026-12-23 (headroom 0.0983 V against 0.1, signoff/pending) |
 | Detector offset, 3 sigma | 1.72 ps | <= 2 (arch.) | tt, 25 seeds | `python3 benches/bbpd.py --only seeds` |
 | Detector decision time | 42 ps worst | <= 150 (arch.) | ss | `python3 benches/bbpd.py --only timing,meta` |
 | Divider out/outb skew | 2.04 ps worst | <= 3 (arch.) | ss | `python3 benches/divider.py --only chain` |
-| Monitor self-test, W = 64, T = 2: fine offsets worth +1 % and -1 % missed (monitor_flag) | 0 of 12; offsets measured on the tap +0.998..+1.066 % and -1.005..-1.072 % (+0.998 % at ff, both ratios: the trim's corrected curve, signoff/pending P24) | 0 | tt, ss, ff at N = 12 and 24 | monitor bench: the tap on transistors at each code, then the front end on transistors and lartic_mon by d_cosim counting its copy |
-| Flags at the locked code (monitor_quiet) | 0 of 6 windows, 0 of 4 mismatch seeds (tt, N = 24), 0 at ff 0.735 V 125 C (N = 12) | 0 | every corner and ratio | monitor bench, same runs |
-| Monitor reading against the frequency measured on the tap | within 0.88 counts | | every monitor run | monitor bench |
-| Band 0, fine 0 counted through the front end (16 cycles, design review E5) | 12.27 GHz read within 0.27; 9.17 GHz within 0.40; 7.95 GHz within 0.50 | | ff / tt / ss, N = 24 runs | monitor bench |
+| Monitor self-test, W = 64, T = 2: fine offsets worth +1 % and -1 % missed (monitor_flag) | 0 of 12; offsets measured on the tap +1.008..+1.046 % and -0.997..-1.041 % (-0.997 % at ff N = 24 and -0.999 % at ss N = 12: the trim's corrected curve, signoff/pending P24) | 0 | tt, ss, ff at N = 12 and 24 | monitor bench: the tap on transistors at each code, then the front end on transistors and lartic_mon by d_cosim counting its copy (CI run of commit 4307d83) |
+| Flags at the locked code (monitor_quiet) | 0 of 6 windows, 0 of 4 mismatch seeds (tt, N = 24), 0 at ff 0.735 V 125 C (N = 12) | 0 | every corner and ratio | monitor bench, same run |
+| Monitor reading against the frequency measured on the tap | within 0.84 counts | | every monitor run | monitor bench, same run |
+| Band 0, fine 0 counted through the front end (16 cycles, design review E5) | 11.27 GHz read within 0.33; 8.42 GHz within 0.63; 7.94 GHz within 0.18 | | ff / tt / ss, N = 24 runs | monitor bench, same run |
 | Monitor counter: count at bit 0's top rate; stopped hold over mismatch | 0 errors of 32 at 6.5 GHz (ff -40 C) and 4.5 GHz (ss 125 C); 0 of 320 over seeds 1..10, every held node within 0.39 mV of its rail, for the whole 25 ns | >= 20 ns (arch.) | ff 0.735 V 125 C, ss 125 C | `python3 benches/ripple.py --rate ... --seeds 10` (dividers' block note) |
-| DCO range over mismatch, 32 seeds | f_high >= 7.266 GHz, f_low <= 2.708 GHz, overlap >= 0.622 | | tt 25 C | dco bench's seeds at the typical corner's own point (CI run of commit 0dfcc16); the range seeds' short set at their own taps: f_high 6.161 GHz (ss 125 C, seed 16), f_low 2.940 GHz (ff -40 C) and 2.860 GHz (tt -40 C) |
-| Lock within 64 cycles of entering tracking (RTL) | 61 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` |
-| Recovery from a 25 ps reference step in tracking (RTL) | back in the swing after 34 cycles, overshoot 9.55 ps | 48 cycles, 7.5 ps | N = 24 | `make -f tests/rtl/rtl.mk test`; the overshoot is unmet (signoff/pending) |
+| DCO range over mismatch, 32 seeds | f_high >= 7.266 GHz, f_low <= 2.708 GHz, overlap >= 0.622 | | tt 25 C | dco bench's seeds at the typical corner's own point (CI run of commit 4307d83); the range seeds' short set at their own taps: f_high 6.161 GHz (ss 125 C, seed 16), f_low 2.940 GHz (ff -40 C) and 2.860 GHz (tt -40 C) |
+| Lock within 64 cycles of entering tracking (RTL) | 61 cycles worst | 64 (design review D1) | 64 fractions, N = 12 and 24 | `make -f tests/rtl/rtl.mk test` (CI run of commit 4307d83) |
+| Recovery from a 25 ps reference step in tracking (RTL) | back in the swing after 34 cycles, overshoot 9.55 ps | 48 cycles, 7.5 ps | N = 24 | `make -f tests/rtl/rtl.mk test` (same run); the overshoot is unmet (signoff/pending) |
+| Band step measured at power-up, against the chip model's | 2.0 % off worst | 5 % (the drift move's need) | four DCO models | `make -f tests/rtl/rtl.mk test` (same run) |
 
 The rows not listed (the flow's) have no bench yet; `signoff/pending` says so row by row. `doc/plots/supply_tie_tt.png` shows the supply bench's TIE at tt (a run
 of commit 5b38c12 with the bank before its last resize: 1.50 ps pp),
@@ -108,23 +116,29 @@ Each bench, the block benches too, prints its core-seconds (`core_s`) as its las
 and its ngspice runs' steps and core-seconds by deck kind (`cost:` lines and
 `deck_KIND_core_s`); `make check` ends with `benches/cost.py`, which tables them by bench
 against a budget and by deck. Every transistor deck but the mismatch seeds' simulates the
-DCO's 128 fine units merged (the DCO's block note says how). The CI run of commit 0dfcc16
-(its spec group took 3,131 s on 8 cores, `make check` 3,338 s, the whole `.ci/run` 3,366 s,
-56 min, against 45 min asked; budget:ci_cost in `signoff/pending`):
+DCO's 128 fine units merged (the DCO's block note says how). The CI run of commit 4307d83
+(its spec group took 1,435 s on 8 cores, `make check` 1,567 s, the whole `.ci/run` 1,588 s,
+26 min, against 45 min asked):
 
-| Bench | Runs | Core-seconds | Budget | CI run of cbcbdc9 | Largest decks |
+| Bench | Runs | Core-seconds | Budget | CI run of 0dfcc16 | Largest decks |
 |---|---|---|---|---|---|
-| dco | 9 | 1,720 | 2,000 | 1,732 | sweep 711, seeds 497 (never merged), power-up 261 |
-| supply | 3 | 578 | 1,000 | 529 | ripple |
-| loop | 3 | 5,168 | 7,000 | 6,097 | loop (tt, ss), inlock (ff) |
-| model | 3 | 2,424 | 4,000 | 2,290 | fit and noise decks, relock, transfer |
-| monitor | 6 | 7,715 | 8,500 | 9,246 | windows, seeds, tap |
-| logic | 1 | 38 | 120 | 46 | |
-| all | 25 | 17,643 | 22,620 | 19,940 | |
+| dco | 9 | 859 | 2,000 | 1,720 | sweep 331, seeds 228 (never merged), power-up 171 |
+| supply | 3 | 271 | 1,000 | 578 | ripple 232 |
+| loop | 3 | 2,618 | 7,000 | 5,168 | loop 1,529 (tt, ss), inlock 794 (ff) |
+| model | 3 | 1,260 | 4,000 | 2,424 | noise ISF 442, relock 307, fit's DCO 266 |
+| monitor | 6 | 3,984 | 8,500 | 7,715 | windows 2,386, seeds 549, tap 466 |
+| logic | 1 | 29 | 120 | 38 | |
+| all | 25 | 9,021 | 22,620 | 17,643 | |
 
-The two CI runs ran on different machines of the same kind, and the same benches have
-measured 16,011 and 28,734 core-seconds on two such machines, so compare a bench's cost on
-one machine only. One corner (tt) of each bench, run as CI runs it there, before the merge
+The two runs ran on different machines of the same kind: their transistor figures are
+equal to the digit, and every bench took 0.47 to 0.52 of the core-seconds, so the machine,
+not the change, made the difference. The change of commit 4307d83 adds the logic bench's
+`relock_after_move` (1.44 million reference cycles, about 5 core-seconds) and, in the
+model's relock runs, the band step's windows before the tap (about 32,000 steps a run, 3 %
+of the model bench's steps).
+
+The same benches have measured 16,011 and 28,734 core-seconds on two machines of one kind,
+so compare a bench's cost on one machine only. One corner (tt) of each bench, run as CI runs it there, before the merge
 (commit 3c4b4aa) and after it (commit 877f967), each pair at once on one machine with at
 most eight ngspice runs in all (runs of 2026-12-22, `/usr/bin/time` over the bench and its
 ngspice runs):
@@ -149,9 +163,9 @@ with only a numerical difference (the largest step about 10 % smaller) moved
 `step_gap_pct` by 3.4 points, `lock_ppm` by 4.1 ppm and the lock cycle by one at tt; the
 model's bandwidth by 6.0 MHz and relock by up to 228 ns (a worst of 90 steps); no dco,
 supply or monitor figure moved beyond them. The loop bench's fit took about 40 s of its
-1,315 s after the transistor decks (the tt run above); it now runs beside them. On a 2-core machine the CI
-run's core-seconds would take about 170 min against CI's 120 (the flow and the faults still
-to come).
+1,315 s after the transistor decks (the tt run above); it now runs beside them. On a 2-core machine the
+CI run of commit 4307d83's core-seconds would take about 80 min, and those of 0dfcc16's
+machine about 150, against CI's 120 (the flow and the faults still to come).
 
 ## Commands
 

@@ -25,21 +25,21 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Reference frequency | | 250 | | MHz | |
 | Ratio N | 12 | | 24 | | even only |
 | Output frequency | 3.0 | | 6.0 | GHz | N x 250 MHz |
-| DCO range, highest band, fine 0 (f_high) | 7.02 | 9.17 | 12.27 | GHz | worst over the six corner-temperature points and the taps chosen at the four power-up points; typ at tt 25 C (run a3 of 2026-12-21); dco bench, CI run of commit bfd3568 |
-| DCO range, lowest band, fine 128 (f_low) | 2.29 | 2.48 | 2.69 | GHz | same |
-| Band overlap, least over 63 pairs | 0.685 | 0.70 | | of the fine span | dco bench |
-| Fine span at 3 GHz | 4.74 | 5.19 | | % of f | dco bench |
-| Fine unit at 6 GHz | 0.075 | 0.079 | 0.087 | % of f | dco bench (budget 0.09) |
-| DCO gain at 6 GHz | 4.52 | 4.76 | 5.24 | MHz per fine unit | dco bench |
-| Band step at 6 GHz | 2.99 | 3.20 | 3.63 | % of f | dco bench |
-| Duty error at the clock root (3 and 6 GHz) | | 4.92 | 6.81 | % | dco bench at the corners' own points, ss 2.78 (stretch limit 5, missed at ff -40 C: the nmos bank, F90) |
+| DCO range, highest band, fine 0 (f_high) | 6.53 | | 11.27 | GHz | worst of the taps chosen at the four power-up points, over the six corner-temperature points: least at ss 125 C, most at ff -40 C; dco bench, CI run of commit 4307d83 |
+| DCO range, lowest band, fine 128 (f_low) | 2.28 | | 2.61 | GHz | same; least at tt 125 C, most at ff -40 C |
+| Band overlap, least over 63 pairs | 0.687 | | | of the fine span | same run |
+| Fine span at 3 GHz | 4.76 | | 5.82 | % of f | same run |
+| Fine unit at 6 GHz | 0.078 | | 0.091 | % of f | same run; budget 0.09, missed at ss 125 C (signoff/pending) |
+| DCO gain at 6 GHz | 4.67 | | 5.43 | MHz per fine unit | same run |
+| Band step at 6 GHz | 3.09 | | 3.61 | % of f | same run |
+| Duty error at the clock root (3 and 6 GHz) | | 4.83 | 6.84 | % | tt / ff at the corners' own points, ss 2.78; same run (stretch limit 5, missed at ff -40 C: the nmos bank, F90) |
 | Tap threshold of the start-up sequencer (F_thr) | | 7.6 | | GHz | band 0, fine 0 at power-up; DCO block note, section "Choosing the tap: the threshold F_thr" |
 | Regulator output, taps 0..4 | | | | V | `python3 benches/reg.py dc`; nominal vdd x (0.68 + 0.04 vtrim); figures of the five-tap regulator in its block note |
-| Regulator PSRR at 100 MHz | 33.7 | | | dB | ss, top tap, real DCO load (the earlier pmos bank, not rerun), transient with 20 mV on vdd; `python3 benches/reg.py psrr` |
-| Supply-induced jitter at 6.0 GHz, 20 mV peak at 100 MHz on vdd | 0.81 | 1.47 | 3.20 | ps pp | ff / tt / ss, schematic, every band and fine line through kit inverters, TIE at the root over 4 ripple cycles; supply bench, CI run of commit bfd3568 (limit 10, stretch 6) |
-| Of which regulator and ring, buffer, line drivers | | 1.51, 1.10, 0.61 | 2.27, 1.82, 0.73 | ps pp | tt / ss, each path rippled alone; same run (budgets 5 and 3) |
-| Regulator headroom at the ss trough (0.645 V), top tap | | 0.097 | | V | same run; budget 0.1 (signoff/pending) |
-| Regulator settling after en | 4.41 | 4.58 | 4.64 | tau_ref | ss / tt / ff; `python3 benches/reg.py settle` |
+| Regulator PSRR at 100 MHz | 33.48 | | | dB | ss, top tap, real DCO load at band 0 and 32, transient with 20 mV on vdd (33.52 from .ac); `python3 benches/reg.py psrr`, run of 2026-12-23 |
+| Supply-induced jitter at 6.0 GHz, 20 mV peak at 100 MHz on vdd | 1.11 | 1.94 | 3.36 | ps pp | ff / tt / ss at the three corners' own points, schematic, every band and fine line through kit inverters, TIE at the root over 4 ripple cycles; supply bench, CI run of commit 4307d83 (limit 10, stretch 6). At fast silicon, 0.735 V and 125 C it is higher, 6.86 ps pp: within the limit, over the 6 ps pp stretch target (the same bench at that point, run of 2026-12-23) |
+| Of which regulator and ring, buffer, line drivers | | 1.51, 1.10, 0.61 | 2.27, 1.82, 0.73 | ps pp | tt / ss, each path rippled alone (budgets 5 and 3); `make supply-split`, tt run of 2026-12-22, ss in the CI run of commit 387644a |
+| Regulator headroom at the ss trough (0.645 V), top tap | | 0.098 | | V | across the pass device, real DCO load at band 0 and 32; `python3 benches/reg.py psrr`, run of 2026-12-23; budget 0.1 (signoff/pending) |
+| Regulator settling after en | 3.52 | 3.92 | 4.12 | tau_ref | ss / tt / ff; `python3 benches/reg.py settle`, run of 2026-12-23 |
 | Detector decision time | 23.6 | 31.3 | 42.1 | ps | ff / tt / ss; `python3 benches/bbpd.py --only timing,meta` |
 | Detector decision time at metastability | | 70 | 84 | ps | same, worst in a 0.25 ps sweep |
 | Detector offset, 3 sigma (15 mV threshold mismatch) | | | 1.72 | ps | tt, 25 seeds; `python3 benches/bbpd.py --only seeds` |
@@ -47,29 +47,29 @@ fast (ff, 0.735 V, -40 C, passives -20 %). "dco bench" means
 | Divider duty, M even / odd | | 50.0 / floor(M/2)/M | | % | same |
 | Monitor counter hold, stopped | 25 | | | ns | ss 125 C and ff 0.735 V 125 C, every stopped state, mismatch seeds 1..10 (15 mV): no count changed and every held node stayed within 0.39 mV of its rail for the whole window (a lower bound); `python3 benches/ripple.py --seeds 10`, runs of 2026-12-21 |
 | Monitor counter, bit 0's top rate counted right | 6.5 | | | GHz | ff -40 C (4.5 at ss 125 C), against 6.14 and 4.2 GHz needed; 8 and 10 GHz (ff), 5.5 and 6.5 GHz (ss) also counted right; `python3 benches/ripple.py --rate` |
-| Monitor offset flagged, W = 64, T = 2 | | +-1.0 | | % of f | every corner, N = 12 and 24: offsets measured on the tap +1.019..+1.076 % and -1.005..-1.072 %, 12 of 12 flagged, no flag at the locked code (6 windows, 4 mismatch seeds at tt, ff 0.735 V 125 C); monitor bench, schematic (the tap on transistors, the front end on transistors counting its copy, lartic_mon by d_cosim), CI run of commit 387644a |
-| Monitor reading, W = 64 | 384 / 768 | | | counts | N = 12 / 24 at the locked code at every corner; within 0.89 of the count the tap's measured f gives; same run |
-| Band 0, fine 0 counted by the monitor front end | 7.95 | 9.17 | 12.27 | GHz | ss / tt / ff with the chosen tap, read over 16 cycles within 0.50 / 0.40 / 0.27 counts of the measured f (design review E5); same run |
-| DCO range over mismatch (32 seeds, 15 mV) | | | | | tt 25 C: f_high >= 8.058 GHz, f_low <= 2.779 GHz (+12 % on 2.482), overlap >= 0.632; dco bench, same run; at ff -40 C not run (signoff/pending, mismatch_range) |
-| Power at 6.0 GHz, whole loop | | 0.622 | | mW | tt, schematic, over the monitor's 32-cycle window in lock; loop bench, CI run of commit 387644a (limit 30); 0.515 mW at ss, 0.912 mW at ff (the ten in-lock cycles) |
-| Reference spur at 6.0 GHz | | -80.0 | -80.8 | dBc | tt / ss, schematic, over the monitor's window in lock, same run; ff -53.6 over the ten in-lock cycles (a short window, partly leakage) |
+| Monitor offset flagged, W = 64, T = 2 | | +-1.0 | | % of f | every corner, N = 12 and 24: offsets measured on the tap +1.008..+1.046 % and -0.997..-1.041 %, 12 of 12 flagged, no flag at the locked code (6 windows, 4 mismatch seeds at tt, ff 0.735 V 125 C); monitor bench, schematic (the tap on transistors, the front end on transistors counting its copy, lartic_mon by d_cosim), CI run of commit 4307d83 |
+| Monitor reading, W = 64 | 384 / 768 | | | counts | N = 12 / 24 at the locked code at every corner; within 0.84 of the count the tap's measured f gives; same run |
+| Band 0, fine 0 counted by the monitor front end | 7.94 | 8.42 | 11.27 | GHz | ss / tt / ff with the chosen tap, read over 16 cycles within 0.18 / 0.63 / 0.33 counts of the measured f (design review E5); same run |
+| DCO range over mismatch (32 seeds, 15 mV) | | | | | tt 25 C: f_high >= 7.266 GHz, f_low <= 2.708 GHz, overlap >= 0.622; a short fixed set of seeds, each at its own tap: f_high >= 6.161 GHz at ss 125 C, f_low <= 2.940 GHz at ff -40 C and 2.860 GHz at tt -40 C; dco bench, same run; the 32 seeds at those points not run (signoff/pending, G1) |
+| Power at 6.0 GHz, whole loop | | 0.573 | | mW | tt, schematic, over the monitor's 32-cycle window in lock; loop bench, CI run of commit 4307d83 (limit 30); 0.515 mW at ss, 0.834 mW at ff (the ten in-lock cycles) |
+| Reference spur at 6.0 GHz | | -78.7 | -75.2 | dBc | tt / ss, schematic, over the monitor's window in lock, same run; ff -58.4 over the ten in-lock cycles (a short window, partly leakage) |
 | Monitor reading in lock, W = 32 | | 384 | | counts | 16 N at N = 24, 0 off at every corner: tt and ss over a window started once lock is asserted, ff in the in-lock run with the gear forced and a 25 ps reference step inside the window; loop bench, same run (limit 16 N +- 1) |
-| Phase swing in lock (fb-to-ref) | | 4.21 | 3.59 | ps pp | tt / ss over the monitor's window, frequency error -14.9 / +1.6 ppm there; ff 5.02 ps pp over the ten judged in-lock cycles; same run |
-| Lock, N = 24, forced tracking from the trimmed code, 23..26 ps start | | 47 | 48 | cycles after the divider's release | ss / tt, schematic, times from the crossings of fb and ref; frequency error over the window that raised lock 88.1 / 85.7 ppm (limit 500); ff: the model's settling run, cycle 50, 110.0 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit 387644a |
-| Tracking bandwidth (-3 dB of the jitter transfer) | 15.3 | 16.6 | 16.1 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ff / tt / ss; `python3 benches/model.py`, CI run of commit bfd3568 (limit 25) |
-| Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 1.97 | 2.65 | 2.65 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; ff / tt (ss 2.53); model bench, same run (limit 5, stretch 4) |
-| Of which: ring, regulator, limit cycle | | 1.27, 2.13, 0.94 | | ps rms | tt, same run |
+| Phase swing in lock (fb-to-ref) | | 4.10 | 4.27 | ps pp | tt / ss over the monitor's window, frequency error -6.9 / +10.0 ppm there; ff 2.71 ps pp over the ten judged in-lock cycles; same run |
+| Lock, N = 24, forced tracking from the trimmed code, 24 ps start | | 49 | 49 | cycles after the divider's release | tt / ss, schematic, times from the crossings of fb and ref; frequency error over the window that raised lock 74.8 / 89.8 ppm (limit 500); ff: the model's settling run, 91.3 ppm, with ten cycles in lock on transistors (24 counts in 10 of 10, correction sign right in 10 of 10); loop bench, CI run of commit 4307d83 |
+| Tracking bandwidth (-3 dB of the jitter transfer) | 19.42 | 20.11 | 20.11 | MHz | model, 1 ps rms white reference jitter, N = 24, 16,384 cycles, ff / tt (ss 19.90); model bench, CI run of commit 4307d83 (limit 25) |
+| Integrated random jitter, 10 kHz..125 MHz, 6.0 GHz | 1.97 | 1.97 | 2.47 | ps rms | estimate from the ISF and .noise through the model's fitted loop, plus the noiseless run's limit cycle and delta-sigma; tt / tt / ff (ss 1.99); model bench, same run (limit 5, stretch 4) |
+| Of which: ring, regulator, limit cycle | | 1.36, 0.96, 1.05 | | ps rms | tt, same run |
 | Ring phase noise at 1 MHz (thermal, flicker) | | -85.8, -86.6 | | dBc/Hz | tt, ISF and .noise; `python3 benches/phase_noise.py` |
-| Relock from stored codes, worst of 42 ratio steps | 572 | 604 | 772 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, ff / ss / tt; model bench, CI run of commit 387644a (limit 1000) |
+| Relock from stored codes, worst of 42 ratio steps | 596 | 596 | 604 | ns | model around the whole logic, fitted at the corner, worst of cold and warm, tt / tt / ss and ff; model bench, CI run of commit 4307d83 (limit 1000) |
 | Relock, logic bench | | 152 | 181 | reference cycles | RTL around the model's equations: all 42 ratio steps (152), starts 26 units and 1000 ps off (181), every step after a search at the far ends of the supply and temperature ranges and a move to the corner's point (181); `python3 benches/logic.py`, run of 2026-12-23 |
 | Start-up, reset to search done | 53.1 | | 57.4 | us | RTL, eight DCO models; `make -f tests/rtl/rtl.mk test`, run of 2026-12-23 (limit 60) |
 
-The model follows the transistor loop within 2.2 % at tt, 7.2 % at ss and 7.0 % at ff
+The model follows the transistor loop within 6.6 % at tt, 8.2 % at ss and 5.7 % at ff
 (16-cycle mean of fb-to-ref: from the starting phase error at tt and ss, from a 25 ps
-reference step in lock at ff; limit 20 %; loop bench, CI run of commit 387644a). A 35 mV
+reference step in lock at ff; limit 20 %; loop bench, CI run of commit 4307d83). A 35 mV
 supply ramp over 10 us keeps lock at every ratio and corner in the logic bench; a 35 mV
-step loses it for 135 to 2,237 reference cycles (signoff/pending). The flow is not built
-yet.
+step loses it for 173 to 2,250 reference cycles (logic bench, run of 2026-12-23;
+signoff/pending). The flow is not built yet.
 
 ## Plots
 
@@ -162,8 +162,10 @@ counts DCO/2 against W N/2 and sets STATUS.mon_flag when the count is off by mor
 For bring-up, CTRL.force with force_gear holds the loop in one gear; the transistor loop
 bench runs in forced tracking from the trimmed code.
 
-The regulator holds the PLL's only ideal passives: 4.326 MOhm and 6.25 pF in its second
-version (regulator block note, section "Design"). They stand in for area, against the
-project's budget of 12 pF and 5 MOhm for the whole PLL.
+The PLL's ideal passives total 20.77 MOhm and 6.26 pF: the regulator's 20.67 MOhm and
+6.25 pF (regulator block note, section "Design"; its bias filter's 16.34 MOhm among
+them) and the buffer's 100 kOhm and 8 fF. They stand in for area, against the project's
+budget of 12 pF and 5 MOhm for the whole PLL: the resistance is over it
+(signoff/pending).
 
 Every figure takes the reference as ideal (jitter-free).

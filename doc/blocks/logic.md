@@ -137,8 +137,10 @@ with an error and prints no figure after that point.
 
 Each relock also goes to `relock.csv` in the run folder (`$SIGNOFF_DIR` under signoff,
 else `build/logic/`): corner, case, ratios from and to, cold or warm, the case's offset
-and its unit (fine units, counts, mV of vdd or C), the starting phase, relock cycles, lock
-ppm, cycles with lock low, and the band and code at lock. `build.log`, `reset_build.log`
+and its unit (fine units, counts, mV of vdd or C; for `relock_after_move` the search's vdd
+in mV, its temperature and the DCO/2 phase at reset in the unit), the starting phase,
+relock cycles, lock ppm (for `relock_after_move`, over the 32 cycles ending 1 µs after the
+write), cycles with lock low, and the band and code at lock. `build.log`, `reset_build.log`
 and `reset.log` sit beside it.
 
 ## Running one case

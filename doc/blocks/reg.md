@@ -51,9 +51,11 @@ The netlist gives the reason beside each device. In brief:
 | M1 | 0.25 uA a fin | weak inversion gives M1 its highest gm/I and r_x. In AC runs 1 uA a fin gave 33.5 dB, 0.5 uA 36.9 dB and 0.25 uA 38.1 dB. These were taken before compensation, on the unstable loop, and serve only as a trend. |
 | Ccx, Rz | 100 fF, 2 kOhm | 50 fF alone oscillates at ss (1.7 GHz). 100 fF alone leaves a sustained oscillation at tt and ff after a 0.3 mA load step. 100 fF with 5 kOhm still has a limit cycle at ff. 300 fF with 3 kOhm is well damped but costs 6 dB. 100 fF with 2 kOhm decays below 0.01 mV within 4.5 ns of a 0.3 mA step at all three corners (decks in `build/run/lartic_reg2/step/`, `stepvar.py`). |
 
-The passives total 4.326 MOhm (R_f 3.8 M, divider 24 k, R_b 100 k, two filter resistors
-of 200 k, Rz 2 k) and 6.25 pF (C_f 2.15, Cout 3, two filter capacitors of 0.5, Ccx 0.1),
-all scaled by res_scale and cap_scale.
+The passives total 20.67 MOhm (R_bf 16.34 M, R_f 3.8 M, divider 23.9 k, R_b 100 k, R_bs
+and R_pf of 200 k each, Rz 2 k) and 6.25 pF (C_f 2.15, Cout 3, C_bf and C_pf of 0.5 each,
+Ccx 0.1), all scaled by res_scale and cap_scale. R_bf alone is over the architecture's
+5 MOhm for the whole PLL, the area proxy of its ideal passives (signoff/pending,
+budget:passives).
 
 ## Operation
 

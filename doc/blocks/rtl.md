@@ -670,8 +670,9 @@ the 25 ps step (`--step-ps 25 --cycles 400`) has not been repeated since.
 - The fine start's residual at N = 12 is limited by the count: one count of 384 is 0.26 %,
   about 9 fine units at the least fine span. The models here give at most 3 units.
 
-Not run: the transistor loop; corners other than the model's typical supply; `lartic_ctrl`
-under ngspice.
+Not run in this note's benches: the transistor loop, and corners other than the model's
+typical supply. The model bench runs `lartic_ctrl` under ngspice at each corner (the
+model's block note).
 
 ## Design notes
 
