@@ -84,14 +84,19 @@ static void run_ratio_writes() {
         kept_before, refused, done, kept_after >> 15, relock);
 }
 
-// ---- Warm start and loss of lock ------------------------------------------------------
-static void run_warm_and_loss() {
-  Chip c;
+// Start up, lock at N = 24 and hold 200 cycles
+static void lock_at_24(Chip& c) {
   c.reset();
   start_up(c, 20000);
   c.write(RATIO, 24);
   until_lock(c, 2000);
   for (int i = 0; i < 200; ++i) c.cycle();
+}
+
+// ---- Warm start and loss of lock ------------------------------------------------------
+static void run_warm_and_loss() {
+  Chip c;
+  lock_at_24(c);
   c.write(TABLE_SEL, 24);
   int kept = c.read(KEPT_FINE) & 255;
 
@@ -149,11 +154,7 @@ static void run_warm_and_loss() {
 // other entry moves (a hop before the first lock is the entry's error, not a drift).
 static void run_hop_own_entry() {
   Chip c;
-  c.reset();
-  start_up(c, 20000);
-  c.write(RATIO, 24);
-  until_lock(c, 2000);
-  for (int i = 0; i < 200; ++i) c.cycle();
+  lock_at_24(c);
   int before[7];
   for (int i = 0; i < 7; ++i) { c.write(TABLE_SEL, 12 + 2 * i); before[i] = c.read(BAND_TABLE); }
   int band12 = before[0] & 63;

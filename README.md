@@ -56,7 +56,8 @@ The rows that name the CI run of commit 4307d83 (2026-12-23, a clean clone, `.ci
 an empty HOME, that is `make check`: the tests, then `signoff run signoff/lartic.toml`;
 exit 0, SIGNOFF OPEN: 18 of 21 rows met, the three flow rows pending) come from it. Its
 transistor figures equal those of the CI run of commit 0dfcc16 to the digit; the model's
-relock moved by up to 16 ns, within its noise. Other rows name their runs. Each limit is
+relock moved by up to 16 ns, within its noise. The CI run of commit e207e78 gave every
+signoff figure again to the digit. Other rows name their runs. Each limit is
 the specification's row; "arch." marks a block budget of the architecture. Each row says
 whether it comes from the schematic (transistors), the model or the RTL.
 
@@ -116,23 +117,24 @@ Each bench, the block benches too, prints its core-seconds (`core_s`) as its las
 and its ngspice runs' steps and core-seconds by deck kind (`cost:` lines and
 `deck_KIND_core_s`); `make check` ends with `benches/cost.py`, which tables them by bench
 against a budget and by deck. Every transistor deck but the mismatch seeds' simulates the
-DCO's 128 fine units merged (the DCO's block note says how). The CI run of commit 4307d83
-(its spec group took 1,435 s on 8 cores, `make check` 1,567 s, the whole `.ci/run` 1,588 s,
-26 min, against 45 min asked):
+DCO's 128 fine units merged (the DCO's block note says how). The CI run of commit e207e78
+(its spec group took 1,377 s on 8 cores, `make check` 1,495 s, the whole `.ci/run` 1,511 s,
+25 min, against 45 min asked; the CI run of commit 4307d83 on the same machine took 9,021
+core-seconds and 26 min):
 
 | Bench | Runs | Core-seconds | Budget | CI run of 0dfcc16 | Largest decks |
 |---|---|---|---|---|---|
-| dco | 9 | 859 | 2,000 | 1,720 | sweep 331, seeds 228 (never merged), power-up 171 |
-| supply | 3 | 271 | 1,000 | 578 | ripple 232 |
-| loop | 3 | 2,618 | 7,000 | 5,168 | loop 1,529 (tt, ss), inlock 794 (ff) |
-| model | 3 | 1,260 | 4,000 | 2,424 | noise ISF 442, relock 307, fit's DCO 266 |
-| monitor | 6 | 3,984 | 8,500 | 7,715 | windows 2,386, seeds 549, tap 466 |
-| logic | 1 | 29 | 120 | 38 | |
-| all | 25 | 9,021 | 22,620 | 17,643 | |
+| dco | 9 | 769 | 2,000 | 1,720 | sweep 312, seeds 215 (never merged), power-up 131 |
+| supply | 3 | 259 | 1,000 | 578 | ripple 219 |
+| loop | 3 | 2,371 | 7,000 | 5,168 | loop 1,379 (tt, ss), inlock 741 (ff) |
+| model | 3 | 1,171 | 4,000 | 2,424 | noise ISF 397, relock 291, fit's DCO 256 |
+| monitor | 6 | 3,800 | 8,500 | 7,715 | windows 2,285, seeds 517, tap 441 |
+| logic | 1 | 27 | 120 | 38 | |
+| all | 25 | 8,397 | 22,620 | 17,643 | |
 
-The two runs ran on different machines of the same kind: their transistor figures are
-equal to the digit, and every bench took 0.47 to 0.52 of the core-seconds, so the machine,
-not the change, made the difference. The change of commit 4307d83 adds the logic bench's
+The runs of e207e78 and 0dfcc16 ran on different machines of the same kind: their
+transistor figures are equal to the digit, and every transistor bench took 0.45 to 0.49 of
+the core-seconds, so the machine, not the change, made the difference. The change of commit 4307d83 adds the logic bench's
 `relock_after_move` (1.44 million reference cycles, about 5 core-seconds) and, in the
 model's relock runs, the band step's windows before the tap (about 32,000 steps a run, 3 %
 of the model bench's steps).
@@ -164,7 +166,7 @@ with only a numerical difference (the largest step about 10 % smaller) moved
 model's bandwidth by 6.0 MHz and relock by up to 228 ns (a worst of 90 steps); no dco,
 supply or monitor figure moved beyond them. The loop bench's fit took about 40 s of its
 1,315 s after the transistor decks (the tt run above); it now runs beside them. On a 2-core machine the
-CI run of commit 4307d83's core-seconds would take about 80 min, and those of 0dfcc16's
+CI run of commit e207e78's core-seconds would take about 75 min, and those of 0dfcc16's
 machine about 150, against CI's 120 (the flow and the faults still to come).
 
 ## Commands
